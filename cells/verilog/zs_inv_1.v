@@ -1,0 +1,16 @@
+// zs_inv_1: inverter, drive 1
+`timescale 1ns / 1ps
+`celldefine
+module zs_inv_1 (
+`ifdef USE_POWER_PINS
+    input  VGND,
+    input  VNB,
+    input  VPB,
+    input  VPWR,
+`endif
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+endmodule
+`endcelldefine

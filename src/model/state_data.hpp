@@ -1,0 +1,36 @@
+// Characterised data of one cell, corner and temperature, as the estimator reads it
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zoset::model {
+
+// Units: V, mA, fF. A stack current is the current that flows from the output
+// node into that network's supply and body terminals, so it is positive when
+// the network removes charge from the node.
+struct StateData {
+    std::string state;              // input state, e.g. "A=1" or "A=0,B=1"
+    int output_level = 0;           // logic level of the output in this state
+    std::vector<double> v;          // forced output voltage, uniform 0.1 V steps, -2.0 to vdd + 2.0
+    std::vector<double> i_pulldown; // mA, pull-down network (VGND and VNB)
+    std::vector<double> i_pullup;   // mA, pull-up network (VPWR and VPB)
+    double cd_ff = 0;               // diffusion capacitance at the output, averaged over 0 to vdd
+    double vt_opposing = 0;         // |VT| of the opposing stack's device where the node passes the rail
+    double vdsat_model = 0;         // device model vdsat of the restoring stack, printed beside the knee
+};
+
+struct CellData {
+    std::string cell;
+    std::string corner;             // tt, ss, ff
+    std::string process;
+    double vdd = 0;
+    double temp_c = 0;
+    bool extrapolated = false;
+    std::string netlist_sha256;
+    std::map<std::string, double> cg_ff;   // gate capacitance per input pin
+    std::vector<StateData> states;
+};
+
+}  // namespace zoset::model
