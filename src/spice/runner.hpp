@@ -54,6 +54,7 @@ std::string model_key(const std::string& kit, const std::string& corner);
 std::vector<Record> parse_log(const std::string& log);
 
 std::string ngspice_version();
+std::string sha256_hex(const std::string& data);
 
 class Runner {
 public:
