@@ -128,16 +128,20 @@ std::string read_template(const fs::path& root, const std::string& name)
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values)
 {
-    static const std::regex placeholder(R"(\{([A-Za-z_][A-Za-z0-9_]*)\})");
+    // {name} is a placeholder; {{expression}} stays in the deck as SPICE's {expression}
+    static const std::regex token(R"(\{\{([^{}]*)\}\}|\{([A-Za-z_][A-Za-z0-9_]*)\})");
     std::string filled;
-    auto begin = std::sregex_iterator(text.begin(), text.end(), placeholder);
     std::size_t last = 0;
-    for (auto match = begin; match != std::sregex_iterator(); ++match) {
-        auto value = values.find((*match)[1].str());
-        if (value == values.end())
-            throw RunError("deck placeholder {" + (*match)[1].str() + "} has no value");
+    for (auto match = std::sregex_iterator(text.begin(), text.end(), token); match != std::sregex_iterator(); ++match) {
         filled.append(text, last, match->position() - last);
-        filled += value->second;
+        if ((*match)[1].matched) {
+            filled += "{" + (*match)[1].str() + "}";
+        } else {
+            auto value = values.find((*match)[2].str());
+            if (value == values.end())
+                throw RunError("deck placeholder {" + (*match)[2].str() + "} has no value");
+            filled += value->second;
+        }
         last = match->position() + match->length();
     }
     filled.append(text, last, std::string::npos);

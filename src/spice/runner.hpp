@@ -41,7 +41,8 @@ struct Result {
 // Reads decks/NAME below the project root
 std::string read_template(const std::filesystem::path& root, const std::string& name);
 
-// Replaces every {name} placeholder. A placeholder without a value throws.
+// Replaces every {name} placeholder; {{expression}} is written as {expression}.
+// A placeholder without a value throws.
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values);
 
 // The .lib line for the kit's combined models at a process corner (tt, ss, ff,

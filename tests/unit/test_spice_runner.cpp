@@ -52,6 +52,11 @@ TEST(SpiceTemplate, FillsEveryPlaceholder)
               "c1 y 0 5f\n.tran 1p 1n");
 }
 
+TEST(SpiceTemplate, DoubleBracesStaySpiceExpressions)
+{
+    EXPECT_EQ(fill_template("c1 y 0 {{cl*2}}\nv1 a 0 {vdd}", {{"vdd", "1.8"}}), "c1 y 0 {cl*2}\nv1 a 0 1.8");
+}
+
 TEST(SpiceTemplate, PlaceholderWithoutValueFails)
 {
     EXPECT_THROW(fill_template("c1 y 0 {load}f", {}), RunError);
