@@ -1,12 +1,337 @@
-// zoset: SEU pulse-width estimation and NLDM characterisation of the zs cell set
+// zoset: SEU pulse width, critical charge and NLDM characterisation of the zs cells
+#include "characterise/characterise.hpp"
+#include "common/project.hpp"
+#include "common/units.hpp"
+#include "liberty/liberty.hpp"
+#include "model/estimator.hpp"
+#include "playback/playback.hpp"
+#include "spice/runner.hpp"
+#include "table/table.hpp"
+
 #include <CLI/CLI.hpp>
 
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <thread>
+
+namespace fs = std::filesystem;
+using namespace zoset;
+
+namespace {
+
+std::vector<std::string> split(const std::string& text)
+{
+    std::vector<std::string> parts;
+    std::istringstream stream(text);
+    std::string part;
+    while (std::getline(stream, part, ','))
+        if (!part.empty())
+            parts.push_back(part);
+    return parts;
+}
+
+std::string command_line(int argc, char** argv)
+{
+    std::string line = "zoset";
+    for (int i = 1; i < argc; ++i)
+        line += std::string(" ") + argv[i];
+    return line;
+}
+
+std::string env(const char* name)
+{
+    const char* value = std::getenv(name);
+    return value ? value : "";
+}
+
+// A state's mode where the converged analytical mode is left out, from the
+// committed list (corner,cell,state,mode,reason)
+std::map<std::string, model::Mode> served_modes(const fs::path& list, const std::string& corner, const std::string& cell,
+                                                std::set<std::string>& left_out)
+{
+    std::map<std::string, model::Mode> modes;
+    std::ifstream in(list);
+    if (!in)
+        throw std::runtime_error("cannot read the list of served states " + list.string());
+    std::string line;
+    bool header = false;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        if (!header) {
+            if (line != "corner,cell,state,mode,reason")
+                throw std::runtime_error(list.string() + ": expected the column line corner,cell,state,mode,reason");
+            header = true;
+            continue;
+        }
+        std::vector<std::string> fields;
+        std::istringstream parts(line);
+        std::string field;
+        for (int i = 0; i < 4 && std::getline(parts, field, ','); ++i)
+            fields.push_back(field);
+        std::string reason;
+        std::getline(parts, reason);
+        if (fields.size() != 4 || reason.empty())
+            throw std::runtime_error(list.string() + ": garbled line '" + line + "'");
+        if (fields[0] != corner || fields[1] != cell)
+            continue;
+        if (fields[3] == "none")
+            left_out.insert(fields[2]);
+        else
+            modes[fields[2]] = model::mode_from_string(fields[3]);
+    }
+    return modes;
+}
+
+}  // namespace
 
 int main(int argc, char** argv)
 {
     CLI::App app{"zoset: SEU pulse width and critical charge of the zs cells"};
     app.require_subcommand(1);
+
+    std::string root = ".";
+    std::string build = "build";
+    int workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    bool no_cache = false;
+    app.add_option("--root", root, "project root");
+    app.add_option("--build", build, "build folder (run folders, cache, device tables)");
+    app.add_option("--workers", workers, "ngspice runs at once")->check(CLI::Range(1, 256));
+    app.add_flag("--no-cache", no_cache, "run every deck again");
+
+    std::string corner_name = "tt";
+    std::string cells_text;
+    std::string temps_text = "25C";
+    std::string temp_text = "25C";
+
+    // characterise
+    auto* characterise_command = app.add_subcommand("characterise", "device tables of cells at a corner");
+    characterise_command->add_option("--corner", corner_name);
+    characterise_command->add_option("--cells", cells_text)->required();
+    characterise_command->add_option("--temps", temps_text, "temperatures with unit, e.g. 25C,-40C");
+
+    // liberty
+    std::string lib_out;
+    auto* liberty_command = app.add_subcommand("liberty", "NLDM Liberty of cells at a corner");
+    liberty_command->add_option("--corner", corner_name);
+    liberty_command->add_option("--cells", cells_text)->required();
+    liberty_command->add_option("--temp", temp_text);
+    liberty_command->add_option("--out", lib_out)->required();
+
+    // table
+    std::string grid_name = "default";
+    std::string table_dir = "build/seu";
+    std::string modes_list = "lib/seu/modes.csv";
+    std::string config = "signoff/zoset.toml";
+    auto* table_command = app.add_subcommand("table", "SEU tables of cells at a corner and temperature");
+    table_command->add_option("--corner", corner_name);
+    table_command->add_option("--cells", cells_text)->required();
+    table_command->add_option("--temp", temp_text);
+    table_command->add_option("--grid", grid_name)->check(CLI::IsMember({"default", "sample"}));
+    table_command->add_option("--out-dir", table_dir);
+    table_command->add_option("--modes", modes_list, "committed list of states served by another mode or left out");
+    table_command->add_option("--config", config, "signoff configuration holding the qcrit_delta row");
+
+    // estimate
+    std::string cell, state, load_text, q_text, tau_alpha_text, tau_beta_text, mode_name = "converged";
+    auto* estimate_command = app.add_subcommand("estimate", "pulse width and Qcrit at any point");
+    estimate_command->add_option("--corner", corner_name);
+    estimate_command->add_option("--temp", temp_text);
+    estimate_command->add_option("--cell", cell)->required();
+    estimate_command->add_option("--mode", mode_name)->check(CLI::IsMember({"paper", "converged", "node"}));
+    auto add_point_options = [&](CLI::App* command) {
+        command->add_option("--state", state, "input state, e.g. A=1")->required();
+        command->add_option("--load", load_text, "load with unit, e.g. 5fF")->required();
+        command->add_option("--q", q_text, "charge with unit, e.g. 150fC")->required();
+        command->add_option("--tau-alpha", tau_alpha_text, "e.g. 150ps")->required();
+        command->add_option("--tau-beta", tau_beta_text, "e.g. 50ps")->required();
+    };
+    add_point_options(estimate_command);
+
+    // lookup
+    std::string table_file;
+    auto* lookup_command = app.add_subcommand("lookup", "interpolate a written SEU table");
+    lookup_command->add_option("--table", table_file)->required();
+    add_point_options(lookup_command);
+
+    // playback
+    std::string out_dir, focused_points, reference;
+    unsigned seed = 1;
+    auto* playback_command = app.add_subcommand("playback", "SEU tables and estimates against direct ngspice runs");
+    playback_command->add_option("--cells", cells_text)->required();
+    playback_command->add_option("--corner", corner_name, "used where signoff sets no SIGNOFF_CORNER");
+    playback_command->add_option("--temp", temp_text, "used where signoff sets no SIGNOFF_TEMP");
+    playback_command->add_option("--tables", table_dir);
+    playback_command->add_option("--config", config);
+    playback_command->add_option("--out-dir", out_dir);
+    playback_command->add_option("--seed", seed);
+    playback_command->add_option("--focused", focused_points, "point list: check one cell against the committed table");
+    playback_command->add_option("--reference", reference, "committed sample table, with --focused");
+
     CLI11_PARSE(app, argc, argv);
+
+    try {
+        spice::Runner runner(fs::path(build), workers, !no_cache);
+        fs::path char_dir = fs::path(build) / "char";
+        auto cells = split(cells_text);
+
+        if (*characterise_command) {
+            Corner corner = corner_of(corner_name);
+            characterise::Options options;
+            options.root = root;
+            options.corner = corner.name;
+            options.process = corner.process;
+            options.vdd = corner.vdd;
+            options.temps_c.clear();
+            for (const auto& text : split(temps_text))
+                options.temps_c.push_back(parse_quantity(text, Dimension::Temperature));
+            options.cells = cells;
+            options.out_dir = char_dir;
+            auto written = characterise::run(options, runner);
+            std::cout << "characterise: " << written.size() << " device tables in " << char_dir.string() << "\n";
+            return 0;
+        }
+
+        if (*liberty_command) {
+            Corner corner = corner_of(corner_name);
+            liberty::Options options;
+            options.root = root;
+            options.corner = corner.process;
+            options.vdd = corner.vdd;
+            options.temp_c = parse_quantity(temp_text, Dimension::Temperature);
+            options.cells = cells;
+            options.out = lib_out;
+            options.command_line = command_line(argc, argv);
+            liberty::characterise_and_write(options, runner);
+            std::cout << "liberty: wrote " << lib_out << "\n";
+            return 0;
+        }
+
+        if (*table_command) {
+            Corner corner = corner_of(corner_name);
+            double temp = parse_quantity(temp_text, Dimension::Temperature);
+            double delta = qcrit_delta(fs::path(root) / config);
+            for (const auto& name : cells) {
+                auto data = characterise::read_cell_data(characterise::cell_data_path(char_dir, corner.name, temp, name));
+                table::Build options;
+                options.delta = delta;
+                options.mode_per_state = served_modes(fs::path(root) / modes_list, corner.name, name, options.left_out);
+                options.generator = command_line(argc, argv);
+                int drive = table::drive_of(name);
+                auto grid = grid_name == "sample" ? table::sample_grid(drive) : table::default_grid(drive);
+                auto written = table::build(data, grid, options);
+                auto path = table::table_path(table_dir, corner.name, temp, name);
+                table::write_csv(path, written);
+                std::cout << "table: " << path.string() << " (" << written.rows.size() << " rows)\n";
+            }
+            return 0;
+        }
+
+        if (*estimate_command) {
+            Corner corner = corner_of(corner_name);
+            double temp = parse_quantity(temp_text, Dimension::Temperature);
+            auto data = characterise::read_cell_data(characterise::cell_data_path(char_dir, corner.name, temp, cell));
+            const model::StateData* found = nullptr;
+            for (const auto& candidate : data.states)
+                if (candidate.state == state)
+                    found = &candidate;
+            if (!found)
+                throw std::runtime_error(cell + " has no input state '" + state + "'");
+            double load = parse_quantity(load_text, Dimension::Capacitance);
+            model::Strike strike{parse_quantity(q_text, Dimension::Charge),
+                                 parse_quantity(tau_alpha_text, Dimension::Time),
+                                 parse_quantity(tau_beta_text, Dimension::Time)};
+            auto mode = model::mode_from_string(mode_name);
+            auto node = model::make_node(*found, data.vdd, load);
+            auto result = model::estimate(node, strike, mode);
+            double qc = model::qcrit(node, strike.tau_alpha_ps, strike.tau_beta_ps, mode);
+            std::printf("cell %s state %s output %d load %.4g fF q %.4g fC tau %.4g/%.4g ps mode %s\n", cell.c_str(),
+                        state.c_str(), found->output_level, load, strike.q_fc, strike.tau_alpha_ps, strike.tau_beta_ps,
+                        mode_name.c_str());
+            std::printf("case %s glitch %d peak %.4f V t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC%s\n",
+                        model::to_string(result.kase).c_str(), result.glitch ? 1 : 0, result.vgm, result.t1_ps,
+                        result.t2_ps, result.pw_ps, qc, data.extrapolated ? " extrapolated" : "");
+            return 0;
+        }
+
+        if (*lookup_command) {
+            auto written = table::read_csv(table_file);
+            auto result = table::lookup(written, state, parse_quantity(load_text, Dimension::Capacitance),
+                                        parse_quantity(q_text, Dimension::Charge),
+                                        parse_quantity(tau_alpha_text, Dimension::Time),
+                                        parse_quantity(tau_beta_text, Dimension::Time));
+            if (!result.ok) {
+                std::cout << "lookup: refused: " << result.reason << "\n";
+                return 3;
+            }
+            std::printf("glitch %d t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC%s\n", result.glitch ? 1 : 0,
+                        result.t1_ps, result.t2_ps, result.pw_ps, result.qcrit_fc,
+                        written.header.extrapolated ? " extrapolated" : "");
+            return 0;
+        }
+
+        if (*playback_command) {
+            // signoff's corner, temperature, header and netlists where it sets them
+            std::string corner_env = env("SIGNOFF_CORNER");
+            Corner corner = corner_of(corner_env.empty() ? corner_name : corner_env);
+            std::string temp_env = env("SIGNOFF_TEMP");
+            double temp = temp_env.empty() ? parse_quantity(temp_text, Dimension::Temperature)
+                                           : parse_quantity(temp_env + "C", Dimension::Temperature);
+            std::string vdd_env = env("SIGNOFF_VDD");
+            double vdd = vdd_env.empty() ? corner.vdd : parse_quantity(vdd_env + "V", Dimension::Voltage);
+            fs::path out = out_dir.empty() ? (env("SIGNOFF_DIR").empty() ? fs::path(build) / "playback"
+                                                                         : fs::path(env("SIGNOFF_DIR")))
+                                           : fs::path(out_dir);
+            fs::path header = env("SIGNOFF_HEADER");
+            if (header.empty()) {
+                header = out / "header.spice";
+                playback::write_header(header, "sky130", corner.process, temp, vdd);
+            }
+
+            if (!focused_points.empty()) {
+                if (cells.size() != 1 || reference.empty())
+                    throw std::runtime_error("--focused takes one cell and a --reference table");
+                playback::FocusedOptions options;
+                options.root = root;
+                options.corner = corner.name;
+                options.vdd = vdd;
+                options.temp_c = temp;
+                options.header = header;
+                options.cell = cells[0];
+                options.char_dir = char_dir;
+                options.reference_table = reference;
+                options.points = focused_points;
+                options.out_dir = out;
+                return playback::run_focused(options, runner, std::cout);
+            }
+
+            std::string netlist = env("SIGNOFF_NETLIST");
+            if (netlist.empty())
+                throw std::runtime_error("playback runs under signoff, which sets SIGNOFF_NETLIST");
+            playback::Options options;
+            options.root = root;
+            options.corner = corner.name;
+            options.vdd = vdd;
+            options.temp_c = temp;
+            options.header = header;
+            options.netlist = netlist;
+            options.cells = cells;
+            options.char_dir = char_dir;
+            options.table_dir = table_dir;
+            options.out_dir = out;
+            options.delta = qcrit_delta(fs::path(root) / config);
+            options.seed = seed;
+            return playback::run_bench(options, runner, std::cout);
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "zoset: " << error.what() << "\n";
+        return 2;
+    }
     return 0;
 }

@@ -1,0 +1,65 @@
+// Playback of SEU tables and estimates against direct ngspice strike runs
+#pragma once
+
+#include "spice/runner.hpp"
+
+#include <filesystem>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace zoset::playback {
+
+struct Options {
+    std::filesystem::path root;            // project root
+    std::string corner = "tt";
+    double vdd = 1.8;
+    double temp_c = 25;                    // temperature the direct runs are made at
+    std::filesystem::path header;          // models, temperature and vdd for every direct run
+    std::filesystem::path netlist;         // the cell netlists every direct run includes
+    std::vector<std::string> cells;
+    std::filesystem::path char_dir;        // device tables (build/char)
+    std::filesystem::path table_dir;       // SEU tables (build/seu)
+    std::filesystem::path out_dir;         // points.csv and report.md
+    double delta = 0;                      // stated Qcrit accuracy, a fraction
+    unsigned seed = 1;
+};
+
+// Figures the bench prints, one per specification row. A figure with no point
+// behind it is NaN, and the bench fails.
+struct Figures {
+    double pw_case34_ratio = 0;
+    double pw_case2_pct = 0;
+    double pw_case1_pct = 0;
+    double qcrit_ratio = 0;
+    double qcrit_error_pct = 0;
+    double band_ratio = 0;
+};
+
+// The whole bench: returns the exit status (0 only when every run finished and
+// every case that exists got its points). Figures go to out as "name = value".
+int run_bench(const Options& options, spice::Runner& runner, std::ostream& out);
+
+// Focused check on one cell: each point of the list is read from the committed
+// table, estimated again in that table's mode and run directly. Prints
+// "focused playback: PASS" or "focused playback: FAIL ..." and returns 0 or 1.
+struct FocusedOptions {
+    std::filesystem::path root;
+    std::string corner = "tt";
+    double vdd = 1.8;
+    double temp_c = 25;
+    std::filesystem::path header;
+    std::string cell;
+    std::filesystem::path char_dir;
+    std::filesystem::path reference_table;  // the committed sample table
+    std::filesystem::path points;           // tests/cases point list
+    std::filesystem::path out_dir;
+};
+int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostream& out);
+
+// Writes a header for runs outside signoff: the kit's models at a corner, the
+// temperature and the supply
+void write_header(const std::filesystem::path& path, const std::string& kit, const std::string& corner,
+                  double temp_c, double vdd);
+
+}  // namespace zoset::playback
