@@ -1,0 +1,103 @@
+* zoset characterisation: per-cell parts of the session deck, each section opened by a "*>" line
+*> bench
+* {cell}: forced-output bench with its own supplies, and a loaded copy for CG
+Vgnd_{id} vgnd_{id} 0 0
+Vnb_{id} vnb_{id} 0 0
+Vpb_{id} vpb_{id} 0 {vdd}
+Vpwr_{id} vpwr_{id} 0 {vdd}
+Vout_{id} force out_{id} 0
+X{id} {inputs} vgnd_{id} vnb_{id} vpb_{id} vpwr_{id} out_{id} {cell}
+X{id}g {gate_inputs} 0 0 gate_supply gate_supply gate_out_{id} {cell}
+Cload_{id} gate_out_{id} 0 {load}
+{pin_benches}
+*> pin_bench
+Vin_{id}_{pin} in_{id}_{pin} 0 0
+Vgate_{id}_{pin} gate_{id}_{pin} 0 dc 0 pulse(0 0 0 1p 1p 1 2)
+*> data
+echo zs kind=cell cell={cell} id={id} netlist_sha256={netlist_sha256} states={state_count} swings={swing_count} >> zs.txt
+set opposing_{id} = ( {opposing} )
+set restoring_{id} = ( {restoring} )
+set swings_{id} = ( {swing_pins} )
+save {opposing_saves}
+{pin_data}
+*> pin_data
+set level_{id}_{pin} = ( {levels} )
+set low_{id}_{pin} = ( {lows} )
+set high_{id}_{pin} = ( {highs} )
+*> apply
+  if $s <= {state_count}
+    set opposing_{id}_now = $opposing_{id}[$s]
+    set restoring_{id}_now = $restoring_{id}[$s]
+{pin_apply}
+  end
+*> pin_apply
+    let level = $level_{id}_{pin}[$s] * {vdd}
+    alter vin_{id}_{pin} dc = $&level
+*> table
+  if $s <= {state_count}
+    let sweep = v(force)
+    let ivgnd = i(vgnd_{id}) * 1000
+    let ivnb = i(vnb_{id}) * 1000
+    let ivpb = i(vpb_{id}) * 1000
+    let ivpwr = i(vpwr_{id}) * 1000
+    let vth = abs(@{$opposing_{id}_now}[vth])
+    let k = 0
+    while k < length(sweep)
+      let at_v = sweep[k]
+      let at_vgnd = ivgnd[k]
+      let at_vnb = ivnb[k]
+      let at_vpb = ivpb[k]
+      let at_vpwr = ivpwr[k]
+      let at_vth = vth[k]
+      echo zs kind=iv cell={cell} state=$s v=$&at_v ivgnd=$&at_vgnd ivnb=$&at_vnb ivpb=$&at_vpb ivpwr=$&at_vpwr vth_opposing=$&at_vth >> zs.txt
+      let k = k + 1
+    end
+  end
+*> rail
+  if $s <= {state_count}
+    let vout = v(out_{id})
+    let vth = abs(@{$opposing_{id}_now}[vth])
+    let vdsat = abs(@{$restoring_{id}_now}[vdsat])
+    let size = @{$opposing_{id}_now}[m] * @{$opposing_{id}_now}[w] / @{$opposing_{id}_now}[l]
+    echo zs kind=rail cell={cell} state=$s rail=$rail v=$&vout vth_opposing=$&vth vdsat_restoring=$&vdsat opposing_size=$&size >> zs.txt
+  end
+*> ramp_static
+  if $s <= {state_count}
+    let static_{id} = i(vout_{id})
+  end
+*> ramp
+  if $s <= {state_count}
+    let static = {$static_plot}.static_{id}
+    let charge = i(vout_{id}) - static
+    let ramp = v(force)
+    let points = length(charge)
+    let static_points = length(static)
+    let ramp_points = length(ramp)
+    let q = (mean(charge) * points - charge[0] / 2 - charge[points - 1] / 2) * {ramp_dt}
+    let cd = q / {vdd} * 1e15
+    let first = ramp[0]
+    let last = ramp[ramp_points - 1]
+    echo zs kind=cd cell={cell} state=$s cd=$&cd points=$&points static_points=$&static_points v_first=$&first v_last=$&last >> zs.txt
+  end
+*> swing_apply
+  if $p <= {swing_count}
+{pin_swing}
+  end
+*> pin_swing
+    let low = $low_{id}_{pin}[$p] * {vdd}
+    let high = $high_{id}_{pin}[$p] * {vdd}
+    alter @vgate_{id}_{pin}[pulse] = [ $&low $&high {swing_delay} {swing_edge} {swing_edge} 1 2 ]
+*> swing
+  if $p <= {swing_count}
+    set pin = $swings_{id}[$p]
+    let q = -integ(i(vgate_{id}_{$pin}))
+    let out = v(gate_out_{id})
+    let points = length(q)
+    let cg = q[points - 1] / {vdd} * 1e15
+    let first = out[0]
+    let last = out[points - 1]
+    echo zs kind=cg cell={cell} swing=$p pin=$pin cg=$&cg out_first=$&first out_last=$&last >> zs.txt
+  end
+*> device_path
+* The kit's fets are subcircuits around one BSIM4 instance named after the model
+m.x{id}.{device}.m{model}

@@ -1,0 +1,206 @@
+#include "characterise/characterise.hpp"
+#include "characterise/detail.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace zoset::characterise {
+
+namespace {
+
+const json& units()
+{
+    static const json table = {{"voltage", "V"}, {"current", "mA"}, {"capacitance", "fF"}, {"temperature", "C"}};
+    return table;
+}
+
+json to_json(const model::CellData& data)
+{
+    json states = json::array();
+    for (const auto& state : data.states)
+        states.push_back({{"state", state.state},
+                          {"output_level", state.output_level},
+                          {"v", state.v},
+                          {"i_pulldown", state.i_pulldown},
+                          {"i_pullup", state.i_pullup},
+                          {"cd_ff", state.cd_ff},
+                          {"vt_opposing", state.vt_opposing},
+                          {"vdsat_model", state.vdsat_model}});
+    return {{"generator", "zoset characterise"},
+            {"units", units()},
+            {"cell", data.cell},
+            {"corner", data.corner},
+            {"process", data.process},
+            {"vdd", data.vdd},
+            {"temp_c", data.temp_c},
+            {"extrapolated", data.extrapolated},
+            {"netlist_sha256", data.netlist_sha256},
+            {"cg_ff", data.cg_ff},
+            {"states", states}};
+}
+
+void write_json(const fs::path& path, const json& document)
+{
+    if (path.has_parent_path())
+        fs::create_directories(path.parent_path());
+    fs::path partial = path;
+    partial += ".part";
+    {
+        std::ofstream out(partial, std::ios::trunc);
+        out << document.dump(1) << "\n";
+        if (!out)
+            throw CharacteriseError("cannot write " + partial.string());
+    }
+    fs::rename(partial, path);
+}
+
+const json& field(const json& object, const std::string& key)
+{
+    if (!object.is_object() || !object.contains(key))
+        throw CharacteriseError("missing key '" + key + "'");
+    return object.at(key);
+}
+
+double real(const json& object, const std::string& key)
+{
+    const json& value = field(object, key);
+    if (!value.is_number())
+        throw CharacteriseError("'" + key + "' is not a number");
+    double number = value.get<double>();
+    if (!std::isfinite(number))
+        throw CharacteriseError("'" + key + "' is not finite");
+    return number;
+}
+
+std::string text(const json& object, const std::string& key)
+{
+    const json& value = field(object, key);
+    if (!value.is_string())
+        throw CharacteriseError("'" + key + "' is not a string");
+    return value.get<std::string>();
+}
+
+std::vector<double> reals(const json& object, const std::string& key, std::size_t length)
+{
+    const json& value = field(object, key);
+    if (!value.is_array() || value.size() != length)
+        throw CharacteriseError("'" + key + "' is not an array of " + std::to_string(length) + " numbers");
+    std::vector<double> numbers;
+    for (const auto& item : value) {
+        if (!item.is_number() || !std::isfinite(item.get<double>()))
+            throw CharacteriseError("'" + key + "' holds a value that is not a finite number");
+        numbers.push_back(item.get<double>());
+    }
+    return numbers;
+}
+
+model::CellData from_json(const json& document)
+{
+    const json& stated = field(document, "units");
+    if (!stated.is_object())
+        throw CharacteriseError("'units' is not an object");
+    for (const auto& [quantity, unit] : units().items()) {
+        if (!stated.contains(quantity))
+            throw CharacteriseError("no unit stated for " + quantity);
+        if (stated.at(quantity) != unit)
+            throw CharacteriseError("unit of " + quantity + " is " + stated.at(quantity).dump() + ", expected " +
+                                    unit.dump());
+    }
+
+    model::CellData data;
+    data.cell = text(document, "cell");
+    data.corner = text(document, "corner");
+    data.process = text(document, "process");
+    data.vdd = real(document, "vdd");
+    data.temp_c = real(document, "temp_c");
+    const json& extrapolated = field(document, "extrapolated");
+    if (!extrapolated.is_boolean())
+        throw CharacteriseError("'extrapolated' is not true or false");
+    data.extrapolated = extrapolated.get<bool>();
+    data.netlist_sha256 = text(document, "netlist_sha256");
+    if (!(data.vdd > 0))
+        throw CharacteriseError("vdd is not positive");
+
+    const json& cg = field(document, "cg_ff");
+    if (!cg.is_object() || cg.empty())
+        throw CharacteriseError("'cg_ff' is not an object of pins");
+    for (const auto& [pin, value] : cg.items())
+        data.cg_ff[pin] = real(cg, pin);
+
+    const json& states = field(document, "states");
+    if (!states.is_array() || states.empty())
+        throw CharacteriseError("'states' is not a list of states");
+    std::size_t points = static_cast<std::size_t>(detail::sweep_points(data.vdd));
+    for (const auto& entry : states) {
+        model::StateData state;
+        state.state = text(entry, "state");
+        const json& level = field(entry, "output_level");
+        if (!level.is_number_integer() || (level.get<int>() != 0 && level.get<int>() != 1))
+            throw CharacteriseError("state " + state.state + ": 'output_level' is not 0 or 1");
+        state.output_level = level.get<int>();
+        state.v = reals(entry, "v", points);
+        for (std::size_t k = 0; k < points; ++k)
+            if (std::fabs(state.v[k] - detail::sweep_voltage(static_cast<int>(k))) > 1e-6)
+                throw CharacteriseError("state " + state.state + ": 'v' is not the table's voltage grid");
+        state.i_pulldown = reals(entry, "i_pulldown", points);
+        state.i_pullup = reals(entry, "i_pullup", points);
+        state.cd_ff = real(entry, "cd_ff");
+        state.vt_opposing = real(entry, "vt_opposing");
+        state.vdsat_model = real(entry, "vdsat_model");
+        data.states.push_back(std::move(state));
+    }
+    return data;
+}
+
+}  // namespace
+
+model::CellData read_cell_data(const fs::path& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw CharacteriseError("cannot read " + path.string());
+    try {
+        json document = json::parse(in);
+        return from_json(document);
+    } catch (const json::exception& error) {
+        throw CharacteriseError(path.string() + ": " + error.what());
+    } catch (const CharacteriseError& error) {
+        throw CharacteriseError(path.string() + ": " + error.what());
+    }
+}
+
+void write_cell_data(const fs::path& path, const model::CellData& data) { write_json(path, to_json(data)); }
+
+void write_cell_data(const fs::path& path, const CellResult& result)
+{
+    json document = to_json(result.data);
+    if (result.debug.size() != result.data.states.size())
+        throw CharacteriseError(result.data.cell + ": debug figures do not match the states");
+    for (std::size_t s = 0; s < result.debug.size(); ++s)
+        document["states"][s]["debug"] = {{"opposing_knee", result.debug[s].opposing_knee},
+                                          {"vt_turn_on", result.debug[s].vt_turn_on},
+                                          {"vdsat_other_rail", result.debug[s].vdsat_other_rail}};
+    write_json(path, document);
+}
+
+fs::path cell_data_path(const fs::path& out_dir, const std::string& corner, double temp_c, const std::string& cell)
+{
+    double rounded = std::round(temp_c);
+    if (std::fabs(temp_c - rounded) > 1e-9 || std::fabs(rounded) > 999)
+        throw CharacteriseError("device tables are kept at whole temperatures, not " + detail::number(temp_c) + " C");
+    char label[16];
+    int degrees = static_cast<int>(rounded);
+    if (degrees < 0)
+        std::snprintf(label, sizeof label, "n%02d", -degrees);
+    else
+        std::snprintf(label, sizeof label, "%03d", degrees);
+    return out_dir / (corner + "_" + label) / (cell + ".json");
+}
+
+}  // namespace zoset::characterise

@@ -1,0 +1,50 @@
+#include "characterise/characterise.hpp"
+#include "characterise/detail.hpp"
+
+#include <cmath>
+
+namespace zoset::characterise {
+
+std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
+{
+    if (options.temps_c.empty())
+        throw CharacteriseError("no temperatures to characterise at");
+
+    std::vector<spice::Deck> decks;
+    for (double temp : options.temps_c) {
+        // Tables are kept at whole temperatures only, checked before any run
+        cell_data_path(options.out_dir, options.corner, temp, "check");
+        decks.push_back(session_deck(options, temp));
+    }
+    std::vector<spice::Result> results = runner.run_all(decks);
+
+    std::vector<model::CellData> written;
+    std::string failed;
+    for (std::size_t t = 0; t < results.size(); ++t) {
+        double temp = options.temps_c[t];
+        for (const auto& cell : options.cells) {
+            try {
+                CellResult result = parse_cell(results[t].records, cell, options.process);
+
+                // The session must be the one that was asked for
+                if (result.data.corner != options.corner || std::fabs(result.data.vdd - options.vdd) > 1e-9 ||
+                    std::fabs(result.data.temp_c - temp) > 1e-9)
+                    throw CharacteriseError(cell + ": the session ran at " + result.data.corner + ", " +
+                                            detail::number(result.data.vdd) + " V, " +
+                                            detail::number(result.data.temp_c) + " C");
+
+                write_cell_data(cell_data_path(options.out_dir, options.corner, temp, cell), result);
+                if (options.log)
+                    *options.log << summary(result);
+                written.push_back(std::move(result.data));
+            } catch (const CharacteriseError& error) {
+                failed += "\n  " + std::string(error.what()) + " (at " + detail::number(temp) + " C, not written)";
+            }
+        }
+    }
+    if (!failed.empty())
+        throw CharacteriseError("characterisation failed:" + failed);
+    return written;
+}
+
+}  // namespace zoset::characterise

@@ -1,0 +1,47 @@
+// Shared settings and helpers of the characteriser
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zoset::characterise::detail {
+
+// Stack tables from -2.0 V to vdd + 2.0 V, the grid anchored at -2.0 V
+constexpr double sweep_start = -2.0;
+constexpr double sweep_margin = 2.0;
+constexpr double sweep_step = 0.1;
+
+// CD ramp: 0 to vdd in 1 ns on 10 mV steps
+constexpr double ramp_time = 1e-9;
+constexpr double ramp_voltage_step = 0.01;
+
+// CG swing: 100 ps edges into 5 fF per unit of drive, settled by 600 ps
+constexpr double gate_load_per_drive = 5e-15;
+constexpr double swing_delay = 20e-12;
+constexpr double swing_edge = 100e-12;
+constexpr double swing_time = 600e-12;
+constexpr double swing_step = 0.5e-12;
+
+// Channel current that marks the opposing device's knee, per unit of m * W/L
+constexpr double knee_current_ma = 1e-4;
+
+std::string number(double value);
+int sweep_points(double vdd);
+double sweep_voltage(int k);   // the table's k-th voltage, rounded to the nearest nV
+int ramp_steps(double vdd);
+std::string read_text(const std::filesystem::path& path);
+std::string upper(std::string text);
+std::string lower(std::string text);
+
+struct Netlist {
+    std::string sha256;
+    std::vector<std::string> ports;
+    std::map<std::string, std::string> models;   // device instance (upper case) to model
+};
+
+Netlist read_netlist(const std::filesystem::path& path, const std::string& cell);
+std::map<std::string, std::string> split_sections(const std::string& text);
+
+}  // namespace zoset::characterise::detail

@@ -1,0 +1,93 @@
+#include "characterise/characterise.hpp"
+#include "characterise/detail.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace zoset::characterise {
+
+namespace {
+
+void check_alike(const model::CellData& a, const model::CellData& b)
+{
+    std::string name = a.cell + " at " + detail::number(a.temp_c) + " and " + detail::number(b.temp_c) + " C: ";
+    if (a.cell != b.cell || a.corner != b.corner || a.process != b.process || a.vdd != b.vdd ||
+        a.netlist_sha256 != b.netlist_sha256)
+        throw CharacteriseError(name + "the tables are not of the same cell, corner, vdd and netlist");
+    if (a.states.size() != b.states.size())
+        throw CharacteriseError(name + "the tables hold different states");
+    for (std::size_t s = 0; s < a.states.size(); ++s) {
+        const auto& x = a.states[s];
+        const auto& y = b.states[s];
+        if (x.state != y.state || x.output_level != y.output_level || x.v != y.v ||
+            x.i_pulldown.size() != x.v.size() || x.i_pullup.size() != x.v.size() ||
+            y.i_pulldown.size() != y.v.size() || y.i_pullup.size() != y.v.size())
+            throw CharacteriseError(name + "state " + x.state + " differs in name, level or voltage grid");
+    }
+    if (a.cg_ff.size() != b.cg_ff.size() ||
+        !std::equal(a.cg_ff.begin(), a.cg_ff.end(), b.cg_ff.begin(),
+                    [](const auto& p, const auto& q) { return p.first == q.first; }))
+        throw CharacteriseError(name + "the tables hold different input pins");
+}
+
+double blend(double a, double b, double weight) { return a + weight * (b - a); }
+
+}  // namespace
+
+model::CellData at_temperature(const std::vector<model::CellData>& grid, double temp_c)
+{
+    if (grid.empty())
+        throw CharacteriseError("no device tables to take a temperature from");
+    if (!std::isfinite(temp_c))
+        throw CharacteriseError("temperature is not a number");
+
+    std::vector<const model::CellData*> sorted;
+    for (const auto& table : grid) {
+        if (table.extrapolated)
+            throw CharacteriseError(table.cell + " at " + detail::number(table.temp_c) +
+                                    " C is itself extrapolated, so it cannot be a grid table");
+        check_alike(grid.front(), table);
+        sorted.push_back(&table);
+    }
+    std::sort(sorted.begin(), sorted.end(), [](auto* a, auto* b) { return a->temp_c < b->temp_c; });
+    for (std::size_t i = 1; i < sorted.size(); ++i)
+        if (sorted[i]->temp_c == sorted[i - 1]->temp_c)
+            throw CharacteriseError(grid.front().cell + " has two tables at " + detail::number(sorted[i]->temp_c) +
+                                    " C");
+
+    for (const auto* table : sorted)
+        if (table->temp_c == temp_c)
+            return *table;
+    if (sorted.size() < 2)
+        throw CharacteriseError(grid.front().cell + " has a table only at " + detail::number(sorted[0]->temp_c) +
+                                " C, so " + detail::number(temp_c) + " C cannot be reached");
+
+    // The two nearest grid tables: the bracketing pair, or the end pair outside the grid
+    std::size_t upper = 1;
+    while (upper + 1 < sorted.size() && sorted[upper]->temp_c < temp_c)
+        ++upper;
+    const model::CellData& a = *sorted[upper - 1];
+    const model::CellData& b = *sorted[upper];
+    double weight = (temp_c - a.temp_c) / (b.temp_c - a.temp_c);
+
+    model::CellData result = a;
+    result.temp_c = temp_c;
+    result.extrapolated = temp_c < sorted.front()->temp_c || temp_c > sorted.back()->temp_c;
+    for (auto& [pin, value] : result.cg_ff)
+        value = blend(a.cg_ff.at(pin), b.cg_ff.at(pin), weight);
+    for (std::size_t s = 0; s < result.states.size(); ++s) {
+        auto& state = result.states[s];
+        const auto& x = a.states[s];
+        const auto& y = b.states[s];
+        for (std::size_t k = 0; k < state.v.size(); ++k) {
+            state.i_pulldown[k] = blend(x.i_pulldown[k], y.i_pulldown[k], weight);
+            state.i_pullup[k] = blend(x.i_pullup[k], y.i_pullup[k], weight);
+        }
+        state.cd_ff = blend(x.cd_ff, y.cd_ff, weight);
+        state.vt_opposing = blend(x.vt_opposing, y.vt_opposing, weight);
+        state.vdsat_model = blend(x.vdsat_model, y.vdsat_model, weight);
+    }
+    return result;
+}
+
+}  // namespace zoset::characterise

@@ -1,0 +1,141 @@
+#include "characterise/characterise.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include <unistd.h>
+
+using namespace zoset;
+namespace fs = std::filesystem;
+
+namespace {
+
+model::CellData sample()
+{
+    model::CellData data;
+    data.cell = "zs_inv_1";
+    data.corner = "tt";
+    data.process = "tt";
+    data.vdd = 1.8;
+    data.temp_c = 25;
+    data.netlist_sha256 = "2be345edcb0fcbb427f4482c55aba292abe7e56af052c12d0f75f72088ae8e30";
+    data.cg_ff["A"] = 2.14249;
+    for (int level = 1; level >= 0; --level) {
+        model::StateData state;
+        state.state = "A=" + std::to_string(level);
+        state.output_level = 1 - level;
+        for (int k = 0; k < 59; ++k) {
+            state.v.push_back(-2.0 + 0.1 * k);
+            state.i_pulldown.push_back(0.01 * k * level + 1e-9);
+            state.i_pullup.push_back(-0.02 * k * (1 - level) - 3e-10);
+        }
+        state.cd_ff = 1.08 + 0.05 * level;
+        state.vt_opposing = 0.74 + 0.02 * level;
+        state.vdsat_model = 0.39 + 0.34 * level;
+        data.states.push_back(state);
+    }
+    return data;
+}
+
+class CharacteriseIo : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        dir = fs::temp_directory_path() / ("zoset_char_io_" + std::to_string(getpid()));
+        fs::create_directories(dir);
+    }
+    void TearDown() override { fs::remove_all(dir); }
+
+    // The sample file with one text substitution
+    fs::path edited(const std::string& from, const std::string& to)
+    {
+        fs::path path = dir / "edited.json";
+        characterise::write_cell_data(path, sample());
+        std::ifstream in(path);
+        std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+        auto at = text.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        text.replace(at, from.size(), to);
+        std::ofstream(path) << text;
+        return path;
+    }
+
+    fs::path dir;
+};
+
+}  // namespace
+
+TEST_F(CharacteriseIo, RoundTripKeepsEveryValue)
+{
+    model::CellData data = sample();
+    fs::path path = dir / "tt_025" / "zs_inv_1.json";
+    characterise::write_cell_data(path, data);
+    model::CellData back = characterise::read_cell_data(path);
+
+    EXPECT_EQ(back.cell, data.cell);
+    EXPECT_EQ(back.corner, data.corner);
+    EXPECT_EQ(back.process, data.process);
+    EXPECT_EQ(back.vdd, data.vdd);
+    EXPECT_EQ(back.temp_c, data.temp_c);
+    EXPECT_EQ(back.extrapolated, data.extrapolated);
+    EXPECT_EQ(back.netlist_sha256, data.netlist_sha256);
+    EXPECT_EQ(back.cg_ff, data.cg_ff);
+    ASSERT_EQ(back.states.size(), data.states.size());
+    for (std::size_t s = 0; s < data.states.size(); ++s) {
+        EXPECT_EQ(back.states[s].state, data.states[s].state);
+        EXPECT_EQ(back.states[s].output_level, data.states[s].output_level);
+        EXPECT_EQ(back.states[s].v, data.states[s].v);
+        EXPECT_EQ(back.states[s].i_pulldown, data.states[s].i_pulldown);
+        EXPECT_EQ(back.states[s].i_pullup, data.states[s].i_pullup);
+        EXPECT_EQ(back.states[s].cd_ff, data.states[s].cd_ff);
+        EXPECT_EQ(back.states[s].vt_opposing, data.states[s].vt_opposing);
+        EXPECT_EQ(back.states[s].vdsat_model, data.states[s].vdsat_model);
+    }
+}
+
+TEST_F(CharacteriseIo, MissingFileFails)
+{
+    EXPECT_THROW(characterise::read_cell_data(dir / "absent.json"), characterise::CharacteriseError);
+}
+
+TEST_F(CharacteriseIo, GarbledFileFails)
+{
+    fs::path path = dir / "garbled.json";
+    std::ofstream(path) << "{\"cell\": \"zs_inv_1\", \"states\": [";
+    EXPECT_THROW(characterise::read_cell_data(path), characterise::CharacteriseError);
+}
+
+TEST_F(CharacteriseIo, MissingKeyFails)
+{
+    EXPECT_THROW(characterise::read_cell_data(edited("\"vt_opposing\"", "\"vt\"")), characterise::CharacteriseError);
+    EXPECT_THROW(characterise::read_cell_data(edited("\"netlist_sha256\"", "\"netlist\"")),
+                 characterise::CharacteriseError);
+}
+
+TEST_F(CharacteriseIo, WrongUnitFails)
+{
+    EXPECT_THROW(characterise::read_cell_data(edited("\"current\": \"mA\"", "\"current\": \"uA\"")),
+                 characterise::CharacteriseError);
+    EXPECT_THROW(characterise::read_cell_data(edited("\"capacitance\": \"fF\",", "")),
+                 characterise::CharacteriseError);
+}
+
+TEST_F(CharacteriseIo, WrongLengthArrayFails)
+{
+    EXPECT_THROW(characterise::read_cell_data(edited("\"i_pullup\": [", "\"i_pullup\": [0.5,")),
+                 characterise::CharacteriseError);
+}
+
+TEST(CharacteriseIoPath, FolderPerCornerAndTemperature)
+{
+    EXPECT_EQ(characterise::cell_data_path("build/char", "tt", 25, "zs_inv_1"),
+              fs::path("build/char/tt_025/zs_inv_1.json"));
+    EXPECT_EQ(characterise::cell_data_path("build/char", "ss", -40, "zs_inv_2"),
+              fs::path("build/char/ss_n40/zs_inv_2.json"));
+    EXPECT_EQ(characterise::cell_data_path("build/char", "ff", 125, "zs_inv_8"),
+              fs::path("build/char/ff_125/zs_inv_8.json"));
+    EXPECT_THROW(characterise::cell_data_path("build/char", "tt", 60.5, "zs_inv_1"), characterise::CharacteriseError);
+}

@@ -1,0 +1,88 @@
+#include "characterise/characterise.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+using namespace zoset;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string recorded(const std::string& name)
+{
+    fs::path path = fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / name;
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// The recorded log without its first line that starts with the given text
+std::string without(const std::string& log, const std::string& start)
+{
+    auto at = log.find("\n" + start);
+    if (at == std::string::npos)
+        throw std::runtime_error("no line starts with " + start);
+    return log.substr(0, at) + log.substr(log.find('\n', at + 1));
+}
+
+}  // namespace
+
+TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
+{
+    auto records = spice::parse_log(recorded("char_inv_1_tt_025.txt"));
+    auto cells = characterise::parse_session(records, "tt");
+    ASSERT_EQ(cells.size(), 1u);
+    const model::CellData& data = cells[0].data;
+
+    EXPECT_EQ(data.cell, "zs_inv_1");
+    EXPECT_EQ(data.corner, "tt");
+    EXPECT_EQ(data.vdd, 1.8);
+    EXPECT_EQ(data.temp_c, 25);
+    EXPECT_EQ(data.netlist_sha256.size(), 64u);
+    EXPECT_DOUBLE_EQ(data.cg_ff.at("A"), 2.14249);
+    ASSERT_EQ(data.states.size(), 2u);
+
+    const model::StateData& low = data.states[0];
+    EXPECT_EQ(low.state, "A=1");
+    EXPECT_EQ(low.output_level, 0);
+    ASSERT_EQ(low.v.size(), 59u);
+    EXPECT_DOUBLE_EQ(low.v[29], 0.9);
+    EXPECT_NEAR(low.i_pulldown[29], 0.262987, 1e-6);
+    EXPECT_DOUBLE_EQ(low.cd_ff, 1.08235);
+    EXPECT_DOUBLE_EQ(low.vt_opposing, 0.743347);
+    EXPECT_DOUBLE_EQ(low.vdsat_model, 0.39163);
+
+    const model::StateData& high = data.states[1];
+    EXPECT_EQ(high.state, "A=0");
+    EXPECT_EQ(high.output_level, 1);
+    EXPECT_LT(high.i_pullup[29], 0);   // the pull-up feeds the node
+    EXPECT_DOUBLE_EQ(high.vt_opposing, 0.76598);
+    EXPECT_DOUBLE_EQ(high.vdsat_model, 0.729337);
+}
+
+TEST(CharacteriseParse, SplitLineFailsTheSession)
+{
+    // A table line cut short
+    EXPECT_THROW(
+        {
+            auto records = spice::parse_log(recorded("char_inv_1_garbled.txt"));
+            characterise::parse_session(records, "tt");
+        },
+        spice::RunError);
+}
+
+TEST(CharacteriseParse, MissingLinesFailTheCell)
+{
+    std::string log = recorded("char_inv_1_tt_025.txt");
+    for (const char* start : {"zs kind=iv cell=zs_inv_1 state=2 v=1.3 ", "zs kind=cd cell=zs_inv_1 state=1",
+                              "zs kind=rail cell=zs_inv_1 state=2 rail=low", "zs kind=cg ", "zs kind=units"}) {
+        auto records = spice::parse_log(without(log, start));
+        EXPECT_THROW(characterise::parse_cell(records, "zs_inv_1", "tt"), characterise::CharacteriseError) << start;
+    }
+}
