@@ -184,7 +184,7 @@ void write_cell_data(const fs::path& path, const CellResult& result)
         throw CharacteriseError(result.data.cell + ": debug figures do not match the states");
     for (std::size_t s = 0; s < result.debug.size(); ++s)
         document["states"][s]["debug"] = {{"opposing_knee", result.debug[s].opposing_knee},
-                                          {"vt_turn_on", result.debug[s].vt_turn_on},
+                                          {"vt_at_rail", result.debug[s].vt_at_rail},
                                           {"vdsat_other_rail", result.debug[s].vdsat_other_rail}};
     write_json(path, document);
 }

@@ -76,7 +76,7 @@ std::string state_name(const CellKind& kind, const KindState& state);
 // Figures printed beside the stored ones, kept in the JSON's debug fields
 struct StateDebug {
     double opposing_knee = 0;      // V past the rail where the opposing channel reaches 100 nA * m * W/L
-    double vt_turn_on = 0;         // V past the rail where the node is |VT| of the opposing device beyond it
+    double vt_at_rail = 0;         // |VT| of the opposing device with the node held at the rail
     double vdsat_other_rail = 0;   // model vdsat of the restoring device with the output at the other rail
 };
 

@@ -204,12 +204,13 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
                 throw CharacteriseError(label + "an operating point is not at its rail");
             const spice::Record* held = state.output_level ? high : low;
             const spice::Record* passed = state.output_level ? low : high;
-            state.vt_opposing = passed->number("vth_opposing");
             state.vdsat_model = held->number("vdsat_restoring");
-            if (!(state.vt_opposing > 0) || !(state.vdsat_model > 0))
-                throw CharacteriseError(label + "VT or Vdsat is not positive");
+            if (!(state.vdsat_model > 0))
+                throw CharacteriseError(label + "Vdsat is not positive");
 
-            // Knee of the opposing channel and the turn-on point, beside VT
+            // The opposing device turns on where the node is its own |VT| past the rail, with the
+            // source at the node and the body at the well. Held at the rail its |VT| is some 0.2 V
+            // higher, which would hide Case 2 entirely. The knee of its channel current is printed beside.
             StateDebug debug;
             double rail = state.output_level ? 0.0 : vdd;
             int direction = state.output_level ? -1 : 1;
@@ -219,7 +220,10 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
             const auto& channel = state.output_level ? channel_down : channel_up;
             debug.opposing_knee =
                 opposing_knee(state.v, channel, rail, direction, detail::knee_current_ma * size);
-            debug.vt_turn_on = turn_on(state.v, vth, rail, direction);
+            state.vt_opposing = turn_on(state.v, vth, rail, direction);
+            debug.vt_at_rail = passed->number("vth_opposing");
+            if (!(state.vt_opposing > 0) || !(debug.vt_at_rail > 0))
+                throw CharacteriseError(label + "VT of the opposing device is not positive");
             debug.vdsat_other_rail = std::fabs(passed->number("vdsat_restoring"));
 
             // Diffusion capacitance
@@ -299,9 +303,9 @@ std::string summary(const CellResult& result)
         char text[512];
         std::snprintf(text, sizeof text,
                       "zs kind=char cell=%s corner=%s temp=%g state=%s out=%d cd_ff=%.4g vt_opposing=%.4g "
-                      "opposing_knee=%.4g vt_turn_on=%.4g vdsat_model=%.4g vdsat_other_rail=%.4g",
+                      "opposing_knee=%.4g vt_at_rail=%.4g vdsat_model=%.4g vdsat_other_rail=%.4g",
                       data.cell.c_str(), data.corner.c_str(), data.temp_c, state.state.c_str(), state.output_level,
-                      state.cd_ff, state.vt_opposing, debug.opposing_knee, debug.vt_turn_on, state.vdsat_model,
+                      state.cd_ff, state.vt_opposing, debug.opposing_knee, debug.vt_at_rail, state.vdsat_model,
                       debug.vdsat_other_rail);
         lines += text + cg + "\n";
     }

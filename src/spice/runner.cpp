@@ -285,17 +285,26 @@ Result Runner::run_in(const Deck& deck, int worker)
     write_file(folder / ".spiceinit", "set num_threads=1\n");
     write_file(folder / "deck.sp", deck.text);
     fs::remove(folder / "ngspice.log");
+    fs::remove(folder / "ngspice.err");
 
+    // Standard error goes to its own file, because a model warning written into
+    // the buffered standard output can split a zs line in two
     std::string command = "cd " + shell_quote(folder.string()) +
-                          " && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 < /dev/null";
+                          " && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2> ngspice.err < /dev/null";
     int status = run_command(command);
     std::string log = fs::exists(folder / "ngspice.log") ? read_file(folder / "ngspice.log") : "";
+    std::string errors = fs::exists(folder / "ngspice.err") ? read_file(folder / "ngspice.err") : "";
     if (status != 0)
         throw RunError(deck.name + ": ngspice exited with status " + std::to_string(status) + " (log in " +
                        (folder / "ngspice.log").string() + ")");
 
     Result result;
     try {
+        std::istringstream error_lines(errors);
+        std::string line;
+        while (std::getline(error_lines, line))
+            if (is_error_line(line))
+                throw RunError("ngspice reported an error: " + line);
         result.records = parse_log(log);
     } catch (const RunError& error) {
         throw RunError(deck.name + ": " + error.what() + " (log in " + (folder / "ngspice.log").string() + ")");

@@ -55,14 +55,14 @@ TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
     EXPECT_DOUBLE_EQ(low.v[29], 0.9);
     EXPECT_NEAR(low.i_pulldown[29], 0.262987, 1e-6);
     EXPECT_DOUBLE_EQ(low.cd_ff, 1.08235);
-    EXPECT_DOUBLE_EQ(low.vt_opposing, 0.743347);
+    EXPECT_NEAR(low.vt_opposing, 0.480616, 1e-6);   // turn-on past the rail, 0.743 V held at it
     EXPECT_DOUBLE_EQ(low.vdsat_model, 0.39163);
 
     const model::StateData& high = data.states[1];
     EXPECT_EQ(high.state, "A=0");
     EXPECT_EQ(high.output_level, 1);
     EXPECT_LT(high.i_pullup[29], 0);   // the pull-up feeds the node
-    EXPECT_DOUBLE_EQ(high.vt_opposing, 0.76598);
+    EXPECT_NEAR(high.vt_opposing, 0.584603, 1e-6);   // 0.766 V held at the rail
     EXPECT_DOUBLE_EQ(high.vdsat_model, 0.729337);
 }
 

@@ -1,0 +1,50 @@
+# Zoset: the main job (make run) and the tests (make check)
+
+CELLS      := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8
+CORNER     := tt
+TEMP       := 25C
+BUILD      := build
+BIN        := $(BUILD)/cmake/zoset
+JOBS       ?= $(shell nproc)
+ZOSET      := $(BIN) --workers $(JOBS)
+
+.PHONY: all build unit characterise liberty tables sample run check pending clean
+
+all: build
+
+build:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+unit: build
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+characterise: build
+	$(ZOSET) characterise --corner $(CORNER) --cells $(CELLS) --temps $(TEMP)
+
+tables: characterise
+	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out-dir $(BUILD)/seu
+
+# Main job: device tables, the committed Liberty and sample table, and every SEU table
+run: tables
+	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out lib/zoset_tt_025C_1v80.lib
+	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir lib/seu
+
+# The CI sample, rebuilt beside the committed views for signoff's [[rebuilt]]
+sample: tables
+	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out $(BUILD)/lib/zoset_tt_025C_1v80.lib
+	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir $(BUILD)/seu_sample
+
+# Tests: unit tests, the sample afresh, then signoff on the committed views
+check: unit sample
+	signoff run signoff/zoset.toml; status=$$?; \
+	  $(MAKE) --no-print-directory pending; pending=$$?; \
+	  test $$status -eq 0 && test $$pending -eq 0
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+	@if grep -E '^zoset:(spec|arcs|reference)' signoff/pending; then \
+	  echo "an accuracy row stands in signoff/pending"; exit 1; fi
+
+clean:
+	rm -rf $(BUILD)
