@@ -1,0 +1,93 @@
+#include "model/cases.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace zoset::model {
+
+std::string to_string(Mode mode)
+{
+    switch (mode) {
+    case Mode::Paper: return "paper";
+    case Mode::Converged: return "converged";
+    case Mode::Node: return "node";
+    }
+    throw std::invalid_argument("unknown estimator mode");
+}
+
+std::string to_string(Case kase)
+{
+    switch (kase) {
+    case Case::Case1: return "case1";
+    case Case::Case2: return "case2";
+    case Case::Case3: return "case3";
+    case Case::Case4: return "case4";
+    }
+    throw std::invalid_argument("unknown glitch case");
+}
+
+Mode mode_from_string(const std::string& name)
+{
+    for (Mode mode : {Mode::Paper, Mode::Converged, Mode::Node})
+        if (to_string(mode) == name)
+            return mode;
+    throw std::invalid_argument("unknown estimator mode '" + name + "' (paper, converged or node)");
+}
+
+Case case_from_string(const std::string& name)
+{
+    for (Case kase : {Case::Case1, Case::Case2, Case::Case3, Case::Case4})
+        if (to_string(kase) == name)
+            return kase;
+    throw std::invalid_argument("unknown glitch case '" + name + "' (case1 to case4)");
+}
+
+template <>
+Mode from_string<Mode>(const std::string& name)
+{
+    return mode_from_string(name);
+}
+
+template <>
+Case from_string<Case>(const std::string& name)
+{
+    return case_from_string(name);
+}
+
+CaseLimits case_limits(double vdd, double vt_opposing)
+{
+    if (!std::isfinite(vdd) || vdd <= 0 || !std::isfinite(vt_opposing) || vt_opposing <= 0)
+        throw std::invalid_argument("case limits need a positive vdd and |VT|");
+    CaseLimits limits;
+    limits.half = 0.5 * vdd;
+    limits.case3_top = vdd + std::min(vt_opposing, kDiodeTurnOn);
+    limits.has_case2 = vt_opposing < kDiodeTurnOn;
+    limits.case2_top = vdd + kDiodeTurnOn;
+    return limits;
+}
+
+Case classify(double peak_u, const CaseLimits& limits)
+{
+    if (!std::isfinite(peak_u))
+        throw std::invalid_argument("glitch peak is not finite");
+    if (peak_u < limits.half)
+        return Case::Case4;
+    if (peak_u < limits.case3_top)
+        return Case::Case3;
+    if (limits.has_case2 && peak_u < limits.case2_top)
+        return Case::Case2;
+    return Case::Case1;
+}
+
+bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case)
+{
+    if (!std::isfinite(q_fc) || !std::isfinite(qcrit_fc) || qcrit_fc <= 0 || !std::isfinite(delta)
+        || delta < 0 || delta >= 1)
+        throw std::invalid_argument("threshold band needs finite q, a positive qcrit and 0 <= delta < 1");
+    if (model_case != Case::Case3 && model_case != Case::Case4)
+        return false;
+    return q_fc >= (1 - delta) * qcrit_fc && q_fc <= (1 + 10 * delta) * qcrit_fc;
+}
+
+}  // namespace zoset::model

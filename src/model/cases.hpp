@@ -1,0 +1,48 @@
+// Estimator modes, glitch cases and the case rule
+#pragma once
+
+#include <string>
+
+namespace zoset::model {
+
+enum class Mode { Paper, Converged, Node };
+enum class Case { Case1, Case2, Case3, Case4 };
+
+// Names "paper", "converged", "node" and "case1" to "case4". An unknown name throws
+// std::invalid_argument.
+std::string to_string(Mode mode);
+std::string to_string(Case kase);
+Mode mode_from_string(const std::string& name);
+Case case_from_string(const std::string& name);
+
+template <typename T>
+T from_string(const std::string& name);
+template <>
+Mode from_string<Mode>(const std::string& name);
+template <>
+Case from_string<Case>(const std::string& name);
+
+// Limits in u, the glitch voltage seen from the strike. Cases are named by what
+// conducts, so the two upper limits are sorted: case 3 ends at the lower of
+// vdd + |VT| (opposing device on) and vdd + 0.6 V (its drain diode on), case 2
+// exists only where |VT| < 0.6 V and then ends at vdd + 0.6 V, and case 1 lies
+// above vdd + 0.6 V.
+struct CaseLimits {
+    double half = 0;
+    double case3_top = 0;
+    bool has_case2 = false;
+    double case2_top = 0;
+};
+
+constexpr double kDiodeTurnOn = 0.6;   // V
+
+CaseLimits case_limits(double vdd, double vt_opposing);
+
+// The same rule bins the direct ngspice peaks in the playback
+Case classify(double peak_u, const CaseLimits& limits);
+
+// No width is written for q in [(1 - delta)*qcrit, (1 + 10*delta)*qcrit] when the
+// model's peak is in case 3 or 4. Case 1 and case 2 points always get a width.
+bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case);
+
+}  // namespace zoset::model

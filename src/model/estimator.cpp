@@ -1,0 +1,597 @@
+#include "model/estimator.hpp"
+
+#include "model/solve.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <set>
+#include <stdexcept>
+
+namespace zoset::model {
+
+namespace {
+
+constexpr double kCrossingTolerance = 0.01;   // ps, t1 and t2 in converged mode
+constexpr int kCrossingSteps = 50;
+constexpr double kInnerTolerance = 1e-4;      // ps, band edges and peaks
+constexpr int kInnerSteps = 200;
+
+struct Context {
+    const Node& node;
+    const StackFit* fit;
+    Strike strike;
+    CaseLimits limits;
+    double c;
+    double t_peak;
+    double i_peak;
+    double i_half;   // restoring table current at vdd/2
+
+    Context(const Node& n, const StackFit* f, const Strike& s)
+        : node(n), fit(f), strike(normalised(s)), limits(case_limits(n.vdd, n.vt_opposing)), c(n.c_ff)
+    {
+        i_peak = strike_peak(strike, &t_peak);
+        i_half = restoring_current(node, limits.half);
+    }
+};
+
+void finish(Estimate& e, const Context& x)
+{
+    e.kase = classify(e.vgm, x.limits);
+    // Paper section 3.4.1: no glitch unless the strike's peak exceeds the stack current at vdd/2
+    if (x.i_peak < x.i_half)
+        e.kase = Case::Case4;
+    e.glitch = e.kase != Case::Case4;
+}
+
+void set_width(Estimate& e, const char* mode)
+{
+    e.pw_ps = e.t2_ps - e.t1_ps;
+    if (!std::isfinite(e.t1_ps) || !std::isfinite(e.t2_ps) || !(e.pw_ps > 0))
+        throw ModelError(std::string(mode) + " mode: crossings t1 = " + std::to_string(e.t1_ps)
+                         + " ps and t2 = " + std::to_string(e.t2_ps) + " ps give no width");
+}
+
+Piece linear_piece(const Context& x, double t0, double u0)
+{
+    return {x.c, 0, 1 / x.fit->rn_kohm, t0, u0};
+}
+
+Piece saturated_piece(const Context& x, double t0, double u0)
+{
+    return {x.c, x.fit->k3_ma, x.fit->k4_ma_per_v, t0, u0};
+}
+
+// Paper's guesses: equation 5 for the time a rising node reaches a level on the
+// linear branch, from a strike current taken as a line up to its peak
+double rise_guess(const Context& x, double level)
+{
+    return std::sqrt(2 * x.c * level * x.t_peak / x.i_peak);
+}
+
+// Paper mode
+
+// One linear expansion of u(t) = level about the guess (equations 4, 8, 15, 16)
+double expansion_step(const Piece& p, const Strike& s, double guess, double level)
+{
+    return guess + (level - piece_voltage(p, s, guess)) / piece_slope(p, s, guess);
+}
+
+// One linear expansion of du/dt = 0 about the guess (equation 7)
+double peak_step(const Piece& p, const Strike& s, double guess)
+{
+    return guess - piece_slope(p, s, guess) / piece_curvature(p, s, guess);
+}
+
+struct PaperPeak {
+    bool linear_only = false;
+    Piece linear, saturated;
+    double t_sat = 0;
+    double vgm = 0;
+    double t_vgm = 0;
+};
+
+PaperPeak paper_peak(const Context& x)
+{
+    const StackFit& fit = *x.fit;
+    PaperPeak p;
+    p.linear = linear_piece(x, 0, 0);
+
+    // Equation 3 alone, when it peaks before the knee
+    double t_linear_peak = peak_step(p.linear, x.strike, x.t_peak);
+    double linear_peak = piece_voltage(p.linear, x.strike, t_linear_peak);
+    if (linear_peak < fit.vdsat) {
+        p.linear_only = true;
+        p.vgm = linear_peak;
+        p.t_vgm = t_linear_peak;
+        return p;
+    }
+
+    // Equations 5 and 4, then 6 and 7
+    p.t_sat = expansion_step(p.linear, x.strike, rise_guess(x, fit.vdsat), fit.vdsat);
+    p.saturated = saturated_piece(x, p.t_sat, fit.vdsat);
+    p.t_vgm = peak_step(p.saturated, x.strike, x.t_peak);
+    p.vgm = std::min(piece_voltage(p.saturated, x.strike, p.t_vgm), x.node.vdd + kDiodeTurnOn);
+    return p;
+}
+
+// Equation 11: after t3 the strike is a line from the mean of the stack currents
+// at vdd + |VT| and vdd/2 down to zero, holding the charge still to come, and the
+// node falls from vdd + |VT| on the saturation line. The result is one quadratic
+// expansion about ta1 (equation 12).
+double paper_case1_fall(const Context& x, double level)
+{
+    const StackFit& fit = *x.fit;
+    if (!(fit.k4_ma_per_v > 0))
+        throw ModelError("equation 11 needs a positive K4");
+    double u3 = x.node.vdd + x.node.vt_opposing;
+    double i_vt = restoring_current(x.node, u3);
+    double t3 = strike_fall_time_paper(x.strike, i_vt);
+    double remaining = strike_charge_after(x.strike, t3);
+
+    double i_avg = 0.5 * (i_vt + x.i_half);
+    double t_end = t3 + 2 * remaining / i_avg;
+    double k2 = i_avg / (t_end - t3);
+    double k1 = i_avg * t_end / (t_end - t3);
+
+    double t_end_a1 = t3 + 2 * remaining / i_vt;
+    double t_a1 = t3 + std::sqrt(2 * x.c * (u3 - level) * (t_end_a1 - t3) / i_vt);
+
+    // u(t) = alpha + beta*t + M*exp(-rate*t) with u(t3) = u3
+    double rate = fit.k4_ma_per_v / x.c;
+    double alpha = (k1 - fit.k3_ma) / fit.k4_ma_per_v + x.c * k2 / (fit.k4_ma_per_v * fit.k4_ma_per_v);
+    double beta = -k2 / fit.k4_ma_per_v;
+    double decay = (u3 - alpha - beta * t3) * std::exp(-rate * (t_a1 - t3));
+
+    double c0 = alpha + beta * t_a1 + decay - level;
+    double c1 = beta - rate * decay;
+    double c2 = 0.5 * rate * rate * decay;
+    double discriminant = c1 * c1 - 4 * c2 * c0;
+    if (discriminant < 0 || c1 == 0)
+        throw ModelError("equation 11: the quadratic expansion has no real root");
+    double root = -2 * c0 / (c1 + std::copysign(std::sqrt(discriminant), c1));
+    return t_a1 + root;
+}
+
+Estimate paper_estimate(const Context& x, bool peak_only)
+{
+    const StackFit& fit = *x.fit;
+    PaperPeak p = paper_peak(x);
+    Estimate e;
+    e.vgm = p.vgm;
+    e.t_vgm_ps = p.t_vgm;
+    finish(e, x);
+    if (!e.glitch || peak_only)
+        return e;
+
+    // t1, equation 8, on the linear branch when the knee lies above vdd/2
+    double half = x.limits.half;
+    double t1_guess = p.linear_only ? rise_guess(x, half) : p.t_sat * half / fit.vdsat;
+    const Piece& rising = (p.linear_only || half < fit.vdsat) ? p.linear : p.saturated;
+    e.t1_ps = expansion_step(rising, x.strike, t1_guess, half);
+    e.steps_t1 = 1;
+
+    // t2 by case; where the knee lies above vdd/2 the node first falls to the knee
+    double t2_guess = strike_fall_time_paper(x.strike, x.i_half);   // equation 14
+    if (p.linear_only) {
+        e.t2_ps = expansion_step(p.linear, x.strike, t2_guess, half);
+    } else {
+        double level = std::max(half, fit.vdsat);
+        double level_guess = level == half ? t2_guess : strike_fall_time_paper(x.strike, fit.vdsat / fit.rn_kohm);
+        double t_level;
+        if (e.kase == Case::Case1) {
+            t_level = paper_case1_fall(x, level);
+        } else {
+            Piece falling = p.saturated;   // equation 16
+            if (e.kase == Case::Case2) {
+                // Equations 9, 13 and 15
+                double u3 = x.node.vdd + x.node.vt_opposing;
+                double t3 = strike_fall_time_paper(x.strike, restoring_current(x.node, u3));
+                falling = saturated_piece(x, t3, u3);
+            }
+            t_level = expansion_step(falling, x.strike, level_guess, level);
+        }
+        if (fit.vdsat > half)
+            e.t2_ps = expansion_step(linear_piece(x, t_level, fit.vdsat), x.strike, t2_guess, half);
+        else
+            e.t2_ps = t_level;
+    }
+    e.steps_t2 = 1;
+    set_width(e, "paper");
+    return e;
+}
+
+// Converged mode
+//
+// Each expansion is repeated to convergence, so every crossing is the root of the
+// paper's closed form. Above the case 3 limit the stack current is the saturation
+// line plus the opposing stack's table current, less its value at that limit so
+// the current stays continuous. Each table interval there is one more linear
+// piece of the equation 6 form. The node rises into the diode clamp and falls
+// back out of it on these closed forms, in place of the paper's cap at
+// vdd + 0.6 V and its straight-line strike of case 1 (equations 10 to 12). Below
+// the limit the falling node is equation 13 started where it left the clamp, so
+// t3 is solved rather than guessed from equation 9.
+
+struct Band {
+    double lo, hi, i0, g;
+};
+
+std::vector<Band> converged_bands(const Context& x)
+{
+    const StackFit& fit = *x.fit;
+    double top = x.limits.case3_top;
+    if (!(fit.vdsat < top))
+        throw ModelError("converged mode: the knee lies above the case 3 limit");
+
+    std::vector<Band> bands;
+    bands.push_back({-std::numeric_limits<double>::infinity(), fit.vdsat, 0, 1 / fit.rn_kohm});
+    bands.push_back({fit.vdsat, top, fit.k3_ma, fit.k4_ma_per_v});
+
+    const std::vector<double>& u = x.node.u;
+    const std::vector<double>& i_opp = x.node.i_opposing;
+    double i_opp_top = table_current(u, i_opp, top);
+    for (size_t k = 0; k + 1 < u.size(); ++k) {
+        if (u[k + 1] <= top)
+            continue;
+        double slope = (i_opp[k + 1] - i_opp[k]) / (u[k + 1] - u[k]);
+        double lo = std::max(u[k], top);
+        bands.push_back({lo, u[k + 1], fit.k3_ma + i_opp[k] - slope * u[k] - i_opp_top, fit.k4_ma_per_v + slope});
+    }
+    return bands;
+}
+
+// Walking a piece forward in time. Each trial point is the next Newton step
+// towards the level, so a crossing is usually bracketed after one or two
+// evaluations. A rising walk also stops where the slope turns, which brackets
+// the piece's own peak. Near a turn the Newton step grows without bound and can
+// land where the node has settled and its slope has underflowed to zero, so
+// steps are capped at tau_beta on the way up and tau_alpha on the way down.
+struct Walk {
+    bool crossed = false;   // otherwise the slope turned first
+    double lo = 0, hi = 0;
+};
+
+constexpr int kMaxWalkSteps = 200;
+
+Walk walk_up(const Piece& piece, const Strike& s, double t, double level)
+{
+    double u = piece_voltage(piece, s, t);
+    double slope = piece_slope_at(piece, s, t, u);
+    for (int n = 0; n < kMaxWalkSteps; ++n) {
+        if (!(slope > 0))
+            return {false, t, t};
+        double next = t + std::min((level - u) / slope, s.tau_beta_ps);
+        if (next - t < kInnerTolerance)
+            return {true, next, next};
+        double u_next = piece_voltage(piece, s, next);
+        if (u_next >= level)
+            return {true, t, next};
+        double slope_next = piece_slope_at(piece, s, next, u_next);
+        if (!(slope_next > 0))
+            return {false, t, next};
+        t = next;
+        u = u_next;
+        slope = slope_next;
+    }
+    throw ModelError("converged mode: rising walk did not settle");
+}
+
+// Bracket of the falling crossing of level after `from`, where u(from) > level
+Walk walk_down(const Piece& piece, const Strike& s, double from, double level)
+{
+    double t = from;
+    double u = piece_voltage(piece, s, t);
+    for (int n = 0; n < kMaxWalkSteps; ++n) {
+        double gap = u - level;
+        double slope = piece_slope_at(piece, s, t, u);
+        double next = t + (slope < 0 ? std::min(-gap / slope, s.tau_alpha_ps) : s.tau_alpha_ps);
+        if (next - t < kInnerTolerance)
+            return {true, next, next};
+        double u_next = piece_voltage(piece, s, next);
+        if (u_next <= level)
+            return {true, t, next};
+        t = next;
+        u = u_next;
+    }
+    throw ModelError("converged mode: falling walk did not settle");
+}
+
+Root solve_crossing(const Piece& piece, const Strike& s, const Walk& walk, double level, double guess,
+                    double tolerance, int max_steps, const char* what)
+{
+    if (walk.lo == walk.hi)
+        return {walk.lo, 0};
+    auto gap = [&](double t) {
+        double u = piece_voltage(piece, s, t);
+        return std::pair{u - level, piece_slope_at(piece, s, t, u)};
+    };
+    return bracketed_newton(gap, walk.lo, walk.hi, guess, tolerance, max_steps, what);
+}
+
+double solve_peak(const Piece& piece, const Strike& s, const Walk& walk)
+{
+    if (walk.lo == walk.hi)
+        return walk.lo;
+    auto slope = [&](double t) {
+        double du = piece_slope(piece, s, t);
+        return std::pair{du, piece_curvature_at(piece, s, t, du)};
+    };
+    return bracketed_newton(slope, walk.lo, walk.hi, 0.5 * (walk.lo + walk.hi), kInnerTolerance, kInnerSteps,
+                            "converged peak")
+        .x;
+}
+
+Estimate converged_estimate(const Context& x, bool peak_only)
+{
+    const StackFit& fit = *x.fit;
+    const Strike& s = x.strike;
+    double half = x.limits.half;
+    std::vector<Band> bands = converged_bands(x);
+    int guard = 2 * static_cast<int>(bands.size()) + 4;
+
+    Estimate e;
+    size_t k = 0;
+    Piece piece = linear_piece(x, 0, 0);
+    double t_sat = 0;
+    bool have_t1 = false;
+
+    // Rising node, band by band up to the peak. The first piece starts with no
+    // slope at t = 0, so its walk starts at the strike's peak, where the node is
+    // still rising.
+    for (int pass = 0;; ++pass) {
+        if (pass > guard)
+            throw ModelError("converged mode: too many band changes on the rising edge");
+        const Band& band = bands[k];
+        Walk walk;
+        if (k == 0 && piece_voltage(piece, s, x.t_peak) >= band.hi)
+            walk = {true, 0, x.t_peak};
+        else
+            walk = walk_up(piece, s, k == 0 ? x.t_peak : piece.t0_ps, band.hi);
+
+        double t_end;
+        bool peaked = !walk.crossed;
+        if (walk.crossed) {
+            double guess = k == 0 ? rise_guess(x, band.hi) : walk.hi;
+            t_end = solve_crossing(piece, s, walk, band.hi, guess, kInnerTolerance, kInnerSteps, "converged band edge").x;
+        } else {
+            t_end = solve_peak(piece, s, walk);
+        }
+        double u_end = peaked ? piece_voltage(piece, s, t_end) : band.hi;
+
+        // vdd/2 on the way up, inside [start of the piece, t_end]
+        if (!have_t1 && half >= piece.u0 && half < band.hi && u_end >= half) {
+            double guess = k == 0 ? rise_guess(x, half) : t_sat * half / fit.vdsat;
+            Walk bracket{true, piece.t0_ps, t_end};
+            Root r = solve_crossing(piece, s, bracket, half, guess, kCrossingTolerance, kCrossingSteps, "converged t1");
+            e.t1_ps = r.x;
+            e.steps_t1 = r.steps;
+            have_t1 = true;
+        }
+        if (peaked) {
+            e.vgm = u_end;
+            e.t_vgm_ps = t_end;
+            break;
+        }
+        if (k + 1 == bands.size())
+            throw PeakOutsideTable("converged mode: the node rises past the end of the stack table ("
+                                   + std::to_string(band.hi) + " V)");
+        ++k;
+        if (k == 1)
+            t_sat = t_end;
+        piece = {x.c, bands[k].i0, bands[k].g, t_end, band.hi};
+    }
+
+    finish(e, x);
+    if (!e.glitch || peak_only)
+        return e;
+    if (!have_t1)
+        throw ModelError("converged mode: no rising crossing of vdd/2 below the peak");
+
+    // Falling node, band by band down to vdd/2
+    double t2_guess = strike_fall_time_paper(s, x.i_half);
+    double t_from = e.t_vgm_ps;
+    for (int pass = 0;; ++pass) {
+        if (pass > guard)
+            throw ModelError("converged mode: too many band changes on the falling edge");
+        const Band& band = bands[k];
+        double target = half >= band.lo ? half : band.lo;
+        Walk walk = walk_down(piece, s, t_from, target);
+        if (target == half) {
+            Root r = solve_crossing(piece, s, walk, half, t2_guess, kCrossingTolerance, kCrossingSteps, "converged t2");
+            e.t2_ps = r.x;
+            e.steps_t2 = r.steps;
+            break;
+        }
+        t_from = solve_crossing(piece, s, walk, target, walk.hi, kInnerTolerance, kInnerSteps, "converged band edge").x;
+        --k;
+        piece = {x.c, bands[k].i0, bands[k].g, t_from, band.lo};
+    }
+    set_width(e, "converged");
+    return e;
+}
+
+// Node mode
+//
+// C du/dt = i_seu(t) - i_restore(u) - i_opposing(u) on the tables, classic RK4 over
+// a horizon of 12*tau_alpha + 10*tau_beta plus twice the time the restoring
+// current at vdd/2 needs to pull the node down from the end of the table. The
+// step count is 20000, raised where needed so that the step times the steepest
+// table slope over C stays at or below 1, well inside RK4's stability limit of 2.78.
+
+constexpr int kNodeSteps = 20000;
+constexpr int kMaxNodeSteps = 4000000;
+
+Estimate node_estimate(const Node& node, const Strike& strike, bool peak_only)
+{
+    check_node(node);
+    Strike s = normalised(strike);
+    CaseLimits limits = case_limits(node.vdd, node.vt_opposing);
+    double half = limits.half;
+    double c = node.c_ff;
+    double t_peak = 0;
+    strike_peak(s, &t_peak);
+
+    double i_half = restoring_current(node, half);
+    if (!(i_half > 0))
+        throw ModelError("node mode: the restoring stack carries no current at vdd/2");
+    double horizon = 12 * s.tau_alpha_ps + 10 * s.tau_beta_ps + 2 * c * (node.u.back() - half) / i_half;
+
+    double steepest = 0;
+    for (size_t k = 0; k + 1 < node.u.size(); ++k) {
+        double du = node.u[k + 1] - node.u[k];
+        double di = node.i_restore[k + 1] + node.i_opposing[k + 1] - node.i_restore[k] - node.i_opposing[k];
+        steepest = std::max(steepest, std::fabs(di / du));
+    }
+    double wanted = std::ceil(horizon * steepest / c);
+    if (wanted > kMaxNodeSteps)
+        throw ModelError("node mode: the tables are too steep for the step limit");
+    int steps = std::max(kNodeSteps, static_cast<int>(wanted));
+    double h = horizon / steps;
+
+    auto rate = [&](double t, double u) { return (strike_current(s, t) - total_current(node, u)) / c; };
+
+    Estimate e;
+    double t = 0;
+    double u = 0;
+    bool have_t1 = false;
+    bool have_t2 = false;
+    for (int n = 1; n <= steps; ++n) {
+        double k1 = rate(t, u);
+        double k2 = rate(t + 0.5 * h, u + 0.5 * h * k1);
+        double k3 = rate(t + 0.5 * h, u + 0.5 * h * k2);
+        double k4 = rate(t + h, u + h * k3);
+        double u_next = u + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
+        double t_next = n * h;
+
+        if (u_next > e.vgm) {
+            e.vgm = u_next;
+            e.t_vgm_ps = t_next;
+        }
+        if (!have_t1 && u < half && u_next >= half) {
+            e.t1_ps = t + (half - u) / (u_next - u) * h;
+            e.steps_t1 = n;
+            have_t1 = true;
+        }
+        if (have_t1 && u >= half && u_next < half) {
+            e.t2_ps = t + (u - half) / (u - u_next) * h;
+            e.steps_t2 = n;
+            have_t2 = true;
+        }
+        bool falling = t_next > t_peak && u_next < u;
+        t = t_next;
+        u = u_next;
+        // The strike has one peak, so past it a falling node never rises again
+        if (have_t2 || (falling && (peak_only || u < half)))
+            break;
+    }
+    if (!peak_only && !have_t2 && u >= half)
+        throw ModelError("node mode: the node is still above vdd/2 at the end of the horizon");
+
+    e.kase = classify(e.vgm, limits);
+    e.glitch = e.kase != Case::Case4;
+    if (e.glitch && !peak_only)
+        set_width(e, "node");
+    return e;
+}
+
+Estimate run(const Node& node, const StackFit* fit, const Strike& strike, Mode mode, bool peak_only)
+{
+    if (mode == Mode::Node)
+        return node_estimate(node, strike, peak_only);
+    check_node(node);
+    Context x(node, fit, strike);
+    if (mode == Mode::Paper)
+        return paper_estimate(x, peak_only);
+    return converged_estimate(x, peak_only);
+}
+
+}  // namespace
+
+Estimate estimate(const Node& node, const Strike& strike, Mode mode)
+{
+    if (mode == Mode::Node)
+        return run(node, nullptr, strike, mode, false);
+    StackFit fit = fit_stack(node);
+    return run(node, &fit, strike, mode, false);
+}
+
+Estimate estimate(const Node& node, const StackFit& fit, const Strike& strike, Mode mode)
+{
+    return run(node, &fit, strike, mode, false);
+}
+
+double qcrit(const Node& node, const StackFit& fit, double tau_alpha_ps, double tau_beta_ps, Mode mode)
+{
+    check_node(node);
+    auto glitch = [&](double q) {
+        return run(node, &fit, Strike{q, tau_alpha_ps, tau_beta_ps}, mode, true).glitch;
+    };
+
+    // Charge to lift the node to vdd/2 plus what the stack removes over the pulse
+    Strike shape = normalised(Strike{1, tau_alpha_ps, tau_beta_ps});
+    double half = 0.5 * node.vdd;
+    double hi = node.c_ff * half + restoring_current(node, half) * (shape.tau_alpha_ps + shape.tau_beta_ps);
+    double lo = 0;
+    int doublings = 0;
+    while (!glitch(hi)) {
+        if (++doublings > 40)
+            throw ModelError("qcrit: no charge up to " + std::to_string(hi) + " fC flips the node");
+        lo = hi;
+        hi *= 2;
+    }
+    for (int step = 0; hi - lo > 0.01; ++step) {
+        if (step >= 60)
+            throw ModelError("qcrit: bisection did not reach 0.01 fC within 60 steps");
+        double mid = 0.5 * (lo + hi);
+        if (glitch(mid))
+            hi = mid;
+        else
+            lo = mid;
+    }
+    return hi;
+}
+
+double qcrit(const Node& node, double tau_alpha_ps, double tau_beta_ps, Mode mode)
+{
+    if (mode == Mode::Node)
+        return qcrit(node, StackFit{}, tau_alpha_ps, tau_beta_ps, mode);
+    return qcrit(node, fit_stack(node), tau_alpha_ps, tau_beta_ps, mode);
+}
+
+GateQcrit gate_minimum(const std::vector<StateQcrit>& found, const std::vector<std::string>& all_states)
+{
+    std::set<std::string> known(all_states.begin(), all_states.end());
+    if (known.size() != all_states.size())
+        throw std::invalid_argument("gate minimum: a state is listed twice");
+    if (found.empty())
+        throw std::invalid_argument("gate minimum: no state has a Qcrit");
+
+    // Equal values go to the state listed first, whatever the order found
+    auto rank = [&](const std::string& state) {
+        return std::find(all_states.begin(), all_states.end(), state) - all_states.begin();
+    };
+    std::set<std::string> seen;
+    GateQcrit result;
+    const StateQcrit* least = nullptr;
+    for (const StateQcrit& entry : found) {
+        if (!known.count(entry.state))
+            throw std::invalid_argument("gate minimum: state '" + entry.state + "' is not a state of the gate");
+        if (!seen.insert(entry.state).second)
+            throw std::invalid_argument("gate minimum: state '" + entry.state + "' is given twice");
+        if (!std::isfinite(entry.qcrit_fc) || entry.qcrit_fc <= 0)
+            throw std::invalid_argument("gate minimum: state '" + entry.state + "' has no valid Qcrit");
+        if (!least || entry.qcrit_fc < least->qcrit_fc
+            || (entry.qcrit_fc == least->qcrit_fc && rank(entry.state) < rank(least->state)))
+            least = &entry;
+    }
+    result.qcrit_fc = least->qcrit_fc;
+    result.state = least->state;
+    for (const std::string& state : all_states)
+        if (!seen.count(state))
+            result.missing.push_back(state);
+    result.complete = result.missing.empty();
+    return result;
+}
+
+}  // namespace zoset::model

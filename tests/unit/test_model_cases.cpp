@@ -1,0 +1,139 @@
+#include "model/estimator.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <stdexcept>
+
+using namespace zoset::model;
+
+namespace {
+
+constexpr double kJust = 1e-9;   // V, just past a limit
+
+}  // namespace
+
+// |VT| = 0.45 V < 0.6 V: case 3 up to vdd + |VT|, case 2 up to vdd + 0.6 V
+TEST(ModelCases, CaseTwoPresentBelowTheDiodeVoltage)
+{
+    CaseLimits limits = case_limits(1.8, 0.45);
+    EXPECT_DOUBLE_EQ(limits.half, 0.9);
+    EXPECT_DOUBLE_EQ(limits.case3_top, 2.25);
+    EXPECT_TRUE(limits.has_case2);
+    EXPECT_DOUBLE_EQ(limits.case2_top, 2.4);
+
+    EXPECT_EQ(classify(0.9 - kJust, limits), Case::Case4);
+    EXPECT_EQ(classify(0.9, limits), Case::Case3);
+    EXPECT_EQ(classify(2.25 - kJust, limits), Case::Case3);
+    EXPECT_EQ(classify(2.25, limits), Case::Case2);
+    EXPECT_EQ(classify(2.4 - kJust, limits), Case::Case2);
+    EXPECT_EQ(classify(2.4, limits), Case::Case1);
+    EXPECT_EQ(classify(3.5, limits), Case::Case1);
+}
+
+// |VT| = 0.75 V > 0.6 V: the diode turns on first, case 3 ends at vdd + 0.6 V and
+// there is no case 2 at all
+TEST(ModelCases, CaseTwoAbsentAboveTheDiodeVoltage)
+{
+    CaseLimits limits = case_limits(1.8, 0.75);
+    EXPECT_DOUBLE_EQ(limits.case3_top, 2.4);
+    EXPECT_FALSE(limits.has_case2);
+
+    EXPECT_EQ(classify(0.9 - kJust, limits), Case::Case4);
+    EXPECT_EQ(classify(0.9, limits), Case::Case3);
+    EXPECT_EQ(classify(2.4 - kJust, limits), Case::Case3);
+    EXPECT_EQ(classify(2.4, limits), Case::Case1);
+    EXPECT_EQ(classify(2.55 + kJust, limits), Case::Case1);   // just past vdd + |VT|
+    for (double peak = 0.0; peak < 4.0; peak += 0.01)
+        EXPECT_NE(classify(peak, limits), Case::Case2) << "peak " << peak;
+}
+
+TEST(ModelCases, AtExactlyTheDiodeVoltageThereIsNoCaseTwo)
+{
+    CaseLimits limits = case_limits(1.6, 0.6);
+    EXPECT_FALSE(limits.has_case2);
+    EXPECT_DOUBLE_EQ(limits.case3_top, 2.2);
+    EXPECT_EQ(classify(2.2 - kJust, limits), Case::Case3);
+    EXPECT_EQ(classify(2.2, limits), Case::Case1);
+}
+
+TEST(ModelCases, Names)
+{
+    for (Mode mode : {Mode::Paper, Mode::Converged, Mode::Node})
+        EXPECT_EQ(mode_from_string(to_string(mode)), mode);
+    for (Case kase : {Case::Case1, Case::Case2, Case::Case3, Case::Case4})
+        EXPECT_EQ(from_string<Case>(to_string(kase)), kase);
+    EXPECT_EQ(to_string(Mode::Converged), "converged");
+    EXPECT_EQ(to_string(Case::Case2), "case2");
+    EXPECT_EQ(from_string<Mode>("node"), Mode::Node);
+}
+
+TEST(ModelCases, UnknownModeNameThrows)
+{
+    EXPECT_THROW(mode_from_string("exact"), std::invalid_argument);
+    EXPECT_THROW(from_string<Mode>("Paper"), std::invalid_argument);
+    EXPECT_THROW(mode_from_string(""), std::invalid_argument);
+    EXPECT_THROW(case_from_string("case5"), std::invalid_argument);
+}
+
+// Band from (1 - delta)*qcrit to (1 + 10*delta)*qcrit, cases 3 and 4 only
+TEST(ModelCases, ThresholdBand)
+{
+    const double qcrit = 80, delta = 0.02;   // band 78.4 to 96 fC
+    EXPECT_FALSE(in_threshold_band(78.39, qcrit, delta, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(78.41, qcrit, delta, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(85, qcrit, delta, Case::Case3));
+    EXPECT_TRUE(in_threshold_band(95.99, qcrit, delta, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(96.01, qcrit, delta, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(85, qcrit, delta, Case::Case2));
+    EXPECT_FALSE(in_threshold_band(85, qcrit, delta, Case::Case1));
+    EXPECT_THROW(in_threshold_band(85, 0, delta, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(85, qcrit, -0.01, Case::Case3), std::invalid_argument);
+}
+
+TEST(ModelCases, GateMinimumIndependentOfOrder)
+{
+    std::vector<std::string> states{"A=0,B=0", "A=0,B=1", "A=1,B=0", "A=1,B=1"};
+    std::vector<StateQcrit> found{{"A=0,B=0", 91.5}, {"A=0,B=1", 77.2}, {"A=1,B=0", 80.4}, {"A=1,B=1", 64.9}};
+
+    GateQcrit forward = gate_minimum(found, states);
+    std::vector<StateQcrit> reversed(found.rbegin(), found.rend());
+    GateQcrit backward = gate_minimum(reversed, states);
+    for (const GateQcrit& result : {forward, backward}) {
+        EXPECT_TRUE(result.complete);
+        EXPECT_TRUE(result.missing.empty());
+        EXPECT_DOUBLE_EQ(result.qcrit_fc, 64.9);
+        EXPECT_EQ(result.state, "A=1,B=1");
+    }
+}
+
+// Design review row 7: with the least state left out, the minimum of the rest
+// looks safer and names the wrong state, so the result is marked incomplete
+TEST(ModelCases, GateMinimumWithTheLeastStateMissing)
+{
+    std::vector<std::string> states{"A=0,B=0", "A=0,B=1", "A=1,B=0", "A=1,B=1"};
+    std::vector<StateQcrit> found{{"A=0,B=0", 91.5}, {"A=0,B=1", 77.2}, {"A=1,B=0", 80.4}};
+
+    GateQcrit result = gate_minimum(found, states);
+    EXPECT_FALSE(result.complete);
+    ASSERT_EQ(result.missing.size(), 1u);
+    EXPECT_EQ(result.missing[0], "A=1,B=1");
+    EXPECT_EQ(result.state, "A=0,B=1");   // least of the states found, not the gate's minimum
+}
+
+TEST(ModelCases, GateMinimumRejectsBadInput)
+{
+    std::vector<std::string> states{"A=0", "A=1"};
+    EXPECT_THROW(gate_minimum({}, states), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"A=2", 50}}, states), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"A=0", 50}, {"A=0", 60}}, states), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"A=0", std::nan("")}}, states), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"A=0", 50}}, {"A=0", "A=0"}), std::invalid_argument);
+}
+
+TEST(ModelCases, GateMinimumTieGoesToTheFirstListedState)
+{
+    std::vector<std::string> states{"A=0", "A=1"};
+    EXPECT_EQ(gate_minimum({{"A=1", 50}, {"A=0", 50}}, states).state, "A=0");
+    EXPECT_EQ(gate_minimum({{"A=0", 50}, {"A=1", 50}}, states).state, "A=0");
+}
