@@ -248,12 +248,13 @@ std::string build_body(const CellRun& run, const Options& options)
                 continue;
             double low = 0.5 * combo.bracket_qcrit * 1e-15;
             double high = 2.0 * combo.bracket_qcrit * 1e-15;
+            // Loop vectors are made while no analysis plot exists, so that destroy all keeps them
             body << "let lo = " << number(low) << "\nlet hi = " << number(high) << "\n"
+                 << "let glo = 0\nlet ghi = 0\nlet n = 0\nlet mid = 0\n"
                  << emit_run("$&lo", combo.load_ff, combo.tau_alpha_ps, combo.tau_beta_ps, state.output_level, output, vdd)
-                 << "let glo = 0\nif uext ge " << half << "\nlet glo = 1\nend\ndestroy all\n"
+                 << "if uext ge " << half << "\nlet glo = 1\nend\ndestroy all\n"
                  << emit_run("$&hi", combo.load_ff, combo.tau_alpha_ps, combo.tau_beta_ps, state.output_level, output, vdd)
-                 << "let ghi = 0\nif uext ge " << half << "\nlet ghi = 1\nend\ndestroy all\n"
-                 << "let n = 0\n"
+                 << "if uext ge " << half << "\nlet ghi = 1\nend\ndestroy all\n"
                  << "if glo eq 0\nif ghi eq 1\n"
                  << "while n lt " << qcrit_steps << "\n"
                  << "if hi - lo le " << number(qcrit_width_fc * 1e-15) << "\nbreak\nend\n"
@@ -273,7 +274,7 @@ std::string build_body(const CellRun& run, const Options& options)
             double low = combo.bracket_qcrit * 1e-15;
             double high = 8.0 * combo.bracket_qcrit * 1e-15;
             body << "let lo = " << number(low) << "\nlet hi = " << number(high) << "\n"
-                 << "let n = 0\nlet found = 0\n"
+                 << "let n = 0\nlet found = 0\nlet mid = 0\n"
                  << "while n lt " << case2_steps << "\n"
                  << "let mid = sqrt(lo * hi)\n"
                  << emit_run("$&mid", point.load_ff, point.tau_alpha_ps, point.tau_beta_ps, state.output_level, output, vdd)
@@ -376,7 +377,8 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
         const std::string& state = run.data.states[s].state;
 
         // table rows, played back as written: the paper's pulse shape and one drawn grid combination
-        std::vector<std::array<double, 3>> table_combos = {{grid.loads_ff[2], 150.0, 50.0}};
+        std::vector<std::array<double, 3>> table_combos;
+        table_combos.push_back({grid.loads_ff[2], 150.0, 50.0});
         table_combos.push_back({grid.loads_ff[draw.index(grid.loads_ff.size())],
                                 grid.tau_alpha_ps[draw.index(grid.tau_alpha_ps.size())],
                                 grid.tau_beta_ps[draw.index(grid.tau_beta_ps.size())]});
@@ -386,9 +388,9 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
             for (const auto& row : run.table.rows) {
                 if (row.state != state || row.load_ff != load || row.tau_alpha_ps != ta || row.tau_beta_ps != tb)
                     continue;
-                run.combos[combo_id].model_qcrit = row.qcrit_fc;
                 if (row.kase == "refused")
                     continue;
+                run.combos[combo_id].model_qcrit = row.qcrit_fc;
                 Point point;
                 point.state = s;
                 point.combo = combo_id;
@@ -448,7 +450,8 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
         }
 
         // estimates at unseen points: the paper's stimulus, and drawn loads and pulse shapes
-        std::vector<std::array<double, 3>> unseen = {{3.0 * drive, 150.0, 50.0}};
+        std::vector<std::array<double, 3>> unseen;
+        unseen.push_back({3.0 * drive, 150.0, 50.0});
         for (int k = 0; k < 2; ++k)
             unseen.push_back({draw.log_between(grid.loads_ff.front(), grid.loads_ff.back()), draw.log_between(10, 300),
                               draw.log_between(10, 300)});
