@@ -1,0 +1,789 @@
+#include "table/table.hpp"
+
+#include "common/units.hpp"
+
+#include <algorithm>
+#include <array>
+#include <charconv>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <optional>
+#include <sstream>
+
+namespace zoset::table {
+
+namespace {
+
+constexpr double nan = std::numeric_limits<double>::quiet_NaN();
+
+const char* const units_text = "load fF, q fC, tau ps, t ps, qcrit fC";
+const char* const column_line =
+    "cell,state,output_level,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,case,glitch,"
+    "t1_ps,t2_ps,pw_ps,qcrit_fC,mode,extrapolated";
+constexpr std::size_t column_count = 15;
+const std::string extrapolated_mark = " (extrapolated)";
+const std::size_t mark_length = extrapolated_mark.size();
+const std::array<const char*, 10> header_keys = {
+    "generator", "cell",        "netlist sha256", "corner", "process",
+    "vdd",       "temperature", "extrapolated",   "units",  "delta"};
+const char* const estimate_hint = ", so use `zoset estimate` for this point";
+
+const std::vector<double> load_series = {1, 2, 5, 10, 20, 50};
+const std::vector<double> charge_series = {10, 15, 22, 33, 47, 68, 100,
+                                           150, 220, 330, 470, 680, 1000};
+const std::vector<double> tau_series = {10, 20, 50, 80, 100, 150, 200, 300};
+
+bool ends_with(const std::string& text, const std::string& end)
+{
+    return text.size() >= end.size() && text.compare(text.size() - end.size(), end.size(), end) == 0;
+}
+
+std::string format_number(double value)
+{
+    if (std::isnan(value))
+        return "";
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string case_name(model::Case kase)
+{
+    switch (kase) {
+    case model::Case::Case1: return "case1";
+    case model::Case::Case2: return "case2";
+    case model::Case::Case3: return "case3";
+    case model::Case::Case4: return "case4";
+    }
+    throw TableError("unknown model case");
+}
+
+bool is_mode_name(const std::string& name)
+{
+    for (auto mode : {model::Mode::Paper, model::Mode::Converged, model::Mode::Node})
+        if (model::to_string(mode) == name)
+            return true;
+    return false;
+}
+
+bool is_case_name(const std::string& name)
+{
+    return name == "case1" || name == "case2" || name == "case3" || name == "case4";
+}
+
+void check_axis(const std::vector<double>& axis, const char* name, bool positive)
+{
+    if (axis.empty())
+        throw TableError(std::string("grid axis ") + name + " is empty");
+    for (std::size_t i = 0; i < axis.size(); ++i) {
+        if (!std::isfinite(axis[i]) || axis[i] < 0 || (positive && axis[i] == 0))
+            throw TableError(std::string("grid axis ") + name + " holds " + format_number(axis[i]));
+        if (i > 0 && axis[i] <= axis[i - 1])
+            throw TableError(std::string("grid axis ") + name + " is not strictly increasing");
+    }
+}
+
+bool single_line(const std::string& text)
+{
+    return text.find_first_of("\n\r") == std::string::npos;
+}
+
+// Row rules shared by the writer and the reader
+std::string row_fault(const Row& row)
+{
+    if (row.cell.empty() || row.state.empty())
+        return "empty cell or state";
+    if (!single_line(row.cell) || !single_line(row.state))
+        return "a line break in its cell or state";
+    if (row.output_level != 0 && row.output_level != 1)
+        return "output level " + std::to_string(row.output_level);
+    if (!std::isfinite(row.load_ff) || row.load_ff < 0)
+        return "load " + format_number(row.load_ff);
+    for (double value : {row.q_fc, row.tau_alpha_ps, row.tau_beta_ps})
+        if (!std::isfinite(value) || value <= 0)
+            return "charge or tau " + format_number(value);
+    if (!is_mode_name(row.mode))
+        return "mode '" + row.mode + "'";
+
+    bool has_crossings = !std::isnan(row.t1_ps) || !std::isnan(row.t2_ps);
+    bool has_width = !std::isnan(row.pw_ps);
+    for (double value : {row.t1_ps, row.t2_ps, row.pw_ps, row.qcrit_fc})
+        if (std::isinf(value))
+            return "an infinite figure";
+
+    if (row.kase == "refused") {
+        if (has_crossings || has_width || !std::isnan(row.qcrit_fc) || row.glitch)
+            return "a refused point with figures";
+        return "";
+    }
+    if (!(row.qcrit_fc > 0))
+        return "no Qcrit";
+    if (row.kase == "threshold") {
+        if (has_crossings || has_width)
+            return "a threshold point with a width";
+        return "";
+    }
+    if (!is_case_name(row.kase))
+        return "case '" + row.kase + "'";
+    if (!has_width || row.pw_ps < 0)
+        return "no width";
+    if (row.glitch && (std::isnan(row.t1_ps) || std::isnan(row.t2_ps)))
+        return "a glitch without crossings";
+    if (!row.glitch && (has_crossings || row.pw_ps != 0))
+        return "crossings or a width without a glitch";
+    return "";
+}
+
+// Minimal RFC 4180 quoting, because state names hold commas (A=0,B=1)
+std::string quote(const std::string& field)
+{
+    if (field.find_first_of(",\"\n\r") == std::string::npos)
+        return field;
+    std::string text = "\"";
+    for (char c : field) {
+        if (c == '"')
+            text += '"';
+        text += c;
+    }
+    return text + "\"";
+}
+
+bool split_fields(const std::string& line, std::vector<std::string>& fields)
+{
+    fields.clear();
+    std::size_t i = 0;
+    while (true) {
+        std::string field;
+        if (i < line.size() && line[i] == '"') {
+            ++i;
+            while (true) {
+                if (i >= line.size())
+                    return false;
+                if (line[i] == '"') {
+                    if (i + 1 < line.size() && line[i + 1] == '"') {
+                        field += '"';
+                        i += 2;
+                        continue;
+                    }
+                    ++i;
+                    break;
+                }
+                field += line[i++];
+            }
+            if (i < line.size() && line[i] != ',')
+                return false;
+        } else {
+            while (i < line.size() && line[i] != ',') {
+                if (line[i] == '"')
+                    return false;
+                field += line[i++];
+            }
+        }
+        fields.push_back(field);
+        if (i >= line.size())
+            return true;
+        ++i;
+    }
+}
+
+bool parse_number(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
+    return error == std::errc() && end == text.data() + text.size() && std::isfinite(value);
+}
+
+// An empty field is a missing figure
+bool parse_optional(const std::string& text, double& value)
+{
+    if (text.empty()) {
+        value = nan;
+        return true;
+    }
+    return parse_number(text, value);
+}
+
+std::string temperature_tag(double temp_c)
+{
+    if (!std::isfinite(temp_c))
+        throw TableError("temperature is not a number");
+    std::string magnitude = format_number(std::fabs(temp_c));
+    if (magnitude.find_first_of("e") != std::string::npos)
+        throw TableError("temperature " + format_number(temp_c) + " C has no folder name");
+    std::size_t point = magnitude.find('.');
+    std::string whole = magnitude.substr(0, point);
+    std::string fraction = point == std::string::npos ? "" : "p" + magnitude.substr(point + 1);
+    std::size_t width = temp_c < 0 ? 2 : 3;
+    if (whole.size() < width)
+        whole.insert(0, width - whole.size(), '0');
+    return (temp_c < 0 ? "n" : "") + whole + fraction + "C";
+}
+
+}  // namespace
+
+int drive_of(const std::string& cell)
+{
+    std::size_t underscore = cell.rfind('_');
+    if (underscore == std::string::npos || underscore == 0 || underscore + 1 == cell.size())
+        throw TableError("cell name '" + cell + "' has no drive suffix");
+    std::string suffix = cell.substr(underscore + 1);
+    if (suffix.size() > 3 || suffix.front() == '0' ||
+        !std::all_of(suffix.begin(), suffix.end(), [](char c) { return c >= '0' && c <= '9'; }))
+        throw TableError("cell name '" + cell + "' has no drive suffix");
+    return std::stoi(suffix);
+}
+
+Grid default_grid(int drive)
+{
+    if (drive < 1)
+        throw TableError("drive " + std::to_string(drive) + " is not a positive integer");
+    Grid grid;
+    for (double load : load_series)
+        grid.loads_ff.push_back(drive * load);
+    for (double charge : charge_series)
+        grid.charges_fc.push_back(drive * charge);
+    grid.tau_alpha_ps = tau_series;
+    grid.tau_beta_ps = tau_series;
+    return grid;
+}
+
+Grid sample_grid(int drive)
+{
+    if (drive < 1)
+        throw TableError("drive " + std::to_string(drive) + " is not a positive integer");
+    Grid grid;
+    for (double load : {1.0, 5.0, 20.0})
+        grid.loads_ff.push_back(drive * load);
+    for (double charge : charge_series)
+        grid.charges_fc.push_back(drive * charge);
+    grid.tau_alpha_ps = {50, 150, 300};
+    grid.tau_beta_ps = {50, 150, 300};
+    return grid;
+}
+
+Table build(const model::CellData& cell, const Grid& grid, const Build& options)
+{
+    if (!(options.delta > 0 && options.delta <= 0.05))
+        throw TableError("Qcrit accuracy delta " + format_number(options.delta) +
+                         " is outside (0, 0.05]");
+    check_axis(grid.loads_ff, "load", false);
+    check_axis(grid.charges_fc, "charge", true);
+    check_axis(grid.tau_alpha_ps, "tau_alpha", true);
+    check_axis(grid.tau_beta_ps, "tau_beta", true);
+
+    // Named states must exist
+    std::set<std::string> known;
+    for (const auto& state : cell.states)
+        if (!known.insert(state.state).second)
+            throw TableError(cell.cell + " holds state " + state.state + " twice");
+    for (const auto& name : options.left_out)
+        if (!known.count(name))
+            throw TableError("left-out state " + name + " is not a state of " + cell.cell);
+    for (const auto& [name, mode] : options.mode_per_state) {
+        if (!known.count(name))
+            throw TableError("state " + name + " given a mode is not a state of " + cell.cell);
+        if (options.left_out.count(name))
+            throw TableError("state " + name + " is both left out and given a mode");
+    }
+    if (options.left_out.size() == known.size())
+        throw TableError("every state of " + cell.cell + " is left out");
+
+    Table table;
+    Header& header = table.header;
+    header.generator = options.generator;
+    header.cell = cell.cell;
+    header.netlist_sha256 = cell.netlist_sha256;
+    header.corner = cell.corner;
+    header.process = cell.process;
+    header.vdd = cell.vdd;
+    header.temp_c = cell.temp_c;
+    header.extrapolated = cell.extrapolated;
+    header.delta = options.delta;
+
+    for (const auto& state : cell.states) {
+        if (options.left_out.count(state.state))
+            continue;
+        auto named = options.mode_per_state.find(state.state);
+        model::Mode mode =
+            named == options.mode_per_state.end() ? model::Mode::Converged : named->second;
+        std::string mode_name = model::to_string(mode);
+        header.mode_per_state[state.state] = mode_name;
+
+        for (double load : grid.loads_ff) {
+            std::string where = cell.cell + " " + state.state + " at " + format_number(load) + " fF";
+            model::Node node;
+            std::optional<model::StackFit> fit;
+            try {
+                node = model::make_node(state, cell.vdd, load);
+                if (mode != model::Mode::Node)
+                    fit = model::fit_stack(node);
+            } catch (const std::exception& error) {
+                throw TableError(where + ": " + error.what());
+            }
+
+            for (double tau_alpha : grid.tau_alpha_ps) {
+                for (double tau_beta : grid.tau_beta_ps) {
+                    std::string at = where + ", tau " + format_number(tau_alpha) + "/" +
+                                     format_number(tau_beta) + " ps";
+                    double qcrit = 0;
+                    try {
+                        qcrit = fit ? model::qcrit(node, *fit, tau_alpha, tau_beta, mode)
+                                    : model::qcrit(node, tau_alpha, tau_beta, mode);
+                    } catch (const std::exception& error) {
+                        throw TableError(at + ": no Qcrit: " + error.what());
+                    }
+                    if (!std::isfinite(qcrit) || qcrit <= 0)
+                        throw TableError(at + ": Qcrit " + format_number(qcrit) + " fC");
+
+                    for (double q : grid.charges_fc) {
+                        Row row;
+                        row.cell = cell.cell;
+                        row.state = state.state;
+                        row.output_level = state.output_level;
+                        row.load_ff = load;
+                        row.q_fc = q;
+                        row.tau_alpha_ps = tau_alpha;
+                        row.tau_beta_ps = tau_beta;
+                        row.mode = mode_name;
+
+                        model::Strike strike{q, tau_alpha, tau_beta};
+                        model::Estimate estimate;
+                        try {
+                            estimate = fit ? model::estimate(node, *fit, strike, mode)
+                                           : model::estimate(node, strike, mode);
+                        } catch (const model::PeakOutsideTable&) {
+                            row.kase = "refused";
+                            row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = nan;
+                            table.rows.push_back(row);
+                            continue;
+                        } catch (const std::exception& error) {
+                            throw TableError(at + ", " + format_number(q) + " fC: " + error.what());
+                        }
+
+                        row.glitch = estimate.glitch;
+                        row.qcrit_fc = qcrit;
+                        if (model::in_threshold_band(q, qcrit, options.delta, estimate.kase)) {
+                            row.kase = "threshold";
+                            row.t1_ps = row.t2_ps = row.pw_ps = nan;
+                        } else {
+                            row.kase = case_name(estimate.kase);
+                            row.t1_ps = estimate.glitch ? estimate.t1_ps : nan;
+                            row.t2_ps = estimate.glitch ? estimate.t2_ps : nan;
+                            row.pw_ps = estimate.pw_ps;
+                        }
+
+                        std::string fault = row_fault(row);
+                        if (!fault.empty())
+                            throw TableError(at + ", " + format_number(q) + " fC: the model gave " +
+                                             fault);
+                        table.rows.push_back(row);
+                    }
+                }
+            }
+        }
+    }
+    return table;
+}
+
+std::filesystem::path table_path(const std::filesystem::path& root, const std::string& corner,
+                                 double temp_c, const std::string& cell)
+{
+    if (corner.empty() || cell.empty())
+        throw TableError("table path needs a corner and a cell");
+    return root / (corner + "_" + temperature_tag(temp_c)) / (cell + ".seu.csv");
+}
+
+void write_csv(const std::filesystem::path& path, const Table& table)
+{
+    const Header& header = table.header;
+    if (header.generator.empty() || header.cell.empty() || header.netlist_sha256.empty() ||
+        header.corner.empty())
+        throw TableError(path.string() + ": table without a generator, cell, netlist hash or corner");
+    for (const auto& text : {header.generator, header.cell, header.netlist_sha256, header.corner,
+                             header.process})
+        if (!single_line(text))
+            throw TableError(path.string() + ": header text with a line break");
+    for (const auto& [state, mode] : header.mode_per_state)
+        if (!single_line(state) || state.empty())
+            throw TableError(path.string() + ": state name '" + state + "' in the header");
+    if (table.rows.empty())
+        throw TableError(path.string() + ": table without rows");
+    for (const auto& row : table.rows) {
+        std::string fault = row_fault(row);
+        if (fault.empty() && row.cell != header.cell)
+            fault = "cell " + row.cell;
+        if (fault.empty()) {
+            auto mode = header.mode_per_state.find(row.state);
+            if (mode == header.mode_per_state.end() || mode->second != row.mode)
+                fault = "a mode that the header does not give";
+        }
+        if (!fault.empty())
+            throw TableError(path.string() + ": row " + row.state + " " + format_number(row.q_fc) +
+                             " fC has " + fault);
+    }
+
+    // Every line of an extrapolated table carries the word
+    std::string mark = header.extrapolated ? extrapolated_mark : "";
+    std::ostringstream out;
+    out << "# generator: " << header.generator << mark << "\n";
+    out << "# cell: " << header.cell << mark << "\n";
+    out << "# netlist sha256: " << header.netlist_sha256 << mark << "\n";
+    out << "# corner: " << header.corner << mark << "\n";
+    out << "# process: " << header.process << mark << "\n";
+    out << "# vdd: " << format_number(header.vdd) << " V" << mark << "\n";
+    out << "# temperature: " << format_number(header.temp_c) << " C" << mark << "\n";
+    out << "# extrapolated: " << (header.extrapolated ? "yes" : "no") << mark << "\n";
+    out << "# units: " << units_text << mark << "\n";
+    out << "# delta: " << format_number(header.delta) << mark << "\n";
+    for (const auto& [state, mode] : header.mode_per_state)
+        out << "# mode: " << state << " " << mode << mark << "\n";
+    out << column_line << "\n";
+
+    std::string extrapolated = header.extrapolated ? "extrapolated" : "";
+    for (const auto& row : table.rows) {
+        bool refused = row.kase == "refused";
+        out << quote(row.cell) << ',' << quote(row.state) << ',' << row.output_level << ','
+            << format_number(row.load_ff) << ',' << format_number(row.q_fc) << ','
+            << format_number(row.tau_alpha_ps) << ',' << format_number(row.tau_beta_ps) << ','
+            << row.kase << ',' << (refused ? "" : row.glitch ? "1" : "0") << ','
+            << format_number(row.t1_ps) << ',' << format_number(row.t2_ps) << ','
+            << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ',' << row.mode
+            << ',' << extrapolated << "\n";
+    }
+
+    // Written beside the target and renamed, so a failed run leaves no partial table
+    if (path.has_parent_path())
+        std::filesystem::create_directories(path.parent_path());
+    std::filesystem::path partial = path;
+    partial += ".partial";
+    {
+        std::ofstream file(partial, std::ios::binary | std::ios::trunc);
+        if (!file)
+            throw TableError(partial.string() + ": cannot open for writing");
+        file << out.str();
+        file.close();
+        if (!file)
+            throw TableError(partial.string() + ": write failed");
+    }
+    std::filesystem::rename(partial, path);
+}
+
+Table read_csv(const std::filesystem::path& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    if (!file)
+        throw TableError(path.string() + ": cannot open");
+
+    Table table;
+    Header& header = table.header;
+    std::map<std::string, std::string> values;
+    std::string line;
+    int line_number = 0;
+    bool columns_seen = false;
+    auto fail = [&](const std::string& what) {
+        throw TableError(path.string() + ":" + std::to_string(line_number) + ": " + what);
+    };
+
+    // Header
+    std::vector<bool> marks;
+    while (std::getline(file, line)) {
+        ++line_number;
+        if (line.empty() || line[0] != '#') {
+            if (line != column_line)
+                fail("expected the column line, got '" + line + "'");
+            columns_seen = true;
+            break;
+        }
+        bool marked = ends_with(line, extrapolated_mark);
+        marks.push_back(marked);
+        std::string body = marked ? line.substr(0, line.size() - mark_length) : line;
+        std::size_t colon = body.find(": ");
+        if (body.compare(0, 2, "# ") != 0 || colon == std::string::npos || colon < 2)
+            fail("garbled header line '" + line + "'");
+        std::string key = body.substr(2, colon - 2);
+        std::string value = body.substr(colon + 2);
+        if (key == "mode") {
+            std::size_t space = value.rfind(' ');
+            if (space == std::string::npos || space == 0 || !is_mode_name(value.substr(space + 1)))
+                fail("garbled mode line '" + line + "'");
+            if (!header.mode_per_state.emplace(value.substr(0, space), value.substr(space + 1))
+                     .second)
+                fail("state " + value.substr(0, space) + " given a mode twice");
+            continue;
+        }
+        if (!std::count(header_keys.begin(), header_keys.end(), key))
+            fail("unknown header key '" + key + "'");
+        if (!values.emplace(key, value).second)
+            fail("header key '" + key + "' given twice");
+    }
+    if (!columns_seen)
+        fail("no column line");
+    for (const char* key : header_keys)
+        if (!values.count(key))
+            fail(std::string("header has no ") + key + " line");
+
+    // Extrapolated flag, and its mark on every header line
+    if (values["extrapolated"] == "yes")
+        header.extrapolated = true;
+    else if (values["extrapolated"] == "no")
+        header.extrapolated = false;
+    else
+        fail("garbled extrapolated flag '" + values["extrapolated"] + "'");
+    if (std::count(marks.begin(), marks.end(), !header.extrapolated) != 0)
+        fail("the extrapolated mark is not on exactly the header lines of an extrapolated table");
+
+    if (values["units"] != units_text)
+        fail("unit line '" + values["units"] + "' is not '" + units_text + "'");
+    header.generator = values["generator"];
+    header.cell = values["cell"];
+    header.netlist_sha256 = values["netlist sha256"];
+    header.corner = values["corner"];
+    header.process = values["process"];
+    if (header.generator.empty() || header.cell.empty() || header.netlist_sha256.empty() ||
+        header.corner.empty())
+        fail("header without a generator, cell, netlist hash or corner");
+    try {
+        header.vdd = parse_quantity(values["vdd"], Dimension::Voltage);
+        header.temp_c = parse_quantity(values["temperature"], Dimension::Temperature);
+    } catch (const UnitError& error) {
+        fail(error.what());
+    }
+    if (!parse_number(values["delta"], header.delta) || !(header.delta > 0 && header.delta <= 0.05))
+        fail("garbled delta '" + values["delta"] + "'");
+    if (header.mode_per_state.empty())
+        fail("header gives no state a mode");
+
+    // Rows
+    const std::string extrapolated = header.extrapolated ? "extrapolated" : "";
+    std::vector<std::string> fields;
+    while (std::getline(file, line)) {
+        ++line_number;
+        if (!split_fields(line, fields) || fields.size() != column_count)
+            fail("garbled row '" + line + "'");
+        Row row;
+        row.cell = fields[0];
+        row.state = fields[1];
+        if (fields[2] == "0" || fields[2] == "1")
+            row.output_level = fields[2] == "1";
+        else
+            fail("garbled output level '" + fields[2] + "'");
+        if (!parse_number(fields[3], row.load_ff) || !parse_number(fields[4], row.q_fc) ||
+            !parse_number(fields[5], row.tau_alpha_ps) || !parse_number(fields[6], row.tau_beta_ps))
+            fail("garbled grid point in '" + line + "'");
+        row.kase = fields[7];
+        if (row.kase == "refused" && fields[8].empty())
+            row.glitch = false;
+        else if (row.kase != "refused" && (fields[8] == "0" || fields[8] == "1"))
+            row.glitch = fields[8] == "1";
+        else
+            fail("garbled glitch flag in '" + line + "'");
+        if (!parse_optional(fields[9], row.t1_ps) || !parse_optional(fields[10], row.t2_ps) ||
+            !parse_optional(fields[11], row.pw_ps) || !parse_optional(fields[12], row.qcrit_fc))
+            fail("garbled figure in '" + line + "'");
+        row.mode = fields[13];
+        if (fields[14] != extrapolated)
+            fail("extrapolated column does not match the header in '" + line + "'");
+
+        std::string fault = row_fault(row);
+        if (!fault.empty())
+            fail("row has " + fault);
+        if (row.cell != header.cell)
+            fail("row of cell " + row.cell + " in the table of " + header.cell);
+        auto mode = header.mode_per_state.find(row.state);
+        if (mode == header.mode_per_state.end() || mode->second != row.mode)
+            fail("row of state " + row.state + " in mode " + row.mode +
+                 ", which the header does not give");
+        table.rows.push_back(row);
+    }
+    if (table.rows.empty())
+        fail("table has no rows");
+    return table;
+}
+
+namespace {
+
+struct Span {
+    std::size_t lower = 0, upper = 0;
+    double t = 0;
+};
+
+std::vector<double> axis_of(const std::vector<const Row*>& rows, double Row::*field)
+{
+    std::vector<double> axis;
+    for (const Row* row : rows)
+        axis.push_back(row->*field);
+    std::sort(axis.begin(), axis.end());
+    axis.erase(std::unique(axis.begin(), axis.end()), axis.end());
+    return axis;
+}
+
+// Interval around value, with t on a log scale when asked; false outside the axis
+bool locate(const std::vector<double>& axis, double value, bool logarithmic, Span& span)
+{
+    if (!(value >= axis.front() && value <= axis.back()))
+        return false;
+    if (axis.size() == 1) {
+        span = {0, 0, 0};
+        return true;
+    }
+    std::size_t upper = std::upper_bound(axis.begin(), axis.end(), value) - axis.begin();
+    if (upper == axis.size())
+        upper = axis.size() - 1;
+    span.lower = upper - 1;
+    span.upper = upper;
+    double low = axis[span.lower], high = axis[span.upper];
+    if (value == low)
+        span.t = 0;
+    else if (value == high)
+        span.t = 1;
+    else if (logarithmic)
+        span.t = (std::log(value) - std::log(low)) / (std::log(high) - std::log(low));
+    else
+        span.t = (value - low) / (high - low);
+    return true;
+}
+
+std::string range_text(const std::vector<double>& axis, const char* unit)
+{
+    return format_number(axis.front()) + " to " + format_number(axis.back()) + " " + unit;
+}
+
+}  // namespace
+
+Lookup lookup(const Table& table, const std::string& state, double load_ff, double q_fc,
+              double tau_alpha_ps, double tau_beta_ps)
+{
+    auto refuse = [&](const std::string& why) {
+        Lookup refusal;
+        refusal.reason = why + estimate_hint;
+        return refusal;
+    };
+
+    std::vector<const Row*> rows;
+    for (const auto& row : table.rows)
+        if (row.state == state)
+            rows.push_back(&row);
+    if (rows.empty())
+        return refuse("the table of " + table.header.cell + " holds no state " + state);
+
+    // Axes and the full grid
+    const std::array<std::vector<double>, 4> axes = {
+        axis_of(rows, &Row::load_ff), axis_of(rows, &Row::q_fc),
+        axis_of(rows, &Row::tau_alpha_ps), axis_of(rows, &Row::tau_beta_ps)};
+    const std::array<double Row::*, 4> fields = {&Row::load_ff, &Row::q_fc, &Row::tau_alpha_ps,
+                                                 &Row::tau_beta_ps};
+    std::array<std::size_t, 4> stride;
+    stride[3] = 1;
+    for (int axis = 2; axis >= 0; --axis)
+        stride[axis] = stride[axis + 1] * axes[axis + 1].size();
+    std::vector<const Row*> grid(stride[0] * axes[0].size(), nullptr);
+    for (const Row* row : rows) {
+        std::size_t index = 0;
+        for (int axis = 0; axis < 4; ++axis)
+            index += stride[axis] * (std::lower_bound(axes[axis].begin(), axes[axis].end(),
+                                                      row->*fields[axis]) -
+                                     axes[axis].begin());
+        if (grid[index])
+            return refuse("the table of state " + state + " holds a grid point twice");
+        grid[index] = row;
+    }
+    if (rows.size() != grid.size())
+        return refuse("the table of state " + state + " is not a full grid");
+
+    // Position on each axis
+    const std::array<double, 4> point = {load_ff, q_fc, tau_alpha_ps, tau_beta_ps};
+    const std::array<const char*, 4> names = {"load", "charge", "tau_alpha", "tau_beta"};
+    const std::array<const char*, 4> units = {"fF", "fC", "ps", "ps"};
+    std::array<Span, 4> spans;
+    std::array<bool, 4> inside;
+    for (int axis = 0; axis < 4; ++axis) {
+        if (!std::isfinite(point[axis]))
+            return refuse(std::string(names[axis]) + " is not a number");
+        inside[axis] = locate(axes[axis], point[axis], axis == 1, spans[axis]);
+    }
+    auto outside = [&](int axis) {
+        return std::string(names[axis]) + " " + format_number(point[axis]) + " " + units[axis] +
+               " is outside the grid (" + range_text(axes[axis], units[axis]) +
+               "), which is never extrapolated";
+    };
+    for (int axis : {0, 2, 3})
+        if (!inside[axis])
+            return refuse(outside(axis));
+
+    // Qcrit over load and taus, from any row of each corner that has one. It
+    // does not depend on the charge, so it is given even where the width is refused.
+    Lookup result;
+    result.qcrit_fc = 0;
+    for (int mask = 0; mask < 8; ++mask) {
+        double weight = 1;
+        std::size_t index = 0;
+        const std::array<int, 3> qcrit_axes = {0, 2, 3};
+        for (int bit = 0; bit < 3; ++bit) {
+            int axis = qcrit_axes[bit];
+            bool upper = mask & (1 << bit);
+            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
+            index += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
+        }
+        if (weight == 0)
+            continue;
+        double corner_qcrit = nan;
+        for (std::size_t charge = 0; charge < axes[1].size() && std::isnan(corner_qcrit); ++charge)
+            corner_qcrit = grid[index + stride[1] * charge]->qcrit_fc;
+        result.qcrit_fc += weight * corner_qcrit;
+    }
+    auto refuse_width = [&](const std::string& why) {
+        Lookup refusal = refuse(why);
+        refusal.qcrit_fc = result.qcrit_fc;
+        return refusal;
+    };
+    if (!inside[1])
+        return refuse_width(outside(1));
+
+    // Corners of nonzero weight, so a point on a node or face uses only that node or face
+    struct Corner {
+        const Row* row;
+        double weight;
+    };
+    std::vector<Corner> corners;
+    for (int mask = 0; mask < 16; ++mask) {
+        double weight = 1;
+        std::size_t index = 0;
+        for (int axis = 0; axis < 4; ++axis) {
+            bool upper = mask & (1 << axis);
+            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
+            index += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
+        }
+        if (weight != 0)
+            corners.push_back({grid[index], weight});
+    }
+
+    // Every corner on one side of the threshold band
+    for (const auto& corner : corners) {
+        const Row& row = *corner.row;
+        std::string at = " at " + format_number(row.load_ff) + " fF, " + format_number(row.q_fc) +
+                         " fC, tau " + format_number(row.tau_alpha_ps) + "/" +
+                         format_number(row.tau_beta_ps) + " ps";
+        if (row.kase == "refused")
+            return refuse_width("the grid cell holds a refused point" + at +
+                                " (peak outside the stack table)");
+        if (row.kase == "threshold")
+            return refuse_width("the grid cell reaches into the threshold band" + at +
+                                " (Qcrit " + format_number(row.qcrit_fc) + " fC)");
+        if (row.glitch != corners.front().row->glitch)
+            return refuse_width("the grid cell spans Qcrit (glitch at some corners, none at others)");
+    }
+
+    result.ok = true;
+    result.pw_ps = result.t1_ps = result.t2_ps = 0;
+    for (const auto& corner : corners) {
+        result.pw_ps += corner.weight * corner.row->pw_ps;
+        result.t1_ps += corner.weight * corner.row->t1_ps;
+        result.t2_ps += corner.weight * corner.row->t2_ps;
+    }
+    result.glitch = corners.front().row->glitch;
+    return result;
+}
+
+}  // namespace zoset::table

@@ -1,0 +1,94 @@
+// SEU tables of pulse width and critical charge, and lookup in them
+#pragma once
+
+#include "model/estimator.hpp"
+#include "model/state_data.hpp"
+
+#include <filesystem>
+#include <limits>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace zoset::table {
+
+struct TableError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Drive strength from the name suffix (zs_inv_8 -> 8)
+int drive_of(const std::string& cell);
+
+// Units: fF, fC, ps
+struct Grid {
+    std::vector<double> loads_ff, charges_fc, tau_alpha_ps, tau_beta_ps;
+};
+
+Grid default_grid(int drive);
+Grid sample_grid(int drive);
+
+// The case is case1 to case4, "threshold" or "refused". A threshold row has a
+// Qcrit and a glitch flag but no t1, t2 or width. A refused row is a point
+// whose peak leaves the stack table, and it has no figures at all. Missing
+// figures are NaN.
+struct Row {
+    std::string cell, state;
+    int output_level = 0;
+    double load_ff = 0, q_fc = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
+    std::string kase;
+    bool glitch = false;
+    double t1_ps = 0, t2_ps = 0, pw_ps = 0;
+    double qcrit_fc = 0;
+    std::string mode;
+};
+
+struct Header {
+    std::string generator, cell, netlist_sha256, corner, process;
+    double vdd = 0, temp_c = 0;
+    bool extrapolated = false;
+    double delta = 0;
+    std::map<std::string, std::string> mode_per_state;
+};
+
+struct Table {
+    Header header;
+    std::vector<Row> rows;
+};
+
+// Every state of the cell that is not left out gets its own mode (converged
+// unless named). delta is the project Qcrit accuracy, a fraction.
+struct Build {
+    double delta = 0;
+    std::map<std::string, model::Mode> mode_per_state;
+    std::set<std::string> left_out;
+    std::string generator;
+};
+
+Table build(const model::CellData& cell, const Grid& grid, const Build& options);
+
+// root/CORNER_TEMP/CELL.seu.csv, e.g. tt_025C, ff_n40C, tt_037p5C
+std::filesystem::path table_path(const std::filesystem::path& root, const std::string& corner,
+                                 double temp_c, const std::string& cell);
+
+void write_csv(const std::filesystem::path& path, const Table& table);
+Table read_csv(const std::filesystem::path& path);
+
+// ok tells whether the width, crossings and glitch flag hold. When it is false
+// they are NaN and the reason names the cause. Qcrit is given wherever the load
+// and tau axes hold the point, because it does not depend on the charge.
+struct Lookup {
+    bool ok = false;
+    std::string reason;
+    double pw_ps = std::numeric_limits<double>::quiet_NaN();
+    double t1_ps = std::numeric_limits<double>::quiet_NaN();
+    double t2_ps = std::numeric_limits<double>::quiet_NaN();
+    double qcrit_fc = std::numeric_limits<double>::quiet_NaN();
+    bool glitch = false;
+};
+
+Lookup lookup(const Table& table, const std::string& state, double load_ff, double q_fc,
+              double tau_alpha_ps, double tau_beta_ps);
+
+}  // namespace zoset::table

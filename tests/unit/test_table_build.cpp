@@ -1,0 +1,194 @@
+#include "table/table.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <tuple>
+
+using namespace zoset;
+using namespace zoset::table;
+
+namespace {
+
+// Smooth stand-in for the zs_inv_1 stack tables: a restoring device with a
+// soft knee, a soft junction clamp 0.6 V past each rail and the opposing
+// device turning on at 0.7 V past it. Currents in mA, positive out of the node.
+double restoring(double u)
+{
+    return 0.3 * std::tanh(u / 0.35) * (1 + 0.1 * std::fabs(u));
+}
+
+double clamp(double beyond_rail)
+{
+    double diode = std::max(0.0, beyond_rail - 0.6);
+    double device = std::max(0.0, beyond_rail - 0.7);
+    return 2.0 * diode + 0.5 * device * device;
+}
+
+model::CellData two_state_cell()
+{
+    const double vdd = 1.8;
+    model::CellData cell;
+    cell.cell = "zs_inv_1";
+    cell.corner = "tt";
+    cell.process = "tt";
+    cell.vdd = vdd;
+    cell.temp_c = 25;
+    cell.netlist_sha256 = std::string(64, '0');
+    for (int level : {1, 0}) {
+        model::StateData state;
+        state.state = level ? "A=0" : "A=1";
+        state.output_level = level;
+        state.cd_ff = 1.2;
+        state.vt_opposing = 0.7;
+        state.vdsat_model = 0.3;
+        for (int k = 0; k <= 58; ++k) {
+            double v = -2.0 + 0.1 * k;
+            state.v.push_back(v);
+            if (level == 0) {
+                state.i_pulldown.push_back(restoring(v));
+                state.i_pullup.push_back(clamp(v - vdd));
+            } else {
+                state.i_pullup.push_back(-restoring(vdd - v));
+                state.i_pulldown.push_back(-clamp(-v));
+            }
+        }
+        cell.states.push_back(state);
+    }
+    return cell;
+}
+
+Build options(double delta)
+{
+    Build build;
+    build.delta = delta;
+    build.generator = "unit test";
+    return build;
+}
+
+}  // namespace
+
+TEST(TableBuild, RefusesADeltaOutsideTheSpecification)
+{
+    auto cell = two_state_cell();
+    EXPECT_THROW(build(cell, sample_grid(1), options(0)), TableError);
+    EXPECT_THROW(build(cell, sample_grid(1), options(0.051)), TableError);
+    EXPECT_THROW(build(cell, sample_grid(1), options(-0.01)), TableError);
+}
+
+TEST(TableBuild, RefusesUnknownOrContradictoryStates)
+{
+    auto cell = two_state_cell();
+
+    auto unknown = options(0.02);
+    unknown.left_out = {"A=2"};
+    EXPECT_THROW(build(cell, sample_grid(1), unknown), TableError);
+
+    auto every = options(0.02);
+    every.left_out = {"A=0", "A=1"};
+    EXPECT_THROW(build(cell, sample_grid(1), every), TableError);
+
+    auto both = options(0.02);
+    both.left_out = {"A=0"};
+    both.mode_per_state = {{"A=0", model::Mode::Node}};
+    EXPECT_THROW(build(cell, sample_grid(1), both), TableError);
+
+    auto stray = options(0.02);
+    stray.mode_per_state = {{"B=1", model::Mode::Node}};
+    EXPECT_THROW(build(cell, sample_grid(1), stray), TableError);
+}
+
+TEST(TableBuild, RefusesABrokenGrid)
+{
+    auto cell = two_state_cell();
+    Grid grid = sample_grid(1);
+    grid.charges_fc = {100, 47};
+    EXPECT_THROW(build(cell, grid, options(0.02)), TableError);
+    grid = sample_grid(1);
+    grid.tau_beta_ps.clear();
+    EXPECT_THROW(build(cell, grid, options(0.02)), TableError);
+}
+
+TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
+{
+    auto cell = two_state_cell();
+    Grid grid = sample_grid(1);
+    auto choice = options(0.03);
+    choice.mode_per_state = {{"A=1", model::Mode::Node}};
+    Table table = build(cell, grid, choice);
+
+    EXPECT_EQ(table.header.cell, "zs_inv_1");
+    EXPECT_EQ(table.header.delta, 0.03);
+    EXPECT_EQ(table.header.mode_per_state,
+              (std::map<std::string, std::string>{{"A=0", "converged"}, {"A=1", "node"}}));
+    ASSERT_EQ(table.rows.size(), 2 * 3 * 13 * 3 * 3u);
+
+    std::map<std::tuple<std::string, double, double, double>, double> qcrit;
+    std::map<std::string, int> cases;
+    for (const Row& row : table.rows) {
+        EXPECT_EQ(row.mode, row.state == "A=1" ? "node" : "converged");
+        EXPECT_EQ(row.output_level, row.state == "A=0" ? 1 : 0);
+        ++cases[row.kase];
+        if (row.kase == "refused") {
+            EXPECT_TRUE(std::isnan(row.pw_ps) && std::isnan(row.qcrit_fc));
+            continue;
+        }
+
+        // One Qcrit per state, load and tau pair
+        auto key = std::make_tuple(row.state, row.load_ff, row.tau_alpha_ps, row.tau_beta_ps);
+        auto found = qcrit.emplace(key, row.qcrit_fc);
+        EXPECT_EQ(found.first->second, row.qcrit_fc);
+
+        double ratio = row.q_fc / row.qcrit_fc;
+        bool inside = ratio >= 1 - 0.03 && ratio <= 1 + 10 * 0.03;
+        if (row.kase == "threshold") {
+            EXPECT_TRUE(inside) << row.q_fc << " fC against " << row.qcrit_fc;
+            EXPECT_TRUE(std::isnan(row.pw_ps));
+        } else if (row.kase == "case3" || row.kase == "case4") {
+            EXPECT_FALSE(inside) << row.q_fc << " fC against " << row.qcrit_fc;
+            EXPECT_EQ(row.glitch, ratio > 1);
+            EXPECT_EQ(row.glitch, row.pw_ps > 0);
+        } else {
+            EXPECT_TRUE(row.glitch);
+            EXPECT_GT(row.pw_ps, 0);
+        }
+    }
+    EXPECT_EQ(qcrit.size(), 2 * 3 * 3 * 3u);
+    EXPECT_GT(cases["threshold"], 0);
+    EXPECT_GT(cases["case4"], 0);
+    EXPECT_GT(cases["case3"], 0);
+    EXPECT_GT(cases["case1"], 0);
+    EXPECT_GT(cases["refused"], 0);
+}
+
+TEST(TableBuild, LeftOutStateHasNoRows)
+{
+    auto cell = two_state_cell();
+    auto choice = options(0.02);
+    choice.left_out = {"A=0"};
+    Table table = build(cell, sample_grid(1), choice);
+    EXPECT_EQ(table.header.mode_per_state.count("A=0"), 0u);
+    EXPECT_TRUE(std::none_of(table.rows.begin(), table.rows.end(),
+                             [](const Row& row) { return row.state == "A=0"; }));
+    EXPECT_FALSE(table.rows.empty());
+}
+
+TEST(TableBuild, BuiltRowsLookUpExactlyAtTheirNodes)
+{
+    auto cell = two_state_cell();
+    Table table = build(cell, sample_grid(2), options(0.02));
+    int checked = 0;
+    for (const Row& row : table.rows) {
+        if (row.kase != "case3" && row.kase != "case1")
+            continue;
+        auto result =
+            lookup(table, row.state, row.load_ff, row.q_fc, row.tau_alpha_ps, row.tau_beta_ps);
+        ASSERT_TRUE(result.ok) << result.reason;
+        EXPECT_EQ(result.pw_ps, row.pw_ps);
+        EXPECT_EQ(result.qcrit_fc, row.qcrit_fc);
+        ++checked;
+    }
+    EXPECT_GT(checked, 0);
+}

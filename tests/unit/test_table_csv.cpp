@@ -1,0 +1,231 @@
+#include "table/table.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <sstream>
+
+#include <unistd.h>
+
+using namespace zoset::table;
+
+namespace {
+
+constexpr double none = std::numeric_limits<double>::quiet_NaN();
+
+Row make_row(const std::string& state, double q, const std::string& kase, bool glitch, double t1,
+             double t2, double pw, double qcrit)
+{
+    Row row;
+    row.cell = "zs_nand2_1";
+    row.state = state;
+    row.output_level = state == "A=1,B=1" ? 0 : 1;
+    row.load_ff = 5;
+    row.q_fc = q;
+    row.tau_alpha_ps = 150;
+    row.tau_beta_ps = 50;
+    row.kase = kase;
+    row.glitch = glitch;
+    row.t1_ps = t1;
+    row.t2_ps = t2;
+    row.pw_ps = pw;
+    row.qcrit_fc = qcrit;
+    row.mode = state == "A=1,B=1" ? "node" : "converged";
+    return row;
+}
+
+Table sample(bool extrapolated)
+{
+    Table table;
+    Header& header = table.header;
+    header.generator = "zoset table, unit test";
+    header.cell = "zs_nand2_1";
+    header.netlist_sha256 = std::string(64, 'a');
+    header.corner = "tt";
+    header.process = "tt";
+    header.vdd = 1.8;
+    header.temp_c = extrapolated ? 140 : 25;
+    header.extrapolated = extrapolated;
+    header.delta = 0.025;
+    header.mode_per_state = {{"A=0,B=1", "converged"}, {"A=1,B=1", "node"}};
+    table.rows = {
+        make_row("A=0,B=1", 47, "case4", false, none, none, 0, 76.7123),
+        make_row("A=0,B=1", 80, "threshold", true, none, none, none, 76.7123),
+        make_row("A=0,B=1", 150, "case3", true, 12.3456, 345.678, 333.332, 76.7123),
+        make_row("A=0,B=1", 1000, "refused", false, none, none, none, none),
+        make_row("A=1,B=1", 470, "case1", true, 8.25, 1234.5, 1226.25, 60.125),
+        make_row("A=1,B=1", 680, "case2", true, 7.5, 1500, 1492.5, 60.125),
+    };
+    return table;
+}
+
+std::string slurp(const std::filesystem::path& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void spit(const std::filesystem::path& path, const std::string& text)
+{
+    std::ofstream(path, std::ios::binary | std::ios::trunc) << text;
+}
+
+void expect_same_figure(double a, double b)
+{
+    if (std::isnan(a))
+        EXPECT_TRUE(std::isnan(b));
+    else
+        EXPECT_EQ(a, b);
+}
+
+void expect_same(const Table& a, const Table& b)
+{
+    EXPECT_EQ(a.header.generator, b.header.generator);
+    EXPECT_EQ(a.header.cell, b.header.cell);
+    EXPECT_EQ(a.header.netlist_sha256, b.header.netlist_sha256);
+    EXPECT_EQ(a.header.corner, b.header.corner);
+    EXPECT_EQ(a.header.process, b.header.process);
+    EXPECT_EQ(a.header.vdd, b.header.vdd);
+    EXPECT_EQ(a.header.temp_c, b.header.temp_c);
+    EXPECT_EQ(a.header.extrapolated, b.header.extrapolated);
+    EXPECT_EQ(a.header.delta, b.header.delta);
+    EXPECT_EQ(a.header.mode_per_state, b.header.mode_per_state);
+    ASSERT_EQ(a.rows.size(), b.rows.size());
+    for (std::size_t i = 0; i < a.rows.size(); ++i) {
+        const Row &x = a.rows[i], &y = b.rows[i];
+        EXPECT_EQ(x.cell, y.cell);
+        EXPECT_EQ(x.state, y.state);
+        EXPECT_EQ(x.output_level, y.output_level);
+        EXPECT_EQ(x.load_ff, y.load_ff);
+        EXPECT_EQ(x.q_fc, y.q_fc);
+        EXPECT_EQ(x.tau_alpha_ps, y.tau_alpha_ps);
+        EXPECT_EQ(x.tau_beta_ps, y.tau_beta_ps);
+        EXPECT_EQ(x.kase, y.kase);
+        EXPECT_EQ(x.glitch, y.glitch);
+        expect_same_figure(x.t1_ps, y.t1_ps);
+        expect_same_figure(x.t2_ps, y.t2_ps);
+        expect_same_figure(x.pw_ps, y.pw_ps);
+        expect_same_figure(x.qcrit_fc, y.qcrit_fc);
+        EXPECT_EQ(x.mode, y.mode);
+    }
+}
+
+}  // namespace
+
+// One folder per test process, so concurrent runs never share a file
+class TableCsv : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        folder = std::filesystem::temp_directory_path() /
+                 ("zoset_test_table_" + std::to_string(getpid()));
+        std::filesystem::create_directories(folder);
+    }
+
+    void TearDown() override { std::filesystem::remove_all(folder); }
+
+    std::filesystem::path scratch(const std::string& name) const { return folder / name; }
+
+    // The written sample with one piece of text replaced or removed
+    std::filesystem::path edited(const std::string& name, const std::string& from,
+                                 const std::string& to) const
+    {
+        auto path = scratch(name);
+        write_csv(path, sample(false));
+        std::string text = slurp(path);
+        auto at = text.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        if (at != std::string::npos)
+            text.replace(at, from.size(), to);
+        spit(path, text);
+        return path;
+    }
+
+    std::filesystem::path folder;
+};
+
+TEST_F(TableCsv, WriteThenReadGivesTheSameTable)
+{
+    for (bool extrapolated : {false, true}) {
+        auto path = scratch(extrapolated ? "hot.seu.csv" : "plain.seu.csv");
+        write_csv(path, sample(extrapolated));
+        Table read = read_csv(path);
+        expect_same(sample(extrapolated), read);
+
+        // Same table, same bytes
+        std::string first = slurp(path);
+        write_csv(path, read);
+        EXPECT_EQ(slurp(path), first);
+    }
+}
+
+TEST_F(TableCsv, ExtrapolatedTableSaysSoOnEveryLine)
+{
+    auto path = scratch("marked.seu.csv");
+    write_csv(path, sample(true));
+    std::istringstream text(slurp(path));
+    std::string line;
+    int lines = 0;
+    while (std::getline(text, line)) {
+        EXPECT_NE(line.find("extrapolated"), std::string::npos) << line;
+        ++lines;
+    }
+    EXPECT_EQ(lines, 12 + 1 + 6);
+}
+
+TEST_F(TableCsv, MissingFileThrows)
+{
+    EXPECT_THROW(read_csv(scratch("absent.seu.csv")), TableError);
+}
+
+TEST_F(TableCsv, GarbledRowThrows)
+{
+    EXPECT_THROW(read_csv(edited("g1.seu.csv", ",150,150,50,case3", ",15O,150,50,case3")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited("g2.seu.csv", ",case3,1,", ",case3,")), TableError);
+    EXPECT_THROW(read_csv(edited("g3.seu.csv", ",node,\n", ",node,,\n")), TableError);
+    EXPECT_THROW(read_csv(edited("g4.seu.csv", ",case3,1,", ",case5,1,")), TableError);
+    EXPECT_THROW(read_csv(edited("g5.seu.csv", ",threshold,1,,,", ",threshold,1,1,2,")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited("g6.seu.csv", "\"A=1,B=1\",0", "\"A=1,B=1,0")), TableError);
+    EXPECT_THROW(read_csv(edited("g7.seu.csv", ",node,\n", ",paper,\n")), TableError);
+    EXPECT_THROW(read_csv(edited("g8.seu.csv", "333.332", "")), TableError);
+}
+
+TEST_F(TableCsv, MissingUnitLineThrows)
+{
+    EXPECT_THROW(
+        read_csv(edited("u1.seu.csv", "# units: load fF, q fC, tau ps, t ps, qcrit fC\n", "")),
+        TableError);
+    EXPECT_THROW(read_csv(edited("u2.seu.csv", "q fC", "q pC")), TableError);
+    EXPECT_THROW(read_csv(edited("u3.seu.csv", "# vdd: 1.8 V", "# vdd: 1.8")), TableError);
+}
+
+TEST_F(TableCsv, GarbledHeaderThrows)
+{
+    EXPECT_THROW(read_csv(edited("h1.seu.csv", "# corner: tt", "# corner tt")), TableError);
+    EXPECT_THROW(read_csv(edited("h2.seu.csv", "# corner: tt", "# colour: tt")), TableError);
+    EXPECT_THROW(read_csv(edited("h3.seu.csv", "cell,state,", "cell;state,")), TableError);
+    EXPECT_THROW(read_csv(edited("h4.seu.csv", "# extrapolated: no", "# extrapolated: maybe")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited("h5.seu.csv", "# delta: 0.025", "# delta: 0")), TableError);
+
+    auto path = scratch("empty.seu.csv");
+    spit(path, "");
+    EXPECT_THROW(read_csv(path), TableError);
+}
+
+TEST_F(TableCsv, WriterRefusesARowThatDoesNotFitItsCase)
+{
+    auto table = sample(false);
+    table.rows[2].pw_ps = none;
+    EXPECT_THROW(write_csv(scratch("bad.seu.csv"), table), TableError);
+
+    table = sample(false);
+    table.rows[1].pw_ps = 12;
+    EXPECT_THROW(write_csv(scratch("bad.seu.csv"), table), TableError);
+}

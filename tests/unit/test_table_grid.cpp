@@ -1,0 +1,78 @@
+#include "table/table.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+
+using namespace zoset::table;
+
+TEST(TableGrid, DriveOfReadsTheSuffix)
+{
+    EXPECT_EQ(drive_of("zs_inv_8"), 8);
+    EXPECT_EQ(drive_of("zs_nand2_1"), 1);
+    EXPECT_EQ(drive_of("zs_mux2_4"), 4);
+}
+
+TEST(TableGrid, DriveOfBadNameThrows)
+{
+    for (const char* name : {"zs_inv", "zs_inv_", "zs_inv_x", "zs_inv_0", "zs_inv_08", "_8",
+                             "zs_inv_8x", "zs_inv_-8", ""})
+        EXPECT_THROW(drive_of(name), TableError) << name;
+}
+
+TEST(TableGrid, DefaultGridScalesWithDrive)
+{
+    Grid unit = default_grid(1);
+    Grid eight = default_grid(8);
+
+    EXPECT_EQ(unit.loads_ff, (std::vector<double>{1, 2, 5, 10, 20, 50}));
+    EXPECT_EQ(eight.loads_ff, (std::vector<double>{8, 16, 40, 80, 160, 400}));
+    ASSERT_EQ(unit.charges_fc.size(), eight.charges_fc.size());
+    for (std::size_t i = 0; i < unit.charges_fc.size(); ++i)
+        EXPECT_EQ(eight.charges_fc[i], 8 * unit.charges_fc[i]);
+
+    EXPECT_EQ(unit.charges_fc.front(), 10);
+    EXPECT_EQ(unit.charges_fc.back(), 1000);
+    EXPECT_EQ(eight.charges_fc.front(), 80);
+    EXPECT_EQ(eight.charges_fc.back(), 8000);
+    EXPECT_NE(std::find(unit.charges_fc.begin(), unit.charges_fc.end(), 150),
+              unit.charges_fc.end());
+    for (std::size_t i = 1; i < unit.charges_fc.size(); ++i) {
+        double step = unit.charges_fc[i] / unit.charges_fc[i - 1];
+        EXPECT_GT(step, 1.3);
+        EXPECT_LT(step, 1.6);
+    }
+
+    EXPECT_EQ(eight.tau_alpha_ps, unit.tau_alpha_ps);
+    EXPECT_EQ(eight.tau_beta_ps, unit.tau_beta_ps);
+    EXPECT_THROW(default_grid(0), TableError);
+}
+
+TEST(TableGrid, TauGridIsTheFullRectangle)
+{
+    // Equal axes, so every tau_alpha = tau_beta pair is a grid point
+    Grid grid = default_grid(2);
+    const std::vector<double> taus = {10, 20, 50, 80, 100, 150, 200, 300};
+    EXPECT_EQ(grid.tau_alpha_ps, taus);
+    EXPECT_EQ(grid.tau_beta_ps, taus);
+}
+
+TEST(TableGrid, SampleGridIsSmall)
+{
+    Grid grid = sample_grid(4);
+    EXPECT_EQ(grid.loads_ff, (std::vector<double>{4, 20, 80}));
+    EXPECT_EQ(grid.charges_fc, default_grid(4).charges_fc);
+    EXPECT_EQ(grid.tau_alpha_ps, (std::vector<double>{50, 150, 300}));
+    EXPECT_EQ(grid.tau_beta_ps, (std::vector<double>{50, 150, 300}));
+}
+
+TEST(TableGrid, PathNamesCornerAndTemperature)
+{
+    EXPECT_EQ(table_path("build/seu", "tt", 25, "zs_inv_1"),
+              std::filesystem::path("build/seu/tt_025C/zs_inv_1.seu.csv"));
+    EXPECT_EQ(table_path("seu", "ff", -40, "zs_inv_8"),
+              std::filesystem::path("seu/ff_n40C/zs_inv_8.seu.csv"));
+    EXPECT_EQ(table_path("seu", "ss", 37.5, "zs_nor2_2"),
+              std::filesystem::path("seu/ss_037p5C/zs_nor2_2.seu.csv"));
+    EXPECT_EQ(table_path("seu", "tt", 125, "zs_inv_1").parent_path().filename(), "tt_125C");
+}

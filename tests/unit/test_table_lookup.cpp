@@ -1,0 +1,247 @@
+#include "table/table.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+
+using namespace zoset::table;
+
+namespace {
+
+const std::vector<double> loads = {5, 10, 20};
+const std::vector<double> charges = {10, 100, 1000};
+const std::vector<double> taus = {50, 150, 300};
+constexpr double none = std::numeric_limits<double>::quiet_NaN();
+
+// Multilinear in load, ln Q, tau_alpha and tau_beta with cross terms, so every
+// corner differs and the interpolation is exact. u is log10 of the charge.
+double width(double load, double u, double a, double b)
+{
+    return 20 + 0.73 * load + 31.3 * u + 0.137 * a + 0.291 * b + 0.0113 * load * a +
+           0.00071 * a * b + 0.017 * load * u;
+}
+
+double first_crossing(double load, double u, double a, double b)
+{
+    return 10 + 0.21 * load + 3.7 * u + 0.011 * a + 0.031 * b + 0.0013 * load * b +
+           0.0019 * u * a;
+}
+
+double critical_charge(double load, double a, double b)
+{
+    return 1 + 0.0531 * load + 0.00217 * a + 0.00433 * b + 0.000113 * load * a +
+           0.0000071 * a * b;
+}
+
+Table smooth_table()
+{
+    Table table;
+    table.header.cell = "zs_inv_1";
+    table.header.corner = "tt";
+    table.header.delta = 0.02;
+    table.header.mode_per_state["A=0"] = "converged";
+    for (double load : loads)
+        for (std::size_t i = 0; i < charges.size(); ++i)
+            for (double a : taus)
+                for (double b : taus) {
+                    double u = i + 1.0;
+                    Row row;
+                    row.cell = "zs_inv_1";
+                    row.state = "A=0";
+                    row.output_level = 1;
+                    row.load_ff = load;
+                    row.q_fc = charges[i];
+                    row.tau_alpha_ps = a;
+                    row.tau_beta_ps = b;
+                    row.kase = "case3";
+                    row.glitch = true;
+                    row.t1_ps = first_crossing(load, u, a, b);
+                    row.pw_ps = width(load, u, a, b);
+                    row.t2_ps = row.t1_ps + row.pw_ps;
+                    row.qcrit_fc = critical_charge(load, a, b);
+                    row.mode = "converged";
+                    table.rows.push_back(row);
+                }
+    return table;
+}
+
+Row& row_at(Table& table, double load, double q, double a, double b)
+{
+    for (auto& row : table.rows)
+        if (row.load_ff == load && row.q_fc == q && row.tau_alpha_ps == a && row.tau_beta_ps == b)
+            return row;
+    throw std::logic_error("no such row");
+}
+
+void expect_figures(const Lookup& result, double pw, double t1, double qcrit)
+{
+    ASSERT_TRUE(result.ok) << result.reason;
+    EXPECT_TRUE(result.glitch);
+    EXPECT_NEAR(result.pw_ps, pw, 1e-9);
+    EXPECT_NEAR(result.t1_ps, t1, 1e-9);
+    EXPECT_NEAR(result.t2_ps, t1 + pw, 1e-9);
+    EXPECT_NEAR(result.qcrit_fc, qcrit, 1e-9);
+}
+
+// A refused width keeps the Qcrit of its load and taus where the grid holds them
+void expect_refused(const Lookup& result, const std::string& cause, double qcrit = none)
+{
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.reason.find(cause), std::string::npos) << result.reason;
+    EXPECT_NE(result.reason.find("zoset estimate"), std::string::npos) << result.reason;
+    EXPECT_TRUE(std::isnan(result.pw_ps));
+    EXPECT_TRUE(std::isnan(result.t1_ps));
+    EXPECT_TRUE(std::isnan(result.t2_ps));
+    if (std::isnan(qcrit))
+        EXPECT_TRUE(std::isnan(result.qcrit_fc));
+    else
+        EXPECT_NEAR(result.qcrit_fc, qcrit, 1e-9);
+}
+
+}  // namespace
+
+TEST(TableLookup, OffTheGridInEveryAxisInTheFirstCell)
+{
+    auto table = smooth_table();
+    expect_figures(lookup(table, "A=0", 7.5, std::sqrt(1000.0), 100, 100), 130.99125, 22.585,
+                   2.204);
+}
+
+TEST(TableLookup, OffTheGridInEveryAxisInTheLastInterval)
+{
+    auto table = smooth_table();
+    expect_figures(lookup(table, "A=0", 15, std::sqrt(1e5), 225, 225), 280.21875, 37.30625,
+                   3.9998125);
+}
+
+TEST(TableLookup, OffTheGridInEachAxisAloneInTheLastInterval)
+{
+    auto table = smooth_table();
+    expect_figures(lookup(table, "A=0", 15, 100, 150, 150), 199.66, 30.345, 3.1855);
+    expect_figures(lookup(table, "A=0", 10, std::sqrt(1e5), 150, 150), 203.1, 30.3125, 2.83525);
+    expect_figures(lookup(table, "A=0", 10, 100, 225, 150), 214.1025, 29.43, 3.162625);
+    expect_figures(lookup(table, "A=0", 10, 100, 150, 225), 217.1775, 31.62, 3.239875);
+}
+
+TEST(TableLookup, ChargeIsInterpolatedInLogQ)
+{
+    // 55 fC is the linear midpoint of 10 and 100 fC, not the midpoint in ln Q
+    auto table = smooth_table();
+    auto result = lookup(table, "A=0", 10, 55, 150, 150);
+    ASSERT_TRUE(result.ok) << result.reason;
+    double u = 1 + std::log(5.5) / std::log(10.0);
+    EXPECT_NEAR(result.pw_ps, width(10, u, 150, 150), 1e-9);
+}
+
+TEST(TableLookup, GridNodeReturnsItsRowExactly)
+{
+    auto table = smooth_table();
+    for (auto point : {std::array<double, 4>{10, 100, 150, 150}, {20, 1000, 300, 300},
+                       {5, 10, 50, 50}, {5, 1000, 300, 50}}) {
+        const Row& row = row_at(table, point[0], point[1], point[2], point[3]);
+        auto result = lookup(table, "A=0", point[0], point[1], point[2], point[3]);
+        ASSERT_TRUE(result.ok) << result.reason;
+        EXPECT_EQ(result.pw_ps, row.pw_ps);
+        EXPECT_EQ(result.t1_ps, row.t1_ps);
+        EXPECT_EQ(result.t2_ps, row.t2_ps);
+        EXPECT_EQ(result.qcrit_fc, row.qcrit_fc);
+        EXPECT_EQ(result.glitch, row.glitch);
+    }
+}
+
+TEST(TableLookup, CellReachingIntoTheBandIsRefused)
+{
+    auto table = smooth_table();
+    for (double a : taus)
+        for (double b : taus) {
+            Row& row = row_at(table, 20, 100, a, b);
+            row.kase = "threshold";
+            row.t1_ps = row.t2_ps = row.pw_ps = none;
+        }
+
+    expect_refused(lookup(table, "A=0", 15, 300, 225, 225), "threshold band", 3.9998125);
+    expect_refused(lookup(table, "A=0", 15, 30, 100, 100), "threshold band",
+                   critical_charge(15, 100, 100));
+    expect_refused(lookup(table, "A=0", 20, 100, 150, 150), "threshold band",
+                   critical_charge(20, 150, 150));
+
+    // Cells beside the band, and a face whose band corners have no weight
+    EXPECT_TRUE(lookup(table, "A=0", 7.5, 300, 225, 225).ok);
+    double u = std::log10(300.0);
+    expect_figures(lookup(table, "A=0", 10, 300, 225, 100), width(10, u, 225, 100),
+                   first_crossing(10, u, 225, 100), critical_charge(10, 225, 100));
+}
+
+TEST(TableLookup, CellAcrossQcritIsRefused)
+{
+    auto table = smooth_table();
+    for (auto& row : table.rows)
+        if (row.q_fc == 10) {
+            row.kase = "case4";
+            row.glitch = false;
+            row.t1_ps = row.t2_ps = none;
+            row.pw_ps = 0;
+        }
+
+    expect_refused(lookup(table, "A=0", 7.5, 30, 100, 100), "spans Qcrit", 2.204);
+
+    auto below = lookup(table, "A=0", 7.5, 10, 100, 100);
+    ASSERT_TRUE(below.ok) << below.reason;
+    EXPECT_FALSE(below.glitch);
+    EXPECT_EQ(below.pw_ps, 0);
+    EXPECT_NEAR(below.qcrit_fc, critical_charge(7.5, 100, 100), 1e-9);
+
+    EXPECT_TRUE(lookup(table, "A=0", 7.5, 300, 100, 100).ok);
+}
+
+TEST(TableLookup, CellWithARefusedPointIsRefused)
+{
+    auto table = smooth_table();
+    Row& row = row_at(table, 20, 1000, 300, 300);
+    row.kase = "refused";
+    row.glitch = false;
+    row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = none;
+
+    expect_refused(lookup(table, "A=0", 15, 300, 225, 225), "refused point", 3.9998125);
+    expect_refused(lookup(table, "A=0", 20, 1000, 300, 300), "refused point", 5.329);
+
+    // Qcrit of that corner comes from the other charges
+    auto result = lookup(table, "A=0", 15, 300, 225, 100);
+    ASSERT_TRUE(result.ok) << result.reason;
+    EXPECT_NEAR(result.qcrit_fc, critical_charge(15, 225, 100), 1e-9);
+}
+
+TEST(TableLookup, OutsideEachAxisIsRefused)
+{
+    auto table = smooth_table();
+    const double up = std::numeric_limits<double>::infinity();
+
+    EXPECT_TRUE(lookup(table, "A=0", 20, 1000, 300, 300).ok);
+    expect_refused(lookup(table, "A=0", std::nextafter(20.0, up), 1000, 300, 300),
+                   "load");
+    expect_refused(lookup(table, "A=0", 20, std::nextafter(1000.0, up), 300, 300),
+                   "charge", 5.329);
+    expect_refused(lookup(table, "A=0", 20, 1000, std::nextafter(300.0, up), 300),
+                   "tau_alpha");
+    expect_refused(lookup(table, "A=0", 20, 1000, 300, std::nextafter(300.0, up)),
+                   "tau_beta");
+
+    expect_refused(lookup(table, "A=0", std::nextafter(5.0, 0.0), 100, 150, 150), "load");
+    expect_refused(lookup(table, "A=0", 10, std::nextafter(10.0, 0.0), 150, 150), "charge",
+                   critical_charge(10, 150, 150));
+    expect_refused(lookup(table, "A=0", 10, 100, 150, none), "tau_beta");
+}
+
+TEST(TableLookup, UnknownStateIsRefused)
+{
+    auto table = smooth_table();
+    expect_refused(lookup(table, "A=1", 10, 100, 150, 150), "no state A=1");
+}
+
+TEST(TableLookup, IncompleteGridIsRefused)
+{
+    auto table = smooth_table();
+    table.rows.erase(table.rows.begin() + 40);
+    expect_refused(lookup(table, "A=0", 7.5, 30, 100, 100), "not a full grid");
+}
