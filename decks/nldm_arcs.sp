@@ -1,0 +1,91 @@
+* zoset liberty: NLDM arcs, pin capacitance and leakage of {cell}
+{models}
+.include "{netlist}"
+.temp {temp}
+.param vdd={vdd} tin=100e-12 cl=1e-15 level0=0 level1={vdd}
+.param td={delay_start} share={ramp_share} ramp={{tin/share}}
+.options noinit method=gear reltol={reltol}
+
+Vvgnd vgnd 0 0
+Vvnb vnb 0 0
+Vvpb vpb 0 {{vdd}}
+Vvpwr vpwr 0 {{vdd}}
+* Straight ramp whose 20% to 80% time is tin
+Vin {input} 0 pwl(0 {{level0}} {{td}} {{level0}} {{td+ramp}} {{level1}} 1 {{level1}})
+XDUT {ports} {cell}
+Cload {output} 0 {{cl}}
+
+.control
+set num_threads=1
+* A leading 0 pads each list, because ngspice cannot index a vector of one value
+compose tins values 0 {transitions}
+compose loads values 0 {loads}
+let mid = {vdd}/2
+let low = {vdd}*{slew_low}
+let high = {vdd}*{slew_high}
+
+* Both input edges at each point, each from its own operating point
+let point = 1
+while point < length(tins)
+  let t = tins[point]
+  let c = loads[point]
+  let index = point - 1
+  let tstop = {delay_start} + t/{ramp_share} + {settle_base} + {settle_per_farad}*c
+  let tmax = tstop/{steps}
+  alterparam tin = $&t
+  alterparam cl = $&c
+
+  alterparam level0 = 0
+  alterparam level1 = {vdd}
+  reset
+  save v({input}) v({output}) i(Vin)
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran t_in when v({input})=$&mid rise=1
+  meas tran t_mid when v({output})=$&mid {edge_on_rise}=1
+  meas tran t_low when v({output})=$&low {edge_on_rise}=1
+  meas tran t_high when v({output})=$&high {edge_on_rise}=1
+  meas tran q_in integ i(Vin) from=0 to=$&tstop
+  let delay = (t_mid - t_in)*1e12
+  let slew = abs(t_high - t_low)*1e12
+  let charge = -q_in*1e15
+  echo zs kind=arc point=$&index input=rise delay_ps=$&delay slew_ps=$&slew charge_fc=$&charge
+  destroy all
+
+  alterparam level0 = {vdd}
+  alterparam level1 = 0
+  reset
+  save v({input}) v({output}) i(Vin)
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran t_in when v({input})=$&mid fall=1
+  meas tran t_mid when v({output})=$&mid {edge_on_fall}=1
+  meas tran t_low when v({output})=$&low {edge_on_fall}=1
+  meas tran t_high when v({output})=$&high {edge_on_fall}=1
+  meas tran q_in integ i(Vin) from=0 to=$&tstop
+  let delay = (t_mid - t_in)*1e12
+  let slew = abs(t_high - t_low)*1e12
+  let charge = q_in*1e15
+  echo zs kind=arc point=$&index input=fall delay_ps=$&delay slew_ps=$&slew charge_fc=$&charge
+  destroy all
+
+  let point = point + 1
+end
+
+* Leakage of each input state, from every source. gmin is lowered so that
+* the simulator's own shunt conductances are not counted as leakage.
+compose levels values 0 {vdd}
+let state = 0
+while state < length(levels)
+  let level = levels[state]
+  alterparam level0 = $&level
+  alterparam level1 = $&level
+  reset
+  option gmin=1e-15
+  op
+  let power = -({vdd}*(i(Vvpwr) + i(Vvpb)) + level*i(Vin))*1e9
+  echo zs kind=leakage input_level=$&level power_nw=$&power
+  destroy all
+  let state = state + 1
+end
+echo zs kind=end
+.endc
+.end

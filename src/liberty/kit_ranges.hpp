@@ -1,0 +1,31 @@
+// Table ranges of a cell's counterpart in the kit's own Liberty
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace zoset::liberty {
+
+// Units: ps and fF
+struct KitRanges {
+    double transition_min_ps = 0;
+    double transition_max_ps = 0;
+    double load_min_ff = 0;
+    double load_max_ff = 0;     // the output's max_capacitance
+};
+
+// zs_inv_1 -> sky130_fd_sc_hd__inv_1
+std::string kit_counterpart(const std::string& kit, const std::string& cell);
+
+// $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+std::filesystem::path kit_liberty(const std::string& kit, const std::string& corner, double vdd, double temp_c);
+
+// Corner name in the kit's style: tt_025C_1v80, ss_n40C_1v60
+std::string corner_name(const std::string& corner, double vdd, double temp_c);
+
+// Reads the first cell_rise table's index ranges and the max_capacitance of
+// the named cell. Only ranges are read, never table values. A missing file,
+// cell or key, or a garbled number, throws LibertyError.
+KitRanges read_kit_ranges(const std::filesystem::path& liberty, const std::string& kit_cell);
+
+}  // namespace zoset::liberty

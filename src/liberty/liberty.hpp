@@ -1,0 +1,28 @@
+// zoset liberty: NLDM characterisation of the zs cells and the Liberty file
+#pragma once
+
+#include "spice/runner.hpp"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace zoset::liberty {
+
+struct Options {
+    std::filesystem::path root;            // project root
+    std::string kit = "sky130";
+    std::string corner = "tt";             // process corner
+    double vdd = 1.8;
+    double temp_c = 25;
+    std::vector<std::string> cells;        // e.g. zs_inv_1 ...
+    std::filesystem::path out;             // the .lib to write
+    std::string command_line;              // written into the header
+};
+
+// Characterises every cell and writes the library. Any failed run or a table
+// whose between-point check still misses after the last refinement throws,
+// and then nothing is written.
+void characterise_and_write(const Options& options, spice::Runner& runner);
+
+}  // namespace zoset::liberty
