@@ -148,6 +148,8 @@ struct Point {
     double model_pw = nan;         // the written or returned width (NaN in the band)
     double model_pw_unwritten = nan;  // the estimate's width where none is written
     double paper_pw = nan;
+    double converged_pw = nan;     // the converged analytical mode, for the served-state list
+    bool converged_band = false;
 
     // direct run
     bool ran = false;
@@ -171,6 +173,21 @@ struct CellRun {
 model::Node node_of(const CellRun& run, std::size_t state, double load_ff)
 {
     return model::make_node(run.data.states[state], run.data.vdd, load_ff);
+}
+
+// The paper and converged modes at a point, reported beside the table's own mode
+void other_modes(Point& point, const model::Node& node, double delta)
+{
+    model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
+    point.paper_pw = model::estimate(node, strike, model::Mode::Paper).pw_ps;
+    try {
+        auto converged = model::estimate(node, strike, model::Mode::Converged);
+        double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, model::Mode::Converged);
+        point.converged_pw = converged.pw_ps;
+        point.converged_band = model::in_threshold_band(point.q_fc, qc, delta, converged.kase);
+    } catch (const model::ModelError&) {
+        point.converged_pw = nan;
+    }
 }
 
 double tstop_ps(double tau_alpha_ps, double tau_beta_ps)
@@ -352,7 +369,7 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
             auto estimate = model::estimate(node, strike, run.modes[point.state]);
             double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
             point.model_pw_unwritten = estimate.pw_ps;
-            point.paper_pw = model::estimate(node, strike, model::Mode::Paper).pw_ps;
+            other_modes(point, node, delta);
             if (point.source == Source::Estimate || point.source == Source::Case2) {
                 point.model_case = model::to_string(estimate.kase);
                 point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
@@ -549,7 +566,7 @@ void read_results(CellRun& run, const spice::Result& result, const Options& opti
             point.model_band = model::in_threshold_band(point.q_fc, qc, options.delta, estimate.kase);
             point.model_pw_unwritten = estimate.pw_ps;
             point.model_pw = point.model_band ? nan : estimate.pw_ps;
-            point.paper_pw = model::estimate(node, strike, model::Mode::Paper).pw_ps;
+            other_modes(point, node, options.delta);
         } catch (const model::PeakOutsideTable&) {
             point.model_case = "refused";
         }
@@ -683,6 +700,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     std::map<std::string, std::map<std::string, int>> case_counts;   // state -> case -> points
     std::set<std::string> case2_exists;                               // states where the band exists
     std::vector<std::string> misses, problems;
+    std::map<std::string, std::pair<Stats, Stats>> converged;       // Cases 3 and 4, Cases 1 and 2
+    std::map<std::string, std::string> table_mode;
     double paper_sum = 0;
     int paper_count = 0;
     int refused = 0;
@@ -691,6 +710,10 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         for (std::size_t s = 0; s < run.data.states.size(); ++s)
             if (run.in_table[s] && model::case_limits(run.data.vdd, run.data.states[s].vt_opposing).has_case2)
                 case2_exists.insert(run.data.states[s].state);
+
+        for (std::size_t s = 0; s < run.data.states.size(); ++s)
+            if (run.in_table[s])
+                table_mode[run.cell + " " + run.data.states[s].state] = model::to_string(run.modes[s]);
 
         for (auto& point : run.points) {
             std::string name = point_name(run, point);
@@ -713,6 +736,15 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
             }
 
             bool high_case = point.spice_case == "case1" || point.spice_case == "case2";
+            if (!std::isnan(point.converged_pw)) {
+                auto& entry = converged[run.cell + " " + state];
+                if (high_case)
+                    entry.second.add(std::abs(point.converged_pw - point.spice_pw) / point.spice_pw * 100, name);
+                else if (!point.converged_band)
+                    entry.first.add(std::abs(point.converged_pw - point.spice_pw) /
+                                        std::max(0.05 * point.spice_pw, 2.0),
+                                    name);
+            }
             if (point.model_band && !high_case) {
                 double bound = std::max(0.05 * point.spice_pw, 2.0);
                 band.add(std::abs(point.model_pw_unwritten - point.spice_pw) / bound, name);
@@ -848,6 +880,14 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         for (const auto& [name, values] : per_state)
             report << "| " << name << " | " << values.size() << " | "
                    << fixed(*std::max_element(values.begin(), values.end()), 3) << " |\n";
+        report << "\n## Converged analytical mode per cell and input state\n\n"
+               << "The table's mode serves each state. A state whose converged figures miss is served by node "
+                  "mode and listed in lib/seu/modes.csv.\n\n"
+               << "| cell and state | table mode | converged, Cases 3 and 4 (ratio of bound) | converged, Cases 1 "
+                  "and 2 (%) |\n|---|---|---|---|\n";
+        for (const auto& [name, stats] : converged)
+            report << "| " << name << " | " << table_mode[name] << " | " << fixed(stats.first.worst, 3) << " | "
+                   << fixed(stats.second.worst, 2) << " |\n";
         report << "\n## Misses\n\n";
         if (misses.empty())
             report << "None.\n";

@@ -176,7 +176,42 @@ std::string model_line(const std::string& kit, const std::string& corner)
 {
     fs::path library = kit_library(kit);
     check_corner(corner);
-    return ".lib \"" + library.string() + "\" " + corner;
+
+    // The corner's section is written out with absolute includes. ngspice reads
+    // these in well under a second, where .lib on the whole library takes about 9 s.
+    std::istringstream lines(read_file(library));
+    std::string line, section;
+    bool inside = false, closed = false;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        std::transform(keyword.begin(), keyword.end(), keyword.begin(), ::tolower);
+        if (!inside) {
+            inside = keyword == ".lib" && name == corner;
+            continue;
+        }
+        if (keyword == ".endl") {
+            closed = true;
+            break;
+        }
+        if (keyword == ".include") {
+            std::string file = name;
+            if (file.size() > 1 && (file.front() == '"' || file.front() == '\''))
+                file = file.substr(1, file.size() - 2);
+            fs::path path = fs::path(file).is_absolute() ? fs::path(file) : library.parent_path() / file;
+            if (!fs::exists(path))
+                throw RunError("the models' section " + corner + " includes a missing file " + path.string());
+            section += ".include \"" + path.string() + "\"\n";
+        } else if (keyword == ".lib") {
+            throw RunError("the models' section " + corner + " nests a .lib, which this reader does not follow");
+        } else {
+            section += line + "\n";
+        }
+    }
+    if (!closed)
+        throw RunError("the model library has no complete section " + corner);
+    return "* " + kit + " models, section " + corner + "\n" + section;
 }
 
 std::string model_key(const std::string& kit, const std::string& corner)

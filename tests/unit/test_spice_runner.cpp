@@ -72,9 +72,11 @@ TEST(SpiceModels, CombinedLibraryAtCorner)
 {
     if (!std::getenv("PDK_ROOT"))
         FAIL() << "PDK_ROOT is not set";
-    std::string line = model_line("sky130", "tt");
-    EXPECT_NE(line.find("combined/sky130.lib.spice"), std::string::npos);
-    EXPECT_EQ(line.substr(line.size() - 3), " tt");
+    std::string section = model_line("sky130", "tt");
+    EXPECT_NE(section.find("continuous/parameters_fet_tt.spice\""), std::string::npos);
+    EXPECT_EQ(section.find("parameters_fet_ss.spice"), std::string::npos);
+    EXPECT_EQ(section.find(".lib"), std::string::npos);
+    EXPECT_NE(model_line("sky130", "ss").find("continuous/parameters_fet_ss.spice\""), std::string::npos);
 }
 
 TEST(SpiceRunner, SecondRunComesFromTheCacheAndANetlistChangeMissesIt)

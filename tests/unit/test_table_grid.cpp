@@ -25,8 +25,10 @@ TEST(TableGrid, DefaultGridScalesWithDrive)
     Grid unit = default_grid(1);
     Grid eight = default_grid(8);
 
-    EXPECT_EQ(unit.loads_ff, (std::vector<double>{1, 2, 5, 10, 20, 50}));
-    EXPECT_EQ(eight.loads_ff, (std::vector<double>{8, 16, 40, 80, 160, 400}));
+    EXPECT_EQ(unit.loads_ff, (std::vector<double>{1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50}));
+    ASSERT_EQ(eight.loads_ff.size(), unit.loads_ff.size());
+    for (std::size_t i = 0; i < unit.loads_ff.size(); ++i)
+        EXPECT_EQ(eight.loads_ff[i], 8 * unit.loads_ff[i]);
     ASSERT_EQ(unit.charges_fc.size(), eight.charges_fc.size());
     for (std::size_t i = 0; i < unit.charges_fc.size(); ++i)
         EXPECT_EQ(eight.charges_fc[i], 8 * unit.charges_fc[i]);
@@ -39,8 +41,8 @@ TEST(TableGrid, DefaultGridScalesWithDrive)
               unit.charges_fc.end());
     for (std::size_t i = 1; i < unit.charges_fc.size(); ++i) {
         double step = unit.charges_fc[i] / unit.charges_fc[i - 1];
-        EXPECT_GT(step, 1.3);
-        EXPECT_LT(step, 1.6);
+        EXPECT_GT(step, 1.15);
+        EXPECT_LT(step, 1.3);
     }
 
     EXPECT_EQ(eight.tau_alpha_ps, unit.tau_alpha_ps);
@@ -52,7 +54,7 @@ TEST(TableGrid, TauGridIsTheFullRectangle)
 {
     // Equal axes, so every tau_alpha = tau_beta pair is a grid point
     Grid grid = default_grid(2);
-    const std::vector<double> taus = {10, 20, 50, 80, 100, 150, 200, 300};
+    const std::vector<double> taus = {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300};
     EXPECT_EQ(grid.tau_alpha_ps, taus);
     EXPECT_EQ(grid.tau_beta_ps, taus);
 }
