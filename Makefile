@@ -25,15 +25,16 @@ characterise: build
 tables: characterise
 	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out-dir $(BUILD)/seu
 
-# Main job: device tables, the committed Liberty and sample table, and every SEU table
-run: tables
-	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out lib/zoset_tt_025C_1v80.lib
-	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir lib/seu
-
-# The CI sample, rebuilt beside the committed views for signoff's [[rebuilt]]
+# The sample views: the Liberty and the sample SEU table, rebuilt beside the committed ones
 sample: tables
 	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out $(BUILD)/lib/zoset_tt_025C_1v80.lib
 	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir $(BUILD)/seu_sample
+
+# Main job: device tables and every SEU table, then the committed views renewed from the sample
+run: sample
+	cp $(BUILD)/lib/zoset_tt_025C_1v80.lib lib/zoset_tt_025C_1v80.lib
+	mkdir -p lib/seu/tt_025C
+	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
 
 # Tests: unit tests, the sample afresh, then signoff on the committed views
 check: unit sample

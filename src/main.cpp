@@ -10,6 +10,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include <atomic>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -36,11 +37,20 @@ std::vector<std::string> split(const std::string& text)
     return parts;
 }
 
+// The command that wrote a file, less the options that can't change its content
 std::string command_line(int argc, char** argv)
 {
     std::string line = "zoset";
-    for (int i = 1; i < argc; ++i)
-        line += std::string(" ") + argv[i];
+    for (int i = 1; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word == "--workers" && i + 1 < argc) {
+            ++i;
+            continue;
+        }
+        if (word == "--no-cache" || word.rfind("--workers=", 0) == 0)
+            continue;
+        line += " " + word;
+    }
     return line;
 }
 
@@ -217,20 +227,47 @@ int main(int argc, char** argv)
             Corner corner = corner_of(corner_name);
             double temp = parse_quantity(temp_text, Dimension::Temperature);
             double delta = qcrit_delta(fs::path(root) / config);
-            for (const auto& name : cells) {
-                auto data = characterise::read_cell_data(characterise::cell_data_path(char_dir, corner.name, temp, name));
-                table::Build options;
-                options.delta = delta;
-                options.mode_per_state = served_modes(fs::path(root) / modes_list, corner.name, name, options.left_out);
-                options.generator = command_line(argc, argv);
-                int drive = table::drive_of(name);
-                auto grid = grid_name == "sample" ? table::sample_grid(drive) : table::default_grid(drive);
-                auto written = table::build(data, grid, options);
-                auto path = table::table_path(table_dir, corner.name, temp, name);
-                table::write_csv(path, written);
-                std::cout << "table: " << path.string() << " (" << written.rows.size() << " rows)\n";
+
+            // One cell a thread, at most --workers at once
+            std::vector<std::string> reports(cells.size()), errors(cells.size());
+            std::atomic<std::size_t> next{0};
+            auto work = [&] {
+                for (std::size_t i = next++; i < cells.size(); i = next++) {
+                    try {
+                        const std::string& name = cells[i];
+                        auto data =
+                            characterise::read_cell_data(characterise::cell_data_path(char_dir, corner.name, temp, name));
+                        table::Build options;
+                        options.delta = delta;
+                        options.mode_per_state =
+                            served_modes(fs::path(root) / modes_list, corner.name, name, options.left_out);
+                        options.generator = command_line(argc, argv);
+                        int drive = table::drive_of(name);
+                        auto grid = grid_name == "sample" ? table::sample_grid(drive) : table::default_grid(drive);
+                        auto written = table::build(data, grid, options);
+                        auto path = table::table_path(table_dir, corner.name, temp, name);
+                        table::write_csv(path, written);
+                        reports[i] = "table: " + path.string() + " (" + std::to_string(written.rows.size()) + " rows)";
+                    } catch (const std::exception& error) {
+                        errors[i] = cells[i] + ": " + error.what();
+                    }
+                }
+            };
+            std::vector<std::thread> threads;
+            for (int t = 0; t < std::min<int>(workers, static_cast<int>(cells.size())); ++t)
+                threads.emplace_back(work);
+            for (auto& thread : threads)
+                thread.join();
+            int failed = 0;
+            for (std::size_t i = 0; i < cells.size(); ++i) {
+                if (!errors[i].empty()) {
+                    std::cerr << "zoset: table of " << errors[i] << "\n";
+                    ++failed;
+                } else {
+                    std::cout << reports[i] << "\n";
+                }
             }
-            return 0;
+            return failed ? 2 : 0;
         }
 
         if (*estimate_command) {

@@ -12,5 +12,10 @@ module zs_inv_1 (
     output Y
 );
     assign Y = ~A;
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0165, 0.0122);
+    endspecify
 endmodule
 `endcelldefine

@@ -12,5 +12,10 @@ module zs_inv_2 (
     output Y
 );
     assign Y = ~A;
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0149, 0.0113);
+    endspecify
 endmodule
 `endcelldefine

@@ -12,5 +12,10 @@ module zs_inv_4 (
     output Y
 );
     assign Y = ~A;
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0141, 0.0108);
+    endspecify
 endmodule
 `endcelldefine

@@ -12,5 +12,10 @@ module zs_inv_8 (
     output Y
 );
     assign Y = ~A;
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0137, 0.0106);
+    endspecify
 endmodule
 `endcelldefine

@@ -1031,6 +1031,8 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
                                    fixed(row->pw_ps, 2) + " ps");
         } catch (const model::PeakOutsideTable&) {
             failures.push_back(name + ": the model now refuses the point (peak outside the stack table)");
+        } catch (const model::ModelError& error) {
+            failures.push_back(name + ": the model fails on the point (" + error.what() + ")");
         }
 
         Combo* combo = nullptr;
