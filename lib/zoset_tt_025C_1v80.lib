@@ -1,6 +1,6 @@
 /*
  * zoset_tt_025C_1v80: NLDM timing and leakage of the zs cells
- * Generator: zoset --workers 2 liberty --corner tt --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8 --out lib/zoset_tt_025C_1v80.lib
+ * Generator: zoset liberty --corner tt --temp 25C --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8 --out build/lib/zoset_tt_025C_1v80.lib
  * Simulator: ngspice-45, sky130 models, corner tt, 1.8 V, 25 C
  * Input: a straight ramp whose 20% to 80% time is the table's transition
  * Grid: refined until every cell centre is within 5% or 2 ps of ngspice
