@@ -6,6 +6,7 @@
 #include "model/estimator.hpp"
 #include "playback/playback.hpp"
 #include "spice/runner.hpp"
+#include "table/modes.hpp"
 #include "table/table.hpp"
 
 #include <CLI/CLI.hpp>
@@ -14,10 +15,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fstream>
 #include <iostream>
-#include <map>
-#include <set>
 #include <sstream>
 #include <thread>
 
@@ -58,45 +56,6 @@ std::string env(const char* name)
 {
     const char* value = std::getenv(name);
     return value ? value : "";
-}
-
-// A state's mode where the converged analytical mode is left out, from the
-// committed list (corner,cell,state,mode,reason)
-std::map<std::string, model::Mode> served_modes(const fs::path& list, const std::string& corner, const std::string& cell,
-                                                std::set<std::string>& left_out)
-{
-    std::map<std::string, model::Mode> modes;
-    std::ifstream in(list);
-    if (!in)
-        throw std::runtime_error("cannot read the list of served states " + list.string());
-    std::string line;
-    bool header = false;
-    while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header) {
-            if (line != "corner,cell,state,mode,reason")
-                throw std::runtime_error(list.string() + ": expected the column line corner,cell,state,mode,reason");
-            header = true;
-            continue;
-        }
-        std::vector<std::string> fields;
-        std::istringstream parts(line);
-        std::string field;
-        for (int i = 0; i < 4 && std::getline(parts, field, ','); ++i)
-            fields.push_back(field);
-        std::string reason;
-        std::getline(parts, reason);
-        if (fields.size() != 4 || reason.empty())
-            throw std::runtime_error(list.string() + ": garbled line '" + line + "'");
-        if (fields[0] != corner || fields[1] != cell)
-            continue;
-        if (fields[3] == "none")
-            left_out.insert(fields[2]);
-        else
-            modes[fields[2]] = model::mode_from_string(fields[3]);
-    }
-    return modes;
 }
 
 }  // namespace
@@ -240,7 +199,7 @@ int main(int argc, char** argv)
                         table::Build options;
                         options.delta = delta;
                         options.mode_per_state =
-                            served_modes(fs::path(root) / modes_list, corner.name, name, options.left_out);
+                            table::read_served_modes(fs::path(root) / modes_list, corner.name, name, options.left_out);
                         options.generator = command_line(argc, argv);
                         int drive = table::drive_of(name);
                         auto grid = grid_name == "sample" ? table::sample_grid(drive) : table::default_grid(drive);

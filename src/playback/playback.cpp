@@ -1,8 +1,9 @@
 #include "playback/playback.hpp"
 
 #include "characterise/characterise.hpp"
-#include "common/units.hpp"
 #include "model/estimator.hpp"
+#include "playback/figures.hpp"
+#include "playback/lists.hpp"
 #include "table/table.hpp"
 
 #include <algorithm>
@@ -45,58 +46,6 @@ std::string fixed(double value, int digits)
     char text[32];
     std::snprintf(text, sizeof text, "%.*f", digits, value);
     return text;
-}
-
-struct Ports {
-    std::vector<std::string> all;
-    std::vector<std::string> inputs;
-    std::string output;
-};
-
-Ports read_ports(const fs::path& root, const std::string& cell)
-{
-    fs::path path = root / "cells" / "spice" / (cell + ".sp");
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot read the netlist " + path.string());
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string keyword, name;
-        words >> keyword >> name;
-        if (keyword != ".subckt" || name != cell)
-            continue;
-        Ports ports;
-        std::string port;
-        while (words >> port)
-            ports.all.push_back(port);
-        if (ports.all.size() < 6)
-            throw std::runtime_error(path.string() + ": the subcircuit has too few ports");
-        static const std::set<std::string> supplies = {"VGND", "VNB", "VPB", "VPWR"};
-        for (std::size_t i = 0; i + 1 < ports.all.size(); ++i)
-            if (!supplies.count(ports.all[i]))
-                ports.inputs.push_back(ports.all[i]);
-        ports.output = ports.all.back();
-        return ports;
-    }
-    throw std::runtime_error(path.string() + " has no .subckt " + cell);
-}
-
-std::map<std::string, int> parse_state(const std::string& state)
-{
-    std::map<std::string, int> levels;
-    std::istringstream parts(state);
-    std::string part;
-    while (std::getline(parts, part, ',')) {
-        auto equals = part.find('=');
-        if (equals == std::string::npos || equals == 0 || part.size() != equals + 2 ||
-            (part[equals + 1] != '0' && part[equals + 1] != '1'))
-            throw std::runtime_error("garbled input state '" + state + "'");
-        levels[part.substr(0, equals)] = part[equals + 1] - '0';
-    }
-    if (levels.empty())
-        throw std::runtime_error("empty input state");
-    return levels;
 }
 
 // Deterministic uniform draw in [0, 1), the same on every libstdc++
@@ -228,7 +177,7 @@ std::string emit_crossings(int id, const std::string& kind, int output_level, co
     return s.str();
 }
 
-std::string build_body(const CellRun& run, const Options& options)
+std::string build_body(const CellRun& run)
 {
     const double vdd = run.data.vdd;
     const std::string half = number(vdd / 2);
@@ -332,7 +281,7 @@ spice::Deck build_deck(const CellRun& run, const Options& options)
         {"input_sources", input_sources},
         {"ports", ports},
         {"output", run.ports.output},
-        {"body", build_body(run, options)},
+        {"body", build_body(run)},
     };
     spice::Deck deck;
     deck.name = "playback_" + run.cell;
@@ -586,20 +535,6 @@ void read_results(CellRun& run, const spice::Result& result, const Options& opti
     }
 }
 
-struct Stats {
-    double worst = nan;
-    std::string worst_name;
-    int count = 0;
-    void add(double value, const std::string& name)
-    {
-        ++count;
-        if (std::isnan(worst) || value > worst) {
-            worst = value;
-            worst_name = name;
-        }
-    }
-};
-
 std::string point_name(const CellRun& run, const Point& point)
 {
     std::ostringstream name;
@@ -731,7 +666,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                 continue;
             }
             if (point.spice_pw > 0 && !std::isnan(point.paper_pw)) {
-                paper_sum += std::abs(point.paper_pw - point.spice_pw) / point.spice_pw * 100;
+                paper_sum += width_error_percent(point.paper_pw, point.spice_pw);
                 ++paper_count;
             }
 
@@ -739,25 +674,22 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
             if (!std::isnan(point.converged_pw)) {
                 auto& entry = converged[run.cell + " " + state];
                 if (high_case)
-                    entry.second.add(std::abs(point.converged_pw - point.spice_pw) / point.spice_pw * 100, name);
+                    entry.second.add(width_error_percent(point.converged_pw, point.spice_pw), name);
                 else if (!point.converged_band)
-                    entry.first.add(std::abs(point.converged_pw - point.spice_pw) /
-                                        std::max(0.05 * point.spice_pw, 2.0),
-                                    name);
+                    entry.first.add(width_bound_ratio(point.converged_pw, point.spice_pw), name);
             }
             if (point.model_band && !high_case) {
-                double bound = std::max(0.05 * point.spice_pw, 2.0);
-                band.add(std::abs(point.model_pw_unwritten - point.spice_pw) / bound, name);
+                band.add(width_bound_ratio(point.model_pw_unwritten, point.spice_pw), name);
                 case_counts[state]["band"]++;
                 continue;
             }
             double model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
             if (high_case) {
-                point.error = std::abs(model_pw - point.spice_pw) / point.spice_pw * 100;
+                point.error = width_error_percent(model_pw, point.spice_pw);
                 (point.spice_case == "case1" ? case1 : case2).add(point.error, name);
                 point.miss = point.error > 10;
             } else {
-                point.error = std::abs(model_pw - point.spice_pw) / std::max(0.05 * point.spice_pw, 2.0);
+                point.error = width_bound_ratio(model_pw, point.spice_pw);
                 case34.add(point.error, name);
                 point.miss = point.error > 1;
             }
@@ -779,10 +711,10 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
             }
             if (std::isnan(combo.model_qcrit))
                 continue;
-            double error = std::abs(combo.model_qcrit - combo.spice_qcrit);
-            qcrit_ratio.add(error / std::max(0.05 * combo.spice_qcrit, 1.0), name);
-            qcrit_pct.add(error / combo.spice_qcrit * 100, name);
-            if (error / std::max(0.05 * combo.spice_qcrit, 1.0) > 1)
+            double ratio = qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit);
+            qcrit_ratio.add(ratio, name);
+            qcrit_pct.add(qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
+            if (ratio > 1)
                 misses.push_back(name + ": Qcrit model " + fixed(combo.model_qcrit, 2) + " fC, ngspice " +
                                  fixed(combo.spice_qcrit, 2) + " fC");
         }
@@ -925,49 +857,6 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
 
 namespace {
 
-struct FocusedPoint {
-    std::string state;
-    double load_ff, q_fc, tau_alpha_ps, tau_beta_ps;
-};
-
-std::vector<FocusedPoint> read_points(const fs::path& path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot read the point list " + path.string());
-    std::vector<FocusedPoint> points;
-    std::string line;
-    bool header = false;
-    while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header) {
-            if (line != "state,load,q,tau_alpha,tau_beta")
-                throw std::runtime_error(path.string() + ": expected the column line state,load,q,tau_alpha,tau_beta");
-            header = true;
-            continue;
-        }
-        std::vector<std::string> fields;
-        std::istringstream parts(line);
-        std::string field;
-        while (std::getline(parts, field, ','))
-            fields.push_back(field);
-        if (fields.size() != 5)
-            throw std::runtime_error(path.string() + ": garbled point line '" + line + "'");
-        FocusedPoint point;
-        point.state = fields[0];
-        parse_state(point.state);
-        point.load_ff = parse_quantity(fields[1], Dimension::Capacitance);
-        point.q_fc = parse_quantity(fields[2], Dimension::Charge);
-        point.tau_alpha_ps = parse_quantity(fields[3], Dimension::Time);
-        point.tau_beta_ps = parse_quantity(fields[4], Dimension::Time);
-        points.push_back(point);
-    }
-    if (points.empty())
-        throw std::runtime_error(path.string() + " holds no points");
-    return points;
-}
-
 bool same(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); }
 
 }  // namespace
@@ -1086,8 +975,8 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
             if (point.model_band)
                 continue;
             bool high_case = point.spice_case == "case1" || point.spice_case == "case2";
-            double error = high_case ? std::abs(point.model_pw - point.spice_pw) / point.spice_pw * 100
-                                     : std::abs(point.model_pw - point.spice_pw) / std::max(0.05 * point.spice_pw, 2.0);
+            double error = high_case ? width_error_percent(point.model_pw, point.spice_pw)
+                                     : width_bound_ratio(point.model_pw, point.spice_pw);
             out << name << ": " << point.spice_case << ", committed " << fixed(point.model_pw, 1) << " ps, ngspice "
                 << fixed(point.spice_pw, 1) << " ps\n";
             if (error > (high_case ? 10.0 : 1.0))
@@ -1100,7 +989,7 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
                                    combo.note + ")");
                 continue;
             }
-            if (std::abs(combo.model_qcrit - combo.spice_qcrit) > std::max(0.05 * combo.spice_qcrit, 1.0))
+            if (qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit) > 1)
                 failures.push_back(run.cell + " " + run.data.states[combo.state].state + ": committed Qcrit " +
                                    fixed(combo.model_qcrit, 2) + " fC against ngspice " + fixed(combo.spice_qcrit, 2) +
                                    " fC");

@@ -1,0 +1,98 @@
+#include "playback/lists.hpp"
+
+#include "common/units.hpp"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace zoset::playback {
+
+Ports read_ports(const fs::path& root, const std::string& cell)
+{
+    fs::path path = root / "cells" / "spice" / (cell + ".sp");
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read the netlist " + path.string());
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        if (keyword != ".subckt" || name != cell)
+            continue;
+        Ports ports;
+        std::string port;
+        while (words >> port)
+            ports.all.push_back(port);
+        if (ports.all.size() < 6)
+            throw std::runtime_error(path.string() + ": the subcircuit has too few ports");
+        static const std::set<std::string> supplies = {"VGND", "VNB", "VPB", "VPWR"};
+        for (std::size_t i = 0; i + 1 < ports.all.size(); ++i)
+            if (!supplies.count(ports.all[i]))
+                ports.inputs.push_back(ports.all[i]);
+        ports.output = ports.all.back();
+        return ports;
+    }
+    throw std::runtime_error(path.string() + " has no .subckt " + cell);
+}
+
+std::map<std::string, int> parse_state(const std::string& state)
+{
+    std::map<std::string, int> levels;
+    std::istringstream parts(state);
+    std::string part;
+    while (std::getline(parts, part, ',')) {
+        auto equals = part.find('=');
+        if (equals == std::string::npos || equals == 0 || part.size() != equals + 2 ||
+            (part[equals + 1] != '0' && part[equals + 1] != '1'))
+            throw std::runtime_error("garbled input state '" + state + "'");
+        levels[part.substr(0, equals)] = part[equals + 1] - '0';
+    }
+    if (levels.empty())
+        throw std::runtime_error("empty input state");
+    return levels;
+}
+
+std::vector<FocusedPoint> read_points(const fs::path& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read the point list " + path.string());
+    std::vector<FocusedPoint> points;
+    std::string line;
+    bool header = false;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        if (!header) {
+            if (line != "state,load,q,tau_alpha,tau_beta")
+                throw std::runtime_error(path.string() + ": expected the column line state,load,q,tau_alpha,tau_beta");
+            header = true;
+            continue;
+        }
+        std::vector<std::string> fields;
+        std::istringstream parts(line);
+        std::string field;
+        while (std::getline(parts, field, ','))
+            fields.push_back(field);
+        if (fields.size() != 5)
+            throw std::runtime_error(path.string() + ": garbled point line '" + line + "'");
+        FocusedPoint point;
+        point.state = fields[0];
+        parse_state(point.state);
+        point.load_ff = parse_quantity(fields[1], Dimension::Capacitance);
+        point.q_fc = parse_quantity(fields[2], Dimension::Charge);
+        point.tau_alpha_ps = parse_quantity(fields[3], Dimension::Time);
+        point.tau_beta_ps = parse_quantity(fields[4], Dimension::Time);
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw std::runtime_error(path.string() + " holds no points");
+    return points;
+}
+
+}  // namespace zoset::playback

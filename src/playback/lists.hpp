@@ -1,0 +1,35 @@
+// Cell ports, input states and the focused point list
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zoset::playback {
+
+// Ports of the .subckt in cells/spice/CELL.sp: every port in order, the inputs
+// (all but the supplies and the last port) and the output (the last port)
+struct Ports {
+    std::vector<std::string> all;
+    std::vector<std::string> inputs;
+    std::string output;
+};
+
+Ports read_ports(const std::filesystem::path& root, const std::string& cell);
+
+// "A=1,B=0" to the level of each pin. A garbled or empty state throws.
+std::map<std::string, int> parse_state(const std::string& state);
+
+// Units: fF, fC, ps
+struct FocusedPoint {
+    std::string state;
+    double load_ff, q_fc, tau_alpha_ps, tau_beta_ps;
+};
+
+// The column line state,load,q,tau_alpha,tau_beta, then one point a line with
+// units (A=1,5fF,150fC,150ps,50ps); lines starting with '#' are comments. A
+// missing file, a garbled line, a value without its unit or no points throws.
+std::vector<FocusedPoint> read_points(const std::filesystem::path& path);
+
+}  // namespace zoset::playback

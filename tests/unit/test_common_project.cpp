@@ -1,0 +1,142 @@
+#include "common/project.hpp"
+#include "common/units.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using namespace zoset;
+
+namespace {
+
+class CommonProject : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        dir = fs::temp_directory_path() / ("zoset_common_project_" + std::to_string(getpid()));
+        fs::create_directories(dir);
+    }
+    void TearDown() override { fs::remove_all(dir); }
+
+    fs::path write(const std::string& text)
+    {
+        fs::path path = dir / "signoff.toml";
+        std::ofstream(path, std::ios::trunc) << text;
+        return path;
+    }
+
+    // A configuration with a row before the qcrit_delta row and one after it
+    fs::path config(const std::string& max_line)
+    {
+        return write("[project]\nname = \"zoset\"\n\n"
+                     "[[spec]]\nname = \"pw_case34_ratio\"\nmax = 1.0\n\n"
+                     "[[spec]]\nname = \"qcrit_delta\"\nfigure = \"seu_playback.qcrit_error_pct\"\n" +
+                     max_line + "unit = \"%\"\n\n"
+                     "[[spec]]\nname = \"qcrit_ratio\"\nmax = 4.5\n");
+    }
+
+    fs::path dir;
+};
+
+TEST_F(CommonProject, MissingConfigThrows)
+{
+    EXPECT_THROW(qcrit_delta(dir / "absent.toml"), std::runtime_error);
+}
+
+TEST_F(CommonProject, NoQcritDeltaRowThrows)
+{
+    EXPECT_THROW(qcrit_delta(write("[[spec]]\nname = \"qcrit_ratio\"\nmax = 1.0\n")), std::runtime_error);
+
+    // the name outside a [[spec]] row does not count
+    EXPECT_THROW(qcrit_delta(write("[[rebuilt]]\nname = \"qcrit_delta\"\nmax = 1.5\n")), std::runtime_error);
+}
+
+TEST_F(CommonProject, RowWithoutMaxThrows)
+{
+    EXPECT_THROW(qcrit_delta(config("")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("min = 1.5\n")), std::runtime_error);
+}
+
+TEST_F(CommonProject, MaxOutsideTheRangeIsRefused)
+{
+    EXPECT_THROW(qcrit_delta(config("max = 5.01\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("max = 0\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("max = -1.5\n")), std::runtime_error);
+}
+
+TEST_F(CommonProject, MaxIsReadAsAFraction)
+{
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 5\n")), 0.05);
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 1.5\n")), 0.015);
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 2.5  # percent\n")), 0.025);
+}
+
+TEST_F(CommonProject, RowsAroundTheQcritDeltaRowAreIgnored)
+{
+    // the rows before and after carry max 1.0 and 4.5
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 1.5\n")), 0.015);
+
+    // the row last in the file, with max before its name
+    EXPECT_DOUBLE_EQ(qcrit_delta(write("[[spec]]\nname = \"qcrit_ratio\"\nmax = 4.5\n\n"
+                                       "[[spec]]\nmax = 3\nname = \"qcrit_delta\"\n")),
+                     0.03);
+}
+
+TEST_F(CommonProject, CornerVoltages)
+{
+    EXPECT_DOUBLE_EQ(corner_of("tt").vdd, 1.80);
+    EXPECT_DOUBLE_EQ(corner_of("ss").vdd, 1.60);
+    EXPECT_DOUBLE_EQ(corner_of("ff").vdd, 1.95);
+    EXPECT_EQ(corner_of("ss").name, "ss");
+    EXPECT_EQ(corner_of("ff").process, "ff");
+}
+
+TEST_F(CommonProject, UnknownCornerThrows)
+{
+    EXPECT_THROW(corner_of("nokit"), std::runtime_error);
+    EXPECT_THROW(corner_of(""), std::runtime_error);
+    EXPECT_THROW(corner_of("TT"), std::runtime_error);
+}
+
+TEST(CommonUnits, ChargeInFemtocoulombs)
+{
+    EXPECT_DOUBLE_EQ(parse_quantity("150fC", Dimension::Charge), 150);
+    EXPECT_DOUBLE_EQ(parse_quantity("0.15 pC", Dimension::Charge), 150);
+}
+
+TEST(CommonUnits, NumberWithoutUnitThrows)
+{
+    EXPECT_THROW(parse_quantity("150", Dimension::Charge), UnitError);
+    EXPECT_THROW(parse_quantity("150  ", Dimension::Charge), UnitError);
+}
+
+TEST(CommonUnits, UnitOfAnotherDimensionThrows)
+{
+    EXPECT_THROW(parse_quantity("150fF", Dimension::Charge), UnitError);
+    EXPECT_THROW(parse_quantity("25C", Dimension::Charge), UnitError);
+}
+
+TEST(CommonUnits, UnknownUnitThrows)
+{
+    EXPECT_THROW(parse_quantity("150 furlongs", Dimension::Charge), UnitError);
+}
+
+TEST(CommonUnits, NotANumberThrows)
+{
+    EXPECT_THROW(parse_quantity("abc", Dimension::Charge), UnitError);
+    EXPECT_THROW(parse_quantity("", Dimension::Charge), UnitError);
+}
+
+TEST(CommonUnits, Temperatures)
+{
+    EXPECT_DOUBLE_EQ(parse_quantity("25C", Dimension::Temperature), 25);
+    EXPECT_DOUBLE_EQ(parse_quantity("-40C", Dimension::Temperature), -40);
+}
+
+}  // namespace

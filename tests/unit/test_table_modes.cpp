@@ -1,0 +1,99 @@
+#include "table/modes.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using namespace zoset;
+
+namespace {
+
+const std::string columns = "# served states\ncorner,cell,state,mode,reason\n";
+
+class TableModes : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        dir = fs::temp_directory_path() / ("zoset_table_modes_" + std::to_string(getpid()));
+        fs::create_directories(dir);
+    }
+    void TearDown() override { fs::remove_all(dir); }
+
+    fs::path write(const std::string& text)
+    {
+        fs::path path = dir / "modes.csv";
+        std::ofstream(path, std::ios::trunc) << text;
+        return path;
+    }
+
+    std::set<std::string> left_out;
+    fs::path dir;
+};
+
+TEST_F(TableModes, MissingFileThrows)
+{
+    EXPECT_THROW(table::read_served_modes(dir / "absent.csv", "tt", "zs_inv_2", left_out), std::runtime_error);
+}
+
+TEST_F(TableModes, WrongColumnLineThrows)
+{
+    EXPECT_THROW(table::read_served_modes(write("corner,cell,state,mode\ntt,zs_inv_2,A=0,node,reason\n"), "tt",
+                                          "zs_inv_2", left_out),
+                 std::runtime_error);
+}
+
+TEST_F(TableModes, GarbledLineThrows)
+{
+    for (const char* row : {"tt,zs_inv_2,A=0\n", "tt,zs_inv_2,A=0,node\n", "tt,zs_inv_2,A=0,node,\n", "tt\n"})
+        EXPECT_THROW(table::read_served_modes(write(columns + row), "tt", "zs_inv_2", left_out), std::runtime_error)
+            << row;
+}
+
+TEST_F(TableModes, UnknownModeThrows)
+{
+    EXPECT_THROW(table::read_served_modes(write(columns + "tt,zs_inv_2,A=0,fast,reason\n"), "tt", "zs_inv_2",
+                                          left_out),
+                 std::invalid_argument);
+}
+
+TEST_F(TableModes, OtherCornersAndCellsAreSkipped)
+{
+    auto path = write(columns +
+                      "ss,zs_inv_2,A=1,paper,another corner\n"
+                      "tt,zs_inv_4,A=1,none,another cell\n"
+                      "tt,zs_inv_2,A=0,node,converged mode 1.109 of bound, Cases 3 and 4\n"
+                      "ff,zs_inv_2,A=0,none,another corner\n");
+    auto modes = table::read_served_modes(path, "tt", "zs_inv_2", left_out);
+    ASSERT_EQ(modes.size(), 1u);
+    EXPECT_EQ(modes.at("A=0"), model::Mode::Node);
+    EXPECT_TRUE(left_out.empty());
+
+    auto none = table::read_served_modes(path, "tt", "zs_inv_8", left_out);
+    EXPECT_TRUE(none.empty());
+    EXPECT_TRUE(left_out.empty());
+}
+
+TEST_F(TableModes, NoneLeavesTheStateOut)
+{
+    auto modes = table::read_served_modes(
+        write(columns + "tt,zs_inv_2,A=1,none,no mode meets the bound\ntt,zs_inv_2,A=0,paper,reason\n"), "tt",
+        "zs_inv_2", left_out);
+    EXPECT_EQ(left_out, (std::set<std::string>{"A=1"}));
+    ASSERT_EQ(modes.size(), 1u);
+    EXPECT_EQ(modes.at("A=0"), model::Mode::Paper);
+}
+
+TEST_F(TableModes, ListWithOnlyTheColumnLineIsEmpty)
+{
+    auto modes = table::read_served_modes(write(columns), "tt", "zs_inv_2", left_out);
+    EXPECT_TRUE(modes.empty());
+    EXPECT_TRUE(left_out.empty());
+}
+
+}  // namespace
