@@ -8,7 +8,7 @@ BIN        := $(BUILD)/cmake/zoset
 JOBS       ?= $(shell nproc)
 ZOSET      := $(BIN) --workers $(JOBS)
 
-.PHONY: all build unit characterise liberty tables sample run check pending clean
+.PHONY: all build unit characterise tables sample run focused check pending clean
 
 all: build
 
@@ -35,6 +35,13 @@ run: sample
 	cp $(BUILD)/lib/zoset_tt_025C_1v80.lib lib/zoset_tt_025C_1v80.lib
 	mkdir -p lib/seu/tt_025C
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
+
+# Focused playback of zs_inv_1 against the committed sample table, on its own build
+focused:
+	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
+	$(BUILD)/fault/zoset --workers $(JOBS) --build $(BUILD) playback --cells zs_inv_1 \
+	  --focused tests/cases/focused_zs_inv_1.csv --reference lib/seu/tt_025C/zs_inv_1.seu.csv --out-dir $(BUILD)/focused
 
 # Tests: unit tests, the sample afresh, then signoff on the committed views
 check: unit sample

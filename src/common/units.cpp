@@ -1,6 +1,7 @@
 #include "common/units.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <map>
 
@@ -46,7 +47,7 @@ double parse_quantity(const std::string& text, Dimension dimension)
     const char* begin = text.c_str();
     char* end = nullptr;
     double value = std::strtod(begin, &end);
-    if (end == begin)
+    if (end == begin || !std::isfinite(value) || std::string(begin, static_cast<const char*>(end)).find_first_of("xXnN") != std::string::npos)
         throw UnitError("not a number: '" + text + "'");
 
     std::string unit(end);

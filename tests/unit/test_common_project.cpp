@@ -140,3 +140,11 @@ TEST(CommonUnits, Temperatures)
 }
 
 }  // namespace
+
+TEST(CommonUnits, SpecialNumbersThrow)
+{
+    EXPECT_THROW(parse_quantity("nanfC", Dimension::Charge), UnitError);
+    EXPECT_THROW(parse_quantity("inf fC", Dimension::Charge), UnitError);
+    EXPECT_THROW(parse_quantity("0x10pC", Dimension::Charge), UnitError);
+    EXPECT_DOUBLE_EQ(parse_quantity("1e2fC", Dimension::Charge), 100);
+}
