@@ -12,6 +12,7 @@
 #include <CLI/CLI.hpp>
 
 #include <atomic>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -114,6 +115,8 @@ int main(int argc, char** argv)
     estimate_command->add_option("--temp", temp_text);
     estimate_command->add_option("--cell", cell)->required();
     estimate_command->add_option("--mode", mode_name)->check(CLI::IsMember({"paper", "converged", "node"}));
+    int repeat = 0;
+    estimate_command->add_option("--repeat", repeat, "time this many estimates of the point")->check(CLI::Range(1, 1000000));
     auto add_point_options = [&](CLI::App* command) {
         command->add_option("--state", state, "input state, e.g. A=1")->required();
         command->add_option("--load", load_text, "load with unit, e.g. 5fF")->required();
@@ -246,6 +249,15 @@ int main(int argc, char** argv)
             auto mode = model::mode_from_string(mode_name);
             auto node = model::make_node(*found, data.vdd, load);
             auto result = model::estimate(node, strike, mode);
+            if (repeat > 0) {
+                auto started = std::chrono::steady_clock::now();
+                double sink = 0;
+                for (int i = 0; i < repeat; ++i)
+                    sink += model::estimate(model::make_node(*found, data.vdd, load), strike, mode).pw_ps;
+                double each_us =
+                    std::chrono::duration<double, std::micro>(std::chrono::steady_clock::now() - started).count() / repeat;
+                std::printf("timing: %d estimates, %.2f us each (checksum %.6g)\n", repeat, each_us, sink / repeat);
+            }
             double qc = model::qcrit(node, strike.tau_alpha_ps, strike.tau_beta_ps, mode);
             std::printf("cell %s state %s output %d load %.4g fF q %.4g fC tau %.4g/%.4g ps mode %s\n", cell.c_str(),
                         state.c_str(), found->output_level, load, strike.q_fc, strike.tau_alpha_ps, strike.tau_beta_ps,

@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <array>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -624,9 +625,23 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     std::vector<spice::Deck> decks;
     for (const auto& run : runs)
         decks.push_back(build_deck(run, options));
+    auto started = std::chrono::steady_clock::now();
     auto results = runner.run_all(decks);
+    double wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     for (std::size_t i = 0; i < runs.size(); ++i)
         read_results(runs[i], results[i], options);
+
+    // Transients behind the figures: one per point, two bracket runs and each bisection step
+    long transients = 0;
+    bool cached = false;
+    for (const auto& result : results) {
+        cached = cached || result.from_cache;
+        transients += static_cast<long>(result.of_kind("point").size());
+        for (const auto* record : result.of_kind("qcrit"))
+            transients += 2 + static_cast<long>(record->number("steps"));
+        for (const auto* record : result.of_kind("case2_search"))
+            transients += static_cast<long>(record->number("steps"));
+    }
 
     // errors
     Stats case34, case2, case1, qcrit_ratio, qcrit_pct, band;
@@ -797,6 +812,11 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                << fixed(paper_count ? paper_sum / paper_count : nan, 2) << "% over " << paper_count
                << " points (the paper reports 4% on its own 65 nm inverters and NAND2; this is a comparison, not a "
                   "pass mark).\n\n";
+        if (cached)
+            report << "The direct runs came from the cache, so their time is not given.\n\n";
+        else
+            report << "Direct runs: " << transients << " ngspice transients in " << fixed(wall_s, 1) << " s on "
+                   << runner.workers() << " workers, one session per cell with its model load.\n\n";
         report << "Points refused by the model (peak outside the stack table, or a lookup outside a one-sided grid "
                   "cell): "
                << refused << ".\n\n";
