@@ -646,7 +646,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     // errors
     Stats case34, case2, case1, qcrit_ratio, qcrit_pct, band;
     std::map<std::string, std::vector<double>> per_case;
-    std::map<std::string, std::vector<double>> per_state;
+    std::map<std::string, std::vector<double>> per_state;        // Cases 3 and 4, ratio of bound
+    std::map<std::string, std::vector<double>> per_state_high;   // Cases 1 and 2, percent
     std::map<std::string, std::map<std::string, int>> case_counts;   // state -> case -> points
     std::set<std::string> case2_exists;                               // states where the band exists
     std::vector<std::string> misses, problems;
@@ -709,7 +710,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                 point.miss = point.error > 1;
             }
             per_case[point.spice_case].push_back(point.error);
-            per_state[run.cell + " " + state].push_back(point.error);
+            (high_case ? per_state_high : per_state)[run.cell + " " + state].push_back(point.error);
             case_counts[state][point.spice_case]++;
             if (point.miss)
                 misses.push_back(name + ": " + point.spice_case + ", model " + fixed(model_pw, 1) + " ps, ngspice " +
@@ -828,10 +829,36 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                                 percent ? "%" : "")
                    << "\n";
         }
-        report << "## Worst error per cell and input state\n\n| cell and state | points | worst |\n|---|---|---|\n";
-        for (const auto& [name, values] : per_state)
-            report << "| " << name << " | " << values.size() << " | "
-                   << fixed(*std::max_element(values.begin(), values.end()), 3) << " |\n";
+        // one histogram row per state, bins as in the per-case histograms
+        auto state_rows = [&](const std::map<std::string, std::vector<double>>& table, const std::vector<double>& edges,
+                              const std::string& title) {
+            report << "### " << title << "\n\n| cell and state | points | worst |";
+            for (std::size_t bin = 0; bin <= edges.size(); ++bin)
+                report << " " << (bin == 0 ? "0" : number(edges[bin - 1])) << " to "
+                       << (bin == edges.size() ? "above" : number(edges[bin])) << " |";
+            report << "\n|---|---|---|";
+            for (std::size_t bin = 0; bin <= edges.size(); ++bin)
+                report << "---|";
+            report << "\n";
+            for (const auto& [name, values] : table) {
+                std::vector<int> counts(edges.size() + 1, 0);
+                for (double value : values) {
+                    std::size_t bin = 0;
+                    while (bin < edges.size() && value > edges[bin])
+                        ++bin;
+                    ++counts[bin];
+                }
+                report << "| " << name << " | " << values.size() << " | "
+                       << fixed(*std::max_element(values.begin(), values.end()), 3) << " |";
+                for (int count : counts)
+                    report << " " << count << " |";
+                report << "\n";
+            }
+            report << "\n";
+        };
+        report << "## Error histograms per cell and input state\n\n";
+        state_rows(per_state, {0.25, 0.5, 1}, "Cases 3 and 4 (ratio of bound)");
+        state_rows(per_state_high, {1, 2, 5, 10}, "Cases 1 and 2 (percent)");
         report << "\n## Converged analytical mode per cell and input state\n\n"
                << "The table's mode serves each state. A state whose converged figures miss is served by node "
                   "mode and listed in lib/seu/modes.csv.\n\n"
