@@ -1,0 +1,95 @@
+# Zoset
+
+Zoset estimates, for each output of a small sky130 cell set, how wide the glitch of a particle strike is and how much charge it takes to flip the output. Each cell is characterised once in ngspice (stack currents, capacitances and turn-on voltages for every input state), and a C++17 core then applies the analytical pulse-width method of "A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs" (Garg, Nagpal and Khatri, DAC 2008, sections 3.2 to 3.4) to any load, charge and pulse shape. The same cells get a plain NLDM Liberty file from our own ngspice runs. Every figure that Zoset writes is played back against fresh ngspice runs of the transistor netlists.
+
+The strike is the double-exponential current of the paper's equation 1, injected at the output. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
+
+This issue built the method on the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` and `zs_inv_8` at the tt corner (1.80 V, 25 C). The other cell kinds, corners, temperatures and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make run` | The main job on the default (sky130, tt, 25 C): builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
+| `make check` | The tests: unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
+
+The project needs `signoff`, the sign-off tool of this workplace. Only a run that ends in SIGNOFF PASS is signed off. While `signoff/pending` holds rows, signoff ends in SIGNOFF OPEN at best, and no release is cut.
+
+Other tools used as installed on the machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenSTA and Yosys (through signoff). Packages from Debian: CMake, g++, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys.
+
+## Flow
+
+| stage | command | reads | writes |
+|---|---|---|---|
+| characterise | `zoset characterise` | `cells/spice/`, `decks/char_*.sp` | `build/char/CORNER_TEMP/CELL.json` |
+| table | `zoset table` | device tables, `lib/seu/modes.csv` | `build/seu/CORNER_TEMP/CELL.seu.csv` |
+| estimate | `zoset estimate` | device tables | t1, t2, width, case and Qcrit at any point |
+| lookup | `zoset lookup` | one SEU table | interpolated width and Qcrit, or a refusal |
+| liberty | `zoset liberty` | `cells/spice/`, `decks/nldm_arcs.sp` | the Liberty file |
+| playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv` and `report.md` in signoff's run folder |
+
+Every stage talks through files. ngspice runs go through one runner: deck templates in `decks/` are filled, each run gets one worker's folder (`build/run/wNN/`) and one thread, and only the `zs kind=... key=value` lines that a deck prints are read. A failed measure, a missing line or any ngspice error fails the run, and nothing is written. Results are cached under the SHA-256 of the filled deck, the content of every netlist it includes, the model library and section, and the ngspice version.
+
+Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`), and a number without one is refused.
+
+## Cells
+
+| cell | function | devices |
+|---|---|---|
+| `zs_inv_k`, k = 1, 2, 4, 8 | Y = !A | `sky130_fd_pr__nfet_01v8` 0.65/0.15 um and `sky130_fd_pr__pfet_01v8` 1.0/0.15 um, each with `m = k` and its drain and source geometry |
+
+Ports are `A VGND VNB VPB VPWR Y`. The Verilog models carry the delay of the Liberty's fastest table entry in a `specify` block. No layout exists, so the Liberty area is the devices' gate and diffusion area from the netlist (1.2 um2 for `zs_inv_1`).
+
+## Method
+
+The stack currents are DC sweeps of a forced output from -2.0 V to VDD + 2.0 V with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. Held at the rail it reads 0.74 V and 0.77 V for `zs_inv_1`, but at its turn-on it reads 0.48 V (output low) and 0.58 V (output high), so both polarities have a narrow Case 2 band.
+
+The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and, above Case 3, adds the opposing stack's table current to the saturation line piece by piece, in place of the paper's cap at VDD + 0.6 V. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents. Cases are named by what conducts, with the limits sorted per polarity.
+
+The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Today that holds for the output-high state (A=0) of `zs_inv_2`, `zs_inv_4` and `zs_inv_8`.
+
+The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 1.5% now.
+
+The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1` (a sweep of lookups against the model itself at random points), mostly along the load axis. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
+
+## Results
+
+All figures below come from one run of `.ci/run` on a clean clone of commit abe93f7 (the playback bench `seu_playback`, seed 1, inside `signoff run signoff/zoset.toml`, 8 workers), unless a row names another run.
+
+| figure | value | points | limit |
+|---|---|---|---|
+| Cases 3 and 4 width error, outside the band (`pw_case34_ratio`) | 0.849 of bound | 322 | 1 |
+| Case 2 width error (`pw_case2_pct`) | 1.83% | 44 | 10% |
+| Case 1 width error (`pw_case1_pct`) | 2.87% | 320 | 10% |
+| Qcrit error against ngspice bisection (`qcrit_ratio`) | 0.250 of bound (1.25%) | 64 | 1 |
+| threshold band, worst width of the model where none is written | 17.95 of bound | 59 | reported only |
+
+The playback compares rows of the written tables, `zoset lookup` at points off the grid in every axis, and `zoset estimate` at unseen loads, charges and pulse shapes, each against one direct ngspice transient on signoff's header and netlists. Each (state, load, pulse shape) gets a Qcrit bisection in ngspice to 0.05 fC. Case 2 points are found by bisecting the charge in ngspice until the direct peak lies in the band. The report holds histograms per case and per input state, the misses by name, and the converged mode's figures for every state.
+
+The paper mode, in the same run, has a mean absolute width error of 29% over 536 points that glitch in ngspice, against the paper's own 4% on its 65 nm cells. It is a comparison, not a pass mark. Most of the gap is its Qcrit (90.7 fC against 76.9 fC for `zs_inv_1` with 5 fF and the paper's pulse) and its cap of the peak at VDD + 0.6 V, because the clamp in sky130 is soft.
+
+One estimate takes 15 us in paper mode, 43 us in converged mode and 1.5 ms in node mode (`zoset estimate --repeat 2000` on `zs_inv_1`, 5 fF, the paper's stimulus, one core). One direct ngspice transient of the same point takes about 0.2 s after the model load. The 10 us per point of the first budget is not met by the converged mode, and stands in `signoff/pending`.
+
+The Liberty passes signoff's `logic`, `liberty` and `arcs` checks in the same run (48 of 48 arc items). Its grids start at 7 by 7 over the kit's ranges and gained one refinement pass each, to 9 to 10 transitions by 11 to 12 loads, until our own between-point check held. The worst arc item was a between-point rise slew of `zs_inv_8` at 0.47 of its bound (a signoff run of the same Liberty while it was built).
+
+## Faults
+
+Three planted faults, each a patch in `tests/faults/`, are caught by `make focused`, which builds its own binary and plays back seven rows of the committed sample table of `zs_inv_1` against the model and against direct runs.
+
+| fault | patch |
+|---|---|
+| the strike loses its tau_beta term | `tau_beta_dropped.patch` |
+| pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` |
+| a charge in fC read as pC | `charge_in_pc.patch` |
+
+At the focused stimulus of `zs_inv_1` with 5 fF (100 fC, 150/50 ps), a direct ngspice run without the tau_beta term peaks at 2.96 V against 1.99 V with it, so the two runs differ by far more than the width bound.
+
+## Layout
+
+    src/            spice/ characterise/ model/ table/ liberty/ playback/ common/ and main.cpp
+    decks/          ngspice deck templates
+    cells/          netlists and Verilog
+    lib/            the committed Liberty, the sample SEU table and the list of served states
+    signoff/        zoset.toml, the locked zoset.limits.toml, pending
+    tests/          unit/ (GoogleTest), cases/ (our inputs), faults/ (planted faults)
+    doc/            design_review.rst, budget.md
