@@ -70,7 +70,7 @@ The paper mode, in the same run, has a mean absolute width error of 29% over 536
 
 One estimate takes 15 us in paper mode, 43 us in converged mode and 1.5 ms in node mode (`zoset estimate --repeat 2000` on `zs_inv_1`, 5 fF, the paper's stimulus, one core). One direct ngspice transient of the same point takes about 0.2 s after the model load. The 10 us per point of the first budget is not met by the converged mode, and stands in `signoff/pending`.
 
-The Liberty passes signoff's `logic`, `liberty` and `arcs` checks in the same run (48 of 48 arc items). Its grids start at 7 by 7 over the kit's ranges and gained one refinement pass each, to 9 to 10 transitions by 11 to 12 loads, until our own between-point check held. The worst arc item was a between-point rise slew of `zs_inv_8` at 0.47 of its bound (a signoff run of the same Liberty while it was built).
+The Liberty passes signoff's `logic`, `liberty` and `arcs` checks in the same run (48 of 48 arc items). Its grids start at 7 by 7 over the kit's ranges and gained one refinement pass each, to 9 to 10 transitions by 11 to 12 loads, until our own between-point check held. The worst arc item is the between-point rise slew of `zs_inv_8`, 183.1 ps in the table against 187.5 ps in ngspice, 0.47 of its bound.
 
 ## Faults
 
