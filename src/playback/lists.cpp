@@ -1,5 +1,6 @@
 #include "playback/lists.hpp"
 
+#include "common/lists.hpp"
 #include "common/units.hpp"
 
 #include <fstream>
@@ -59,28 +60,10 @@ std::map<std::string, int> parse_state(const std::string& state)
 
 std::vector<FocusedPoint> read_points(const fs::path& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot read the point list " + path.string());
     std::vector<FocusedPoint> points;
-    std::string line;
-    bool header = false;
-    while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header) {
-            if (line != "state,load,q,tau_alpha,tau_beta")
-                throw std::runtime_error(path.string() + ": expected the column line state,load,q,tau_alpha,tau_beta");
-            header = true;
-            continue;
-        }
-        std::vector<std::string> fields;
-        std::istringstream parts(line);
-        std::string field;
-        while (std::getline(parts, field, ','))
-            fields.push_back(field);
-        if (fields.size() != 5)
-            throw std::runtime_error(path.string() + ": garbled point line '" + line + "'");
+    for (const auto& fields : read_list(path, "state,load,q,tau_alpha,tau_beta", 5, "point list")) {
+        if (fields[4].find(',') != std::string::npos)
+            throw std::runtime_error(path.string() + ": garbled point line with more than five fields");
         FocusedPoint point;
         point.state = fields[0];
         parse_state(point.state);

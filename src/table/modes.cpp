@@ -1,7 +1,7 @@
 #include "table/modes.hpp"
 
-#include <fstream>
-#include <sstream>
+#include "common/lists.hpp"
+
 #include <stdexcept>
 #include <vector>
 
@@ -11,29 +11,9 @@ std::map<std::string, model::Mode> read_served_modes(const std::filesystem::path
                                                      const std::string& cell, std::set<std::string>& left_out)
 {
     std::map<std::string, model::Mode> modes;
-    std::ifstream in(list);
-    if (!in)
-        throw std::runtime_error("cannot read the list of served states " + list.string());
-    std::string line;
-    bool header = false;
-    while (std::getline(in, line)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header) {
-            if (line != "corner,cell,state,mode,reason")
-                throw std::runtime_error(list.string() + ": expected the column line corner,cell,state,mode,reason");
-            header = true;
-            continue;
-        }
-        std::vector<std::string> fields;
-        std::istringstream parts(line);
-        std::string field;
-        for (int i = 0; i < 4 && std::getline(parts, field, ','); ++i)
-            fields.push_back(field);
-        std::string reason;
-        std::getline(parts, reason);
-        if (fields.size() != 4 || reason.empty())
-            throw std::runtime_error(list.string() + ": garbled line '" + line + "'");
+    for (const auto& fields : read_list(list, "corner,cell,state,mode,reason", 5, "list of served states")) {
+        if (fields[4].empty())
+            throw std::runtime_error(list.string() + ": a served state has no reason");
         if (fields[0] != corner || fields[1] != cell)
             continue;
         if (fields[3] == "none")

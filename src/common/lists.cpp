@@ -1,0 +1,44 @@
+#include "common/lists.hpp"
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace zoset {
+
+std::vector<std::vector<std::string>> read_list(const std::filesystem::path& path, const std::string& columns,
+                                                std::size_t fields, const std::string& what)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read the " + what + " " + path.string());
+
+    std::vector<std::vector<std::string>> rows;
+    std::string line;
+    bool header = false;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        if (!header) {
+            if (line != columns)
+                throw std::runtime_error(path.string() + ": expected the column line " + columns);
+            header = true;
+            continue;
+        }
+        std::vector<std::string> row;
+        std::istringstream parts(line);
+        std::string field;
+        while (row.size() + 1 < fields && std::getline(parts, field, ','))
+            row.push_back(field);
+        if (std::getline(parts, field))
+            row.push_back(field);
+        if (row.size() != fields)
+            throw std::runtime_error(path.string() + ": garbled line '" + line + "'");
+        rows.push_back(row);
+    }
+    if (!header)
+        throw std::runtime_error(path.string() + ": expected the column line " + columns);
+    return rows;
+}
+
+}  // namespace zoset

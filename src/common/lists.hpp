@@ -1,0 +1,16 @@
+// Committed comma-separated lists with '#' comments and a column line
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace zoset {
+
+// The rows of the list, each split into at most `fields` fields (the last takes
+// the rest of the line, commas included). A missing file, a column line other
+// than `columns`, or a row with fewer fields throws, naming `what`.
+std::vector<std::vector<std::string>> read_list(const std::filesystem::path& path, const std::string& columns,
+                                                std::size_t fields, const std::string& what);
+
+}  // namespace zoset
