@@ -11,6 +11,8 @@
 
 #include <CLI/CLI.hpp>
 
+#include <sched.h>
+
 #include <atomic>
 #include <chrono>
 #include <cmath>
@@ -68,7 +70,11 @@ int main(int argc, char** argv)
 
     std::string root = ".";
     std::string build = "build";
-    int workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    // Cores this process may use, as nproc counts them
+    cpu_set_t allowed;
+    int workers = sched_getaffinity(0, sizeof allowed, &allowed) == 0
+                      ? std::max(1, CPU_COUNT(&allowed))
+                      : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     bool no_cache = false;
     app.add_option("--root", root, "project root");
     app.add_option("--build", build, "build folder (run folders, cache, device tables)");

@@ -817,7 +817,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
             report << "The direct runs came from the cache, so their time is not given.\n\n";
         else
             report << "Direct runs: " << transients << " ngspice transients in " << fixed(wall_s, 1) << " s on "
-                   << runner.workers() << " workers, one session per cell with its model load.\n\n";
+                   << runner.workers() << (runner.workers() == 1 ? " worker" : " workers")
+                   << ", one session per cell with its model load.\n\n";
         report << "Points refused by the model (peak outside the stack table, or a lookup outside a one-sided grid "
                   "cell): "
                << refused << ".\n\n";
