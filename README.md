@@ -72,6 +72,8 @@ One estimate takes 15 us in paper mode, 43 us in converged mode and 1.5 ms in no
 
 The Liberty passes signoff's `logic`, `liberty` and `arcs` checks in the same run (48 of 48 arc items). Its grids start at 7 by 7 over the kit's ranges and gained one refinement pass each, to 9 to 10 transitions by 11 to 12 loads, until our own between-point check held. The worst arc item is the between-point rise slew of `zs_inv_8`, 183.1 ps in the table against 187.5 ps in ngspice, 0.47 of its bound.
 
+The Liberty's pin capacitance and leakage, which signoff compares only within a factor of 1.35, are held by a unit test against a second simulation, the characterisation session of `zs_inv_1`: its CG (2.1425 fF) against the Liberty's 2.1426 fF within 5%, and the leakage with A high (0.508 nW from the off pull-up's swept current) against the Liberty's 0.504 nW within 10%, with the two `when` states in the right order.
+
 ## Faults
 
 Three planted faults, each a patch in `tests/faults/`, are caught by `make focused`, which builds its own binary and plays back seven rows of the committed sample table of `zs_inv_1` against the model and against direct runs.
