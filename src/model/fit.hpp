@@ -14,6 +14,17 @@ struct StackFit {
     double k4_ma_per_v = 0;
     double vdsat = 0;
     int passes = 0;   // refinements of the split until it agreed with the knee
+
+    // Converged mode's saturation in two pieces, K3s + K4s*u from vdsat to the
+    // upper knee and K5 + K6*u above it, continuous with u/Rn at vdsat and with
+    // each other. The slopes and the upper knee are least squares over the same
+    // table points as the saturation line. Without an upper knee inside the
+    // fitted range both pieces are K3 + K4*u.
+    double k3s_ma = 0;
+    double k4s_ma_per_v = 0;
+    double knee_upper = 0;
+    double k5_ma = 0;
+    double k6_ma_per_v = 0;
 };
 
 // The split starts at vdd/4 and moves to the knee until both select the same
@@ -21,7 +32,8 @@ struct StackFit {
 // inside the fitted range, throws ModelError.
 StackFit fit_stack(const Node& node);
 
-// Current of the fitted stack at u
+// Current of the fitted stack at u, and of its two-piece saturation
 double fitted_current(const StackFit& fit, double u);
+double fitted_current_two_piece(const StackFit& fit, double u);
 
 }  // namespace zoset::model

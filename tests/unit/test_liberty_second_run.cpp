@@ -1,4 +1,4 @@
-// The Liberty's pin capacitance and leakage against a second simulation: the characterisation session
+// Liberty pin capacitance and leakage against the characterisation session
 #include "characterise/characterise.hpp"
 #include "spice/runner.hpp"
 
