@@ -219,24 +219,41 @@ struct Band {
 
 std::vector<Band> converged_bands(const Context& x)
 {
-    const StackFit& fit = *x.fit;
+    const StackFit::TwoPiece& fit = x.fit->two_piece;
     double top = x.limits.case3_top;
     if (!(fit.vdsat < top))
         throw ModelError("converged mode: the knee lies above the case 3 limit");
 
-    std::vector<Band> bands;
-    bands.push_back({-std::numeric_limits<double>::infinity(), fit.vdsat, 0, 1 / fit.rn_kohm});
-    bands.push_back({fit.vdsat, top, fit.k3_ma, fit.k4_ma_per_v});
-
+    // Band edges: the two knees, the case 3 limit and the opposing table's points above it
     const std::vector<double>& u = x.node.u;
     const std::vector<double>& i_opp = x.node.i_opposing;
+    std::vector<double> edges{fit.vdsat, top};
+    if (fit.knee > fit.vdsat)
+        edges.push_back(fit.knee);
+    for (double v : u)
+        if (v > top)
+            edges.push_back(v);
+    std::sort(edges.begin(), edges.end());
+    edges.erase(std::unique(edges.begin(), edges.end()), edges.end());
+    while (edges.back() > u.back())
+        edges.pop_back();
+
+    std::vector<Band> bands;
+    bands.push_back({-std::numeric_limits<double>::infinity(), fit.vdsat, 0, 1 / fit.rn_kohm});
     double i_opp_top = table_current(u, i_opp, top);
-    for (size_t k = 0; k + 1 < u.size(); ++k) {
-        if (u[k + 1] <= top)
-            continue;
-        double slope = (i_opp[k + 1] - i_opp[k]) / (u[k + 1] - u[k]);
-        double lo = std::max(u[k], top);
-        bands.push_back({lo, u[k + 1], fit.k3_ma + i_opp[k] - slope * u[k] - i_opp_top, fit.k4_ma_per_v + slope});
+    for (size_t e = 0; e + 1 < edges.size(); ++e) {
+        double lo = edges[e], hi = edges[e + 1];
+        double mid = 0.5 * (lo + hi);
+        bool upper = fit.knee > fit.vdsat && mid > fit.knee;
+        double i0 = upper ? fit.k5_ma : fit.k3_ma;
+        double g = upper ? fit.k6_ma_per_v : fit.k4_ma_per_v;
+        if (mid > top) {
+            size_t k = std::upper_bound(u.begin(), u.end(), mid) - u.begin() - 1;
+            double slope = (i_opp[k + 1] - i_opp[k]) / (u[k + 1] - u[k]);
+            i0 += i_opp[k] - slope * u[k] - i_opp_top;
+            g += slope;
+        }
+        bands.push_back({lo, hi, i0, g});
     }
     return bands;
 }
@@ -324,7 +341,6 @@ double solve_peak(const Piece& piece, const Strike& s, const Walk& walk)
 
 Estimate converged_estimate(const Context& x, bool peak_only)
 {
-    const StackFit& fit = *x.fit;
     const Strike& s = x.strike;
     double half = x.limits.half;
     std::vector<Band> bands = converged_bands(x);
@@ -332,7 +348,7 @@ Estimate converged_estimate(const Context& x, bool peak_only)
 
     Estimate e;
     size_t k = 0;
-    Piece piece = linear_piece(x, 0, 0);
+    Piece piece = {x.c, bands[0].i0, bands[0].g, 0, 0};
     double t_sat = 0;
     bool have_t1 = false;
 
@@ -361,9 +377,13 @@ Estimate converged_estimate(const Context& x, bool peak_only)
 
         // vdd/2 on the way up, inside [start of the piece, t_end]
         if (!have_t1 && half >= piece.u0 && half < band.hi && u_end >= half) {
-            double guess = k == 0 ? rise_guess(x, half) : t_sat * half / fit.vdsat;
-            Walk bracket{true, piece.t0_ps, t_end};
-            Root r = solve_crossing(piece, s, bracket, half, guess, kCrossingTolerance, kCrossingSteps, "converged t1");
+            double guess = k == 0 ? rise_guess(x, half) : t_sat * half / bands[0].hi;
+            // A band edge within rounding of vdd/2 is the crossing itself
+            Root r{t_end, 0};
+            if (piece_voltage(piece, s, t_end) > half) {
+                Walk bracket{true, piece.t0_ps, t_end};
+                r = solve_crossing(piece, s, bracket, half, guess, kCrossingTolerance, kCrossingSteps, "converged t1");
+            }
             e.t1_ps = r.x;
             e.steps_t1 = r.steps;
             have_t1 = true;

@@ -15,16 +15,19 @@ struct StackFit {
     double vdsat = 0;
     int passes = 0;   // refinements of the split until it agreed with the knee
 
-    // Converged mode's saturation in two pieces, K3s + K4s*u from vdsat to the
-    // upper knee and K5 + K6*u above it, continuous with u/Rn at vdsat and with
-    // each other. The slopes and the upper knee are least squares over the same
-    // table points as the saturation line. Without an upper knee inside the
-    // fitted range both pieces are K3 + K4*u.
-    double k3s_ma = 0;
-    double k4s_ma_per_v = 0;
-    double knee_upper = 0;
-    double k5_ma = 0;
-    double k6_ma_per_v = 0;
+    // Converged mode's fit: u/Rn below vdsat, K3 + K4*u up to the upper knee and
+    // K5 + K6*u above it, continuous at both knees. Slopes and knees are least
+    // squares over the table points from 0 to vdd + 0.6 V. Without a fit of that
+    // form it holds the paper's fit with the upper knee at vdd + 0.6 V.
+    struct TwoPiece {
+        double rn_kohm = 0;
+        double vdsat = 0;
+        double k3_ma = 0;
+        double k4_ma_per_v = 0;
+        double knee = 0;
+        double k5_ma = 0;
+        double k6_ma_per_v = 0;
+    } two_piece;
 };
 
 // The split starts at vdd/4 and moves to the knee until both select the same

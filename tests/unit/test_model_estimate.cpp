@@ -323,6 +323,56 @@ TEST(ModelEstimate, ConvergedAgainstNodeOnCurvedTables)
     }
 }
 
+// Restoring stack in three linear pieces: u/rn below v1, slope k4 up to v2 and
+// k6 above, continuous at both knees
+Node three_piece_node(double v1, double v2, double rn, double k4, double k6, double c)
+{
+    Node node = linear_node(v1, rn, k4, c, 0.7);
+    double i2 = v1 / rn + k4 * (v2 - v1);
+    for (size_t k = 0; k < node.u.size(); ++k) {
+        double a = std::fabs(node.u[k]);
+        double magnitude = a < v1 ? a / rn : a < v2 ? v1 / rn + k4 * (a - v1) : i2 + k6 * (a - v2);
+        node.i_restore[k] = std::copysign(magnitude, node.u[k]);
+    }
+    return node;
+}
+
+TEST(ModelEstimate, TwoPieceFitRecoversAThreePieceStack)
+{
+    StackFit fit = fit_stack(three_piece_node(0.35, 0.95, 2, 0.25, 0.04, 5));
+    const StackFit::TwoPiece& t = fit.two_piece;
+    EXPECT_NEAR(t.vdsat, 0.35, 2e-3);
+    EXPECT_NEAR(t.knee, 0.95, 2e-3);
+    EXPECT_NEAR(t.rn_kohm, 2, 1e-4);
+    EXPECT_NEAR(t.k4_ma_per_v, 0.25, 1e-4);
+    EXPECT_NEAR(t.k6_ma_per_v, 0.04, 1e-4);
+    Node node = three_piece_node(0.35, 0.95, 2, 0.25, 0.04, 5);
+    for (double u : {0.2, 0.6, 1.5, 2.3})
+        EXPECT_NEAR(fitted_current_two_piece(fit, u), restoring_current(node, u), 1e-5);
+}
+
+// With both knees on table points the table is the fitted function, so the
+// converged closed forms and RK4 on the table solve the same equation
+TEST(ModelEstimate, TwoPieceClosedFormAgainstNodeOnAThreePieceStack)
+{
+    Node node = three_piece_node(0.3, 0.9, 2, 0.25, 0.04, 5);
+    StackFit fit = fit_stack(node);
+    ASSERT_NEAR(fit.two_piece.vdsat, 0.3, 1e-9);
+    ASSERT_NEAR(fit.two_piece.knee, 0.9, 1e-9);
+    for (double q : {90.0, 120.0, 200.0, 400.0}) {
+        Strike strike{q, 150, 50};
+        Estimate c = estimate(node, fit, strike, Mode::Converged);
+        Estimate n = estimate(node, strike, Mode::Node);
+        SCOPED_TRACE("q " + std::to_string(q) + ", peak " + std::to_string(n.vgm));
+        ASSERT_TRUE(n.glitch);
+        EXPECT_EQ(c.kase, n.kase);
+        EXPECT_NEAR(c.vgm, n.vgm, 1e-3);
+        EXPECT_NEAR(c.t1_ps, n.t1_ps, 0.05);
+        EXPECT_NEAR(c.t2_ps, n.t2_ps, 0.05);
+    }
+    EXPECT_NEAR(qcrit(node, fit, 150, 50, Mode::Converged), qcrit(node, 150, 50, Mode::Node), 0.05);
+}
+
 TEST(ModelEstimate, MakeNodeMirrorsAnOutputHeldHigh)
 {
     StateData state;

@@ -13,7 +13,7 @@ This issue built the method on the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` 
 | `make run` | The main job on the default (sky130, tt, 25 C): builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
 | `make check` | The tests: unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
-The project needs `signoff`, the sign-off tool of this workplace. Only a run that ends in SIGNOFF PASS is signed off. While `signoff/pending` holds rows, signoff ends in SIGNOFF OPEN at best, and no release is cut.
+The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the four inverters at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
 Other tools used as installed on the machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenSTA and Yosys (through signoff). Packages from Debian: CMake, g++, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys.
 
@@ -50,7 +50,7 @@ The default table is written by the converged mode. Where its figures miss in th
 
 The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 1.5% now.
 
-The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1` (a sweep of lookups against the model itself at random points), mostly along the load axis. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
+The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid the same program found 1 miss in 1,303 glitching points, at 1.22 times the bound, which the playback's lookup points bound from above only by sampling. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
 
 ## Results
 
