@@ -204,8 +204,10 @@ Estimate paper_estimate(const Context& x, bool peak_only)
 // Converged mode
 //
 // Each expansion is repeated to convergence, so every crossing is the root of the
-// paper's closed form. Above the case 3 limit the stack current is the saturation
-// line plus the opposing stack's table current, less its value at that limit so
+// paper's closed form. The stack is the fit with its saturation in two pieces
+// (StackFit::TwoPiece), each piece one more band of the equation 6 form. Above
+// the case 3 limit the stack current is the upper saturation piece that applies
+// plus the opposing stack's table current, less its value at that limit so
 // the current stays continuous. Each table interval there is one more linear
 // piece of the equation 6 form. The node rises into the diode clamp and falls
 // back out of it on these closed forms, in place of the paper's cap at
@@ -382,7 +384,8 @@ Estimate converged_estimate(const Context& x, bool peak_only)
             Root r{t_end, 0};
             if (piece_voltage(piece, s, t_end) > half) {
                 Walk bracket{true, piece.t0_ps, t_end};
-                r = solve_crossing(piece, s, bracket, half, guess, kCrossingTolerance, kCrossingSteps, "converged t1");
+                r = solve_crossing(piece, s, bracket, half, guess, kCrossingTolerance, kCrossingSteps,
+                                   "converged t1");
             }
             e.t1_ps = r.x;
             e.steps_t1 = r.steps;

@@ -27,8 +27,8 @@ struct Estimate {
 
 // Paper mode follows the paper with one expansion step at each crossing and caps
 // the peak at vdd + 0.6 V. Converged mode repeats each expansion until the step
-// is below 0.01 ps and carries the node above case 3 on the opposing stack's
-// table. Node mode integrates the node equation on the tables with RK4. Converged
+// is below 0.01 ps, uses the fit's two-piece saturation and carries the node
+// above case 3 on the opposing stack's table. Node mode integrates the node equation on the tables with RK4. Converged
 // and node mode throw PeakOutsideTable when the node would leave the stack table.
 // ModelError is thrown when a fit, a root or a crossing can't be found.
 Estimate estimate(const Node& node, const Strike& strike, Mode mode);

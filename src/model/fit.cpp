@@ -164,6 +164,7 @@ void fit_two_piece(const Node& node, StackFit& fit)
     Split split = split_at(node, node.vdd + kDiodeTurnOn);
     const std::vector<double>& u = split.u_linear;
     HingeSums sums(u, split.i_linear);
+
     // Both knees over all pairs of table points, then each refined in turn
     // between the neighbouring table points
     size_t n = u.size();
@@ -184,8 +185,10 @@ void fit_two_piece(const Node& node, StackFit& fit)
     double lo1 = best1 > 0 ? u[best1 - 1] : 0.0, hi1 = u[best1 + 1];
     double lo2 = u[best2 - 1], hi2 = u[best2 + 1];
     for (int round = 0; round < 4; ++round) {
-        double next1 = golden_minimum(lo1, std::min(hi1, v2), [&](double v) { return sums.near(v, best1, v2, best2).sse; });
-        double next2 = golden_minimum(std::max(lo2, next1), hi2, [&](double v) { return sums.near(next1, best1, v, best2).sse; });
+        auto lower = [&](double v) { return sums.near(v, best1, v2, best2).sse; };
+        double next1 = golden_minimum(lo1, std::min(hi1, v2), lower);
+        auto upper = [&](double v) { return sums.near(next1, best1, v, best2).sse; };
+        double next2 = golden_minimum(std::max(lo2, next1), hi2, upper);
         double e = sums.near(next1, best1, next2, best2).sse;
         if (!(e <= best_sse))
             break;
@@ -197,7 +200,8 @@ void fit_two_piece(const Node& node, StackFit& fit)
             break;
     }
     Hinge h = sums.near(v1, best1, v2, best2);
-    if (!std::isfinite(h.sse) || !(h.a > 0))
+    // Only a current that rises on every piece replaces the paper's fit
+    if (!std::isfinite(h.sse) || !(h.a > 0) || !(h.a + h.b > 0) || !(h.a + h.b + h.c >= 0))
         return;
     t.rn_kohm = 1 / h.a;
     t.vdsat = v1;
