@@ -29,7 +29,7 @@ const std::array<const char*, 10> header_keys = {
     "vdd",       "temperature", "extrapolated",   "units",  "delta"};
 const char* const estimate_hint = ", so use `zoset estimate` for this point";
 
-const std::vector<double> load_series = {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50};
+const std::vector<double> load_series = {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50};
 const std::vector<double> charge_series = {10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100, 120,
                                            150, 180, 220, 270, 330, 390, 470, 560, 680, 820, 1000};
 const std::vector<double> tau_series = {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300};

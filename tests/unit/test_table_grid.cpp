@@ -25,7 +25,7 @@ TEST(TableGrid, DefaultGridScalesWithDrive)
     Grid unit = default_grid(1);
     Grid eight = default_grid(8);
 
-    EXPECT_EQ(unit.loads_ff, (std::vector<double>{1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50}));
+    EXPECT_EQ(unit.loads_ff, (std::vector<double>{1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50}));
     ASSERT_EQ(eight.loads_ff.size(), unit.loads_ff.size());
     for (std::size_t i = 0; i < unit.loads_ff.size(); ++i)
         EXPECT_EQ(eight.loads_ff[i], 8 * unit.loads_ff[i]);
