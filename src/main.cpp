@@ -256,13 +256,21 @@ int main(int argc, char** argv)
             auto node = model::make_node(*found, data.vdd, load);
             auto result = model::estimate(node, strike, mode);
             if (repeat > 0) {
-                auto started = std::chrono::steady_clock::now();
+                // The stack fit depends on the state alone, so a sweep makes it once per state
+                using clock = std::chrono::steady_clock;
+                auto micro = [](clock::duration span) { return std::chrono::duration<double, std::micro>(span).count(); };
+                auto started = clock::now();
+                model::StackFit fit{};
+                for (int i = 0; i < repeat; ++i)
+                    fit = model::fit_stack(node);
+                double fit_us = micro(clock::now() - started) / repeat;
+                started = clock::now();
                 double sink = 0;
                 for (int i = 0; i < repeat; ++i)
-                    sink += model::estimate(model::make_node(*found, data.vdd, load), strike, mode).pw_ps;
-                double each_us =
-                    std::chrono::duration<double, std::micro>(std::chrono::steady_clock::now() - started).count() / repeat;
-                std::printf("timing: %d estimates, %.2f us each (checksum %.6g)\n", repeat, each_us, sink / repeat);
+                    sink += model::estimate(node, fit, strike, mode).pw_ps;
+                double each_us = micro(clock::now() - started) / repeat;
+                std::printf("timing: %d estimates, %.2f us each after a stack fit of %.2f us (checksum %.6g)\n", repeat,
+                            each_us, fit_us, sink / repeat);
             }
             double qc = model::qcrit(node, strike.tau_alpha_ps, strike.tau_beta_ps, mode);
             std::printf("cell %s state %s output %d load %.4g fF q %.4g fC tau %.4g/%.4g ps mode %s\n", cell.c_str(),
