@@ -44,31 +44,31 @@ Ports are `A VGND VNB VPB VPWR Y`. The Verilog models carry the delay of the Lib
 
 The stack currents are DC sweeps of a forced output from -2.0 V to VDD + 2.0 V with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. Held at the rail it reads 0.74 V and 0.77 V for `zs_inv_1`, but at its turn-on it reads 0.48 V (output low) and 0.58 V (output high), so both polarities have a narrow Case 2 band.
 
-The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and, above Case 3, adds the opposing stack's table current to the saturation line piece by piece, in place of the paper's cap at VDD + 0.6 V. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents. Cases are named by what conducts, with the limits sorted per polarity.
+The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps, and stays inside the paper's structure with two refinements. The saturation region gets two line segments instead of one, with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) left the single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece, in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests. Cases are named by what conducts, with the limits sorted per polarity.
 
-The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Today that holds for the output-high state (A=0) of `zs_inv_2`, `zs_inv_4` and `zs_inv_8`.
+The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
 
-The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 1.5% now.
+The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now.
 
-The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid the same program found 1 miss in 1,303 glitching points, at 1.22 times the bound, which the playback's lookup points bound from above only by sampling. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
+The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid, with today's converged fit, the same program over ten seeds on `zs_inv_1` (some 12,000 glitching points) found no Case 3 or 4 point past its bound (the worst at 0.90 of it) and one Case 2 point 6.1% off, inside its 10%. The playback's lookup points sample this, so a rare miss between them is not excluded. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit abe93f7 (the playback bench `seu_playback`, seed 1, inside `signoff run signoff/zoset.toml`, 8 workers), unless a row names another run.
+All figures below come from one run of `.ci/run` on a clean clone of commit ff14a27, held to two cores (the playback bench `seu_playback`, seed 1, inside `signoff run signoff/zoset.toml`), unless a sentence names another run. The bench's report lies in `build/signoff/zoset/spec/seu_playback/tt/` after such a run.
 
 | figure | value | points | limit |
 |---|---|---|---|
-| Cases 3 and 4 width error, outside the band (`pw_case34_ratio`) | 0.849 of bound | 322 | 1 |
-| Case 2 width error (`pw_case2_pct`) | 1.83% | 44 | 10% |
-| Case 1 width error (`pw_case1_pct`) | 2.87% | 320 | 10% |
-| Qcrit error against ngspice bisection (`qcrit_ratio`) | 0.250 of bound (1.25%) | 64 | 1 |
-| threshold band, worst width of the model where none is written | 17.95 of bound | 59 | reported only |
+| Cases 3 and 4 width error, outside the band (`pw_case34_ratio`) | 0.523 of bound | 311 | 1 |
+| Case 2 width error (`pw_case2_pct`) | 1.55% | 49 | 10% |
+| Case 1 width error (`pw_case1_pct`) | 3.05% | 322 | 10% |
+| Qcrit error against ngspice bisection (`qcrit_ratio`) | 0.368 of bound (1.84%) | 64 | 1 |
+| threshold band, worst width of the model where none is written | 19.51 of bound | 65 | reported only |
 
-The playback compares rows of the written tables, `zoset lookup` at points off the grid in every axis, and `zoset estimate` at unseen loads, charges and pulse shapes, each against one direct ngspice transient on signoff's header and netlists. Each (state, load, pulse shape) gets a Qcrit bisection in ngspice to 0.05 fC. Case 2 points are found by bisecting the charge in ngspice until the direct peak lies in the band. The report holds histograms per case and per input state, the misses by name, and the converged mode's figures for every state.
+The playback compares rows of the written tables, `zoset lookup` at points off the grid in every axis, and `zoset estimate` at unseen loads, charges and pulse shapes, each against one direct ngspice transient on signoff's header and netlists. Each (state, load, pulse shape) gets a Qcrit bisection in ngspice to 0.05 fC. Case 2 points are found by bisecting the charge in ngspice until the direct peak lies in the band. The report holds histograms per case and per input state, the misses by name, and the converged mode's figures for every state. Most of the worst points are lookups, so the interpolation between grid points, not the model, sets today's figures.
 
-The paper mode, in the same run, has a mean absolute width error of 29% over 536 points that glitch in ngspice, against the paper's own 4% on its 65 nm cells. It is a comparison, not a pass mark. Most of the gap is its Qcrit (90.7 fC against 76.9 fC for `zs_inv_1` with 5 fF and the paper's pulse) and its cap of the peak at VDD + 0.6 V, because the clamp in sky130 is soft.
+The paper mode, in the same run, has a mean absolute width error of 30% over 546 points that glitch in ngspice, against the paper's own 4% on its 65 nm cells. It is a comparison, not a pass mark. Most of the gap is its Qcrit (90.7 fC against 76.9 fC in ngspice for `zs_inv_1` with 5 fF and the paper's pulse) and its cap of the peak at VDD + 0.6 V, because the clamp in sky130 is soft.
 
-One estimate takes 15 us in paper mode, 43 us in converged mode and 1.5 ms in node mode (`zoset estimate --repeat 2000` on `zs_inv_1`, 5 fF, the paper's stimulus, one core). One direct ngspice transient of the same point takes about 0.2 s after the model load. The 10 us per point of the first budget is not met by the converged mode, and stands in `signoff/pending`.
+One estimate takes 6 us in paper mode, 38 us in converged mode and 1.5 ms in node mode, after a stack fit of 28 us that a sweep makes once per input state (`zoset estimate --repeat 2000` on `zs_inv_1` A=1, 5 fF, the paper's stimulus, one core, commit ff14a27). One direct ngspice transient takes 0.22 s on average, model loads included (the single-core playback in `doc/budget.md`). The 10 us per point of the first budget is not met by the converged mode, and stands in `signoff/pending`.
 
 The Liberty passes signoff's `logic`, `liberty` and `arcs` checks in the same run (48 of 48 arc items). Its grids start at 7 by 7 over the kit's ranges and gained one refinement pass each, to 9 to 10 transitions by 11 to 12 loads, until our own between-point check held. The worst arc item is the between-point rise slew of `zs_inv_8`, 183.1 ps in the table against 187.5 ps in ngspice, 0.47 of its bound.
 
