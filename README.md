@@ -46,7 +46,7 @@ The stack currents are DC sweeps of a forced output from -2.0 V to VDD + 2.0 V w
 
 The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps, and stays inside the paper's structure with two refinements. The saturation region gets two line segments instead of one, with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) left the single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece, in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests. Cases are named by what conducts, with the limits sorted per polarity.
 
-The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
+The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound in the playback of the CI run at commit d78864a) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
 
 The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now.
 
@@ -84,7 +84,7 @@ Three planted faults, each a patch in `tests/faults/`, are caught by `make focus
 | pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` |
 | a charge in fC read as pC | `charge_in_pc.patch` |
 
-At the focused stimulus of `zs_inv_1` with 5 fF (100 fC, 150/50 ps), a direct ngspice run without the tau_beta term peaks at 2.96 V against 1.99 V with it, so the two runs differ by far more than the width bound.
+At a focused stimulus of `zs_inv_1` with 5 fF (A=1, 100 fC, 150/50 ps), a direct ngspice run without the tau_beta term peaks at 2.96 V against 1.99 V with it, so the two runs differ by far more than the width bound. Those two runs came from a short deck outside the repository, with the playback's strike source and the exp(-t/tau_beta) term switched by a parameter.
 
 ## Layout
 
