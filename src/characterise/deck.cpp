@@ -1,5 +1,6 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
+#include "common/text.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -32,22 +33,9 @@ double sweep_voltage(int k) { return std::round((sweep_start + sweep_step * k) *
 
 int ramp_steps(double vdd) { return static_cast<int>(std::ceil(vdd / ramp_voltage_step - 1e-9)); }
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw CharacteriseError("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+std::string read_text(const fs::path& path) { return zoset::read_text<CharacteriseError>(path); }
 
-std::string upper(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
-}
+std::string upper(std::string text) { return zoset::upper(std::move(text)); }
 
 std::string lower(std::string text)
 {

@@ -1,5 +1,7 @@
 #include "liberty/cell_views.hpp"
 
+#include "common/text.hpp"
+
 #include "liberty/nldm_grid.hpp"
 
 #include <algorithm>
@@ -17,22 +19,7 @@ namespace {
 
 const std::vector<std::string> supply_ports = {"VGND", "VNB", "VPB", "VPWR"};
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw LibertyError("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string upper(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
-}
+std::string read_text(const fs::path& path) { return zoset::read_text<LibertyError>(path); }
 
 std::vector<std::string> words_of(const std::string& line)
 {

@@ -1,5 +1,7 @@
 #include "spice/runner.hpp"
 
+#include "common/text.hpp"
+
 #include <openssl/evp.h>
 
 #include <algorithm>
@@ -20,15 +22,7 @@ namespace zoset::spice {
 
 namespace {
 
-std::string read_file(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw RunError("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+std::string read_file(const fs::path& path) { return read_text<RunError>(path); }
 
 void write_file(const fs::path& path, const std::string& text)
 {
