@@ -140,6 +140,43 @@ void other_modes(Point& point, const model::Node& node, double delta)
     }
 }
 
+// The table's mode at a point, and the other two beside it. Estimates and Case 2
+// points take their case, band and width from it; table rows and lookups keep
+// theirs. False where the peak leaves the stack table.
+bool model_at(Point& point, const CellRun& run, double delta)
+{
+    auto node = node_of(run, point.state, point.load_ff);
+    model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
+    try {
+        auto estimate = model::estimate(node, strike, run.modes[point.state]);
+        double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
+        point.model_pw_unwritten = estimate.pw_ps;
+        other_modes(point, node, delta);
+        if (point.source == Source::Estimate || point.source == Source::Case2) {
+            point.model_case = model::to_string(estimate.kase);
+            point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
+            point.model_pw = point.model_band ? nan : estimate.pw_ps;
+        }
+    } catch (const model::PeakOutsideTable&) {
+        return false;
+    }
+    return true;
+}
+
+Point point_at(std::size_t state, int combo, Source source, double load_ff, double q_fc, double tau_alpha_ps,
+               double tau_beta_ps)
+{
+    Point point;
+    point.state = state;
+    point.combo = combo;
+    point.source = source;
+    point.load_ff = load_ff;
+    point.q_fc = q_fc;
+    point.tau_alpha_ps = tau_alpha_ps;
+    point.tau_beta_ps = tau_beta_ps;
+    return point;
+}
+
 double tstop_ps(double tau_alpha_ps, double tau_beta_ps)
 {
     return 12.0 * std::max(tau_alpha_ps, tau_beta_ps) + 1500.0;
@@ -312,29 +349,10 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
         return run.combos.back();
     };
 
-    auto model_point = [&](Point& point) -> bool {
-        auto node = node_of(run, point.state, point.load_ff);
-        model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
-        try {
-            auto estimate = model::estimate(node, strike, run.modes[point.state]);
-            double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
-            point.model_pw_unwritten = estimate.pw_ps;
-            other_modes(point, node, delta);
-            if (point.source == Source::Estimate || point.source == Source::Case2) {
-                point.model_case = model::to_string(estimate.kase);
-                point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
-                point.model_pw = point.model_band ? nan : estimate.pw_ps;
-            }
-        } catch (const model::PeakOutsideTable&) {
-            return false;
-        }
-        return true;
-    };
-
     auto push = [&](Point point) {
         point.id = next_id++;
         point.cell = run.cell;
-        if (model_point(point))
+        if (model_at(point, run, delta))
             run.points.push_back(point);
     };
 
@@ -358,14 +376,7 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
                 if (row.kase == "refused")
                     continue;
                 run.combos[combo_id].model_qcrit = row.qcrit_fc;
-                Point point;
-                point.state = s;
-                point.combo = combo_id;
-                point.source = Source::Table;
-                point.load_ff = load;
-                point.q_fc = row.q_fc;
-                point.tau_alpha_ps = ta;
-                point.tau_beta_ps = tb;
+                Point point = point_at(s, combo_id, Source::Table, load, row.q_fc, ta, tb);
                 point.model_case = row.kase;
                 point.model_band = row.kase == "threshold";
                 point.model_pw = point.model_band ? nan : row.pw_ps;
@@ -398,14 +409,7 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
                 if (q <= grid.charges_fc.front() || q >= grid.charges_fc.back())
                     continue;
                 auto result = table::lookup(run.table, state, load, q, ta, tb);
-                Point point;
-                point.state = s;
-                point.combo = combo_id;
-                point.source = Source::Lookup;
-                point.load_ff = load;
-                point.q_fc = q;
-                point.tau_alpha_ps = ta;
-                point.tau_beta_ps = tb;
+                Point point = point_at(s, combo_id, Source::Lookup, load, q, ta, tb);
                 if (result.ok) {
                     point.model_pw = result.pw_ps;
                     point.model_case = result.glitch ? "glitch" : "case4";
@@ -439,17 +443,8 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
                 charges.push_back(qc * factor);
             if (u == 0)
                 charges.push_back(150.0);
-            for (double q : charges) {
-                Point point;
-                point.state = s;
-                point.combo = combo_id;
-                point.source = Source::Estimate;
-                point.load_ff = load;
-                point.q_fc = q;
-                point.tau_alpha_ps = ta;
-                point.tau_beta_ps = tb;
-                push(point);
-            }
+            for (double q : charges)
+                push(point_at(s, combo_id, Source::Estimate, load, q, ta, tb));
         }
 
         // Case 2 points, where the band exists
@@ -458,13 +453,8 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
             for (const auto& combo : std::vector<Combo>(run.combos)) {
                 if (combo.state != s || combo.source == Source::Lookup)
                     continue;
-                Point point;
-                point.state = s;
-                point.combo = combo.id;
-                point.source = Source::Case2;
-                point.load_ff = combo.load_ff;
-                point.tau_alpha_ps = combo.tau_alpha_ps;
-                point.tau_beta_ps = combo.tau_beta_ps;
+                Point point = point_at(s, combo.id, Source::Case2, combo.load_ff, 0, combo.tau_alpha_ps,
+                                       combo.tau_beta_ps);
                 point.id = next_id++;
                 point.cell = run.cell;
                 run.points.push_back(point);
@@ -507,19 +497,8 @@ void read_results(CellRun& run, const spice::Result& result, const Options& opti
         Point& point = *found->second;
         point.q_fc = record->number("q") * 1e15;
         direct(point, *record);
-        try {
-            auto node = node_of(run, point.state, point.load_ff);
-            model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
-            auto estimate = model::estimate(node, strike, run.modes[point.state]);
-            double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
-            point.model_case = model::to_string(estimate.kase);
-            point.model_band = model::in_threshold_band(point.q_fc, qc, options.delta, estimate.kase);
-            point.model_pw_unwritten = estimate.pw_ps;
-            point.model_pw = point.model_band ? nan : estimate.pw_ps;
-            other_modes(point, node, options.delta);
-        } catch (const model::PeakOutsideTable&) {
+        if (!model_at(point, run, options.delta))
             point.model_case = "refused";
-        }
     }
     for (const auto* record : result.of_kind("qcrit")) {
         int id = static_cast<int>(record->number("id"));
@@ -753,14 +732,6 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     if (case2_exists.empty())
         out << "note: no state has a Case 2 band (|VT| of the opposing device is 0.6 V or more everywhere)\n";
 
-    Figures figures;
-    figures.pw_case34_ratio = case34.worst;
-    figures.pw_case2_pct = case2.worst;
-    figures.pw_case1_pct = case1.worst;
-    figures.qcrit_ratio = qcrit_ratio.worst;
-    figures.qcrit_error_pct = qcrit_pct.worst;
-    figures.band_ratio = band.worst;
-
     // points file
     {
         std::ofstream csv(options.out_dir / "points.csv");
@@ -892,13 +863,13 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         }
         out << name << " = " << number(value) << "\n";
     };
-    print("pw_case34_ratio", figures.pw_case34_ratio);
+    print("pw_case34_ratio", case34.worst);
     if (!case2_exists.empty())
-        print("pw_case2_pct", figures.pw_case2_pct);
-    print("pw_case1_pct", figures.pw_case1_pct);
-    print("qcrit_ratio", figures.qcrit_ratio);
-    print("qcrit_error_pct", figures.qcrit_error_pct);
-    print("band_ratio", figures.band_ratio);
+        print("pw_case2_pct", case2.worst);
+    print("pw_case1_pct", case1.worst);
+    print("qcrit_ratio", qcrit_ratio.worst);
+    print("qcrit_error_pct", qcrit_pct.worst);
+    print("band_ratio", band.worst);
     out << "points = " << case34.count + case2.count + case1.count + band.count << "\n";
     return failures ? 1 : 0;
 }
@@ -990,16 +961,10 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
             run.combos.push_back(added);
             combo = &run.combos.back();
         }
-        Point point;
+        Point point = point_at(state, combo->id, Source::Table, wanted.load_ff, wanted.q_fc, wanted.tau_alpha_ps,
+                               wanted.tau_beta_ps);
         point.id = static_cast<int>(run.points.size());
         point.cell = options.cell;
-        point.state = state;
-        point.combo = combo->id;
-        point.source = Source::Table;
-        point.load_ff = wanted.load_ff;
-        point.q_fc = wanted.q_fc;
-        point.tau_alpha_ps = wanted.tau_alpha_ps;
-        point.tau_beta_ps = wanted.tau_beta_ps;
         point.model_case = row->kase;
         point.model_band = row->kase == "threshold";
         point.model_pw = row->pw_ps;

@@ -25,17 +25,6 @@ struct Options {
     unsigned seed = 1;
 };
 
-// Figures the bench prints, one per specification row. A figure with no point
-// behind it is NaN, and the bench fails.
-struct Figures {
-    double pw_case34_ratio = 0;
-    double pw_case2_pct = 0;
-    double pw_case1_pct = 0;
-    double qcrit_ratio = 0;
-    double qcrit_error_pct = 0;
-    double band_ratio = 0;
-};
-
 // The whole bench: returns the exit status (0 only when every run finished and
 // every case that exists got its points). Figures go to out as "name = value".
 int run_bench(const Options& options, spice::Runner& runner, std::ostream& out);
