@@ -18,6 +18,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <thread>
@@ -148,7 +149,16 @@ int main(int argc, char** argv)
     playback_command->add_option("--tables", table_dir);
     playback_command->add_option("--config", config);
     playback_command->add_option("--out-dir", out_dir);
-    playback_command->add_option("--seed", seed);
+    playback_command->add_option("--seed", seed, "seed of the drawn points");
+    std::string kept_list = "tests/cases/kept_points.csv";
+    std::string pending_list = "signoff/pending";
+    int lookup_shapes = 2, estimate_shapes = 2;
+    playback_command->add_option("--kept", kept_list, "committed list of known misses played back on every run");
+    playback_command->add_option("--pending", pending_list, "pending list that must name every kept case that misses");
+    playback_command->add_option("--lookup-shapes", lookup_shapes, "drawn lookup shapes per cell")
+        ->check(CLI::Range(1, 100));
+    playback_command->add_option("--estimate-shapes", estimate_shapes, "drawn estimate shapes per cell")
+        ->check(CLI::Range(0, 100));
     playback_command->add_option("--focused", focused_points, "point list: check one cell against the committed table");
     playback_command->add_option("--reference", reference, "committed sample table, with --focused");
 
@@ -333,9 +343,19 @@ int main(int argc, char** argv)
                 return playback::run_focused(options, runner, std::cout);
             }
 
-            std::string netlist = env("SIGNOFF_NETLIST");
-            if (netlist.empty())
-                throw std::runtime_error("playback runs under signoff, which sets SIGNOFF_NETLIST");
+            // Outside signoff the cells' own netlists are included
+            fs::path netlist = env("SIGNOFF_NETLIST");
+            if (netlist.empty()) {
+                netlist = out / "netlists.spice";
+                fs::create_directories(out);
+                std::ofstream includes(netlist);
+                includes << "* zoset playback: the cell netlists\n";
+                for (const auto& name : cells)
+                    includes << ".include \"" << fs::absolute(fs::path(root) / "cells" / "spice" / (name + ".sp")).string()
+                             << "\"\n";
+                if (!includes)
+                    throw std::runtime_error("cannot write " + netlist.string());
+            }
             playback::Options options;
             options.root = root;
             options.corner = corner.name;
@@ -349,6 +369,13 @@ int main(int argc, char** argv)
             options.out_dir = out;
             options.delta = qcrit_delta(fs::path(root) / config);
             options.seed = seed;
+            options.lookup_shapes = lookup_shapes;
+            options.estimate_shapes = estimate_shapes;
+            options.config = fs::path(root) / config;
+            if (!kept_list.empty()) {
+                options.kept_points = fs::path(root) / kept_list;
+                options.pending = fs::path(root) / pending_list;
+            }
             return playback::run_bench(options, runner, std::cout);
         }
     } catch (const std::exception& error) {

@@ -1,8 +1,11 @@
 #include "common/project.hpp"
 
+#include <cmath>
 #include <fstream>
+#include <limits>
 #include <regex>
 #include <stdexcept>
+#include <vector>
 
 namespace zoset {
 
@@ -17,29 +20,70 @@ Corner corner_of(const std::string& name)
     throw std::runtime_error("unknown corner '" + name + "' (tt, ss or ff)");
 }
 
-double qcrit_delta(const std::filesystem::path& config)
+namespace {
+
+std::vector<std::string> read_lines(const std::filesystem::path& config)
 {
     std::ifstream in(config);
     if (!in)
         throw std::runtime_error("cannot read " + config.string());
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(in, line))
+        lines.push_back(line);
+    return lines;
+}
 
-    static const std::regex table_line(R"(^\s*\[)");
+const std::regex table_line(R"(^\s*\[)");
+
+}  // namespace
+
+double qcrit_delta(const std::filesystem::path& config)
+{
+    static const std::regex value_line(R"re(^\s*qcrit_delta_pct\s*=\s*"([^"]*)"\s*(#.*)?$)re");
+    bool in_vars = false;
+    std::smatch match;
+    for (const auto& line : read_lines(config)) {
+        if (std::regex_search(line, table_line)) {
+            in_vars = line.find("[vars]") != std::string::npos;
+            continue;
+        }
+        if (!in_vars || !std::regex_search(line, match, value_line))
+            continue;
+        std::string text = match[1];
+        std::size_t used = 0;
+        double pct = -1;
+        try {
+            pct = std::stod(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != text.size())
+            throw std::runtime_error(config.string() + ": qcrit_delta_pct '" + text + "' is not a number");
+        if (!(pct > 0 && pct <= 5))
+            throw std::runtime_error(config.string() + ": qcrit_delta_pct must lie in (0, 5] %");
+        return pct / 100;
+    }
+    throw std::runtime_error(config.string() + " has no qcrit_delta_pct in [vars]");
+}
+
+double spec_max(const std::filesystem::path& config, const std::string& row)
+{
     static const std::regex name_line(R"(^\s*name\s*=\s*"([^"]*)\")");
     static const std::regex max_line(R"(^\s*max\s*=\s*([-+0-9.eE]+)\s*(#.*)?$)");
     bool in_spec = false;
     std::string name;
-    double max = -1;
-    std::string line;
+    double max = std::numeric_limits<double>::quiet_NaN();
     std::smatch match;
-    auto finish = [&]() -> bool { return in_spec && name == "qcrit_delta"; };
+    auto finish = [&]() { return in_spec && name == row; };
 
-    while (std::getline(in, line)) {
+    for (const auto& line : read_lines(config)) {
         if (std::regex_search(line, table_line)) {
             if (finish())
                 break;
             in_spec = line.find("[[spec]]") != std::string::npos;
             name.clear();
-            max = -1;
+            max = std::numeric_limits<double>::quiet_NaN();
             continue;
         }
         if (!in_spec)
@@ -50,10 +94,10 @@ double qcrit_delta(const std::filesystem::path& config)
             max = std::stod(match[1]);
     }
     if (!finish())
-        throw std::runtime_error(config.string() + " has no [[spec]] row named qcrit_delta");
-    if (!(max > 0 && max <= 5))
-        throw std::runtime_error(config.string() + ": qcrit_delta needs a max in (0, 5] %");
-    return max / 100;
+        throw std::runtime_error(config.string() + " has no [[spec]] row named " + row);
+    if (!std::isfinite(max))
+        throw std::runtime_error(config.string() + ": the row " + row + " has no max");
+    return max;
 }
 
 }  // namespace zoset

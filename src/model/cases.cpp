@@ -80,6 +80,11 @@ Case classify(double peak_u, const CaseLimits& limits)
     return Case::Case1;
 }
 
+double band_margin_fc(double qcrit_fc, double delta)
+{
+    return std::max(delta * qcrit_fc, 1.0);
+}
+
 bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case)
 {
     if (!std::isfinite(q_fc) || !std::isfinite(qcrit_fc) || qcrit_fc <= 0 || !std::isfinite(delta)
@@ -87,7 +92,8 @@ bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_ca
         throw std::invalid_argument("threshold band needs finite q, a positive qcrit and 0 <= delta < 1");
     if (model_case != Case::Case3 && model_case != Case::Case4)
         return false;
-    return q_fc >= (1 - delta) * qcrit_fc && q_fc <= (1 + 10 * delta) * qcrit_fc;
+    double margin = band_margin_fc(qcrit_fc, delta);
+    return q_fc >= qcrit_fc - margin && q_fc <= qcrit_fc + 10 * margin;
 }
 
 }  // namespace zoset::model

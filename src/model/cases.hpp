@@ -41,6 +41,9 @@ CaseLimits case_limits(double vdd, double vt_opposing);
 // The same rule bins the direct ngspice peaks in the playback
 Case classify(double peak_u, const CaseLimits& limits);
 
+// Half-width unit of the threshold band, e = max(delta * qcrit, 1 fC)
+double band_margin_fc(double qcrit_fc, double delta);
+
 // No width is written for q in [(1 - delta)*qcrit, (1 + 10*delta)*qcrit] when the
 // model's peak is in case 3 or 4. Case 1 and case 2 points always get a width.
 bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case);

@@ -26,6 +26,51 @@ double qcrit_error_percent(double model_fc, double spice_fc)
     return std::abs(model_fc - spice_fc) / spice_fc * 100;
 }
 
+double qcrit_delta_ratio(double model_fc, double spice_fc, double delta)
+{
+    if (!(delta > 0))
+        throw std::invalid_argument("the stated Qcrit accuracy must be positive");
+    return std::abs(model_fc - spice_fc) / std::max(delta * spice_fc, 1.0);
+}
+
+std::vector<std::string> count_shortfalls(const std::string& name, const StateCounts& counts)
+{
+    std::vector<std::string> shortfalls;
+    std::vector<std::string> needed = {"case1", "case3", "case4"};
+    if (counts.case2_exists)
+        needed.push_back("case2");
+    for (const auto& kase : needed) {
+        auto found = counts.cases.find(kase);
+        int count = found == counts.cases.end() ? 0 : found->second;
+        if (count < min_case_points)
+            shortfalls.push_back(name + " has " + std::to_string(count) + " judged points in " + kase +
+                                 " (at least " + std::to_string(min_case_points) + " are needed)");
+    }
+    if (counts.lookups < min_lookup_points)
+        shortfalls.push_back(name + " has " + std::to_string(counts.lookups) + " judged lookups (at least " +
+                             std::to_string(min_lookup_points) + " are needed)");
+    if (counts.band < 1)
+        shortfalls.push_back(name + " has no point in the threshold band");
+    return shortfalls;
+}
+
+std::vector<int> bin_counts(const std::vector<double>& values, const std::vector<double>& edges)
+{
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        if (!(edges[k] > edges[k - 1]))
+            throw std::invalid_argument("histogram edges must rise");
+    std::vector<int> counts(edges.size() + 1, 0);
+    for (double value : values) {
+        if (std::isnan(value))
+            throw std::invalid_argument("a histogram value is NaN");
+        std::size_t bin = 0;
+        while (bin < edges.size() && value > edges[bin])
+            ++bin;
+        ++counts[bin];
+    }
+    return counts;
+}
+
 void Stats::add(double value, const std::string& name)
 {
     if (std::isnan(value))

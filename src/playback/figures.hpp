@@ -2,7 +2,9 @@
 #pragma once
 
 #include <limits>
+#include <map>
 #include <string>
+#include <vector>
 
 namespace zoset::playback {
 
@@ -28,5 +30,30 @@ struct Stats {
 
     void add(double value, const std::string& name);
 };
+
+// Qcrit error as a ratio of the stated accuracy max(delta * ngspice Qcrit, 1 fC)
+double qcrit_delta_ratio(double model_fc, double spice_fc, double delta);
+
+// Judged points of one cell and input state. Cases are the direct run's: a
+// Case 3 point counts only with a nonzero direct width, and Case 2 counts only
+// the points that the Case 2 search placed.
+struct StateCounts {
+    std::map<std::string, int> cases;
+    int lookups = 0;
+    int band = 0;
+    bool case2_exists = false;
+};
+
+constexpr int min_case_points = 5;
+constexpr int min_lookup_points = 5;
+
+// Each count that falls short, named with the cell and state; empty when every
+// case that exists has its points, the lookups theirs and the band one
+std::vector<std::string> count_shortfalls(const std::string& name, const StateCounts& counts);
+
+// Points per histogram bin: bin 0 holds values up to edges[0], bin k values
+// above edges[k - 1] up to edges[k], and the last bin values above the last edge.
+// Edges must rise; a NaN value throws.
+std::vector<int> bin_counts(const std::vector<double>& values, const std::vector<double>& edges);
 
 }  // namespace zoset::playback

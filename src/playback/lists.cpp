@@ -78,4 +78,33 @@ std::vector<FocusedPoint> read_points(const fs::path& path)
     return points;
 }
 
+std::vector<KeptPoint> read_kept_points(const fs::path& path)
+{
+    std::vector<KeptPoint> points;
+    std::set<std::string> names;
+    for (const auto& fields :
+         read_list(path, "name,cell,source,load,q,tau_alpha,tau_beta,state", 8, "kept case list")) {
+        KeptPoint point;
+        point.name = fields[0];
+        point.cell = fields[1];
+        point.source = fields[2];
+        if (point.name.empty() || point.cell.empty())
+            throw std::runtime_error(path.string() + ": a kept case without a name or a cell");
+        if (!names.insert(point.name).second)
+            throw std::runtime_error(path.string() + ": kept case " + point.name + " is listed twice");
+        if (point.source != "lookup" && point.source != "estimate")
+            throw std::runtime_error(path.string() + ": unknown source '" + point.source + "' (lookup or estimate)");
+        point.load_ff = parse_quantity(fields[3], Dimension::Capacitance);
+        point.q_fc = parse_quantity(fields[4], Dimension::Charge);
+        point.tau_alpha_ps = parse_quantity(fields[5], Dimension::Time);
+        point.tau_beta_ps = parse_quantity(fields[6], Dimension::Time);
+        point.state = fields[7];
+        parse_state(point.state);
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw std::runtime_error(path.string() + " holds no kept cases");
+    return points;
+}
+
 }  // namespace zoset::playback

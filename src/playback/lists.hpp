@@ -32,4 +32,16 @@ struct FocusedPoint {
 // missing file, a garbled line, a value without its unit or no points throws.
 std::vector<FocusedPoint> read_points(const std::filesystem::path& path);
 
+// A known miss kept as a case, played back on every run by the given source
+// (lookup or estimate). Units: fF, fC, ps.
+struct KeptPoint {
+    std::string name, cell, source, state;
+    double load_ff, q_fc, tau_alpha_ps, tau_beta_ps;
+};
+
+// The column line name,cell,source,load,q,tau_alpha,tau_beta,state, then one
+// case a line with units; the state comes last and keeps its commas. A missing
+// file, a garbled line, an unknown source, a name used twice or no cases throws.
+std::vector<KeptPoint> read_kept_points(const std::filesystem::path& path);
+
 }  // namespace zoset::playback

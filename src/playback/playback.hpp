@@ -23,6 +23,11 @@ struct Options {
     std::filesystem::path out_dir;         // points.csv and report.md
     double delta = 0;                      // stated Qcrit accuracy, a fraction
     unsigned seed = 1;
+    int lookup_shapes = 2;                 // drawn shapes per cell, shared by its states
+    int estimate_shapes = 2;               // besides the paper's stimulus
+    std::filesystem::path kept_points;     // committed known misses; empty for none
+    std::filesystem::path config;          // signoff configuration with the stated bounds
+    std::filesystem::path pending;         // signoff/pending, which must list kept cases that miss
 };
 
 // The whole bench: returns the exit status (0 only when every run finished and

@@ -31,14 +31,15 @@ protected:
         return path;
     }
 
-    // A configuration with a row before the qcrit_delta row and one after it
-    fs::path config(const std::string& max_line)
+    // A configuration with [vars] between two rows, the stated-figure row among them
+    fs::path config(const std::string& value_line)
     {
-        return write("[project]\nname = \"zoset\"\n\n"
+        return write("include = \"signoff/zoset.limits.toml\"\n\n"
                      "[[spec]]\nname = \"pw_case34_ratio\"\nmax = 1.0\n\n"
-                     "[[spec]]\nname = \"qcrit_delta\"\nfigure = \"seu_playback.qcrit_error_pct\"\n" +
-                     max_line + "unit = \"%\"\n\n"
-                     "[[spec]]\nname = \"qcrit_ratio\"\nmax = 4.5\n");
+                     "[vars]\nother = \"x\"\n" +
+                     value_line +
+                     "\n[[spec]]\nname = \"qcrit_delta\"\nfigure = \"seu_playback.qcrit_delta_ratio\"\nmax = 1.0\n\n"
+                     "[[spec]]\nname = \"pw_case1_stated\"\nmax = 3.5\nunit = \"%\"\n");
     }
 
     fs::path dir;
@@ -47,45 +48,51 @@ protected:
 TEST_F(CommonProject, MissingConfigThrows)
 {
     EXPECT_THROW(qcrit_delta(dir / "absent.toml"), std::runtime_error);
+    EXPECT_THROW(spec_max(dir / "absent.toml", "qcrit"), std::runtime_error);
 }
 
-TEST_F(CommonProject, NoQcritDeltaRowThrows)
-{
-    EXPECT_THROW(qcrit_delta(write("[[spec]]\nname = \"qcrit_ratio\"\nmax = 1.0\n")), std::runtime_error);
-
-    // the name outside a [[spec]] row does not count
-    EXPECT_THROW(qcrit_delta(write("[[rebuilt]]\nname = \"qcrit_delta\"\nmax = 1.5\n")), std::runtime_error);
-}
-
-TEST_F(CommonProject, RowWithoutMaxThrows)
+TEST_F(CommonProject, NoQcritDeltaValueThrows)
 {
     EXPECT_THROW(qcrit_delta(config("")), std::runtime_error);
-    EXPECT_THROW(qcrit_delta(config("min = 1.5\n")), std::runtime_error);
+
+    // the key outside [vars] does not count
+    EXPECT_THROW(qcrit_delta(write("[[spec]]\nname = \"q\"\nqcrit_delta_pct = \"2.0\"\n")), std::runtime_error);
 }
 
-TEST_F(CommonProject, MaxOutsideTheRangeIsRefused)
+TEST_F(CommonProject, GarbledQcritDeltaThrows)
 {
-    EXPECT_THROW(qcrit_delta(config("max = 5.01\n")), std::runtime_error);
-    EXPECT_THROW(qcrit_delta(config("max = 0\n")), std::runtime_error);
-    EXPECT_THROW(qcrit_delta(config("max = -1.5\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("qcrit_delta_pct = \"two\"\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("qcrit_delta_pct = \"2.0%\"\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("qcrit_delta_pct = 2.0\n")), std::runtime_error);
 }
 
-TEST_F(CommonProject, MaxIsReadAsAFraction)
+TEST_F(CommonProject, QcritDeltaOutsideTheRangeIsRefused)
 {
-    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 5\n")), 0.05);
-    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 1.5\n")), 0.015);
-    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 2.5  # percent\n")), 0.025);
+    EXPECT_THROW(qcrit_delta(config("qcrit_delta_pct = \"5.01\"\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("qcrit_delta_pct = \"0\"\n")), std::runtime_error);
+    EXPECT_THROW(qcrit_delta(config("qcrit_delta_pct = \"-1.5\"\n")), std::runtime_error);
 }
 
-TEST_F(CommonProject, RowsAroundTheQcritDeltaRowAreIgnored)
+TEST_F(CommonProject, QcritDeltaIsReadAsAFraction)
 {
-    // the rows before and after carry max 1.0 and 4.5
-    EXPECT_DOUBLE_EQ(qcrit_delta(config("max = 1.5\n")), 0.015);
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("qcrit_delta_pct = \"5\"\n")), 0.05);
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("qcrit_delta_pct = \"1.5\"\n")), 0.015);
+    EXPECT_DOUBLE_EQ(qcrit_delta(config("qcrit_delta_pct = \"2.5\"  # percent\n")), 0.025);
+}
 
-    // the row last in the file, with max before its name
-    EXPECT_DOUBLE_EQ(qcrit_delta(write("[[spec]]\nname = \"qcrit_ratio\"\nmax = 4.5\n\n"
-                                       "[[spec]]\nmax = 3\nname = \"qcrit_delta\"\n")),
-                     0.03);
+TEST_F(CommonProject, SpecMaxOfTheNamedRowOnly)
+{
+    auto path = config("qcrit_delta_pct = \"2.0\"\n");
+    EXPECT_DOUBLE_EQ(spec_max(path, "pw_case34_ratio"), 1.0);
+    EXPECT_DOUBLE_EQ(spec_max(path, "pw_case1_stated"), 3.5);
+    EXPECT_THROW(spec_max(path, "pw_case2_stated"), std::runtime_error);
+
+    // max before the name, and a row without max
+    EXPECT_DOUBLE_EQ(spec_max(write("[[spec]]\nmax = 3\nname = \"a\"\n\n[[spec]]\nname = \"b\"\nmax = 4\n"), "a"), 3);
+    EXPECT_THROW(spec_max(write("[[spec]]\nname = \"a\"\nmin = 3\n"), "a"), std::runtime_error);
+
+    // the name outside a [[spec]] row does not count
+    EXPECT_THROW(spec_max(write("[[rebuilt]]\nname = \"a\"\nmax = 1.5\n"), "a"), std::runtime_error);
 }
 
 TEST_F(CommonProject, CornerVoltages)

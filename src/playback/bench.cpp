@@ -1,0 +1,350 @@
+#include "playback/bench.hpp"
+
+#include "characterise/characterise.hpp"
+#include "common/project.hpp"
+#include "model/cases.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <set>
+
+namespace fs = std::filesystem;
+
+namespace zoset::playback {
+
+namespace {
+
+bool high_case(const std::string& kase) { return kase == "case1" || kase == "case2"; }
+
+// The keys of signoff/pending, one a line before the first blank
+std::vector<std::string> pending_keys(const fs::path& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read the pending list " + path.string());
+    std::vector<std::string> keys;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        keys.push_back(line.substr(0, line.find_first_of(" \t")));
+    }
+    return keys;
+}
+
+void judge_point(Judged& judged, const CellRun& run, Point& point)
+{
+    const std::string name = point_name(run, point);
+    const std::string key = run.cell + " " + run.data.states[point.state].state;
+    const bool high = high_case(point.spice_case);
+
+    if (point.spice_pw > 0 && !std::isnan(point.paper_pw)) {
+        judged.paper_sum += width_error_percent(point.paper_pw, point.spice_pw);
+        ++judged.paper_count;
+    }
+    if (!std::isnan(point.converged_pw) && !point.kept) {
+        auto& entry = judged.converged[key];
+        if (high)
+            entry.second.add(width_error_percent(point.converged_pw, point.spice_pw), name);
+        else if (!point.converged_band)
+            entry.first.add(width_bound_ratio(point.converged_pw, point.spice_pw), name);
+    }
+    if (point.model_band && !high) {
+        point.error = width_bound_ratio(point.model_pw_unwritten, point.spice_pw);
+        judged.band.add(point.error, name);
+        if (!point.kept)
+            judged.counts[key].band++;
+        return;
+    }
+
+    double model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
+    if (high) {
+        point.error = width_error_percent(model_pw, point.spice_pw);
+        (point.spice_case == "case1" ? judged.case1 : judged.case2).add(point.error, name);
+        if (!point.kept)
+            (point.spice_case == "case1" ? judged.case1_random : judged.case2_random).add(point.error, name);
+        point.miss = point.error > 10;
+    } else {
+        point.error = width_bound_ratio(model_pw, point.spice_pw);
+        judged.case34.add(point.error, name);
+        (point.spice_case == "case3" ? judged.case3 : judged.case4).add(point.error, name);
+        point.miss = point.error > 1;
+    }
+    if (point.miss)
+        judged.misses.push_back(name + ": " + point.spice_case + ", model " + fixed(model_pw, 1) + " ps, ngspice " +
+                                fixed(point.spice_pw, 1) + " ps");
+    if (point.kept)
+        return;
+    judged.per_case[point.spice_case].push_back(point.error);
+    (high ? judged.per_state_high : judged.per_state)[key].push_back(point.error);
+
+    // Case 2 counts only the searched points, Case 3 only a nonzero direct width
+    auto& counts = judged.counts[key];
+    if (point.source == Source::Case2 && point.spice_case == "case2")
+        counts.cases["case2"]++;
+    else if (point.spice_case == "case3" ? point.spice_pw > 0 : point.spice_case != "case2")
+        counts.cases[point.spice_case]++;
+    if (point.source == Source::Lookup)
+        counts.lookups++;
+}
+
+void judge_kept(Judged& judged, const CellRun& run, const Point& point, const Stated& stated,
+                const std::string& kept_name)
+{
+    KeptResult result;
+    result.name = kept_name;
+    result.point = point_name(run, point);
+    result.spice_case = point.model_band && !high_case(point.spice_case) ? "threshold band" : point.spice_case;
+    result.model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
+    result.spice_pw = point.spice_pw;
+    result.error = point.error;
+    if (point.spice_case == "case1" || point.spice_case == "case2") {
+        result.unit = "%";
+        result.stated = point.spice_case == "case1" ? stated.case1_pct : stated.case2_pct;
+    } else if (!point.model_band) {
+        result.unit = "of bound";
+        result.stated = 1.0;
+    } else {
+        result.unit = "of bound, band (reported only)";
+    }
+    result.misses_stated = !std::isnan(result.stated) && result.error > result.stated;
+    result.listed = std::find(stated.pending_keys.begin(), stated.pending_keys.end(), "kept:" + kept_name) !=
+                    stated.pending_keys.end();
+    if (result.misses_stated && !result.listed)
+        judged.problems.push_back("kept case " + kept_name + " misses its stated figure (" + fixed(result.error, 2) +
+                                  " " + result.unit + " against " + fixed(result.stated, 2) +
+                                  ") and signoff/pending has no row kept:" + kept_name);
+    if (!result.misses_stated && result.listed)
+        judged.problems.push_back("kept case " + kept_name + " meets its stated figure, so its row kept:" + kept_name +
+                                  " must leave signoff/pending");
+    judged.kept.push_back(result);
+}
+
+}  // namespace
+
+Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& stated)
+{
+    Judged judged;
+
+    for (auto& run : runs) {
+        for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+            if (!run.in_table[s])
+                continue;
+            const std::string key = run.cell + " " + run.data.states[s].state;
+            judged.table_mode[key] = model::to_string(run.modes[s]);
+            judged.counts[key].case2_exists = model::case_limits(run.data.vdd, run.data.states[s].vt_opposing).has_case2;
+            judged.case2_anywhere = judged.case2_anywhere || judged.counts[key].case2_exists;
+        }
+
+        for (auto& point : run.points) {
+            std::string name = point_name(run, point);
+            const std::string& kept_name = point.kept_name;
+            if (point.model_case == "refused") {
+                judged.refused.push_back(name + ": " + point.refusal);
+                if (point.kept)
+                    judged.problems.push_back("kept case " + kept_name + " was refused: " + point.refusal);
+                continue;
+            }
+            if (point.model_case == "dropped") {
+                judged.dropped.push_back(name + ": " + point.refusal);
+                if (point.kept)
+                    judged.problems.push_back("kept case " + kept_name + " was dropped: " + point.refusal);
+                continue;
+            }
+            if (!point.ran) {
+                if (point.source == Source::Case2)
+                    judged.dropped.push_back(name + ": the Case 2 search found no direct peak in the band");
+                else
+                    judged.problems.push_back("no direct run for " + name);
+                continue;
+            }
+            judge_point(judged, run, point);
+            if (point.kept)
+                judge_kept(judged, run, point, stated, kept_name);
+        }
+
+        // Qcrit of every state on every shape
+        for (auto& combo : run.combos) {
+            std::string name = combo_name(run, combo);
+            if (!combo.spice_found) {
+                judged.problems.push_back("Qcrit bisection failed for " + name + ": " + combo.note);
+                continue;
+            }
+            if (std::isnan(combo.model_qcrit)) {
+                judged.problems.push_back("no model Qcrit for " + name);
+                continue;
+            }
+            double ratio = qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit);
+            judged.qcrit_ratio.add(ratio, name);
+            judged.qcrit_pct.add(qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
+            judged.qcrit_delta.add(qcrit_delta_ratio(combo.model_qcrit, combo.spice_qcrit, options.delta), name);
+            if (ratio > 1)
+                judged.misses.push_back(name + ": Qcrit model " + fixed(combo.model_qcrit, 2) + " fC, ngspice " +
+                                        fixed(combo.spice_qcrit, 2) + " fC");
+        }
+
+        // the gate's Qcrit on every shape: the least state of the model against
+        // the least of the bisections
+        for (const auto& shape : run.shapes) {
+            GateComparison gate;
+            gate.cell = run.cell;
+            bool complete = true;
+            for (const auto& combo : run.combos) {
+                if (combo.shape != shape.id)
+                    continue;
+                gate.shape = combo_name(run, combo);
+                if (!combo.spice_found || std::isnan(combo.model_qcrit)) {
+                    complete = false;
+                    continue;
+                }
+                const std::string& state = run.data.states[combo.state].state;
+                if (std::isnan(gate.model_fc) || combo.model_qcrit < gate.model_fc) {
+                    gate.model_fc = combo.model_qcrit;
+                    gate.model_state = state;
+                }
+                if (std::isnan(gate.spice_fc) || combo.spice_qcrit < gate.spice_fc) {
+                    gate.spice_fc = combo.spice_qcrit;
+                    gate.spice_state = state;
+                }
+            }
+            for (std::size_t s = 0; s < run.data.states.size(); ++s)
+                complete = complete && run.in_table[s];
+            gate.shape = run.cell + " load " + fixed(shape.load_ff, 2) + " fF tau " + fixed(shape.tau_alpha_ps, 1) +
+                         "/" + fixed(shape.tau_beta_ps, 1) + " ps (" + source_name(shape.source) + ")";
+            if (!complete) {
+                judged.problems.push_back("the gate's Qcrit of " + gate.shape + " lacks a state");
+                continue;
+            }
+            gate.ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
+            std::string name = gate.shape + ", gate: model " + gate.model_state + ", ngspice " + gate.spice_state;
+            judged.qcrit_ratio.add(gate.ratio, name);
+            judged.qcrit_pct.add(qcrit_error_percent(gate.model_fc, gate.spice_fc), name);
+            judged.qcrit_delta.add(qcrit_delta_ratio(gate.model_fc, gate.spice_fc, options.delta), name);
+            judged.gates.push_back(gate);
+        }
+    }
+
+    for (const auto& [key, counts] : judged.counts)
+        for (const auto& shortfall : count_shortfalls(key, counts))
+            judged.problems.push_back(shortfall);
+    return judged;
+}
+
+int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
+{
+    if (options.cells.empty())
+        throw std::runtime_error("playback needs at least one cell");
+    if (!(options.delta > 0 && options.delta <= 0.05))
+        throw std::runtime_error("the stated Qcrit accuracy must lie in (0, 5%]");
+    if (options.lookup_shapes < 1 || options.estimate_shapes < 0)
+        throw std::runtime_error("playback needs at least one lookup shape");
+
+    Stated stated;
+    if (!options.kept_points.empty()) {
+        stated.case1_pct = spec_max(options.config, "pw_case1_stated");
+        stated.case2_pct = spec_max(options.config, "pw_case2_stated");
+        stated.pending_keys = pending_keys(options.pending);
+    }
+    std::vector<KeptPoint> kept;
+    if (!options.kept_points.empty())
+        kept = read_kept_points(options.kept_points);
+    fs::create_directories(options.out_dir);
+
+    Draw draw(options.seed);
+    DrawSettings settings;
+    settings.lookup_shapes = options.lookup_shapes;
+    settings.estimate_shapes = options.estimate_shapes;
+    int next_id = 0;
+    std::vector<CellRun> runs;
+
+    // tables, device data and points
+    for (const auto& cell : options.cells) {
+        CellRun run;
+        run.cell = cell;
+        run.ports = read_ports(options.root, cell);
+        run.table = table::read_csv(table::table_path(options.table_dir, options.corner, options.temp_c, cell));
+        out << "temperature: direct runs at " << number(options.temp_c) << " C, table of " << cell << " at "
+            << number(run.table.header.temp_c) << " C\n";
+        if (std::abs(run.table.header.temp_c - options.temp_c) > 1e-6 || run.table.header.corner != options.corner) {
+            out << "seu_playback: the table of " << cell << " is not for " << options.corner << " at "
+                << number(options.temp_c) << " C\n";
+            return 1;
+        }
+        run.data = characterise::read_cell_data(
+            characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, cell));
+        if (std::abs(run.data.vdd - options.vdd) > 1e-9) {
+            out << "seu_playback: device tables of " << cell << " are at " << number(run.data.vdd) << " V, the run at "
+                << number(options.vdd) << " V\n";
+            return 1;
+        }
+        for (const auto& state : run.data.states) {
+            auto mode = run.table.header.mode_per_state.find(state.state);
+            run.in_table.push_back(mode != run.table.header.mode_per_state.end());
+            run.modes.push_back(mode != run.table.header.mode_per_state.end() ? model::mode_from_string(mode->second)
+                                                                              : model::Mode::Converged);
+        }
+        choose_points(run, options, settings, draw, next_id);
+        add_kept_points(run, kept, options, next_id);
+        runs.push_back(std::move(run));
+    }
+    for (const auto& entry : kept)
+        if (std::find(options.cells.begin(), options.cells.end(), entry.cell) == options.cells.end())
+            out << "note: kept case " << entry.name << " of " << entry.cell << " is not played back, its cell is not in this run\n";
+
+    // direct runs, one ngspice session per cell
+    std::vector<spice::Deck> decks;
+    for (const auto& run : runs)
+        decks.push_back(build_deck(run, options.root, options.header, options.netlist));
+    std::cerr << "playback: " << decks.size() << " ngspice sessions on " << runner.workers() << " workers\n";
+    auto started = std::chrono::steady_clock::now();
+    auto results = runner.run_all(decks);
+    RunFacts facts;
+    facts.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    facts.workers = runner.workers();
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        read_results(runs[i], results[i], options.delta);
+        facts.transients += transients_of(results[i]);
+        facts.cached = facts.cached || results[i].from_cache;
+    }
+
+    Judged judged = judge(runs, options, stated);
+    write_outputs(runs, judged, options, facts);
+
+    int failures = 0;
+    for (const auto& problem : judged.problems) {
+        out << "seu_playback: " << problem << "\n";
+        ++failures;
+    }
+    auto print = [&](const char* name, const Stats& stats) {
+        if (std::isnan(stats.worst)) {
+            out << "seu_playback: no point behind " << name << "\n";
+            ++failures;
+            return;
+        }
+        out << name << " = " << number(stats.worst) << "\n";
+    };
+    print("pw_case34_ratio", judged.case34);
+    print("pw_case3_ratio", judged.case3);
+    print("pw_case4_ratio", judged.case4);
+    if (judged.case2_anywhere) {
+        print("pw_case2_pct", judged.case2);
+        print("pw_case2_random_pct", judged.case2_random);
+    } else {
+        out << "note: no state has a Case 2 band (|VT| of the opposing device is 0.6 V or more everywhere)\n";
+    }
+    print("pw_case1_pct", judged.case1);
+    print("pw_case1_random_pct", judged.case1_random);
+    print("qcrit_ratio", judged.qcrit_ratio);
+    print("qcrit_delta_ratio", judged.qcrit_delta);
+    print("qcrit_error_pct", judged.qcrit_pct);
+    print("band_ratio", judged.band);
+    out << "points = " << judged.case34.count + judged.case2.count + judged.case1.count + judged.band.count << "\n";
+    out << "refused = " << judged.refused.size() << "\n";
+    out << "dropped = " << judged.dropped.size() << "\n";
+    return failures ? 1 : 0;
+}
+
+}  // namespace zoset::playback

@@ -1,0 +1,208 @@
+// Points, pulse shapes and cell runs of the playback bench
+#pragma once
+
+#include "model/estimator.hpp"
+#include "playback/figures.hpp"
+#include "model/state_data.hpp"
+#include "playback/lists.hpp"
+#include "playback/playback.hpp"
+#include "spice/runner.hpp"
+#include "table/table.hpp"
+
+#include <cstddef>
+#include <limits>
+#include <map>
+#include <random>
+#include <string>
+#include <vector>
+
+namespace zoset::playback {
+
+constexpr double nan = std::numeric_limits<double>::quiet_NaN();
+
+// Direct-run settings
+constexpr double qcrit_width_fc = 0.05;
+constexpr int qcrit_steps = 40;
+constexpr double bracket_factor = 0.1;     // first bracket: the model's Qcrit within 10%
+constexpr int bracket_steps = 8;           // widenings of the bracket on each side
+constexpr int case2_steps = 40;
+constexpr double step_ps = 0.5;
+
+// Deterministic uniform draw in [0, 1), the same on every libstdc++
+struct Draw {
+    std::mt19937 engine;
+    explicit Draw(unsigned seed) : engine(seed) {}
+    double operator()() { return (static_cast<double>(engine()) + 0.5) / 4294967296.0; }
+    double log_between(double low, double high);
+    std::size_t index(std::size_t count);
+};
+
+enum class Source { Table, Lookup, Estimate, Case2 };
+
+const char* source_name(Source source);
+
+// A (load, pulse shape) of one cell, shared by all its input states
+struct Shape {
+    int id = 0;
+    Source source = Source::Estimate;
+    double load_ff = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
+    bool paper_stimulus = false;   // 150 fC is added to its charges
+};
+
+// A state on a shape, with its own ngspice Qcrit bisection
+struct Combo {
+    int id = 0;
+    int shape = 0;
+    std::size_t state = 0;
+    double load_ff = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
+    Source source = Source::Estimate;
+    double model_qcrit = nan;      // the figure under test (table, lookup or estimate)
+    double bracket_qcrit = nan;    // the model's Qcrit in the state's mode, where the bisection starts
+    double spice_qcrit = nan;
+    bool spice_found = false;
+    std::string note;
+};
+
+struct Point {
+    int id = 0;
+    std::size_t state = 0;
+    int combo = -1;                // -1 for a kept case
+    bool kept = false;
+    std::string kept_name;
+    Source source = Source::Estimate;
+    double load_ff = 0, q_fc = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
+
+    // model
+    std::string model_case;        // case1..case4, glitch, threshold, refused
+    std::string refusal;           // why the table or the model gave no figure
+    bool model_band = false;
+    double model_pw = nan;         // the written or returned width (NaN in the band)
+    double model_pw_unwritten = nan;  // the estimate's width where none is written
+    double paper_pw = nan;
+    double converged_pw = nan;     // the converged analytical mode, for the served-state list
+    bool converged_band = false;
+
+    // direct run
+    bool ran = false;
+    double u_peak = nan, t1 = nan, t2 = nan, spice_pw = nan;
+    std::string spice_case;
+    double error = nan;            // ratio of bound (Cases 3 and 4) or percent (Cases 1 and 2)
+    bool miss = false;
+};
+
+struct CellRun {
+    std::string cell;
+    Ports ports;
+    model::CellData data;
+    table::Table table;
+    std::vector<model::Mode> modes;          // per state of data
+    std::vector<bool> in_table;              // per state of data
+    std::vector<Shape> shapes;
+    std::vector<Combo> combos;
+    std::vector<Point> points;
+};
+
+// Drawing
+struct DrawSettings {
+    int lookup_shapes = 2;
+    int estimate_shapes = 2;                 // besides the paper's stimulus
+    int lookup_charges = 6;                  // per lookup shape and state
+};
+
+// Charges of an estimate shape around a model Qcrit: two below the band, two
+// inside it, nine just past it and three well above it
+std::vector<double> estimate_charges(double qcrit_fc, double delta);
+
+// Charges just past the band, (Qcrit + 10e) times 1.01 to 1.45, dense near
+// the band because Case 3 can end within 10% past it
+std::vector<double> charges_past_band(double qcrit_fc, double delta);
+
+// Charge intervals [charges[i], charges[i + 1]] whose grid cell lies wholly on
+// one side of the band at a lookup shape, by the lookup's own answer
+std::vector<std::size_t> one_sided_intervals(const table::Table& table, const std::string& state,
+                                             const std::vector<double>& charges, double load_ff,
+                                             double tau_alpha_ps, double tau_beta_ps);
+
+// count charges spread over the intervals, each drawn inside its interval in ln Q
+std::vector<double> lookup_charges(const std::vector<double>& charges, const std::vector<std::size_t>& intervals,
+                                   int count, Draw& draw);
+
+void choose_points(CellRun& run, const Options& options, const DrawSettings& settings, Draw& draw, int& next_id);
+
+// Kept cases of the committed list that belong to this cell
+void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Options& options, int& next_id);
+
+// The table's mode at a point and the other two beside it. False where the
+// model's peak leaves the stack table.
+bool model_at(Point& point, const CellRun& run, double delta);
+
+model::Node node_of(const CellRun& run, std::size_t state, double load_ff);
+
+// Direct runs
+spice::Deck build_deck(const CellRun& run, const std::filesystem::path& root, const std::filesystem::path& header,
+                       const std::filesystem::path& netlist);
+void read_results(CellRun& run, const spice::Result& result, double delta);
+long transients_of(const spice::Result& result);
+
+// The gate's Qcrit on one shape: the model's least state against the least
+// of the ngspice bisections, each naming its state
+struct GateComparison {
+    std::string cell, shape;
+    double model_fc = nan, spice_fc = nan;
+    std::string model_state, spice_state;
+    double ratio = nan;
+};
+
+// A kept case with its error and the stated figure it is held to
+struct KeptResult {
+    std::string name, point, spice_case;
+    double model_pw = nan, spice_pw = nan, error = nan, stated = nan;
+    std::string unit;
+    bool misses_stated = false, listed = false;
+};
+
+// Everything the bench judged, for the figures, the report and the CSV files
+struct Judged {
+    Stats case34, case3, case4, case2, case1;          // every judged point, kept cases too
+    Stats case2_random, case1_random;                  // the drawn points alone
+    Stats qcrit_ratio, qcrit_pct, qcrit_delta;
+    Stats band;
+    std::map<std::string, std::vector<double>> per_case;
+    std::map<std::string, std::vector<double>> per_state;        // Cases 3 and 4, ratio of bound
+    std::map<std::string, std::vector<double>> per_state_high;   // Cases 1 and 2, percent
+    std::map<std::string, StateCounts> counts;                   // per cell and state
+    std::map<std::string, std::pair<Stats, Stats>> converged;    // Cases 3 and 4, Cases 1 and 2
+    std::map<std::string, std::string> table_mode;
+    std::vector<GateComparison> gates;
+    std::vector<KeptResult> kept;
+    std::vector<std::string> misses, problems, refused, dropped;
+    double paper_sum = 0;
+    int paper_count = 0;
+    bool case2_anywhere = false;
+};
+
+// Stated bounds that kept cases are held to, in percent
+struct Stated {
+    double case1_pct = nan, case2_pct = nan;
+    std::vector<std::string> pending_keys;
+};
+
+Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& stated);
+
+// points.csv, qcrit.csv, gate.csv and report.md in the output folder
+struct RunFacts {
+    long transients = 0;
+    bool cached = false;
+    double wall_s = 0;
+    int workers = 1;
+};
+void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const Options& options,
+                   const RunFacts& facts);
+
+// Naming
+std::string point_name(const CellRun& run, const Point& point);
+std::string combo_name(const CellRun& run, const Combo& combo);
+std::string number(double value);
+std::string fixed(double value, int digits);
+
+}  // namespace zoset::playback

@@ -1,0 +1,288 @@
+#include "model/cases.hpp"
+#include "playback/bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace zoset::playback {
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+std::string fixed(double value, int digits)
+{
+    if (std::isnan(value))
+        return "n/a";
+    char text[32];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+std::string point_name(const CellRun& run, const Point& point)
+{
+    std::ostringstream name;
+    name << run.cell << " " << run.data.states[point.state].state << " load " << fixed(point.load_ff, 2) << " fF q "
+         << fixed(point.q_fc, 2) << " fC tau " << fixed(point.tau_alpha_ps, 1) << "/" << fixed(point.tau_beta_ps, 1)
+         << " ps (" << source_name(point.source) << (point.kept ? ", kept case" : "") << ")";
+    return name.str();
+}
+
+std::string combo_name(const CellRun& run, const Combo& combo)
+{
+    return run.cell + " " + run.data.states[combo.state].state + " load " + fixed(combo.load_ff, 2) + " fF tau " +
+           fixed(combo.tau_alpha_ps, 1) + "/" + fixed(combo.tau_beta_ps, 1) + " ps (" + source_name(combo.source) +
+           ")";
+}
+
+namespace {
+
+double tstop_ps(double tau_alpha_ps, double tau_beta_ps)
+{
+    return 12.0 * std::max(tau_alpha_ps, tau_beta_ps) + 1500.0;
+}
+
+// Control lines that run one transient and leave the mirrored peak in uext
+std::string emit_run(const std::string& q_expr, double load_ff, double tau_alpha_ps, double tau_beta_ps,
+                     int output_level, const std::string& output, double vdd)
+{
+    std::ostringstream s;
+    s << "alterparam q = " << q_expr << "\n"
+      << "alterparam ta = " << number(tau_alpha_ps * 1e-12) << "\n"
+      << "alterparam tb = " << number(tau_beta_ps * 1e-12) << "\n"
+      << "alterparam cl = " << number(load_ff * 1e-15) << "\n"
+      << "reset\n"
+      << "tran " << number(step_ps * 1e-12) << " " << number(tstop_ps(tau_alpha_ps, tau_beta_ps) * 1e-12)
+      << " 0 " << number(step_ps * 1e-12) << "\n";
+    if (output_level == 0)
+        s << "meas tran vext max v(" << output << ")\nlet uext = vext\n";
+    else
+        s << "meas tran vext min v(" << output << ")\nlet uext = " << number(vdd) << " - vext\n";
+    return s.str();
+}
+
+// Control lines that measure both vdd/2 crossings and print a point
+std::string emit_crossings(int id, const std::string& kind, int output_level, const std::string& output, double vdd,
+                           const std::string& q_expr)
+{
+    std::ostringstream s;
+    std::string half = number(vdd / 2);
+    const char* first = output_level == 0 ? "rise" : "fall";
+    const char* second = output_level == 0 ? "fall" : "rise";
+    s << "meas tran t1 when v(" << output << ")=" << half << " " << first << "=1\n"
+      << "meas tran t2 when v(" << output << ")=" << half << " " << second << "=1\n"
+      << "echo zs kind=" << kind << " id=" << id << " q=" << q_expr << " u=$&uext t1=$&t1 t2=$&t2\n";
+    return s.str();
+}
+
+// Qcrit bisection of one combo. The bracket starts within 10% of the model's
+// Qcrit and widens by that step, a bounded number of times, until its lower
+// end does not glitch and its upper end does.
+std::string emit_bisection(const Combo& combo, int output_level, const std::string& output, double vdd)
+{
+    const std::string half = number(vdd / 2);
+    auto run_at = [&](const char* vector) {
+        return emit_run(std::string("$&") + vector, combo.load_ff, combo.tau_alpha_ps, combo.tau_beta_ps, output_level,
+                        output, vdd) +
+               "let runs = runs + 1\n";
+    };
+    std::ostringstream s;
+    // Loop vectors are made while no analysis plot exists, so that destroy all keeps them
+    s << "let lo = " << number((1 - bracket_factor) * combo.bracket_qcrit * 1e-15) << "\n"
+      << "let hi = " << number((1 + bracket_factor) * combo.bracket_qcrit * 1e-15) << "\n"
+      << "let glo = 1\nlet ghi = 0\nlet k = 0\nlet n = 0\nlet mid = 0\nlet runs = 0\n"
+      << "while k lt " << bracket_steps << "\n"
+      << run_at("lo")
+      << "if uext ge " << half << "\nlet hi = lo\nlet ghi = 1\nlet lo = lo * " << number(1 - bracket_factor)
+      << "\nelse\nlet glo = 0\nend\ndestroy all\n"
+      << "if glo eq 0\nbreak\nend\nlet k = k + 1\nend\n"
+      << "let k = 0\n"
+      << "if glo eq 0\nwhile k lt " << bracket_steps << "\n"
+      << "if ghi eq 1\nbreak\nend\n"
+      << run_at("hi")
+      << "if uext ge " << half << "\nlet ghi = 1\nelse\nlet lo = hi\nlet hi = hi * " << number(1 + bracket_factor)
+      << "\nend\ndestroy all\nlet k = k + 1\nend\nend\n"
+      << "if glo eq 0\nif ghi eq 1\n"
+      << "while n lt " << qcrit_steps << "\n"
+      << "if hi - lo le " << number(qcrit_width_fc * 1e-15) << "\nbreak\nend\n"
+      << "let mid = (lo + hi) / 2\n"
+      << run_at("mid")
+      << "if uext ge " << half << "\nlet hi = mid\nelse\nlet lo = mid\nend\n"
+      << "destroy all\nlet n = n + 1\nend\nend\nend\n"
+      << "echo zs kind=qcrit id=" << combo.id
+      << " lo_glitch=$&glo hi_glitch=$&ghi lo=$&lo hi=$&hi steps=$&n runs=$&runs\n";
+    return s.str();
+}
+
+std::string build_body(const CellRun& run)
+{
+    const double vdd = run.data.vdd;
+    const std::string half = number(vdd / 2);
+    const std::string& output = run.ports.output;
+    std::ostringstream body;
+
+    for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+        const auto& state = run.data.states[s];
+        bool any = false;
+        for (const auto& point : run.points)
+            any = any || point.state == s;
+        if (!any)
+            continue;
+        auto levels = parse_state(state.state);
+        body << "* state " << state.state << "\n";
+        for (const auto& [pin, level] : levels)
+            body << "alterparam lvl_" << pin << " = " << number(level ? vdd : 0.0) << "\n";
+        body << "alterparam pol = " << (state.output_level == 0 ? 1 : -1) << "\n";
+
+        // direct transients
+        for (const auto& point : run.points) {
+            if (point.state != s || point.source == Source::Case2)
+                continue;
+            std::string q = number(point.q_fc * 1e-15);
+            body << emit_run(q, point.load_ff, point.tau_alpha_ps, point.tau_beta_ps, state.output_level, output, vdd)
+                 << "if uext ge " << half << "\n"
+                 << emit_crossings(point.id, "point", state.output_level, output, vdd, q)
+                 << "else\n"
+                 << "echo zs kind=point id=" << point.id << " q=" << q << " u=$&uext\n"
+                 << "end\n"
+                 << "destroy all\n";
+        }
+
+        for (const auto& combo : run.combos)
+            if (combo.state == s)
+                body << emit_bisection(combo, state.output_level, output, vdd);
+
+        // Case 2 search: bisect the charge until the direct peak lies inside the Case 2 band
+        for (const auto& point : run.points) {
+            if (point.state != s || point.source != Source::Case2)
+                continue;
+            auto limits = model::case_limits(vdd, state.vt_opposing);
+            const Combo& combo = run.combos[point.combo];
+            double low = combo.bracket_qcrit * 1e-15;
+            double high = 8.0 * combo.bracket_qcrit * 1e-15;
+            body << "let lo = " << number(low) << "\nlet hi = " << number(high) << "\n"
+                 << "let n = 0\nlet found = 0\nlet mid = 0\n"
+                 << "while n lt " << case2_steps << "\n"
+                 << "let mid = sqrt(lo * hi)\n"
+                 << emit_run("$&mid", point.load_ff, point.tau_alpha_ps, point.tau_beta_ps, state.output_level, output, vdd)
+                 << "if uext lt " << number(limits.case3_top) << "\nlet lo = mid\nelse\n"
+                 << "if uext ge " << number(limits.case2_top) << "\nlet hi = mid\nelse\n"
+                 << emit_crossings(point.id, "case2", state.output_level, output, vdd, "$&mid")
+                 << "let found = 1\nend\nend\n"
+                 << "destroy all\nlet n = n + 1\n"
+                 << "if found eq 1\nbreak\nend\nend\n"
+                 << "echo zs kind=case2_search id=" << point.id << " found=$&found steps=$&n\n";
+        }
+    }
+    return body.str();
+}
+
+}  // namespace
+
+spice::Deck build_deck(const CellRun& run, const fs::path& root, const fs::path& header, const fs::path& netlist)
+{
+    std::string level_params;
+    std::string input_sources;
+    for (const auto& pin : run.ports.inputs) {
+        level_params += " lvl_" + pin + "=0";
+        input_sources += "V" + pin + " " + pin + " 0 {lvl_" + pin + "}\n";
+    }
+    std::string ports;
+    for (const auto& port : run.ports.all) {
+        static const std::map<std::string, std::string> supply_nets = {
+            {"VGND", "vgnd"}, {"VNB", "vnb"}, {"VPB", "vpb"}, {"VPWR", "vpwr"}};
+        auto net = supply_nets.find(port);
+        ports += (ports.empty() ? "" : " ") + (net != supply_nets.end() ? net->second : port);
+    }
+
+    std::map<std::string, std::string> values = {
+        {"cell", run.cell},
+        {"header", fs::absolute(header).string()},
+        {"netlist", fs::absolute(netlist).string()},
+        {"level_params", level_params},
+        {"vdd", number(run.data.vdd)},
+        {"input_sources", input_sources},
+        {"ports", ports},
+        {"output", run.ports.output},
+        {"body", build_body(run)},
+    };
+    spice::Deck deck;
+    deck.name = "playback_" + run.cell;
+    deck.text = spice::fill_template(spice::read_template(root, "strike_playback.sp"), values);
+    deck.netlists = {header, netlist, root / "cells" / "spice" / (run.cell + ".sp")};
+    deck.models = "signoff header";
+    return deck;
+}
+
+void read_results(CellRun& run, const spice::Result& result, double delta)
+{
+    std::map<int, Point*> by_id;
+    for (auto& point : run.points)
+        by_id[point.id] = &point;
+
+    auto direct = [&](Point& point, const spice::Record& record) {
+        const auto& state = run.data.states[point.state];
+        point.ran = true;
+        point.u_peak = record.number("u");
+        auto limits = model::case_limits(run.data.vdd, state.vt_opposing);
+        point.spice_case = model::to_string(model::classify(point.u_peak, limits));
+        if (record.has("t1")) {
+            point.t1 = record.number("t1") * 1e12;
+            point.t2 = record.number("t2") * 1e12;
+            point.spice_pw = point.t2 - point.t1;
+        } else {
+            point.spice_pw = 0;
+        }
+    };
+
+    for (const auto* record : result.of_kind("point")) {
+        auto found = by_id.find(static_cast<int>(record->number("id")));
+        if (found == by_id.end())
+            throw std::runtime_error(run.cell + ": a direct run printed an unknown point id");
+        direct(*found->second, *record);
+    }
+    for (const auto* record : result.of_kind("case2")) {
+        auto found = by_id.find(static_cast<int>(record->number("id")));
+        if (found == by_id.end())
+            throw std::runtime_error(run.cell + ": a Case 2 search printed an unknown point id");
+        Point& point = *found->second;
+        point.q_fc = record->number("q") * 1e15;
+        direct(point, *record);
+        if (!model_at(point, run, delta))
+            point.model_case = "dropped";
+    }
+    for (const auto* record : result.of_kind("qcrit")) {
+        int id = static_cast<int>(record->number("id"));
+        if (id < 0 || id >= static_cast<int>(run.combos.size()))
+            throw std::runtime_error(run.cell + ": a Qcrit bisection printed an unknown id");
+        Combo& combo = run.combos[id];
+        bool bracket = record->number("lo_glitch") == 0 && record->number("hi_glitch") == 1;
+        combo.spice_found = bracket && record->number("hi") - record->number("lo") <= qcrit_width_fc * 1e-15 * 1.0001;
+        combo.spice_qcrit = 0.5 * (record->number("lo") + record->number("hi")) * 1e15;
+        if (!bracket)
+            combo.note = "no bracket within " + std::to_string(bracket_steps) + " widenings of the model's Qcrit";
+        else if (!combo.spice_found)
+            combo.note = "the bisection did not reach its width";
+    }
+}
+
+long transients_of(const spice::Result& result)
+{
+    long transients = static_cast<long>(result.of_kind("point").size());
+    for (const auto* record : result.of_kind("qcrit"))
+        transients += static_cast<long>(record->number("runs"));
+    for (const auto* record : result.of_kind("case2_search"))
+        transients += static_cast<long>(record->number("steps"));
+    return transients;
+}
+
+}  // namespace zoset::playback

@@ -1,0 +1,314 @@
+#include "model/cases.hpp"
+#include "playback/bench.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <stdexcept>
+
+namespace zoset::playback {
+
+double Draw::log_between(double low, double high)
+{
+    return low * std::pow(high / low, (*this)());
+}
+
+std::size_t Draw::index(std::size_t count)
+{
+    return std::min<std::size_t>(count - 1, static_cast<std::size_t>((*this)() * count));
+}
+
+const char* source_name(Source source)
+{
+    switch (source) {
+    case Source::Table: return "table";
+    case Source::Lookup: return "lookup";
+    case Source::Estimate: return "estimate";
+    case Source::Case2: return "case2_search";
+    }
+    return "?";
+}
+
+model::Node node_of(const CellRun& run, std::size_t state, double load_ff)
+{
+    return model::make_node(run.data.states[state], run.data.vdd, load_ff);
+}
+
+std::vector<double> charges_past_band(double qcrit_fc, double delta)
+{
+    double top = qcrit_fc + 10 * model::band_margin_fc(qcrit_fc, delta);
+    std::vector<double> charges;
+    for (double factor : {1.01, 1.025, 1.04, 1.06, 1.09, 1.12, 1.2, 1.3, 1.45})
+        charges.push_back(top * factor);
+    return charges;
+}
+
+std::vector<double> estimate_charges(double qcrit_fc, double delta)
+{
+    double margin = model::band_margin_fc(qcrit_fc, delta);
+    std::vector<double> charges;
+    for (double factor : {0.5, 0.85})
+        charges.push_back((qcrit_fc - margin) * factor);
+    charges.push_back(qcrit_fc);
+    charges.push_back(qcrit_fc + 3 * margin);
+    for (double q : charges_past_band(qcrit_fc, delta))
+        charges.push_back(q);
+    for (double factor : {2.0, 3.0, 5.0})
+        charges.push_back(qcrit_fc * factor);
+    return charges;
+}
+
+std::vector<std::size_t> one_sided_intervals(const table::Table& table, const std::string& state,
+                                             const std::vector<double>& charges, double load_ff,
+                                             double tau_alpha_ps, double tau_beta_ps)
+{
+    std::vector<std::size_t> intervals;
+    for (std::size_t i = 0; i + 1 < charges.size(); ++i) {
+        double middle = std::sqrt(charges[i] * charges[i + 1]);
+        if (table::lookup(table, state, load_ff, middle, tau_alpha_ps, tau_beta_ps).ok)
+            intervals.push_back(i);
+    }
+    return intervals;
+}
+
+std::vector<double> lookup_charges(const std::vector<double>& charges, const std::vector<std::size_t>& intervals,
+                                   int count, Draw& draw)
+{
+    std::vector<double> drawn;
+    if (intervals.empty() || count <= 0)
+        return drawn;
+    std::size_t taken = std::min<std::size_t>(static_cast<std::size_t>(count), intervals.size());
+    for (std::size_t j = 0; j < taken; ++j) {
+        // one interval from each of `taken` equal stretches of the list
+        double where = (static_cast<double>(j) + draw()) * intervals.size() / taken;
+        std::size_t i = intervals[std::min(intervals.size() - 1, static_cast<std::size_t>(where))];
+        if (i + 1 >= charges.size())
+            throw std::invalid_argument("a charge interval lies past the axis");
+        double f = 0.2 + 0.6 * draw();
+        drawn.push_back(charges[i] * std::pow(charges[i + 1] / charges[i], f));
+    }
+    return drawn;
+}
+
+namespace {
+
+void other_modes(Point& point, const model::Node& node, double delta)
+{
+    model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
+    point.paper_pw = model::estimate(node, strike, model::Mode::Paper).pw_ps;
+    try {
+        auto converged = model::estimate(node, strike, model::Mode::Converged);
+        double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, model::Mode::Converged);
+        point.converged_pw = converged.pw_ps;
+        point.converged_band = model::in_threshold_band(point.q_fc, qc, delta, converged.kase);
+    } catch (const model::ModelError&) {
+        point.converged_pw = nan;
+    }
+}
+
+Point point_at(std::size_t state, int combo, Source source, double load_ff, double q_fc, double tau_alpha_ps,
+               double tau_beta_ps)
+{
+    Point point;
+    point.state = state;
+    point.combo = combo;
+    point.source = source;
+    point.load_ff = load_ff;
+    point.q_fc = q_fc;
+    point.tau_alpha_ps = tau_alpha_ps;
+    point.tau_beta_ps = tau_beta_ps;
+    return point;
+}
+
+// The lookup's answer at a point, or its refusal
+void lookup_into(Point& point, const table::Table& table, const std::string& state)
+{
+    auto result = table::lookup(table, state, point.load_ff, point.q_fc, point.tau_alpha_ps, point.tau_beta_ps);
+    if (result.ok) {
+        point.model_pw = result.pw_ps;
+        point.model_case = result.glitch ? "glitch" : "case4";
+    } else {
+        point.model_case = "refused";
+        point.refusal = result.reason;
+    }
+}
+
+}  // namespace
+
+// Estimates and Case 2 points take their case, band and width from the
+// table's mode; table rows and lookups keep theirs
+bool model_at(Point& point, const CellRun& run, double delta)
+{
+    auto node = node_of(run, point.state, point.load_ff);
+    model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
+    try {
+        auto estimate = model::estimate(node, strike, run.modes[point.state]);
+        double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
+        point.model_pw_unwritten = estimate.pw_ps;
+        other_modes(point, node, delta);
+        if (point.source == Source::Estimate || point.source == Source::Case2) {
+            point.model_case = model::to_string(estimate.kase);
+            point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
+            point.model_pw = point.model_band ? nan : estimate.pw_ps;
+        }
+    } catch (const model::PeakOutsideTable& error) {
+        point.refusal = std::string("the model's peak leaves the stack table (") + error.what() + ")";
+        return false;
+    }
+    return true;
+}
+
+void choose_points(CellRun& run, const Options& options, const DrawSettings& settings, Draw& draw, int& next_id)
+{
+    const int drive = table::drive_of(run.cell);
+    const table::Grid grid = table::default_grid(drive);
+    const double delta = options.delta;
+
+    // shapes shared by every state: two of the grid, lookups between grid
+    // nodes in every axis, and the paper's stimulus with drawn unseen shapes
+    auto add_shape = [&](Source source, double load, double ta, double tb) -> Shape& {
+        Shape shape;
+        shape.id = static_cast<int>(run.shapes.size());
+        shape.source = source;
+        shape.load_ff = load;
+        shape.tau_alpha_ps = ta;
+        shape.tau_beta_ps = tb;
+        run.shapes.push_back(shape);
+        return run.shapes.back();
+    };
+    auto between = [&](const std::vector<double>& axis, bool logarithmic) {
+        std::size_t i = draw.index(axis.size() - 1);
+        double f = 0.2 + 0.6 * draw();
+        return logarithmic ? axis[i] * std::pow(axis[i + 1] / axis[i], f) : axis[i] + f * (axis[i + 1] - axis[i]);
+    };
+    add_shape(Source::Table, grid.loads_ff[2], 150.0, 50.0);
+    add_shape(Source::Table, grid.loads_ff[draw.index(grid.loads_ff.size())],
+              grid.tau_alpha_ps[draw.index(grid.tau_alpha_ps.size())],
+              grid.tau_beta_ps[draw.index(grid.tau_beta_ps.size())]);
+    for (int k = 0; k < settings.lookup_shapes; ++k) {
+        double load = between(grid.loads_ff, true);
+        double ta = between(grid.tau_alpha_ps, false);
+        add_shape(Source::Lookup, load, ta, between(grid.tau_beta_ps, false));
+    }
+    add_shape(Source::Estimate, 3.0 * drive, 150.0, 50.0).paper_stimulus = true;
+    for (int k = 0; k < settings.estimate_shapes; ++k) {
+        double load = draw.log_between(grid.loads_ff.front(), grid.loads_ff.back());
+        double ta = draw.log_between(10, 300);
+        add_shape(Source::Estimate, load, ta, draw.log_between(10, 300));
+    }
+
+    auto push = [&](Point point) {
+        point.id = next_id++;
+        if (!model_at(point, run, delta) && point.model_case != "refused")
+            point.model_case = "dropped";
+        run.points.push_back(point);
+    };
+
+    for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+        if (!run.in_table[s])
+            continue;
+        const std::string& state = run.data.states[s].state;
+        bool has_case2 = model::case_limits(run.data.vdd, run.data.states[s].vt_opposing).has_case2;
+
+        for (const Shape& shape : run.shapes) {
+            Combo combo;
+            combo.id = static_cast<int>(run.combos.size());
+            combo.shape = shape.id;
+            combo.state = s;
+            combo.load_ff = shape.load_ff;
+            combo.tau_alpha_ps = shape.tau_alpha_ps;
+            combo.tau_beta_ps = shape.tau_beta_ps;
+            combo.source = shape.source;
+            combo.bracket_qcrit =
+                model::qcrit(node_of(run, s, shape.load_ff), shape.tau_alpha_ps, shape.tau_beta_ps, run.modes[s]);
+            const int id = combo.id;
+            run.combos.push_back(combo);
+
+            if (shape.source == Source::Table) {
+                // rows played back as written
+                for (const auto& row : run.table.rows) {
+                    if (row.state != state || row.load_ff != shape.load_ff || row.tau_alpha_ps != shape.tau_alpha_ps ||
+                        row.tau_beta_ps != shape.tau_beta_ps)
+                        continue;
+                    Point point = point_at(s, id, Source::Table, row.load_ff, row.q_fc, row.tau_alpha_ps,
+                                           row.tau_beta_ps);
+                    if (row.kase == "refused") {
+                        point.model_case = "refused";
+                        point.refusal = "a refused row of the table";
+                        point.id = next_id++;
+                        run.points.push_back(point);
+                        continue;
+                    }
+                    run.combos[id].model_qcrit = row.qcrit_fc;
+                    point.model_case = row.kase;
+                    point.model_band = row.kase == "threshold";
+                    point.model_pw = point.model_band ? nan : row.pw_ps;
+                    push(point);
+                }
+                if (std::isnan(run.combos[id].model_qcrit))
+                    throw std::runtime_error(run.cell + ": the table has no rows for state " + state + " at " +
+                                             number(shape.load_ff) + " fF, tau " + number(shape.tau_alpha_ps) + "/" +
+                                             number(shape.tau_beta_ps) + " ps");
+            } else if (shape.source == Source::Lookup) {
+                // charges inside grid cells that lie wholly on one side of the band
+                auto probe = table::lookup(run.table, state, shape.load_ff, grid.charges_fc.front(),
+                                           shape.tau_alpha_ps, shape.tau_beta_ps);
+                run.combos[id].model_qcrit = probe.qcrit_fc;
+                auto intervals = one_sided_intervals(run.table, state, grid.charges_fc, shape.load_ff,
+                                                     shape.tau_alpha_ps, shape.tau_beta_ps);
+                for (double q : lookup_charges(grid.charges_fc, intervals, settings.lookup_charges, draw)) {
+                    Point point = point_at(s, id, Source::Lookup, shape.load_ff, q, shape.tau_alpha_ps,
+                                           shape.tau_beta_ps);
+                    lookup_into(point, run.table, state);
+                    push(point);
+                }
+            } else {
+                double qc = run.combos[id].bracket_qcrit;
+                run.combos[id].model_qcrit = qc;
+                std::vector<double> charges = estimate_charges(qc, delta);
+                if (shape.paper_stimulus)
+                    charges.push_back(150.0);
+                for (double q : charges)
+                    push(point_at(s, id, Source::Estimate, shape.load_ff, q, shape.tau_alpha_ps, shape.tau_beta_ps));
+            }
+
+            // a Case 2 search on every shape, where the band exists
+            if (has_case2) {
+                Point point = point_at(s, id, Source::Case2, shape.load_ff, 0, shape.tau_alpha_ps, shape.tau_beta_ps);
+                point.id = next_id++;
+                run.points.push_back(point);
+            }
+        }
+    }
+}
+
+void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Options& options, int& next_id)
+{
+    for (const auto& wanted : kept) {
+        if (wanted.cell != run.cell)
+            continue;
+        std::size_t s = 0;
+        while (s < run.data.states.size() && run.data.states[s].state != wanted.state)
+            ++s;
+        if (s == run.data.states.size())
+            throw std::runtime_error("kept case of " + wanted.cell + ": no state " + wanted.state);
+        Point point = point_at(s, -1, wanted.source == "lookup" ? Source::Lookup : Source::Estimate, wanted.load_ff,
+                               wanted.q_fc, wanted.tau_alpha_ps, wanted.tau_beta_ps);
+        point.kept = true;
+        point.kept_name = wanted.name;
+        point.id = next_id++;
+        if (!run.in_table[s]) {
+            point.model_case = "refused";
+            point.refusal = "the state is left out of the table";
+            run.points.push_back(point);
+            continue;
+        }
+        if (point.source == Source::Lookup)
+            lookup_into(point, run.table, wanted.state);
+        if (!model_at(point, run, options.delta) && point.model_case != "refused")
+            point.model_case = "dropped";
+        run.points.push_back(point);
+    }
+}
+
+}  // namespace zoset::playback
