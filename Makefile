@@ -8,7 +8,7 @@ BIN        := $(BUILD)/cmake/zoset
 JOBS       ?= $(shell nproc)
 ZOSET      := $(BIN) --workers $(JOBS)
 
-.PHONY: all build unit characterise tables sample run focused check pending clean
+.PHONY: all build unit characterise tables sample run focused calibrate check pending clean
 
 all: build
 
@@ -42,6 +42,17 @@ focused:
 	cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
 	$(BUILD)/fault/zoset --workers $(JOBS) --build $(BUILD) playback --cells zs_inv_1 \
 	  --focused tests/cases/focused_zs_inv_1.csv --reference lib/seu/tt_025C/zs_inv_1.seu.csv --out-dir $(BUILD)/focused
+
+# Stated figures: the playback on seeds that CI never uses, with more shapes per cell than CI's,
+# outside signoff on the kit's models. Writes doc/calibration.md and the figures in signoff/zoset.toml.
+CALIBRATION_SEEDS := 101 102 103 104 105
+CALIBRATION_SHAPES := --lookup-shapes 4 --estimate-shapes 4
+calibrate: tables
+	for seed in $(CALIBRATION_SEEDS); do \
+	  $(ZOSET) --build $(BUILD) playback --cells $(CELLS) --seed $$seed $(CALIBRATION_SHAPES) --kept '' \
+	    --out-dir $(BUILD)/calibrate/seed_$$seed || exit 1; \
+	done
+	$(ZOSET) calibrate --runs $(foreach seed,$(CALIBRATION_SEEDS),$(BUILD)/calibrate/seed_$(seed))
 
 # Tests: unit tests, the sample afresh, then signoff on the committed views
 check: unit sample

@@ -4,6 +4,7 @@
 #include "common/units.hpp"
 #include "liberty/liberty.hpp"
 #include "model/estimator.hpp"
+#include "playback/calibrate.hpp"
 #include "playback/playback.hpp"
 #include "spice/runner.hpp"
 #include "table/modes.hpp"
@@ -162,6 +163,15 @@ int main(int argc, char** argv)
     playback_command->add_option("--focused", focused_points, "point list: check one cell against the committed table");
     playback_command->add_option("--reference", reference, "committed sample table, with --focused");
 
+    // calibrate
+    std::vector<std::string> calibration_runs;
+    std::string calibration_report = "doc/calibration.md";
+    auto* calibrate_command =
+        app.add_subcommand("calibrate", "stated Qcrit accuracy and width bounds from playbacks on calibration seeds");
+    calibrate_command->add_option("--runs", calibration_runs, "playback folders, one per seed")->required();
+    calibrate_command->add_option("--report", calibration_report, "report to write");
+    calibrate_command->add_option("--config", config, "signoff configuration that receives the stated figures");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -305,6 +315,16 @@ int main(int argc, char** argv)
             std::printf("glitch %d t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC%s\n", result.glitch ? 1 : 0,
                         result.t1_ps, result.t2_ps, result.pw_ps, result.qcrit_fc,
                         written.header.extrapolated ? " extrapolated" : "");
+            return 0;
+        }
+
+        if (*calibrate_command) {
+            playback::CalibrationOptions options;
+            for (const auto& folder : calibration_runs)
+                options.runs.push_back(folder);
+            options.report = fs::path(root) / calibration_report;
+            options.config = fs::path(root) / config;
+            playback::calibrate(options, std::cout);
             return 0;
         }
 

@@ -294,18 +294,23 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         if (std::find(options.cells.begin(), options.cells.end(), entry.cell) == options.cells.end())
             out << "note: kept case " << entry.name << " of " << entry.cell << " is not played back, its cell is not in this run\n";
 
-    // direct runs, one ngspice session per cell
+    // direct runs, one ngspice session per cell and state
     std::vector<spice::Deck> decks;
-    for (const auto& run : runs)
-        decks.push_back(build_deck(run, options.root, options.header, options.netlist));
+    std::vector<std::size_t> deck_run;
+    for (std::size_t r = 0; r < runs.size(); ++r)
+        for (std::size_t s = 0; s < runs[r].data.states.size(); ++s)
+            if (runs[r].in_table[s]) {
+                decks.push_back(build_deck(runs[r], s, options.root, options.header, options.netlist));
+                deck_run.push_back(r);
+            }
     std::cerr << "playback: " << decks.size() << " ngspice sessions on " << runner.workers() << " workers\n";
     auto started = std::chrono::steady_clock::now();
     auto results = runner.run_all(decks);
     RunFacts facts;
     facts.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     facts.workers = runner.workers();
-    for (std::size_t i = 0; i < runs.size(); ++i) {
-        read_results(runs[i], results[i], options.delta);
+    for (std::size_t i = 0; i < results.size(); ++i) {
+        read_results(runs[deck_run[i]], results[i], options.delta);
         facts.transients += transients_of(results[i]);
         facts.cached = facts.cached || results[i].from_cache;
     }

@@ -139,8 +139,9 @@ bool model_at(Point& point, const CellRun& run, double delta);
 model::Node node_of(const CellRun& run, std::size_t state, double load_ff);
 
 // Direct runs
-spice::Deck build_deck(const CellRun& run, const std::filesystem::path& root, const std::filesystem::path& header,
-                       const std::filesystem::path& netlist);
+// One session per input state, so that the states of a cell run side by side
+spice::Deck build_deck(const CellRun& run, std::size_t state, const std::filesystem::path& root,
+                       const std::filesystem::path& header, const std::filesystem::path& netlist);
 void read_results(CellRun& run, const spice::Result& result, double delta);
 long transients_of(const spice::Result& result);
 

@@ -123,7 +123,7 @@ std::string emit_bisection(const Combo& combo, int output_level, const std::stri
     return s.str();
 }
 
-std::string build_body(const CellRun& run)
+std::string build_body(const CellRun& run, std::size_t only)
 {
     const double vdd = run.data.vdd;
     const std::string half = number(vdd / 2);
@@ -131,6 +131,8 @@ std::string build_body(const CellRun& run)
     std::ostringstream body;
 
     for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+        if (s != only)
+            continue;
         const auto& state = run.data.states[s];
         bool any = false;
         for (const auto& point : run.points)
@@ -188,7 +190,8 @@ std::string build_body(const CellRun& run)
 
 }  // namespace
 
-spice::Deck build_deck(const CellRun& run, const fs::path& root, const fs::path& header, const fs::path& netlist)
+spice::Deck build_deck(const CellRun& run, std::size_t state, const fs::path& root, const fs::path& header,
+                       const fs::path& netlist)
 {
     std::string level_params;
     std::string input_sources;
@@ -213,10 +216,10 @@ spice::Deck build_deck(const CellRun& run, const fs::path& root, const fs::path&
         {"input_sources", input_sources},
         {"ports", ports},
         {"output", run.ports.output},
-        {"body", build_body(run)},
+        {"body", build_body(run, state)},
     };
     spice::Deck deck;
-    deck.name = "playback_" + run.cell;
+    deck.name = "playback_" + run.cell + "_" + std::to_string(state);
     deck.text = spice::fill_template(spice::read_template(root, "strike_playback.sp"), values);
     deck.netlists = {header, netlist, root / "cells" / "spice" / (run.cell + ".sp")};
     deck.models = "signoff header";

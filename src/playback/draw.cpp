@@ -53,8 +53,9 @@ std::vector<double> estimate_charges(double qcrit_fc, double delta)
     charges.push_back(qcrit_fc + 3 * margin);
     for (double q : charges_past_band(qcrit_fc, delta))
         charges.push_back(q);
-    for (double factor : {2.0, 3.0, 5.0})
-        charges.push_back(qcrit_fc * factor);
+    double top = qcrit_fc + 10 * margin;
+    for (double factor : {1.7, 2.5, 4.0})
+        charges.push_back(top * factor);
     return charges;
 }
 

@@ -130,9 +130,16 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
     bool ran = false;
     if (!run.points.empty()) {
         try {
-            result = runner.run(build_deck(run, options.root, options.header,
-                                           options.root / "cells" / "spice" / (options.cell + ".sp")));
-            read_results(run, result, run.table.header.delta);
+            for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+                bool any = false;
+                for (const auto& point : run.points)
+                    any = any || point.state == s;
+                if (!any)
+                    continue;
+                result = runner.run(build_deck(run, s, options.root, options.header,
+                                               options.root / "cells" / "spice" / (options.cell + ".sp")));
+                read_results(run, result, run.table.header.delta);
+            }
             ran = true;
         } catch (const spice::RunError& error) {
             failures.push_back(std::string("the direct runs failed: ") + error.what());

@@ -154,7 +154,7 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
     else
         report << "Direct runs: " << facts.transients << " ngspice transients in " << fixed(facts.wall_s, 1)
                << " s on " << facts.workers << (facts.workers == 1 ? " worker" : " workers")
-               << ", one session per cell with its model load.\n\n";
+               << ", one session per cell and input state with its model load.\n\n";
 
     report << "## Counts per cell and input state\n\n"
            << "Cases are the direct run's. Case 3 counts points with a nonzero direct width, and Case 2 counts the "

@@ -5,6 +5,9 @@
 #include <cmath>
 #include <limits>
 #include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
 
 using namespace zoset::playback;
 
@@ -131,6 +134,136 @@ TEST(PlaybackFigures, InfinityIsKeptAsTheWorst)
     stats.add(width_error_percent(50, 0), "zero width");
     EXPECT_TRUE(std::isinf(stats.worst));
     EXPECT_EQ(stats.worst_name, "zero width");
+}
+
+TEST(PlaybackFigures, QcritDeltaRatioFollowsTheOneFemtocoulombFloor)
+{
+    // 2% of 10 fC would be 0.2 fC, so the 1 fC floor rules
+    EXPECT_NEAR(qcrit_delta_ratio(10.5, 10, 0.02), 0.5, 1e-12);
+    EXPECT_GT(qcrit_delta_ratio(11.01, 10, 0.02), 1.0);
+    EXPECT_LT(qcrit_delta_ratio(10.99, 10, 0.02), 1.0);
+    EXPECT_GT(qcrit_delta_ratio(8.99, 10, 0.02), 1.0);
+    EXPECT_LT(qcrit_delta_ratio(9.01, 10, 0.02), 1.0);
+
+    // 2% of 100 fC is 2 fC, above the floor
+    EXPECT_NEAR(qcrit_delta_ratio(101, 100, 0.02), 0.5, 1e-12);
+    EXPECT_GT(qcrit_delta_ratio(102.01, 100, 0.02), 1.0);
+    EXPECT_LT(qcrit_delta_ratio(101.99, 100, 0.02), 1.0);
+    EXPECT_GT(qcrit_delta_ratio(97.99, 100, 0.02), 1.0);
+    EXPECT_LT(qcrit_delta_ratio(98.01, 100, 0.02), 1.0);
+}
+
+TEST(PlaybackFigures, QcritDeltaRatioNeedsAPositiveDelta)
+{
+    EXPECT_THROW(qcrit_delta_ratio(10.5, 10, 0), std::invalid_argument);
+    EXPECT_THROW(qcrit_delta_ratio(10.5, 10, -0.02), std::invalid_argument);
+    EXPECT_THROW(qcrit_delta_ratio(10.5, 10, nan), std::invalid_argument);
+}
+
+// Every count at its minimum, Case 2 included
+StateCounts counts_at_minimum()
+{
+    StateCounts counts;
+    counts.cases = {{"case1", min_case_points}, {"case2", min_case_points}, {"case3", min_case_points},
+                    {"case4", min_case_points}};
+    counts.lookups = min_lookup_points;
+    counts.band = 1;
+    counts.case2_exists = true;
+    return counts;
+}
+
+void expect_one_shortfall(const StateCounts& counts, const std::string& named)
+{
+    auto shortfalls = count_shortfalls("zs_inv_1 A=1", counts);
+    ASSERT_EQ(shortfalls.size(), 1u) << named;
+    EXPECT_NE(shortfalls[0].find("zs_inv_1 A=1"), std::string::npos) << shortfalls[0];
+    EXPECT_NE(shortfalls[0].find(named), std::string::npos) << shortfalls[0];
+}
+
+TEST(PlaybackFigures, CountsAtTheirMinimumPass)
+{
+    EXPECT_EQ(min_case_points, 5);
+    EXPECT_EQ(min_lookup_points, 5);
+    EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts_at_minimum()).empty());
+}
+
+TEST(PlaybackFigures, EachCountOneShortFails)
+{
+    for (const std::string kase : {"case1", "case2", "case3", "case4"}) {
+        auto counts = counts_at_minimum();
+        counts.cases[kase] = min_case_points - 1;
+        expect_one_shortfall(counts, kase);
+    }
+
+    auto lookups = counts_at_minimum();
+    lookups.lookups = min_lookup_points - 1;
+    expect_one_shortfall(lookups, "lookups");
+
+    auto band = counts_at_minimum();
+    band.band = 0;
+    expect_one_shortfall(band, "threshold band");
+}
+
+TEST(PlaybackFigures, AbsentCaseCountsAsNone)
+{
+    auto counts = counts_at_minimum();
+    counts.cases.erase("case4");
+    expect_one_shortfall(counts, "case4");
+}
+
+TEST(PlaybackFigures, CaseTwoIsNotNeededWithoutItsBand)
+{
+    auto counts = counts_at_minimum();
+    counts.case2_exists = false;
+    counts.cases.erase("case2");
+    EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts).empty());
+
+    counts.cases["case2"] = 0;
+    EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts).empty());
+}
+
+// Each value alone, so a shift of every value by one bin fails
+TEST(PlaybackFigures, EdgeValuesFallInTheLowerBin)
+{
+    const std::vector<double> edges = {0.25, 0.5, 1};
+    const double up = std::numeric_limits<double>::infinity();
+    const std::vector<std::pair<double, std::size_t>> cases = {
+        {0.0, 0},
+        {-1.0, 0},
+        {0.25, 0},
+        {std::nextafter(0.25, up), 1},
+        {0.5, 1},
+        {std::nextafter(0.5, up), 2},
+        {1.0, 2},
+        {std::nextafter(1.0, up), 3},
+        {40.0, 3},
+        {up, 3},
+    };
+    for (const auto& [value, bin] : cases) {
+        std::vector<int> expected(edges.size() + 1, 0);
+        expected[bin] = 1;
+        EXPECT_EQ(bin_counts({value}, edges), expected) << value;
+    }
+}
+
+TEST(PlaybackFigures, BinCountsOfManyValues)
+{
+    const std::vector<double> edges = {1, 2, 5, 10};
+    std::vector<double> values = {1, 1.5, 2, 2.5, 4, 5, 6, 8, 9, 10, 11, 20, 30, 40, 50};
+    EXPECT_EQ(bin_counts(values, edges), (std::vector<int>{1, 2, 3, 4, 5}));
+    EXPECT_EQ(bin_counts({}, edges), (std::vector<int>{0, 0, 0, 0, 0}));
+}
+
+TEST(PlaybackFigures, BinEdgesMustRise)
+{
+    EXPECT_THROW(bin_counts({0.3}, {0.5, 0.25, 1}), std::invalid_argument);
+    EXPECT_THROW(bin_counts({0.3}, {0.25, 0.25, 1}), std::invalid_argument);
+    EXPECT_THROW(bin_counts({}, {1, 0.5}), std::invalid_argument);
+}
+
+TEST(PlaybackFigures, NanBinValueThrows)
+{
+    EXPECT_THROW(bin_counts({0.3, nan}, {0.25, 0.5, 1}), std::invalid_argument);
 }
 
 }  // namespace

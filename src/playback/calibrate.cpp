@@ -1,0 +1,304 @@
+#include "playback/calibrate.hpp"
+
+#include "playback/figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <ostream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace zoset::playback {
+
+namespace {
+
+std::string format(double value, int digits)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+double parse_double(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size())
+        throw std::runtime_error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+// Fields of one CSV line, double quotes keeping commas
+std::vector<std::string> split_csv(const std::string& line)
+{
+    std::vector<std::string> fields(1);
+    bool quoted = false;
+    for (char c : line) {
+        if (c == '"')
+            quoted = !quoted;
+        else if (c == ',' && !quoted)
+            fields.emplace_back();
+        else
+            fields.back() += c;
+    }
+    if (quoted)
+        throw std::runtime_error("unbalanced quote in '" + line + "'");
+    return fields;
+}
+
+const std::vector<std::string> figure_names = {"qcrit_error_pct", "pw_case1_pct", "pw_case2_pct", "pw_case34_ratio"};
+
+// Errors of the drawn points by the direct run's case, band points left out
+void add_point_errors(const fs::path& path, std::map<std::string, std::vector<double>>& per_case)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path.string());
+    std::string line;
+    std::vector<std::string> columns;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        auto fields = split_csv(line);
+        if (columns.empty()) {
+            columns = fields;
+            continue;
+        }
+        if (fields.size() != columns.size())
+            throw std::runtime_error(path.string() + ": garbled line '" + line + "'");
+        auto field = [&](const std::string& name) -> const std::string& {
+            auto found = std::find(columns.begin(), columns.end(), name);
+            if (found == columns.end())
+                throw std::runtime_error(path.string() + " has no column " + name);
+            return fields[found - columns.begin()];
+        };
+        const std::string& kase = field("spice_case");
+        const std::string& model_case = field("model_case");
+        if (!field("kept").empty() || field("error") == "nan" || kase.empty())
+            continue;
+        bool band = model_case.size() >= 5 && model_case.compare(model_case.size() - 5, 5, " band") == 0;
+        if (band && (kase == "case3" || kase == "case4"))
+            continue;
+        per_case[kase].push_back(parse_double(field("error"), path.string()));
+    }
+    if (columns.empty())
+        throw std::runtime_error(path.string() + " holds no column line");
+}
+
+}  // namespace
+
+SeedRun read_seed_run(const fs::path& folder)
+{
+    SeedRun run;
+    run.folder = folder;
+    fs::path path = folder / "figures.csv";
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path.string());
+    static const std::regex seed_line(R"(^# zoset playback figures of the drawn points, seed ([0-9]+)$)");
+    std::string line;
+    bool seed = false, columns = false;
+    std::smatch match;
+    while (std::getline(in, line)) {
+        if (std::regex_match(line, match, seed_line)) {
+            run.seed = static_cast<unsigned>(std::stoul(match[1]));
+            seed = true;
+            continue;
+        }
+        if (line.empty() || line[0] == '#')
+            continue;
+        if (!columns) {
+            if (line != "figure,worst,points")
+                throw std::runtime_error(path.string() + ": expected the column line figure,worst,points");
+            columns = true;
+            continue;
+        }
+        auto fields = split_csv(line);
+        if (fields.size() != 3)
+            throw std::runtime_error(path.string() + ": garbled line '" + line + "'");
+        double worst = fields[1] == "nan" ? std::nan("") : parse_double(fields[1], path.string());
+        int points = static_cast<int>(parse_double(fields[2], path.string()));
+        if (!run.figures.emplace(fields[0], std::make_pair(worst, points)).second)
+            throw std::runtime_error(path.string() + ": figure " + fields[0] + " is given twice");
+    }
+    if (!seed)
+        throw std::runtime_error(path.string() + " names no seed");
+    for (const auto& name : figure_names)
+        if (!run.figures.count(name))
+            throw std::runtime_error(path.string() + " has no figure " + name);
+    return run;
+}
+
+Statement state_figure(const std::vector<double>& per_seed_worst, double step)
+{
+    if (per_seed_worst.size() < 2)
+        throw std::invalid_argument("a stated figure needs at least two seeds");
+    if (!(step > 0))
+        throw std::invalid_argument("the rounding step must be positive");
+    for (double value : per_seed_worst)
+        if (!(value >= 0))
+            throw std::invalid_argument("a per-seed worst is negative or not a number");
+    Statement statement;
+    statement.worst = *std::max_element(per_seed_worst.begin(), per_seed_worst.end());
+    statement.least = *std::min_element(per_seed_worst.begin(), per_seed_worst.end());
+    statement.spread = statement.worst - statement.least;
+    // a relative guard keeps an exact multiple from rounding up a step
+    statement.stated = std::ceil((statement.worst + statement.spread) / step * (1 - 1e-12)) * step;
+    return statement;
+}
+
+void write_stated(const fs::path& config, double delta_pct, double case1_pct, double case2_pct)
+{
+    std::ifstream in(config);
+    if (!in)
+        throw std::runtime_error("cannot read " + config.string());
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(in, line))
+        lines.push_back(line);
+
+    static const std::regex table_line(R"(^\s*\[)");
+    static const std::regex name_line(R"re(^\s*name\s*=\s*"([^"]*)")re");
+    static const std::regex max_line(R"(^\s*max\s*=)");
+    static const std::regex delta_line(R"(^\s*qcrit_delta_pct\s*=)");
+    bool in_vars = false, in_spec = false, delta_done = false;
+    std::string row;
+    std::map<std::string, bool> rows_done = {{"pw_case1_stated", false}, {"pw_case2_stated", false}};
+    std::map<std::string, double> values = {{"pw_case1_stated", case1_pct}, {"pw_case2_stated", case2_pct}};
+    std::smatch match;
+    std::size_t pending_max = lines.size();
+
+    auto close_row = [&] {
+        if (in_spec && values.count(row) && pending_max < lines.size()) {
+            lines[pending_max] = "max = " + format(values[row], 1);
+            rows_done[row] = true;
+        }
+        row.clear();
+        pending_max = lines.size();
+    };
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        if (std::regex_search(lines[i], table_line)) {
+            close_row();
+            in_vars = lines[i].find("[vars]") != std::string::npos;
+            in_spec = lines[i].find("[[spec]]") != std::string::npos;
+            continue;
+        }
+        if (in_vars && std::regex_search(lines[i], delta_line)) {
+            lines[i] = "qcrit_delta_pct = \"" + format(delta_pct, 1) + "\"";
+            delta_done = true;
+        }
+        if (in_spec && std::regex_search(lines[i], match, name_line))
+            row = match[1];
+        if (in_spec && std::regex_search(lines[i], max_line))
+            pending_max = i;
+    }
+    close_row();
+    if (!delta_done)
+        throw std::runtime_error(config.string() + " has no qcrit_delta_pct in [vars]");
+    for (const auto& [name, done] : rows_done)
+        if (!done)
+            throw std::runtime_error(config.string() + " has no [[spec]] row " + name + " with a max");
+
+    fs::path temporary = config;
+    temporary += ".part";
+    {
+        std::ofstream out(temporary);
+        for (const auto& text : lines)
+            out << text << "\n";
+        if (!out)
+            throw std::runtime_error("cannot write " + temporary.string());
+    }
+    fs::rename(temporary, config);
+}
+
+void calibrate(const CalibrationOptions& options, std::ostream& out)
+{
+    if (options.runs.size() < 5)
+        throw std::runtime_error("the calibration needs at least five seeds, got " +
+                                 std::to_string(options.runs.size()));
+    std::vector<SeedRun> runs;
+    std::map<std::string, std::vector<double>> per_case;
+    for (const auto& folder : options.runs) {
+        runs.push_back(read_seed_run(folder));
+        add_point_errors(folder / "points.csv", per_case);
+    }
+    for (std::size_t i = 0; i < runs.size(); ++i)
+        for (std::size_t j = 0; j < i; ++j)
+            if (runs[i].seed == runs[j].seed)
+                throw std::runtime_error("seed " + std::to_string(runs[i].seed) + " is calibrated twice");
+
+    auto worsts = [&](const std::string& figure) {
+        std::vector<double> values;
+        for (const auto& run : runs)
+            values.push_back(run.figures.at(figure).first);
+        return values;
+    };
+    Statement delta = state_figure(worsts("qcrit_error_pct"), 0.5);
+    Statement case1 = state_figure(worsts("pw_case1_pct"), 0.5);
+    Statement case2 = state_figure(worsts("pw_case2_pct"), 0.5);
+    if (delta.stated > 5)
+        throw std::runtime_error("the calibrated Qcrit accuracy " + format(delta.stated, 1) +
+                                 "% is above the specification's 5%, so it can't be stated");
+
+    std::ofstream report(options.report);
+    report << "# Calibration of the stated figures\n\n"
+           << "This report was written by `make calibrate`, which ran `zoset playback` on each seed below with the "
+              "drawn shapes per cell that the target sets. It played back the tables over " << runs.size()
+           << " seeds that CI never uses, with more drawn shapes per cell than CI's run, and states the Qcrit "
+              "accuracy delta and the Case 1 and Case 2 width bounds. Each stated figure is the worst over the seeds "
+              "plus the spread of the per-seed worst values, rounded up to the next 0.5%. CI's seed 1 then judges "
+              "them on points that this report never saw.\n\n";
+    report << "| seed | Qcrit points | worst Qcrit error (%) | Case 1 points | worst Case 1 (%) | Case 2 points | worst "
+              "Case 2 (%) | Cases 3 and 4 points | worst Cases 3 and 4 (ratio of bound) |\n"
+              "|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& run : runs) {
+        report << "| " << run.seed;
+        for (const auto& name : figure_names) {
+            const auto& [worst, points] = run.figures.at(name);
+            report << " | " << points << " | " << format(worst, name == "pw_case34_ratio" ? 3 : 2);
+        }
+        report << " |\n";
+    }
+    report << "\n| stated figure | worst | least of the per-seed worst | spread | stated |\n|---|---|---|---|---|\n";
+    auto row = [&](const char* name, const Statement& statement) {
+        report << "| " << name << " | " << format(statement.worst, 2) << "% | " << format(statement.least, 2)
+               << "% | " << format(statement.spread, 2) << "% | " << format(statement.stated, 1) << "% |\n";
+    };
+    row("Qcrit accuracy delta", delta);
+    row("Case 1 width bound", case1);
+    row("Case 2 width bound", case2);
+
+    report << "\n## Error histograms over every seed\n\nDrawn points only, by the direct run's case; points of the "
+              "threshold band and kept cases are left out.\n\n";
+    for (const auto& [kase, values] : per_case) {
+        bool percent = kase == "case1" || kase == "case2";
+        std::vector<double> edges = percent ? std::vector<double>{1, 2, 5, 10} : std::vector<double>{0.25, 0.5, 1};
+        auto counts = bin_counts(values, edges);
+        report << "### " << kase << (percent ? " (percent)" : " (ratio of bound)") << ", " << values.size()
+               << " points\n\n| range | points |\n|---|---|\n";
+        for (std::size_t bin = 0; bin < counts.size(); ++bin)
+            report << "| " << (bin == 0 ? std::string("0") : format(edges[bin - 1], 2)) << " to "
+                   << (bin == edges.size() ? std::string("above") : format(edges[bin], 2)) << " | " << counts[bin]
+                   << " |\n";
+        report << "\n";
+    }
+    if (!report)
+        throw std::runtime_error("cannot write " + options.report.string());
+
+    write_stated(options.config, delta.stated, case1.stated, case2.stated);
+    out << "calibrate: delta " << format(delta.stated, 1) << "%, Case 1 bound " << format(case1.stated, 1)
+        << "%, Case 2 bound " << format(case2.stated, 1) << "% over " << runs.size() << " seeds; wrote "
+        << options.report.string() << " and " << options.config.string() << "\n";
+}
+
+}  // namespace zoset::playback
