@@ -20,9 +20,9 @@ will cover it where that part is not built yet.
        grows as the square root of Q - Qcrit, so a small Qcrit error moves a
        55 ps width to 0 or 65 ps.
      - critical
-     - Threshold band from (1 - delta) to (1 + 10 delta) times the model's
-       Qcrit, with delta the stated Qcrit accuracy held by the ``qcrit_delta``
-       row. No width is written there, and lookup interpolates only inside
+     - Threshold band from Qcrit - e to Qcrit + 10e around the model's
+       Qcrit, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit
+       accuracy held by the ``qcrit_delta`` row. No width is written there, and lookup interpolates only inside
        grid cells on one side of it.
      - The playback's band class (its worst error in the report), and the
        lookup tests that refuse a cell across the band.

@@ -80,14 +80,21 @@ Case classify(double peak_u, const CaseLimits& limits)
     return Case::Case1;
 }
 
+double band_margin_fc(double qcrit_fc, double delta)
+{
+    if (!std::isfinite(qcrit_fc) || qcrit_fc <= 0 || !std::isfinite(delta) || delta < 0 || delta >= 1)
+        throw std::invalid_argument("Qcrit error needs a positive qcrit and 0 <= delta < 1");
+    return std::max(delta * qcrit_fc, kQcritErrorFloor);
+}
+
 bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case)
 {
-    if (!std::isfinite(q_fc) || !std::isfinite(qcrit_fc) || qcrit_fc <= 0 || !std::isfinite(delta)
-        || delta < 0 || delta >= 1)
-        throw std::invalid_argument("threshold band needs finite q, a positive qcrit and 0 <= delta < 1");
+    if (!std::isfinite(q_fc))
+        throw std::invalid_argument("threshold band needs a finite charge");
+    double margin = band_margin_fc(qcrit_fc, delta);
     if (model_case != Case::Case3 && model_case != Case::Case4)
         return false;
-    return q_fc >= (1 - delta) * qcrit_fc && q_fc <= (1 + 10 * delta) * qcrit_fc;
+    return q_fc >= qcrit_fc - margin && q_fc <= qcrit_fc + 10 * margin;
 }
 
 }  // namespace zoset::model

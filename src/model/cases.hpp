@@ -41,8 +41,13 @@ CaseLimits case_limits(double vdd, double vt_opposing);
 // The same rule bins the direct ngspice peaks in the playback
 Case classify(double peak_u, const CaseLimits& limits);
 
-// No width is written for q in [(1 - delta)*qcrit, (1 + 10*delta)*qcrit] when the
-// model's peak is in case 3 or 4. Case 1 and case 2 points always get a width.
+// Stated Qcrit error e = max(delta*qcrit, 1 fC). Throws std::invalid_argument
+// unless qcrit is positive and finite and 0 <= delta < 1.
+constexpr double kQcritErrorFloor = 1.0;   // fC
+double band_margin_fc(double qcrit_fc, double delta);
+
+// No width is written for q in [qcrit - e, qcrit + 10*e] when the model's peak
+// is in case 3 or 4. Case 1 and case 2 points always get a width.
 bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case);
 
 }  // namespace zoset::model

@@ -403,8 +403,9 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
 
             // one charge drawn over the whole axis, and two just past the band where Case 3 lies
             std::vector<double> charges = {between(grid.charges_fc, true)};
+            double above = combo.bracket_qcrit + 10 * model::band_margin_fc(combo.bracket_qcrit, delta);
             for (double factor : {1.15, 1.3})
-                charges.push_back(combo.bracket_qcrit * (1 + 10 * delta) * factor);
+                charges.push_back(above * factor);
             for (double q : charges) {
                 if (q <= grid.charges_fc.front() || q >= grid.charges_fc.back())
                     continue;
@@ -432,11 +433,12 @@ void choose_points(CellRun& run, const Options& options, Draw& draw, int& next_i
             int combo_id = combo.id;
             double qc = combo.bracket_qcrit;
             run.combos[combo_id].model_qcrit = qc;
+            double margin = model::band_margin_fc(qc, delta);
             std::vector<double> charges;
             for (double factor : {0.5, 0.85})
-                charges.push_back(qc * factor * (1 - delta));
+                charges.push_back((qc - margin) * factor);
             for (double factor : {1.05, 1.12, 1.2, 1.3, 1.45})
-                charges.push_back(qc * (1 + 10 * delta) * factor);
+                charges.push_back((qc + 10 * margin) * factor);
             for (double factor : {1.0, 1.04})
                 charges.push_back(qc * factor);
             for (double factor : {2.0, 3.0, 5.0})

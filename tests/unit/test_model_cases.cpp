@@ -76,10 +76,26 @@ TEST(ModelCases, UnknownModeNameThrows)
     EXPECT_THROW(case_from_string("case5"), std::invalid_argument);
 }
 
-// Band from (1 - delta)*qcrit to (1 + 10*delta)*qcrit, cases 3 and 4 only
-TEST(ModelCases, ThresholdBand)
+// e = max(delta*qcrit, 1 fC), with either term the greater
+TEST(ModelCases, BandMargin)
 {
-    const double qcrit = 80, delta = 0.02;   // band 78.4 to 96 fC
+    EXPECT_DOUBLE_EQ(band_margin_fc(80, 0.02), 1.6);
+    EXPECT_DOUBLE_EQ(band_margin_fc(10, 0.02), 1.0);
+    EXPECT_DOUBLE_EQ(band_margin_fc(51, 0.02), 1.02);
+    EXPECT_DOUBLE_EQ(band_margin_fc(49, 0.02), 1.0);
+    EXPECT_DOUBLE_EQ(band_margin_fc(500, 0), 1.0);
+    EXPECT_THROW(band_margin_fc(0, 0.02), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(-10, 0.02), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(std::nan(""), 0.02), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(80, -0.01), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(80, 1), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(80, std::nan("")), std::invalid_argument);
+}
+
+// Qcrit 80 fC at 2%: e = 1.6 fC, band 78.4 to 96 fC
+TEST(ModelCases, ThresholdBandWithTheRelativeMargin)
+{
+    const double qcrit = 80, delta = 0.02;
     EXPECT_FALSE(in_threshold_band(78.39, qcrit, delta, Case::Case4));
     EXPECT_TRUE(in_threshold_band(78.41, qcrit, delta, Case::Case4));
     EXPECT_TRUE(in_threshold_band(85, qcrit, delta, Case::Case3));
@@ -87,8 +103,28 @@ TEST(ModelCases, ThresholdBand)
     EXPECT_FALSE(in_threshold_band(96.01, qcrit, delta, Case::Case3));
     EXPECT_FALSE(in_threshold_band(85, qcrit, delta, Case::Case2));
     EXPECT_FALSE(in_threshold_band(85, qcrit, delta, Case::Case1));
-    EXPECT_THROW(in_threshold_band(85, 0, delta, Case::Case3), std::invalid_argument);
-    EXPECT_THROW(in_threshold_band(85, qcrit, -0.01, Case::Case3), std::invalid_argument);
+}
+
+// Qcrit 10 fC at 2%: the 1 fC floor rules, band 9 to 20 fC where 2% alone gives 9.8 to 12 fC
+TEST(ModelCases, ThresholdBandWithTheFloor)
+{
+    const double qcrit = 10, delta = 0.02;
+    EXPECT_FALSE(in_threshold_band(8.99, qcrit, delta, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(9.01, qcrit, delta, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(9.5, qcrit, delta, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(15, qcrit, delta, Case::Case3));
+    EXPECT_TRUE(in_threshold_band(19.99, qcrit, delta, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(20.01, qcrit, delta, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(15, qcrit, delta, Case::Case2));
+    EXPECT_FALSE(in_threshold_band(15, qcrit, delta, Case::Case1));
+}
+
+TEST(ModelCases, ThresholdBandRejectsBadInput)
+{
+    EXPECT_THROW(in_threshold_band(85, 0, 0.02, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(85, 80, -0.01, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(std::nan(""), 80, 0.02, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(85, std::nan(""), 0.02, Case::Case1), std::invalid_argument);
 }
 
 TEST(ModelCases, GateMinimumIndependentOfOrder)

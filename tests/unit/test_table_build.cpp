@@ -141,14 +141,14 @@ TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
         auto found = qcrit.emplace(key, row.qcrit_fc);
         EXPECT_EQ(found.first->second, row.qcrit_fc);
 
-        double ratio = row.q_fc / row.qcrit_fc;
-        bool inside = ratio >= 1 - 0.03 && ratio <= 1 + 10 * 0.03;
+        double margin = std::max(0.03 * row.qcrit_fc, 1.0);
+        bool inside = row.q_fc >= row.qcrit_fc - margin && row.q_fc <= row.qcrit_fc + 10 * margin;
         if (row.kase == "threshold") {
             EXPECT_TRUE(inside) << row.q_fc << " fC against " << row.qcrit_fc;
             EXPECT_TRUE(std::isnan(row.pw_ps));
         } else if (row.kase == "case3" || row.kase == "case4") {
             EXPECT_FALSE(inside) << row.q_fc << " fC against " << row.qcrit_fc;
-            EXPECT_EQ(row.glitch, ratio > 1);
+            EXPECT_EQ(row.glitch, row.q_fc > row.qcrit_fc);
             EXPECT_EQ(row.glitch, row.pw_ps > 0);
         } else {
             EXPECT_TRUE(row.glitch);

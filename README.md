@@ -48,7 +48,7 @@ The estimator has three modes. `paper` follows the paper with one expansion step
 
 The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound in the playback of the CI run at commit d78864a) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
 
-The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now.
+The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) the stated Qcrit error. Below a Qcrit of 50 fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now.
 
 The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid, with today's converged fit, the same program over ten seeds on `zs_inv_1` (some 12,000 glitching points) found no Case 3 or 4 point past its bound (the worst at 0.90 of it) and one Case 2 point 6.1% off, inside its 10%. The playback's lookup points sample this, so a rare miss between them is not excluded. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
 
