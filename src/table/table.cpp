@@ -20,8 +20,8 @@ constexpr double nan = std::numeric_limits<double>::quiet_NaN();
 const char* const units_text = "load fF, q fC, tau ps, t ps, qcrit fC";
 const char* const column_line =
     "cell,state,output_level,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,case,glitch,"
-    "t1_ps,t2_ps,pw_ps,qcrit_fC,mode,extrapolated";
-constexpr std::size_t column_count = 15;
+    "t1_ps,t2_ps,pw_ps,qcrit_fC,gate_qcrit_fC,gate_state,gate_missing,mode,extrapolated";
+constexpr std::size_t column_count = 18;
 const std::string extrapolated_mark = " (extrapolated)";
 const std::size_t mark_length = extrapolated_mark.size();
 const std::array<const char*, 10> header_keys = {
@@ -112,6 +112,20 @@ std::string row_fault(const Row& row)
         if (std::isinf(value))
             return "an infinite figure";
 
+    // Gate figures, which a refused row keeps
+    if (!std::isfinite(row.gate_qcrit_fc) || row.gate_qcrit_fc <= 0)
+        return "gate Qcrit " + format_number(row.gate_qcrit_fc);
+    if (row.gate_state.empty() || !single_line(row.gate_state))
+        return "gate state '" + row.gate_state + "'";
+    for (std::size_t i = 0; i < row.gate_missing.size(); ++i) {
+        const std::string& name = row.gate_missing[i];
+        if (name.empty() || name.find_first_of(" \n\r") != std::string::npos)
+            return "missing state '" + name + "'";
+        if (name == row.state || name == row.gate_state ||
+            std::count(row.gate_missing.begin(), row.gate_missing.begin() + i, name))
+            return "missing state " + name + ", which is named elsewhere in the row";
+    }
+
     if (row.kase == "refused") {
         if (has_crossings || has_width || !std::isnan(row.qcrit_fc) || row.glitch)
             return "a refused point with figures";
@@ -119,6 +133,10 @@ std::string row_fault(const Row& row)
     }
     if (!(row.qcrit_fc > 0))
         return "no Qcrit";
+    if (row.gate_qcrit_fc > row.qcrit_fc)
+        return "a gate Qcrit above its own";
+    if (row.gate_state == row.state && row.gate_qcrit_fc != row.qcrit_fc)
+        return "a gate Qcrit set by its own state that differs from its own";
     if (row.kase == "threshold") {
         if (has_crossings || has_width)
             return "a threshold point with a width";
@@ -133,6 +151,65 @@ std::string row_fault(const Row& row)
     if (!row.glitch && (has_crossings || row.pw_ps != 0))
         return "crossings or a width without a glitch";
     return "";
+}
+
+// Gate figures against the header and the other rows: the gate's state is
+// served, the missing states are not, every row names the same missing states
+// and the rows of one load and tau pair give one gate figure
+class GateCheck {
+public:
+    explicit GateCheck(const Header& header) : header_(header) {}
+
+    std::string fault(const Row& row)
+    {
+        if (!header_.mode_per_state.count(row.gate_state))
+            return "gate state " + row.gate_state + ", which the table does not serve";
+        for (const auto& name : row.gate_missing)
+            if (header_.mode_per_state.count(name))
+                return "missing state " + name + ", which the table serves";
+        if (!missing_)
+            missing_ = row.gate_missing;
+        else if (*missing_ != row.gate_missing)
+            return "missing states other than those of the first row";
+        auto [entry, added] = figures_.emplace(
+            std::array<double, 3>{row.load_ff, row.tau_alpha_ps, row.tau_beta_ps},
+            std::make_pair(row.gate_qcrit_fc, row.gate_state));
+        if (!added && entry->second != std::make_pair(row.gate_qcrit_fc, row.gate_state))
+            return "a gate Qcrit other than that of another row at its load and taus";
+        return "";
+    }
+
+private:
+    const Header& header_;
+    std::optional<std::vector<std::string>> missing_;
+    std::map<std::array<double, 3>, std::pair<double, std::string>> figures_;
+};
+
+std::string join_states(const std::vector<std::string>& states)
+{
+    std::string text;
+    for (const auto& state : states)
+        text += (text.empty() ? "" : " ") + state;
+    return text;
+}
+
+// Names separated by single spaces; an empty field is no name
+bool split_states(const std::string& text, std::vector<std::string>& states)
+{
+    states.clear();
+    if (text.empty())
+        return true;
+    std::size_t from = 0;
+    while (true) {
+        std::size_t space = text.find(' ', from);
+        std::string name = text.substr(from, space == std::string::npos ? space : space - from);
+        if (name.empty())
+            return false;
+        states.push_back(name);
+        if (space == std::string::npos)
+            return true;
+        from = space + 1;
+    }
 }
 
 // Minimal RFC 4180 quoting, because state names hold commas (A=0,B=1)
@@ -302,84 +379,132 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
     header.extrapolated = cell.extrapolated;
     header.delta = options.delta;
 
+    // Served states with their mode, node and fit at each load
+    struct Served {
+        const model::StateData* data;
+        model::Mode mode;
+        std::vector<model::Node> nodes;
+        std::vector<std::optional<model::StackFit>> fits;
+        std::vector<double> qcrits;   // by load, tau_alpha, tau_beta
+    };
+    std::vector<Served> served;
+    std::vector<std::string> all_states;
     for (const auto& state : cell.states) {
+        all_states.push_back(state.state);
         if (options.left_out.count(state.state))
             continue;
         auto named = options.mode_per_state.find(state.state);
         model::Mode mode =
             named == options.mode_per_state.end() ? model::Mode::Converged : named->second;
-        std::string mode_name = model::to_string(mode);
-        header.mode_per_state[state.state] = mode_name;
+        header.mode_per_state[state.state] = model::to_string(mode);
+        served.push_back({&state, mode, {}, {}, {}});
+    }
+    const std::size_t tau_count = grid.tau_alpha_ps.size() * grid.tau_beta_ps.size();
+    auto where = [&](const Served& state, std::size_t load) {
+        return cell.cell + " " + state.data->state + " at " + format_number(grid.loads_ff[load]) +
+               " fF";
+    };
+    auto at = [&](const Served& state, std::size_t load, std::size_t tau) {
+        return where(state, load) + ", tau " +
+               format_number(grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()]) + "/" +
+               format_number(grid.tau_beta_ps[tau % grid.tau_beta_ps.size()]) + " ps";
+    };
 
-        for (double load : grid.loads_ff) {
-            std::string where = cell.cell + " " + state.state + " at " + format_number(load) + " fF";
-            model::Node node;
-            std::optional<model::StackFit> fit;
+    // Qcrit of every served state at every load and tau pair
+    for (auto& state : served) {
+        for (std::size_t load = 0; load < grid.loads_ff.size(); ++load) {
             try {
-                node = model::make_node(state, cell.vdd, load);
-                if (mode != model::Mode::Node)
-                    fit = model::fit_stack(node);
+                state.nodes.push_back(model::make_node(*state.data, cell.vdd, grid.loads_ff[load]));
+                state.fits.emplace_back();
+                if (state.mode != model::Mode::Node)
+                    state.fits.back() = model::fit_stack(state.nodes.back());
             } catch (const std::exception& error) {
-                throw TableError(where + ": " + error.what());
+                throw TableError(where(state, load) + ": " + error.what());
             }
+            const model::Node& node = state.nodes.back();
+            const auto& fit = state.fits.back();
+            for (std::size_t tau = 0; tau < tau_count; ++tau) {
+                double tau_alpha = grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()];
+                double tau_beta = grid.tau_beta_ps[tau % grid.tau_beta_ps.size()];
+                double qcrit = 0;
+                try {
+                    qcrit = fit ? model::qcrit(node, *fit, tau_alpha, tau_beta, state.mode)
+                                : model::qcrit(node, tau_alpha, tau_beta, state.mode);
+                } catch (const std::exception& error) {
+                    throw TableError(at(state, load, tau) + ": no Qcrit: " + error.what());
+                }
+                if (!std::isfinite(qcrit) || qcrit <= 0)
+                    throw TableError(at(state, load, tau) + ": Qcrit " + format_number(qcrit) +
+                                     " fC");
+                state.qcrits.push_back(qcrit);
+            }
+        }
+    }
 
-            for (double tau_alpha : grid.tau_alpha_ps) {
-                for (double tau_beta : grid.tau_beta_ps) {
-                    std::string at = where + ", tau " + format_number(tau_alpha) + "/" +
-                                     format_number(tau_beta) + " ps";
-                    double qcrit = 0;
+    // The gate's Qcrit at every load and tau pair
+    std::vector<model::GateQcrit> gates;
+    for (std::size_t point = 0; point < grid.loads_ff.size() * tau_count; ++point) {
+        std::vector<model::StateQcrit> found;
+        for (const auto& state : served)
+            found.push_back({state.data->state, state.qcrits[point]});
+        gates.push_back(model::gate_minimum(found, all_states));
+    }
+
+    for (const auto& state : served) {
+        std::string mode_name = model::to_string(state.mode);
+        for (std::size_t load = 0; load < grid.loads_ff.size(); ++load) {
+            const model::Node& node = state.nodes[load];
+            const auto& fit = state.fits[load];
+            for (std::size_t tau = 0; tau < tau_count; ++tau) {
+                std::size_t point = load * tau_count + tau;
+                double qcrit = state.qcrits[point];
+                const model::GateQcrit& gate = gates[point];
+                for (double q : grid.charges_fc) {
+                    Row row;
+                    row.cell = cell.cell;
+                    row.state = state.data->state;
+                    row.output_level = state.data->output_level;
+                    row.load_ff = grid.loads_ff[load];
+                    row.q_fc = q;
+                    row.tau_alpha_ps = grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()];
+                    row.tau_beta_ps = grid.tau_beta_ps[tau % grid.tau_beta_ps.size()];
+                    row.gate_qcrit_fc = gate.qcrit_fc;
+                    row.gate_state = gate.state;
+                    row.gate_missing = gate.missing;
+                    row.mode = mode_name;
+
+                    model::Strike strike{q, row.tau_alpha_ps, row.tau_beta_ps};
+                    model::Estimate estimate;
                     try {
-                        qcrit = fit ? model::qcrit(node, *fit, tau_alpha, tau_beta, mode)
-                                    : model::qcrit(node, tau_alpha, tau_beta, mode);
-                    } catch (const std::exception& error) {
-                        throw TableError(at + ": no Qcrit: " + error.what());
-                    }
-                    if (!std::isfinite(qcrit) || qcrit <= 0)
-                        throw TableError(at + ": Qcrit " + format_number(qcrit) + " fC");
-
-                    for (double q : grid.charges_fc) {
-                        Row row;
-                        row.cell = cell.cell;
-                        row.state = state.state;
-                        row.output_level = state.output_level;
-                        row.load_ff = load;
-                        row.q_fc = q;
-                        row.tau_alpha_ps = tau_alpha;
-                        row.tau_beta_ps = tau_beta;
-                        row.mode = mode_name;
-
-                        model::Strike strike{q, tau_alpha, tau_beta};
-                        model::Estimate estimate;
-                        try {
-                            estimate = fit ? model::estimate(node, *fit, strike, mode)
-                                           : model::estimate(node, strike, mode);
-                        } catch (const model::PeakOutsideTable&) {
-                            row.kase = "refused";
-                            row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = nan;
-                            table.rows.push_back(row);
-                            continue;
-                        } catch (const std::exception& error) {
-                            throw TableError(at + ", " + format_number(q) + " fC: " + error.what());
-                        }
-
-                        row.glitch = estimate.glitch;
-                        row.qcrit_fc = qcrit;
-                        if (model::in_threshold_band(q, qcrit, options.delta, estimate.kase)) {
-                            row.kase = "threshold";
-                            row.t1_ps = row.t2_ps = row.pw_ps = nan;
-                        } else {
-                            row.kase = case_name(estimate.kase);
-                            row.t1_ps = estimate.glitch ? estimate.t1_ps : nan;
-                            row.t2_ps = estimate.glitch ? estimate.t2_ps : nan;
-                            row.pw_ps = estimate.pw_ps;
-                        }
-
-                        std::string fault = row_fault(row);
-                        if (!fault.empty())
-                            throw TableError(at + ", " + format_number(q) + " fC: the model gave " +
-                                             fault);
+                        estimate = fit ? model::estimate(node, *fit, strike, state.mode)
+                                       : model::estimate(node, strike, state.mode);
+                    } catch (const model::PeakOutsideTable&) {
+                        row.kase = "refused";
+                        row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = nan;
                         table.rows.push_back(row);
+                        continue;
+                    } catch (const std::exception& error) {
+                        throw TableError(at(state, load, tau) + ", " + format_number(q) +
+                                         " fC: " + error.what());
                     }
+
+                    row.glitch = estimate.glitch;
+                    row.qcrit_fc = qcrit;
+                    if (model::in_threshold_band(q, qcrit, options.delta, estimate.kase)) {
+                        row.kase = "threshold";
+                        row.t1_ps = row.t2_ps = row.pw_ps = nan;
+                    } else {
+                        row.kase = case_name(estimate.kase);
+                        row.t1_ps = estimate.glitch ? estimate.t1_ps : nan;
+                        row.t2_ps = estimate.glitch ? estimate.t2_ps : nan;
+                        row.pw_ps = estimate.pw_ps;
+                    }
+
+                    std::string fault = row_fault(row);
+                    if (!fault.empty())
+                        throw TableError(at(state, load, tau) + ", " + format_number(q) +
+                                         " fC: the model gave " + fault);
+                    table.rows.push_back(row);
                 }
             }
         }
@@ -410,6 +535,7 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             throw TableError(path.string() + ": state name '" + state + "' in the header");
     if (table.rows.empty())
         throw TableError(path.string() + ": table without rows");
+    GateCheck gate(header);
     for (const auto& row : table.rows) {
         std::string fault = row_fault(row);
         if (fault.empty() && row.cell != header.cell)
@@ -419,6 +545,8 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             if (mode == header.mode_per_state.end() || mode->second != row.mode)
                 fault = "a mode that the header does not give";
         }
+        if (fault.empty())
+            fault = gate.fault(row);
         if (!fault.empty())
             throw TableError(path.string() + ": row " + row.state + " " + format_number(row.q_fc) +
                              " fC has " + fault);
@@ -449,8 +577,10 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             << format_number(row.tau_alpha_ps) << ',' << format_number(row.tau_beta_ps) << ','
             << row.kase << ',' << (refused ? "" : row.glitch ? "1" : "0") << ','
             << format_number(row.t1_ps) << ',' << format_number(row.t2_ps) << ','
-            << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ',' << row.mode
-            << ',' << extrapolated << "\n";
+            << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ','
+            << format_number(row.gate_qcrit_fc) << ',' << quote(row.gate_state) << ','
+            << quote(join_states(row.gate_missing)) << ',' << row.mode << ',' << extrapolated
+            << "\n";
     }
 
     // Written beside the target and renamed, so a failed run leaves no partial table
@@ -557,6 +687,7 @@ Table read_csv(const std::filesystem::path& path)
 
     // Rows
     const std::string extrapolated = header.extrapolated ? "extrapolated" : "";
+    GateCheck gate(header);
     std::vector<std::string> fields;
     while (std::getline(file, line)) {
         ++line_number;
@@ -582,8 +713,13 @@ Table read_csv(const std::filesystem::path& path)
         if (!parse_optional(fields[9], row.t1_ps) || !parse_optional(fields[10], row.t2_ps) ||
             !parse_optional(fields[11], row.pw_ps) || !parse_optional(fields[12], row.qcrit_fc))
             fail("garbled figure in '" + line + "'");
-        row.mode = fields[13];
-        if (fields[14] != extrapolated)
+        if (!parse_number(fields[13], row.gate_qcrit_fc))
+            fail("garbled gate Qcrit in '" + line + "'");
+        row.gate_state = fields[14];
+        if (!split_states(fields[15], row.gate_missing))
+            fail("garbled missing states in '" + line + "'");
+        row.mode = fields[16];
+        if (fields[17] != extrapolated)
             fail("extrapolated column does not match the header in '" + line + "'");
 
         std::string fault = row_fault(row);
@@ -595,6 +731,9 @@ Table read_csv(const std::filesystem::path& path)
         if (mode == header.mode_per_state.end() || mode->second != row.mode)
             fail("row of state " + row.state + " in mode " + row.mode +
                  ", which the header does not give");
+        std::string gate_fault = gate.fault(row);
+        if (!gate_fault.empty())
+            fail("row has " + gate_fault);
         table.rows.push_back(row);
     }
     if (table.rows.empty())

@@ -31,8 +31,14 @@ Grid sample_grid(int drive);
 
 // The case is case1 to case4, "threshold" or "refused". A threshold row has a
 // Qcrit and a glitch flag but no t1, t2 or width. A refused row is a point
-// whose peak leaves the stack table, and it has no figures at all. Missing
+// whose peak leaves the stack table, and it has no figures of its own. Missing
 // figures are NaN.
+//
+// Every row, refused or not, carries the gate's Qcrit at its load and taus: the
+// least Qcrit over the states that the table serves and the state that sets
+// it. gate_missing names the cell's states that the table leaves out. Where it
+// is not empty the gate figure is only the least of the served states, an
+// upper bound and never the gate's minimum.
 struct Row {
     std::string cell, state;
     int output_level = 0;
@@ -41,6 +47,9 @@ struct Row {
     bool glitch = false;
     double t1_ps = 0, t2_ps = 0, pw_ps = 0;
     double qcrit_fc = 0;
+    double gate_qcrit_fc = 0;
+    std::string gate_state;
+    std::vector<std::string> gate_missing;
     std::string mode;
 };
 

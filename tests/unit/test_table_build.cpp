@@ -4,6 +4,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 #include <map>
 #include <tuple>
 
@@ -27,7 +29,9 @@ double clamp(double beyond_rail)
     return 2.0 * diode + 0.5 * device * device;
 }
 
-model::CellData two_state_cell()
+// The restoring stack of A=0 (output high) and A=1 (output low) scaled apart,
+// so that their Qcrits differ
+model::CellData two_state_cell(double strength_a0 = 1, double strength_a1 = 1)
 {
     const double vdd = 1.8;
     model::CellData cell;
@@ -48,16 +52,43 @@ model::CellData two_state_cell()
             double v = -2.0 + 0.1 * k;
             state.v.push_back(v);
             if (level == 0) {
-                state.i_pulldown.push_back(restoring(v));
+                state.i_pulldown.push_back(strength_a1 * restoring(v));
                 state.i_pullup.push_back(clamp(v - vdd));
             } else {
-                state.i_pullup.push_back(-restoring(vdd - v));
+                state.i_pullup.push_back(-strength_a0 * restoring(vdd - v));
                 state.i_pulldown.push_back(-clamp(-v));
             }
         }
         cell.states.push_back(state);
     }
     return cell;
+}
+
+Grid small_grid()
+{
+    Grid grid;
+    grid.loads_ff = {1, 5};
+    grid.charges_fc = {10, 100, 1000};
+    grid.tau_alpha_ps = {50, 150};
+    grid.tau_beta_ps = {50, 150};
+    return grid;
+}
+
+using Point = std::tuple<double, double, double>;
+
+Point point_of(const Row& row)
+{
+    return {row.load_ff, row.tau_alpha_ps, row.tau_beta_ps};
+}
+
+// Each state's Qcrit at each load and tau pair, from its rows that have one
+std::map<std::string, std::map<Point, double>> state_qcrits(const Table& table)
+{
+    std::map<std::string, std::map<Point, double>> qcrits;
+    for (const Row& row : table.rows)
+        if (row.kase != "refused")
+            qcrits[row.state][point_of(row)] = row.qcrit_fc;
+    return qcrits;
 }
 
 Build options(double delta)
@@ -131,6 +162,8 @@ TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
         EXPECT_EQ(row.mode, row.state == "A=1" ? "node" : "converged");
         EXPECT_EQ(row.output_level, row.state == "A=0" ? 1 : 0);
         ++cases[row.kase];
+        EXPECT_TRUE(row.gate_missing.empty());
+        EXPECT_GT(row.gate_qcrit_fc, 0);
         if (row.kase == "refused") {
             EXPECT_TRUE(std::isnan(row.pw_ps) && std::isnan(row.qcrit_fc));
             continue;
@@ -191,4 +224,89 @@ TEST(TableBuild, BuiltRowsLookUpExactlyAtTheirNodes)
         ++checked;
     }
     EXPECT_GT(checked, 0);
+}
+
+// The gate's Qcrit is the least of the states' at each load and tau pair, with
+// the states listed in either order and either state the weaker
+TEST(TableBuild, GateQcritIsTheLeastOfTheStates)
+{
+    for (bool a1_weaker : {true, false}) {
+        std::map<Point, std::pair<double, std::string>> first_order;
+        for (bool reversed : {false, true}) {
+            SCOPED_TRACE(std::string(a1_weaker ? "A=1" : "A=0") + " weaker, " +
+                         (reversed ? "A=0 listed last" : "A=0 listed first"));
+            auto cell = a1_weaker ? two_state_cell(1.0, 0.7) : two_state_cell(0.7, 1.0);
+            if (reversed)
+                std::reverse(cell.states.begin(), cell.states.end());
+            Table table = build(cell, small_grid(), options(0.02));
+            auto qcrits = state_qcrits(table);
+            ASSERT_EQ(qcrits.size(), 2u);
+
+            std::string weaker = a1_weaker ? "A=1" : "A=0";
+            std::string stronger = a1_weaker ? "A=0" : "A=1";
+            std::map<Point, std::pair<double, std::string>> gates;
+            for (const Row& row : table.rows) {
+                Point point = point_of(row);
+                double least = std::min(qcrits["A=0"].at(point), qcrits["A=1"].at(point));
+                EXPECT_EQ(row.gate_qcrit_fc, least);
+                EXPECT_EQ(row.gate_state, weaker);
+                EXPECT_LT(qcrits[weaker].at(point), qcrits[stronger].at(point));
+                EXPECT_TRUE(row.gate_missing.empty());
+                gates[point] = {row.gate_qcrit_fc, row.gate_state};
+            }
+            EXPECT_EQ(gates.size(), 2 * 2 * 2u);
+            if (reversed)
+                EXPECT_EQ(gates, first_order);
+            else
+                first_order = gates;
+        }
+    }
+}
+
+// Design review row 7: with the least state left out, every row names it as
+// missing and the gate figure is the least of the states still served
+TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
+{
+    auto cell = two_state_cell(1.0, 0.7);
+    auto complete = state_qcrits(build(cell, small_grid(), options(0.02)));
+    auto choice = options(0.02);
+    choice.left_out = {"A=1"};
+    Table table = build(cell, small_grid(), choice);
+
+    ASSERT_FALSE(table.rows.empty());
+    for (const Row& row : table.rows) {
+        EXPECT_EQ(row.gate_missing, std::vector<std::string>{"A=1"});
+        EXPECT_EQ(row.gate_state, "A=0");
+        EXPECT_EQ(row.gate_qcrit_fc, complete["A=0"].at(point_of(row)));
+        EXPECT_GT(row.gate_qcrit_fc, complete["A=1"].at(point_of(row)));
+    }
+
+    char folder[] = "/tmp/zoset_test_build_XXXXXX";
+    ASSERT_NE(mkdtemp(folder), nullptr);
+    auto path = std::filesystem::path(folder) / "zs_inv_1.seu.csv";
+    write_csv(path, table);
+    Table read = read_csv(path);
+    std::filesystem::remove_all(folder);
+    ASSERT_EQ(read.rows.size(), table.rows.size());
+    EXPECT_EQ(read.rows.front().gate_missing, std::vector<std::string>{"A=1"});
+}
+
+// Refused rows keep the gate figures of their load and taus
+TEST(TableBuild, RefusedRowsKeepTheGateQcrit)
+{
+    Table table = build(two_state_cell(1.0, 0.7), sample_grid(1), options(0.02));
+    std::map<Point, double> gates;
+    for (const Row& row : table.rows)
+        if (row.kase != "refused")
+            gates[point_of(row)] = row.gate_qcrit_fc;
+    int refused = 0;
+    for (const Row& row : table.rows) {
+        if (row.kase != "refused")
+            continue;
+        ++refused;
+        EXPECT_TRUE(std::isnan(row.qcrit_fc));
+        EXPECT_EQ(row.gate_qcrit_fc, gates.at(point_of(row)));
+        EXPECT_EQ(row.gate_state, "A=1");
+    }
+    EXPECT_GT(refused, 0);
 }

@@ -32,6 +32,9 @@ Row make_row(const std::string& state, double q, const std::string& kase, bool g
     row.t2_ps = t2;
     row.pw_ps = pw;
     row.qcrit_fc = qcrit;
+    row.gate_qcrit_fc = 60.125;
+    row.gate_state = "A=1,B=1";
+    row.gate_missing = {"A=0,B=0", "A=1,B=0"};
     row.mode = state == "A=1,B=1" ? "node" : "converged";
     return row;
 }
@@ -110,6 +113,9 @@ void expect_same(const Table& a, const Table& b)
         expect_same_figure(x.t2_ps, y.t2_ps);
         expect_same_figure(x.pw_ps, y.pw_ps);
         expect_same_figure(x.qcrit_fc, y.qcrit_fc);
+        EXPECT_EQ(x.gate_qcrit_fc, y.gate_qcrit_fc);
+        EXPECT_EQ(x.gate_state, y.gate_state);
+        EXPECT_EQ(x.gate_missing, y.gate_missing);
         EXPECT_EQ(x.mode, y.mode);
     }
 }
@@ -141,6 +147,23 @@ protected:
         EXPECT_NE(at, std::string::npos) << from;
         if (at != std::string::npos)
             text.replace(at, from.size(), to);
+        spit(path, text);
+        return path;
+    }
+
+    // The same with every occurrence replaced
+    std::filesystem::path edited_everywhere(const std::string& name, const std::string& from,
+                                            const std::string& to) const
+    {
+        auto path = scratch(name);
+        write_csv(path, sample(false));
+        std::string text = slurp(path);
+        std::size_t count = 0;
+        for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size())) {
+            text.replace(at, from.size(), to);
+            ++count;
+        }
+        EXPECT_GT(count, 1u) << from;
         spit(path, text);
         return path;
     }
@@ -228,4 +251,88 @@ TEST_F(TableCsv, WriterRefusesARowThatDoesNotFitItsCase)
     table = sample(false);
     table.rows[1].pw_ps = 12;
     EXPECT_THROW(write_csv(scratch("bad.seu.csv"), table), TableError);
+}
+
+TEST_F(TableCsv, GateColumnsAreWrittenOnEveryRow)
+{
+    auto path = scratch("gate.seu.csv");
+    write_csv(path, sample(false));
+    std::string text = slurp(path);
+    EXPECT_NE(text.find("qcrit_fC,gate_qcrit_fC,gate_state,gate_missing,mode"), std::string::npos);
+    EXPECT_NE(text.find("zs_nand2_1,\"A=0,B=1\",1,5,150,150,50,case3,1,12.3456,345.678,333.332,"
+                        "76.7123,60.125,\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",converged,\n"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find(",refused,,,,,,60.125,\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",converged,\n"),
+              std::string::npos)
+        << text;
+}
+
+TEST_F(TableCsv, CompleteTableHasAnEmptyMissingColumn)
+{
+    auto table = sample(false);
+    for (auto& row : table.rows)
+        row.gate_missing.clear();
+    auto path = scratch("complete.seu.csv");
+    write_csv(path, table);
+    EXPECT_NE(slurp(path).find(",60.125,\"A=1,B=1\",,converged,"), std::string::npos);
+    expect_same(table, read_csv(path));
+}
+
+TEST_F(TableCsv, GarbledOrMissingGateColumnThrows)
+{
+    EXPECT_THROW(read_csv(edited("q1.seu.csv", ",60.125,", ",6O.125,")), TableError);
+    EXPECT_THROW(read_csv(edited("q2.seu.csv", ",60.125,", ",,")), TableError);
+    EXPECT_THROW(read_csv(edited("q3.seu.csv", ",60.125,", ",-60.125,")), TableError);
+    EXPECT_THROW(read_csv(edited("q4.seu.csv", ",60.125,\"A=1,B=1\",", ",60.125,,")), TableError);
+    EXPECT_THROW(read_csv(edited("q5.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0  A=1,B=0")), TableError);
+    EXPECT_THROW(read_csv(edited("q6.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=1,B=0 ")), TableError);
+    EXPECT_THROW(read_csv(edited("q7.seu.csv", ",60.125,\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",", ",60.125,\"A=1,B=1\",")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited("q9.seu.csv", ",refused,,,,,,60.125,", ",refused,,,,,,,")), TableError);
+    EXPECT_THROW(read_csv(edited("q8.seu.csv", "gate_qcrit_fC,gate_state,", "gate_state,gate_qcrit_fC,")),
+                 TableError);
+}
+
+TEST_F(TableCsv, GateStateMustBeServed)
+{
+    // A=1,B=0 is left out of the table, A=0,B=1 is served
+    EXPECT_THROW(read_csv(edited_everywhere("s1.seu.csv", ",\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",",
+                                            ",\"A=1,B=0\",\"A=0,B=0 A=1,B=1\",")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited_everywhere("s2.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=0,B=1")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited_everywhere("s3.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=0,B=0")),
+                 TableError);
+}
+
+TEST_F(TableCsv, GateQcritAboveTheRowsOwnThrows)
+{
+    // 70 fC lies above the 60.125 fC of the A=1,B=1 rows, below the 76.7123 fC of A=0,B=1
+    EXPECT_THROW(read_csv(edited_everywhere("a1.seu.csv", ",60.125,\"A=1,B=1\"", ",70,\"A=1,B=1\"")),
+                 TableError);
+    auto table = sample(false);
+    for (auto& row : table.rows)
+        row.gate_qcrit_fc = 70;
+    EXPECT_THROW(write_csv(scratch("a2.seu.csv"), table), TableError);
+
+    // Set by A=0,B=1 at 50 fC, which is not that state's own Qcrit
+    EXPECT_THROW(read_csv(edited_everywhere("a3.seu.csv", ",60.125,\"A=1,B=1\"", ",50,\"A=0,B=1\"")),
+                 TableError);
+    table = sample(false);
+    for (auto& row : table.rows) {
+        row.gate_qcrit_fc = 50;
+        row.gate_state = "A=0,B=1";
+    }
+    EXPECT_THROW(write_csv(scratch("a4.seu.csv"), table), TableError);
+}
+
+TEST_F(TableCsv, GateFiguresDisagreeingAtOneLoadAndTauThrow)
+{
+    // The first row is A=0,B=1 at 47 fC: a lower gate figure there breaks only the agreement
+    EXPECT_THROW(read_csv(edited("d1.seu.csv", ",76.7123,60.125,", ",76.7123,60.1,")), TableError);
+    EXPECT_THROW(read_csv(edited("d2.seu.csv", "\"A=0,B=0 A=1,B=0\"", "\"A=0,B=0\"")), TableError);
+    auto table = sample(false);
+    table.rows[3].gate_missing = {"A=1,B=0"};
+    EXPECT_THROW(write_csv(scratch("d3.seu.csv"), table), TableError);
 }
