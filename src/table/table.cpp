@@ -193,7 +193,7 @@ std::string join_states(const std::vector<std::string>& states)
     return text;
 }
 
-// Names separated by single spaces; an empty field is no name
+// Names separated by single spaces, none in an empty field
 bool split_states(const std::string& text, std::vector<std::string>& states)
 {
     states.clear();
@@ -789,6 +789,110 @@ std::string range_text(const std::vector<double>& axis, const char* unit)
     return format_number(axis.front()) + " to " + format_number(axis.back()) + " " + unit;
 }
 
+// One state's rows on its full grid of load, charge, tau_alpha and tau_beta
+struct StateGrid {
+    std::array<std::vector<double>, 4> axes;
+    std::array<std::size_t, 4> stride;
+    std::vector<const Row*> rows;
+};
+
+const std::array<double Row::*, 4> grid_fields = {&Row::load_ff, &Row::q_fc, &Row::tau_alpha_ps,
+                                                  &Row::tau_beta_ps};
+
+// Empty when the state's rows make a full grid, otherwise the cause
+std::string state_grid(const Table& table, const std::string& state, StateGrid& grid)
+{
+    std::vector<const Row*> rows;
+    for (const auto& row : table.rows)
+        if (row.state == state)
+            rows.push_back(&row);
+    if (rows.empty())
+        return "the table of " + table.header.cell + " holds no state " + state;
+
+    for (int axis = 0; axis < 4; ++axis)
+        grid.axes[axis] = axis_of(rows, grid_fields[axis]);
+    grid.stride[3] = 1;
+    for (int axis = 2; axis >= 0; --axis)
+        grid.stride[axis] = grid.stride[axis + 1] * grid.axes[axis + 1].size();
+    grid.rows.assign(grid.stride[0] * grid.axes[0].size(), nullptr);
+    for (const Row* row : rows) {
+        std::size_t index = 0;
+        for (int axis = 0; axis < 4; ++axis) {
+            const auto& values = grid.axes[axis];
+            index += grid.stride[axis] *
+                     (std::lower_bound(values.begin(), values.end(), row->*grid_fields[axis]) -
+                      values.begin());
+        }
+        if (grid.rows[index])
+            return "the table of state " + state + " holds a grid point twice";
+        grid.rows[index] = row;
+    }
+    if (rows.size() != grid.rows.size())
+        return "the table of state " + state + " is not a full grid";
+    return "";
+}
+
+// Qcrit over load and taus, from any row of each corner that has one. It does
+// not depend on the charge, so the charge span is not used.
+double grid_qcrit(const StateGrid& grid, const std::array<Span, 4>& spans)
+{
+    double qcrit = 0;
+    for (int mask = 0; mask < 8; ++mask) {
+        double weight = 1;
+        std::size_t index = 0;
+        const std::array<int, 3> qcrit_axes = {0, 2, 3};
+        for (int bit = 0; bit < 3; ++bit) {
+            int axis = qcrit_axes[bit];
+            bool upper = mask & (1 << bit);
+            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
+            index += grid.stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
+        }
+        if (weight == 0)
+            continue;
+        double corner_qcrit = nan;
+        for (std::size_t charge = 0; charge < grid.axes[1].size() && std::isnan(corner_qcrit);
+             ++charge)
+            corner_qcrit = grid.rows[index + grid.stride[1] * charge]->qcrit_fc;
+        qcrit += weight * corner_qcrit;
+    }
+    return qcrit;
+}
+
+// The least interpolated Qcrit over the served states. Left NaN where a state's
+// rows can't give one at the point.
+void gate_qcrit(const Table& table, double load_ff, double tau_alpha_ps, double tau_beta_ps,
+                Lookup& result)
+{
+    std::set<std::string> served, missing;
+    for (const auto& row : table.rows)
+        served.insert(row.state);
+    for (const auto& row : table.rows)
+        for (const auto& name : row.gate_missing)
+            if (!served.count(name))
+                missing.insert(name);
+
+    std::vector<model::StateQcrit> found;
+    for (const auto& state : served) {
+        StateGrid grid;
+        std::array<Span, 4> spans;
+        if (!state_grid(table, state, grid).empty() ||
+            !locate(grid.axes[0], load_ff, false, spans[0]) ||
+            !locate(grid.axes[2], tau_alpha_ps, false, spans[2]) ||
+            !locate(grid.axes[3], tau_beta_ps, false, spans[3]))
+            return;
+        double qcrit = grid_qcrit(grid, spans);
+        if (!(qcrit > 0))
+            return;
+        found.push_back({state, qcrit});
+    }
+    std::vector<std::string> all_states(served.begin(), served.end());
+    all_states.insert(all_states.end(), missing.begin(), missing.end());
+    model::GateQcrit gate = model::gate_minimum(found, all_states);
+    result.gate_qcrit_fc = gate.qcrit_fc;
+    result.gate_state = gate.state;
+    result.gate_missing = gate.missing;
+}
+
 }  // namespace
 
 Lookup lookup(const Table& table, const std::string& state, double load_ff, double q_fc,
@@ -800,36 +904,12 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
         return refusal;
     };
 
-    std::vector<const Row*> rows;
-    for (const auto& row : table.rows)
-        if (row.state == state)
-            rows.push_back(&row);
-    if (rows.empty())
-        return refuse("the table of " + table.header.cell + " holds no state " + state);
-
-    // Axes and the full grid
-    const std::array<std::vector<double>, 4> axes = {
-        axis_of(rows, &Row::load_ff), axis_of(rows, &Row::q_fc),
-        axis_of(rows, &Row::tau_alpha_ps), axis_of(rows, &Row::tau_beta_ps)};
-    const std::array<double Row::*, 4> fields = {&Row::load_ff, &Row::q_fc, &Row::tau_alpha_ps,
-                                                 &Row::tau_beta_ps};
-    std::array<std::size_t, 4> stride;
-    stride[3] = 1;
-    for (int axis = 2; axis >= 0; --axis)
-        stride[axis] = stride[axis + 1] * axes[axis + 1].size();
-    std::vector<const Row*> grid(stride[0] * axes[0].size(), nullptr);
-    for (const Row* row : rows) {
-        std::size_t index = 0;
-        for (int axis = 0; axis < 4; ++axis)
-            index += stride[axis] * (std::lower_bound(axes[axis].begin(), axes[axis].end(),
-                                                      row->*fields[axis]) -
-                                     axes[axis].begin());
-        if (grid[index])
-            return refuse("the table of state " + state + " holds a grid point twice");
-        grid[index] = row;
-    }
-    if (rows.size() != grid.size())
-        return refuse("the table of state " + state + " is not a full grid");
+    StateGrid grid;
+    std::string fault = state_grid(table, state, grid);
+    if (!fault.empty())
+        return refuse(fault);
+    const auto& axes = grid.axes;
+    const auto& stride = grid.stride;
 
     // Position on each axis
     const std::array<double, 4> point = {load_ff, q_fc, tau_alpha_ps, tau_beta_ps};
@@ -851,30 +931,13 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
         if (!inside[axis])
             return refuse(outside(axis));
 
-    // Qcrit over load and taus, from any row of each corner that has one. It
-    // does not depend on the charge, so it is given even where the width is refused.
+    // The state's and the gate's Qcrit, given even where the width is refused
     Lookup result;
-    result.qcrit_fc = 0;
-    for (int mask = 0; mask < 8; ++mask) {
-        double weight = 1;
-        std::size_t index = 0;
-        const std::array<int, 3> qcrit_axes = {0, 2, 3};
-        for (int bit = 0; bit < 3; ++bit) {
-            int axis = qcrit_axes[bit];
-            bool upper = mask & (1 << bit);
-            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
-            index += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
-        }
-        if (weight == 0)
-            continue;
-        double corner_qcrit = nan;
-        for (std::size_t charge = 0; charge < axes[1].size() && std::isnan(corner_qcrit); ++charge)
-            corner_qcrit = grid[index + stride[1] * charge]->qcrit_fc;
-        result.qcrit_fc += weight * corner_qcrit;
-    }
+    result.qcrit_fc = grid_qcrit(grid, spans);
+    gate_qcrit(table, load_ff, tau_alpha_ps, tau_beta_ps, result);
     auto refuse_width = [&](const std::string& why) {
-        Lookup refusal = refuse(why);
-        refusal.qcrit_fc = result.qcrit_fc;
+        Lookup refusal = result;
+        refusal.reason = why + estimate_hint;
         return refusal;
     };
     if (!inside[1])
@@ -895,7 +958,7 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
             index += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
         }
         if (weight != 0)
-            corners.push_back({grid[index], weight});
+            corners.push_back({grid.rows[index], weight});
     }
 
     // Every corner on one side of the threshold band

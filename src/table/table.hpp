@@ -87,6 +87,12 @@ Table read_csv(const std::filesystem::path& path);
 // ok tells whether the width, crossings and glitch flag hold. When it is false
 // they are NaN and the reason names the cause. Qcrit is given wherever the load
 // and tau axes hold the point, because it does not depend on the charge.
+//
+// The gate's Qcrit is the least over the served states of each state's own
+// interpolated Qcrit, with the state that sets it. gate_missing names the
+// states that the table leaves out, and where it is not empty the figure is
+// only the least of the served states. It is NaN where the state's own Qcrit
+// is, or where another state's rows can't give one at the point.
 struct Lookup {
     bool ok = false;
     std::string reason;
@@ -95,6 +101,9 @@ struct Lookup {
     double t2_ps = std::numeric_limits<double>::quiet_NaN();
     double qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     bool glitch = false;
+    double gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
+    std::string gate_state;
+    std::vector<std::string> gate_missing;
 };
 
 Lookup lookup(const Table& table, const std::string& state, double load_ff, double q_fc,

@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 
@@ -32,6 +33,13 @@ double critical_charge(double load, double a, double b)
 {
     return 1 + 0.0531 * load + 0.00217 * a + 0.00433 * b + 0.000113 * load * a +
            0.0000071 * a * b;
+}
+
+// A second state's Qcrit, the first's plus a plane that changes sign inside
+// the grid, so the least state changes between corners of some grid cells
+double other_critical_charge(double load, double a, double b)
+{
+    return critical_charge(load, a, b) + 0.02 * (12 - load) + 0.001 * (220 - a) - 0.001 * (b - 100);
 }
 
 Table smooth_table()
@@ -72,6 +80,29 @@ Row& row_at(Table& table, double load, double q, double a, double b)
         if (row.load_ff == load && row.q_fc == q && row.tau_alpha_ps == a && row.tau_beta_ps == b)
             return row;
     throw std::logic_error("no such row");
+}
+
+// smooth_table with the state A=1 added, its Qcrit the other one. Swapped, the
+// two states exchange their Qcrits.
+Table two_state_table(bool swapped)
+{
+    Table table = smooth_table();
+    table.header.mode_per_state["A=1"] = "node";
+    std::vector<Row> added;
+    for (Row row : table.rows) {
+        row.state = "A=1";
+        row.output_level = 0;
+        row.mode = "node";
+        row.qcrit_fc = other_critical_charge(row.load_ff, row.tau_alpha_ps, row.tau_beta_ps);
+        added.push_back(row);
+    }
+    table.rows.insert(table.rows.end(), added.begin(), added.end());
+    if (swapped)
+        for (auto& row : table.rows)
+            row.qcrit_fc = row.state == "A=0"
+                               ? other_critical_charge(row.load_ff, row.tau_alpha_ps, row.tau_beta_ps)
+                               : critical_charge(row.load_ff, row.tau_alpha_ps, row.tau_beta_ps);
+    return table;
 }
 
 void expect_figures(const Lookup& result, double pw, double t1, double qcrit)
@@ -244,4 +275,98 @@ TEST(TableLookup, IncompleteGridIsRefused)
     auto table = smooth_table();
     table.rows.erase(table.rows.begin() + 40);
     expect_refused(lookup(table, "A=0", 7.5, 30, 100, 100), "not a full grid");
+}
+
+TEST(TableLookup, GateQcritOfAOneStateTableIsTheStatesOwn)
+{
+    auto table = smooth_table();
+    auto result = lookup(table, "A=0", 15, std::sqrt(1e5), 225, 225);
+    ASSERT_TRUE(result.ok) << result.reason;
+    EXPECT_EQ(result.gate_qcrit_fc, result.qcrit_fc);
+    EXPECT_EQ(result.gate_state, "A=0");
+    EXPECT_TRUE(result.gate_missing.empty());
+}
+
+// Each state is interpolated on its own and the least taken at the point, with
+// the states' Qcrits in both orders. Every point but the first lies in a grid
+// cell whose least state changes between its corners.
+TEST(TableLookup, GateQcritOffTheGridInEachAxis)
+{
+    struct Case {
+        double load, a, b;
+        const char* least;   // unswapped
+    };
+    const std::vector<Case> cases = {
+        {7.5, 100, 100, "A=0"},   // every axis, first interval
+        {15, 150, 150, "A=1"},    // load, last interval
+        {15, 50, 150, "A=0"},     // load, last interval
+        {10, 225, 150, "A=1"},    // tau_alpha, last interval
+        {10, 150, 225, "A=1"},    // tau_beta, last interval
+        {15, 225, 225, "A=1"},    // every axis, last interval
+        {15, 100, 225, "A=1"},
+    };
+    for (bool swapped : {false, true}) {
+        auto table = two_state_table(swapped);
+        for (const auto& point : cases) {
+            SCOPED_TRACE(std::to_string(point.load) + " fF, " + std::to_string(point.a) + "/" +
+                         std::to_string(point.b) + " ps" + (swapped ? ", swapped" : ""));
+            double first = critical_charge(point.load, point.a, point.b);
+            double second = other_critical_charge(point.load, point.a, point.b);
+            double own_a0 = swapped ? second : first;
+            std::string least = point.least;
+            if (swapped)
+                least = least == "A=0" ? "A=1" : "A=0";
+
+            for (const std::string state : {"A=0", "A=1"}) {
+                auto result = lookup(table, state, point.load, std::sqrt(1e5), point.a, point.b);
+                ASSERT_TRUE(result.ok) << result.reason;
+                EXPECT_NEAR(result.qcrit_fc, state == "A=0" ? own_a0 : first + second - own_a0, 1e-9);
+                EXPECT_NEAR(result.gate_qcrit_fc, std::min(first, second), 1e-9);
+                EXPECT_EQ(result.gate_state, least);
+                EXPECT_TRUE(result.gate_missing.empty());
+            }
+        }
+    }
+}
+
+// Design review row 7 in a lookup: the least state left out of the table
+TEST(TableLookup, GateQcritWithALeftOutStateIsIncomplete)
+{
+    auto table = two_state_table(false);
+    table.rows.erase(std::remove_if(table.rows.begin(), table.rows.end(),
+                                    [](const Row& row) { return row.state == "A=1"; }),
+                     table.rows.end());
+    table.header.mode_per_state.erase("A=1");
+    for (auto& row : table.rows)
+        row.gate_missing = {"A=1"};
+
+    auto result = lookup(table, "A=0", 15, std::sqrt(1e5), 225, 225);
+    ASSERT_TRUE(result.ok) << result.reason;
+    EXPECT_NEAR(result.gate_qcrit_fc, critical_charge(15, 225, 225), 1e-9);
+    EXPECT_GT(result.gate_qcrit_fc, other_critical_charge(15, 225, 225));
+    EXPECT_EQ(result.gate_state, "A=0");
+    EXPECT_EQ(result.gate_missing, std::vector<std::string>{"A=1"});
+}
+
+// A refused width keeps the gate's Qcrit, and a state whose rows can't give a
+// Qcrit leaves the gate's figure out
+TEST(TableLookup, GateQcritBesideARefusalAndABrokenState)
+{
+    auto table = two_state_table(false);
+    auto beyond = lookup(table, "A=0", 15, 2000, 225, 225);
+    EXPECT_FALSE(beyond.ok);
+    EXPECT_NEAR(beyond.gate_qcrit_fc, other_critical_charge(15, 225, 225), 1e-9);
+    EXPECT_EQ(beyond.gate_state, "A=1");
+
+    auto outside = lookup(table, "A=0", 25, 100, 225, 225);
+    EXPECT_FALSE(outside.ok);
+    EXPECT_TRUE(std::isnan(outside.gate_qcrit_fc));
+    EXPECT_TRUE(outside.gate_state.empty());
+
+    table.rows.pop_back();
+    auto broken = lookup(table, "A=0", 15, 300, 225, 225);
+    ASSERT_TRUE(broken.ok) << broken.reason;
+    EXPECT_NEAR(broken.qcrit_fc, critical_charge(15, 225, 225), 1e-9);
+    EXPECT_TRUE(std::isnan(broken.gate_qcrit_fc));
+    EXPECT_TRUE(broken.gate_state.empty());
 }
