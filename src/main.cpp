@@ -61,6 +61,21 @@ std::string env(const char* name)
     return value ? value : "";
 }
 
+// e.g. "gate qcrit 44.170 fC (A=0) incomplete (missing: A=1)"
+std::string gate_line(double qcrit_fc, const std::string& state, const std::vector<std::string>& missing)
+{
+    char figure[64];
+    std::snprintf(figure, sizeof figure, "%.3f", qcrit_fc);
+    std::string line = "gate qcrit " + std::string(figure) + " fC (" + state + ")";
+    if (!missing.empty()) {
+        line += " incomplete (missing:";
+        for (const auto& name : missing)
+            line += " " + name;
+        line += ")";
+    }
+    return line;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -121,6 +136,7 @@ int main(int argc, char** argv)
     estimate_command->add_option("--temp", temp_text);
     estimate_command->add_option("--cell", cell)->required();
     estimate_command->add_option("--mode", mode_name)->check(CLI::IsMember({"paper", "converged", "node"}));
+    estimate_command->add_option("--config", config, "signoff configuration holding the qcrit_delta row");
     int repeat = 0;
     estimate_command->add_option("--repeat", repeat, "time this many estimates of the point")->check(CLI::Range(1, 1000000));
     auto add_point_options = [&](CLI::App* command) {
@@ -272,13 +288,36 @@ int main(int argc, char** argv)
                 std::printf("timing: %d estimates, %.2f us each after a stack fit of %.2f us (checksum %.6g)\n", repeat,
                             each_us, fit_us, sink / repeat);
             }
-            double qc = model::qcrit(node, strike.tau_alpha_ps, strike.tau_beta_ps, mode);
+            double delta = qcrit_delta(fs::path(root) / config);
+
+            // Qcrit of every state at this load and pulse shape
+            double qc = 0;
+            std::vector<model::StateQcrit> state_qcrits;
+            std::vector<std::string> all_states;
+            for (const auto& candidate : data.states) {
+                double candidate_qcrit = 0;
+                try {
+                    candidate_qcrit = model::qcrit(model::make_node(candidate, data.vdd, load), strike.tau_alpha_ps,
+                                                   strike.tau_beta_ps, mode);
+                } catch (const std::exception& error) {
+                    throw std::runtime_error("Qcrit of state " + candidate.state + ": " + error.what());
+                }
+                state_qcrits.push_back({candidate.state, candidate_qcrit});
+                all_states.push_back(candidate.state);
+                if (&candidate == found)
+                    qc = candidate_qcrit;
+            }
+            auto gate = model::gate_minimum(state_qcrits, all_states);
+            bool band = model::in_threshold_band(strike.q_fc, qc, delta, result.kase);
+
+            const char* extrapolated = data.extrapolated ? " extrapolated" : "";
             std::printf("cell %s state %s output %d load %.4g fF q %.4g fC tau %.4g/%.4g ps mode %s\n", cell.c_str(),
                         state.c_str(), found->output_level, load, strike.q_fc, strike.tau_alpha_ps, strike.tau_beta_ps,
                         mode_name.c_str());
-            std::printf("case %s glitch %d peak %.4f V t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC%s\n",
+            std::printf("case %s glitch %d peak %.4f V t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC band %d%s\n",
                         model::to_string(result.kase).c_str(), result.glitch ? 1 : 0, result.vgm, result.t1_ps,
-                        result.t2_ps, result.pw_ps, qc, data.extrapolated ? " extrapolated" : "");
+                        result.t2_ps, result.pw_ps, qc, band ? 1 : 0, extrapolated);
+            std::printf("%s%s\n", gate_line(gate.qcrit_fc, gate.state, gate.missing).c_str(), extrapolated);
             return 0;
         }
 
@@ -288,13 +327,19 @@ int main(int argc, char** argv)
                                         parse_quantity(q_text, Dimension::Charge),
                                         parse_quantity(tau_alpha_text, Dimension::Time),
                                         parse_quantity(tau_beta_text, Dimension::Time));
+            const char* extrapolated = written.header.extrapolated ? " extrapolated" : "";
+            std::string gate = std::isnan(result.gate_qcrit_fc)
+                                   ? "gate qcrit none (a state's rows give no Qcrit at this point)"
+                                   : gate_line(result.gate_qcrit_fc, result.gate_state, result.gate_missing);
             if (!result.ok) {
                 std::cout << "lookup: refused: " << result.reason << "\n";
+                if (!std::isnan(result.qcrit_fc))
+                    std::printf("qcrit %.3f fC\n%s%s\n", result.qcrit_fc, gate.c_str(), extrapolated);
                 return 3;
             }
             std::printf("glitch %d t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC%s\n", result.glitch ? 1 : 0,
-                        result.t1_ps, result.t2_ps, result.pw_ps, result.qcrit_fc,
-                        written.header.extrapolated ? " extrapolated" : "");
+                        result.t1_ps, result.t2_ps, result.pw_ps, result.qcrit_fc, extrapolated);
+            std::printf("%s%s\n", gate.c_str(), extrapolated);
             return 0;
         }
 

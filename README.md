@@ -23,8 +23,8 @@ Other tools used as installed on the machine: ngspice 45, the sky130A PDK under 
 |---|---|---|---|
 | characterise | `zoset characterise` | `cells/spice/`, `decks/char_*.sp` | `build/char/CORNER_TEMP/CELL.json` |
 | table | `zoset table` | device tables, `lib/seu/modes.csv` | `build/seu/CORNER_TEMP/CELL.seu.csv` |
-| estimate | `zoset estimate` | device tables | t1, t2, width, case and Qcrit at any point |
-| lookup | `zoset lookup` | one SEU table | interpolated width and Qcrit, or a refusal |
+| estimate | `zoset estimate` | device tables, `signoff/zoset.toml` | t1, t2, width, case, Qcrit, the gate's Qcrit and the band flag at any point |
+| lookup | `zoset lookup` | one SEU table | interpolated width, Qcrit and the gate's Qcrit, or a refusal |
 | liberty | `zoset liberty` | `cells/spice/`, `decks/nldm_arcs.sp` | the Liberty file |
 | playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv` and `report.md` in signoff's run folder |
 
@@ -48,7 +48,9 @@ The estimator has three modes. `paper` follows the paper with one expansion step
 
 The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound in the playback of the CI run at commit d78864a) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
 
-The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) the stated Qcrit error. Below a Qcrit of 50 fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now.
+The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) the stated Qcrit error. Below a Qcrit of 50 fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now. `zoset estimate` prints `band 1` for a point inside the band.
+
+Every table row also holds the gate's Qcrit at its load and pulse shape (`gate_qcrit_fC`), the least over the states that the table serves, and the state that sets it (`gate_state`). Where a state is left out, `gate_missing` names it, and the figure is then only the least of the states served, never the gate's minimum. Refused rows keep these columns because they depend only on the load and the pulse shape. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode. Both print a line such as `gate qcrit 44.174 fC (A=0)`, with `incomplete (missing: A=0)` after it when the table leaves a state out.
 
 The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid, with today's converged fit, the same program over ten seeds on `zs_inv_1` (some 12,000 glitching points) found no Case 3 or 4 point past its bound (the worst at 0.90 of it) and one Case 2 point 6.1% off, inside its 10%. The playback's lookup points sample this, so a rare miss between them is not excluded. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
 
