@@ -318,6 +318,12 @@ int main(int argc, char** argv)
                         model::to_string(result.kase).c_str(), result.glitch ? 1 : 0, result.vgm, result.t1_ps,
                         result.t2_ps, result.pw_ps, qc, band ? 1 : 0, extrapolated);
             std::printf("%s%s\n", gate_line(gate.qcrit_fc, gate.state, gate.missing).c_str(), extrapolated);
+            if (mode == model::Mode::Paper) {
+                if (result.peak_unconverged)
+                    std::printf("peak unconverged 1 (%s)\n", result.peak_reason.c_str());
+                else
+                    std::printf("peak unconverged 0\n");
+            }
             return 0;
         }
 

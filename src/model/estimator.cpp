@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <set>
 #include <stdexcept>
@@ -89,6 +90,8 @@ struct PaperPeak {
     double t_sat = 0;
     double vgm = 0;
     double t_vgm = 0;
+    double step_peak = 0;        // equation 7's one step, before the cap
+    double at_strike_peak = 0;   // equation 3 or 6 at the strike's peak
 };
 
 PaperPeak paper_peak(const Context& x)
@@ -102,8 +105,9 @@ PaperPeak paper_peak(const Context& x)
     double linear_peak = piece_voltage(p.linear, x.strike, t_linear_peak);
     if (linear_peak < fit.vdsat) {
         p.linear_only = true;
-        p.vgm = linear_peak;
+        p.vgm = p.step_peak = linear_peak;
         p.t_vgm = t_linear_peak;
+        p.at_strike_peak = piece_voltage(p.linear, x.strike, x.t_peak);
         return p;
     }
 
@@ -111,7 +115,10 @@ PaperPeak paper_peak(const Context& x)
     p.t_sat = expansion_step(p.linear, x.strike, rise_guess(x, fit.vdsat), fit.vdsat);
     p.saturated = saturated_piece(x, p.t_sat, fit.vdsat);
     p.t_vgm = peak_step(p.saturated, x.strike, x.t_peak);
-    p.vgm = std::min(piece_voltage(p.saturated, x.strike, p.t_vgm), x.node.vdd + kDiodeTurnOn);
+    p.step_peak = piece_voltage(p.saturated, x.strike, p.t_vgm);
+    p.vgm = std::min(p.step_peak, x.node.vdd + kDiodeTurnOn);
+    const Piece& at_peak = x.t_peak < p.t_sat ? p.linear : p.saturated;
+    p.at_strike_peak = piece_voltage(at_peak, x.strike, x.t_peak);
     return p;
 }
 
@@ -161,7 +168,17 @@ Estimate paper_estimate(const Context& x, bool peak_only)
     e.vgm = p.vgm;
     e.t_vgm_ps = p.t_vgm;
     finish(e, x);
-    if (!e.glitch || peak_only)
+    if (peak_only)
+        return e;
+    if (p.step_peak < p.at_strike_peak) {
+        e.peak_unconverged = true;
+        char reason[160];
+        std::snprintf(reason, sizeof reason,
+                      "one-step peak %.4f V at %.1f ps lies below the node's %.4f V at the strike's peak (%.1f ps)",
+                      p.step_peak, p.t_vgm, p.at_strike_peak, x.t_peak);
+        e.peak_reason = reason;
+    }
+    if (!e.glitch)
         return e;
 
     // t1, equation 8, on the linear branch when the knee lies above vdd/2

@@ -134,6 +134,66 @@ TEST(ModelEstimate, PaperModeAgainstAHandCalculation)
     EXPECT_NEAR(e.pw_ps, 150.92, 0.01);
     EXPECT_EQ(e.steps_t1, 1);
     EXPECT_EQ(e.steps_t2, 1);
+    EXPECT_FALSE(e.peak_unconverged);
+}
+
+// A stack like zs_inv_1 with 5 fF (Rn = 1.8 kohm, knee 0.4 V, K4 = 0.04 mA/V,
+// C = 6 fF), paper pulse shape. Equation 7's one step lands C/K4 = 150 ps past
+// the strike's peak at 82.4 ps. At 60 fC the node there has fallen to -0.378 V
+// while it stood at 0.420 V at the strike's peak (node mode peaks at 0.430 V),
+// so the flag is set. On the linear branch (50 fC) and at the paper's 150 fC
+// the step's peak lies above the node at the strike's peak.
+TEST(ModelEstimate, PaperPeakBelowTheNodeAtTheStrikePeakIsFlagged)
+{
+    Node node = linear_node(0.4, 1.8, 0.04, 6, 0.7);
+    StackFit fit = fit_stack(node);
+    for (double q : {60.0, 65.0}) {
+        Estimate e = estimate(node, fit, Strike{q, 150, 50}, Mode::Paper);
+        SCOPED_TRACE("q " + std::to_string(q) + ", " + e.peak_reason);
+        EXPECT_LT(e.vgm, 0);
+        EXPECT_NEAR(e.t_vgm_ps, 82.4 + 150, 0.1);
+        EXPECT_TRUE(e.peak_unconverged);
+        EXPECT_NE(e.peak_reason.find("at the strike's peak (82.4 ps)"), std::string::npos);
+        EXPECT_GT(estimate(node, Strike{q, 150, 50}, Mode::Node).vgm, 0.4);
+    }
+    EXPECT_NEAR(estimate(node, fit, Strike{60, 150, 50}, Mode::Paper).vgm, -0.3775, 1e-4);
+
+    for (double q : {50.0, 150.0}) {
+        Estimate e = estimate(node, fit, Strike{q, 150, 50}, Mode::Paper);
+        SCOPED_TRACE("q " + std::to_string(q));
+        EXPECT_FALSE(e.peak_unconverged);
+        EXPECT_TRUE(e.peak_reason.empty());
+    }
+    EXPECT_EQ(estimate(node, fit, Strike{150, 150, 50}, Mode::Paper).kase, Case::Case1);
+
+    // Set only in paper mode
+    for (Mode mode : {Mode::Converged, Mode::Node})
+        EXPECT_FALSE(estimate(node, fit, Strike{60, 150, 50}, mode).peak_unconverged) << to_string(mode);
+}
+
+// The flag turns off exactly where the step's peak meets the node at the
+// strike's peak, between 80 and 85 fC on the node above
+TEST(ModelEstimate, PaperPeakFlagLimit)
+{
+    Node node = linear_node(0.4, 1.8, 0.04, 6, 0.7);
+    StackFit fit = fit_stack(node);
+    auto flagged = [&](double q) { return estimate(node, fit, Strike{q, 150, 50}, Mode::Paper).peak_unconverged; };
+    double lo = 80, hi = 85;
+    ASSERT_TRUE(flagged(lo));
+    ASSERT_FALSE(flagged(hi));
+    while (hi - lo > 1e-6)
+        (flagged(0.5 * (lo + hi)) ? lo : hi) = 0.5 * (lo + hi);
+
+    Estimate below = estimate(node, fit, Strike{lo, 150, 50}, Mode::Paper);
+    double step_peak = 0, at_strike_peak = 0;
+    ASSERT_EQ(std::sscanf(below.peak_reason.c_str(), "one-step peak %lf V at %*f ps lies below the node's %lf V",
+                          &step_peak, &at_strike_peak),
+              2)
+        << below.peak_reason;
+    EXPECT_LE(step_peak, at_strike_peak);   // printed to 0.1 mV, so equal at the limit
+    EXPECT_NEAR(step_peak, at_strike_peak, 2e-4);
+    EXPECT_FALSE(flagged(lo + 0.01));
+    EXPECT_TRUE(flagged(lo - 0.01));
 }
 
 // With the fit exact, converged mode solves the same node equation as node mode,

@@ -46,6 +46,8 @@ The stack currents are DC sweeps of a forced output from -2.0 V to VDD + 2.0 V w
 
 The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps, and stays inside the paper's structure with two refinements. The saturation region gets two line segments instead of one, with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) left the single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece, in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests. Cases are named by what conducts, with the limits sorted per polarity.
 
+Paper mode takes one expansion step of equation 7 from the strike's peak, which on the saturation branch moves the peak C/K4 later (154 ps for `zs_inv_1` with 5 fF). There the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, because a maximum can never lie below another point of the same curve. For `zs_inv_1` A=1 with 5 fF and the paper's pulse shape this holds from 65 fC (-0.463 V, against 0.554 V in node mode) to 90 fC (0.860 V, against 1.471 V), so paper mode's "no glitch" from 77 to 90 fC is flagged. The test is only a lower bound, and at 95 fC the flag is clear while the peak is still 0.59 V below node mode's.
+
 The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound in the playback of the CI run at commit d78864a) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) the stated Qcrit error. Below a Qcrit of 50 fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now. `zoset estimate` prints `band 1` for a point inside the band.
