@@ -24,12 +24,11 @@ struct Estimate {
     int steps_t2 = 0;
     double t_vgm_ps = 0;   // time of the peak
 
-    // Paper mode only. The one expansion step of equation 7 can land far past the
-    // peak (by C/K4 from the strike's peak on the saturation branch) where the
-    // node has fallen, even below zero. The flag is set when that step's peak,
-    // before the cap at vdd + 0.6 V, lies below the paper's own node voltage at
-    // the strike current's peak, because a maximum can never lie below another
-    // point of the same curve, so the test needs no tuning constant. The reason
+    // Paper mode only. Equation 7's single step can land far past the peak (C/K4
+    // after the strike's peak on the saturation branch), where the node has
+    // fallen again. The flag is set when that step's peak, before the cap, lies
+    // below the paper's own node voltage at the strike current's peak, because
+    // a maximum can never lie below another point of the same curve. The reason
     // gives both voltages and times.
     bool peak_unconverged = false;
     std::string peak_reason;
