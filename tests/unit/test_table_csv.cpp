@@ -304,6 +304,11 @@ TEST_F(TableCsv, GateStateMustBeServed)
                  TableError);
     EXPECT_THROW(read_csv(edited_everywhere("s3.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=0,B=0")),
                  TableError);
+
+    // A third served state, named missing on every row
+    auto path = edited("s4.seu.csv", "# mode: A=0,B=1 converged\n",
+                       "# mode: A=0,B=1 converged\n# mode: A=1,B=0 converged\n");
+    EXPECT_THROW(read_csv(path), TableError);
 }
 
 TEST_F(TableCsv, GateQcritAboveTheRowsOwnThrows)
