@@ -195,7 +195,6 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             for (const auto& combo : run.combos) {
                 if (combo.shape != shape.id)
                     continue;
-                gate.shape = combo_name(run, combo);
                 if (!combo.spice_found || std::isnan(combo.model_qcrit)) {
                     complete = false;
                     continue;
@@ -217,6 +216,23 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             if (!complete) {
                 judged.problems.push_back("the gate's Qcrit of " + gate.shape + " lacks a state");
                 continue;
+            }
+
+            // table rows and lookups are judged by the gate figure they give, which must
+            // name the same least state as their own per-state figures
+            if (shape.source == Source::Table || shape.source == Source::Lookup) {
+                if (std::isnan(shape.written_gate_fc) || !shape.written_gate_missing.empty()) {
+                    judged.problems.push_back("the table gives no complete gate Qcrit for " + gate.shape);
+                    continue;
+                }
+                if (shape.written_gate_state != gate.model_state ||
+                    std::abs(shape.written_gate_fc - gate.model_fc) > 1e-6 * gate.model_fc)
+                    judged.problems.push_back("the table's gate Qcrit for " + gate.shape + " (" +
+                                              fixed(shape.written_gate_fc, 3) + " fC, " + shape.written_gate_state +
+                                              ") is not the least of its states (" + fixed(gate.model_fc, 3) +
+                                              " fC, " + gate.model_state + ")");
+                gate.model_fc = shape.written_gate_fc;
+                gate.model_state = shape.written_gate_state;
             }
             gate.ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
             std::string name = gate.shape + ", gate: model " + gate.model_state + ", ngspice " + gate.spice_state;

@@ -47,6 +47,11 @@ struct Shape {
     Source source = Source::Estimate;
     double load_ff = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
     bool paper_stimulus = false;   // 150 fC is added to its charges
+
+    // the gate's Qcrit as the table writes it (table rows) or interpolates it (lookup)
+    double written_gate_fc = nan;
+    std::string written_gate_state;
+    std::vector<std::string> written_gate_missing;
 };
 
 // A state on a shape, with its own ngspice Qcrit bisection

@@ -211,7 +211,7 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
         const std::string& state = run.data.states[s].state;
         bool has_case2 = model::case_limits(run.data.vdd, run.data.states[s].vt_opposing).has_case2;
 
-        for (const Shape& shape : run.shapes) {
+        for (const Shape& shape : std::vector<Shape>(run.shapes)) {
             Combo combo;
             combo.id = static_cast<int>(run.combos.size());
             combo.shape = shape.id;
@@ -241,6 +241,9 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
                         continue;
                     }
                     run.combos[id].model_qcrit = row.qcrit_fc;
+                    run.shapes[shape.id].written_gate_fc = row.gate_qcrit_fc;
+                    run.shapes[shape.id].written_gate_state = row.gate_state;
+                    run.shapes[shape.id].written_gate_missing = row.gate_missing;
                     point.model_case = row.kase;
                     point.model_band = row.kase == "threshold";
                     point.model_pw = point.model_band ? nan : row.pw_ps;
@@ -255,6 +258,9 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
                 auto probe = table::lookup(run.table, state, shape.load_ff, grid.charges_fc.front(),
                                            shape.tau_alpha_ps, shape.tau_beta_ps);
                 run.combos[id].model_qcrit = probe.qcrit_fc;
+                run.shapes[shape.id].written_gate_fc = probe.gate_qcrit_fc;
+                run.shapes[shape.id].written_gate_state = probe.gate_state;
+                run.shapes[shape.id].written_gate_missing = probe.gate_missing;
                 auto intervals = one_sided_intervals(run.table, state, grid.charges_fc, shape.load_ff,
                                                      shape.tau_alpha_ps, shape.tau_beta_ps);
                 for (double q : lookup_charges(grid.charges_fc, intervals, settings.lookup_charges, draw)) {

@@ -20,8 +20,8 @@ constexpr double nan = std::numeric_limits<double>::quiet_NaN();
 const char* const units_text = "load fF, q fC, tau ps, t ps, qcrit fC";
 const char* const column_line =
     "cell,state,output_level,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,case,glitch,"
-    "t1_ps,t2_ps,pw_ps,qcrit_fC,mode,extrapolated";
-constexpr std::size_t column_count = 15;
+    "t1_ps,t2_ps,pw_ps,qcrit_fC,gate_qcrit_fC,gate_state,gate_missing,mode,extrapolated";
+constexpr std::size_t column_count = 18;
 const std::string extrapolated_mark = " (extrapolated)";
 const std::size_t mark_length = extrapolated_mark.size();
 const std::array<const char*, 10> header_keys = {
@@ -112,6 +112,20 @@ std::string row_fault(const Row& row)
         if (std::isinf(value))
             return "an infinite figure";
 
+    // Gate figures, which a refused row keeps
+    if (!std::isfinite(row.gate_qcrit_fc) || row.gate_qcrit_fc <= 0)
+        return "gate Qcrit " + format_number(row.gate_qcrit_fc);
+    if (row.gate_state.empty() || !single_line(row.gate_state))
+        return "gate state '" + row.gate_state + "'";
+    for (std::size_t i = 0; i < row.gate_missing.size(); ++i) {
+        const std::string& name = row.gate_missing[i];
+        if (name.empty() || name.find_first_of(" \n\r") != std::string::npos)
+            return "missing state '" + name + "'";
+        if (name == row.state || name == row.gate_state ||
+            std::count(row.gate_missing.begin(), row.gate_missing.begin() + i, name))
+            return "missing state " + name + ", which is named elsewhere in the row";
+    }
+
     if (row.kase == "refused") {
         if (has_crossings || has_width || !std::isnan(row.qcrit_fc) || row.glitch)
             return "a refused point with figures";
@@ -119,6 +133,10 @@ std::string row_fault(const Row& row)
     }
     if (!(row.qcrit_fc > 0))
         return "no Qcrit";
+    if (row.gate_qcrit_fc > row.qcrit_fc)
+        return "a gate Qcrit above its own";
+    if (row.gate_state == row.state && row.gate_qcrit_fc != row.qcrit_fc)
+        return "a gate Qcrit set by its own state that differs from its own";
     if (row.kase == "threshold") {
         if (has_crossings || has_width)
             return "a threshold point with a width";
@@ -133,6 +151,65 @@ std::string row_fault(const Row& row)
     if (!row.glitch && (has_crossings || row.pw_ps != 0))
         return "crossings or a width without a glitch";
     return "";
+}
+
+// Gate figures against the header and the other rows: the gate's state is
+// served, the missing states are not, every row names the same missing states
+// and the rows of one load and tau pair give one gate figure
+class GateCheck {
+public:
+    explicit GateCheck(const Header& header) : header_(header) {}
+
+    std::string fault(const Row& row)
+    {
+        if (!header_.mode_per_state.count(row.gate_state))
+            return "gate state " + row.gate_state + ", which the table does not serve";
+        for (const auto& name : row.gate_missing)
+            if (header_.mode_per_state.count(name))
+                return "missing state " + name + ", which the table serves";
+        if (!missing_)
+            missing_ = row.gate_missing;
+        else if (*missing_ != row.gate_missing)
+            return "missing states other than those of the first row";
+        auto [entry, added] = figures_.emplace(
+            std::array<double, 3>{row.load_ff, row.tau_alpha_ps, row.tau_beta_ps},
+            std::make_pair(row.gate_qcrit_fc, row.gate_state));
+        if (!added && entry->second != std::make_pair(row.gate_qcrit_fc, row.gate_state))
+            return "a gate Qcrit other than that of another row at its load and taus";
+        return "";
+    }
+
+private:
+    const Header& header_;
+    std::optional<std::vector<std::string>> missing_;
+    std::map<std::array<double, 3>, std::pair<double, std::string>> figures_;
+};
+
+std::string join_states(const std::vector<std::string>& states)
+{
+    std::string text;
+    for (const auto& state : states)
+        text += (text.empty() ? "" : " ") + state;
+    return text;
+}
+
+// Names separated by single spaces, none in an empty field
+bool split_states(const std::string& text, std::vector<std::string>& states)
+{
+    states.clear();
+    if (text.empty())
+        return true;
+    std::size_t from = 0;
+    while (true) {
+        std::size_t space = text.find(' ', from);
+        std::string name = text.substr(from, space == std::string::npos ? space : space - from);
+        if (name.empty())
+            return false;
+        states.push_back(name);
+        if (space == std::string::npos)
+            return true;
+        from = space + 1;
+    }
 }
 
 // Minimal RFC 4180 quoting, because state names hold commas (A=0,B=1)
@@ -302,84 +379,132 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
     header.extrapolated = cell.extrapolated;
     header.delta = options.delta;
 
+    // Served states with their mode, node and fit at each load
+    struct Served {
+        const model::StateData* data;
+        model::Mode mode;
+        std::vector<model::Node> nodes;
+        std::vector<std::optional<model::StackFit>> fits;
+        std::vector<double> qcrits;   // by load, tau_alpha, tau_beta
+    };
+    std::vector<Served> served;
+    std::vector<std::string> all_states;
     for (const auto& state : cell.states) {
+        all_states.push_back(state.state);
         if (options.left_out.count(state.state))
             continue;
         auto named = options.mode_per_state.find(state.state);
         model::Mode mode =
             named == options.mode_per_state.end() ? model::Mode::Converged : named->second;
-        std::string mode_name = model::to_string(mode);
-        header.mode_per_state[state.state] = mode_name;
+        header.mode_per_state[state.state] = model::to_string(mode);
+        served.push_back({&state, mode, {}, {}, {}});
+    }
+    const std::size_t tau_count = grid.tau_alpha_ps.size() * grid.tau_beta_ps.size();
+    auto where = [&](const Served& state, std::size_t load) {
+        return cell.cell + " " + state.data->state + " at " + format_number(grid.loads_ff[load]) +
+               " fF";
+    };
+    auto at = [&](const Served& state, std::size_t load, std::size_t tau) {
+        return where(state, load) + ", tau " +
+               format_number(grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()]) + "/" +
+               format_number(grid.tau_beta_ps[tau % grid.tau_beta_ps.size()]) + " ps";
+    };
 
-        for (double load : grid.loads_ff) {
-            std::string where = cell.cell + " " + state.state + " at " + format_number(load) + " fF";
-            model::Node node;
-            std::optional<model::StackFit> fit;
+    // Qcrit of every served state at every load and tau pair
+    for (auto& state : served) {
+        for (std::size_t load = 0; load < grid.loads_ff.size(); ++load) {
             try {
-                node = model::make_node(state, cell.vdd, load);
-                if (mode != model::Mode::Node)
-                    fit = model::fit_stack(node);
+                state.nodes.push_back(model::make_node(*state.data, cell.vdd, grid.loads_ff[load]));
+                state.fits.emplace_back();
+                if (state.mode != model::Mode::Node)
+                    state.fits.back() = model::fit_stack(state.nodes.back());
             } catch (const std::exception& error) {
-                throw TableError(where + ": " + error.what());
+                throw TableError(where(state, load) + ": " + error.what());
             }
+            const model::Node& node = state.nodes.back();
+            const auto& fit = state.fits.back();
+            for (std::size_t tau = 0; tau < tau_count; ++tau) {
+                double tau_alpha = grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()];
+                double tau_beta = grid.tau_beta_ps[tau % grid.tau_beta_ps.size()];
+                double qcrit = 0;
+                try {
+                    qcrit = fit ? model::qcrit(node, *fit, tau_alpha, tau_beta, state.mode)
+                                : model::qcrit(node, tau_alpha, tau_beta, state.mode);
+                } catch (const std::exception& error) {
+                    throw TableError(at(state, load, tau) + ": no Qcrit: " + error.what());
+                }
+                if (!std::isfinite(qcrit) || qcrit <= 0)
+                    throw TableError(at(state, load, tau) + ": Qcrit " + format_number(qcrit) +
+                                     " fC");
+                state.qcrits.push_back(qcrit);
+            }
+        }
+    }
 
-            for (double tau_alpha : grid.tau_alpha_ps) {
-                for (double tau_beta : grid.tau_beta_ps) {
-                    std::string at = where + ", tau " + format_number(tau_alpha) + "/" +
-                                     format_number(tau_beta) + " ps";
-                    double qcrit = 0;
+    // The gate's Qcrit at every load and tau pair
+    std::vector<model::GateQcrit> gates;
+    for (std::size_t point = 0; point < grid.loads_ff.size() * tau_count; ++point) {
+        std::vector<model::StateQcrit> found;
+        for (const auto& state : served)
+            found.push_back({state.data->state, state.qcrits[point]});
+        gates.push_back(model::gate_minimum(found, all_states));
+    }
+
+    for (const auto& state : served) {
+        std::string mode_name = model::to_string(state.mode);
+        for (std::size_t load = 0; load < grid.loads_ff.size(); ++load) {
+            const model::Node& node = state.nodes[load];
+            const auto& fit = state.fits[load];
+            for (std::size_t tau = 0; tau < tau_count; ++tau) {
+                std::size_t point = load * tau_count + tau;
+                double qcrit = state.qcrits[point];
+                const model::GateQcrit& gate = gates[point];
+                for (double q : grid.charges_fc) {
+                    Row row;
+                    row.cell = cell.cell;
+                    row.state = state.data->state;
+                    row.output_level = state.data->output_level;
+                    row.load_ff = grid.loads_ff[load];
+                    row.q_fc = q;
+                    row.tau_alpha_ps = grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()];
+                    row.tau_beta_ps = grid.tau_beta_ps[tau % grid.tau_beta_ps.size()];
+                    row.gate_qcrit_fc = gate.qcrit_fc;
+                    row.gate_state = gate.state;
+                    row.gate_missing = gate.missing;
+                    row.mode = mode_name;
+
+                    model::Strike strike{q, row.tau_alpha_ps, row.tau_beta_ps};
+                    model::Estimate estimate;
                     try {
-                        qcrit = fit ? model::qcrit(node, *fit, tau_alpha, tau_beta, mode)
-                                    : model::qcrit(node, tau_alpha, tau_beta, mode);
-                    } catch (const std::exception& error) {
-                        throw TableError(at + ": no Qcrit: " + error.what());
-                    }
-                    if (!std::isfinite(qcrit) || qcrit <= 0)
-                        throw TableError(at + ": Qcrit " + format_number(qcrit) + " fC");
-
-                    for (double q : grid.charges_fc) {
-                        Row row;
-                        row.cell = cell.cell;
-                        row.state = state.state;
-                        row.output_level = state.output_level;
-                        row.load_ff = load;
-                        row.q_fc = q;
-                        row.tau_alpha_ps = tau_alpha;
-                        row.tau_beta_ps = tau_beta;
-                        row.mode = mode_name;
-
-                        model::Strike strike{q, tau_alpha, tau_beta};
-                        model::Estimate estimate;
-                        try {
-                            estimate = fit ? model::estimate(node, *fit, strike, mode)
-                                           : model::estimate(node, strike, mode);
-                        } catch (const model::PeakOutsideTable&) {
-                            row.kase = "refused";
-                            row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = nan;
-                            table.rows.push_back(row);
-                            continue;
-                        } catch (const std::exception& error) {
-                            throw TableError(at + ", " + format_number(q) + " fC: " + error.what());
-                        }
-
-                        row.glitch = estimate.glitch;
-                        row.qcrit_fc = qcrit;
-                        if (model::in_threshold_band(q, qcrit, options.delta, estimate.kase)) {
-                            row.kase = "threshold";
-                            row.t1_ps = row.t2_ps = row.pw_ps = nan;
-                        } else {
-                            row.kase = case_name(estimate.kase);
-                            row.t1_ps = estimate.glitch ? estimate.t1_ps : nan;
-                            row.t2_ps = estimate.glitch ? estimate.t2_ps : nan;
-                            row.pw_ps = estimate.pw_ps;
-                        }
-
-                        std::string fault = row_fault(row);
-                        if (!fault.empty())
-                            throw TableError(at + ", " + format_number(q) + " fC: the model gave " +
-                                             fault);
+                        estimate = fit ? model::estimate(node, *fit, strike, state.mode)
+                                       : model::estimate(node, strike, state.mode);
+                    } catch (const model::PeakOutsideTable&) {
+                        row.kase = "refused";
+                        row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = nan;
                         table.rows.push_back(row);
+                        continue;
+                    } catch (const std::exception& error) {
+                        throw TableError(at(state, load, tau) + ", " + format_number(q) +
+                                         " fC: " + error.what());
                     }
+
+                    row.glitch = estimate.glitch;
+                    row.qcrit_fc = qcrit;
+                    if (model::in_threshold_band(q, qcrit, options.delta, estimate.kase)) {
+                        row.kase = "threshold";
+                        row.t1_ps = row.t2_ps = row.pw_ps = nan;
+                    } else {
+                        row.kase = case_name(estimate.kase);
+                        row.t1_ps = estimate.glitch ? estimate.t1_ps : nan;
+                        row.t2_ps = estimate.glitch ? estimate.t2_ps : nan;
+                        row.pw_ps = estimate.pw_ps;
+                    }
+
+                    std::string fault = row_fault(row);
+                    if (!fault.empty())
+                        throw TableError(at(state, load, tau) + ", " + format_number(q) +
+                                         " fC: the model gave " + fault);
+                    table.rows.push_back(row);
                 }
             }
         }
@@ -410,6 +535,7 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             throw TableError(path.string() + ": state name '" + state + "' in the header");
     if (table.rows.empty())
         throw TableError(path.string() + ": table without rows");
+    GateCheck gate(header);
     for (const auto& row : table.rows) {
         std::string fault = row_fault(row);
         if (fault.empty() && row.cell != header.cell)
@@ -419,6 +545,8 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             if (mode == header.mode_per_state.end() || mode->second != row.mode)
                 fault = "a mode that the header does not give";
         }
+        if (fault.empty())
+            fault = gate.fault(row);
         if (!fault.empty())
             throw TableError(path.string() + ": row " + row.state + " " + format_number(row.q_fc) +
                              " fC has " + fault);
@@ -449,8 +577,10 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             << format_number(row.tau_alpha_ps) << ',' << format_number(row.tau_beta_ps) << ','
             << row.kase << ',' << (refused ? "" : row.glitch ? "1" : "0") << ','
             << format_number(row.t1_ps) << ',' << format_number(row.t2_ps) << ','
-            << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ',' << row.mode
-            << ',' << extrapolated << "\n";
+            << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ','
+            << format_number(row.gate_qcrit_fc) << ',' << quote(row.gate_state) << ','
+            << quote(join_states(row.gate_missing)) << ',' << row.mode << ',' << extrapolated
+            << "\n";
     }
 
     // Written beside the target and renamed, so a failed run leaves no partial table
@@ -557,6 +687,7 @@ Table read_csv(const std::filesystem::path& path)
 
     // Rows
     const std::string extrapolated = header.extrapolated ? "extrapolated" : "";
+    GateCheck gate(header);
     std::vector<std::string> fields;
     while (std::getline(file, line)) {
         ++line_number;
@@ -582,8 +713,13 @@ Table read_csv(const std::filesystem::path& path)
         if (!parse_optional(fields[9], row.t1_ps) || !parse_optional(fields[10], row.t2_ps) ||
             !parse_optional(fields[11], row.pw_ps) || !parse_optional(fields[12], row.qcrit_fc))
             fail("garbled figure in '" + line + "'");
-        row.mode = fields[13];
-        if (fields[14] != extrapolated)
+        if (!parse_number(fields[13], row.gate_qcrit_fc))
+            fail("garbled gate Qcrit in '" + line + "'");
+        row.gate_state = fields[14];
+        if (!split_states(fields[15], row.gate_missing))
+            fail("garbled missing states in '" + line + "'");
+        row.mode = fields[16];
+        if (fields[17] != extrapolated)
             fail("extrapolated column does not match the header in '" + line + "'");
 
         std::string fault = row_fault(row);
@@ -595,6 +731,9 @@ Table read_csv(const std::filesystem::path& path)
         if (mode == header.mode_per_state.end() || mode->second != row.mode)
             fail("row of state " + row.state + " in mode " + row.mode +
                  ", which the header does not give");
+        std::string gate_fault = gate.fault(row);
+        if (!gate_fault.empty())
+            fail("row has " + gate_fault);
         table.rows.push_back(row);
     }
     if (table.rows.empty())
@@ -650,6 +789,110 @@ std::string range_text(const std::vector<double>& axis, const char* unit)
     return format_number(axis.front()) + " to " + format_number(axis.back()) + " " + unit;
 }
 
+// One state's rows on its full grid of load, charge, tau_alpha and tau_beta
+struct StateGrid {
+    std::array<std::vector<double>, 4> axes;
+    std::array<std::size_t, 4> stride;
+    std::vector<const Row*> rows;
+};
+
+const std::array<double Row::*, 4> grid_fields = {&Row::load_ff, &Row::q_fc, &Row::tau_alpha_ps,
+                                                  &Row::tau_beta_ps};
+
+// Empty when the state's rows make a full grid, otherwise the cause
+std::string state_grid(const Table& table, const std::string& state, StateGrid& grid)
+{
+    std::vector<const Row*> rows;
+    for (const auto& row : table.rows)
+        if (row.state == state)
+            rows.push_back(&row);
+    if (rows.empty())
+        return "the table of " + table.header.cell + " holds no state " + state;
+
+    for (int axis = 0; axis < 4; ++axis)
+        grid.axes[axis] = axis_of(rows, grid_fields[axis]);
+    grid.stride[3] = 1;
+    for (int axis = 2; axis >= 0; --axis)
+        grid.stride[axis] = grid.stride[axis + 1] * grid.axes[axis + 1].size();
+    grid.rows.assign(grid.stride[0] * grid.axes[0].size(), nullptr);
+    for (const Row* row : rows) {
+        std::size_t index = 0;
+        for (int axis = 0; axis < 4; ++axis) {
+            const auto& values = grid.axes[axis];
+            index += grid.stride[axis] *
+                     (std::lower_bound(values.begin(), values.end(), row->*grid_fields[axis]) -
+                      values.begin());
+        }
+        if (grid.rows[index])
+            return "the table of state " + state + " holds a grid point twice";
+        grid.rows[index] = row;
+    }
+    if (rows.size() != grid.rows.size())
+        return "the table of state " + state + " is not a full grid";
+    return "";
+}
+
+// Qcrit over load and taus, from any row of each corner that has one. It does
+// not depend on the charge, so the charge span is not used.
+double grid_qcrit(const StateGrid& grid, const std::array<Span, 4>& spans)
+{
+    double qcrit = 0;
+    for (int mask = 0; mask < 8; ++mask) {
+        double weight = 1;
+        std::size_t index = 0;
+        const std::array<int, 3> qcrit_axes = {0, 2, 3};
+        for (int bit = 0; bit < 3; ++bit) {
+            int axis = qcrit_axes[bit];
+            bool upper = mask & (1 << bit);
+            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
+            index += grid.stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
+        }
+        if (weight == 0)
+            continue;
+        double corner_qcrit = nan;
+        for (std::size_t charge = 0; charge < grid.axes[1].size() && std::isnan(corner_qcrit);
+             ++charge)
+            corner_qcrit = grid.rows[index + grid.stride[1] * charge]->qcrit_fc;
+        qcrit += weight * corner_qcrit;
+    }
+    return qcrit;
+}
+
+// The least interpolated Qcrit over the served states. Left NaN where a state's
+// rows can't give one at the point.
+void gate_qcrit(const Table& table, double load_ff, double tau_alpha_ps, double tau_beta_ps,
+                Lookup& result)
+{
+    std::set<std::string> served, missing;
+    for (const auto& row : table.rows)
+        served.insert(row.state);
+    for (const auto& row : table.rows)
+        for (const auto& name : row.gate_missing)
+            if (!served.count(name))
+                missing.insert(name);
+
+    std::vector<model::StateQcrit> found;
+    for (const auto& state : served) {
+        StateGrid grid;
+        std::array<Span, 4> spans;
+        if (!state_grid(table, state, grid).empty() ||
+            !locate(grid.axes[0], load_ff, false, spans[0]) ||
+            !locate(grid.axes[2], tau_alpha_ps, false, spans[2]) ||
+            !locate(grid.axes[3], tau_beta_ps, false, spans[3]))
+            return;
+        double qcrit = grid_qcrit(grid, spans);
+        if (!(qcrit > 0))
+            return;
+        found.push_back({state, qcrit});
+    }
+    std::vector<std::string> all_states(served.begin(), served.end());
+    all_states.insert(all_states.end(), missing.begin(), missing.end());
+    model::GateQcrit gate = model::gate_minimum(found, all_states);
+    result.gate_qcrit_fc = gate.qcrit_fc;
+    result.gate_state = gate.state;
+    result.gate_missing = gate.missing;
+}
+
 }  // namespace
 
 Lookup lookup(const Table& table, const std::string& state, double load_ff, double q_fc,
@@ -661,36 +904,12 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
         return refusal;
     };
 
-    std::vector<const Row*> rows;
-    for (const auto& row : table.rows)
-        if (row.state == state)
-            rows.push_back(&row);
-    if (rows.empty())
-        return refuse("the table of " + table.header.cell + " holds no state " + state);
-
-    // Axes and the full grid
-    const std::array<std::vector<double>, 4> axes = {
-        axis_of(rows, &Row::load_ff), axis_of(rows, &Row::q_fc),
-        axis_of(rows, &Row::tau_alpha_ps), axis_of(rows, &Row::tau_beta_ps)};
-    const std::array<double Row::*, 4> fields = {&Row::load_ff, &Row::q_fc, &Row::tau_alpha_ps,
-                                                 &Row::tau_beta_ps};
-    std::array<std::size_t, 4> stride;
-    stride[3] = 1;
-    for (int axis = 2; axis >= 0; --axis)
-        stride[axis] = stride[axis + 1] * axes[axis + 1].size();
-    std::vector<const Row*> grid(stride[0] * axes[0].size(), nullptr);
-    for (const Row* row : rows) {
-        std::size_t index = 0;
-        for (int axis = 0; axis < 4; ++axis)
-            index += stride[axis] * (std::lower_bound(axes[axis].begin(), axes[axis].end(),
-                                                      row->*fields[axis]) -
-                                     axes[axis].begin());
-        if (grid[index])
-            return refuse("the table of state " + state + " holds a grid point twice");
-        grid[index] = row;
-    }
-    if (rows.size() != grid.size())
-        return refuse("the table of state " + state + " is not a full grid");
+    StateGrid grid;
+    std::string fault = state_grid(table, state, grid);
+    if (!fault.empty())
+        return refuse(fault);
+    const auto& axes = grid.axes;
+    const auto& stride = grid.stride;
 
     // Position on each axis
     const std::array<double, 4> point = {load_ff, q_fc, tau_alpha_ps, tau_beta_ps};
@@ -712,30 +931,13 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
         if (!inside[axis])
             return refuse(outside(axis));
 
-    // Qcrit over load and taus, from any row of each corner that has one. It
-    // does not depend on the charge, so it is given even where the width is refused.
+    // The state's and the gate's Qcrit, given even where the width is refused
     Lookup result;
-    result.qcrit_fc = 0;
-    for (int mask = 0; mask < 8; ++mask) {
-        double weight = 1;
-        std::size_t index = 0;
-        const std::array<int, 3> qcrit_axes = {0, 2, 3};
-        for (int bit = 0; bit < 3; ++bit) {
-            int axis = qcrit_axes[bit];
-            bool upper = mask & (1 << bit);
-            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
-            index += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
-        }
-        if (weight == 0)
-            continue;
-        double corner_qcrit = nan;
-        for (std::size_t charge = 0; charge < axes[1].size() && std::isnan(corner_qcrit); ++charge)
-            corner_qcrit = grid[index + stride[1] * charge]->qcrit_fc;
-        result.qcrit_fc += weight * corner_qcrit;
-    }
+    result.qcrit_fc = grid_qcrit(grid, spans);
+    gate_qcrit(table, load_ff, tau_alpha_ps, tau_beta_ps, result);
     auto refuse_width = [&](const std::string& why) {
-        Lookup refusal = refuse(why);
-        refusal.qcrit_fc = result.qcrit_fc;
+        Lookup refusal = result;
+        refusal.reason = why + estimate_hint;
         return refusal;
     };
     if (!inside[1])
@@ -756,7 +958,7 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
             index += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
         }
         if (weight != 0)
-            corners.push_back({grid[index], weight});
+            corners.push_back({grid.rows[index], weight});
     }
 
     // Every corner on one side of the threshold band

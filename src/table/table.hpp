@@ -31,8 +31,14 @@ Grid sample_grid(int drive);
 
 // The case is case1 to case4, "threshold" or "refused". A threshold row has a
 // Qcrit and a glitch flag but no t1, t2 or width. A refused row is a point
-// whose peak leaves the stack table, and it has no figures at all. Missing
+// whose peak leaves the stack table, and it has no figures of its own. Missing
 // figures are NaN.
+//
+// Every row, refused or not, carries the gate's Qcrit at its load and taus: the
+// least Qcrit over the states that the table serves and the state that sets
+// it. gate_missing names the cell's states that the table leaves out. Where it
+// is not empty the gate figure is only the least of the served states, an
+// upper bound and never the gate's minimum.
 struct Row {
     std::string cell, state;
     int output_level = 0;
@@ -41,6 +47,9 @@ struct Row {
     bool glitch = false;
     double t1_ps = 0, t2_ps = 0, pw_ps = 0;
     double qcrit_fc = 0;
+    double gate_qcrit_fc = 0;
+    std::string gate_state;
+    std::vector<std::string> gate_missing;
     std::string mode;
 };
 
@@ -78,6 +87,12 @@ Table read_csv(const std::filesystem::path& path);
 // ok tells whether the width, crossings and glitch flag hold. When it is false
 // they are NaN and the reason names the cause. Qcrit is given wherever the load
 // and tau axes hold the point, because it does not depend on the charge.
+//
+// The gate's Qcrit is the least over the served states of each state's own
+// interpolated Qcrit, with the state that sets it. gate_missing names the
+// states that the table leaves out, and where it is not empty the figure is
+// only the least of the served states. It is NaN where the state's own Qcrit
+// is, or where another state's rows can't give one at the point.
 struct Lookup {
     bool ok = false;
     std::string reason;
@@ -86,6 +101,9 @@ struct Lookup {
     double t2_ps = std::numeric_limits<double>::quiet_NaN();
     double qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     bool glitch = false;
+    double gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
+    std::string gate_state;
+    std::vector<std::string> gate_missing;
 };
 
 Lookup lookup(const Table& table, const std::string& state, double load_ff, double q_fc,
