@@ -664,8 +664,32 @@ Table read_csv(const std::filesystem::path& path)
     if (std::count(marks.begin(), marks.end(), !header.extrapolated) != 0)
         fail("the extrapolated mark is not on exactly the header lines of an extrapolated table");
 
-    if (values["units"] != units_text)
-        fail("unit line '" + values["units"] + "' is not '" + units_text + "'");
+    // Figures are read through the units that the header names
+    std::map<std::string, double> scale;
+    {
+        static const std::array<std::pair<const char*, Dimension>, 5> quantities = {
+            {{"load", Dimension::Capacitance}, {"q", Dimension::Charge}, {"tau", Dimension::Time},
+             {"t", Dimension::Time}, {"qcrit", Dimension::Charge}}};
+        std::istringstream parts(values["units"]);
+        std::string part;
+        std::size_t index = 0;
+        while (std::getline(parts, part, ',')) {
+            if (index > 0 && !part.empty() && part[0] == ' ')
+                part.erase(0, 1);
+            std::size_t space = part.find(' ');
+            if (index >= quantities.size() || space == std::string::npos ||
+                part.substr(0, space) != quantities[index].first)
+                fail("unit line '" + values["units"] + "' is not of the form '" + units_text + "'");
+            try {
+                scale[quantities[index].first] = parse_quantity("1" + part.substr(space + 1), quantities[index].second);
+            } catch (const UnitError& error) {
+                fail("unit line '" + values["units"] + "': " + error.what());
+            }
+            ++index;
+        }
+        if (index != quantities.size())
+            fail("unit line '" + values["units"] + "' is not of the form '" + units_text + "'");
+    }
     header.generator = values["generator"];
     header.cell = values["cell"];
     header.netlist_sha256 = values["netlist sha256"];
@@ -718,6 +742,15 @@ Table read_csv(const std::filesystem::path& path)
         row.gate_state = fields[14];
         if (!split_states(fields[15], row.gate_missing))
             fail("garbled missing states in '" + line + "'");
+        row.load_ff *= scale["load"];
+        row.q_fc *= scale["q"];
+        row.tau_alpha_ps *= scale["tau"];
+        row.tau_beta_ps *= scale["tau"];
+        row.t1_ps *= scale["t"];
+        row.t2_ps *= scale["t"];
+        row.pw_ps *= scale["t"];
+        row.qcrit_fc *= scale["qcrit"];
+        row.gate_qcrit_fc *= scale["qcrit"];
         row.mode = fields[16];
         if (fields[17] != extrapolated)
             fail("extrapolated column does not match the header in '" + line + "'");

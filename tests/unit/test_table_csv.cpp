@@ -224,8 +224,33 @@ TEST_F(TableCsv, MissingUnitLineThrows)
     EXPECT_THROW(
         read_csv(edited("u1.seu.csv", "# units: load fF, q fC, tau ps, t ps, qcrit fC\n", "")),
         TableError);
-    EXPECT_THROW(read_csv(edited("u2.seu.csv", "q fC", "q pC")), TableError);
+    EXPECT_THROW(read_csv(edited("u2.seu.csv", "q fC", "q fF")), TableError);
     EXPECT_THROW(read_csv(edited("u3.seu.csv", "# vdd: 1.8 V", "# vdd: 1.8")), TableError);
+    EXPECT_THROW(read_csv(edited("u4.seu.csv", "q fC", "q")), TableError);
+    EXPECT_THROW(read_csv(edited("u5.seu.csv", ", qcrit fC", "")), TableError);
+    EXPECT_THROW(read_csv(edited("u6.seu.csv", "load fF, q fC", "q fC, load fF")), TableError);
+    EXPECT_THROW(read_csv(edited("u7.seu.csv", "t ps, qcrit fC", "t ps, qcrit fC, v V")), TableError);
+}
+
+TEST_F(TableCsv, FiguresAreReadThroughTheHeaderUnits)
+{
+    auto plain = read_csv(edited("s0.seu.csv", "# units: ", "# units: "));
+    auto scaled = read_csv(
+        edited("s1.seu.csv", "load fF, q fC, tau ps, t ps, qcrit fC", "load pF, q pC, tau ns, t ns, qcrit pC"));
+    ASSERT_EQ(plain.rows.size(), scaled.rows.size());
+    for (std::size_t i = 0; i < plain.rows.size(); ++i) {
+        const auto& x = plain.rows[i];
+        const auto& y = scaled.rows[i];
+        EXPECT_DOUBLE_EQ(y.load_ff, 1000 * x.load_ff);
+        EXPECT_DOUBLE_EQ(y.q_fc, 1000 * x.q_fc);
+        EXPECT_DOUBLE_EQ(y.tau_alpha_ps, 1000 * x.tau_alpha_ps);
+        EXPECT_DOUBLE_EQ(y.tau_beta_ps, 1000 * x.tau_beta_ps);
+        EXPECT_DOUBLE_EQ(y.gate_qcrit_fc, 1000 * x.gate_qcrit_fc);
+        if (!std::isnan(x.pw_ps))
+            EXPECT_DOUBLE_EQ(y.pw_ps, 1000 * x.pw_ps);
+        if (!std::isnan(x.qcrit_fc))
+            EXPECT_DOUBLE_EQ(y.qcrit_fc, 1000 * x.qcrit_fc);
+    }
 }
 
 TEST_F(TableCsv, GarbledHeaderThrows)
