@@ -7,8 +7,11 @@ BUILD      := build
 BIN        := $(BUILD)/cmake/zoset
 JOBS       ?= $(shell nproc)
 ZOSET      := $(BIN) --workers $(JOBS)
+CELL       := zs_inv_1
+SEED       := 1
+COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run focused check pending clean
+.PHONY: all build unit characterise tables sample run focused probe check pending clean
 
 all: build
 
@@ -42,6 +45,11 @@ focused:
 	cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
 	$(BUILD)/fault/zoset --workers $(JOBS) --build $(BUILD) playback --cells zs_inv_1 \
 	  --focused tests/cases/focused_zs_inv_1.csv --reference lib/seu/tt_025C/zs_inv_1.seu.csv --out-dir $(BUILD)/focused
+
+# Lookup against the model at random points of one cell's default table, a score and not a gate
+probe: CELLS = $(CELL)
+probe: tables
+	$(ZOSET) probe --table $(BUILD)/seu/tt_025C/$(CELL).seu.csv --count $(COUNT) --seed $(SEED)
 
 # Tests: unit tests, the sample afresh, then signoff on the committed views
 check: unit sample

@@ -7,6 +7,7 @@
 #include "playback/playback.hpp"
 #include "spice/runner.hpp"
 #include "table/modes.hpp"
+#include "table/probe.hpp"
 #include "table/table.hpp"
 
 #include <CLI/CLI.hpp>
@@ -151,6 +152,15 @@ int main(int argc, char** argv)
     playback_command->add_option("--seed", seed);
     playback_command->add_option("--focused", focused_points, "point list: check one cell against the committed table");
     playback_command->add_option("--reference", reference, "committed sample table, with --focused");
+
+    // probe
+    std::string probe_table;
+    int probe_count = 3000;
+    unsigned probe_seed = 1;
+    auto* probe_command = app.add_subcommand("probe", "lookup against the model at random points of a written SEU table");
+    probe_command->add_option("--table", probe_table)->required();
+    probe_command->add_option("--count", probe_count, "points drawn");
+    probe_command->add_option("--seed", probe_seed);
 
     CLI11_PARSE(app, argc, argv);
 
@@ -350,6 +360,18 @@ int main(int argc, char** argv)
             options.delta = qcrit_delta(fs::path(root) / config);
             options.seed = seed;
             return playback::run_bench(options, runner, std::cout);
+        }
+
+        if (*probe_command) {
+            table::ProbeOptions options;
+            options.table = probe_table;
+            options.char_dir = char_dir;
+            options.root = root;
+            options.count = probe_count;
+            options.seed = probe_seed;
+            options.workers = workers;
+            table::print(table::probe(options), std::cout);
+            return 0;
         }
     } catch (const std::exception& error) {
         std::cerr << "zoset: " << error.what() << "\n";
