@@ -25,6 +25,7 @@ Other tools used as installed on the machine: ngspice 45, the sky130A PDK under 
 | table | `zoset table` | device tables, `lib/seu/modes.csv` | `build/seu/CORNER_TEMP/CELL.seu.csv` |
 | estimate | `zoset estimate` | device tables | t1, t2, width, case and Qcrit at any point |
 | lookup | `zoset lookup` | one SEU table | interpolated width and Qcrit, or a refusal |
+| probe | `zoset probe` | one SEU table, its device tables and netlist | the lookup's worst width error against the model per case |
 | liberty | `zoset liberty` | `cells/spice/`, `decks/nldm_arcs.sp` | the Liberty file |
 | playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv` and `report.md` in signoff's run folder |
 
@@ -50,7 +51,18 @@ The default table is written by the converged mode. Where its figures miss in th
 
 The threshold band covers charges from (1 - delta) to (1 + 10 delta) times the model's Qcrit where the model's peak is in Case 3 or 4. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now.
 
-The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid, with today's converged fit, the same program over ten seeds on `zs_inv_1` (some 12,000 glitching points) found no Case 3 or 4 point past its bound (the worst at 0.90 of it) and one Case 2 point 6.1% off, inside its 10%. The playback's lookup points sample this, so a rare miss between them is not excluded. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
+The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program that is not kept, and `zoset probe` (below) now measures the same thing on the default grid. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
+
+`zoset probe` compares a written table's lookup with the model itself. It draws points uniformly inside the grid (log in load and charge, linear in both time constants) with a fixed seed, evaluates the model in each state's table mode as the table writer does, and bins each point by the model's case. For each case it prints the points judged, the lookup's refusals by kind, and the worst width error with its point, in Cases 3 and 4 as a ratio of max(5% of the model width, 2 ps) and in Cases 1 and 2 in percent. It is a score, not a gate. `make probe SEED=N CELL=zs_inv_1` builds, characterises and writes the default table first. Over seeds 1 to 10 with 3,000 points each on `zs_inv_1` (commit 8981206), no point reached the specification's limits. The worst Case 1 and Case 2 errors of the lookup alone do lie above the stated bounds in `signoff/zoset.toml`, which the playback holds against ngspice, and the playback's few lookup points have not hit such a point yet.
+
+| model case | points | refused by lookup | judged | worst |
+|---|---|---|---|---|
+| Case 1 | 12,466 | 526 | 11,940 | 5.60% (seed 3) |
+| Case 2 | 98 | 54 | 44 | 4.02% (seed 5) |
+| Case 3 | 1,578 | 1,083 | 495 | 0.746 of bound (seed 9) |
+| Case 4 | 14,194 | 1,467 | 12,727 | 0.000 of bound |
+
+The other 1,664 points lie in the model's threshold band (1,322) or leave its stack table (342), and the lookup refused each of them. Most refusals are grid cells that reach into the threshold band, so two thirds of the Case 3 points get no width from the lookup and `zoset estimate` serves them. At every worst point with a nonzero error the lookup lies below the model. The playback's lookup points sample this, so a rare miss between them is not excluded.
 
 ## Results
 
@@ -84,7 +96,7 @@ Three planted faults, each a patch in `tests/faults/`, are caught by `make focus
 | pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` |
 | a charge in fC read as pC | `charge_in_pc.patch` |
 
-At a focused stimulus of `zs_inv_1` with 5 fF (A=1, 100 fC, 150/50 ps), a direct ngspice run without the tau_beta term peaks at 2.96 V against 1.99 V with it, so the two runs differ by far more than the width bound. Those two runs came from a short deck outside the repository, with the playback's strike source and the exp(-t/tau_beta) term switched by a parameter.
+At a focused stimulus of `zs_inv_1` with 5 fF (A=1, 100 fC, 150/50 ps), a direct ngspice run without the tau_beta term peaks at 2.88 V and is 287.8 ps wide, against 1.99 V and 203.4 ps with it, so the width moves by 8.3 times its bound. Both runs are made in one session by `decks/tau_beta_pair.sp`, which has the playback's strike source with the exp(-t/tau_beta) term switched by a parameter. The unit test `SpiceTauBeta.DroppedTermMovesPeakAndWidthFarPastTheBound` runs it on a tt header at 25 C and 1.8 V, prints the figures above, and checks the run with the term against the playback's own deck at the same point. Without the term the strike current is already Q/(tau_alpha - tau_beta) at time zero, so the deck holds the source at zero in the operating point and the node starts at its held level.
 
 ## Layout
 
