@@ -8,6 +8,7 @@
 #include "playback/playback.hpp"
 #include "spice/runner.hpp"
 #include "table/modes.hpp"
+#include "table/probe.hpp"
 #include "table/table.hpp"
 
 #include <CLI/CLI.hpp>
@@ -187,6 +188,15 @@ int main(int argc, char** argv)
     calibrate_command->add_option("--runs", calibration_runs, "playback folders, one per seed")->required();
     calibrate_command->add_option("--report", calibration_report, "report to write");
     calibrate_command->add_option("--config", config, "signoff configuration that receives the stated figures");
+
+    // probe
+    std::string probe_table;
+    int probe_count = 3000;
+    unsigned probe_seed = 1;
+    auto* probe_command = app.add_subcommand("probe", "lookup against the model at random points of a written SEU table");
+    probe_command->add_option("--table", probe_table)->required();
+    probe_command->add_option("--count", probe_count, "points drawn");
+    probe_command->add_option("--seed", probe_seed);
 
     CLI11_PARSE(app, argc, argv);
 
@@ -448,6 +458,18 @@ int main(int argc, char** argv)
                 options.pending = fs::path(root) / pending_list;
             }
             return playback::run_bench(options, runner, std::cout);
+        }
+
+        if (*probe_command) {
+            table::ProbeOptions options;
+            options.table = probe_table;
+            options.char_dir = char_dir;
+            options.root = root;
+            options.count = probe_count;
+            options.seed = probe_seed;
+            options.workers = workers;
+            table::print(table::probe(options), std::cout);
+            return 0;
         }
     } catch (const std::exception& error) {
         std::cerr << "zoset: " << error.what() << "\n";
