@@ -79,10 +79,10 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
         try {
             double qc = model::qcrit(node, wanted.tau_alpha_ps, wanted.tau_beta_ps, run.modes[state]);
             model_qcrit = qc;
-            auto estimate = model::estimate(node, strike, run.modes[state]);
             if (std::abs(qc - row->qcrit_fc) > std::max(0.01 * row->qcrit_fc, 0.05))
                 failures.push_back(name + ": Qcrit now " + fixed(qc, 2) + " fC, committed " +
                                    fixed(row->qcrit_fc, 2) + " fC");
+            auto estimate = model::estimate(node, strike, run.modes[state]);
             if (row->kase != "threshold" && std::abs(estimate.pw_ps - row->pw_ps) > std::max(0.01 * row->pw_ps, 0.5))
                 failures.push_back(name + ": width now " + fixed(estimate.pw_ps, 2) + " ps, committed " +
                                    fixed(row->pw_ps, 2) + " ps");
