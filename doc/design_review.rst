@@ -3,8 +3,11 @@ Design review findings
 
 The first review of the architecture found the ten cases below, and a second
 reading of the plan against the specification added four more (rows 11 to 14).
-Each row names the test or run that covers it here, or the part of the work that
-will cover it where that part is not built yet.
+A review of the built inverters at points the project never saw added rows 15
+to 22, and the second round of the plan review in the architecture's own design
+review (its findings 11 to 17) gives rows 23 to 29. Each row names the test or
+run that covers it here, or the part of the work that will cover it where that
+part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +123,143 @@ will cover it where that part is not built yet.
        Its worst width error is stated in the reports, and it stands on the
        pending list only while the measured Qcrit error misses delta.
      - The ``qcrit_delta`` row of ``signoff/zoset.toml``.
+   * - 15
+     - ``zs_inv_1``, 5 fF, 150/50 ps: A=1 flips at 77.30 fC and A=0 at
+       44.17 fC, and no output named 44.17 fC (A=0) as the gate's Qcrit.
+     - serious
+     - Every table row holds the gate's Qcrit at its load and pulse shape
+       with the state that sets it, ``zoset estimate`` and ``zoset lookup``
+       print it, and the playback compares the model's least state with the
+       least of the ngspice bisections, both named, in ``qcrit_ratio``.
+     - ``TableBuild.GateQcritIsTheLeastOfTheStates``,
+       ``TableLookup.GateQcritOffTheGridInEachAxis``,
+       ``PlaybackJudge.GateQcritTakesTheLeastStateOnEachSide``, and the gate
+       table of the playback report.
+   * - 16
+     - 10 of 18 lookups of ``zs_inv_1`` were refused and skipped, so a
+       lookup that refused everything would still pass.
+     - serious
+     - Lookup charges are drawn only inside grid cells wholly on one side of
+       the band, on shapes shared by the cell's states. Counts are kept per
+       cell and state, each case that exists needs 5 judged points, the
+       lookups 5 of their own, and refused and dropped points are counted
+       and named. The bench fails on a short count.
+     - ``PlaybackFigures.EachCountOneShortFails``,
+       ``PlaybackFigures.CountsAtTheirMinimumPass``,
+       ``PlaybackDraw.LookupChargesLieInsideOneSidedIntervals``, and the
+       count table of the playback report.
+   * - 17
+     - Case 3 and Case 4 were reported as one figure, and 55 of 80 points
+       behind it were Case 4 points at zero width.
+     - minor
+     - Case 3 and Case 4 are printed apart beside the locked figure, and a
+       Case 3 point counts only with a nonzero direct width.
+     - ``PlaybackJudge.CaseThreeWithoutDirectWidthIsNotCounted``.
+   * - 18
+     - delta and the Case 1 and Case 2 bounds were set from the seed-1
+       playback that judges them.
+     - serious
+     - ``make calibrate`` plays back five seeds that CI never uses with more
+       shapes per cell, states each figure as the worst plus the spread of
+       the per-seed worst values, and writes it into
+       ``signoff/zoset.toml``. The Qcrit accuracy is held as a ratio of
+       max(delta Qcrit, 1 fC).
+     - ``PlaybackStatement`` and ``PlaybackCalibrate`` tests, and
+       ``doc/calibration.md``.
+   * - 19
+     - ``zs_inv_1`` A=1, 23.957 fF, 110.73 fC, 40.22/22.80 ps: the lookup is
+       5.7% off in Case 1. ``zs_inv_2`` A=1, 6 fF, 150 fC, 150/50 ps lies in
+       the band, with the estimate 33.53 ps against 40.65 ps in ngspice.
+     - serious
+     - Both are kept in ``tests/cases/kept_points.csv`` and played back on
+       every run, apart from the drawn points. A kept case that misses its
+       stated figure must stand in ``signoff/pending`` as ``kept:NAME``, and
+       one that meets it must leave.
+     - ``PlaybackJudge.KeptMissNotPendingIsAProblem``,
+       ``PlaybackJudge.KeptCaseMeetingItsFigureMustLeavePending``, and the
+       kept-case table of the playback report.
+   * - 20
+     - The ``charge_in_pc`` fault was caught only because 150 fC read as
+       150 pC matched no row of the committed table.
+     - serious
+     - SEU tables are read through the units of their header, so the
+       committed rows and the point list are read alike. The focused check
+       then compares the committed widths with direct runs at the charge it
+       read, and the committed Qcrit with an ngspice bisection started from
+       the model's own Qcrit.
+     - ``TableCsv.FiguresAreReadThroughTheHeaderUnits`` and the
+       ``charge_in_pc`` fault entry.
+   * - 21
+     - Two mutants survived: the report's histogram reading each bin one row
+       off, and the charges just past the band moved from (1 + 10 delta) to
+       (2 + 10 delta) times Qcrit.
+     - minor
+     - Both are functions with tests of their own.
+     - ``PlaybackFigures.EdgeValuesFallInTheLowerBin``,
+       ``PlaybackDraw.PastBandChargesAtTwoPercent`` and
+       ``PlaybackDraw.PastBandChargesAtTheFloor``.
+   * - 22
+     - The grid figures came from a program that the repository does not
+       keep, and the tau_beta pair from a deck outside it.
+     - minor
+     - ``zoset probe`` (``make probe``) scores lookup against the model for a
+       seed, and ``decks/tau_beta_pair.sp`` runs both strikes in one session.
+     - ``TableProbe`` tests and
+       ``SpiceTauBeta.DroppedTermMovesPeakAndWidthFarPastTheBound``.
+   * - 23
+     - One cell per kind at three corners and three temperatures, with a
+       bisection of its own for every off-grid point, needs 48 to 76 minutes
+       of playback on two cores.
+     - critical
+     - Charges of a state share a few shapes, one bisection serves each, and
+       it starts within 10% of the model's Qcrit.
+     - ``PlaybackDirect.BisectionStartsWithinTenPercentOfTheModel``. The
+       per-corner measurement comes with the corners, which are on the
+       pending list.
+   * - 24
+     - ``zs_inv_1``, 1 fF, 10/10 ps: Qcrit near 10 fC, where a 0.6 fC error
+       meets the specification but fails a row held in percent.
+     - serious
+     - The stated accuracy takes the form max(delta Qcrit, 1 fC), and the
+       band runs from Qcrit - e to Qcrit + 10e with that e.
+     - ``ModelCases.ThresholdBandWithTheFloor`` and
+       ``PlaybackFigures.QcritDeltaRatioFollowsTheOneFemtocoulombFloor``.
+   * - 25
+     - ``zs_nand3_1`` with one state in node mode: the gate's Qcrit would be
+       incomplete in every row, and a second table file would collide.
+     - serious
+     - One table per cell, corner and temperature with the mode on every
+       row, and the gate's minimum over every state that a judged mode
+       serves.
+     - ``TableBuild.EveryRowFitsItsSideOfTheBand`` (one state in node mode,
+       every row with a complete gate figure). The NAND3 cells are on the
+       pending list.
+   * - 26
+     - A landing that changes nothing in accuracy draws a new worst point
+       above the calibration's worst with chance N/(N + M).
+     - serious
+     - Each stated figure is the calibration's worst plus the spread of the
+       per-seed worst values, restated only through ``make calibrate``.
+     - ``PlaybackStatement.WorstPlusSpreadRoundedUpToHalfAPercent`` and
+       ``doc/calibration.md``.
+   * - 27
+     - A state whose opposing |VT| is 0.58 V has a Case 2 window of about
+       0.5 fC, which drawn points hit once in a thousand.
+     - serious
+     - Case 2 points are placed by an ngspice bisection of the charge aimed
+       at the window, on every shape, and only they count for Case 2.
+     - The Case 2 column of the playback's count table.
+   * - 28
+     - Shards on a shared disk with a lock on the whole build folder wait on
+       each other.
+     - minor
+     - The lock covers the run folders only, and the cache is written by
+       content hash through a temporary name.
+     - Not built yet: the lock is part of the inputs-and-outputs work on the
+       pending list.
+   * - 29
+     - The NAND3 length fault in a copy: the NAND3 tables are refused as
+       stale, which signoff counts as a crash.
+     - minor
+     - The fault is caught by signoff's arcs on the committed Liberty.
+     - The NAND3 cells and their fault are on the pending list.
