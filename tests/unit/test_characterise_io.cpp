@@ -1,12 +1,11 @@
 #include "characterise/characterise.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
 #include <filesystem>
 #include <fstream>
 #include <string>
-
-#include <unistd.h>
 
 using namespace zoset;
 namespace fs = std::filesystem;
@@ -42,13 +41,6 @@ model::CellData sample()
 
 class CharacteriseIo : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        dir = fs::temp_directory_path() / ("zoset_char_io_" + std::to_string(getpid()));
-        fs::create_directories(dir);
-    }
-    void TearDown() override { fs::remove_all(dir); }
-
     // The sample file with one text substitution
     fs::path edited(const std::string& from, const std::string& to)
     {
@@ -63,7 +55,7 @@ protected:
         return path;
     }
 
-    fs::path dir;
+    ScratchFolder dir{"zoset_char_io"};
 };
 
 }  // namespace

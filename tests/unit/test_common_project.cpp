@@ -1,5 +1,6 @@
 #include "common/project.hpp"
 #include "common/units.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
@@ -8,8 +9,6 @@
 #include <stdexcept>
 #include <string>
 
-#include <unistd.h>
-
 namespace fs = std::filesystem;
 using namespace zoset;
 
@@ -17,13 +16,6 @@ namespace {
 
 class CommonProject : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        dir = fs::temp_directory_path() / ("zoset_common_project_" + std::to_string(getpid()));
-        fs::create_directories(dir);
-    }
-    void TearDown() override { fs::remove_all(dir); }
-
     fs::path write(const std::string& text)
     {
         fs::path path = dir / "signoff.toml";
@@ -42,7 +34,7 @@ protected:
                      "[[spec]]\nname = \"pw_case1_stated\"\nmax = 3.5\nunit = \"%\"\n");
     }
 
-    fs::path dir;
+    ScratchFolder dir{"zoset_common_project"};
 };
 
 TEST_F(CommonProject, MissingConfigThrows)

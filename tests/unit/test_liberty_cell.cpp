@@ -1,5 +1,6 @@
 #include "liberty/cell_views.hpp"
 #include "liberty/nldm_grid.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
@@ -13,9 +14,9 @@ namespace {
 
 const fs::path source_dir = ZOSET_SOURCE_DIR;
 
-fs::path write_file(const std::string& name, const std::string& text)
+fs::path write_file(const ScratchFolder& folder, const std::string& name, const std::string& text)
 {
-    fs::path path = fs::temp_directory_path() / ("zoset_test_liberty_cell_" + name);
+    fs::path path = folder / name;
     std::ofstream(path) << text;
     return path;
 }
@@ -31,56 +32,61 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 TEST(LibertyCell, ReadsPortsAndDeviceArea)
 {
+    ScratchFolder folder("zoset_liberty_cell");
     CellNetlist netlist = read_netlist(source_dir / "cells/spice/zs_inv_1.sp", "zs_inv_1");
     EXPECT_EQ(netlist.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
     EXPECT_EQ(netlist.inputs, (std::vector<std::string>{"A"}));
     EXPECT_EQ(netlist.output, "Y");
     EXPECT_NEAR(netlist.device_area_um2, 0.65 * 0.15 + 2 * 0.1885 + 1.0 * 0.15 + 2 * 0.29, 1e-12);
 
-    CellNetlist doubled = read_netlist(write_file("two.sp", two_devices), "zs_test");
+    CellNetlist doubled = read_netlist(write_file(folder, "two.sp", two_devices), "zs_test");
     EXPECT_NEAR(doubled.device_area_um2, 2 * netlist.device_area_um2, 1e-12);
 }
 
 TEST(LibertyCell, DeviceWithoutDiffusionOrWithAGarbledValueFails)
 {
+    ScratchFolder folder("zoset_liberty_cell");
     std::string text = two_devices;
     std::string no_ad = text;
     no_ad.replace(no_ad.find("ad=0.29 "), 8, "");
-    EXPECT_THROW(read_netlist(write_file("no_ad.sp", no_ad), "zs_test"), LibertyError);
+    EXPECT_THROW(read_netlist(write_file(folder, "no_ad.sp", no_ad), "zs_test"), LibertyError);
 
     std::string garbled = text;
     garbled.replace(garbled.find("w=0.65"), 6, "w=0.6.5");
-    EXPECT_THROW(read_netlist(write_file("garbled.sp", garbled), "zs_test"), LibertyError);
+    EXPECT_THROW(read_netlist(write_file(folder, "garbled.sp", garbled), "zs_test"), LibertyError);
 }
 
 TEST(LibertyCell, MissingFileCellOrPortOrderFails)
 {
-    EXPECT_THROW(read_netlist(fs::temp_directory_path() / "zoset_no_such_cell.sp", "zs_test"), LibertyError);
-    EXPECT_THROW(read_netlist(write_file("two.sp", two_devices), "zs_other"), LibertyError);
+    ScratchFolder folder("zoset_liberty_cell");
+    EXPECT_THROW(read_netlist(folder / "no_such_cell.sp", "zs_test"), LibertyError);
+    EXPECT_THROW(read_netlist(write_file(folder, "two.sp", two_devices), "zs_other"), LibertyError);
 
     std::string swapped = two_devices;
     swapped.replace(swapped.find("VPB VPWR Y"), 10, "VPWR VPB Y");
-    EXPECT_THROW(read_netlist(write_file("swapped.sp", swapped), "zs_test"), LibertyError);
+    EXPECT_THROW(read_netlist(write_file(folder, "swapped.sp", swapped), "zs_test"), LibertyError);
 
     std::string unclosed = two_devices;
     unclosed.resize(unclosed.find(".ends"));
-    EXPECT_THROW(read_netlist(write_file("unclosed.sp", unclosed), "zs_test"), LibertyError);
+    EXPECT_THROW(read_netlist(write_file(folder, "unclosed.sp", unclosed), "zs_test"), LibertyError);
 }
 
 TEST(LibertyCell, FunctionComesFromTheVerilogModel)
 {
+    ScratchFolder folder("zoset_liberty_cell");
     EXPECT_EQ(read_function(source_dir / "cells/verilog/zs_inv_4.v", "Y"), "(!A)");
-    EXPECT_EQ(read_function(write_file("aoi.v", "module m(input A1, A2, B1, output Y);\n"
-                                                "  assign Y = ~((A1 & A2) | B1);\nendmodule\n"),
+    EXPECT_EQ(read_function(write_file(folder, "aoi.v", "module m(input A1, A2, B1, output Y);\n"
+                                                        "  assign Y = ~((A1 & A2) | B1);\nendmodule\n"),
                             "Y"),
               "(!((A1&A2)|B1))");
 }
 
 TEST(LibertyCell, MissingOrUntranslatableVerilogFails)
 {
-    EXPECT_THROW(read_function(fs::temp_directory_path() / "zoset_no_such_cell.v", "Y"), LibertyError);
+    ScratchFolder folder("zoset_liberty_cell");
+    EXPECT_THROW(read_function(folder / "no_such_cell.v", "Y"), LibertyError);
     EXPECT_THROW(read_function(source_dir / "cells/verilog/zs_inv_4.v", "X"), LibertyError);
-    EXPECT_THROW(read_function(write_file("mux.v", "assign Y = S ? A1 : A0;\n"), "Y"), LibertyError);
+    EXPECT_THROW(read_function(write_file(folder, "mux.v", "assign Y = S ? A1 : A0;\n"), "Y"), LibertyError);
 }
 
 TEST(LibertyCell, EvaluatesFunctions)

@@ -1,5 +1,6 @@
 #include "liberty/kit_ranges.hpp"
 #include "liberty/nldm_grid.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
@@ -33,9 +34,9 @@ const char* fixture = R"(library ("nokit") {
 }
 )";
 
-fs::path write_fixture(const std::string& name, const std::string& text)
+fs::path write_fixture(const ScratchFolder& folder, const std::string& name, const std::string& text)
 {
-    fs::path path = fs::temp_directory_path() / ("zoset_test_liberty_kit_" + name + ".lib");
+    fs::path path = folder / (name + ".lib");
     std::ofstream(path) << text;
     return path;
 }
@@ -50,7 +51,8 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 
 TEST(LibertyKit, ReadsRangesOfTheNamedCell)
 {
-    KitRanges ranges = read_kit_ranges(write_fixture("good", fixture), "nokit__inv_1");
+    ScratchFolder folder("zoset_liberty_kit");
+    KitRanges ranges = read_kit_ranges(write_fixture(folder, "good", fixture), "nokit__inv_1");
     EXPECT_DOUBLE_EQ(ranges.transition_min_ps, 10);
     EXPECT_DOUBLE_EQ(ranges.transition_max_ps, 1500);
     EXPECT_DOUBLE_EQ(ranges.load_min_ff, 0.5);
@@ -59,26 +61,28 @@ TEST(LibertyKit, ReadsRangesOfTheNamedCell)
 
 TEST(LibertyKit, MissingFileOrCellFails)
 {
-    EXPECT_THROW(read_kit_ranges(fs::temp_directory_path() / "zoset_no_such_kit.lib", "nokit__inv_1"),
-                 LibertyError);
-    EXPECT_THROW(read_kit_ranges(write_fixture("good", fixture), "nokit__inv_2"), LibertyError);
+    ScratchFolder folder("zoset_liberty_kit");
+    EXPECT_THROW(read_kit_ranges(folder / "no_such_kit.lib", "nokit__inv_1"), LibertyError);
+    EXPECT_THROW(read_kit_ranges(write_fixture(folder, "good", fixture), "nokit__inv_2"), LibertyError);
     // inv_10 has no timing table; a name that only starts like it must not be taken for it
-    EXPECT_THROW(read_kit_ranges(write_fixture("good", fixture), "nokit__inv_10"), LibertyError);
+    EXPECT_THROW(read_kit_ranges(write_fixture(folder, "good", fixture), "nokit__inv_10"), LibertyError);
 }
 
 TEST(LibertyKit, GarbledOrMissingKeyFails)
 {
-    EXPECT_THROW(read_kit_ranges(write_fixture("number", replaced(fixture, "0.18;", "0.1x8;")), "nokit__inv_1"),
-                 LibertyError);
-    EXPECT_THROW(read_kit_ranges(write_fixture("index", replaced(fixture, "0.01, 0.05", "0.01; 0.05")),
+    ScratchFolder folder("zoset_liberty_kit");
+    EXPECT_THROW(read_kit_ranges(write_fixture(folder, "number", replaced(fixture, "0.18;", "0.1x8;")),
                                  "nokit__inv_1"),
                  LibertyError);
-    EXPECT_THROW(read_kit_ranges(write_fixture("nocap", replaced(fixture, "max_capacitance : 0.18;", "")),
+    EXPECT_THROW(read_kit_ranges(write_fixture(folder, "index", replaced(fixture, "0.01, 0.05", "0.01; 0.05")),
+                                 "nokit__inv_1"),
+                 LibertyError);
+    EXPECT_THROW(read_kit_ranges(write_fixture(folder, "nocap", replaced(fixture, "max_capacitance : 0.18;", "")),
                                  "nokit__inv_1"),
                  LibertyError);
     std::string cut = fixture;
     cut.resize(cut.find("values"));
-    EXPECT_THROW(read_kit_ranges(write_fixture("cut", cut), "nokit__inv_1"), LibertyError);
+    EXPECT_THROW(read_kit_ranges(write_fixture(folder, "cut", cut), "nokit__inv_1"), LibertyError);
 }
 
 TEST(LibertyKit, NamesFollowTheKit)

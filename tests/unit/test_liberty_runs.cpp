@@ -1,5 +1,6 @@
 #include "liberty/kit_ranges.hpp"
 #include "liberty/nldm_runs.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
@@ -109,8 +110,8 @@ TEST(LibertyRuns, OutputThatNeverSwitchesFailsTheRun)
     deck.netlists = {inputs.netlist};
     deck.models = zoset::spice::model_key("sky130", "tt");
 
-    fs::path build = fs::temp_directory_path() / "zoset_test_liberty_runs";
-    zoset::spice::Runner runner(build, 1, false);
+    ScratchFolder build("zoset_liberty_runs");
+    zoset::spice::Runner runner(build.path(), 1, false);
     try {
         runner.run(deck);
         FAIL() << "a run whose measures fail passed";

@@ -1,5 +1,6 @@
 // Liberty pin capacitance and leakage against the characterisation session
 #include "characterise/characterise.hpp"
+#include "scratch.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -9,7 +10,6 @@
 #include <fstream>
 #include <regex>
 #include <sstream>
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 using namespace zoset;
@@ -53,9 +53,8 @@ double pin_capacitance_pf(const std::string& block, const std::string& pin)
 
 TEST(LibertySecondRun, PinCapacitanceAndLeakageOfTheInverter)
 {
-    fs::path dir = fs::temp_directory_path() / ("zoset_second_run_" + std::to_string(getpid()));
-    fs::remove_all(dir);
-    spice::Runner runner(dir, 1, false);
+    ScratchFolder dir("zoset_second_run");
+    spice::Runner runner(dir.path(), 1, false);
     characterise::Options options;
     options.root = ZOSET_SOURCE_DIR;
     options.cells = {"zs_inv_1"};
@@ -81,7 +80,6 @@ TEST(LibertySecondRun, PinCapacitanceAndLeakageOfTheInverter)
 
     // The sense of the when conditions: the state with the weaker off device leaks more
     EXPECT_GT(leakage_nw(block, "A"), leakage_nw(block, "!A"));
-    fs::remove_all(dir);
 }
 
 TEST(LibertySecondRun, MissingGroupsFail)

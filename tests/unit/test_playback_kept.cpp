@@ -1,14 +1,13 @@
 #include "common/units.hpp"
 #include "playback/lists.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <stdexcept>
 #include <string>
-#include <vector>
 
 namespace fs = std::filesystem;
 using namespace zoset::playback;
@@ -19,20 +18,6 @@ const std::string columns = "name,cell,source,load,q,tau_alpha,tau_beta,state\n"
 
 class PlaybackKept : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        std::string pattern = (fs::temp_directory_path() / "zoset_kept_XXXXXX").string();
-        std::vector<char> name(pattern.begin(), pattern.end());
-        name.push_back('\0');
-        ASSERT_NE(mkdtemp(name.data()), nullptr);
-        dir = name.data();
-    }
-    void TearDown() override
-    {
-        if (!dir.empty())
-            fs::remove_all(dir);
-    }
-
     fs::path write(const std::string& text)
     {
         fs::path path = dir / "kept.csv";
@@ -40,7 +25,7 @@ protected:
         return path;
     }
 
-    fs::path dir;
+    ScratchFolder dir{"zoset_kept"};
 };
 
 TEST_F(PlaybackKept, GoodListIsRead)

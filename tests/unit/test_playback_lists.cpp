@@ -1,5 +1,6 @@
 #include "common/units.hpp"
 #include "playback/lists.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
@@ -7,8 +8,6 @@
 #include <fstream>
 #include <stdexcept>
 #include <string>
-
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 using namespace zoset::playback;
@@ -19,13 +18,6 @@ const std::string columns = "state,load,q,tau_alpha,tau_beta\n";
 
 class PlaybackLists : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        dir = fs::temp_directory_path() / ("zoset_playback_lists_" + std::to_string(getpid()));
-        fs::create_directories(dir);
-    }
-    void TearDown() override { fs::remove_all(dir); }
-
     fs::path write(const std::string& text)
     {
         fs::path path = dir / "points.csv";
@@ -33,7 +25,7 @@ protected:
         return path;
     }
 
-    fs::path dir;
+    ScratchFolder dir{"zoset_playback_lists"};
 };
 
 TEST_F(PlaybackLists, MissingPointListThrows)

@@ -1,3 +1,4 @@
+#include "scratch.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -82,9 +83,7 @@ TEST(SpiceModels, CombinedLibraryAtCorner)
 TEST(SpiceRunner, SecondRunComesFromTheCacheAndANetlistChangeMissesIt)
 {
     namespace fs = std::filesystem;
-    fs::path dir = fs::temp_directory_path() / "zoset_runner_test";
-    fs::remove_all(dir);
-    fs::create_directories(dir);
+    ScratchFolder dir("zoset_runner_test");
     fs::path netlist = dir / "part.sp";
     std::ofstream(netlist) << "r1 a 0 1k\n";
 
@@ -96,7 +95,7 @@ TEST(SpiceRunner, SecondRunComesFromTheCacheAndANetlistChangeMissesIt)
     deck.netlists = {netlist};
     deck.models = "none";
 
-    Runner runner(dir, 1);
+    Runner runner(dir.path(), 1);
     Result first = runner.run(deck);
     ASSERT_EQ(first.records.size(), 1u);
     EXPECT_NEAR(first.records[0].number("i"), 1e-3, 1e-9);
@@ -107,17 +106,14 @@ TEST(SpiceRunner, SecondRunComesFromTheCacheAndANetlistChangeMissesIt)
     Result changed = runner.run(deck);
     EXPECT_FALSE(changed.from_cache);
     EXPECT_NEAR(changed.records[0].number("i"), 0.5e-3, 1e-9);
-    fs::remove_all(dir);
 }
 
 TEST(SpiceRunner, FailedRunWritesNothingToTheCache)
 {
     namespace fs = std::filesystem;
-    fs::path dir = fs::temp_directory_path() / "zoset_runner_fail";
-    fs::remove_all(dir);
+    ScratchFolder dir("zoset_runner_fail");
     Deck deck{"broken", "* broken\nx1 a 0 nosuchcell\n.control\nop\necho zs kind=end\n.endc\n.end\n", {}, "none"};
-    Runner runner(dir, 2);
+    Runner runner(dir.path(), 2);
     EXPECT_THROW(runner.run_all({deck, deck}), RunError);
     EXPECT_FALSE(fs::exists(dir / "cache") && !fs::is_empty(dir / "cache"));
-    fs::remove_all(dir);
 }

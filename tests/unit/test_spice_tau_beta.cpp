@@ -1,5 +1,6 @@
 #include "playback/figures.hpp"
 #include "playback/playback.hpp"
+#include "scratch.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -34,16 +35,7 @@ Glitch glitch_of(const spice::Record& record)
 // A fresh folder per test for the header and the run folders
 class SpiceTauBeta : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        std::string name = (fs::temp_directory_path() / "zoset_tau_beta_XXXXXX").string();
-        ASSERT_NE(mkdtemp(name.data()), nullptr);
-        folder = name;
-    }
-
-    void TearDown() override { fs::remove_all(folder); }
-
-    fs::path folder;
+    ScratchFolder folder{"zoset_tau_beta"};
 };
 
 TEST_F(SpiceTauBeta, DroppedTermMovesPeakAndWidthFarPastTheBound)
@@ -82,7 +74,7 @@ TEST_F(SpiceTauBeta, DroppedTermMovesPeakAndWidthFarPastTheBound)
                        spice::fill_template(spice::read_template(root, "strike_playback.sp"), playback_values),
                        {header, netlist}, "zoset header"};
 
-    spice::Runner runner(folder, 2, false);
+    spice::Runner runner(folder.path(), 2, false);
     auto results = runner.run_all({pair, direct});
     auto strikes = results[0].of_kind("strike");
     ASSERT_EQ(strikes.size(), 2u);

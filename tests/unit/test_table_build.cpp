@@ -1,10 +1,10 @@
+#include "scratch.hpp"
 #include "table/table.hpp"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <tuple>
@@ -281,12 +281,10 @@ TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
         EXPECT_GT(row.gate_qcrit_fc, complete["A=1"].at(point_of(row)));
     }
 
-    char folder[] = "/tmp/zoset_test_build_XXXXXX";
-    ASSERT_NE(mkdtemp(folder), nullptr);
-    auto path = std::filesystem::path(folder) / "zs_inv_1.seu.csv";
+    ScratchFolder folder("zoset_test_build");
+    auto path = folder / "zs_inv_1.seu.csv";
     write_csv(path, table);
     Table read = read_csv(path);
-    std::filesystem::remove_all(folder);
     ASSERT_EQ(read.rows.size(), table.rows.size());
     EXPECT_EQ(read.rows.front().gate_missing, std::vector<std::string>{"A=1"});
 }

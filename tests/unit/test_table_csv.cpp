@@ -1,3 +1,4 @@
+#include "scratch.hpp"
 #include "table/table.hpp"
 
 #include <gtest/gtest.h>
@@ -6,8 +7,6 @@
 #include <fstream>
 #include <limits>
 #include <sstream>
-
-#include <unistd.h>
 
 using namespace zoset::table;
 
@@ -122,18 +121,9 @@ void expect_same(const Table& a, const Table& b)
 
 }  // namespace
 
-// One folder per test process, so concurrent runs never share a file
+// A fresh folder per test
 class TableCsv : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        folder = std::filesystem::temp_directory_path() /
-                 ("zoset_test_table_" + std::to_string(getpid()));
-        std::filesystem::create_directories(folder);
-    }
-
-    void TearDown() override { std::filesystem::remove_all(folder); }
-
     std::filesystem::path scratch(const std::string& name) const { return folder / name; }
 
     // The written sample with one piece of text replaced or removed
@@ -168,7 +158,7 @@ protected:
         return path;
     }
 
-    std::filesystem::path folder;
+    ScratchFolder folder{"zoset_test_table"};
 };
 
 TEST_F(TableCsv, WriteThenReadGivesTheSameTable)

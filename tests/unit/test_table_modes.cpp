@@ -1,4 +1,5 @@
 #include "table/modes.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
@@ -6,8 +7,6 @@
 #include <fstream>
 #include <stdexcept>
 #include <string>
-
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 using namespace zoset;
@@ -18,13 +17,6 @@ const std::string columns = "# served states\ncorner,cell,state,mode,reason\n";
 
 class TableModes : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        dir = fs::temp_directory_path() / ("zoset_table_modes_" + std::to_string(getpid()));
-        fs::create_directories(dir);
-    }
-    void TearDown() override { fs::remove_all(dir); }
-
     fs::path write(const std::string& text)
     {
         fs::path path = dir / "modes.csv";
@@ -33,7 +25,7 @@ protected:
     }
 
     std::set<std::string> left_out;
-    fs::path dir;
+    ScratchFolder dir{"zoset_table_modes"};
 };
 
 TEST_F(TableModes, MissingFileThrows)

@@ -1,13 +1,13 @@
 #include "table/probe.hpp"
 
 #include "characterise/characterise.hpp"
+#include "scratch.hpp"
 #include "spice/runner.hpp"
 #include "table/table.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -62,9 +62,6 @@ class TableProbe : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        std::string name = (fs::temp_directory_path() / "zoset_probe_XXXXXX").string();
-        ASSERT_NE(mkdtemp(name.data()), nullptr);
-        folder = name;
         fs::create_directories(folder / "cells" / "spice");
         std::ofstream(netlist(), std::ios::binary) << netlist_text;
 
@@ -77,8 +74,6 @@ protected:
         write_csv(table_file(), written);
     }
 
-    void TearDown() override { fs::remove_all(folder); }
-
     fs::path netlist() const { return folder / "cells" / "spice" / "zs_inv_1.sp"; }
     fs::path char_dir() const { return folder / "char"; }
     fs::path table_file() const { return folder / "zs_inv_1.seu.csv"; }
@@ -88,7 +83,7 @@ protected:
         ProbeOptions probe_options;
         probe_options.table = table_file();
         probe_options.char_dir = char_dir();
-        probe_options.root = folder;
+        probe_options.root = folder.path();
         probe_options.count = count;
         probe_options.seed = seed;
         return probe_options;
@@ -104,7 +99,7 @@ protected:
         std::ofstream(table_file(), std::ios::binary) << text;
     }
 
-    fs::path folder;
+    ScratchFolder folder{"zoset_probe"};
     model::CellData data;
     Table written;
 };
