@@ -1,11 +1,11 @@
 #include "common/project.hpp"
 #include "playback/bench.hpp"
 #include "playback/calibrate.hpp"
+#include "scratch.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
@@ -21,14 +21,6 @@ namespace {
 
 class PlaybackCalibrate : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        std::string pattern = (fs::temp_directory_path() / "zoset_calibrate_XXXXXX").string();
-        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
-        dir = pattern;
-    }
-    void TearDown() override { fs::remove_all(dir); }
-
     fs::path write(const fs::path& path, const std::string& text)
     {
         fs::create_directories(path.parent_path());
@@ -69,7 +61,8 @@ protected:
                      "[[rebuilt]]\ncommitted = \"a\"\n");
     }
 
-    fs::path dir;
+    ScratchFolder scratch{"zoset_calibrate"};
+    fs::path dir = scratch.path();
 };
 
 TEST(PlaybackStatement, WorstPlusSpreadRoundedUpToHalfAPercent)
