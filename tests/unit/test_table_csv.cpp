@@ -236,10 +236,12 @@ TEST_F(TableCsv, FiguresAreReadThroughTheHeaderUnits)
         EXPECT_DOUBLE_EQ(y.tau_alpha_ps, 1000 * x.tau_alpha_ps);
         EXPECT_DOUBLE_EQ(y.tau_beta_ps, 1000 * x.tau_beta_ps);
         EXPECT_DOUBLE_EQ(y.gate_qcrit_fc, 1000 * x.gate_qcrit_fc);
-        if (!std::isnan(x.pw_ps))
+        if (!std::isnan(x.pw_ps)) {
             EXPECT_DOUBLE_EQ(y.pw_ps, 1000 * x.pw_ps);
-        if (!std::isnan(x.qcrit_fc))
+        }
+        if (!std::isnan(x.qcrit_fc)) {
             EXPECT_DOUBLE_EQ(y.qcrit_fc, 1000 * x.qcrit_fc);
+        }
     }
 }
 
