@@ -44,7 +44,10 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
     if (point.spice_pw > 0 && !std::isnan(point.paper_pw)) {
         judged.paper_sum += width_error_percent(point.paper_pw, point.spice_pw);
         ++judged.paper_count;
+        judged.paper_flagged += point.paper_unconverged ? 1 : 0;
     }
+    if (!point.paper_failure.empty())
+        judged.paper_failures.push_back(name + ": " + point.paper_failure);
     if (!std::isnan(point.converged_pw) && !point.kept) {
         auto& entry = judged.converged[key];
         if (high)

@@ -84,6 +84,8 @@ struct Point {
     double model_pw = nan;         // the written or returned width (NaN in the band)
     double model_pw_unwritten = nan;  // the estimate's width where none is written
     double paper_pw = nan;
+    bool paper_unconverged = false;  // paper mode's one-step peak flag
+    std::string paper_failure;     // why paper mode gave no figure
     double converged_pw = nan;     // the converged analytical mode, for the served-state list
     bool converged_band = false;
 
@@ -184,6 +186,8 @@ struct Judged {
     std::vector<std::string> misses, problems, refused, dropped;
     double paper_sum = 0;
     int paper_count = 0;
+    int paper_flagged = 0;                                       // glitching points with the flag set
+    std::vector<std::string> paper_failures;
     bool case2_anywhere = false;
 };
 

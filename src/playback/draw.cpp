@@ -96,7 +96,14 @@ namespace {
 void other_modes(Point& point, const model::Node& node, double delta)
 {
     model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
-    point.paper_pw = model::estimate(node, strike, model::Mode::Paper).pw_ps;
+    try {
+        auto paper = model::estimate(node, strike, model::Mode::Paper);
+        point.paper_pw = paper.pw_ps;
+        point.paper_unconverged = paper.peak_unconverged;
+    } catch (const model::ModelError& error) {
+        point.paper_pw = nan;
+        point.paper_failure = error.what();
+    }
     try {
         auto converged = model::estimate(node, strike, model::Mode::Converged);
         double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, model::Mode::Converged);

@@ -148,7 +148,9 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
            << fixed(judged.paper_count ? judged.paper_sum / judged.paper_count : nan, 2) << "% over "
            << judged.paper_count
            << " points (the paper reports 4% on its own 65 nm inverters and NAND2; this is a comparison, not a "
-              "pass mark).\n\n";
+              "pass mark). Of those points " << judged.paper_flagged
+           << " carry the flag of an unconverged one-step peak, and paper mode gave no figure at "
+           << judged.paper_failures.size() << " points of the run, listed below.\n\n";
     if (facts.cached)
         report << "The direct runs came from the cache, so their time is not given.\n\n";
     else
@@ -218,6 +220,7 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
             report << "- " << item << "\n";
     };
     list("Misses", judged.misses);
+    list("Points where paper mode gave no figure", judged.paper_failures);
     list(("Refused points (" + std::to_string(judged.refused.size()) + ")").c_str(), judged.refused);
     list(("Dropped points (" + std::to_string(judged.dropped.size()) + ")").c_str(), judged.dropped);
     list("Runs that could not be judged", judged.problems);
