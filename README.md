@@ -4,18 +4,20 @@ Zoset estimates, for each output of a small sky130 cell set, how wide the glitch
 
 The strike is the double-exponential current of the paper's equation 1, injected at the output. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
 
-This issue built the method on the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` and `zs_inv_8` at the tt corner (1.80 V, 25 C). The other cell kinds, corners, temperatures and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
+The cells built so far are the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` and `zs_inv_8` at the tt corner (1.80 V, 25 C). The other cell kinds, corners, temperatures and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make run` | The main job on the default (sky130, tt, 25 C): builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
-| `make check` | The tests: unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
+| `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
+| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
+
+Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by.
 
 The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the four inverters at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
-Other tools used as installed on the machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenSTA and Yosys (through signoff). Packages from Debian: CMake, g++, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys.
+Other tools used as installed on the machine are ngspice 45, the sky130A PDK under `$PDK_ROOT`, and OpenSTA and Yosys through signoff. Packages from Debian are CMake, g++, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys.
 
 ## Flow
 
@@ -26,11 +28,13 @@ Other tools used as installed on the machine: ngspice 45, the sky130A PDK under 
 | estimate | `zoset estimate` | device tables, `signoff/zoset.toml` | t1, t2, width, case, Qcrit, the gate's Qcrit and the band flag at any point |
 | lookup | `zoset lookup` | one SEU table | interpolated width, Qcrit and the gate's Qcrit, or a refusal |
 | liberty | `zoset liberty` | `cells/spice/`, `decks/nldm_arcs.sp` | the Liberty file |
-| playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv` and `report.md` in signoff's run folder |
+| playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv`, `figures.csv` and `report.md` in signoff's run folder |
+| calibrate | `zoset calibrate` | playback folders of the calibration seeds | `doc/calibration.md` and the stated figures in `signoff/zoset.toml` |
+| probe | `zoset probe` | one SEU table and its device tables | the lookup's worst width error against the model per case |
 
-Every stage talks through files. ngspice runs go through one runner: deck templates in `decks/` are filled, each run gets one worker's folder (`build/run/wNN/`) and one thread, and only the `zs kind=... key=value` lines that a deck prints are read. A failed measure, a missing line or any ngspice error fails the run, and nothing is written. Results are cached under the SHA-256 of the filled deck, the content of every netlist it includes, the model library and section, and the ngspice version.
+Every stage talks through files. ngspice runs go through one runner. Deck templates in `decks/` are filled, each run gets one worker's folder (`build/run/wNN/`) and one thread, and only the `zs kind=... key=value` lines that a deck prints are read. A failed measure, a missing line or any ngspice error fails the run, and nothing is written. Results are cached under the SHA-256 of the filled deck, the content of every netlist it includes, the model library and section, and the ngspice version.
 
-Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`), and a number without one is refused.
+Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`), and a number without one is refused. An SEU table names its units in its header, and its figures are read through them.
 
 ## Cells
 
@@ -42,53 +46,51 @@ Ports are `A VGND VNB VPB VPWR Y`. The Verilog models carry the delay of the Lib
 
 ## Method
 
-The stack currents are DC sweeps of a forced output from -2.0 V to VDD + 2.0 V with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. Held at the rail it reads 0.74 V and 0.77 V for `zs_inv_1`, but at its turn-on it reads 0.48 V (output low) and 0.58 V (output high), so both polarities have a narrow Case 2 band.
+The stack currents are DC sweeps of a forced output from -2.0 V to VDD + 2.0 V with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. For `zs_inv_1` that is 0.48 V with the output low and 0.58 V with it high (0.74 V and 0.77 V when held at the rail), so both polarities have a narrow Case 2 band. Cases are named by what conducts, with the limits sorted per polarity.
 
-The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps, and stays inside the paper's structure with two refinements. The saturation region gets two line segments instead of one, with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) left the single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece, in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests. Cases are named by what conducts, with the limits sorted per polarity.
+The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with two refinements. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests.
 
-Paper mode takes one expansion step of equation 7 from the strike's peak, which on the saturation branch moves the peak C/K4 later (154 ps for `zs_inv_1` with 5 fF). There the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, because a maximum can never lie below another point of the same curve. For `zs_inv_1` A=1 with 5 fF and the paper's pulse shape this holds from 65 fC (-0.463 V, against 0.554 V in node mode) to 90 fC (0.860 V, against 1.471 V), so paper mode's "no glitch" from 77 to 90 fC is flagged. The test is only a lower bound, and at 95 fC the flag is clear while the peak is still 0.59 V below node mode's.
+Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` A=1 with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
-The default table is written by the converged mode. Where its figures miss in the playback, the state is served by node mode, named in the table's header and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. With the single saturation line the output-high states of `zs_inv_2`, `zs_inv_4` and `zs_inv_8` missed (up to 1.27 of the Case 3 bound in the playback of the CI run at commit d78864a) and were served so. With the two segments every state is within its bounds, the list is empty and every table is in converged mode.
+The default table is written by the converged mode, and every state of the four inverters is served by it. A state whose figures miss would be served by node mode, named on every row and in the table's header, and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`.
 
-The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) the stated Qcrit error. Below a Qcrit of 50 fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. There the width grows as the square root of Q - Qcrit, so no width is written, and the rows carry the case `threshold`, the Qcrit and the glitch flag. Case 1 and Case 2 points always get a width. delta is the worst Qcrit error of the playback rounded up to the next 0.5%, held by our own `qcrit_delta` row in `signoff/zoset.toml`. It stands at 2.0% now. `zoset estimate` prints `band 1` for a point inside the band.
+The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
-Every table row also holds the gate's Qcrit at its load and pulse shape (`gate_qcrit_fC`), the least over the states that the table serves, and the state that sets it (`gate_state`). Where a state is left out, `gate_missing` names it, and the figure is then only the least of the states served, never the gate's minimum. Refused rows keep these columns because they depend only on the load and the pulse shape. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode. Both print a line such as `gate qcrit 44.174 fC (A=0)`, with `incomplete (missing: A=0)` after it when the table leaves a state out.
+Every table row also holds the gate's Qcrit at its load and pulse shape (`gate_qcrit_fC`), the least over the states that the table serves, and the state that sets it (`gate_state`). Where a state is left out, `gate_missing` names it, and the figure is then only the least of the states served, never the gate's minimum. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode. Both print a line such as `gate qcrit 44.174 fC (A=0)`, followed by `incomplete (missing: A=0)` when a state is left out.
 
-The SEU grid is denser than the first plan's. With loads k times {1, 2, 5, 10, 20, 50} fF and eight time constants, the lookup's interpolation error reached 2.4 times its bound on `zs_inv_1`, mostly along the load axis. That figure came from a scratch program, not kept in the repository, which compared 3,000 lookups at random points with the model itself in the table's mode. On the denser grid, with today's converged fit, the same program over ten seeds on `zs_inv_1` (some 12,000 glitching points) found no Case 3 or 4 point past its bound (the worst at 0.90 of it) and one Case 2 point 6.1% off, inside its 10%. The playback's lookup points sample this, so a rare miss between them is not excluded. The grid now has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band.
+The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
+
+## Verification
+
+The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are unseen shapes for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Each input state runs in its own ngspice session.
+
+A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Refused and dropped points are counted and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own.
+
+The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them on points that the statement never saw.
+
+Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
+
+While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. The present layout draws other points for seed 1. Its runs were looked at while the bench was built, and no part of the model was changed after them. The calibration seeds were run once, after the last change to the model.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit ff14a27, held to two cores (the playback bench `seu_playback`, seed 1, inside `signoff run signoff/zoset.toml`), unless a sentence names another run. The bench's report lies in `build/signoff/zoset/spec/seu_playback/tt/` after such a run.
+The playback figures are those of one run of `.ci/run` on a clean clone of commit RUNCOMMIT, held to two cores (`taskset -c 0,1`), in bench `seu_playback` with seed 1. The stated figures come from `make calibrate` at commit CALCOMMIT, and the other rows name their own runs.
 
-| figure | value | points | limit |
-|---|---|---|---|
-| Cases 3 and 4 width error, outside the band (`pw_case34_ratio`) | 0.523 of bound | 311 | 1 |
-| Case 2 width error (`pw_case2_pct`) | 1.55% | 49 | 10% |
-| Case 1 width error (`pw_case1_pct`) | 3.05% | 322 | 10% |
-| Qcrit error against ngspice bisection (`qcrit_ratio`) | 0.368 of bound (1.84%) | 64 | 1 |
-| threshold band, worst width of the model where none is written | 19.51 of bound | 65 | reported only |
+RESULTS_TABLE
 
-The playback compares rows of the written tables, `zoset lookup` at points off the grid in every axis, and `zoset estimate` at unseen loads, charges and pulse shapes, each against one direct ngspice transient on signoff's header and netlists. Each (state, load, pulse shape) gets a Qcrit bisection in ngspice to 0.05 fC. Case 2 points are found by bisecting the charge in ngspice until the direct peak lies in the band. The report holds histograms per case and per input state, the misses by name, and the converged mode's figures for every state. Most of the worst points are lookups, so the interpolation between grid points, not the model, sets today's figures.
-
-The paper mode, in the same run, has a mean absolute width error of 30% over 546 points that glitch in ngspice, against the paper's own 4% on its 65 nm cells. It is a comparison, not a pass mark. Most of the gap is its Qcrit (90.7 fC against 76.9 fC in ngspice for `zs_inv_1` with 5 fF and the paper's pulse) and its cap of the peak at VDD + 0.6 V, because the clamp in sky130 is soft.
-
-One estimate takes 6 us in paper mode, 38 us in converged mode and 1.5 ms in node mode, after a stack fit of 28 us that a sweep makes once per input state (`zoset estimate --repeat 2000` on `zs_inv_1` A=1, 5 fF, the paper's stimulus, one core, commit ff14a27). One direct ngspice transient takes 0.22 s on average, model loads included (the single-core playback in `doc/budget.md`). The 10 us per point of the first budget is not met by the converged mode, and stands in `signoff/pending`.
-
-The Liberty passes signoff's `logic`, `liberty` and `arcs` checks in the same run (48 of 48 arc items). Its grids start at 7 by 7 over the kit's ranges and gained one refinement pass each, to 9 to 10 transitions by 11 to 12 loads, until our own between-point check held. The worst arc item is the between-point rise slew of `zs_inv_8`, 183.1 ps in the table against 187.5 ps in ngspice, 0.47 of its bound.
-
-The Liberty's pin capacitance and leakage, which signoff compares only within a factor of 1.35, are held by a unit test against a second simulation, the characterisation session of `zs_inv_1`: its CG (2.1425 fF) against the Liberty's 2.1426 fF within 5%, and the leakage with A high (0.508 nW from the off pull-up's swept current) against the Liberty's 0.504 nW within 10%, with the two `when` states in the right order.
+Most of the worst width points are lookups, so the interpolation between grid points, not the model, sets today's figures. The model's Qcrit lies above ngspice's at every shape of the run, so the bias is systematic. Paper mode is far from the paper's own 4% because of its Qcrit (90.7 fC against 76.9 fC in ngspice for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`) and its cap of the peak at VDD + 0.6 V.
 
 ## Faults
 
-Three planted faults, each a patch in `tests/faults/`, are caught by `make focused`, which builds its own binary and plays back seven rows of the committed sample table of `zs_inv_1` against the model and against direct runs.
+Three planted faults, each a patch in `tests/faults/`, are judged by `make focused`. It builds its own binary and plays back seven rows of the committed sample table of `zs_inv_1` against the model and against direct runs and ngspice bisections.
 
-| fault | patch |
-|---|---|
-| the strike loses its tau_beta term | `tau_beta_dropped.patch` |
-| pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` |
-| a charge in fC read as pC | `charge_in_pc.patch` |
+| fault | patch | what catches it |
+|---|---|---|
+| the strike loses its tau_beta term | `tau_beta_dropped.patch` | every committed Qcrit and width against the model, which now flips at 45.55 fC instead of 77.30 fC (A=1, 5 fF, 150/50 ps) |
+| pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` | the model, whose stack fit fails on every state because the swapped table has no knee where the fit looks for it |
+| a charge in fC read as pC | `charge_in_pc.patch` | the committed widths against direct runs at the charge as read (1391 ps in ngspice against 308.9 ps committed at 150 fC) and the committed Qcrit against the ngspice bisection (77,296 fC as read against 76.92 fC) |
 
-At a focused stimulus of `zs_inv_1` with 5 fF (A=1, 100 fC, 150/50 ps), a direct ngspice run without the tau_beta term peaks at 2.96 V against 1.99 V with it, so the two runs differ by far more than the width bound. Those two runs came from a short deck outside the repository, with the playback's strike source and the exp(-t/tau_beta) term switched by a parameter.
+The tau_beta fault is judged where it matters. `decks/tau_beta_pair.sp` runs both strikes on `zs_inv_1` with 5 fF, A=1, 100 fC and 150/50 ps in one session. Without the term the node peaks at 2.88 V and the glitch is 287.8 ps wide, against 1.99 V and 203.4 ps with it, so the width moves by 8.3 times its bound. The unit test `SpiceTauBeta.DroppedTermMovesPeakAndWidthFarPastTheBound` makes these runs on a tt header at 25 C and 1.8 V.
 
 ## Layout
 
@@ -97,5 +99,5 @@ At a focused stimulus of `zs_inv_1` with 5 fF (A=1, 100 fC, 150/50 ps), a direct
     cells/          netlists and Verilog
     lib/            the committed Liberty, the sample SEU table and the list of served states
     signoff/        zoset.toml, the locked zoset.limits.toml, pending
-    tests/          unit/ (GoogleTest), cases/ (our inputs), faults/ (planted faults)
-    doc/            design_review.rst, budget.md
+    tests/          unit/ (GoogleTest), cases/ (our inputs and kept cases), faults/ (planted faults)
+    doc/            design_review.rst, budget.md, calibration.md
