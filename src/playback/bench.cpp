@@ -131,6 +131,7 @@ void judge_kept(Judged& judged, const CellRun& run, const Point& point, const St
 Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& stated)
 {
     Judged judged;
+    std::map<std::string, std::pair<int, int>> case3_searches;   // searches, and those without a window
 
     for (auto& run : runs) {
         for (std::size_t s = 0; s < run.data.states.size(); ++s) {
@@ -145,21 +146,28 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
         for (auto& point : run.points) {
             std::string name = point_name(run, point);
             const std::string& kept_name = point.kept_name;
-            if (point.model_case == "refused") {
-                judged.refused.push_back(name + ": " + point.refusal);
-                if (point.kept)
-                    judged.problems.push_back("kept case " + kept_name + " was refused: " + point.refusal);
+            // a kept case that gets no figure is named with its reason and judged by nothing
+            if (point.model_case == "refused" || point.model_case == "dropped") {
+                (point.model_case == "refused" ? judged.refused : judged.dropped).push_back(name + ": " + point.refusal);
+                if (point.kept) {
+                    KeptResult result;
+                    result.name = kept_name;
+                    result.point = name;
+                    result.spice_case = point.model_case + ": " + point.refusal;
+                    judged.kept.push_back(result);
+                }
                 continue;
             }
-            if (point.model_case == "dropped") {
-                judged.dropped.push_back(name + ": " + point.refusal);
-                if (point.kept)
-                    judged.problems.push_back("kept case " + kept_name + " was dropped: " + point.refusal);
-                continue;
+            if (point.source == Source::Case3 && point.search == point.id) {
+                auto& search = case3_searches[run.cell + " " + run.data.states[point.state].state];
+                ++search.first;
+                search.second += point.refusal.empty() ? 0 : 1;
             }
             if (!point.ran) {
                 if (point.source == Source::Case2)
                     judged.dropped.push_back(name + ": the Case 2 search found no direct peak in the band");
+                else if (point.source == Source::Case3 && !point.refusal.empty())
+                    judged.dropped.push_back(name + ": " + point.refusal);
                 else
                     judged.problems.push_back("no direct run for " + name);
                 continue;
@@ -246,6 +254,13 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
         }
     }
 
+    // Case 3 is absent outside the band only where every search showed so and no point landed in it
+    for (auto& [key, counts] : judged.counts) {
+        auto search = case3_searches.find(key);
+        if (search != case3_searches.end() && search->second.first > 0 &&
+            search->second.second == search->second.first && counts.cases["case3"] == 0)
+            counts.case3_exists = false;
+    }
     for (const auto& [key, counts] : judged.counts)
         for (const auto& shortfall : count_shortfalls(key, counts))
             judged.problems.push_back(shortfall);

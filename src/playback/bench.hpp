@@ -26,6 +26,9 @@ constexpr int qcrit_steps = 40;
 constexpr double bracket_factor = 0.1;     // first bracket: the model's Qcrit within 10%
 constexpr int bracket_steps = 8;           // widenings of the bracket on each side
 constexpr int case2_steps = 40;
+constexpr int case3_steps = 30;            // bisection of the end of Case 3
+constexpr int case3_widenings = 6;         // doublings of the charge to pass the end of Case 3
+constexpr int case3_points = 3;            // placed inside the window per state and shape
 constexpr double step_ps = 0.5;
 
 // Deterministic uniform draw in [0, 1), the same on every libstdc++
@@ -37,7 +40,7 @@ struct Draw {
     std::size_t index(std::size_t count);
 };
 
-enum class Source { Table, Lookup, Estimate, Case2 };
+enum class Source { Table, Lookup, Estimate, Case2, Case3 };
 
 const char* source_name(Source source);
 
@@ -72,6 +75,7 @@ struct Point {
     int id = 0;
     std::size_t state = 0;
     int combo = -1;                // -1 for a kept case
+    int search = -1;               // first point of its Case 3 search, for placed Case 3 points
     bool kept = false;
     std::string kept_name;
     Source source = Source::Estimate;

@@ -147,7 +147,7 @@ std::string build_body(const CellRun& run, std::size_t only)
 
         // direct transients
         for (const auto& point : run.points) {
-            if (point.state != s || point.source == Source::Case2)
+            if (point.state != s || point.source == Source::Case2 || point.source == Source::Case3)
                 continue;
             std::string q = number(point.q_fc * 1e-15);
             body << emit_run(q, point.load_ff, point.tau_alpha_ps, point.tau_beta_ps, state.output_level, output, vdd)
@@ -183,6 +183,44 @@ std::string build_body(const CellRun& run, std::size_t only)
                  << "destroy all\nlet n = n + 1\n"
                  << "if found eq 1\nbreak\nend\nend\n"
                  << "echo zs kind=case2_search id=" << point.id << " found=$&found steps=$&n\n";
+        }
+
+        // Case 3 window: from the band's top charge to the charge where the direct
+        // peak leaves Case 3, found by bisection in ln Q, then points placed inside it
+        for (const auto& point : run.points) {
+            if (point.state != s || point.source != Source::Case3 || point.search != point.id)
+                continue;
+            auto limits = model::case_limits(vdd, state.vt_opposing);
+            const Combo& combo = run.combos[point.combo];
+            const std::string top = number(limits.case3_top);
+            double base = (combo.bracket_qcrit + 10 * model::band_margin_fc(combo.bracket_qcrit, run.table.header.delta)) * 1e-15;
+            auto run_at = [&](const char* vector) {
+                return emit_run(std::string("$&") + vector, point.load_ff, point.tau_alpha_ps, point.tau_beta_ps,
+                                state.output_level, output, vdd) +
+                       "let runs = runs + 1\n";
+            };
+            body << "let base = " << number(base) << "\nlet ca = " << number(base) << "\nlet cb = " << number(2 * base)
+                 << "\nlet win = 0\nlet past = 0\nlet k = 0\nlet n = 0\nlet mid = 0\nlet runs = 0\nlet qk = 0\n"
+                 << run_at("base") << "if uext lt " << top << "\nlet win = 1\nend\ndestroy all\n"
+                 << "if win eq 1\n"
+                 << "while k lt " << case3_widenings << "\n"
+                 << run_at("cb") << "if uext ge " << top << "\nlet past = 1\nelse\nlet ca = cb\nlet cb = cb * 2\nend\n"
+                 << "destroy all\nif past eq 1\nbreak\nend\nlet k = k + 1\nend\n"
+                 << "if past eq 1\nwhile n lt " << case3_steps << "\n"
+                 << "if cb / ca le 1.002\nbreak\nend\n"
+                 << "let mid = sqrt(ca * cb)\n"
+                 << run_at("mid") << "if uext ge " << top << "\nlet cb = mid\nelse\nlet ca = mid\nend\n"
+                 << "destroy all\nlet n = n + 1\nend\n";
+            for (int k = 0; k < case3_points; ++k) {
+                double f = (k + 1.0) / (case3_points + 1.0);
+                body << "let qk = base + " << number(f) << " * (ca - base)\n" << run_at("qk")
+                     << "if uext ge " << half << "\n"
+                     << emit_crossings(point.id + k, "case3", state.output_level, output, vdd, "$&qk") << "else\n"
+                     << "echo zs kind=case3 id=" << point.id + k << " q=$&qk u=$&uext\n"
+                     << "end\ndestroy all\n";
+            }
+            body << "end\nend\n"
+                 << "echo zs kind=case3_search id=" << point.id << " window=$&win past=$&past steps=$&n runs=$&runs\n";
         }
     }
     return body.str();
@@ -263,6 +301,28 @@ void read_results(CellRun& run, const spice::Result& result, double delta)
         if (!model_at(point, run, delta))
             point.model_case = "dropped";
     }
+    for (const auto* record : result.of_kind("case3")) {
+        auto found = by_id.find(static_cast<int>(record->number("id")));
+        if (found == by_id.end() || found->second->source != Source::Case3)
+            throw std::runtime_error(run.cell + ": a Case 3 search printed an unknown point id");
+        Point& point = *found->second;
+        point.q_fc = record->number("q") * 1e15;
+        direct(point, *record);
+        if (!model_at(point, run, delta))
+            point.model_case = "dropped";
+    }
+    for (const auto* record : result.of_kind("case3_search")) {
+        auto found = by_id.find(static_cast<int>(record->number("id")));
+        if (found == by_id.end())
+            throw std::runtime_error(run.cell + ": a Case 3 search printed an unknown point id");
+        std::string why = record->number("window") == 0
+                              ? "the direct peak at the band's top charge is already past Case 3"
+                              : "no charge up to 64 times the band's top ends Case 3";
+        if (record->number("window") == 0 || record->number("past") == 0)
+            for (auto& point : run.points)
+                if (point.source == Source::Case3 && point.search == found->second->id)
+                    point.refusal = why;
+    }
     for (const auto* record : result.of_kind("qcrit")) {
         int id = static_cast<int>(record->number("id"));
         if (id < 0 || id >= static_cast<int>(run.combos.size()))
@@ -285,6 +345,8 @@ long transients_of(const spice::Result& result)
         transients += static_cast<long>(record->number("runs"));
     for (const auto* record : result.of_kind("case2_search"))
         transients += static_cast<long>(record->number("steps"));
+    for (const auto* record : result.of_kind("case3_search"))
+        transients += static_cast<long>(record->number("runs"));
     return transients;
 }
 

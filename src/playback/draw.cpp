@@ -25,6 +25,7 @@ const char* source_name(Source source)
     case Source::Lookup: return "lookup";
     case Source::Estimate: return "estimate";
     case Source::Case2: return "case2_search";
+    case Source::Case3: return "case3_search";
     }
     return "?";
 }
@@ -154,7 +155,7 @@ bool model_at(Point& point, const CellRun& run, double delta)
         double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
         point.model_pw_unwritten = estimate.pw_ps;
         other_modes(point, node, delta);
-        if (point.source == Source::Estimate || point.source == Source::Case2) {
+        if (point.source == Source::Estimate || point.source == Source::Case2 || point.source == Source::Case3) {
             point.model_case = model::to_string(estimate.kase);
             point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
             point.model_pw = point.model_band ? nan : estimate.pw_ps;
@@ -290,6 +291,15 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
             if (has_case2) {
                 Point point = point_at(s, id, Source::Case2, shape.load_ff, 0, shape.tau_alpha_ps, shape.tau_beta_ps);
                 point.id = next_id++;
+                run.points.push_back(point);
+            }
+
+            // Case 3 points placed between the band's top and the end of Case 3
+            int first = next_id;
+            for (int k = 0; k < case3_points; ++k) {
+                Point point = point_at(s, id, Source::Case3, shape.load_ff, 0, shape.tau_alpha_ps, shape.tau_beta_ps);
+                point.id = next_id++;
+                point.search = first;
                 run.points.push_back(point);
             }
         }

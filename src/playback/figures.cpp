@@ -36,9 +36,11 @@ double qcrit_delta_ratio(double model_fc, double spice_fc, double delta)
 std::vector<std::string> count_shortfalls(const std::string& name, const StateCounts& counts)
 {
     std::vector<std::string> shortfalls;
-    std::vector<std::string> needed = {"case1", "case3", "case4"};
+    std::vector<std::string> needed = {"case1", "case4"};
     if (counts.case2_exists)
         needed.push_back("case2");
+    if (counts.case3_exists)
+        needed.push_back("case3");
     for (const auto& kase : needed) {
         auto found = counts.cases.find(kase);
         int count = found == counts.cases.end() ? 0 : found->second;

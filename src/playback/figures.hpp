@@ -42,6 +42,7 @@ struct StateCounts {
     int lookups = 0;
     int band = 0;
     bool case2_exists = false;
+    bool case3_exists = true;     // false only where direct runs showed no Case 3 outside the band
 };
 
 constexpr int min_case_points = 5;

@@ -222,6 +222,15 @@ TEST(PlaybackFigures, CaseTwoIsNotNeededWithoutItsBand)
     EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts).empty());
 }
 
+TEST(PlaybackFigures, CaseThreeIsNotNeededWhereItLiesInsideTheBand)
+{
+    auto counts = counts_at_minimum();
+    counts.cases["case3"] = 0;
+    EXPECT_EQ(count_shortfalls("zs_inv_8 A=1", counts).size(), 1u);
+    counts.case3_exists = false;
+    EXPECT_TRUE(count_shortfalls("zs_inv_8 A=1", counts).empty());
+}
+
 // Each value alone, so a shift of every value by one bin fails
 TEST(PlaybackFigures, EdgeValuesFallInTheLowerBin)
 {

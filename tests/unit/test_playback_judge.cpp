@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstddef>
 #include <string>
 #include <utility>
@@ -229,6 +230,46 @@ TEST(PlaybackJudge, CaseThreeWithoutDirectWidthIsNotCounted)
     EXPECT_FALSE(runs[0].points[0].miss);
 }
 
+// A Case 3 search without a window, as read_results leaves it
+Point empty_search(int id, int first)
+{
+    Point point;
+    point.id = id;
+    point.combo = 0;
+    point.search = first;
+    point.source = Source::Case3;
+    point.model_case = "case3";
+    point.refusal = "the direct peak at the band's top charge is already past Case 3";
+    return point;
+}
+
+TEST(PlaybackJudge, CaseThreeAbsentOnlyWhereEverySearchAndPointSaySo)
+{
+    // every search empty and no Case 3 point: absent, and the empty searches are named
+    std::vector<CellRun> runs = {inverter_run({state_of("A=1", 0, 0.48)})};
+    add_combo(runs[0], 0, 80, 79);
+    for (int id = 0; id < 3; ++id)
+        runs[0].points.push_back(empty_search(id, 0));
+    Judged judged = judge(runs, options_at_two_percent(), Stated{});
+    EXPECT_FALSE(judged.counts["zs_inv_1 A=1"].case3_exists);
+    EXPECT_EQ(judged.dropped.size(), 3u);
+    for (const auto& problem : judged.problems)
+        EXPECT_EQ(problem.find("case3"), std::string::npos) << problem;
+
+    // one drawn Case 3 point keeps the case, and its short count fails
+    runs = {inverter_run({state_of("A=1", 0, 0.48)})};
+    add_combo(runs[0], 0, 80, 79);
+    for (int id = 0; id < 3; ++id)
+        runs[0].points.push_back(empty_search(id, 0));
+    runs[0].points.push_back(ran_point(3, "case3", 41, 40));
+    judged = judge(runs, options_at_two_percent(), Stated{});
+    EXPECT_TRUE(judged.counts["zs_inv_1 A=1"].case3_exists);
+    bool short_case3 = false;
+    for (const auto& problem : judged.problems)
+        short_case3 = short_case3 || problem.find("judged points in case3") != std::string::npos;
+    EXPECT_TRUE(short_case3);
+}
+
 TEST(PlaybackJudge, RefusedPointIsCountedAndNamed)
 {
     std::vector<CellRun> runs = {inverter_run({state_of("A=0", 1, 0.45)})};
@@ -260,8 +301,11 @@ TEST(PlaybackJudge, RefusedPointIsCountedAndNamed)
                   "zs_inv_1 A=0 load 7.50 fF q 5.00 fC tau 100.0/100.0 ps (lookup, kept case): the state is left "
                   "out of the table"}));
     EXPECT_EQ(judged.counts["zs_inv_1 A=0"].lookups, 0);
-    EXPECT_EQ(kept_problems(judged),
-              (std::vector<std::string>{"kept case inv_low_charge was refused: the state is left out of the table"}));
+    EXPECT_TRUE(kept_problems(judged).empty());
+    ASSERT_EQ(judged.kept.size(), 1u);
+    EXPECT_EQ(judged.kept[0].name, "inv_low_charge");
+    EXPECT_EQ(judged.kept[0].spice_case, "refused: the state is left out of the table");
+    EXPECT_TRUE(std::isnan(judged.kept[0].error));
     for (const auto& problem : judged.problems)
         EXPECT_EQ(problem.find("no direct run"), std::string::npos) << problem;
 }
