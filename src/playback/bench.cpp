@@ -337,7 +337,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                 decks.push_back(build_deck(runs[r], s, options.root, options.header, options.netlist));
                 deck_run.push_back(r);
             }
-    std::cerr << "playback: " << decks.size() << " ngspice sessions on " << runner.workers() << " workers\n";
+    std::cerr << "playback: " << decks.size() << " ngspice sessions on " << runner.workers()
+              << (runner.workers() == 1 ? " worker\n" : " workers\n");
     auto started = std::chrono::steady_clock::now();
     auto results = runner.run_all(decks);
     RunFacts facts;

@@ -62,23 +62,43 @@ The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, 
 
 ## Verification
 
-The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are unseen shapes for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Each input state runs in its own ngspice session.
+The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are unseen shapes for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets three points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. Each input state runs in its own ngspice session.
 
-A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Refused and dropped points are counted and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own.
+A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Case 3 counts as absent only where every Case 3 search found the direct peak past Case 3 already at the band's top charge and no point landed in it. Refused and dropped points are counted and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own.
 
 The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them on points that the statement never saw.
 
 Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
 
-While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. The present layout draws other points for seed 1. Its runs were looked at while the bench was built, and no part of the model was changed after them. The calibration seeds were run once, after the last change to the model.
+While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. The present layout draws other points for seed 1. Its runs were looked at while the bench was built, and no part of the model was changed after them. The calibration seeds were first run after the last change to the model.
 
 ## Results
 
-The playback figures are those of one run of `.ci/run` on a clean clone of commit RUNCOMMIT, held to two cores (`taskset -c 0,1`), in bench `seu_playback` with seed 1. The stated figures come from `make calibrate` at commit CALCOMMIT, and the other rows name their own runs.
+The rows marked CI come from one run of `.ci/run` on a clean clone of commit 8a789b2, held to two cores (`taskset -c 0,1`), with bench `seu_playback` on seed 1 inside `signoff run signoff/zoset.toml`. The bench's report lies in `build/signoff/zoset/spec/seu_playback/tt/` after such a run. The other rows name their own runs, and `doc/calibration.md` holds the calibration's seeds, counts and histograms.
 
-RESULTS_TABLE
+| figure | value | points | limit | run |
+|---|---|---|---|---|
+| Cases 3 and 4 width error outside the band (`pw_case34_ratio`) | 0.539 of bound | 555 | 1 | CI |
+| Case 3 alone, and Case 4 alone | 0.539 and 0.000 of bound | 290 and 265 | reported | CI |
+| Case 2 width error, kept cases included (`pw_case2_pct`) | 1.84% | 67 | 10% | CI |
+| Case 1 width error, kept cases included (`pw_case1_pct`) | 5.73% | 396 | 10% | CI |
+| Case 2 width error of the drawn points (`pw_case2_stated`) | 1.84% | 67 | 5.0% stated | CI |
+| Case 1 width error of the drawn points (`pw_case1_stated`) | 2.84% | 393 | 7.5% stated | CI |
+| Qcrit error against ngspice bisection, the gate's Qcrit included (`qcrit_ratio`) | 0.427 of bound (2.14%) | 84 | 1 | CI |
+| Qcrit error against max(delta Qcrit, 1 fC) (`qcrit_delta`) | 0.712 | 84 | 1 | CI |
+| threshold band, worst width of the model where none is written | 19.91 of bound | 72 | reported | CI |
+| worst kept case (`inv1_case1_lookup`, lookup in Case 1) | 5.73% | 5 cases | 7.5% stated | CI |
+| refused and dropped points | 12 refused table rows, 15 Case 3 searches without a window | | counted and named | CI |
+| paper mode, mean width error where ngspice glitches | 28.4% | 823 | comparison with the paper's 4% | CI |
+| stated Qcrit accuracy delta | 3.0% | 660 | 5% | `make calibrate`, commit 3d37c0c |
+| stated Case 1 and Case 2 bounds | 7.5% and 5.0% | 2,629 and 523 | 10% | `make calibrate`, commit 3d37c0c |
+| lookup against the model on `zs_inv_1`, worst of ten seeds | 4.33% in Case 1, 3.25% in Case 2, 0.624 of bound in Case 3 | 30,000 drawn | score | `make probe SEED=1` to `10`, commit 84832e8 |
+| refused rows of each default table (peak past the stack table) | 6,140 of 101,400 | | zero is the aim | `make run`, commit 8a789b2 |
+| one estimate, after a stack fit of 31 us per state | 4.5 us paper, 40 us converged, 1.46 ms node | | 10 us | `zoset estimate --repeat`, commit 8a789b2 |
+| Liberty arcs against ngspice | 48 of 48 items pass | 48 | signoff's | CI |
+| tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
 
-Most of the worst width points are lookups, so the interpolation between grid points, not the model, sets today's figures. The model's Qcrit lies above ngspice's at every shape of the run, so the bias is systematic. Paper mode is far from the paper's own 4% because of its Qcrit (90.7 fC against 76.9 fC in ngspice for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`) and its cap of the peak at VDD + 0.6 V.
+The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 823 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
 
 ## Faults
 

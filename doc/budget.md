@@ -4,45 +4,43 @@ CI must finish within 60 minutes on a two-core machine. This page gives the meas
 
 ## CI
 
-Runs of `.ci/run` were made on clean clones with `HOME` empty and a copy of the shared folder beside the clone, on all eight cores of the machine or held to two with `taskset -c 0,1`. Every run ended in SIGNOFF PASS.
+The run below is `.ci/run` on a clean clone of commit 8a789b2 with `HOME` empty and a copy of the shared folder beside the clone, held to two cores with `taskset -c 0,1`. It ended in SIGNOFF PASS.
 
-| step | commit abe93f7, 8 cores | commit d78864a, 2 cores | commit ff14a27, 2 cores |
-|---|---|---|---|
-| `.ci/run` in all | 12 min 24 s | 21 min 2 s | 17 min 16 s |
-| signoff `spec` (the `seu_playback` bench) | 138 s | 234 s | 192 s |
-| signoff `faults` (three planted faults, each with its own build and focused playback) | 387 s | 572 s | 554 s |
-| signoff `logic`, `liberty` and `arcs` together | 5 s | 13 s | 16 s |
+| step | time |
+|---|---|
+| `.ci/run` in all | 20 min 57 s |
+| everything else (build, unit tests, device tables, SEU tables, sample Liberty and sample table, and signoff's own start) | 284 s |
+| signoff `spec` (the `seu_playback` bench, 2,633 transients) | 337 s |
+| signoff `faults` (three planted faults, each with its own build and focused playback) | 622 s |
+| signoff `logic`, `liberty` and `arcs` together | 13 s |
 
-The SEU tables of commits abe93f7 and d78864a served three states in node mode, and those of ff14a27 are all in converged mode, so the table step fell from minutes to seconds.
+signoff's `logic` and `arcs` checks took seconds because signoff reused the results of its earlier runs of the same Liberty and netlists on this machine. On a machine where signoff has never simulated these cells they take longer, and that time was not measured here.
 
-signoff's `logic` and `arcs` checks took seconds in both runs, because signoff reused the results of its earlier runs of the same Liberty and netlists on this machine. On a machine where signoff has never simulated these cells they take longer, and that time was not measured here.
-
-The last two-core run leaves some 43 minutes of the 60 for later cells, corners and temperatures. The playback and the planted faults are the largest items, and the faults grow with the number of cells only through the build of their binaries.
+The run leaves some 39 minutes of the 60 for later cells, corners and temperatures. The planted faults are the largest item, because each builds the whole binary again, and the playback the next.
 
 ## Steps on one core
 
-Each step was run alone with `taskset -c 2` on a clean clone of commit d78864a, with an empty cache, timed by the wall clock around each command. The SEU tables were timed again at commit ff14a27 (`taskset -c 5`), where every state is in converged mode.
+Each step was run alone on one core (`taskset -c N`) with an empty cache, timed by the wall clock around each command. The first rows were measured on a clean clone of commit d78864a, the SEU tables again at commit ff14a27 where every state is in converged mode, and the playback at commit 8a789b2.
 
 | step | command | time |
 |---|---|---|
 | build (zoset and the unit tests) | `cmake --build build/cmake -j 1` | 313 s |
 | unit tests | `ctest -j 1` | 4.3 s |
 | device tables, four inverters, tt, 25 C | `zoset --workers 1 characterise` | 1.5 s |
-| SEU tables, four inverters, 92,950 rows each, three states in node mode (d78864a) | `zoset --workers 1 table` | 265 s |
 | SEU tables, four inverters, 101,400 rows each, all in converged mode (ff14a27) | `zoset --workers 1 table` | 21 s |
 | sample SEU table of `zs_inv_1` | `zoset --workers 1 table --grid sample` | 0.1 s |
 | Liberty, four inverters, 940 grid points and two edges each | `zoset --workers 1 --no-cache liberty` | 205 s |
-| playback bench, four inverters | `zoset --workers 1 --no-cache playback` | 434 s |
+| playback bench, four inverters, seed 1, 2,633 transients (8a789b2) | `zoset --workers 1 --no-cache playback` | 618 s, of which 581 s in ngspice |
 | focused playback of `zs_inv_1` | `zoset --workers 1 --no-cache playback --focused` | 12 s |
 
-The rebuilt Liberty and sample table were byte for byte equal to the committed ones.
+The playback runs one ngspice session per cell and input state, so its eight sessions spread over every worker. Besides the direct runs it spends some 40 s on one core in the model, mostly in the lookups that choose the charges of the lookup points.
 
-Node mode is slow in a table because it bisects Qcrit with RK4 at every load and pulse shape. A state served by it costs about a minute on one core.
+`make calibrate` plays back five seeds with four lookup and five estimate shapes per cell, some 4,000 transients each. At commit 84832e8 it took 18 minutes on eight workers, of which 140 to 151 s per seed in ngspice. It is not part of CI.
 
 ## Per run
 
 | item | measured | run |
 |---|---|---|
 | one characterisation session of the four inverters | 1.9 s with the tt section's files included one by one, 8.9 s with `.lib` on the whole library | `zoset characterise` before and after the change, with the cache emptied |
-| one strike transient, direct | 0.22 s on average, model loads included | the single-core playback above (1931 transients in 427 s) |
-| one estimate | 6 us paper, 38 us converged, 1.5 ms node, after a stack fit of 28 us made once per state | `zoset estimate --repeat 2000` on `zs_inv_1` A=1, 5 fF, the paper's stimulus, commit ff14a27 |
+| one strike transient, direct | 0.22 s on average, model loads included | the single-core playback above (2,633 transients in 581 s) |
+| one estimate | 4.5 us paper, 40 us converged, 1.46 ms node, after a stack fit of 31 us made once per state | `zoset estimate --repeat 2000` (200 in node mode) on `zs_inv_1` A=1, 5 fF, the paper's stimulus, one core, commit 8a789b2 |
