@@ -3,8 +3,7 @@ Design review findings
 
 The first review of the architecture found the ten cases below, and a second
 reading of the plan against the specification added four more (rows 11 to 14).
-A review of the built inverters at points the project never saw added rows 15
-to 22, and the second round of the plan review in the architecture's own design
+A review of the built inverters, filed as an issue, added rows 15 to 22, and the second round of the plan review in the architecture's own design
 review (its findings 11 to 17) gives rows 23 to 29. Each row names the test or
 run that covers it here, or the part of the work that will cover it where that
 part is not built yet.

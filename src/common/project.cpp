@@ -1,5 +1,7 @@
 #include "common/project.hpp"
 
+#include "common/text.hpp"
+
 #include <cmath>
 #include <fstream>
 #include <limits>
@@ -22,18 +24,6 @@ Corner corner_of(const std::string& name)
 
 namespace {
 
-std::vector<std::string> read_lines(const std::filesystem::path& config)
-{
-    std::ifstream in(config);
-    if (!in)
-        throw std::runtime_error("cannot read " + config.string());
-    std::vector<std::string> lines;
-    std::string line;
-    while (std::getline(in, line))
-        lines.push_back(line);
-    return lines;
-}
-
 const std::regex table_line(R"(^\s*\[)");
 
 }  // namespace
@@ -43,7 +33,7 @@ double qcrit_delta(const std::filesystem::path& config)
     static const std::regex value_line(R"re(^\s*qcrit_delta_pct\s*=\s*"([^"]*)"\s*(#.*)?$)re");
     bool in_vars = false;
     std::smatch match;
-    for (const auto& line : read_lines(config)) {
+    for (const auto& line : read_lines<std::runtime_error>(config)) {
         if (std::regex_search(line, table_line)) {
             in_vars = line.find("[vars]") != std::string::npos;
             continue;
@@ -77,7 +67,7 @@ double spec_max(const std::filesystem::path& config, const std::string& row)
     std::smatch match;
     auto finish = [&]() { return in_spec && name == row; };
 
-    for (const auto& line : read_lines(config)) {
+    for (const auto& line : read_lines<std::runtime_error>(config)) {
         if (std::regex_search(line, table_line)) {
             if (finish())
                 break;

@@ -7,6 +7,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 namespace zoset {
 
@@ -20,6 +21,18 @@ std::string read_text(const std::filesystem::path& path)
     std::ostringstream text;
     text << in.rdbuf();
     return text.str();
+}
+
+// The file's lines without their line ends; a file that can't be read throws Error
+template <class Error>
+std::vector<std::string> read_lines(const std::filesystem::path& path)
+{
+    std::istringstream text(read_text<Error>(path));
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(text, line))
+        lines.push_back(line);
+    return lines;
 }
 
 inline std::string upper(std::string text)

@@ -1,5 +1,6 @@
 #include "playback/calibrate.hpp"
 
+#include "common/text.hpp"
 #include "playback/figures.hpp"
 
 #include <algorithm>
@@ -159,13 +160,7 @@ Statement state_figure(const std::vector<double>& per_seed_worst, double step)
 
 void write_stated(const fs::path& config, double delta_pct, double case1_pct, double case2_pct)
 {
-    std::ifstream in(config);
-    if (!in)
-        throw std::runtime_error("cannot read " + config.string());
-    std::vector<std::string> lines;
-    std::string line;
-    while (std::getline(in, line))
-        lines.push_back(line);
+    std::vector<std::string> lines = read_lines<std::runtime_error>(config);
 
     static const std::regex table_line(R"(^\s*\[)");
     static const std::regex name_line(R"re(^\s*name\s*=\s*"([^"]*)")re");
@@ -257,7 +252,8 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
            << " seeds that CI never uses, with more drawn shapes per cell than CI's run, and states the Qcrit "
               "accuracy delta and the Case 1 and Case 2 width bounds. Each stated figure is the worst over the seeds "
               "plus the spread of the per-seed worst values, rounded up to the next 0.5%. CI's seed 1 then judges "
-              "them on points that this report never saw.\n\n";
+              "them. The two shapes with the paper's pulse shape are the same in every seed, so their points repeat, and "
+              "the points of the other shapes are drawn apart.\n\n";
     report << "| seed | Qcrit points | worst Qcrit error (%) | Case 1 points | worst Case 1 (%) | Case 2 points | worst "
               "Case 2 (%) | Cases 3 and 4 points | worst Cases 3 and 4 (ratio of bound) |\n"
               "|---|---|---|---|---|---|---|---|---|\n";

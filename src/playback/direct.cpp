@@ -7,6 +7,7 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 namespace fs = std::filesystem;
 
@@ -291,25 +292,18 @@ void read_results(CellRun& run, const spice::Result& result, double delta)
             throw std::runtime_error(run.cell + ": a direct run printed an unknown point id");
         direct(*found->second, *record);
     }
-    for (const auto* record : result.of_kind("case2")) {
-        auto found = by_id.find(static_cast<int>(record->number("id")));
-        if (found == by_id.end())
-            throw std::runtime_error(run.cell + ": a Case 2 search printed an unknown point id");
-        Point& point = *found->second;
-        point.q_fc = record->number("q") * 1e15;
-        direct(point, *record);
-        if (!model_at(point, run, delta))
-            point.model_case = "dropped";
-    }
-    for (const auto* record : result.of_kind("case3")) {
-        auto found = by_id.find(static_cast<int>(record->number("id")));
-        if (found == by_id.end() || found->second->source != Source::Case3)
-            throw std::runtime_error(run.cell + ": a Case 3 search printed an unknown point id");
-        Point& point = *found->second;
-        point.q_fc = record->number("q") * 1e15;
-        direct(point, *record);
-        if (!model_at(point, run, delta))
-            point.model_case = "dropped";
+    // points whose charge a search in ngspice placed
+    for (const auto& [kind, source] : {std::make_pair("case2", Source::Case2), std::make_pair("case3", Source::Case3)}) {
+        for (const auto* record : result.of_kind(kind)) {
+            auto found = by_id.find(static_cast<int>(record->number("id")));
+            if (found == by_id.end() || found->second->source != source)
+                throw std::runtime_error(run.cell + ": a " + kind + " search printed an unknown point id");
+            Point& point = *found->second;
+            point.q_fc = record->number("q") * 1e15;
+            direct(point, *record);
+            if (!model_at(point, run, delta))
+                point.model_case = "dropped";
+        }
     }
     for (const auto* record : result.of_kind("case3_search")) {
         auto found = by_id.find(static_cast<int>(record->number("id")));

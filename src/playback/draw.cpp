@@ -174,7 +174,7 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
     const double delta = options.delta;
 
     // shapes shared by every state: two of the grid, lookups between grid
-    // nodes in every axis, and the paper's stimulus with drawn unseen shapes
+    // nodes in every axis, and the paper's stimulus with drawn shapes off the grid
     auto add_shape = [&](Source source, double load, double ta, double tb) -> Shape& {
         Shape shape;
         shape.id = static_cast<int>(run.shapes.size());

@@ -62,11 +62,11 @@ The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, 
 
 ## Verification
 
-The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are unseen shapes for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets three points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. Each input state runs in its own ngspice session.
+The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are shapes off the grid for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets three points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. Each input state runs in its own ngspice session.
 
 A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Case 3 counts as absent only where every Case 3 search found the direct peak past Case 3 already at the band's top charge and no point landed in it. Refused and dropped points are counted and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own.
 
-The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them on points that the statement never saw.
+The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
 
 Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
 
