@@ -139,7 +139,8 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                 continue;
             const std::string key = run.cell + " " + run.data.states[s].state;
             judged.table_mode[key] = model::to_string(run.modes[s]);
-            judged.counts[key].case2_exists = model::case_limits(run.data.vdd, run.data.states[s].vt_opposing).has_case2;
+            auto limits = model::case_limits(run.data.vdd, run.data.states[s].vt_opposing);
+            judged.counts[key].case2_exists = limits.has_case2;
             judged.case2_anywhere = judged.case2_anywhere || judged.counts[key].case2_exists;
         }
 
@@ -148,7 +149,8 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             const std::string& kept_name = point.kept_name;
             // a kept case that gets no figure is named with its reason and judged by nothing
             if (point.model_case == "refused" || point.model_case == "dropped") {
-                (point.model_case == "refused" ? judged.refused : judged.dropped).push_back(name + ": " + point.refusal);
+                auto& named = point.model_case == "refused" ? judged.refused : judged.dropped;
+                named.push_back(name + ": " + point.refusal);
                 if (point.kept) {
                     KeptResult result;
                     result.name = kept_name;
@@ -326,7 +328,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     }
     for (const auto& entry : kept)
         if (std::find(options.cells.begin(), options.cells.end(), entry.cell) == options.cells.end())
-            out << "note: kept case " << entry.name << " of " << entry.cell << " is not played back, its cell is not in this run\n";
+            out << "note: kept case " << entry.name << " of " << entry.cell
+                << " is not played back, its cell is not in this run\n";
 
     // direct runs, one ngspice session per cell and state
     std::vector<spice::Deck> decks;

@@ -252,10 +252,10 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
            << " seeds that CI never uses, with more drawn shapes per cell than CI's run, and states the Qcrit "
               "accuracy delta and the Case 1 and Case 2 width bounds. Each stated figure is the worst over the seeds "
               "plus the spread of the per-seed worst values, rounded up to the next 0.5%. CI's seed 1 then judges "
-              "them. The two shapes with the paper's pulse shape are the same in every seed, so their points repeat, and "
-              "the points of the other shapes are drawn apart.\n\n";
-    report << "| seed | Qcrit points | worst Qcrit error (%) | Case 1 points | worst Case 1 (%) | Case 2 points | worst "
-              "Case 2 (%) | Cases 3 and 4 points | worst Cases 3 and 4 (ratio of bound) |\n"
+              "them. The two shapes with the paper's pulse shape are the same in every seed, so their points "
+              "repeat, and the points of the other shapes are drawn apart.\n\n";
+    report << "| seed | Qcrit points | worst Qcrit error (%) | Case 1 points | worst Case 1 (%) | Case 2 points "
+              "| worst Case 2 (%) | Cases 3 and 4 points | worst Cases 3 and 4 (ratio of bound) |\n"
               "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& run : runs) {
         report << "| " << run.seed;

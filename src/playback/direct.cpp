@@ -176,7 +176,8 @@ std::string build_body(const CellRun& run, std::size_t only)
                  << "let n = 0\nlet found = 0\nlet mid = 0\n"
                  << "while n lt " << case2_steps << "\n"
                  << "let mid = sqrt(lo * hi)\n"
-                 << emit_run("$&mid", point.load_ff, point.tau_alpha_ps, point.tau_beta_ps, state.output_level, output, vdd)
+                 << emit_run("$&mid", point.load_ff, point.tau_alpha_ps, point.tau_beta_ps, state.output_level, output,
+                             vdd)
                  << "if uext lt " << number(limits.case3_top) << "\nlet lo = mid\nelse\n"
                  << "if uext ge " << number(limits.case2_top) << "\nlet hi = mid\nelse\n"
                  << emit_crossings(point.id, "case2", state.output_level, output, vdd, "$&mid")
@@ -194,7 +195,8 @@ std::string build_body(const CellRun& run, std::size_t only)
             auto limits = model::case_limits(vdd, state.vt_opposing);
             const Combo& combo = run.combos[point.combo];
             const std::string top = number(limits.case3_top);
-            double base = (combo.bracket_qcrit + 10 * model::band_margin_fc(combo.bracket_qcrit, run.table.header.delta)) * 1e-15;
+            double margin = model::band_margin_fc(combo.bracket_qcrit, run.table.header.delta);
+            double base = (combo.bracket_qcrit + 10 * margin) * 1e-15;
             auto run_at = [&](const char* vector) {
                 return emit_run(std::string("$&") + vector, point.load_ff, point.tau_alpha_ps, point.tau_beta_ps,
                                 state.output_level, output, vdd) +
@@ -293,7 +295,8 @@ void read_results(CellRun& run, const spice::Result& result, double delta)
         direct(*found->second, *record);
     }
     // points whose charge a search in ngspice placed
-    for (const auto& [kind, source] : {std::make_pair("case2", Source::Case2), std::make_pair("case3", Source::Case3)}) {
+    const std::pair<const char*, Source> searches[] = {{"case2", Source::Case2}, {"case3", Source::Case3}};
+    for (const auto& [kind, source] : searches) {
         for (const auto* record : result.of_kind(kind)) {
             auto found = by_id.find(static_cast<int>(record->number("id")));
             if (found == by_id.end() || found->second->source != source)

@@ -161,7 +161,8 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
     report << "## Counts per cell and input state\n\n"
            << "Cases are the direct run's. Case 3 counts points with a nonzero direct width, and Case 2 counts the "
               "points that the Case 2 search placed. Besides the drawn points, each state on each shape gets three "
-              "points placed between the band's top charge and the charge where its direct peak leaves Case 3. Each case that exists for the state needs "
+              "points placed between the band's top charge and the charge where its direct peak leaves Case 3. "
+              "Each case that exists for the state needs "
            << min_case_points << " points, the lookups " << min_lookup_points << " and the band one.\n\n"
            << "| cell and state | case1 | case2 | case3 | case4 | lookups | band |\n|---|---|---|---|---|---|---|\n";
     for (const auto& [name, counts] : judged.counts) {
