@@ -1,6 +1,7 @@
 // Points, pulse shapes and cell runs of the playback bench
 #pragma once
 
+#include "common/draw.hpp"
 #include "model/estimator.hpp"
 #include "playback/figures.hpp"
 #include "model/state_data.hpp"
@@ -31,14 +32,7 @@ constexpr int case3_widenings = 6;         // doublings of the charge to pass th
 constexpr int case3_points = 3;            // placed inside the window per state and shape
 constexpr double step_ps = 0.5;
 
-// Deterministic uniform draw in [0, 1), the same on every libstdc++
-struct Draw {
-    std::mt19937 engine;
-    explicit Draw(unsigned seed) : engine(seed) {}
-    double operator()() { return (static_cast<double>(engine()) + 0.5) / 4294967296.0; }
-    double log_between(double low, double high);
-    std::size_t index(std::size_t count);
-};
+using zoset::Draw;
 
 enum class Source { Table, Lookup, Estimate, Case2, Case3 };
 
@@ -148,6 +142,10 @@ void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Opt
 bool model_at(Point& point, const CellRun& run, double delta);
 
 model::Node node_of(const CellRun& run, std::size_t state, double load_ff);
+
+// A point of a state at a load, charge and pulse shape, with no figures yet
+Point point_at(std::size_t state, int combo, Source source, double load_ff, double q_fc, double tau_alpha_ps,
+               double tau_beta_ps);
 
 // Direct runs
 // One session per input state, so that the states of a cell run side by side

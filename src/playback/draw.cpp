@@ -8,16 +8,6 @@
 
 namespace zoset::playback {
 
-double Draw::log_between(double low, double high)
-{
-    return low * std::pow(high / low, (*this)());
-}
-
-std::size_t Draw::index(std::size_t count)
-{
-    return std::min<std::size_t>(count - 1, static_cast<std::size_t>((*this)() * count));
-}
-
 const char* source_name(Source source)
 {
     switch (source) {
@@ -33,6 +23,20 @@ const char* source_name(Source source)
 model::Node node_of(const CellRun& run, std::size_t state, double load_ff)
 {
     return model::make_node(run.data.states[state], run.data.vdd, load_ff);
+}
+
+Point point_at(std::size_t state, int combo, Source source, double load_ff, double q_fc, double tau_alpha_ps,
+               double tau_beta_ps)
+{
+    Point point;
+    point.state = state;
+    point.combo = combo;
+    point.source = source;
+    point.load_ff = load_ff;
+    point.q_fc = q_fc;
+    point.tau_alpha_ps = tau_alpha_ps;
+    point.tau_beta_ps = tau_beta_ps;
+    return point;
 }
 
 std::vector<double> charges_past_band(double qcrit_fc, double delta)
@@ -115,19 +119,6 @@ void other_modes(Point& point, const model::Node& node, double delta)
     }
 }
 
-Point point_at(std::size_t state, int combo, Source source, double load_ff, double q_fc, double tau_alpha_ps,
-               double tau_beta_ps)
-{
-    Point point;
-    point.state = state;
-    point.combo = combo;
-    point.source = source;
-    point.load_ff = load_ff;
-    point.q_fc = q_fc;
-    point.tau_alpha_ps = tau_alpha_ps;
-    point.tau_beta_ps = tau_beta_ps;
-    return point;
-}
 
 // The lookup's answer at a point, or its refusal
 void lookup_into(Point& point, const table::Table& table, const std::string& state)

@@ -110,14 +110,8 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
             run.combos.push_back(added);
             combo = &run.combos.back();
         }
-        Point point;
-        point.state = state;
-        point.combo = combo->id;
-        point.source = Source::Table;
-        point.load_ff = wanted.load_ff;
-        point.q_fc = wanted.q_fc;
-        point.tau_alpha_ps = wanted.tau_alpha_ps;
-        point.tau_beta_ps = wanted.tau_beta_ps;
+        Point point = point_at(state, combo->id, Source::Table, wanted.load_ff, wanted.q_fc, wanted.tau_alpha_ps,
+                               wanted.tau_beta_ps);
         point.id = static_cast<int>(run.points.size());
         point.model_case = row->kase;
         point.model_band = row->kase == "threshold";

@@ -1,6 +1,7 @@
 #include "table/probe.hpp"
 
 #include "characterise/characterise.hpp"
+#include "common/draw.hpp"
 #include "common/text.hpp"
 #include "model/estimator.hpp"
 #include "playback/figures.hpp"
@@ -12,7 +13,6 @@
 #include <cmath>
 #include <cstdio>
 #include <optional>
-#include <random>
 #include <set>
 #include <thread>
 
@@ -37,22 +37,6 @@ std::string fixed(double value, int digits)
     std::snprintf(text, sizeof text, "%.*f", digits, value);
     return text;
 }
-
-// Deterministic uniform draw in (0, 1), the same on every libstdc++
-struct Draw {
-    std::mt19937 engine;
-    explicit Draw(unsigned seed) : engine(seed) {}
-    double operator()() { return (static_cast<double>(engine()) + 0.5) / 4294967296.0; }
-    double log_between(double low, double high)
-    {
-        return std::clamp(low * std::pow(high / low, (*this)()), low, high);
-    }
-    double between(double low, double high) { return std::clamp(low + (*this)() * (high - low), low, high); }
-    std::size_t index(std::size_t count)
-    {
-        return std::min<std::size_t>(count - 1, static_cast<std::size_t>((*this)() * count));
-    }
-};
 
 struct Axes {
     std::vector<double> load, charge, tau_alpha, tau_beta;
@@ -152,11 +136,7 @@ void ProbeClass::judge(double error, const std::string& point)
 {
     if (std::isnan(error))
         throw ProbeError("no width error (NaN) at " + point);
-    ++judged;
-    if (std::isnan(worst) || error > worst) {
-        worst = error;
-        worst_point = point;
-    }
+    judged.add(error, point);
 }
 
 int ProbeClass::refused_count() const
@@ -327,14 +307,15 @@ void print(const ProbeResult& result, std::ostream& out)
                 << ")\n";
             continue;
         }
-        out << ", " << scored.judged << " judged";
-        if (scored.judged == 0) {
+        out << ", " << scored.judged.count << " judged";
+        if (scored.judged.count == 0) {
             out << ", no worst\n";
             continue;
         }
         bool percent = name == "case1" || name == "case2";
-        out << ", worst " << (percent ? fixed(scored.worst, 2) + "%" : fixed(scored.worst, 3) + " of bound") << " at "
-            << scored.worst_point << "\n";
+        const double worst = scored.judged.worst;
+        out << ", worst " << (percent ? fixed(worst, 2) + "%" : fixed(worst, 3) + " of bound") << " at "
+            << scored.judged.worst_name << "\n";
     }
 }
 

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "model/cases.hpp"
+#include "playback/figures.hpp"
 
 #include <filesystem>
 #include <limits>
@@ -29,10 +30,8 @@ std::string refusal_kind(const std::string& reason);
 // and a NaN error throws ProbeError.
 struct ProbeClass {
     int drawn = 0;
-    int judged = 0;
+    playback::Stats judged;               // the worst error, its point and the count
     std::map<std::string, int> refused;   // lookup refusals by kind
-    double worst = std::numeric_limits<double>::quiet_NaN();
-    std::string worst_point;
 
     void refuse(const std::string& reason);
     void judge(double error, const std::string& point);

@@ -681,7 +681,8 @@ Table read_csv(const std::filesystem::path& path)
                 part.substr(0, space) != quantities[index].first)
                 fail("unit line '" + values["units"] + "' is not of the form '" + units_text + "'");
             try {
-                scale[quantities[index].first] = parse_quantity("1" + part.substr(space + 1), quantities[index].second);
+                const auto& [name, dimension] = quantities[index];
+                scale[name] = parse_quantity("1" + part.substr(space + 1), dimension);
             } catch (const UnitError& error) {
                 fail("unit line '" + values["units"] + "': " + error.what());
             }

@@ -112,9 +112,9 @@ TEST(ProbeScore, WorstOfUnequalErrorsInBothOrders)
     falling.judge(0.7, "high");
     falling.judge(0.3, "low");
     for (const auto& scored : {rising, falling}) {
-        EXPECT_EQ(scored.judged, 2);
-        EXPECT_DOUBLE_EQ(scored.worst, 0.7);
-        EXPECT_EQ(scored.worst_point, "high");
+        EXPECT_EQ(scored.judged.count, 2);
+        EXPECT_DOUBLE_EQ(scored.judged.worst, 0.7);
+        EXPECT_EQ(scored.judged.worst_name, "high");
     }
 }
 
@@ -123,15 +123,15 @@ TEST(ProbeScore, EqualErrorsKeepTheFirst)
     ProbeClass scored;
     scored.judge(0.5, "first");
     scored.judge(0.5, "second");
-    EXPECT_EQ(scored.worst_point, "first");
+    EXPECT_EQ(scored.judged.worst_name, "first");
 }
 
 TEST(ProbeScore, EmptyClassHasNoWorst)
 {
     ProbeClass scored;
-    EXPECT_EQ(scored.judged, 0);
+    EXPECT_EQ(scored.judged.count, 0);
     EXPECT_EQ(scored.refused_count(), 0);
-    EXPECT_TRUE(std::isnan(scored.worst));
+    EXPECT_TRUE(std::isnan(scored.judged.worst));
 
     ProbeResult result;
     result.cell = "zs_inv_1";
@@ -145,7 +145,7 @@ TEST(ProbeScore, NaNErrorFails)
 {
     ProbeClass scored;
     EXPECT_THROW(scored.judge(std::nan(""), "point"), ProbeError);
-    EXPECT_EQ(scored.judged, 0);
+    EXPECT_EQ(scored.judged.count, 0);
 }
 
 TEST(ProbeScore, RefusalsCountedByKind)
@@ -197,13 +197,13 @@ TEST_F(TableProbe, EveryPointDrawnOnceAndJudgedInItsCase)
     for (const auto& name : probe_classes()) {
         const ProbeClass& scored = result.classes.at(name);
         drawn += scored.drawn;
-        EXPECT_LE(scored.judged + scored.refused_count(), scored.drawn) << name;
+        EXPECT_LE(scored.judged.count + scored.refused_count(), scored.drawn) << name;
     }
     EXPECT_EQ(drawn, 400);
-    EXPECT_GT(result.classes.at("case1").judged, 0);
-    EXPECT_GT(result.classes.at("case4").judged, 0);
+    EXPECT_GT(result.classes.at("case1").judged.count, 0);
+    EXPECT_GT(result.classes.at("case4").judged.count, 0);
     EXPECT_GT(result.classes.at("threshold").drawn, 0);
-    EXPECT_EQ(result.classes.at("threshold").judged, 0);
+    EXPECT_EQ(result.classes.at("threshold").judged.count, 0);
     EXPECT_EQ(result.mode_per_state.at("A=1"), "converged");
 
     std::string text = printed(result);
