@@ -130,7 +130,7 @@ int main(int argc, char** argv)
     table_command->add_option("--grid", grid_name)->check(CLI::IsMember({"default", "sample"}));
     table_command->add_option("--out-dir", table_dir);
     table_command->add_option("--modes", modes_list, "committed list of states served by another mode or left out");
-    table_command->add_option("--config", config, "signoff configuration holding the qcrit_delta row");
+    table_command->add_option("--config", config, "signoff configuration holding the stated Qcrit accuracy (qcrit_delta_pct in [vars])");
 
     // estimate
     std::string cell, state, load_text, q_text, tau_alpha_text, tau_beta_text, mode_name = "converged";
@@ -139,7 +139,7 @@ int main(int argc, char** argv)
     estimate_command->add_option("--temp", temp_text);
     estimate_command->add_option("--cell", cell)->required();
     estimate_command->add_option("--mode", mode_name)->check(CLI::IsMember({"paper", "converged", "node"}));
-    estimate_command->add_option("--config", config, "signoff configuration holding the qcrit_delta row");
+    estimate_command->add_option("--config", config, "signoff configuration holding the stated Qcrit accuracy (qcrit_delta_pct in [vars])");
     int repeat = 0;
     estimate_command->add_option("--repeat", repeat, "time this many estimates of the point")->check(CLI::Range(1, 1000000));
     auto add_point_options = [&](CLI::App* command) {
