@@ -249,8 +249,7 @@ int main(int argc, char** argv)
                 for (std::size_t i = next++; i < cells.size(); i = next++) {
                     try {
                         const std::string& name = cells[i];
-                        auto data =
-                            characterise::read_cell_data(characterise::cell_data_path(char_dir, corner.name, temp, name));
+                        auto data = characterise::read_current_cell_data(char_dir, root, corner.name, temp, name);
                         table::Build options;
                         options.delta = delta;
                         options.mode_per_state =
@@ -287,7 +286,7 @@ int main(int argc, char** argv)
         if (*estimate_command) {
             Corner corner = corner_of(corner_name);
             double temp = parse_quantity(temp_text, Dimension::Temperature);
-            auto data = characterise::read_cell_data(characterise::cell_data_path(char_dir, corner.name, temp, cell));
+            auto data = characterise::read_current_cell_data(char_dir, root, corner.name, temp, cell);
             const model::StateData* found = nullptr;
             for (const auto& candidate : data.states)
                 if (candidate.state == state)
@@ -358,7 +357,7 @@ int main(int argc, char** argv)
         }
 
         if (*lookup_command) {
-            auto written = table::read_csv(table_file);
+            auto written = table::read_current_csv(table_file, root);
             auto result = table::lookup(written, state, parse_quantity(load_text, Dimension::Capacitance),
                                         parse_quantity(q_text, Dimension::Charge),
                                         parse_quantity(tau_alpha_text, Dimension::Time),

@@ -41,6 +41,32 @@ void write_cell_data(const std::filesystem::path& path, const model::CellData& d
 std::filesystem::path cell_data_path(const std::filesystem::path& out_dir, const std::string& corner, double temp_c,
                                      const std::string& cell);
 
+// A device table or SEU table made from a netlist other than the one in use
+struct StaleError : CharacteriseError {
+    using CharacteriseError::CharacteriseError;
+};
+
+// The netlist of a cell below the project root (root/cells/spice/CELL.sp)
+std::filesystem::path netlist_path(const std::filesystem::path& root, const std::string& cell);
+
+// SHA-256 of a netlist's bytes, the hash that the characteriser stores. A
+// netlist that can't be read throws StaleError.
+std::string netlist_sha256(const std::filesystem::path& netlist);
+
+// Refuses the file unless its stored hash is that of the netlist. The message
+// names the file, both hashes (short) and the command that renews the file. A
+// stored hash that is not a SHA-256 and a missing netlist are refused too.
+void check_netlist(const std::filesystem::path& file, const std::string& stored_sha256,
+                   const std::filesystem::path& netlist, const std::string& renew);
+
+// The command that renews a cell's device table
+std::string characterise_command(const std::string& corner, const std::string& cell, double temp_c);
+
+// read_cell_data of the cell's device table in char_dir, refused as above
+// when it was made from another netlist than root's
+model::CellData read_current_cell_data(const std::filesystem::path& char_dir, const std::filesystem::path& root,
+                                       const std::string& corner, double temp_c, const std::string& cell);
+
 // Temperature interpolation between the two nearest grid tables, current by
 // current. Outside the grid the two nearest tables are extrapolated and the
 // result is marked extrapolated.

@@ -301,7 +301,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         CellRun run;
         run.cell = cell;
         run.ports = read_ports(options.root, cell);
-        run.table = table::read_csv(table::table_path(options.table_dir, options.corner, options.temp_c, cell));
+        fs::path table_file = table::table_path(options.table_dir, options.corner, options.temp_c, cell);
+        run.table = table::read_current_csv(table_file, options.root);
         out << "temperature: direct runs at " << number(options.temp_c) << " C, table of " << cell << " at "
             << number(run.table.header.temp_c) << " C\n";
         if (std::abs(run.table.header.temp_c - options.temp_c) > 1e-6 || run.table.header.corner != options.corner) {
@@ -309,8 +310,8 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                 << number(options.temp_c) << " C\n";
             return 1;
         }
-        run.data = characterise::read_cell_data(
-            characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, cell));
+        run.data =
+            characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c, cell);
         if (std::abs(run.data.vdd - options.vdd) > 1e-9) {
             out << "seu_playback: device tables of " << cell << " are at " << number(run.data.vdd) << " V, the run at "
                 << number(options.vdd) << " V\n";

@@ -35,9 +35,9 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
     CellRun run;
     run.cell = options.cell;
     run.ports = read_ports(options.root, options.cell);
-    run.table = table::read_csv(options.reference_table);
-    run.data = characterise::read_cell_data(
-        characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, options.cell));
+    run.table = table::read_current_csv(options.reference_table, options.root);
+    run.data = characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c,
+                                                    options.cell);
     for (const auto& state : run.data.states) {
         auto mode = run.table.header.mode_per_state.find(state.state);
         run.in_table.push_back(mode != run.table.header.mode_per_state.end());

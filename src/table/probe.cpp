@@ -2,10 +2,8 @@
 
 #include "characterise/characterise.hpp"
 #include "common/draw.hpp"
-#include "common/text.hpp"
 #include "model/estimator.hpp"
 #include "playback/figures.hpp"
-#include "spice/runner.hpp"
 #include "table/table.hpp"
 
 #include <algorithm>
@@ -82,8 +80,8 @@ Table state_table(const Table& table, const std::string& state, Axes& axes)
     return part;
 }
 
-// The table against the device tables and the netlist in use
-void check_current(const Header& header, const model::CellData& data, const fs::path& netlist)
+// The table against the device tables, both already checked against the netlist in use
+void check_current(const Header& header, const model::CellData& data)
 {
     auto stale = [&](const std::string& what) {
         throw ProbeError("the table of " + header.cell + " is stale: " + what);
@@ -98,10 +96,6 @@ void check_current(const Header& header, const model::CellData& data, const fs::
         stale("the device tables are at " + number(data.vdd) + " V");
     if (data.extrapolated != header.extrapolated)
         stale("the device tables and the table differ in their extrapolated flag");
-    if (data.netlist_sha256 != header.netlist_sha256)
-        stale("the device tables were made from another netlist");
-    if (spice::sha256_hex(read_text<ProbeError>(netlist)) != header.netlist_sha256)
-        stale(netlist.string() + " has changed since the table was written");
 }
 
 std::string point_name(const std::string& state, double load, double q, double tau_alpha, double tau_beta)
@@ -161,12 +155,11 @@ ProbeResult probe(const ProbeOptions& options)
     if (options.workers < 1)
         throw ProbeError("the probe needs at least one worker");
 
-    Table table = read_csv(options.table);
+    Table table = read_current_csv(options.table, options.root);
     const Header& header = table.header;
-    model::CellData data =
-        characterise::read_cell_data(characterise::cell_data_path(options.char_dir, header.corner, header.temp_c,
-                                                                  header.cell));
-    check_current(header, data, options.root / "cells" / "spice" / (header.cell + ".sp"));
+    model::CellData data = characterise::read_current_cell_data(options.char_dir, options.root, header.corner,
+                                                                header.temp_c, header.cell);
+    check_current(header, data);
 
     // States, their modes and their own grids
     struct State {

@@ -1,5 +1,6 @@
 #include "table/table.hpp"
 
+#include "characterise/characterise.hpp"
 #include "common/units.hpp"
 
 #include <algorithm>
@@ -1020,6 +1021,22 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
     }
     result.glitch = corners.front().row->glitch;
     return result;
+}
+
+std::string table_command(const Header& header)
+{
+    if (header.generator.rfind("zoset table ", 0) == 0)
+        return header.generator;
+    return "zoset table --corner " + header.corner + " --temp " + format_number(header.temp_c) + "C --cells " +
+           header.cell;
+}
+
+Table read_current_csv(const std::filesystem::path& path, const std::filesystem::path& root)
+{
+    Table table = read_csv(path);
+    characterise::check_netlist(path, table.header.netlist_sha256,
+                                characterise::netlist_path(root, table.header.cell), table_command(table.header));
+    return table;
 }
 
 }  // namespace zoset::table

@@ -84,6 +84,14 @@ std::filesystem::path table_path(const std::filesystem::path& root, const std::s
 void write_csv(const std::filesystem::path& path, const Table& table);
 Table read_csv(const std::filesystem::path& path);
 
+// The command that renews a table: its generator line where that is a `zoset
+// table` command, else one made from the header's corner, temperature and cell
+std::string table_command(const Header& header);
+
+// read_csv, refused with characterise::StaleError when the table was made
+// from a netlist other than root/cells/spice/CELL.sp
+Table read_current_csv(const std::filesystem::path& path, const std::filesystem::path& root);
+
 // ok tells whether the width, crossings and glitch flag hold. When it is false
 // they are NaN and the reason names the cause. Qcrit is given wherever the load
 // and tau axes hold the point, because it does not depend on the charge.

@@ -255,14 +255,28 @@ TEST_F(TableProbe, MissingDeviceTablesFail)
 TEST_F(TableProbe, ChangedNetlistFails)
 {
     std::ofstream(netlist(), std::ios::app) << "* changed\n";
-    EXPECT_THROW(probe(options()), ProbeError);
+    try {
+        probe(options());
+        FAIL() << "a table of a changed netlist was probed";
+    } catch (const characterise::StaleError& error) {
+        EXPECT_NE(std::string(error.what()).find(table_file().string() + " is stale"), std::string::npos)
+            << error.what();
+    }
 }
 
 TEST_F(TableProbe, DeviceTablesOfAnotherNetlistFail)
 {
     data.netlist_sha256 = std::string(64, 'f');
-    characterise::write_cell_data(characterise::cell_data_path(char_dir(), "tt", 25, "zs_inv_1"), data);
-    EXPECT_THROW(probe(options()), ProbeError);
+    fs::path device_table = characterise::cell_data_path(char_dir(), "tt", 25, "zs_inv_1");
+    characterise::write_cell_data(device_table, data);
+    try {
+        probe(options());
+        FAIL() << "device tables of another netlist were used";
+    } catch (const characterise::StaleError& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find(device_table.string() + " is stale"), std::string::npos) << message;
+        EXPECT_NE(message.find("netlist ffffffffffff "), std::string::npos) << message;
+    }
 }
 
 TEST_F(TableProbe, TableAtAnotherSupplyFails)
