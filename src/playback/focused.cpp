@@ -135,6 +135,9 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
                 read_results(run, result, run.table.header.delta);
             }
             ran = true;
+        } catch (const spice::LockError&) {
+            // Another process's lock says nothing of the table, so it must not read as a failed check
+            throw;
         } catch (const spice::RunError& error) {
             failures.push_back(std::string("the direct runs failed: ") + error.what());
         }

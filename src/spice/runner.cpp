@@ -4,15 +4,23 @@
 
 #include <openssl/evp.h>
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <sys/syscall.h>
+#include <unistd.h>
+
 #include <algorithm>
 #include <atomic>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <iomanip>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -208,11 +216,142 @@ std::string model_line(const std::string& kit, const std::string& corner)
     return "* " + kit + " models, section " + corner + "\n" + section;
 }
 
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+// Operands of an .include or .lib line after its keyword, a quoted file name kept whole
+std::vector<std::string> operands(const std::string& rest)
+{
+    std::vector<std::string> found;
+    std::size_t at = 0;
+    while (at < rest.size()) {
+        if (std::isspace(static_cast<unsigned char>(rest[at]))) {
+            ++at;
+            continue;
+        }
+        if (rest[at] == '"' || rest[at] == '\'') {
+            std::size_t end = rest.find(rest[at], at + 1);
+            if (end == std::string::npos)
+                end = rest.size();
+            found.push_back(rest.substr(at + 1, end - at - 1));
+            at = end + 1;
+            continue;
+        }
+        std::size_t end = at;
+        while (end < rest.size() && !std::isspace(static_cast<unsigned char>(rest[end])))
+            ++end;
+        found.push_back(rest.substr(at, end - at));
+        at = end;
+    }
+    return found;
+}
+
+// Every file that a model file includes, or that one section of it includes
+// where section is not empty. Section definitions inside a file read whole are
+// skipped, as ngspice reads them only when a .lib line names them.
+class ModelFiles {
+public:
+    void follow(const fs::path& file, const std::string& section, const fs::path& from)
+    {
+        fs::path path = file.lexically_normal();
+        if (!fs::is_regular_file(path))
+            throw RunError("the models include a missing file " + path.string() +
+                           (from.empty() ? "" : " (from " + from.string() + ")"));
+        if (!visited_.insert(path.string() + "\n" + lower(section)).second)
+            return;
+        std::string text = read_file(path);
+        if (hashed_.insert(path.string()).second)
+            listing_ += path.string() + " " + sha256(text) + "\n";
+
+        std::istringstream lines(text);
+        std::string line;
+        bool wanted = section.empty(), found = false;
+        int depth = 0;
+        while (std::getline(lines, line)) {
+            std::size_t start = line.find_first_not_of(" \t");
+            if (start == std::string::npos || line[start] != '.')
+                continue;
+            if (line.back() == '\r')
+                line.pop_back();
+            std::istringstream words(line);
+            std::string keyword;
+            words >> keyword;
+            keyword = lower(keyword);
+            std::string rest;
+            std::getline(words, rest);
+            auto names = operands(rest);
+
+            if (keyword == ".endl") {
+                if (depth > 0 && --depth == 0 && !section.empty() && wanted)
+                    return;
+                continue;
+            }
+            if (keyword == ".lib" && names.size() == 1) {
+                if (++depth == 1 && !section.empty()) {
+                    wanted = lower(names[0]) == lower(section);
+                    found = found || wanted;
+                }
+                continue;
+            }
+            bool inside = section.empty() ? depth == 0 : depth == 1 && wanted;
+            if (!inside)
+                continue;
+            if ((keyword == ".include" || keyword == ".inc") && !names.empty())
+                follow(resolve(names[0], path), "", path);
+            else if (keyword == ".lib" && names.size() >= 2)
+                follow(resolve(names[0], path), names[1], path);
+            else if (keyword == ".include" || keyword == ".inc" || keyword == ".lib")
+                throw RunError(path.string() + ": garbled line '" + line + "'");
+        }
+        if (!section.empty())
+            throw RunError(path.string() + (found ? " has no .endl closing section " : " has no section ") + section);
+    }
+
+    const std::string& listing() const { return listing_; }
+
+private:
+    static fs::path resolve(const std::string& name, const fs::path& including)
+    {
+        fs::path path(name);
+        return path.is_absolute() ? path : including.parent_path() / path;
+    }
+
+    std::set<std::string> visited_;
+    std::set<std::string> hashed_;
+    std::string listing_;
+};
+
+}  // namespace
+
+std::string models_sha256(const fs::path& library, const std::string& section)
+{
+    if (section.empty())
+        throw RunError("no model section given for " + library.string());
+    ModelFiles files;
+    files.follow(fs::absolute(library), section, {});
+    return sha256(files.listing());
+}
+
 std::string model_key(const std::string& kit, const std::string& corner)
 {
     fs::path library = kit_library(kit);
     check_corner(corner);
-    return library.string() + " " + corner;
+
+    // The lock is held while a hash is worked out, so each is worked out once
+    static std::mutex mutex;
+    static std::map<std::pair<std::string, std::string>, std::string> known;
+    std::lock_guard<std::mutex> guard(mutex);
+    auto key = std::make_pair(library.string(), corner);
+    auto found = known.find(key);
+    if (found == known.end())
+        found = known.emplace(key, models_sha256(library, corner)).first;
+    return library.string() + " " + corner + " models " + found->second;
 }
 
 std::vector<Record> parse_log(const std::string& log)
@@ -280,11 +419,116 @@ std::string ngspice_version()
     return version;
 }
 
+std::string cache_partial_name(const std::string& key)
+{
+    char host[256] = "";
+    if (gethostname(host, sizeof host - 1) != 0)
+        std::strcpy(host, "host");
+    return key + ".part." + host + "." + std::to_string(getpid()) + "." + std::to_string(syscall(SYS_gettid));
+}
+
+namespace {
+
+std::string folder_name(int worker)
+{
+    char name[16];
+    std::snprintf(name, sizeof name, "w%02d", worker);
+    return name;
+}
+
+// This process's command line, as the lock files name it
+std::string own_command_line()
+{
+    std::ifstream in("/proc/self/cmdline", std::ios::binary);
+    std::string line((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    std::replace(line.begin(), line.end(), '\0', ' ');
+    while (!line.empty() && line.back() == ' ')
+        line.pop_back();
+    return line.empty() ? "(command line unknown)" : line;
+}
+
+// The holder that a lock file names, e.g. "pid 4242 (zoset characterise --cells zs_inv_1)"
+std::string lock_holder(int file)
+{
+    char buffer[4096];
+    ssize_t length = pread(file, buffer, sizeof buffer - 1, 0);
+    std::string text = length > 0 ? std::string(buffer, static_cast<std::size_t>(length)) : "";
+    std::string pid, command;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("pid ", 0) == 0)
+            pid = line.substr(4);
+        else if (line.rfind("command ", 0) == 0)
+            command = line.substr(8);
+    }
+    if (pid.empty())
+        return "a process that has not yet written its pid";
+    return "pid " + pid + " (" + (command.empty() ? "command line unknown" : command) + ")";
+}
+
+void release_locks(std::vector<int>& files)
+{
+    // Emptied before release, so a later reader never names a holder that has gone
+    for (int file : files) {
+        if (ftruncate(file, 0) != 0)
+            std::perror("zoset: cannot empty a lock file");
+        close(file);
+    }
+    files.clear();
+}
+
+}  // namespace
+
 Runner::Runner(fs::path build_dir, int workers, bool use_cache)
     : build_dir_(std::move(build_dir)), workers_(workers), use_cache_(use_cache)
 {
     if (workers_ < 1)
         throw RunError("worker count must be at least 1");
+    folder_mutexes_ = std::make_unique<std::mutex[]>(static_cast<std::size_t>(workers_));
+}
+
+Runner::~Runner() { release_locks(lock_files_); }
+
+void Runner::lock_run_folders()
+{
+    std::lock_guard<std::mutex> guard(lock_mutex_);
+    if (!lock_files_.empty())
+        return;
+
+    fs::path run_dir = build_dir_ / "run";
+    fs::create_directories(run_dir);
+    std::string holder = "pid " + std::to_string(getpid()) + "\ncommand " + own_command_line() + "\n";
+    std::vector<int> taken;
+    for (int worker = 0; worker < workers_; ++worker) {
+        fs::path path = run_dir / (folder_name(worker) + ".lock");
+        int file = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+        if (file < 0) {
+            std::string reason = std::strerror(errno);
+            release_locks(taken);
+            throw LockError("cannot open the lock file " + path.string() + ": " + reason);
+        }
+        if (flock(file, LOCK_EX | LOCK_NB) != 0) {
+            int error = errno;
+            std::string other = lock_holder(file);
+            close(file);
+            release_locks(taken);
+            if (error == EWOULDBLOCK)
+                throw LockError("the build folder " + build_dir_.string() + " is in use by " + other +
+                                ", which holds " + path.string() +
+                                ". Wait for it to finish or give this run its own --build folder.");
+            throw LockError("cannot lock " + path.string() + ": " + std::strerror(error));
+        }
+        if (ftruncate(file, 0) != 0 ||
+            pwrite(file, holder.data(), holder.size(), 0) != static_cast<ssize_t>(holder.size())) {
+            std::string reason = std::strerror(errno);
+            close(file);
+            release_locks(taken);
+            throw LockError("cannot write the lock file " + path.string() + ": " + reason);
+        }
+        taken.push_back(file);
+    }
+    lock_files_ = std::move(taken);
 }
 
 Result Runner::run(const Deck& deck) { return run_in(deck, 0); }
@@ -307,9 +551,9 @@ Result Runner::run_in(const Deck& deck, int worker)
         return result;
     }
 
-    char folder_name[16];
-    std::snprintf(folder_name, sizeof folder_name, "w%02d", worker);
-    fs::path folder = build_dir_ / "run" / folder_name;
+    lock_run_folders();
+    std::lock_guard<std::mutex> folder_guard(folder_mutexes_[static_cast<std::size_t>(worker)]);
+    fs::path folder = build_dir_ / "run" / folder_name(worker);
     fs::create_directories(folder);
     write_file(folder / ".spiceinit", "set num_threads=1\n");
     write_file(folder / "deck.sp", deck.text);
@@ -348,9 +592,15 @@ Result Runner::run_in(const Deck& deck, int worker)
         while (std::getline(lines, line))
             if (line.rfind("zs ", 0) == 0)
                 kept += line + "\n";
-        fs::path partial = cache_dir / (key + ".part" + folder_name);
-        write_file(partial, kept);
-        fs::rename(partial, cached);
+        fs::path partial = cache_dir / cache_partial_name(key);
+        try {
+            write_file(partial, kept);
+            fs::rename(partial, cached);
+        } catch (const std::exception& error) {
+            std::error_code ignored;
+            fs::remove(partial, ignored);
+            throw RunError(deck.name + ": cannot write the cache entry " + cached.string() + ": " + error.what());
+        }
     }
     return result;
 }
@@ -360,6 +610,8 @@ std::vector<Result> Runner::run_all(const std::vector<Deck>& decks)
     std::vector<Result> results(decks.size());
     std::vector<std::string> errors(decks.size());
     std::atomic<std::size_t> next{0};
+    std::mutex lock_failure_mutex;
+    std::string lock_failure;
 
     auto work = [&](int worker) {
         for (;;) {
@@ -368,6 +620,11 @@ std::vector<Result> Runner::run_all(const std::vector<Deck>& decks)
                 return;
             try {
                 results[index] = run_in(decks[index], worker);
+            } catch (const LockError& error) {
+                std::lock_guard<std::mutex> guard(lock_failure_mutex);
+                lock_failure = error.what();
+                next = decks.size();
+                return;
             } catch (const std::exception& error) {
                 errors[index] = error.what();
             }
@@ -380,6 +637,8 @@ std::vector<Result> Runner::run_all(const std::vector<Deck>& decks)
         threads.emplace_back(work, worker);
     for (auto& thread : threads)
         thread.join();
+    if (!lock_failure.empty())
+        throw LockError(lock_failure);
 
     std::string failed;
     for (std::size_t i = 0; i < decks.size(); ++i)
