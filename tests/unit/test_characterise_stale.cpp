@@ -247,6 +247,29 @@ TEST_F(StaleInputs, PlaybackRefusesAStaleTableOrDeviceTableBeforeAnyRun)
     EXPECT_FALSE(fs::exists(root / "build" / "run"));
 }
 
+// A lock held on the build folder must not read as a focused check that failed
+TEST_F(StaleInputs, FocusedPlaybackStopsOnTheLockWithoutAVerdict)
+{
+    spit(root / "decks" / "strike_playback.sp", slurp(source / "decks" / "strike_playback.sp"));
+    spit(root / "header.spice", "* no models, since no run gets past the lock\n");
+    spice::Runner holder(root / "build", 1);
+    holder.lock_run_folders();
+
+    playback::FocusedOptions focused;
+    focused.root = root.path();
+    focused.cell = "zs_inv_1";
+    focused.char_dir = char_dir();
+    focused.reference_table = seu_table();
+    focused.points = source / "tests" / "cases" / "focused_zs_inv_1.csv";
+    focused.out_dir = root / "focused";
+    focused.header = root / "header.spice";
+
+    spice::Runner runner(root / "build", 1);
+    std::ostringstream out;
+    EXPECT_THROW(playback::run_focused(focused, runner, out), spice::LockError);
+    EXPECT_EQ(out.str().find("focused playback:"), std::string::npos) << out.str();
+}
+
 TEST(StaleCommand, RenewalCommandAtANegativeTemperature)
 {
     EXPECT_EQ(characterise::characterise_command("ss", "zs_nand2_1", -40),
