@@ -254,8 +254,8 @@ part is not built yet.
      - minor
      - The lock covers the run folders only, and the cache is written by
        content hash through a temporary name.
-     - Not built yet: the lock is part of the inputs-and-outputs work on the
-       pending list.
+     - ``SpiceLock.SecondProcessStopsNamingTheHolder`` and
+       ``SpiceCache.PartialNamesDifferByThreadAndProcess``.
    * - 29
      - The NAND3 length fault in a copy: the NAND3 tables are refused as
        stale, which signoff counts as a crash.

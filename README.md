@@ -32,7 +32,9 @@ Other tools used as installed on the machine are ngspice 45, the sky130A PDK und
 | calibrate | `zoset calibrate` | playback folders of the calibration seeds | `doc/calibration.md` and the stated figures in `signoff/zoset.toml` |
 | probe | `zoset probe` | one SEU table and its device tables | the lookup's worst width error against the model per case |
 
-Every stage talks through files. ngspice runs go through one runner. Deck templates in `decks/` are filled, each run gets one worker's folder (`build/run/wNN/`) and one thread, and only the `zs kind=... key=value` lines that a deck prints are read. A failed measure, a missing line or any ngspice error fails the run, and nothing is written. Results are cached under the SHA-256 of the filled deck, the content of every netlist it includes, the model library and section, and the ngspice version.
+Every stage talks through files. ngspice runs go through one runner. Deck templates in `decks/` are filled, each run gets one worker's folder (`build/run/wNN/`) and one thread, and only the `zs kind=... key=value` lines that a deck prints are read. A failed measure, a missing line or any ngspice error fails the run, and nothing is written. Results are cached under the SHA-256 of the filled deck, the content of every netlist it includes, the content of each model file that the corner's section includes (nested `.include` and `.lib` lines followed), and the ngspice version. An entry is written under a temporary name unique to the host, process and thread and then renamed, so shards on a shared disk can share one cache. The first ngspice run of a process locks the run folders with `flock` on `build/run/wNN.lock`, which holds the process's pid and command line. A second `zoset` on the same build folder then stops with a message that names the holder. Commands that only read tables, and runs served by the cache, take no lock.
+
+Device tables and SEU tables carry the SHA-256 of the netlist they were made from. Each reader (estimate, table, lookup, playback and probe) compares it with `cells/spice/CELL.sp` below `--root` and refuses a stale file with a message that names the file, both hashes and the command that renews it. A netlist that can't be found is refused as well.
 
 Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`), and a number without one is refused. An SEU table names its units in its header, and its figures are read through them.
 
