@@ -23,7 +23,7 @@ set num_threads=1
 * at ff and -40 C prints some) could otherwise land inside a zs line.
 echo "" > zs.txt
 echo zs kind=units voltage=V current=mA capacitance=fF temperature=C >> zs.txt
-echo zs kind=session corner={corner} vdd={vdd} temp={temp} points={sweep_points} ramp_points={ramp_points} >> zs.txt
+echo zs kind=session corner={corner} vdd={vdd} temp={temp} sweep_start={sweep_start} points={sweep_points} ramp_points={ramp_points} >> zs.txt
 save all
 {data}
 * Input states

@@ -136,7 +136,7 @@ model::CellData from_json(const json& document)
     const json& states = field(document, "states");
     if (!states.is_array() || states.empty())
         throw CharacteriseError("'states' is not a list of states");
-    std::size_t points = static_cast<std::size_t>(detail::sweep_points(data.vdd));
+    std::size_t points = 0;
     for (const auto& entry : states) {
         model::StateData state;
         state.state = text(entry, "state");
@@ -144,10 +144,22 @@ model::CellData from_json(const json& document)
         if (!level.is_number_integer() || (level.get<int>() != 0 && level.get<int>() != 1))
             throw CharacteriseError("state " + state.state + ": 'output_level' is not 0 or 1");
         state.output_level = level.get<int>();
+        // Every state shares the first state's voltages, 0.1 V apart from -2.0 V or below to vdd + 2.0 V or above
+        if (points == 0) {
+            const json& first = field(entry, "v");
+            points = first.is_array() ? first.size() : 0;
+            if (points < 2 || points > static_cast<std::size_t>(detail::sweep_points(data.vdd)))
+                throw CharacteriseError("state " + state.state + ": 'v' is not a list of table voltages");
+        }
         state.v = reals(entry, "v", points);
+        if (!data.states.empty() && state.v != data.states.front().v)
+            throw CharacteriseError("state " + state.state + ": 'v' differs from the first state's");
         for (std::size_t k = 0; k < points; ++k)
-            if (std::fabs(state.v[k] - detail::sweep_voltage(static_cast<int>(k))) > 1e-6)
+            if (!detail::on_sweep_grid(state.v[k]) ||
+                (k > 0 && std::fabs(state.v[k] - state.v[k - 1] - detail::sweep_step) > 1e-6))
                 throw CharacteriseError("state " + state.state + ": 'v' is not the table's voltage grid");
+        if (state.v.front() > detail::sweep_floor + 1e-6 || state.v.back() < data.vdd + detail::sweep_margin - 1e-6)
+            throw CharacteriseError("state " + state.state + ": 'v' does not span -2.0 V to vdd + 2.0 V");
         state.i_pulldown = reals(entry, "i_pulldown", points);
         state.i_pullup = reals(entry, "i_pullup", points);
         state.cd_ff = real(entry, "cd_ff");

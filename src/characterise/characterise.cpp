@@ -1,9 +1,15 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
+#include "table/table.hpp"
 
 #include <cmath>
 
 namespace zoset::characterise {
+
+double clamp_target_ma(const std::string& cell)
+{
+    return table::largest_strike_peak_ma(table::default_grid(cell_drive(cell)));
+}
 
 std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
 {

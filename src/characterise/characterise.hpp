@@ -67,6 +67,12 @@ std::string characterise_command(const std::string& corner, const std::string& c
 model::CellData read_current_cell_data(const std::filesystem::path& char_dir, const std::filesystem::path& root,
                                        const std::string& corner, double temp_c, const std::string& cell);
 
+// Outside -40 to 125 C, the temperature grid's span, every file and line that
+// uses a temperature says extrapolated
+constexpr double grid_temp_min_c = -40;
+constexpr double grid_temp_max_c = 125;
+bool temperature_extrapolated(double temp_c);
+
 // Temperature interpolation between the two nearest grid tables, current by
 // current. Outside the grid the two nearest tables are extrapolated and the
 // result is marked extrapolated.
@@ -97,6 +103,10 @@ struct CellKind {
 // The kind of a cell named zs_KIND_DRIVE; an unknown kind throws
 const CellKind& cell_kind(const std::string& cell);
 int cell_drive(const std::string& cell);
+
+// Current in mA that the clamp must carry at each end of the cell's stack
+// tables: the peak of the largest strike of its default SEU grid
+double clamp_target_ma(const std::string& cell);
 std::string state_name(const CellKind& kind, const KindState& state);
 
 // Figures printed beside the stored ones, kept in the JSON's debug fields

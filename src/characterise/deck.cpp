@@ -26,10 +26,62 @@ std::string number(double value)
 
 int sweep_points(double vdd)
 {
-    return static_cast<int>(std::ceil((vdd + sweep_margin - sweep_start) / sweep_step - 1e-9)) + 1;
+    double stop = vdd + sweep_margin + sweep_extension_steps * sweep_step;
+    return static_cast<int>(std::ceil((stop - sweep_start) / sweep_step - 1e-9)) + 1;
 }
 
 double sweep_voltage(int k) { return std::round((sweep_start + sweep_step * k) * 1e9) / 1e9; }
+
+bool on_sweep_grid(double v) { return std::fabs(v / sweep_step - std::round(v / sweep_step)) * sweep_step <= 1e-6; }
+
+Stretch clamp_stretch(const std::vector<double>& v, const std::vector<std::vector<double>>& totals, double vdd,
+                      double target_ma)
+{
+    if (v.empty() || totals.empty())
+        throw CharacteriseError("no stack table to cut");
+    for (const auto& total : totals)
+        if (total.size() != v.size())
+            throw CharacteriseError("stack tables of unequal lengths");
+    if (!(target_ma > 0))
+        throw CharacteriseError("the clamp current to reach is not positive");
+
+    // Least clamp current over the states at each point, in the direction of that end
+    auto weakest = [&](std::size_t k, int direction) {
+        double least = direction * totals[0][k];
+        for (const auto& total : totals)
+            least = std::min(least, direction * total[k]);
+        return least;
+    };
+    auto shortfall = [&](const char* end, double at, double carried) {
+        char text[256];
+        std::snprintf(text, sizeof text,
+                      "the clamp carries only %.4g mA at %.4g V, the %s of a sweep %d steps past the rail, "
+                      "where the largest strike of the cell's grid peaks at %.4g mA",
+                      carried, at, end, sweep_extension_steps, target_ma);
+        return CharacteriseError(text);
+    };
+
+    Stretch stretch;
+    bool found = false;
+    for (std::size_t k = v.size(); k-- > 0;)
+        if (v[k] <= sweep_floor + 1e-9 && weakest(k, -1) >= target_ma) {
+            stretch.first = k;
+            found = true;
+            break;
+        }
+    if (!found)
+        throw shortfall("bottom", v.front(), weakest(0, -1));
+    found = false;
+    for (std::size_t k = 0; k < v.size(); ++k)
+        if (v[k] >= vdd + sweep_margin - 1e-9 && weakest(k, 1) >= target_ma) {
+            stretch.last = k;
+            found = true;
+            break;
+        }
+    if (!found)
+        throw shortfall("top", v.back(), weakest(v.size() - 1, 1));
+    return stretch;
+}
 
 int ramp_steps(double vdd) { return static_cast<int>(std::ceil(vdd / ramp_voltage_step - 1e-9)); }
 

@@ -8,10 +8,14 @@
 
 namespace zoset::characterise::detail {
 
-// Stack tables from -2.0 V to vdd + 2.0 V, the grid anchored at -2.0 V
-constexpr double sweep_start = -2.0;
+// Stack tables span at least -2.0 V to vdd + 2.0 V. The session sweeps up to
+// 200 steps further past each end, and each cell's tables are then cut where
+// the clamp first carries the largest strike current of the cell's grid.
+constexpr double sweep_floor = -2.0;
 constexpr double sweep_margin = 2.0;
 constexpr double sweep_step = 0.1;
+constexpr int sweep_extension_steps = 200;
+constexpr double sweep_start = sweep_floor - sweep_extension_steps * sweep_step;
 
 // CD ramp: 0 to vdd in 1 ns on 10 mV steps
 constexpr double ramp_time = 1e-9;
@@ -28,8 +32,21 @@ constexpr double swing_step = 0.5e-12;
 constexpr double knee_current_ma = 1e-4;
 
 std::string number(double value);
-int sweep_points(double vdd);
-double sweep_voltage(int k);   // the table's k-th voltage, rounded to the nearest nV
+int sweep_points(double vdd);  // points of the session's whole sweep
+double sweep_voltage(int k);   // the session's k-th voltage, rounded to the nearest nV
+bool on_sweep_grid(double v);  // a multiple of the step, within 1 uV
+
+// The stretch of a cell's stack tables that it keeps. Each state's total current
+// (pull-down plus pull-up, positive out of the node) is given on the session's
+// voltages. The stretch runs from the last point at or below -2.0 V where every
+// state's total is at most -target_ma to the first point at or above vdd + 2.0 V
+// where every state's total is at least target_ma. Throws when either end is
+// not reached inside the sweep.
+struct Stretch {
+    std::size_t first = 0, last = 0;   // inclusive
+};
+Stretch clamp_stretch(const std::vector<double>& v, const std::vector<std::vector<double>>& totals, double vdd,
+                      double target_ma);
 int ramp_steps(double vdd);
 std::string read_text(const std::filesystem::path& path);
 std::string upper(std::string text);

@@ -95,6 +95,9 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
         int ramp_points = whole(session, "ramp_points");
         if (points != detail::sweep_points(vdd) || ramp_points != detail::ramp_steps(vdd) + 1)
             throw CharacteriseError("the session's point counts do not match its vdd");
+        if (!near(session.number("sweep_start"), detail::sweep_start, 1e-6))
+            throw CharacteriseError("the session's sweep starts at " + session.text("sweep_start") + " V, expected " +
+                                    detail::number(detail::sweep_start) + " V");
 
         const spice::Record* announced = nullptr;
         for (const auto& record : records)
@@ -119,7 +122,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
         data.process = process;
         data.vdd = vdd;
         data.temp_c = session.number("temp");
-        data.extrapolated = false;
+        data.extrapolated = temperature_extrapolated(data.temp_c);
         data.netlist_sha256 = announced->text("netlist_sha256");
 
         // Lines of this cell, grouped by kind and state
@@ -241,6 +244,19 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
             data.states.push_back(std::move(state));
             result.debug.push_back(debug);
         }
+
+        // Stack tables cut where the clamp carries the grid's largest strike
+        std::vector<std::vector<double>> totals;
+        for (const auto& state : data.states) {
+            totals.emplace_back();
+            for (std::size_t k = 0; k < state.v.size(); ++k)
+                totals.back().push_back(state.i_pulldown[k] + state.i_pullup[k]);
+        }
+        auto stretch = detail::clamp_stretch(data.states.front().v, totals, vdd, clamp_target_ma(cell));
+        for (auto& state : data.states)
+            for (auto* column : {&state.v, &state.i_pulldown, &state.i_pullup})
+                *column = std::vector<double>(column->begin() + static_cast<std::ptrdiff_t>(stretch.first),
+                                              column->begin() + static_cast<std::ptrdiff_t>(stretch.last) + 1);
 
         // Gate capacitance per swing
         for (std::size_t w = 1; w <= kind.swings.size(); ++w) {

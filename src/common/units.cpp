@@ -63,7 +63,10 @@ double parse_quantity(const std::string& text, Dimension dimension)
         throw UnitError("'" + text + "' has an unknown unit '" + unit + "'");
     if (found->second.dimension != dimension)
         throw UnitError("'" + text + "' is not in a unit of " + unit_name(dimension));
-    return value * found->second.factor;
+    double converted = value * found->second.factor;
+    if (dimension == Dimension::Temperature && converted < -273.15)
+        throw UnitError("'" + text + "' is below absolute zero (-273.15 C)");
+    return converted;
 }
 
 }  // namespace zoset

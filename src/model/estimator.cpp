@@ -537,9 +537,23 @@ Estimate node_estimate(const Node& node, const Strike& strike, bool peak_only)
 
 Estimate run(const Node& node, const StackFit* fit, const Strike& strike, Mode mode, bool peak_only)
 {
+    check_node(node);
+
+    // The node stays inside the table only while the clamp at the table's end
+    // carries more than the strike's peak current, so every mode refuses the rest
+    double peak_ma = strike_peak(strike);
+    double clamp_ma = total_current(node, node.u.back());
+    if (!(peak_ma < clamp_ma)) {
+        char text[200];
+        std::snprintf(text, sizeof text,
+                      "the strike peaks at %.4g mA, and the clamp carries only %.4g mA at the table's end, "
+                      "%.4g V from the held rail",
+                      peak_ma, clamp_ma, node.u.back());
+        throw PeakOutsideTable(text);
+    }
+
     if (mode == Mode::Node)
         return node_estimate(node, strike, peak_only);
-    check_node(node);
     Context x(node, fit, strike);
     if (mode == Mode::Paper)
         return paper_estimate(x, peak_only);

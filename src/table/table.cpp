@@ -341,6 +341,18 @@ Grid sample_grid(int drive)
     return grid;
 }
 
+double largest_strike_peak_ma(const Grid& grid)
+{
+    check_axis(grid.charges_fc, "charge", true);
+    check_axis(grid.tau_alpha_ps, "tau_alpha", true);
+    check_axis(grid.tau_beta_ps, "tau_beta", true);
+    double largest = 0;
+    for (double tau_alpha : grid.tau_alpha_ps)
+        for (double tau_beta : grid.tau_beta_ps)
+            largest = std::max(largest, model::strike_peak({grid.charges_fc.back(), tau_alpha, tau_beta}));
+    return largest;
+}
+
 Table build(const model::CellData& cell, const Grid& grid, const Build& options)
 {
     if (!(options.delta > 0 && options.delta <= 0.05))

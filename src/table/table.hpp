@@ -29,6 +29,10 @@ struct Grid {
 Grid default_grid(int drive);
 Grid sample_grid(int drive);
 
+// Peak current in mA of the grid's largest strike (its largest charge at the
+// fastest pulse shape)
+double largest_strike_peak_ma(const Grid& grid);
+
 // The case is case1 to case4, "threshold" or "refused". A threshold row has a
 // Qcrit and a glitch flag but no t1, t2 or width. A refused row is a point
 // whose peak leaves the stack table, and it has no figures of its own. Missing

@@ -121,6 +121,59 @@ TEST_F(CharacteriseIo, WrongLengthArrayFails)
                  characterise::CharacteriseError);
 }
 
+// Tables longer than the least span are read as they are; short, shifted,
+// uneven or differing voltages fail
+TEST_F(CharacteriseIo, TableVoltagesMustSpanTheRailsOnTheGrid)
+{
+    auto written = [&](const model::CellData& data) {
+        fs::path path = dir / "voltages.json";
+        characterise::write_cell_data(path, data);
+        return path;
+    };
+
+    model::CellData longer = sample();
+    for (auto& state : longer.states) {
+        state.v.push_back(3.9);
+        state.i_pulldown.push_back(1);
+        state.i_pullup.push_back(1);
+        state.v.insert(state.v.begin(), -2.1);
+        state.i_pulldown.insert(state.i_pulldown.begin(), -1);
+        state.i_pullup.insert(state.i_pullup.begin(), -1);
+    }
+    EXPECT_EQ(characterise::read_cell_data(written(longer)).states[0].v.size(), 61u);
+
+    model::CellData short_top = sample();
+    for (auto& state : short_top.states) {
+        state.v.pop_back();
+        state.i_pulldown.pop_back();
+        state.i_pullup.pop_back();
+    }
+    EXPECT_THROW(characterise::read_cell_data(written(short_top)), characterise::CharacteriseError);
+
+    model::CellData short_bottom = sample();
+    for (auto& state : short_bottom.states) {
+        state.v.erase(state.v.begin());
+        state.i_pulldown.erase(state.i_pulldown.begin());
+        state.i_pullup.erase(state.i_pullup.begin());
+    }
+    EXPECT_THROW(characterise::read_cell_data(written(short_bottom)), characterise::CharacteriseError);
+
+    model::CellData shifted = sample();
+    for (auto& state : shifted.states)
+        for (double& v : state.v)
+            v += 0.05;
+    EXPECT_THROW(characterise::read_cell_data(written(shifted)), characterise::CharacteriseError);
+
+    model::CellData uneven = sample();
+    for (auto& state : uneven.states)
+        state.v[30] = state.v[31];
+    EXPECT_THROW(characterise::read_cell_data(written(uneven)), characterise::CharacteriseError);
+
+    model::CellData differing = longer;
+    differing.states[1] = sample().states[1];
+    EXPECT_THROW(characterise::read_cell_data(written(differing)), characterise::CharacteriseError);
+}
+
 TEST(CharacteriseIoPath, FolderPerCornerAndTemperature)
 {
     EXPECT_EQ(characterise::cell_data_path("build/char", "tt", 25, "zs_inv_1"),

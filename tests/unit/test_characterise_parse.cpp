@@ -51,9 +51,11 @@ TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
     const model::StateData& low = data.states[0];
     EXPECT_EQ(low.state, "A=1");
     EXPECT_EQ(low.output_level, 0);
-    ASSERT_EQ(low.v.size(), 59u);
-    EXPECT_DOUBLE_EQ(low.v[29], 0.9);
-    EXPECT_NEAR(low.i_pulldown[29], 0.262987, 1e-6);
+    ASSERT_EQ(low.v.size(), 205u);   // -6.8 V to 13.6 V, cut where the clamp carries 36.8 mA
+    EXPECT_DOUBLE_EQ(low.v.front(), -6.8);
+    EXPECT_DOUBLE_EQ(low.v.back(), 13.6);
+    EXPECT_DOUBLE_EQ(low.v[77], 0.9);
+    EXPECT_NEAR(low.i_pulldown[77], 0.262987, 1e-6);
     EXPECT_DOUBLE_EQ(low.cd_ff, 1.08235);
     EXPECT_NEAR(low.vt_opposing, 0.480616, 1e-6);   // turn-on past the rail, 0.743 V held at it
     EXPECT_DOUBLE_EQ(low.vdsat_model, 0.39163);
@@ -61,7 +63,7 @@ TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
     const model::StateData& high = data.states[1];
     EXPECT_EQ(high.state, "A=0");
     EXPECT_EQ(high.output_level, 1);
-    EXPECT_LT(high.i_pullup[29], 0);   // the pull-up feeds the node
+    EXPECT_LT(high.i_pullup[77], 0);   // the pull-up feeds the node
     EXPECT_NEAR(high.vt_opposing, 0.584603, 1e-6);   // 0.766 V held at the rail
     EXPECT_DOUBLE_EQ(high.vdsat_model, 0.729337);
 }
@@ -84,5 +86,20 @@ TEST(CharacteriseParse, MissingLinesFailTheCell)
                               "zs kind=rail cell=zs_inv_1 state=2 rail=low", "zs kind=cg ", "zs kind=units"}) {
         auto records = spice::parse_log(without(log, start));
         EXPECT_THROW(characterise::parse_cell(records, "zs_inv_1", "tt"), characterise::CharacteriseError) << start;
+    }
+}
+
+// The session's temperature sets the flag: -40 and 125 C are on the grid, just past each is extrapolated
+TEST(CharacteriseParse, SessionOutsideTheTemperatureGridIsExtrapolated)
+{
+    std::string log = recorded("char_inv_1_tt_025.txt");
+    const std::string at = " temp=25 ";
+    ASSERT_NE(log.find(at), std::string::npos);
+    for (auto [temp, extrapolated] : std::vector<std::pair<std::string, bool>>{
+             {"-40", false}, {"-40.5", true}, {"125", false}, {"125.5", true}, {"200", true}}) {
+        std::string edited = log;
+        edited.replace(edited.find(at), at.size(), " temp=" + temp + " ");
+        auto data = characterise::parse_cell(spice::parse_log(edited), "zs_inv_1", "tt").data;
+        EXPECT_EQ(data.extrapolated, extrapolated) << temp;
     }
 }

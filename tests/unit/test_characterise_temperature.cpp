@@ -90,3 +90,41 @@ TEST(CharacteriseTemperature, MismatchedOrSingleTablesFail)
     EXPECT_THROW(characterise::at_temperature({table_at(25), table_at(25)}, 60), characterise::CharacteriseError);
     EXPECT_THROW(characterise::at_temperature({}, 25), characterise::CharacteriseError);
 }
+
+TEST(CharacteriseTemperature, OutsideMinus40To125IsExtrapolated)
+{
+    EXPECT_FALSE(characterise::temperature_extrapolated(-40));
+    EXPECT_TRUE(characterise::temperature_extrapolated(-40.01));
+    EXPECT_FALSE(characterise::temperature_extrapolated(125));
+    EXPECT_TRUE(characterise::temperature_extrapolated(125.01));
+    EXPECT_TRUE(characterise::temperature_extrapolated(200));
+}
+
+// Tables cut at different voltages are blended over the voltages they share
+TEST(CharacteriseTemperature, TablesOfDifferentSpansBlendWhereTheyOverlap)
+{
+    std::vector<model::CellData> tables = {table_at(25), table_at(100)};
+    auto& wide = tables[1].states[0];
+    wide.v.insert(wide.v.begin(), -2.1);
+    wide.i_pulldown.insert(wide.i_pulldown.begin(), -5.0);
+    wide.i_pullup.insert(wide.i_pullup.begin(), -5.0);
+    auto& narrow = tables[0].states[0];
+    narrow.v.pop_back();
+    narrow.i_pulldown.pop_back();
+    narrow.i_pullup.pop_back();
+
+    // 60 C: weight 35/75 from 25 C (index k) towards 100 C (index k + 1)
+    model::CellData at = characterise::at_temperature(tables, 60);
+    const auto& state = at.states[0];
+    ASSERT_EQ(state.v.size(), 58u);
+    EXPECT_NEAR(state.v.front(), -2.0, 1e-9);
+    EXPECT_NEAR(state.v.back(), 3.7, 1e-9);
+    double expected = table_at(25).states[0].i_pulldown[10] +
+                      35.0 / 75.0 * (table_at(100).states[0].i_pulldown[10] - table_at(25).states[0].i_pulldown[10]);
+    EXPECT_NEAR(state.i_pulldown[10], expected, 1e-12);
+
+    // Voltages off each other's grid share nothing
+    for (double& v : tables[1].states[0].v)
+        v += 0.05;
+    EXPECT_THROW(characterise::at_temperature(tables, 60), characterise::CharacteriseError);
+}

@@ -136,6 +136,9 @@ TEST(CommonUnits, Temperatures)
 {
     EXPECT_DOUBLE_EQ(parse_quantity("25C", Dimension::Temperature), 25);
     EXPECT_DOUBLE_EQ(parse_quantity("-40C", Dimension::Temperature), -40);
+    EXPECT_DOUBLE_EQ(parse_quantity("-273.15C", Dimension::Temperature), -273.15);
+    EXPECT_THROW(parse_quantity("-273.16C", Dimension::Temperature), UnitError);
+    EXPECT_THROW(parse_quantity("-300C", Dimension::Temperature), UnitError);
 }
 
 }  // namespace

@@ -73,7 +73,9 @@ TEST(LibertySecondRun, PinCapacitanceAndLeakageOfTheInverter)
     for (const auto& state : data.states)
         (state.state == "A=1" ? high : low) = &state;
     ASSERT_TRUE(high && low);
-    std::size_t at_ground = 20;
+    std::size_t at_ground = 0;
+    while (at_ground + 1 < high->v.size() && high->v[at_ground] < -1e-9)
+        ++at_ground;
     ASSERT_NEAR(high->v[at_ground], 0.0, 1e-9);
     double swept_nw = data.vdd * std::fabs(high->i_pullup[at_ground]) * 1e6;
     EXPECT_NEAR(leakage_nw(block, "A"), swept_nw, 0.1 * swept_nw);

@@ -302,19 +302,44 @@ TEST(ModelEstimate, EqualNearlyEqualAndSwappedTaus)
     EXPECT_NEAR(qcrit(node, fit, 100, 100, Mode::Converged), q_node, 0.015 * q_node);
 }
 
-// Design review row 10: a peak past the end of the table is refused. Paper mode
-// caps the peak at vdd + 0.6 V as the paper does, so it never leaves the table.
+// Design review row 10: a strike whose peak current the clamp at the table's
+// end can't carry is refused by every mode, paper mode included, although it
+// caps its own peak at vdd + 0.6 V
 TEST(ModelEstimate, PeakPastTheTableThrows)
 {
     Node node = linear_node(0.4, 2, 0.04, 5, 0.7);
     Strike strike{1000, 150, 50};
-    EXPECT_THROW(estimate(node, strike, Mode::Converged), PeakOutsideTable);
-    EXPECT_THROW(estimate(node, strike, Mode::Node), PeakOutsideTable);
-    EXPECT_NO_THROW(estimate(node, strike, Mode::Paper));
+    for (Mode mode : {Mode::Paper, Mode::Converged, Mode::Node})
+        EXPECT_THROW(estimate(node, strike, mode), PeakOutsideTable) << to_string(mode);
 
     Node unclamped = linear_node(0.4, 2, 0.04, 5, 0.7, 2.4, 0.0);
-    EXPECT_THROW(estimate(unclamped, Strike{300, 150, 50}, Mode::Converged), PeakOutsideTable);
-    EXPECT_THROW(estimate(unclamped, Strike{300, 150, 50}, Mode::Node), PeakOutsideTable);
+    for (Mode mode : {Mode::Paper, Mode::Converged, Mode::Node})
+        EXPECT_THROW(estimate(unclamped, Strike{300, 150, 50}, mode), PeakOutsideTable) << to_string(mode);
+}
+
+// Just below and just past the clamp current at the table's end, for fast and
+// slow pulses and small and large loads: every mode answers below and refuses past
+TEST(ModelEstimate, EveryModeRefusesTheSamePoints)
+{
+    Node clamped = linear_node(0.4, 2, 0.04, 1, 0.7);
+    double clamp_ma = total_current(clamped, clamped.u.back());
+    for (double c : {1.0, 50.0})
+        for (auto taus : {std::pair<double, double>{10, 10}, {80, 20}, {300, 150}}) {
+            Node node = clamped;
+            node.c_ff = c;
+            double per_fc = strike_peak({1, taus.first, taus.second});
+            for (double share : {0.999, 1.001}) {
+                Strike strike{share * clamp_ma / per_fc, taus.first, taus.second};
+                for (Mode mode : {Mode::Paper, Mode::Converged, Mode::Node}) {
+                    std::string label = to_string(mode) + " at " + std::to_string(share) + " of the clamp, " +
+                                        std::to_string(c) + " fF";
+                    if (share < 1)
+                        EXPECT_NO_THROW(estimate(node, strike, mode)) << label;
+                    else
+                        EXPECT_THROW(estimate(node, strike, mode), PeakOutsideTable) << label;
+                }
+            }
+        }
 }
 
 // Peak strike current below the stack current at vdd/2
