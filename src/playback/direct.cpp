@@ -263,7 +263,7 @@ spice::Deck build_deck(const CellRun& run, std::size_t state, const fs::path& ro
     deck.name = "playback_" + run.cell + "_" + std::to_string(state);
     deck.text = spice::fill_template(spice::read_template(root, "strike_playback.sp"), values);
     deck.netlists = {header, netlist, root / "cells" / "spice" / (run.cell + ".sp")};
-    deck.models = "signoff header";
+    deck.models = "header models " + spice::included_sha256(header);
     return deck;
 }
 

@@ -338,6 +338,13 @@ std::string models_sha256(const fs::path& library, const std::string& section)
     return sha256(files.listing());
 }
 
+std::string included_sha256(const fs::path& file)
+{
+    ModelFiles files;
+    files.follow(fs::absolute(file), "", {});
+    return sha256(files.listing());
+}
+
 std::string model_key(const std::string& kit, const std::string& corner)
 {
     fs::path library = kit_library(kit);

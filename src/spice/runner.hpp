@@ -65,6 +65,10 @@ std::string model_key(const std::string& kit, const std::string& corner);
 // including file. A missing file or section throws RunError.
 std::string models_sha256(const std::filesystem::path& library, const std::string& section);
 
+// SHA-256 over the content of a file and of every file that it includes, as
+// models_sha256 follows them, e.g. a deck header with its .lib line
+std::string included_sha256(const std::filesystem::path& file);
+
 // Temporary name of a cache entry while it is written, unique to the host,
 // process and thread, so processes sharing a cache never write the same file
 std::string cache_partial_name(const std::string& key);

@@ -221,7 +221,9 @@ TEST(PlaybackDirect, BisectionStartsWithinTenPercentOfTheModel)
     point.tau_beta_ps = 50;
     run.points = {point};
 
-    auto deck = build_deck(run, 0, ZOSET_SOURCE_DIR, "header.spice", "cells.spice");
+    ScratchFolder dir("zoset_bisection_deck");
+    std::ofstream(dir / "header.spice") << "* header\n.temp 25\n";
+    auto deck = build_deck(run, 0, ZOSET_SOURCE_DIR, dir / "header.spice", "cells.spice");
     std::smatch match;
     ASSERT_TRUE(std::regex_search(deck.text, match, std::regex(R"(let lo = ([0-9.e+-]+)\nlet hi = ([0-9.e+-]+)\n)")));
     double low = std::stod(match[1]) * 1e15;

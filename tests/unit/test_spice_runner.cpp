@@ -452,3 +452,17 @@ TEST(SpiceCache, OnlyFinishedEntriesStayInTheCache)
     }
     EXPECT_EQ(entries, 3);
 }
+
+// A deck header's own text and every model file it reaches count in its hash
+TEST(SpiceModels, HeaderHashFollowsItsLibLine)
+{
+    ScratchFolder dir("zoset_header_models");
+    std::ofstream(dir / "models.lib") << ".lib tt\n.include \"fets.spice\"\n.endl tt\n";
+    std::ofstream(dir / "fets.spice") << "* fets\n.model n nmos level=1\n";
+    std::ofstream(dir / "header.spice") << "* header\n.lib \"" << (dir / "models.lib").string() << "\" tt\n.temp 25\n";
+    std::string first = included_sha256(dir / "header.spice");
+    std::ofstream(dir / "fets.spice") << "* fets\n.model n nmos level=1 vto=0.5\n";
+    EXPECT_NE(included_sha256(dir / "header.spice"), first);
+    fs::remove(dir / "fets.spice");
+    EXPECT_THROW(included_sha256(dir / "header.spice"), RunError);
+}
