@@ -1,5 +1,6 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
+#include "common/files.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -47,17 +48,11 @@ json to_json(const model::CellData& data)
 
 void write_json(const fs::path& path, const json& document)
 {
-    if (path.has_parent_path())
-        fs::create_directories(path.parent_path());
-    fs::path partial = path;
-    partial += ".part";
-    {
-        std::ofstream out(partial, std::ios::trunc);
-        out << document.dump(1) << "\n";
-        if (!out)
-            throw CharacteriseError("cannot write " + partial.string());
+    try {
+        write_file_atomic(path, document.dump(1) + "\n");
+    } catch (const FileError& error) {
+        throw CharacteriseError(error.what());
     }
-    fs::rename(partial, path);
 }
 
 const json& field(const json& object, const std::string& key)

@@ -1,5 +1,6 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
+#include "common/files.hpp"
 #include "table/table.hpp"
 
 #include <cmath>
@@ -11,17 +12,44 @@ double clamp_target_ma(const std::string& cell)
     return table::largest_strike_peak_ma(table::default_grid(cell_drive(cell)));
 }
 
-std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
+void check_inputs(const Options& options)
 {
     if (options.temps_c.empty())
         throw CharacteriseError("no temperatures to characterise at");
+    try {
+        check_unique(options.cells, "cell");
+        check_output_folder(options.out_dir, "device table folder");
+    } catch (const FileError& error) {
+        throw CharacteriseError(error.what());
+    }
+
+    // Tables are kept at whole temperatures only
+    for (double temp : options.temps_c)
+        cell_data_path(options.out_dir, options.corner, temp, "check");
+
+    std::string failed;
+    for (const auto& cell : options.cells) {
+        try {
+            Options one = options;
+            one.cells = {cell};
+            session_deck(one, options.temps_c.front());
+            for (double temp : options.temps_c)
+                check_output_file(cell_data_path(options.out_dir, options.corner, temp, cell), "device table");
+        } catch (const std::exception& error) {
+            failed += "\n  " + cell + ": " + error.what();
+        }
+    }
+    if (!failed.empty())
+        throw CharacteriseError("nothing characterised, because inputs are missing or wrong:" + failed);
+}
+
+std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
+{
+    check_inputs(options);
 
     std::vector<spice::Deck> decks;
-    for (double temp : options.temps_c) {
-        // Tables are kept at whole temperatures only, checked before any run
-        cell_data_path(options.out_dir, options.corner, temp, "check");
+    for (double temp : options.temps_c)
         decks.push_back(session_deck(options, temp));
-    }
     std::vector<spice::Result> results = runner.run_all(decks);
 
     std::vector<model::CellData> written;

@@ -33,6 +33,12 @@ struct Options {
 // wrong is not written, and the call then throws naming it.
 std::vector<model::CellData> run(const Options& options, spice::Runner& runner);
 
+// What run() checks before its first ngspice run: the temperatures, each
+// cell's kind, drive, netlist and ports, the deck templates, the kit's models
+// and the output folder. Every cell that fails is named in one
+// CharacteriseError.
+void check_inputs(const Options& options);
+
 // Missing file, garbled JSON, missing key, wrong-length arrays or a unit that
 // is missing or differs: throws CharacteriseError
 model::CellData read_cell_data(const std::filesystem::path& path);

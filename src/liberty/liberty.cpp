@@ -1,5 +1,6 @@
 #include "liberty/liberty.hpp"
 
+#include "common/files.hpp"
 #include "liberty/cell_views.hpp"
 #include "liberty/kit_ranges.hpp"
 #include "liberty/nldm_grid.hpp"
@@ -8,7 +9,6 @@
 
 #include <algorithm>
 #include <cstdio>
-#include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
@@ -199,39 +199,47 @@ std::string simulator_name()
     return banner.substr(start, end == std::string::npos ? std::string::npos : end - start);
 }
 
-void write_atomically(const fs::path& path, const std::string& text)
+// Every cell prepared, or one error naming each cell that can't be
+std::vector<CellWork> prepare_all(const Options& options)
 {
-    if (path.has_parent_path())
-        fs::create_directories(path.parent_path());
-    fs::path partial = path;
-    partial += ".part";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        out << text;
-        if (!out)
-            throw LibertyError("cannot write " + partial.string());
+    try {
+        check_unique(options.cells, "cell");
+        check_output_file(options.out, "Liberty file");
+    } catch (const FileError& error) {
+        throw LibertyError(error.what());
     }
-    fs::rename(partial, path);
+    fs::path kit_file = kit_liberty(options.kit, options.corner, options.vdd, options.temp_c);
+
+    std::vector<CellWork> cells;
+    std::string failed;
+    for (const auto& cell : options.cells) {
+        try {
+            cells.push_back(prepare(options, cell, kit_file));
+        } catch (const std::exception& error) {
+            failed += "\n  " + cell + ": " + error.what();
+        }
+    }
+    if (!failed.empty())
+        throw LibertyError("no Liberty written, because inputs are missing or wrong:" + failed);
+    return cells;
 }
 
 }  // namespace
 
+void check_inputs(const Options& options)
+{
+    prepare_all(options);
+    spice::read_template(options.root, "nldm_arcs.sp");
+    spice::model_line(options.kit, options.corner);
+}
+
 void characterise_and_write(const Options& options, spice::Runner& runner)
 {
-    if (options.cells.empty())
-        throw LibertyError("no cells to characterise");
-    if (options.out.empty())
-        throw LibertyError("no output file");
-
     const Limits limits;
-    fs::path kit_file = kit_liberty(options.kit, options.corner, options.vdd, options.temp_c);
+    std::vector<CellWork> cells = prepare_all(options);
     std::string deck_template = spice::read_template(options.root, "nldm_arcs.sp");
     std::string models = spice::model_line(options.kit, options.corner);
     std::string models_key = spice::model_key(options.kit, options.corner);
-
-    std::vector<CellWork> cells;
-    for (const auto& cell : options.cells)
-        cells.push_back(prepare(options, cell, kit_file));
 
     int transients = 0;
     for (int pass = 0; pass <= max_refinements; ++pass) {
@@ -319,7 +327,11 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
                      work.samples.size(), work.worst_ratio);
     }
     std::fprintf(stderr, "%d transients\n", transients);
-    write_atomically(options.out, liberty_text(library));
+    try {
+        write_file_atomic(options.out, liberty_text(library));
+    } catch (const FileError& error) {
+        throw LibertyError(error.what());
+    }
 }
 
 }  // namespace zoset::liberty

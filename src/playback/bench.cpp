@@ -1,6 +1,7 @@
 #include "playback/bench.hpp"
 
 #include "characterise/characterise.hpp"
+#include "common/files.hpp"
 #include "common/project.hpp"
 #include "model/cases.hpp"
 
@@ -269,6 +270,54 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
     return judged;
 }
 
+void check_inputs(const Options& options, const OwnFiles& own)
+{
+    check_unique(options.cells, "cell");
+    if (!(options.delta > 0 && options.delta <= 0.05))
+        throw std::runtime_error("the stated Qcrit accuracy must lie in (0, 5%]");
+    if (options.lookup_shapes < 1 || options.estimate_shapes < 0)
+        throw std::runtime_error("playback needs at least one lookup shape");
+    if (!options.kept_points.empty()) {
+        spec_max(options.config, "pw_case1_stated");
+        spec_max(options.config, "pw_case2_stated");
+        pending_keys(options.pending);
+        read_kept_points(options.kept_points);
+    }
+    check_output_folder(options.out_dir, "playback folder");
+    if (own.header)
+        check_output_file(options.header, "header");
+    else
+        check_input_file(options.header, "header");
+    if (own.netlist)
+        check_output_file(options.netlist, "netlist list");
+    else
+        check_input_file(options.netlist, "netlist list");
+    for (const auto& name : {"points.csv", "qcrit.csv", "figures.csv", "report.md"})
+        check_output_file(options.out_dir / name, "playback output");
+
+    std::string failed;
+    for (const auto& cell : options.cells) {
+        try {
+            characterise::cell_kind(cell);
+            read_ports(options.root, cell);
+            auto table = table::read_csv(table::table_path(options.table_dir, options.corner, options.temp_c, cell));
+            if (std::abs(table.header.temp_c - options.temp_c) > 1e-6 || table.header.corner != options.corner)
+                throw std::runtime_error("the table is for " + table.header.corner + " at " +
+                                         number(table.header.temp_c) + " C, and the direct runs for " +
+                                         options.corner + " at " + number(options.temp_c) + " C");
+            auto data = characterise::read_cell_data(
+                characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, cell));
+            if (std::abs(data.vdd - options.vdd) > 1e-9)
+                throw std::runtime_error("the device tables are at " + number(data.vdd) + " V, the direct runs at " +
+                                         number(options.vdd) + " V");
+        } catch (const std::exception& error) {
+            failed += "\n  " + cell + ": " + error.what();
+        }
+    }
+    if (!failed.empty())
+        throw std::runtime_error("nothing played back, because inputs are missing or wrong:" + failed);
+}
+
 int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
 {
     if (options.cells.empty())
@@ -287,7 +336,6 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     std::vector<KeptPoint> kept;
     if (!options.kept_points.empty())
         kept = read_kept_points(options.kept_points);
-    fs::create_directories(options.out_dir);
 
     Draw draw(options.seed);
     DrawSettings settings;

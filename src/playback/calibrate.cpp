@@ -1,5 +1,6 @@
 #include "playback/calibrate.hpp"
 
+#include "common/files.hpp"
 #include "common/text.hpp"
 #include "playback/figures.hpp"
 
@@ -158,7 +159,7 @@ Statement state_figure(const std::vector<double>& per_seed_worst, double step)
     return statement;
 }
 
-void write_stated(const fs::path& config, double delta_pct, double case1_pct, double case2_pct)
+std::string stated_text(const fs::path& config, double delta_pct, double case1_pct, double case2_pct)
 {
     std::vector<std::string> lines = read_lines<std::runtime_error>(config);
 
@@ -204,25 +205,26 @@ void write_stated(const fs::path& config, double delta_pct, double case1_pct, do
         if (!done)
             throw std::runtime_error(config.string() + " has no [[spec]] row " + name + " with a max");
 
-    fs::path temporary = config;
-    temporary += ".part";
-    {
-        std::ofstream out(temporary);
-        for (const auto& text : lines)
-            out << text << "\n";
-        if (!out)
-            throw std::runtime_error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, config);
+    std::string text;
+    for (const auto& line : lines)
+        text += line + "\n";
+    return text;
 }
 
-void calibrate(const CalibrationOptions& options, std::ostream& out)
+void write_stated(const fs::path& config, double delta_pct, double case1_pct, double case2_pct)
+{
+    write_file_atomic(config, stated_text(config, delta_pct, case1_pct, case2_pct));
+}
+
+namespace {
+
+// Every seed's run, read and checked
+std::vector<SeedRun> read_runs(const CalibrationOptions& options, std::map<std::string, std::vector<double>>& per_case)
 {
     if (options.runs.size() < 5)
         throw std::runtime_error("the calibration needs at least five seeds, got " +
                                  std::to_string(options.runs.size()));
     std::vector<SeedRun> runs;
-    std::map<std::string, std::vector<double>> per_case;
     for (const auto& folder : options.runs) {
         runs.push_back(read_seed_run(folder));
         add_point_errors(folder / "points.csv", per_case);
@@ -231,6 +233,25 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
         for (std::size_t j = 0; j < i; ++j)
             if (runs[i].seed == runs[j].seed)
                 throw std::runtime_error("seed " + std::to_string(runs[i].seed) + " is calibrated twice");
+    return runs;
+}
+
+}  // namespace
+
+void check_inputs(const CalibrationOptions& options)
+{
+    std::map<std::string, std::vector<double>> per_case;
+    read_runs(options, per_case);
+    check_output_file(options.report, "calibration report");
+    check_output_file(options.config, "signoff configuration");
+    stated_text(options.config, 0, 0, 0);
+}
+
+void calibrate(const CalibrationOptions& options, std::ostream& out)
+{
+    check_inputs(options);
+    std::map<std::string, std::vector<double>> per_case;
+    std::vector<SeedRun> runs = read_runs(options, per_case);
 
     auto worsts = [&](const std::string& figure) {
         std::vector<double> values;
@@ -245,7 +266,7 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
         throw std::runtime_error("the calibrated Qcrit accuracy " + format(delta.stated, 1) +
                                  "% is above the specification's 5%, so it can't be stated");
 
-    std::ofstream report(options.report);
+    std::ostringstream report;
     report << "# Calibration of the stated figures\n\n"
            << "This report was written by `make calibrate`, which ran `zoset playback` on each seed below with the "
               "drawn shapes per cell that the target sets. It played back the tables over " << runs.size()
@@ -288,10 +309,12 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
                    << " |\n";
         report << "\n";
     }
-    if (!report)
-        throw std::runtime_error("cannot write " + options.report.string());
 
-    write_stated(options.config, delta.stated, case1.stated, case2.stated);
+    // The report and the stated figures go in place together
+    StagedFiles files;
+    files.stage(options.report, report.str());
+    files.stage(options.config, stated_text(options.config, delta.stated, case1.stated, case2.stated));
+    files.commit();
     out << "calibrate: delta " << format(delta.stated, 1) << "%, Case 1 bound " << format(case1.stated, 1)
         << "%, Case 2 bound " << format(case2.stated, 1) << "% over " << runs.size() << " seeds; wrote "
         << options.report.string() << " and " << options.config.string() << "\n";

@@ -34,13 +34,23 @@ Statement state_figure(const std::vector<double>& per_seed_worst, double step);
 // file as it was.
 void write_stated(const std::filesystem::path& config, double delta_pct, double case1_pct, double case2_pct);
 
+// The configuration's text with the stated figures written in, as write_stated() puts it in place
+std::string stated_text(const std::filesystem::path& config, double delta_pct, double case1_pct, double case2_pct);
+
 // The whole calibration: reads each run folder (figures.csv and points.csv),
-// writes the report and the stated figures. Needs at least five runs.
+// then writes the report and the stated figures together. Needs at least five
+// runs.
 struct CalibrationOptions {
     std::vector<std::filesystem::path> runs;
     std::filesystem::path report;
     std::filesystem::path config;
 };
 void calibrate(const CalibrationOptions& options, std::ostream& out);
+
+// What calibrate() checks before it writes: at least five runs with distinct
+// seeds, each with a readable figures.csv and points.csv, a configuration that
+// holds every line the stated figures go into, and a report path that can be
+// written
+void check_inputs(const CalibrationOptions& options);
 
 }  // namespace zoset::playback

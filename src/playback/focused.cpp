@@ -1,9 +1,9 @@
 #include "playback/bench.hpp"
 
 #include "characterise/characterise.hpp"
+#include "common/files.hpp"
 
 #include <cmath>
-#include <fstream>
 
 namespace fs = std::filesystem;
 
@@ -11,14 +11,31 @@ namespace zoset::playback {
 
 void write_header(const fs::path& path, const std::string& kit, const std::string& corner, double temp_c, double vdd)
 {
-    fs::create_directories(path.parent_path());
-    std::ofstream out(path);
-    out << "* zoset header: " << kit << " " << corner << " models\n"
-        << spice::model_line(kit, corner) << "\n"
-        << ".temp " << number(temp_c) << "\n"
-        << ".param vdd=" << number(vdd) << "\n";
-    if (!out)
-        throw std::runtime_error("cannot write " + path.string());
+    std::string text = "* zoset header: " + kit + " " + corner + " models\n" + spice::model_line(kit, corner) + "\n" +
+                       ".temp " + number(temp_c) + "\n" + ".param vdd=" + number(vdd) + "\n";
+    write_file_atomic(path, text);
+}
+
+void write_netlists(const fs::path& path, const fs::path& root, const std::vector<std::string>& cells)
+{
+    std::string text = "* zoset playback: the cell netlists\n";
+    for (const auto& name : cells)
+        text += ".include \"" + fs::absolute(root / "cells" / "spice" / (name + ".sp")).string() + "\"\n";
+    write_file_atomic(path, text);
+}
+
+void check_inputs(const FocusedOptions& options, const OwnFiles& own)
+{
+    characterise::cell_kind(options.cell);
+    read_ports(options.root, options.cell);
+    table::read_csv(options.reference_table);
+    characterise::read_cell_data(
+        characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, options.cell));
+    read_points(options.points);
+    if (own.header)
+        check_output_file(options.header, "header");
+    else
+        check_input_file(options.header, "header");
 }
 
 namespace {
@@ -29,7 +46,6 @@ bool same(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::a
 
 int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostream& out)
 {
-    fs::create_directories(options.out_dir);
     std::vector<std::string> failures;
 
     CellRun run;

@@ -51,9 +51,31 @@ struct FocusedOptions {
 };
 int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostream& out);
 
+// Files that zoset writes itself outside signoff, once the checks pass
+struct OwnFiles {
+    bool header = false;
+    bool netlist = false;
+};
+
+// What run_bench() reads, checked before anything is written or run: each
+// cell's kind, netlist, device table and SEU table (at the run's corner,
+// temperature and supply), the stated accuracy, the kept points, the pending
+// list and stated bounds, the header and netlist list (inputs, or outputs where
+// own says so) and the output folder. Every cell that fails is named in one
+// error.
+void check_inputs(const Options& options, const OwnFiles& own);
+
+// The same for run_focused()
+void check_inputs(const FocusedOptions& options, const OwnFiles& own);
+
 // Writes a header for runs outside signoff: the kit's models at a corner, the
 // temperature and the supply
 void write_header(const std::filesystem::path& path, const std::string& kit, const std::string& corner,
                   double temp_c, double vdd);
+
+// Writes the list of netlist includes for runs outside signoff, one
+// cells/spice/CELL.sp below root per cell
+void write_netlists(const std::filesystem::path& path, const std::filesystem::path& root,
+                    const std::vector<std::string>& cells);
 
 }  // namespace zoset::playback

@@ -1,7 +1,8 @@
 #include "playback/bench.hpp"
 
+#include "common/files.hpp"
+
 #include <algorithm>
-#include <fstream>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -50,9 +51,9 @@ std::string state_histograms(const std::map<std::string, std::vector<double>>& t
     return report.str() + "\n";
 }
 
-void write_points(const fs::path& path, const std::vector<CellRun>& runs, const Options& options)
+std::string points_text(const std::vector<CellRun>& runs, const Options& options)
 {
-    std::ofstream csv(path);
+    std::ostringstream csv;
     csv << "# zoset playback at " << options.corner << " " << number(options.temp_c)
         << " C; load fF, q fC, tau ps, t ps, peak V (mirrored)\n"
         << "id,cell,state,source,kept,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,model_case,model_pw_ps,"
@@ -66,13 +67,12 @@ void write_points(const fs::path& path, const std::vector<CellRun>& runs, const 
                 << number(point.model_pw_unwritten) << "," << number(point.paper_pw) << "," << point.spice_case << ","
                 << number(point.u_peak) << "," << number(point.t1) << "," << number(point.t2) << ","
                 << number(point.spice_pw) << "," << number(point.error) << "," << (point.miss ? 1 : 0) << "\n";
-    if (!csv)
-        throw std::runtime_error("cannot write " + path.string());
+    return csv.str();
 }
 
-void write_qcrit(const fs::path& path, const std::vector<CellRun>& runs, const Judged& judged, const Options& options)
+std::string qcrit_text(const std::vector<CellRun>& runs, const Judged& judged, const Options& options)
 {
-    std::ofstream csv(path);
+    std::ostringstream csv;
     csv << "# zoset playback Qcrit at " << options.corner << " " << number(options.temp_c)
         << " C; fF, ps, fC; a gate row holds the least state of each side\n"
         << "cell,state,source,load_fF,tau_alpha_ps,tau_beta_ps,model_qcrit_fC,spice_qcrit_fC,found\n";
@@ -85,22 +85,20 @@ void write_qcrit(const fs::path& path, const std::vector<CellRun>& runs, const J
     for (const auto& gate : judged.gates)
         csv << gate.cell << ",\"gate: model " << gate.model_state << ", ngspice " << gate.spice_state << "\",gate,,,,"
             << number(gate.model_fc) << "," << number(gate.spice_fc) << ",1\n";
-    if (!csv)
-        throw std::runtime_error("cannot write " + path.string());
+    return csv.str();
 }
 
 // The drawn points' figures that the calibration reads
-void write_figures(const fs::path& path, const Judged& judged, const Options& options)
+std::string figures_text(const Judged& judged, const Options& options)
 {
-    std::ofstream csv(path);
+    std::ostringstream csv;
     csv << "# zoset playback figures of the drawn points, seed " << options.seed << "\n"
         << "figure,worst,points\n"
         << "qcrit_error_pct," << number(judged.qcrit_pct.worst) << "," << judged.qcrit_pct.count << "\n"
         << "pw_case1_pct," << number(judged.case1_random.worst) << "," << judged.case1_random.count << "\n"
         << "pw_case2_pct," << number(judged.case2_random.worst) << "," << judged.case2_random.count << "\n"
         << "pw_case34_ratio," << number(judged.case34.worst) << "," << judged.case34.count << "\n";
-    if (!csv)
-        throw std::runtime_error("cannot write " + path.string());
+    return csv.str();
 }
 
 }  // namespace
@@ -108,11 +106,12 @@ void write_figures(const fs::path& path, const Judged& judged, const Options& op
 void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const Options& options,
                    const RunFacts& facts)
 {
-    write_points(options.out_dir / "points.csv", runs, options);
-    write_qcrit(options.out_dir / "qcrit.csv", runs, judged, options);
-    write_figures(options.out_dir / "figures.csv", judged, options);
+    StagedFiles files;
+    files.stage(options.out_dir / "points.csv", points_text(runs, options));
+    files.stage(options.out_dir / "qcrit.csv", qcrit_text(runs, judged, options));
+    files.stage(options.out_dir / "figures.csv", figures_text(judged, options));
 
-    std::ofstream report(options.out_dir / "report.md");
+    std::ostringstream report;
     report << "# SEU playback at " << options.corner << ", " << number(options.temp_c) << " C\n\n"
            << "Cells: ";
     for (std::size_t i = 0; i < runs.size(); ++i)
@@ -227,8 +226,8 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
     list(("Refused points (" + std::to_string(judged.refused.size()) + ")").c_str(), judged.refused);
     list(("Dropped points (" + std::to_string(judged.dropped.size()) + ")").c_str(), judged.dropped);
     list("Runs that could not be judged", judged.problems);
-    if (!report)
-        throw std::runtime_error("cannot write " + (options.out_dir / "report.md").string());
+    files.stage(options.out_dir / "report.md", report.str());
+    files.commit();
 }
 
 }  // namespace zoset::playback

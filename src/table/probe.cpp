@@ -2,6 +2,8 @@
 
 #include "characterise/characterise.hpp"
 #include "common/draw.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
 #include "model/estimator.hpp"
 #include "playback/figures.hpp"
 #include "table/table.hpp"
@@ -147,13 +149,23 @@ const std::vector<std::string>& probe_classes()
     return names;
 }
 
-ProbeResult probe(const ProbeOptions& options)
+void check_inputs(const ProbeOptions& options)
 {
     if (options.count < 1 || options.count > max_count)
         throw ProbeError("point count " + std::to_string(options.count) + " is outside 1 to " +
                          std::to_string(max_count));
     if (options.workers < 1)
         throw ProbeError("the probe needs at least one worker");
+    try {
+        check_input_file(options.table, "SEU table");
+    } catch (const FileError& error) {
+        throw TableError(error.what());
+    }
+}
+
+ProbeResult probe(const ProbeOptions& options)
+{
+    check_inputs(options);
 
     Table table = read_current_csv(options.table, options.root);
     const Header& header = table.header;

@@ -69,6 +69,11 @@ struct ProbeResult {
 // point throws.
 ProbeResult probe(const ProbeOptions& options);
 
+// The checks that probe() makes before it reads the table: the count, the
+// workers and a readable table file. The probe runs no ngspice and writes
+// nothing.
+void check_inputs(const ProbeOptions& options);
+
 void print(const ProbeResult& result, std::ostream& out);
 
 }  // namespace zoset::table

@@ -1,6 +1,7 @@
 #include "table/table.hpp"
 
 #include "characterise/characterise.hpp"
+#include "common/files.hpp"
 #include "common/units.hpp"
 
 #include <algorithm>
@@ -353,7 +354,7 @@ double largest_strike_peak_ma(const Grid& grid)
     return largest;
 }
 
-Table build(const model::CellData& cell, const Grid& grid, const Build& options)
+void check_build(const model::CellData& cell, const Grid& grid, const Build& options)
 {
     if (!(options.delta > 0 && options.delta <= 0.05))
         throw TableError("Qcrit accuracy delta " + format_number(options.delta) +
@@ -379,6 +380,11 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
     }
     if (options.left_out.size() == known.size())
         throw TableError("every state of " + cell.cell + " is left out");
+}
+
+Table build(const model::CellData& cell, const Grid& grid, const Build& options)
+{
+    check_build(cell, grid, options);
 
     Table table;
     Header& header = table.header;
@@ -533,7 +539,7 @@ std::filesystem::path table_path(const std::filesystem::path& root, const std::s
     return root / (corner + "_" + temperature_tag(temp_c)) / (cell + ".seu.csv");
 }
 
-void write_csv(const std::filesystem::path& path, const Table& table)
+std::string csv_text(const std::filesystem::path& path, const Table& table)
 {
     const Header& header = table.header;
     if (header.generator.empty() || header.cell.empty() || header.netlist_sha256.empty() ||
@@ -596,21 +602,17 @@ void write_csv(const std::filesystem::path& path, const Table& table)
             << "\n";
     }
 
-    // Written beside the target and renamed, so a failed run leaves no partial table
-    if (path.has_parent_path())
-        std::filesystem::create_directories(path.parent_path());
-    std::filesystem::path partial = path;
-    partial += ".partial";
-    {
-        std::ofstream file(partial, std::ios::binary | std::ios::trunc);
-        if (!file)
-            throw TableError(partial.string() + ": cannot open for writing");
-        file << out.str();
-        file.close();
-        if (!file)
-            throw TableError(partial.string() + ": write failed");
+    return out.str();
+}
+
+void write_csv(const std::filesystem::path& path, const Table& table)
+{
+    std::string text = csv_text(path, table);
+    try {
+        write_file_atomic(path, text);
+    } catch (const FileError& error) {
+        throw TableError(error.what());
     }
-    std::filesystem::rename(partial, path);
 }
 
 Table read_csv(const std::filesystem::path& path)

@@ -79,12 +79,17 @@ struct Build {
     std::string generator;
 };
 
+// The checks that build() makes before its first estimate: delta, the grid
+// axes, and the named and left-out states against the cell's own
+void check_build(const model::CellData& cell, const Grid& grid, const Build& options);
 Table build(const model::CellData& cell, const Grid& grid, const Build& options);
 
 // root/CORNER_TEMP/CELL.seu.csv, e.g. tt_025C, ff_n40C, tt_037p5C
 std::filesystem::path table_path(const std::filesystem::path& root, const std::string& corner,
                                  double temp_c, const std::string& cell);
 
+// The checked text that write_csv() puts in place. The path only names it in errors.
+std::string csv_text(const std::filesystem::path& path, const Table& table);
 void write_csv(const std::filesystem::path& path, const Table& table);
 Table read_csv(const std::filesystem::path& path);
 

@@ -1,4 +1,6 @@
+#include "common/files.hpp"
 #include "common/project.hpp"
+#include "common/text.hpp"
 #include "playback/bench.hpp"
 #include "playback/calibrate.hpp"
 #include "scratch.hpp"
@@ -137,7 +139,7 @@ TEST_F(PlaybackCalibrate, StatedFiguresAreWrittenIntoTheirRowsOnly)
     std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
     EXPECT_NE(text.find("figure = \"seu_playback.pw_case1_random_pct\""), std::string::npos);
     EXPECT_NE(text.find("[[rebuilt]]\ncommitted = \"a\"\n"), std::string::npos);
-    EXPECT_FALSE(fs::exists(path.string() + ".part"));
+    EXPECT_FALSE(fs::exists(zoset::temporary_path(path)));
 }
 
 TEST_F(PlaybackCalibrate, MissingStatedRowThrowsAndLeavesTheFile)
@@ -190,6 +192,63 @@ TEST_F(PlaybackCalibrate, FewerThanFiveSeedsOrASeedTwiceThrow)
     options.runs.push_back(options.runs.front());
     EXPECT_THROW(calibrate(options, out), std::runtime_error);
     EXPECT_DOUBLE_EQ(zoset::qcrit_delta(options.config), 0.02);
+}
+
+// A configuration without a stated row is found before the report is written
+TEST_F(PlaybackCalibrate, MissingStatedRowWritesNoReport)
+{
+    CalibrationOptions options;
+    for (unsigned k = 0; k < 5; ++k)
+        options.runs.push_back(seed_folder(101 + k, 2.0, 3.0));
+    options.report = dir / "doc" / "calibration.md";
+    options.config = write(dir / "short.toml", "[vars]\nqcrit_delta_pct = \"2.0\"\n\n[[spec]]\n"
+                                               "name = \"pw_case1_stated\"\nmax = 3.5\n");
+    std::string before = zoset::read_text<std::runtime_error>(options.config);
+    std::ostringstream out;
+    try {
+        calibrate(options, out);
+        FAIL() << "the calibration went through";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("has no [[spec]] row pw_case2_stated"), std::string::npos)
+            << error.what();
+    }
+    EXPECT_FALSE(fs::exists(dir / "doc"));
+    EXPECT_EQ(zoset::read_text<std::runtime_error>(options.config), before);
+    EXPECT_FALSE(fs::exists(zoset::temporary_path(options.config)));
+}
+
+TEST_F(PlaybackCalibrate, ReportThatIsAFolderChangesNothing)
+{
+    CalibrationOptions options;
+    for (unsigned k = 0; k < 5; ++k)
+        options.runs.push_back(seed_folder(101 + k, 2.0, 3.0));
+    options.report = dir / "calibration.md";
+    fs::create_directory(options.report);
+    options.config = config();
+    std::ostringstream out;
+    EXPECT_THROW(check_inputs(options), zoset::FileError);
+    EXPECT_THROW(calibrate(options, out), zoset::FileError);
+    EXPECT_DOUBLE_EQ(zoset::qcrit_delta(options.config), 0.02);
+    EXPECT_TRUE(fs::is_empty(options.report));
+}
+
+TEST_F(PlaybackCalibrate, RunWithoutItsPointsIsRefused)
+{
+    CalibrationOptions options;
+    for (unsigned k = 0; k < 5; ++k)
+        options.runs.push_back(seed_folder(101 + k, 2.0, 3.0));
+    fs::remove(options.runs[3] / "points.csv");
+    options.report = dir / "calibration.md";
+    options.config = config();
+    try {
+        check_inputs(options);
+        FAIL() << "the check passed";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("cannot read " + (options.runs[3] / "points.csv").string()),
+                  std::string::npos)
+            << error.what();
+    }
+    EXPECT_FALSE(fs::exists(options.report));
 }
 
 // The first bracket of every Qcrit bisection lies within 10% of the model's Qcrit

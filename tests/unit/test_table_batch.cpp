@@ -1,0 +1,227 @@
+#include "table/batch.hpp"
+
+#include "characterise/characterise.hpp"
+#include "scratch.hpp"
+#include "spice/runner.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+using namespace zoset;
+using namespace zoset::table;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string slurp(const fs::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::string netlist_text(const std::string& cell) { return ".subckt " + cell + " A VGND VNB VPB VPWR Y\n.ends\n"; }
+
+// The recorded session of zs_inv_1, renamed to the given cell
+model::CellData recorded_cell(const std::string& cell)
+{
+    auto records = spice::parse_log(slurp(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt"));
+    auto data = characterise::parse_session(records, "tt").at(0).data;
+    data.cell = cell;
+    data.netlist_sha256 = spice::sha256_hex(netlist_text(cell));
+    return data;
+}
+
+Grid small_grid()
+{
+    Grid grid;
+    grid.loads_ff = {2, 5};
+    grid.charges_fc = {22, 100, 470};
+    grid.tau_alpha_ps = {50, 150};
+    grid.tau_beta_ps = {50, 150};
+    return grid;
+}
+
+}  // namespace
+
+// A project root with two cells, their device tables, the list of served states and a configuration
+class TableBatch : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        fs::create_directories(folder / "cells" / "spice");
+        for (const char* cell : {"zs_inv_1", "zs_inv_2"}) {
+            std::ofstream(folder / "cells" / "spice" / (std::string(cell) + ".sp")) << netlist_text(cell);
+            characterise::write_cell_data(characterise::cell_data_path(folder / "char", "tt", 25, cell),
+                                          recorded_cell(cell));
+        }
+        std::ofstream(folder / "modes.csv") << "# served states\ncorner,cell,state,mode,reason\n";
+        std::ofstream(folder / "zoset.toml") << "[vars]\nqcrit_delta_pct = \"3.0\"\n";
+    }
+
+    Request request(std::vector<std::string> cells) const
+    {
+        Request made;
+        made.root = folder.path();
+        made.char_dir = folder / "char";
+        made.out_dir = out_dir();
+        made.modes = folder / "modes.csv";
+        made.config = folder / "zoset.toml";
+        made.cells = std::move(cells);
+        made.generator = "zoset_tests";
+        return made;
+    }
+
+    fs::path out_dir() const { return folder / "seu"; }
+
+    // The message of check_inputs, which must throw
+    std::string refusal(const Request& made) const
+    {
+        try {
+            check_inputs(made);
+        } catch (const TableError& error) {
+            return error.what();
+        }
+        ADD_FAILURE() << "check_inputs passed";
+        return "";
+    }
+
+    ScratchFolder folder{"zoset_batch"};
+};
+
+TEST_F(TableBatch, KnownAndUnknownCellWriteNothing)
+{
+    std::string message = refusal(request({"zs_inv_1", "foo"}));
+    EXPECT_NE(message.find("foo: cell name 'foo' is not of the form zs_KIND_DRIVE"), std::string::npos) << message;
+    EXPECT_EQ(message.find("zs_inv_1:"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(out_dir()));
+}
+
+TEST_F(TableBatch, MissingDeviceTableWritesNothing)
+{
+    fs::remove(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_2"));
+    std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
+    EXPECT_NE(message.find("zs_inv_2: cannot read"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(out_dir()));
+}
+
+TEST_F(TableBatch, MissingNetlistIsRefused)
+{
+    fs::remove(folder / "cells" / "spice" / "zs_inv_2.sp");
+    std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
+    EXPECT_NE(message.find("zs_inv_2: the netlist"), std::string::npos) << message;
+}
+
+TEST_F(TableBatch, EveryFailedCellIsNamed)
+{
+    fs::remove(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_2"));
+    std::string message = refusal(request({"zs_inv_2", "zs_nand9_1", "zs_inv_1"}));
+    EXPECT_NE(message.find("zs_inv_2:"), std::string::npos) << message;
+    EXPECT_NE(message.find("zs_nand9_1:"), std::string::npos) << message;
+}
+
+TEST_F(TableBatch, GarbledModesListIsRefused)
+{
+    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt,zs_inv_1,A=1\n";
+    std::string message = refusal(request({"zs_inv_1"}));
+    EXPECT_NE(message.find("garbled line 'tt,zs_inv_1,A=1'"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(out_dir()));
+}
+
+TEST_F(TableBatch, ModesListNamingAnUnknownStateIsRefused)
+{
+    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt,zs_inv_1,A=2,node,misses\n";
+    std::string message = refusal(request({"zs_inv_1"}));
+    EXPECT_NE(message.find("state A=2 given a mode is not a state of zs_inv_1"), std::string::npos) << message;
+}
+
+TEST_F(TableBatch, MissingModesListOrConfigurationIsRefused)
+{
+    fs::remove(folder / "modes.csv");
+    EXPECT_NE(refusal(request({"zs_inv_1"})).find("cannot read the list of served states"), std::string::npos);
+
+    auto made = request({"zs_inv_1"});
+    made.config = folder / "missing.toml";
+    EXPECT_THROW(check_inputs(made), std::runtime_error);
+    EXPECT_FALSE(fs::exists(out_dir()));
+}
+
+TEST_F(TableBatch, OutputFolderThatIsAFileIsRefused)
+{
+    std::ofstream(out_dir()) << "a file";
+    EXPECT_THROW(check_inputs(request({"zs_inv_1"})), std::runtime_error);
+}
+
+TEST_F(TableBatch, TablePathThatIsAFolderIsRefused)
+{
+    fs::create_directories(out_dir() / "tt_025C" / "zs_inv_2.seu.csv");
+    std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
+    EXPECT_NE(message.find("zs_inv_2: the table"), std::string::npos) << message;
+    EXPECT_NE(message.find("is an existing folder"), std::string::npos) << message;
+}
+
+TEST_F(TableBatch, CellNamedTwiceIsRefused)
+{
+    EXPECT_THROW(check_inputs(request({"zs_inv_1", "zs_inv_1"})), std::runtime_error);
+}
+
+TEST_F(TableBatch, EveryTableIsWrittenWithoutTemporaries)
+{
+    auto jobs = check_inputs(request({"zs_inv_1", "zs_inv_2"}));
+    ASSERT_EQ(jobs.size(), 2u);
+    for (auto& job : jobs)
+        job.grid = small_grid();
+    std::vector<std::string> written;
+    auto failed = build_all(jobs, 2, written);
+    EXPECT_TRUE(failed.empty());
+    EXPECT_EQ(written.size(), 2u);
+
+    std::vector<std::string> names;
+    for (const auto& entry : fs::recursive_directory_iterator(out_dir()))
+        names.push_back(fs::relative(entry.path(), out_dir()).string());
+    std::sort(names.begin(), names.end());
+    EXPECT_EQ(names, (std::vector<std::string>{"tt_025C", "tt_025C/zs_inv_1.seu.csv", "tt_025C/zs_inv_2.seu.csv"}));
+    EXPECT_EQ(read_csv(out_dir() / "tt_025C" / "zs_inv_2.seu.csv").header.cell, "zs_inv_2");
+}
+
+// A build that fails on one cell leaves no table of any cell, in either order
+TEST_F(TableBatch, FailedBuildOfOneCellWritesNoTable)
+{
+    for (std::size_t bad : {0u, 1u}) {
+        auto jobs = check_inputs(request({"zs_inv_1", "zs_inv_2"}));
+        for (auto& job : jobs)
+            job.grid = small_grid();
+        jobs[bad].grid.charges_fc.clear();
+        std::vector<std::string> written;
+        auto failed = build_all(jobs, 2, written);
+        ASSERT_EQ(failed.size(), 1u);
+        EXPECT_EQ(failed[0], jobs[bad].cell + ": grid axis charge is empty");
+        EXPECT_TRUE(written.empty());
+        EXPECT_FALSE(fs::exists(out_dir())) << "bad job " << bad;
+    }
+}
+
+// A table already in place stays as it was when a later run fails
+TEST_F(TableBatch, FailedRunKeepsTheTablesOfAnEarlierOne)
+{
+    auto jobs = check_inputs(request({"zs_inv_1", "zs_inv_2"}));
+    for (auto& job : jobs)
+        job.grid = small_grid();
+    std::vector<std::string> written;
+    ASSERT_TRUE(build_all(jobs, 1, written).empty());
+    std::string before = slurp(out_dir() / "tt_025C" / "zs_inv_1.seu.csv");
+
+    jobs[0].grid.loads_ff = {2, 5, 10};
+    jobs[1].grid.tau_beta_ps = {150, 50};
+    EXPECT_EQ(build_all(jobs, 1, written).size(), 1u);
+    EXPECT_EQ(slurp(out_dir() / "tt_025C" / "zs_inv_1.seu.csv"), before);
+    std::size_t count = 0;
+    for (const auto& entry : fs::recursive_directory_iterator(out_dir()))
+        count += entry.is_regular_file() ? 1 : 0;
+    EXPECT_EQ(count, 2u);
+}
