@@ -7,7 +7,7 @@
 #include "playback/calibrate.hpp"
 #include "playback/playback.hpp"
 #include "spice/runner.hpp"
-#include "table/modes.hpp"
+#include "table/batch.hpp"
 #include "table/probe.hpp"
 #include "table/table.hpp"
 
@@ -15,12 +15,10 @@
 
 #include <sched.h>
 
-#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <thread>
@@ -217,6 +215,7 @@ int main(int argc, char** argv)
                 options.temps_c.push_back(parse_quantity(text, Dimension::Temperature));
             options.cells = cells;
             options.out_dir = char_dir;
+            characterise::check_inputs(options);
             auto written = characterise::run(options, runner);
             std::cout << "characterise: " << written.size() << " device tables in " << char_dir.string() << "\n";
             return 0;
@@ -232,55 +231,37 @@ int main(int argc, char** argv)
             options.cells = cells;
             options.out = lib_out;
             options.command_line = command_line(argc, argv);
+            liberty::check_inputs(options);
             liberty::characterise_and_write(options, runner);
             std::cout << "liberty: wrote " << lib_out << "\n";
             return 0;
         }
 
         if (*table_command) {
-            Corner corner = corner_of(corner_name);
-            double temp = parse_quantity(temp_text, Dimension::Temperature);
-            double delta = qcrit_delta(fs::path(root) / config);
+            table::Request request;
+            request.root = root;
+            request.char_dir = char_dir;
+            request.out_dir = table_dir;
+            request.modes = fs::path(root) / modes_list;
+            request.config = fs::path(root) / config;
+            request.corner = corner_of(corner_name).name;
+            request.temp_c = parse_quantity(temp_text, Dimension::Temperature);
+            request.cells = cells;
+            request.grid = grid_name;
+            request.generator = command_line(argc, argv);
+            auto jobs = table::check_inputs(request);
 
-            // One cell a thread, at most --workers at once
-            std::vector<std::string> reports(cells.size()), errors(cells.size());
-            std::atomic<std::size_t> next{0};
-            auto work = [&] {
-                for (std::size_t i = next++; i < cells.size(); i = next++) {
-                    try {
-                        const std::string& name = cells[i];
-                        auto data = characterise::read_current_cell_data(char_dir, root, corner.name, temp, name);
-                        table::Build options;
-                        options.delta = delta;
-                        options.mode_per_state =
-                            table::read_served_modes(fs::path(root) / modes_list, corner.name, name, options.left_out);
-                        options.generator = command_line(argc, argv);
-                        int drive = table::drive_of(name);
-                        auto grid = grid_name == "sample" ? table::sample_grid(drive) : table::default_grid(drive);
-                        auto written = table::build(data, grid, options);
-                        auto path = table::table_path(table_dir, corner.name, temp, name);
-                        table::write_csv(path, written);
-                        reports[i] = "table: " + path.string() + " (" + std::to_string(written.rows.size()) + " rows)";
-                    } catch (const std::exception& error) {
-                        errors[i] = cells[i] + ": " + error.what();
-                    }
-                }
-            };
-            std::vector<std::thread> threads;
-            for (int t = 0; t < std::min<int>(workers, static_cast<int>(cells.size())); ++t)
-                threads.emplace_back(work);
-            for (auto& thread : threads)
-                thread.join();
-            int failed = 0;
-            for (std::size_t i = 0; i < cells.size(); ++i) {
-                if (!errors[i].empty()) {
-                    std::cerr << "zoset: table of " << errors[i] << "\n";
-                    ++failed;
-                } else {
-                    std::cout << reports[i] << "\n";
-                }
+            std::vector<std::string> written;
+            auto failed = table::build_all(jobs, workers, written);
+            for (const auto& error : failed)
+                std::cerr << "zoset: table of " << error << "\n";
+            if (!failed.empty()) {
+                std::cerr << "zoset: no table written\n";
+                return 2;
             }
-            return failed ? 2 : 0;
+            for (const auto& line : written)
+                std::cout << line << "\n";
+            return 0;
         }
 
         if (*estimate_command) {
@@ -384,6 +365,7 @@ int main(int argc, char** argv)
                 options.runs.push_back(folder);
             options.report = fs::path(root) / calibration_report;
             options.config = fs::path(root) / config;
+            playback::check_inputs(options);
             playback::calibrate(options, std::cout);
             return 0;
         }
@@ -400,11 +382,12 @@ int main(int argc, char** argv)
             fs::path out = out_dir.empty() ? (env("SIGNOFF_DIR").empty() ? fs::path(build) / "playback"
                                                                          : fs::path(env("SIGNOFF_DIR")))
                                            : fs::path(out_dir);
+            // Outside signoff the header and the list of the cells' own netlists are written, after the checks
+            playback::OwnFiles own;
             fs::path header = env("SIGNOFF_HEADER");
-            if (header.empty()) {
+            own.header = header.empty();
+            if (own.header)
                 header = out / "header.spice";
-                playback::write_header(header, "sky130", corner.process, temp, vdd);
-            }
 
             if (!focused_points.empty()) {
                 if (cells.size() != 1 || reference.empty())
@@ -420,22 +403,16 @@ int main(int argc, char** argv)
                 options.reference_table = reference;
                 options.points = focused_points;
                 options.out_dir = out;
+                playback::check_inputs(options, own);
+                if (own.header)
+                    playback::write_header(header, "sky130", corner.process, temp, vdd);
                 return playback::run_focused(options, runner, std::cout);
             }
 
-            // Outside signoff the cells' own netlists are included
             fs::path netlist = env("SIGNOFF_NETLIST");
-            if (netlist.empty()) {
+            own.netlist = netlist.empty();
+            if (own.netlist)
                 netlist = out / "netlists.spice";
-                fs::create_directories(out);
-                std::ofstream includes(netlist);
-                includes << "* zoset playback: the cell netlists\n";
-                for (const auto& name : cells)
-                    includes << ".include \"" << fs::absolute(fs::path(root) / "cells" / "spice" / (name + ".sp")).string()
-                             << "\"\n";
-                if (!includes)
-                    throw std::runtime_error("cannot write " + netlist.string());
-            }
             playback::Options options;
             options.root = root;
             options.corner = corner.name;
@@ -456,6 +433,11 @@ int main(int argc, char** argv)
                 options.kept_points = fs::path(root) / kept_list;
                 options.pending = fs::path(root) / pending_list;
             }
+            playback::check_inputs(options, own);
+            if (own.header)
+                playback::write_header(header, "sky130", corner.process, temp, vdd);
+            if (own.netlist)
+                playback::write_netlists(netlist, root, cells);
             return playback::run_bench(options, runner, std::cout);
         }
 
@@ -467,6 +449,7 @@ int main(int argc, char** argv)
             options.count = probe_count;
             options.seed = probe_seed;
             options.workers = workers;
+            table::check_inputs(options);
             table::print(table::probe(options), std::cout);
             return 0;
         }

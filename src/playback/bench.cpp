@@ -300,13 +300,14 @@ void check_inputs(const Options& options, const OwnFiles& own)
         try {
             characterise::cell_kind(cell);
             read_ports(options.root, cell);
-            auto table = table::read_csv(table::table_path(options.table_dir, options.corner, options.temp_c, cell));
+            auto table = table::read_current_csv(
+                table::table_path(options.table_dir, options.corner, options.temp_c, cell), options.root);
             if (std::abs(table.header.temp_c - options.temp_c) > 1e-6 || table.header.corner != options.corner)
                 throw std::runtime_error("the table is for " + table.header.corner + " at " +
                                          number(table.header.temp_c) + " C, and the direct runs for " +
                                          options.corner + " at " + number(options.temp_c) + " C");
-            auto data = characterise::read_cell_data(
-                characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, cell));
+            auto data = characterise::read_current_cell_data(options.char_dir, options.root, options.corner,
+                                                             options.temp_c, cell);
             if (std::abs(data.vdd - options.vdd) > 1e-9)
                 throw std::runtime_error("the device tables are at " + number(data.vdd) + " V, the direct runs at " +
                                          number(options.vdd) + " V");

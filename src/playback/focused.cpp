@@ -28,9 +28,8 @@ void check_inputs(const FocusedOptions& options, const OwnFiles& own)
 {
     characterise::cell_kind(options.cell);
     read_ports(options.root, options.cell);
-    table::read_csv(options.reference_table);
-    characterise::read_cell_data(
-        characterise::cell_data_path(options.char_dir, options.corner, options.temp_c, options.cell));
+    table::read_current_csv(options.reference_table, options.root);
+    characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c, options.cell);
     read_points(options.points);
     if (own.header)
         check_output_file(options.header, "header");

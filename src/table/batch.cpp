@@ -29,9 +29,8 @@ std::vector<Job> check_inputs(const Request& request)
             characterise::cell_kind(cell);
             int drive = drive_of(cell);
             check_input_file(request.root / "cells" / "spice" / (cell + ".sp"), "netlist");
-            job.data =
-                characterise::read_cell_data(characterise::cell_data_path(request.char_dir, request.corner,
-                                                                          request.temp_c, cell));
+            job.data = characterise::read_current_cell_data(request.char_dir, request.root, request.corner,
+                                                            request.temp_c, cell);
             job.grid = request.grid == "sample" ? sample_grid(drive) : default_grid(drive);
             job.options.delta = delta;
             job.options.generator = request.generator;

@@ -1,0 +1,194 @@
+// The zoset binary refusing bad inputs before any ngspice run or write
+#include "characterise/characterise.hpp"
+#include "scratch.hpp"
+#include "spice/runner.hpp"
+
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+using namespace zoset;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path source = ZOSET_SOURCE_DIR;
+
+std::string slurp(const fs::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+struct Outcome {
+    int status = -1;
+    std::string output;
+};
+
+// Runs zoset outside signoff on the project root, with the build folder in the scratch folder
+Outcome run_zoset(const ScratchFolder& folder, const std::string& arguments)
+{
+    std::string command = "env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_CORNER -u SIGNOFF_TEMP "
+                          "-u SIGNOFF_VDD '" ZOSET_BINARY "' --root '" +
+                          source.string() + "' --build '" + (folder / "build").string() + "' --workers 2 " +
+                          arguments + " 2>&1";
+    Outcome outcome;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return outcome;
+    char buffer[4096];
+    std::size_t count;
+    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        outcome.output.append(buffer, count);
+    int status = pclose(pipe);
+    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return outcome;
+}
+
+// Every entry below the folder, relative to it
+std::vector<std::string> entries(const fs::path& folder)
+{
+    std::vector<std::string> names;
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+        names.push_back(fs::relative(entry.path(), folder).string());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+using Names = std::vector<std::string>;
+
+// The device table of zs_inv_1 from the recorded session, made from the committed netlist
+void write_device_table(const ScratchFolder& folder)
+{
+    auto records = spice::parse_log(slurp(source / "tests" / "cases" / "char_inv_1_tt_025.txt"));
+    auto data = characterise::parse_session(records, "tt").at(0).data;
+    data.netlist_sha256 = spice::sha256_hex(slurp(source / "cells" / "spice" / "zs_inv_1.sp"));
+    characterise::write_cell_data(characterise::cell_data_path(folder / "build" / "char", "tt", 25, "zs_inv_1"), data);
+}
+
+const Names device_table_only = {"build", "build/char", "build/char/tt_025", "build/char/tt_025/zs_inv_1.json"};
+
+}  // namespace
+
+TEST(CommandChecks, TableWithAKnownAndAnUnknownCellWritesNothing)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    auto outcome = run_zoset(folder, "table --cells zs_inv_1,foo --out-dir '" + (folder / "seu").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("foo: cell name 'foo' is not of the form zs_KIND_DRIVE"), std::string::npos)
+        << outcome.output;
+    EXPECT_EQ(entries(folder.path()), device_table_only);
+}
+
+TEST(CommandChecks, TableWithAMissingDeviceTableWritesNothing)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    auto outcome = run_zoset(folder, "table --cells zs_inv_1,zs_inv_2 --out-dir '" + (folder / "seu").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_inv_2: cannot read"), std::string::npos) << outcome.output;
+    EXPECT_EQ(entries(folder.path()), device_table_only);
+}
+
+TEST(CommandChecks, TableWithAGarbledModesListWritesNothing)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt;zs_inv_1;A=1;node;misses\n";
+    auto outcome = run_zoset(folder, "table --cells zs_inv_1 --modes '" + (folder / "modes.csv").string() +
+                                         "' --out-dir '" + (folder / "seu").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("garbled line 'tt;zs_inv_1;A=1;node;misses'"), std::string::npos)
+        << outcome.output;
+    Names expected = device_table_only;
+    expected.insert(expected.begin() + 4, "modes.csv");
+    EXPECT_EQ(entries(folder.path()), expected);
+}
+
+// Refused before the first ngspice run, which would make build/run
+TEST(CommandChecks, LibertyIntoAnExistingFolderIsRefusedBeforeAnyRun)
+{
+    ScratchFolder folder{"zoset_command"};
+    fs::create_directory(folder / "out_lib");
+    auto outcome = run_zoset(folder, "liberty --cells zs_inv_1 --out '" + (folder / "out_lib").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("out_lib is an existing folder"), std::string::npos) << outcome.output;
+    EXPECT_EQ(entries(folder.path()), (Names{"out_lib"}));
+}
+
+TEST(CommandChecks, LibertyWithAnUnknownCellIsRefusedBeforeAnyRun)
+{
+    ScratchFolder folder{"zoset_command"};
+    auto outcome =
+        run_zoset(folder, "liberty --cells zs_inv_1,zs_inv_3 --out '" + (folder / "lib" / "x.lib").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_inv_3: cannot read"), std::string::npos) << outcome.output;
+    EXPECT_TRUE(entries(folder.path()).empty());
+}
+
+TEST(CommandChecks, CharacteriseWithAnUnknownCellIsRefusedBeforeAnyRun)
+{
+    ScratchFolder folder{"zoset_command"};
+    auto outcome = run_zoset(folder, "characterise --cells zs_inv_1,zs_nand9_1 --temps 25C");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_nand9_1: cell 'zs_nand9_1' is of kind 'nand9'"), std::string::npos)
+        << outcome.output;
+    EXPECT_TRUE(entries(folder.path()).empty());
+}
+
+TEST(CommandChecks, CharacteriseWithAGarbledTemperatureIsRefused)
+{
+    ScratchFolder folder{"zoset_command"};
+    auto outcome = run_zoset(folder, "characterise --cells zs_inv_1 --temps 25C,40");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("'40' has no unit"), std::string::npos) << outcome.output;
+    EXPECT_TRUE(entries(folder.path()).empty());
+}
+
+TEST(CommandChecks, PlaybackWithABadCellWritesNoHeader)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    auto outcome = run_zoset(folder, "playback --cells zs_inv_1,foo --tables '" + (folder / "seu").string() +
+                                         "' --out-dir '" + (folder / "playback").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("foo: cell name 'foo' is not of the form zs_KIND_DRIVE"), std::string::npos)
+        << outcome.output;
+    EXPECT_EQ(entries(folder.path()), device_table_only);
+}
+
+TEST(CommandChecks, PlaybackWithAMissingTableWritesNoHeader)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    auto outcome = run_zoset(folder, "playback --cells zs_inv_1 --tables '" + (folder / "seu").string() +
+                                         "' --out-dir '" + (folder / "playback").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_inv_1: " + (folder / "seu" / "tt_025C" / "zs_inv_1.seu.csv").string() +
+                                  ": cannot open"),
+              std::string::npos)
+        << outcome.output;
+    EXPECT_EQ(entries(folder.path()), device_table_only);
+}
+
+TEST(CommandChecks, FocusedPlaybackWithAMissingReferenceWritesNoHeader)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    fs::path points = source / "tests" / "cases" / "focused_zs_inv_1.csv";
+    auto outcome = run_zoset(folder, "playback --cells zs_inv_1 --focused '" + points.string() + "' --reference '" +
+                                         (folder / "missing.seu.csv").string() + "' --out-dir '" +
+                                         (folder / "focused").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("missing.seu.csv: cannot open"), std::string::npos) << outcome.output;
+    EXPECT_EQ(entries(folder.path()), device_table_only);
+}
