@@ -48,7 +48,7 @@ Ports are `A VGND VNB VPB VPWR Y`. The Verilog models carry the delay of the Lib
 
 ## Method
 
-The stack currents are DC sweeps of a forced output with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. The clamp in sky130 is soft (about 3 mA/V past VDD + 1.5 V for `zs_inv_1`), so each sweep runs from -2.0 V to VDD + 2.0 V and then on, at most 200 steps of 0.1 V past each end, until every state's clamp carries the peak current of the largest strike of the cell's grid (k times 1000 fC at 10/10 ps, 36.8 mA for k = 1). At tt and 25 C the inverters' tables end at -6.8 V and 13.6 V. Every mode refuses a strike whose peak current the clamp at the table's end does not carry, so no row of the default grid is refused. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. For `zs_inv_1` that is 0.48 V with the output low and 0.58 V with it high (0.74 V and 0.77 V when held at the rail), so both polarities have a narrow Case 2 band. Cases are named by what conducts, with the limits sorted per polarity.
+The stack currents are DC sweeps of a forced output with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. The clamp in sky130 is soft, so each sweep runs from -2.0 V to VDD + 2.0 V and then on, at most 200 steps of 0.1 V past each end, until every state's clamp carries the peak current of the largest strike of the cell's grid (k times 1000 fC at 10/10 ps, 36.8 mA for k = 1). At tt and 25 C the tables of `zs_inv_1` end at -6.8 V and 13.6 V (the recorded session of `tests/cases/record_char_session.sh`, read by `CharacteriseParse.RecordedSessionOfTheUnitInverter`). Every mode refuses a strike whose peak current the clamp at the table's end does not carry, so no row of the default grid is refused. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. For `zs_inv_1` that is 0.48 V with the output low and 0.58 V with it high (0.74 V and 0.77 V when held at the rail), so both polarities have a narrow Case 2 band. Cases are named by what conducts, with the limits sorted per polarity.
 
 The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with two refinements. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests.
 
