@@ -1,6 +1,7 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
 #include "common/files.hpp"
+#include "common/project.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -165,13 +166,27 @@ model::CellData from_json(const json& document)
     return data;
 }
 
+// A missing table at its usual place names the command that writes it
+std::string unreadable(const fs::path& path)
+{
+    std::string corner;
+    double temp_c = 0;
+    if (fs::exists(path) || path.extension() != ".json" ||
+        !parse_corner_folder(path.parent_path().filename().string(), corner, temp_c))
+        return "cannot read " + path.string();
+    std::string cell = path.stem().string();
+    std::string temp = detail::number(temp_c) + "C";
+    return "no device table for " + cell + " at " + corner + " " + temp + " (" + path.string() +
+           "); run zoset characterise --corner " + corner + " --cells " + cell + " --temps " + temp;
+}
+
 }  // namespace
 
 model::CellData read_cell_data(const fs::path& path)
 {
     std::ifstream in(path);
     if (!in)
-        throw CharacteriseError("cannot read " + path.string());
+        throw CharacteriseError(unreadable(path));
     try {
         json document = json::parse(in);
         return from_json(document);
@@ -198,16 +213,13 @@ void write_cell_data(const fs::path& path, const CellResult& result)
 
 fs::path cell_data_path(const fs::path& out_dir, const std::string& corner, double temp_c, const std::string& cell)
 {
-    double rounded = std::round(temp_c);
-    if (std::fabs(temp_c - rounded) > 1e-9 || std::fabs(rounded) > 999)
+    if (std::fabs(temp_c - std::round(temp_c)) > 1e-9 || std::fabs(temp_c) > 999)
         throw CharacteriseError("device tables are kept at whole temperatures, not " + detail::number(temp_c) + " C");
-    char label[16];
-    int degrees = static_cast<int>(rounded);
-    if (degrees < 0)
-        std::snprintf(label, sizeof label, "n%02d", -degrees);
-    else
-        std::snprintf(label, sizeof label, "%03d", degrees);
-    return out_dir / (corner + "_" + label) / (cell + ".json");
+    try {
+        return out_dir / corner_folder(corner, std::round(temp_c)) / (cell + ".json");
+    } catch (const std::invalid_argument& error) {
+        throw CharacteriseError(error.what());
+    }
 }
 
 }  // namespace zoset::characterise

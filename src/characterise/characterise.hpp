@@ -24,7 +24,7 @@ struct Options {
     double vdd = 1.8;
     std::vector<double> temps_c = {25};
     std::vector<std::string> cells;
-    std::filesystem::path out_dir;       // writes out_dir/CORNER_TEMP/CELL.json (TEMP as 025, n40, 100, 125)
+    std::filesystem::path out_dir;       // writes out_dir/CORNER_TEMP/CELL.json (tt_025C, ss_n40C)
     std::ostream* log = nullptr;         // one summary line per state when set
 };
 
@@ -40,7 +40,8 @@ std::vector<model::CellData> run(const Options& options, spice::Runner& runner);
 void check_inputs(const Options& options);
 
 // Missing file, garbled JSON, missing key, wrong-length arrays or a unit that
-// is missing or differs: throws CharacteriseError
+// is missing or differs: throws CharacteriseError. A missing file at the place
+// that cell_data_path gives is named with the characterise command that writes it.
 model::CellData read_cell_data(const std::filesystem::path& path);
 void write_cell_data(const std::filesystem::path& path, const model::CellData& data);
 

@@ -3,6 +3,7 @@
 #include "common/text.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <limits>
 #include <regex>
@@ -20,6 +21,48 @@ Corner corner_of(const std::string& name)
     if (name == "ff")
         return {"ff", "ff", 1.95};
     throw std::runtime_error("unknown corner '" + name + "' (tt, ss or ff)");
+}
+
+std::string temperature_tag(double temp_c)
+{
+    if (!std::isfinite(temp_c))
+        throw std::invalid_argument("temperature is not a number");
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", std::fabs(temp_c));
+    std::string magnitude = text;
+    if (magnitude.find('e') != std::string::npos)
+        throw std::invalid_argument("temperature " + magnitude + " C has no folder name");
+    std::size_t point = magnitude.find('.');
+    std::string whole = magnitude.substr(0, point);
+    std::string fraction = point == std::string::npos ? "" : "p" + magnitude.substr(point + 1);
+    bool negative = temp_c < 0;
+    std::size_t width = negative ? 2 : 3;
+    if (whole.size() < width)
+        whole.insert(0, width - whole.size(), '0');
+    return (negative ? "n" : "") + whole + fraction + "C";
+}
+
+std::string corner_folder(const std::string& corner, double temp_c)
+{
+    if (corner.empty())
+        throw std::invalid_argument("a corner folder needs a corner");
+    return corner + "_" + temperature_tag(temp_c);
+}
+
+bool parse_corner_folder(const std::string& name, std::string& corner, double& temp_c)
+{
+    static const std::regex folder(R"(^(.+)_(n?)([0-9]+)(p[0-9]+)?C$)");
+    std::smatch match;
+    if (!std::regex_match(name, match, folder))
+        return false;
+    std::string number = match[3].str() + (match[4].matched ? "." + match[4].str().substr(1) : "");
+    double magnitude = std::stod(number);
+    double value = match[2].length() ? -magnitude : magnitude;
+    if (corner_folder(match[1], value) != name)
+        return false;
+    corner = match[1];
+    temp_c = value;
+    return true;
 }
 
 namespace {

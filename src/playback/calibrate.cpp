@@ -1,6 +1,7 @@
 #include "playback/calibrate.hpp"
 
 #include "common/files.hpp"
+#include "common/progress.hpp"
 #include "common/text.hpp"
 #include "playback/figures.hpp"
 
@@ -225,9 +226,11 @@ std::vector<SeedRun> read_runs(const CalibrationOptions& options, std::map<std::
         throw std::runtime_error("the calibration needs at least five seeds, got " +
                                  std::to_string(options.runs.size()));
     std::vector<SeedRun> runs;
+    progress::Counter folders_read("playback folders", options.runs.size());
     for (const auto& folder : options.runs) {
         runs.push_back(read_seed_run(folder));
         add_point_errors(folder / "points.csv", per_case);
+        folders_read.add(folder.string());
     }
     for (std::size_t i = 0; i < runs.size(); ++i)
         for (std::size_t j = 0; j < i; ++j)

@@ -1,5 +1,6 @@
 #include "spice/runner.hpp"
 
+#include "common/progress.hpp"
 #include "common/text.hpp"
 
 #include <openssl/evp.h>
@@ -619,6 +620,7 @@ std::vector<Result> Runner::run_all(const std::vector<Deck>& decks)
     std::atomic<std::size_t> next{0};
     std::mutex lock_failure_mutex;
     std::string lock_failure;
+    progress::Counter finished("ngspice runs", decks.size());
 
     auto work = [&](int worker) {
         for (;;) {
@@ -635,6 +637,7 @@ std::vector<Result> Runner::run_all(const std::vector<Deck>& decks)
             } catch (const std::exception& error) {
                 errors[index] = error.what();
             }
+            finished.add(decks[index].name);
         }
     };
 

@@ -3,6 +3,7 @@
 #include "characterise/characterise.hpp"
 #include "common/draw.hpp"
 #include "common/files.hpp"
+#include "common/progress.hpp"
 #include "common/text.hpp"
 #include "model/estimator.hpp"
 #include "playback/figures.hpp"
@@ -262,9 +263,12 @@ ProbeResult probe(const ProbeOptions& options)
     };
 
     std::atomic<std::size_t> next{0};
+    progress::Counter scored("points", points.size());
     auto work = [&] {
-        for (std::size_t i = next++; i < points.size(); i = next++)
+        for (std::size_t i = next++; i < points.size(); i = next++) {
             score(points[i]);
+            scored.add();
+        }
     };
     std::vector<std::thread> threads;
     for (int t = 0; t < std::min(options.workers, options.count); ++t)

@@ -2,6 +2,8 @@
 
 #include "characterise/characterise.hpp"
 #include "common/files.hpp"
+#include "common/progress.hpp"
+#include "common/project.hpp"
 #include "common/units.hpp"
 
 #include <algorithm>
@@ -284,22 +286,6 @@ bool parse_optional(const std::string& text, double& value)
     return parse_number(text, value);
 }
 
-std::string temperature_tag(double temp_c)
-{
-    if (!std::isfinite(temp_c))
-        throw TableError("temperature is not a number");
-    std::string magnitude = format_number(std::fabs(temp_c));
-    if (magnitude.find_first_of("e") != std::string::npos)
-        throw TableError("temperature " + format_number(temp_c) + " C has no folder name");
-    std::size_t point = magnitude.find('.');
-    std::string whole = magnitude.substr(0, point);
-    std::string fraction = point == std::string::npos ? "" : "p" + magnitude.substr(point + 1);
-    std::size_t width = temp_c < 0 ? 2 : 3;
-    if (whole.size() < width)
-        whole.insert(0, width - whole.size(), '0');
-    return (temp_c < 0 ? "n" : "") + whole + fraction + "C";
-}
-
 }  // namespace
 
 int drive_of(const std::string& cell)
@@ -430,6 +416,7 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
     };
 
     // Qcrit of every served state at every load and tau pair
+    progress::Counter sweeps("Qcrit sweeps of " + cell.cell, served.size() * grid.loads_ff.size());
     for (auto& state : served) {
         for (std::size_t load = 0; load < grid.loads_ff.size(); ++load) {
             try {
@@ -457,6 +444,7 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
                                      " fC");
                 state.qcrits.push_back(qcrit);
             }
+            sweeps.add();
         }
     }
 
@@ -469,6 +457,7 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
         gates.push_back(model::gate_minimum(found, all_states));
     }
 
+    progress::Counter blocks("row blocks of " + cell.cell, served.size() * grid.loads_ff.size());
     for (const auto& state : served) {
         std::string mode_name = model::to_string(state.mode);
         for (std::size_t load = 0; load < grid.loads_ff.size(); ++load) {
@@ -526,6 +515,7 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
                     table.rows.push_back(row);
                 }
             }
+            blocks.add();
         }
     }
     return table;
@@ -536,7 +526,11 @@ std::filesystem::path table_path(const std::filesystem::path& root, const std::s
 {
     if (corner.empty() || cell.empty())
         throw TableError("table path needs a corner and a cell");
-    return root / (corner + "_" + temperature_tag(temp_c)) / (cell + ".seu.csv");
+    try {
+        return root / corner_folder(corner, temp_c) / (cell + ".seu.csv");
+    } catch (const std::invalid_argument& error) {
+        throw TableError(error.what());
+    }
 }
 
 std::string csv_text(const std::filesystem::path& path, const Table& table)

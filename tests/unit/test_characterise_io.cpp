@@ -1,5 +1,6 @@
 #include "characterise/characterise.hpp"
 #include "scratch.hpp"
+#include "table/table.hpp"
 
 #include <gtest/gtest.h>
 
@@ -63,7 +64,7 @@ protected:
 TEST_F(CharacteriseIo, RoundTripKeepsEveryValue)
 {
     model::CellData data = sample();
-    fs::path path = dir / "tt_025" / "zs_inv_1.json";
+    fs::path path = dir / "tt_025C" / "zs_inv_1.json";
     characterise::write_cell_data(path, data);
     model::CellData back = characterise::read_cell_data(path);
 
@@ -91,6 +92,25 @@ TEST_F(CharacteriseIo, RoundTripKeepsEveryValue)
 TEST_F(CharacteriseIo, MissingFileFails)
 {
     EXPECT_THROW(characterise::read_cell_data(dir / "absent.json"), characterise::CharacteriseError);
+}
+
+TEST_F(CharacteriseIo, MissingTableNamesTheCommandThatWritesIt)
+{
+    fs::path path = characterise::cell_data_path(dir.path(), "tt", 25, "zs_inv_1");
+    try {
+        characterise::read_cell_data(path);
+        FAIL() << "a missing device table was read";
+    } catch (const characterise::CharacteriseError& error) {
+        EXPECT_EQ(std::string(error.what()), "no device table for zs_inv_1 at tt 25C (" + path.string() +
+                                                 "); run zoset characterise --corner tt --cells zs_inv_1 --temps 25C");
+    }
+    try {
+        characterise::read_cell_data(characterise::cell_data_path(dir.path(), "ss", -40, "zs_inv_2"));
+        FAIL() << "a missing device table was read";
+    } catch (const characterise::CharacteriseError& error) {
+        EXPECT_NE(std::string(error.what()).find("--corner ss --cells zs_inv_2 --temps -40C"), std::string::npos)
+            << error.what();
+    }
 }
 
 TEST_F(CharacteriseIo, GarbledFileFails)
@@ -177,10 +197,18 @@ TEST_F(CharacteriseIo, TableVoltagesMustSpanTheRailsOnTheGrid)
 TEST(CharacteriseIoPath, FolderPerCornerAndTemperature)
 {
     EXPECT_EQ(characterise::cell_data_path("build/char", "tt", 25, "zs_inv_1"),
-              fs::path("build/char/tt_025/zs_inv_1.json"));
+              fs::path("build/char/tt_025C/zs_inv_1.json"));
     EXPECT_EQ(characterise::cell_data_path("build/char", "ss", -40, "zs_inv_2"),
-              fs::path("build/char/ss_n40/zs_inv_2.json"));
+              fs::path("build/char/ss_n40C/zs_inv_2.json"));
     EXPECT_EQ(characterise::cell_data_path("build/char", "ff", 125, "zs_inv_8"),
-              fs::path("build/char/ff_125/zs_inv_8.json"));
+              fs::path("build/char/ff_125C/zs_inv_8.json"));
     EXPECT_THROW(characterise::cell_data_path("build/char", "tt", 60.5, "zs_inv_1"), characterise::CharacteriseError);
+}
+
+TEST(CharacteriseIoPath, DeviceTablesAndSeuTablesShareTheFolderName)
+{
+    for (double temp : {25.0, -40.0, 125.0, 0.0})
+        EXPECT_EQ(characterise::cell_data_path("build/char", "ss", temp, "zs_inv_1").parent_path().filename(),
+                  table::table_path("build/seu", "ss", temp, "zs_inv_1").parent_path().filename())
+            << temp;
 }

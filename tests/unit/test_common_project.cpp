@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <stdexcept>
@@ -149,4 +150,34 @@ TEST(CommonUnits, SpecialNumbersThrow)
     EXPECT_THROW(parse_quantity("inf fC", Dimension::Charge), UnitError);
     EXPECT_THROW(parse_quantity("0x10pC", Dimension::Charge), UnitError);
     EXPECT_DOUBLE_EQ(parse_quantity("1e2fC", Dimension::Charge), 100);
+}
+
+TEST(CommonFolders, TemperatureTagPadsAndSpellsTheSign)
+{
+    EXPECT_EQ(temperature_tag(25), "025C");
+    EXPECT_EQ(temperature_tag(125), "125C");
+    EXPECT_EQ(temperature_tag(0), "000C");
+    EXPECT_EQ(temperature_tag(-40), "n40C");
+    EXPECT_EQ(temperature_tag(-5), "n05C");
+    EXPECT_EQ(temperature_tag(37.5), "037p5C");
+    EXPECT_EQ(corner_folder("tt", 25), "tt_025C");
+    EXPECT_EQ(corner_folder("ss", -40), "ss_n40C");
+    EXPECT_THROW(temperature_tag(std::nan("")), std::invalid_argument);
+    EXPECT_THROW(temperature_tag(1e7), std::invalid_argument);
+    EXPECT_THROW(corner_folder("", 25), std::invalid_argument);
+}
+
+TEST(CommonFolders, FolderNameReadsBack)
+{
+    for (double temp : {25.0, -40.0, 125.0, 37.5, 0.0}) {
+        std::string corner;
+        double back = 1e9;
+        ASSERT_TRUE(parse_corner_folder(corner_folder("ff", temp), corner, back)) << temp;
+        EXPECT_EQ(corner, "ff");
+        EXPECT_EQ(back, temp);
+    }
+    std::string corner;
+    double temp = 0;
+    for (const char* name : {"tt_025", "tt_25C", "tt_n040C", "_025C", "tt025C", "tt_025p0C", "tt_-40C", ""})
+        EXPECT_FALSE(parse_corner_folder(name, corner, temp)) << name;
 }
