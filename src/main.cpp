@@ -1,5 +1,7 @@
 // zoset: SEU pulse width, critical charge and NLDM characterisation of the zs cells
 #include "characterise/characterise.hpp"
+#include "cli/answers.hpp"
+#include "common/progress.hpp"
 #include "common/project.hpp"
 #include "common/units.hpp"
 #include "liberty/liberty.hpp"
@@ -15,9 +17,7 @@
 
 #include <sched.h>
 
-#include <chrono>
-#include <cmath>
-#include <cstdio>
+#include <atomic>
 #include <cstdlib>
 #include <iostream>
 #include <sstream>
@@ -62,19 +62,15 @@ std::string env(const char* name)
     return value ? value : "";
 }
 
-// e.g. "gate qcrit 44.170 fC (A=0) incomplete (missing: A=1)"
-std::string gate_line(double qcrit_fc, const std::string& state, const std::vector<std::string>& missing)
+// A word in the subcommand's place that names none, e.g. "zoset foo"
+std::string unknown_subcommand(CLI::App& app)
 {
-    char figure[64];
-    std::snprintf(figure, sizeof figure, "%.3f", qcrit_fc);
-    std::string line = "gate qcrit " + std::string(figure) + " fC (" + state + ")";
-    if (!missing.empty()) {
-        line += " incomplete (missing:";
-        for (const auto& name : missing)
-            line += " " + name;
-        line += ")";
-    }
-    return line;
+    if (!app.get_subcommands().empty())
+        return "";
+    for (const auto& word : app.remaining())
+        if (!word.empty() && word[0] != '-')
+            return word;
+    return "";
 }
 
 }  // namespace
@@ -83,6 +79,8 @@ int main(int argc, char** argv)
 {
     CLI::App app{"zoset: SEU pulse width and critical charge of the zs cells"};
     app.require_subcommand(1);
+    app.option_defaults()->always_capture_default();
+    app.set_version_flag("--version", std::string("zoset ") + ZOSET_VERSION);
 
     std::string root = ".";
     std::string build = "build";
@@ -92,29 +90,36 @@ int main(int argc, char** argv)
                       ? std::max(1, CPU_COUNT(&allowed))
                       : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     bool no_cache = false;
+    bool quiet = false;
     app.add_option("--root", root, "project root");
     app.add_option("--build", build, "build folder (run folders, cache, device tables)");
-    app.add_option("--workers", workers, "ngspice runs at once")->check(CLI::Range(1, 256));
+    app.add_option("--workers", workers, "ngspice runs at once, by default the cores this process may use")
+        ->check(CLI::Range(1, 256));
     app.add_flag("--no-cache", no_cache, "run every deck again");
+    app.add_flag("--quiet", quiet, "print no progress lines on stderr");
 
     std::string corner_name = "tt";
     std::string cells_text;
     std::string temps_text = "25C";
     std::string temp_text = "25C";
+    const std::string corner_help = "process corner (tt, ss or ff)";
+    const std::string cells_help = "cells separated by commas, e.g. zs_inv_1,zs_inv_2";
+    const std::string temp_help = "temperature with unit, e.g. 25C";
+    const std::string config_help = "signoff configuration holding the stated Qcrit accuracy (qcrit_delta_pct in [vars])";
 
     // characterise
     auto* characterise_command = app.add_subcommand("characterise", "device tables of cells at a corner");
-    characterise_command->add_option("--corner", corner_name);
-    characterise_command->add_option("--cells", cells_text)->required();
-    characterise_command->add_option("--temps", temps_text, "temperatures with unit, e.g. 25C,-40C");
+    characterise_command->add_option("--corner", corner_name, corner_help);
+    characterise_command->add_option("--cells", cells_text, cells_help)->required();
+    characterise_command->add_option("--temps", temps_text, "temperatures with unit separated by commas, e.g. 25C,-40C");
 
     // liberty
     std::string lib_out;
     auto* liberty_command = app.add_subcommand("liberty", "NLDM Liberty of cells at a corner");
-    liberty_command->add_option("--corner", corner_name);
-    liberty_command->add_option("--cells", cells_text)->required();
-    liberty_command->add_option("--temp", temp_text);
-    liberty_command->add_option("--out", lib_out)->required();
+    liberty_command->add_option("--corner", corner_name, corner_help);
+    liberty_command->add_option("--cells", cells_text, cells_help)->required();
+    liberty_command->add_option("--temp", temp_text, temp_help);
+    liberty_command->add_option("--out", lib_out, "Liberty file to write")->required();
 
     // table
     std::string grid_name = "default";
@@ -122,54 +127,75 @@ int main(int argc, char** argv)
     std::string modes_list = "lib/seu/modes.csv";
     std::string config = "signoff/zoset.toml";
     auto* table_command = app.add_subcommand("table", "SEU tables of cells at a corner and temperature");
-    table_command->add_option("--corner", corner_name);
-    table_command->add_option("--cells", cells_text)->required();
-    table_command->add_option("--temp", temp_text);
-    table_command->add_option("--grid", grid_name)->check(CLI::IsMember({"default", "sample"}));
-    table_command->add_option("--out-dir", table_dir);
+    table_command->add_option("--corner", corner_name, corner_help);
+    table_command->add_option("--cells", cells_text, cells_help)->required();
+    table_command->add_option("--temp", temp_text, temp_help);
+    table_command->add_option("--grid", grid_name, "grid of the table, default or the small sample grid")
+        ->check(CLI::IsMember({"default", "sample"}));
+    table_command->add_option("--out-dir", table_dir, "folder that receives CORNER_TEMP/CELL.seu.csv");
     table_command->add_option("--modes", modes_list, "committed list of states served by another mode or left out");
-    table_command->add_option("--config", config, "signoff configuration holding the stated Qcrit accuracy (qcrit_delta_pct in [vars])");
+    table_command->add_option("--config", config, config_help);
+
+    // Points of estimate and lookup, one from the options or a points file
+    cli::Request estimate_request, lookup_request;
+    estimate_request.command = cli::Command::Estimate;
+    lookup_request.command = cli::Command::Lookup;
+    std::string points_estimate, points_lookup, out_estimate, out_lookup;
+    auto add_point_options = [&](CLI::App* command, cli::Request& request, std::string& points, std::string& out,
+                                 const std::string& columns) {
+        auto* points_option =
+            command->add_option("--points", points, "CSV of points, one a row, with the columns " + columns);
+        for (auto* option : {command->add_option("--state", request.state, "input state, e.g. A=1"),
+                             command->add_option("--load", request.load, "load with unit, e.g. 5fF"),
+                             command->add_option("--q", request.q, "charge with unit, e.g. 150fC"),
+                             command->add_option("--tau-alpha", request.tau_alpha, "pulse time constant, e.g. 150ps"),
+                             command->add_option("--tau-beta", request.tau_beta, "pulse time constant, e.g. 50ps")})
+            option->excludes(points_option);
+        command->add_option("--format", request.format, "answer format, text or csv (--points writes csv)")
+            ->check(CLI::IsMember({"text", "csv"}));
+        command->add_option("--out", out, "file that receives the answers through a temporary name, else stdout");
+        return points_option;
+    };
 
     // estimate
-    std::string cell, state, load_text, q_text, tau_alpha_text, tau_beta_text, mode_name = "converged";
     auto* estimate_command = app.add_subcommand("estimate", "pulse width and Qcrit at any point");
-    estimate_command->add_option("--corner", corner_name);
-    estimate_command->add_option("--temp", temp_text);
-    estimate_command->add_option("--cell", cell)->required();
-    estimate_command->add_option("--mode", mode_name)->check(CLI::IsMember({"paper", "converged", "node"}));
-    estimate_command->add_option("--config", config, "signoff configuration holding the stated Qcrit accuracy (qcrit_delta_pct in [vars])");
-    int repeat = 0;
-    estimate_command->add_option("--repeat", repeat, "time this many estimates of the point")->check(CLI::Range(1, 1000000));
-    auto add_point_options = [&](CLI::App* command) {
-        command->add_option("--state", state, "input state, e.g. A=1")->required();
-        command->add_option("--load", load_text, "load with unit, e.g. 5fF")->required();
-        command->add_option("--q", q_text, "charge with unit, e.g. 150fC")->required();
-        command->add_option("--tau-alpha", tau_alpha_text, "e.g. 150ps")->required();
-        command->add_option("--tau-beta", tau_beta_text, "e.g. 50ps")->required();
-    };
-    add_point_options(estimate_command);
+    estimate_command->add_option("--corner", estimate_request.corner, corner_help);
+    estimate_command->add_option("--temp", estimate_request.temp, temp_help);
+    estimate_command->add_option("--mode", estimate_request.mode, "estimator mode")
+        ->check(CLI::IsMember({"paper", "converged", "node"}));
+    estimate_command->add_option("--config", config, config_help);
+    auto* cell_option = estimate_command->add_option("--cell", estimate_request.cell, "cell, e.g. zs_inv_1");
+    auto* repeat_option = estimate_command->add_option("--repeat", estimate_request.repeat,
+                                                       "time this many estimates of the point, 0 for none")
+                              ->check(CLI::Range(0, 1000000));
+    auto* estimate_points = add_point_options(estimate_command, estimate_request, points_estimate, out_estimate,
+                                              "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps");
+    cell_option->excludes(estimate_points);
+    repeat_option->excludes(estimate_points);
 
     // lookup
     std::string table_file;
     auto* lookup_command = app.add_subcommand("lookup", "interpolate a written SEU table");
-    lookup_command->add_option("--table", table_file)->required();
-    add_point_options(lookup_command);
+    lookup_command->add_option("--table", table_file, "SEU table to interpolate")->required();
+    add_point_options(lookup_command, lookup_request, points_lookup, out_lookup,
+                      "state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps");
 
     // playback
     std::string out_dir, focused_points, reference;
     unsigned seed = 1;
     auto* playback_command = app.add_subcommand("playback", "SEU tables and estimates against direct ngspice runs");
-    playback_command->add_option("--cells", cells_text)->required();
-    playback_command->add_option("--corner", corner_name, "used where signoff sets no SIGNOFF_CORNER");
-    playback_command->add_option("--temp", temp_text, "used where signoff sets no SIGNOFF_TEMP");
-    playback_command->add_option("--tables", table_dir);
-    playback_command->add_option("--config", config);
-    playback_command->add_option("--out-dir", out_dir);
+    playback_command->add_option("--cells", cells_text, cells_help)->required();
+    playback_command->add_option("--corner", corner_name, "process corner, used where signoff sets no SIGNOFF_CORNER");
+    playback_command->add_option("--temp", temp_text, "temperature with unit, used where signoff sets no SIGNOFF_TEMP");
+    playback_command->add_option("--tables", table_dir, "folder holding CORNER_TEMP/CELL.seu.csv");
+    playback_command->add_option("--config", config, config_help);
+    playback_command->add_option("--out-dir", out_dir,
+                                 "output folder, else signoff's SIGNOFF_DIR, else BUILD/playback");
     playback_command->add_option("--seed", seed, "seed of the drawn points");
     std::string kept_list = "tests/cases/kept_points.csv";
     std::string pending_list = "signoff/pending";
     int lookup_shapes = 2, estimate_shapes = 2;
-    playback_command->add_option("--kept", kept_list, "committed list of known misses played back on every run");
+    playback_command->add_option("--kept", kept_list, "committed list of known misses played back on every run, '' for none");
     playback_command->add_option("--pending", pending_list, "pending list that must name every kept case that misses");
     playback_command->add_option("--lookup-shapes", lookup_shapes, "drawn lookup shapes per cell")
         ->check(CLI::Range(1, 100));
@@ -192,11 +218,26 @@ int main(int argc, char** argv)
     int probe_count = 3000;
     unsigned probe_seed = 1;
     auto* probe_command = app.add_subcommand("probe", "lookup against the model at random points of a written SEU table");
-    probe_command->add_option("--table", probe_table)->required();
+    probe_command->add_option("--table", probe_table, "SEU table to score")->required();
     probe_command->add_option("--count", probe_count, "points drawn");
-    probe_command->add_option("--seed", probe_seed);
+    probe_command->add_option("--seed", probe_seed, "seed of the drawn points");
 
-    CLI11_PARSE(app, argc, argv);
+    // Every failure to parse exits with 2, help and --version with 0
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        if (error.get_exit_code() == 0)
+            return app.exit(error);
+        std::string word = unknown_subcommand(app);
+        if (!word.empty()) {
+            std::cerr << "zoset: unknown subcommand '" << word << "'\n";
+            return 2;
+        }
+        app.exit(error);
+        return 2;
+    }
+    if (!quiet)
+        progress::start(&std::cerr, app.get_subcommands().front()->get_name());
 
     try {
         spice::Runner runner(fs::path(build), workers, !no_cache);
@@ -264,99 +305,17 @@ int main(int argc, char** argv)
             return 0;
         }
 
-        if (*estimate_command) {
-            Corner corner = corner_of(corner_name);
-            double temp = parse_quantity(temp_text, Dimension::Temperature);
-            auto data = characterise::read_current_cell_data(char_dir, root, corner.name, temp, cell);
-            const model::StateData* found = nullptr;
-            for (const auto& candidate : data.states)
-                if (candidate.state == state)
-                    found = &candidate;
-            if (!found)
-                throw std::runtime_error(cell + " has no input state '" + state + "'");
-            double load = parse_quantity(load_text, Dimension::Capacitance);
-            model::Strike strike{parse_quantity(q_text, Dimension::Charge),
-                                 parse_quantity(tau_alpha_text, Dimension::Time),
-                                 parse_quantity(tau_beta_text, Dimension::Time)};
-            auto mode = model::mode_from_string(mode_name);
-            auto node = model::make_node(*found, data.vdd, load);
-            auto result = model::estimate(node, strike, mode);
-            if (repeat > 0) {
-                // The stack fit depends on the state alone, so a sweep makes it once per state
-                using clock = std::chrono::steady_clock;
-                auto micro = [](clock::duration span) { return std::chrono::duration<double, std::micro>(span).count(); };
-                auto started = clock::now();
-                model::StackFit fit{};
-                for (int i = 0; i < repeat; ++i)
-                    fit = model::fit_stack(node);
-                double fit_us = micro(clock::now() - started) / repeat;
-                started = clock::now();
-                double sink = 0;
-                for (int i = 0; i < repeat; ++i)
-                    sink += model::estimate(node, fit, strike, mode).pw_ps;
-                double each_us = micro(clock::now() - started) / repeat;
-                std::printf("timing: %d estimates, %.2f us each after a stack fit of %.2f us (checksum %.6g)\n", repeat,
-                            each_us, fit_us, sink / repeat);
-            }
-            double delta = qcrit_delta(fs::path(root) / config);
-
-            // Qcrit of every state at this load and pulse shape
-            double qc = 0;
-            std::vector<model::StateQcrit> state_qcrits;
-            std::vector<std::string> all_states;
-            for (const auto& candidate : data.states) {
-                double candidate_qcrit = 0;
-                try {
-                    candidate_qcrit = model::qcrit(model::make_node(candidate, data.vdd, load), strike.tau_alpha_ps,
-                                                   strike.tau_beta_ps, mode);
-                } catch (const std::exception& error) {
-                    throw std::runtime_error("Qcrit of state " + candidate.state + ": " + error.what());
-                }
-                state_qcrits.push_back({candidate.state, candidate_qcrit});
-                all_states.push_back(candidate.state);
-                if (&candidate == found)
-                    qc = candidate_qcrit;
-            }
-            auto gate = model::gate_minimum(state_qcrits, all_states);
-            bool band = model::in_threshold_band(strike.q_fc, qc, delta, result.kase);
-
-            const char* extrapolated = data.extrapolated ? " extrapolated" : "";
-            std::printf("cell %s state %s output %d load %.4g fF q %.4g fC tau %.4g/%.4g ps mode %s\n", cell.c_str(),
-                        state.c_str(), found->output_level, load, strike.q_fc, strike.tau_alpha_ps, strike.tau_beta_ps,
-                        mode_name.c_str());
-            std::printf("case %s glitch %d peak %.4f V t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC band %d%s\n",
-                        model::to_string(result.kase).c_str(), result.glitch ? 1 : 0, result.vgm, result.t1_ps,
-                        result.t2_ps, result.pw_ps, qc, band ? 1 : 0, extrapolated);
-            std::printf("%s%s\n", gate_line(gate.qcrit_fc, gate.state, gate.missing).c_str(), extrapolated);
-            if (mode == model::Mode::Paper) {
-                if (result.peak_unconverged)
-                    std::printf("peak unconverged 1 (%s)\n", result.peak_reason.c_str());
-                else
-                    std::printf("peak unconverged 0\n");
-            }
-            return 0;
-        }
-
-        if (*lookup_command) {
-            auto written = table::read_current_csv(table_file, root);
-            auto result = table::lookup(written, state, parse_quantity(load_text, Dimension::Capacitance),
-                                        parse_quantity(q_text, Dimension::Charge),
-                                        parse_quantity(tau_alpha_text, Dimension::Time),
-                                        parse_quantity(tau_beta_text, Dimension::Time));
-            const char* extrapolated = written.header.extrapolated ? " extrapolated" : "";
-            std::string gate = std::isnan(result.gate_qcrit_fc)
-                                   ? "gate qcrit none (a state's rows give no Qcrit at this point)"
-                                   : gate_line(result.gate_qcrit_fc, result.gate_state, result.gate_missing);
-            if (!result.ok) {
-                std::cout << "lookup: refused: " << result.reason << "\n";
-                if (!std::isnan(result.qcrit_fc))
-                    std::printf("qcrit %.3f fC\n%s%s\n", result.qcrit_fc, gate.c_str(), extrapolated);
-                return 3;
-            }
-            std::printf("glitch %d t1 %.3f ps t2 %.3f ps pw %.3f ps qcrit %.3f fC%s\n", result.glitch ? 1 : 0,
-                        result.t1_ps, result.t2_ps, result.pw_ps, result.qcrit_fc, extrapolated);
-            std::printf("%s%s\n", gate.c_str(), extrapolated);
-            return 0;
+        if (*estimate_command || *lookup_command) {
+            bool estimate = estimate_command->parsed();
+            cli::Request& request = estimate ? estimate_request : lookup_request;
+            request.points = estimate ? points_estimate : points_lookup;
+            request.out = estimate ? out_estimate : out_lookup;
+            request.format_given = (estimate ? estimate_command : lookup_command)->count("--format") > 0;
+            request.root = root;
+            request.char_dir = char_dir;
+            request.config = fs::path(root) / config;
+            request.table = table_file;
+            return cli::answer(request, std::cout, std::cerr);
         }
 
         if (*calibrate_command) {

@@ -978,6 +978,10 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
     Lookup result;
     result.qcrit_fc = grid_qcrit(grid, spans);
     gate_qcrit(table, load_ff, tau_alpha_ps, tau_beta_ps, result);
+    if (result.qcrit_fc > 0) {
+        double margin = model::band_margin_fc(result.qcrit_fc, table.header.delta);
+        result.band = q_fc >= result.qcrit_fc - margin && q_fc <= result.qcrit_fc + 10 * margin;
+    }
     auto refuse_width = [&](const std::string& why) {
         Lookup refusal = result;
         refusal.reason = why + estimate_hint;
@@ -1003,6 +1007,10 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
         if (weight != 0)
             corners.push_back({grid.rows[index], weight});
     }
+    if (std::all_of(corners.begin(), corners.end(), [](const Corner& corner) {
+            return corner.row->kase == "case1" || corner.row->kase == "case2";
+        }))
+        result.band = false;
 
     // Every corner on one side of the threshold band
     for (const auto& corner : corners) {
@@ -1020,14 +1028,18 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
             return refuse_width("the grid cell spans Qcrit (glitch at some corners, none at others)");
     }
 
+    // Without a glitch there are no crossings and the width is zero
     result.ok = true;
-    result.pw_ps = result.t1_ps = result.t2_ps = 0;
+    result.glitch = corners.front().row->glitch;
+    result.pw_ps = 0;
+    if (!result.glitch)
+        return result;
+    result.t1_ps = result.t2_ps = 0;
     for (const auto& corner : corners) {
         result.pw_ps += corner.weight * corner.row->pw_ps;
         result.t1_ps += corner.weight * corner.row->t1_ps;
         result.t2_ps += corner.weight * corner.row->t2_ps;
     }
-    result.glitch = corners.front().row->glitch;
     return result;
 }
 

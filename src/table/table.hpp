@@ -102,8 +102,14 @@ std::string table_command(const Header& header);
 Table read_current_csv(const std::filesystem::path& path, const std::filesystem::path& root);
 
 // ok tells whether the width, crossings and glitch flag hold. When it is false
-// they are NaN and the reason names the cause. Qcrit is given wherever the load
-// and tau axes hold the point, because it does not depend on the charge.
+// they are NaN and the reason names the cause. Without a glitch the crossings
+// are NaN and the width is zero. Qcrit is given wherever the load and tau axes
+// hold the point, because it does not depend on the charge.
+//
+// band is set where the charge lies in the threshold band around the
+// interpolated Qcrit (Qcrit - e to Qcrit + 10e, e from the table's delta),
+// unless every corner of the point's grid cell is in Case 1 or 2, which the
+// band never covers.
 //
 // The gate's Qcrit is the least over the served states of each state's own
 // interpolated Qcrit, with the state that sets it. gate_missing names the
@@ -118,6 +124,7 @@ struct Lookup {
     double t2_ps = std::numeric_limits<double>::quiet_NaN();
     double qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     bool glitch = false;
+    bool band = false;
     double gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     std::string gate_state;
     std::vector<std::string> gate_missing;

@@ -221,6 +221,8 @@ TEST(TableLookup, CellAcrossQcritIsRefused)
     ASSERT_TRUE(below.ok) << below.reason;
     EXPECT_FALSE(below.glitch);
     EXPECT_EQ(below.pw_ps, 0);
+    EXPECT_TRUE(std::isnan(below.t1_ps));
+    EXPECT_TRUE(std::isnan(below.t2_ps));
     EXPECT_NEAR(below.qcrit_fc, critical_charge(7.5, 100, 100), 1e-9);
 
     EXPECT_TRUE(lookup(table, "A=0", 7.5, 300, 100, 100).ok);
@@ -369,4 +371,38 @@ TEST(TableLookup, GateQcritBesideARefusalAndABrokenState)
     EXPECT_NEAR(broken.qcrit_fc, critical_charge(15, 225, 225), 1e-9);
     EXPECT_TRUE(std::isnan(broken.gate_qcrit_fc));
     EXPECT_TRUE(broken.gate_state.empty());
+}
+
+TEST(TableLookup, BandIsFlaggedAroundTheInterpolatedQcrit)
+{
+    // Every Qcrit 50 fC and delta 4%, so e = 2 fC and the band spans 48 to 70 fC
+    auto table = smooth_table();
+    for (auto& row : table.rows)
+        row.qcrit_fc = 50;
+    table.header.delta = 0.04;
+
+    for (double q : {48.0, 60.0, 70.0})
+        EXPECT_TRUE(lookup(table, "A=0", 7.5, q, 100, 100).band) << q;
+    for (double q : {47.9, 70.1, 500.0})
+        EXPECT_FALSE(lookup(table, "A=0", 7.5, q, 100, 100).band) << q;
+
+    // A refused point keeps its flag
+    auto marked = table;
+    for (auto& row : marked.rows)
+        if (row.q_fc == 100) {
+            row.kase = "threshold";
+            row.t1_ps = row.t2_ps = row.pw_ps = none;
+        }
+    auto refused = lookup(marked, "A=0", 7.5, 60, 100, 100);
+    EXPECT_FALSE(refused.ok);
+    EXPECT_TRUE(refused.band);
+
+    // The band covers no Case 1 or Case 2 point
+    for (auto& row : table.rows)
+        row.kase = row.q_fc == 10 ? "case2" : "case1";
+    EXPECT_FALSE(lookup(table, "A=0", 7.5, 60, 100, 100).band);
+    for (auto& row : table.rows)
+        if (row.q_fc == 10 && row.load_ff == 5)
+            row.kase = "case3";
+    EXPECT_TRUE(lookup(table, "A=0", 7.5, 60, 100, 100).band);
 }

@@ -1,0 +1,39 @@
+// Points files of zoset estimate and zoset lookup
+#pragma once
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace zoset::cli {
+
+struct PointsError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Units: fF, fC, ps. The cell is empty where the file has no cell column.
+struct Point {
+    std::string cell, state;
+    double load_ff = 0, q_fc = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
+};
+
+// A CSV with a column line and one point a row, in any column order. The
+// columns are state, load, q, tau_alpha and tau_beta, each quantity with its
+// unit after an underscore (load_fF, q_pC, tau_alpha_ns), and cell where
+// need_cell is set (lookup takes it too). Lines starting with '#' and blank
+// lines are skipped, and a field that holds a comma is quoted. A file that
+// can't be read, a column that is missing, unknown, repeated or without a unit,
+// a row of another length, a number that doesn't parse, a negative load, a
+// charge or tau that isn't positive, or a file without points throws
+// PointsError naming the line.
+std::vector<Point> read_points(const std::filesystem::path& path, bool need_cell);
+
+// Fields of one CSV line. Double quotes keep commas, and "" inside them is a
+// quote. An unbalanced quote or text after a closing quote returns false.
+bool split_csv_line(const std::string& line, std::vector<std::string>& fields);
+
+// The field quoted where it holds a comma, a quote or a line break
+std::string quote_csv(const std::string& field);
+
+}  // namespace zoset::cli
