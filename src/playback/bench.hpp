@@ -211,6 +211,11 @@ struct RunFacts {
 void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const Options& options,
                    const RunFacts& facts);
 
+// One row a point. A missing figure is an empty field, so a direct run without
+// a glitch has empty crossings and a zero width, and the peak is the output
+// node's voltage.
+void write_points(const std::filesystem::path& path, const std::vector<CellRun>& runs, const Options& options);
+
 // Naming
 std::string point_name(const CellRun& run, const Point& point);
 std::string combo_name(const CellRun& run, const Combo& combo);

@@ -87,7 +87,7 @@ void add_point_errors(const fs::path& path, std::map<std::string, std::vector<do
         };
         const std::string& kase = field("spice_case");
         const std::string& model_case = field("model_case");
-        if (!field("kept").empty() || field("error") == "nan" || kase.empty())
+        if (!field("kept").empty() || field("error").empty() || kase.empty())
             continue;
         bool band = model_case.size() >= 5 && model_case.compare(model_case.size() - 5, 5, " band") == 0;
         if (band && (kase == "case3" || kase == "case4"))

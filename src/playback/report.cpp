@@ -3,6 +3,7 @@
 #include "common/files.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -51,25 +52,6 @@ std::string state_histograms(const std::map<std::string, std::vector<double>>& t
     return report.str() + "\n";
 }
 
-std::string points_text(const std::vector<CellRun>& runs, const Options& options)
-{
-    std::ostringstream csv;
-    csv << "# zoset playback at " << options.corner << " " << number(options.temp_c)
-        << " C; load fF, q fC, tau ps, t ps, peak V (mirrored)\n"
-        << "id,cell,state,source,kept,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,model_case,model_pw_ps,"
-           "model_pw_unwritten_ps,paper_pw_ps,spice_case,spice_peak_V,spice_t1_ps,spice_t2_ps,spice_pw_ps,error,miss\n";
-    for (const auto& run : runs)
-        for (const auto& point : run.points)
-            csv << point.id << "," << run.cell << ",\"" << run.data.states[point.state].state << "\","
-                << source_name(point.source) << "," << point.kept_name << "," << number(point.load_ff) << ","
-                << number(point.q_fc) << "," << number(point.tau_alpha_ps) << "," << number(point.tau_beta_ps) << ","
-                << point.model_case << (point.model_band ? " band" : "") << "," << number(point.model_pw) << ","
-                << number(point.model_pw_unwritten) << "," << number(point.paper_pw) << "," << point.spice_case << ","
-                << number(point.u_peak) << "," << number(point.t1) << "," << number(point.t2) << ","
-                << number(point.spice_pw) << "," << number(point.error) << "," << (point.miss ? 1 : 0) << "\n";
-    return csv.str();
-}
-
 std::string qcrit_text(const std::vector<CellRun>& runs, const Judged& judged, const Options& options)
 {
     std::ostringstream csv;
@@ -102,6 +84,34 @@ std::string figures_text(const Judged& judged, const Options& options)
 }
 
 }  // namespace
+
+std::string points_text(const std::vector<CellRun>& runs, const Options& options)
+{
+    auto field = [](double value) { return std::isnan(value) ? std::string() : number(value); };
+    std::ostringstream csv;
+    csv << "# zoset playback at " << options.corner << " " << number(options.temp_c)
+        << " C; load fF, q fC, tau ps, t ps, peak V at the output node\n"
+        << "id,cell,state,source,kept,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,model_case,model_pw_ps,"
+           "model_pw_unwritten_ps,paper_pw_ps,spice_case,spice_peak_V,spice_t1_ps,spice_t2_ps,spice_pw_ps,error,miss\n";
+    for (const auto& run : runs)
+        for (const auto& point : run.points) {
+            const auto& state = run.data.states[point.state];
+            double peak = state.output_level == 1 ? options.vdd - point.u_peak : point.u_peak;
+            csv << point.id << "," << run.cell << ",\"" << state.state << "\"," << source_name(point.source) << ","
+                << point.kept_name << "," << number(point.load_ff) << "," << number(point.q_fc) << ","
+                << number(point.tau_alpha_ps) << "," << number(point.tau_beta_ps) << "," << point.model_case
+                << (point.model_band ? " band" : "") << "," << field(point.model_pw) << ","
+                << field(point.model_pw_unwritten) << "," << field(point.paper_pw) << "," << point.spice_case << ","
+                << field(peak) << "," << field(point.t1) << "," << field(point.t2) << "," << field(point.spice_pw)
+                << "," << field(point.error) << "," << (point.miss ? 1 : 0) << "\n";
+        }
+    return csv.str();
+}
+
+void write_points(const fs::path& path, const std::vector<CellRun>& runs, const Options& options)
+{
+    write_file_atomic(path, points_text(runs, options));
+}
 
 void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const Options& options,
                    const RunFacts& facts)
