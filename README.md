@@ -38,6 +38,69 @@ Device tables and SEU tables carry the SHA-256 of the netlist they were made fro
 
 Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`), and a number without one is refused. An SEU table names its units in its header, and its figures are read through them.
 
+## Command line
+
+`make build` builds the binary at `build/cmake/zoset`. It has one subcommand per stage, and `zoset SUBCOMMAND --help` lists every option of that subcommand with its default. The options before the subcommand hold for all of them: `--root` (the project root), `--build` (the build folder), `--workers` (ngspice runs at once, by default the cores that the process may use), `--no-cache` and `--quiet`. The Makefile passes its `JOBS` variable as `--workers`, so `make run JOBS=2` runs two ngspice processes at a time. `zoset --version` prints the version that `CMakeLists.txt` sets.
+
+    build/cmake/zoset --workers 2 characterise --corner tt --cells zs_inv_1,zs_inv_2 --temps 25C
+    build/cmake/zoset --workers 2 liberty --corner tt --temp 25C --cells zs_inv_1 --out build/lib/zoset_tt_025C_1v80.lib
+    build/cmake/zoset --workers 2 table --corner tt --temp 25C --cells zs_inv_1 --out-dir build/seu
+    build/cmake/zoset estimate --cell zs_inv_1 --state A=0 --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
+    build/cmake/zoset lookup --table lib/seu/tt_025C/zs_inv_1.seu.csv --state A=1 --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
+    build/cmake/zoset --workers 2 playback --cells zs_inv_1 --out-dir build/playback
+    build/cmake/zoset --workers 2 probe --table build/seu/tt_025C/zs_inv_1.seu.csv --count 3000 --seed 1
+    build/cmake/zoset calibrate --runs build/calibrate/seed_101 build/calibrate/seed_102 build/calibrate/seed_103 build/calibrate/seed_104 build/calibrate/seed_105
+
+The last line is what `make calibrate` runs after its five playbacks, and it rewrites `doc/calibration.md` and the stated figures in `signoff/zoset.toml`. Device tables and SEU tables lie in one folder per corner and temperature, spelled alike (`build/char/tt_025C/` and `build/seu/tt_025C/`, `ss_n40C` for -40 C). Where a cell has no device table, the message names the `zoset characterise` command that writes it.
+
+Answers and reports go to stdout. The long stages (characterise, liberty, table, playback, calibrate and probe) print progress lines such as `playback: 1/2 ngspice runs (playback_zs_inv_1_0)` to stderr, after a fixed count of finished items and at most 20 times per job, and `--quiet` turns them off.
+
+| exit code | meaning |
+|---|---|
+| 0 | done |
+| 1 | the playback or the focused check failed its figures or counts |
+| 2 | an error, such as an unknown subcommand or option, a missing or garbled input, or a failed run |
+| 3 | `estimate` or `lookup` refused a point (the other points are still answered) |
+
+### Answers for programs
+
+`estimate` and `lookup` answer one point given by the options, as text by default or, with `--format csv`, as a column line and one row. With `--points FILE` they read a CSV of points and write a CSV of answers, one row per point in the input order. The points file has a column line that names each quantity with its unit (`load_fF`, `q_fC`, `tau_alpha_ps`, `tau_beta_ps`, or another unit of the same kind such as `q_pC`), the column `state`, and for `estimate` the column `cell`. Lines starting with `#` are skipped.
+
+    cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps
+    zs_inv_1,A=1,5,150,150,50
+    zs_inv_1,A=0,5,150,150,50
+
+A point that the model or the table can't answer becomes a row with its reason in the `refused` column, and the exit code is then 3. A points file with a missing, unknown or repeated column, a quantity column without its unit or a field that is not a number fails as a whole with exit code 2, and nothing is written. `--out FILE` writes the answers to a file instead of stdout, through a temporary name, so a failed run leaves no partial file.
+
+Every CSV that Zoset writes, the SEU tables included, loads with pandas once the `#` header lines are skipped.
+
+```python
+import pandas as pd
+table = pd.read_csv("lib/seu/tt_025C/zs_inv_1.seu.csv", comment="#")
+widths = table[table["case"].str.startswith("case")]
+```
+
+A missing figure is an empty field (NaN in pandas). Without a glitch there are no crossings, so t1 and t2 are empty, the width is 0 and the text says `t1 none t2 none`. The peak is the voltage of the output node itself, so for an output held high a strike that pulls it past ground gives a negative peak.
+
+| column | unit | meaning | written by |
+|---|---|---|---|
+| `cell`, `state` | | the cell and its input state (`A=1`) | all |
+| `output_level` | | the output's logic level in that state, empty where the state is unknown | all |
+| `load_fF`, `q_fC`, `tau_alpha_ps`, `tau_beta_ps` | fF, fC, ps | the point, which is the load, the strike's charge and its two time constants | all |
+| `mode` | | the estimator mode (`paper`, `converged` or `node`) | table, estimate |
+| `case` | | `case1` to `case4` by the peak, and in a table also `threshold` (inside the band, no width written) and `refused` (the peak leaves the stack table, no figures) | table, estimate |
+| `glitch` | | 1 where the peak reaches VDD/2, empty for a refused point | all |
+| `peak_V` | V | the output node's voltage at the peak | estimate |
+| `t1_ps`, `t2_ps` | ps | the VDD/2 crossings, empty without a glitch | all |
+| `pw_ps` | ps | the pulse width t2 - t1, 0 without a glitch | all |
+| `qcrit_fC` | fC | the least charge whose glitch reaches VDD/2 in this state at this load and pulse shape | all |
+| `band` | | 1 where the charge lies in the threshold band around Qcrit (the interpolated Qcrit for lookup) | estimate, lookup |
+| `gate_qcrit_fC`, `gate_state` | fC | the gate's Qcrit, the least over the served states, and the state that sets it | all |
+| `gate_missing` | | states left out of the gate's Qcrit, which is then only the least of the others | all |
+| `peak_unconverged` | | 1 where paper mode's one-step peak lies below the node's voltage at the strike's peak, empty in the other modes | estimate |
+| `extrapolated` | | the word `extrapolated` where the device table or the SEU table is extrapolated in temperature | all |
+| `refused` | | why a point got no answer, empty where it got one | estimate, lookup |
+
 ## Cells
 
 | cell | function | devices |
@@ -116,7 +179,7 @@ The tau_beta fault is judged where it matters. `decks/tau_beta_pair.sp` runs bot
 
 ## Layout
 
-    src/            spice/ characterise/ model/ table/ liberty/ playback/ common/ and main.cpp
+    src/            spice/ characterise/ model/ table/ liberty/ playback/ common/ cli/ and main.cpp
     decks/          ngspice deck templates
     cells/          netlists and Verilog
     lib/            the committed Liberty, the sample SEU table and the list of served states
