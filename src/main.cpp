@@ -95,8 +95,8 @@ int main(int argc, char** argv)
     app.add_option("--build", build, "build folder (run folders, cache, device tables)");
     app.add_option("--workers", workers, "ngspice runs at once, by default the cores this process may use")
         ->check(CLI::Range(1, 256));
-    app.add_flag("--no-cache", no_cache, "run every deck again");
-    app.add_flag("--quiet", quiet, "print no progress lines on stderr");
+    app.add_flag("--no-cache", no_cache, "run every deck again, where by default a cached result is read");
+    app.add_flag("--quiet", quiet, "print no progress lines on stderr, which are printed by default");
 
     std::string corner_name = "tt";
     std::string cells_text;
@@ -201,7 +201,7 @@ int main(int argc, char** argv)
         ->check(CLI::Range(1, 100));
     playback_command->add_option("--estimate-shapes", estimate_shapes, "drawn estimate shapes per cell")
         ->check(CLI::Range(0, 100));
-    playback_command->add_option("--focused", focused_points, "point list: check one cell against the committed table");
+    playback_command->add_option("--focused", focused_points, "point list of a focused check of one cell against the committed table, none by default");
     playback_command->add_option("--reference", reference, "committed sample table, with --focused");
 
     // calibrate
