@@ -195,13 +195,15 @@ int main(int argc, char** argv)
     std::string kept_list = "tests/cases/kept_points.csv";
     std::string pending_list = "signoff/pending";
     int lookup_shapes = 2, estimate_shapes = 2;
-    playback_command->add_option("--kept", kept_list, "committed list of known misses played back on every run, '' for none");
+    playback_command->add_option("--kept", kept_list,
+                                 "committed list of known misses played back on every run, '' for none");
     playback_command->add_option("--pending", pending_list, "pending list that must name every kept case that misses");
     playback_command->add_option("--lookup-shapes", lookup_shapes, "drawn lookup shapes per cell")
         ->check(CLI::Range(1, 100));
     playback_command->add_option("--estimate-shapes", estimate_shapes, "drawn estimate shapes per cell")
         ->check(CLI::Range(0, 100));
-    playback_command->add_option("--focused", focused_points, "point list of a focused check of one cell against the committed table, none by default");
+    playback_command->add_option("--focused", focused_points,
+                                 "point list of a focused check of one cell against the committed table, none by default");
     playback_command->add_option("--reference", reference, "committed sample table, with --focused");
 
     // calibrate
