@@ -169,6 +169,23 @@ TEST(CliAnswers, EstimateFlagsTheBandAndRefusesAnUnknownState)
     EXPECT_EQ(unknown.output_level, -1);
 }
 
+TEST(CliAnswers, EstimateRefusesAPeakPastTheStackTableAndKeepsItsQcrit)
+{
+    Point point = paper_point("A=1", 1000);
+    point.load_ff = 1;
+    point.tau_alpha_ps = point.tau_beta_ps = 50;
+    auto answer = estimate_point(recorded_cell(), point, model::Mode::Converged, 0.03);
+    EXPECT_NE(answer.refused.find("stack table"), std::string::npos) << answer.refused;
+    EXPECT_GT(answer.qcrit_fc, 0);
+    EXPECT_GT(answer.gate_qcrit_fc, 0);
+    EXPECT_EQ(answer.band, -1);
+    EXPECT_TRUE(std::isnan(answer.pw_ps));
+    EXPECT_TRUE(std::isnan(answer.peak_v));
+    std::string text = text_of(Command::Estimate, answer);
+    EXPECT_NE(text.find("\nestimate: refused: "), std::string::npos) << text;
+    EXPECT_NE(text.find("\nqcrit "), std::string::npos) << text;
+}
+
 TEST(CliAnswers, TextOfNoGlitchSaysNone)
 {
     Answer answer = answered();

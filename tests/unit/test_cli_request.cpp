@@ -210,3 +210,35 @@ TEST_F(CliRequest, LookupPointOfAnotherCellIsRefused)
     EXPECT_EQ(answer(request, out, log), 3);
     EXPECT_NE(out.str().find("the table is of zs_inv_1, not of zs_inv_2"), std::string::npos) << out.str();
 }
+
+TEST_F(CliRequest, RepeatTimesOneAnsweredPoint)
+{
+    Request request = estimate_request();
+    set_point(request);
+    request.repeat = 3;
+    EXPECT_EQ(answer(request, out, log), 0);
+    EXPECT_EQ(out.str().rfind("timing: 3 estimates, ", 0), 0u) << out.str();
+
+    request.state = "B=1";
+    try {
+        answer(request, out, log);
+        FAIL() << "timed a refused point";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("--repeat times an answered point"), std::string::npos)
+            << error.what();
+    }
+
+    request = estimate_request();
+    request.repeat = 3;
+    request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nzs_inv_1,A=1,5,150,150,50\n");
+    EXPECT_THROW(answer(request, out, log), std::runtime_error);
+}
+
+TEST_F(CliRequest, UnknownFormatFails)
+{
+    Request request = lookup_request();
+    set_point(request);
+    request.format = "json";
+    EXPECT_THROW(answer(request, out, log), std::runtime_error);
+    EXPECT_EQ(out.str(), "");
+}
