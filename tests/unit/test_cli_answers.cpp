@@ -171,11 +171,12 @@ TEST(CliAnswers, EstimateFlagsTheBandAndRefusesAnUnknownState)
 
 TEST(CliAnswers, EstimateRefusesAPeakPastTheStackTableAndKeepsItsQcrit)
 {
-    Point point = paper_point("A=1", 1000);
+    // Ten times the grid's largest charge, whose peak current the clamp at the table's end can't carry
+    Point point = paper_point("A=1", 10000);
     point.load_ff = 1;
-    point.tau_alpha_ps = point.tau_beta_ps = 50;
+    point.tau_alpha_ps = point.tau_beta_ps = 10;
     auto answer = estimate_point(recorded_cell(), point, model::Mode::Converged, 0.03);
-    EXPECT_NE(answer.refused.find("stack table"), std::string::npos) << answer.refused;
+    EXPECT_NE(answer.refused.find("the clamp carries only"), std::string::npos) << answer.refused;
     EXPECT_GT(answer.qcrit_fc, 0);
     EXPECT_GT(answer.gate_qcrit_fc, 0);
     EXPECT_EQ(answer.band, -1);

@@ -74,7 +74,7 @@ void write_device_table(const ScratchFolder& folder)
     characterise::write_cell_data(characterise::cell_data_path(folder / "build" / "char", "tt", 25, "zs_inv_1"), data);
 }
 
-const Names device_table_only = {"build", "build/char", "build/char/tt_025", "build/char/tt_025/zs_inv_1.json"};
+const Names device_table_only = {"build", "build/char", "build/char/tt_025C", "build/char/tt_025C/zs_inv_1.json"};
 
 }  // namespace
 
@@ -95,7 +95,7 @@ TEST(CommandChecks, TableWithAMissingDeviceTableWritesNothing)
     write_device_table(folder);
     auto outcome = run_zoset(folder, "table --cells zs_inv_1,zs_inv_2 --out-dir '" + (folder / "seu").string() + "'");
     EXPECT_EQ(outcome.status, 2) << outcome.output;
-    EXPECT_NE(outcome.output.find("zs_inv_2: cannot read"), std::string::npos) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_inv_2: no device table for zs_inv_2"), std::string::npos) << outcome.output;
     EXPECT_EQ(entries(folder.path()), device_table_only);
 }
 

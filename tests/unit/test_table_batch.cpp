@@ -106,7 +106,7 @@ TEST_F(TableBatch, MissingDeviceTableWritesNothing)
 {
     fs::remove(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_2"));
     std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
-    EXPECT_NE(message.find("zs_inv_2: cannot read"), std::string::npos) << message;
+    EXPECT_NE(message.find("zs_inv_2: no device table for zs_inv_2"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(out_dir()));
 }
 
