@@ -123,7 +123,7 @@ int main(int argc, char** argv)
 
     // table
     std::string grid_name = "default";
-    std::string table_dir = "build/seu";
+    std::string table_dir;   // BUILD/seu unless given
     std::string modes_list = "lib/seu/modes.csv";
     std::string config = "signoff/zoset.toml";
     auto* table_command = app.add_subcommand("table", "SEU tables of cells at a corner and temperature");
@@ -132,7 +132,7 @@ int main(int argc, char** argv)
     table_command->add_option("--temp", temp_text, temp_help);
     table_command->add_option("--grid", grid_name, "grid of the table, default or the small sample grid")
         ->check(CLI::IsMember({"default", "sample"}));
-    table_command->add_option("--out-dir", table_dir, "folder that receives CORNER_TEMP/CELL.seu.csv");
+    table_command->add_option("--out-dir", table_dir, "folder that receives CORNER_TEMP/CELL.seu.csv, else BUILD/seu");
     table_command->add_option("--modes", modes_list, "committed list of states served by another mode or left out");
     table_command->add_option("--config", config, config_help);
 
@@ -187,7 +187,7 @@ int main(int argc, char** argv)
     playback_command->add_option("--cells", cells_text, cells_help)->required();
     playback_command->add_option("--corner", corner_name, "process corner, used where signoff sets no SIGNOFF_CORNER");
     playback_command->add_option("--temp", temp_text, "temperature with unit, used where signoff sets no SIGNOFF_TEMP");
-    playback_command->add_option("--tables", table_dir, "folder holding CORNER_TEMP/CELL.seu.csv");
+    playback_command->add_option("--tables", table_dir, "folder holding CORNER_TEMP/CELL.seu.csv, else BUILD/seu");
     playback_command->add_option("--config", config, config_help);
     playback_command->add_option("--out-dir", out_dir,
                                  "output folder, else signoff's SIGNOFF_DIR, else BUILD/playback");
@@ -244,6 +244,8 @@ int main(int argc, char** argv)
     try {
         spice::Runner runner(fs::path(build), workers, !no_cache);
         fs::path char_dir = fs::path(build) / "char";
+        if (table_dir.empty())
+            table_dir = (fs::path(build) / "seu").string();
         auto cells = split(cells_text);
 
         if (*characterise_command) {
