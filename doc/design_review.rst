@@ -313,3 +313,36 @@ part is not built yet.
      - ``CharacteriseTemperature.OutsideMinus40To125IsExtrapolated``,
        ``CharacteriseParse.SessionOutsideTheTemperatureGridIsExtrapolated``
        and ``CommonUnits.Temperatures``.
+   * - 35
+     - ``zoset estimate`` printed the peak of ``zs_inv_1`` A=0 as 2.19 V,
+       where the output fell to -0.393 V, and a no-glitch crossing read
+       0.000 ps in one output, nan in another and empty in a third.
+     - minor
+     - The peak is printed as the output node's voltage, and every CSV
+       leaves the crossings of a point without a glitch empty with a width
+       of 0, while the text says ``t1 none t2 none``.
+     - ``CliAnswers.NodeVoltageOfAnOutputHeldHighIsMirrored``,
+       ``CliAnswers.CsvOfNoGlitchHasEmptyCrossingsAndZeroWidth`` and
+       ``PlaybackPoints.NoGlitchHasEmptyCrossingsAndThePeakIsTheNodeVoltage``.
+   * - 36
+     - A program could read neither many points at once nor a refusal as
+       data, and a lookup inside the band said nothing of it.
+     - minor
+     - ``--points FILE`` and ``--format csv`` for ``estimate`` and
+       ``lookup``, one answer row per point with its refusal reason, and a
+       ``band`` column in both.
+     - ``CliPoints``, ``CliRequest`` and
+       ``TableLookup.BandIsFlaggedAroundTheInterpolatedQcrit``.
+   * - 37
+     - Options without descriptions or defaults, no ``--version``, an
+       unknown subcommand reported as a stray argument, the device-table
+       folder ``tt_025`` beside the SEU folder ``tt_025C``, and the Liberty
+       step silent for 139 s.
+     - minor
+     - Every option has a description and its default, ``--version``
+       answers, an unknown subcommand is named, both folders are spelled
+       by one function, and the long stages print progress by count to
+       stderr.
+     - ``CliCommand`` tests,
+       ``CharacteriseIoPath.DeviceTablesAndSeuTablesShareTheFolderName`` and
+       ``CommonProgress`` tests.
