@@ -1,6 +1,8 @@
 // Points files of zoset estimate and zoset lookup
 #pragma once
 
+#include "common/lists.hpp"
+
 #include <filesystem>
 #include <stdexcept>
 #include <string>
@@ -28,12 +30,5 @@ struct Point {
 // charge or tau that isn't positive, or a file without points throws
 // PointsError naming the line.
 std::vector<Point> read_points(const std::filesystem::path& path, bool need_cell);
-
-// Fields of one CSV line. Double quotes keep commas, and "" inside them is a
-// quote. An unbalanced quote or text after a closing quote returns false.
-bool split_csv_line(const std::string& line, std::vector<std::string>& fields);
-
-// The field quoted where it holds a comma, a quote or a line break
-std::string quote_csv(const std::string& field);
 
 }  // namespace zoset::cli

@@ -41,4 +41,55 @@ std::vector<std::vector<std::string>> read_list(const std::filesystem::path& pat
     return rows;
 }
 
+bool split_csv_line(const std::string& line, std::vector<std::string>& fields)
+{
+    fields.clear();
+    std::size_t i = 0;
+    while (true) {
+        std::string field;
+        if (i < line.size() && line[i] == '"') {
+            ++i;
+            while (true) {
+                if (i >= line.size())
+                    return false;
+                if (line[i] == '"') {
+                    if (i + 1 < line.size() && line[i + 1] == '"') {
+                        field += '"';
+                        i += 2;
+                        continue;
+                    }
+                    ++i;
+                    break;
+                }
+                field += line[i++];
+            }
+            if (i < line.size() && line[i] != ',')
+                return false;
+        } else {
+            while (i < line.size() && line[i] != ',') {
+                if (line[i] == '"')
+                    return false;
+                field += line[i++];
+            }
+        }
+        fields.push_back(field);
+        if (i >= line.size())
+            return true;
+        ++i;
+    }
+}
+
+std::string quote_csv(const std::string& field)
+{
+    if (field.find_first_of(",\"\n\r") == std::string::npos)
+        return field;
+    std::string text = "\"";
+    for (char c : field) {
+        if (c == '"')
+            text += '"';
+        text += c;
+    }
+    return text + "\"";
+}
+
 }  // namespace zoset

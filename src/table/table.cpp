@@ -2,6 +2,7 @@
 
 #include "characterise/characterise.hpp"
 #include "common/files.hpp"
+#include "common/lists.hpp"
 #include "common/progress.hpp"
 #include "common/project.hpp"
 #include "common/units.hpp"
@@ -213,58 +214,6 @@ bool split_states(const std::string& text, std::vector<std::string>& states)
         if (space == std::string::npos)
             return true;
         from = space + 1;
-    }
-}
-
-// Minimal RFC 4180 quoting, because state names hold commas (A=0,B=1)
-std::string quote(const std::string& field)
-{
-    if (field.find_first_of(",\"\n\r") == std::string::npos)
-        return field;
-    std::string text = "\"";
-    for (char c : field) {
-        if (c == '"')
-            text += '"';
-        text += c;
-    }
-    return text + "\"";
-}
-
-bool split_fields(const std::string& line, std::vector<std::string>& fields)
-{
-    fields.clear();
-    std::size_t i = 0;
-    while (true) {
-        std::string field;
-        if (i < line.size() && line[i] == '"') {
-            ++i;
-            while (true) {
-                if (i >= line.size())
-                    return false;
-                if (line[i] == '"') {
-                    if (i + 1 < line.size() && line[i + 1] == '"') {
-                        field += '"';
-                        i += 2;
-                        continue;
-                    }
-                    ++i;
-                    break;
-                }
-                field += line[i++];
-            }
-            if (i < line.size() && line[i] != ',')
-                return false;
-        } else {
-            while (i < line.size() && line[i] != ',') {
-                if (line[i] == '"')
-                    return false;
-                field += line[i++];
-            }
-        }
-        fields.push_back(field);
-        if (i >= line.size())
-            return true;
-        ++i;
     }
 }
 
@@ -585,14 +534,14 @@ std::string csv_text(const std::filesystem::path& path, const Table& table)
     std::string extrapolated = header.extrapolated ? "extrapolated" : "";
     for (const auto& row : table.rows) {
         bool refused = row.kase == "refused";
-        out << quote(row.cell) << ',' << quote(row.state) << ',' << row.output_level << ','
+        out << quote_csv(row.cell) << ',' << quote_csv(row.state) << ',' << row.output_level << ','
             << format_number(row.load_ff) << ',' << format_number(row.q_fc) << ','
             << format_number(row.tau_alpha_ps) << ',' << format_number(row.tau_beta_ps) << ','
             << row.kase << ',' << (refused ? "" : row.glitch ? "1" : "0") << ','
             << format_number(row.t1_ps) << ',' << format_number(row.t2_ps) << ','
             << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ','
-            << format_number(row.gate_qcrit_fc) << ',' << quote(row.gate_state) << ','
-            << quote(join_states(row.gate_missing)) << ',' << row.mode << ',' << extrapolated
+            << format_number(row.gate_qcrit_fc) << ',' << quote_csv(row.gate_state) << ','
+            << quote_csv(join_states(row.gate_missing)) << ',' << row.mode << ',' << extrapolated
             << "\n";
     }
 
@@ -725,7 +674,7 @@ Table read_csv(const std::filesystem::path& path)
     std::vector<std::string> fields;
     while (std::getline(file, line)) {
         ++line_number;
-        if (!split_fields(line, fields) || fields.size() != column_count)
+        if (!split_csv_line(line, fields) || fields.size() != column_count)
             fail("garbled row '" + line + "'");
         Row row;
         row.cell = fields[0];
