@@ -3,6 +3,7 @@
 #include "model/estimator.hpp"
 #include "spice/runner.hpp"
 #include "table/table.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -40,15 +41,6 @@ std::size_t index_of(const std::vector<double>& v, double at)
         if (std::fabs(v[k] - at) < 1e-9)
             return k;
     throw std::runtime_error("no point at " + std::to_string(at));
-}
-
-model::CellData recorded_inverter()
-{
-    fs::path path = fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt";
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return characterise::parse_session(spice::parse_log(text.str()), "tt").at(0).data;
 }
 
 }  // namespace

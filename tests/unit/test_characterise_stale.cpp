@@ -4,6 +4,7 @@
 #include "scratch.hpp"
 #include "spice/runner.hpp"
 #include "table/table.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -19,14 +20,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const fs::path source = ZOSET_SOURCE_DIR;
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 void spit(const fs::path& path, const std::string& text)
 {

@@ -4,6 +4,7 @@
 #include "model/estimator.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -20,19 +21,10 @@ namespace {
 
 constexpr double none = std::numeric_limits<double>::quiet_NaN();
 
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // The recorded characterisation session of zs_inv_1
 model::CellData recorded_cell()
 {
-    auto records = spice::parse_log(slurp(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-    return characterise::parse_session(records, "tt").at(0).data;
+    return recorded_inverter();
 }
 
 Point paper_point(const std::string& state, double q_fc)

@@ -3,6 +3,7 @@
 #include "characterise/characterise.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -15,14 +16,6 @@ using namespace zoset;
 using namespace zoset::cli;
 
 namespace {
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 std::size_t line_count(const std::string& text)
 {

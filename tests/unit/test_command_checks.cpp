@@ -2,6 +2,7 @@
 #include "characterise/characterise.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -19,14 +20,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const fs::path source = ZOSET_SOURCE_DIR;
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 struct Outcome {
     int status = -1;

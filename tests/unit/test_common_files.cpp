@@ -1,5 +1,6 @@
 #include "common/files.hpp"
 #include "scratch.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -15,14 +16,6 @@ using namespace zoset;
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // Every entry below the folder, relative to it
 std::vector<std::string> entries(const fs::path& folder)

@@ -3,6 +3,7 @@
 #include "scratch.hpp"
 #include "spice/runner.hpp"
 #include "table/table.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -16,14 +17,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* const netlist_text = ".subckt zs_inv_1 A VGND VNB VPB VPWR Y\n.ends\n";
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 }  // namespace
 

@@ -3,6 +3,7 @@
 #include "characterise/characterise.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -17,21 +18,12 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 std::string netlist_text(const std::string& cell) { return ".subckt " + cell + " A VGND VNB VPB VPWR Y\n.ends\n"; }
 
 // The recorded session of zs_inv_1, renamed to the given cell
 model::CellData recorded_cell(const std::string& cell)
 {
-    auto records = spice::parse_log(slurp(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-    auto data = characterise::parse_session(records, "tt").at(0).data;
+    auto data = recorded_inverter();
     data.cell = cell;
     data.netlist_sha256 = spice::sha256_hex(netlist_text(cell));
     return data;

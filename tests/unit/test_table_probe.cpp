@@ -4,6 +4,7 @@
 #include "scratch.hpp"
 #include "spice/runner.hpp"
 #include "table/table.hpp"
+#include "recorded.hpp"
 
 #include <gtest/gtest.h>
 
@@ -20,19 +21,10 @@ namespace {
 
 const char* const netlist_text = ".subckt zs_inv_1 A VGND VNB VPB VPWR Y\n.ends\n";
 
-std::string slurp(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // The recorded characterisation session of zs_inv_1, given the hash of the stand-in netlist
 model::CellData recorded_cell()
 {
-    auto records = spice::parse_log(slurp(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-    auto data = characterise::parse_session(records, "tt").at(0).data;
+    auto data = recorded_inverter();
     data.netlist_sha256 = spice::sha256_hex(netlist_text);
     return data;
 }
