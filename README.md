@@ -139,31 +139,31 @@ While the model was developed, these points were looked at: the focused list `te
 
 ## Results
 
-The rows marked CI come from one run of `.ci/run` on a clean clone of commit 8a789b2, held to two cores (`taskset -c 0,1`), with bench `seu_playback` on seed 1 inside `signoff run signoff/zoset.toml`. The bench's report lies in `build/signoff/zoset/spec/seu_playback/tt/` after such a run. The other rows name their own runs, and `doc/calibration.md` holds the calibration's seeds, counts and histograms.
+The rows marked CI come from one run of `.ci/run` on a clean clone of commit 5f4f961, held to two cores (`taskset -c 0,1`), with bench `seu_playback` on seed 1 inside `signoff run signoff/zoset.toml`. The bench's report lies in `build/signoff/zoset/spec/seu_playback/tt/` after such a run. The other rows name their own runs, and `doc/calibration.md` holds the calibration's seeds, counts and histograms.
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
 | Cases 3 and 4 width error outside the band (`pw_case34_ratio`) | 0.539 of bound | 555 | 1 | CI |
 | Case 3 alone, and Case 4 alone | 0.539 and 0.000 of bound | 290 and 265 | reported | CI |
 | Case 2 width error, kept cases included (`pw_case2_pct`) | 1.84% | 67 | 10% | CI |
-| Case 1 width error, kept cases included (`pw_case1_pct`) | 5.73% | 396 | 10% | CI |
-| Case 2 width error of the drawn points (`pw_case2_stated`) | 1.84% | 67 | 5.0% stated | CI |
-| Case 1 width error of the drawn points (`pw_case1_stated`) | 2.84% | 393 | 7.5% stated | CI |
+| Case 1 width error, kept cases included (`pw_case1_pct`) | 5.73% | 411 | 10% | CI |
+| Case 2 width error of the drawn points (`pw_case2_stated`) | 1.84% | 67 | 3.0% stated | CI |
+| Case 1 width error of the drawn points (`pw_case1_stated`) | 2.84% | 404 | 8.5% stated | CI |
 | Qcrit error against ngspice bisection, the gate's Qcrit included (`qcrit_ratio`) | 0.427 of bound (2.14%) | 84 | 1 | CI |
 | Qcrit error against max(delta Qcrit, 1 fC) (`qcrit_delta`) | 0.712 | 84 | 1 | CI |
 | threshold band, worst width of the model where none is written | 19.91 of bound | 72 | reported | CI |
-| worst kept case (`inv1_case1_lookup`, lookup in Case 1) | 5.73% | 5 cases | 7.5% stated | CI |
-| refused and dropped points | 12 refused table rows, 15 Case 3 searches without a window | | counted and named | CI |
-| paper mode, mean width error where ngspice glitches | 28.4% | 823 | comparison with the paper's 4% | CI |
-| stated Qcrit accuracy delta | 3.0% | 660 | 5% | `make calibrate`, commit 3d37c0c |
-| stated Case 1 and Case 2 bounds | 7.5% and 5.0% | 2,629 and 523 | 10% | `make calibrate`, commit 3d37c0c |
+| worst kept case (`inv1_case1_lookup`, lookup in Case 1) | 5.73% | 9 cases | 8.5% stated | CI |
+| refused and dropped points | 1 refused kept lookup, 15 Case 3 searches without a window | | counted and named | CI |
+| paper mode, mean width error where ngspice glitches | 27.9% | 838 | comparison with the paper's 4% | CI |
+| stated Qcrit accuracy delta | 3.0% | 660 | 5% | `make calibrate`, commit 1766311 |
+| stated Case 1 and Case 2 bounds | 8.5% and 3.0% | 2,762 and 520 | 10% | `make calibrate`, commit 1766311 |
 | lookup against the model on `zs_inv_1`, worst of ten seeds | 4.33% in Case 1, 3.25% in Case 2, 0.624 of bound in Case 3 | 30,000 drawn | score | `make probe SEED=1` to `10`, commit 84832e8 |
-| refused rows of each default table (peak past the stack table) | 6,140 of 101,400 | | zero is the aim | `make run`, commit 8a789b2 |
-| one estimate, after a stack fit of 31 us per state | 4.5 us paper, 40 us converged, 1.46 ms node | | 10 us | `zoset estimate --repeat`, commit 8a789b2 |
+| refused rows of each default table (strike past the clamp at the stack table's end) | 0 of 101,400 for each of the four inverters | | zero is the aim | `make run`, commit 1766311 (6,140 each at commit 8a789b2, before the tables reached past 3.8 V) |
+| one estimate, after a stack fit of 26 to 30 us per state | 4.9 us paper, 44 us converged, 1.34 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit 5f4f961 |
 | Liberty arcs against ngspice | 48 of 48 items pass | 48 | signoff's | CI |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
 
-The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 823 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
+The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. The four kept cases past the old end of the stack tables, the issue's point at 3.876 V and the 1x grid's largest strike at 1 fF in both states (12.7 V and -6.7 V in ngspice), are within 0.3% to 1.5% of the direct runs. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 838 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
 
 ## Faults
 

@@ -4,30 +4,30 @@ CI must finish within 60 minutes on a two-core machine. This page gives the meas
 
 ## CI
 
-The run below is `.ci/run` on a clean clone of commit 8a789b2 with `HOME` empty and a copy of the shared folder beside the clone, held to two cores with `taskset -c 0,1`. It ended in SIGNOFF PASS.
+The run below is `.ci/run` on a clean clone of commit 5f4f961 with `HOME` empty and a copy of the shared folder beside the clone, held to two cores with `taskset -c 0,1`. For its first 13 minutes a second clean-clone run of the same commit was held to the other six cores beside it, so the two shared the memory and the disk. It ended in SIGNOFF PASS.
 
 | step | time |
 |---|---|
-| `.ci/run` in all | 20 min 57 s |
-| everything else (build, unit tests, device tables, SEU tables, sample Liberty and sample table, and signoff's own start) | 284 s |
-| signoff `spec` (the `seu_playback` bench, 2,633 transients) | 337 s |
-| signoff `faults` (three planted faults, each with its own build and focused playback) | 622 s |
-| signoff `logic`, `liberty` and `arcs` together | 13 s |
+| `.ci/run` in all | 22 min 49 s |
+| everything else (build, unit tests, device tables, SEU tables, sample Liberty and sample table, and signoff's own start) | 337 s |
+| signoff `spec` (the `seu_playback` bench) | 340 s |
+| signoff `faults` (three planted faults, each with its own build and focused playback) | 680 s |
+| signoff `logic`, `liberty` and `arcs` together | 12 s |
 
 signoff's `logic` and `arcs` checks took seconds because signoff reused the results of its earlier runs of the same Liberty and netlists on this machine. On a machine where signoff has never simulated these cells they take longer, and that time was not measured here.
 
-The run leaves some 39 minutes of the 60 for later cells, corners and temperatures. The planted faults are the largest item, because each builds the whole binary again, and the playback the next.
+The run leaves some 37 minutes of the 60 for later cells, corners and temperatures. The planted faults are the largest item, because each builds the whole binary again, and the playback the next.
 
 ## Steps on one core
 
-Each step was run alone on one core (`taskset -c N`) with an empty cache, timed by the wall clock around each command. The first rows were measured on a clean clone of commit d78864a, the SEU tables again at commit ff14a27 where every state is in converged mode, and the playback at commit 8a789b2.
+Each step was run alone on one core (`taskset -c N`) with an empty cache, timed by the wall clock around each command. The first rows were measured on a clean clone of commit d78864a, the device tables and SEU tables again at commit 5f4f961, where the stack tables reach past the rail, and the playback at commit 8a789b2.
 
 | step | command | time |
 |---|---|---|
 | build (zoset and the unit tests) | `cmake --build build/cmake -j 1` | 313 s |
 | unit tests | `ctest -j 1` | 4.3 s |
-| device tables, four inverters, tt, 25 C | `zoset --workers 1 characterise` | 1.5 s |
-| SEU tables, four inverters, 101,400 rows each, all in converged mode (ff14a27) | `zoset --workers 1 table` | 21 s |
+| device tables, four inverters, tt, 25 C, swept up to 200 steps past each rail (5f4f961) | `zoset --workers 1 --no-cache characterise` | 6.1 s |
+| SEU tables, four inverters, 101,400 rows each, all in converged mode (5f4f961) | `zoset --workers 1 table` | 26 s |
 | sample SEU table of `zs_inv_1` | `zoset --workers 1 table --grid sample` | 0.1 s |
 | Liberty, four inverters, 940 grid points and two edges each | `zoset --workers 1 --no-cache liberty` | 205 s |
 | playback bench, four inverters, seed 1, 2,633 transients (8a789b2) | `zoset --workers 1 --no-cache playback` | 618 s, of which 581 s in ngspice |
@@ -35,7 +35,7 @@ Each step was run alone on one core (`taskset -c N`) with an empty cache, timed 
 
 The playback runs one ngspice session per cell and input state, so its eight sessions spread over every worker. Besides the direct runs it spends some 40 s on one core in the model, mostly in the lookups that choose the charges of the lookup points.
 
-`make calibrate` plays back five seeds with four lookup and five estimate shapes per cell, some 4,000 transients each. At commit 84832e8 it took 18 minutes on eight workers, of which 140 to 151 s per seed in ngspice. It is not part of CI.
+`make calibrate` plays back five seeds with four lookup and five estimate shapes per cell, some 4,000 transients each. At commit 1766311 it took 26 minutes on six workers, tables included. It is not part of CI.
 
 ## Per run
 
@@ -43,4 +43,4 @@ The playback runs one ngspice session per cell and input state, so its eight ses
 |---|---|---|
 | one characterisation session of the four inverters | 1.9 s with the tt section's files included one by one, 8.9 s with `.lib` on the whole library | `zoset characterise` before and after the change, with the cache emptied |
 | one strike transient, direct | 0.22 s on average, model loads included | the single-core playback above (2,633 transients in 581 s) |
-| one estimate | 4.5 us paper, 40 us converged, 1.46 ms node, after a stack fit of 31 us made once per state | `zoset estimate --repeat 2000` (200 in node mode) on `zs_inv_1` A=1, 5 fF, the paper's stimulus, one core, commit 8a789b2 |
+| one estimate | 4.9 us paper, 44 us converged, 1.34 ms node, after a stack fit of 26 to 30 us made once per state | `zoset estimate --repeat 2000` (200 in node mode) on `zs_inv_1` A=1, 5 fF, the paper's stimulus, one core, commit 5f4f961 |
