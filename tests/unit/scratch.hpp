@@ -1,11 +1,13 @@
-// Fresh temporary folder of one test, removed with everything in it
+// A fresh temporary folder for one test, removed with everything in it, and its listing
 #pragma once
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <stdexcept>
 #include <string>
 #include <system_error>
+#include <vector>
 
 class ScratchFolder {
 public:
@@ -32,3 +34,13 @@ public:
 private:
     std::filesystem::path path_;
 };
+
+// Every entry below the folder, relative to it, sorted
+inline std::vector<std::string> entries(const std::filesystem::path& folder)
+{
+    std::vector<std::string> names;
+    for (const auto& entry : std::filesystem::recursive_directory_iterator(folder))
+        names.push_back(std::filesystem::relative(entry.path(), folder).string());
+    std::sort(names.begin(), names.end());
+    return names;
+}

@@ -46,16 +46,6 @@ Outcome run_zoset(const ScratchFolder& folder, const std::string& arguments)
     return outcome;
 }
 
-// Every entry below the folder, relative to it
-std::vector<std::string> entries(const fs::path& folder)
-{
-    std::vector<std::string> names;
-    for (const auto& entry : fs::recursive_directory_iterator(folder))
-        names.push_back(fs::relative(entry.path(), folder).string());
-    std::sort(names.begin(), names.end());
-    return names;
-}
-
 using Names = std::vector<std::string>;
 
 // The device table of zs_inv_1 from the recorded session, made from the committed netlist

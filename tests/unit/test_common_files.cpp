@@ -17,16 +17,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Every entry below the folder, relative to it
-std::vector<std::string> entries(const fs::path& folder)
-{
-    std::vector<std::string> names;
-    for (const auto& entry : fs::recursive_directory_iterator(folder))
-        names.push_back(fs::relative(entry.path(), folder).string());
-    std::sort(names.begin(), names.end());
-    return names;
-}
-
 using Names = std::vector<std::string>;
 
 }  // namespace
