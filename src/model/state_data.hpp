@@ -13,7 +13,7 @@ namespace zoset::model {
 struct StateData {
     std::string state;              // input state, e.g. "A=1" or "A=0,B=1"
     int output_level = 0;           // logic level of the output in this state
-    std::vector<double> v;          // forced output voltage, uniform 0.1 V steps, -2.0 to vdd + 2.0
+    std::vector<double> v;          // forced output voltage, uniform 0.1 V steps, -2.0 or below to vdd + 2.0 or above
     std::vector<double> i_pulldown; // mA, pull-down network (VGND and VNB)
     std::vector<double> i_pullup;   // mA, pull-up network (VPWR and VPB)
     double cd_ff = 0;               // diffusion capacitance at the output, averaged over 0 to vdd

@@ -88,7 +88,7 @@ A missing figure is an empty field (NaN in pandas). Without a glitch there are n
 | `output_level` | | the output's logic level in that state, empty where the state is unknown | all |
 | `load_fF`, `q_fC`, `tau_alpha_ps`, `tau_beta_ps` | fF, fC, ps | the point, which is the load, the strike's charge and its two time constants | all |
 | `mode` | | the estimator mode (`paper`, `converged` or `node`) | table, estimate |
-| `case` | | `case1` to `case4` by the peak, and in a table also `threshold` (inside the band, no width written) and `refused` (the peak leaves the stack table, no figures) | table, estimate |
+| `case` | | `case1` to `case4` by the peak, and in a table also `threshold` (inside the band, no width written) and `refused` (the strike's peak current is more than the clamp carries at the stack table's end, no figures) | table, estimate |
 | `glitch` | | 1 where the peak reaches VDD/2, empty for a refused point | all |
 | `peak_V` | V | the output node's voltage at the peak | estimate |
 | `t1_ps`, `t2_ps` | ps | the VDD/2 crossings, empty without a glitch | all |
@@ -163,7 +163,7 @@ The rows marked CI come from one run of `.ci/run` on a clean clone of commit 5f4
 | Liberty arcs against ngspice | 48 of 48 items pass | 48 | signoff's | CI |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
 
-The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. The four kept cases past the old end of the stack tables, the issue's point at 3.876 V and the 1x grid's largest strike at 1 fF in both states (12.7 V and -6.7 V in ngspice), are within 0.3% to 1.5% of the direct runs. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 838 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
+The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. The four kept cases past the old end of the stack tables, `zs_inv_1` A=1 with 2.155 fF, 688.78 fC and 84.6/44.0 ps (3.876 V in ngspice) as an estimate and a lookup, and the 1x grid's largest strike at 1 fF in both states (12.7 V and -6.7 V in ngspice), are within 0.3% to 1.5% of the direct runs. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 838 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
 
 ## Faults
 
