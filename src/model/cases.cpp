@@ -89,11 +89,15 @@ double band_margin_fc(double qcrit_fc, double delta)
 
 bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case)
 {
+    bool inside = in_band_charges(q_fc, qcrit_fc, delta);
+    return inside && (model_case == Case::Case3 || model_case == Case::Case4);
+}
+
+bool in_band_charges(double q_fc, double qcrit_fc, double delta)
+{
     if (!std::isfinite(q_fc))
         throw std::invalid_argument("threshold band needs a finite charge");
     double margin = band_margin_fc(qcrit_fc, delta);
-    if (model_case != Case::Case3 && model_case != Case::Case4)
-        return false;
     return q_fc >= qcrit_fc - margin && q_fc <= qcrit_fc + 10 * margin;
 }
 

@@ -50,4 +50,7 @@ double band_margin_fc(double qcrit_fc, double delta);
 // is in case 3 or 4. Case 1 and case 2 points always get a width.
 bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case);
 
+// The charge test alone, for a point whose case is not known (a lookup between grid rows)
+bool in_band_charges(double q_fc, double qcrit_fc, double delta);
+
 }  // namespace zoset::model

@@ -927,10 +927,8 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
     Lookup result;
     result.qcrit_fc = grid_qcrit(grid, spans);
     gate_qcrit(table, load_ff, tau_alpha_ps, tau_beta_ps, result);
-    if (result.qcrit_fc > 0) {
-        double margin = model::band_margin_fc(result.qcrit_fc, table.header.delta);
-        result.band = q_fc >= result.qcrit_fc - margin && q_fc <= result.qcrit_fc + 10 * margin;
-    }
+    if (result.qcrit_fc > 0)
+        result.band = model::in_band_charges(q_fc, result.qcrit_fc, table.header.delta);
     auto refuse_width = [&](const std::string& why) {
         Lookup refusal = result;
         refusal.reason = why + estimate_hint;

@@ -83,6 +83,20 @@ protected:
     fs::path device_table() const { return characterise::cell_data_path(char_dir(), "tt", 25, "zs_inv_1"); }
     fs::path seu_table() const { return root / "seu" / "tt_025C" / "zs_inv_1.seu.csv"; }
 
+    // The focused check of zs_inv_1 against the SEU table, on the committed point list
+    playback::FocusedOptions focused_options() const
+    {
+        playback::FocusedOptions focused;
+        focused.root = root.path();
+        focused.cell = "zs_inv_1";
+        focused.char_dir = char_dir();
+        focused.reference_table = seu_table();
+        focused.points = source / "tests" / "cases" / "focused_zs_inv_1.csv";
+        focused.out_dir = root / "focused";
+        focused.header = root / "header.spice";
+        return focused;
+    }
+
     // The netlist with the nfet width changed, as a designer would edit it
     void change_netlist()
     {
@@ -213,14 +227,7 @@ TEST_F(StaleInputs, PlaybackRefusesAStaleTableOrDeviceTableBeforeAnyRun)
     bench.netlist = netlist();
     bench.delta = 0.03;
 
-    playback::FocusedOptions focused;
-    focused.root = root.path();
-    focused.cell = "zs_inv_1";
-    focused.char_dir = char_dir();
-    focused.reference_table = seu_table();
-    focused.points = source / "tests" / "cases" / "focused_zs_inv_1.csv";
-    focused.out_dir = root / "focused";
-    focused.header = root / "header.spice";
+    playback::FocusedOptions focused = focused_options();
 
     // A device table of another netlist, the SEU table current
     data.netlist_sha256 = std::string(64, 'a');
@@ -248,14 +255,7 @@ TEST_F(StaleInputs, FocusedPlaybackStopsOnTheLockWithoutAVerdict)
     spice::Runner holder(root / "build", 1);
     holder.lock_run_folders();
 
-    playback::FocusedOptions focused;
-    focused.root = root.path();
-    focused.cell = "zs_inv_1";
-    focused.char_dir = char_dir();
-    focused.reference_table = seu_table();
-    focused.points = source / "tests" / "cases" / "focused_zs_inv_1.csv";
-    focused.out_dir = root / "focused";
-    focused.header = root / "header.spice";
+    playback::FocusedOptions focused = focused_options();
 
     spice::Runner runner(root / "build", 1);
     std::ostringstream out;
