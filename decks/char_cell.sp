@@ -15,10 +15,9 @@ Vin_{id}_{pin} in_{id}_{pin} 0 0
 Vgate_{id}_{pin} gate_{id}_{pin} 0 dc 0 pulse(0 0 0 1p 1p 1 2)
 *> data
 echo zs kind=cell cell={cell} id={id} netlist_sha256={netlist_sha256} states={state_count} swings={swing_count} >> zs.txt
-set opposing_{id} = ( {opposing} )
-set restoring_{id} = ( {restoring} )
 set swings_{id} = ( {swing_pins} )
-save {opposing_saves}
+set output_{id} = ( {output_levels} )
+save {device_saves}
 {pin_data}
 *> pin_data
 set level_{id}_{pin} = ( {levels} )
@@ -26,8 +25,6 @@ set low_{id}_{pin} = ( {lows} )
 set high_{id}_{pin} = ( {highs} )
 *> apply
   if $s <= {state_count}
-    set opposing_{id}_now = $opposing_{id}[$s]
-    set restoring_{id}_now = $restoring_{id}[$s]
 {pin_apply}
   end
 *> pin_apply
@@ -40,7 +37,6 @@ set high_{id}_{pin} = ( {highs} )
     let ivnb = i(vnb_{id}) * 1000
     let ivpb = i(vpb_{id}) * 1000
     let ivpwr = i(vpwr_{id}) * 1000
-    let vth = abs(@{$opposing_{id}_now}[vth])
     let k = 0
     while k < length(sweep)
       let at_v = sweep[k]
@@ -48,19 +44,49 @@ set high_{id}_{pin} = ( {highs} )
       let at_vnb = ivnb[k]
       let at_vpb = ivpb[k]
       let at_vpwr = ivpwr[k]
-      let at_vth = vth[k]
-      echo zs kind=iv cell={cell} state=$s v=$&at_v ivgnd=$&at_vgnd ivnb=$&at_vnb ivpb=$&at_vpb ivpwr=$&at_vpwr vth_opposing=$&at_vth >> zs.txt
+      echo zs kind=iv cell={cell} state=$s v=$&at_v ivgnd=$&at_vgnd ivnb=$&at_vnb ivpb=$&at_vpb ivpwr=$&at_vpwr >> zs.txt
       let k = k + 1
     end
+
+    * Operating values of the opposing stack's devices past the rail that the node passes
+    if $output_{id}[$s] > 0
+{nfet_vectors}
+      let k = {low_rail_index}
+      while k >= 0
+        let at_v = sweep[k]
+{nfet_values}
+        echo zs kind=devices cell={cell} state=$s v=$&at_v{nfet_fields} >> zs.txt
+        let k = k - 1
+      end
+    else
+{pfet_vectors}
+      let k = {high_rail_index}
+      while k < length(sweep)
+        let at_v = sweep[k]
+{pfet_values}
+        echo zs kind=devices cell={cell} state=$s v=$&at_v{pfet_fields} >> zs.txt
+        let k = k + 1
+      end
+    end
   end
+*> device_vectors
+      let vgs_{device} = @{path}[vgs]
+      let vds_{device} = @{path}[vds]
+      let vth_{device} = abs(@{path}[vth])
+*> device_values
+        let at_vgs_{device} = vgs_{device}[k]
+        let at_vds_{device} = vds_{device}[k]
+        let at_vth_{device} = vth_{device}[k]
 *> rail
   if $s <= {state_count}
     let vout = v(out_{id})
-    let vth = abs(@{$opposing_{id}_now}[vth])
-    let vdsat = abs(@{$restoring_{id}_now}[vdsat])
-    let size = @{$opposing_{id}_now}[m] * @{$opposing_{id}_now}[w] / @{$opposing_{id}_now}[l]
-    echo zs kind=rail cell={cell} state=$s rail=$rail v=$&vout vth_opposing=$&vth vdsat_restoring=$&vdsat opposing_size=$&size >> zs.txt
+    echo zs kind=rail cell={cell} state=$s rail=$rail v=$&vout >> zs.txt
+{device_rails}
   end
+*> device_rail
+    let vth = abs(@{path}[vth])
+    let vdsat = abs(@{path}[vdsat])
+    echo zs kind=rail_device cell={cell} state=$s rail=$rail device={device} vth=$&vth vdsat=$&vdsat >> zs.txt
 *> ramp_static
   if $s <= {state_count}
     let static_{id} = i(vout_{id})

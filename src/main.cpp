@@ -112,6 +112,9 @@ int main(int argc, char** argv)
     characterise_command->add_option("--corner", corner_name, corner_help);
     characterise_command->add_option("--cells", cells_text, cells_help)->required();
     characterise_command->add_option("--temps", temps_text, "temperatures with unit separated by commas, e.g. 25C,-40C");
+    std::string descriptions_text;
+    characterise_command->add_option("--descriptions", descriptions_text,
+                                     "cell descriptions (function, pins, stacks), default ROOT/cells/cells.json");
 
     // liberty
     std::string lib_out;
@@ -145,7 +148,7 @@ int main(int argc, char** argv)
                                  const std::string& columns) {
         auto* points_option =
             command->add_option("--points", points, "CSV of points, one a row, with the columns " + columns);
-        for (auto* option : {command->add_option("--state", request.state, "input state, e.g. A=1"),
+        for (auto* option : {command->add_option("--state", request.state, "input state as Liberty's when, e.g. A&!B"),
                              command->add_option("--load", request.load, "load with unit, e.g. 5fF"),
                              command->add_option("--q", request.q, "charge with unit, e.g. 150fC"),
                              command->add_option("--tau-alpha", request.tau_alpha, "pulse time constant, e.g. 150ps"),
@@ -259,6 +262,7 @@ int main(int argc, char** argv)
             for (const auto& text : split(temps_text))
                 options.temps_c.push_back(parse_quantity(text, Dimension::Temperature));
             options.cells = cells;
+            options.descriptions = descriptions_text;
             options.out_dir = char_dir;
             characterise::check_inputs(options);
             auto written = characterise::run(options, runner);

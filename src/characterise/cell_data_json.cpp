@@ -33,7 +33,8 @@ json to_json(const model::CellData& data)
                           {"i_pullup", state.i_pullup},
                           {"cd_ff", state.cd_ff},
                           {"vt_opposing", state.vt_opposing},
-                          {"vdsat_model", state.vdsat_model}});
+                          {"vdsat_model", state.vdsat_model},
+                          {"width_rule_size", state.width_rule_size}});
     return {{"generator", "zoset characterise"},
             {"units", units()},
             {"cell", data.cell},
@@ -161,6 +162,9 @@ model::CellData from_json(const json& document)
         state.cd_ff = real(entry, "cd_ff");
         state.vt_opposing = real(entry, "vt_opposing");
         state.vdsat_model = real(entry, "vdsat_model");
+        state.width_rule_size = real(entry, "width_rule_size");
+        if (!(state.width_rule_size > 0))
+            throw CharacteriseError("state " + state.state + ": 'width_rule_size' is not positive");
         data.states.push_back(std::move(state));
     }
     return data;

@@ -7,9 +7,9 @@
 
 namespace zoset::characterise {
 
-double clamp_target_ma(const std::string& cell)
+double clamp_target_ma(int drive)
 {
-    return table::largest_strike_peak_ma(table::default_grid(cell_drive(cell)));
+    return table::largest_strike_peak_ma(table::default_grid(drive));
 }
 
 void check_inputs(const Options& options)
@@ -47,18 +47,27 @@ std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
 {
     check_inputs(options);
 
+    // One session per cell and temperature, so that the sessions spread over the workers and each
+    // plot holds only its own cell's vectors, which keeps ngspice's control loops fast
     std::vector<spice::Deck> decks;
     for (double temp : options.temps_c)
-        decks.push_back(session_deck(options, temp));
+        for (const auto& cell : options.cells) {
+            Options one = options;
+            one.cells = {cell};
+            decks.push_back(session_deck(one, temp));
+        }
     std::vector<spice::Result> results = runner.run_all(decks);
 
     std::vector<model::CellData> written;
     std::string failed;
-    for (std::size_t t = 0; t < results.size(); ++t) {
+    for (std::size_t t = 0; t < options.temps_c.size(); ++t) {
         double temp = options.temps_c[t];
-        for (const auto& cell : options.cells) {
+        for (std::size_t c = 0; c < options.cells.size(); ++c) {
+            const std::string& cell = options.cells[c];
             try {
-                CellResult result = parse_cell(results[t].records, cell, options.process);
+                CellResult result =
+                    parse_cell(results[t * options.cells.size() + c].records,
+                               describe_cell(options.root, cell, options.descriptions), options.process);
 
                 // The session must be the one that was asked for
                 if (result.data.corner != options.corner || std::fabs(result.data.vdd - options.vdd) > 1e-9 ||

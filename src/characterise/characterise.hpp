@@ -5,6 +5,7 @@
 #include "spice/runner.hpp"
 
 #include <filesystem>
+#include <map>
 #include <ostream>
 #include <stdexcept>
 #include <string>
@@ -24,12 +25,13 @@ struct Options {
     double vdd = 1.8;
     std::vector<double> temps_c = {25};
     std::vector<std::string> cells;
+    std::filesystem::path descriptions;  // cell descriptions, root/cells/cells.json when empty
     std::filesystem::path out_dir;       // writes out_dir/CORNER_TEMP/CELL.json (tt_025C, ss_n40C)
     std::ostream* log = nullptr;         // one summary line per state when set
 };
 
-// Runs one ngspice session per temperature over every listed cell and writes
-// one JSON file per cell and temperature. A cell whose lines are missing or
+// Runs one ngspice session per cell and temperature and writes
+// one JSON file for each. A cell whose lines are missing or
 // wrong is not written, and the call then throws naming it.
 std::vector<model::CellData> run(const Options& options, spice::Runner& runner);
 
@@ -85,36 +87,76 @@ bool temperature_extrapolated(double temp_c);
 // result is marked extrapolated.
 model::CellData at_temperature(const std::vector<model::CellData>& grid, double temp_c);
 
-// Cell kinds. The input states and the devices that restore and oppose the
-// output in each state are data, so a new kind is a new table entry.
+// Cell descriptions. A cell is read through its function, its pins and the
+// device instances of each stack, so a kit netlist runs as the kit ships it.
+struct Device {
+    std::string name;              // instance as in the netlist, e.g. XMNA
+    char type = 'n';               // n or p, from the model's name
+    std::string model, drain, gate, source, body;
+    double w_um = 0, l_um = 0, m = 1;
+};
+
+// A stack as series (&) and parallel (|) groups of device instances
+struct Stack {
+    enum class Join { device, series, parallel };
+    Join join = Join::device;
+    std::string device;
+    std::vector<Stack> parts;
+};
+
 struct KindState {
-    std::vector<int> levels;     // input levels in pin order
+    std::vector<int> levels;       // input levels in pin order
+    std::string name;              // Liberty's when, e.g. A&!B
     int output_level = 0;
-    std::string restoring;       // device instance in the netlist, e.g. XMN
-    std::string opposing;
+    std::string restoring;         // conducting device of the restoring stack at the output
+    std::string opposing;          // device of the opposing stack at the output
+    double width_rule_size = 0;    // restoring stack by the paper's width rule, in zs_inv_1 devices
 };
 
 struct KindSwing {
-    std::string pin;             // the input that swings from 0 to 1
-    std::vector<int> levels;     // levels of every input, the swinging pin's entry unused
+    std::string pin;               // the input that swings from 0 to 1
+    std::vector<int> levels;       // levels of every input, the swinging pin's entry unused
 };
 
 struct CellKind {
-    std::string name;
+    std::string cell, kind;
+    std::string function;          // Liberty syntax, e.g. !(A&B)
+    int drive = 1;
+    std::filesystem::path netlist;
     std::vector<std::string> inputs;
     std::string output;
-    std::vector<KindState> states;
-    std::vector<KindSwing> swings;
+    Stack pulldown, pullup;
+    std::map<std::string, Device> devices;
+    std::vector<KindState> states;   // every input state, counted with the first pin as the high bit
+    std::vector<KindSwing> swings;   // one per input, at the first side state where the output follows it
 };
 
-// The kind of a cell named zs_KIND_DRIVE; an unknown kind throws
-const CellKind& cell_kind(const std::string& cell);
-int cell_drive(const std::string& cell);
+// root/cells/cells.json, the descriptions of the zs cells
+std::filesystem::path descriptions_path(const std::filesystem::path& root);
+
+// The cell's description, read from the descriptions file (the default one
+// when empty) with its netlist. Netlist paths are relative to root and may
+// hold $PDK_ROOT. A cell that is not described, a stack that names a device
+// twice, leaves one out or disagrees with the netlist's connections, and a
+// function that disagrees with the stacks throw CharacteriseError.
+CellKind describe_cell(const std::filesystem::path& root, const std::string& cell,
+                       const std::filesystem::path& descriptions = {});
+
+// Whether the stack conducts with the given devices on
+bool conducts(const Stack& stack, const std::map<std::string, bool>& on);
+
+// Series sizes added as reciprocals, parallel sizes added, over the devices
+// that are on (every device when on is empty); 0 where the stack is off
+double stack_size(const Stack& stack, const std::map<std::string, double>& sizes,
+                  const std::map<std::string, bool>& on = {});
+
+// Where a stack starts to conduct, from each device's turn-on: the last
+// device of a series group and the first branch of a parallel group
+double stack_turn_on(const Stack& stack, const std::map<std::string, double>& device_turn_on);
 
 // Current in mA that the clamp must carry at each end of the cell's stack
 // tables: the peak of the largest strike of its default SEU grid
-double clamp_target_ma(const std::string& cell);
-std::string state_name(const CellKind& kind, const KindState& state);
+double clamp_target_ma(int drive);
 
 // Figures printed beside the stored ones, kept in the JSON's debug fields
 struct StateDebug {
@@ -133,10 +175,12 @@ spice::Deck session_deck(const Options& options, double temp_c);
 
 // One cell of a session from its zs records. Lines that are missing, repeated
 // or out of range throw CharacteriseError naming the cell.
-CellResult parse_cell(const std::vector<spice::Record>& records, const std::string& cell, const std::string& process);
+CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind& kind, const std::string& process);
 
-// Every cell that the session's records announce, in order
-std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process);
+// Every cell that the session's records announce, in order, each described below root
+std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process,
+                                      const std::filesystem::path& root,
+                                      const std::filesystem::path& descriptions = {});
 
 void write_cell_data(const std::filesystem::path& path, const CellResult& result);
 std::string summary(const CellResult& result);

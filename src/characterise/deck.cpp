@@ -30,6 +30,8 @@ int sweep_points(double vdd)
     return static_cast<int>(std::ceil((stop - sweep_start) / sweep_step - 1e-9)) + 1;
 }
 
+int sweep_index(double v) { return static_cast<int>(std::lround((v - sweep_start) / sweep_step)); }
+
 double sweep_voltage(int k) { return std::round((sweep_start + sweep_step * k) * 1e9) / 1e9; }
 
 bool on_sweep_grid(double v) { return std::fabs(v / sweep_step - std::round(v / sweep_step)) * sweep_step <= 1e-6; }
@@ -96,6 +98,27 @@ std::string lower(std::string text)
     return text;
 }
 
+double spice_number(const std::string& text)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw CharacteriseError("'" + text + "' is not a number");
+    }
+    std::string suffix = lower(text.substr(used));
+    static const std::vector<std::pair<std::string, double>> scales = {
+        {"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
+        {"m", 1e-3},  {"k", 1e3},   {"g", 1e9},   {"t", 1e12}};
+    if (suffix.empty())
+        return value;
+    for (const auto& [name, scale] : scales)
+        if (suffix == name)
+            return value * scale;
+    throw CharacteriseError("'" + text + "' has an unknown scale suffix");
+}
+
 Netlist read_netlist(const fs::path& path, const std::string& cell)
 {
     std::string text = read_text(path);
@@ -115,7 +138,7 @@ Netlist read_netlist(const fs::path& path, const std::string& cell)
 
     Netlist netlist;
     netlist.sha256 = spice::sha256_hex(text);
-    bool inside = false;
+    bool inside = false, found = false;
     for (const auto& joined : lines) {
         std::istringstream words(joined);
         std::vector<std::string> tokens;
@@ -126,22 +149,57 @@ Netlist read_netlist(const fs::path& path, const std::string& cell)
             continue;
         std::string head = lower(tokens[0]);
         if (head == ".subckt") {
-            if (tokens.size() < 2 || tokens[1] != cell)
-                throw CharacteriseError(path.string() + " does not define subcircuit " + cell);
-            netlist.ports.assign(tokens.begin() + 2, tokens.end());
-            inside = true;
+            inside = tokens.size() >= 2 && tokens[1] == cell;
+            if (inside) {
+                if (found)
+                    throw CharacteriseError(path.string() + " defines subcircuit " + cell + " twice");
+                found = true;
+                netlist.ports.assign(tokens.begin() + 2, tokens.end());
+            }
         } else if (head == ".ends") {
             inside = false;
         } else if (inside && (head[0] == 'x' || head[0] == 'm')) {
             std::size_t model = 1;
             while (model < tokens.size() && tokens[model].find('=') == std::string::npos)
                 ++model;
-            if (model < 3)
-                throw CharacteriseError(path.string() + ": device line without a model: " + joined);
-            netlist.models[upper(tokens[0])] = tokens[model - 1];
+            if (model != 6)
+                throw CharacteriseError(path.string() + ": a device line needs four nodes and a model: " + joined);
+            Device device;
+            device.name = tokens[0];
+            device.drain = tokens[1];
+            device.gate = tokens[2];
+            device.source = tokens[3];
+            device.body = tokens[4];
+            device.model = tokens[5];
+            std::string model_name = lower(device.model);
+            if (model_name.find("nfet") != std::string::npos)
+                device.type = 'n';
+            else if (model_name.find("pfet") != std::string::npos)
+                device.type = 'p';
+            else
+                throw CharacteriseError(path.string() + ": " + device.name + " is neither an nfet nor a pfet");
+            bool has_w = false, has_l = false;
+            for (std::size_t k = 6; k < tokens.size(); ++k) {
+                auto equals = tokens[k].find('=');
+                std::string key = lower(tokens[k].substr(0, equals));
+                std::string value = tokens[k].substr(equals + 1);
+                if (key == "w") {
+                    device.w_um = spice_number(value);
+                    has_w = true;
+                } else if (key == "l") {
+                    device.l_um = spice_number(value);
+                    has_l = true;
+                } else if (key == "m" || key == "mult") {
+                    device.m = spice_number(value);
+                }
+            }
+            if (!has_w || !has_l || !(device.w_um > 0) || !(device.l_um > 0) || !(device.m > 0))
+                throw CharacteriseError(path.string() + ": " + device.name + " needs a positive w, l and m");
+            if (!netlist.devices.emplace(upper(device.name), device).second)
+                throw CharacteriseError(path.string() + ": device " + device.name + " appears twice");
         }
     }
-    if (netlist.ports.empty())
+    if (!found)
         throw CharacteriseError(path.string() + " has no subcircuit " + cell);
     return netlist;
 }
@@ -212,29 +270,12 @@ struct CellParts {
 };
 
 CellParts cell_parts(const Options& options, const std::map<std::string, std::string>& sections,
-                     const std::string& cell, const std::string& id, fs::path* netlist_path)
+                     const CellKind& kind, const std::string& id)
 {
-    const CellKind& kind = cell_kind(cell);
-    int drive = cell_drive(cell);
-
-    *netlist_path = fs::absolute(options.root / "cells" / "spice" / (cell + ".sp"));
-    detail::Netlist netlist = detail::read_netlist(*netlist_path, cell);
-
-    // Ports: inputs, the four supplies, the output
-    std::vector<std::string> expected = kind.inputs;
-    for (const char* supply : {"VGND", "VNB", "VPB", "VPWR"})
-        expected.push_back(supply);
-    expected.push_back(kind.output);
-    if (netlist.ports != expected)
-        throw CharacteriseError(netlist_path->string() + ": ports '" + join(netlist.ports) + "', expected '" +
-                                join(expected) + "'");
-
-    auto device_path = [&](const std::string& device) {
-        auto model = netlist.models.find(detail::upper(device));
-        if (model == netlist.models.end())
-            throw CharacteriseError(cell + " has no device " + device);
+    const std::string& cell = kind.cell;
+    auto device_path = [&](const Device& device) {
         std::string text = spice::fill_template(section(sections, "device_path"),
-                                                {{"id", id}, {"device", device}, {"model", model->second}});
+                                                {{"id", id}, {"device", device.name}, {"model", device.model}});
         std::string path;
         std::istringstream lines(text);
         std::string line;
@@ -246,16 +287,6 @@ CellParts cell_parts(const Options& options, const std::map<std::string, std::st
         return detail::lower(path);
     };
 
-    std::vector<std::string> opposing, restoring, saves;
-    std::set<std::string> saved;
-    for (const auto& state : kind.states) {
-        if (state.levels.size() != kind.inputs.size())
-            throw CharacteriseError("kind " + kind.name + " has a state with the wrong number of levels");
-        opposing.push_back(device_path(state.opposing));
-        restoring.push_back(device_path(state.restoring));
-        if (saved.insert(opposing.back()).second)
-            saves.push_back("@" + opposing.back() + "[vth]");
-    }
     std::vector<std::string> swing_pins;
     for (const auto& swing : kind.swings)
         swing_pins.push_back(swing.pin);
@@ -264,18 +295,47 @@ CellParts cell_parts(const Options& options, const std::map<std::string, std::st
         {"cell", cell},
         {"id", id},
         {"vdd", number(options.vdd)},
-        {"load", number(detail::gate_load_per_drive * drive)},
-        {"netlist_sha256", netlist.sha256},
+        {"load", number(detail::gate_load_per_drive * kind.drive)},
+        {"netlist_sha256", netlist_sha256(kind.netlist)},
         {"state_count", std::to_string(kind.states.size())},
         {"swing_count", std::to_string(kind.swings.size())},
-        {"opposing", join(opposing)},
-        {"restoring", join(restoring)},
-        {"opposing_saves", join(saves)},
         {"swing_pins", join(swing_pins)},
         {"ramp_dt", number(detail::ramp_time / detail::ramp_steps(options.vdd))},
         {"swing_delay", number(detail::swing_delay)},
         {"swing_edge", number(detail::swing_edge)},
     };
+
+    // Per-device parts: operating values past the rail and at the rails
+    std::map<char, std::string> vectors, device_values, fields;
+    std::string device_rails;
+    std::vector<std::string> saves, output_levels;
+    for (const auto& state : kind.states)
+        output_levels.push_back(std::to_string(state.output_level));
+    for (const auto& [name, device] : kind.devices) {
+        std::string path = device_path(device);
+        for (const char* parameter : {"vgs", "vds", "vth", "vdsat"})
+            saves.push_back("@" + path + "[" + parameter + "]");
+        auto device_parts = values;
+        device_parts["device"] = name;
+        device_parts["path"] = path;
+        vectors[device.type] += spice::fill_template(section(sections, "device_vectors"), device_parts);
+        device_values[device.type] += spice::fill_template(section(sections, "device_values"), device_parts);
+        for (const char* parameter : {"vgs", "vds", "vth"})
+            fields[device.type] += std::string(" ") + parameter + "_" + name + "=$&at_" + parameter + "_" + name;
+        device_rails += spice::fill_template(section(sections, "device_rail"), device_parts);
+    }
+    values["output_levels"] = join(output_levels);
+    values["device_saves"] = join(saves);
+    values["device_rails"] = device_rails;
+    values["low_rail_index"] = std::to_string(detail::sweep_index(0));
+    values["high_rail_index"] = std::to_string(
+        static_cast<int>(std::floor((options.vdd - detail::sweep_start) / detail::sweep_step + 1e-9)));
+    for (char type : {'n', 'p'}) {
+        std::string prefix(1, type);
+        values[prefix + "fet_vectors"] = vectors[type];
+        values[prefix + "fet_values"] = device_values[type];
+        values[prefix + "fet_fields"] = fields[type];
+    }
 
     // Per-pin parts
     std::string pin_benches, pin_data, pin_apply, pin_swing;
@@ -286,8 +346,6 @@ CellParts cell_parts(const Options& options, const std::map<std::string, std::st
         for (const auto& state : kind.states)
             levels.push_back(std::to_string(state.levels[p]));
         for (const auto& swing : kind.swings) {
-            if (swing.levels.size() != kind.inputs.size())
-                throw CharacteriseError("kind " + kind.name + " has a swing with the wrong number of levels");
             bool swings = swing.pin == pin;
             lows.push_back(swings ? "0" : std::to_string(swing.levels[p]));
             highs.push_back(swings ? "1" : std::to_string(swing.levels[p]));
@@ -344,11 +402,13 @@ spice::Deck session_deck(const Options& options, double temp_c)
     std::string includes;
     std::size_t states = 0, swings = 0;
     for (std::size_t i = 0; i < options.cells.size(); ++i) {
-        const std::string& cell = options.cells[i];
-        fs::path netlist;
-        CellParts parts = cell_parts(options, sections, cell, "c" + std::to_string(i), &netlist);
-        deck.netlists.push_back(netlist);
-        includes += ".include \"" + netlist.string() + "\"\n";
+        CellKind kind = describe_cell(options.root, options.cells[i], options.descriptions);
+        fs::path netlist = fs::absolute(kind.netlist);
+        CellParts parts = cell_parts(options, sections, kind, "c" + std::to_string(i));
+        if (std::find(deck.netlists.begin(), deck.netlists.end(), netlist) == deck.netlists.end()) {
+            deck.netlists.push_back(netlist);
+            includes += ".include \"" + netlist.string() + "\"\n";
+        }
         all.bench += parts.bench + "\n";
         all.data += parts.data;
         all.apply += parts.apply;
@@ -358,8 +418,8 @@ spice::Deck session_deck(const Options& options, double temp_c)
         all.ramp += parts.ramp;
         all.swing_apply += parts.swing_apply;
         all.swing += parts.swing;
-        states = std::max(states, cell_kind(cell).states.size());
-        swings = std::max(swings, cell_kind(cell).swings.size());
+        states = std::max(states, kind.states.size());
+        swings = std::max(swings, kind.swings.size());
     }
 
     int points = detail::sweep_points(options.vdd);

@@ -1,6 +1,8 @@
 // Shared settings and helpers of the characteriser
 #pragma once
 
+#include "characterise/characterise.hpp"
+
 #include <filesystem>
 #include <map>
 #include <string>
@@ -34,6 +36,7 @@ constexpr double knee_current_ma = 1e-4;
 std::string number(double value);
 int sweep_points(double vdd);  // points of the session's whole sweep
 double sweep_voltage(int k);   // the session's k-th voltage, rounded to the nearest nV
+int sweep_index(double v);     // the session's point nearest to v
 bool on_sweep_grid(double v);  // a multiple of the step, within 1 uV
 
 // The stretch of a cell's stack tables that it keeps. Each state's total current
@@ -53,12 +56,17 @@ std::string upper(std::string text);
 std::string lower(std::string text);
 
 struct Netlist {
-    std::string sha256;
+    std::string sha256;                          // of the whole file
     std::vector<std::string> ports;
-    std::map<std::string, std::string> models;   // device instance (upper case) to model
+    std::map<std::string, Device> devices;       // by instance in upper case
 };
 
+// The cell's subcircuit in a file that may hold others. A device needs four
+// nodes, a model with nfet or pfet in its name, and w and l; m is 1 when left out.
 Netlist read_netlist(const std::filesystem::path& path, const std::string& cell);
+
+// A SPICE number with an optional scale suffix (f p n u m k meg g t)
+double spice_number(const std::string& text);
 std::map<std::string, std::string> split_sections(const std::string& text);
 
 }  // namespace zoset::characterise::detail

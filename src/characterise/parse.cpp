@@ -60,30 +60,39 @@ double opposing_knee(const std::vector<double>& v, const std::vector<double>& ch
     throw CharacteriseError("the opposing channel never reaches the knee current inside the table");
 }
 
-// Where the node is |VT| of the opposing device past the rail
-double turn_on(const std::vector<double>& v, const std::vector<double>& vth, double rail, int direction)
+// Where a device's gate overdrive first reaches zero past the rail, in volts of
+// the node past the rail; 0 for a device already on at the rail. The overdrive
+// is taken from the terminal that acts as the source, so a device deeper in a
+// series stack turns on as the node between follows the output.
+double device_turn_on(const std::vector<double>& v, const std::vector<double>& vgs, const std::vector<double>& vds,
+                      const std::vector<double>& vth, double rail, int direction)
 {
     std::vector<std::size_t> order;
     for (std::size_t k = 0; k < v.size(); ++k)
         if (direction * (v[k] - rail) >= -1e-9)
             order.push_back(k);
-    if (direction < 0)
-        std::reverse(order.begin(), order.end());
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return direction * v[a] < direction * v[b]; });
+    auto overdrive = [&](std::size_t k) { return std::max(vgs[k], vgs[k] - vds[k]) - vth[k]; };
+    if (order.empty())
+        throw CharacteriseError("the table holds no point past the rail");
+    if (overdrive(order.front()) >= 0)
+        return 0;
     for (std::size_t n = 1; n < order.size(); ++n) {
         double u0 = direction * (v[order[n - 1]] - rail);
         double u1 = direction * (v[order[n]] - rail);
-        double g0 = u0 - vth[order[n - 1]];
-        double g1 = u1 - vth[order[n]];
+        double g0 = overdrive(order[n - 1]);
+        double g1 = overdrive(order[n]);
         if (g0 < 0 && g1 >= 0)
             return u0 + (u1 - u0) * (-g0) / (g1 - g0);
     }
-    throw CharacteriseError("the node never passes |VT| of the opposing device inside the table");
+    throw CharacteriseError("the node never brings the opposing device to its |VT| inside the table");
 }
 
 }  // namespace
 
-CellResult parse_cell(const std::vector<spice::Record>& records, const std::string& cell, const std::string& process)
+CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind& kind, const std::string& process)
 {
+    const std::string& cell = kind.cell;
     try {
         const spice::Record& units = only(records, "units");
         if (units.text("voltage") != "V" || units.text("current") != "mA" || units.text("capacitance") != "fF" ||
@@ -109,7 +118,6 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
         if (!announced)
             throw CharacteriseError("the session does not announce the cell");
 
-        const CellKind& kind = cell_kind(cell);
         std::size_t state_count = kind.states.size();
         if (whole(*announced, "states") != static_cast<int>(state_count) ||
             whole(*announced, "swings") != static_cast<int>(kind.swings.size()))
@@ -127,6 +135,8 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
 
         // Lines of this cell, grouped by kind and state
         std::map<int, std::vector<const spice::Record*>> tables, rails, ramps;
+        std::map<int, std::vector<const spice::Record*>> device_tables;
+        std::map<int, std::map<std::string, std::vector<const spice::Record*>>> device_rails;
         std::map<int, std::vector<const spice::Record*>> swings;
         for (const auto& record : records) {
             const std::string& what = record.text("kind");
@@ -148,6 +158,14 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
                 throw CharacteriseError("line for state " + record.text("state") + ", which does not exist");
             if (what == "iv")
                 tables[state].push_back(&record);
+            else if (what == "devices")
+                device_tables[state].push_back(&record);
+            else if (what == "rail_device") {
+                const std::string& device = record.text("device");
+                if (!kind.devices.count(device))
+                    throw CharacteriseError("line for device " + device + ", which is not in the stacks");
+                device_rails[state][device].push_back(&record);
+            }
             else if (what == "rail")
                 rails[state].push_back(&record);
             else if (what == "cd")
@@ -159,7 +177,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
         for (std::size_t s = 1; s <= state_count; ++s) {
             const KindState& kind_state = kind.states[s - 1];
             model::StateData state;
-            state.state = state_name(kind, kind_state);
+            state.state = kind_state.name;
             state.output_level = kind_state.output_level;
             std::string label = "state " + state.state + ": ";
 
@@ -168,7 +186,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
             if (table.size() != static_cast<std::size_t>(points))
                 throw CharacteriseError(label + std::to_string(table.size()) + " table lines, expected " +
                                         std::to_string(points));
-            std::vector<double> vth, channel_down, channel_up;
+            std::vector<double> channel_down, channel_up;
             for (std::size_t k = 0; k < table.size(); ++k) {
                 const spice::Record& line = *table[k];
                 double v = line.number("v");
@@ -181,53 +199,103 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
                 state.i_pullup.push_back(line.number("ivpb") + line.number("ivpwr"));
                 channel_down.push_back(line.number("ivgnd"));
                 channel_up.push_back(line.number("ivpwr"));
-                vth.push_back(line.number("vth_opposing"));
             }
+
+            // Operating values of the opposing stack's devices past the rail that the node passes
+            struct Sweep {
+                std::vector<double> v, vgs, vds, vth;
+            };
+            char opposing_type = state.output_level ? 'n' : 'p';
+            double passed_rail = state.output_level ? 0.0 : vdd;
+            std::size_t expected_lines = 0;
+            for (double v : state.v)
+                if (state.output_level ? v <= 1e-9 : v >= std::floor(vdd / detail::sweep_step + 1e-9) * detail::sweep_step - 1e-9)
+                    ++expected_lines;
+            const auto& device_lines = device_tables[static_cast<int>(s)];
+            if (device_lines.size() != expected_lines)
+                throw CharacteriseError(label + std::to_string(device_lines.size()) +
+                                        " lines of the opposing devices, expected " + std::to_string(expected_lines));
+            std::map<std::string, Sweep> sweeps;
+            for (std::size_t n = 0; n < device_lines.size(); ++n) {
+                const spice::Record& line = *device_lines[n];
+                double v = line.number("v");
+                if (!detail::on_sweep_grid(v) || (n > 0 && !near(std::fabs(v - sweeps.begin()->second.v.back()),
+                                                                detail::sweep_step, 1e-6)))
+                    throw CharacteriseError(label + "the opposing devices' line " + std::to_string(n) + " is at " +
+                                            line.text("v") + " V, off the sweep");
+                for (const auto& [name, device] : kind.devices) {
+                    if (device.type != opposing_type)
+                        continue;
+                    Sweep& sweep = sweeps[name];
+                    sweep.v.push_back(v);
+                    sweep.vgs.push_back(line.number("vgs_" + name));
+                    sweep.vds.push_back(line.number("vds_" + name));
+                    sweep.vth.push_back(line.number("vth_" + name));
+                }
+            }
+            if (sweeps.empty() || !near(sweeps.begin()->second.v.front(), passed_rail, 0.1 + 1e-6))
+                throw CharacteriseError(label + "the opposing devices' lines do not start at the rail");
 
             // Operating points at the rails
             const auto& rail_lines = rails[static_cast<int>(s)];
-            const spice::Record* high = nullptr;
-            const spice::Record* low = nullptr;
+            int high_lines = 0, low_lines = 0;
             for (const auto* line : rail_lines) {
                 const std::string& rail = line->text("rail");
-                const spice::Record** slot = nullptr;
-                if (rail == "high")
-                    slot = &high;
-                else if (rail == "low")
-                    slot = &low;
-                else
+                if (rail != "high" && rail != "low")
                     throw CharacteriseError(label + "rail '" + rail + "' is neither high nor low");
-                if (*slot)
-                    throw CharacteriseError(label + "two operating points at the " + rail + " rail");
-                *slot = line;
+                bool high = rail == "high";
+                ++(high ? high_lines : low_lines);
+                if (!near(line->number("v"), high ? vdd : 0, 1e-6))
+                    throw CharacteriseError(label + "an operating point is not at its rail");
             }
-            if (!high || !low)
-                throw CharacteriseError(label + "an operating point at a rail is missing");
-            if (!near(high->number("v"), vdd, 1e-6) || !near(low->number("v"), 0, 1e-6))
-                throw CharacteriseError(label + "an operating point is not at its rail");
-            const spice::Record* held = state.output_level ? high : low;
-            const spice::Record* passed = state.output_level ? low : high;
-            state.vdsat_model = held->number("vdsat_restoring");
+            if (high_lines != 1 || low_lines != 1)
+                throw CharacteriseError(label + "expected one operating point at each rail");
+            auto at_rail = [&](const std::string& device, bool high) -> const spice::Record& {
+                const spice::Record* found = nullptr;
+                for (const auto* line : device_rails[static_cast<int>(s)][device])
+                    if ((line->text("rail") == "high") == high) {
+                        if (found)
+                            throw CharacteriseError(label + "two operating points of " + device + " at a rail");
+                        found = line;
+                    }
+                if (!found)
+                    throw CharacteriseError(label + "no operating point of " + device + " at the " +
+                                            (high ? "high" : "low") + " rail");
+                return *found;
+            };
+            for (const auto& [name, device] : kind.devices)
+                for (bool high : {false, true})
+                    at_rail(name, high);
+            bool held_high = state.output_level != 0;
+            state.vdsat_model = at_rail(kind_state.restoring, held_high).number("vdsat");
             if (!(state.vdsat_model > 0))
                 throw CharacteriseError(label + "Vdsat is not positive");
 
-            // The opposing device turns on where the node is its own |VT| past the rail, with the
-            // source at the node and the body at the well. Held at the rail its |VT| is some 0.2 V
-            // higher, which would hide Case 2 entirely. The knee of its channel current is printed beside.
+            // The opposing stack turns on where its devices do, each at its own |VT| past the rail
+            // with the source at the node (or at the node between, which follows it) and the body at
+            // the well. Held at the rail its |VT| is some 0.2 V higher, which would hide Case 2
+            // entirely. The knee of its channel current is printed beside.
             StateDebug debug;
             double rail = state.output_level ? 0.0 : vdd;
             int direction = state.output_level ? -1 : 1;
-            double size = passed->number("opposing_size");
-            if (!(size > 0))
-                throw CharacteriseError(label + "the opposing device's size is not positive");
+            const Stack& opposing = state.output_level ? kind.pulldown : kind.pullup;
+            std::map<std::string, double> sizes, turn_on;
+            for (const auto& [name, device] : kind.devices) {
+                sizes[name] = device.m * device.w_um / device.l_um;
+                if (device.type == opposing_type) {
+                    const Sweep& sweep = sweeps.at(name);
+                    turn_on[name] = device_turn_on(sweep.v, sweep.vgs, sweep.vds, sweep.vth, rail, direction);
+                }
+            }
             const auto& channel = state.output_level ? channel_down : channel_up;
-            debug.opposing_knee =
-                opposing_knee(state.v, channel, rail, direction, detail::knee_current_ma * size);
-            state.vt_opposing = turn_on(state.v, vth, rail, direction);
-            debug.vt_at_rail = passed->number("vth_opposing");
+            debug.opposing_knee = opposing_knee(state.v, channel, rail, direction,
+                                                detail::knee_current_ma * stack_size(opposing, sizes));
+            state.vt_opposing = stack_turn_on(opposing, turn_on);
+            debug.vt_at_rail = at_rail(kind_state.opposing, !held_high).number("vth");
             if (!(state.vt_opposing > 0) || !(debug.vt_at_rail > 0))
-                throw CharacteriseError(label + "VT of the opposing device is not positive");
-            debug.vdsat_other_rail = std::fabs(passed->number("vdsat_restoring"));
+                throw CharacteriseError(label + "VT of the opposing stack is not positive");
+            debug.vdsat_other_rail = at_rail(kind_state.restoring, !held_high).number("vdsat");
+            state.width_rule_size = kind_state.width_rule_size;
 
             // Diffusion capacitance
             const auto& ramp = ramps[static_cast<int>(s)];
@@ -252,7 +320,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
             for (std::size_t k = 0; k < state.v.size(); ++k)
                 totals.back().push_back(state.i_pulldown[k] + state.i_pullup[k]);
         }
-        auto stretch = detail::clamp_stretch(data.states.front().v, totals, vdd, clamp_target_ma(cell));
+        auto stretch = detail::clamp_stretch(data.states.front().v, totals, vdd, clamp_target_ma(kind.drive));
         for (auto& state : data.states)
             for (auto* column : {&state.v, &state.i_pulldown, &state.i_pullup})
                 *column = std::vector<double>(column->begin() + static_cast<std::ptrdiff_t>(stretch.first),
@@ -290,7 +358,8 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const std::stri
     }
 }
 
-std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process)
+std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process,
+                                      const std::filesystem::path& root, const std::filesystem::path& descriptions)
 {
     std::vector<CellResult> results;
     std::set<std::string> seen;
@@ -299,7 +368,7 @@ std::vector<CellResult> parse_session(const std::vector<spice::Record>& records,
             const std::string& cell = record.text("cell");
             if (!seen.insert(cell).second)
                 throw CharacteriseError(cell + ": the cell is announced twice");
-            results.push_back(parse_cell(records, cell, process));
+            results.push_back(parse_cell(records, describe_cell(root, cell, descriptions), process));
         }
     if (results.empty())
         throw CharacteriseError("the session announces no cell");
@@ -319,10 +388,10 @@ std::string summary(const CellResult& result)
         char text[512];
         std::snprintf(text, sizeof text,
                       "zs kind=char cell=%s corner=%s temp=%g state=%s out=%d cd_ff=%.4g vt_opposing=%.4g "
-                      "opposing_knee=%.4g vt_at_rail=%.4g vdsat_model=%.4g vdsat_other_rail=%.4g",
+                      "opposing_knee=%.4g vt_at_rail=%.4g vdsat_model=%.4g vdsat_other_rail=%.4g width_rule_size=%.4g",
                       data.cell.c_str(), data.corner.c_str(), data.temp_c, state.state.c_str(), state.output_level,
                       state.cd_ff, state.vt_opposing, debug.opposing_knee, debug.vt_at_rail, state.vdsat_model,
-                      debug.vdsat_other_rail);
+                      debug.vdsat_other_rail, state.width_rule_size);
         lines += text + cg + "\n";
     }
     return lines;

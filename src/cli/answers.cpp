@@ -58,7 +58,7 @@ std::string crossing(const char* name, double value)
     return std::string(name) + (std::isnan(value) ? " none" : format(" %.3f ps", value));
 }
 
-// e.g. "gate qcrit 44.170 fC (A=0) incomplete (missing: A=1)"
+// e.g. "gate qcrit 44.170 fC (!A) incomplete (missing: A)"
 std::string gate_line(const Answer& answer, Command command)
 {
     if (std::isnan(answer.gate_qcrit_fc))

@@ -26,13 +26,7 @@ std::vector<std::vector<std::string>> read_list(const std::filesystem::path& pat
             continue;
         }
         std::vector<std::string> row;
-        std::istringstream parts(line);
-        std::string field;
-        while (row.size() + 1 < fields && std::getline(parts, field, ','))
-            row.push_back(field);
-        if (std::getline(parts, field))
-            row.push_back(field);
-        if (row.size() != fields)
+        if (!split_csv_line(line, row) || row.size() != fields)
             throw std::runtime_error(path.string() + ": garbled line '" + line + "'");
         rows.push_back(row);
     }

@@ -7,9 +7,9 @@
 
 namespace zoset {
 
-// The rows of the list, each split into at most `fields` fields (the last takes
-// the rest of the line, commas included). A missing file, a column line other
-// than `columns`, or a row with fewer fields throws, naming `what`.
+// The rows of the list, each split into exactly `fields` fields. A missing
+// file, a column line other than `columns`, or a row with another number of
+// fields throws, naming `what`.
 std::vector<std::vector<std::string>> read_list(const std::filesystem::path& path, const std::string& columns,
                                                 std::size_t fields, const std::string& what);
 

@@ -11,7 +11,7 @@ namespace zoset::model {
 // node into that network's supply and body terminals, so it is positive when
 // the network removes charge from the node.
 struct StateData {
-    std::string state;              // input state, e.g. "A=1" or "A=0,B=1"
+    std::string state;              // input state as Liberty's when, e.g. A or A&!B
     int output_level = 0;           // logic level of the output in this state
     std::vector<double> v;          // forced output voltage, uniform 0.1 V steps, -2.0 or below to vdd + 2.0 or above
     std::vector<double> i_pulldown; // mA, pull-down network (VGND and VNB)
@@ -19,6 +19,7 @@ struct StateData {
     double cd_ff = 0;               // diffusion capacitance at the output, averaged over 0 to vdd
     double vt_opposing = 0;         // |VT| of the opposing stack's device where the node passes the rail
     double vdsat_model = 0;         // device model vdsat of the restoring stack, printed beside the knee
+    double width_rule_size = 0;     // restoring stack by the paper's width rule, in zs_inv_1 devices
 };
 
 struct CellData {

@@ -298,7 +298,7 @@ void check_inputs(const Options& options, const OwnFiles& own)
     std::string failed;
     for (const auto& cell : options.cells) {
         try {
-            characterise::cell_kind(cell);
+            characterise::describe_cell(options.root, cell);
             read_ports(options.root, cell);
             auto table = table::read_current_csv(
                 table::table_path(options.table_dir, options.corner, options.temp_c, cell), options.root);

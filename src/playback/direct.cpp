@@ -1,3 +1,4 @@
+#include "common/states.hpp"
 #include "model/cases.hpp"
 #include "playback/bench.hpp"
 

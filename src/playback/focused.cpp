@@ -26,7 +26,7 @@ void write_netlists(const fs::path& path, const fs::path& root, const std::vecto
 
 void check_inputs(const FocusedOptions& options, const OwnFiles& own)
 {
-    characterise::cell_kind(options.cell);
+    characterise::describe_cell(options.root, options.cell);
     read_ports(options.root, options.cell);
     table::read_current_csv(options.reference_table, options.root);
     characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c, options.cell);

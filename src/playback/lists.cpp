@@ -1,6 +1,7 @@
 #include "playback/lists.hpp"
 
 #include "common/lists.hpp"
+#include "common/states.hpp"
 #include "common/units.hpp"
 
 #include <fstream>
@@ -11,6 +12,19 @@
 namespace fs = std::filesystem;
 
 namespace zoset::playback {
+
+namespace {
+
+void checked_state(const fs::path& path, const std::string& state)
+{
+    try {
+        parse_state(state);
+    } catch (const std::invalid_argument& error) {
+        throw std::runtime_error(path.string() + ": " + error.what());
+    }
+}
+
+}  // namespace
 
 Ports read_ports(const fs::path& root, const std::string& cell)
 {
@@ -41,32 +55,13 @@ Ports read_ports(const fs::path& root, const std::string& cell)
     throw std::runtime_error(path.string() + " has no .subckt " + cell);
 }
 
-std::map<std::string, int> parse_state(const std::string& state)
-{
-    std::map<std::string, int> levels;
-    std::istringstream parts(state);
-    std::string part;
-    while (std::getline(parts, part, ',')) {
-        auto equals = part.find('=');
-        if (equals == std::string::npos || equals == 0 || part.size() != equals + 2 ||
-            (part[equals + 1] != '0' && part[equals + 1] != '1'))
-            throw std::runtime_error("garbled input state '" + state + "'");
-        levels[part.substr(0, equals)] = part[equals + 1] - '0';
-    }
-    if (levels.empty())
-        throw std::runtime_error("empty input state");
-    return levels;
-}
-
 std::vector<FocusedPoint> read_points(const fs::path& path)
 {
     std::vector<FocusedPoint> points;
     for (const auto& fields : read_list(path, "state,load,q,tau_alpha,tau_beta", 5, "point list")) {
-        if (fields[4].find(',') != std::string::npos)
-            throw std::runtime_error(path.string() + ": garbled point line with more than five fields");
         FocusedPoint point;
         point.state = fields[0];
-        parse_state(point.state);
+        checked_state(path, point.state);
         point.load_ff = parse_quantity(fields[1], Dimension::Capacitance);
         point.q_fc = parse_quantity(fields[2], Dimension::Charge);
         point.tau_alpha_ps = parse_quantity(fields[3], Dimension::Time);
@@ -99,7 +94,7 @@ std::vector<KeptPoint> read_kept_points(const fs::path& path)
         point.tau_alpha_ps = parse_quantity(fields[5], Dimension::Time);
         point.tau_beta_ps = parse_quantity(fields[6], Dimension::Time);
         point.state = fields[7];
-        parse_state(point.state);
+        checked_state(path, point.state);
         points.push_back(point);
     }
     if (points.empty())

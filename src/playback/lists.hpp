@@ -18,9 +18,6 @@ struct Ports {
 
 Ports read_ports(const std::filesystem::path& root, const std::string& cell);
 
-// "A=1,B=0" to the level of each pin. A garbled or empty state throws.
-std::map<std::string, int> parse_state(const std::string& state);
-
 // Units: fF, fC, ps
 struct FocusedPoint {
     std::string state;
@@ -28,7 +25,7 @@ struct FocusedPoint {
 };
 
 // The column line state,load,q,tau_alpha,tau_beta, then one point a line with
-// units (A=1,5fF,150fC,150ps,50ps); lines starting with '#' are comments. A
+// units (A&!B,5fF,150fC,150ps,50ps); lines starting with '#' are comments. A
 // missing file, a garbled line, a value without its unit or no points throws.
 std::vector<FocusedPoint> read_points(const std::filesystem::path& path);
 
@@ -40,7 +37,7 @@ struct KeptPoint {
 };
 
 // The column line name,cell,source,load,q,tau_alpha,tau_beta,state, then one
-// case a line with units; the state comes last and keeps its commas. A missing
+// case a line with units, the state spelled as Liberty's when. A missing
 // file, a garbled line, an unknown source, a name used twice or no cases throws.
 std::vector<KeptPoint> read_kept_points(const std::filesystem::path& path);
 

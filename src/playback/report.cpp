@@ -1,6 +1,7 @@
 #include "playback/bench.hpp"
 
 #include "common/files.hpp"
+#include "common/lists.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -60,12 +61,12 @@ std::string qcrit_text(const std::vector<CellRun>& runs, const Judged& judged, c
         << "cell,state,source,load_fF,tau_alpha_ps,tau_beta_ps,model_qcrit_fC,spice_qcrit_fC,found\n";
     for (const auto& run : runs)
         for (const auto& combo : run.combos)
-            csv << run.cell << ",\"" << run.data.states[combo.state].state << "\"," << source_name(combo.source) << ","
+            csv << run.cell << "," << quote_csv(run.data.states[combo.state].state) << "," << source_name(combo.source) << ","
                 << number(combo.load_ff) << "," << number(combo.tau_alpha_ps) << "," << number(combo.tau_beta_ps)
                 << "," << number(combo.model_qcrit) << "," << number(combo.spice_qcrit) << ","
                 << (combo.spice_found ? 1 : 0) << "\n";
     for (const auto& gate : judged.gates)
-        csv << gate.cell << ",\"gate: model " << gate.model_state << ", ngspice " << gate.spice_state << "\",gate,,,,"
+        csv << gate.cell << "," << quote_csv("gate: model " + gate.model_state + ", ngspice " + gate.spice_state) << ",gate,,,,"
             << number(gate.model_fc) << "," << number(gate.spice_fc) << ",1\n";
     return csv.str();
 }
@@ -97,7 +98,7 @@ std::string points_text(const std::vector<CellRun>& runs, const Options& options
         for (const auto& point : run.points) {
             const auto& state = run.data.states[point.state];
             double peak = state.output_level == 1 ? options.vdd - point.u_peak : point.u_peak;
-            csv << point.id << "," << run.cell << ",\"" << state.state << "\"," << source_name(point.source) << ","
+            csv << point.id << "," << run.cell << "," << quote_csv(state.state) << "," << source_name(point.source) << ","
                 << point.kept_name << "," << number(point.load_ff) << "," << number(point.q_fc) << ","
                 << number(point.tau_alpha_ps) << "," << number(point.tau_beta_ps) << "," << point.model_case
                 << (point.model_band ? " band" : "") << "," << field(point.model_pw) << ","

@@ -26,7 +26,7 @@ std::vector<Job> check_inputs(const Request& request)
         try {
             Job job;
             job.cell = cell;
-            characterise::cell_kind(cell);
+            characterise::describe_cell(request.root, cell);
             int drive = drive_of(cell);
             check_input_file(request.root / "cells" / "spice" / (cell + ".sp"), "netlist");
             job.data = characterise::read_current_cell_data(request.char_dir, request.root, request.corner,

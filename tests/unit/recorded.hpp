@@ -21,5 +21,5 @@ inline std::string slurp(const std::filesystem::path& path)
 inline zoset::model::CellData recorded_inverter()
 {
     auto path = std::filesystem::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt";
-    return zoset::characterise::parse_session(zoset::spice::parse_log(slurp(path)), "tt").at(0).data;
+    return zoset::characterise::parse_session(zoset::spice::parse_log(slurp(path)), "tt", ZOSET_SOURCE_DIR).at(0).data;
 }

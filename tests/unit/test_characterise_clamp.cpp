@@ -49,8 +49,8 @@ std::size_t index_of(const std::vector<double>& v, double at)
 TEST(CharacteriseClamp, TargetIsTheGridsLargestStrikePeak)
 {
     double hand = 1000.0 / (10.0 * std::exp(1.0));
-    EXPECT_NEAR(characterise::clamp_target_ma("zs_inv_1"), hand, 1e-6 * hand);
-    EXPECT_NEAR(characterise::clamp_target_ma("zs_inv_8"), 8 * hand, 8e-6 * hand);
+    EXPECT_NEAR(characterise::clamp_target_ma(1), hand, 1e-6 * hand);
+    EXPECT_NEAR(characterise::clamp_target_ma(8), 8 * hand, 8e-6 * hand);
 }
 
 TEST(CharacteriseClamp, StretchEndsWhereTheClampFirstCarriesTheTarget)

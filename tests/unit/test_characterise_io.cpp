@@ -35,6 +35,7 @@ model::CellData sample()
         state.cd_ff = 1.08 + 0.05 * level;
         state.vt_opposing = 0.74 + 0.02 * level;
         state.vdsat_model = 0.39 + 0.34 * level;
+        state.width_rule_size = 1;
         data.states.push_back(state);
     }
     return data;
@@ -86,6 +87,7 @@ TEST_F(CharacteriseIo, RoundTripKeepsEveryValue)
         EXPECT_EQ(back.states[s].cd_ff, data.states[s].cd_ff);
         EXPECT_EQ(back.states[s].vt_opposing, data.states[s].vt_opposing);
         EXPECT_EQ(back.states[s].vdsat_model, data.states[s].vdsat_model);
+        EXPECT_EQ(back.states[s].width_rule_size, data.states[s].width_rule_size);
     }
 }
 

@@ -31,12 +31,14 @@ std::string without(const std::string& log, const std::string& start)
     return log.substr(0, at) + log.substr(log.find('\n', at + 1));
 }
 
+characterise::CellKind inverter() { return characterise::describe_cell(ZOSET_SOURCE_DIR, "zs_inv_1"); }
+
 }  // namespace
 
 TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
 {
     auto records = spice::parse_log(recorded("char_inv_1_tt_025.txt"));
-    auto cells = characterise::parse_session(records, "tt");
+    auto cells = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR);
     ASSERT_EQ(cells.size(), 1u);
     const model::CellData& data = cells[0].data;
 
@@ -48,8 +50,9 @@ TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
     EXPECT_DOUBLE_EQ(data.cg_ff.at("A"), 2.14249);
     ASSERT_EQ(data.states.size(), 2u);
 
-    const model::StateData& low = data.states[0];
-    EXPECT_EQ(low.state, "A=1");
+    // States are counted with the first pin as the high bit, so !A comes first
+    const model::StateData& low = data.states[1];
+    EXPECT_EQ(low.state, "A");
     EXPECT_EQ(low.output_level, 0);
     ASSERT_EQ(low.v.size(), 205u);   // -6.8 V to 13.6 V, cut where the clamp carries 36.8 mA
     EXPECT_DOUBLE_EQ(low.v.front(), -6.8);
@@ -57,14 +60,15 @@ TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
     EXPECT_DOUBLE_EQ(low.v[77], 0.9);
     EXPECT_NEAR(low.i_pulldown[77], 0.262987, 1e-6);
     EXPECT_DOUBLE_EQ(low.cd_ff, 1.08235);
-    EXPECT_NEAR(low.vt_opposing, 0.480616, 1e-6);   // turn-on past the rail, 0.743 V held at it
+    EXPECT_NEAR(low.vt_opposing, 0.480724, 1e-6);   // turn-on past the rail, 0.743 V held at it
     EXPECT_DOUBLE_EQ(low.vdsat_model, 0.39163);
+    EXPECT_DOUBLE_EQ(low.width_rule_size, 1);
 
-    const model::StateData& high = data.states[1];
-    EXPECT_EQ(high.state, "A=0");
+    const model::StateData& high = data.states[0];
+    EXPECT_EQ(high.state, "!A");
     EXPECT_EQ(high.output_level, 1);
     EXPECT_LT(high.i_pullup[77], 0);   // the pull-up feeds the node
-    EXPECT_NEAR(high.vt_opposing, 0.584603, 1e-6);   // 0.766 V held at the rail
+    EXPECT_NEAR(high.vt_opposing, 0.584895, 1e-6);   // 0.766 V held at the rail
     EXPECT_DOUBLE_EQ(high.vdsat_model, 0.729337);
 }
 
@@ -74,7 +78,7 @@ TEST(CharacteriseParse, SplitLineFailsTheSession)
     EXPECT_THROW(
         {
             auto records = spice::parse_log(recorded("char_inv_1_garbled.txt"));
-            characterise::parse_session(records, "tt");
+            characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR);
         },
         spice::RunError);
 }
@@ -85,7 +89,7 @@ TEST(CharacteriseParse, MissingLinesFailTheCell)
     for (const char* start : {"zs kind=iv cell=zs_inv_1 state=2 v=1.3 ", "zs kind=cd cell=zs_inv_1 state=1",
                               "zs kind=rail cell=zs_inv_1 state=2 rail=low", "zs kind=cg ", "zs kind=units"}) {
         auto records = spice::parse_log(without(log, start));
-        EXPECT_THROW(characterise::parse_cell(records, "zs_inv_1", "tt"), characterise::CharacteriseError) << start;
+        EXPECT_THROW(characterise::parse_cell(records, inverter(), "tt"), characterise::CharacteriseError) << start;
     }
 }
 
@@ -99,7 +103,7 @@ TEST(CharacteriseParse, SessionOutsideTheTemperatureGridIsExtrapolated)
              {"-40", false}, {"-40.5", true}, {"125", false}, {"125.5", true}, {"200", true}}) {
         std::string edited = log;
         edited.replace(edited.find(at), at.size(), " temp=" + temp + " ");
-        auto data = characterise::parse_cell(spice::parse_log(edited), "zs_inv_1", "tt").data;
+        auto data = characterise::parse_cell(spice::parse_log(edited), inverter(), "tt").data;
         EXPECT_EQ(data.extrapolated, extrapolated) << temp;
     }
 }

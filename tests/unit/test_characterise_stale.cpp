@@ -60,10 +60,11 @@ protected:
     {
         original = slurp(source / "cells" / "spice" / "zs_inv_1.sp");
         spit(netlist(), original);
+        spit(root / "cells" / "cells.json", slurp(source / "cells" / "cells.json"));
         original_hash = characterise::netlist_sha256(netlist());
 
         auto records = spice::parse_log(slurp(source / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-        data = characterise::parse_session(records, "tt").at(0).data;
+        data = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR).at(0).data;
         data.netlist_sha256 = original_hash;
         characterise::write_cell_data(device_table(), data);
 
@@ -282,13 +283,13 @@ TEST_F(StaleInputs, CommandsRefuseTheStaleFilesAndWriteNoTable)
     spit(root / "lib" / "seu" / "modes.csv", "corner,cell,state,mode,reason\n");
     std::string zoset = std::string(ZOSET_BINARY) + " --workers 1 --root '" + root.path().string() + "' --build '" +
                         (root / "build").string() + "'";
-    std::string point = " --state A=1 --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps";
+    std::string point = " --state A --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps";
     fs::path output = root / "output.txt";
     std::string text;
 
     // Before the change every command answers
     ASSERT_EQ(run(zoset + " estimate --cell zs_inv_1" + point, output, text), 0) << text;
-    EXPECT_NE(text.find("cell zs_inv_1 state A=1"), std::string::npos) << text;
+    EXPECT_NE(text.find("cell zs_inv_1 state A"), std::string::npos) << text;
 
     change_netlist();
     std::string current = short_hash(characterise::netlist_sha256(netlist()));

@@ -18,7 +18,7 @@ model::CellData table_at(double temp)
     data.netlist_sha256 = "sha";
     data.cg_ff["A"] = 2.0 + 0.001 * temp;
     model::StateData state;
-    state.state = "A=1";
+    state.state = "A";
     state.output_level = 0;
     for (int k = 0; k < 59; ++k) {
         state.v.push_back(-2.0 + 0.1 * k);

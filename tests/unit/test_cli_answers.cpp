@@ -42,7 +42,7 @@ Point paper_point(const std::string& state, double q_fc)
 Answer answered()
 {
     Answer answer;
-    answer.point = paper_point("A=1", 150);
+    answer.point = paper_point("A", 150);
     answer.output_level = 0;
     answer.mode = "converged";
     answer.kase = "case1";
@@ -54,7 +54,7 @@ Answer answered()
     answer.qcrit_fc = 77.2964;
     answer.band = 0;
     answer.gate_qcrit_fc = 44.174;
-    answer.gate_state = "A=0";
+    answer.gate_state = "!A";
     return answer;
 }
 
@@ -113,14 +113,14 @@ TEST(CliAnswers, NodeVoltageOfAnOutputHeldHighIsMirrored)
 TEST(CliAnswers, EstimatePeakOfAnOutputHighStateIsTheNodeVoltage)
 {
     auto data = recorded_cell();
-    Point point = paper_point("A=0", 150);
+    Point point = paper_point("!A", 150);
     auto answer = estimate_point(data, point, model::Mode::Converged, 0.03);
     ASSERT_TRUE(answer.refused.empty()) << answer.refused;
     EXPECT_EQ(answer.output_level, 1);
 
     const model::StateData* state = nullptr;
     for (const auto& candidate : data.states)
-        if (candidate.state == "A=0")
+        if (candidate.state == "!A")
             state = &candidate;
     ASSERT_NE(state, nullptr);
     auto result = model::estimate(model::make_node(*state, data.vdd, 5), {150, 150, 50}, model::Mode::Converged);
@@ -129,7 +129,7 @@ TEST(CliAnswers, EstimatePeakOfAnOutputHighStateIsTheNodeVoltage)
     EXPECT_LT(answer.peak_v, 0);
 
     // The output held low is not mirrored
-    auto low = estimate_point(data, paper_point("A=1", 150), model::Mode::Converged, 0.03);
+    auto low = estimate_point(data, paper_point("A", 150), model::Mode::Converged, 0.03);
     ASSERT_TRUE(low.refused.empty()) << low.refused;
     EXPECT_GT(low.peak_v, data.vdd);
     EXPECT_NE(text_of(Command::Estimate, answer).find("peak -"), std::string::npos) << text_of(Command::Estimate, answer);
@@ -137,7 +137,7 @@ TEST(CliAnswers, EstimatePeakOfAnOutputHighStateIsTheNodeVoltage)
 
 TEST(CliAnswers, EstimateWithoutGlitchHasNoCrossingsAndZeroWidth)
 {
-    auto answer = estimate_point(recorded_cell(), paper_point("A=1", 20), model::Mode::Converged, 0.03);
+    auto answer = estimate_point(recorded_cell(), paper_point("A", 20), model::Mode::Converged, 0.03);
     ASSERT_TRUE(answer.refused.empty()) << answer.refused;
     EXPECT_EQ(answer.kase, "case4");
     EXPECT_FALSE(answer.glitch);
@@ -149,10 +149,10 @@ TEST(CliAnswers, EstimateWithoutGlitchHasNoCrossingsAndZeroWidth)
 TEST(CliAnswers, EstimateFlagsTheBandAndRefusesAnUnknownState)
 {
     auto data = recorded_cell();
-    auto inside = estimate_point(data, paper_point("A=1", 80), model::Mode::Converged, 0.03);
+    auto inside = estimate_point(data, paper_point("A", 80), model::Mode::Converged, 0.03);
     ASSERT_TRUE(inside.refused.empty()) << inside.refused;
     EXPECT_EQ(inside.band, 1);
-    auto above = estimate_point(data, paper_point("A=1", 150), model::Mode::Converged, 0.03);
+    auto above = estimate_point(data, paper_point("A", 150), model::Mode::Converged, 0.03);
     EXPECT_EQ(above.band, 0);
 
     auto unknown = estimate_point(data, paper_point("B=1", 80), model::Mode::Converged, 0.03);
@@ -164,7 +164,7 @@ TEST(CliAnswers, EstimateFlagsTheBandAndRefusesAnUnknownState)
 TEST(CliAnswers, EstimateRefusesAPeakPastTheStackTableAndKeepsItsQcrit)
 {
     // Ten times the grid's largest charge, whose peak current the clamp at the table's end can't carry
-    Point point = paper_point("A=1", 10000);
+    Point point = paper_point("A", 10000);
     point.load_ff = 1;
     point.tau_alpha_ps = point.tau_beta_ps = 10;
     auto answer = estimate_point(recorded_cell(), point, model::Mode::Converged, 0.03);
@@ -214,12 +214,12 @@ TEST(CliAnswers, CsvOfNoGlitchHasEmptyCrossingsAndZeroWidth)
 TEST(CliAnswers, RefusedRowKeepsItsPlaceAndReason)
 {
     Answer refused;
-    refused.point = paper_point("A=1", 80);
+    refused.point = paper_point("A", 80);
     refused.refused = "the grid cell reaches into the threshold band at 5 fF, 82 fC, tau 150/50 ps";
     refused.qcrit_fc = 77.2964;
     refused.band = 1;
     refused.gate_qcrit_fc = 44.174;
-    refused.gate_state = "A=0";
+    refused.gate_state = "!A";
     std::string csv = csv_of(Command::Lookup, {answered(), refused, answered()});
     EXPECT_EQ(column(csv, "refused", 1), "");
     EXPECT_EQ(column(csv, "refused", 2), refused.refused);
@@ -230,7 +230,7 @@ TEST(CliAnswers, RefusedRowKeepsItsPlaceAndReason)
     EXPECT_EQ(column(csv, "q_fC", 3), "150");
 
     std::string text = text_of(Command::Lookup, refused);
-    EXPECT_EQ(text, "lookup: refused: " + refused.refused + "\nqcrit 77.296 fC band 1\ngate qcrit 44.174 fC (A=0)\n");
+    EXPECT_EQ(text, "lookup: refused: " + refused.refused + "\nqcrit 77.296 fC band 1\ngate qcrit 44.174 fC (!A)\n");
 }
 
 TEST(CliAnswers, BandIsAColumnAndAWord)

@@ -58,7 +58,7 @@ TEST(CliCommand, UnknownSubcommandIsNamed)
 TEST(CliCommand, ParseErrorsExitWithTwo)
 {
     EXPECT_EQ(run_zoset("").status, 2);
-    EXPECT_EQ(run_zoset("lookup --state A=1").status, 2);
+    EXPECT_EQ(run_zoset("lookup --state A").status, 2);
     EXPECT_EQ(run_zoset("estimate --points a.csv --cell zs_inv_1").status, 2);
 }
 
@@ -73,7 +73,7 @@ TEST(CliCommand, HelpShowsEveryDefault)
 TEST(CliCommand, GarbledPointsFileExitsWithTwoAndWritesNothing)
 {
     ScratchFolder dir{"zoset_cli_command"};
-    std::ofstream(dir / "points.csv") << "state,load,q_fC,tau_alpha_ps,tau_beta_ps\nA=1,5,150,150,50\n";
+    std::ofstream(dir / "points.csv") << "state,load,q_fC,tau_alpha_ps,tau_beta_ps\nA,5,150,150,50\n";
     auto run = run_zoset("lookup --table " + (fs::path(ZOSET_SOURCE_DIR) / "lib/seu/tt_025C/zs_inv_1.seu.csv").string() +
                          " --points " + (dir / "points.csv").string() + " --out " + (dir / "answers.csv").string());
     EXPECT_EQ(run.status, 2);

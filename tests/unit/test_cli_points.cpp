@@ -43,20 +43,20 @@ TEST_F(CliPoints, GoodFileInOrderWithUnitsAppliedAndCommentsSkipped)
 {
     auto points = read_points(write("# two points\n"
                                     "cell,q_pC,state,tau_beta_ns,tau_alpha_ps,load_fF\n"
-                                    "zs_inv_1,0.15,A=1,0.05,150,5\n"
+                                    "zs_inv_1,0.15,A,0.05,150,5\n"
                                     "\n"
                                     "# a state with a comma is quoted\n"
-                                    "zs_nand2_1,0.08,\"A=0,B=1\",0.1,20,2.5\n"),
+                                    "zs_nand2_1,0.08,!A&B,0.1,20,2.5\n"),
                               true);
     ASSERT_EQ(points.size(), 2u);
     EXPECT_EQ(points[0].cell, "zs_inv_1");
-    EXPECT_EQ(points[0].state, "A=1");
+    EXPECT_EQ(points[0].state, "A");
     EXPECT_DOUBLE_EQ(points[0].load_ff, 5);
     EXPECT_DOUBLE_EQ(points[0].q_fc, 150);
     EXPECT_DOUBLE_EQ(points[0].tau_alpha_ps, 150);
     EXPECT_DOUBLE_EQ(points[0].tau_beta_ps, 50);
     EXPECT_EQ(points[1].cell, "zs_nand2_1");
-    EXPECT_EQ(points[1].state, "A=0,B=1");
+    EXPECT_EQ(points[1].state, "!A&B");
     EXPECT_DOUBLE_EQ(points[1].load_ff, 2.5);
     EXPECT_DOUBLE_EQ(points[1].q_fc, 80);
     EXPECT_DOUBLE_EQ(points[1].tau_alpha_ps, 20);
@@ -65,7 +65,7 @@ TEST_F(CliPoints, GoodFileInOrderWithUnitsAppliedAndCommentsSkipped)
 
 TEST_F(CliPoints, LookupFileNeedsNoCell)
 {
-    auto points = read_points(write(std::string(columns) + "A=0,0,10,10,300\n"), false);
+    auto points = read_points(write(std::string(columns) + "!A,0,10,10,300\n"), false);
     ASSERT_EQ(points.size(), 1u);
     EXPECT_TRUE(points[0].cell.empty());
     EXPECT_EQ(points[0].load_ff, 0);
@@ -73,47 +73,47 @@ TEST_F(CliPoints, LookupFileNeedsNoCell)
 
 TEST_F(CliPoints, MissingColumnFails)
 {
-    expect_refused("state,load_fF,q_fC,tau_alpha_ps\nA=1,5,150,150\n", "no column tau_beta");
+    expect_refused("state,load_fF,q_fC,tau_alpha_ps\nA,5,150,150\n", "no column tau_beta");
     expect_refused("load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n5,150,150,50\n", "no column state");
-    expect_refused(std::string(columns) + "A=1,5,150,150,50\n", "no column cell", true);
+    expect_refused(std::string(columns) + "A,5,150,150,50\n", "no column cell", true);
 }
 
 TEST_F(CliPoints, QuantityColumnWithoutUnitFails)
 {
-    expect_refused("state,load,q_fC,tau_alpha_ps,tau_beta_ps\nA=1,5,150,150,50\n", "column load names no unit");
-    expect_refused("state,load_fF,q_,tau_alpha_ps,tau_beta_ps\nA=1,5,150,150,50\n", "column q_ has no unit");
-    expect_refused("state,load_fF,q_ps,tau_alpha_ps,tau_beta_ps\nA=1,5,150,150,50\n", "column q_ps has no unit");
+    expect_refused("state,load,q_fC,tau_alpha_ps,tau_beta_ps\nA,5,150,150,50\n", "column load names no unit");
+    expect_refused("state,load_fF,q_,tau_alpha_ps,tau_beta_ps\nA,5,150,150,50\n", "column q_ has no unit");
+    expect_refused("state,load_fF,q_ps,tau_alpha_ps,tau_beta_ps\nA,5,150,150,50\n", "column q_ps has no unit");
 }
 
 TEST_F(CliPoints, UnknownOrRepeatedColumnFails)
 {
-    expect_refused("state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,note\nA=1,5,150,150,50,x\n", "unknown column 'note'");
-    expect_refused("state,load_fF,q_fC,q_pC,tau_alpha_ps,tau_beta_ps\nA=1,5,150,0.15,150,50\n",
+    expect_refused("state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,note\nA,5,150,150,50,x\n", "unknown column 'note'");
+    expect_refused("state,load_fF,q_fC,q_pC,tau_alpha_ps,tau_beta_ps\nA,5,150,0.15,150,50\n",
                    "column q is given twice");
-    expect_refused("state,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nA=1,A=1,5,150,150,50\n",
+    expect_refused("state,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nA,A,5,150,150,50\n",
                    "column state is given twice");
 }
 
 TEST_F(CliPoints, BadNumberFails)
 {
-    expect_refused(std::string(columns) + "A=1,5,150,150,50\nA=1,5,15O,150,50\n", "points.csv:3: q '15O' is not a number");
-    expect_refused(std::string(columns) + "A=1,5fF,150,150,50\n", "load '5fF' is not a number");
-    expect_refused(std::string(columns) + "A=1,5,,150,50\n", "q '' is not a number");
-    expect_refused(std::string(columns) + "A=1,5,nan,150,50\n", "is not a number");
-    expect_refused(std::string(columns) + "A=1,5,150,inf,50\n", "is not a number");
+    expect_refused(std::string(columns) + "A,5,150,150,50\nA,5,15O,150,50\n", "points.csv:3: q '15O' is not a number");
+    expect_refused(std::string(columns) + "A,5fF,150,150,50\n", "load '5fF' is not a number");
+    expect_refused(std::string(columns) + "A,5,,150,50\n", "q '' is not a number");
+    expect_refused(std::string(columns) + "A,5,nan,150,50\n", "is not a number");
+    expect_refused(std::string(columns) + "A,5,150,inf,50\n", "is not a number");
 }
 
 TEST_F(CliPoints, ValueOutOfRangeFails)
 {
-    expect_refused(std::string(columns) + "A=1,-0.001,150,150,50\n", "load -0.001 is negative");
-    expect_refused(std::string(columns) + "A=1,5,0,150,50\n", "q 0 is not positive");
-    expect_refused(std::string(columns) + "A=1,5,150,150,-1\n", "tau_beta -1 is not positive");
+    expect_refused(std::string(columns) + "A,-0.001,150,150,50\n", "load -0.001 is negative");
+    expect_refused(std::string(columns) + "A,5,0,150,50\n", "q 0 is not positive");
+    expect_refused(std::string(columns) + "A,5,150,150,-1\n", "tau_beta -1 is not positive");
 }
 
 TEST_F(CliPoints, GarbledRowFails)
 {
-    expect_refused(std::string(columns) + "A=1,5,150,150\n", "a row of 4 fields under 5 columns");
-    expect_refused(std::string(columns) + "\"A=1,5,150,150,50\n", "garbled line");
+    expect_refused(std::string(columns) + "A,5,150,150\n", "a row of 4 fields under 5 columns");
+    expect_refused(std::string(columns) + "\"A,5,150,150,50\n", "garbled line");
     expect_refused(std::string(columns) + ",5,150,150,50\n", "a row without a state");
 }
 

@@ -30,7 +30,7 @@ protected:
     {
         auto records =
             spice::parse_log(slurp(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-        auto data = characterise::parse_session(records, "tt").at(0).data;
+        auto data = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR).at(0).data;
         characterise::write_cell_data(characterise::cell_data_path(dir / "char", "tt", 25, "zs_inv_1"), data);
         std::ofstream(dir / "zoset.toml") << "[vars]\nqcrit_delta_pct = \"3.0\"\n";
     }
@@ -61,7 +61,7 @@ protected:
     static void set_point(Request& request)
     {
         request.cell = request.command == Command::Estimate ? "zs_inv_1" : "";
-        request.state = "A=1";
+        request.state = "A";
         request.load = "5fF";
         request.q = "150fC";
         request.tau_alpha = "150ps";
@@ -78,9 +78,9 @@ TEST_F(CliRequest, LookupPointsAnswerEveryRowInOrderAndRefusalsSetTheExitCode)
 {
     Request request = lookup_request();
     request.points = write("points.csv", "state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n"
-                                         "A=1,5,150,150,50\n"
-                                         "A=1,50,80,150,50\n"
-                                         "A=1,5,12,150,50\n");
+                                         "A,5,150,150,50\n"
+                                         "A,50,80,150,50\n"
+                                         "A,5,12,150,50\n");
     request.out = dir / "answers" / "lookup.csv";
     EXPECT_EQ(answer(request, out, log), 3);
     EXPECT_EQ(out.str(), "");
@@ -92,17 +92,17 @@ TEST_F(CliRequest, LookupPointsAnswerEveryRowInOrderAndRefusalsSetTheExitCode)
     std::string line;
     std::getline(lines, line);
     std::getline(lines, line);
-    EXPECT_EQ(line.rfind("zs_inv_1,A=1,0,5,150,150,50,1,", 0), 0u) << line;
+    EXPECT_EQ(line.rfind("zs_inv_1,A,0,5,150,150,50,1,", 0), 0u) << line;
     std::getline(lines, line);
     EXPECT_NE(line.find("load 50 fF is outside the grid"), std::string::npos) << line;
     std::getline(lines, line);
-    EXPECT_EQ(line.rfind("zs_inv_1,A=1,0,5,12,150,50,0,,,0,", 0), 0u) << line;
+    EXPECT_EQ(line.rfind("zs_inv_1,A,0,5,12,150,50,0,,,0,", 0), 0u) << line;
 }
 
 TEST_F(CliRequest, AnsweredPointsExitWithZero)
 {
     Request request = lookup_request();
-    request.points = write("points.csv", "state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nA=1,5,150,150,50\n");
+    request.points = write("points.csv", "state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nA,5,150,150,50\n");
     EXPECT_EQ(answer(request, out, log), 0);
     EXPECT_EQ(line_count(out.str()), 2u);
 }
@@ -111,8 +111,8 @@ TEST_F(CliRequest, GarbledPointsFileFailsWholeAndWritesNothing)
 {
     for (auto request : {estimate_request(), lookup_request()}) {
         request.points = write("garbled.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n"
-                                              "zs_inv_1,A=1,5,150,150,50\n"
-                                              "zs_inv_1,A=1,5,1x0,150,50\n");
+                                              "zs_inv_1,A,5,150,150,50\n"
+                                              "zs_inv_1,A,5,1x0,150,50\n");
         request.out = dir / "answers.csv";
         EXPECT_THROW(answer(request, out, log), PointsError);
         EXPECT_FALSE(fs::exists(dir / "answers.csv"));
@@ -125,8 +125,8 @@ TEST_F(CliRequest, EstimatePointsOfAMissingDeviceTableFailWithTheHint)
 {
     Request request = estimate_request();
     request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n"
-                                         "zs_inv_1,A=1,5,150,150,50\n"
-                                         "zs_inv_2,A=1,10,300,150,50\n");
+                                         "zs_inv_1,A,5,150,150,50\n"
+                                         "zs_inv_2,A,10,300,150,50\n");
     request.out = dir / "answers.csv";
     try {
         answer(request, out, log);
@@ -144,12 +144,12 @@ TEST_F(CliRequest, EstimatePointsKeepGoingPastARefusal)
     Request request = estimate_request();
     request.points = write("points.csv", "cell,state,q_fC,load_fF,tau_alpha_ps,tau_beta_ps\n"
                                          "zs_inv_1,B=1,150,5,150,50\n"
-                                         "zs_inv_1,A=0,150,5,150,50\n");
+                                         "zs_inv_1,!A,150,5,150,50\n");
     EXPECT_EQ(answer(request, out, log), 3);
     std::string csv = out.str();
     ASSERT_EQ(line_count(csv), 3u) << csv;
     EXPECT_NE(csv.find("zs_inv_1 has no input state 'B=1'\n"), std::string::npos) << csv;
-    EXPECT_NE(csv.find("\nzs_inv_1,A=0,1,5,150,150,50,converged,case1,1,-"), std::string::npos) << csv;
+    EXPECT_NE(csv.find("\nzs_inv_1,!A,1,5,150,150,50,converged,case1,1,-"), std::string::npos) << csv;
 }
 
 TEST_F(CliRequest, OnePointAsCsvIsAColumnLineAndARow)
@@ -185,12 +185,12 @@ TEST_F(CliRequest, PointOptionsAndPointsFileDontMix)
     }
 
     request = lookup_request();
-    request.points = write("points.csv", "state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nA=1,5,150,150,50\n");
+    request.points = write("points.csv", "state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nA,5,150,150,50\n");
     request.format = "text";
     request.format_given = true;
     EXPECT_THROW(answer(request, out, log), std::runtime_error);
     request.format_given = false;
-    request.state = "A=1";
+    request.state = "A";
     EXPECT_THROW(answer(request, out, log), std::runtime_error);
     EXPECT_EQ(out.str(), "");
 }
@@ -199,7 +199,7 @@ TEST_F(CliRequest, LookupPointOfAnotherCellIsRefused)
 {
     Request request = lookup_request();
     request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n"
-                                         "zs_inv_2,A=1,5,150,150,50\nzs_inv_1,A=1,5,150,150,50\n");
+                                         "zs_inv_2,A,5,150,150,50\nzs_inv_1,A,5,150,150,50\n");
     EXPECT_EQ(answer(request, out, log), 3);
     EXPECT_NE(out.str().find("the table is of zs_inv_1, not of zs_inv_2"), std::string::npos) << out.str();
 }
@@ -223,7 +223,7 @@ TEST_F(CliRequest, RepeatTimesOneAnsweredPoint)
 
     request = estimate_request();
     request.repeat = 3;
-    request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nzs_inv_1,A=1,5,150,150,50\n");
+    request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\nzs_inv_1,A,5,150,150,50\n");
     EXPECT_THROW(answer(request, out, log), std::runtime_error);
 }
 

@@ -52,7 +52,7 @@ using Names = std::vector<std::string>;
 void write_device_table(const ScratchFolder& folder)
 {
     auto records = spice::parse_log(slurp(source / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-    auto data = characterise::parse_session(records, "tt").at(0).data;
+    auto data = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR).at(0).data;
     data.netlist_sha256 = spice::sha256_hex(slurp(source / "cells" / "spice" / "zs_inv_1.sp"));
     characterise::write_cell_data(characterise::cell_data_path(folder / "build" / "char", "tt", 25, "zs_inv_1"), data);
 }
@@ -67,7 +67,7 @@ TEST(CommandChecks, TableWithAKnownAndAnUnknownCellWritesNothing)
     write_device_table(folder);
     auto outcome = run_zoset(folder, "table --cells zs_inv_1,foo --out-dir '" + (folder / "seu").string() + "'");
     EXPECT_EQ(outcome.status, 2) << outcome.output;
-    EXPECT_NE(outcome.output.find("foo: cell name 'foo' is not of the form zs_KIND_DRIVE"), std::string::npos)
+    EXPECT_NE(outcome.output.find("foo: foo is not described in"), std::string::npos)
         << outcome.output;
     EXPECT_EQ(entries(folder.path()), device_table_only);
 }
@@ -86,11 +86,11 @@ TEST(CommandChecks, TableWithAGarbledModesListWritesNothing)
 {
     ScratchFolder folder{"zoset_command"};
     write_device_table(folder);
-    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt;zs_inv_1;A=1;node;misses\n";
+    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt;zs_inv_1;A;node;misses\n";
     auto outcome = run_zoset(folder, "table --cells zs_inv_1 --modes '" + (folder / "modes.csv").string() +
                                          "' --out-dir '" + (folder / "seu").string() + "'");
     EXPECT_EQ(outcome.status, 2) << outcome.output;
-    EXPECT_NE(outcome.output.find("garbled line 'tt;zs_inv_1;A=1;node;misses'"), std::string::npos)
+    EXPECT_NE(outcome.output.find("garbled line 'tt;zs_inv_1;A;node;misses'"), std::string::npos)
         << outcome.output;
     Names expected = device_table_only;
     expected.insert(expected.begin() + 4, "modes.csv");
@@ -123,7 +123,7 @@ TEST(CommandChecks, CharacteriseWithAnUnknownCellIsRefusedBeforeAnyRun)
     ScratchFolder folder{"zoset_command"};
     auto outcome = run_zoset(folder, "characterise --cells zs_inv_1,zs_nand9_1 --temps 25C");
     EXPECT_EQ(outcome.status, 2) << outcome.output;
-    EXPECT_NE(outcome.output.find("zs_nand9_1: cell 'zs_nand9_1' is of kind 'nand9'"), std::string::npos)
+    EXPECT_NE(outcome.output.find("zs_nand9_1: zs_nand9_1 is not described in"), std::string::npos)
         << outcome.output;
     EXPECT_TRUE(entries(folder.path()).empty());
 }
@@ -144,7 +144,7 @@ TEST(CommandChecks, PlaybackWithABadCellWritesNoHeader)
     auto outcome = run_zoset(folder, "playback --cells zs_inv_1,foo --tables '" + (folder / "seu").string() +
                                          "' --out-dir '" + (folder / "playback").string() + "'");
     EXPECT_EQ(outcome.status, 2) << outcome.output;
-    EXPECT_NE(outcome.output.find("foo: cell name 'foo' is not of the form zs_KIND_DRIVE"), std::string::npos)
+    EXPECT_NE(outcome.output.find("foo: foo is not described in"), std::string::npos)
         << outcome.output;
     EXPECT_EQ(entries(folder.path()), device_table_only);
 }

@@ -71,7 +71,7 @@ TEST(LibertySecondRun, PinCapacitanceAndLeakageOfTheInverter)
     const model::StateData* high = nullptr;
     const model::StateData* low = nullptr;
     for (const auto& state : data.states)
-        (state.state == "A=1" ? high : low) = &state;
+        (state.state == "A" ? high : low) = &state;
     ASSERT_TRUE(high && low);
     std::size_t at_ground = 0;
     while (at_ground + 1 < high->v.size() && high->v[at_ground] < -1e-9)

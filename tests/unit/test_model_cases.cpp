@@ -129,8 +129,8 @@ TEST(ModelCases, ThresholdBandRejectsBadInput)
 
 TEST(ModelCases, GateMinimumIndependentOfOrder)
 {
-    std::vector<std::string> states{"A=0,B=0", "A=0,B=1", "A=1,B=0", "A=1,B=1"};
-    std::vector<StateQcrit> found{{"A=0,B=0", 91.5}, {"A=0,B=1", 77.2}, {"A=1,B=0", 80.4}, {"A=1,B=1", 64.9}};
+    std::vector<std::string> states{"!A&!B", "!A&B", "A&!B", "A&B"};
+    std::vector<StateQcrit> found{{"!A&!B", 91.5}, {"!A&B", 77.2}, {"A&!B", 80.4}, {"A&B", 64.9}};
 
     GateQcrit forward = gate_minimum(found, states);
     std::vector<StateQcrit> reversed(found.rbegin(), found.rend());
@@ -139,7 +139,7 @@ TEST(ModelCases, GateMinimumIndependentOfOrder)
         EXPECT_TRUE(result.complete);
         EXPECT_TRUE(result.missing.empty());
         EXPECT_DOUBLE_EQ(result.qcrit_fc, 64.9);
-        EXPECT_EQ(result.state, "A=1,B=1");
+        EXPECT_EQ(result.state, "A&B");
     }
 }
 
@@ -147,29 +147,29 @@ TEST(ModelCases, GateMinimumIndependentOfOrder)
 // looks safer and names the wrong state, so the result is marked incomplete
 TEST(ModelCases, GateMinimumWithTheLeastStateMissing)
 {
-    std::vector<std::string> states{"A=0,B=0", "A=0,B=1", "A=1,B=0", "A=1,B=1"};
-    std::vector<StateQcrit> found{{"A=0,B=0", 91.5}, {"A=0,B=1", 77.2}, {"A=1,B=0", 80.4}};
+    std::vector<std::string> states{"!A&!B", "!A&B", "A&!B", "A&B"};
+    std::vector<StateQcrit> found{{"!A&!B", 91.5}, {"!A&B", 77.2}, {"A&!B", 80.4}};
 
     GateQcrit result = gate_minimum(found, states);
     EXPECT_FALSE(result.complete);
     ASSERT_EQ(result.missing.size(), 1u);
-    EXPECT_EQ(result.missing[0], "A=1,B=1");
-    EXPECT_EQ(result.state, "A=0,B=1");   // least of the states found, not the gate's minimum
+    EXPECT_EQ(result.missing[0], "A&B");
+    EXPECT_EQ(result.state, "!A&B");   // least of the states found, not the gate's minimum
 }
 
 TEST(ModelCases, GateMinimumRejectsBadInput)
 {
-    std::vector<std::string> states{"A=0", "A=1"};
+    std::vector<std::string> states{"!A", "A"};
     EXPECT_THROW(gate_minimum({}, states), std::invalid_argument);
     EXPECT_THROW(gate_minimum({{"A=2", 50}}, states), std::invalid_argument);
-    EXPECT_THROW(gate_minimum({{"A=0", 50}, {"A=0", 60}}, states), std::invalid_argument);
-    EXPECT_THROW(gate_minimum({{"A=0", std::nan("")}}, states), std::invalid_argument);
-    EXPECT_THROW(gate_minimum({{"A=0", 50}}, {"A=0", "A=0"}), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"!A", 50}, {"!A", 60}}, states), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"!A", std::nan("")}}, states), std::invalid_argument);
+    EXPECT_THROW(gate_minimum({{"!A", 50}}, {"!A", "!A"}), std::invalid_argument);
 }
 
 TEST(ModelCases, GateMinimumTieGoesToTheFirstListedState)
 {
-    std::vector<std::string> states{"A=0", "A=1"};
-    EXPECT_EQ(gate_minimum({{"A=1", 50}, {"A=0", 50}}, states).state, "A=0");
-    EXPECT_EQ(gate_minimum({{"A=0", 50}, {"A=1", 50}}, states).state, "A=0");
+    std::vector<std::string> states{"!A", "A"};
+    EXPECT_EQ(gate_minimum({{"A", 50}, {"!A", 50}}, states).state, "!A");
+    EXPECT_EQ(gate_minimum({{"!A", 50}, {"A", 50}}, states).state, "!A");
 }

@@ -461,7 +461,7 @@ TEST(ModelEstimate, TwoPieceClosedFormAgainstNodeOnAThreePieceStack)
 TEST(ModelEstimate, MakeNodeMirrorsAnOutputHeldHigh)
 {
     StateData state;
-    state.state = "A=0";
+    state.state = "!A";
     state.output_level = 1;
     state.cd_ff = 1.2;
     state.vt_opposing = 0.65;

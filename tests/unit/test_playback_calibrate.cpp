@@ -46,10 +46,10 @@ protected:
               "id,cell,state,source,kept,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,model_case,model_pw_ps,"
               "model_pw_unwritten_ps,paper_pw_ps,spice_case,spice_peak_V,spice_t1_ps,spice_t2_ps,spice_pw_ps,error,"
               "miss\n"
-              "1,zs_inv_1,\"A=1\",estimate,,5,150,150,50,case1,300,300,250,case1,2.8,10,310,300,1.5,0\n"
-              "2,zs_inv_1,\"A=1\",estimate,,5,80,150,50,case3 band,,70,0,case3,1.2,10,80,70,9,0\n"
-              "4,zs_inv_1,\"A=1\",estimate,,5,10,150,50,case4,0,,0,case4,0.3,,,0,,0\n"
-              "3,zs_inv_1,\"A=1\",lookup,inv1_case1_lookup,5,150,150,50,glitch,300,300,250,case1,2.8,10,310,300,6,0\n");
+              "1,zs_inv_1,\"A\",estimate,,5,150,150,50,case1,300,300,250,case1,2.8,10,310,300,1.5,0\n"
+              "2,zs_inv_1,\"A\",estimate,,5,80,150,50,case3 band,,70,0,case3,1.2,10,80,70,9,0\n"
+              "4,zs_inv_1,\"A\",estimate,,5,10,150,50,case4,0,,0,case4,0.3,,,0,,0\n"
+              "3,zs_inv_1,\"A\",lookup,inv1_case1_lookup,5,150,150,50,glitch,300,300,250,case1,2.8,10,310,300,6,0\n");
         return folder;
     }
 
@@ -262,7 +262,7 @@ TEST(PlaybackDirect, BisectionStartsWithinTenPercentOfTheModel)
     run.ports.output = "Y";
     run.data.vdd = 1.8;
     model::StateData state;
-    state.state = "A=1";
+    state.state = "A";
     state.output_level = 0;
     state.vt_opposing = 0.48;
     run.data.states = {state};

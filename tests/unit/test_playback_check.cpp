@@ -16,7 +16,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const char* const netlist_text = ".subckt zs_inv_1 A VGND VNB VPB VPWR Y\n.ends\n";
+const std::string netlist_text = slurp(fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_inv_1.sp");
 
 }  // namespace
 
@@ -26,10 +26,11 @@ protected:
     void SetUp() override
     {
         fs::create_directories(folder / "cells" / "spice");
+        fs::copy_file(fs::path(ZOSET_SOURCE_DIR) / "cells" / "cells.json", folder / "cells" / "cells.json");
         std::ofstream(folder / "cells" / "spice" / "zs_inv_1.sp") << netlist_text;
         auto records =
             spice::parse_log(slurp(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "char_inv_1_tt_025.txt"));
-        data = characterise::parse_session(records, "tt").at(0).data;
+        data = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR).at(0).data;
         data.netlist_sha256 = spice::sha256_hex(netlist_text);
         characterise::write_cell_data(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_1"), data);
 
@@ -82,12 +83,15 @@ TEST_F(PlaybackCheck, GoodInputsPassAndMakeNothing)
 TEST_F(PlaybackCheck, UnknownCellAndMissingTableAreBothNamed)
 {
     options.cells = {"zs_inv_1", "zs_inv_2", "foo"};
-    std::ofstream(folder / "cells" / "spice" / "zs_inv_2.sp") << ".subckt zs_inv_2 A VGND VNB VPB VPWR Y\n.ends\n";
+    std::string inverter = netlist_text;
+    for (auto at = inverter.find("zs_inv_1"); at != std::string::npos; at = inverter.find("zs_inv_1", at))
+        inverter.replace(at, 8, "zs_inv_2");
+    std::ofstream(folder / "cells" / "spice" / "zs_inv_2.sp") << inverter;
     std::string message = refusal();
     EXPECT_NE(message.find("zs_inv_2: " + (folder / "seu" / "tt_025C" / "zs_inv_2.seu.csv").string() + ": cannot open"),
               std::string::npos)
         << message;
-    EXPECT_NE(message.find("foo: cell name 'foo'"), std::string::npos) << message;
+    EXPECT_NE(message.find("foo: foo is not described in"), std::string::npos) << message;
     EXPECT_EQ(message.find("zs_inv_1:"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(options.out_dir));
 }
@@ -135,7 +139,7 @@ TEST_F(PlaybackCheck, TableAtAnotherTemperatureIsRefused)
 TEST_F(PlaybackCheck, GarbledKeptListIsRefused)
 {
     std::ofstream(folder / "kept.csv") << "name,cell,source,load,q,tau_alpha,tau_beta,state\n"
-                                        << "one,zs_inv_1,lookup,5,150fC,150ps,50ps,A=1\n";
+                                        << "one,zs_inv_1,lookup,5,150fC,150ps,50ps,A\n";
     std::ofstream(folder / "pending") << "";
     std::ofstream(folder / "zoset.toml") << "[[spec]]\nname = \"pw_case1_stated\"\nmax = 7.5\n\n"
                                          << "[[spec]]\nname = \"pw_case2_stated\"\nmax = 5.0\n";

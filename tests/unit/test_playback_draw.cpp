@@ -71,14 +71,14 @@ Table small_table()
     table.header.cell = "zs_inv_1";
     table.header.corner = "tt";
     table.header.delta = 0.02;
-    table.header.mode_per_state["A=0"] = "converged";
+    table.header.mode_per_state["!A"] = "converged";
     for (double load : loads)
         for (double q : charges)
             for (double a : taus)
                 for (double b : taus) {
                     Row row;
                     row.cell = "zs_inv_1";
-                    row.state = "A=0";
+                    row.state = "!A";
                     row.output_level = 1;
                     row.load_ff = load;
                     row.q_fc = q;
@@ -153,21 +153,21 @@ TEST(PlaybackDraw, OneSidedIntervalsLeaveOutTheBandCorner)
 {
     auto top = small_table();
     mark_threshold(top, 10, 160, 150, 150);
-    EXPECT_EQ(one_sided_intervals(top, "A=0", charges, 7, 100, 100), (std::vector<std::size_t>{0, 1, 2}));
+    EXPECT_EQ(one_sided_intervals(top, "!A", charges, 7, 100, 100), (std::vector<std::size_t>{0, 1, 2}));
 
     auto bottom = small_table();
     mark_threshold(bottom, 5, 10, 50, 150);
-    EXPECT_EQ(one_sided_intervals(bottom, "A=0", charges, 7, 100, 100), (std::vector<std::size_t>{1, 2, 3}));
+    EXPECT_EQ(one_sided_intervals(bottom, "!A", charges, 7, 100, 100), (std::vector<std::size_t>{1, 2, 3}));
 
     // on the 5 fF node the marked 10 fF corner has no weight
-    EXPECT_EQ(one_sided_intervals(top, "A=0", charges, 5, 100, 100), (std::vector<std::size_t>{0, 1, 2, 3}));
+    EXPECT_EQ(one_sided_intervals(top, "!A", charges, 5, 100, 100), (std::vector<std::size_t>{0, 1, 2, 3}));
 }
 
 TEST(PlaybackDraw, LookupChargesLieInsideOneSidedIntervals)
 {
     auto table = small_table();
     mark_threshold(table, 10, 160, 150, 150);
-    auto intervals = one_sided_intervals(table, "A=0", charges, 7, 100, 100);
+    auto intervals = one_sided_intervals(table, "!A", charges, 7, 100, 100);
     ASSERT_EQ(intervals.size(), 3u);
 
     for (unsigned seed = 1; seed <= 20; ++seed) {
@@ -176,7 +176,7 @@ TEST(PlaybackDraw, LookupChargesLieInsideOneSidedIntervals)
         ASSERT_EQ(drawn.size(), 3u);
         for (std::size_t j = 0; j < drawn.size(); ++j) {
             EXPECT_EQ(interval_of(charges, drawn[j]), intervals[j]) << drawn[j];
-            auto result = zoset::table::lookup(table, "A=0", 7, drawn[j], 100, 100);
+            auto result = zoset::table::lookup(table, "!A", 7, drawn[j], 100, 100);
             EXPECT_TRUE(result.ok) << result.reason;
         }
     }

@@ -174,9 +174,9 @@ StateCounts counts_at_minimum()
 
 void expect_one_shortfall(const StateCounts& counts, const std::string& named)
 {
-    auto shortfalls = count_shortfalls("zs_inv_1 A=1", counts);
+    auto shortfalls = count_shortfalls("zs_inv_1 A", counts);
     ASSERT_EQ(shortfalls.size(), 1u) << named;
-    EXPECT_NE(shortfalls[0].find("zs_inv_1 A=1"), std::string::npos) << shortfalls[0];
+    EXPECT_NE(shortfalls[0].find("zs_inv_1 A"), std::string::npos) << shortfalls[0];
     EXPECT_NE(shortfalls[0].find(named), std::string::npos) << shortfalls[0];
 }
 
@@ -184,7 +184,7 @@ TEST(PlaybackFigures, CountsAtTheirMinimumPass)
 {
     EXPECT_EQ(min_case_points, 5);
     EXPECT_EQ(min_lookup_points, 5);
-    EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts_at_minimum()).empty());
+    EXPECT_TRUE(count_shortfalls("zs_inv_1 A", counts_at_minimum()).empty());
 }
 
 TEST(PlaybackFigures, EachCountOneShortFails)
@@ -216,19 +216,19 @@ TEST(PlaybackFigures, CaseTwoIsNotNeededWithoutItsBand)
     auto counts = counts_at_minimum();
     counts.case2_exists = false;
     counts.cases.erase("case2");
-    EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts).empty());
+    EXPECT_TRUE(count_shortfalls("zs_inv_1 A", counts).empty());
 
     counts.cases["case2"] = 0;
-    EXPECT_TRUE(count_shortfalls("zs_inv_1 A=1", counts).empty());
+    EXPECT_TRUE(count_shortfalls("zs_inv_1 A", counts).empty());
 }
 
 TEST(PlaybackFigures, CaseThreeIsNotNeededWhereItLiesInsideTheBand)
 {
     auto counts = counts_at_minimum();
     counts.cases["case3"] = 0;
-    EXPECT_EQ(count_shortfalls("zs_inv_8 A=1", counts).size(), 1u);
+    EXPECT_EQ(count_shortfalls("zs_inv_8 A", counts).size(), 1u);
     counts.case3_exists = false;
-    EXPECT_TRUE(count_shortfalls("zs_inv_8 A=1", counts).empty());
+    EXPECT_TRUE(count_shortfalls("zs_inv_8 A", counts).empty());
 }
 
 // Each value alone, so a shift of every value by one bin fails

@@ -111,7 +111,7 @@ std::vector<std::string> kept_problems(const Judged& judged)
 
 Judged judge_kept(double model_pw, const std::vector<std::string>& pending)
 {
-    std::vector<CellRun> runs = {inverter_run({state_of("A=1", 0, 0.7)})};
+    std::vector<CellRun> runs = {inverter_run({state_of("A", 0, 0.7)})};
     add_combo(runs[0], 0, 80, 79);
     runs[0].points.push_back(kept_point(model_pw));
     Stated stated;
@@ -123,9 +123,9 @@ Judged judge_kept(double model_pw, const std::vector<std::string>& pending)
 
 TEST(PlaybackJudge, GateQcritTakesTheLeastStateOnEachSide)
 {
-    // A=0: model 80 fC, ngspice 90 fC; A=1: model 85 fC, ngspice 76 fC
+    // !A: model 80 fC, ngspice 90 fC; A: model 85 fC, ngspice 76 fC
     for (bool reversed : {false, true}) {
-        std::vector<model::StateData> states = {state_of("A=0", 1, 0.45), state_of("A=1", 0, 0.7)};
+        std::vector<model::StateData> states = {state_of("!A", 1, 0.45), state_of("A", 0, 0.7)};
         if (reversed)
             std::swap(states[0], states[1]);
         std::vector<CellRun> runs = {inverter_run(states)};
@@ -138,9 +138,9 @@ TEST(PlaybackJudge, GateQcritTakesTheLeastStateOnEachSide)
         const auto& gate = judged.gates[0];
         EXPECT_EQ(gate.cell, "zs_inv_1");
         EXPECT_EQ(gate.model_fc, 80) << reversed;
-        EXPECT_EQ(gate.model_state, "A=0") << reversed;
+        EXPECT_EQ(gate.model_state, "!A") << reversed;
         EXPECT_EQ(gate.spice_fc, 76) << reversed;
-        EXPECT_EQ(gate.spice_state, "A=1") << reversed;
+        EXPECT_EQ(gate.spice_state, "A") << reversed;
         EXPECT_NEAR(gate.ratio, 4 / 3.8, 1e-12) << reversed;
         EXPECT_EQ(judged.qcrit_ratio.count, 3) << reversed;
     }
@@ -148,7 +148,7 @@ TEST(PlaybackJudge, GateQcritTakesTheLeastStateOnEachSide)
 
 TEST(PlaybackJudge, GateQcritNeedsEveryState)
 {
-    std::vector<CellRun> runs = {inverter_run({state_of("A=0", 1, 0.45), state_of("A=1", 0, 0.7)})};
+    std::vector<CellRun> runs = {inverter_run({state_of("!A", 1, 0.45), state_of("A", 0, 0.7)})};
     add_combo(runs[0], 0, 80, 90);
     add_combo(runs[0], 1, 85, 76);
     runs[0].combos[1].spice_found = false;
@@ -211,19 +211,19 @@ TEST(PlaybackJudge, KeptCasesStayOutOfTheDrawnFigures)
     EXPECT_EQ(judged.case1.count, 1);
     EXPECT_EQ(judged.case1_random.count, 0);
     EXPECT_TRUE(judged.per_case.empty());
-    EXPECT_EQ(judged.counts["zs_inv_1 A=1"].cases["case1"], 0);
+    EXPECT_EQ(judged.counts["zs_inv_1 A"].cases["case1"], 0);
 }
 
 TEST(PlaybackJudge, CaseThreeWithoutDirectWidthIsNotCounted)
 {
-    std::vector<CellRun> runs = {inverter_run({state_of("A=0", 1, 0.45)})};
+    std::vector<CellRun> runs = {inverter_run({state_of("!A", 1, 0.45)})};
     add_combo(runs[0], 0, 80, 79);
     runs[0].points.push_back(ran_point(0, "case3", 1, 0));
     runs[0].points.push_back(ran_point(1, "case3", 41, 40));
     runs[0].points.push_back(ran_point(2, "case4", 0, 0));
 
     Judged judged = judge(runs, options_at_two_percent(), Stated{});
-    auto& counts = judged.counts["zs_inv_1 A=0"];
+    auto& counts = judged.counts["zs_inv_1 !A"];
     EXPECT_EQ(counts.cases["case3"], 1);
     EXPECT_EQ(counts.cases["case4"], 1);
     EXPECT_NEAR(runs[0].points[0].error, 0.5, 1e-12);
@@ -246,24 +246,24 @@ Point empty_search(int id, int first)
 TEST(PlaybackJudge, CaseThreeAbsentOnlyWhereEverySearchAndPointSaySo)
 {
     // every search empty and no Case 3 point: absent, and the empty searches are named
-    std::vector<CellRun> runs = {inverter_run({state_of("A=1", 0, 0.48)})};
+    std::vector<CellRun> runs = {inverter_run({state_of("A", 0, 0.48)})};
     add_combo(runs[0], 0, 80, 79);
     for (int id = 0; id < 3; ++id)
         runs[0].points.push_back(empty_search(id, 0));
     Judged judged = judge(runs, options_at_two_percent(), Stated{});
-    EXPECT_FALSE(judged.counts["zs_inv_1 A=1"].case3_exists);
+    EXPECT_FALSE(judged.counts["zs_inv_1 A"].case3_exists);
     EXPECT_EQ(judged.dropped.size(), 3u);
     for (const auto& problem : judged.problems)
         EXPECT_EQ(problem.find("case3"), std::string::npos) << problem;
 
     // one drawn Case 3 point keeps the case, and its short count fails
-    runs = {inverter_run({state_of("A=1", 0, 0.48)})};
+    runs = {inverter_run({state_of("A", 0, 0.48)})};
     add_combo(runs[0], 0, 80, 79);
     for (int id = 0; id < 3; ++id)
         runs[0].points.push_back(empty_search(id, 0));
     runs[0].points.push_back(ran_point(3, "case3", 41, 40));
     judged = judge(runs, options_at_two_percent(), Stated{});
-    EXPECT_TRUE(judged.counts["zs_inv_1 A=1"].case3_exists);
+    EXPECT_TRUE(judged.counts["zs_inv_1 A"].case3_exists);
     bool short_case3 = false;
     for (const auto& problem : judged.problems)
         short_case3 = short_case3 || problem.find("judged points in case3") != std::string::npos;
@@ -272,7 +272,7 @@ TEST(PlaybackJudge, CaseThreeAbsentOnlyWhereEverySearchAndPointSaySo)
 
 TEST(PlaybackJudge, RefusedPointIsCountedAndNamed)
 {
-    std::vector<CellRun> runs = {inverter_run({state_of("A=0", 1, 0.45)})};
+    std::vector<CellRun> runs = {inverter_run({state_of("!A", 1, 0.45)})};
     add_combo(runs[0], 0, 80, 79);
     Point refused;
     refused.id = 0;
@@ -297,10 +297,10 @@ TEST(PlaybackJudge, RefusedPointIsCountedAndNamed)
     Judged judged = judge(runs, options_at_two_percent(), Stated{});
     EXPECT_EQ(judged.refused,
               (std::vector<std::string>{
-                  "zs_inv_1 A=0 load 7.50 fF q 5.00 fC tau 100.0/100.0 ps (lookup): charge 5 fC is outside the grid",
-                  "zs_inv_1 A=0 load 7.50 fF q 5.00 fC tau 100.0/100.0 ps (lookup, kept case): the state is left "
+                  "zs_inv_1 !A load 7.50 fF q 5.00 fC tau 100.0/100.0 ps (lookup): charge 5 fC is outside the grid",
+                  "zs_inv_1 !A load 7.50 fF q 5.00 fC tau 100.0/100.0 ps (lookup, kept case): the state is left "
                   "out of the table"}));
-    EXPECT_EQ(judged.counts["zs_inv_1 A=0"].lookups, 0);
+    EXPECT_EQ(judged.counts["zs_inv_1 !A"].lookups, 0);
     EXPECT_TRUE(kept_problems(judged).empty());
     ASSERT_EQ(judged.kept.size(), 1u);
     EXPECT_EQ(judged.kept[0].name, "inv_low_charge");

@@ -1,4 +1,5 @@
 #include "common/units.hpp"
+#include "common/states.hpp"
 #include "playback/lists.hpp"
 #include "scratch.hpp"
 
@@ -35,30 +36,30 @@ TEST_F(PlaybackLists, MissingPointListThrows)
 
 TEST_F(PlaybackLists, GarbledPointLineThrows)
 {
-    EXPECT_THROW(read_points(write(columns + "A=1,5fF,150fC,150ps\n")), std::runtime_error);
-    EXPECT_THROW(read_points(write(columns + "A=1,5fF,150fC,150ps,50ps,10ps\n")), std::runtime_error);
+    EXPECT_THROW(read_points(write(columns + "A,5fF,150fC,150ps\n")), std::runtime_error);
+    EXPECT_THROW(read_points(write(columns + "A,5fF,150fC,150ps,50ps,10ps\n")), std::runtime_error);
     EXPECT_THROW(read_points(write(columns + "A=2,5fF,150fC,150ps,50ps\n")), std::runtime_error);
-    EXPECT_THROW(read_points(write(columns + "A=1,5fF,fC,150ps,50ps\n")), zoset::UnitError);
+    EXPECT_THROW(read_points(write(columns + "A,5fF,fC,150ps,50ps\n")), zoset::UnitError);
 }
 
 TEST_F(PlaybackLists, WrongColumnLineThrows)
 {
     EXPECT_THROW(read_points(write("state,load,q,tau_beta,tau_alpha\nA=1,5fF,150fC,150ps,50ps\n")),
                  std::runtime_error);
-    EXPECT_THROW(read_points(write("A=1,5fF,150fC,150ps,50ps\n")), std::runtime_error);
+    EXPECT_THROW(read_points(write("A,5fF,150fC,150ps,50ps\n")), std::runtime_error);
 }
 
 TEST_F(PlaybackLists, ValueWithoutUnitThrows)
 {
-    EXPECT_THROW(read_points(write(columns + "A=1,5,150fC,150ps,50ps\n")), zoset::UnitError);
-    EXPECT_THROW(read_points(write(columns + "A=1,5fF,150,150ps,50ps\n")), zoset::UnitError);
-    EXPECT_THROW(read_points(write(columns + "A=1,5fF,150fC,150,50ps\n")), zoset::UnitError);
-    EXPECT_THROW(read_points(write(columns + "A=1,5fF,150fC,150ps,50\n")), zoset::UnitError);
+    EXPECT_THROW(read_points(write(columns + "A,5,150fC,150ps,50ps\n")), zoset::UnitError);
+    EXPECT_THROW(read_points(write(columns + "A,5fF,150,150ps,50ps\n")), zoset::UnitError);
+    EXPECT_THROW(read_points(write(columns + "A,5fF,150fC,150,50ps\n")), zoset::UnitError);
+    EXPECT_THROW(read_points(write(columns + "A,5fF,150fC,150ps,50\n")), zoset::UnitError);
 }
 
 TEST_F(PlaybackLists, ValueInAnotherDimensionThrows)
 {
-    EXPECT_THROW(read_points(write(columns + "A=1,5fC,150fF,150ps,50ps\n")), zoset::UnitError);
+    EXPECT_THROW(read_points(write(columns + "A,5fC,150fF,150ps,50ps\n")), zoset::UnitError);
 }
 
 TEST_F(PlaybackLists, ListWithoutPointsThrows)
@@ -69,15 +70,15 @@ TEST_F(PlaybackLists, ListWithoutPointsThrows)
 
 TEST_F(PlaybackLists, GoodPointListIsRead)
 {
-    auto points = read_points(write("# two points\n" + columns + "A=1,5fF,150fC,150ps,50ps\n\n# a comment\n" +
-                                    "A=0,0.02pF,0.056pC,0.3ns,150ps\n"));
+    auto points = read_points(write("# two points\n" + columns + "A,5fF,150fC,150ps,50ps\n\n# a comment\n" +
+                                    "!A,0.02pF,0.056pC,0.3ns,150ps\n"));
     ASSERT_EQ(points.size(), 2u);
-    EXPECT_EQ(points[0].state, "A=1");
+    EXPECT_EQ(points[0].state, "A");
     EXPECT_DOUBLE_EQ(points[0].load_ff, 5);
     EXPECT_DOUBLE_EQ(points[0].q_fc, 150);
     EXPECT_DOUBLE_EQ(points[0].tau_alpha_ps, 150);
     EXPECT_DOUBLE_EQ(points[0].tau_beta_ps, 50);
-    EXPECT_EQ(points[1].state, "A=0");
+    EXPECT_EQ(points[1].state, "!A");
     EXPECT_DOUBLE_EQ(points[1].load_ff, 20);
     EXPECT_DOUBLE_EQ(points[1].q_fc, 56);
     EXPECT_DOUBLE_EQ(points[1].tau_alpha_ps, 300);
@@ -89,27 +90,12 @@ TEST_F(PlaybackLists, CommittedPointListIsRead)
     auto points = read_points(fs::path(ZOSET_SOURCE_DIR) / "tests" / "cases" / "focused_zs_inv_1.csv");
     ASSERT_FALSE(points.empty());
     for (const auto& point : points) {
-        EXPECT_NO_THROW(parse_state(point.state));
+        EXPECT_NO_THROW(zoset::parse_state(point.state));
         EXPECT_GT(point.load_ff, 0);
         EXPECT_GT(point.q_fc, 0);
         EXPECT_GT(point.tau_alpha_ps, 0);
         EXPECT_GT(point.tau_beta_ps, 0);
     }
-}
-
-TEST_F(PlaybackLists, StateLevelsPerPin)
-{
-    auto levels = parse_state("A=1,B=0");
-    ASSERT_EQ(levels.size(), 2u);
-    EXPECT_EQ(levels.at("A"), 1);
-    EXPECT_EQ(levels.at("B"), 0);
-    EXPECT_EQ(parse_state("A=0").at("A"), 0);
-}
-
-TEST_F(PlaybackLists, GarbledStateThrows)
-{
-    for (const char* state : {"", "A", "A=", "=1", "A=2", "A=10", "A:1", "A=1,,B=0", "A=1;B=0"})
-        EXPECT_THROW(parse_state(state), std::runtime_error) << state;
 }
 
 TEST_F(PlaybackLists, PortsOfTheInverterNetlist)

@@ -15,7 +15,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// zs_inv_1 with 5 fF, A=1 (output low), 100 fC, tau 150/50 ps, and the playback's step and stop time
+// zs_inv_1 with 5 fF, A (output low), 100 fC, tau 150/50 ps, and the playback's step and stop time
 const std::map<std::string, std::string> stimulus = {
     {"vdd", "1.8"},      {"half", "0.9"},   {"q", "1e-13"},    {"tau_alpha", "1.5e-10"},
     {"tau_beta", "5e-11"}, {"load", "5e-15"}, {"step", "5e-13"}, {"stop", "3.3e-09"}};

@@ -18,7 +18,14 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string netlist_text(const std::string& cell) { return ".subckt " + cell + " A VGND VNB VPB VPWR Y\n.ends\n"; }
+// zs_inv_1's netlist under the given cell's name
+std::string netlist_text(const std::string& cell)
+{
+    std::string text = slurp(fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_inv_1.sp");
+    for (auto at = text.find("zs_inv_1"); at != std::string::npos; at = text.find("zs_inv_1", at + cell.size()))
+        text.replace(at, 8, cell);
+    return text;
+}
 
 // The recorded session of zs_inv_1, renamed to the given cell
 model::CellData recorded_cell(const std::string& cell)
@@ -47,6 +54,7 @@ protected:
     void SetUp() override
     {
         fs::create_directories(folder / "cells" / "spice");
+        fs::copy_file(fs::path(ZOSET_SOURCE_DIR) / "cells" / "cells.json", folder / "cells" / "cells.json");
         for (const char* cell : {"zs_inv_1", "zs_inv_2"}) {
             std::ofstream(folder / "cells" / "spice" / (std::string(cell) + ".sp")) << netlist_text(cell);
             characterise::write_cell_data(characterise::cell_data_path(folder / "char", "tt", 25, cell),
@@ -89,7 +97,7 @@ protected:
 TEST_F(TableBatch, KnownAndUnknownCellWriteNothing)
 {
     std::string message = refusal(request({"zs_inv_1", "foo"}));
-    EXPECT_NE(message.find("foo: cell name 'foo' is not of the form zs_KIND_DRIVE"), std::string::npos) << message;
+    EXPECT_NE(message.find("foo: foo is not described in"), std::string::npos) << message;
     EXPECT_EQ(message.find("zs_inv_1:"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(out_dir()));
 }
@@ -106,7 +114,8 @@ TEST_F(TableBatch, MissingNetlistIsRefused)
 {
     fs::remove(folder / "cells" / "spice" / "zs_inv_2.sp");
     std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
-    EXPECT_NE(message.find("zs_inv_2: the netlist"), std::string::npos) << message;
+    EXPECT_NE(message.find("zs_inv_2: cannot read " + (folder / "cells" / "spice" / "zs_inv_2.sp").string()), std::string::npos)
+        << message;
 }
 
 TEST_F(TableBatch, EveryFailedCellIsNamed)
@@ -119,9 +128,9 @@ TEST_F(TableBatch, EveryFailedCellIsNamed)
 
 TEST_F(TableBatch, GarbledModesListIsRefused)
 {
-    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt,zs_inv_1,A=1\n";
+    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt,zs_inv_1,A\n";
     std::string message = refusal(request({"zs_inv_1"}));
-    EXPECT_NE(message.find("garbled line 'tt,zs_inv_1,A=1'"), std::string::npos) << message;
+    EXPECT_NE(message.find("garbled line 'tt,zs_inv_1,A'"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(out_dir()));
 }
 

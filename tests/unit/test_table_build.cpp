@@ -29,7 +29,7 @@ double clamp(double beyond_rail)
     return 2.0 * diode + 0.5 * device * device;
 }
 
-// The restoring stack of A=0 (output high) and A=1 (output low) scaled apart,
+// The restoring stack of !A (output high) and A (output low) scaled apart,
 // so that their Qcrits differ
 model::CellData two_state_cell(double strength_a0 = 1, double strength_a1 = 1)
 {
@@ -43,7 +43,7 @@ model::CellData two_state_cell(double strength_a0 = 1, double strength_a1 = 1)
     cell.netlist_sha256 = std::string(64, '0');
     for (int level : {1, 0}) {
         model::StateData state;
-        state.state = level ? "A=0" : "A=1";
+        state.state = level ? "!A" : "A";
         state.output_level = level;
         state.cd_ff = 1.2;
         state.vt_opposing = 0.7;
@@ -118,12 +118,12 @@ TEST(TableBuild, RefusesUnknownOrContradictoryStates)
     EXPECT_THROW(build(cell, sample_grid(1), unknown), TableError);
 
     auto every = options(0.02);
-    every.left_out = {"A=0", "A=1"};
+    every.left_out = {"!A", "A"};
     EXPECT_THROW(build(cell, sample_grid(1), every), TableError);
 
     auto both = options(0.02);
-    both.left_out = {"A=0"};
-    both.mode_per_state = {{"A=0", model::Mode::Node}};
+    both.left_out = {"!A"};
+    both.mode_per_state = {{"!A", model::Mode::Node}};
     EXPECT_THROW(build(cell, sample_grid(1), both), TableError);
 
     auto stray = options(0.02);
@@ -147,20 +147,20 @@ TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
     auto cell = two_state_cell();
     Grid grid = sample_grid(1);
     auto choice = options(0.03);
-    choice.mode_per_state = {{"A=1", model::Mode::Node}};
+    choice.mode_per_state = {{"A", model::Mode::Node}};
     Table table = build(cell, grid, choice);
 
     EXPECT_EQ(table.header.cell, "zs_inv_1");
     EXPECT_EQ(table.header.delta, 0.03);
     EXPECT_EQ(table.header.mode_per_state,
-              (std::map<std::string, std::string>{{"A=0", "converged"}, {"A=1", "node"}}));
+              (std::map<std::string, std::string>{{"!A", "converged"}, {"A", "node"}}));
     ASSERT_EQ(table.rows.size(), 2 * 3 * 25 * 3 * 3u);
 
     std::map<std::tuple<std::string, double, double, double>, double> qcrit;
     std::map<std::string, int> cases;
     for (const Row& row : table.rows) {
-        EXPECT_EQ(row.mode, row.state == "A=1" ? "node" : "converged");
-        EXPECT_EQ(row.output_level, row.state == "A=0" ? 1 : 0);
+        EXPECT_EQ(row.mode, row.state == "A" ? "node" : "converged");
+        EXPECT_EQ(row.output_level, row.state == "!A" ? 1 : 0);
         ++cases[row.kase];
         EXPECT_TRUE(row.gate_missing.empty());
         EXPECT_GT(row.gate_qcrit_fc, 0);
@@ -200,11 +200,11 @@ TEST(TableBuild, LeftOutStateHasNoRows)
 {
     auto cell = two_state_cell();
     auto choice = options(0.02);
-    choice.left_out = {"A=0"};
+    choice.left_out = {"!A"};
     Table table = build(cell, sample_grid(1), choice);
-    EXPECT_EQ(table.header.mode_per_state.count("A=0"), 0u);
+    EXPECT_EQ(table.header.mode_per_state.count("!A"), 0u);
     EXPECT_TRUE(std::none_of(table.rows.begin(), table.rows.end(),
-                             [](const Row& row) { return row.state == "A=0"; }));
+                             [](const Row& row) { return row.state == "!A"; }));
     EXPECT_FALSE(table.rows.empty());
 }
 
@@ -233,8 +233,8 @@ TEST(TableBuild, GateQcritIsTheLeastOfTheStates)
     for (bool a1_weaker : {true, false}) {
         std::map<Point, std::pair<double, std::string>> first_order;
         for (bool reversed : {false, true}) {
-            SCOPED_TRACE(std::string(a1_weaker ? "A=1" : "A=0") + " weaker, " +
-                         (reversed ? "A=0 listed last" : "A=0 listed first"));
+            SCOPED_TRACE(std::string(a1_weaker ? "A" : "!A") + " weaker, " +
+                         (reversed ? "!A listed last" : "!A listed first"));
             auto cell = a1_weaker ? two_state_cell(1.0, 0.7) : two_state_cell(0.7, 1.0);
             if (reversed)
                 std::reverse(cell.states.begin(), cell.states.end());
@@ -242,12 +242,12 @@ TEST(TableBuild, GateQcritIsTheLeastOfTheStates)
             auto qcrits = state_qcrits(table);
             ASSERT_EQ(qcrits.size(), 2u);
 
-            std::string weaker = a1_weaker ? "A=1" : "A=0";
-            std::string stronger = a1_weaker ? "A=0" : "A=1";
+            std::string weaker = a1_weaker ? "A" : "!A";
+            std::string stronger = a1_weaker ? "!A" : "A";
             std::map<Point, std::pair<double, std::string>> gates;
             for (const Row& row : table.rows) {
                 Point point = point_of(row);
-                double least = std::min(qcrits["A=0"].at(point), qcrits["A=1"].at(point));
+                double least = std::min(qcrits["!A"].at(point), qcrits["A"].at(point));
                 EXPECT_EQ(row.gate_qcrit_fc, least);
                 EXPECT_EQ(row.gate_state, weaker);
                 EXPECT_LT(qcrits[weaker].at(point), qcrits[stronger].at(point));
@@ -270,15 +270,15 @@ TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
     auto cell = two_state_cell(1.0, 0.7);
     auto complete = state_qcrits(build(cell, small_grid(), options(0.02)));
     auto choice = options(0.02);
-    choice.left_out = {"A=1"};
+    choice.left_out = {"A"};
     Table table = build(cell, small_grid(), choice);
 
     ASSERT_FALSE(table.rows.empty());
     for (const Row& row : table.rows) {
-        EXPECT_EQ(row.gate_missing, std::vector<std::string>{"A=1"});
-        EXPECT_EQ(row.gate_state, "A=0");
-        EXPECT_EQ(row.gate_qcrit_fc, complete["A=0"].at(point_of(row)));
-        EXPECT_GT(row.gate_qcrit_fc, complete["A=1"].at(point_of(row)));
+        EXPECT_EQ(row.gate_missing, std::vector<std::string>{"A"});
+        EXPECT_EQ(row.gate_state, "!A");
+        EXPECT_EQ(row.gate_qcrit_fc, complete["!A"].at(point_of(row)));
+        EXPECT_GT(row.gate_qcrit_fc, complete["A"].at(point_of(row)));
     }
 
     ScratchFolder folder("zoset_test_build");
@@ -286,7 +286,7 @@ TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
     write_csv(path, table);
     Table read = read_csv(path);
     ASSERT_EQ(read.rows.size(), table.rows.size());
-    EXPECT_EQ(read.rows.front().gate_missing, std::vector<std::string>{"A=1"});
+    EXPECT_EQ(read.rows.front().gate_missing, std::vector<std::string>{"A"});
 }
 
 // Refused rows keep the gate figures of their load and taus
@@ -304,7 +304,7 @@ TEST(TableBuild, RefusedRowsKeepTheGateQcrit)
         ++refused;
         EXPECT_TRUE(std::isnan(row.qcrit_fc));
         EXPECT_EQ(row.gate_qcrit_fc, gates.at(point_of(row)));
-        EXPECT_EQ(row.gate_state, "A=1");
+        EXPECT_EQ(row.gate_state, "A");
     }
     EXPECT_GT(refused, 0);
 }

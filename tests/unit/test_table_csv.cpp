@@ -20,7 +20,7 @@ Row make_row(const std::string& state, double q, const std::string& kase, bool g
     Row row;
     row.cell = "zs_nand2_1";
     row.state = state;
-    row.output_level = state == "A=1,B=1" ? 0 : 1;
+    row.output_level = state == "A&B" ? 0 : 1;
     row.load_ff = 5;
     row.q_fc = q;
     row.tau_alpha_ps = 150;
@@ -32,9 +32,9 @@ Row make_row(const std::string& state, double q, const std::string& kase, bool g
     row.pw_ps = pw;
     row.qcrit_fc = qcrit;
     row.gate_qcrit_fc = 60.125;
-    row.gate_state = "A=1,B=1";
-    row.gate_missing = {"A=0,B=0", "A=1,B=0"};
-    row.mode = state == "A=1,B=1" ? "node" : "converged";
+    row.gate_state = "A&B";
+    row.gate_missing = {"!A&!B", "A&!B"};
+    row.mode = state == "A&B" ? "node" : "converged";
     return row;
 }
 
@@ -51,14 +51,14 @@ Table sample(bool extrapolated)
     header.temp_c = extrapolated ? 140 : 25;
     header.extrapolated = extrapolated;
     header.delta = 0.025;
-    header.mode_per_state = {{"A=0,B=1", "converged"}, {"A=1,B=1", "node"}};
+    header.mode_per_state = {{"!A&B", "converged"}, {"A&B", "node"}};
     table.rows = {
-        make_row("A=0,B=1", 47, "case4", false, none, none, 0, 76.7123),
-        make_row("A=0,B=1", 80, "threshold", true, none, none, none, 76.7123),
-        make_row("A=0,B=1", 150, "case3", true, 12.3456, 345.678, 333.332, 76.7123),
-        make_row("A=0,B=1", 1000, "refused", false, none, none, none, none),
-        make_row("A=1,B=1", 470, "case1", true, 8.25, 1234.5, 1226.25, 60.125),
-        make_row("A=1,B=1", 680, "case2", true, 7.5, 1500, 1492.5, 60.125),
+        make_row("!A&B", 47, "case4", false, none, none, 0, 76.7123),
+        make_row("!A&B", 80, "threshold", true, none, none, none, 76.7123),
+        make_row("!A&B", 150, "case3", true, 12.3456, 345.678, 333.332, 76.7123),
+        make_row("!A&B", 1000, "refused", false, none, none, none, none),
+        make_row("A&B", 470, "case1", true, 8.25, 1234.5, 1226.25, 60.125),
+        make_row("A&B", 680, "case2", true, 7.5, 1500, 1492.5, 60.125),
     };
     return table;
 }
@@ -204,7 +204,7 @@ TEST_F(TableCsv, GarbledRowThrows)
     EXPECT_THROW(read_csv(edited("g4.seu.csv", ",case3,1,", ",case5,1,")), TableError);
     EXPECT_THROW(read_csv(edited("g5.seu.csv", ",threshold,1,,,", ",threshold,1,1,2,")),
                  TableError);
-    EXPECT_THROW(read_csv(edited("g6.seu.csv", "\"A=1,B=1\",0", "\"A=1,B=1,0")), TableError);
+    EXPECT_THROW(read_csv(edited("g6.seu.csv", "A&B,0", "\"A&B,0")), TableError);
     EXPECT_THROW(read_csv(edited("g7.seu.csv", ",node,\n", ",paper,\n")), TableError);
     EXPECT_THROW(read_csv(edited("g8.seu.csv", "333.332", "")), TableError);
 }
@@ -276,11 +276,11 @@ TEST_F(TableCsv, GateColumnsAreWrittenOnEveryRow)
     write_csv(path, sample(false));
     std::string text = slurp(path);
     EXPECT_NE(text.find("qcrit_fC,gate_qcrit_fC,gate_state,gate_missing,mode"), std::string::npos);
-    EXPECT_NE(text.find("zs_nand2_1,\"A=0,B=1\",1,5,150,150,50,case3,1,12.3456,345.678,333.332,"
-                        "76.7123,60.125,\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",converged,\n"),
+    EXPECT_NE(text.find("zs_nand2_1,!A&B,1,5,150,150,50,case3,1,12.3456,345.678,333.332,"
+                        "76.7123,60.125,A&B,!A&!B A&!B,converged,\n"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find(",refused,,,,,,60.125,\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",converged,\n"),
+    EXPECT_NE(text.find(",refused,,,,,,60.125,A&B,!A&!B A&!B,converged,\n"),
               std::string::npos)
         << text;
 }
@@ -292,7 +292,7 @@ TEST_F(TableCsv, CompleteTableHasAnEmptyMissingColumn)
         row.gate_missing.clear();
     auto path = scratch("complete.seu.csv");
     write_csv(path, table);
-    EXPECT_NE(slurp(path).find(",60.125,\"A=1,B=1\",,converged,"), std::string::npos);
+    EXPECT_NE(slurp(path).find(",60.125,A&B,,converged,"), std::string::npos);
     expect_same(table, read_csv(path));
 }
 
@@ -301,10 +301,10 @@ TEST_F(TableCsv, GarbledOrMissingGateColumnThrows)
     EXPECT_THROW(read_csv(edited("q1.seu.csv", ",60.125,", ",6O.125,")), TableError);
     EXPECT_THROW(read_csv(edited("q2.seu.csv", ",60.125,", ",,")), TableError);
     EXPECT_THROW(read_csv(edited("q3.seu.csv", ",60.125,", ",-60.125,")), TableError);
-    EXPECT_THROW(read_csv(edited("q4.seu.csv", ",60.125,\"A=1,B=1\",", ",60.125,,")), TableError);
-    EXPECT_THROW(read_csv(edited("q5.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0  A=1,B=0")), TableError);
-    EXPECT_THROW(read_csv(edited("q6.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=1,B=0 ")), TableError);
-    EXPECT_THROW(read_csv(edited("q7.seu.csv", ",60.125,\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",", ",60.125,\"A=1,B=1\",")),
+    EXPECT_THROW(read_csv(edited("q4.seu.csv", ",60.125,A&B,", ",60.125,,")), TableError);
+    EXPECT_THROW(read_csv(edited("q5.seu.csv", "!A&!B A&!B", "!A&!B  A&!B")), TableError);
+    EXPECT_THROW(read_csv(edited("q6.seu.csv", "!A&!B A&!B", "!A&!B A&!B ")), TableError);
+    EXPECT_THROW(read_csv(edited("q7.seu.csv", ",60.125,A&B,!A&!B A&!B,", ",60.125,A&B,")),
                  TableError);
     EXPECT_THROW(read_csv(edited("q9.seu.csv", ",refused,,,,,,60.125,", ",refused,,,,,,,")), TableError);
     EXPECT_THROW(read_csv(edited("q8.seu.csv", "gate_qcrit_fC,gate_state,", "gate_state,gate_qcrit_fC,")),
@@ -313,48 +313,48 @@ TEST_F(TableCsv, GarbledOrMissingGateColumnThrows)
 
 TEST_F(TableCsv, GateStateMustBeServed)
 {
-    // A=1,B=0 is left out of the table, A=0,B=1 is served
-    EXPECT_THROW(read_csv(edited_everywhere("s1.seu.csv", ",\"A=1,B=1\",\"A=0,B=0 A=1,B=0\",",
-                                            ",\"A=1,B=0\",\"A=0,B=0 A=1,B=1\",")),
+    // A&!B is left out of the table, !A&B is served
+    EXPECT_THROW(read_csv(edited_everywhere("s1.seu.csv", ",A&B,!A&!B A&!B,",
+                                            ",A&!B,!A&!B A&B,")),
                  TableError);
-    EXPECT_THROW(read_csv(edited_everywhere("s2.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=0,B=1")),
+    EXPECT_THROW(read_csv(edited_everywhere("s2.seu.csv", "!A&!B A&!B", "!A&!B !A&B")),
                  TableError);
-    EXPECT_THROW(read_csv(edited_everywhere("s3.seu.csv", "A=0,B=0 A=1,B=0", "A=0,B=0 A=0,B=0")),
+    EXPECT_THROW(read_csv(edited_everywhere("s3.seu.csv", "!A&!B A&!B", "!A&!B !A&!B")),
                  TableError);
 
     // A third served state, named missing on every row
-    auto path = edited("s4.seu.csv", "# mode: A=0,B=1 converged\n",
-                       "# mode: A=0,B=1 converged\n# mode: A=1,B=0 converged\n");
+    auto path = edited("s4.seu.csv", "# mode: !A&B converged\n",
+                       "# mode: !A&B converged\n# mode: A&!B converged\n");
     EXPECT_THROW(read_csv(path), TableError);
 }
 
 TEST_F(TableCsv, GateQcritAboveTheRowsOwnThrows)
 {
-    // 70 fC lies above the 60.125 fC of the A=1,B=1 rows, below the 76.7123 fC of A=0,B=1
-    EXPECT_THROW(read_csv(edited_everywhere("a1.seu.csv", ",60.125,\"A=1,B=1\"", ",70,\"A=1,B=1\"")),
+    // 70 fC lies above the 60.125 fC of the A&B rows, below the 76.7123 fC of !A&B
+    EXPECT_THROW(read_csv(edited_everywhere("a1.seu.csv", ",60.125,A&B", ",70,A&B")),
                  TableError);
     auto table = sample(false);
     for (auto& row : table.rows)
         row.gate_qcrit_fc = 70;
     EXPECT_THROW(write_csv(scratch("a2.seu.csv"), table), TableError);
 
-    // Set by A=0,B=1 at 50 fC, which is not that state's own Qcrit
-    EXPECT_THROW(read_csv(edited_everywhere("a3.seu.csv", ",60.125,\"A=1,B=1\"", ",50,\"A=0,B=1\"")),
+    // Set by !A&B at 50 fC, which is not that state's own Qcrit
+    EXPECT_THROW(read_csv(edited_everywhere("a3.seu.csv", ",60.125,A&B", ",50,!A&B")),
                  TableError);
     table = sample(false);
     for (auto& row : table.rows) {
         row.gate_qcrit_fc = 50;
-        row.gate_state = "A=0,B=1";
+        row.gate_state = "!A&B";
     }
     EXPECT_THROW(write_csv(scratch("a4.seu.csv"), table), TableError);
 }
 
 TEST_F(TableCsv, GateFiguresDisagreeingAtOneLoadAndTauThrow)
 {
-    // The first row is A=0,B=1 at 47 fC: a lower gate figure there breaks only the agreement
+    // The first row is !A&B at 47 fC: a lower gate figure there breaks only the agreement
     EXPECT_THROW(read_csv(edited("d1.seu.csv", ",76.7123,60.125,", ",76.7123,60.1,")), TableError);
-    EXPECT_THROW(read_csv(edited("d2.seu.csv", "\"A=0,B=0 A=1,B=0\"", "\"A=0,B=0\"")), TableError);
+    EXPECT_THROW(read_csv(edited("d2.seu.csv", "!A&!B A&!B", "!A&!B")), TableError);
     auto table = sample(false);
-    table.rows[3].gate_missing = {"A=1,B=0"};
+    table.rows[3].gate_missing = {"A&!B"};
     EXPECT_THROW(write_csv(scratch("d3.seu.csv"), table), TableError);
 }

@@ -48,7 +48,7 @@ Table smooth_table()
     table.header.cell = "zs_inv_1";
     table.header.corner = "tt";
     table.header.delta = 0.02;
-    table.header.mode_per_state["A=0"] = "converged";
+    table.header.mode_per_state["!A"] = "converged";
     for (double load : loads)
         for (std::size_t i = 0; i < charges.size(); ++i)
             for (double a : taus)
@@ -56,7 +56,7 @@ Table smooth_table()
                     double u = i + 1.0;
                     Row row;
                     row.cell = "zs_inv_1";
-                    row.state = "A=0";
+                    row.state = "!A";
                     row.output_level = 1;
                     row.load_ff = load;
                     row.q_fc = charges[i];
@@ -82,15 +82,15 @@ Row& row_at(Table& table, double load, double q, double a, double b)
     throw std::logic_error("no such row");
 }
 
-// smooth_table with the state A=1 added, its Qcrit the other one. Swapped, the
+// smooth_table with the state A added, its Qcrit the other one. Swapped, the
 // two states exchange their Qcrits.
 Table two_state_table(bool swapped)
 {
     Table table = smooth_table();
-    table.header.mode_per_state["A=1"] = "node";
+    table.header.mode_per_state["A"] = "node";
     std::vector<Row> added;
     for (Row row : table.rows) {
-        row.state = "A=1";
+        row.state = "A";
         row.output_level = 0;
         row.mode = "node";
         row.qcrit_fc = other_critical_charge(row.load_ff, row.tau_alpha_ps, row.tau_beta_ps);
@@ -99,7 +99,7 @@ Table two_state_table(bool swapped)
     table.rows.insert(table.rows.end(), added.begin(), added.end());
     if (swapped)
         for (auto& row : table.rows)
-            row.qcrit_fc = row.state == "A=0"
+            row.qcrit_fc = row.state == "!A"
                                ? other_critical_charge(row.load_ff, row.tau_alpha_ps, row.tau_beta_ps)
                                : critical_charge(row.load_ff, row.tau_alpha_ps, row.tau_beta_ps);
     return table;
@@ -135,31 +135,31 @@ void expect_refused(const Lookup& result, const std::string& cause, double qcrit
 TEST(TableLookup, OffTheGridInEveryAxisInTheFirstCell)
 {
     auto table = smooth_table();
-    expect_figures(lookup(table, "A=0", 7.5, std::sqrt(1000.0), 100, 100), 130.99125, 22.585,
+    expect_figures(lookup(table, "!A", 7.5, std::sqrt(1000.0), 100, 100), 130.99125, 22.585,
                    2.204);
 }
 
 TEST(TableLookup, OffTheGridInEveryAxisInTheLastInterval)
 {
     auto table = smooth_table();
-    expect_figures(lookup(table, "A=0", 15, std::sqrt(1e5), 225, 225), 280.21875, 37.30625,
+    expect_figures(lookup(table, "!A", 15, std::sqrt(1e5), 225, 225), 280.21875, 37.30625,
                    3.9998125);
 }
 
 TEST(TableLookup, OffTheGridInEachAxisAloneInTheLastInterval)
 {
     auto table = smooth_table();
-    expect_figures(lookup(table, "A=0", 15, 100, 150, 150), 199.66, 30.345, 3.1855);
-    expect_figures(lookup(table, "A=0", 10, std::sqrt(1e5), 150, 150), 203.1, 30.3125, 2.83525);
-    expect_figures(lookup(table, "A=0", 10, 100, 225, 150), 214.1025, 29.43, 3.162625);
-    expect_figures(lookup(table, "A=0", 10, 100, 150, 225), 217.1775, 31.62, 3.239875);
+    expect_figures(lookup(table, "!A", 15, 100, 150, 150), 199.66, 30.345, 3.1855);
+    expect_figures(lookup(table, "!A", 10, std::sqrt(1e5), 150, 150), 203.1, 30.3125, 2.83525);
+    expect_figures(lookup(table, "!A", 10, 100, 225, 150), 214.1025, 29.43, 3.162625);
+    expect_figures(lookup(table, "!A", 10, 100, 150, 225), 217.1775, 31.62, 3.239875);
 }
 
 TEST(TableLookup, ChargeIsInterpolatedInLogQ)
 {
     // 55 fC is the linear midpoint of 10 and 100 fC, not the midpoint in ln Q
     auto table = smooth_table();
-    auto result = lookup(table, "A=0", 10, 55, 150, 150);
+    auto result = lookup(table, "!A", 10, 55, 150, 150);
     ASSERT_TRUE(result.ok) << result.reason;
     double u = 1 + std::log(5.5) / std::log(10.0);
     EXPECT_NEAR(result.pw_ps, width(10, u, 150, 150), 1e-9);
@@ -171,7 +171,7 @@ TEST(TableLookup, GridNodeReturnsItsRowExactly)
     for (auto point : {std::array<double, 4>{10, 100, 150, 150}, {20, 1000, 300, 300},
                        {5, 10, 50, 50}, {5, 1000, 300, 50}}) {
         const Row& row = row_at(table, point[0], point[1], point[2], point[3]);
-        auto result = lookup(table, "A=0", point[0], point[1], point[2], point[3]);
+        auto result = lookup(table, "!A", point[0], point[1], point[2], point[3]);
         ASSERT_TRUE(result.ok) << result.reason;
         EXPECT_EQ(result.pw_ps, row.pw_ps);
         EXPECT_EQ(result.t1_ps, row.t1_ps);
@@ -191,16 +191,16 @@ TEST(TableLookup, CellReachingIntoTheBandIsRefused)
             row.t1_ps = row.t2_ps = row.pw_ps = none;
         }
 
-    expect_refused(lookup(table, "A=0", 15, 300, 225, 225), "threshold band", 3.9998125);
-    expect_refused(lookup(table, "A=0", 15, 30, 100, 100), "threshold band",
+    expect_refused(lookup(table, "!A", 15, 300, 225, 225), "threshold band", 3.9998125);
+    expect_refused(lookup(table, "!A", 15, 30, 100, 100), "threshold band",
                    critical_charge(15, 100, 100));
-    expect_refused(lookup(table, "A=0", 20, 100, 150, 150), "threshold band",
+    expect_refused(lookup(table, "!A", 20, 100, 150, 150), "threshold band",
                    critical_charge(20, 150, 150));
 
     // Cells beside the band, and a face whose band corners have no weight
-    EXPECT_TRUE(lookup(table, "A=0", 7.5, 300, 225, 225).ok);
+    EXPECT_TRUE(lookup(table, "!A", 7.5, 300, 225, 225).ok);
     double u = std::log10(300.0);
-    expect_figures(lookup(table, "A=0", 10, 300, 225, 100), width(10, u, 225, 100),
+    expect_figures(lookup(table, "!A", 10, 300, 225, 100), width(10, u, 225, 100),
                    first_crossing(10, u, 225, 100), critical_charge(10, 225, 100));
 }
 
@@ -215,9 +215,9 @@ TEST(TableLookup, CellAcrossQcritIsRefused)
             row.pw_ps = 0;
         }
 
-    expect_refused(lookup(table, "A=0", 7.5, 30, 100, 100), "spans Qcrit", 2.204);
+    expect_refused(lookup(table, "!A", 7.5, 30, 100, 100), "spans Qcrit", 2.204);
 
-    auto below = lookup(table, "A=0", 7.5, 10, 100, 100);
+    auto below = lookup(table, "!A", 7.5, 10, 100, 100);
     ASSERT_TRUE(below.ok) << below.reason;
     EXPECT_FALSE(below.glitch);
     EXPECT_EQ(below.pw_ps, 0);
@@ -225,7 +225,7 @@ TEST(TableLookup, CellAcrossQcritIsRefused)
     EXPECT_TRUE(std::isnan(below.t2_ps));
     EXPECT_NEAR(below.qcrit_fc, critical_charge(7.5, 100, 100), 1e-9);
 
-    EXPECT_TRUE(lookup(table, "A=0", 7.5, 300, 100, 100).ok);
+    EXPECT_TRUE(lookup(table, "!A", 7.5, 300, 100, 100).ok);
 }
 
 TEST(TableLookup, CellWithARefusedPointIsRefused)
@@ -236,11 +236,11 @@ TEST(TableLookup, CellWithARefusedPointIsRefused)
     row.glitch = false;
     row.t1_ps = row.t2_ps = row.pw_ps = row.qcrit_fc = none;
 
-    expect_refused(lookup(table, "A=0", 15, 300, 225, 225), "refused point", 3.9998125);
-    expect_refused(lookup(table, "A=0", 20, 1000, 300, 300), "refused point", 5.329);
+    expect_refused(lookup(table, "!A", 15, 300, 225, 225), "refused point", 3.9998125);
+    expect_refused(lookup(table, "!A", 20, 1000, 300, 300), "refused point", 5.329);
 
     // Qcrit of that corner comes from the other charges
-    auto result = lookup(table, "A=0", 15, 300, 225, 100);
+    auto result = lookup(table, "!A", 15, 300, 225, 100);
     ASSERT_TRUE(result.ok) << result.reason;
     EXPECT_NEAR(result.qcrit_fc, critical_charge(15, 225, 100), 1e-9);
 }
@@ -250,42 +250,42 @@ TEST(TableLookup, OutsideEachAxisIsRefused)
     auto table = smooth_table();
     const double up = std::numeric_limits<double>::infinity();
 
-    EXPECT_TRUE(lookup(table, "A=0", 20, 1000, 300, 300).ok);
-    expect_refused(lookup(table, "A=0", std::nextafter(20.0, up), 1000, 300, 300),
+    EXPECT_TRUE(lookup(table, "!A", 20, 1000, 300, 300).ok);
+    expect_refused(lookup(table, "!A", std::nextafter(20.0, up), 1000, 300, 300),
                    "load");
-    expect_refused(lookup(table, "A=0", 20, std::nextafter(1000.0, up), 300, 300),
+    expect_refused(lookup(table, "!A", 20, std::nextafter(1000.0, up), 300, 300),
                    "charge", 5.329);
-    expect_refused(lookup(table, "A=0", 20, 1000, std::nextafter(300.0, up), 300),
+    expect_refused(lookup(table, "!A", 20, 1000, std::nextafter(300.0, up), 300),
                    "tau_alpha");
-    expect_refused(lookup(table, "A=0", 20, 1000, 300, std::nextafter(300.0, up)),
+    expect_refused(lookup(table, "!A", 20, 1000, 300, std::nextafter(300.0, up)),
                    "tau_beta");
 
-    expect_refused(lookup(table, "A=0", std::nextafter(5.0, 0.0), 100, 150, 150), "load");
-    expect_refused(lookup(table, "A=0", 10, std::nextafter(10.0, 0.0), 150, 150), "charge",
+    expect_refused(lookup(table, "!A", std::nextafter(5.0, 0.0), 100, 150, 150), "load");
+    expect_refused(lookup(table, "!A", 10, std::nextafter(10.0, 0.0), 150, 150), "charge",
                    critical_charge(10, 150, 150));
-    expect_refused(lookup(table, "A=0", 10, 100, 150, none), "tau_beta");
+    expect_refused(lookup(table, "!A", 10, 100, 150, none), "tau_beta");
 }
 
 TEST(TableLookup, UnknownStateIsRefused)
 {
     auto table = smooth_table();
-    expect_refused(lookup(table, "A=1", 10, 100, 150, 150), "no state A=1");
+    expect_refused(lookup(table, "A", 10, 100, 150, 150), "no state A");
 }
 
 TEST(TableLookup, IncompleteGridIsRefused)
 {
     auto table = smooth_table();
     table.rows.erase(table.rows.begin() + 40);
-    expect_refused(lookup(table, "A=0", 7.5, 30, 100, 100), "not a full grid");
+    expect_refused(lookup(table, "!A", 7.5, 30, 100, 100), "not a full grid");
 }
 
 TEST(TableLookup, GateQcritOfAOneStateTableIsTheStatesOwn)
 {
     auto table = smooth_table();
-    auto result = lookup(table, "A=0", 15, std::sqrt(1e5), 225, 225);
+    auto result = lookup(table, "!A", 15, std::sqrt(1e5), 225, 225);
     ASSERT_TRUE(result.ok) << result.reason;
     EXPECT_EQ(result.gate_qcrit_fc, result.qcrit_fc);
-    EXPECT_EQ(result.gate_state, "A=0");
+    EXPECT_EQ(result.gate_state, "!A");
     EXPECT_TRUE(result.gate_missing.empty());
 }
 
@@ -299,13 +299,13 @@ TEST(TableLookup, GateQcritOffTheGridInEachAxis)
         const char* least;   // unswapped
     };
     const std::vector<Case> cases = {
-        {7.5, 100, 100, "A=0"},   // every axis, first interval
-        {15, 150, 150, "A=1"},    // load, last interval
-        {15, 50, 150, "A=0"},     // load, last interval
-        {10, 225, 150, "A=1"},    // tau_alpha, last interval
-        {10, 150, 225, "A=1"},    // tau_beta, last interval
-        {15, 225, 225, "A=1"},    // every axis, last interval
-        {15, 100, 225, "A=1"},
+        {7.5, 100, 100, "!A"},   // every axis, first interval
+        {15, 150, 150, "A"},    // load, last interval
+        {15, 50, 150, "!A"},     // load, last interval
+        {10, 225, 150, "A"},    // tau_alpha, last interval
+        {10, 150, 225, "A"},    // tau_beta, last interval
+        {15, 225, 225, "A"},    // every axis, last interval
+        {15, 100, 225, "A"},
     };
     for (bool swapped : {false, true}) {
         auto table = two_state_table(swapped);
@@ -317,12 +317,12 @@ TEST(TableLookup, GateQcritOffTheGridInEachAxis)
             double own_a0 = swapped ? second : first;
             std::string least = point.least;
             if (swapped)
-                least = least == "A=0" ? "A=1" : "A=0";
+                least = least == "!A" ? "A" : "!A";
 
-            for (const std::string state : {"A=0", "A=1"}) {
+            for (const std::string state : {"!A", "A"}) {
                 auto result = lookup(table, state, point.load, std::sqrt(1e5), point.a, point.b);
                 ASSERT_TRUE(result.ok) << result.reason;
-                EXPECT_NEAR(result.qcrit_fc, state == "A=0" ? own_a0 : first + second - own_a0, 1e-9);
+                EXPECT_NEAR(result.qcrit_fc, state == "!A" ? own_a0 : first + second - own_a0, 1e-9);
                 EXPECT_NEAR(result.gate_qcrit_fc, std::min(first, second), 1e-9);
                 EXPECT_EQ(result.gate_state, least);
                 EXPECT_TRUE(result.gate_missing.empty());
@@ -336,18 +336,18 @@ TEST(TableLookup, GateQcritWithALeftOutStateIsIncomplete)
 {
     auto table = two_state_table(false);
     table.rows.erase(std::remove_if(table.rows.begin(), table.rows.end(),
-                                    [](const Row& row) { return row.state == "A=1"; }),
+                                    [](const Row& row) { return row.state == "A"; }),
                      table.rows.end());
-    table.header.mode_per_state.erase("A=1");
+    table.header.mode_per_state.erase("A");
     for (auto& row : table.rows)
-        row.gate_missing = {"A=1"};
+        row.gate_missing = {"A"};
 
-    auto result = lookup(table, "A=0", 15, std::sqrt(1e5), 225, 225);
+    auto result = lookup(table, "!A", 15, std::sqrt(1e5), 225, 225);
     ASSERT_TRUE(result.ok) << result.reason;
     EXPECT_NEAR(result.gate_qcrit_fc, critical_charge(15, 225, 225), 1e-9);
     EXPECT_GT(result.gate_qcrit_fc, other_critical_charge(15, 225, 225));
-    EXPECT_EQ(result.gate_state, "A=0");
-    EXPECT_EQ(result.gate_missing, std::vector<std::string>{"A=1"});
+    EXPECT_EQ(result.gate_state, "!A");
+    EXPECT_EQ(result.gate_missing, std::vector<std::string>{"A"});
 }
 
 // A refused width keeps the gate's Qcrit, and a state whose rows can't give a
@@ -355,18 +355,18 @@ TEST(TableLookup, GateQcritWithALeftOutStateIsIncomplete)
 TEST(TableLookup, GateQcritBesideARefusalAndABrokenState)
 {
     auto table = two_state_table(false);
-    auto beyond = lookup(table, "A=0", 15, 2000, 225, 225);
+    auto beyond = lookup(table, "!A", 15, 2000, 225, 225);
     EXPECT_FALSE(beyond.ok);
     EXPECT_NEAR(beyond.gate_qcrit_fc, other_critical_charge(15, 225, 225), 1e-9);
-    EXPECT_EQ(beyond.gate_state, "A=1");
+    EXPECT_EQ(beyond.gate_state, "A");
 
-    auto outside = lookup(table, "A=0", 25, 100, 225, 225);
+    auto outside = lookup(table, "!A", 25, 100, 225, 225);
     EXPECT_FALSE(outside.ok);
     EXPECT_TRUE(std::isnan(outside.gate_qcrit_fc));
     EXPECT_TRUE(outside.gate_state.empty());
 
     table.rows.pop_back();
-    auto broken = lookup(table, "A=0", 15, 300, 225, 225);
+    auto broken = lookup(table, "!A", 15, 300, 225, 225);
     ASSERT_TRUE(broken.ok) << broken.reason;
     EXPECT_NEAR(broken.qcrit_fc, critical_charge(15, 225, 225), 1e-9);
     EXPECT_TRUE(std::isnan(broken.gate_qcrit_fc));
@@ -382,9 +382,9 @@ TEST(TableLookup, BandIsFlaggedAroundTheInterpolatedQcrit)
     table.header.delta = 0.04;
 
     for (double q : {48.0, 60.0, 70.0})
-        EXPECT_TRUE(lookup(table, "A=0", 7.5, q, 100, 100).band) << q;
+        EXPECT_TRUE(lookup(table, "!A", 7.5, q, 100, 100).band) << q;
     for (double q : {47.9, 70.1, 500.0})
-        EXPECT_FALSE(lookup(table, "A=0", 7.5, q, 100, 100).band) << q;
+        EXPECT_FALSE(lookup(table, "!A", 7.5, q, 100, 100).band) << q;
 
     // A refused point keeps its flag
     auto marked = table;
@@ -393,16 +393,16 @@ TEST(TableLookup, BandIsFlaggedAroundTheInterpolatedQcrit)
             row.kase = "threshold";
             row.t1_ps = row.t2_ps = row.pw_ps = none;
         }
-    auto refused = lookup(marked, "A=0", 7.5, 60, 100, 100);
+    auto refused = lookup(marked, "!A", 7.5, 60, 100, 100);
     EXPECT_FALSE(refused.ok);
     EXPECT_TRUE(refused.band);
 
     // The band covers no Case 1 or Case 2 point
     for (auto& row : table.rows)
         row.kase = row.q_fc == 10 ? "case2" : "case1";
-    EXPECT_FALSE(lookup(table, "A=0", 7.5, 60, 100, 100).band);
+    EXPECT_FALSE(lookup(table, "!A", 7.5, 60, 100, 100).band);
     for (auto& row : table.rows)
         if (row.q_fc == 10 && row.load_ff == 5)
             row.kase = "case3";
-    EXPECT_TRUE(lookup(table, "A=0", 7.5, 60, 100, 100).band);
+    EXPECT_TRUE(lookup(table, "!A", 7.5, 60, 100, 100).band);
 }

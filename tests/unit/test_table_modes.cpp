@@ -35,21 +35,21 @@ TEST_F(TableModes, MissingFileThrows)
 
 TEST_F(TableModes, WrongColumnLineThrows)
 {
-    EXPECT_THROW(table::read_served_modes(write("corner,cell,state,mode\ntt,zs_inv_2,A=0,node,reason\n"), "tt",
+    EXPECT_THROW(table::read_served_modes(write("corner,cell,state,mode\ntt,zs_inv_2,!A,node,reason\n"), "tt",
                                           "zs_inv_2", left_out),
                  std::runtime_error);
 }
 
 TEST_F(TableModes, GarbledLineThrows)
 {
-    for (const char* row : {"tt,zs_inv_2,A=0\n", "tt,zs_inv_2,A=0,node\n", "tt,zs_inv_2,A=0,node,\n", "tt\n"})
+    for (const char* row : {"tt,zs_inv_2,!A\n", "tt,zs_inv_2,!A,node\n", "tt,zs_inv_2,!A,node,\n", "tt\n"})
         EXPECT_THROW(table::read_served_modes(write(columns + row), "tt", "zs_inv_2", left_out), std::runtime_error)
             << row;
 }
 
 TEST_F(TableModes, UnknownModeThrows)
 {
-    EXPECT_THROW(table::read_served_modes(write(columns + "tt,zs_inv_2,A=0,fast,reason\n"), "tt", "zs_inv_2",
+    EXPECT_THROW(table::read_served_modes(write(columns + "tt,zs_inv_2,!A,fast,reason\n"), "tt", "zs_inv_2",
                                           left_out),
                  std::invalid_argument);
 }
@@ -57,13 +57,13 @@ TEST_F(TableModes, UnknownModeThrows)
 TEST_F(TableModes, OtherCornersAndCellsAreSkipped)
 {
     auto path = write(columns +
-                      "ss,zs_inv_2,A=1,paper,another corner\n"
-                      "tt,zs_inv_4,A=1,none,another cell\n"
-                      "tt,zs_inv_2,A=0,node,converged mode 1.109 of bound, Cases 3 and 4\n"
-                      "ff,zs_inv_2,A=0,none,another corner\n");
+                      "ss,zs_inv_2,A,paper,another corner\n"
+                      "tt,zs_inv_4,A,none,another cell\n"
+                      "tt,zs_inv_2,!A,node,\"converged mode 1.109 of bound, Cases 3 and 4\"\n"
+                      "ff,zs_inv_2,!A,none,another corner\n");
     auto modes = table::read_served_modes(path, "tt", "zs_inv_2", left_out);
     ASSERT_EQ(modes.size(), 1u);
-    EXPECT_EQ(modes.at("A=0"), model::Mode::Node);
+    EXPECT_EQ(modes.at("!A"), model::Mode::Node);
     EXPECT_TRUE(left_out.empty());
 
     auto none = table::read_served_modes(path, "tt", "zs_inv_8", left_out);
@@ -74,11 +74,11 @@ TEST_F(TableModes, OtherCornersAndCellsAreSkipped)
 TEST_F(TableModes, NoneLeavesTheStateOut)
 {
     auto modes = table::read_served_modes(
-        write(columns + "tt,zs_inv_2,A=1,none,no mode meets the bound\ntt,zs_inv_2,A=0,paper,reason\n"), "tt",
+        write(columns + "tt,zs_inv_2,A,none,no mode meets the bound\ntt,zs_inv_2,!A,paper,reason\n"), "tt",
         "zs_inv_2", left_out);
-    EXPECT_EQ(left_out, (std::set<std::string>{"A=1"}));
+    EXPECT_EQ(left_out, (std::set<std::string>{"A"}));
     ASSERT_EQ(modes.size(), 1u);
-    EXPECT_EQ(modes.at("A=0"), model::Mode::Paper);
+    EXPECT_EQ(modes.at("!A"), model::Mode::Paper);
 }
 
 TEST_F(TableModes, ListWithOnlyTheColumnLineIsEmpty)

@@ -55,6 +55,7 @@ protected:
     void SetUp() override
     {
         fs::create_directories(folder / "cells" / "spice");
+        fs::copy_file(fs::path(ZOSET_SOURCE_DIR) / "cells" / "cells.json", folder / "cells" / "cells.json");
         std::ofstream(netlist(), std::ios::binary) << netlist_text;
 
         data = recorded_cell();
@@ -196,7 +197,7 @@ TEST_F(TableProbe, EveryPointDrawnOnceAndJudgedInItsCase)
     EXPECT_GT(result.classes.at("case4").judged.count, 0);
     EXPECT_GT(result.classes.at("threshold").drawn, 0);
     EXPECT_EQ(result.classes.at("threshold").judged.count, 0);
-    EXPECT_EQ(result.mode_per_state.at("A=1"), "converged");
+    EXPECT_EQ(result.mode_per_state.at("A"), "converged");
 
     std::string text = printed(result);
     EXPECT_EQ(text.rfind("probe: zs_inv_1 at tt, 25 C, seed 1, 400 points", 0), 0u) << text;
@@ -226,7 +227,7 @@ TEST_F(TableProbe, MissingTableFails)
 
 TEST_F(TableProbe, GarbledTableFails)
 {
-    edit_table("\nzs_inv_1,A=1,0,2,10,", "\nzs_inv_1,A=1,0,2,1x,");
+    edit_table("\nzs_inv_1,A,0,2,10,", "\nzs_inv_1,A,0,2,1x,");
     EXPECT_THROW(probe(options()), TableError);
 }
 
