@@ -275,7 +275,7 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
         bool down = std::find(pulldown.begin(), pulldown.end(), name) != pulldown.end();
         if (device.type != (down ? 'n' : 'p'))
             throw CharacteriseError(cell + ": device " + name + " in the " + (down ? "pull-down" : "pull-up") +
-                                    " stack is not an " + (down ? "nfet" : "pfet"));
+                                    " stack is not " + (down ? "an nfet" : "a pfet"));
         if (std::find(kind.inputs.begin(), kind.inputs.end(), device.gate) == kind.inputs.end())
             throw CharacteriseError(cell + ": the gate of " + name + " is " + device.gate + ", not an input");
     }

@@ -51,6 +51,15 @@ struct Stretch {
 Stretch clamp_stretch(const std::vector<double>& v, const std::vector<std::vector<double>>& totals, double vdd,
                       double target_ma);
 int ramp_steps(double vdd);
+
+// Where a device's gate overdrive, max(vgs, vgs - vds) - |VT| with vgs and vds
+// signed for its type, first reaches zero as the node passes the rail, in volts
+// of the node past the rail; 0 for a device already on at the rail. The
+// overdrive is taken from the terminal that acts as the source, so a device
+// deeper in a series stack turns on as the node between follows the output.
+// Throws when it never does inside the table.
+double device_turn_on(const std::vector<double>& v, const std::vector<double>& vgs, const std::vector<double>& vds,
+                      const std::vector<double>& vth, double rail, int direction);
 std::string read_text(const std::filesystem::path& path);
 std::string upper(std::string text);
 std::string lower(std::string text);

@@ -60,10 +60,10 @@ double opposing_knee(const std::vector<double>& v, const std::vector<double>& ch
     throw CharacteriseError("the opposing channel never reaches the knee current inside the table");
 }
 
-// Where a device's gate overdrive first reaches zero past the rail, in volts of
-// the node past the rail; 0 for a device already on at the rail. The overdrive
-// is taken from the terminal that acts as the source, so a device deeper in a
-// series stack turns on as the node between follows the output.
+}  // namespace
+
+namespace detail {
+
 double device_turn_on(const std::vector<double>& v, const std::vector<double>& vgs, const std::vector<double>& vds,
                       const std::vector<double>& vth, double rail, int direction)
 {
@@ -88,7 +88,7 @@ double device_turn_on(const std::vector<double>& v, const std::vector<double>& v
     throw CharacteriseError("the node never brings the opposing device to its |VT| inside the table");
 }
 
-}  // namespace
+}  // namespace detail
 
 CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind& kind, const std::string& process)
 {
@@ -284,7 +284,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind&
                 sizes[name] = device.m * device.w_um / device.l_um;
                 if (device.type == opposing_type) {
                     const Sweep& sweep = sweeps.at(name);
-                    turn_on[name] = device_turn_on(sweep.v, sweep.vgs, sweep.vds, sweep.vth, rail, direction);
+                    turn_on[name] = detail::device_turn_on(sweep.v, sweep.vgs, sweep.vds, sweep.vth, rail, direction);
                 }
             }
             const auto& channel = state.output_level ? channel_down : channel_up;
