@@ -45,8 +45,8 @@ Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`),
     build/cmake/zoset --workers 2 characterise --corner tt --cells zs_inv_1,zs_inv_2 --temps 25C
     build/cmake/zoset --workers 2 liberty --corner tt --temp 25C --cells zs_inv_1 --out build/lib/zoset_tt_025C_1v80.lib
     build/cmake/zoset --workers 2 table --corner tt --temp 25C --cells zs_inv_1 --out-dir build/seu
-    build/cmake/zoset estimate --cell zs_inv_1 --state A=0 --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
-    build/cmake/zoset lookup --table lib/seu/tt_025C/zs_inv_1.seu.csv --state A=1 --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
+    build/cmake/zoset estimate --cell zs_inv_1 --state '!A' --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
+    build/cmake/zoset lookup --table lib/seu/tt_025C/zs_inv_1.seu.csv --state A --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
     build/cmake/zoset --workers 2 playback --cells zs_inv_1 --out-dir build/playback
     build/cmake/zoset --workers 2 probe --table build/seu/tt_025C/zs_inv_1.seu.csv --count 3000 --seed 1
     build/cmake/zoset calibrate --runs build/calibrate/seed_101 build/calibrate/seed_102 build/calibrate/seed_103 build/calibrate/seed_104 build/calibrate/seed_105
@@ -67,8 +67,8 @@ Answers and reports go to stdout. The long stages (characterise, liberty, table,
 `estimate` and `lookup` answer one point given by the options, as text by default or, with `--format csv`, as a column line and one row. With `--points FILE` they read a CSV of points and write a CSV of answers, one row per point in the input order. The points file has a column line that names each quantity with its unit (`load_fF`, `q_fC`, `tau_alpha_ps`, `tau_beta_ps`, or another unit of the same kind such as `q_pC`), the column `state`, and for `estimate` the column `cell`. Lines starting with `#` are skipped.
 
     cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps
-    zs_inv_1,A=1,5,150,150,50
-    zs_inv_1,A=0,5,150,150,50
+    zs_nand2_1,A&!B,5,150,150,50
+    zs_inv_1,!A,5,150,150,50
 
 A point that the model or the table can't answer becomes a row with its reason in the `refused` column, and the exit code is then 3. A points file with a missing, unknown or repeated column, a quantity column without its unit or a field that is not a number fails as a whole with exit code 2, and nothing is written. `--out FILE` writes the answers to a file instead of stdout, through a temporary name, so a failed run leaves no partial file.
 
@@ -84,7 +84,7 @@ A missing figure is an empty field (NaN in pandas). Without a glitch there are n
 
 | column | unit | meaning | written by |
 |---|---|---|---|
-| `cell`, `state` | | the cell and its input state (`A=1`) | all |
+| `cell`, `state` | | the cell and its input state as Liberty's when (`A&!B`) | all |
 | `output_level` | | the output's logic level in that state, empty where the state is unknown | all |
 | `load_fF`, `q_fC`, `tau_alpha_ps`, `tau_beta_ps` | fF, fC, ps | the point, which is the load, the strike's charge and its two time constants | all |
 | `mode` | | the estimator mode (`paper`, `converged` or `node`) | table, estimate |
@@ -103,25 +103,34 @@ A missing figure is an empty field (NaN in pandas). Without a glitch there are n
 
 ## Cells
 
-| cell | function | devices |
-|---|---|---|
-| `zs_inv_k`, k = 1, 2, 4, 8 | Y = !A | `sky130_fd_pr__nfet_01v8` 0.65/0.15 um and `sky130_fd_pr__pfet_01v8` 1.0/0.15 um, each with `m = k` and its drain and source geometry |
+| kind | cells | function | pull-down stack | pull-up stack |
+|---|---|---|---|---|
+| INV | `zs_inv_k` | Y = !A | XMN | XMP |
+| NAND2 | `zs_nand2_k` | Y = !(A&B) | XMNA & XMNB in series, XMNA at Y | XMPA \| XMPB in parallel |
+| NOR2 | `zs_nor2_k` | Y = !(A\|B) | XMNA \| XMNB in parallel | XMPB & XMPA in series, XMPB at Y |
+| NAND3 | `zs_nand3_k` | Y = !(A&B&C) | XMNA & XMNB & XMNC in series, XMNA at Y | XMPA \| XMPB \| XMPC in parallel |
 
-Ports are `A VGND VNB VPB VPWR Y`. The Verilog models carry the delay of the Liberty's fastest table entry in a `specify` block. No layout exists, so the Liberty area is the devices' gate and diffusion area from the netlist (1.2 um2 for `zs_inv_1`).
+Every cell exists at k = 1, 2, 4 and 8. Each device is a `sky130_fd_pr__nfet_01v8` 0.65/0.15 um or `sky130_fd_pr__pfet_01v8` 1.0/0.15 um, the kit's unit widths, with `m = k` and its drain and source geometry. A contacted diffusion is 0.29 um long, and the diffusion between two series devices is 0.29 um shared half and half, so a node between two nfets carries the area of one contacted side. Ports are the inputs, then `VGND VNB VPB VPWR`, then `Y`. The Verilog models carry the delay of the Liberty's fastest table entry in a `specify` block. No layout exists, so the Liberty area is the devices' gate and diffusion area from the netlist (1.2 um2 for `zs_inv_1`).
+
+The characteriser reads a cell through its description in `cells/cells.json`, never through its name. A description gives the function in Liberty's syntax, the pins, and the device instances of each stack as series (`&`) and parallel (`|`) groups. The devices' types, gates, nodes and sizes come from the netlist, which may be one subcircuit of a larger file, so the kit's `sky130_fd_sc_hd__nand2_1` characterises from the kit's netlist as it ships (`tests/cases/kit_cells.json`, test `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist`). A description is checked against its netlist in every input state: the stacks as described must conduct exactly where the on devices connect the output to its supply, exactly one stack must conduct, and the function must give the level of the one that does.
+
+Every input state is characterised, and a state is spelled as Liberty's `when`, with the pins in order and `!` on each low one (`A&!B`). States are counted with the first pin as the high bit, so `!A&!B` comes first. State names hold no comma, and every committed list is split on each comma.
 
 ## Method
 
-The stack currents are DC sweeps of a forced output with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. The clamp in sky130 is soft, so each sweep runs from -2.0 V to VDD + 2.0 V and then on, at most 200 steps of 0.1 V past each end, until every state's clamp carries the peak current of the largest strike of the cell's grid (k times 1000 fC at 10/10 ps, 36.8 mA for k = 1). At tt and 25 C the tables of `zs_inv_1` end at -6.8 V and 13.6 V (the recorded session of `tests/cases/record_char_session.sh`, read by `CharacteriseParse.RecordedSessionOfTheUnitInverter`). Every mode refuses a strike whose peak current the clamp at the table's end does not carry, so no row of the default grid is refused. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. The opposing device's |VT| is its operating-point threshold where the node stands its own |VT| past the rail. For `zs_inv_1` that is 0.48 V with the output low and 0.58 V with it high (0.74 V and 0.77 V when held at the rail), so both polarities have a narrow Case 2 band. Cases are named by what conducts, with the limits sorted per polarity.
+The stack currents are DC sweeps of a forced output with the input state applied, read apart per supply, so they hold the junction clamp beyond each rail. The clamp in sky130 is soft, so each sweep runs from -2.0 V to VDD + 2.0 V and then on, at most 200 steps of 0.1 V past each end, until every state's clamp carries the peak current of the largest strike of the cell's grid (k times 1000 fC at 10/10 ps, 36.8 mA for k = 1). At tt and 25 C the tables of `zs_inv_1` end at -6.8 V and 13.6 V (the recorded session of `tests/cases/record_char_session.sh`, read by `CharacteriseParse.RecordedSessionOfTheUnitInverter`). Every mode refuses a strike whose peak current the clamp at the table's end does not carry, so no row of the default grid is refused. CD is the charge of a slow output ramp less the static current, averaged over 0 to VDD, and CG is the charge over swing of each input. Each input state is one equivalent inverter. The restoring stack is the one that conducts, and its measured table gives the fit (Rn, K3, K4 and the knees). CD is measured in that state, so it holds the node between two series devices wherever an on device ties it to the output (2.52 fF for `zs_nand2_1` in `A&!B` against 1.65 fF in `!A&B`). The playback's report gives each state's size relative to `zs_inv_1`, from the stack's current with the node at the other rail, beside the size that the paper's width rule gives (series widths divided, parallel widths that conduct added).
+
+The case limits come from the opposing stack, the one that is off. It turns on where a path of its devices conducts, so we find each device's turn-on and combine them by the stack's structure: a series group turns on with its last device and a parallel group with its first branch. A device turns on where its gate overdrive reaches zero, max(vgs, vgs - vds) - |VT| with the operating point's own vgs, vds and |VT| along the DC sweep of the output past the rail, so the overdrive is taken from whichever terminal acts as the source. For a device at the output that terminal is the output node. For a device deeper in a series stack it is the node between, which follows the output through the devices that are on. In `zs_nand2_1` with `A&!B` the output is held high, XMNA (gate high) is on at the output and XMNB (gate low) is off below it. As the strike pulls the output below ground, the node between follows through XMNA, and the stack turns on where that node falls |VT| of XMNB below its gate, 0.59 V past the rail, against 0.59 V for `!A&B`, where the off device sits at the output, and 0.64 V for `!A&!B`, where both must turn on. For `zs_inv_1` the opposing |VT| is 0.48 V with the output low and 0.58 V with it high (0.74 V and 0.77 V when held at the rail), so both polarities have a narrow Case 2 band. Cases are named by what conducts, with the limits sorted per polarity. The unit tests `CharacteriseTurnOn.DeviceOverdriveFromTheTerminalThatActsAsSource` and `CharacteriseStacks.SeriesTakesItsLastDeviceAndParallelItsFirstBranch` hold the rule, and the kit's NAND2 test applies it to `A&!B` on the kit's netlist.
 
 The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with two refinements. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents, and serves as the second simulation in the unit tests.
 
-Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` A=1 with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
+Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
 The default table is written by the converged mode, and every state of the four inverters is served by it. A state whose figures miss would be served by node mode, named on every row and in the table's header, and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`.
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
-Every table row also holds the gate's Qcrit at its load and pulse shape (`gate_qcrit_fC`), the least over the states that the table serves, and the state that sets it (`gate_state`). Where a state is left out, `gate_missing` names it, and the figure is then only the least of the states served, never the gate's minimum. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode. Both print a line such as `gate qcrit 44.174 fC (A=0)`, followed by `incomplete (missing: A=0)` when a state is left out.
+Every table row also holds the gate's Qcrit at its load and pulse shape (`gate_qcrit_fC`), the least over the states that the table serves, and the state that sets it (`gate_state`). Where a state is left out, `gate_missing` names it, and the figure is then only the least of the states served, never the gate's minimum. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode. Both print a line such as `gate qcrit 44.174 fC (!A)`, followed by `incomplete (missing: !A)` when a state is left out.
 
 The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
 
@@ -163,7 +172,7 @@ The rows marked CI come from one run of `.ci/run` on a clean clone of commit 5f4
 | Liberty arcs against ngspice | 48 of 48 items pass | 48 | signoff's | CI |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
 
-The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. The four kept cases past the old end of the stack tables, `zs_inv_1` A=1 with 2.155 fF, 688.78 fC and 84.6/44.0 ps (3.876 V in ngspice) as an estimate and a lookup, and the 1x grid's largest strike at 1 fF in both states (12.7 V and -6.7 V in ngspice), are within 0.3% to 1.5% of the direct runs. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 838 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` A=1 with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
+The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. The four kept cases past the old end of the stack tables, `zs_inv_1` in state A with 2.155 fF, 688.78 fC and 84.6/44.0 ps (3.876 V in ngspice) as an estimate and a lookup, and the 1x grid's largest strike at 1 fF in both states (12.7 V and -6.7 V in ngspice), are within 0.3% to 1.5% of the direct runs. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 838 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` in state A with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
 
 ## Faults
 
@@ -171,11 +180,11 @@ Three planted faults, each a patch in `tests/faults/`, are judged by `make focus
 
 | fault | patch | what catches it |
 |---|---|---|
-| the strike loses its tau_beta term | `tau_beta_dropped.patch` | every committed Qcrit and width against the model, which now flips at 45.55 fC instead of 77.30 fC (A=1, 5 fF, 150/50 ps) |
+| the strike loses its tau_beta term | `tau_beta_dropped.patch` | every committed Qcrit and width against the model, which now flips at 45.55 fC instead of 77.30 fC (state A, 5 fF, 150/50 ps) |
 | pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` | the model, whose stack fit fails on every state because the swapped table has no knee where the fit looks for it |
 | a charge in fC read as pC | `charge_in_pc.patch` | the committed widths against direct runs at the charge as read (1391 ps in ngspice against 308.9 ps committed at 150 fC) and the committed Qcrit against the ngspice bisection (77,296 fC as read against 76.92 fC) |
 
-The tau_beta fault is judged where it matters. `decks/tau_beta_pair.sp` runs both strikes on `zs_inv_1` with 5 fF, A=1, 100 fC and 150/50 ps in one session. Without the term the node peaks at 2.88 V and the glitch is 287.8 ps wide, against 1.99 V and 203.4 ps with it, so the width moves by 8.3 times its bound. The unit test `SpiceTauBeta.DroppedTermMovesPeakAndWidthFarPastTheBound` makes these runs on a tt header at 25 C and 1.8 V.
+The tau_beta fault is judged where it matters. `decks/tau_beta_pair.sp` runs both strikes on `zs_inv_1` with 5 fF, state A, 100 fC and 150/50 ps in one session. Without the term the node peaks at 2.88 V and the glitch is 287.8 ps wide, against 1.99 V and 203.4 ps with it, so the width moves by 8.3 times its bound. The unit test `SpiceTauBeta.DroppedTermMovesPeakAndWidthFarPastTheBound` makes these runs on a tt header at 25 C and 1.8 V.
 
 ## Layout
 
