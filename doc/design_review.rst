@@ -5,7 +5,8 @@ The first review of the architecture found the ten cases below, and a second
 reading of the plan against the specification added four more (rows 11 to 14).
 A review of the built inverters, filed as an issue, added rows 15 to 22, and the second round of the plan review in the architecture's own design
 review (its findings 11 to 17) gives rows 23 to 29. Rows 30 to 37 come from
-trying the inverters as a new user would, from the README alone. Each row names the test or
+trying the inverters as a new user would, from the README alone, and rows 38 to 41
+from building the NAND2, NOR2 and NAND3 cells. Each row names the test or
 run that covers it here, or the part of the work that will cover it where that
 part is not built yet.
 
@@ -71,7 +72,9 @@ part is not built yet.
      - serious
      - With a state left out, the minimum is marked incomplete and names the
        missing state.
-     - ``ModelCases`` tests of the gate minimum with the least state removed.
+     - ``ModelCases`` tests of the gate minimum with the least state removed,
+       and the gate's Qcrit of every NAND2, NOR2 and NAND3 table row over its
+       four or eight states.
    * - 8
      - Tau_alpha 60 ps and tau_beta 45 ps on a grid with only tau_beta below
        tau_alpha, and 0/0 at equal time constants.
@@ -85,7 +88,8 @@ part is not built yet.
        patched netlist.
      - serious
      - The netlist fault is judged against committed views.
-     - The NAND3 cells and their fault are on the pending list.
+     - The ``[[fault]]`` entry ``nand3_length`` (``fails = "arcs"``), which
+       doubles the nfet length in ``zs_nand3_1``.
    * - 10
      - At 300 fC a 1x inverter with 5 fF peaks at 3.0 V, past a table that
        ends at VDD + 1.0 V.
@@ -233,8 +237,7 @@ part is not built yet.
        row, and the gate's minimum over every state that a judged mode
        serves.
      - ``TableBuild.EveryRowFitsItsSideOfTheBand`` (one state in node mode,
-       every row with a complete gate figure). The NAND3 cells are on the
-       pending list.
+       every row with a complete gate figure).
    * - 26
      - A landing that changes nothing in accuracy draws a new worst point
        above the calibration's worst with chance N/(N + M).
@@ -263,7 +266,8 @@ part is not built yet.
        stale, which signoff counts as a crash.
      - minor
      - The fault is caught by signoff's arcs on the committed Liberty.
-     - The NAND3 cells and their fault are on the pending list.
+     - The ``[[fault]]`` entry ``nand3_length``, judged by signoff's
+       ``arcs`` check alone.
    * - 30
      - The nfet of ``zs_inv_1`` narrowed from 0.65 to 0.42 um: ``zoset
        estimate`` still printed 308.926 ps and 77.296 fC from the old device
@@ -346,3 +350,41 @@ part is not built yet.
      - ``CliCommand`` tests,
        ``CharacteriseIoPath.DeviceTablesAndSeuTablesShareTheFolderName`` and
        ``CommonProgress`` tests.
+   * - 38
+     - ``zs_nand2_1`` in ``A&!B`` holds its output high with XMNA on at the
+       output and XMNB off below it. A |VT| read on the opposing device at
+       the output reads a device that is already on, so the case limits
+       would come from the wrong device.
+     - serious
+     - Each device of the opposing stack turns on where its own overdrive,
+       taken from the terminal that acts as the source, reaches zero past
+       the rail, and the stack turns on with the last device of a series
+       group and the first branch of a parallel one.
+     - ``CharacteriseTurnOn.DeviceOverdriveFromTheTerminalThatActsAsSource``,
+       ``CharacteriseStacks.SeriesTakesItsLastDeviceAndParallelItsFirstBranch``
+       and ``CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist``.
+   * - 39
+     - The list of served states read ``tt,zs_nand2_1,A=0,B=1,node,...`` as
+       mode ``B=1``, because states held commas and the last field took
+       the rest of the line.
+     - serious
+     - States are spelled as Liberty's ``when`` (``A&!B``), and every
+       committed list is split on each comma with its field count checked.
+     - ``CommonStates`` tests and ``TableModes`` with a quoted reason.
+   * - 40
+     - The characteriser knew a cell by a name pattern, so the kit's
+       ``sky130_fd_sc_hd__nand2_1`` could not be characterised from its own
+       netlist.
+     - serious
+     - A description of function, pins and stacks, checked against the
+       netlist's connections and the function in every state.
+     - ``Describe`` tests and
+       ``CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist``.
+   * - 41
+     - One characterisation session for every cell: four cells took 2 min
+       on one worker, because ngspice's control loops slow down with every
+       cell's vectors in one plot, and the other workers stood idle.
+     - minor
+     - One session per cell and temperature, and the opposing devices'
+       values printed only past the rail that the node passes.
+     - The characterise row of ``doc/budget.md``.
