@@ -11,7 +11,7 @@ CELL       := zs_inv_1
 SEED       := 1
 COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run focused probe calibrate check pending clean
+.PHONY: all build unit characterise tables sample run fault-build focused probe calibrate check pending clean
 
 all: build
 
@@ -39,10 +39,18 @@ run: sample
 	mkdir -p lib/seu/tt_025C
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
 
-# Focused playback of zs_inv_1 against the committed sample table, on its own build
-focused:
-	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
+# Fault build: zoset compiled through ccache, whose cache in the build folder travels with
+# signoff's copy. The copy's CMake folder names the old paths, so it is configured afresh, and
+# ccache keys on paths relative to the project, so only a patched source file is compiled again.
+FAULT_CCACHE := CCACHE_DIR=$(abspath $(BUILD)/ccache) CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1
+
+fault-build:
+	rm -rf $(BUILD)/fault
+	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+	$(FAULT_CCACHE) cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
+
+# Focused playback of zs_inv_1 against the committed sample table, on the fault build
+focused: fault-build
 	$(BUILD)/fault/zoset --workers $(JOBS) --build $(BUILD) playback --cells zs_inv_1 \
 	  --focused tests/cases/focused_zs_inv_1.csv --reference lib/seu/tt_025C/zs_inv_1.seu.csv --out-dir $(BUILD)/focused
 
@@ -62,8 +70,8 @@ calibrate: tables
 	done
 	$(ZOSET) calibrate --runs $(foreach seed,$(CALIBRATION_SEEDS),$(BUILD)/calibrate/seed_$(seed))
 
-# Tests: unit tests, the sample afresh, then signoff on the committed views
-check: unit sample
+# Tests: unit tests, the sample afresh and the fault build's cache, then signoff on the committed views
+check: unit sample fault-build
 	signoff run signoff/zoset.toml; status=$$?; \
 	  $(MAKE) --no-print-directory pending; pending=$$?; \
 	  test $$status -eq 0 && test $$pending -eq 0
