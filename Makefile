@@ -39,9 +39,9 @@ run: sample
 	mkdir -p lib/seu/tt_025C
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
 
-# Fault build: zoset compiled through ccache, whose cache in the build folder travels with
-# signoff's copy. The copy's CMake folder names the old paths, so it is configured afresh, and
-# ccache keys on paths relative to the project, so only a patched source file is compiled again.
+# Fault build: zoset compiled through ccache with its cache in the build folder, which signoff
+# copies with the project. A copied CMake folder still names the old paths, so the folder is
+# configured afresh. ccache keys on paths relative to the project, and only a patched file misses.
 FAULT_CCACHE := CCACHE_DIR=$(abspath $(BUILD)/ccache) CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1
 
 fault-build:
