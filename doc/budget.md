@@ -4,19 +4,20 @@ CI must finish within 60 minutes on a two-core machine. This page gives the meas
 
 ## CI
 
-The run below is `.ci/run` on a clean clone of commit 5f4f961 with `HOME` empty and a copy of the shared folder beside the clone, held to two cores with `taskset -c 0,1`. For its first 13 minutes a second clean-clone run of the same commit was held to the other six cores beside it, so the two shared the memory and the disk. It ended in SIGNOFF PASS.
+The run below is `.ci/run` on a clean export (`git archive`) of commit 7b9821d with `HOME` empty and a copy of the shared folder beside it, held to two cores with `taskset -c 0,1`. Other builds and runs held the machine's other cores throughout (a load average near 6 on eight cores), so they shared the memory and the disk. It ended in SIGNOFF PASS.
 
 | step | time |
 |---|---|
-| `.ci/run` in all | 22 min 49 s |
-| everything else (build, unit tests, device tables, SEU tables, sample Liberty and sample table, and signoff's own start) | 337 s |
-| signoff `spec` (the `seu_playback` bench) | 340 s |
-| signoff `faults` (three planted faults, each with its own build and focused playback) | 680 s |
-| signoff `logic`, `liberty` and `arcs` together | 12 s |
+| `.ci/run` in all | 18 min 5 s |
+| everything else (build, unit tests, device tables, SEU tables, sample Liberty and sample table, and signoff's own start) | 460 s |
+| fault build, which fills the compiler cache of the planted faults (`make fault-build`) | 148 s |
+| signoff `spec` (the `seu_playback` bench) | 402 s |
+| signoff `faults` (a clean copy and three planted faults, each compiling only the files its patch touches) | 62 s |
+| signoff `logic`, `liberty` and `arcs` together | 13 s |
 
-signoff's `logic` and `arcs` checks took seconds because signoff reused the results of its earlier runs of the same Liberty and netlists on this machine. On a machine where signoff has never simulated these cells they take longer, and that time was not measured here.
+signoff's `logic` and `arcs` checks took seconds on this machine, where signoff had run the same Liberty and netlists before. On a machine where signoff has never simulated these cells they can take longer, and that time was not measured here.
 
-The run leaves some 37 minutes of the 60 for later cells, corners and temperatures. The planted faults are the largest item, because each builds the whole binary again, and the playback the next.
+The run leaves some 42 minutes of the 60 for later cells, corners and temperatures. The playback is the largest item. The fault build compiles zoset a second time, because the normal build in `build/cmake` does not go through ccache. signoff copies its cache with the build folder, and each copy then configures its own fault build, compiles the patched files and links, which takes a few seconds before the focused playback.
 
 ## Steps on one core
 
