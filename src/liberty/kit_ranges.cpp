@@ -1,6 +1,9 @@
 #include "liberty/kit_ranges.hpp"
 
+#include "common/files.hpp"
+#include "common/text.hpp"
 #include "liberty/nldm_grid.hpp"
+#include "liberty/reader.hpp"
 
 #include <cctype>
 #include <cmath>
@@ -8,6 +11,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <vector>
 
@@ -47,52 +51,6 @@ std::vector<double> parse_list(const std::string& text, const std::string& what)
     return values;
 }
 
-// Text of the group that opens at the first '{' at or after start
-std::string group_text(const std::string& text, std::size_t start, const std::string& what)
-{
-    std::size_t open = text.find('{', start);
-    if (open == std::string::npos)
-        throw LibertyError(what + " has no body");
-    int depth = 0;
-    for (std::size_t k = open; k < text.size(); ++k) {
-        if (text[k] == '{')
-            ++depth;
-        else if (text[k] == '}' && --depth == 0)
-            return text.substr(open, k - open + 1);
-    }
-    throw LibertyError(what + " is not closed");
-}
-
-// Position of 'cell ("NAME")', quoted or not, or npos
-std::size_t find_cell(const std::string& text, const std::string& name)
-{
-    auto is_space = [](char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\r'; };
-    for (std::size_t at = text.find(name); at != std::string::npos; at = text.find(name, at + 1)) {
-        std::size_t before = at;
-        if (before > 0 && text[before - 1] == '"')
-            --before;
-        while (before > 0 && is_space(text[before - 1]))
-            --before;
-        if (before == 0 || text[before - 1] != '(')
-            continue;
-        --before;
-        while (before > 0 && is_space(text[before - 1]))
-            --before;
-        if (before < 4 || text.compare(before - 4, 4, "cell") != 0)
-            continue;
-        if (before > 4 && (std::isalnum(static_cast<unsigned char>(text[before - 5])) || text[before - 5] == '_'))
-            continue;
-        std::size_t after = at + name.size();
-        if (after < text.size() && text[after] == '"')
-            ++after;
-        while (after < text.size() && is_space(text[after]))
-            ++after;
-        if (after < text.size() && text[after] == ')')
-            return before - 4;
-    }
-    return std::string::npos;
-}
-
 }  // namespace
 
 std::string kit_counterpart(const std::string& kit, const std::string& cell)
@@ -129,14 +87,68 @@ fs::path kit_liberty(const std::string& kit, const std::string& corner, double v
            (library + "__" + corner_name(corner, vdd, temp_c) + ".lib");
 }
 
+KitLiberty read_kit_liberty(const fs::path& path)
+{
+    try {
+        check_input_file(path, "kit Liberty");
+        return {path, read_text<LibertyError>(path)};
+    } catch (const FileError& error) {
+        throw LibertyError(error.what());
+    }
+}
+
+// sky130_fd_sc_hd has nand3 at drives 1, 2 and 4 only, so zs_nand3_8 takes the
+// ranges of nand3_4 and its largest load is that of nand3_4.
+std::string nearest_kit_cell(const KitLiberty& kit, const std::string& counterpart)
+{
+    std::size_t cut = counterpart.rfind('_');
+    std::string drive_text = cut == std::string::npos ? "" : counterpart.substr(cut + 1);
+    if (drive_text.empty() || drive_text.size() > 3 ||
+        drive_text.find_first_not_of("0123456789") != std::string::npos || drive_text == "0")
+        throw LibertyError("kit cell name " + counterpart + " has no drive after its last '_'");
+    if (find_cell(kit.text, counterpart) != std::string::npos)
+        return counterpart;
+
+    std::string prefix = counterpart.substr(0, cut + 1);
+    double drive = std::stod(drive_text);
+    std::set<std::string> seen;
+    std::string nearest;
+    double nearest_distance = 0, nearest_drive = 0;
+    for (std::size_t at = kit.text.find(prefix); at != std::string::npos; at = kit.text.find(prefix, at + 1)) {
+        std::size_t end = at + prefix.size();
+        while (end < kit.text.size() && std::isdigit(static_cast<unsigned char>(kit.text[end])))
+            ++end;
+        if (end == at + prefix.size() || end - at - prefix.size() > 3 || kit.text[at + prefix.size()] == '0' ||
+            (end < kit.text.size() && (std::isalnum(static_cast<unsigned char>(kit.text[end])) || kit.text[end] == '_')))
+            continue;
+        std::string name = kit.text.substr(at, end - at);
+        if (!seen.insert(name).second || find_cell(kit.text, name) == std::string::npos)
+            continue;
+        double other = std::stod(name.substr(prefix.size()));
+        double distance = std::fabs(std::log(other / drive));
+        bool nearer = distance < nearest_distance - 1e-12;
+        bool as_near_and_larger = std::fabs(distance - nearest_distance) <= 1e-12 && other > nearest_drive;
+        if (nearest.empty() || nearer || as_near_and_larger) {
+            nearest = name;
+            nearest_distance = distance;
+            nearest_drive = other;
+        }
+    }
+    if (nearest.empty())
+        throw LibertyError("the kit Liberty " + kit.path.filename().string() + " has neither " + counterpart +
+                           " nor another drive of it");
+    return nearest;
+}
+
 KitRanges read_kit_ranges(const fs::path& liberty, const std::string& kit_cell)
 {
-    std::ifstream in(liberty, std::ios::binary);
-    if (!in)
-        throw LibertyError("cannot read the kit Liberty " + liberty.string());
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    const std::string text = buffer.str();
+    return read_kit_ranges(read_kit_liberty(liberty), kit_cell);
+}
+
+KitRanges read_kit_ranges(const KitLiberty& kit, const std::string& kit_cell)
+{
+    const std::string& text = kit.text;
+    const fs::path& liberty = kit.path;
 
     std::string what = kit_cell + " in " + liberty.filename().string();
     std::size_t head = find_cell(text, kit_cell);

@@ -34,6 +34,17 @@ const char* fixture = R"(library ("nokit") {
 }
 )";
 
+// Cells of one kind at drives 1, 2 and 4, in the order given, and a mention of drive 16 that is no cell
+std::string drives_fixture(const std::vector<int>& drives)
+{
+    std::string text = "library (\"nokit\") {\n    /* nokit__nand3_16 is not made */\n";
+    for (int drive : drives)
+        text += "    cell (\"nokit__nand3_" + std::to_string(drive) + "\") {\n        area : 5;\n    }\n";
+    return text + "}\n";
+}
+
+KitLiberty kit_of(const std::string& text) { return {"nokit.lib", text}; }
+
 fs::path write_fixture(const ScratchFolder& folder, const std::string& name, const std::string& text)
 {
     fs::path path = folder / (name + ".lib");
@@ -102,4 +113,52 @@ TEST(LibertyKit, ReadsTheKitsInverterRanges)
     EXPECT_DOUBLE_EQ(ranges.transition_max_ps, 1500);
     EXPECT_DOUBLE_EQ(ranges.load_min_ff, 0.5);
     EXPECT_NEAR(ranges.load_max_ff, 181.284, 1e-9);
+}
+
+TEST(LibertyKit, CounterpartOfTheSameDriveWhereTheKitHasIt)
+{
+    EXPECT_EQ(nearest_kit_cell(kit_of(drives_fixture({1, 2, 4})), "nokit__nand3_2"), "nokit__nand3_2");
+}
+
+TEST(LibertyKit, NearestDriveWhereTheKitLacksIt)
+{
+    for (const auto& order : {std::vector<int>{1, 2, 4}, std::vector<int>{4, 2, 1}}) {
+        KitLiberty kit = kit_of(drives_fixture(order));
+        EXPECT_EQ(nearest_kit_cell(kit, "nokit__nand3_8"), "nokit__nand3_4");
+        EXPECT_EQ(nearest_kit_cell(kit, "nokit__nand3_3"), "nokit__nand3_4");
+        EXPECT_EQ(nearest_kit_cell(kit, "nokit__nand3_12"), "nokit__nand3_4");
+    }
+    // 1 and 4 lie equally far from 2 by ratio, and the larger is taken
+    for (const auto& order : {std::vector<int>{1, 4}, std::vector<int>{4, 1}})
+        EXPECT_EQ(nearest_kit_cell(kit_of(drives_fixture(order)), "nokit__nand3_2"), "nokit__nand3_4");
+}
+
+TEST(LibertyKit, KindThatTheKitLacksOrANameWithoutDriveFails)
+{
+    KitLiberty kit = kit_of(drives_fixture({1, 2, 4}));
+    EXPECT_THROW(nearest_kit_cell(kit, "nokit__nor3_1"), LibertyError);
+    EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3"), LibertyError);
+    EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3_x"), LibertyError);
+    EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3_0"), LibertyError);
+    EXPECT_THROW(nearest_kit_cell(kit_of(""), "nokit__nand3_1"), LibertyError);
+}
+
+TEST(LibertyKit, MissingKitLibertyFails)
+{
+    ScratchFolder folder("zoset_liberty_kit");
+    EXPECT_THROW(read_kit_liberty(folder / "no_such_kit.lib"), LibertyError);
+    EXPECT_THROW(read_kit_liberty(folder.path()), LibertyError);
+}
+
+TEST(LibertyKit, TheKitsNand3HasNoDriveEight)
+{
+    KitLiberty kit = read_kit_liberty(kit_liberty("sky130", "tt", 1.8, 25));
+    EXPECT_EQ(nearest_kit_cell(kit, "sky130_fd_sc_hd__nand3_8"), "sky130_fd_sc_hd__nand3_4");
+    EXPECT_EQ(nearest_kit_cell(kit, "sky130_fd_sc_hd__nand3_4"), "sky130_fd_sc_hd__nand3_4");
+    EXPECT_EQ(nearest_kit_cell(kit, "sky130_fd_sc_hd__nor2_8"), "sky130_fd_sc_hd__nor2_8");
+    KitRanges ranges = read_kit_ranges(kit, "sky130_fd_sc_hd__nand2_1");
+    EXPECT_DOUBLE_EQ(ranges.transition_min_ps, 10);
+    EXPECT_DOUBLE_EQ(ranges.transition_max_ps, 1500);
+    EXPECT_DOUBLE_EQ(ranges.load_min_ff, 0.5);
+    EXPECT_NEAR(ranges.load_max_ff, 166.636, 1e-9);
 }
