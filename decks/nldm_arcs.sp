@@ -1,4 +1,4 @@
-* zoset liberty: NLDM arcs, pin capacitance and leakage of {cell}
+* zoset liberty: NLDM arc from {input} of {cell}, and the pin's capacitance
 {models}
 .include "{netlist}"
 .temp {temp}
@@ -12,6 +12,8 @@ Vvpb vpb 0 {{vdd}}
 Vvpwr vpwr 0 {{vdd}}
 * Straight ramp whose 20% to 80% time is tin
 Vin {input} 0 pwl(0 {{level0}} {{td}} {{level0}} {{td+ramp}} {{level1}} 1 {{level1}})
+* Side inputs held at the levels of the arc's when
+{side_sources}
 XDUT {ports} {cell}
 Cload {output} 0 {{cl}}
 
@@ -70,22 +72,6 @@ while point < length(tins)
   let point = point + 1
 end
 
-* Leakage of each input state, from every source. gmin is lowered so that
-* the simulator's own shunt conductances are not counted as leakage.
-compose levels values 0 {vdd}
-let state = 0
-while state < length(levels)
-  let level = levels[state]
-  alterparam level0 = $&level
-  alterparam level1 = $&level
-  reset
-  option gmin=1e-15
-  op
-  let power = -({vdd}*(i(Vvpwr) + i(Vvpb)) + level*i(Vin))*1e9
-  echo zs kind=leakage input_level=$&level power_nw=$&power
-  destroy all
-  let state = state + 1
-end
 echo zs kind=end
 .endc
 .end

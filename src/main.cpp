@@ -5,6 +5,7 @@
 #include "common/project.hpp"
 #include "common/units.hpp"
 #include "liberty/liberty.hpp"
+#include "liberty/verilog.hpp"
 #include "model/estimator.hpp"
 #include "playback/calibrate.hpp"
 #include "playback/playback.hpp"
@@ -123,6 +124,15 @@ int main(int argc, char** argv)
     liberty_command->add_option("--cells", cells_text, cells_help)->required();
     liberty_command->add_option("--temp", temp_text, temp_help);
     liberty_command->add_option("--out", lib_out, "Liberty file to write")->required();
+
+    // verilog
+    std::string verilog_liberty = "lib/zoset_tt_025C_1v80.lib";
+    std::string verilog_dir = "cells/verilog";
+    auto* verilog_command =
+        app.add_subcommand("verilog", "Verilog views of cells from their descriptions and the Liberty's delays");
+    verilog_command->add_option("--cells", cells_text, cells_help)->required();
+    verilog_command->add_option("--liberty", verilog_liberty, "Liberty file below the root whose delays are written");
+    verilog_command->add_option("--out-dir", verilog_dir, "folder below the root that receives CELL.v");
 
     // table
     std::string grid_name = "default";
@@ -283,6 +293,18 @@ int main(int argc, char** argv)
             liberty::check_inputs(options);
             liberty::characterise_and_write(options, runner);
             std::cout << "liberty: wrote " << lib_out << "\n";
+            return 0;
+        }
+
+        if (*verilog_command) {
+            liberty::VerilogOptions options;
+            options.root = root;
+            options.liberty = verilog_liberty;
+            options.out_dir = verilog_dir;
+            options.cells = cells;
+            auto written = liberty::write_verilog(options);
+            std::cout << "verilog: wrote " << written.size() << " files in " << (fs::path(root) / verilog_dir).string()
+                      << "\n";
             return 0;
         }
 

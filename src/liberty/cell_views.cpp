@@ -7,8 +7,6 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <fstream>
-#include <regex>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -193,27 +191,6 @@ CellNetlist read_netlist(const fs::path& path, const std::string& cell)
     if (!(netlist.device_area_um2 > 0))
         throw LibertyError(cell + " has no devices");
     return netlist;
-}
-
-std::string read_function(const fs::path& path, const std::string& output)
-{
-    std::string text = read_text(path);
-    std::regex assign("assign\\s+" + output + "\\s*=\\s*([^;]+);");
-    std::smatch found;
-    if (!std::regex_search(text, found, assign))
-        throw LibertyError("no 'assign " + output + " = ...;' in " + path.string());
-    std::string expression = found[1].str();
-    for (char& c : expression)
-        if (c == '~')
-            c = '!';
-    expression.erase(std::remove_if(expression.begin(), expression.end(),
-                                    [](char c) { return std::isspace(static_cast<unsigned char>(c)); }),
-                     expression.end());
-    if (expression.find_first_not_of("!&|^()_ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz0123456789") !=
-        std::string::npos)
-        throw LibertyError("the Verilog expression for " + output + " in " + path.string() +
-                           " uses an operator that has no Liberty form");
-    return "(" + expression + ")";
 }
 
 bool evaluate(const std::string& function, const std::map<std::string, bool>& inputs)

@@ -1,4 +1,4 @@
-// What the Liberty takes from a cell's netlist and Verilog model
+// What the Liberty takes from a cell's netlist, and its function's logic
 #pragma once
 
 #include <filesystem>
@@ -19,10 +19,6 @@ struct CellNetlist {
 // Reads the subcircuit. Ports must be inputs, then VGND VNB VPB VPWR, then one
 // output. A device without w, l, ad, as or m, or a garbled value, throws.
 CellNetlist read_netlist(const std::filesystem::path& path, const std::string& cell);
-
-// Reads "assign OUTPUT = expression;" from the Verilog model and returns the
-// expression in Liberty's syntax, in parentheses: ~A becomes (!A)
-std::string read_function(const std::filesystem::path& path, const std::string& output);
 
 // Evaluates a Liberty function (! & ^ | and parentheses) for the given inputs.
 // An unknown name or a garbled expression throws.

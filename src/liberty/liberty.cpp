@@ -1,6 +1,8 @@
 #include "liberty/liberty.hpp"
 
+#include "characterise/characterise.hpp"
 #include "common/files.hpp"
+#include "liberty/arcs.hpp"
 #include "liberty/cell_views.hpp"
 #include "liberty/kit_ranges.hpp"
 #include "liberty/nldm_grid.hpp"
@@ -22,19 +24,33 @@ namespace {
 constexpr int initial_points = 7;
 constexpr int max_refinements = 4;
 
+struct ArcWork {
+    ArcPlan plan;
+    std::vector<std::map<Point, ArcSample>> samples;   // one map per side state
+    std::size_t chosen = 0;                            // the slowest side state
+};
+
 struct CellWork {
     std::string name;
+    characterise::CellKind kind;
     CellNetlist netlist;
-    std::string function;
-    bool output_follows_input = false;
+    std::vector<ArcWork> arcs;
+    std::string kit_cell;
     KitRanges ranges;
     Axes axes;
-    std::map<Point, ArcSample> samples;
-    std::vector<LeakageSample> leakage;
+    std::vector<double> leakage_nw;   // one per state of the kind
     std::vector<std::string> misses;
     double worst_ratio = 0;
     int passes = 0;
     bool done = false;
+};
+
+// One deck of a pass: an arc's side state, or the cell's leakage when arc is npos
+struct Job {
+    std::size_t cell = 0;
+    std::size_t arc = std::string::npos;
+    std::size_t side = 0;
+    std::vector<Point> points;
 };
 
 std::string format(const char* pattern, double value)
@@ -44,59 +60,57 @@ std::string format(const char* pattern, double value)
     return text;
 }
 
-CellWork prepare(const Options& options, const std::string& cell, const fs::path& kit_file)
+CellWork prepare(const Options& options, const std::string& cell, const KitLiberty& kit)
 {
     CellWork work;
     work.name = cell;
-    work.netlist = read_netlist(options.root / "cells" / "spice" / (cell + ".sp"), cell);
-    if (work.netlist.inputs.size() != 1)
-        throw LibertyError(cell + " has " + std::to_string(work.netlist.inputs.size()) +
-                           " inputs, and side-input states are not characterised yet");
-    const std::string& input = work.netlist.inputs.front();
+    work.kind = characterise::describe_cell(options.root, cell);
+    work.netlist = read_netlist(work.kind.netlist, cell);
+    for (const auto& plan : plan_arcs(work.kind.function, work.kind.inputs)) {
+        ArcWork arc;
+        arc.plan = plan;
+        arc.samples.resize(plan.sides.size());
+        work.arcs.push_back(arc);
+    }
 
-    work.function = read_function(options.root / "cells" / "verilog" / (cell + ".v"), work.netlist.output);
-    bool low = evaluate(work.function, {{input, false}});
-    bool high = evaluate(work.function, {{input, true}});
-    if (low == high)
-        throw LibertyError("the output of " + cell + " does not depend on " + input);
-    work.output_follows_input = high;
-
-    work.ranges = read_kit_ranges(kit_file, kit_counterpart(options.kit, cell));
+    work.kit_cell = nearest_kit_cell(kit, kit_counterpart(options.kit, cell));
+    work.ranges = read_kit_ranges(kit, work.kit_cell);
     work.axes.transitions_ps =
         geometric_axis(work.ranges.transition_min_ps, work.ranges.transition_max_ps, initial_points);
     work.axes.loads_ff = geometric_axis(work.ranges.load_min_ff, work.ranges.load_max_ff, initial_points);
     return work;
 }
 
-// Grid points and cell centres not yet simulated
-std::vector<Point> needed_points(const CellWork& work)
+// Grid points and cell centres not yet simulated for one side state
+std::vector<Point> needed_points(const Axes& axes, const std::map<Point, ArcSample>& samples)
 {
     std::set<Point> points;
-    for (double transition : work.axes.transitions_ps)
-        for (double load : work.axes.loads_ff)
+    for (double transition : axes.transitions_ps)
+        for (double load : axes.loads_ff)
             points.insert({transition, load});
-    for (const auto& centre : cell_centres(work.axes.transitions_ps, work.axes.loads_ff))
+    for (const auto& centre : cell_centres(axes.transitions_ps, axes.loads_ff))
         points.insert(centre);
     std::vector<Point> needed;
     for (const auto& point : points)
-        if (!work.samples.count(point))
+        if (!samples.count(point))
             needed.push_back(point);
     return needed;
 }
 
-const EdgeSample& output_edge(const CellWork& work, const ArcSample& sample, bool output_rises)
+const EdgeSample& output_edge(bool output_follows_input, const ArcSample& sample, bool output_rises)
 {
-    bool input_rises = work.output_follows_input == output_rises;
+    bool input_rises = output_follows_input == output_rises;
     return input_rises ? sample.input_rise : sample.input_fall;
 }
 
-Table table_of(const CellWork& work, bool output_rises, bool slew)
+Table table_of(const Axes& axes, const std::map<Point, ArcSample>& samples, bool follows, bool output_rises,
+               bool slew)
 {
-    Table table{work.axes.transitions_ps, work.axes.loads_ff, {}};
-    for (double transition : work.axes.transitions_ps) {
+    Table table{axes.transitions_ps, axes.loads_ff, {}};
+    for (double transition : axes.transitions_ps) {
         std::vector<double> row;
-        for (double load : work.axes.loads_ff) {
-            const EdgeSample& edge = output_edge(work, work.samples.at({transition, load}), output_rises);
+        for (double load : axes.loads_ff) {
+            const EdgeSample& edge = output_edge(follows, samples.at({transition, load}), output_rises);
             row.push_back(slew ? edge.slew_ps : edge.delay_ps);
         }
         table.values_ps.push_back(row);
@@ -105,20 +119,36 @@ Table table_of(const CellWork& work, bool output_rises, bool slew)
 }
 
 // A centre not yet simulated is left out, so that check_between refuses the table
-std::map<Point, double> centres_of(const CellWork& work, bool output_rises, bool slew)
+std::map<Point, double> centres_of(const Axes& axes, const std::map<Point, ArcSample>& samples, bool follows,
+                                   bool output_rises, bool slew)
 {
     std::map<Point, double> values;
-    for (const auto& centre : cell_centres(work.axes.transitions_ps, work.axes.loads_ff)) {
-        auto found = work.samples.find(centre);
-        if (found == work.samples.end())
+    for (const auto& centre : cell_centres(axes.transitions_ps, axes.loads_ff)) {
+        auto found = samples.find(centre);
+        if (found == samples.end())
             continue;
-        const EdgeSample& edge = output_edge(work, found->second, output_rises);
+        const EdgeSample& edge = output_edge(follows, found->second, output_rises);
         values[centre] = slew ? edge.slew_ps : edge.delay_ps;
     }
     return values;
 }
 
-// Between-point check of all four tables
+Arc arc_of(const Axes& axes, const ArcWork& arc, std::size_t side)
+{
+    const auto& samples = arc.samples[side];
+    bool follows = arc.plan.output_follows_input;
+    Arc tables;
+    tables.related_pin = arc.plan.pin;
+    tables.timing_sense = follows ? "positive_unate" : "negative_unate";
+    tables.when = arc.plan.sides[side].when;
+    tables.cell_rise = table_of(axes, samples, follows, true, false);
+    tables.cell_fall = table_of(axes, samples, follows, false, false);
+    tables.rise_transition = table_of(axes, samples, follows, true, true);
+    tables.fall_transition = table_of(axes, samples, follows, false, true);
+    return tables;
+}
+
+// The slowest side state of every arc, then the between-point check of its four tables
 std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits)
 {
     std::vector<BetweenMiss> all;
@@ -128,19 +158,28 @@ std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits)
                                                                      {"cell_fall", {false, false}},
                                                                      {"rise_transition", {true, true}},
                                                                      {"fall_transition", {false, true}}};
-    for (const auto& [name, kind] : tables) {
-        auto [rises, slew] = kind;
-        BetweenReport report = check_between(table_of(work, rises, slew), centres_of(work, rises, slew), limits);
-        work.worst_ratio = std::max(work.worst_ratio, report.worst_ratio);
-        const auto& misses = report.misses;
-        for (const auto& miss : misses) {
-            std::ostringstream text;
-            text << work.name << " " << name << " at " << miss.centre.transition_ps << " ps, " << miss.centre.load_ff
-                 << " fF: table " << miss.table_ps << " ps, ngspice " << miss.simulated_ps << " ps, allowed "
-                 << miss.allowed_ps << " ps";
-            work.misses.push_back(text.str());
+    for (auto& arc : work.arcs) {
+        std::vector<Arc> candidates;
+        for (std::size_t side = 0; side < arc.plan.sides.size(); ++side)
+            candidates.push_back(arc_of(work.axes, arc, side));
+        arc.chosen = slowest_side(candidates);
+
+        const auto& samples = arc.samples[arc.chosen];
+        bool follows = arc.plan.output_follows_input;
+        for (const auto& [name, kind] : tables) {
+            auto [rises, slew] = kind;
+            BetweenReport report = check_between(table_of(work.axes, samples, follows, rises, slew),
+                                                 centres_of(work.axes, samples, follows, rises, slew), limits);
+            work.worst_ratio = std::max(work.worst_ratio, report.worst_ratio);
+            for (const auto& miss : report.misses) {
+                std::ostringstream text;
+                text << work.name << " " << arc.plan.pin << " " << name << " at " << miss.centre.transition_ps
+                     << " ps, " << miss.centre.load_ff << " fF: table " << miss.table_ps << " ps, ngspice "
+                     << miss.simulated_ps << " ps, allowed " << miss.allowed_ps << " ps";
+                work.misses.push_back(text.str());
+            }
+            all.insert(all.end(), report.misses.begin(), report.misses.end());
         }
-        all.insert(all.end(), misses.begin(), misses.end());
     }
     return all;
 }
@@ -150,43 +189,36 @@ CellView cell_view(const CellWork& work, double vdd)
     CellView cell;
     cell.name = work.name;
     cell.area_um2 = work.netlist.device_area_um2;
-
-    // Charge over swing, averaged over the grid's points
-    double rise_charge = 0, fall_charge = 0;
-    int count = 0;
-    for (double transition : work.axes.transitions_ps) {
-        for (double load : work.axes.loads_ff) {
-            const ArcSample& sample = work.samples.at({transition, load});
-            rise_charge += sample.input_rise.charge_fc;
-            fall_charge += sample.input_fall.charge_fc;
-            ++count;
-        }
-    }
-    InputPin input;
-    input.name = work.netlist.inputs.front();
-    input.rise_capacitance_ff = rise_charge / count / vdd;
-    input.fall_capacitance_ff = fall_charge / count / vdd;
-    input.max_transition_ps = work.axes.transitions_ps.back();
-    if (!(input.rise_capacitance_ff > 0) || !(input.fall_capacitance_ff > 0))
-        throw LibertyError("pin " + input.name + " of " + work.name + " has a capacitance of zero or less");
-    cell.inputs.push_back(input);
-
-    cell.output.name = work.netlist.output;
-    cell.output.function = work.function;
+    cell.output.name = work.kind.output;
+    cell.output.function = work.kind.function;
     cell.output.max_capacitance_ff = work.axes.loads_ff.back();
-    Arc arc;
-    arc.related_pin = input.name;
-    arc.timing_sense = work.output_follows_input ? "positive_unate" : "negative_unate";
-    arc.cell_rise = table_of(work, true, false);
-    arc.cell_fall = table_of(work, false, false);
-    arc.rise_transition = table_of(work, true, true);
-    arc.fall_transition = table_of(work, false, true);
-    cell.output.arcs.push_back(arc);
 
-    for (const auto& state : work.leakage) {
-        bool high = state.input_level_v > vdd / 2;
-        cell.leakage.push_back({high ? input.name : "!" + input.name, state.power_nw});
+    for (const auto& arc : work.arcs) {
+        // Charge over swing in the arc's side state, averaged over the grid's points
+        const auto& samples = arc.samples[arc.chosen];
+        double rise_charge = 0, fall_charge = 0;
+        int count = 0;
+        for (double transition : work.axes.transitions_ps) {
+            for (double load : work.axes.loads_ff) {
+                const ArcSample& sample = samples.at({transition, load});
+                rise_charge += sample.input_rise.charge_fc;
+                fall_charge += sample.input_fall.charge_fc;
+                ++count;
+            }
+        }
+        InputPin input;
+        input.name = arc.plan.pin;
+        input.rise_capacitance_ff = rise_charge / count / vdd;
+        input.fall_capacitance_ff = fall_charge / count / vdd;
+        input.max_transition_ps = work.axes.transitions_ps.back();
+        if (!(input.rise_capacitance_ff > 0) || !(input.fall_capacitance_ff > 0))
+            throw LibertyError("pin " + input.name + " of " + work.name + " has a capacitance of zero or less");
+        cell.inputs.push_back(input);
+        cell.output.arcs.push_back(arc_of(work.axes, arc, arc.chosen));
     }
+
+    for (std::size_t k = 0; k < work.kind.states.size(); ++k)
+        cell.leakage.push_back({work.kind.states[k].name, work.leakage_nw.at(k)});
     return cell;
 }
 
@@ -208,13 +240,13 @@ std::vector<CellWork> prepare_all(const Options& options)
     } catch (const FileError& error) {
         throw LibertyError(error.what());
     }
-    fs::path kit_file = kit_liberty(options.kit, options.corner, options.vdd, options.temp_c);
+    KitLiberty kit = read_kit_liberty(kit_liberty(options.kit, options.corner, options.vdd, options.temp_c));
 
     std::vector<CellWork> cells;
     std::string failed;
     for (const auto& cell : options.cells) {
         try {
-            cells.push_back(prepare(options, cell, kit_file));
+            cells.push_back(prepare(options, cell, kit));
         } catch (const std::exception& error) {
             failed += "\n  " + cell + ": " + error.what();
         }
@@ -230,6 +262,7 @@ void check_inputs(const Options& options)
 {
     prepare_all(options);
     spice::read_template(options.root, "nldm_arcs.sp");
+    spice::read_template(options.root, "nldm_leakage.sp");
     spice::model_line(options.kit, options.corner);
 }
 
@@ -237,53 +270,92 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
 {
     const Limits limits;
     std::vector<CellWork> cells = prepare_all(options);
-    std::string deck_template = spice::read_template(options.root, "nldm_arcs.sp");
+    std::string arc_template = spice::read_template(options.root, "nldm_arcs.sp");
+    std::string leakage_template = spice::read_template(options.root, "nldm_leakage.sp");
     std::string models = spice::model_line(options.kit, options.corner);
     std::string models_key = spice::model_key(options.kit, options.corner);
 
     int transients = 0;
     for (int pass = 0; pass <= max_refinements; ++pass) {
         std::vector<spice::Deck> decks;
-        std::vector<std::size_t> owners;
-        std::vector<std::vector<Point>> deck_points;
+        std::vector<Job> jobs;
         for (std::size_t c = 0; c < cells.size(); ++c) {
             CellWork& work = cells[c];
             if (work.done)
                 continue;
-            ArcDeckInputs inputs;
-            inputs.cell = work.name;
-            inputs.netlist = fs::absolute(options.root / "cells" / "spice" / (work.name + ".sp"));
-            inputs.ports = work.netlist.ports;
-            inputs.input = work.netlist.inputs.front();
-            inputs.output = work.netlist.output;
-            inputs.output_follows_input = work.output_follows_input;
-            inputs.models = models;
-            inputs.vdd = options.vdd;
-            inputs.temp_c = options.temp_c;
-            inputs.load_max_ff = work.ranges.load_max_ff;
-            inputs.points = needed_points(work);
-
+            fs::path netlist = fs::absolute(work.kind.netlist);
             spice::Deck deck;
-            deck.name = work.name + " arcs, pass " + std::to_string(pass + 1);
-            deck.text = arc_deck(deck_template, inputs);
-            deck.netlists = {inputs.netlist};
+            deck.netlists = {netlist};
             deck.models = models_key;
-            decks.push_back(deck);
-            owners.push_back(c);
-            deck_points.push_back(inputs.points);
-            transients += 2 * static_cast<int>(inputs.points.size());
+
+            if (pass == 0) {
+                LeakageDeckInputs inputs;
+                inputs.cell = work.name;
+                inputs.netlist = netlist;
+                inputs.ports = work.netlist.ports;
+                inputs.inputs = work.kind.inputs;
+                for (const auto& state : work.kind.states)
+                    inputs.states.push_back(state.levels);
+                inputs.models = models;
+                inputs.vdd = options.vdd;
+                inputs.temp_c = options.temp_c;
+                deck.name = work.name + " leakage";
+                deck.text = leakage_deck(leakage_template, inputs);
+                decks.push_back(deck);
+                jobs.push_back({c, std::string::npos, 0, {}});
+            }
+
+            for (std::size_t a = 0; a < work.arcs.size(); ++a) {
+                const ArcWork& arc = work.arcs[a];
+                for (std::size_t side = 0; side < arc.plan.sides.size(); ++side) {
+                    ArcDeckInputs inputs;
+                    inputs.cell = work.name;
+                    inputs.netlist = netlist;
+                    inputs.ports = work.netlist.ports;
+                    inputs.input = arc.plan.pin;
+                    for (std::size_t k = 0; k < work.kind.inputs.size(); ++k)
+                        if (work.kind.inputs[k] != arc.plan.pin)
+                            inputs.side_levels.push_back({work.kind.inputs[k], arc.plan.sides[side].levels[k]});
+                    inputs.output = work.kind.output;
+                    inputs.output_follows_input = arc.plan.output_follows_input;
+                    inputs.models = models;
+                    inputs.vdd = options.vdd;
+                    inputs.temp_c = options.temp_c;
+                    inputs.load_max_ff = work.ranges.load_max_ff;
+                    inputs.points = needed_points(work.axes, arc.samples[side]);
+                    if (inputs.points.empty())
+                        continue;
+
+                    std::string when = arc.plan.sides[side].when;
+                    deck.name = work.name + " arc " + arc.plan.pin + (when.empty() ? "" : " when " + when) +
+                                ", pass " + std::to_string(pass + 1);
+                    deck.text = arc_deck(arc_template, inputs);
+                    decks.push_back(deck);
+                    jobs.push_back({c, a, side, inputs.points});
+                    transients += 2 * static_cast<int>(inputs.points.size());
+                }
+            }
         }
         if (decks.empty())
             break;
 
         std::vector<spice::Result> results = runner.run_all(decks);
+        std::set<std::size_t> touched;
         for (std::size_t d = 0; d < decks.size(); ++d) {
-            CellWork& work = cells[owners[d]];
-            std::vector<ArcSample> samples = read_arcs(results[d], deck_points[d].size());
+            const Job& job = jobs[d];
+            CellWork& work = cells[job.cell];
+            touched.insert(job.cell);
+            if (job.arc == std::string::npos) {
+                work.leakage_nw = read_leakage(results[d], work.kind.states.size());
+                continue;
+            }
+            std::vector<ArcSample> samples = read_arcs(results[d], job.points.size());
             for (std::size_t k = 0; k < samples.size(); ++k)
-                work.samples[deck_points[d][k]] = samples[k];
-            work.leakage = read_leakage(results[d], options.vdd);
+                work.arcs[job.arc].samples[job.side][job.points[k]] = samples[k];
+        }
 
+        for (std::size_t c : touched) {
+            CellWork& work = cells[c];
             ++work.passes;
             std::vector<BetweenMiss> misses = check_tables(work, limits);
             if (misses.empty()) {
@@ -306,6 +378,14 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
         throw LibertyError("the between-point check still misses after " + std::to_string(max_refinements) +
                            " refinements:" + failed);
 
+    std::string substitutes;
+    for (const auto& work : cells)
+        if (work.kit_cell != kit_counterpart(options.kit, work.name))
+            substitutes += std::string(substitutes.empty() ? ", or of its nearest drive where the kit lacks it (" : ", ") +
+                           work.name + " from " + work.kit_cell;
+    if (!substitutes.empty())
+        substitutes += ")";
+
     LibraryView library;
     library.name = options.out.stem().string();
     library.operating_conditions = corner_name(options.corner, options.vdd, options.temp_c);
@@ -318,13 +398,20 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
             format("%g", options.vdd) + " V, " + format("%g", options.temp_c) + " C",
         "Input: a straight ramp whose 20% to 80% time is the table's transition",
         "Grid: refined until every cell centre is within 5% or 2 ps of ngspice",
+        "Arcs: side inputs held at the levels of the when, the slowest such state where several let the output follow the pin",
+        "Ranges: the index ranges and largest load of the kit's cell of the same kind and drive" + substitutes,
         "Area: gate and diffusion area of the devices in the netlist, since the cells have no layout",
         "Internal power is not characterised"};
     for (const auto& work : cells) {
         library.cells.push_back(cell_view(work, options.vdd));
-        std::fprintf(stderr, "%s: %zu by %zu grid after %d passes, %zu points simulated, worst centre at %.2f of its bound\n",
+        std::size_t side_states = 0;
+        for (const auto& arc : work.arcs)
+            side_states += arc.plan.sides.size();
+        std::fprintf(stderr,
+                     "%s: %zu by %zu grid after %d passes, %zu points in each of %zu side states, worst centre at "
+                     "%.2f of its bound\n",
                      work.name.c_str(), work.axes.transitions_ps.size(), work.axes.loads_ff.size(), work.passes,
-                     work.samples.size(), work.worst_ratio);
+                     work.arcs.front().samples.front().size(), side_states, work.worst_ratio);
     }
     std::fprintf(stderr, "%d transients\n", transients);
     try {

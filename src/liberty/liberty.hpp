@@ -27,8 +27,8 @@ void characterise_and_write(const Options& options, spice::Runner& runner);
 
 // What characterise_and_write() checks before its first ngspice run: the
 // output file (not an existing folder, in a writable place), the kit's
-// Liberty and models, the deck template, and each cell's netlist, Verilog
-// function and kit counterpart. Every cell that fails is named in one
+// Liberty and models, the deck templates, and each cell's description,
+// netlist, arcs and kit counterpart. Every cell that fails is named in one
 // LibertyError.
 void check_inputs(const Options& options);
 

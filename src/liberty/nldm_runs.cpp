@@ -45,6 +45,16 @@ std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inpu
         loads.push_back(format("%.12g", point.load_ff) + "e-15");
     }
 
+    std::string side_sources;
+    for (const auto& [pin, level] : inputs.side_levels) {
+        if (level != 0 && level != 1)
+            throw LibertyError("side input " + pin + " of " + inputs.cell + " is held at neither 0 nor 1");
+        side_sources += "Vside_" + pin + " " + pin + " 0 DC " + (level ? format("%g", inputs.vdd) : "0") + "\n";
+    }
+    if (side_sources.empty())
+        side_sources = "* none\n";
+    side_sources.pop_back();
+
     const char* edge_on_rise = inputs.output_follows_input ? "rise" : "fall";
     const char* edge_on_fall = inputs.output_follows_input ? "fall" : "rise";
     return spice::fill_template(
@@ -63,6 +73,7 @@ std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inpu
          {"settle_base", format("%g", settle_base_s)},
          {"settle_per_farad", format("%.9g", settle_at_max_load_s / (inputs.load_max_ff * 1e-15))},
          {"input", inputs.input},
+         {"side_sources", side_sources},
          {"output", inputs.output},
          {"ports", join(inputs.ports)},
          {"edge_on_rise", edge_on_rise},
@@ -100,15 +111,64 @@ std::vector<ArcSample> read_arcs(const spice::Result& result, std::size_t points
     return samples;
 }
 
-std::vector<LeakageSample> read_leakage(const spice::Result& result, double vdd)
+std::string leakage_deck(const std::string& deck_template, const LeakageDeckInputs& inputs)
 {
-    std::vector<LeakageSample> samples;
-    for (const spice::Record* record : result.of_kind("leakage"))
-        samples.push_back({record->number("input_level"), record->number("power_nw")});
-    if (samples.size() != 2 || std::fabs(samples[0].input_level_v) > 1e-9 ||
-        std::fabs(samples[1].input_level_v - vdd) > 1e-6 * vdd)
-        throw LibertyError("leakage records are not one at 0 V and one at vdd");
-    return samples;
+    if (inputs.inputs.empty() || inputs.states.empty())
+        throw LibertyError("a leakage deck for " + inputs.cell + " needs inputs and states");
+    if (!(inputs.vdd > 0))
+        throw LibertyError("a leakage deck for " + inputs.cell + " needs a positive vdd");
+
+    std::string sources, states;
+    for (const auto& pin : inputs.inputs)
+        sources += "Vpin_" + pin + " " + pin + " 0 DC 0\n";
+    sources.pop_back();
+    for (std::size_t s = 0; s < inputs.states.size(); ++s) {
+        const auto& levels = inputs.states[s];
+        if (levels.size() != inputs.inputs.size())
+            throw LibertyError("a leakage state of " + inputs.cell + " needs one level per input");
+        std::string input_power;
+        for (std::size_t k = 0; k < levels.size(); ++k) {
+            if (levels[k] != 0 && levels[k] != 1)
+                throw LibertyError("input " + inputs.inputs[k] + " of " + inputs.cell + " is held at neither 0 nor 1");
+            std::string level = levels[k] ? format("%g", inputs.vdd) : "0";
+            states += "alter Vpin_" + inputs.inputs[k] + " dc = " + level + "\n";
+            input_power += " + " + level + "*i(Vpin_" + inputs.inputs[k] + ")";
+        }
+        states += "op\n";
+        states += "let power = -(" + format("%g", inputs.vdd) + "*(i(Vvpwr) + i(Vvpb))" + input_power + ")*1e9\n";
+        states += "echo zs kind=leakage state=" + std::to_string(s) + " power_nw=$&power\n";
+        states += "destroy all\n";
+    }
+    states.pop_back();
+
+    return spice::fill_template(deck_template, {{"cell", inputs.cell},
+                                                {"models", inputs.models},
+                                                {"netlist", inputs.netlist.string()},
+                                                {"temp", format("%g", inputs.temp_c)},
+                                                {"vdd", format("%g", inputs.vdd)},
+                                                {"input_sources", sources},
+                                                {"ports", join(inputs.ports)},
+                                                {"states", states}});
+}
+
+std::vector<double> read_leakage(const spice::Result& result, std::size_t states)
+{
+    std::vector<double> power(states, 0);
+    std::vector<int> seen(states, 0);
+    for (const spice::Record* record : result.of_kind("leakage")) {
+        double index = record->number("state");
+        if (index < 0 || index >= static_cast<double>(states) || index != std::floor(index))
+            throw LibertyError("leakage record names state " + record->text("state") + " of " +
+                               std::to_string(states));
+        std::size_t state = static_cast<std::size_t>(index);
+        if (seen[state]++)
+            throw LibertyError("leakage record for state " + std::to_string(state) + " is repeated");
+        power[state] = record->number("power_nw");
+    }
+    for (std::size_t state = 0; state < states; ++state)
+        if (!seen[state])
+            throw LibertyError("no leakage record for state " + std::to_string(state));
+    return power;
 }
 
 }  // namespace zoset::liberty

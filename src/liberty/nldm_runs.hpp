@@ -1,4 +1,4 @@
-// Arc and leakage runs of one cell: the filled deck and its zs lines
+// Arc and leakage runs of one cell: the filled decks and their zs lines
 #pragma once
 
 #include "liberty/nldm_grid.hpp"
@@ -6,6 +6,7 @@
 
 #include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace zoset::liberty {
@@ -23,16 +24,12 @@ struct ArcSample {
     EdgeSample input_fall;
 };
 
-struct LeakageSample {
-    double input_level_v = 0;
-    double power_nw = 0;
-};
-
 struct ArcDeckInputs {
     std::string cell;
     std::filesystem::path netlist;          // absolute
     std::vector<std::string> ports;
     std::string input;
+    std::vector<std::pair<std::string, int>> side_levels;   // side inputs held at 0 or 1
     std::string output;
     bool output_follows_input = false;      // positive unate
     std::string models;                     // the .lib line
@@ -49,7 +46,22 @@ std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inpu
 // once, and a positive slew. Anything else throws LibertyError.
 std::vector<ArcSample> read_arcs(const spice::Result& result, std::size_t points);
 
-// One leakage record at 0 V and one at vdd, in that order
-std::vector<LeakageSample> read_leakage(const spice::Result& result, double vdd);
+struct LeakageDeckInputs {
+    std::string cell;
+    std::filesystem::path netlist;          // absolute
+    std::vector<std::string> ports;
+    std::vector<std::string> inputs;
+    std::vector<std::vector<int>> states;   // levels of every input, in the order of the records
+    std::string models;
+    double vdd = 0;
+    double temp_c = 0;
+};
+
+// Fills decks/nldm_leakage.sp
+std::string leakage_deck(const std::string& deck_template, const LeakageDeckInputs& inputs);
+
+// Leakage power in nW of each state, one record for each. A missing,
+// repeated or unknown state throws LibertyError.
+std::vector<double> read_leakage(const spice::Result& result, std::size_t states);
 
 }  // namespace zoset::liberty

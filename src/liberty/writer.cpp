@@ -157,6 +157,8 @@ std::string liberty_text(const LibraryView& library)
         for (const auto& arc : pin.arcs) {
             out << "            timing () {\n";
             out << "                related_pin : \"" << arc.related_pin << "\";\n";
+            if (!arc.when.empty())
+                out << "                when : \"" << arc.when << "\";\n";
             out << "                timing_sense : \"" << arc.timing_sense << "\";\n";
             out << "                timing_type : \"combinational\";\n";
             std::ostringstream tables;

@@ -13,6 +13,7 @@ struct Arc {
     std::string related_pin;
     std::string timing_sense;       // negative_unate, positive_unate
     Table cell_rise, cell_fall, rise_transition, fall_transition;
+    std::string when;               // levels of the side inputs, empty for one input
 };
 
 struct InputPin {

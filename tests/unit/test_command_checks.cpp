@@ -114,7 +114,27 @@ TEST(CommandChecks, LibertyWithAnUnknownCellIsRefusedBeforeAnyRun)
     auto outcome =
         run_zoset(folder, "liberty --cells zs_inv_1,zs_inv_3 --out '" + (folder / "lib" / "x.lib").string() + "'");
     EXPECT_EQ(outcome.status, 2) << outcome.output;
-    EXPECT_NE(outcome.output.find("zs_inv_3: cannot read"), std::string::npos) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_inv_3: zs_inv_3 is not described in"), std::string::npos) << outcome.output;
+    EXPECT_TRUE(entries(folder.path()).empty());
+}
+
+TEST(CommandChecks, VerilogFromAMissingLibertyWritesNothing)
+{
+    ScratchFolder folder{"zoset_command"};
+    auto outcome = run_zoset(folder, "verilog --cells zs_inv_1 --liberty '" + (folder / "missing.lib").string() +
+                                         "' --out-dir '" + (folder / "verilog").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("cannot read " + (folder / "missing.lib").string()), std::string::npos)
+        << outcome.output;
+    EXPECT_TRUE(entries(folder.path()).empty());
+}
+
+TEST(CommandChecks, VerilogOfAnUnknownCellWritesNothing)
+{
+    ScratchFolder folder{"zoset_command"};
+    auto outcome = run_zoset(folder, "verilog --cells zs_inv_1,zs_inv_3 --out-dir '" + (folder / "verilog").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("zs_inv_3: zs_inv_3 is not described in"), std::string::npos) << outcome.output;
     EXPECT_TRUE(entries(folder.path()).empty());
 }
 

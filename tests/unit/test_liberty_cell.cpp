@@ -71,24 +71,6 @@ TEST(LibertyCell, MissingFileCellOrPortOrderFails)
     EXPECT_THROW(read_netlist(write_file(folder, "unclosed.sp", unclosed), "zs_test"), LibertyError);
 }
 
-TEST(LibertyCell, FunctionComesFromTheVerilogModel)
-{
-    ScratchFolder folder("zoset_liberty_cell");
-    EXPECT_EQ(read_function(source_dir / "cells/verilog/zs_inv_4.v", "Y"), "(!A)");
-    EXPECT_EQ(read_function(write_file(folder, "aoi.v", "module m(input A1, A2, B1, output Y);\n"
-                                                        "  assign Y = ~((A1 & A2) | B1);\nendmodule\n"),
-                            "Y"),
-              "(!((A1&A2)|B1))");
-}
-
-TEST(LibertyCell, MissingOrUntranslatableVerilogFails)
-{
-    ScratchFolder folder("zoset_liberty_cell");
-    EXPECT_THROW(read_function(folder / "no_such_cell.v", "Y"), LibertyError);
-    EXPECT_THROW(read_function(source_dir / "cells/verilog/zs_inv_4.v", "X"), LibertyError);
-    EXPECT_THROW(read_function(write_file(folder, "mux.v", "assign Y = S ? A1 : A0;\n"), "Y"), LibertyError);
-}
-
 TEST(LibertyCell, EvaluatesFunctions)
 {
     EXPECT_TRUE(evaluate("(!A)", {{"A", false}}));

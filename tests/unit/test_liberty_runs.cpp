@@ -27,8 +27,13 @@ const char* two_points =
     "zs kind=arc point=0 input=fall delay_ps=16.0 slew_ps=14.2 charge_fc=3.8\n"
     "zs kind=arc point=1 input=rise delay_ps=70.1 slew_ps=78.2 charge_fc=3.9\n"
     "zs kind=arc point=1 input=fall delay_ps=114.3 slew_ps=151.4 charge_fc=3.9\n"
-    "zs kind=leakage input_level=0 power_nw=0.0002\n"
-    "zs kind=leakage input_level=1.8 power_nw=0.5\n"
+    "zs kind=end\n";
+
+const char* four_states =
+    "zs kind=leakage state=0 power_nw=0.00002\n"
+    "zs kind=leakage state=1 power_nw=0.0002\n"
+    "zs kind=leakage state=2 power_nw=0.00017\n"
+    "zs kind=leakage state=3 power_nw=1.0\n"
     "zs kind=end\n";
 
 std::string replaced(std::string text, const std::string& from, const std::string& to)
@@ -61,8 +66,24 @@ TEST(LibertyRuns, ReadsBothEdgesOfEveryPoint)
     ASSERT_EQ(samples.size(), 2u);
     EXPECT_DOUBLE_EQ(samples[1].input_fall.delay_ps, 114.3);
     EXPECT_DOUBLE_EQ(samples[0].input_rise.slew_ps, 9.1);
-    auto leakage = read_leakage(result_of(two_points), 1.8);
-    EXPECT_DOUBLE_EQ(leakage[1].power_nw, 0.5);
+}
+
+TEST(LibertyRuns, ReadsTheLeakageOfEveryState)
+{
+    auto leakage = read_leakage(result_of(four_states), 4);
+    ASSERT_EQ(leakage.size(), 4u);
+    EXPECT_DOUBLE_EQ(leakage[1], 0.0002);
+    EXPECT_DOUBLE_EQ(leakage[3], 1.0);
+}
+
+TEST(LibertyRuns, MissingRepeatedOrUnknownLeakageStateFails)
+{
+    EXPECT_THROW(read_leakage(result_of(four_states), 5), LibertyError);
+    EXPECT_THROW(read_leakage(result_of(four_states), 3), LibertyError);
+    EXPECT_THROW(read_leakage(result_of(replaced(four_states, "state=2", "state=1")), 4), LibertyError);
+    EXPECT_THROW(read_leakage(result_of(replaced(four_states, "state=2", "state=1.5")), 4), LibertyError);
+    EXPECT_THROW(read_leakage(result_of(replaced(four_states, "power_nw=1.0", "power_nw=1,0")), 4),
+                 zoset::spice::RunError);
 }
 
 TEST(LibertyRuns, MissingRepeatedOrGarbledRecordFails)
@@ -76,10 +97,6 @@ TEST(LibertyRuns, MissingRepeatedOrGarbledRecordFails)
                  zoset::spice::RunError);
     EXPECT_THROW(read_arcs(result_of(replaced(two_points, "slew_ps=78.2", "slew_ps=-78.2")), 2), LibertyError);
     EXPECT_THROW(read_arcs(result_of(replaced(two_points, " slew_ps=78.2", "")), 2), zoset::spice::RunError);
-    EXPECT_THROW(read_leakage(result_of(replaced(two_points, "input_level=1.8", "input_level=1.2")), 1.8),
-                 LibertyError);
-    EXPECT_THROW(read_leakage(result_of("zs kind=leakage input_level=0 power_nw=1\nzs kind=end\n"), 1.8),
-                 LibertyError);
 }
 
 TEST(LibertyRuns, DeckHoldsEveryPointAndFollowsTheEdges)
@@ -91,6 +108,7 @@ TEST(LibertyRuns, DeckHoldsEveryPointAndFollowsTheEdges)
     EXPECT_NE(deck.find("compose loads values 0 0.5e-15 181.284e-15"), std::string::npos);
     EXPECT_NE(deck.find("v(Y)=$&mid fall=1"), std::string::npos);
     EXPECT_NE(deck.find("XDUT A VGND VNB VPB VPWR Y zs_inv_1"), std::string::npos);
+    EXPECT_EQ(deck.find("Vside_"), std::string::npos);
 
     inputs.points.clear();
     EXPECT_THROW(arc_deck(zoset::spice::read_template(source_dir, "nldm_arcs.sp"), inputs), LibertyError);
@@ -125,4 +143,77 @@ TEST(LibertyRuns, OutputThatNeverSwitchesFailsTheRun)
     auto samples = read_arcs(runner.run(deck), 1);
     EXPECT_GT(samples[0].input_rise.delay_ps, 10);
     EXPECT_LT(samples[0].input_rise.delay_ps, 100);
+}
+
+TEST(LibertyRuns, SideInputsAreDcSourcesAtTheirLevels)
+{
+    ArcDeckInputs inputs = inverter_inputs();
+    inputs.cell = "zs_nand3_1";
+    inputs.ports = {"A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    inputs.input = "B";
+    inputs.side_levels = {{"A", 1}, {"C", 0}};
+    std::string deck = arc_deck(zoset::spice::read_template(source_dir, "nldm_arcs.sp"), inputs);
+    EXPECT_NE(deck.find("\nVside_A A 0 DC 1.8\nVside_C C 0 DC 0\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("\nVin B 0 pwl("), std::string::npos);
+
+    inputs.side_levels = {{"A", 2}, {"C", 0}};
+    EXPECT_THROW(arc_deck(zoset::spice::read_template(source_dir, "nldm_arcs.sp"), inputs), LibertyError);
+}
+
+TEST(LibertyRuns, LeakageDeckSetsEveryInputInEveryState)
+{
+    LeakageDeckInputs inputs;
+    inputs.cell = "zs_nand2_1";
+    inputs.netlist = fs::absolute(source_dir / "cells/spice/zs_nand2_1.sp");
+    inputs.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    inputs.inputs = {"A", "B"};
+    inputs.states = {{0, 0}, {0, 1}, {1, 0}, {1, 1}};
+    inputs.models = zoset::spice::model_line("sky130", "tt");
+    inputs.vdd = 1.8;
+    inputs.temp_c = 25;
+    std::string deck = leakage_deck(zoset::spice::read_template(source_dir, "nldm_leakage.sp"), inputs);
+    EXPECT_NE(deck.find("\nVpin_A A 0 DC 0\nVpin_B B 0 DC 0\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("alter Vpin_A dc = 1.8\nalter Vpin_B dc = 0\nop\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("+ 1.8*i(Vpin_A) + 0*i(Vpin_B))*1e9\necho zs kind=leakage state=2 "), std::string::npos)
+        << deck;
+    EXPECT_EQ(deck.find("state=4"), std::string::npos);
+
+    inputs.states.push_back({1});
+    EXPECT_THROW(leakage_deck(zoset::spice::read_template(source_dir, "nldm_leakage.sp"), inputs), LibertyError);
+    inputs.states.clear();
+    EXPECT_THROW(leakage_deck(zoset::spice::read_template(source_dir, "nldm_leakage.sp"), inputs), LibertyError);
+}
+
+// The leakage of zs_nand2_1 with both inputs high, whose two parallel pull-ups
+// are off, is twice that of zs_inv_1 with its input high, both run here
+TEST(LibertyRuns, LeakageOfTheTwoParallelPullUpsIsTwiceTheInverters)
+{
+    auto deck_of = [](const std::string& cell, const std::vector<std::string>& pins,
+                      const std::vector<std::vector<int>>& states) {
+        LeakageDeckInputs inputs;
+        inputs.cell = cell;
+        inputs.netlist = fs::absolute(source_dir / "cells/spice" / (cell + ".sp"));
+        inputs.ports = pins;
+        for (const char* port : {"VGND", "VNB", "VPB", "VPWR", "Y"})
+            inputs.ports.push_back(port);
+        inputs.inputs = pins;
+        inputs.states = states;
+        inputs.models = zoset::spice::model_line("sky130", "tt");
+        inputs.vdd = 1.8;
+        inputs.temp_c = 25;
+        zoset::spice::Deck deck;
+        deck.name = cell + " leakage";
+        deck.text = leakage_deck(zoset::spice::read_template(source_dir, "nldm_leakage.sp"), inputs);
+        deck.netlists = {inputs.netlist};
+        deck.models = zoset::spice::model_key("sky130", "tt");
+        return deck;
+    };
+    ScratchFolder build("zoset_liberty_runs");
+    zoset::spice::Runner runner(build.path(), 2, false);
+    auto results = runner.run_all({deck_of("zs_inv_1", {"A"}, {{0}, {1}}),
+                                   deck_of("zs_nand2_1", {"A", "B"}, {{0, 0}, {0, 1}, {1, 0}, {1, 1}})});
+    auto inverter = read_leakage(results[0], 2);
+    auto nand = read_leakage(results[1], 4);
+    EXPECT_NEAR(nand[3], 2 * inverter[1], 0.05 * 2 * inverter[1]);
+    EXPECT_LT(nand[0], nand[3]);
 }

@@ -20,7 +20,7 @@ LibraryView one_cell()
     cell.output.name = "Y";
     cell.output.function = "(!A)";
     cell.output.max_capacitance_ff = 20;
-    Arc arc{"A", "negative_unate", table(10), table(20), table(30), table(40)};
+    Arc arc{"A", "negative_unate", table(10), table(20), table(30), table(40), ""};
     cell.output.arcs.push_back(arc);
     cell.leakage = {{"A", 0.5}, {"!A", 0.1}};
 
@@ -57,6 +57,24 @@ TEST(LibertyWriter, WritesKitUnitsAndTablesInNanosecondsAndPicofarads)
     EXPECT_TRUE(holds(text, "pg_type : \"pwell\";"));
     EXPECT_TRUE(holds(text, "max_capacitance : 0.02;"));
     EXPECT_TRUE(holds(text, "timing_sense : \"negative_unate\";"));
+    EXPECT_FALSE(holds(text, "                when :"));
+}
+
+TEST(LibertyWriter, ArcsAndLeakageStatesCarryTheirWhen)
+{
+    LibraryView library = one_cell();
+    CellView& cell = library.cells[0];
+    cell.inputs.push_back({"B", 2.1, 2.3, 1500});
+    cell.output.function = "!(A&B)";
+    cell.output.arcs[0].when = "B";
+    cell.output.arcs.push_back({"B", "negative_unate", table(11), table(21), table(31), table(41), "A"});
+    cell.leakage = {{"!A&!B", 0.01}, {"!A&B", 0.02}, {"A&!B", 0.03}, {"A&B", 1.0}};
+    std::string text = liberty_text(library);
+    EXPECT_TRUE(holds(text, "related_pin : \"A\";\n                when : \"B\";\n")) << text;
+    EXPECT_TRUE(holds(text, "related_pin : \"B\";\n                when : \"A\";\n")) << text;
+    EXPECT_TRUE(holds(text, "when : \"A&!B\";\n            value : 0.03;")) << text;
+    EXPECT_TRUE(holds(text, "function : \"!(A&B)\";"));
+    EXPECT_TRUE(holds(text, "cell_leakage_power : 0.265;"));
 }
 
 TEST(LibertyWriter, TablesOnDifferentGridsOrMissingPartsFail)
