@@ -84,10 +84,38 @@ TEST(LibertySecondRun, PinCapacitanceAndLeakageOfTheInverter)
     EXPECT_GT(leakage_nw(block, "A"), leakage_nw(block, "!A"));
 }
 
+// Pin B of zs_nand2_1 is the lower device of the series stack, held with A high in both runs
+TEST(LibertySecondRun, PinCapacitanceOfTheSecondNandInput)
+{
+    ScratchFolder dir("zoset_second_run");
+    spice::Runner runner(dir.path(), 1, false);
+    characterise::Options options;
+    options.root = ZOSET_SOURCE_DIR;
+    options.cells = {"zs_nand2_1"};
+    options.out_dir = dir / "char";
+    auto data = characterise::run(options, runner).at(0);
+    std::string block = cell_block("zs_nand2_1");
+
+    for (const char* pin : {"A", "B"}) {
+        double cg_ff = data.cg_ff.at(pin);
+        EXPECT_NEAR(pin_capacitance_pf(block, pin) * 1e3, cg_ff, 0.05 * cg_ff) << pin;
+    }
+}
+
+// Every input state has its leakage, and the state with both parallel pull-ups off leaks most
+TEST(LibertySecondRun, LeakageOfEveryNandState)
+{
+    std::string block = cell_block("zs_nand2_1");
+    double both_high = leakage_nw(block, "A&B");
+    for (const char* when : {"!A&!B", "!A&B", "A&!B"})
+        EXPECT_LT(leakage_nw(block, when), both_high) << when;
+}
+
 TEST(LibertySecondRun, MissingGroupsFail)
 {
     std::string block = cell_block("zs_inv_1");
     EXPECT_THROW(leakage_nw(block, "B"), std::runtime_error);
+    EXPECT_THROW(leakage_nw(cell_block("zs_nand2_1"), "A"), std::runtime_error);
     EXPECT_THROW(pin_capacitance_pf(block, "Z"), std::runtime_error);
     EXPECT_THROW(cell_block("zs_inv_3"), std::runtime_error);
 }
