@@ -1,6 +1,10 @@
 # Zoset: the main job (make run) and the tests (make check)
 
-CELLS      := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8
+INV        := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8
+NAND2      := zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8
+NOR2       := zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8
+NAND3      := zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8
+CELLS      := $(INV),$(NAND2),$(NOR2),$(NAND3)
 CORNER     := tt
 TEMP       := 25C
 BUILD      := build
@@ -36,6 +40,7 @@ sample: tables
 # Main job: device tables and every SEU table, then the committed views renewed from the sample
 run: sample
 	cp $(BUILD)/lib/zoset_tt_025C_1v80.lib lib/zoset_tt_025C_1v80.lib
+	$(ZOSET) verilog --liberty lib/zoset_tt_025C_1v80.lib --cells $(CELLS)
 	mkdir -p lib/seu/tt_025C
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
 

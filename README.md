@@ -10,7 +10,7 @@ The cells built so far are the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` and 
 
 | command | what it does |
 |---|---|
-| `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
+| `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib`, the Verilog views in `cells/verilog/` and the sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
 | `make check` | The tests. Unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
 Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by.
@@ -27,7 +27,8 @@ Other tools used as installed on the machine are ngspice 45, the sky130A PDK und
 | table | `zoset table` | device tables, `lib/seu/modes.csv` | `build/seu/CORNER_TEMP/CELL.seu.csv` |
 | estimate | `zoset estimate` | device tables, `signoff/zoset.toml` | t1, t2, width, case, Qcrit, the gate's Qcrit and the band flag at any point |
 | lookup | `zoset lookup` | one SEU table | interpolated width, Qcrit and the gate's Qcrit, or a refusal |
-| liberty | `zoset liberty` | `cells/spice/`, `decks/nldm_arcs.sp` | the Liberty file |
+| liberty | `zoset liberty` | `cells/cells.json`, `cells/spice/`, the kit's Liberty, `decks/nldm_*.sp` | the Liberty file |
+| verilog | `zoset verilog` | `cells/cells.json`, the committed Liberty | `cells/verilog/CELL.v` |
 | playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv`, `figures.csv` and `report.md` in signoff's run folder |
 | calibrate | `zoset calibrate` | playback folders of the calibration seeds | `doc/calibration.md` and the stated figures in `signoff/zoset.toml` |
 | probe | `zoset probe` | one SEU table and its device tables | the lookup's worst width error against the model per case |
@@ -44,6 +45,7 @@ Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`),
 
     build/cmake/zoset --workers 2 characterise --corner tt --cells zs_inv_1,zs_inv_2 --temps 25C
     build/cmake/zoset --workers 2 liberty --corner tt --temp 25C --cells zs_inv_1 --out build/lib/zoset_tt_025C_1v80.lib
+    build/cmake/zoset verilog --liberty lib/zoset_tt_025C_1v80.lib --cells zs_inv_1,zs_nand2_1
     build/cmake/zoset --workers 2 table --corner tt --temp 25C --cells zs_inv_1 --out-dir build/seu
     build/cmake/zoset estimate --cell zs_inv_1 --state '!A' --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
     build/cmake/zoset lookup --table lib/seu/tt_025C/zs_inv_1.seu.csv --state A --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
@@ -110,7 +112,7 @@ A missing figure is an empty field (NaN in pandas). Without a glitch there are n
 | NOR2 | `zs_nor2_k` | Y = !(A\|B) | XMNA \| XMNB in parallel | XMPB & XMPA in series, XMPB at Y |
 | NAND3 | `zs_nand3_k` | Y = !(A&B&C) | XMNA & XMNB & XMNC in series, XMNA at Y | XMPA \| XMPB \| XMPC in parallel |
 
-Every cell exists at k = 1, 2, 4 and 8. Each device is a `sky130_fd_pr__nfet_01v8` 0.65/0.15 um or `sky130_fd_pr__pfet_01v8` 1.0/0.15 um, the kit's unit widths, with `m = k` and its drain and source geometry. A contacted diffusion is 0.29 um long, and the diffusion between two series devices is 0.29 um shared half and half, so a node between two nfets carries the area of one contacted side. Ports are the inputs, then `VGND VNB VPB VPWR`, then `Y`. The Verilog models carry the delay of the Liberty's fastest table entry in a `specify` block. No layout exists, so the Liberty area is the devices' gate and diffusion area from the netlist (1.2 um2 for `zs_inv_1`).
+Every cell exists at k = 1, 2, 4 and 8. Each device is a `sky130_fd_pr__nfet_01v8` 0.65/0.15 um or `sky130_fd_pr__pfet_01v8` 1.0/0.15 um, the kit's unit widths, with `m = k` and its drain and source geometry. A contacted diffusion is 0.29 um long, and the diffusion between two series devices is 0.29 um shared half and half, so a node between two nfets carries the area of one contacted side. Ports are the inputs, then `VGND VNB VPB VPWR`, then `Y`. The Verilog models are written by `zoset verilog` from the cell's description and the committed Liberty, and carry the delay of the Liberty's fastest table entry of each arc in a `specify` block. No layout exists, so the Liberty area is the devices' gate and diffusion area from the netlist (1.2 um2 for `zs_inv_1`).
 
 The characteriser reads a cell through its description in `cells/cells.json`, never through its name. A description gives the function in Liberty's syntax, the pins, and the device instances of each stack as series (`&`) and parallel (`|`) groups. The devices' types, gates, nodes and sizes come from the netlist, which may be one subcircuit of a larger file, so the kit's `sky130_fd_sc_hd__nand2_1` characterises from the kit's netlist as it ships (`tests/cases/kit_cells.json`, test `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist`). A description is checked against its netlist in every input state: the stacks as described must conduct exactly where the on devices connect the output to its supply, exactly one stack must conduct, and the function must give the level of the one that does.
 
