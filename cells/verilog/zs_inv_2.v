@@ -1,4 +1,4 @@
-// zs_inv_2: inverter, drive 2
+// Written by zoset verilog --liberty lib/zoset_tt_025C_1v80.lib --cells zs_inv_2
 `timescale 1ns / 1ps
 `celldefine
 module zs_inv_2 (

@@ -1,0 +1,23 @@
+// Written by zoset verilog --liberty lib/zoset_tt_025C_1v80.lib --cells zs_nand2_1
+`timescale 1ns / 1ps
+`celldefine
+module zs_nand2_1 (
+`ifdef USE_POWER_PINS
+    input  VGND,
+    input  VNB,
+    input  VPB,
+    input  VPWR,
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+    assign Y = ~(A & B);
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0199, 0.0208);
+        (B => Y) = (0.0268, 0.0252);
+    endspecify
+endmodule
+`endcelldefine

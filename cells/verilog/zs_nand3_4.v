@@ -1,0 +1,25 @@
+// Written by zoset verilog --liberty lib/zoset_tt_025C_1v80.lib --cells zs_nand3_4
+`timescale 1ns / 1ps
+`celldefine
+module zs_nand3_4 (
+`ifdef USE_POWER_PINS
+    input  VGND,
+    input  VNB,
+    input  VPB,
+    input  VPWR,
+`endif
+    input  A,
+    input  B,
+    input  C,
+    output Y
+);
+    assign Y = ~(A & B & C);
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0206, 0.0278);
+        (B => Y) = (0.0280, 0.0362);
+        (C => Y) = (0.0323, 0.0401);
+    endspecify
+endmodule
+`endcelldefine

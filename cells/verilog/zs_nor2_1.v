@@ -1,0 +1,23 @@
+// Written by zoset verilog --liberty lib/zoset_tt_025C_1v80.lib --cells zs_nor2_1
+`timescale 1ns / 1ps
+`celldefine
+module zs_nor2_1 (
+`ifdef USE_POWER_PINS
+    input  VGND,
+    input  VNB,
+    input  VPB,
+    input  VPWR,
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+    assign Y = ~(A | B);
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0471, 0.0177);
+        (B => Y) = (0.0354, 0.0142);
+    endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,23 @@
+// Written by zoset verilog --liberty lib/zoset_tt_025C_1v80.lib --cells zs_nor2_4
+`timescale 1ns / 1ps
+`celldefine
+module zs_nor2_4 (
+`ifdef USE_POWER_PINS
+    input  VGND,
+    input  VNB,
+    input  VPB,
+    input  VPWR,
+`endif
+    input  A,
+    input  B,
+    output Y
+);
+    assign Y = ~(A | B);
+
+    // Delays of the Liberty's fastest table entry (least transition and load), in ns
+    specify
+        (A => Y) = (0.0424, 0.0162);
+        (B => Y) = (0.0306, 0.0129);
+    endspecify
+endmodule
+`endcelldefine
