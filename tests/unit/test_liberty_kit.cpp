@@ -140,6 +140,8 @@ TEST(LibertyKit, KindThatTheKitLacksOrANameWithoutDriveFails)
     EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3"), LibertyError);
     EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3_x"), LibertyError);
     EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3_0"), LibertyError);
+    EXPECT_THROW(nearest_kit_cell(kit, "nokit__nand3_1000"), LibertyError);
+    EXPECT_EQ(nearest_kit_cell(kit, "nokit__nand3_999"), "nokit__nand3_4");
     EXPECT_THROW(nearest_kit_cell(kit_of(""), "nokit__nand3_1"), LibertyError);
 }
 

@@ -178,6 +178,16 @@ TEST(LibertyRuns, LeakageDeckSetsEveryInputInEveryState)
         << deck;
     EXPECT_EQ(deck.find("state=4"), std::string::npos);
 
+    std::string deck_template = zoset::spice::read_template(source_dir, "nldm_leakage.sp");
+    LeakageDeckInputs wrong = inputs;
+    wrong.states[3] = {1, 2};
+    EXPECT_THROW(leakage_deck(deck_template, wrong), LibertyError);
+    wrong = inputs;
+    wrong.vdd = 0;
+    EXPECT_THROW(leakage_deck(deck_template, wrong), LibertyError);
+    wrong = inputs;
+    wrong.inputs.clear();
+    EXPECT_THROW(leakage_deck(deck_template, wrong), LibertyError);
     inputs.states.push_back({1});
     EXPECT_THROW(leakage_deck(zoset::spice::read_template(source_dir, "nldm_leakage.sp"), inputs), LibertyError);
     inputs.states.clear();

@@ -149,6 +149,11 @@ TEST(LibertyVerilog, WritesEveryCellOrNone)
     options.cells = {"zs_nand2_1"};
     EXPECT_THROW(write_verilog(options), LibertyError);
     EXPECT_EQ(entries(folder.path()), std::vector<std::string>{"x.lib"});
+    options.liberty = (folder / "x.lib").string();
+    options.out_dir = (folder / "x.lib").string();
+    EXPECT_THROW(write_verilog(options), LibertyError);
+    EXPECT_EQ(entries(folder.path()), std::vector<std::string>{"x.lib"});
+    options.out_dir = (folder / "verilog").string();
 
     options.liberty = (folder / "x.lib").string();
     auto written = write_verilog(options);
