@@ -19,9 +19,13 @@ COUNT      := 3000
 
 all: build
 
+# Both builds compile through ccache with its cache in the build folder, so the fault build
+# below reuses the objects of this one
+CCACHE := CCACHE_DIR=$(abspath $(BUILD)/ccache) CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1
+
 build:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+	$(CCACHE) cmake --build $(BUILD)/cmake -j $(JOBS)
 
 unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
@@ -44,15 +48,13 @@ run: sample
 	mkdir -p lib/seu/tt_025C
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
 
-# Fault build: zoset compiled through ccache with its cache in the build folder, which signoff
-# copies with the project. A copied CMake folder still names the old paths, so the folder is
-# configured afresh. ccache keys on paths relative to the project, and only a patched file misses.
-FAULT_CCACHE := CCACHE_DIR=$(abspath $(BUILD)/ccache) CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1
-
+# Fault build: zoset compiled through the same cache, which signoff copies with the project. A
+# copied CMake folder still names the old paths, so the folder is configured afresh. ccache keys
+# on paths relative to the project, so in the copy only a patched file is compiled again.
 fault-build:
 	rm -rf $(BUILD)/fault
 	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
-	$(FAULT_CCACHE) cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
+	$(CCACHE) cmake --build $(BUILD)/fault --target zoset -j $(JOBS) > /dev/null
 
 # Focused playback of zs_inv_1 against the committed sample table, on the fault build
 focused: fault-build
