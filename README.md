@@ -4,20 +4,20 @@ Zoset estimates, for each output of a small sky130 cell set, how wide the glitch
 
 The strike is the double-exponential current of the paper's equation 1, injected at the output. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
 
-The cells built so far are the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` and `zs_inv_8` at the tt corner (1.80 V, 25 C). The other cell kinds, corners, temperatures and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
+The cells built so far are the inverters, NAND2, NOR2 and NAND3 at drives 1, 2, 4 and 8, 16 cells at the tt corner (1.80 V, 25 C). AOI21 and MUX2, the other corners and temperatures, and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib`, the Verilog views in `cells/verilog/` and the sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
-| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
+| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, the fault build, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
 Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by.
 
-The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the four inverters at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
+The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the 16 cells at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
-Other tools used as installed on the machine are ngspice 45, the sky130A PDK under `$PDK_ROOT`, and OpenSTA and Yosys through signoff. Packages from Debian are CMake, g++, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys.
+Other tools used as installed on the machine are ngspice 45, the sky130A PDK under `$PDK_ROOT`, and OpenSTA and Yosys through signoff. Packages from Debian are CMake, g++, ccache, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys. ccache keeps the compiled objects in `build/ccache`, so the fault build and signoff's copies of it compile only what a patch changes.
 
 ## Flow
 
@@ -178,13 +178,14 @@ The worst Case 1 figure is a kept lookup, and the probe shows that the lookup al
 
 ## Faults
 
-Three planted faults, each a patch in `tests/faults/`, are judged by `make focused`. It builds its own binary and plays back seven rows of the committed sample table of `zs_inv_1` against the model and against direct runs and ngspice bisections.
+Four planted faults, each a patch in `tests/faults/`, are judged in signoff's copy of the project. The three code faults are judged by `make focused`, which builds its own binary through the shared ccache, so only the patched files are compiled again, and plays back seven rows of the committed sample table of `zs_inv_1` against the model and against direct runs and ngspice bisections. The netlist fault is judged by signoff's arcs on the committed Liberty, so the fault copy never rebuilds a table from the patched netlist.
 
 | fault | patch | what catches it |
 |---|---|---|
 | the strike loses its tau_beta term | `tau_beta_dropped.patch` | every committed Qcrit and width against the model, which now flips at 45.55 fC instead of 77.30 fC (state A, 5 fF, 150/50 ps) |
 | pull-up and pull-down tables swapped on reading | `stacks_swapped.patch` | the model, whose stack fit fails on every state because the swapped table has no knee where the fit looks for it |
 | a charge in fC read as pC | `charge_in_pc.patch` | the committed widths against direct runs at the charge as read (1391 ps in ngspice against 308.9 ps committed at 150 fC) and the committed Qcrit against the ngspice bisection (77,296 fC as read against 76.92 fC) |
+| the nfet length doubled in the `zs_nand3_1` netlist | `nand3_length.patch` | signoff's arcs on the committed Liberty (`fails = "arcs"`); in the run of `signoff run signoff/zoset.toml --only faults` at commit 4695e7c the first item to fail was the leakage of `!A&!B&!C`, 0.01385 pW in the Liberty against 0.03909 pW in ngspice at gmin 1e-15 |
 
 The tau_beta fault is judged where it matters. `decks/tau_beta_pair.sp` runs both strikes on `zs_inv_1` with 5 fF, state A, 100 fC and 150/50 ps in one session. Without the term the node peaks at 2.88 V and the glitch is 287.8 ps wide, against 1.99 V and 203.4 ps with it, so the width moves by 8.3 times its bound. The unit test `SpiceTauBeta.DroppedTermMovesPeakAndWidthFarPastTheBound` makes these runs on a tt header at 25 C and 1.8 V.
 
