@@ -67,7 +67,7 @@ std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inpu
          {"delay_start", "50e-12"},
          {"ramp_share", "0.6"},
          {"reltol", "1e-5"},
-         {"steps", "2000"},
+         {"steps", "500"},
          {"slew_low", "0.2"},
          {"slew_high", "0.8"},
          {"settle_base", format("%g", settle_base_s)},
