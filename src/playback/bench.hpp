@@ -30,7 +30,7 @@ constexpr int case2_steps = 40;
 constexpr int case3_steps = 30;            // bisection of the end of Case 3
 constexpr int case3_widenings = 6;         // doublings of the charge to pass the end of Case 3
 constexpr int case3_points = 3;            // placed inside the window per state and shape
-constexpr double step_ps = 0.5;
+constexpr double step_ps = 1.0;
 
 using zoset::Draw;
 
