@@ -208,6 +208,9 @@ int main(int argc, char** argv)
     playback_command->add_option("--focused", focused_points,
                                  "point list of a focused check of one cell against the committed table, none by default");
     playback_command->add_option("--reference", reference, "committed sample table, with --focused");
+    std::string made_by;
+    playback_command->add_option("--made-by", made_by,
+                                 "what ran the playback (a make target and its commit), named in summary.md");
 
     // calibrate
     std::vector<std::string> calibration_runs;
@@ -396,6 +399,10 @@ int main(int argc, char** argv)
             options.lookup_shapes = lookup_shapes;
             options.estimate_shapes = estimate_shapes;
             options.config = fs::path(root) / config;
+            options.own_header = own.header;
+            options.own_netlist = own.netlist;
+            options.command_line = command_line(argc, argv);
+            options.made_by = made_by;
             if (!kept_list.empty()) {
                 options.kept_points = fs::path(root) / kept_list;
                 options.pending = fs::path(root) / pending_list;

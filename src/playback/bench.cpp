@@ -4,12 +4,14 @@
 #include "common/files.hpp"
 #include "common/project.hpp"
 #include "model/cases.hpp"
+#include "model/equivalent.hpp"
 
 #include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <set>
 
 namespace fs = std::filesystem;
@@ -43,9 +45,15 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
     const bool high = high_case(point.spice_case);
 
     if (point.spice_pw > 0 && !std::isnan(point.paper_pw)) {
-        judged.paper_sum += width_error_percent(point.paper_pw, point.spice_pw);
+        double paper = width_error_percent(point.paper_pw, point.spice_pw);
+        judged.paper_sum += paper;
         ++judged.paper_count;
         judged.paper_flagged += point.paper_unconverged ? 1 : 0;
+        judged.paper_per_state[key].add(paper, name);
+        auto& kind = judged.paper_per_kind[run.kind + " " + run.data.states[point.state].state];
+        kind.first.add(paper, name);
+        if (point.tau_alpha_ps == paper_tau_alpha_ps && point.tau_beta_ps == paper_tau_beta_ps)
+            kind.second.add(paper, name);
     }
     if (!point.paper_failure.empty())
         judged.paper_failures.push_back(name + ": " + point.paper_failure);
@@ -79,7 +87,10 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
     }
     if (point.miss)
         judged.misses.push_back(name + ": " + point.spice_case + ", model " + fixed(model_pw, 1) + " ps, ngspice " +
-                                fixed(point.spice_pw, 1) + " ps");
+                                fixed(point.spice_pw, 1) + " ps, error " + fixed(point.error, high ? 2 : 3) +
+                                (high ? "%" : " of bound"));
+    auto& source = judged.per_source[std::string(source_name(point.source)) + (point.kept ? ", kept cases" : "")];
+    (high ? source.second : source.first).add(point.error, name);
     if (point.kept)
         return;
     judged.per_case[point.spice_case].push_back(point.error);
@@ -95,8 +106,7 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
         counts.lookups++;
 }
 
-void judge_kept(Judged& judged, const CellRun& run, const Point& point, const Stated& stated,
-                const std::string& kept_name)
+void judge_kept(Judged& judged, const CellRun& run, const Point& point, const std::string& kept_name)
 {
     KeptResult result;
     result.name = kept_name;
@@ -105,36 +115,121 @@ void judge_kept(Judged& judged, const CellRun& run, const Point& point, const St
     result.model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
     result.spice_pw = point.spice_pw;
     result.error = point.error;
-    if (point.spice_case == "case1" || point.spice_case == "case2") {
-        result.unit = "%";
-        result.stated = point.spice_case == "case1" ? stated.case1_pct : stated.case2_pct;
-    } else if (!point.model_band) {
-        result.unit = "of bound";
-        result.stated = 1.0;
-    } else {
-        result.unit = "of bound, band (reported only)";
-    }
-    result.misses_stated = !std::isnan(result.stated) && result.error > result.stated;
-    result.listed = std::find(stated.pending_keys.begin(), stated.pending_keys.end(), "kept:" + kept_name) !=
-                    stated.pending_keys.end();
-    if (result.misses_stated && !result.listed)
-        judged.problems.push_back("kept case " + kept_name + " misses its stated figure (" + fixed(result.error, 2) +
-                                  " " + result.unit + " against " + fixed(result.stated, 2) +
-                                  ") and signoff/pending has no row kept:" + kept_name);
-    if (!result.misses_stated && result.listed)
-        judged.problems.push_back("kept case " + kept_name + " meets its stated figure, so its row kept:" + kept_name +
-                                  " must leave signoff/pending");
+    result.judged = true;
     judged.kept.push_back(result);
+}
+
+// The stated figure of each judged kept case, its Qcrit, and whether signoff/pending must list it
+void settle_kept(Judged& judged, const Stated& stated, const std::map<std::string, const Combo*>& kept_combos,
+                 double delta)
+{
+    for (auto& result : judged.kept) {
+        if (!result.judged)
+            continue;
+        if (result.spice_case == "case1" || result.spice_case == "case2") {
+            result.unit = "%";
+            result.stated = result.spice_case == "case1" ? stated.case1_pct : stated.case2_pct;
+        } else if (result.spice_case != "threshold band") {
+            result.unit = "of bound";
+            result.stated = 1.0;
+        } else {
+            result.unit = "of bound, band (reported only)";
+        }
+        bool misses = !std::isnan(result.stated) && result.error > result.stated;
+        auto combo = kept_combos.find(result.name);
+        if (combo != kept_combos.end()) {
+            result.model_qcrit = combo->second->model_qcrit;
+            result.spice_qcrit = combo->second->spice_qcrit;
+            result.qcrit_delta = qcrit_delta_ratio(result.model_qcrit, result.spice_qcrit, delta);
+            misses = misses || result.qcrit_delta > 1;
+        }
+        result.misses_stated = misses;
+        result.listed = std::find(stated.pending_keys.begin(), stated.pending_keys.end(), "kept:" + result.name) !=
+                        stated.pending_keys.end();
+        std::string figures = fixed(result.error, 2) + " " + result.unit + " against " + fixed(result.stated, 2);
+        if (!std::isnan(result.qcrit_delta))
+            figures += ", Qcrit " + fixed(result.qcrit_delta, 3) + " of the stated accuracy";
+        if (result.misses_stated && !result.listed)
+            judged.problems.push_back("kept case " + result.name + " misses its stated figure (" + figures +
+                                      ") and signoff/pending has no row kept:" + result.name);
+        if (!result.misses_stated && result.listed)
+            judged.problems.push_back("kept case " + result.name + " meets its stated figure, so its row kept:" +
+                                      result.name + " must leave signoff/pending");
+    }
+}
+
+std::string join(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (const auto& name : names)
+        text += (text.empty() ? "" : ", ") + name;
+    return text;
 }
 
 }  // namespace
 
+GateComparison compare_gate(const CellRun& run, const Shape& shape)
+{
+    GateComparison gate;
+    gate.cell = run.cell;
+    gate.shape = run.cell + " load " + fixed(shape.load_ff, 2) + " fF tau " + fixed(shape.tau_alpha_ps, 1) + "/" +
+                 fixed(shape.tau_beta_ps, 1) + " ps (" + source_name(shape.source) + ")";
+    for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+        const std::string& state = run.data.states[s].state;
+        if (!run.in_table[s]) {
+            gate.missing.push_back(state);
+            continue;
+        }
+        const Combo* found = nullptr;
+        for (const auto& combo : run.combos)
+            if (combo.shape == shape.id && combo.state == s)
+                found = &combo;
+        if (!found || !found->spice_found || std::isnan(found->model_qcrit)) {
+            gate.lacking.push_back(state);
+            continue;
+        }
+        if (std::isnan(gate.model_fc) || found->model_qcrit < gate.model_fc) {
+            gate.model_fc = found->model_qcrit;
+            gate.model_state = state;
+        }
+        if (std::isnan(gate.spice_fc) || found->spice_qcrit < gate.spice_fc) {
+            gate.spice_fc = found->spice_qcrit;
+            gate.spice_state = state;
+        }
+    }
+    if (gate.missing.empty() && gate.lacking.empty())
+        gate.ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
+    return gate;
+}
+
+void measure_sizes(CellRun& run, const model::CellData& inverter)
+{
+    if (inverter.vdd != run.data.vdd || inverter.corner != run.data.corner || inverter.temp_c != run.data.temp_c)
+        throw std::runtime_error("the reference " + inverter.cell + " is at " + inverter.corner + ", " +
+                                 number(inverter.temp_c) + " C and " + number(inverter.vdd) + " V, " + run.cell +
+                                 " at " + run.data.corner + ", " + number(run.data.temp_c) + " C and " +
+                                 number(run.data.vdd) + " V");
+    run.equivalent_size.clear();
+    for (const auto& state : run.data.states) {
+        try {
+            run.equivalent_size.push_back(
+                model::equivalent_size(state, model::inverter_state(inverter, state.output_level), run.data.vdd));
+        } catch (const std::invalid_argument& error) {
+            throw std::runtime_error(run.cell + ": no equivalent size (" + error.what() + ")");
+        }
+    }
+}
+
 Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& stated)
 {
     Judged judged;
-    std::map<std::string, std::pair<int, int>> case3_searches;   // searches, and those without a window
+    judged.stated = stated;
+    std::map<std::string, std::pair<int, int>> case3_searches;
+    std::map<std::string, const Combo*> kept_combos;   // searches, and those without a window
 
     for (auto& run : runs) {
+        for (const auto& problem : run.run_problems)
+            judged.problems.push_back(problem);
         for (std::size_t s = 0; s < run.data.states.size(); ++s) {
             if (!run.in_table[s])
                 continue;
@@ -149,9 +244,11 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             std::string name = point_name(run, point);
             const std::string& kept_name = point.kept_name;
             // a kept case that gets no figure is named with its reason and judged by nothing
+            const std::string key = run.cell + " " + run.data.states[point.state].state;
             if (point.model_case == "refused" || point.model_case == "dropped") {
                 auto& named = point.model_case == "refused" ? judged.refused : judged.dropped;
                 named.push_back(name + ": " + point.refusal);
+                (point.model_case == "refused" ? judged.counts[key].refused : judged.counts[key].dropped)++;
                 if (point.kept) {
                     KeptResult result;
                     result.name = kept_name;
@@ -167,20 +264,23 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                 search.second += point.refusal.empty() ? 0 : 1;
             }
             if (!point.ran) {
-                if (point.source == Source::Case2)
+                if (point.source == Source::Case2) {
                     judged.dropped.push_back(name + ": the Case 2 search found no direct peak in the band");
-                else if (point.source == Source::Case3 && !point.refusal.empty())
+                    judged.counts[key].dropped++;
+                } else if (point.source == Source::Case3 && !point.refusal.empty()) {
                     judged.dropped.push_back(name + ": " + point.refusal);
-                else
+                    judged.counts[key].dropped++;
+                } else {
                     judged.problems.push_back("no direct run for " + name);
+                }
                 continue;
             }
             judge_point(judged, run, point);
             if (point.kept)
-                judge_kept(judged, run, point, stated, kept_name);
+                judge_kept(judged, run, point, kept_name);
         }
 
-        // Qcrit of every state on every shape
+        // Qcrit of every state on every shape, and of the kept cases
         for (auto& combo : run.combos) {
             std::string name = combo_name(run, combo);
             if (!combo.spice_found) {
@@ -192,43 +292,44 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                 continue;
             }
             double ratio = qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit);
+            if (!combo.kept_name.empty()) {
+                kept_combos[combo.kept_name] = &combo;
+                judged.qcrit_ratio.add(ratio, name);
+                if (ratio > 1)
+                    judged.misses.push_back(name + ": Qcrit model " + fixed(combo.model_qcrit, 2) + " fC, ngspice " +
+                                            fixed(combo.spice_qcrit, 2) + " fC, error " + fixed(ratio, 3) +
+                                            " of bound");
+                continue;
+            }
+            judged.qcrit_per_state[run.cell + " " + run.data.states[combo.state].state].add(
+                qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
             judged.qcrit_ratio.add(ratio, name);
             judged.qcrit_pct.add(qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
             judged.qcrit_delta.add(qcrit_delta_ratio(combo.model_qcrit, combo.spice_qcrit, options.delta), name);
             if (ratio > 1)
                 judged.misses.push_back(name + ": Qcrit model " + fixed(combo.model_qcrit, 2) + " fC, ngspice " +
-                                        fixed(combo.spice_qcrit, 2) + " fC");
+                                        fixed(combo.spice_qcrit, 2) + " fC, error " + fixed(ratio, 3) +
+                                        " of bound");
         }
 
         // the gate's Qcrit on every shape: the least state of the model against
         // the least of the bisections
         for (const auto& shape : run.shapes) {
-            GateComparison gate;
-            gate.cell = run.cell;
-            bool complete = true;
-            for (const auto& combo : run.combos) {
-                if (combo.shape != shape.id)
-                    continue;
-                if (!combo.spice_found || std::isnan(combo.model_qcrit)) {
-                    complete = false;
-                    continue;
-                }
-                const std::string& state = run.data.states[combo.state].state;
-                if (std::isnan(gate.model_fc) || combo.model_qcrit < gate.model_fc) {
-                    gate.model_fc = combo.model_qcrit;
-                    gate.model_state = state;
-                }
-                if (std::isnan(gate.spice_fc) || combo.spice_qcrit < gate.spice_fc) {
-                    gate.spice_fc = combo.spice_qcrit;
-                    gate.spice_state = state;
-                }
+            GateComparison gate = compare_gate(run, shape);
+            if (!gate.lacking.empty()) {
+                judged.problems.push_back("the gate's Qcrit of " + gate.shape + " lacks a state (" +
+                                          join(gate.lacking) + ")");
+                continue;
             }
-            for (std::size_t s = 0; s < run.data.states.size(); ++s)
-                complete = complete && run.in_table[s];
-            gate.shape = run.cell + " load " + fixed(shape.load_ff, 2) + " fF tau " + fixed(shape.tau_alpha_ps, 1) +
-                         "/" + fixed(shape.tau_beta_ps, 1) + " ps (" + source_name(shape.source) + ")";
-            if (!complete) {
-                judged.problems.push_back("the gate's Qcrit of " + gate.shape + " lacks a state");
+            if (!gate.missing.empty()) {
+                auto written = shape.written_gate_missing, missing = gate.missing;
+                std::sort(written.begin(), written.end());
+                std::sort(missing.begin(), missing.end());
+                if ((shape.source == Source::Table || shape.source == Source::Lookup) && written != missing)
+                    judged.problems.push_back("the table's gate Qcrit for " + gate.shape + " names the states (" +
+                                              join(shape.written_gate_missing) + ") as left out, where it leaves out (" +
+                                              join(gate.missing) + ")");
+                judged.incomplete_gates.push_back(gate);
                 continue;
             }
 
@@ -256,6 +357,8 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             judged.gates.push_back(gate);
         }
     }
+
+    settle_kept(judged, stated, kept_combos, options.delta);
 
     // Case 3 is absent outside the band only where every search showed so and no point landed in it
     for (auto& [key, counts] : judged.counts) {
@@ -292,10 +395,18 @@ void check_inputs(const Options& options, const OwnFiles& own)
         check_output_file(options.netlist, "netlist list");
     else
         check_input_file(options.netlist, "netlist list");
-    for (const auto& name : {"points.csv", "qcrit.csv", "figures.csv", "report.md"})
+    for (const auto& name : {"points.csv", "qcrit.csv", "figures.csv", "report.md", "summary.md"})
         check_output_file(options.out_dir / name, "playback output");
 
     std::string failed;
+    try {
+        auto inverter = characterise::read_current_cell_data(options.char_dir, options.root, options.corner,
+                                                             options.temp_c, reference_cell);
+        for (int level : {0, 1})
+            model::restoring_current_at_other_rail(model::inverter_state(inverter, level), inverter.vdd);
+    } catch (const std::exception& error) {
+        failed += "\n  " + std::string(reference_cell) + ", the reference of the equivalent sizes: " + error.what();
+    }
     for (const auto& cell : options.cells) {
         try {
             characterise::describe_cell(options.root, cell);
@@ -344,11 +455,13 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     settings.estimate_shapes = options.estimate_shapes;
     int next_id = 0;
     std::vector<CellRun> runs;
+    std::optional<model::CellData> inverter;
 
     // tables, device data and points
     for (const auto& cell : options.cells) {
         CellRun run;
         run.cell = cell;
+        run.kind = characterise::describe_cell(options.root, cell).kind;
         run.ports = read_ports(options.root, cell);
         fs::path table_file = table::table_path(options.table_dir, options.corner, options.temp_c, cell);
         run.table = table::read_current_csv(table_file, options.root);
@@ -372,6 +485,10 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
             run.modes.push_back(mode != run.table.header.mode_per_state.end() ? model::mode_from_string(mode->second)
                                                                               : model::Mode::Converged);
         }
+        if (!inverter)
+            inverter = characterise::read_current_cell_data(options.char_dir, options.root, options.corner,
+                                                            options.temp_c, reference_cell);
+        measure_sizes(run, *inverter);
         choose_points(run, options, settings, draw, next_id);
         add_kept_points(run, kept, options, next_id);
         runs.push_back(std::move(run));
@@ -383,12 +500,13 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
 
     // direct runs, one ngspice session per cell and state
     std::vector<spice::Deck> decks;
-    std::vector<std::size_t> deck_run;
+    std::vector<std::size_t> deck_run, deck_state;
     for (std::size_t r = 0; r < runs.size(); ++r)
         for (std::size_t s = 0; s < runs[r].data.states.size(); ++s)
             if (runs[r].in_table[s]) {
                 decks.push_back(build_deck(runs[r], s, options.root, options.header, options.netlist));
                 deck_run.push_back(r);
+                deck_state.push_back(s);
             }
     std::cerr << "playback: " << decks.size() << " ngspice sessions on " << runner.workers()
               << (runner.workers() == 1 ? " worker\n" : " workers\n");
@@ -398,7 +516,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     facts.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     facts.workers = runner.workers();
     for (std::size_t i = 0; i < results.size(); ++i) {
-        read_results(runs[deck_run[i]], results[i], options.delta);
+        read_results(runs[deck_run[i]], deck_state[i], results[i], options.delta);
         facts.transients += transients_of(results[i]);
         facts.cached = facts.cached || results[i].from_cache;
     }

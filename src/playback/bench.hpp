@@ -21,6 +21,9 @@ namespace zoset::playback {
 
 constexpr double nan = std::numeric_limits<double>::quiet_NaN();
 
+// The cell that equivalent sizes are measured against
+constexpr const char* reference_cell = "zs_inv_1";
+
 // Direct-run settings
 constexpr double qcrit_width_fc = 0.05;
 constexpr int qcrit_steps = 40;
@@ -31,6 +34,10 @@ constexpr int case3_steps = 30;            // bisection of the end of Case 3
 constexpr int case3_widenings = 6;         // doublings of the charge to pass the end of Case 3
 constexpr int case3_points = 3;            // placed inside the window per state and shape
 constexpr double step_ps = 0.5;
+
+// The paper's pulse shape
+constexpr double paper_tau_alpha_ps = 150;
+constexpr double paper_tau_beta_ps = 50;
 
 using zoset::Draw;
 
@@ -63,12 +70,13 @@ struct Combo {
     double spice_qcrit = nan;
     bool spice_found = false;
     std::string note;
+    std::string kept_name;         // the kept case whose shape this is, judged in the locked row alone
 };
 
 struct Point {
     int id = 0;
     std::size_t state = 0;
-    int combo = -1;                // -1 for a kept case
+    int combo = -1;                // its bisection; a kept case has one of its own where the model gives a Qcrit
     int search = -1;               // first point of its Case 3 search, for placed Case 3 points
     bool kept = false;
     std::string kept_name;
@@ -97,15 +105,22 @@ struct Point {
 
 struct CellRun {
     std::string cell;
+    std::string kind;                        // the description's kind, e.g. nand2
     Ports ports;
     model::CellData data;
+    std::vector<double> equivalent_size;     // per state of data, in zs_inv_1 units; empty where not measured
     table::Table table;
     std::vector<model::Mode> modes;          // per state of data
     std::vector<bool> in_table;              // per state of data
     std::vector<Shape> shapes;
     std::vector<Combo> combos;
     std::vector<Point> points;
+    std::vector<bool> levels_checked;        // per state: its session printed the inputs and output it ran at
+    std::vector<std::string> run_problems;   // what the direct runs showed wrong, e.g. an input at a wrong level
 };
+
+// Equivalent size of every state of the run against zs_inv_1's device tables
+void measure_sizes(CellRun& run, const model::CellData& inverter);
 
 // Drawing
 struct DrawSettings {
@@ -151,28 +166,47 @@ Point point_at(std::size_t state, int combo, Source source, double load_ff, doub
 // One session per input state, so that the states of a cell run side by side
 spice::Deck build_deck(const CellRun& run, std::size_t state, const std::filesystem::path& root,
                        const std::filesystem::path& header, const std::filesystem::path& netlist);
-void read_results(CellRun& run, const spice::Result& result, double delta);
+// The results of the session of one state. Its levels line must show every
+// input within 1 mV of the state's level and the output within 10% of vdd of
+// its own, or run_problems says which was not.
+void read_results(CellRun& run, std::size_t state, const spice::Result& result, double delta);
+void check_levels(CellRun& run, std::size_t state, const spice::Result& result);
 long transients_of(const spice::Result& result);
 
 // The gate's Qcrit on one shape: the model's least state against the least
-// of the ngspice bisections, each naming its state
+// of the ngspice bisections, each naming its state. missing names the states
+// that the table leaves out, and lacking the states whose model figure or
+// bisection failed, so that the figure is only judged where both are empty.
 struct GateComparison {
     std::string cell, shape;
     double model_fc = nan, spice_fc = nan;
     std::string model_state, spice_state;
     double ratio = nan;
+    std::vector<std::string> missing, lacking;
 };
 
-// A kept case with its error and the stated figure it is held to
+GateComparison compare_gate(const CellRun& run, const Shape& shape);
+
+// A kept case with its error and the stated figure it is held to, and its
+// Qcrit at its load and pulse shape against the stated accuracy
 struct KeptResult {
     std::string name, point, spice_case;
     double model_pw = nan, spice_pw = nan, error = nan, stated = nan;
     std::string unit;
+    double model_qcrit = nan, spice_qcrit = nan, qcrit_delta = nan;
+    bool judged = false;           // false where the kept case got no figure
     bool misses_stated = false, listed = false;
+};
+
+// Stated bounds that kept cases are held to, in percent
+struct Stated {
+    double case1_pct = nan, case2_pct = nan;
+    std::vector<std::string> pending_keys;
 };
 
 // Everything the bench judged, for the figures, the report and the CSV files
 struct Judged {
+    Stated stated;
     Stats case34, case3, case4, case2, case1;          // every judged point, kept cases too
     Stats case2_random, case1_random;                  // the drawn points alone
     Stats qcrit_ratio, qcrit_pct, qcrit_delta;
@@ -182,8 +216,12 @@ struct Judged {
     std::map<std::string, std::vector<double>> per_state_high;   // Cases 1 and 2, percent
     std::map<std::string, StateCounts> counts;                   // per cell and state
     std::map<std::string, std::pair<Stats, Stats>> converged;    // Cases 3 and 4, Cases 1 and 2
+    std::map<std::string, std::pair<Stats, Stats>> per_source;   // the same split by the source of the figure
+    std::map<std::string, Stats> qcrit_per_state;                // percent, the state's own bisections
+    std::map<std::string, Mean> paper_per_state;                 // paper mode's width error, percent
+    std::map<std::string, std::pair<Mean, Mean>> paper_per_kind; // per kind and state: every point, the paper's pulse shape
     std::map<std::string, std::string> table_mode;
-    std::vector<GateComparison> gates;
+    std::vector<GateComparison> gates, incomplete_gates;
     std::vector<KeptResult> kept;
     std::vector<std::string> misses, problems, refused, dropped;
     double paper_sum = 0;
@@ -191,12 +229,6 @@ struct Judged {
     int paper_flagged = 0;                                       // glitching points with the flag set
     std::vector<std::string> paper_failures;
     bool case2_anywhere = false;
-};
-
-// Stated bounds that kept cases are held to, in percent
-struct Stated {
-    double case1_pct = nan, case2_pct = nan;
-    std::vector<std::string> pending_keys;
 };
 
 Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& stated);

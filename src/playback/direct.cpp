@@ -33,8 +33,9 @@ std::string fixed(double value, int digits)
 std::string point_name(const CellRun& run, const Point& point)
 {
     std::ostringstream name;
+    bool placed = point.source != Source::Case2 && point.source != Source::Case3;
     name << run.cell << " " << run.data.states[point.state].state << " load " << fixed(point.load_ff, 2) << " fF q "
-         << fixed(point.q_fc, 2) << " fC tau " << fixed(point.tau_alpha_ps, 1) << "/" << fixed(point.tau_beta_ps, 1)
+         << (placed || point.q_fc > 0 ? fixed(point.q_fc, 2) + " fC" : std::string("not placed")) << " tau " << fixed(point.tau_alpha_ps, 1) << "/" << fixed(point.tau_beta_ps, 1)
          << " ps (" << source_name(point.source) << (point.kept ? ", kept case" : "") << ")";
     return name.str();
 }
@@ -43,7 +44,7 @@ std::string combo_name(const CellRun& run, const Combo& combo)
 {
     return run.cell + " " + run.data.states[combo.state].state + " load " + fixed(combo.load_ff, 2) + " fF tau " +
            fixed(combo.tau_alpha_ps, 1) + "/" + fixed(combo.tau_beta_ps, 1) + " ps (" + source_name(combo.source) +
-           ")";
+           (combo.kept_name.empty() ? "" : ", kept case " + combo.kept_name) + ")";
 }
 
 namespace {
@@ -146,6 +147,16 @@ std::string build_body(const CellRun& run, std::size_t only)
         for (const auto& [pin, level] : levels)
             body << "alterparam lvl_" << pin << " = " << number(level ? vdd : 0.0) << "\n";
         body << "alterparam pol = " << (state.output_level == 0 ? 1 : -1) << "\n";
+
+        // inputs and output at the operating point, before any strike
+        std::string echo = "echo zs kind=levels state=" + std::to_string(s);
+        int k = 0;
+        body << "reset\nop\n";
+        for (const auto& [pin, level] : levels) {
+            body << "let zs_input" << k << " = v(" << pin << ")\n";
+            echo += " in_" + pin + "=$&zs_input" + std::to_string(k++);
+        }
+        body << "let zs_output = v(" << output << ")\n" << echo << " out=$&zs_output\ndestroy all\n";
 
         // direct transients
         for (const auto& point : run.points) {
@@ -268,8 +279,53 @@ spice::Deck build_deck(const CellRun& run, std::size_t state, const fs::path& ro
     return deck;
 }
 
-void read_results(CellRun& run, const spice::Result& result, double delta)
+void check_levels(CellRun& run, std::size_t state, const spice::Result& result)
 {
+    if (run.levels_checked.size() != run.data.states.size())
+        run.levels_checked.assign(run.data.states.size(), false);
+    const auto& data = run.data.states.at(state);
+    const std::string where = run.cell + " " + data.state;
+    auto records = result.of_kind("levels");
+    if (records.size() != 1 || !records[0]->has("state") || records[0]->number("state") != static_cast<double>(state)) {
+        run.run_problems.push_back("the session of " + where + " printed no line of the levels it ran at");
+        return;
+    }
+    const spice::Record& record = *records[0];
+    const double vdd = run.data.vdd;
+    auto levels = parse_state(data.state);
+    bool right = true;
+    for (const auto& pin : run.ports.inputs) {
+        auto level = levels.find(pin);
+        if (level == levels.end() || !record.has("in_" + pin)) {
+            run.run_problems.push_back("the session of " + where + " set no level on input " + pin);
+            right = false;
+            continue;
+        }
+        double volts = record.number("in_" + pin);
+        if (std::abs(volts - level->second * vdd) > 1e-3) {
+            run.run_problems.push_back("input " + pin + " of " + where + " stood at " + fixed(volts, 3) +
+                                       " V, where the state sets " + fixed(level->second * vdd, 3) + " V");
+            right = false;
+        }
+    }
+    if (levels.size() != run.ports.inputs.size()) {
+        run.run_problems.push_back("state " + where + " names " + std::to_string(levels.size()) +
+                                   " inputs, the netlist has " + std::to_string(run.ports.inputs.size()));
+        right = false;
+    }
+    double output = record.number("out");
+    if (std::abs(output - data.output_level * vdd) > 0.1 * vdd) {
+        run.run_problems.push_back("the output of " + where + " stood at " + fixed(output, 3) +
+                                   " V before the strike, where its level is " + std::to_string(data.output_level));
+        right = false;
+    }
+    run.levels_checked[state] = right;
+}
+
+void read_results(CellRun& run, std::size_t state, const spice::Result& result, double delta)
+{
+    check_levels(run, state, result);
+
     std::map<int, Point*> by_id;
     for (auto& point : run.points)
         by_id[point.id] = &point;

@@ -181,7 +181,7 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
         double f = 0.2 + 0.6 * draw();
         return logarithmic ? axis[i] * std::pow(axis[i + 1] / axis[i], f) : axis[i] + f * (axis[i + 1] - axis[i]);
     };
-    add_shape(Source::Table, grid.loads_ff[2], 150.0, 50.0);
+    add_shape(Source::Table, grid.loads_ff[2], paper_tau_alpha_ps, paper_tau_beta_ps);
     add_shape(Source::Table, grid.loads_ff[draw.index(grid.loads_ff.size())],
               grid.tau_alpha_ps[draw.index(grid.tau_alpha_ps.size())],
               grid.tau_beta_ps[draw.index(grid.tau_beta_ps.size())]);
@@ -190,7 +190,7 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
         double ta = between(grid.tau_alpha_ps, false);
         add_shape(Source::Lookup, load, ta, between(grid.tau_beta_ps, false));
     }
-    add_shape(Source::Estimate, 3.0 * drive, 150.0, 50.0).paper_stimulus = true;
+    add_shape(Source::Estimate, 3.0 * drive, paper_tau_alpha_ps, paper_tau_beta_ps).paper_stimulus = true;
     for (int k = 0; k < settings.estimate_shapes; ++k) {
         double load = draw.log_between(grid.loads_ff.front(), grid.loads_ff.back());
         double ta = draw.log_between(10, 300);
@@ -297,6 +297,40 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
     }
 }
 
+namespace {
+
+// A bisection at a kept case's load and pulse shape, so that a Qcrit miss stays
+// played back; -1 where neither the lookup nor the model gives a Qcrit there
+int kept_combo(CellRun& run, const Point& point, const std::string& name)
+{
+    Combo combo;
+    combo.id = static_cast<int>(run.combos.size());
+    combo.shape = -1;
+    combo.state = point.state;
+    combo.load_ff = point.load_ff;
+    combo.tau_alpha_ps = point.tau_alpha_ps;
+    combo.tau_beta_ps = point.tau_beta_ps;
+    combo.source = point.source;
+    combo.kept_name = name;
+    try {
+        combo.bracket_qcrit = model::qcrit(node_of(run, point.state, point.load_ff), point.tau_alpha_ps,
+                                           point.tau_beta_ps, run.modes[point.state]);
+    } catch (const model::ModelError&) {
+        return -1;
+    }
+    combo.model_qcrit = combo.bracket_qcrit;
+    if (point.source == Source::Lookup)
+        combo.model_qcrit = table::lookup(run.table, run.data.states[point.state].state, point.load_ff, point.q_fc,
+                                          point.tau_alpha_ps, point.tau_beta_ps)
+                                .qcrit_fc;
+    if (std::isnan(combo.model_qcrit))
+        return -1;
+    run.combos.push_back(combo);
+    return combo.id;
+}
+
+}  // namespace
+
 void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Options& options, int& next_id)
 {
     for (const auto& wanted : kept) {
@@ -322,6 +356,8 @@ void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Opt
             lookup_into(point, run.table, wanted.state);
         if (!model_at(point, run, options.delta) && point.model_case != "refused")
             point.model_case = "dropped";
+        if (point.model_case != "refused" && point.model_case != "dropped")
+            point.combo = kept_combo(run, point, wanted.name);
         run.points.push_back(point);
     }
 }

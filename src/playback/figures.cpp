@@ -73,6 +73,19 @@ std::vector<int> bin_counts(const std::vector<double>& values, const std::vector
     return counts;
 }
 
+void Mean::add(double value, const std::string& name)
+{
+    if (std::isnan(value))
+        throw std::invalid_argument("no figure (NaN) for " + name);
+    sum += value;
+    ++count;
+}
+
+double Mean::value() const
+{
+    return count ? sum / count : std::numeric_limits<double>::quiet_NaN();
+}
+
 void Stats::add(double value, const std::string& name)
 {
     if (std::isnan(value))

@@ -31,6 +31,16 @@ struct Stats {
     void add(double value, const std::string& name);
 };
 
+// The mean of a figure over points. A NaN value throws std::invalid_argument,
+// and the mean of no points is NaN.
+struct Mean {
+    double sum = 0;
+    int count = 0;
+
+    void add(double value, const std::string& name);
+    double value() const;
+};
+
 // Qcrit error as a ratio of the stated accuracy max(delta * ngspice Qcrit, 1 fC)
 double qcrit_delta_ratio(double model_fc, double spice_fc, double delta);
 
@@ -41,6 +51,7 @@ struct StateCounts {
     std::map<std::string, int> cases;
     int lookups = 0;
     int band = 0;
+    int refused = 0, dropped = 0;   // named in the report, and never judged
     bool case2_exists = false;
     bool case3_exists = true;     // false only where direct runs showed no Case 3 outside the band
 };

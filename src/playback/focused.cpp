@@ -147,7 +147,7 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
                     continue;
                 result = runner.run(build_deck(run, s, options.root, options.header,
                                                options.root / "cells" / "spice" / (options.cell + ".sp")));
-                read_results(run, result, run.table.header.delta);
+                read_results(run, s, result, run.table.header.delta);
             }
             ran = true;
         } catch (const spice::LockError&) {
@@ -158,6 +158,8 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
         }
     }
     if (ran) {
+        for (const auto& problem : run.run_problems)
+            failures.push_back(problem);
         for (const auto& point : run.points) {
             std::string name = point_name(run, point);
             if (!point.ran) {

@@ -28,6 +28,10 @@ struct Options {
     std::filesystem::path kept_points;     // committed known misses; empty for none
     std::filesystem::path config;          // signoff configuration with the stated bounds
     std::filesystem::path pending;         // signoff/pending, which must list kept cases that miss
+    bool own_header = false;               // the header is zoset's, not signoff's
+    bool own_netlist = false;
+    std::string command_line;              // the command that ran the playback, for summary.md
+    std::string made_by;                   // what ran that command, e.g. a make target and its commit
 };
 
 // The whole bench: returns the exit status (0 only when every run finished and

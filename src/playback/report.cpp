@@ -84,6 +84,143 @@ std::string figures_text(const Judged& judged, const Options& options)
     return csv.str();
 }
 
+std::string worst_of(const std::map<std::string, std::vector<double>>& table, const std::string& key, int digits)
+{
+    auto found = table.find(key);
+    if (found == table.end() || found->second.empty())
+        return "none";
+    return fixed(*std::max_element(found->second.begin(), found->second.end()), digits);
+}
+
+// One row per cell and input state: its equivalent inverter, its counts and its worst errors
+std::string state_table(const std::vector<CellRun>& runs, const Judged& judged)
+{
+    std::ostringstream text;
+    text << "The equivalent size is the restoring stack's current with the node at the other rail over that of "
+            "zs_inv_1 in the state with the same output level, from the device tables. The width rule adds the "
+            "widths of conducting devices in parallel, and for devices in series it takes the reciprocal of the sum "
+            "of their reciprocal widths.\n\n"
+         << "| cell and state | output | mode | equivalent size | width rule | judged points | Cases 3 and 4 "
+            "(ratio of bound) | Cases 1 and 2 (%) | Qcrit (%) | paper mode mean (%) |\n"
+            "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& run : runs)
+        for (std::size_t s = 0; s < run.data.states.size(); ++s) {
+            const auto& state = run.data.states[s];
+            const std::string key = run.cell + " " + state.state;
+            auto counts = judged.counts.find(key);
+            int points = 0;
+            if (counts != judged.counts.end())
+                for (const auto& [kase, count] : counts->second.cases)
+                    points += count;
+            auto qcrit = judged.qcrit_per_state.find(key);
+            auto paper = judged.paper_per_state.find(key);
+            text << "| " << key << " | " << state.output_level << " | "
+                 << (run.in_table[s] ? model::to_string(run.modes[s]) : std::string("left out")) << " | "
+                 << (s < run.equivalent_size.size() ? fixed(run.equivalent_size[s], 3) : std::string("n/a")) << " | "
+                 << fixed(state.width_rule_size, 3) << " | " << points << " | " << worst_of(judged.per_state, key, 3)
+                 << " | " << worst_of(judged.per_state_high, key, 2) << " | "
+                 << (qcrit == judged.qcrit_per_state.end() ? std::string("none") : fixed(qcrit->second.worst, 2))
+                 << " | "
+                 << (paper == judged.paper_per_state.end() ? std::string("none") : fixed(paper->second.value(), 2))
+                 << " |\n";
+        }
+    return text.str();
+}
+
+// Paper mode's mean width error per kind and state, beside the paper's own NAND2 figure
+std::string paper_text(const Judged& judged)
+{
+    std::ostringstream text;
+    text << "## Paper mode per kind and input state\n\n"
+            "Mean absolute width error of paper mode over the points that glitch in ngspice, over every drive of the "
+            "kind, and over the points at the paper's pulse shape (150/50 ps) alone. For its 65 nm NAND2 at 150 fC "
+            "and 150/50 ps, the paper reports a mean error per input state of at most 3.87% (inputs 11), in "
+            "\"A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs\", section 4, "
+            "Table 2. This is a comparison, not a pass mark.\n\n"
+            "| kind and state | points | mean (%) | points at 150/50 ps | mean (%) |\n|---|---|---|---|---|\n";
+    for (const auto& [name, means] : judged.paper_per_kind)
+        text << "| " << name << " | " << means.first.count << " | " << fixed(means.first.value(), 2) << " | "
+             << means.second.count << " | " << fixed(means.second.value(), 2) << " |\n";
+    return text.str() + "\n";
+}
+
+// The short report: the figures, each state's figures, the gate's Qcrit per cell and the misses by name
+std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged, const Options& options)
+{
+    std::ostringstream text;
+    text << "# SEU playback at " << options.corner << ", " << number(options.temp_c) << " C\n\n";
+    if (!options.made_by.empty())
+        text << "This report was made by " << options.made_by << ". ";
+    text << "The playback ran `" << options.command_line << "` with seed " << options.seed << " on "
+         << runs.size() << (runs.size() == 1 ? " cell" : " cells") << ", and its direct runs included "
+         << (options.own_header ? "zoset's own header of the kit's models" : "signoff's header") << " and "
+         << (options.own_netlist ? "zoset's own list of the cell netlists" : "signoff's netlists") << ".\n\n";
+
+    auto row = [&](const char* name, const Stats& stats, int digits, const std::string& limit) {
+        text << "| " << name << " | " << fixed(stats.worst, digits) << " | " << stats.count << " | " << limit
+             << " |\n";
+    };
+    text << "| figure | worst | points | limit |\n|---|---|---|---|\n";
+    row("pw_case34_ratio", judged.case34, 3, "1");
+    row("pw_case2_pct", judged.case2, 2, "10");
+    row("pw_case1_pct", judged.case1, 2, "10");
+    row("qcrit_ratio", judged.qcrit_ratio, 3, "1");
+    row("qcrit_delta_ratio", judged.qcrit_delta, 3, "1");
+    row("pw_case2_random_pct", judged.case2_random, 2,
+        std::isnan(judged.stated.case2_pct) ? std::string("stated") : fixed(judged.stated.case2_pct, 1));
+    row("pw_case1_random_pct", judged.case1_random, 2,
+        std::isnan(judged.stated.case1_pct) ? std::string("stated") : fixed(judged.stated.case1_pct, 1));
+    text << "| paper mode, mean width error (%) | "
+         << fixed(judged.paper_count ? judged.paper_sum / judged.paper_count : nan, 2) << " | " << judged.paper_count
+         << " | reported |\n\n";
+
+    text << "## Per cell and input state\n\n" << state_table(runs, judged) << "\n";
+
+    text << "## The gate's Qcrit\n\nThe worst of each cell's shapes, the model's least state against the least of "
+            "the ngspice bisections of its states.\n\n| cell | shapes | worst (ratio of bound) | model | state | "
+            "ngspice | state |\n|---|---|---|---|---|---|---|\n";
+    for (const auto& run : runs) {
+        const GateComparison* worst = nullptr;
+        int shapes = 0;
+        for (const auto& gate : judged.gates)
+            if (gate.cell == run.cell) {
+                ++shapes;
+                if (!worst || gate.ratio > worst->ratio)
+                    worst = &gate;
+            }
+        if (!worst) {
+            text << "| " << run.cell << " | 0 | none | | | | |\n";
+            continue;
+        }
+        text << "| " << run.cell << " | " << shapes << " | " << fixed(worst->ratio, 3) << " | "
+             << fixed(worst->model_fc, 2) << " fC | " << worst->model_state << " | " << fixed(worst->spice_fc, 2)
+             << " fC | " << worst->spice_state << " |\n";
+    }
+    text << "\n" << paper_text(judged);
+
+    auto list = [&](const std::string& title, const std::vector<std::string>& items) {
+        text << "## " << title << "\n\n";
+        if (items.empty())
+            text << "None.\n";
+        for (const auto& item : items)
+            text << "- " << item << "\n";
+        text << "\n";
+    };
+    list("Misses", judged.misses);
+    std::vector<std::string> kept;
+    for (const auto& result : judged.kept)
+        if (result.misses_stated)
+            kept.push_back(result.name + " (" + result.point + "): " + fixed(result.error, 3) + " " + result.unit +
+                           " against " + fixed(result.stated, 2) + ", Qcrit " + fixed(result.qcrit_delta, 3) +
+                           " of the stated accuracy");
+    list("Kept cases that miss their stated figure", kept);
+    list("Refused points (" + std::to_string(judged.refused.size()) + ")", judged.refused);
+    list("Dropped points (" + std::to_string(judged.dropped.size()) + ")", judged.dropped);
+    list("Runs that could not be judged", judged.problems);
+    std::string result = text.str();
+    return result.substr(0, result.size() - 1);
+}
+
 }  // namespace
 
 std::string points_text(const std::vector<CellRun>& runs, const Options& options)
@@ -174,7 +311,8 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
               "points placed between the band's top charge and the charge where its direct peak leaves Case 3. "
               "Each case that exists for the state needs "
            << min_case_points << " points, the lookups " << min_lookup_points << " and the band one.\n\n"
-           << "| cell and state | case1 | case2 | case3 | case4 | lookups | band |\n|---|---|---|---|---|---|---|\n";
+           << "| cell and state | case1 | case2 | case3 | case4 | lookups | band | refused | dropped |\n"
+              "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& [name, counts] : judged.counts) {
         auto count = [&](const char* kase) {
             auto found = counts.cases.find(kase);
@@ -183,8 +321,19 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
         report << "| " << name << " | " << count("case1") << " | "
                << (counts.case2_exists ? count("case2") : std::string("no band")) << " | "
                << (counts.case3_exists ? count("case3") : std::string("inside the band")) << " | "
-               << count("case4") << " | " << counts.lookups << " | " << counts.band << " |\n";
+               << count("case4") << " | " << counts.lookups << " | " << counts.band << " | " << counts.refused
+               << " | " << counts.dropped << " |\n";
     }
+
+    report << "\n## Figures per cell and input state\n\n" << state_table(runs, judged) << "\n"
+           << "## Figures by source\n\nEvery judged point outside the band by where its figure came from: a row of "
+              "the written table, a lookup between its grid points, an estimate at an unseen point, or a point that "
+              "a search in ngspice placed.\n\n| source | Cases 3 and 4 points | worst (ratio of bound) | Cases 1 "
+              "and 2 points | worst (%) |\n|---|---|---|---|---|\n";
+    for (const auto& [source, stats] : judged.per_source)
+        report << "| " << source << " | " << stats.first.count << " | " << fixed(stats.first.worst, 3) << " | "
+               << stats.second.count << " | " << fixed(stats.second.worst, 2) << " |\n";
+    report << "\n" << paper_text(judged);
 
     report << "\n## The gate's Qcrit\n\nThe model's least state on each shape against the least of the ngspice "
               "bisections of its states.\n\n| shape | model | state | ngspice | state | ratio of bound |\n"
@@ -192,19 +341,33 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
     for (const auto& gate : judged.gates)
         report << "| " << gate.shape << " | " << fixed(gate.model_fc, 2) << " fC | " << gate.model_state << " | "
                << fixed(gate.spice_fc, 2) << " fC | " << gate.spice_state << " | " << fixed(gate.ratio, 3) << " |\n";
+    if (!judged.incomplete_gates.empty()) {
+        report << "\nThe gate's Qcrit is incomplete, and not judged, where the table leaves a state out. These "
+                  "shapes give only the least of the served states.\n\n| shape | model | state | ngspice | state | "
+                  "left out |\n|---|---|---|---|---|---|\n";
+        for (const auto& gate : judged.incomplete_gates) {
+            std::string missing;
+            for (const auto& state : gate.missing)
+                missing += (missing.empty() ? "" : ", ") + state;
+            report << "| " << gate.shape << " | " << fixed(gate.model_fc, 2) << " fC | " << gate.model_state
+                   << " | " << fixed(gate.spice_fc, 2) << " fC | " << gate.spice_state << " | " << missing << " |\n";
+        }
+    }
 
     report << "\n## Kept cases\n\nKnown misses from the committed list, played back on every run. They count in the "
               "four locked figures and are reported here apart from the drawn points.\n\n";
     if (judged.kept.empty())
         report << "None in this run.\n";
     else
-        report << "| case | point | direct case | model | ngspice | error | stated |\n|---|---|---|---|---|---|---|\n";
+        report << "| case | point | direct case | model | ngspice | error | stated | Qcrit model | Qcrit ngspice | "
+                  "Qcrit error (of the stated accuracy) |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& kept : judged.kept)
         report << "| " << kept.name << " | " << kept.point << " | " << kept.spice_case << " | "
                << fixed(kept.model_pw, 2) << " ps | " << fixed(kept.spice_pw, 2) << " ps | " << fixed(kept.error, 3)
                << " " << kept.unit << " | "
                << (std::isnan(kept.stated) ? std::string("none") : fixed(kept.stated, 2))
-               << (kept.misses_stated ? ", missed" : "") << " |\n";
+               << (kept.misses_stated ? ", missed" : "") << " | " << fixed(kept.model_qcrit, 2) << " fC | "
+               << fixed(kept.spice_qcrit, 2) << " fC | " << fixed(kept.qcrit_delta, 3) << " |\n";
 
     report << "\n## Error histograms per case\n\n";
     for (const auto& [kase, values] : judged.per_case) {
@@ -238,6 +401,7 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
     list(("Dropped points (" + std::to_string(judged.dropped.size()) + ")").c_str(), judged.dropped);
     list("Runs that could not be judged", judged.problems);
     files.stage(options.out_dir / "report.md", report.str());
+    files.stage(options.out_dir / "summary.md", summary_text(runs, judged, options));
     files.commit();
 }
 

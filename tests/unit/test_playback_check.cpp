@@ -136,6 +136,26 @@ TEST_F(PlaybackCheck, TableAtAnotherTemperatureIsRefused)
     EXPECT_NE(refusal().find("the table is for tt at 25 C, and the direct runs for tt at 100 C"), std::string::npos);
 }
 
+TEST_F(PlaybackCheck, MissingOrGarbledReferenceInverterIsRefused)
+{
+    // a NAND2 whose own inputs are all there, with zs_inv_1's device table missing
+    fs::copy_file(fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_nand2_1.sp",
+                  folder / "cells" / "spice" / "zs_nand2_1.sp");
+    fs::copy_file(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_1"), folder / "inverter.json");
+    fs::remove(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_1"));
+    options.cells = {"zs_nand2_1"};
+    std::string message = refusal();
+    EXPECT_NE(message.find("zs_inv_1, the reference of the equivalent sizes:"), std::string::npos) << message;
+
+    // a garbled one
+    std::string text = slurp(folder / "inverter.json");
+    text.replace(text.find("\"states\""), 8, "\"statez\"");
+    std::ofstream(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_1")) << text;
+    message = refusal();
+    EXPECT_NE(message.find("zs_inv_1, the reference of the equivalent sizes:"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(options.out_dir));
+}
+
 TEST_F(PlaybackCheck, GarbledKeptListIsRefused)
 {
     std::ofstream(folder / "kept.csv") << "name,cell,source,load,q,tau_alpha,tau_beta,state\n"

@@ -126,6 +126,19 @@ TEST(PlaybackFigures, NanIsRefused)
     EXPECT_THROW(stats.add(width_bound_ratio(nan, 100), "no model width"), std::invalid_argument);
 }
 
+TEST(PlaybackFigures, MeanOfPoints)
+{
+    Mean mean;
+    EXPECT_TRUE(std::isnan(mean.value()));
+    mean.add(3, "first");
+    mean.add(6, "second");
+    EXPECT_EQ(mean.count, 2);
+    EXPECT_DOUBLE_EQ(mean.value(), 4.5);
+    EXPECT_THROW(mean.add(nan, "no figure"), std::invalid_argument);
+    EXPECT_EQ(mean.count, 2);
+    EXPECT_DOUBLE_EQ(mean.value(), 4.5);
+}
+
 TEST(PlaybackFigures, InfinityIsKeptAsTheWorst)
 {
     // a zero ngspice width in Cases 1 and 2 gives an infinite percent, which stays the worst
