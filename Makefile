@@ -1,6 +1,10 @@
 # Zoset: the main job (make run) and the tests (make check)
 
 CELLS      := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8
+# Every cell with an SEU table, and the cells of the seu_playback bench in signoff/zoset.toml
+ALL_CELLS  := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8
+BENCH_CELLS := zs_inv_1,zs_nand2_1,zs_nor2_1,zs_nand3_8
+TABLE_CELLS := $(BENCH_CELLS)
 CORNER     := tt
 TEMP       := 25C
 BUILD      := build
@@ -11,7 +15,7 @@ CELL       := zs_inv_1
 SEED       := 1
 COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run focused probe calibrate check pending clean
+.PHONY: all build unit characterise tables sample run views playback-full focused probe calibrate check pending clean
 
 all: build
 
@@ -23,21 +27,36 @@ unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 characterise: build
-	$(ZOSET) characterise --corner $(CORNER) --cells $(CELLS) --temps $(TEMP)
+	$(ZOSET) characterise --corner $(CORNER) --cells $(TABLE_CELLS) --temps $(TEMP)
 
 tables: characterise
-	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out-dir $(BUILD)/seu
+	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells $(TABLE_CELLS) --out-dir $(BUILD)/seu
 
 # The sample views: the Liberty and the sample SEU table, rebuilt beside the committed ones
 sample: tables
 	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out $(BUILD)/lib/zoset_tt_025C_1v80.lib
 	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir $(BUILD)/seu_sample
 
-# Main job: device tables and every SEU table, then the committed views renewed from the sample
-run: sample
+# Main job: device tables and every SEU table, the committed views renewed from the sample,
+# then every table played back
+run: TABLE_CELLS = $(ALL_CELLS)
+run: views playback-full
+
+views: sample
 	cp $(BUILD)/lib/zoset_tt_025C_1v80.lib lib/zoset_tt_025C_1v80.lib
 	mkdir -p lib/seu/tt_025C
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
+
+# Every table played back under signoff's header and netlists, as the seu_playback bench runs, with
+# its short report renewed in doc/playback_full.md even when the playback fails
+FULL_RUN := $(BUILD)/signoff/playback_full.sim.seu_playback_full/spec/seu_playback_full/tt
+playback-full: TABLE_CELLS = $(ALL_CELLS)
+playback-full: tables
+	rm -f $(FULL_RUN)/summary.md
+	commit=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- || commit="$$commit with changes not committed"; \
+	  signoff sim signoff/playback_full.toml seu_playback_full -D workers=$(JOBS) \
+	    -D made_by="make playback-full JOBS=$(JOBS) at commit $$commit"; status=$$?; \
+	  cp $(FULL_RUN)/summary.md doc/playback_full.md && exit $$status
 
 # Focused playback of zs_inv_1 against the committed sample table, on its own build
 focused:
@@ -47,7 +66,7 @@ focused:
 	  --focused tests/cases/focused_zs_inv_1.csv --reference lib/seu/tt_025C/zs_inv_1.seu.csv --out-dir $(BUILD)/focused
 
 # Lookup against the model at random points of one cell's default table, a score and not a gate
-probe: CELLS = $(CELL)
+probe: TABLE_CELLS = $(CELL)
 probe: tables
 	$(ZOSET) probe --table $(BUILD)/seu/tt_025C/$(CELL).seu.csv --count $(COUNT) --seed $(SEED)
 
@@ -57,7 +76,7 @@ CALIBRATION_SEEDS := 101 102 103 104 105
 CALIBRATION_SHAPES := --lookup-shapes 4 --estimate-shapes 4
 calibrate: tables
 	for seed in $(CALIBRATION_SEEDS); do \
-	  $(ZOSET) --build $(BUILD) playback --cells $(CELLS) --seed $$seed $(CALIBRATION_SHAPES) --kept '' \
+	  $(ZOSET) --build $(BUILD) playback --cells $(BENCH_CELLS) --seed $$seed $(CALIBRATION_SHAPES) --kept '' \
 	    --out-dir $(BUILD)/calibrate/seed_$$seed || exit 1; \
 	done
 	$(ZOSET) calibrate --runs $(foreach seed,$(CALIBRATION_SEEDS),$(BUILD)/calibrate/seed_$(seed))
