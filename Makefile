@@ -53,7 +53,8 @@ FULL_RUN := $(BUILD)/signoff/playback_full.sim.seu_playback_full/spec/seu_playba
 playback-full: TABLE_CELLS = $(ALL_CELLS)
 playback-full: tables
 	rm -f $(FULL_RUN)/summary.md
-	commit=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- || commit="$$commit with changes not committed"; \
+	commit=$$(git rev-parse --short HEAD); changed=$$(git diff --name-only HEAD -- | paste -sd ' '); \
+	  test -z "$$changed" || commit="$$commit with changes not committed in $$changed"; \
 	  signoff sim signoff/playback_full.toml seu_playback_full -D workers=$(JOBS) \
 	    -D made_by="make playback-full JOBS=$(JOBS) at commit $$commit"; status=$$?; \
 	  cp $(FULL_RUN)/summary.md doc/playback_full.md && exit $$status

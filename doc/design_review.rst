@@ -71,7 +71,9 @@ part is not built yet.
      - serious
      - With a state left out, the minimum is marked incomplete and names the
        missing state.
-     - ``ModelCases`` tests of the gate minimum with the least state removed.
+     - ``ModelCases`` tests of the gate minimum with the least state removed,
+       and ``PlaybackStates.GateQcritWithAStateLeftOutIsIncompleteAndNamed``
+       for the playback, which lists such a gate apart and judges it nowhere.
    * - 8
      - Tau_alpha 60 ps and tau_beta 45 ps on a grid with only tau_beta below
        tau_alpha, and 0/0 at equal time constants.
@@ -116,7 +118,9 @@ part is not built yet.
        the charge axis but not the load passes at k = 1.
      - serious
      - Every written table is played back, drive 8 included.
-     - The playback runs all four inverters, ``zs_inv_8`` among them.
+     - ``make playback-full``, which ``make run`` calls, plays back the
+       tables of all 16 cells (``doc/playback_full.md``), and CI's bench
+       plays ``zs_nand3_8``.
    * - 14
      - The band as a permanent pending row means no release can ever be cut.
      - serious
@@ -134,8 +138,9 @@ part is not built yet.
        least of the ngspice bisections, both named, in ``qcrit_ratio``.
      - ``TableBuild.GateQcritIsTheLeastOfTheStates``,
        ``TableLookup.GateQcritOffTheGridInEachAxis``,
-       ``PlaybackJudge.GateQcritTakesTheLeastStateOnEachSide``, and the gate
-       table of the playback report.
+       ``PlaybackJudge.GateQcritTakesTheLeastStateOnEachSide``,
+       ``PlaybackStates.GateQcritTakesTheLeastOfFourStatesInEitherOrder``,
+       and the gate table of the playback report.
    * - 16
      - 10 of 18 lookups of ``zs_inv_1`` were refused and skipped, so a
        lookup that refused everything would still pass.

@@ -10,10 +10,10 @@ The cells built so far are the inverters `zs_inv_1`, `zs_inv_2`, `zs_inv_4` and 
 
 | command | what it does |
 |---|---|
-| `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, and renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv` |
+| `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, renews the committed Liberty `lib/zoset_tt_025C_1v80.lib` and sample table `lib/seu/tt_025C/zs_inv_1.seu.csv`, and then plays back every table (`make playback-full`) |
 | `make check` | The tests. Unit tests under ctest, the sample characterised afresh, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
-Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by.
+Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`.
 
 The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the four inverters at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
@@ -28,7 +28,7 @@ Other tools used as installed on the machine are ngspice 45, the sky130A PDK und
 | estimate | `zoset estimate` | device tables, `signoff/zoset.toml` | t1, t2, width, case, Qcrit, the gate's Qcrit and the band flag at any point |
 | lookup | `zoset lookup` | one SEU table | interpolated width, Qcrit and the gate's Qcrit, or a refusal |
 | liberty | `zoset liberty` | `cells/spice/`, `decks/nldm_arcs.sp` | the Liberty file |
-| playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv`, `figures.csv` and `report.md` in signoff's run folder |
+| playback | `zoset playback` | tables, device tables, signoff's header and netlists | `points.csv`, `qcrit.csv`, `figures.csv`, `report.md` and `summary.md` in signoff's run folder |
 | calibrate | `zoset calibrate` | playback folders of the calibration seeds | `doc/calibration.md` and the stated figures in `signoff/zoset.toml` |
 | probe | `zoset probe` | one SEU table and its device tables | the lookup's worst width error against the model per case |
 
@@ -127,13 +127,15 @@ The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, 
 
 ## Verification
 
-The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are shapes off the grid for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets three points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. Each input state runs in its own ngspice session.
+The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are shapes off the grid for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets three points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. Each input state runs in its own ngspice session. The session first prints its inputs and output at the operating point, and the bench fails where an input stands more than 1 mV from the state's level or the output more than 10% of VDD from its own, so a side input can't sit at the wrong level unseen.
 
-A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Case 3 counts as absent only where every Case 3 search found the direct peak past Case 3 already at the band's top charge and no point landed in it. Refused and dropped points are counted and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own.
+A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Case 3 counts as absent only where every Case 3 search found the direct peak past Case 3 already at the band's top charge and no point landed in it. Refused and dropped points are counted per cell and state and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own. Where the table leaves a state out, that gate figure is listed as incomplete with the state named and is not judged.
+
+Besides `report.md`, the bench writes the short `summary.md`. It gives the figures, then for each cell and state the equivalent inverter's size beside the size by the paper's width rule, the counts and the worst errors, then paper mode's mean width error per kind and state beside the paper's own NAND2 figure, and the misses by name with their errors. The equivalent size is the restoring stack's current with the node at the other rail over that of `zs_inv_1` in its state of the same output level, both from the device tables. CI's bench plays one cell of each kind with `zs_nand3_8`. `make playback-full` plays back every table the same way through `signoff sim signoff/playback_full.toml seu_playback_full` and copies its summary to `doc/playback_full.md`.
 
 The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
 
-Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
+Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. Each also gets an ngspice bisection of Qcrit at its load and pulse shape, held to the stated Qcrit accuracy, so a Qcrit miss stays played back as well as a width miss. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
 
 While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. The present layout draws other points for seed 1. Its runs were looked at while the bench was built, and no part of the model was changed after them. The calibration seeds were first run after the last change to the model.
 
