@@ -18,6 +18,10 @@ signoff's `logic` and `arcs` checks took seconds because signoff reused the resu
 
 The run leaves some 37 minutes of the 60 for later cells, corners and temperatures. The planted faults are the largest item, because each builds the whole binary again, and the playback the next.
 
+## Playback on CI's cells
+
+CI's bench now plays one cell of each kind and `zs_nand3_8` (`zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_8`, 18 input states). It took 1,362 s under `signoff run signoff/zoset.toml --only spec`, held to two cores with `taskset -c 0,1` and an empty cache, at commit 19cd1d6 with `[library]` listing the new cells as a change not committed. Its 5,823 direct transients took 1,100 s on the two workers, and the rest went to the model, which chooses and judges the points on one core. Other jobs ran on the machine's other cores meanwhile. The bench is 1,022 s longer than in the CI run above, so that run would take some 40 minutes with nothing else grown.
+
 ## Steps on one core
 
 Each step was run alone on one core (`taskset -c N`) with an empty cache, timed by the wall clock around each command. The first rows were measured on a clean clone of commit d78864a, the device tables and SEU tables again at commit 5f4f961, where the stack tables reach past the rail, and the playback at commit 8a789b2.
