@@ -1,10 +1,6 @@
 # Zoset: the main job (make run) and the tests (make check)
 
-INV        := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8
-NAND2      := zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8
-NOR2       := zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8
-NAND3      := zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8
-CELLS      := $(INV),$(NAND2),$(NOR2),$(NAND3)
+CELLS      := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8
 # The cells of the seu_playback bench in signoff/zoset.toml, whose tables make check builds
 BENCH_CELLS := zs_inv_1,zs_nand2_1,zs_nor2_1,zs_nand3_8
 TABLE_CELLS := $(BENCH_CELLS)

@@ -94,7 +94,7 @@ TEST(PlaybackListsOfCells, CiBenchHoldsACellOfEveryKindAndTheLargestNand3)
 TEST(PlaybackListsOfCells, FullPlaybackHoldsEveryDescribedCell)
 {
     auto listed = bench_cells(source_dir / "signoff" / "playback_full.toml", "seu_playback_full");
-    EXPECT_EQ(make_list("ALL_CELLS"), listed);
+    EXPECT_EQ(make_list("CELLS"), listed);
     std::vector<std::string> described;
     for (const auto& [cell, kind] : kinds())
         described.push_back(cell);
