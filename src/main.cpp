@@ -39,17 +39,17 @@ std::vector<std::string> split(const std::string& text)
     return parts;
 }
 
-// The command that wrote a file, less the options that can't change its content
+// The command that wrote a file, less the options that can't change its figures
 std::string command_line(int argc, char** argv)
 {
     std::string line = "zoset";
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
-        if (word == "--workers" && i + 1 < argc) {
+        if ((word == "--workers" || word == "--made-by") && i + 1 < argc) {
             ++i;
             continue;
         }
-        if (word == "--no-cache" || word.rfind("--workers=", 0) == 0)
+        if (word == "--no-cache" || word.rfind("--workers=", 0) == 0 || word.rfind("--made-by=", 0) == 0)
             continue;
         line += " " + word;
     }

@@ -231,9 +231,11 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
         for (const auto& problem : run.run_problems)
             judged.problems.push_back(problem);
         for (std::size_t s = 0; s < run.data.states.size(); ++s) {
-            if (!run.in_table[s])
-                continue;
             const std::string key = run.cell + " " + run.data.states[s].state;
+            if (!run.in_table[s]) {
+                judged.counts[key].served = false;
+                continue;
+            }
             judged.table_mode[key] = model::to_string(run.modes[s]);
             auto limits = model::case_limits(run.data.vdd, run.data.states[s].vt_opposing);
             judged.counts[key].case2_exists = limits.has_case2;

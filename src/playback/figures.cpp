@@ -36,6 +36,8 @@ double qcrit_delta_ratio(double model_fc, double spice_fc, double delta)
 std::vector<std::string> count_shortfalls(const std::string& name, const StateCounts& counts)
 {
     std::vector<std::string> shortfalls;
+    if (!counts.served)
+        return shortfalls;
     std::vector<std::string> needed = {"case1", "case4"};
     if (counts.case2_exists)
         needed.push_back("case2");

@@ -318,6 +318,11 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
             auto found = counts.cases.find(kase);
             return std::to_string(found == counts.cases.end() ? 0 : found->second);
         };
+        if (!counts.served) {
+            report << "| " << name << " | left out | | | | | | " << counts.refused << " | " << counts.dropped
+                   << " |\n";
+            continue;
+        }
         report << "| " << name << " | " << count("case1") << " | "
                << (counts.case2_exists ? count("case2") : std::string("no band")) << " | "
                << (counts.case3_exists ? count("case3") : std::string("inside the band")) << " | "

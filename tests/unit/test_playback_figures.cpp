@@ -200,6 +200,15 @@ TEST(PlaybackFigures, CountsAtTheirMinimumPass)
     EXPECT_TRUE(count_shortfalls("zs_inv_1 A", counts_at_minimum()).empty());
 }
 
+TEST(PlaybackFigures, StateLeftOutHasNoShortfall)
+{
+    StateCounts counts;
+    counts.refused = 2;
+    EXPECT_EQ(count_shortfalls("zs_nand3_8 A&B&!C", counts).size(), 5u);
+    counts.served = false;
+    EXPECT_TRUE(count_shortfalls("zs_nand3_8 A&B&!C", counts).empty());
+}
+
 TEST(PlaybackFigures, EachCountOneShortFails)
 {
     for (const std::string kase : {"case1", "case2", "case3", "case4"}) {

@@ -448,3 +448,51 @@ TEST(PlaybackStates, KeptCaseWithAQcritMissMustStandInPending)
     runs = kept_run();
     EXPECT_FALSE(has_problem(judge(runs, two_percent(), listed), "kept case"));
 }
+
+TEST(PlaybackStates, DeckSetsEverySideInputAndPrintsTheLevels)
+{
+    CellRun run = nand2_run(nand2_states());
+    std::size_t s = index_of(run, "A&!B");
+    Point point = ran_point(run, "A&!B", Source::Estimate, "case3", 0, 0);
+    point.ran = false;
+    run.points.push_back(point);
+
+    ScratchFolder dir{"zoset_playback_deck"};
+    std::ofstream(dir / "header.spice") << "* header\n.temp 25\n";
+    auto deck = build_deck(run, s, ZOSET_SOURCE_DIR, dir / "header.spice", "cells.spice");
+    const std::string& text = deck.text;
+    EXPECT_NE(text.find("VA A 0 {lvl_A}\nVB B 0 {lvl_B}\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("XDUT A B vgnd vnb vpb vpwr Y zs_nand2_1\n"), std::string::npos) << text;
+    std::size_t levels = text.find("alterparam lvl_A = 1.8\nalterparam lvl_B = 0\nalterparam pol = -1\n");
+    std::size_t echo = text.find("echo zs kind=levels state=2 in_A=$&zs_input0 in_B=$&zs_input1 out=$&zs_output\n");
+    std::size_t op = text.find("reset\nop\nlet zs_input0 = v(A)\nlet zs_input1 = v(B)\nlet zs_output = v(Y)\n");
+    std::size_t strike = text.find("tran ");
+    ASSERT_NE(levels, std::string::npos) << text;
+    ASSERT_NE(echo, std::string::npos) << text;
+    ASSERT_NE(op, std::string::npos) << text;
+    EXPECT_LT(levels, op);
+    EXPECT_LT(echo, strike);
+}
+
+TEST(PlaybackStates, StateLeftOutNeedsNoPoints)
+{
+    // a kept case of the left-out state is refused and named, and no count of that state falls short
+    std::vector<CellRun> runs = {nand2_run(nand2_states())};
+    std::size_t s = index_of(runs[0], "A&!B");
+    runs[0].in_table[s] = false;
+    Point kept = ran_point(runs[0], "A&!B", Source::Estimate, "refused", 0, 0);
+    kept.ran = false;
+    kept.combo = -1;
+    kept.kept = true;
+    kept.kept_name = "nand2_left_out";
+    kept.refusal = "the state is left out of the table";
+    runs[0].points.push_back(kept);
+
+    Judged judged = judge(runs, two_percent(), Stated{});
+    EXPECT_FALSE(judged.counts["zs_nand2_1 A&!B"].served);
+    EXPECT_EQ(judged.counts["zs_nand2_1 A&!B"].refused, 1);
+    EXPECT_FALSE(has_problem(judged, "zs_nand2_1 A&!B has"));
+    EXPECT_TRUE(has_problem(judged, "zs_nand2_1 A&B has 0 judged points"));
+    ASSERT_EQ(judged.refused.size(), 1u);
+    EXPECT_NE(judged.refused[0].find("(estimate, kept case): the state is left out of the table"), std::string::npos);
+}
