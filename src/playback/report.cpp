@@ -177,8 +177,9 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
     text << "## Per cell and input state\n\n" << state_table(runs, judged) << "\n";
 
     text << "## The gate's Qcrit\n\nThe worst of each cell's shapes, the model's least state against the least of "
-            "the ngspice bisections of its states.\n\n| cell | shapes | worst (ratio of bound) | model | state | "
-            "ngspice | state |\n|---|---|---|---|---|---|---|\n";
+            "the ngspice bisections of its states. Where the table leaves a state out, the figure is incomplete and "
+            "not judged, and the row gives the shape whose served states differ most.\n\n| cell | shapes | worst "
+            "(ratio of bound) | model | state | ngspice | state | left out |\n|---|---|---|---|---|---|---|---|\n";
     for (const auto& run : runs) {
         const GateComparison* worst = nullptr;
         int shapes = 0;
@@ -188,13 +189,30 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
                 if (!worst || gate.ratio > worst->ratio)
                     worst = &gate;
             }
+        double worst_ratio = worst ? worst->ratio : nan;
+        std::string left_out = "none";
+        if (!worst)
+            for (const auto& gate : judged.incomplete_gates) {
+                if (gate.cell != run.cell)
+                    continue;
+                ++shapes;
+                double ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
+                if (!worst || ratio > worst_ratio) {
+                    worst = &gate;
+                    worst_ratio = ratio;
+                }
+                left_out.clear();
+                for (const auto& state : gate.missing)
+                    left_out += (left_out.empty() ? "" : ", ") + state;
+            }
         if (!worst) {
-            text << "| " << run.cell << " | 0 | none | | | | |\n";
+            text << "| " << run.cell << " | 0 | none | | | | | |\n";
             continue;
         }
-        text << "| " << run.cell << " | " << shapes << " | " << fixed(worst->ratio, 3) << " | "
+        text << "| " << run.cell << " | " << shapes << " | "
+             << (left_out == "none" ? fixed(worst_ratio, 3) : "not judged (" + fixed(worst_ratio, 3) + ")") << " | "
              << fixed(worst->model_fc, 2) << " fC | " << worst->model_state << " | " << fixed(worst->spice_fc, 2)
-             << " fC | " << worst->spice_state << " |\n";
+             << " fC | " << worst->spice_state << " | " << left_out << " |\n";
     }
     text << "\n" << paper_text(judged);
 

@@ -496,3 +496,25 @@ TEST(PlaybackStates, StateLeftOutNeedsNoPoints)
     ASSERT_EQ(judged.refused.size(), 1u);
     EXPECT_NE(judged.refused[0].find("(estimate, kept case): the state is left out of the table"), std::string::npos);
 }
+
+TEST(PlaybackStates, SummaryMarksTheGateWithAStateLeftOutAsNotJudged)
+{
+    ScratchFolder folder{"zoset_playback_states"};
+    std::vector<CellRun> runs = {nand2_run(nand2_states())};
+    runs[0].in_table[index_of(runs[0], "A&B")] = false;
+    add_combo(runs[0], "!A&!B", 70, 69);
+    add_combo(runs[0], "!A&B", 40, 39);
+    add_combo(runs[0], "A&!B", 41, 38.5);
+
+    Options options = two_percent();
+    options.out_dir = folder.path();
+    Judged judged = judge(runs, options, Stated{});
+    write_outputs(runs, judged, options, RunFacts{});
+    std::ifstream in(folder / "summary.md");
+    std::stringstream text;
+    text << in.rdbuf();
+    EXPECT_NE(text.str().find("| zs_nand2_1 | 1 | not judged (0.779) | 40.00 fC | !A&B | 38.50 fC | A&!B | A&B |"),
+              std::string::npos)
+        << text.str();
+    EXPECT_NE(text.str().find("| zs_nand2_1 A&B | 0 | left out |"), std::string::npos) << text.str();
+}
