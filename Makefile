@@ -82,14 +82,20 @@ probe: tables
 	$(ZOSET) probe --table $(BUILD)/seu/tt_025C/$(CELL).seu.csv --count $(COUNT) --seed $(SEED)
 
 # Stated figures: the playback on seeds that CI never uses, with more shapes per cell than CI's,
-# outside signoff on the kit's models. Writes doc/calibration.md and the figures in signoff/zoset.toml.
+# outside signoff on the kit's models. Each seed runs in a build folder of its own with copies of
+# the device tables and SEU tables, so under make -j the seeds run side by side. Writes
+# doc/calibration.md and the figures in signoff/zoset.toml.
 CALIBRATION_SEEDS := 101 102 103 104 105
 CALIBRATION_SHAPES := --lookup-shapes 4 --estimate-shapes 4
-calibrate: tables
-	for seed in $(CALIBRATION_SEEDS); do \
-	  $(ZOSET) --build $(BUILD) playback --cells $(BENCH_CELLS) --seed $$seed $(CALIBRATION_SHAPES) --kept '' \
-	    --out-dir $(BUILD)/calibrate/seed_$$seed || exit 1; \
-	done
+CALIBRATION_JOBS := 2
+calibrate-seed-%: tables
+	rm -rf $(BUILD)/calibrate/build_$* $(BUILD)/calibrate/seed_$*
+	mkdir -p $(BUILD)/calibrate/build_$*
+	cp -r $(BUILD)/char $(BUILD)/seu $(BUILD)/calibrate/build_$*/
+	$(BIN) --workers $(CALIBRATION_JOBS) --build $(BUILD)/calibrate/build_$* playback --cells $(BENCH_CELLS) \
+	  --seed $* $(CALIBRATION_SHAPES) --kept '' --out-dir $(BUILD)/calibrate/seed_$*
+
+calibrate: $(foreach seed,$(CALIBRATION_SEEDS),calibrate-seed-$(seed))
 	$(ZOSET) calibrate --runs $(foreach seed,$(CALIBRATION_SEEDS),$(BUILD)/calibrate/seed_$(seed))
 
 # Tests: unit tests, the sample afresh and the fault build's cache, then signoff on the committed views

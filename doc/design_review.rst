@@ -5,7 +5,7 @@ The first review of the architecture found the ten cases below, and a second
 reading of the plan against the specification added four more (rows 11 to 14).
 A review of the built inverters, filed as an issue, added rows 15 to 22, and the second round of the plan review in the architecture's own design
 review (its findings 11 to 17) gives rows 23 to 29. Rows 30 to 37 come from
-trying the inverters as a new user would, from the README alone, and rows 38 to 41
+trying the inverters as a new user would, from the README alone, and rows 38 to 42
 from building the NAND2, NOR2 and NAND3 cells. Each row names the test or
 run that covers it here, or the part of the work that will cover it where that
 part is not built yet.
@@ -393,3 +393,18 @@ part is not built yet.
      - One session per cell and temperature, and the opposing devices'
        values printed only past the rail that the node passes.
      - The characterise row of ``doc/budget.md``.
+   * - 42
+     - A state where a device that is on ties the node between a series
+       pair to the output while the other device of the pair is off
+       (``zs_nor2_1`` ``A&!B``, ``zs_nand2_1`` ``A&!B``, ``zs_nand3_1``
+       ``A&B&!C``): the model's Qcrit lies 4% to 12% above ngspice's, in
+       node mode as well, so the calibration could state no Qcrit accuracy
+       within 5% while such states were served.
+     - serious
+     - Each such state that missed is left out of its table, or served by
+       node mode where node mode meets the bounds, and stands in
+       ``signoff/pending`` with its error. The single-node picture of these
+       states is open.
+     - ``lib/seu/modes.csv``, the ``state:`` rows of ``signoff/pending``, the
+       kept cases of these states, ``doc/playback_full.md`` and
+       ``doc/calibration.md``.

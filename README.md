@@ -128,7 +128,7 @@ The estimator has three modes. `paper` follows the paper with one expansion step
 
 Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
-The default table is written by the converged mode, and every state of the four inverters is served by it. A state whose figures miss would be served by node mode, named on every row and in the table's header, and listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`.
+The default table is written by the converged mode. A state whose figures miss is served by node mode where node mode meets the bounds, named on every row and in the table's header, or else left out of the table, and either way listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Two states are served by node mode and nine are left out (the `state:` rows of `signoff/pending`). Most of the misses are Qcrit errors of 4% to 12% in states where a device that is on ties the node between a series pair to the output while the other device of the pair is off (`A&!B` of NAND2 and NOR2, `A&!B&C` and `A&B&!C` of NAND3), and in NOR2's `!A&!B`, whose pull-up is the series pair itself. Node mode misses there as well, so the error lies in the single-node picture of such a state (the node between the series devices and the output share one capacitance, averaged over 0 to VDD), not in the paper's approximations.
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
@@ -144,7 +144,7 @@ A point's case is the direct run's. Counts are kept per cell and input state. Ea
 
 Besides `report.md`, the bench writes the short `summary.md`. It gives the figures, then for each cell and state the equivalent inverter's size beside the size by the paper's width rule, the counts and the worst errors, then paper mode's mean width error per kind and state beside the paper's own NAND2 figure, and the misses by name with their errors. The equivalent size is the restoring stack's current with the node at the other rail over that of `zs_inv_1` in its state of the same output level, both from the device tables. CI's bench plays one cell of each kind with `zs_nand3_8`. `make playback-full` plays back every table the same way through `signoff sim signoff/playback_full.toml seu_playback_full` and copies its summary to `doc/playback_full.md`.
 
-The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
+The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make -j5 calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell, each seed in a build folder of its own so that the five run side by side. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
 
 Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. Each also gets an ngspice bisection of Qcrit at its load and pulse shape, held to the stated Qcrit accuracy, so a Qcrit miss stays played back as well as a width miss. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
 
@@ -152,31 +152,28 @@ While the model was developed, these points were looked at: the focused list `te
 
 ## Results
 
-The rows marked CI come from one run of `.ci/run` on a clean clone of commit 5f4f961, held to two cores (`taskset -c 0,1`), with bench `seu_playback` on seed 1 inside `signoff run signoff/zoset.toml`. The bench's report lies in `build/signoff/zoset/spec/seu_playback/tt/` after such a run. The other rows name their own runs, and `doc/calibration.md` holds the calibration's seeds, counts and histograms.
+Each row names the run that made it. `doc/playback_full.md` is the short report of the full playback, with the figures per cell and state, and `doc/calibration.md` holds the calibration's seeds, counts and histograms. CI's own seed-1 figures are printed by every run of `make check` and written to `build/signoff/zoset/spec/seu_playback/tt/summary.md`.
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
-| Cases 3 and 4 width error outside the band (`pw_case34_ratio`) | 0.539 of bound | 555 | 1 | CI |
-| Case 3 alone, and Case 4 alone | 0.539 and 0.000 of bound | 290 and 265 | reported | CI |
-| Case 2 width error, kept cases included (`pw_case2_pct`) | 1.84% | 67 | 10% | CI |
-| Case 1 width error, kept cases included (`pw_case1_pct`) | 5.73% | 411 | 10% | CI |
-| Case 2 width error of the drawn points (`pw_case2_stated`) | 1.84% | 67 | 3.0% stated | CI |
-| Case 1 width error of the drawn points (`pw_case1_stated`) | 2.84% | 404 | 8.5% stated | CI |
-| Qcrit error against ngspice bisection, the gate's Qcrit included (`qcrit_ratio`) | 0.427 of bound (2.14%) | 84 | 1 | CI |
-| Qcrit error against max(delta Qcrit, 1 fC) (`qcrit_delta`) | 0.712 | 84 | 1 | CI |
-| threshold band, worst width of the model where none is written | 19.91 of bound | 72 | reported | CI |
-| worst kept case (`inv1_case1_lookup`, lookup in Case 1) | 5.73% | 9 cases | 8.5% stated | CI |
-| refused and dropped points | 1 refused kept lookup, 15 Case 3 searches without a window | | counted and named | CI |
-| paper mode, mean width error where ngspice glitches | 27.9% | 838 | comparison with the paper's 4% | CI |
-| stated Qcrit accuracy delta | 3.0% | 660 | 5% | `make calibrate`, commit 1766311 |
-| stated Case 1 and Case 2 bounds | 8.5% and 3.0% | 2,762 and 520 | 10% | `make calibrate`, commit 1766311 |
-| lookup against the model on `zs_inv_1`, worst of ten seeds | 4.33% in Case 1, 3.25% in Case 2, 0.624 of bound in Case 3 | 30,000 drawn | score | `make probe SEED=1` to `10`, commit 84832e8 |
-| refused rows of each default table (strike past the clamp at the stack table's end) | 0 of 101,400 for each of the four inverters | | zero is the aim | `make run`, commit 1766311 (6,140 each at commit 8a789b2, before the tables reached past 3.8 V) |
+| Cases 3 and 4 width error outside the band, every state of the 16 cells | 1.238 of bound (`zs_nor2_8` `!A&!B`, left out since); each state served by the converged mode at most 0.93, and `zs_nand3_1` `!A&!B&!C` 0.97 in node mode | 5,341 | 1 | `make playback-full JOBS=2`, seed 1, commit 35f77e6 |
+| Case 2 and Case 1 width error, the same run | 6.16% and 8.10% (`zs_nand3_1` `A&B&!C`, left out since) | 416 and 3,270 | 10% | the same |
+| Qcrit error against ngspice bisection, the same run | 1.733 of bound (`zs_nand3_1` `A&B&!C`, left out since); every miss lies in a state left out or served by node mode | 610 | 1 | the same |
+| stated Qcrit accuracy delta | CALIB_DELTA | CALIB_QPOINTS | 5% | `make -j5 calibrate`, seeds 101 to 105, commit CALIB_COMMIT |
+| stated Case 1 and Case 2 bounds | CALIB_CASES | CALIB_CPOINTS | 10% | the same |
+| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit 35f77e6 |
+| equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
+| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 56.2% over every point, 26.6% at 150/50 ps, against the paper's 3.87% | 434 and 158 | comparison | the same |
+| paper mode, mean width error over every state of the 16 cells | 37.0% | 7,338 | comparison | the same |
+| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit 909bd08 |
+| planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | the same |
+| CI on two cores | 39 min 45 s, the bench 1,062 s | | 60 min | the same, on a loaded machine (`doc/budget.md`) |
+| refused rows of the default tables of `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | 0 of 202,800, 202,800, 405,600 and 405,600 | | zero is the aim | `zoset table` at commit d60b9c6 |
+| the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.59 V past ground | | | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 26 to 30 us per state | 4.9 us paper, 44 us converged, 1.34 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit 5f4f961 |
-| Liberty arcs against ngspice | 48 of 48 items pass | 48 | signoff's | CI |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
 
-The worst Case 1 figure is a kept lookup, and the probe shows that the lookup alone can be 4% off the model in Case 1, so in Cases 1 and 2 the interpolation between grid points sets the figures more than the model does. The worst Case 3 point of the run is an estimate of `zs_inv_2` at 4.77 fF and 14.2/12.8 ps. The model's Qcrit lies above ngspice's at 82 of the 84 comparisons (from 0.9% below to 2.1% above), so its bias is systematic. The kept case `inv1_probe5_case2_lookup` is refused by the lookup since delta became 3%, because its grid cell now reaches into the band, and the report names it so. The four kept cases past the old end of the stack tables, `zs_inv_1` in state A with 2.155 fF, 688.78 fC and 84.6/44.0 ps (3.876 V in ngspice) as an estimate and a lookup, and the 1x grid's largest strike at 1 fF in both states (12.7 V and -6.7 V in ngspice), are within 0.3% to 1.5% of the direct runs. Paper mode is far from the paper's own 4% because of its one-step peak, flagged at 172 of the 838 points, which also sets its Qcrit (90.73 fC against 77.30 fC in converged mode and 76.88 fC in node mode for `zs_inv_1` in state A with 5 fF and the paper's pulse shape, `zoset estimate --mode paper`), and because of its cap of the peak at VDD + 0.6 V.
+The equivalent size is the restoring stack's current with the node at the other rail over `zs_inv_1`'s in its state of the same output level. Where the restoring stack is one device or parallel devices it equals the width rule, since `m` scales the current exactly. Series nfets carry more than the rule gives (0.594 of an inverter for two, 0.416 for three), and the series pfets of NOR2 less (0.460 for two). Paper mode lies far from the paper's own figure, as on the inverters, with its single step of equation 7 from the strike's peak and its cap of the peak at VDD + 0.6 V, and it is furthest in the output-low states of the series stacks.
 
 ## Faults
 
@@ -195,8 +192,8 @@ The tau_beta fault is judged where it matters. `decks/tau_beta_pair.sp` runs bot
 
     src/            spice/ characterise/ model/ table/ liberty/ playback/ common/ cli/ and main.cpp
     decks/          ngspice deck templates
-    cells/          netlists and Verilog
+    cells/          netlists, Verilog and the cell descriptions (cells.json)
     lib/            the committed Liberty, the sample SEU table and the list of served states
     signoff/        zoset.toml, the locked zoset.limits.toml, pending
     tests/          unit/ (GoogleTest), cases/ (our inputs and kept cases), faults/ (planted faults)
-    doc/            design_review.rst, budget.md, calibration.md
+    doc/            design_review.rst, budget.md, calibration.md, playback_full.md

@@ -1,27 +1,30 @@
 # Run-time budget
 
-CI must finish within 60 minutes on a two-core machine. This page gives the measured time of each step of `make check`, and the single-core time of each step on its own, for the four inverters at tt.
+CI must finish within 60 minutes on a two-core machine. This page gives the measured time of each step of `make check` with the 16 cells, and the time of single steps measured on their own.
 
 ## CI
 
-The run below is `.ci/run` on a clean export (`git archive`) of commit 7b9821d with `HOME` empty and a copy of the shared folder beside it, held to two cores with `taskset -c 0,1`. Other builds and runs held the machine's other cores throughout (a load average near 6 on eight cores), so they shared the memory and the disk. It ended in SIGNOFF PASS.
+The run below is `.ci/run` on a clean clone of commit 909bd08 with `HOME` empty and a copy of the shared folder beside it, held to two cores with `taskset -c 0,1`. For its whole length the playbacks of `make calibrate` held five other cores and a full playback two more, so the run shared the memory and the disk with a loaded machine. It ended in SIGNOFF FAIL, because the bench's count rule still asked for points in the state that the table leaves out (`zs_nand3_8` `A&B&!C`), which commit 97b6a55 mends. Every step ran to its end, so its times are those of a passing run.
 
 | step | time |
 |---|---|
-| `.ci/run` in all | 18 min 5 s |
-| everything else (build, unit tests, device tables, SEU tables, sample Liberty and sample table, and signoff's own start) | 460 s |
-| fault build, which fills the compiler cache of the planted faults (`make fault-build`) | 148 s |
-| signoff `spec` (the `seu_playback` bench) | 402 s |
-| signoff `faults` (a clean copy and three planted faults, each compiling only the files its patch touches) | 62 s |
-| signoff `logic`, `liberty` and `arcs` together | 13 s |
+| `.ci/run` in all | 39 min 45 s |
+| everything before signoff's checks: build through ccache, unit tests, device tables and SEU tables of the four bench cells, the Liberty of the 16 cells, the sample table, the fault build and signoff's own start | 1,155 s |
+| signoff `spec` (the `seu_playback` bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_8`) | 1,062 s |
+| signoff `faults` (a clean copy, three code faults each compiling only its patched files, and the NAND3 netlist fault judged by `arcs`) | 77 s |
+| signoff `logic`, `liberty`, `arcs` and `rebuilt` together | 91 s |
 
-signoff's `logic` and `arcs` checks took seconds on this machine, where signoff had run the same Liberty and netlists before. On a machine where signoff has never simulated these cells they can take longer, and that time was not measured here.
+The run leaves some 20 minutes of the 60. The bench and the Liberty are the largest items, and both grow with the cells. signoff's `logic` and `arcs` took 32 s and 54 s here, where signoff had simulated the same cells before, and on a machine where it never has they can take longer, which was not measured.
 
-The run leaves some 42 minutes of the 60 for later cells, corners and temperatures. The playback is the largest item. The fault build compiles zoset a second time, because the normal build in `build/cmake` does not go through ccache. signoff copies its cache with the build folder, and each copy then configures its own fault build, compiles the patched files and links, which takes a few seconds before the focused playback.
+## Single steps on two workers
 
-## Playback on CI's cells
-
-CI's bench now plays one cell of each kind and `zs_nand3_8` (`zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_8`, 18 input states). It took 1,362 s under `signoff run signoff/zoset.toml --only spec`, held to two cores with `taskset -c 0,1` and an empty cache, at commit 19cd1d6 with `[library]` listing the new cells as a change not committed. Its 5,823 direct transients took 1,100 s on the two workers, and the rest went to the model, which chooses and judges the points on one core. Other jobs ran on the machine's other cores meanwhile. The bench is 1,022 s longer than in the CI run above, so that run would take some 40 minutes with nothing else grown.
+| step | command | time | run |
+|---|---|---|---|
+| Liberty of the 16 cells, 11,412 transients, the largest step 1/2000 of each run | `zoset --workers 2 --no-cache liberty` | 998 s | the code of commit 5befdf9, two workers |
+| the same for `zs_inv_1`, `zs_nand2_1`, `zs_nor2_4` and `zs_nand3_8` with the largest step 1/2000 and 1/500 | `zoset --workers 4 --no-cache liberty` | 135 s and 62 s on four workers, tables within 0.3% | commit 3eb5ed2 |
+| the bench on CI's four cells, 5,823 transients at a 0.5 ps largest step | `signoff run signoff/zoset.toml --only spec` | 1,362 s, 1,100 s of it in ngspice | commit 19cd1d6 |
+| playback of `zs_inv_1` and `zs_nand2_1` with a largest step of 0.5, 1 and 2 ps | `zoset --workers 4 --no-cache playback` | 249 s, 195 s and 149 s on four workers | commit 08d66ab |
+| device tables of `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_1`, one session per cell | `zoset --workers 1 characterise` | 21.8 s on one worker | commit d60b9c6 |
 
 ## Steps on one core
 
