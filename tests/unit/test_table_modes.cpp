@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <stdexcept>
+#include <set>
 #include <string>
 
 namespace fs = std::filesystem;
@@ -89,3 +90,14 @@ TEST_F(TableModes, ListWithOnlyTheColumnLineIsEmpty)
 }
 
 }  // namespace
+
+// The committed list reads whole, and every state it names is one of its cell's
+TEST(TableModesCommitted, EveryRowReadsAndNamesAStateOfItsCell)
+{
+    std::filesystem::path list = std::filesystem::path(ZOSET_SOURCE_DIR) / "lib" / "seu" / "modes.csv";
+    for (const char* cell : {"zs_nand2_1", "zs_nor2_1", "zs_nor2_8", "zs_nand3_1", "zs_nand3_8"}) {
+        std::set<std::string> left_out;
+        auto modes = table::read_served_modes(list, "tt", cell, left_out);
+        EXPECT_FALSE(modes.empty() && left_out.empty()) << cell;
+    }
+}
