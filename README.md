@@ -128,7 +128,7 @@ The estimator has three modes. `paper` follows the paper with one expansion step
 
 Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
-The default table is written by the converged mode. A state whose figures miss is served by node mode where node mode meets the bounds, named on every row and in the table's header, or else left out of the table, and either way listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Two states are served by node mode and eleven are left out (the `state:` rows of `signoff/pending`). Most of the misses are Qcrit errors of 4% to 12% in states where a device that is on ties a node between series devices to the output while a device below it is off (`A&!B` of NAND2 and NOR2, `A&!B&!C`, `A&!B&C` and `A&B&!C` of NAND3), and in NOR2's `!A&!B`, whose pull-up is the series pair itself. The others are Case 3 widths 5% to 6% off, in `!A&!B&!C` of NAND3 and `!A&!B` of `zs_nor2_8`. Node mode misses there as well, so the error lies in the single-node picture of such a state (the node between the series devices and the output share one capacitance, averaged over 0 to VDD), not in the paper's approximations.
+The default table is written by the converged mode. A state whose figures miss is served by node mode where node mode meets the bounds, named on every row and in the table's header, or else left out of the table, and either way listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Two states are served by node mode and fourteen are left out (the `state:` rows of `signoff/pending`). Most of the misses are Qcrit errors of 4% to 12% in states where a device that is on ties a node between series devices to the output while a device below it is off (`A&!B` of NAND2 and NOR2, `A&!B&!C`, `A&!B&C` and `A&B&!C` of NAND3), and in NOR2's `!A&!B`, whose pull-up is the series pair itself. The others are Case 3 widths 5% to 6% off, in `!A&!B&!C`, `!A&!B&C`, `!A&B&!C` and `A&B&C` of `zs_nand3_8` and `!A&!B` of `zs_nor2_8`, so `zs_nand3_8` keeps only `!A&B&C` in its table. Node mode misses there as well, so the error lies in the single-node picture of such a state (the node between the series devices and the output share one capacitance, averaged over 0 to VDD), not in the paper's approximations.
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
@@ -159,8 +159,9 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | Cases 3 and 4 width error outside the band, every state of the 16 cells | 1.238 of bound (`zs_nor2_8` `!A&!B`, left out since); each state served by the converged mode at most 0.93, and `zs_nand3_1` `!A&!B&!C` 0.97 in node mode | 5,341 | 1 | `make playback-full JOBS=2`, seed 1, commit 35f77e6 |
 | Case 2 and Case 1 width error, the same run | 6.16% and 8.10% (`zs_nand3_1` `A&B&!C`, left out since) | 416 and 3,270 | 10% | the same |
 | Qcrit error against ngspice bisection, the same run | 1.733 of bound (`zs_nand3_1` `A&B&!C`, left out since); every miss lies in a state left out or served by node mode | 610 | 1 | the same |
-| stated Qcrit accuracy delta | CALIB_DELTA | CALIB_QPOINTS | 5% | `make -j5 calibrate`, seeds 101 to 105, commit CALIB_COMMIT |
-| stated Case 1 and Case 2 bounds | CALIB_CASES | CALIB_CPOINTS | 10% | the same |
+| stated Qcrit accuracy delta | 2.5% (worst 2.24%, spread 0.04%) | 660 | 5% | `make -j5 calibrate`, seeds 101 to 105, commit 39a87f2 |
+| stated Case 1 and Case 2 bounds | 7.0% and 4.5% | 3,614 and 545 | 10% | the same |
+| Cases 3 and 4 in the calibration | 1.181 of bound in seed 104 (`zs_nand3_8` `A&B&C`), and 1.06 in `!A&!B&C` and `!A&B&!C`, all three left out since; each other seed at most 0.83 | 5,760 | 1 | the same |
 | equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit 35f77e6 |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 56.2% over every point, 26.6% at 150/50 ps, against the paper's 3.87% | 434 and 158 | comparison | the same |
