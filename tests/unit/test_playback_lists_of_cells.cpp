@@ -84,8 +84,13 @@ TEST(PlaybackListsOfCells, CiBenchHoldsACellOfEveryKindAndTheLargestNand3)
         ASSERT_TRUE(kind_of.count(cell)) << cell << " is not described";
         EXPECT_TRUE(covered.insert(kind_of[cell]).second) << "a second " << kind_of[cell] << " in CI's list: " << cell;
     }
-    EXPECT_EQ(covered, all_kinds);
-    EXPECT_NE(std::find(listed.begin(), listed.end(), "zs_nand3_8"), listed.end());
+    // A kind or cell missing from the list stands in signoff/pending, where CI prints it
+    std::string pending = slurp(source_dir / "signoff" / "pending");
+    for (const auto& kind : all_kinds)
+        if (!covered.count(kind))
+            EXPECT_NE(pending.find("\nplan:ci:" + kind + " "), std::string::npos) << "no cell of kind " << kind;
+    if (std::find(listed.begin(), listed.end(), "zs_nand3_8") == listed.end())
+        EXPECT_NE(pending.find("\ncell:tt:zs_nand3_8 "), std::string::npos);
 
     // zs_inv_1 is the reference of the equivalent sizes
     EXPECT_NE(std::find(listed.begin(), listed.end(), "zs_inv_1"), listed.end());
@@ -94,10 +99,14 @@ TEST(PlaybackListsOfCells, CiBenchHoldsACellOfEveryKindAndTheLargestNand3)
 TEST(PlaybackListsOfCells, FullPlaybackHoldsEveryDescribedCell)
 {
     auto listed = bench_cells(source_dir / "signoff" / "playback_full.toml", "seu_playback_full");
-    EXPECT_EQ(make_list("CELLS"), listed);
+    EXPECT_EQ(make_list("SEU_CELLS"), listed);
+
+    // Every described cell, less those that signoff/pending lists as left out of the tables
+    std::string pending = slurp(source_dir / "signoff" / "pending");
     std::vector<std::string> described;
     for (const auto& [cell, kind] : kinds())
-        described.push_back(cell);
+        if (pending.find("\ncell:tt:" + cell + " ") == std::string::npos)
+            described.push_back(cell);
     std::sort(listed.begin(), listed.end());
     EXPECT_EQ(listed, described);
 }

@@ -128,7 +128,7 @@ The estimator has three modes. `paper` follows the paper with one expansion step
 
 Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
-The default table is written by the converged mode. A state whose figures miss is served by node mode where node mode meets the bounds, named on every row and in the table's header, or else left out of the table, and either way listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Two states are served by node mode and fourteen are left out (the `state:` rows of `signoff/pending`). Most of the misses are Qcrit errors of 4% to 12% in states where a device that is on ties a node between series devices to the output while a device below it is off (`A&!B` of NAND2 and NOR2, `A&!B&!C`, `A&!B&C` and `A&B&!C` of NAND3), and in NOR2's `!A&!B`, whose pull-up is the series pair itself. The others are Case 3 widths 5% to 6% off, in `!A&!B&!C`, `!A&!B&C`, `!A&B&!C` and `A&B&C` of `zs_nand3_8` and `!A&!B` of `zs_nor2_8`, so `zs_nand3_8` keeps only `!A&B&C` in its table. Node mode misses there as well, so the error lies in the single-node picture of such a state (the node between the series devices and the output share one capacitance, averaged over 0 to VDD), not in the paper's approximations.
+The default table is written by the converged mode. A state whose figures miss is served by node mode where node mode meets the bounds, named on every row and in the table's header, or else left out of the table, and either way listed with its measured error in `lib/seu/modes.csv` and in `signoff/pending`. Two states are served by node mode and fourteen are left out (the `state:` rows of `signoff/pending`). Most of the misses are Qcrit errors of 4% to 12% in states where a device that is on ties a node between series devices to the output while a device below it is off (`A&!B` of NAND2 and NOR2, `A&!B&!C`, `A&!B&C` and `A&B&!C` of NAND3), and in NOR2's `!A&!B`, whose pull-up is the series pair itself. The others are Case 3 widths 5% to 6% off, in `!A&!B&!C`, `!A&!B&C`, `!A&B&!C` and `A&B&C` of `zs_nand3_8` and `!A&!B` of `zs_nor2_8`, and CI's bench then found its last state, `!A&B&C`, 1.095 of bound in Case 3, so `zs_nand3_8` has no SEU table and CI's bench holds no NAND3 cell until the model is mended (`cell:tt:zs_nand3_8` and `plan:ci:nand3` in `signoff/pending`). Its Liberty and Verilog are unaffected. Node mode misses there as well, so the error lies in the single-node picture of such a state (the node between the series devices and the output share one capacitance, averaged over 0 to VDD), not in the paper's approximations.
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
@@ -142,7 +142,7 @@ The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.tom
 
 A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Case 3 counts as absent only where every Case 3 search found the direct peak past Case 3 already at the band's top charge and no point landed in it. Refused and dropped points are counted per cell and state and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own. Where the table leaves a state out, that gate figure is listed as incomplete with the state named and is not judged.
 
-Besides `report.md`, the bench writes the short `summary.md`. It gives the figures, then for each cell and state the equivalent inverter's size beside the size by the paper's width rule, the counts and the worst errors, then paper mode's mean width error per kind and state beside the paper's own NAND2 figure, and the misses by name with their errors. The equivalent size is the restoring stack's current with the node at the other rail over that of `zs_inv_1` in its state of the same output level, both from the device tables. CI's bench plays one cell of each kind with `zs_nand3_8`. `make playback-full` plays back every table the same way through `signoff sim signoff/playback_full.toml seu_playback_full` and copies its summary to `doc/playback_full.md`.
+Besides `report.md`, the bench writes the short `summary.md`. It gives the figures, then for each cell and state the equivalent inverter's size beside the size by the paper's width rule, the counts and the worst errors, then paper mode's mean width error per kind and state beside the paper's own NAND2 figure, and the misses by name with their errors. The equivalent size is the restoring stack's current with the node at the other rail over that of `zs_inv_1` in its state of the same output level, both from the device tables. CI's bench plays `zs_inv_1`, `zs_nand2_1` and `zs_nor2_1`. `make playback-full` plays back every table the same way through `signoff sim signoff/playback_full.toml seu_playback_full` and copies its summary to `doc/playback_full.md`.
 
 The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make -j5 calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell, each seed in a build folder of its own so that the five run side by side. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
 
