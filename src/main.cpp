@@ -116,6 +116,9 @@ int main(int argc, char** argv)
     std::string descriptions_text;
     characterise_command->add_option("--descriptions", descriptions_text,
                                      "cell descriptions (function, pins, stacks), default ROOT/cells/cells.json");
+    bool state_summary = false;
+    characterise_command->add_flag("--summary", state_summary,
+                                   "print one line per state with the figures beside the stored ones");
 
     // liberty
     std::string lib_out;
@@ -277,6 +280,8 @@ int main(int argc, char** argv)
             options.cells = cells;
             options.descriptions = descriptions_text;
             options.out_dir = char_dir;
+            if (state_summary)
+                options.log = &std::cout;
             characterise::check_inputs(options);
             auto written = characterise::run(options, runner);
             std::cout << "characterise: " << written.size() << " device tables in " << char_dir.string() << "\n";

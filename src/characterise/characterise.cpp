@@ -1,7 +1,7 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
 #include "common/files.hpp"
-#include "table/table.hpp"
+#include "model/grid.hpp"
 
 #include <cmath>
 
@@ -9,7 +9,7 @@ namespace zoset::characterise {
 
 double clamp_target_ma(int drive)
 {
-    return table::largest_strike_peak_ma(table::default_grid(drive));
+    return model::largest_strike_peak_ma(model::default_grid(drive));
 }
 
 void check_inputs(const Options& options)
@@ -67,7 +67,7 @@ std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
             try {
                 CellResult result =
                     parse_cell(results[t * options.cells.size() + c].records,
-                               describe_cell(options.root, cell, options.descriptions), options.process);
+                               cells::describe_cell(options.root, cell, options.descriptions), options.process);
 
                 // The session must be the one that was asked for
                 if (result.data.corner != options.corner || std::fabs(result.data.vdd - options.vdd) > 1e-9 ||
@@ -80,7 +80,7 @@ std::vector<model::CellData> run(const Options& options, spice::Runner& runner)
                 if (options.log)
                     *options.log << summary(result);
                 written.push_back(std::move(result.data));
-            } catch (const CharacteriseError& error) {
+            } catch (const std::runtime_error& error) {
                 failed += "\n  " + std::string(error.what()) + " (at " + detail::number(temp) + " C, not written)";
             }
         }

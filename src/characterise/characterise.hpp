@@ -1,6 +1,7 @@
 // Device tables of the zs cells from ngspice sessions
 #pragma once
 
+#include "cells/description.hpp"
 #include "model/state_data.hpp"
 #include "spice/runner.hpp"
 
@@ -98,73 +99,6 @@ bool temperature_extrapolated(double temp_c);
 // result is marked extrapolated.
 model::CellData at_temperature(const std::vector<model::CellData>& grid, double temp_c);
 
-// Cell descriptions. A cell is read through its function, its pins and the
-// device instances of each stack, so a kit netlist runs as the kit ships it.
-struct Device {
-    std::string name;              // instance as in the netlist, e.g. XMNA
-    char type = 'n';               // n or p, from the model's name
-    std::string model, drain, gate, source, body;
-    double w_um = 0, l_um = 0, m = 1;
-};
-
-// A stack as series (&) and parallel (|) groups of device instances
-struct Stack {
-    enum class Join { device, series, parallel };
-    Join join = Join::device;
-    std::string device;
-    std::vector<Stack> parts;
-};
-
-struct KindState {
-    std::vector<int> levels;       // input levels in pin order
-    std::string name;              // Liberty's when, e.g. A&!B
-    int output_level = 0;
-    std::string restoring;         // conducting device of the restoring stack at the output
-    std::string opposing;          // device of the opposing stack at the output
-    double width_rule_size = 0;    // restoring stack by the paper's width rule, in zs_inv_1 devices
-};
-
-struct KindSwing {
-    std::string pin;               // the input that swings from 0 to 1
-    std::vector<int> levels;       // levels of every input, the swinging pin's entry unused
-};
-
-struct CellKind {
-    std::string cell, kind;
-    std::string function;          // Liberty syntax, e.g. !(A&B)
-    int drive = 1;
-    std::filesystem::path netlist;
-    std::vector<std::string> inputs;
-    std::string output;
-    Stack pulldown, pullup;
-    std::map<std::string, Device> devices;
-    std::vector<KindState> states;   // every input state, counted with the first pin as the high bit
-    std::vector<KindSwing> swings;   // one per input, at the first side state where the output follows it
-};
-
-// root/cells/cells.json, the descriptions of the zs cells
-std::filesystem::path descriptions_path(const std::filesystem::path& root);
-
-// The cell's description, read from the descriptions file (the default one
-// when empty) with its netlist. Netlist paths are relative to root and may
-// hold $PDK_ROOT. A cell that is not described, a stack that names a device
-// twice, leaves one out or disagrees with the netlist's connections, and a
-// function that disagrees with the stacks throw CharacteriseError.
-CellKind describe_cell(const std::filesystem::path& root, const std::string& cell,
-                       const std::filesystem::path& descriptions = {});
-
-// Whether the stack conducts with the given devices on
-bool conducts(const Stack& stack, const std::map<std::string, bool>& on);
-
-// Series sizes added as reciprocals, parallel sizes added, over the devices
-// that are on (every device when on is empty); 0 where the stack is off
-double stack_size(const Stack& stack, const std::map<std::string, double>& sizes,
-                  const std::map<std::string, bool>& on = {});
-
-// Where a stack starts to conduct, from each device's turn-on: the last
-// device of a series group and the first branch of a parallel group
-double stack_turn_on(const Stack& stack, const std::map<std::string, double>& device_turn_on);
-
 // Current in mA that the clamp must carry at each end of the cell's stack
 // tables: the peak of the largest strike of its default SEU grid
 double clamp_target_ma(int drive);
@@ -187,7 +121,7 @@ spice::Deck session_deck(const Options& options, double temp_c);
 
 // One cell of a session from its zs records. Lines that are missing, repeated
 // or out of range throw CharacteriseError naming the cell.
-CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind& kind, const std::string& process);
+CellResult parse_cell(const std::vector<spice::Record>& records, const cells::CellKind& kind, const std::string& process);
 
 // Every cell that the session's records announce, in order, each described below root
 std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process,

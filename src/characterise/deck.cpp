@@ -104,112 +104,6 @@ std::string lower(std::string text)
     return text;
 }
 
-double spice_number(const std::string& text)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        throw CharacteriseError("'" + text + "' is not a number");
-    }
-    std::string suffix = lower(text.substr(used));
-    static const std::vector<std::pair<std::string, double>> scales = {
-        {"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
-        {"m", 1e-3},  {"k", 1e3},   {"g", 1e9},   {"t", 1e12}};
-    if (suffix.empty())
-        return value;
-    for (const auto& [name, scale] : scales)
-        if (suffix == name)
-            return value * scale;
-    throw CharacteriseError("'" + text + "' has an unknown scale suffix");
-}
-
-Netlist read_netlist(const fs::path& path, const std::string& cell)
-{
-    std::string text = read_text(path);
-
-    // Continuation lines joined
-    std::vector<std::string> lines;
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line)) {
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (!line.empty() && line[0] == '+' && !lines.empty())
-            lines.back() += " " + line.substr(1);
-        else
-            lines.push_back(line);
-    }
-
-    Netlist netlist;
-    netlist.sha256 = spice::sha256_hex(text);
-    bool inside = false, found = false;
-    for (const auto& joined : lines) {
-        std::istringstream words(joined);
-        std::vector<std::string> tokens;
-        std::string word;
-        while (words >> word)
-            tokens.push_back(word);
-        if (tokens.empty() || tokens[0][0] == '*')
-            continue;
-        std::string head = lower(tokens[0]);
-        if (head == ".subckt") {
-            inside = tokens.size() >= 2 && tokens[1] == cell;
-            if (inside) {
-                if (found)
-                    throw CharacteriseError(path.string() + " defines subcircuit " + cell + " twice");
-                found = true;
-                netlist.ports.assign(tokens.begin() + 2, tokens.end());
-            }
-        } else if (head == ".ends") {
-            inside = false;
-        } else if (inside && (head[0] == 'x' || head[0] == 'm')) {
-            std::size_t model = 1;
-            while (model < tokens.size() && tokens[model].find('=') == std::string::npos)
-                ++model;
-            if (model != 6)
-                throw CharacteriseError(path.string() + ": a device line needs four nodes and a model: " + joined);
-            Device device;
-            device.name = tokens[0];
-            device.drain = tokens[1];
-            device.gate = tokens[2];
-            device.source = tokens[3];
-            device.body = tokens[4];
-            device.model = tokens[5];
-            std::string model_name = lower(device.model);
-            if (model_name.find("nfet") != std::string::npos)
-                device.type = 'n';
-            else if (model_name.find("pfet") != std::string::npos)
-                device.type = 'p';
-            else
-                throw CharacteriseError(path.string() + ": " + device.name + " is neither an nfet nor a pfet");
-            bool has_w = false, has_l = false;
-            for (std::size_t k = 6; k < tokens.size(); ++k) {
-                auto equals = tokens[k].find('=');
-                std::string key = lower(tokens[k].substr(0, equals));
-                std::string value = tokens[k].substr(equals + 1);
-                if (key == "w") {
-                    device.w_um = spice_number(value);
-                    has_w = true;
-                } else if (key == "l") {
-                    device.l_um = spice_number(value);
-                    has_l = true;
-                } else if (key == "m" || key == "mult") {
-                    device.m = spice_number(value);
-                }
-            }
-            if (!has_w || !has_l || !(device.w_um > 0) || !(device.l_um > 0) || !(device.m > 0))
-                throw CharacteriseError(path.string() + ": " + device.name + " needs a positive w, l and m");
-            if (!netlist.devices.emplace(upper(device.name), device).second)
-                throw CharacteriseError(path.string() + ": device " + device.name + " appears twice");
-        }
-    }
-    if (!found)
-        throw CharacteriseError(path.string() + " has no subcircuit " + cell);
-    return netlist;
-}
-
 std::map<std::string, std::string> split_sections(const std::string& text)
 {
     std::map<std::string, std::string> sections;
@@ -276,10 +170,10 @@ struct CellParts {
 };
 
 CellParts cell_parts(const Options& options, const std::map<std::string, std::string>& sections,
-                     const CellKind& kind, const std::string& id)
+                     const cells::CellKind& kind, const std::string& id)
 {
     const std::string& cell = kind.cell;
-    auto device_path = [&](const Device& device) {
+    auto device_path = [&](const cells::Device& device) {
         std::string text = spice::fill_template(section(sections, "device_path"),
                                                 {{"id", id}, {"device", device.name}, {"model", device.model}});
         std::string path;
@@ -415,7 +309,7 @@ spice::Deck session_deck(const Options& options, double temp_c)
     std::size_t states = 0, swings = 0;
     std::vector<int> curve_levels;
     for (std::size_t i = 0; i < options.cells.size(); ++i) {
-        CellKind kind = describe_cell(options.root, options.cells[i], options.descriptions);
+        cells::CellKind kind = cells::describe_cell(options.root, options.cells[i], options.descriptions);
 
         // Every cell of a session follows the one forced ramp, so their states must agree on the rail
         for (std::size_t s = 0; s < kind.states.size(); ++s) {

@@ -97,18 +97,6 @@ std::string read_text(const std::filesystem::path& path);
 std::string upper(std::string text);
 std::string lower(std::string text);
 
-struct Netlist {
-    std::string sha256;                          // of the whole file
-    std::vector<std::string> ports;
-    std::map<std::string, Device> devices;       // by instance in upper case
-};
-
-// The cell's subcircuit in a file that may hold others. A device needs four
-// nodes, a model with nfet or pfet in its name, and w and l; m is 1 when left out.
-Netlist read_netlist(const std::filesystem::path& path, const std::string& cell);
-
-// A SPICE number with an optional scale suffix (f p n u m k meg g t)
-double spice_number(const std::string& text);
 std::map<std::string, std::string> split_sections(const std::string& text);
 
 }  // namespace zoset::characterise::detail

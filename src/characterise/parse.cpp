@@ -147,7 +147,7 @@ ChargeCurves charge_curves(const std::vector<ChargeLine>& lines, double rail, in
 
 }  // namespace detail
 
-CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind& kind, const std::string& process)
+CellResult parse_cell(const std::vector<spice::Record>& records, const cells::CellKind& kind, const std::string& process)
 {
     const std::string& cell = kind.cell;
     try {
@@ -239,7 +239,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind&
         }
 
         for (std::size_t s = 1; s <= state_count; ++s) {
-            const KindState& kind_state = kind.states[s - 1];
+            const cells::KindState& kind_state = kind.states[s - 1];
             model::StateData state;
             state.state = kind_state.name;
             state.output_level = kind_state.output_level;
@@ -342,7 +342,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind&
             StateDebug debug;
             double rail = state.output_level ? 0.0 : vdd;
             int direction = state.output_level ? -1 : 1;
-            const Stack& opposing = state.output_level ? kind.pulldown : kind.pullup;
+            const cells::Stack& opposing = state.output_level ? kind.pulldown : kind.pullup;
             std::map<std::string, double> sizes, turn_on;
             for (const auto& [name, device] : kind.devices) {
                 sizes[name] = device.m * device.w_um / device.l_um;
@@ -353,8 +353,8 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const CellKind&
             }
             const auto& channel = state.output_level ? channel_down : channel_up;
             debug.opposing_knee = opposing_knee(state.v, channel, rail, direction,
-                                                detail::knee_current_ma * stack_size(opposing, sizes));
-            state.vt_opposing = stack_turn_on(opposing, turn_on);
+                                                detail::knee_current_ma * cells::stack_size(opposing, sizes));
+            state.vt_opposing = cells::stack_turn_on(opposing, turn_on);
             debug.vt_at_rail = at_rail(kind_state.opposing, !held_high).number("vth");
             if (!(state.vt_opposing > 0) || !(debug.vt_at_rail > 0))
                 throw CharacteriseError(label + "VT of the opposing stack is not positive");
@@ -472,7 +472,7 @@ std::vector<CellResult> parse_session(const std::vector<spice::Record>& records,
             const std::string& cell = record.text("cell");
             if (!seen.insert(cell).second)
                 throw CharacteriseError(cell + ": the cell is announced twice");
-            results.push_back(parse_cell(records, describe_cell(root, cell, descriptions), process));
+            results.push_back(parse_cell(records, cells::describe_cell(root, cell, descriptions), process));
         }
     if (results.empty())
         throw CharacteriseError("the session announces no cell");

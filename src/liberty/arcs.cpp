@@ -1,11 +1,20 @@
 #include "liberty/arcs.hpp"
 
+#include "cells/netlist.hpp"
 #include "common/states.hpp"
-#include "liberty/cell_views.hpp"
 
 #include <map>
 
 namespace zoset::liberty {
+
+bool evaluate(const std::string& function, const std::map<std::string, bool>& inputs)
+{
+    try {
+        return cells::evaluate(function, inputs);
+    } catch (const cells::CellError& error) {
+        throw LibertyError(error.what());
+    }
+}
 
 std::vector<ArcPlan> plan_arcs(const std::string& function, const std::vector<std::string>& inputs)
 {

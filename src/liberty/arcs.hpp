@@ -3,6 +3,7 @@
 
 #include "liberty/writer.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,10 @@ struct ArcPlan {
 // changes the output. A pin that never changes the output, a pin that is
 // positive unate in one side state and negative in another (which one
 // timing group can't hold), and a garbled function throw LibertyError.
+// A Liberty function (! & ^ | and parentheses) at the given inputs. An
+// unknown name or a garbled expression throws LibertyError.
+bool evaluate(const std::string& function, const std::map<std::string, bool>& inputs);
+
 std::vector<ArcPlan> plan_arcs(const std::string& function, const std::vector<std::string>& inputs);
 
 // The candidate whose cell_rise and cell_fall tables add up to the most over

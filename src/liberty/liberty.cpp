@@ -1,9 +1,8 @@
 #include "liberty/liberty.hpp"
 
-#include "characterise/characterise.hpp"
 #include "common/files.hpp"
 #include "liberty/arcs.hpp"
-#include "liberty/cell_views.hpp"
+#include "cells/description.hpp"
 #include "liberty/kit_ranges.hpp"
 #include "liberty/nldm_grid.hpp"
 #include "liberty/nldm_runs.hpp"
@@ -32,8 +31,9 @@ struct ArcWork {
 
 struct CellWork {
     std::string name;
-    characterise::CellKind kind;
-    CellNetlist netlist;
+    cells::CellKind kind;
+    cells::Netlist netlist;
+    double area_um2 = 0;
     std::vector<ArcWork> arcs;
     std::string kit_cell;
     KitRanges ranges;
@@ -64,8 +64,9 @@ CellWork prepare(const Options& options, const std::string& cell, const KitLiber
 {
     CellWork work;
     work.name = cell;
-    work.kind = characterise::describe_cell(options.root, cell);
-    work.netlist = read_netlist(work.kind.netlist, cell);
+    work.kind = cells::describe_cell(options.root, cell);
+    work.netlist = cells::read_netlist(work.kind.netlist, cell);
+    work.area_um2 = cells::device_area_um2(work.netlist, cell);
     for (const auto& plan : plan_arcs(work.kind.function, work.kind.inputs)) {
         ArcWork arc;
         arc.plan = plan;
@@ -188,7 +189,7 @@ CellView cell_view(const CellWork& work, double vdd)
 {
     CellView cell;
     cell.name = work.name;
-    cell.area_um2 = work.netlist.device_area_um2;
+    cell.area_um2 = work.area_um2;
     cell.output.name = work.kind.output;
     cell.output.function = work.kind.function;
     cell.output.max_capacitance_ff = work.axes.loads_ff.back();

@@ -3,7 +3,7 @@
 #include "common/files.hpp"
 #include "common/states.hpp"
 #include "common/text.hpp"
-#include "liberty/cell_views.hpp"
+#include "liberty/arcs.hpp"
 #include "liberty/nldm_grid.hpp"
 #include "liberty/reader.hpp"
 
@@ -119,7 +119,7 @@ std::string verilog_expression(const std::string& function)
     return expression;
 }
 
-std::string verilog_text(const characterise::CellKind& kind, const LibertyCell& liberty, const std::string& generator)
+std::string verilog_text(const cells::CellKind& kind, const LibertyCell& liberty, const std::string& generator)
 {
     // The Liberty's function against the description, state by state
     for (const auto& state : kind.states) {
@@ -182,7 +182,7 @@ std::vector<fs::path> write_verilog(const VerilogOptions& options)
     std::string failed;
     for (const auto& cell : options.cells) {
         try {
-            characterise::CellKind kind = characterise::describe_cell(options.root, cell);
+            cells::CellKind kind = cells::describe_cell(options.root, cell);
             std::string generator = "zoset verilog --liberty " + options.liberty +
                                     (options.out_dir == default_out_dir ? "" : " --out-dir " + options.out_dir) +
                                     " --cells " + cell;

@@ -1,7 +1,7 @@
 // zoset verilog: Verilog views of the cells from their descriptions and the Liberty
 #pragma once
 
-#include "characterise/characterise.hpp"
+#include "cells/description.hpp"
 
 #include <filesystem>
 #include <map>
@@ -33,7 +33,7 @@ std::string verilog_expression(const std::string& function);
 
 // The module of one cell. Every input must have an arc, and the Liberty's
 // function must give the description's output in every input state.
-std::string verilog_text(const characterise::CellKind& kind, const LibertyCell& liberty,
+std::string verilog_text(const cells::CellKind& kind, const LibertyCell& liberty,
                          const std::string& generator);
 
 struct VerilogOptions {

@@ -1,5 +1,6 @@
 #include "playback/bench.hpp"
 
+#include "cells/description.hpp"
 #include "characterise/characterise.hpp"
 #include "common/files.hpp"
 #include "common/project.hpp"
@@ -49,7 +50,7 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
         judged.counts[key].past_rating++;
 
     if (point.spice_pw > 0 && !std::isnan(point.paper_pw)) {
-        double paper = width_error_percent(point.paper_pw, point.spice_pw);
+        double paper = model::width_error_percent(point.paper_pw, point.spice_pw);
         judged.paper_sum += paper;
         ++judged.paper_count;
         judged.paper_flagged += point.paper_unconverged ? 1 : 0;
@@ -64,12 +65,12 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
     if (!std::isnan(point.converged_pw) && !point.kept) {
         auto& entry = judged.converged[key];
         if (high)
-            entry.second.add(width_error_percent(point.converged_pw, point.spice_pw), name);
+            entry.second.add(model::width_error_percent(point.converged_pw, point.spice_pw), name);
         else if (!point.converged_band)
-            entry.first.add(width_bound_ratio(point.converged_pw, point.spice_pw), name);
+            entry.first.add(model::width_bound_ratio(point.converged_pw, point.spice_pw), name);
     }
     if (point.model_band && !high) {
-        point.error = width_bound_ratio(point.model_pw_unwritten, point.spice_pw);
+        point.error = model::width_bound_ratio(point.model_pw_unwritten, point.spice_pw);
         judged.band.add(point.error, name);
         if (!point.kept)
             judged.counts[key].band++;
@@ -78,13 +79,13 @@ void judge_point(Judged& judged, const CellRun& run, Point& point)
 
     double model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
     if (high) {
-        point.error = width_error_percent(model_pw, point.spice_pw);
+        point.error = model::width_error_percent(model_pw, point.spice_pw);
         (point.spice_case == "case1" ? judged.case1 : judged.case2).add(point.error, name);
         if (!point.kept)
             (point.spice_case == "case1" ? judged.case1_random : judged.case2_random).add(point.error, name);
         point.miss = point.error > 10;
     } else {
-        point.error = width_bound_ratio(model_pw, point.spice_pw);
+        point.error = model::width_bound_ratio(model_pw, point.spice_pw);
         judged.case34.add(point.error, name);
         (point.spice_case == "case3" ? judged.case3 : judged.case4).add(point.error, name);
         point.miss = point.error > 1;
@@ -145,7 +146,7 @@ void settle_kept(Judged& judged, const Stated& stated, const std::map<std::strin
         if (combo != kept_combos.end()) {
             result.model_qcrit = combo->second->model_qcrit;
             result.spice_qcrit = combo->second->spice_qcrit;
-            result.qcrit_delta = qcrit_delta_ratio(result.model_qcrit, result.spice_qcrit, delta);
+            result.qcrit_delta = model::qcrit_delta_ratio(result.model_qcrit, result.spice_qcrit, delta);
             misses = misses || result.qcrit_delta > 1;
         }
         result.misses_stated = misses;
@@ -203,7 +204,7 @@ GateComparison compare_gate(const CellRun& run, const Shape& shape)
         }
     }
     if (gate.missing.empty() && gate.lacking.empty())
-        gate.ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
+        gate.ratio = model::qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
     return gate;
 }
 
@@ -302,7 +303,7 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                 judged.problems.push_back("no model Qcrit for " + name);
                 continue;
             }
-            double ratio = qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit);
+            double ratio = model::qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit);
             if (!combo.kept_name.empty()) {
                 kept_combos[combo.kept_name] = &combo;
                 judged.qcrit_ratio.add(ratio, name);
@@ -313,10 +314,10 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                 continue;
             }
             judged.qcrit_per_state[run.cell + " " + run.data.states[combo.state].state].add(
-                qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
+                model::qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
             judged.qcrit_ratio.add(ratio, name);
-            judged.qcrit_pct.add(qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
-            judged.qcrit_delta.add(qcrit_delta_ratio(combo.model_qcrit, combo.spice_qcrit, options.delta), name);
+            judged.qcrit_pct.add(model::qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
+            judged.qcrit_delta.add(model::qcrit_delta_ratio(combo.model_qcrit, combo.spice_qcrit, options.delta), name);
             if (ratio > 1)
                 judged.misses.push_back(name + ": Qcrit model " + fixed(combo.model_qcrit, 2) + " fC, ngspice " +
                                         fixed(combo.spice_qcrit, 2) + " fC, error " + fixed(ratio, 3) +
@@ -360,11 +361,11 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                 gate.model_fc = shape.written_gate_fc;
                 gate.model_state = shape.written_gate_state;
             }
-            gate.ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
+            gate.ratio = model::qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
             std::string name = gate.shape + ", gate: model " + gate.model_state + ", ngspice " + gate.spice_state;
             judged.qcrit_ratio.add(gate.ratio, name);
-            judged.qcrit_pct.add(qcrit_error_percent(gate.model_fc, gate.spice_fc), name);
-            judged.qcrit_delta.add(qcrit_delta_ratio(gate.model_fc, gate.spice_fc, options.delta), name);
+            judged.qcrit_pct.add(model::qcrit_error_percent(gate.model_fc, gate.spice_fc), name);
+            judged.qcrit_delta.add(model::qcrit_delta_ratio(gate.model_fc, gate.spice_fc, options.delta), name);
             judged.gates.push_back(gate);
         }
     }
@@ -420,7 +421,7 @@ void check_inputs(const Options& options, const OwnFiles& own)
     }
     for (const auto& cell : options.cells) {
         try {
-            characterise::describe_cell(options.root, cell);
+            cells::describe_cell(options.root, cell);
             read_ports(options.root, cell);
             auto table = table::read_current_csv(
                 table::table_path(options.table_dir, options.corner, options.temp_c, cell), options.root);
@@ -472,7 +473,9 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     for (const auto& cell : options.cells) {
         CellRun run;
         run.cell = cell;
-        run.kind = characterise::describe_cell(options.root, cell).kind;
+        cells::CellKind kind = cells::describe_cell(options.root, cell);
+        run.kind = kind.kind;
+        run.drive = kind.drive;
         run.ports = read_ports(options.root, cell);
         fs::path table_file = table::table_path(options.table_dir, options.corner, options.temp_c, cell);
         run.table = table::read_current_csv(table_file, options.root);
@@ -540,7 +543,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         out << "seu_playback: " << problem << "\n";
         ++failures;
     }
-    auto print = [&](const char* name, const Stats& stats) {
+    auto print = [&](const char* name, const model::Stats& stats) {
         if (std::isnan(stats.worst)) {
             out << "seu_playback: no point behind " << name << "\n";
             ++failures;
@@ -560,7 +563,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     print("pw_case1_pct", judged.case1);
     print("pw_case1_random_pct", judged.case1_random);
     print("qcrit_ratio", judged.qcrit_ratio);
-    print("qcrit_delta_ratio", judged.qcrit_delta);
+    print("model::qcrit_delta_ratio", judged.qcrit_delta);
     print("qcrit_error_pct", judged.qcrit_pct);
     print("band_ratio", judged.band);
     out << "points = " << judged.case34.count + judged.case2.count + judged.case1.count + judged.band.count << "\n";

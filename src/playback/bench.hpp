@@ -3,6 +3,7 @@
 
 #include "common/draw.hpp"
 #include "model/estimator.hpp"
+#include "model/figures.hpp"
 #include "playback/figures.hpp"
 #include "model/state_data.hpp"
 #include "playback/lists.hpp"
@@ -106,6 +107,7 @@ struct Point {
 struct CellRun {
     std::string cell;
     std::string kind;                        // the description's kind, e.g. nand2
+    int drive = 1;                           // the description's drive
     Ports ports;
     model::CellData data;
     std::vector<double> equivalent_size;     // per state of data, in zs_inv_1 units; empty where not measured
@@ -208,19 +210,19 @@ struct Stated {
 // Everything the bench judged, for the figures, the report and the CSV files
 struct Judged {
     Stated stated;
-    Stats case34, case3, case4, case2, case1;          // every judged point, kept cases too
-    Stats case2_random, case1_random;                  // the drawn points alone
-    Stats qcrit_ratio, qcrit_pct, qcrit_delta;
-    Stats band;
+    model::Stats case34, case3, case4, case2, case1;          // every judged point, kept cases too
+    model::Stats case2_random, case1_random;                  // the drawn points alone
+    model::Stats qcrit_ratio, qcrit_pct, qcrit_delta;
+    model::Stats band;
     std::map<std::string, std::vector<double>> per_case;
     std::map<std::string, std::vector<double>> per_state;        // Cases 3 and 4, ratio of bound
     std::map<std::string, std::vector<double>> per_state_high;   // Cases 1 and 2, percent
     std::map<std::string, StateCounts> counts;                   // per cell and state
-    std::map<std::string, std::pair<Stats, Stats>> converged;    // Cases 3 and 4, Cases 1 and 2
-    std::map<std::string, std::pair<Stats, Stats>> per_source;   // the same split by the source of the figure
-    std::map<std::string, Stats> qcrit_per_state;                // percent, the state's own bisections
-    std::map<std::string, Mean> paper_per_state;                 // paper mode's width error, percent
-    std::map<std::string, std::pair<Mean, Mean>> paper_per_kind; // per kind and state: every point, the paper's pulse shape
+    std::map<std::string, std::pair<model::Stats, model::Stats>> converged;    // Cases 3 and 4, Cases 1 and 2
+    std::map<std::string, std::pair<model::Stats, model::Stats>> per_source;   // the same split by the source of the figure
+    std::map<std::string, model::Stats> qcrit_per_state;                // percent, the state's own bisections
+    std::map<std::string, model::Mean> paper_per_state;                 // paper mode's width error, percent
+    std::map<std::string, std::pair<model::Mean, model::Mean>> paper_per_kind; // per kind and state: every point, the paper's pulse shape
     std::map<std::string, std::string> table_mode;
     std::vector<GateComparison> gates, incomplete_gates;
     std::vector<KeptResult> kept;

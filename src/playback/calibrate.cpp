@@ -4,6 +4,7 @@
 #include "common/progress.hpp"
 #include "common/text.hpp"
 #include "model/cases.hpp"
+#include "model/figures.hpp"
 #include "playback/figures.hpp"
 #include "playback/playback.hpp"
 
@@ -123,7 +124,7 @@ LeastDelta least_delta(const std::vector<QcritComparison>& comparisons)
             least.model_fc = comparison.model_fc;
             least.spice_fc = comparison.spice_fc;
         }
-        least.plain_pct = std::max(least.plain_pct, qcrit_error_percent(comparison.model_fc, comparison.spice_fc));
+        least.plain_pct = std::max(least.plain_pct, model::qcrit_error_percent(comparison.model_fc, comparison.spice_fc));
         ++least.count;
     }
     return least;
@@ -311,7 +312,7 @@ std::vector<SeedRun> read_runs(const CalibrationOptions& options, std::map<std::
             throw std::runtime_error(folder.string() + " was played back with seed " + std::to_string(ci_seed) +
                                      ", CI's seed, which judges the stated figures and can't state them");
 
-        // the comparisons behind qcrit_error_pct are those of the row qcrit_delta_ratio
+        // the comparisons behind qcrit_error_pct are those of the row model::qcrit_delta_ratio
         auto comparisons = read_qcrit_comparisons(folder);
         fs::path qcrit = folder / "qcrit.csv";
         const auto& [plain_worst, plain_count] = run.figures.at("qcrit_error_pct");
@@ -385,7 +386,7 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
            << ci_seed
            << " then judges them. The two shapes with the paper's pulse shape are the same in every seed, so their "
               "points repeat, and the points of the other shapes are drawn apart.\n\n"
-              "The Qcrit accuracy takes the form that the threshold band and CI's row `qcrit_delta_ratio` use, an "
+              "The Qcrit accuracy takes the form that the threshold band and CI's row `model::qcrit_delta_ratio` use, an "
               "error of at most max(delta * Qcrit, 1 fC) against the ngspice bisection. A seed's least delta is the "
               "largest delta that any of its Qcrit comparisons needs, and a comparison within 1 fC needs none. The "
               "comparisons are the rows of the run's `qcrit.csv`, one for each input state on each shape and one for "
@@ -424,7 +425,7 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
     for (const auto& [kase, values] : per_case) {
         bool percent = kase == "case1" || kase == "case2";
         std::vector<double> edges = percent ? std::vector<double>{1, 2, 5, 10} : std::vector<double>{0.25, 0.5, 1};
-        auto counts = bin_counts(values, edges);
+        auto counts = model::bin_counts(values, edges);
         report << "### " << kase << (percent ? " (percent)" : " (ratio of bound)") << ", " << values.size()
                << " points\n\n| range | points |\n|---|---|\n";
         for (std::size_t bin = 0; bin < counts.size(); ++bin)

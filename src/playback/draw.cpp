@@ -160,8 +160,8 @@ bool model_at(Point& point, const CellRun& run, double delta)
 
 void choose_points(CellRun& run, const Options& options, const DrawSettings& settings, Draw& draw, int& next_id)
 {
-    const int drive = table::drive_of(run.cell);
-    const table::Grid grid = table::default_grid(drive);
+    const int drive = run.drive;
+    const model::Grid grid = model::default_grid(drive);
     const double delta = options.delta;
     const table::TableIndex index(run.table);
 

@@ -1,5 +1,6 @@
 #include "playback/bench.hpp"
 
+#include "cells/description.hpp"
 #include "characterise/characterise.hpp"
 #include "common/files.hpp"
 
@@ -26,7 +27,7 @@ void write_netlists(const fs::path& path, const fs::path& root, const std::vecto
 
 void check_inputs(const FocusedOptions& options, const OwnFiles& own)
 {
-    characterise::describe_cell(options.root, options.cell);
+    cells::describe_cell(options.root, options.cell);
     read_ports(options.root, options.cell);
     table::read_current_csv(options.reference_table, options.root);
     characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c, options.cell);
@@ -169,8 +170,8 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
             if (point.model_band)
                 continue;
             bool high_case = point.spice_case == "case1" || point.spice_case == "case2";
-            double error = high_case ? width_error_percent(point.model_pw, point.spice_pw)
-                                     : width_bound_ratio(point.model_pw, point.spice_pw);
+            double error = high_case ? model::width_error_percent(point.model_pw, point.spice_pw)
+                                     : model::width_bound_ratio(point.model_pw, point.spice_pw);
             out << name << ": " << point.spice_case << ", committed " << fixed(point.model_pw, 1) << " ps, ngspice "
                 << fixed(point.spice_pw, 1) << " ps\n";
             if (error > (high_case ? 10.0 : 1.0))
@@ -183,7 +184,7 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
                                    combo.note + ")");
                 continue;
             }
-            if (qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit) > 1)
+            if (model::qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit) > 1)
                 failures.push_back(run.cell + " " + run.data.states[combo.state].state + ": committed Qcrit " +
                                    fixed(combo.model_qcrit, 2) + " fC against ngspice " + fixed(combo.spice_qcrit, 2) +
                                    " fC");

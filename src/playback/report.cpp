@@ -25,7 +25,7 @@ std::string bin_label(const std::vector<double>& edges, std::size_t bin)
 
 std::string histogram(const std::vector<double>& values, const std::vector<double>& edges, const std::string& unit)
 {
-    auto counts = bin_counts(values, edges);
+    auto counts = model::bin_counts(values, edges);
     std::ostringstream text;
     text << "| range | points |\n|---|---|\n";
     for (std::size_t bin = 0; bin < counts.size(); ++bin)
@@ -47,7 +47,7 @@ std::string state_histograms(const std::map<std::string, std::vector<double>>& t
     for (const auto& [name, values] : table) {
         report << "| " << name << " | " << values.size() << " | "
                << fixed(*std::max_element(values.begin(), values.end()), 3) << " |";
-        for (int count : bin_counts(values, edges))
+        for (int count : model::bin_counts(values, edges))
             report << " " << count << " |";
         report << "\n";
     }
@@ -152,7 +152,7 @@ std::string paper_text(const Judged& judged)
 {
     std::ostringstream text;
     text << "## Paper mode per kind and input state\n\n"
-            "Mean absolute width error of paper mode over the points that glitch in ngspice, over every drive of the "
+            "model::Mean absolute width error of paper mode over the points that glitch in ngspice, over every drive of the "
             "kind, and over the points at the paper's pulse shape (150/50 ps) alone. For its 65 nm NAND2 at 150 fC "
             "and 150/50 ps, the paper reports a mean error per input state of at most 3.87% (inputs 11), in "
             "\"A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs\", section 4, "
@@ -176,7 +176,7 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
          << (options.own_header ? "zoset's own header of the kit's models" : "signoff's header") << " and "
          << (options.own_netlist ? "zoset's own list of the cell netlists" : "signoff's netlists") << ".\n\n";
 
-    auto row = [&](const char* name, const Stats& stats, int digits, const std::string& limit) {
+    auto row = [&](const char* name, const model::Stats& stats, int digits, const std::string& limit) {
         text << "| " << name << " | " << fixed(stats.worst, digits) << " | " << stats.count << " | " << limit
              << " |\n";
     };
@@ -185,7 +185,7 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
     row("pw_case2_pct", judged.case2, 2, "10");
     row("pw_case1_pct", judged.case1, 2, "10");
     row("qcrit_ratio", judged.qcrit_ratio, 3, "1");
-    row("qcrit_delta_ratio", judged.qcrit_delta, 3, "1");
+    row("model::qcrit_delta_ratio", judged.qcrit_delta, 3, "1");
     row("pw_case2_random_pct", judged.case2_random, 2,
         std::isnan(judged.stated.case2_pct) ? std::string("stated") : fixed(judged.stated.case2_pct, 1));
     row("pw_case1_random_pct", judged.case1_random, 2,
@@ -216,7 +216,7 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
                 if (gate.cell != run.cell)
                     continue;
                 ++shapes;
-                double ratio = qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
+                double ratio = model::qcrit_bound_ratio(gate.model_fc, gate.spice_fc);
                 if (!worst || ratio > worst_ratio) {
                     worst = &gate;
                     worst_ratio = ratio;
@@ -326,7 +326,7 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
            << "| Case 1 of the drawn points, % | " << fixed(judged.case1_random.worst, 2) << " | "
            << judged.case1_random.count << " |\n"
            << "| qcrit_ratio | " << fixed(judged.qcrit_ratio.worst, 3) << " | " << judged.qcrit_ratio.count << " |\n"
-           << "| qcrit_delta_ratio | " << fixed(judged.qcrit_delta.worst, 3) << " | " << judged.qcrit_delta.count
+           << "| model::qcrit_delta_ratio | " << fixed(judged.qcrit_delta.worst, 3) << " | " << judged.qcrit_delta.count
            << " |\n"
            << "| qcrit_error_pct | " << fixed(judged.qcrit_pct.worst, 2) << " | " << judged.qcrit_pct.count << " |\n"
            << "| threshold band, worst width of the model where none is written (ratio of bound) | "

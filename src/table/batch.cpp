@@ -1,5 +1,6 @@
 #include "table/batch.hpp"
 
+#include "cells/description.hpp"
 #include "characterise/characterise.hpp"
 #include "common/files.hpp"
 #include "common/project.hpp"
@@ -26,12 +27,11 @@ std::vector<Job> check_inputs(const Request& request)
         try {
             Job job;
             job.cell = cell;
-            characterise::describe_cell(request.root, cell);
-            int drive = drive_of(cell);
+            int drive = cells::describe_cell(request.root, cell).drive;
             check_input_file(request.root / "cells" / "spice" / (cell + ".sp"), "netlist");
             job.data = characterise::read_current_cell_data(request.char_dir, request.root, request.corner,
                                                             request.temp_c, cell);
-            job.grid = request.grid == "sample" ? sample_grid(drive) : default_grid(drive);
+            job.grid = request.grid == "sample" ? model::sample_grid(drive) : model::default_grid(drive);
             job.options.delta = delta;
             job.options.generator = request.generator;
             job.options.mode_per_state =

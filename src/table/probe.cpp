@@ -6,7 +6,7 @@
 #include "common/progress.hpp"
 #include "common/text.hpp"
 #include "model/estimator.hpp"
-#include "playback/figures.hpp"
+#include "model/figures.hpp"
 #include "table/table.hpp"
 
 #include <algorithm>
@@ -112,8 +112,8 @@ std::string point_name(const std::string& state, double load, double q, double t
 double probe_error(model::Case kase, double lookup_pw_ps, double model_pw_ps)
 {
     if (kase == model::Case::Case3 || kase == model::Case::Case4)
-        return playback::width_bound_ratio(lookup_pw_ps, model_pw_ps);
-    return playback::width_error_percent(lookup_pw_ps, model_pw_ps);
+        return model::width_bound_ratio(lookup_pw_ps, model_pw_ps);
+    return model::width_error_percent(lookup_pw_ps, model_pw_ps);
 }
 
 std::string refusal_kind(const std::string& reason)

@@ -2,7 +2,7 @@
 #pragma once
 
 #include "model/cases.hpp"
-#include "playback/figures.hpp"
+#include "model/figures.hpp"
 
 #include <filesystem>
 #include <limits>
@@ -30,7 +30,7 @@ std::string refusal_kind(const std::string& reason);
 // and a NaN error throws ProbeError.
 struct ProbeClass {
     int drawn = 0;
-    playback::Stats judged;               // the worst error, its point and the count
+    model::Stats judged;               // the worst error, its point and the count
     std::map<std::string, int> refused;   // lookup refusals by kind
 
     void refuse(const std::string& reason);

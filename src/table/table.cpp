@@ -34,11 +34,6 @@ const std::array<const char*, 10> header_keys = {
     "vdd",       "temperature", "extrapolated",   "units",  "delta"};
 const char* const estimate_hint = ", so use `zoset estimate` for this point";
 
-const std::vector<double> load_series = {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50};
-const std::vector<double> charge_series = {10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100, 120,
-                                           150, 180, 220, 270, 330, 390, 470, 560, 680, 820, 1000};
-const std::vector<double> tau_series = {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300};
-
 bool ends_with(const std::string& text, const std::string& end)
 {
     return text.size() >= end.size() && text.compare(text.size() - end.size(), end.size(), end) == 0;
@@ -79,13 +74,10 @@ bool is_case_name(const std::string& name)
 
 void check_axis(const std::vector<double>& axis, const char* name, bool positive)
 {
-    if (axis.empty())
-        throw TableError(std::string("grid axis ") + name + " is empty");
-    for (std::size_t i = 0; i < axis.size(); ++i) {
-        if (!std::isfinite(axis[i]) || axis[i] < 0 || (positive && axis[i] == 0))
-            throw TableError(std::string("grid axis ") + name + " holds " + format_number(axis[i]));
-        if (i > 0 && axis[i] <= axis[i - 1])
-            throw TableError(std::string("grid axis ") + name + " is not strictly increasing");
+    try {
+        model::check_axis(axis, name, positive);
+    } catch (const model::ModelError& error) {
+        throw TableError(error.what());
     }
 }
 
@@ -238,58 +230,6 @@ bool parse_optional(const std::string& text, double& value)
 }
 
 }  // namespace
-
-int drive_of(const std::string& cell)
-{
-    std::size_t underscore = cell.rfind('_');
-    if (underscore == std::string::npos || underscore == 0 || underscore + 1 == cell.size())
-        throw TableError("cell name '" + cell + "' has no drive suffix");
-    std::string suffix = cell.substr(underscore + 1);
-    if (suffix.size() > 3 || suffix.front() == '0' ||
-        !std::all_of(suffix.begin(), suffix.end(), [](char c) { return c >= '0' && c <= '9'; }))
-        throw TableError("cell name '" + cell + "' has no drive suffix");
-    return std::stoi(suffix);
-}
-
-Grid default_grid(int drive)
-{
-    if (drive < 1)
-        throw TableError("drive " + std::to_string(drive) + " is not a positive integer");
-    Grid grid;
-    for (double load : load_series)
-        grid.loads_ff.push_back(drive * load);
-    for (double charge : charge_series)
-        grid.charges_fc.push_back(drive * charge);
-    grid.tau_alpha_ps = tau_series;
-    grid.tau_beta_ps = tau_series;
-    return grid;
-}
-
-Grid sample_grid(int drive)
-{
-    if (drive < 1)
-        throw TableError("drive " + std::to_string(drive) + " is not a positive integer");
-    Grid grid;
-    for (double load : {1.0, 5.0, 20.0})
-        grid.loads_ff.push_back(drive * load);
-    for (double charge : charge_series)
-        grid.charges_fc.push_back(drive * charge);
-    grid.tau_alpha_ps = {50, 150, 300};
-    grid.tau_beta_ps = {50, 150, 300};
-    return grid;
-}
-
-double largest_strike_peak_ma(const Grid& grid)
-{
-    check_axis(grid.charges_fc, "charge", true);
-    check_axis(grid.tau_alpha_ps, "tau_alpha", true);
-    check_axis(grid.tau_beta_ps, "tau_beta", true);
-    double largest = 0;
-    for (double tau_alpha : grid.tau_alpha_ps)
-        for (double tau_beta : grid.tau_beta_ps)
-            largest = std::max(largest, model::strike_peak({grid.charges_fc.back(), tau_alpha, tau_beta}));
-    return largest;
-}
 
 void check_build(const model::CellData& cell, const Grid& grid, const Build& options)
 {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "model/estimator.hpp"
+#include "model/grid.hpp"
 #include "model/state_data.hpp"
 
 #include <filesystem>
@@ -19,20 +20,7 @@ struct TableError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// Drive strength from the name suffix (zs_inv_8 -> 8)
-int drive_of(const std::string& cell);
-
-// Units: fF, fC, ps
-struct Grid {
-    std::vector<double> loads_ff, charges_fc, tau_alpha_ps, tau_beta_ps;
-};
-
-Grid default_grid(int drive);
-Grid sample_grid(int drive);
-
-// Peak current in mA of the grid's largest strike (its largest charge at the
-// fastest pulse shape)
-double largest_strike_peak_ma(const Grid& grid);
+using model::Grid;
 
 // The case is case1 to case4, "threshold" or "refused". A threshold row has a
 // Qcrit and a glitch flag but no t1, t2 or width. A refused row is a point

@@ -100,11 +100,11 @@ TEST(CharacteriseClamp, SweepThatNeverCarriesTheTargetFails)
 TEST(CharacteriseClamp, RecordedInverterServesTheWholeGrid)
 {
     model::CellData data = recorded_inverter();
-    table::Grid grid = table::default_grid(1);
+    model::Grid grid = model::default_grid(1);
     for (const auto& state : data.states) {
         model::Node node = model::make_node(state, data.vdd, grid.loads_ff.front());
         double clamp_ma = model::total_current(node, node.u.back());
-        EXPECT_GT(clamp_ma, table::largest_strike_peak_ma(grid)) << state.state;
+        EXPECT_GT(clamp_ma, model::largest_strike_peak_ma(grid)) << state.state;
         for (auto mode : {model::Mode::Paper, model::Mode::Converged, model::Mode::Node}) {
             std::string label = state.state + " " + model::to_string(mode);
             EXPECT_NO_THROW(model::estimate(node, {grid.charges_fc.back(), 10, 10}, mode)) << label;

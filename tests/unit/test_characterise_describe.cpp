@@ -1,6 +1,8 @@
 // Cell descriptions, stacks and the opposing stack's turn-on
+#include "cells/description.hpp"
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
+#include "common/text.hpp"
 #include "model/cases.hpp"
 #include "recorded.hpp"
 #include "scratch.hpp"
@@ -14,6 +16,7 @@
 
 using namespace zoset;
 using namespace zoset::characterise;
+using namespace zoset::cells;
 namespace fs = std::filesystem;
 
 namespace {
@@ -39,7 +42,7 @@ protected:
     {
         try {
             describe(cell, entry);
-        } catch (const CharacteriseError& error) {
+        } catch (const CellError& error) {
             return error.what();
         }
         return "no refusal";
@@ -130,6 +133,13 @@ TEST_F(Describe, StacksThatDisagreeWithTheNetlistAreRefused)
               std::string::npos);
     EXPECT_NE(refusal("zs_nand2_1", nand2("XMNA & XMNB", "XMPA | XMPB | XMNA")).find("named twice"), std::string::npos);
     EXPECT_NE(refusal("zs_nand2_1", nand2("XMNA & XMNC", "XMPA | XMPB")).find("which is not in"), std::string::npos);
+
+    // Supplies out of the kit's order
+    fs::path netlist = scratch.path() / "cells" / "spice" / "zs_nand2_1.sp";
+    std::string text = zoset::read_text<std::runtime_error>(netlist);
+    text.replace(text.find("VPB VPWR Y"), 10, "VPWR VPB Y");
+    std::ofstream(netlist) << text;
+    EXPECT_NE(refusal("zs_nand2_1", nand2()).find("expected 'A B VGND VNB VPB VPWR Y'"), std::string::npos);
 }
 
 TEST_F(Describe, GarbledOrMissingDescriptionsAreRefused)
@@ -140,12 +150,12 @@ TEST_F(Describe, GarbledOrMissingDescriptionsAreRefused)
     EXPECT_NE(refusal("zs_nand2_1", nand2() + "," + nand2()).find("twice"), std::string::npos);
 
     std::ofstream(file()) << "{\"kinds\": [";
-    EXPECT_THROW(describe_cell(scratch.path(), "zs_nand2_1", file()), CharacteriseError);
-    EXPECT_THROW(describe_cell(scratch.path(), "zs_nand2_1", scratch.path() / "absent.json"), CharacteriseError);
+    EXPECT_THROW(describe_cell(scratch.path(), "zs_nand2_1", file()), CellError);
+    EXPECT_THROW(describe_cell(scratch.path(), "zs_nand2_1", scratch.path() / "absent.json"), CellError);
     std::ofstream(file()) << "{\"kinds\": [{\"kind\": \"nand2\", \"cells\": {\"zs_nand2_1\": 1}}]}";
-    EXPECT_THROW(describe_cell(scratch.path(), "zs_nand2_1", file()), CharacteriseError);
+    EXPECT_THROW(describe_cell(scratch.path(), "zs_nand2_1", file()), CellError);
     fs::remove(scratch.path() / "cells" / "spice" / "zs_nand2_1.sp");
-    EXPECT_THROW(describe("zs_nand2_1", nand2()), CharacteriseError);
+    EXPECT_THROW(describe("zs_nand2_1", nand2()), CellError);
 }
 
 TEST(CharacteriseStacks, SeriesTakesItsLastDeviceAndParallelItsFirstBranch)

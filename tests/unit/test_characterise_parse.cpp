@@ -31,9 +31,29 @@ std::string without(const std::string& log, const std::string& start)
     return log.substr(0, at) + log.substr(log.find('\n', at + 1));
 }
 
-characterise::CellKind inverter() { return characterise::describe_cell(ZOSET_SOURCE_DIR, "zs_inv_1"); }
+cells::CellKind inverter() { return cells::describe_cell(ZOSET_SOURCE_DIR, "zs_inv_1"); }
 
 }  // namespace
+
+TEST(CharacteriseParse, SummaryHasOneLinePerStateWithItsFigures)
+{
+    auto records = spice::parse_log(recorded("char_inv_1_tt_025.txt"));
+    auto cells = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR);
+    ASSERT_EQ(cells.size(), 1u);
+    std::string text = characterise::summary(cells[0]);
+
+    auto lines = spice::parse_log(text + "zs kind=end\n");
+    ASSERT_EQ(lines.size(), 2u);
+    const auto& data = cells[0].data;
+    for (std::size_t s = 0; s < 2; ++s) {
+        EXPECT_EQ(lines[s].text("kind"), "char");
+        EXPECT_EQ(lines[s].text("cell"), "zs_inv_1");
+        EXPECT_EQ(lines[s].text("state"), data.states[s].state);
+        EXPECT_EQ(lines[s].number("out"), data.states[s].output_level);
+        EXPECT_NEAR(lines[s].number("cd_ff"), data.states[s].cd_ff, 1e-3 * data.states[s].cd_ff);
+        EXPECT_NEAR(lines[s].number("cg_A"), data.cg_ff.at("A"), 1e-3 * data.cg_ff.at("A"));
+    }
+}
 
 TEST(CharacteriseParse, RecordedSessionOfTheUnitInverter)
 {

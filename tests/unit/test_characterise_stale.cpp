@@ -1,5 +1,5 @@
 #include "characterise/characterise.hpp"
-#include "characterise/detail.hpp"
+#include "cells/netlist.hpp"
 #include "playback/playback.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
@@ -122,7 +122,7 @@ TEST_F(StaleInputs, HashIsTheCharacterisersAndTheCommittedTableIsCurrent)
 {
     fs::path committed = source / "cells" / "spice" / "zs_inv_1.sp";
     EXPECT_EQ(characterise::netlist_sha256(committed),
-              characterise::detail::read_netlist(committed, "zs_inv_1").sha256);
+              cells::read_netlist(committed, "zs_inv_1").sha256);
     EXPECT_EQ(characterise::netlist_sha256(committed), spice::sha256_hex(slurp(committed)));
 
     auto table = table::read_current_csv(source / "lib" / "seu" / "tt_025C" / "zs_inv_1.seu.csv", source);

@@ -1,3 +1,4 @@
+#include "cells/description.hpp"
 #include "liberty/nldm_grid.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
@@ -102,7 +103,7 @@ TEST(LibertyVerilog, MissingOrGarbledLibertyPartsFail)
 
 TEST(LibertyVerilog, ModuleHoldsTheFunctionAndEveryArc)
 {
-    auto kind = characterise::describe_cell(source_dir, "zs_nand2_1");
+    auto kind = cells::describe_cell(source_dir, "zs_nand2_1");
     std::string text = verilog_text(kind, read_liberty_cell(nand2_liberty(), "zs_nand2_1", "Y"),
                                     "zoset verilog --liberty x.lib --cells zs_nand2_1");
     EXPECT_EQ(text.substr(0, text.find('\n')), "// Written by zoset verilog --liberty x.lib --cells zs_nand2_1");
@@ -114,7 +115,7 @@ TEST(LibertyVerilog, ModuleHoldsTheFunctionAndEveryArc)
 
 TEST(LibertyVerilog, ArcMissingOrExtraOrAnotherFunctionFails)
 {
-    auto kind = characterise::describe_cell(source_dir, "zs_nand2_1");
+    auto kind = cells::describe_cell(source_dir, "zs_nand2_1");
     LibertyCell cell = read_liberty_cell(nand2_liberty(), "zs_nand2_1", "Y");
 
     LibertyCell missing = cell;

@@ -1,3 +1,4 @@
+#include "model/figures.hpp"
 #include "common/files.hpp"
 #include "common/project.hpp"
 #include "common/text.hpp"
@@ -52,7 +53,7 @@ protected:
             else
                 rows << "zs_inv_1,\"gate: model A, ngspice A\",gate,,,,";
             rows << number(qcrit[k].first) << "," << number(qcrit[k].second) << ",1\n";
-            plain_worst = std::max(plain_worst, qcrit_error_percent(qcrit[k].first, qcrit[k].second));
+            plain_worst = std::max(plain_worst, model::qcrit_error_percent(qcrit[k].first, qcrit[k].second));
         }
         write(folder / "qcrit.csv", rows.str());
 
@@ -292,7 +293,7 @@ TEST(PlaybackLeastDelta, ErrorJustBelowAndJustAboveOneFemtocoulomb)
 
 TEST(PlaybackLeastDelta, FloorOfOneFemtocoulombNeedsNoDelta)
 {
-    EXPECT_NEAR(qcrit_error_percent(8.4, 8.0), 5.0, 1e-12);
+    EXPECT_NEAR(model::qcrit_error_percent(8.4, 8.0), 5.0, 1e-12);
     EXPECT_DOUBLE_EQ(needed_delta_pct(8.4, 8.0), 0);
     auto least = least_delta({{"small", 8.4, 8.0}});
     EXPECT_DOUBLE_EQ(least.pct, 0);

@@ -1,3 +1,4 @@
+#include "model/figures.hpp"
 #include "playback/figures.hpp"
 #include "playback/playback.hpp"
 #include "scratch.hpp"
@@ -89,11 +90,11 @@ TEST_F(SpiceTauBeta, DroppedTermMovesPeakAndWidthFarPastTheBound)
     std::cout << "with tau_beta: peak " << with.peak_v << " V, width " << with.width_ps() << " ps\n"
               << "without tau_beta: peak " << without.peak_v << " V, width " << without.width_ps() << " ps\n"
               << "playback deck: peak " << playback_run.peak_v << " V, width " << playback_run.width_ps() << " ps\n"
-              << "width without tau_beta: " << playback::width_bound_ratio(without.width_ps(), with.width_ps())
+              << "width without tau_beta: " << model::width_bound_ratio(without.width_ps(), with.width_ps())
               << " of the bound\n";
 
     // Far past the width bound, and the peaks 0.5 V apart
-    EXPECT_GT(playback::width_bound_ratio(without.width_ps(), with.width_ps()), 5.0);
+    EXPECT_GT(model::width_bound_ratio(without.width_ps(), with.width_ps()), 5.0);
     EXPECT_GT(without.peak_v - with.peak_v, 0.5);
 
     // The strike with its tau_beta term is the playback's

@@ -108,9 +108,9 @@ Build options(double delta)
 TEST(TableBuild, RefusesADeltaOutsideTheSpecification)
 {
     auto cell = two_state_cell();
-    EXPECT_THROW(build(cell, sample_grid(1), options(0)), TableError);
-    EXPECT_THROW(build(cell, sample_grid(1), options(0.051)), TableError);
-    EXPECT_THROW(build(cell, sample_grid(1), options(-0.01)), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), options(0)), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), options(0.051)), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), options(-0.01)), TableError);
 }
 
 TEST(TableBuild, RefusesUnknownOrContradictoryStates)
@@ -119,29 +119,29 @@ TEST(TableBuild, RefusesUnknownOrContradictoryStates)
 
     auto unknown = options(0.02);
     unknown.left_out = {"A=2"};
-    EXPECT_THROW(build(cell, sample_grid(1), unknown), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), unknown), TableError);
 
     auto every = options(0.02);
     every.left_out = {"!A", "A"};
-    EXPECT_THROW(build(cell, sample_grid(1), every), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), every), TableError);
 
     auto both = options(0.02);
     both.left_out = {"!A"};
     both.mode_per_state = {{"!A", model::Mode::Node}};
-    EXPECT_THROW(build(cell, sample_grid(1), both), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), both), TableError);
 
     auto stray = options(0.02);
     stray.mode_per_state = {{"B=1", model::Mode::Node}};
-    EXPECT_THROW(build(cell, sample_grid(1), stray), TableError);
+    EXPECT_THROW(build(cell, model::sample_grid(1), stray), TableError);
 }
 
 TEST(TableBuild, RefusesABrokenGrid)
 {
     auto cell = two_state_cell();
-    Grid grid = sample_grid(1);
+    Grid grid = model::sample_grid(1);
     grid.charges_fc = {100, 47};
     EXPECT_THROW(build(cell, grid, options(0.02)), TableError);
-    grid = sample_grid(1);
+    grid = model::sample_grid(1);
     grid.tau_beta_ps.clear();
     EXPECT_THROW(build(cell, grid, options(0.02)), TableError);
 }
@@ -149,7 +149,7 @@ TEST(TableBuild, RefusesABrokenGrid)
 TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
 {
     auto cell = two_state_cell();
-    Grid grid = sample_grid(1);
+    Grid grid = model::sample_grid(1);
     auto choice = options(0.03);
     choice.mode_per_state = {{"A", model::Mode::Node}};
     Table table = build(cell, grid, choice);
@@ -205,7 +205,7 @@ TEST(TableBuild, LeftOutStateHasNoRows)
     auto cell = two_state_cell();
     auto choice = options(0.02);
     choice.left_out = {"!A"};
-    Table table = build(cell, sample_grid(1), choice);
+    Table table = build(cell, model::sample_grid(1), choice);
     EXPECT_EQ(table.header.mode_per_state.count("!A"), 0u);
     EXPECT_TRUE(std::none_of(table.rows.begin(), table.rows.end(),
                              [](const Row& row) { return row.state == "!A"; }));
@@ -215,7 +215,7 @@ TEST(TableBuild, LeftOutStateHasNoRows)
 TEST(TableBuild, BuiltRowsLookUpExactlyAtTheirNodes)
 {
     auto cell = two_state_cell();
-    Table table = build(cell, sample_grid(2), options(0.02));
+    Table table = build(cell, model::sample_grid(2), options(0.02));
     int checked = 0;
     for (const Row& row : table.rows) {
         if (row.kase != "case3" && row.kase != "case1")
@@ -296,7 +296,7 @@ TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
 // Refused rows keep the gate figures of their load and taus
 TEST(TableBuild, RefusedRowsKeepTheGateQcrit)
 {
-    Table table = build(two_state_cell(1.0, 0.7), sample_grid(1), options(0.02));
+    Table table = build(two_state_cell(1.0, 0.7), model::sample_grid(1), options(0.02));
     std::map<Point, double> gates;
     for (const Row& row : table.rows)
         if (row.kase != "refused")

@@ -1,4 +1,4 @@
-#include "characterise/characterise.hpp"
+#include "cells/description.hpp"
 #include "table/modes.hpp"
 #include "scratch.hpp"
 
@@ -110,7 +110,7 @@ TEST(TableModesCommitted, EveryRowReadsAndNamesAStateOfItsCell)
         auto modes = table::read_served_modes(list, "tt", cell, left_out);
         EXPECT_FALSE(modes.empty() && left_out.empty()) << cell;
         std::set<std::string> states;
-        for (const auto& state : characterise::describe_cell(root, cell).states)
+        for (const auto& state : cells::describe_cell(root, cell).states)
             states.insert(state.name);
         for (const auto& [state, mode] : modes)
             EXPECT_TRUE(states.count(state)) << cell << " has no state " << state;

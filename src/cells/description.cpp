@@ -1,7 +1,7 @@
-#include "characterise/characterise.hpp"
-#include "characterise/detail.hpp"
+#include "cells/description.hpp"
+
 #include "common/states.hpp"
-#include "liberty/cell_views.hpp"
+#include "common/text.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -12,7 +12,7 @@
 
 namespace fs = std::filesystem;
 
-namespace zoset::characterise {
+namespace zoset::cells {
 
 namespace {
 
@@ -82,7 +82,7 @@ private:
 
     [[noreturn]] void fail(const std::string& why) const
     {
-        throw CharacteriseError("garbled stack '" + text_ + "': " + why);
+        throw CellError("garbled stack '" + text_ + "': " + why);
     }
 
     std::string text_;
@@ -105,7 +105,7 @@ std::string expand_pdk_root(const std::string& path)
         return path;
     const char* value = std::getenv("PDK_ROOT");
     if (!value || !*value)
-        throw CharacteriseError("the netlist path " + path + " needs PDK_ROOT, which is not set");
+        throw CellError("the netlist path " + path + " needs PDK_ROOT, which is not set");
     return path.substr(0, at) + value + path.substr(at + name.size());
 }
 
@@ -140,7 +140,7 @@ std::string at_output(const CellKind& kind, const std::vector<std::string>& devi
         if ((device.drain == kind.output || device.source == kind.output) && (!need_on || on.at(name)))
             return name;
     }
-    throw CharacteriseError(kind.cell + ": no device of a stack touches the output " + kind.output);
+    throw CellError(kind.cell + ": no device of a stack touches the output " + kind.output);
 }
 
 }  // namespace
@@ -199,9 +199,9 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
     fs::path file = descriptions.empty() ? descriptions_path(root) : descriptions;
     nlohmann::json json;
     try {
-        json = nlohmann::json::parse(detail::read_text(file));
+        json = nlohmann::json::parse(zoset::read_text<CellError>(file));
     } catch (const nlohmann::json::exception& error) {
-        throw CharacteriseError(file.string() + ": garbled cell descriptions: " + error.what());
+        throw CellError(file.string() + ": garbled cell descriptions: " + error.what());
     }
 
     CellKind kind;
@@ -210,11 +210,11 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
         for (const auto& entry : json.at("kinds"))
             if (entry.at("cells").contains(cell)) {
                 if (found)
-                    throw CharacteriseError(file.string() + " describes " + cell + " twice");
+                    throw CellError(file.string() + " describes " + cell + " twice");
                 found = &entry;
             }
         if (!found)
-            throw CharacteriseError(cell + " is not described in " + file.string());
+            throw CellError(cell + " is not described in " + file.string());
         const auto& entry = *found;
         kind.cell = cell;
         kind.kind = entry.at("kind").get<std::string>();
@@ -232,15 +232,15 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
         kind.pulldown = StackParser(entry.at("pulldown").get<std::string>()).run();
         kind.pullup = StackParser(entry.at("pullup").get<std::string>()).run();
     } catch (const nlohmann::json::exception& error) {
-        throw CharacteriseError(file.string() + ": " + cell + ": " + error.what());
+        throw CellError(file.string() + ": " + cell + ": " + error.what());
     }
     if (kind.drive < 1)
-        throw CharacteriseError(cell + " has drive " + std::to_string(kind.drive));
+        throw CellError(cell + " has drive " + std::to_string(kind.drive));
     if (kind.inputs.empty() || kind.inputs.size() > 6)
-        throw CharacteriseError(cell + " has " + std::to_string(kind.inputs.size()) + " inputs, 1 to 6 are read");
+        throw CellError(cell + " has " + std::to_string(kind.inputs.size()) + " inputs, 1 to 6 are read");
 
     // Devices from the netlist, each in exactly one stack
-    detail::Netlist netlist = detail::read_netlist(kind.netlist, cell);
+    Netlist netlist = read_netlist(kind.netlist, cell);
     std::vector<std::string> expected = kind.inputs;
     for (const char* supply : {"VGND", "VNB", "VPB", "VPWR"})
         expected.push_back(supply);
@@ -251,7 +251,7 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
             have += (have.empty() ? "" : " ") + port;
         for (const auto& port : expected)
             want += (want.empty() ? "" : " ") + port;
-        throw CharacteriseError(kind.netlist.string() + ": ports '" + have + "', expected '" + want + "'");
+        throw CellError(kind.netlist.string() + ": ports '" + have + "', expected '" + want + "'");
     }
     std::vector<std::string> pulldown, pullup;
     collect(kind.pulldown, pulldown);
@@ -259,25 +259,25 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
     std::set<std::string> named;
     for (const auto* stack : {&pulldown, &pullup})
         for (const auto& name : *stack) {
-            if (!named.insert(detail::upper(name)).second)
-                throw CharacteriseError(cell + ": device " + name + " is named twice in the stacks");
-            auto device = netlist.devices.find(detail::upper(name));
+            if (!named.insert(upper(name)).second)
+                throw CellError(cell + ": device " + name + " is named twice in the stacks");
+            auto device = netlist.devices.find(upper(name));
             if (device == netlist.devices.end())
-                throw CharacteriseError(cell + ": the stacks name " + name + ", which is not in " +
+                throw CellError(cell + ": the stacks name " + name + ", which is not in " +
                                         kind.netlist.string());
             kind.devices[name] = device->second;
             kind.devices[name].name = name;
         }
     for (const auto& [name, device] : netlist.devices)
         if (!named.count(name))
-            throw CharacteriseError(cell + ": device " + device.name + " of the netlist is in no stack");
+            throw CellError(cell + ": device " + device.name + " of the netlist is in no stack");
     for (const auto& [name, device] : kind.devices) {
         bool down = std::find(pulldown.begin(), pulldown.end(), name) != pulldown.end();
         if (device.type != (down ? 'n' : 'p'))
-            throw CharacteriseError(cell + ": device " + name + " in the " + (down ? "pull-down" : "pull-up") +
+            throw CellError(cell + ": device " + name + " in the " + (down ? "pull-down" : "pull-up") +
                                     " stack is not " + (down ? "an nfet" : "a pfet"));
         if (std::find(kind.inputs.begin(), kind.inputs.end(), device.gate) == kind.inputs.end())
-            throw CharacteriseError(cell + ": the gate of " + name + " is " + device.gate + ", not an input");
+            throw CellError(cell + ": the gate of " + name + " is " + device.gate + ", not an input");
     }
 
     // Every input state, checked against the netlist's connections and the function
@@ -301,13 +301,13 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
 
         bool down = conducts(kind.pulldown, on), up = conducts(kind.pullup, on);
         if (down != connected(kind, pulldown, on, "VGND") || up != connected(kind, pullup, on, "VPWR"))
-            throw CharacteriseError(cell + ": in state " + state.name +
+            throw CellError(cell + ": in state " + state.name +
                                     " the stacks as described disagree with the netlist's connections");
         if (down == up)
-            throw CharacteriseError(cell + ": in state " + state.name + " both stacks " + (down ? "conduct" : "are off"));
-        bool function = liberty::evaluate("(" + kind.function + ")", logic);
+            throw CellError(cell + ": in state " + state.name + " both stacks " + (down ? "conduct" : "are off"));
+        bool function = evaluate("(" + kind.function + ")", logic);
         if (function != up)
-            throw CharacteriseError(cell + ": in state " + state.name + " the function " + kind.function +
+            throw CellError(cell + ": in state " + state.name + " the function " + kind.function +
                                     " gives " + (function ? "1" : "0") + ", the stacks the other level");
         state.output_level = up ? 1 : 0;
         const auto& restoring = up ? pullup : pulldown;
@@ -333,10 +333,10 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
                 break;
         }
         if (!side)
-            throw CharacteriseError(cell + ": the output never follows input " + kind.inputs[p]);
+            throw CellError(cell + ": the output never follows input " + kind.inputs[p]);
         kind.swings.push_back({kind.inputs[p], side->levels});
     }
     return kind;
 }
 
-}  // namespace zoset::characterise
+}  // namespace zoset::cells

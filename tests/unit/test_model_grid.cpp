@@ -1,26 +1,13 @@
-#include "table/table.hpp"
+#include "model/errors.hpp"
+#include "model/grid.hpp"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 
-using namespace zoset::table;
+using namespace zoset::model;
 
-TEST(TableGrid, DriveOfReadsTheSuffix)
-{
-    EXPECT_EQ(drive_of("zs_inv_8"), 8);
-    EXPECT_EQ(drive_of("zs_nand2_1"), 1);
-    EXPECT_EQ(drive_of("zs_mux2_4"), 4);
-}
-
-TEST(TableGrid, DriveOfBadNameThrows)
-{
-    for (const char* name : {"zs_inv", "zs_inv_", "zs_inv_x", "zs_inv_0", "zs_inv_08", "_8",
-                             "zs_inv_8x", "zs_inv_-8", ""})
-        EXPECT_THROW(drive_of(name), TableError) << name;
-}
-
-TEST(TableGrid, DefaultGridScalesWithDrive)
+TEST(ModelGrid, DefaultGridScalesWithDrive)
 {
     Grid unit = default_grid(1);
     Grid eight = default_grid(8);
@@ -47,10 +34,11 @@ TEST(TableGrid, DefaultGridScalesWithDrive)
 
     EXPECT_EQ(eight.tau_alpha_ps, unit.tau_alpha_ps);
     EXPECT_EQ(eight.tau_beta_ps, unit.tau_beta_ps);
-    EXPECT_THROW(default_grid(0), TableError);
+    EXPECT_THROW(default_grid(0), ModelError);
+    EXPECT_THROW(sample_grid(0), ModelError);
 }
 
-TEST(TableGrid, TauGridIsTheFullRectangle)
+TEST(ModelGrid, TauGridIsTheFullRectangle)
 {
     // Equal axes, so every tau_alpha = tau_beta pair is a grid point
     Grid grid = default_grid(2);
@@ -59,22 +47,11 @@ TEST(TableGrid, TauGridIsTheFullRectangle)
     EXPECT_EQ(grid.tau_beta_ps, taus);
 }
 
-TEST(TableGrid, SampleGridIsSmall)
+TEST(ModelGrid, SampleGridIsSmall)
 {
     Grid grid = sample_grid(4);
     EXPECT_EQ(grid.loads_ff, (std::vector<double>{4, 20, 80}));
     EXPECT_EQ(grid.charges_fc, default_grid(4).charges_fc);
     EXPECT_EQ(grid.tau_alpha_ps, (std::vector<double>{50, 150, 300}));
     EXPECT_EQ(grid.tau_beta_ps, (std::vector<double>{50, 150, 300}));
-}
-
-TEST(TableGrid, PathNamesCornerAndTemperature)
-{
-    EXPECT_EQ(table_path("build/seu", "tt", 25, "zs_inv_1"),
-              std::filesystem::path("build/seu/tt_025C/zs_inv_1.seu.csv"));
-    EXPECT_EQ(table_path("seu", "ff", -40, "zs_inv_8"),
-              std::filesystem::path("seu/ff_n40C/zs_inv_8.seu.csv"));
-    EXPECT_EQ(table_path("seu", "ss", 37.5, "zs_nor2_2"),
-              std::filesystem::path("seu/ss_037p5C/zs_nor2_2.seu.csv"));
-    EXPECT_EQ(table_path("seu", "tt", 125, "zs_inv_1").parent_path().filename(), "tt_125C");
 }

@@ -77,10 +77,12 @@ The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, 
 
 ## Layout
 
-    src/            spice/ characterise/ model/ table/ liberty/ playback/ common/ cli/ and main.cpp
+    src/            common/ and model/, then spice/, cells/, liberty/, characterise/, table/, cli/, playback/ and main.cpp
     decks/          ngspice deck templates
     cells/          netlists, Verilog and the cell descriptions (cells.json)
     lib/            the committed Liberty, the sample SEU table and the list of served states
     signoff/        zoset.toml, the locked zoset.limits.toml, pending
     tests/          unit/ (GoogleTest), cases/ (our inputs and kept cases), faults/ (planted faults)
     doc/            method.md, verification.md, usage.md, design_review.rst, budget.md, calibration.md, playback_full.md
+
+Each folder of `src/` includes only from the folders before it in that list. The cell description (`src/cells/`, the function, the pins, the stacks and the one netlist reader) sits below both the Liberty writer and the characteriser, so every stage reads a cell the same way. The strike grid and the error figures of the model against ngspice live in `src/model/`, so the characteriser, the table, its probe and the playback share them.
