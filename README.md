@@ -4,6 +4,8 @@ Zoset estimates, for each output of a small sky130 cell set, how wide the glitch
 
 The strike is the double-exponential current of the paper's equation 1, injected at the output. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
 
+`doc/method.md` gives the flow of files, the cells, the charge curves, the case limits, the estimator's modes, the threshold band and the lookup, `doc/verification.md` the playback bench, the calibration, the kept cases and the planted faults, and `doc/usage.md` the points files and every column of the answers and the SEU tables.
+
 The cells built so far are the inverters, NAND2, NOR2 and NAND3 at drives 1, 2, 4 and 8, 16 cells at the tt corner (1.80 V, 25 C). AOI21 and MUX2, the other corners and temperatures, and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
 
 ## Commands
@@ -46,17 +48,9 @@ Answers and reports go to stdout. The long stages (characterise, liberty, table,
 
 `estimate` and `lookup` also answer a CSV of points (`--points FILE`, `--format csv`, `--out FILE`), and `doc/usage.md` gives the points file, the refusals and every column of the answers and the SEU tables.
 
-## Method
-
-Each input state of a cell is one equivalent inverter. The characterisation session sweeps the forced output from far below ground to far above VDD and reads the pull-down and pull-up stacks apart, so the tables hold each stack and the junction clamp past either rail. The restoring stack's table gives the paper's fit (Rn, K3, K4 and the knees), and the opposing stack gives the case limits, each device turning on at its own operating-point |VT| past the rail.
-
-The output's capacitance comes from two charge curves per state, in 0.1 V steps. A forced ramp of 18 V/ns runs from the state's own rail in the strike's direction through the far rail and back, and the charge of each step is the ramp's charge less the static current of both stacks, swept on the ramp's own 10 mV steps. The curves matter wherever a series stack holds a node between its devices: in `zs_nand2_1` with `A&!B` that node joins the output only once the output has fallen below about 1.4 V, so the charge from VDD to VDD/2 is 23% below what one capacitance averaged over 0 to VDD gives. The converged mode takes C from the falling curve between the rail and VDD/2 for the glitch and t1, between the rail and the peak for the peak, and from the returning curve between the peak and VDD/2 for t2, each with the load, and keeps the paper's closed forms. Node mode integrates C(u) along the curve of the current's direction, and paper mode keeps the averaged capacitance. A curve with any C at or below zero fails the run, and C is held constant where the static current passes 50 times C times the ramp rate.
-
-Each SEU table holds the figures of every served state on a grid of load, charge and both time constants, with a threshold band around Qcrit where no width is written and a `past_rating` flag where the peak lies past the voltages that the kit's models hold for. `doc/method.md` gives the flow of files, the cells, the charge curves, the case limits, the estimator's modes, the band and the lookup in detail, and `doc/verification.md` the playback bench, the calibration, the kept cases and the planted faults.
-
 ## Results
 
-A state is left out of its SEU table when any of its points, drawn or kept, lies past a locked bound (a Case 3 or 4 width past max(5%, 2 ps), a Case 1 or 2 width past 10%, or a Qcrit past max(5%, 1 fC) of the ngspice bisection) in a full playback (`make playback-full`) or a calibration (`make -j5 calibrate`) run since the model last changed. The rule holds alike for every cell and drive, and CI's seed never decides it. A left-out state is listed with its measured error in `lib/seu/modes.csv` and `signoff/pending`, its misses stay as kept cases, and its cell's gate Qcrit is marked incomplete. Seven states are out under this rule, every one for Case 3 widths just above the band: `A&!B` of `zs_nor2_1` and `zs_nor2_4`, `A&B&!C` of the four NAND3 cells and `A&!B&C` of `zs_nand3_8`.
+A state is left out of its SEU table when any of its points, drawn or kept, lies past a locked bound (a Case 3 or 4 width past max(5%, 2 ps), a Case 1 or 2 width past 10%, or a Qcrit past max(5%, 1 fC) of the ngspice bisection) in a full playback (`make playback-full`) or a calibration (`make -j5 calibrate`) run since the model last changed. The rule holds alike for every cell and drive, and CI's seed never decides it. A left-out state is listed with its measured error in `lib/seu/modes.csv` and `signoff/pending`, its misses stay as kept cases, and its cell's gate Qcrit is marked incomplete. Eight states are out under this rule. Seven are out for Case 3 widths just above the band (`A&!B` of `zs_nor2_1` and `zs_nor2_4`, `A&B&!C` of the four NAND3 cells and `A&!B&C` of `zs_nand3_8`), and `!A&!B` of `zs_nor2_2` for a lookup in a grid cell whose corners mix Case 1 and Case 3.
 
 Each row names the run that made it. `doc/playback_full.md` is the short report of the full playback, with the figures per cell and state, and `doc/calibration.md` holds the calibration's seeds, counts and histograms. CI's own seed-1 figures are printed by every run of `make check` and written to `build/signoff/zoset/spec/seu_playback/tt/summary.md`.
 
@@ -83,5 +77,3 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.59 V past ground | | | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
-
-The equivalent size is the restoring stack's current with the node at the other rail over `zs_inv_1`'s in its state of the same output level. Where the restoring stack is one device or parallel devices it equals the width rule, since `m` scales the current exactly. Series nfets carry more than the rule gives (0.594 of an inverter for two, 0.416 for three), and the series pfets of NOR2 less (0.460 for two). Paper mode lies far from the paper's own figure, as on the inverters, with its single step of equation 7 from the strike's peak and its cap of the peak at VDD + 0.6 V.
