@@ -3,15 +3,16 @@
 #include "characterise/characterise.hpp"
 #include "characterise/detail.hpp"
 #include "common/text.hpp"
-#include "model/cases.hpp"
 #include "recorded.hpp"
 #include "scratch.hpp"
+#include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <string>
 
 using namespace zoset;
@@ -250,8 +251,30 @@ TEST(CharacteriseKit, Nand2OfTheKitCharacterisesFromItsOwnNetlist)
     // A&!B holds the output high with X3 (A) on at the output and X2 (B) off below it, so the
     // opposing stack turns on only where X2 does, through the node between
     const auto& deep = data.states[2];
-    EXPECT_GT(deep.vt_opposing, 0.4);
-    EXPECT_LT(deep.vt_opposing, 0.8);
-    auto limits = model::case_limits(data.vdd, deep.vt_opposing);
-    EXPECT_DOUBLE_EQ(limits.case3_top, data.vdd + std::min(deep.vt_opposing, model::kDiodeTurnOn));
+    EXPECT_NEAR(deep.vt_opposing, 0.5896, 0.010);
+
+    // The same turn-on from our own deck on the kit's netlist as shipped, one DC sweep
+    std::map<std::string, std::string> values = {{"model_line", spice::model_line("sky130", "tt")},
+                                                 {"netlist", kind.netlist.string()},
+                                                 {"temp", "25"},
+                                                 {"vdd", "1.8"},
+                                                 {"stop", "-1.5"},
+                                                 {"step", "-0.01"}};
+    spice::Deck deck{"kit_nand2_turn_on",
+                     spice::fill_template(slurp(source / "tests" / "cases" / "kit_nand2_turn_on.sp"), values),
+                     {kind.netlist}, spice::model_key("sky130", "tt")};
+    spice::Runner runner(scratch.path() / "turn_on", 1, false);
+    auto turn_on = runner.run(deck).of_kind("turn_on");
+    ASSERT_EQ(turn_on.size(), 1u);
+    EXPECT_NEAR(-turn_on[0]->number("v"), deep.vt_opposing, 0.010);
+}
+
+TEST(CharacteriseKit, TurnOnDeckWithoutTheNetlistIsRefused)
+{
+    std::string text = slurp(source / "tests" / "cases" / "kit_nand2_turn_on.sp");
+    std::map<std::string, std::string> values = {{"model_line", "* models"}, {"netlist", "nand2.sp"}, {"temp", "25"},
+                                                 {"vdd", "1.8"},           {"stop", "-1.5"},         {"step", "-0.01"}};
+    EXPECT_NO_THROW(spice::fill_template(text, values));
+    values.erase("netlist");
+    EXPECT_THROW(spice::fill_template(text, values), spice::RunError);
 }
