@@ -1,9 +1,12 @@
 #include "model/cases.hpp"
+#include "model/grid.hpp"
 #include "playback/bench.hpp"
+#include "recorded.hpp"
 #include "table/table.hpp"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstddef>
 #include <limits>
@@ -228,6 +231,57 @@ TEST(PlaybackDraw, LookupChargesRepeatForTheSameSeed)
 
     Draw other(12);
     EXPECT_NE(drawn, lookup_charges(axis, intervals, 4, other));
+}
+
+// The shapes come from the grid of the run's drive, not from the cell's name
+std::vector<Shape> shapes_at_drive(int drive)
+{
+    CellRun run;
+    run.cell = "zs_inv_1";
+    run.kind = "inv";
+    run.drive = drive;
+    run.data = recorded_inverter();
+    run.in_table.assign(run.data.states.size(), false);
+    run.modes.assign(run.data.states.size(), zoset::model::Mode::Converged);
+    Options options;
+    options.delta = 0.03;
+    Draw draw(7);
+    int next_id = 0;
+    choose_points(run, options, DrawSettings{}, draw, next_id);
+    EXPECT_TRUE(run.points.empty());
+    return run.shapes;
+}
+
+TEST(PlaybackDraw, ShapesLieOnTheGridOfTheRunsDrive)
+{
+    auto named = shapes_at_drive(1);
+    auto described = shapes_at_drive(4);
+    auto grid = zoset::model::default_grid(4);
+    ASSERT_EQ(described.size(), named.size());
+    ASSERT_GE(described.size(), 4u);
+
+    EXPECT_EQ(described[0].source, Source::Table);
+    EXPECT_EQ(described[0].load_ff, grid.loads_ff[2]);
+    EXPECT_NE(described[0].load_ff, zoset::model::default_grid(1).loads_ff[2]);
+    for (const auto& shape : described) {
+        EXPECT_GE(shape.load_ff, grid.loads_ff.front()) << shape.id;
+        EXPECT_LE(shape.load_ff, grid.loads_ff.back()) << shape.id;
+        if (shape.source == Source::Table) {
+            EXPECT_NE(std::find(grid.loads_ff.begin(), grid.loads_ff.end(), shape.load_ff), grid.loads_ff.end())
+                << shape.id;
+        }
+        if (shape.paper_stimulus) {
+            EXPECT_EQ(shape.load_ff, 12.0);
+        }
+    }
+
+    // The same draws at drive 1 give the same shapes with a quarter of the load
+    for (std::size_t i = 0; i < described.size(); ++i) {
+        EXPECT_EQ(described[i].source, named[i].source) << i;
+        EXPECT_NEAR(described[i].load_ff, 4 * named[i].load_ff, 1e-9 * described[i].load_ff) << i;
+        EXPECT_EQ(described[i].tau_alpha_ps, named[i].tau_alpha_ps) << i;
+        EXPECT_EQ(described[i].tau_beta_ps, named[i].tau_beta_ps) << i;
+    }
 }
 
 }  // namespace

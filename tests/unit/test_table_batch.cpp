@@ -1,6 +1,7 @@
 #include "table/batch.hpp"
 
 #include "characterise/characterise.hpp"
+#include "model/grid.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
 #include "recorded.hpp"
@@ -11,6 +12,7 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <utility>
 
 using namespace zoset;
 using namespace zoset::table;
@@ -225,4 +227,33 @@ TEST_F(TableBatch, FailedRunKeepsTheTablesOfAnEarlierOne)
     for (const auto& entry : fs::recursive_directory_iterator(out_dir()))
         count += entry.is_regular_file() ? 1 : 0;
     EXPECT_EQ(count, 2u);
+}
+
+// The grid follows the drive of the cell description, here swapped against the names' suffixes
+TEST_F(TableBatch, GridFollowsTheDescribedDriveAndNotTheName)
+{
+    std::string text = slurp(folder / "cells" / "cells.json");
+    for (auto [from, to] : {std::pair<std::string, std::string>{"\"zs_inv_1\": 1", "\"zs_inv_1\": 4"},
+                            {"\"zs_inv_2\": 2", "\"zs_inv_2\": 1"}}) {
+        auto at = text.find(from);
+        ASSERT_NE(at, std::string::npos) << from;
+        text.replace(at, from.size(), to);
+    }
+    std::ofstream(folder / "cells" / "cells.json") << text;
+
+    for (const char* grid : {"default", "sample"}) {
+        Request made = request({"zs_inv_1", "zs_inv_2"});
+        made.grid = grid;
+        auto jobs = check_inputs(made);
+        ASSERT_EQ(jobs.size(), 2u);
+        auto at_drive = [&](int drive) {
+            return made.grid == "sample" ? model::sample_grid(drive) : model::default_grid(drive);
+        };
+        EXPECT_EQ(jobs[0].grid.loads_ff, at_drive(4).loads_ff) << grid;
+        EXPECT_EQ(jobs[0].grid.charges_fc, at_drive(4).charges_fc) << grid;
+        EXPECT_NE(jobs[0].grid.loads_ff, at_drive(1).loads_ff) << grid;
+        EXPECT_EQ(jobs[1].grid.loads_ff, at_drive(1).loads_ff) << grid;
+        EXPECT_EQ(jobs[1].grid.charges_fc, at_drive(1).charges_fc) << grid;
+        EXPECT_NE(jobs[1].grid.charges_fc, at_drive(2).charges_fc) << grid;
+    }
 }
