@@ -55,7 +55,20 @@ views: sample
 	cp $(BUILD)/seu_sample/tt_025C/zs_inv_1.seu.csv lib/seu/tt_025C/zs_inv_1.seu.csv
 
 # Every table played back under signoff's header and netlists, as the seu_playback bench runs, with
-# its short report renewed in doc/playback_full.md even when the playback fails
+# its short report renewed in doc/playback_full.md even when the playback fails. The report names
+# the commit it ran at, so make run and make playback-full refuse to start on a tree with changes
+# to tracked files or with untracked files outside the ignored folders. The tree is checked while
+# the Makefile is read, so the refusal comes before any prerequisite runs.
+RESULTS_GOALS := $(filter run playback-full,$(MAKECMDGOALS))
+ifneq ($(RESULTS_GOALS),)
+TREE_CHANGES := $(shell git status --porcelain --untracked-files=all 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(RESULTS_GOALS) refused, because git status failed: $(TREE_CHANGES))
+endif
+ifneq ($(TREE_CHANGES),)
+$(error $(RESULTS_GOALS) refused, because a results run must name a commit with no changes, and git status shows: $(TREE_CHANGES))
+endif
+endif
 FULL_RUN := $(BUILD)/signoff/playback_full.sim.seu_playback_full/spec/seu_playback_full/tt
 playback-full: TABLE_CELLS = $(SEU_CELLS)
 playback-full: tables

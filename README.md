@@ -13,7 +13,7 @@ The cells built so far are the inverters, NAND2, NOR2 and NAND3 at drives 1, 2, 
 | `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, renews the committed Liberty `lib/zoset_tt_025C_1v80.lib`, the Verilog views in `cells/verilog/` and the sample table `lib/seu/tt_025C/zs_inv_1.seu.csv`, and then plays back every table (`make playback-full`) |
 | `make check` | The tests. Unit tests under ctest, the sample characterised afresh, the fault build, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
-Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`.
+Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`. That report names the commit it ran at, so `make playback-full` and `make run` refuse to start, naming the files, while `git status` shows a changed tracked file or an untracked file outside the ignored folders.
 
 The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the 16 cells at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
