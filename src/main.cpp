@@ -214,6 +214,10 @@ int main(int argc, char** argv)
     playback_command->add_option("--kept", kept_list,
                                  "committed list of known misses played back on every run, '' for none");
     playback_command->add_option("--pending", pending_list, "pending list that must name every kept case that misses");
+    std::string full_playback = "signoff/playback_full.toml";
+    playback_command->add_option("--full-playback", full_playback,
+                                 "signoff configuration of the full playback, whose cells cover the kept cases of "
+                                 "cells left out of this run");
     playback_command->add_option("--lookup-shapes", lookup_shapes, "drawn lookup shapes per cell")
         ->check(CLI::Range(1, 100));
     playback_command->add_option("--estimate-shapes", estimate_shapes, "drawn estimate shapes per cell")
@@ -433,6 +437,7 @@ int main(int argc, char** argv)
             if (!kept_list.empty()) {
                 options.kept_points = fs::path(root) / kept_list;
                 options.pending = fs::path(root) / pending_list;
+                options.full_playback = fs::path(root) / full_playback;
             }
             playback::check_inputs(options, own);
             if (own.header)

@@ -125,6 +125,46 @@ void judge_kept(Judged& judged, const CellRun& run, const Point& point, const st
     judged.kept.push_back(result);
 }
 
+// A kept case of a state that the table leaves out, with the estimate in the
+// state's mode against its direct run. It is judged by nothing.
+void report_left_out(Judged& judged, const CellRun& run, Point& point, const Stated& stated)
+{
+    KeptResult result;
+    result.name = point.kept_name;
+    result.point = point_name(run, point);
+    result.model = model::to_string(run.modes[point.state]) + " estimate";
+    result.spice_pw = point.spice_pw;
+    result.past_rating = model::past_rating(point.u_peak, run.data.vdd, run.data.states[point.state].output_level);
+    if (point.model_case == "refused" || point.model_case == "dropped") {
+        result.spice_case = point.spice_case + ", the model " + point.model_case + ": " + point.refusal;
+        judged.kept_left_out.push_back(result);
+        return;
+    }
+
+    const bool high = high_case(point.spice_case);
+    result.model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
+    if (point.model_band && !high) {
+        result.spice_case = "threshold band";
+        result.unit = "of bound, band";
+        result.error = model::width_bound_ratio(result.model_pw, point.spice_pw);
+        result.bound_ratio = result.error;
+    } else if (high) {
+        result.spice_case = point.spice_case;
+        result.unit = "%";
+        result.error = model::width_error_percent(result.model_pw, point.spice_pw);
+        result.stated = point.spice_case == "case1" ? stated.case1_pct : stated.case2_pct;
+        result.bound_ratio = result.error / result.stated;
+    } else {
+        result.spice_case = point.spice_case;
+        result.unit = "of bound";
+        result.error = model::width_bound_ratio(result.model_pw, point.spice_pw);
+        result.stated = 1.0;
+        result.bound_ratio = result.error;
+    }
+    point.error = result.error;
+    judged.kept_left_out.push_back(result);
+}
+
 // The stated figure of each judged kept case, its Qcrit, and whether signoff/pending must list it
 void settle_kept(Judged& judged, const Stated& stated, const std::map<std::string, const Combo*>& kept_combos,
                  double delta)
@@ -232,6 +272,7 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
     judged.stated = stated;
     std::map<std::string, std::pair<int, int>> case3_searches;
     std::map<std::string, const Combo*> kept_combos;   // searches, and those without a window
+    std::map<std::string, const Combo*> left_out_combos;
 
     for (auto& run : runs) {
         for (const auto& problem : run.run_problems)
@@ -253,6 +294,15 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             const std::string& kept_name = point.kept_name;
             // a kept case that gets no figure is named with its reason and judged by nothing
             const std::string key = run.cell + " " + run.data.states[point.state].state;
+            if (point.kept && !run.in_table[point.state]) {
+                if (!point.ran)
+                    judged.problems.push_back("no direct run for " + name);
+                else if (!std::isfinite(point.u_peak))
+                    judged.problems.push_back("no direct peak for " + name);
+                else
+                    report_left_out(judged, run, point, stated);
+                continue;
+            }
             if (point.model_case == "refused" || point.model_case == "dropped") {
                 auto& named = point.model_case == "refused" ? judged.refused : judged.dropped;
                 named.push_back(name + ": " + point.refusal);
@@ -301,6 +351,10 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             }
             if (std::isnan(combo.model_qcrit)) {
                 judged.problems.push_back("no model Qcrit for " + name);
+                continue;
+            }
+            if (!combo.kept_name.empty() && !run.in_table[combo.state]) {
+                left_out_combos[combo.kept_name] = &combo;
                 continue;
             }
             double ratio = model::qcrit_bound_ratio(combo.model_qcrit, combo.spice_qcrit);
@@ -371,6 +425,15 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
     }
 
     settle_kept(judged, stated, kept_combos, options.delta);
+    for (auto& result : judged.kept_left_out) {
+        auto combo = left_out_combos.find(result.name);
+        if (combo == left_out_combos.end())
+            continue;
+        result.model_qcrit = combo->second->model_qcrit;
+        result.spice_qcrit = combo->second->spice_qcrit;
+        result.qcrit_ratio = model::qcrit_bound_ratio(result.model_qcrit, result.spice_qcrit);
+        result.qcrit_delta = model::qcrit_delta_ratio(result.model_qcrit, result.spice_qcrit, options.delta);
+    }
 
     // Case 3 is absent outside the band only where every search showed so and no point landed in it
     for (auto& [key, counts] : judged.counts) {
@@ -385,6 +448,27 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
     return judged;
 }
 
+void settle_coverage(Judged& judged, const std::vector<KeptPoint>& kept, const std::vector<std::string>& cells,
+                     const std::vector<std::string>& full_cells, const std::vector<std::string>& pending_keys)
+{
+    auto holds = [](const std::vector<std::string>& list, const std::string& item) {
+        return std::find(list.begin(), list.end(), item) != list.end();
+    };
+    for (const auto& entry : kept) {
+        if (holds(cells, entry.cell))
+            continue;
+        if (holds(full_cells, entry.cell))
+            judged.kept_elsewhere.push_back(entry.name + " of " + entry.cell + ": covered by the full playback");
+        else if (holds(pending_keys, "kept:" + entry.name))
+            judged.kept_elsewhere.push_back(entry.name + " of " + entry.cell +
+                                            ": no run covers its cell, and signoff/pending lists it");
+        else
+            judged.problems.push_back("kept case " + entry.name + " of " + entry.cell +
+                                      " is played back by no run, since neither this run nor the full playback "
+                                      "holds its cell, and signoff/pending has no row kept:" + entry.name);
+    }
+}
+
 void check_inputs(const Options& options, const OwnFiles& own)
 {
     check_unique(options.cells, "cell");
@@ -397,6 +481,7 @@ void check_inputs(const Options& options, const OwnFiles& own)
         spec_max(options.config, "pw_case2_stated");
         pending_keys(options.pending);
         read_kept_points(options.kept_points);
+        read_bench_cells(options.full_playback, full_playback_bench);
     }
     check_output_folder(options.out_dir, "playback folder");
     if (own.header)
@@ -458,8 +543,11 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         stated.pending_keys = pending_keys(options.pending);
     }
     std::vector<KeptPoint> kept;
-    if (!options.kept_points.empty())
+    std::vector<std::string> full_cells;
+    if (!options.kept_points.empty()) {
         kept = read_kept_points(options.kept_points);
+        full_cells = read_bench_cells(options.full_playback, full_playback_bench);
+    }
 
     Draw draw(options.seed);
     DrawSettings settings;
@@ -507,17 +595,13 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
         add_kept_points(run, kept, options, next_id);
         runs.push_back(std::move(run));
     }
-    for (const auto& entry : kept)
-        if (std::find(options.cells.begin(), options.cells.end(), entry.cell) == options.cells.end())
-            out << "note: kept case " << entry.name << " of " << entry.cell
-                << " is not played back, its cell is not in this run\n";
-
-    // direct runs, one ngspice session per cell and state
+    // direct runs, one ngspice session per cell and state; a left-out state runs its kept cases alone
     std::vector<spice::Deck> decks;
     std::vector<std::size_t> deck_run, deck_state;
     for (std::size_t r = 0; r < runs.size(); ++r)
         for (std::size_t s = 0; s < runs[r].data.states.size(); ++s)
-            if (runs[r].in_table[s]) {
+            if (runs[r].in_table[s] || std::any_of(runs[r].points.begin(), runs[r].points.end(),
+                                                   [&](const Point& point) { return point.state == s; })) {
                 decks.push_back(build_deck(runs[r], s, options.root, options.header, options.netlist));
                 deck_run.push_back(r);
                 deck_state.push_back(s);
@@ -536,7 +620,16 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     }
 
     Judged judged = judge(runs, options, stated);
+    settle_coverage(judged, kept, options.cells, full_cells, stated.pending_keys);
     write_outputs(runs, judged, options, facts);
+    for (const auto& entry : judged.kept_elsewhere)
+        out << "note: kept case " << entry << "\n";
+    for (const auto& result : judged.kept_left_out)
+        out << "note: kept case " << result.name << " of a left-out state, " << result.spice_case << ": model "
+            << fixed(result.model_pw, 2) << " ps, ngspice " << fixed(result.spice_pw, 2) << " ps, "
+            << fixed(result.bound_ratio, 3) << " of bound; Qcrit model " << fixed(result.model_qcrit, 2)
+            << " fC, ngspice " << fixed(result.spice_qcrit, 2) << " fC, " << fixed(result.qcrit_ratio, 3)
+            << " of bound (judged by nothing)\n";
 
     int failures = 0;
     for (const auto& problem : judged.problems) {

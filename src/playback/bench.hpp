@@ -25,6 +25,9 @@ constexpr double nan = std::numeric_limits<double>::quiet_NaN();
 // The cell that equivalent sizes are measured against
 constexpr const char* reference_cell = "zs_inv_1";
 
+// The bench of the full playback's configuration whose cells it plays back
+constexpr const char* full_playback_bench = "seu_playback_full";
+
 // Direct-run settings
 constexpr double qcrit_width_fc = 0.05;
 constexpr int qcrit_steps = 40;
@@ -151,7 +154,8 @@ std::vector<double> lookup_charges(const std::vector<double>& charges, const std
 
 void choose_points(CellRun& run, const Options& options, const DrawSettings& settings, Draw& draw, int& next_id);
 
-// Kept cases of the committed list that belong to this cell
+// Kept cases of the committed list that belong to this cell. Those of a state
+// that the table leaves out take the estimate in the state's mode, lookups too.
 void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Options& options, int& next_id);
 
 // The table's mode at a point and the other two beside it. False where the
@@ -190,12 +194,17 @@ struct GateComparison {
 GateComparison compare_gate(const CellRun& run, const Shape& shape);
 
 // A kept case with its error and the stated figure it is held to, and its
-// Qcrit at its load and pulse shape against the stated accuracy
+// Qcrit at its load and pulse shape against the stated accuracy. A kept case
+// of a state that the table leaves out is held to nothing, and bound_ratio and
+// qcrit_ratio give its errors over their bounds for the report alone.
 struct KeptResult {
     std::string name, point, spice_case;
+    std::string model;             // where the model's figures came from, for a left-out state
     double model_pw = nan, spice_pw = nan, error = nan, stated = nan;
     std::string unit;
+    double bound_ratio = nan;      // error over its bound: 1 for Cases 3 and 4, the stated figure for Cases 1 and 2
     double model_qcrit = nan, spice_qcrit = nan, qcrit_delta = nan;
+    double qcrit_ratio = nan;      // of max(5% of the ngspice Qcrit, 1 fC)
     bool judged = false;           // false where the kept case got no figure
     bool past_rating = false;      // its direct peak lies past the devices' rating
     bool misses_stated = false, listed = false;
@@ -226,6 +235,8 @@ struct Judged {
     std::map<std::string, std::string> table_mode;
     std::vector<GateComparison> gates, incomplete_gates;
     std::vector<KeptResult> kept;
+    std::vector<KeptResult> kept_left_out;                       // of states that the tables leave out, judged by nothing
+    std::vector<std::string> kept_elsewhere;                     // of cells outside this run, with what covers them
     std::vector<std::string> misses, problems, refused, dropped;
     double paper_sum = 0;
     int paper_count = 0;
@@ -235,6 +246,12 @@ struct Judged {
 };
 
 Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& stated);
+
+// Kept cases whose cell is not in this run's cells. Those of a cell in the full
+// playback's cells are named as covered there. Any other is a problem unless
+// pending_keys holds kept:NAME, and then it is named as listed.
+void settle_coverage(Judged& judged, const std::vector<KeptPoint>& kept, const std::vector<std::string>& cells,
+                     const std::vector<std::string>& full_cells, const std::vector<std::string>& pending_keys);
 
 // points.csv, qcrit.csv, gate.csv and report.md in the output folder
 struct RunFacts {

@@ -135,8 +135,9 @@ void lookup_into(Point& point, const table::TableIndex& index, const std::string
 
 }  // namespace
 
-// Estimates and Case 2 points take their case, band and width from the
-// table's mode; table rows and lookups keep theirs
+// Estimates, Case 2 points and every point of a state that the table leaves
+// out take their case, band and width from the state's mode; table rows and
+// lookups keep theirs
 bool model_at(Point& point, const CellRun& run, double delta)
 {
     auto node = node_of(run, point.state, point.load_ff);
@@ -146,7 +147,8 @@ bool model_at(Point& point, const CellRun& run, double delta)
         double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
         point.model_pw_unwritten = estimate.pw_ps;
         other_modes(point, node, delta);
-        if (point.source == Source::Estimate || point.source == Source::Case2 || point.source == Source::Case3) {
+        if (point.source == Source::Estimate || point.source == Source::Case2 || point.source == Source::Case3 ||
+            !run.in_table[point.state]) {
             point.model_case = model::to_string(estimate.kase);
             point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
             point.model_pw = point.model_band ? nan : estimate.pw_ps;
@@ -320,7 +322,7 @@ int kept_combo(CellRun& run, const table::TableIndex& index, const Point& point,
         return -1;
     }
     combo.model_qcrit = combo.bracket_qcrit;
-    if (point.source == Source::Lookup)
+    if (point.source == Source::Lookup && run.in_table[point.state])
         combo.model_qcrit = table::lookup(index, run.data.states[point.state].state, point.load_ff, point.q_fc,
                                           point.tau_alpha_ps, point.tau_beta_ps)
                                 .qcrit_fc;
@@ -348,13 +350,8 @@ void add_kept_points(CellRun& run, const std::vector<KeptPoint>& kept, const Opt
         point.kept = true;
         point.kept_name = wanted.name;
         point.id = next_id++;
-        if (!run.in_table[s]) {
-            point.model_case = "refused";
-            point.refusal = "the state is left out of the table";
-            run.points.push_back(point);
-            continue;
-        }
-        if (point.source == Source::Lookup)
+        // a state left out of the table has no rows, so its kept lookups take the estimate
+        if (point.source == Source::Lookup && run.in_table[s])
             lookup_into(point, index, wanted.state);
         if (!model_at(point, run, options.delta) && point.model_case != "refused")
             point.model_case = "dropped";

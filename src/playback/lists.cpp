@@ -2,9 +2,11 @@
 
 #include "common/lists.hpp"
 #include "common/states.hpp"
+#include "common/text.hpp"
 #include "common/units.hpp"
 
 #include <fstream>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -22,6 +24,26 @@ void checked_state(const fs::path& path, const std::string& state)
     } catch (const std::invalid_argument& error) {
         throw std::runtime_error(path.string() + ": " + error.what());
     }
+}
+
+// Names separated by commas, each matching the pattern after trimming spaces
+std::vector<std::string> name_list(const std::string& text, const std::regex& item, const std::string& where)
+{
+    std::vector<std::string> names;
+    std::set<std::string> seen;
+    std::stringstream stream(text);
+    std::string field;
+    while (std::getline(stream, field, ',')) {
+        std::smatch match;
+        if (!std::regex_match(field, match, item))
+            throw std::runtime_error(where + ": '" + field + "' is not a cell name");
+        if (!seen.insert(match[1]).second)
+            throw std::runtime_error(where + " names " + match[1].str() + " twice");
+        names.push_back(match[1]);
+    }
+    if (names.empty())
+        throw std::runtime_error(where + " is empty");
+    return names;
 }
 
 }  // namespace
@@ -100,6 +122,61 @@ std::vector<KeptPoint> read_kept_points(const fs::path& path)
     if (points.empty())
         throw std::runtime_error(path.string() + " holds no kept cases");
     return points;
+}
+
+std::vector<std::string> read_bench_cells(const fs::path& path, const std::string& bench)
+{
+    static const std::regex table_line(R"(^\s*\[)");
+    static const std::regex name_line(R"re(^\s*name\s*=\s*"([^"]*)"\s*(#.*)?$)re");
+    static const std::regex command_line(R"re(^\s*command\s*=\s*".*--cells\s+([^\s"]+))re");
+    static const std::regex cell_line(R"re(^\s*cell\s*=\s*\[([^\]]*)\]\s*(#.*)?$)re");
+    static const std::regex cell_start(R"(^\s*cell\s*=)");
+    static const std::regex quoted(R"re(^\s*"([a-z0-9_]+)"\s*$)re");
+    static const std::regex bare(R"(^\s*([a-z0-9_]+)\s*$)");
+
+    // the named bench's own lines
+    std::vector<std::string> lines;
+    bool in_bench = false, found = false;
+    for (const auto& line : read_lines<std::runtime_error>(path)) {
+        if (std::regex_search(line, table_line)) {
+            if (found)
+                break;
+            in_bench = line.find("[[bench]]") != std::string::npos;
+            lines.clear();
+            continue;
+        }
+        if (!in_bench)
+            continue;
+        lines.push_back(line);
+        std::smatch match;
+        if (std::regex_search(line, match, name_line) && match[1] == bench)
+            found = true;
+    }
+    if (!found)
+        throw std::runtime_error(path.string() + " has no [[bench]] named " + bench);
+
+    std::string listed, command;
+    bool has_list = false, has_command = false;
+    for (const auto& line : lines) {
+        std::smatch match;
+        if (std::regex_search(line, match, cell_line)) {
+            listed = match[1];
+            has_list = true;
+        } else if (std::regex_search(line, cell_start)) {
+            throw std::runtime_error(path.string() + ": the cell list of bench " + bench + " is not one line");
+        } else if (std::regex_search(line, match, command_line)) {
+            command = match[1];
+            has_command = true;
+        }
+    }
+    if (!has_list)
+        throw std::runtime_error(path.string() + ": bench " + bench + " has no cell list");
+    if (!has_command)
+        throw std::runtime_error(path.string() + ": the command of bench " + bench + " has no --cells");
+    auto cells = name_list(listed, quoted, path.string() + ": the cell list of bench " + bench);
+    if (name_list(command, bare, path.string() + ": the --cells of bench " + bench) != cells)
+        throw std::runtime_error(path.string() + ": the --cells of bench " + bench + " differ from its cell list");
+    return cells;
 }
 
 }  // namespace zoset::playback

@@ -41,4 +41,10 @@ struct KeptPoint {
 // file, a garbled line, an unknown source, a name used twice or no cases throws.
 std::vector<KeptPoint> read_kept_points(const std::filesystem::path& path);
 
+// The cells of the named [[bench]] of a signoff configuration: its list
+// cell = ["zs_inv_1", ...] on one line, which must equal the --cells of its
+// command. A missing file or bench, a list that is empty, unclosed, unquoted
+// or names a cell twice, or a command whose --cells differ throws.
+std::vector<std::string> read_bench_cells(const std::filesystem::path& path, const std::string& bench);
+
 }  // namespace zoset::playback

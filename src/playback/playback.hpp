@@ -32,6 +32,7 @@ struct Options {
     std::filesystem::path kept_points;     // committed known misses; empty for none
     std::filesystem::path config;          // signoff configuration with the stated bounds
     std::filesystem::path pending;         // signoff/pending, which must list kept cases that miss
+    std::filesystem::path full_playback;   // signoff configuration of the full playback, whose cells it covers
     bool own_header = false;               // the header is zoset's, not signoff's
     bool own_netlist = false;
     std::string command_line;              // the command that ran the playback, for summary.md

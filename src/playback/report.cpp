@@ -109,6 +109,38 @@ std::string rating_text(const Judged& judged, const Options& options)
            "counts the drawn ones per cell and state.\n\n";
 }
 
+// Kept cases of left-out states against their direct runs, and the kept cases that other runs cover
+std::string kept_apart_text(const Judged& judged, const std::string& heading)
+{
+    std::ostringstream text;
+    text << heading << " Kept cases of left-out states\n\nA state that the tables leave out has no rows, so "
+            "its kept cases, lookups too, take the estimate in the state's mode from the device tables. They run "
+            "directly and get their Qcrit bisection like every kept case, but no figure of the specification counts "
+            "them and their errors fail nothing, because a state is only left out with its error listed in lib/seu/modes.csv "
+            "and signoff/pending. The ratio "
+            "to the bound is the width error over max(5%, 2 ps) of the ngspice width in Cases 3 and 4 and over the "
+            "stated figure in Cases 1 and 2, and the Qcrit error over max(5%, 1 fC) of the ngspice Qcrit.\n\n";
+    if (judged.kept_left_out.empty())
+        text << "None in this run.\n";
+    else
+        text << "| case | point | model | direct case | model width | ngspice width | error | ratio to bound | "
+                "Qcrit model | Qcrit ngspice | Qcrit ratio to bound | past rating |\n"
+                "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& kept : judged.kept_left_out)
+        text << "| " << kept.name << " | " << kept.point << " | " << kept.model << " | " << kept.spice_case << " | "
+             << fixed(kept.model_pw, 2) << " ps | " << fixed(kept.spice_pw, 2) << " ps | " << fixed(kept.error, 3)
+             << (kept.unit.empty() ? "" : " " + kept.unit) << " | " << fixed(kept.bound_ratio, 3) << " | "
+             << fixed(kept.model_qcrit, 2) << " fC | " << fixed(kept.spice_qcrit, 2) << " fC | "
+             << fixed(kept.qcrit_ratio, 3) << " | " << (kept.past_rating ? "1" : "0") << " |\n";
+
+    text << "\n" << heading << " Kept cases of cells outside this run\n\n";
+    if (judged.kept_elsewhere.empty())
+        text << "None.\n";
+    for (const auto& entry : judged.kept_elsewhere)
+        text << "- " << entry << "\n";
+    return text.str() + "\n";
+}
+
 // One row per cell and input state: its equivalent inverter, its counts and its worst errors
 std::string state_table(const std::vector<CellRun>& runs, const Judged& judged)
 {
@@ -252,6 +284,7 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
                            " against " + fixed(result.stated, 2) + ", Qcrit " + fixed(result.qcrit_delta, 3) +
                            " of the stated accuracy");
     list("Kept cases that miss their stated figure", kept);
+    text << kept_apart_text(judged, "##");
     list("Refused points (" + std::to_string(judged.refused.size()) + ")", judged.refused);
     list("Dropped points (" + std::to_string(judged.dropped.size()) + ")", judged.dropped);
     list("Runs that could not be judged", judged.problems);
@@ -419,7 +452,9 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
                << fixed(kept.spice_qcrit, 2) << " fC | " << fixed(kept.qcrit_delta, 3) << " | "
                << (kept.judged ? (kept.past_rating ? "1" : "0") : "") << " |\n";
 
-    report << "\n## Error histograms per case\n\n";
+    report << "\n" << kept_apart_text(judged, "###");
+
+    report << "## Error histograms per case\n\n";
     for (const auto& [kase, values] : judged.per_case) {
         bool percent = kase == "case1" || kase == "case2";
         report << "### " << kase << (percent ? " (percent)" : " (ratio of bound)") << "\n\n"

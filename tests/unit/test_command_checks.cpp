@@ -195,3 +195,34 @@ TEST(CommandChecks, FocusedPlaybackWithAMissingReferenceWritesNoHeader)
     EXPECT_NE(outcome.output.find("missing.seu.csv: cannot open"), std::string::npos) << outcome.output;
     EXPECT_EQ(entries(folder.path()), device_table_only);
 }
+
+TEST(CommandChecks, PlaybackWithAMissingFullPlaybackListWritesNoHeader)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    fs::path list = folder / "absent.toml";
+    auto outcome = run_zoset(folder, "playback --cells zs_inv_1 --full-playback '" + list.string() + "' --tables '" +
+                                         (folder / "seu").string() + "' --out-dir '" +
+                                         (folder / "playback").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("cannot read " + list.string()), std::string::npos) << outcome.output;
+    EXPECT_EQ(entries(folder.path()), device_table_only);
+}
+
+TEST(CommandChecks, PlaybackWithAGarbledFullPlaybackListWritesNoHeader)
+{
+    ScratchFolder folder{"zoset_command"};
+    write_device_table(folder);
+    fs::path list = folder / "full.toml";
+    std::ofstream(list) << "[[bench]]\nname = \"seu_playback_full\"\ncommand = \"zoset playback --cells "
+                           "zs_inv_1\"\ncell = [zs_inv_1]\n";
+    auto outcome = run_zoset(folder, "playback --cells zs_inv_1 --full-playback '" + list.string() + "' --tables '" +
+                                         (folder / "seu").string() + "' --out-dir '" +
+                                         (folder / "playback").string() + "'");
+    EXPECT_EQ(outcome.status, 2) << outcome.output;
+    EXPECT_NE(outcome.output.find("'zs_inv_1' is not a cell name"), std::string::npos) << outcome.output;
+    Names expected = device_table_only;
+    expected.push_back("full.toml");
+    std::sort(expected.begin(), expected.end());
+    EXPECT_EQ(entries(folder.path()), expected);
+}

@@ -489,25 +489,25 @@ TEST(PlaybackStates, DeckSetsEverySideInputAndPrintsTheLevels)
 
 TEST(PlaybackStates, StateLeftOutNeedsNoPoints)
 {
-    // a kept case of the left-out state is refused and named, and no count of that state falls short
+    // a kept case of the left-out state runs and is reported apart, and no count of that state falls short
     std::vector<CellRun> runs = {nand2_run(nand2_states())};
     std::size_t s = index_of(runs[0], "A&!B");
     runs[0].in_table[s] = false;
-    Point kept = ran_point(runs[0], "A&!B", Source::Estimate, "refused", 0, 0);
-    kept.ran = false;
+    Point kept = ran_point(runs[0], "A&!B", Source::Estimate, "case3", 101, 100);
     kept.combo = -1;
     kept.kept = true;
     kept.kept_name = "nand2_left_out";
-    kept.refusal = "the state is left out of the table";
     runs[0].points.push_back(kept);
 
     Judged judged = judge(runs, two_percent(), Stated{});
     EXPECT_FALSE(judged.counts["zs_nand2_1 A&!B"].served);
-    EXPECT_EQ(judged.counts["zs_nand2_1 A&!B"].refused, 1);
+    EXPECT_EQ(judged.counts["zs_nand2_1 A&!B"].refused, 0);
     EXPECT_FALSE(has_problem(judged, "zs_nand2_1 A&!B has"));
     EXPECT_TRUE(has_problem(judged, "zs_nand2_1 A&B has 0 judged points"));
-    ASSERT_EQ(judged.refused.size(), 1u);
-    EXPECT_NE(judged.refused[0].find("(estimate, kept case): the state is left out of the table"), std::string::npos);
+    EXPECT_TRUE(judged.refused.empty());
+    EXPECT_TRUE(judged.kept.empty());
+    ASSERT_EQ(judged.kept_left_out.size(), 1u);
+    EXPECT_EQ(judged.kept_left_out[0].name, "nand2_left_out");
 }
 
 TEST(PlaybackStates, SummaryMarksTheGateWithAStateLeftOutAsNotJudged)
