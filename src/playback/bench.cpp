@@ -144,7 +144,7 @@ void report_left_out(Judged& judged, const CellRun& run, Point& point, const Sta
     const bool high = high_case(point.spice_case);
     result.model_pw = std::isnan(point.model_pw) ? point.model_pw_unwritten : point.model_pw;
     if (point.model_band && !high) {
-        result.spice_case = "threshold band";
+        result.spice_case = point.spice_case + " (threshold band)";
         result.unit = "of bound, band";
         result.error = model::width_bound_ratio(result.model_pw, point.spice_pw);
         result.bound_ratio = result.error;

@@ -435,8 +435,9 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
         }
     }
 
-    report << "\n## Kept cases\n\nKnown misses from the committed list, played back on every run. They count in the "
-              "four locked figures and are reported here apart from the drawn points.\n\n";
+    report << "\n## Kept cases\n\nKnown misses from the committed list, played back on every run that holds their "
+              "cell. Those of served states count in the four locked figures and are reported here apart from the "
+              "drawn points.\n\n";
     if (judged.kept.empty())
         report << "None in this run.\n";
     else

@@ -12,7 +12,11 @@ Besides `report.md`, the bench writes the short `summary.md`. It gives the figur
 
 The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make -j5 calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell, each seed in a build folder of its own so that the five run side by side. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. For the Qcrit accuracy, a seed's value is the least delta for which every Qcrit comparison in its `qcrit.csv` lies within max(delta Qcrit, 1 fC). These are the comparisons of the row `qcrit_delta_ratio`, one for each input state and one for each complete gate on every shape, and a comparison within 1 fC needs no delta at all. The report gives each seed's plain worst percentage beside its least delta. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them, and `zoset calibrate` refuses a run played back on that seed. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
 
-Known misses and weak points stay as cases in `tests/cases/kept_points.csv` and are played back on every run. Each also gets an ngspice bisection of Qcrit at its load and pulse shape, held to the stated Qcrit accuracy, so a Qcrit miss stays played back as well as a width miss. They count in the locked rows and are reported apart from the drawn points, which alone the stated rows describe. A kept case that misses its stated figure must stand in `signoff/pending` as `kept:NAME` with its error, and one that meets it must leave the list, or the bench fails.
+Known misses and weak points stay as cases in `tests/cases/kept_points.csv`, and every run plays back each kept case whose cell it holds. Each kept case runs one direct transient and gets an ngspice bisection of Qcrit at its load and pulse shape, so a Qcrit miss stays played back as well as a width miss. A kept case of a served state counts in the locked rows and is reported apart from the drawn points, which alone the stated rows describe. It is held to its stated figure and to the stated Qcrit accuracy, and one that misses must stand in `signoff/pending` as `kept:NAME` with its error, while one that meets them must leave the list, or the bench fails.
+
+A state that its SEU table leaves out has no rows, so its kept cases, lookups among them, take the estimate in the state's mode from the device tables. Every state that `lib/seu/modes.csv` leaves out is estimated in converged mode. These cases run in the state's own ngspice session like every other kept case, and the report and summary give them in their own section with the model's and ngspice's width and Qcrit and each error over its bound. No row of the specification counts them and their errors fail nothing, because the state already stands in `signoff/pending` with its error. A missing direct run or a failed bisection still fails the bench. For example, `build/cmake/zoset --workers 2 playback --cells zs_nand3_4,zs_nor2_1 --kept tests/cases/kept_points.csv` at commit ad455c0 ran the seven kept cases of `zs_nand3_4` A&B&!C and `zs_nor2_1` A&!B beside the one of a served state. Four of the seven lie in the model's threshold band, and the worst of those, `nand3_4_curve_case3_3`, gave 94.67 ps against 83.41 ps in ngspice (2.70 of bound) with its Qcrit within 0.08 of bound.
+
+A kept case whose cell is not in the run is named in the report as covered by the full playback when the bench `seu_playback_full` of `signoff/playback_full.toml` holds its cell. A kept case of a cell that neither list holds fails the bench unless `signoff/pending` lists it as `kept:NAME`. The bench reads the full playback's cell list from its `cell` array, which must equal the `--cells` of its command, and a missing or garbled file fails the bench (option `--full-playback`).
 
 While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. CI's seed-1 runs of the model before the charge curves were looked at as well. The charge curves and their ramp rate were chosen on the eight points where the averaged CD missed, which are kept cases, and on how far each rate resolves C before the hold rule applies. The full playback with seed 201 first ran after the last change to the model, and its misses left seven states out; two other ramp rates were tried at its missed points and not taken up. The calibration seeds were first run after the last change to the model.
 
