@@ -292,8 +292,9 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
         for (auto& point : run.points) {
             std::string name = point_name(run, point);
             const std::string& kept_name = point.kept_name;
-            // a kept case that gets no figure is named with its reason and judged by nothing
             const std::string key = run.cell + " " + run.data.states[point.state].state;
+
+            // kept cases of left-out states, reported apart
             if (point.kept && !run.in_table[point.state]) {
                 if (!point.ran)
                     judged.problems.push_back("no direct run for " + name);
@@ -303,6 +304,8 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                     report_left_out(judged, run, point, stated);
                 continue;
             }
+
+            // a kept case that gets no figure is named with its reason and judged by nothing
             if (point.model_case == "refused" || point.model_case == "dropped") {
                 auto& named = point.model_case == "refused" ? judged.refused : judged.dropped;
                 named.push_back(name + ": " + point.refusal);
