@@ -1,3 +1,4 @@
+#include "playback/lists.hpp"
 #include "recorded.hpp"
 
 #include <gtest/gtest.h>
@@ -12,6 +13,7 @@
 #include <string>
 #include <vector>
 
+using namespace zoset;
 namespace fs = std::filesystem;
 
 namespace {
@@ -30,23 +32,6 @@ std::vector<std::string> split_list(const std::string& text, char separator)
             items.push_back(item);
     }
     return items;
-}
-
-// The --cells of a bench's command and its cell list, which must agree
-std::vector<std::string> bench_cells(const fs::path& config, const std::string& bench)
-{
-    std::string text = slurp(config);
-    std::size_t at = text.find("name = \"" + bench + "\"");
-    if (at == std::string::npos)
-        throw std::runtime_error(config.string() + " has no bench " + bench);
-    std::smatch command, cells;
-    std::string rest = text.substr(at);
-    if (!std::regex_search(rest, command, std::regex("command = \"[^\"]*--cells ([a-z0-9_,]+)")) ||
-        !std::regex_search(rest, cells, std::regex("cell = \\[([^\\]]*)\\]")))
-        throw std::runtime_error("bench " + bench + " of " + config.string() + " lacks its command or cell list");
-    auto listed = split_list(cells[1], ',');
-    EXPECT_EQ(split_list(command[1], ','), listed) << bench;
-    return listed;
 }
 
 std::vector<std::string> make_list(const std::string& name)
@@ -73,7 +58,7 @@ std::map<std::string, std::string> kinds()
 
 TEST(PlaybackListsOfCells, CiBenchHoldsACellOfEveryKindAndTheLargestNand3)
 {
-    auto listed = bench_cells(source_dir / "signoff" / "zoset.toml", "seu_playback");
+    auto listed = playback::read_bench_cells(source_dir / "signoff" / "zoset.toml", "seu_playback");
     EXPECT_EQ(make_list("BENCH_CELLS"), listed);
 
     // One cell of every described kind, and zs_nand3_8 beside its kind's own cell
@@ -95,7 +80,7 @@ TEST(PlaybackListsOfCells, CiBenchHoldsACellOfEveryKindAndTheLargestNand3)
 
 TEST(PlaybackListsOfCells, FullPlaybackHoldsEveryDescribedCell)
 {
-    auto listed = bench_cells(source_dir / "signoff" / "playback_full.toml", "seu_playback_full");
+    auto listed = playback::read_bench_cells(source_dir / "signoff" / "playback_full.toml", "seu_playback_full");
     EXPECT_EQ(make_list("SEU_CELLS"), listed);
 
     // Every described cell, less those that signoff/pending lists as left out of the tables
