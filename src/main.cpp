@@ -180,6 +180,8 @@ int main(int argc, char** argv)
     estimate_command->add_option("--mode", estimate_request.mode, "estimator mode")
         ->check(CLI::IsMember({"paper", "converged", "node"}));
     estimate_command->add_option("--config", config, config_help);
+    estimate_command->add_option("--modes", modes_list,
+                                 "committed list of states left out, whose estimates are marked unproved");
     auto* cell_option = estimate_command->add_option("--cell", estimate_request.cell, "cell, e.g. zs_inv_1");
     auto* repeat_option = estimate_command->add_option("--repeat", estimate_request.repeat,
                                                        "time this many estimates of the point, 0 for none")
@@ -352,6 +354,7 @@ int main(int argc, char** argv)
             request.root = root;
             request.char_dir = char_dir;
             request.config = fs::path(root) / config;
+            request.modes = fs::path(root) / modes_list;
             request.table = table_file;
             return cli::answer(request, std::cout, std::cerr);
         }

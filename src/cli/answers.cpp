@@ -22,10 +22,11 @@ namespace {
 
 const char* const estimate_columns =
     "cell,state,output_level,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,mode,case,glitch,peak_V,t1_ps,t2_ps,pw_ps,"
-    "qcrit_fC,band,gate_qcrit_fC,gate_state,gate_missing,peak_unconverged,past_rating,extrapolated,refused";
+    "qcrit_fC,band,gate_qcrit_fC,gate_state,served_min_qcrit_fC,served_min_state,gate_missing,gate_unproved,"
+    "peak_unconverged,past_rating,extrapolated,unproved,refused";
 const char* const lookup_columns =
     "cell,state,output_level,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,glitch,t1_ps,t2_ps,pw_ps,qcrit_fC,band,"
-    "gate_qcrit_fC,gate_state,gate_missing,past_rating,extrapolated,refused";
+    "gate_qcrit_fC,gate_state,served_min_qcrit_fC,served_min_state,gate_missing,past_rating,extrapolated,refused";
 
 std::string format(const char* pattern, double value)
 {
@@ -58,20 +59,35 @@ std::string crossing(const char* name, double value)
     return std::string(name) + (std::isnan(value) ? " none" : format(" %.3f ps", value));
 }
 
-// e.g. "gate qcrit 44.170 fC (!A) incomplete (missing: A)"
-std::string gate_line(const Answer& answer, Command command)
+// e.g. "gate qcrit none (missing: A)" and "served min qcrit 44.170 fC (!A)"
+std::string gate_lines(const Answer& answer, Command command, const std::string& mark)
 {
-    if (std::isnan(answer.gate_qcrit_fc))
-        return command == Command::Lookup ? "gate qcrit none (a state's rows give no Qcrit at this point)"
+    std::string line;
+    if (!answer.gate_missing.empty())
+        line = "gate qcrit none (missing: " + join(answer.gate_missing) + ")";
+    else if (std::isnan(answer.gate_qcrit_fc))
+        line = command == Command::Lookup ? "gate qcrit none (a state's rows give no Qcrit at this point)"
                                           : "gate qcrit none";
-    std::string line = "gate qcrit " + format("%.3f", answer.gate_qcrit_fc) + " fC (" + answer.gate_state + ")";
-    if (!answer.gate_missing.empty()) {
-        line += " incomplete (missing:";
-        for (const auto& name : answer.gate_missing)
-            line += " " + name;
-        line += ")";
-    }
+    else
+        line = "gate qcrit " + format("%.3f", answer.gate_qcrit_fc) + " fC (" + answer.gate_state + ")";
+    if (!answer.gate_unproved.empty())
+        line += " unproved (left out: " + join(answer.gate_unproved) + ")";
+    line += mark + "\n";
+    if (!answer.gate_missing.empty() || !answer.gate_unproved.empty())
+        line += std::isnan(answer.served_min_qcrit_fc)
+                    ? "served min qcrit none" + mark + "\n"
+                    : "served min qcrit " + format("%.3f", answer.served_min_qcrit_fc) + " fC (" +
+                          answer.served_min_state + ")" + mark + "\n";
     return line;
+}
+
+// The cell's states in Liberty's spelling, e.g. "!A, A"
+std::string state_names(const model::CellData& data)
+{
+    std::string text;
+    for (const auto& state : data.states)
+        text += (text.empty() ? "" : ", ") + state.state;
+    return text;
 }
 
 // Stack fit and estimate times of one point, as the table makes them: one fit per state
@@ -108,7 +124,8 @@ double node_voltage(double u, int output_level, double vdd)
     return output_level == 1 ? vdd - u : u;
 }
 
-Answer estimate_point(const model::CellData& data, const Point& point, model::Mode mode, double delta)
+Answer estimate_point(const model::CellData& data, const Point& point, model::Mode mode, double delta,
+                      const LeftOut& left_out)
 {
     Answer answer;
     answer.point = point;
@@ -119,10 +136,17 @@ Answer estimate_point(const model::CellData& data, const Point& point, model::Mo
         if (candidate.state == point.state)
             found = &candidate;
     if (!found) {
-        answer.refused = data.cell + " has no input state '" + point.state + "'";
+        answer.refused = data.cell + " has no input state '" + point.state + "' (its states are " +
+                         state_names(data) + ")";
         return answer;
     }
+    answer.refused = point_fault(point);
+    if (!answer.refused.empty())
+        return answer;
     answer.output_level = found->output_level;
+    auto unproved = [&](const std::string& state) {
+        return left_out.modes.cell_left_out || left_out.modes.left_out.count(state) > 0;
+    };
     model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
 
     model::Estimate result;
@@ -150,12 +174,26 @@ Answer estimate_point(const model::CellData& data, const Point& point, model::Mo
     }
     if (!found_qcrits.empty()) {
         auto gate = model::gate_minimum(found_qcrits, all_states);
-        answer.gate_qcrit_fc = gate.qcrit_fc;
-        answer.gate_state = gate.state;
         answer.gate_missing = gate.missing;
+        if (gate.missing.empty()) {
+            answer.gate_qcrit_fc = gate.qcrit_fc;
+            answer.gate_state = gate.state;
+        }
     }
+    for (const auto& entry : found_qcrits) {
+        if (unproved(entry.state))
+            continue;
+        if (std::isnan(answer.served_min_qcrit_fc) || entry.qcrit_fc < answer.served_min_qcrit_fc) {
+            answer.served_min_qcrit_fc = entry.qcrit_fc;
+            answer.served_min_state = entry.state;
+        }
+    }
+    for (const auto& name : all_states)
+        if (unproved(name))
+            answer.gate_unproved.push_back(name);
     if (!answer.refused.empty())
         return answer;
+    answer.unproved = table::left_out_note(left_out.modes, left_out.list, data.cell, point.state);
 
     answer.kase = model::to_string(result.kase);
     answer.glitch = result.glitch;
@@ -195,6 +233,8 @@ Answer lookup_point(const table::TableIndex& index, const Point& point)
         answer.band = result.band ? 1 : 0;
     answer.gate_qcrit_fc = result.gate_qcrit_fc;
     answer.gate_state = result.gate_state;
+    answer.served_min_qcrit_fc = result.served_min_qcrit_fc;
+    answer.served_min_state = result.served_min_state;
     answer.gate_missing = result.gate_missing;
     if (!result.ok) {
         answer.refused = result.reason;
@@ -229,7 +269,7 @@ void write_text(std::ostream& out, Command command, const Answer& answer)
         out << (estimate ? "estimate" : "lookup") << ": refused: " << answer.refused << mark << "\n";
         if (!std::isnan(answer.qcrit_fc))
             out << "qcrit " << format("%.3f", answer.qcrit_fc) << " fC" << band << mark << "\n"
-                << gate_line(answer, command) << mark << "\n";
+                << gate_lines(answer, command, mark);
         return;
     }
 
@@ -241,13 +281,15 @@ void write_text(std::ostream& out, Command command, const Answer& answer)
     out << crossing("t1", answer.t1_ps) << " " << crossing("t2", answer.t2_ps) << " pw "
         << format("%.3f", answer.pw_ps) << " ps qcrit " << format("%.3f", answer.qcrit_fc) << " fC" << band << mark
         << "\n";
-    out << gate_line(answer, command) << mark << "\n";
+    out << gate_lines(answer, command, mark);
     if (answer.past_rating >= 0)
         out << "past rating " << answer.past_rating << mark << "\n";
     if (answer.peak_unconverged == 1)
         out << "peak unconverged 1 (" << answer.peak_reason << ")" << mark << "\n";
     else if (answer.peak_unconverged == 0)
         out << "peak unconverged 0" << mark << "\n";
+    if (!answer.unproved.empty())
+        out << "unproved: " << answer.unproved << mark << "\n";
 }
 
 void write_csv(std::ostream& out, Command command, const std::vector<Answer>& answers)
@@ -267,11 +309,15 @@ void write_csv(std::ostream& out, Command command, const std::vector<Answer>& an
             out << field(answer.peak_v) << ',';
         out << field(answer.t1_ps) << ',' << field(answer.t2_ps) << ',' << field(answer.pw_ps) << ','
             << field(answer.qcrit_fc) << ',' << flag(answer.band) << ',' << field(answer.gate_qcrit_fc) << ','
-            << quote_csv(answer.gate_state) << ',' << quote_csv(join(answer.gate_missing)) << ',';
+            << quote_csv(answer.gate_state) << ',' << field(answer.served_min_qcrit_fc) << ','
+            << quote_csv(answer.served_min_state) << ',' << quote_csv(join(answer.gate_missing)) << ',';
         if (estimate)
-            out << flag(answer.peak_unconverged) << ',';
+            out << quote_csv(join(answer.gate_unproved)) << ',' << flag(answer.peak_unconverged) << ',';
         out << flag(answer.past_rating) << ',';
-        out << (answer.extrapolated ? "extrapolated" : "") << ',' << quote_csv(answer.refused) << "\n";
+        out << (answer.extrapolated ? "extrapolated" : "") << ',';
+        if (estimate)
+            out << quote_csv(answer.unproved) << ',';
+        out << quote_csv(answer.refused) << "\n";
     }
 }
 
@@ -323,13 +369,18 @@ int answer(const Request& request, std::ostream& out, std::ostream& log)
         double temp = parse_quantity(request.temp, Dimension::Temperature);
         model::Mode mode = model::mode_from_string(request.mode);
         double delta = qcrit_delta(request.config);
+        if (request.modes.empty())
+            throw std::runtime_error("estimate needs the list of served states (--modes)");
         std::map<std::string, model::CellData> cells;
+        std::map<std::string, LeftOut> left_out;
         for (const auto& point : points)
-            if (!cells.count(point.cell))
+            if (!cells.count(point.cell)) {
                 cells[point.cell] =
                     characterise::read_current_cell_data(request.char_dir, request.root, corner.name, temp, point.cell);
+                left_out[point.cell] = {request.modes, table::read_cell_modes(request.modes, corner.name, point.cell)};
+            }
         for (const auto& point : points)
-            answers.push_back(estimate_point(cells.at(point.cell), point, mode, delta));
+            answers.push_back(estimate_point(cells.at(point.cell), point, mode, delta, left_out.at(point.cell)));
         if (request.repeat > 0) {
             if (!answers.front().refused.empty())
                 throw std::runtime_error("--repeat times an answered point, and this one is refused: " +
@@ -360,6 +411,9 @@ int answer(const Request& request, std::ostream& out, std::ostream& log)
     for (const auto& answer : answers)
         if (!answer.refused.empty())
             return 3;
+    for (const auto& answer : answers)
+        if (!answer.unproved.empty())
+            return 4;
     return 0;
 }
 

@@ -4,6 +4,7 @@
 #include "cli/points.hpp"
 #include "model/cases.hpp"
 #include "model/state_data.hpp"
+#include "table/modes.hpp"
 #include "table/table.hpp"
 
 #include <filesystem>
@@ -20,6 +21,12 @@ enum class Command { Estimate, Lookup };
 // are missing and the width is zero. A refused answer names its reason and
 // keeps the Qcrit figures that still hold. The peak is the output node's
 // voltage, and only estimate gives it.
+//
+// The gate's Qcrit is given only where every state of the cell has one, and
+// the served minimum is the least over the states that the list of served
+// states keeps. An estimate of a state or cell that the list leaves out is
+// answered with the list's note in unproved, and gate_unproved names the
+// left-out states that the estimate's gate Qcrit covers.
 struct Answer {
     Point point;
     std::string refused;
@@ -34,7 +41,11 @@ struct Answer {
     int band = -1;                  // 0 or 1 where the Qcrit, and for estimate the case, is known
     double gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     std::string gate_state;
+    double served_min_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
+    std::string served_min_state;
     std::vector<std::string> gate_missing;
+    std::vector<std::string> gate_unproved;  // estimate only
+    std::string unproved;                    // estimate only
     bool extrapolated = false;
     int peak_unconverged = -1;      // paper mode only, 0 or 1
     std::string peak_reason;
@@ -45,10 +56,17 @@ struct Answer {
 // vdd - v for an output held high
 double node_voltage(double u, int output_level, double vdd);
 
+// The list of served states, for the cell of the point
+struct LeftOut {
+    std::filesystem::path list;
+    table::CellModes modes;
+};
+
 // The model at one point of a cell. delta is the stated Qcrit accuracy, a
-// fraction. A state the cell lacks, or a point where the model fails, is a
-// refused answer.
-Answer estimate_point(const model::CellData& data, const Point& point, model::Mode mode, double delta);
+// fraction. A state the cell lacks, a point whose values can't be answered
+// (point_fault) or a point where the model fails is a refused answer.
+Answer estimate_point(const model::CellData& data, const Point& point, model::Mode mode, double delta,
+                      const LeftOut& left_out = {});
 
 // The table at one point. A point of another cell than the table's is refused.
 Answer lookup_point(const table::TableIndex& index, const Point& point);
@@ -75,6 +93,7 @@ struct Request {
     // estimate
     std::string corner = "tt", temp = "25C", mode = "converged";
     std::filesystem::path char_dir, config;
+    std::filesystem::path modes;    // list of served states, which must be given
 
     // lookup
     std::filesystem::path table;
@@ -82,8 +101,9 @@ struct Request {
 
 // Answers the request on out, or in the file request.out through a temporary
 // name. The timing line of --repeat goes to out with text and to log with csv.
-// Returns 0, or 3 where any point is refused. Garbled or missing inputs throw
-// before anything is written.
+// Returns 3 where any point is refused, else 4 where any estimate is
+// unproved, else 0. Garbled or missing inputs throw before anything is
+// written.
 int answer(const Request& request, std::ostream& out, std::ostream& log);
 
 }  // namespace zoset::cli

@@ -5,6 +5,7 @@
 
 #include <array>
 #include <charconv>
+#include <cstdio>
 #include <cmath>
 #include <map>
 
@@ -41,7 +42,28 @@ std::string trimmed(const std::string& text)
     return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
 }
 
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
 }  // namespace
+
+std::string point_fault(const Point& point)
+{
+    for (std::size_t k = 0; k < quantities.size(); ++k) {
+        double value = point.*quantities[k].field;
+        std::string name = k == 0 ? "load" : k == 1 ? "charge" : quantities[k].name;
+        if (!std::isfinite(value))
+            return name + " is not a number";
+        std::string what = name + " " + number_text(value) + " " + unit_name(quantities[k].dimension);
+        if (k == 0 ? value < 0 : value <= 0)
+            return what + (k == 0 ? " is negative" : " is not positive");
+    }
+    return "";
+}
 
 std::vector<Point> read_points(const std::filesystem::path& path, bool need_cell)
 {
@@ -133,11 +155,7 @@ std::vector<Point> read_points(const std::filesystem::path& path, bool need_cell
             double value = 0;
             if (!parse_number(text, value))
                 fail(std::string(quantities[k].name) + " '" + text + "' is not a number");
-            value *= scale[k];
-            bool load = k == 0;
-            if (load ? value < 0 : value <= 0)
-                fail(std::string(quantities[k].name) + " " + text + (load ? " is negative" : " is not positive"));
-            point.*quantities[k].field = value;
+            point.*quantities[k].field = value * scale[k];
         }
         points.push_back(point);
     }

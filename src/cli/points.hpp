@@ -26,9 +26,14 @@ struct Point {
 // need_cell is set (lookup takes it too). Lines starting with '#' and blank
 // lines are skipped, and a field that holds a comma is quoted. A file that
 // can't be read, a column that is missing, unknown, repeated or without a unit,
-// a row of another length, a number that doesn't parse, a negative load, a
-// charge or tau that isn't positive, or a file without points throws
-// PointsError naming the line.
+// a row of another length, a number that doesn't parse or a file without
+// points throws PointsError naming the line. A value that parses but can't be
+// a point (a negative load) is read as it is, and point_fault refuses it.
 std::vector<Point> read_points(const std::filesystem::path& path, bool need_cell);
+
+// Why the point's values can't be answered (a negative or non-finite load, a
+// charge or tau that isn't positive), empty where they can. The same rule holds
+// for a point from the options and from a points file.
+std::string point_fault(const Point& point);
 
 }  // namespace zoset::cli

@@ -333,22 +333,35 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
                                           join(gate.lacking) + ")");
                 continue;
             }
+            bool written_by_table = shape.source == Source::Table || shape.source == Source::Lookup;
             if (!gate.missing.empty()) {
                 auto written = shape.written_gate_missing, missing = gate.missing;
                 std::sort(written.begin(), written.end());
                 std::sort(missing.begin(), missing.end());
-                if ((shape.source == Source::Table || shape.source == Source::Lookup) && written != missing)
+                if (written_by_table && written != missing)
                     judged.problems.push_back("the table's gate Qcrit for " + gate.shape + " names the states (" +
                                               join(shape.written_gate_missing) + ") as left out, where it leaves out (" +
                                               join(gate.missing) + ")");
+                if (written_by_table && !std::isnan(shape.written_gate_fc))
+                    judged.problems.push_back("the table gives a gate Qcrit for " + gate.shape +
+                                              " although it leaves out (" + join(gate.missing) + ")");
+                if (written_by_table &&
+                    (shape.written_served_state != gate.model_state ||
+                     !(std::abs(shape.written_served_fc - gate.model_fc) <= 1e-6 * gate.model_fc)))
+                    judged.problems.push_back("the table's served minimum Qcrit for " + gate.shape + " (" +
+                                              fixed(shape.written_served_fc, 3) + " fC, " +
+                                              shape.written_served_state + ") is not the least of its states (" +
+                                              fixed(gate.model_fc, 3) + " fC, " + gate.model_state + ")");
                 judged.incomplete_gates.push_back(gate);
                 continue;
             }
 
             // table rows and lookups are judged by the gate figure they give, which must
             // name the same least state as their own per-state figures
-            if (shape.source == Source::Table || shape.source == Source::Lookup) {
-                if (std::isnan(shape.written_gate_fc) || !shape.written_gate_missing.empty()) {
+            if (written_by_table) {
+                if (std::isnan(shape.written_gate_fc) || !shape.written_gate_missing.empty() ||
+                    shape.written_served_fc != shape.written_gate_fc ||
+                    shape.written_served_state != shape.written_gate_state) {
                     judged.problems.push_back("the table gives no complete gate Qcrit for " + gate.shape);
                     continue;
                 }

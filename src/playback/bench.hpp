@@ -53,9 +53,12 @@ struct Shape {
     double load_ff = 0, tau_alpha_ps = 0, tau_beta_ps = 0;
     bool paper_stimulus = false;   // 150 fC is added to its charges
 
-    // the gate's Qcrit as the table writes it (table rows) or interpolates it (lookup)
+    // the gate's Qcrit and the served minimum as the table writes them (table
+    // rows) or interpolates them (lookup)
     double written_gate_fc = nan;
     std::string written_gate_state;
+    double written_served_fc = nan;
+    std::string written_served_state;
     std::vector<std::string> written_gate_missing;
 };
 

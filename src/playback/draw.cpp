@@ -243,6 +243,8 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
                     run.combos[id].model_qcrit = row.qcrit_fc;
                     run.shapes[shape.id].written_gate_fc = row.gate_qcrit_fc;
                     run.shapes[shape.id].written_gate_state = row.gate_state;
+                    run.shapes[shape.id].written_served_fc = row.served_min_qcrit_fc;
+                    run.shapes[shape.id].written_served_state = row.served_min_state;
                     run.shapes[shape.id].written_gate_missing = row.gate_missing;
                     point.model_case = row.kase;
                     point.model_band = row.kase == "threshold";
@@ -260,6 +262,8 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
                 run.combos[id].model_qcrit = probe.qcrit_fc;
                 run.shapes[shape.id].written_gate_fc = probe.gate_qcrit_fc;
                 run.shapes[shape.id].written_gate_state = probe.gate_state;
+                run.shapes[shape.id].written_served_fc = probe.served_min_qcrit_fc;
+                run.shapes[shape.id].written_served_state = probe.served_min_state;
                 run.shapes[shape.id].written_gate_missing = probe.gate_missing;
                 auto intervals = one_sided_intervals(index, state, grid.charges_fc, shape.load_ff,
                                                      shape.tau_alpha_ps, shape.tau_beta_ps);

@@ -25,8 +25,9 @@ constexpr double nan = std::numeric_limits<double>::quiet_NaN();
 const char* const units_text = "load fF, q fC, tau ps, t ps, qcrit fC";
 const char* const column_line =
     "cell,state,output_level,load_fF,q_fC,tau_alpha_ps,tau_beta_ps,case,glitch,"
-    "t1_ps,t2_ps,pw_ps,qcrit_fC,gate_qcrit_fC,gate_state,gate_missing,mode,past_rating,extrapolated";
-constexpr std::size_t column_count = 19;
+    "t1_ps,t2_ps,pw_ps,qcrit_fC,gate_qcrit_fC,gate_state,served_min_qcrit_fC,served_min_state,gate_missing,mode,"
+    "past_rating,extrapolated";
+constexpr std::size_t column_count = 21;
 const std::string extrapolated_mark = " (extrapolated)";
 const std::size_t mark_length = extrapolated_mark.size();
 const std::array<const char*, 10> header_keys = {
@@ -110,18 +111,23 @@ std::string row_fault(const Row& row)
             return "an infinite figure";
 
     // Gate figures, which a refused row keeps
-    if (!std::isfinite(row.gate_qcrit_fc) || row.gate_qcrit_fc <= 0)
-        return "gate Qcrit " + format_number(row.gate_qcrit_fc);
-    if (row.gate_state.empty() || !single_line(row.gate_state))
-        return "gate state '" + row.gate_state + "'";
+    if (!std::isfinite(row.served_min_qcrit_fc) || row.served_min_qcrit_fc <= 0)
+        return "served minimum Qcrit " + format_number(row.served_min_qcrit_fc);
+    if (row.served_min_state.empty() || !single_line(row.served_min_state))
+        return "served minimum state '" + row.served_min_state + "'";
     for (std::size_t i = 0; i < row.gate_missing.size(); ++i) {
         const std::string& name = row.gate_missing[i];
         if (name.empty() || name.find_first_of(" \n\r") != std::string::npos)
             return "missing state '" + name + "'";
-        if (name == row.state || name == row.gate_state ||
+        if (name == row.state || name == row.served_min_state ||
             std::count(row.gate_missing.begin(), row.gate_missing.begin() + i, name))
             return "missing state " + name + ", which is named elsewhere in the row";
     }
+    if (row.gate_missing.empty() &&
+        (row.gate_qcrit_fc != row.served_min_qcrit_fc || row.gate_state != row.served_min_state))
+        return "a gate Qcrit other than the served minimum with every state served";
+    if (!row.gate_missing.empty() && (!std::isnan(row.gate_qcrit_fc) || !row.gate_state.empty()))
+        return "a gate Qcrit although states are missing";
 
     if (row.kase == "refused") {
         if (has_crossings || has_width || !std::isnan(row.qcrit_fc) || row.glitch || row.past_rating)
@@ -132,10 +138,10 @@ std::string row_fault(const Row& row)
         return "a peak past the rating without a glitch";
     if (!(row.qcrit_fc > 0))
         return "no Qcrit";
-    if (row.gate_qcrit_fc > row.qcrit_fc)
-        return "a gate Qcrit above its own";
-    if (row.gate_state == row.state && row.gate_qcrit_fc != row.qcrit_fc)
-        return "a gate Qcrit set by its own state that differs from its own";
+    if (row.served_min_qcrit_fc > row.qcrit_fc)
+        return "a served minimum Qcrit above its own";
+    if (row.served_min_state == row.state && row.served_min_qcrit_fc != row.qcrit_fc)
+        return "a served minimum Qcrit set by its own state that differs from its own";
     if (row.kase == "threshold") {
         if (has_crossings || has_width)
             return "a threshold point with a width";
@@ -152,17 +158,17 @@ std::string row_fault(const Row& row)
     return "";
 }
 
-// Gate figures against the header and the other rows: the gate's state is
-// served, the missing states are not, every row names the same missing states
-// and the rows of one load and tau pair give one gate figure
+// Gate figures against the header and the other rows: the served minimum's
+// state is served, the missing states are not, every row names the same
+// missing states and the rows of one load and tau pair give one served minimum
 class GateCheck {
 public:
     explicit GateCheck(const Header& header) : header_(header) {}
 
     std::string fault(const Row& row)
     {
-        if (!header_.mode_per_state.count(row.gate_state))
-            return "gate state " + row.gate_state + ", which the table does not serve";
+        if (!header_.mode_per_state.count(row.served_min_state))
+            return "served minimum state " + row.served_min_state + ", which the table does not serve";
         for (const auto& name : row.gate_missing)
             if (header_.mode_per_state.count(name))
                 return "missing state " + name + ", which the table serves";
@@ -172,9 +178,9 @@ public:
             return "missing states other than those of the first row";
         auto [entry, added] = figures_.emplace(
             std::array<double, 3>{row.load_ff, row.tau_alpha_ps, row.tau_beta_ps},
-            std::make_pair(row.gate_qcrit_fc, row.gate_state));
-        if (!added && entry->second != std::make_pair(row.gate_qcrit_fc, row.gate_state))
-            return "a gate Qcrit other than that of another row at its load and taus";
+            std::make_pair(row.served_min_qcrit_fc, row.served_min_state));
+        if (!added && entry->second != std::make_pair(row.served_min_qcrit_fc, row.served_min_state))
+            return "a served minimum Qcrit other than that of another row at its load and taus";
         return "";
     }
 
@@ -367,9 +373,13 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
                     row.q_fc = q;
                     row.tau_alpha_ps = grid.tau_alpha_ps[tau / grid.tau_beta_ps.size()];
                     row.tau_beta_ps = grid.tau_beta_ps[tau % grid.tau_beta_ps.size()];
-                    row.gate_qcrit_fc = gate.qcrit_fc;
-                    row.gate_state = gate.state;
+                    row.served_min_qcrit_fc = gate.qcrit_fc;
+                    row.served_min_state = gate.state;
                     row.gate_missing = gate.missing;
+                    if (gate.missing.empty()) {
+                        row.gate_qcrit_fc = gate.qcrit_fc;
+                        row.gate_state = gate.state;
+                    }
                     row.mode = mode_name;
 
                     model::Strike strike{q, row.tau_alpha_ps, row.tau_beta_ps};
@@ -484,6 +494,7 @@ std::string csv_text(const std::filesystem::path& path, const Table& table)
             << format_number(row.t1_ps) << ',' << format_number(row.t2_ps) << ','
             << format_number(row.pw_ps) << ',' << format_number(row.qcrit_fc) << ','
             << format_number(row.gate_qcrit_fc) << ',' << quote_csv(row.gate_state) << ','
+            << format_number(row.served_min_qcrit_fc) << ',' << quote_csv(row.served_min_state) << ','
             << quote_csv(join_states(row.gate_missing)) << ',' << row.mode << ','
             << (refused ? "" : row.past_rating ? "1" : "0") << ',' << extrapolated << "\n";
     }
@@ -639,10 +650,13 @@ Table read_csv(const std::filesystem::path& path)
         if (!parse_optional(fields[9], row.t1_ps) || !parse_optional(fields[10], row.t2_ps) ||
             !parse_optional(fields[11], row.pw_ps) || !parse_optional(fields[12], row.qcrit_fc))
             fail("garbled figure in '" + line + "'");
-        if (!parse_number(fields[13], row.gate_qcrit_fc))
+        if (!parse_optional(fields[13], row.gate_qcrit_fc))
             fail("garbled gate Qcrit in '" + line + "'");
         row.gate_state = fields[14];
-        if (!split_states(fields[15], row.gate_missing))
+        if (!parse_number(fields[15], row.served_min_qcrit_fc))
+            fail("garbled served minimum Qcrit in '" + line + "'");
+        row.served_min_state = fields[16];
+        if (!split_states(fields[17], row.gate_missing))
             fail("garbled missing states in '" + line + "'");
         row.load_ff *= scale["load"];
         row.q_fc *= scale["q"];
@@ -653,14 +667,15 @@ Table read_csv(const std::filesystem::path& path)
         row.pw_ps *= scale["t"];
         row.qcrit_fc *= scale["qcrit"];
         row.gate_qcrit_fc *= scale["qcrit"];
-        row.mode = fields[16];
-        if (row.kase == "refused" && fields[17].empty())
+        row.served_min_qcrit_fc *= scale["qcrit"];
+        row.mode = fields[18];
+        if (row.kase == "refused" && fields[19].empty())
             row.past_rating = false;
-        else if (row.kase != "refused" && (fields[17] == "0" || fields[17] == "1"))
-            row.past_rating = fields[17] == "1";
+        else if (row.kase != "refused" && (fields[19] == "0" || fields[19] == "1"))
+            row.past_rating = fields[19] == "1";
         else
             fail("garbled past_rating flag in '" + line + "'");
-        if (fields[18] != extrapolated)
+        if (fields[20] != extrapolated)
             fail("extrapolated column does not match the header in '" + line + "'");
 
         std::string fault = row_fault(row);
@@ -822,9 +837,13 @@ void gate_qcrit(const std::map<std::string, StateEntry>& served, const std::set<
         all_states.push_back(entry.first);
     all_states.insert(all_states.end(), missing.begin(), missing.end());
     model::GateQcrit gate = model::gate_minimum(found, all_states);
-    result.gate_qcrit_fc = gate.qcrit_fc;
-    result.gate_state = gate.state;
+    result.served_min_qcrit_fc = gate.qcrit_fc;
+    result.served_min_state = gate.state;
     result.gate_missing = gate.missing;
+    if (gate.missing.empty()) {
+        result.gate_qcrit_fc = gate.qcrit_fc;
+        result.gate_state = gate.state;
+    }
 }
 
 }  // namespace
@@ -876,17 +895,40 @@ Lookup lookup(const Table& table, const std::string& state, double load_ff, doub
 Lookup lookup(const TableIndex& index, const std::string& state, double load_ff, double q_fc,
               double tau_alpha_ps, double tau_beta_ps)
 {
-    auto refuse = [&](const std::string& why) {
+    // Only a point that estimate answers gets the hint
+    auto refuse_point = [&](const std::string& why) {
         Lookup refusal;
-        refusal.reason = why + estimate_hint;
+        refusal.reason = why;
         return refusal;
     };
+    auto refuse = [&](const std::string& why) { return refuse_point(why + estimate_hint); };
 
     const TableIndex::Data& data = *index.data_;
     const Table& table = *data.table;
+    const std::array<double, 4> point = {load_ff, q_fc, tau_alpha_ps, tau_beta_ps};
+    const std::array<const char*, 4> names = {"load", "charge", "tau_alpha", "tau_beta"};
+    const std::array<const char*, 4> units = {"fF", "fC", "ps", "ps"};
     auto entry = data.served.find(state);
+    if (entry == data.served.end() && !data.missing.count(state)) {
+        std::set<std::string> states(data.missing);
+        for (const auto& served : data.served)
+            states.insert(served.first);
+        std::string names_text;
+        for (const auto& name : states)
+            names_text += (names_text.empty() ? "" : ", ") + name;
+        return refuse_point(table.header.cell + " has no input state '" + state + "' (its states are " +
+                            names_text + ")");
+    }
+    for (int axis = 0; axis < 4; ++axis) {
+        if (!std::isfinite(point[axis]))
+            return refuse_point(std::string(names[axis]) + " is not a number");
+        std::string what = std::string(names[axis]) + " " + format_number(point[axis]) + " " + units[axis];
+        if (axis == 0 ? point[axis] < 0 : point[axis] <= 0)
+            return refuse_point(what + (axis == 0 ? " is negative" : " is not positive"));
+    }
     if (entry == data.served.end())
-        return refuse("the table of " + table.header.cell + " holds no state " + state);
+        return refuse_point(state + " is left out of the table of " + table.header.cell +
+                            ", and `zoset estimate` answers it unproved");
     if (!entry->second.fault.empty())
         return refuse(entry->second.fault);
     const StateGrid& grid = entry->second.grid;
@@ -894,16 +936,10 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
     const auto& stride = grid.stride;
 
     // Position on each axis
-    const std::array<double, 4> point = {load_ff, q_fc, tau_alpha_ps, tau_beta_ps};
-    const std::array<const char*, 4> names = {"load", "charge", "tau_alpha", "tau_beta"};
-    const std::array<const char*, 4> units = {"fF", "fC", "ps", "ps"};
     std::array<Span, 4> spans;
     std::array<bool, 4> inside;
-    for (int axis = 0; axis < 4; ++axis) {
-        if (!std::isfinite(point[axis]))
-            return refuse(std::string(names[axis]) + " is not a number");
+    for (int axis = 0; axis < 4; ++axis)
         inside[axis] = locate(axes[axis], point[axis], axis == 1, spans[axis]);
-    }
     auto outside = [&](int axis) {
         return std::string(names[axis]) + " " + format_number(point[axis]) + " " + units[axis] +
                " is outside the grid (" + range_text(axes[axis], units[axis]) +

@@ -29,11 +29,12 @@ using model::Grid;
 // model::rating_limit_u, which only a glitch can reach, and never on a refused
 // row.
 //
-// Every row, refused or not, carries the gate's Qcrit at its load and taus: the
-// least Qcrit over the states that the table serves and the state that sets
-// it. gate_missing names the cell's states that the table leaves out. Where it
-// is not empty the gate figure is only the least of the served states, an
-// upper bound and never the gate's minimum.
+// Every row, refused or not, carries the least Qcrit over the states that the
+// table serves at its load and taus, with the state that sets it (served_min).
+// gate_missing names the cell's states that the table leaves out. Only where it
+// is empty is the served minimum the gate's Qcrit, and gate_qcrit_fc and
+// gate_state repeat it; otherwise they are NaN and empty, because the least of
+// the served states is an upper bound and never the gate's minimum.
 struct Row {
     std::string cell, state;
     int output_level = 0;
@@ -43,8 +44,10 @@ struct Row {
     bool past_rating = false;
     double t1_ps = 0, t2_ps = 0, pw_ps = 0;
     double qcrit_fc = 0;
-    double gate_qcrit_fc = 0;
+    double gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     std::string gate_state;
+    double served_min_qcrit_fc = 0;
+    std::string served_min_state;
     std::vector<std::string> gate_missing;
     std::string mode;
 };
@@ -103,11 +106,12 @@ Table read_current_csv(const std::filesystem::path& path, const std::filesystem:
 // unless every corner of the point's grid cell is in Case 1 or 2, which the
 // band never covers.
 //
-// The gate's Qcrit is the least over the served states of each state's own
+// The served minimum is the least over the served states of each state's own
 // interpolated Qcrit, with the state that sets it. gate_missing names the
-// states that the table leaves out, and where it is not empty the figure is
-// only the least of the served states. It is NaN where the state's own Qcrit
-// is, or where another state's rows can't give one at the point.
+// states that the table leaves out. The gate's Qcrit repeats the served
+// minimum only where gate_missing is empty, and is NaN otherwise. Both are NaN
+// where the state's own Qcrit is, or where another state's rows can't give one
+// at the point.
 //
 // past_rating is set on an answered point where any row that it is
 // interpolated from is past the devices' rating, since a point between rows
@@ -124,6 +128,8 @@ struct Lookup {
     bool past_rating = false;
     double gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
     std::string gate_state;
+    double served_min_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
+    std::string served_min_state;
     std::vector<std::string> gate_missing;
 };
 

@@ -30,6 +30,8 @@ inline void expect_same_lookup(const table::Lookup& indexed, const table::Lookup
     EXPECT_EQ(indexed.past_rating, direct.past_rating);
     EXPECT_EQ(bits_of(indexed.gate_qcrit_fc), bits_of(direct.gate_qcrit_fc));
     EXPECT_EQ(indexed.gate_state, direct.gate_state);
+    EXPECT_EQ(bits_of(indexed.served_min_qcrit_fc), bits_of(direct.served_min_qcrit_fc));
+    EXPECT_EQ(indexed.served_min_state, direct.served_min_state);
     EXPECT_EQ(indexed.gate_missing, direct.gate_missing);
 }
 

@@ -156,7 +156,7 @@ TEST(CliAnswers, EstimateFlagsTheBandAndRefusesAnUnknownState)
     EXPECT_EQ(above.band, 0);
 
     auto unknown = estimate_point(data, paper_point("B=1", 80), model::Mode::Converged, 0.03);
-    EXPECT_EQ(unknown.refused, "zs_inv_1 has no input state 'B=1'");
+    EXPECT_EQ(unknown.refused, "zs_inv_1 has no input state 'B=1' (its states are !A, A)");
     EXPECT_EQ(unknown.band, -1);
     EXPECT_EQ(unknown.output_level, -1);
 }
@@ -231,6 +231,64 @@ TEST(CliAnswers, RefusedRowKeepsItsPlaceAndReason)
 
     std::string text = text_of(Command::Lookup, refused);
     EXPECT_EQ(text, "lookup: refused: " + refused.refused + "\nqcrit 77.296 fC band 1\ngate qcrit 44.174 fC (!A)\n");
+}
+
+// With a state left out the gate's Qcrit is empty and the served minimum has its own columns and line
+TEST(CliAnswers, IncompleteGateQcritIsNotWrittenAsTheGates)
+{
+    Answer answer = answered();
+    answer.gate_qcrit_fc = std::numeric_limits<double>::quiet_NaN();
+    answer.gate_state.clear();
+    answer.served_min_qcrit_fc = 78;
+    answer.served_min_state = "!A";
+    answer.gate_missing = {"A"};
+    for (auto command : {Command::Estimate, Command::Lookup}) {
+        std::string csv = csv_of(command, {answer});
+        EXPECT_EQ(column(csv, "gate_qcrit_fC"), "");
+        EXPECT_EQ(column(csv, "gate_state"), "");
+        EXPECT_EQ(column(csv, "served_min_qcrit_fC"), "78");
+        EXPECT_EQ(column(csv, "served_min_state"), "!A");
+        EXPECT_EQ(column(csv, "gate_missing"), "A");
+        std::string text = text_of(command, answer);
+        EXPECT_NE(text.find("gate qcrit none (missing: A)\nserved min qcrit 78.000 fC (!A)\n"), std::string::npos)
+            << text;
+    }
+
+    // An estimate over every state whose gate figure covers a left-out state says so
+    answer = answered();
+    answer.served_min_qcrit_fc = 78;
+    answer.served_min_state = "A";
+    answer.gate_unproved = {"!A"};
+    answer.unproved = "zs_inv_1 !A is left out by modes.csv: a reason";
+    std::string csv = csv_of(Command::Estimate, {answer});
+    EXPECT_EQ(column(csv, "gate_qcrit_fC"), "44.174");
+    EXPECT_EQ(column(csv, "gate_unproved"), "!A");
+    EXPECT_EQ(column(csv, "unproved"), answer.unproved);
+    std::string text = text_of(Command::Estimate, answer);
+    EXPECT_NE(text.find("gate qcrit 44.174 fC (!A) unproved (left out: !A)\nserved min qcrit 78.000 fC (A)\n"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("\nunproved: " + answer.unproved + "\n"), std::string::npos) << text;
+}
+
+TEST(CliAnswers, EstimateOfALeftOutStateIsAnsweredUnproved)
+{
+    ScratchFolder folder{"zoset_cli_answers"};
+    std::ofstream(folder / "modes.csv") << "corner,cell,state,mode,reason\ntt,zs_inv_1,!A,none,misses\n";
+    LeftOut left_out{folder / "modes.csv", table::read_cell_modes(folder / "modes.csv", "tt", "zs_inv_1")};
+    auto data = recorded_cell();
+    auto answer = estimate_point(data, paper_point("!A", 150), model::Mode::Converged, 0.03, left_out);
+    EXPECT_TRUE(answer.refused.empty()) << answer.refused;
+    EXPECT_EQ(answer.unproved, "zs_inv_1 !A is left out by " + (folder / "modes.csv").string() + ": misses");
+    EXPECT_GT(answer.pw_ps, 0);
+    EXPECT_GT(answer.gate_qcrit_fc, 0);
+    EXPECT_EQ(answer.gate_unproved, std::vector<std::string>{"!A"});
+    EXPECT_EQ(answer.served_min_state, "A");
+
+    auto other = estimate_point(data, paper_point("A", 150), model::Mode::Converged, 0.03, left_out);
+    EXPECT_TRUE(other.unproved.empty());
+    EXPECT_EQ(other.gate_unproved, std::vector<std::string>{"!A"});
+    EXPECT_EQ(other.served_min_qcrit_fc, other.qcrit_fc);
 }
 
 TEST(CliAnswers, BandIsAColumnAndAWord)

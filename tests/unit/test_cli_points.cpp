@@ -103,11 +103,18 @@ TEST_F(CliPoints, BadNumberFails)
     expect_refused(std::string(columns) + "A,5,150,inf,50\n", "is not a number");
 }
 
-TEST_F(CliPoints, ValueOutOfRangeFails)
+// A value out of range is read, and point_fault refuses that one point, as it does an option's
+TEST_F(CliPoints, ValueOutOfRangeIsReadAndRefusedAsAPoint)
 {
-    expect_refused(std::string(columns) + "A,-0.001,150,150,50\n", "load -0.001 is negative");
-    expect_refused(std::string(columns) + "A,5,0,150,50\n", "q 0 is not positive");
-    expect_refused(std::string(columns) + "A,5,150,150,-1\n", "tau_beta -1 is not positive");
+    auto points = read_points(write(std::string(columns) + "A,-0.001,150,150,50\nA,5,0,150,50\n"
+                                                           "A,5,150,150,-1\nA,5,150,0,50\nA,0,150,150,50\n"),
+                              false);
+    ASSERT_EQ(points.size(), 5u);
+    EXPECT_EQ(point_fault(points[0]), "load -0.001 fF is negative");
+    EXPECT_EQ(point_fault(points[1]), "charge 0 fC is not positive");
+    EXPECT_EQ(point_fault(points[2]), "tau_beta -1 ps is not positive");
+    EXPECT_EQ(point_fault(points[3]), "tau_alpha 0 ps is not positive");
+    EXPECT_EQ(point_fault(points[4]), "");
 }
 
 TEST_F(CliPoints, GarbledRowFails)

@@ -33,6 +33,7 @@ protected:
         auto data = characterise::parse_session(records, "tt", ZOSET_SOURCE_DIR).at(0).data;
         characterise::write_cell_data(characterise::cell_data_path(dir / "char", "tt", 25, "zs_inv_1"), data);
         std::ofstream(dir / "zoset.toml") << "[vars]\nqcrit_delta_pct = \"3.0\"\n";
+        std::ofstream(dir / "modes.csv") << "corner,cell,state,mode,reason\n";
     }
 
     fs::path write(const std::string& name, const std::string& text)
@@ -47,6 +48,7 @@ protected:
         request.command = Command::Estimate;
         request.char_dir = dir / "char";
         request.config = dir / "zoset.toml";
+        request.modes = dir / "modes.csv";
         return request;
     }
 
@@ -99,6 +101,28 @@ TEST_F(CliRequest, LookupPointsAnswerEveryRowInOrderAndRefusalsSetTheExitCode)
     EXPECT_EQ(line.rfind("zs_inv_1,A,0,5,12,150,50,0,,,0,", 0), 0u) << line;
 }
 
+// 3 where a point is refused, else 4 where an estimate is unproved, with the list named in the answer
+TEST_F(CliRequest, UnprovedEstimatesExitWithFourAndRefusalsWithThree)
+{
+    Request request = estimate_request();
+    write("modes.csv", "corner,cell,state,mode,reason\ntt,zs_inv_1,A,none,misses\n");
+    request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n"
+                                         "zs_inv_1,!A,5,150,150,50\n"
+                                         "zs_inv_1,A,5,150,150,50\n");
+    EXPECT_EQ(answer(request, out, log), 4);
+    EXPECT_NE(out.str().find(",zs_inv_1 A is left out by " + (dir / "modes.csv").string() + ": misses,\n"),
+              std::string::npos)
+        << out.str();
+
+    request.points = write("points.csv", "cell,state,load_fF,q_fC,tau_alpha_ps,tau_beta_ps\n"
+                                         "zs_inv_1,A,5,150,150,50\n"
+                                         "zs_inv_1,!A,-5,150,150,50\n");
+    EXPECT_EQ(answer(request, out, log), 3);
+
+    request.modes.clear();
+    EXPECT_THROW(answer(request, out, log), std::runtime_error);
+}
+
 TEST_F(CliRequest, AnsweredPointsExitWithZero)
 {
     Request request = lookup_request();
@@ -148,7 +172,7 @@ TEST_F(CliRequest, EstimatePointsKeepGoingPastARefusal)
     EXPECT_EQ(answer(request, out, log), 3);
     std::string csv = out.str();
     ASSERT_EQ(line_count(csv), 3u) << csv;
-    EXPECT_NE(csv.find("zs_inv_1 has no input state 'B=1'\n"), std::string::npos) << csv;
+    EXPECT_NE(csv.find("zs_inv_1 has no input state 'B=1' (its states are !A, A)\"\n"), std::string::npos) << csv;
     EXPECT_NE(csv.find("\nzs_inv_1,!A,1,5,150,150,50,converged,case1,1,-"), std::string::npos) << csv;
 }
 

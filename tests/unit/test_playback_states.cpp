@@ -268,8 +268,39 @@ TEST(PlaybackStates, TableNamingOtherLeftOutStatesIsAProblem)
     EXPECT_TRUE(has_problem(judged, "names the states (A&!B) as left out, where it leaves out (A&B)"));
 
     runs[0].shapes[0].written_gate_missing = {"A&B"};
+    runs[0].shapes[0].written_served_fc = 40;
+    runs[0].shapes[0].written_served_state = "!A&B";
     judged = judge(runs, two_percent(), Stated{});
     EXPECT_FALSE(has_problem(judged, "left out"));
+    EXPECT_FALSE(has_problem(judged, "gate"));
+}
+
+// Where a state is left out the table writes no gate Qcrit, and its served minimum is the least of the others
+TEST(PlaybackStates, TableGateQcritDespiteALeftOutStateIsAProblem)
+{
+    std::vector<CellRun> runs = {nand2_run(nand2_states())};
+    runs[0].shapes[0].source = Source::Table;
+    runs[0].shapes[0].written_gate_missing = {"A&B"};
+    runs[0].shapes[0].written_served_fc = 40;
+    runs[0].shapes[0].written_served_state = "!A&B";
+    runs[0].in_table[index_of(runs[0], "A&B")] = false;
+    add_combo(runs[0], "!A&!B", 70, 69);
+    add_combo(runs[0], "!A&B", 40, 39);
+    add_combo(runs[0], "A&!B", 41, 38.5);
+    EXPECT_FALSE(has_problem(judge(runs, two_percent(), Stated{}), "gate"));
+
+    runs[0].shapes[0].written_gate_fc = 40;
+    runs[0].shapes[0].written_gate_state = "!A&B";
+    EXPECT_TRUE(has_problem(judge(runs, two_percent(), Stated{}),
+                            "the table gives a gate Qcrit for zs_nand2_1 load 5.00 fF"));
+
+    runs[0].shapes[0].written_gate_fc = std::numeric_limits<double>::quiet_NaN();
+    runs[0].shapes[0].written_gate_state.clear();
+    runs[0].shapes[0].written_served_fc = 41;
+    runs[0].shapes[0].written_served_state = "A&!B";
+    EXPECT_TRUE(has_problem(judge(runs, two_percent(), Stated{}),
+                            "served minimum Qcrit for zs_nand2_1 load 5.00 fF tau 150.0/50.0 ps (table) (41.000 fC, "
+                            "A&!B) is not the least of its states (40.000 fC, !A&B)"));
 }
 
 TEST(PlaybackStates, PaperModeMeanPerStateAndKind)

@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <fstream>
+
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
@@ -168,6 +170,7 @@ TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
         ++cases[row.kase];
         EXPECT_TRUE(row.gate_missing.empty());
         EXPECT_GT(row.gate_qcrit_fc, 0);
+        EXPECT_EQ(row.served_min_qcrit_fc, row.gate_qcrit_fc);
         if (row.kase == "refused") {
             EXPECT_TRUE(std::isnan(row.pw_ps) && std::isnan(row.qcrit_fc));
             continue;
@@ -268,7 +271,8 @@ TEST(TableBuild, GateQcritIsTheLeastOfTheStates)
 }
 
 // Design review row 7: with the least state left out, every row names it as
-// missing and the gate figure is the least of the states still served
+// missing, writes no gate figure and gives the least of the states still
+// served in its own columns
 TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
 {
     auto cell = two_state_cell(1.0, 0.7);
@@ -280,17 +284,29 @@ TEST(TableBuild, LeftOutLeastStateMakesEveryRowIncomplete)
     ASSERT_FALSE(table.rows.empty());
     for (const Row& row : table.rows) {
         EXPECT_EQ(row.gate_missing, std::vector<std::string>{"A"});
-        EXPECT_EQ(row.gate_state, "!A");
-        EXPECT_EQ(row.gate_qcrit_fc, complete["!A"].at(point_of(row)));
-        EXPECT_GT(row.gate_qcrit_fc, complete["A"].at(point_of(row)));
+        EXPECT_TRUE(std::isnan(row.gate_qcrit_fc));
+        EXPECT_TRUE(row.gate_state.empty());
+        EXPECT_EQ(row.served_min_state, "!A");
+        EXPECT_EQ(row.served_min_qcrit_fc, complete["!A"].at(point_of(row)));
+        EXPECT_GT(row.served_min_qcrit_fc, complete["A"].at(point_of(row)));
     }
 
     ScratchFolder folder("zoset_test_build");
     auto path = folder / "zs_inv_1.seu.csv";
     write_csv(path, table);
+    std::ifstream file(path);
+    std::string line;
+    while (std::getline(file, line) && line.rfind("cell,", 0) != 0) {
+    }
+    EXPECT_EQ(line.substr(line.find(",qcrit_fC,")), ",qcrit_fC,gate_qcrit_fC,gate_state,served_min_qcrit_fC,"
+                                                     "served_min_state,gate_missing,mode,past_rating,extrapolated");
+    ASSERT_TRUE(std::getline(file, line));
+    EXPECT_NE(line.find(",,,"), std::string::npos) << line;
+    EXPECT_NE(line.find(",!A,A,converged,"), std::string::npos) << line;
     Table read = read_csv(path);
     ASSERT_EQ(read.rows.size(), table.rows.size());
     EXPECT_EQ(read.rows.front().gate_missing, std::vector<std::string>{"A"});
+    EXPECT_TRUE(std::isnan(read.rows.front().gate_qcrit_fc));
 }
 
 // Refused rows keep the gate figures of their load and taus

@@ -31,8 +31,8 @@ Row make_row(const std::string& state, double q, const std::string& kase, bool g
     row.t2_ps = t2;
     row.pw_ps = pw;
     row.qcrit_fc = qcrit;
-    row.gate_qcrit_fc = 60.125;
-    row.gate_state = "A&B";
+    row.served_min_qcrit_fc = 60.125;
+    row.served_min_state = "A&B";
     row.gate_missing = {"!A&!B", "A&!B"};
     row.mode = state == "A&B" ? "node" : "converged";
     return row;
@@ -115,8 +115,10 @@ void expect_same(const Table& a, const Table& b)
         expect_same_figure(x.t2_ps, y.t2_ps);
         expect_same_figure(x.pw_ps, y.pw_ps);
         expect_same_figure(x.qcrit_fc, y.qcrit_fc);
-        EXPECT_EQ(x.gate_qcrit_fc, y.gate_qcrit_fc);
+        expect_same_figure(x.gate_qcrit_fc, y.gate_qcrit_fc);
         EXPECT_EQ(x.gate_state, y.gate_state);
+        EXPECT_EQ(x.served_min_qcrit_fc, y.served_min_qcrit_fc);
+        EXPECT_EQ(x.served_min_state, y.served_min_state);
         EXPECT_EQ(x.gate_missing, y.gate_missing);
         EXPECT_EQ(x.mode, y.mode);
     }
@@ -238,7 +240,7 @@ TEST_F(TableCsv, FiguresAreReadThroughTheHeaderUnits)
         EXPECT_DOUBLE_EQ(y.q_fc, 1000 * x.q_fc);
         EXPECT_DOUBLE_EQ(y.tau_alpha_ps, 1000 * x.tau_alpha_ps);
         EXPECT_DOUBLE_EQ(y.tau_beta_ps, 1000 * x.tau_beta_ps);
-        EXPECT_DOUBLE_EQ(y.gate_qcrit_fc, 1000 * x.gate_qcrit_fc);
+        EXPECT_DOUBLE_EQ(y.served_min_qcrit_fc, 1000 * x.served_min_qcrit_fc);
         if (!std::isnan(x.pw_ps)) {
             EXPECT_DOUBLE_EQ(y.pw_ps, 1000 * x.pw_ps);
         }
@@ -278,12 +280,13 @@ TEST_F(TableCsv, GateColumnsAreWrittenOnEveryRow)
     auto path = scratch("gate.seu.csv");
     write_csv(path, sample(false));
     std::string text = slurp(path);
-    EXPECT_NE(text.find("qcrit_fC,gate_qcrit_fC,gate_state,gate_missing,mode"), std::string::npos);
+    EXPECT_NE(text.find("qcrit_fC,gate_qcrit_fC,gate_state,served_min_qcrit_fC,served_min_state,gate_missing,mode"),
+              std::string::npos);
     EXPECT_NE(text.find("zs_nand2_1,!A&B,1,5,150,150,50,case3,1,12.3456,345.678,333.332,"
-                        "76.7123,60.125,A&B,!A&!B A&!B,converged,0,\n"),
+                        "76.7123,,,60.125,A&B,!A&!B A&!B,converged,0,\n"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find(",refused,,,,,,60.125,A&B,!A&!B A&!B,converged,,\n"),
+    EXPECT_NE(text.find(",refused,,,,,,,,60.125,A&B,!A&!B A&!B,converged,,\n"),
               std::string::npos)
         << text;
 }
@@ -291,11 +294,14 @@ TEST_F(TableCsv, GateColumnsAreWrittenOnEveryRow)
 TEST_F(TableCsv, CompleteTableHasAnEmptyMissingColumn)
 {
     auto table = sample(false);
-    for (auto& row : table.rows)
+    for (auto& row : table.rows) {
         row.gate_missing.clear();
+        row.gate_qcrit_fc = row.served_min_qcrit_fc;
+        row.gate_state = row.served_min_state;
+    }
     auto path = scratch("complete.seu.csv");
     write_csv(path, table);
-    EXPECT_NE(slurp(path).find(",60.125,A&B,,converged,"), std::string::npos);
+    EXPECT_NE(slurp(path).find(",60.125,A&B,60.125,A&B,,converged,"), std::string::npos);
     expect_same(table, read_csv(path));
 }
 
@@ -309,9 +315,33 @@ TEST_F(TableCsv, GarbledOrMissingGateColumnThrows)
     EXPECT_THROW(read_csv(edited("q6.seu.csv", "!A&!B A&!B", "!A&!B A&!B ")), TableError);
     EXPECT_THROW(read_csv(edited("q7.seu.csv", ",60.125,A&B,!A&!B A&!B,", ",60.125,A&B,")),
                  TableError);
-    EXPECT_THROW(read_csv(edited("q9.seu.csv", ",refused,,,,,,60.125,", ",refused,,,,,,,")), TableError);
+    EXPECT_THROW(read_csv(edited("q9.seu.csv", ",refused,,,,,,,,60.125,", ",refused,,,,,,,,,")), TableError);
     EXPECT_THROW(read_csv(edited("q8.seu.csv", "gate_qcrit_fC,gate_state,", "gate_state,gate_qcrit_fC,")),
                  TableError);
+}
+
+// The least of the served states is never written as the gate's Qcrit
+TEST_F(TableCsv, GateQcritBesideMissingStatesThrows)
+{
+    EXPECT_THROW(read_csv(edited("g1.seu.csv", ",76.7123,,,60.125,A&B,", ",76.7123,60.125,A&B,60.125,A&B,")),
+                 TableError);
+    EXPECT_THROW(read_csv(edited("g2.seu.csv", ",76.7123,,,60.125,A&B,", ",76.7123,,A&B,60.125,A&B,")),
+                 TableError);
+    auto table = sample(false);
+    table.rows[2].gate_qcrit_fc = 60.125;
+    table.rows[2].gate_state = "A&B";
+    EXPECT_THROW(write_csv(scratch("g3.seu.csv"), table), TableError);
+
+    // With every state served the gate's Qcrit is the served minimum
+    table = sample(false);
+    for (auto& row : table.rows)
+        row.gate_missing.clear();
+    EXPECT_THROW(write_csv(scratch("g4.seu.csv"), table), TableError);
+    for (auto& row : table.rows) {
+        row.gate_qcrit_fc = 60;
+        row.gate_state = "A&B";
+    }
+    EXPECT_THROW(write_csv(scratch("g5.seu.csv"), table), TableError);
 }
 
 TEST_F(TableCsv, GateStateMustBeServed)
@@ -338,7 +368,7 @@ TEST_F(TableCsv, GateQcritAboveTheRowsOwnThrows)
                  TableError);
     auto table = sample(false);
     for (auto& row : table.rows)
-        row.gate_qcrit_fc = 70;
+        row.served_min_qcrit_fc = 70;
     EXPECT_THROW(write_csv(scratch("a2.seu.csv"), table), TableError);
 
     // Set by !A&B at 50 fC, which is not that state's own Qcrit
@@ -346,8 +376,8 @@ TEST_F(TableCsv, GateQcritAboveTheRowsOwnThrows)
                  TableError);
     table = sample(false);
     for (auto& row : table.rows) {
-        row.gate_qcrit_fc = 50;
-        row.gate_state = "!A&B";
+        row.served_min_qcrit_fc = 50;
+        row.served_min_state = "!A&B";
     }
     EXPECT_THROW(write_csv(scratch("a4.seu.csv"), table), TableError);
 }
@@ -355,7 +385,7 @@ TEST_F(TableCsv, GateQcritAboveTheRowsOwnThrows)
 TEST_F(TableCsv, GateFiguresDisagreeingAtOneLoadAndTauThrow)
 {
     // The first row is !A&B at 47 fC: a lower gate figure there breaks only the agreement
-    EXPECT_THROW(read_csv(edited("d1.seu.csv", ",76.7123,60.125,", ",76.7123,60.1,")), TableError);
+    EXPECT_THROW(read_csv(edited("d1.seu.csv", ",76.7123,,,60.125,", ",76.7123,,,60.1,")), TableError);
     EXPECT_THROW(read_csv(edited("d2.seu.csv", "!A&!B A&!B", "!A&!B")), TableError);
     auto table = sample(false);
     table.rows[3].gate_missing = {"A&!B"};
@@ -368,11 +398,11 @@ TEST_F(TableCsv, PastRatingIsAFlagOfEveryAnsweredRow)
     write_csv(path, sample(false));
     std::string text = slurp(path);
     EXPECT_NE(text.find(",mode,past_rating,extrapolated\n"), std::string::npos) << text;
-    EXPECT_NE(text.find("zs_nand2_1,A&B,0,5,470,150,50,case1,1,8.25,1234.5,1226.25,60.125,60.125,A&B,"
+    EXPECT_NE(text.find("zs_nand2_1,A&B,0,5,470,150,50,case1,1,8.25,1234.5,1226.25,60.125,,,60.125,A&B,"
                         "!A&!B A&!B,node,1,\n"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find(",case4,0,,,0,76.7123,60.125,A&B,!A&!B A&!B,converged,0,\n"), std::string::npos) << text;
+    EXPECT_NE(text.find(",case4,0,,,0,76.7123,,,60.125,A&B,!A&!B A&!B,converged,0,\n"), std::string::npos) << text;
     auto read = read_csv(path);
     EXPECT_FALSE(read.rows[2].past_rating);
     EXPECT_TRUE(read.rows[4].past_rating);
@@ -386,8 +416,8 @@ TEST_F(TableCsv, GarbledOrMissingPastRatingThrows)
 
     // A refused row keeps it empty, and a row without a glitch can't be past
     EXPECT_THROW(read_csv(edited("r4.seu.csv", ",converged,,\n", ",converged,0,\n")), TableError);
-    EXPECT_THROW(read_csv(edited("r5.seu.csv", ",case4,0,,,0,76.7123,60.125,A&B,!A&!B A&!B,converged,0,\n",
-                                 ",case4,0,,,0,76.7123,60.125,A&B,!A&!B A&!B,converged,1,\n")),
+    EXPECT_THROW(read_csv(edited("r5.seu.csv", ",case4,0,,,0,76.7123,,,60.125,A&B,!A&!B A&!B,converged,0,\n",
+                                 ",case4,0,,,0,76.7123,,,60.125,A&B,!A&!B A&!B,converged,1,\n")),
                  TableError);
 
     // The column and its fields left out, as a table of the earlier layout

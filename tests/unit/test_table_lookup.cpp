@@ -125,11 +125,11 @@ void expect_figures(const Lookup& result, double pw, double t1, double qcrit)
 }
 
 // A refused width keeps the Qcrit of its load and taus where the grid holds them
-void expect_refused(const Lookup& result, const std::string& cause, double qcrit = none)
+void expect_refused(const Lookup& result, const std::string& cause, double qcrit = none, bool hint = true)
 {
     EXPECT_FALSE(result.ok);
     EXPECT_NE(result.reason.find(cause), std::string::npos) << result.reason;
-    EXPECT_NE(result.reason.find("zoset estimate"), std::string::npos) << result.reason;
+    EXPECT_EQ(result.reason.find("zoset estimate") != std::string::npos, hint) << result.reason;
     EXPECT_TRUE(std::isnan(result.pw_ps));
     EXPECT_TRUE(std::isnan(result.t1_ps));
     EXPECT_TRUE(std::isnan(result.t2_ps));
@@ -289,13 +289,14 @@ TEST(TableLookup, OutsideEachAxisIsRefused)
     expect_refused(lookup(table, "!A", std::nextafter(5.0, 0.0), 100, 150, 150), "load");
     expect_refused(lookup(table, "!A", 10, std::nextafter(10.0, 0.0), 150, 150), "charge",
                    critical_charge(10, 150, 150));
-    expect_refused(lookup(table, "!A", 10, 100, 150, none), "tau_beta");
+    expect_refused(lookup(table, "!A", 10, 100, 150, none), "tau_beta is not a number", none, false);
 }
 
 TEST(TableLookup, UnknownStateIsRefused)
 {
     auto table = smooth_table();
-    expect_refused(lookup(table, "A", 10, 100, 150, 150), "no state A");
+    expect_refused(lookup(table, "A", 10, 100, 150, 150), "zs_inv_1 has no input state 'A' (its states are !A)",
+                   none, false);
 }
 
 TEST(TableLookup, IncompleteGridIsRefused)
@@ -370,10 +371,29 @@ TEST(TableLookup, GateQcritWithALeftOutStateIsIncomplete)
 
     auto result = lookup(table, "!A", 15, std::sqrt(1e5), 225, 225);
     ASSERT_TRUE(result.ok) << result.reason;
-    EXPECT_NEAR(result.gate_qcrit_fc, critical_charge(15, 225, 225), 1e-9);
-    EXPECT_GT(result.gate_qcrit_fc, other_critical_charge(15, 225, 225));
-    EXPECT_EQ(result.gate_state, "!A");
+    EXPECT_TRUE(std::isnan(result.gate_qcrit_fc));
+    EXPECT_TRUE(result.gate_state.empty());
+    EXPECT_NEAR(result.served_min_qcrit_fc, critical_charge(15, 225, 225), 1e-9);
+    EXPECT_GT(result.served_min_qcrit_fc, other_critical_charge(15, 225, 225));
+    EXPECT_EQ(result.served_min_state, "!A");
     EXPECT_EQ(result.gate_missing, std::vector<std::string>{"A"});
+
+    // The left-out state itself is refused with the note that estimate answers it unproved
+    auto left_out = lookup(table, "A", 15, std::sqrt(1e5), 225, 225);
+    EXPECT_FALSE(left_out.ok);
+    EXPECT_EQ(left_out.reason, "A is left out of the table of zs_inv_1, and `zoset estimate` answers it unproved");
+}
+
+// Values that no point can take are refused without naming estimate, which refuses them too
+TEST(TableLookup, ImpossibleValuesGetNoHint)
+{
+    auto table = smooth_table();
+    EXPECT_EQ(lookup(table, "!A", -5, 30, 100, 100).reason, "load -5 fF is negative");
+    EXPECT_EQ(lookup(table, "!A", 7.5, 0, 100, 100).reason, "charge 0 fC is not positive");
+    EXPECT_EQ(lookup(table, "!A", 7.5, 30, -1, 100).reason, "tau_alpha -1 ps is not positive");
+    EXPECT_EQ(lookup(table, "!A", 7.5, 30, 100, 0).reason, "tau_beta 0 ps is not positive");
+    auto outside = lookup(table, "!A", 1000, 30, 100, 100);
+    EXPECT_NE(outside.reason.find("so use `zoset estimate` for this point"), std::string::npos) << outside.reason;
 }
 
 // A refused width keeps the gate's Qcrit, and a state whose rows can't give a
@@ -532,7 +552,6 @@ TEST(TableLookup, IndexKeepsTheRefusalOfAStateWithoutAGrid)
     const std::vector<std::tuple<std::string, Table, std::string>> cases = {
         {"!A", incomplete, "the table of state !A is not a full grid"},
         {"!A", twice, "the table of state !A holds a grid point twice"},
-        {"A", smooth_table(), "the table of zs_inv_1 holds no state A"},
     };
     for (const auto& [state, table, reason] : cases) {
         SCOPED_TRACE(reason);
@@ -544,6 +563,11 @@ TEST(TableLookup, IndexKeepsTheRefusalOfAStateWithoutAGrid)
         EXPECT_TRUE(std::isnan(indexed.gate_qcrit_fc));
         zoset::test::expect_same_lookup(indexed, lookup(table, state, 7.5, 30, 100, 100));
     }
+
+    // A state that the table does not know gets no hint, since estimate refuses it too
+    auto unknown = lookup(smooth_table(), "A", 7.5, 30, 100, 100);
+    EXPECT_FALSE(unknown.ok);
+    EXPECT_EQ(unknown.reason, "zs_inv_1 has no input state 'A' (its states are !A)");
 
     // The other state of a table with a broken state keeps its answer and no gate figure
     auto broken = two_state_table(false);
