@@ -41,10 +41,11 @@ Answers and reports go to stdout. The long stages (characterise, liberty, table,
 |---|---|
 | 0 | done |
 | 1 | the playback or the focused check failed its figures or counts |
-| 2 | an error, such as an unknown subcommand or option, a missing or garbled input, or a failed run |
-| 3 | `estimate` or `lookup` refused a point (the other points are still answered) |
+| 2 | the input failed as a whole and nothing was written: an unknown cell, subcommand or option, a missing or garbled file, a column or field of a points file without its unit or not a number, or a failed run |
+| 3 | `estimate` or `lookup` refused a point and answered the others: an unknown state, a negative load, a charge or time constant of zero or below, or a point outside the table's grid |
+| 4 | `estimate` answered every point, but a point's state or cell is left out by `lib/seu/modes.csv`, so its answer is marked unproved |
 
-`estimate` and `lookup` also answer a CSV of points (`--points FILE`, `--format csv`, `--out FILE`), and `doc/usage.md` gives the points file, the refusals and every column of the answers and the SEU tables.
+A value gets the same answer as an option and as a field of a points file. `estimate` and `lookup` also answer a CSV of points (`--points FILE`, `--format csv`, `--out FILE`), and `doc/usage.md` gives the points file, the refusals, the states and cells left out, and every column of the answers and the SEU tables.
 
 ## Method
 
