@@ -69,7 +69,7 @@ The default table is written by the converged mode. A state whose figures miss i
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
-Every table row also holds the least Qcrit over the states that the table serves at its load and pulse shape (`served_min_qcrit_fC`) and the state that sets it (`served_min_state`). Where every state is served this is the gate's Qcrit, which `gate_qcrit_fC` and `gate_state` repeat. Where a state is left out, `gate_missing` names it and the gate's columns stay empty, because the least of the served states can only lie above the gate's minimum. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode and marks the gate's figure unproved where it covers a left-out state. Both print a line such as `gate qcrit 44.174 fC (!A)`, or `gate qcrit none (missing: A)` followed by the served minimum.
+Every table row also holds the least Qcrit over the states that the table serves at its load and pulse shape (`served_min_qcrit_fC`) and the state that sets it (`served_min_state`). Where every state is served this is the gate's Qcrit, which `gate_qcrit_fC` and `gate_state` repeat. Where a state is left out, `gate_missing` names it and the gate's columns stay empty, because the least of the served states lies at or above the gate's minimum, never below. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode and marks the gate's figure unproved where it covers a left-out state. Both print a line such as `gate qcrit 44.174 fC (!A)`, or `gate qcrit none (missing: A)` followed by the served minimum.
 
 ## SEU grid and lookup
 
