@@ -8,7 +8,8 @@ review (its findings 11 to 17) gives rows 23 to 29. Rows 30 to 37 come from
 trying the inverters as a new user would, from the README alone, and rows 38 to 42
 from building the NAND2, NOR2 and NAND3 cells. Rows 43 to 46 are the third round
 of the architecture's design review (its findings 18 to 21), on the output's
-charge curve. Each row names the test or
+charge curve, and rows 47 to 60 come from trying the tool as a new user would
+and reading its code for what the proof claims, filed as an issue. Each row names the test or
 run that covers it here, or the part of the work that will cover it where that
 part is not built yet.
 
@@ -34,13 +35,13 @@ part is not built yet.
        lookup tests that refuse a cell across the band.
    * - 2
      - ``zs_inv_1``, input high. With the case limits in a fixed order, an
-       opposing |VT| above 0.6 V makes Case 2 impossible.
+       opposing \|VT\| above 0.6 V makes Case 2 impossible.
      - critical
      - Cases named by what conducts, limits sorted per polarity, the same
-       rule in the estimator and the playback. |VT| is taken where the node is
-       its own |VT| past the rail (0.48 V and 0.58 V for ``zs_inv_1``); held
+       rule in the estimator and the playback. \|VT\| is taken where the node is
+       its own \|VT\| past the rail (0.48 V and 0.58 V for ``zs_inv_1``); held
        at the rail it reads 0.74 V and 0.77 V, which would hide Case 2.
-     - ``ModelCases`` tests with |VT| on both sides of 0.6 V; Case 2 points
+     - ``ModelCases`` tests with \|VT\| on both sides of 0.6 V; Case 2 points
        found by ngspice bisection in the playback.
    * - 3
      - A knee above VDD/2, or a load that keeps the node below the knee.
@@ -254,7 +255,7 @@ part is not built yet.
      - ``PlaybackStatement.WorstPlusSpreadRoundedUpToHalfAPercent`` and
        ``doc/calibration.md``.
    * - 27
-     - A state whose opposing |VT| is 0.58 V has a Case 2 window of about
+     - A state whose opposing \|VT\| is 0.58 V has a Case 2 window of about
        0.5 fC, which drawn points hit once in a thousand.
      - serious
      - Case 2 points are placed by an ngspice bisection of the charge aimed
@@ -359,7 +360,7 @@ part is not built yet.
        ``CommonProgress`` tests.
    * - 38
      - ``zs_nand2_1`` in ``A&!B`` holds its output high with XMNA on at the
-       output and XMNB off below it. A |VT| read on the opposing device at
+       output and XMNB off below it. A \|VT\| read on the opposing device at
        the output reads a device that is already on, so the case limits
        would come from the wrong device.
      - serious
@@ -460,3 +461,143 @@ part is not built yet.
      - ``PlaybackListsOfCells.CiBenchHoldsACellOfEveryKindAndTheLargestNand3``;
        the flow stands in ``signoff/pending`` (``plan:flow:`` rows) until it
        is built.
+   * - 47
+     - ``zoset table --cells zs_nand3_8`` while the cell was left out wrote
+       50,700 rows; only the Makefile's cell list kept it out.
+     - serious
+     - ``lib/seu/modes.csv`` can leave a whole cell out (state ``*``, mode
+       ``none``, pending row ``cell:CORNER:CELL``), and ``zoset table`` refuses
+       such a cell with exit 2, naming the list and the reason.
+     - ``CommandLeftOut.TableRefusesACellLeftOutWhole``,
+       ``CommandLeftOut.TableWritesNoRowOfALeftOutState``,
+       ``TableModes.StarWithNoneLeavesTheWholeCellOut`` and
+       ``TableModes.StarWithAModeOrBesideStatesThrows``.
+   * - 48
+     - ``zoset estimate`` on ``zs_nand2_1`` ``A&!B`` at 5 fF and 150 fC
+       answered with exit 0 and no mark while the list gave its Qcrit 6.47%
+       off, and on a held-back point of ``zs_nand3_4`` ``A&B&!C`` it gave a
+       Qcrit 5.4% above ngspice with no mark.
+     - serious
+     - ``estimate`` reads the list (``--modes``) and answers a left-out state
+       or cell only with the ``unproved`` column, a text line that gives the
+       listed error, and exit code 4. The gate Qcrit over every state is marked
+       unproved as well.
+     - ``CommandLeftOut.EstimateMarksALeftOutStateUnproved``,
+       ``CommandLeftOut.EstimateMarksACellLeftOutWholeUnproved``,
+       ``CommandLeftOut.EstimateOnAServedCellAnswersWithExitZero``,
+       ``CliAnswers.EstimateOfALeftOutStateIsAnsweredUnproved`` and
+       ``CliRequest.UnprovedEstimatesExitWithFourAndRefusalsWithThree``.
+   * - 49
+     - ``lookup`` on ``zs_nor2_1`` at 5 fF and the paper's stimulus printed a
+       gate Qcrit of 78.00 fC, flagged incomplete, against 27.22 fC for the
+       gate in ngspice.
+     - serious
+     - Where a state is left out, ``gate_qcrit_fC`` and ``gate_state`` stay
+       empty and the least Qcrit of the served states goes in
+       ``served_min_qcrit_fC`` and ``served_min_state``, in the SEU table,
+       ``lookup`` and ``estimate``. The playback checks the written columns.
+     - ``CommandLeftOut.LookupGivesNoGateQcritWhereAStateIsLeftOut``,
+       ``CliAnswers.IncompleteGateQcritIsNotWrittenAsTheGates``,
+       ``TableCsv.GateQcritBesideMissingStatesThrows`` and
+       ``PlaybackStates.TableGateQcritDespiteALeftOutStateIsAProblem``.
+   * - 50
+     - ``lookup`` sent the user to ``estimate`` for a misspelled state, a
+       negative load and a zero charge, which ``estimate`` refuses too.
+     - moderate
+     - The hint names ``estimate`` only where it answers: outside the grid,
+       across the band, and for a left-out state, where it says the answer is
+       unproved.
+     - ``CommandLeftOut.LookupNamesEstimateOnlyWhereItAnswers``,
+       ``CommandLeftOut.LookupOfALeftOutStateSaysEstimateAnswersItUnproved``
+       and ``TableLookup.ImpossibleValuesGetNoHint``.
+   * - 51
+     - A negative load was a refused point (exit 3) as an option and failed the
+       whole points file (exit 2), an unknown cell failed the file, and a
+       misspelled state was a refused row.
+     - moderate
+     - One check serves both routes. What is wrong with the point refuses it
+       (exit 3), what is wrong with the input fails it (exit 2), as the
+       README's exit-code table gives.
+     - ``CommandLeftOut.BadValuesGetOneAnswerInBothRoutes`` and
+       ``CliPoints.ValueOutOfRangeIsReadAndRefusedAsAPoint``.
+   * - 52
+     - A misspelled state was refused as ``zs_nand2_1 has no input state
+       'AB'``, naming neither the cell's states nor their spelling.
+     - minor
+     - The refusal lists the cell's states in Liberty's spelling.
+     - ``CommandLeftOut.MisspelledStateListsTheStates``.
+   * - 53
+     - 25 of the 41 kept cases got no direct run, those of left-out states
+       refused in the drawing and those of cells outside the run only noted,
+       while the README said every kept case is played back.
+     - serious
+     - Every kept case of a cell in the run is simulated, left-out states
+       included, with the estimate in the state's mode on the model side, and
+       those of left-out states are reported apart from the judged figures. A
+       kept case of a cell that neither the run nor the full playback
+       (``signoff/playback_full.toml``) covers fails the bench unless
+       ``signoff/pending`` lists it as ``kept:NAME``.
+     - ``PlaybackKeptLeftOut`` (``KeptCaseRunsInNgspice`` among them),
+       ``PlaybackKeptCoverage``, ``PlaybackKeptCover`` and
+       ``PlaybackStates.StateLeftOutNeedsNoPoints``.
+   * - 54
+     - The test of ``lib/seu/modes.csv`` passed with rows changed to ``A&B&!D``
+       and ``B&!A``, and no test tied the rows to the ``state:`` rows of
+       ``signoff/pending``.
+     - moderate
+     - The test reads every row through the cell's description and checks the
+       list against the pending rows both ways.
+     - ``TableModesCommitted.EveryRowNamesAStateOfItsCellAndStandsInThePendingL
+       ist``, ``TableModesCommitted.ACopyWithAStateThatIsNotTheCellsFails`` and
+       ``TableModesCommitted.ACopyWhoseListAndPendingDisagreeFails``.
+   * - 55
+     - The CI list test passed with no NAND3 in the bench, since it accepted
+       any missing kind that ``signoff/pending`` listed.
+     - moderate
+     - The test requires a cell of every kind built and ``zs_nand3_8`` in CI's
+       bench, with no exception.
+     - ``PlaybackListsOfCells.CiBenchHoldsACellOfEveryKindAndTheLargestNand3``,
+       which now reads the benches through the playback's own reader.
+   * - 56
+     - The kit NAND2 test bounded the turn-on of ``A&!B`` only to 0.4 to 0.8 V
+       and restated the ``case_limits`` formula, while the README quoted 0.59
+       V.
+     - moderate
+     - The turn-on is held to its measured 0.5896 V within 10 mV, beside a DC
+       sweep of our own deck on the kit's netlist
+       (``tests/cases/kit_nand2_turn_on.sp``), which gives 0.5893 V.
+     - ``CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist`` and
+       ``CharacteriseKit.TurnOnDeckWithoutTheNetlistIsRefused``.
+   * - 57
+     - ``table.cpp`` and ``draw.cpp`` took the drive from the ``_k`` of the
+       cell's name, while a cell is read through its description.
+     - moderate
+     - ``zoset table`` and ``zoset playback`` take the drive from
+       ``cells/cells.json``, and the name parser is gone.
+     - ``TableBatch.GridFollowsTheDescribedDriveAndNotTheName`` and
+       ``PlaybackDraw.ShapesLieOnTheGridOfTheRunsDrive``.
+   * - 58
+     - A full playback's report named a commit although ``signoff/zoset.toml``
+       had changes that were not committed.
+     - moderate
+     - ``make playback-full`` and ``make run`` refuse to start, naming the
+       files, while ``git status`` shows any change.
+     - ``MakePlaybackFull`` (five tests in a clone with stand-in tools).
+   * - 59
+     - The cell description lived in ``src/liberty``, so ``src/characterise``
+       reached up into it while ``src/liberty`` read ``src/characterise``, and
+       ``src/table`` reached up into ``src/playback`` for its error figures.
+       ``characterise::summary()`` was called by no command.
+     - minor
+     - The description and the one netlist reader moved to ``src/cells``, the
+       strike grid and the error figures to ``src/model``, so no include runs
+       up a floor. ``zoset characterise --summary`` prints the per-state line.
+     - ``farm-studio look`` (no arrow runs back up) and
+       ``CharacteriseParse.SummaryHasOneLinePerStateWithItsFigures``.
+   * - 60
+     - The README had grown to 33.8 KB of method and verification detail.
+     - minor
+     - The README keeps the design, the commands, the command line and one
+       results table, and the detail is in ``doc/method.md``,
+       ``doc/verification.md`` and ``doc/usage.md``.
+     - The README's own length, some 12 KB.

@@ -51,7 +51,7 @@ A value gets the same answer as an option and as a field of a points file. `esti
 
 ## Results
 
-A state is left out of its SEU table when any of its points, drawn or kept, lies past a locked bound (a Case 3 or 4 width past max(5%, 2 ps), a Case 1 or 2 width past 10%, or a Qcrit past max(5%, 1 fC) of the ngspice bisection) in a full playback (`make playback-full`) or a calibration (`make -j5 calibrate`) run since the model last changed. The rule holds alike for every cell and drive, and CI's seed never decides it. A left-out state is listed with its measured error in `lib/seu/modes.csv` and `signoff/pending`, its misses stay as kept cases, and its cell's gate Qcrit is marked incomplete. Eight states are out under this rule. Seven are out for Case 3 widths just above the band (`A&!B` of `zs_nor2_1` and `zs_nor2_4`, `A&B&!C` of the four NAND3 cells and `A&!B&C` of `zs_nand3_8`), and `!A&!B` of `zs_nor2_2` for a lookup in a grid cell whose corners mix Case 1 and Case 3.
+A state is left out of its SEU table when any of its points, drawn or kept, lies past a locked bound (a Case 3 or 4 width past max(5%, 2 ps), a Case 1 or 2 width past 10%, or a Qcrit past max(5%, 1 fC) of the ngspice bisection) in a full playback (`make playback-full`) or a calibration (`make -j5 calibrate`) run since the model last changed. The rule holds alike for every cell and drive, and CI's seed never decides it. A left-out state is listed with its measured error in `lib/seu/modes.csv` and `signoff/pending`, and its misses stay as kept cases, which every playback of its cell still runs and reports apart. Its table has no rows for it and no gate Qcrit, only the least Qcrit of the served states in a column of its own, and `zoset estimate` answers it marked unproved with the listed error and exit code 4. A whole cell can be left out the same way, and then `zoset table` writes no table for it. Eight states are out under this rule. Seven are out for Case 3 widths just above the band (`A&!B` of `zs_nor2_1` and `zs_nor2_4`, `A&B&!C` of the four NAND3 cells and `A&!B&C` of `zs_nand3_8`), and `!A&!B` of `zs_nor2_2` for a lookup in a grid cell whose corners mix Case 1 and Case 3.
 
 Each row names the run that made it. `doc/playback_full.md` is the short report of the full playback, with the figures per cell and state, and `doc/calibration.md` holds the calibration's seeds, counts and histograms. CI's own seed-1 figures are printed by every run of `make check` and written to `build/signoff/zoset/spec/seu_playback/tt/summary.md`.
 
