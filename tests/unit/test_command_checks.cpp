@@ -1,5 +1,6 @@
 // The zoset binary refusing bad inputs before any ngspice run or write
 #include "characterise/characterise.hpp"
+#include "run_zoset.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
 #include "recorded.hpp"
@@ -21,30 +22,6 @@ namespace {
 
 const fs::path source = ZOSET_SOURCE_DIR;
 
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-// Runs zoset outside signoff on the project root, with the build folder in the scratch folder
-Outcome run_zoset(const ScratchFolder& folder, const std::string& arguments)
-{
-    std::string command = "env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_CORNER -u SIGNOFF_TEMP "
-                          "-u SIGNOFF_VDD '" ZOSET_BINARY "' --root '" +
-                          source.string() + "' --build '" + (folder / "build").string() + "' --workers 2 " +
-                          arguments + " 2>&1";
-    Outcome outcome;
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return outcome;
-    char buffer[4096];
-    std::size_t count;
-    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        outcome.output.append(buffer, count);
-    int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
 
 using Names = std::vector<std::string>;
 

@@ -1,6 +1,7 @@
 // Left-out cells and states, refusals and exit codes through the zoset binary
 #include "characterise/characterise.hpp"
 #include "recorded.hpp"
+#include "run_zoset.hpp"
 #include "scratch.hpp"
 #include "spice/runner.hpp"
 
@@ -24,29 +25,6 @@ const fs::path sample_table = source / "lib" / "seu" / "tt_025C" / "zs_inv_1.seu
 const std::string paper_point = "--load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps";
 const std::string columns = "corner,cell,state,mode,reason\n";
 
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-Outcome run_zoset(const ScratchFolder& folder, const std::string& arguments)
-{
-    std::string command = "env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_CORNER -u SIGNOFF_TEMP "
-                          "-u SIGNOFF_VDD '" ZOSET_BINARY "' --root '" +
-                          source.string() + "' --build '" + (folder / "build").string() + "' --workers 2 " +
-                          arguments + " 2>&1";
-    Outcome outcome;
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return outcome;
-    char buffer[4096];
-    std::size_t count;
-    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        outcome.output.append(buffer, count);
-    int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
 
 bool has(const Outcome& outcome, const std::string& text)
 {
