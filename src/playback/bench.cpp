@@ -672,7 +672,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     print("pw_case1_pct", judged.case1);
     print("pw_case1_random_pct", judged.case1_random);
     print("qcrit_ratio", judged.qcrit_ratio);
-    print("model::qcrit_delta_ratio", judged.qcrit_delta);
+    print("qcrit_delta_ratio", judged.qcrit_delta);
     print("qcrit_error_pct", judged.qcrit_pct);
     print("band_ratio", judged.band);
     out << "points = " << judged.case34.count + judged.case2.count + judged.case1.count + judged.band.count << "\n";

@@ -312,7 +312,7 @@ std::vector<SeedRun> read_runs(const CalibrationOptions& options, std::map<std::
             throw std::runtime_error(folder.string() + " was played back with seed " + std::to_string(ci_seed) +
                                      ", CI's seed, which judges the stated figures and can't state them");
 
-        // the comparisons behind qcrit_error_pct are those of the row model::qcrit_delta_ratio
+        // the comparisons behind qcrit_error_pct are those of the row qcrit_delta_ratio
         auto comparisons = read_qcrit_comparisons(folder);
         fs::path qcrit = folder / "qcrit.csv";
         const auto& [plain_worst, plain_count] = run.figures.at("qcrit_error_pct");
@@ -386,7 +386,7 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
            << ci_seed
            << " then judges them. The two shapes with the paper's pulse shape are the same in every seed, so their "
               "points repeat, and the points of the other shapes are drawn apart.\n\n"
-              "The Qcrit accuracy takes the form that the threshold band and CI's row `model::qcrit_delta_ratio` use, an "
+              "The Qcrit accuracy takes the form that the threshold band and CI's row `qcrit_delta_ratio` use, an "
               "error of at most max(delta * Qcrit, 1 fC) against the ngspice bisection. A seed's least delta is the "
               "largest delta that any of its Qcrit comparisons needs, and a comparison within 1 fC needs none. The "
               "comparisons are the rows of the run's `qcrit.csv`, one for each input state on each shape and one for "

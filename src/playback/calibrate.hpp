@@ -10,7 +10,7 @@
 namespace zoset::playback {
 
 // The least delta, in percent, for which |model - spice| <= max(delta * spice, 1 fC),
-// the form of the threshold band and of the row model::qcrit_delta_ratio: zero for an
+// the form of the threshold band and of the row qcrit_delta_ratio: zero for an
 // error within 1 fC. A Qcrit that is not positive and finite throws
 // std::invalid_argument.
 double needed_delta_pct(double model_fc, double spice_fc);

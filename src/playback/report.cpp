@@ -184,7 +184,7 @@ std::string paper_text(const Judged& judged)
 {
     std::ostringstream text;
     text << "## Paper mode per kind and input state\n\n"
-            "model::Mean absolute width error of paper mode over the points that glitch in ngspice, over every drive of the "
+            "Mean absolute width error of paper mode over the points that glitch in ngspice, over every drive of the "
             "kind, and over the points at the paper's pulse shape (150/50 ps) alone. For its 65 nm NAND2 at 150 fC "
             "and 150/50 ps, the paper reports a mean error per input state of at most 3.87% (inputs 11), in "
             "\"A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs\", section 4, "
@@ -217,7 +217,7 @@ std::string summary_text(const std::vector<CellRun>& runs, const Judged& judged,
     row("pw_case2_pct", judged.case2, 2, "10");
     row("pw_case1_pct", judged.case1, 2, "10");
     row("qcrit_ratio", judged.qcrit_ratio, 3, "1");
-    row("model::qcrit_delta_ratio", judged.qcrit_delta, 3, "1");
+    row("qcrit_delta_ratio", judged.qcrit_delta, 3, "1");
     row("pw_case2_random_pct", judged.case2_random, 2,
         std::isnan(judged.stated.case2_pct) ? std::string("stated") : fixed(judged.stated.case2_pct, 1));
     row("pw_case1_random_pct", judged.case1_random, 2,
@@ -359,7 +359,7 @@ void write_outputs(const std::vector<CellRun>& runs, const Judged& judged, const
            << "| Case 1 of the drawn points, % | " << fixed(judged.case1_random.worst, 2) << " | "
            << judged.case1_random.count << " |\n"
            << "| qcrit_ratio | " << fixed(judged.qcrit_ratio.worst, 3) << " | " << judged.qcrit_ratio.count << " |\n"
-           << "| model::qcrit_delta_ratio | " << fixed(judged.qcrit_delta.worst, 3) << " | " << judged.qcrit_delta.count
+           << "| qcrit_delta_ratio | " << fixed(judged.qcrit_delta.worst, 3) << " | " << judged.qcrit_delta.count
            << " |\n"
            << "| qcrit_error_pct | " << fixed(judged.qcrit_pct.worst, 2) << " | " << judged.qcrit_pct.count << " |\n"
            << "| threshold band, worst width of the model where none is written (ratio of bound) | "
