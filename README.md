@@ -57,24 +57,25 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
-| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 1.071 of bound (`zs_nor2_2` `!A&!B`, a lookup in a grid cell whose corners mix Case 1 and Case 3, left out since); every other state at most 0.668 | 4,297 | 1 | `make playback-full JOBS=4`, seed 201, commit af110a9 |
-| Case 2 and Case 1 width error, the same run | 2.59% and 5.51% | 368 and 3,387 | 10% | the same |
-| Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.786 of the stated accuracy (worst 3.14%, `zs_nand3_1` `!A&!B&!C`) | 554 | 1 | the same |
+| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.878 of bound (`zs_nor2_8` `A&!B`) | 4,361 | 1 | `make playback-full JOBS=4`, seed 201, commit a9cd1dd; the run fails its counts, because `zs_nor2_1` `!A&B` and `A&B` get 3 judged Case 3 points of the 5 needed (as in the run of commit af110a9), which `signoff/pending` lists |
+| Case 2 and Case 1 width error, the same run | 3.24% and 6.82% | 357 and 3,218 | 10% | the same |
+| Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.749 of the stated accuracy (worst 3.00%, `zs_nand3_8` `!A&!B&!C`) | 540 | 1 | the same |
+| kept cases of the eight left-out states, simulated and judged by nothing | widths up to 4.12 of bound (`zs_nand3_8` `A&B&!C`, inside the band), Qcrit at most 0.18 of bound | 32 | reported | the same |
 | the review's eight points where the averaged CD missed, converged mode with the charge curves against ngspice | Qcrit 0.06% to 0.8% above, widths 0.7% below to 1.2% above; the direct runs give the review's netlist figures within 0.1% | 8 | | the kept cases in `zoset playback --seed 201` on the 16 cells with every state served, commit 677e6c8, on the kit's models outside signoff |
 | node mode on the charge curves against ngspice | `zs_nand2_1` `A&!B` Qcrit 0.85% low and width 1.7% high, `zs_nor2_1` `!A&!B` 0.54% low and 0.34% high | 2 | 1.5% and 3% | `ModelSpice.NodeModeOnTheChargeCurvesAgainstNgspice` |
 | states left out of the SEU tables | 8 of 72, every one for a width in Case 3 | | none is the aim | the rule above, `lib/seu/modes.csv` |
 | stated Qcrit accuracy delta | 4.0% (worst 3.27%, spread 0.49%) | 1,320 | 5% | `make -j5 calibrate`, seeds 101 to 105, commit 7a2e3a4 |
 | stated Case 1 and Case 2 bounds | 9.0% and 6.5% (worst 5.75% and 3.78%, spreads 2.85% and 2.68%) | 6,944 and 845 | 10% | the same |
 | Cases 3 and 4 in the calibration | 0.564 of bound at worst | 12,151 | 1 | the same |
-| CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.489 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 2,954 | the rows of `signoff/zoset.toml` | `.ci/run` on clean clones of commits af110a9 and f1bdc7c, the same figures in both |
-| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit af110a9 |
+| CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.489 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 2,954 | the rows of `signoff/zoset.toml` | `.ci/run` on clean clones of commits af110a9, f1bdc7c and a9cd1dd, the same figures in each |
+| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit a9cd1dd |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 61.0% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 405 and 134 | comparison | the same |
-| paper mode, mean width error over every served state of the 16 cells | 33.7% | 6,602 | comparison | the same |
-| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit af110a9 |
+| paper mode, mean width error over every served state of the 16 cells | 34.5% | 6,463 | comparison | the same |
+| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit a9cd1dd |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | the same |
 | CI on two cores | 33 min 0 s, the bench 857 s | | 60 min | `.ci/run` on a clean clone of commit f1bdc7c (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 3,650,400 | | zero is the aim | `zoset table` on every state, commit 677e6c8 |
-| the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.59 V past ground | | | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
+| the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |

@@ -1,19 +1,19 @@
 # SEU playback at tt, 25 C
 
-This report was made by make playback-full JOBS=4 at commit af110a9. The playback ran `zoset --build build playback --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8 --seed 201` with seed 201 on 16 cells, and its direct runs included signoff's header and signoff's netlists.
+This report was made by make playback-full JOBS=4 at commit a9cd1dd. The playback ran `zoset --build build playback --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8 --seed 201` with seed 201 on 16 cells, and its direct runs included signoff's header and signoff's netlists.
 
 | figure | worst | points | limit |
 |---|---|---|---|
-| pw_case34_ratio | 1.071 | 4297 | 1 |
-| pw_case2_pct | 2.59 | 368 | 10 |
-| pw_case1_pct | 5.51 | 3387 | 10 |
-| qcrit_ratio | 0.639 | 554 | 1 |
-| qcrit_delta_ratio | 0.786 | 525 | 1 |
-| pw_case2_random_pct | 2.59 | 368 | 6.5 |
-| pw_case1_random_pct | 5.33 | 3377 | 9.0 |
-| paper mode, mean width error (%) | 33.74 | 6602 | reported |
+| pw_case34_ratio | 0.878 | 4361 | 1 |
+| pw_case2_pct | 3.24 | 357 | 10 |
+| pw_case1_pct | 6.82 | 3218 | 10 |
+| qcrit_ratio | 0.639 | 540 | 1 |
+| qcrit_delta_ratio | 0.749 | 511 | 1 |
+| pw_case2_random_pct | 3.24 | 357 | 6.5 |
+| pw_case1_random_pct | 6.82 | 3208 | 9.0 |
+| paper mode, mean width error (%) | 34.51 | 6463 | reported |
 
-The direct peak of 5144 judged drawn points and 11 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
+The direct peak of 4961 judged drawn points and 11 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
 
 ## Per cell and input state
 
@@ -49,50 +49,50 @@ The equivalent size is the restoring stack's current with the node at the other 
 | zs_nor2_1 !A&B | 0 | converged | 1.000 | 1.000 | 112 | 77 | 0.075 | 0.62 | 0.91 | 15.14 |
 | zs_nor2_1 A&!B | 0 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none |
 | zs_nor2_1 A&B | 0 | converged | 2.000 | 2.000 | 112 | 68 | 0.093 | 1.67 | 1.07 | 12.83 |
-| zs_nor2_2 !A&!B | 1 | converged | 0.919 | 1.000 | 129 | 93 | 1.071 | 5.33 | 2.46 | 47.41 |
-| zs_nor2_2 !A&B | 0 | converged | 2.000 | 2.000 | 117 | 77 | 0.141 | 0.75 | 0.76 | 41.41 |
-| zs_nor2_2 A&!B | 0 | converged | 2.000 | 2.000 | 120 | 82 | 0.620 | 3.96 | 0.19 | 40.64 |
-| zs_nor2_2 A&B | 0 | converged | 4.000 | 4.000 | 118 | 75 | 0.129 | 1.05 | 0.73 | 41.65 |
-| zs_nor2_4 !A&!B | 1 | converged | 1.839 | 2.000 | 129 | 84 | 0.129 | 2.30 | 1.81 | 63.71 |
-| zs_nor2_4 !A&B | 0 | converged | 4.000 | 4.000 | 119 | 82 | 0.127 | 0.86 | 0.84 | 32.90 |
+| zs_nor2_2 !A&!B | 1 | left out | 0.919 | 1.000 | 0 | 0 | none | none | none | none |
+| zs_nor2_2 !A&B | 0 | converged | 2.000 | 2.000 | 117 | 77 | 0.141 | 2.51 | 0.76 | 42.11 |
+| zs_nor2_2 A&!B | 0 | converged | 2.000 | 2.000 | 120 | 81 | 0.620 | 2.59 | 0.19 | 39.98 |
+| zs_nor2_2 A&B | 0 | converged | 4.000 | 4.000 | 118 | 75 | 0.129 | 0.98 | 0.73 | 41.61 |
+| zs_nor2_4 !A&!B | 1 | converged | 1.839 | 2.000 | 129 | 90 | 0.123 | 1.30 | 1.94 | 53.03 |
+| zs_nor2_4 !A&B | 0 | converged | 4.000 | 4.000 | 117 | 76 | 0.122 | 1.35 | 0.85 | 36.39 |
 | zs_nor2_4 A&!B | 0 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none |
-| zs_nor2_4 A&B | 0 | converged | 8.000 | 8.000 | 115 | 70 | 0.134 | 1.49 | 1.02 | 21.95 |
-| zs_nor2_8 !A&!B | 1 | converged | 3.677 | 4.000 | 129 | 85 | 0.123 | 1.24 | 1.82 | 61.04 |
-| zs_nor2_8 !A&B | 0 | converged | 8.000 | 8.000 | 117 | 88 | 0.088 | 0.80 | 0.75 | 37.64 |
-| zs_nor2_8 A&!B | 0 | converged | 8.000 | 8.000 | 123 | 91 | 0.620 | 2.70 | 0.21 | 43.74 |
-| zs_nor2_8 A&B | 0 | converged | 16.000 | 16.000 | 114 | 75 | 0.107 | 0.69 | 0.74 | 18.32 |
-| zs_nand3_1 !A&!B&!C | 1 | converged | 3.000 | 3.000 | 121 | 82 | 0.141 | 1.23 | 3.14 | 11.26 |
-| zs_nand3_1 !A&!B&C | 1 | converged | 2.000 | 2.000 | 122 | 85 | 0.152 | 2.49 | 2.62 | 11.06 |
-| zs_nand3_1 !A&B&!C | 1 | converged | 2.000 | 2.000 | 122 | 86 | 0.085 | 1.83 | 2.62 | 10.90 |
-| zs_nand3_1 !A&B&C | 1 | converged | 1.000 | 1.000 | 129 | 99 | 0.158 | 1.45 | 2.20 | 16.80 |
-| zs_nand3_1 A&!B&!C | 1 | converged | 2.000 | 2.000 | 122 | 77 | 0.397 | 2.04 | 1.83 | 10.27 |
-| zs_nand3_1 A&!B&C | 1 | converged | 1.000 | 1.000 | 128 | 84 | 0.379 | 1.61 | 0.82 | 17.13 |
+| zs_nor2_4 A&B | 0 | converged | 8.000 | 8.000 | 115 | 72 | 0.103 | 1.17 | 1.03 | 25.98 |
+| zs_nor2_8 !A&!B | 1 | converged | 3.677 | 4.000 | 129 | 78 | 0.123 | 2.47 | 1.82 | 69.97 |
+| zs_nor2_8 !A&B | 0 | converged | 8.000 | 8.000 | 120 | 81 | 0.130 | 1.96 | 0.75 | 55.90 |
+| zs_nor2_8 A&!B | 0 | converged | 8.000 | 8.000 | 126 | 84 | 0.878 | 6.82 | 0.19 | 55.50 |
+| zs_nor2_8 A&B | 0 | converged | 16.000 | 16.000 | 119 | 79 | 0.154 | 1.48 | 0.74 | 38.05 |
+| zs_nand3_1 !A&!B&!C | 1 | converged | 3.000 | 3.000 | 121 | 75 | 0.171 | 0.84 | 2.71 | 13.31 |
+| zs_nand3_1 !A&!B&C | 1 | converged | 2.000 | 2.000 | 122 | 72 | 0.139 | 0.36 | 2.54 | 13.90 |
+| zs_nand3_1 !A&B&!C | 1 | converged | 2.000 | 2.000 | 122 | 72 | 0.105 | 1.43 | 2.54 | 13.88 |
+| zs_nand3_1 !A&B&C | 1 | converged | 1.000 | 1.000 | 129 | 84 | 0.134 | 0.42 | 2.17 | 21.26 |
+| zs_nand3_1 A&!B&!C | 1 | converged | 2.000 | 2.000 | 122 | 66 | 0.259 | 1.42 | 1.63 | 15.04 |
+| zs_nand3_1 A&!B&C | 1 | converged | 1.000 | 1.000 | 129 | 73 | 0.306 | 1.10 | 0.75 | 23.41 |
 | zs_nand3_1 A&B&!C | 1 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_1 A&B&C | 0 | converged | 0.416 | 0.333 | 121 | 102 | 0.138 | 2.76 | 1.46 | 63.05 |
-| zs_nand3_2 !A&!B&!C | 1 | converged | 6.000 | 6.000 | 122 | 66 | 0.119 | 0.71 | 2.70 | 16.19 |
-| zs_nand3_2 !A&!B&C | 1 | converged | 4.000 | 4.000 | 122 | 65 | 0.116 | 0.53 | 2.53 | 20.24 |
-| zs_nand3_2 !A&B&!C | 1 | converged | 4.000 | 4.000 | 122 | 66 | 0.081 | 1.40 | 2.53 | 20.05 |
-| zs_nand3_2 !A&B&C | 1 | converged | 2.000 | 2.000 | 129 | 74 | 0.112 | 2.21 | 2.09 | 36.18 |
-| zs_nand3_2 A&!B&!C | 1 | converged | 4.000 | 4.000 | 122 | 62 | 0.227 | 2.18 | 1.62 | 20.65 |
-| zs_nand3_2 A&!B&C | 1 | converged | 2.000 | 2.000 | 129 | 66 | 0.241 | 1.04 | 0.73 | 37.29 |
+| zs_nand3_1 A&B&C | 0 | converged | 0.416 | 0.333 | 121 | 96 | 0.077 | 2.32 | 1.43 | 70.38 |
+| zs_nand3_2 !A&!B&!C | 1 | converged | 6.000 | 6.000 | 122 | 71 | 0.119 | 0.67 | 2.87 | 10.17 |
+| zs_nand3_2 !A&!B&C | 1 | converged | 4.000 | 4.000 | 122 | 74 | 0.137 | 0.35 | 2.58 | 13.03 |
+| zs_nand3_2 !A&B&!C | 1 | converged | 4.000 | 4.000 | 122 | 75 | 0.063 | 1.34 | 2.58 | 13.21 |
+| zs_nand3_2 !A&B&C | 1 | converged | 2.000 | 2.000 | 128 | 78 | 0.139 | 0.34 | 2.09 | 20.53 |
+| zs_nand3_2 A&!B&!C | 1 | converged | 4.000 | 4.000 | 122 | 66 | 0.241 | 0.77 | 1.77 | 12.23 |
+| zs_nand3_2 A&!B&C | 1 | converged | 2.000 | 2.000 | 129 | 70 | 0.291 | 1.05 | 0.83 | 18.29 |
 | zs_nand3_2 A&B&!C | 1 | left out | 2.000 | 2.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_2 A&B&C | 0 | converged | 0.833 | 0.667 | 126 | 84 | 0.116 | 2.32 | 1.37 | 78.76 |
-| zs_nand3_4 !A&!B&!C | 1 | converged | 12.000 | 12.000 | 122 | 69 | 0.119 | 2.32 | 2.70 | 18.75 |
-| zs_nand3_4 !A&!B&C | 1 | converged | 8.000 | 8.000 | 122 | 69 | 0.116 | 1.01 | 2.53 | 26.19 |
-| zs_nand3_4 !A&B&!C | 1 | converged | 8.000 | 8.000 | 122 | 70 | 0.081 | 0.97 | 2.53 | 26.11 |
-| zs_nand3_4 !A&B&C | 1 | converged | 4.000 | 4.000 | 129 | 75 | 0.112 | 0.86 | 2.10 | 42.57 |
-| zs_nand3_4 A&!B&!C | 1 | converged | 8.000 | 8.000 | 122 | 66 | 0.210 | 2.36 | 1.61 | 26.41 |
-| zs_nand3_4 A&!B&C | 1 | converged | 4.000 | 4.000 | 129 | 70 | 0.229 | 3.65 | 0.74 | 42.62 |
+| zs_nand3_2 A&B&C | 0 | converged | 0.833 | 0.667 | 125 | 94 | 0.063 | 2.32 | 1.37 | 73.82 |
+| zs_nand3_4 !A&!B&!C | 1 | converged | 12.000 | 12.000 | 122 | 71 | 0.210 | 0.53 | 2.70 | 20.45 |
+| zs_nand3_4 !A&!B&C | 1 | converged | 8.000 | 8.000 | 122 | 71 | 0.178 | 1.39 | 2.64 | 23.35 |
+| zs_nand3_4 !A&B&!C | 1 | converged | 8.000 | 8.000 | 122 | 71 | 0.081 | 0.82 | 2.64 | 23.27 |
+| zs_nand3_4 !A&B&C | 1 | converged | 4.000 | 4.000 | 129 | 79 | 0.568 | 0.50 | 2.39 | 29.87 |
+| zs_nand3_4 A&!B&!C | 1 | converged | 8.000 | 8.000 | 122 | 66 | 0.157 | 0.84 | 1.61 | 23.72 |
+| zs_nand3_4 A&!B&C | 1 | converged | 4.000 | 4.000 | 129 | 71 | 0.197 | 1.04 | 0.74 | 30.08 |
 | zs_nand3_4 A&B&!C | 1 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_4 A&B&C | 0 | converged | 1.666 | 1.333 | 124 | 85 | 0.078 | 2.99 | 1.36 | 82.43 |
-| zs_nand3_8 !A&!B&!C | 1 | converged | 24.000 | 24.000 | 123 | 80 | 0.402 | 0.74 | 2.78 | 11.98 |
-| zs_nand3_8 !A&!B&C | 1 | converged | 16.000 | 16.000 | 122 | 84 | 0.295 | 0.73 | 2.60 | 12.00 |
-| zs_nand3_8 !A&B&!C | 1 | converged | 16.000 | 16.000 | 122 | 83 | 0.337 | 0.81 | 2.60 | 11.60 |
-| zs_nand3_8 !A&B&C | 1 | converged | 8.000 | 8.000 | 128 | 95 | 0.274 | 0.62 | 2.29 | 13.90 |
-| zs_nand3_8 A&!B&!C | 1 | converged | 16.000 | 16.000 | 122 | 79 | 0.154 | 1.43 | 1.67 | 10.13 |
+| zs_nand3_4 A&B&C | 0 | converged | 1.666 | 1.333 | 121 | 87 | 0.072 | 2.48 | 1.64 | 67.51 |
+| zs_nand3_8 !A&!B&!C | 1 | converged | 24.000 | 24.000 | 122 | 71 | 0.120 | 0.72 | 3.00 | 24.52 |
+| zs_nand3_8 !A&!B&C | 1 | converged | 16.000 | 16.000 | 122 | 75 | 0.116 | 1.03 | 2.74 | 26.50 |
+| zs_nand3_8 !A&B&!C | 1 | converged | 16.000 | 16.000 | 122 | 74 | 0.085 | 1.50 | 2.74 | 26.61 |
+| zs_nand3_8 !A&B&C | 1 | converged | 8.000 | 8.000 | 129 | 82 | 0.113 | 0.60 | 2.19 | 35.18 |
+| zs_nand3_8 A&!B&!C | 1 | converged | 16.000 | 16.000 | 122 | 66 | 0.250 | 1.57 | 1.84 | 26.74 |
 | zs_nand3_8 A&!B&C | 1 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none |
 | zs_nand3_8 A&B&!C | 1 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_8 A&B&C | 0 | converged | 3.332 | 2.667 | 115 | 92 | 0.073 | 2.48 | 1.55 | 56.41 |
+| zs_nand3_8 A&B&C | 0 | converged | 3.332 | 2.667 | 127 | 91 | 0.094 | 2.53 | 1.36 | 70.05 |
 
 ## The gate's Qcrit
 
@@ -109,13 +109,13 @@ The worst of each cell's shapes, the model's least state against the least of th
 | zs_nand2_4 | 7 | 0.461 | 203.23 fC | !A&B | 198.65 fC | !A&B | none |
 | zs_nand2_8 | 7 | 0.426 | 330.89 fC | !A&B | 323.99 fC | !A&B | none |
 | zs_nor2_1 | 7 | not judged (0.464) | 30.57 fC | !A&!B | 29.88 fC | !A&!B | A&!B |
-| zs_nor2_2 | 7 | 0.492 | 91.73 fC | !A&!B | 89.53 fC | !A&!B | none |
-| zs_nor2_4 | 7 | not judged (0.362) | 94.94 fC | !A&!B | 93.26 fC | !A&!B | A&!B |
+| zs_nor2_2 | 7 | not judged (0.151) | 147.52 fC | !A&B | 146.41 fC | !A&B | !A&!B |
+| zs_nor2_4 | 7 | not judged (0.388) | 133.22 fC | !A&!B | 130.68 fC | !A&!B | A&!B |
 | zs_nor2_8 | 7 | 0.364 | 189.88 fC | !A&!B | 186.49 fC | !A&!B | none |
-| zs_nand3_1 | 7 | not judged (0.291) | 24.46 fC | A&B&C | 24.11 fC | A&B&C | A&B&!C |
+| zs_nand3_1 | 7 | not judged (0.287) | 36.13 fC | A&B&C | 35.62 fC | A&B&C | A&B&!C |
 | zs_nand3_2 | 7 | not judged (0.273) | 71.30 fC | A&B&C | 70.34 fC | A&B&C | A&B&!C |
-| zs_nand3_4 | 7 | not judged (0.271) | 142.59 fC | A&B&C | 140.68 fC | A&B&C | A&B&!C |
-| zs_nand3_8 | 7 | not judged (0.310) | 353.11 fC | A&B&C | 347.72 fC | A&B&C | A&!B&C, A&B&!C |
+| zs_nand3_4 | 7 | not judged (0.327) | 157.56 fC | A&B&C | 155.03 fC | A&B&C | A&B&!C |
+| zs_nand3_8 | 7 | not judged (0.272) | 285.18 fC | A&B&C | 281.35 fC | A&B&C | A&!B&C, A&B&!C |
 
 ## Paper mode per kind and input state
 
@@ -129,63 +129,75 @@ Mean absolute width error of paper mode over the points that glitch in ngspice, 
 | nand2 !A&B | 438 | 36.39 | 158 | 9.43 |
 | nand2 A&!B | 442 | 37.04 | 158 | 7.28 |
 | nand2 A&B | 405 | 61.04 | 134 | 22.96 |
-| nand3 !A&!B&!C | 372 | 14.48 | 129 | 6.10 |
-| nand3 !A&!B&C | 382 | 17.32 | 137 | 5.58 |
-| nand3 !A&B&!C | 384 | 17.14 | 137 | 5.49 |
-| nand3 !A&B&C | 442 | 27.24 | 158 | 10.25 |
-| nand3 A&!B&!C | 383 | 16.88 | 137 | 5.99 |
-| nand3 A&!B&C | 332 | 32.17 | 119 | 8.51 |
-| nand3 A&B&C | 441 | 70.38 | 163 | 59.66 |
-| nor2 !A&!B | 477 | 52.11 | 171 | 38.33 |
-| nor2 !A&B | 369 | 32.21 | 122 | 9.38 |
-| nor2 A&!B | 201 | 42.23 | 72 | 12.87 |
-| nor2 A&B | 324 | 23.89 | 109 | 7.89 |
+| nand3 !A&!B&!C | 365 | 17.28 | 129 | 6.10 |
+| nand3 !A&!B&C | 379 | 19.45 | 137 | 5.58 |
+| nand3 !A&B&!C | 379 | 19.46 | 137 | 5.49 |
+| nand3 !A&B&C | 440 | 26.89 | 158 | 10.25 |
+| nand3 A&!B&!C | 378 | 19.61 | 137 | 5.99 |
+| nand3 A&!B&C | 324 | 24.00 | 119 | 8.51 |
+| nand3 A&B&C | 444 | 70.41 | 163 | 59.66 |
+| nor2 !A&!B | 358 | 53.18 | 128 | 38.56 |
+| nor2 !A&B | 366 | 38.02 | 122 | 9.38 |
+| nor2 A&!B | 204 | 48.12 | 72 | 12.87 |
+| nor2 A&B | 331 | 30.09 | 109 | 7.89 |
 
 ## Misses
 
-- zs_nor2_2 !A&!B load 48.35 fF q 183.02 fC tau 18.3/117.1 ps (lookup): case3, model 742.3 ps, ngspice 784.3 ps, error 1.071 of bound
+None.
 
 ## Kept cases that miss their stated figure
 
 None.
 
-## Refused points (33)
+## Kept cases of left-out states
+
+A state that the tables leave out has no rows, so its kept cases, lookups too, take the estimate in the state's mode from the device tables. They run directly and get their Qcrit bisection like every kept case, but no figure of the specification counts them and their errors fail nothing, because a state is only left out with its error listed in lib/seu/modes.csv and signoff/pending. The ratio to the bound is the width error over max(5%, 2 ps) of the ngspice width in Cases 3 and 4 and over the stated figure in Cases 1 and 2, and the Qcrit error over max(5%, 1 fC) of the ngspice Qcrit.
+
+| case | point | model | direct case | model width | ngspice width | error | ratio to bound | Qcrit model | Qcrit ngspice | Qcrit ratio to bound | past rating |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor2_1_calib_qcrit | zs_nor2_1 A&!B load 2.56 fF q 150.00 fC tau 18.7/11.2 ps (estimate, kept case) | converged estimate | case1 | 121.91 ps | 128.12 ps | 4.846 % | 0.538 | 16.22 fC | 16.21 fC | 0.013 | 1 |
+| nor2_1_curve_case3_1 | zs_nor2_1 A&!B load 1.04 fF q 44.28 fC tau 22.2/64.4 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 98.16 ps | 91.65 ps | 1.422 of bound, band | 1.422 | 33.84 fC | 33.77 fC | 0.039 | 0 |
+| nor2_2_lookup_case3 | zs_nor2_2 !A&!B load 48.35 fF q 183.02 fC tau 18.3/117.1 ps (lookup, kept case) | converged estimate | case3 | 785.53 ps | 784.28 ps | 0.032 of bound | 0.032 | 87.76 fC | 87.40 fC | 0.082 | 1 |
+| nor2_4_review_qcrit | zs_nor2_4 A&!B load 5.99 fF q 160.00 fC tau 14.3/30.1 ps (estimate, kept case) | converged estimate | case1 | 105.61 ps | 104.06 ps | 1.485 % | 0.165 | 80.13 fC | 79.99 fC | 0.035 | 1 |
+| nor2_4_heldback_qcrit | zs_nor2_4 A&!B load 61.49 fF q 1359.36 fC tau 46.8/14.1 ps (estimate, kept case) | converged estimate | case1 | 306.53 ps | 314.03 ps | 2.386 % | 0.265 | 172.80 fC | 172.68 fC | 0.014 | 1 |
+| nor2_4_curve_case3_1 | zs_nor2_4 A&!B load 4.60 fF q 216.94 fC tau 45.2/59.8 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 123.92 ps | 117.35 ps | 1.119 of bound, band | 1.119 | 165.52 fC | 165.18 fC | 0.041 | 0 |
+| nor2_4_curve_case3_2 | zs_nor2_4 A&!B load 8.01 fF q 244.14 fC tau 67.7/53.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 132.67 ps | 126.32 ps | 1.006 of bound, band | 1.006 | 193.38 fC | 192.95 fC | 0.045 | 0 |
+| nand3_1_qcrit_lookup_1 | zs_nand3_1 A&B&!C load 1.17 fF q 68.00 fC tau 75.5/71.9 ps (lookup, kept case) | converged estimate | case1 | 280.84 ps | 279.91 ps | 0.333 % | 0.037 | 32.28 fC | 31.99 fC | 0.181 | 1 |
+| nand3_1_qcrit_lookup_2 | zs_nand3_1 A&B&!C load 13.58 fF q 49.00 fC tau 18.1/12.4 ps (lookup, kept case) | converged estimate | case3 | 190.07 ps | 186.35 ps | 0.399 of bound | 0.399 | 23.07 fC | 23.05 fC | 0.016 | 1 |
+| nand3_1_qcrit_estimate | zs_nand3_1 A&B&!C load 1.30 fF q 32.00 fC tau 15.4/35.9 ps (estimate, kept case) | converged estimate | case3 | 145.22 ps | 138.64 ps | 0.949 of bound | 0.949 | 14.17 fC | 14.06 fC | 0.111 | 1 |
+| nand3_1_curve_case3_1 | zs_nand3_1 A&B&!C load 3.00 fF q 54.79 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.79 ps | 180.74 ps | 1.223 of bound, band | 1.223 | 43.40 fC | 43.11 fC | 0.134 | 0 |
+| nand3_1_curve_case3_2 | zs_nand3_1 A&B&!C load 3.20 fF q 26.88 fC tau 39.0/13.0 ps (estimate, kept case) | converged estimate | case3 | 113.15 ps | 106.12 ps | 1.324 of bound | 1.324 | 16.62 fC | 16.53 fC | 0.091 | 0 |
+| nand3_1_curve_case3_3 | zs_nand3_1 A&B&!C load 4.08 fF q 45.23 fC tau 132.5/11.8 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 159.85 ps | 148.30 ps | 1.556 of bound, band | 1.556 | 34.79 fC | 34.61 fC | 0.102 | 0 |
+| nand3_2_case3 | zs_nand3_2 A&B&!C load 3.75 fF q 193.06 fC tau 78.4/192.8 ps (estimate, kept case) | converged estimate | case3 | 391.53 ps | 386.77 ps | 0.247 of bound | 0.247 | 111.17 fC | 110.41 fC | 0.138 | 1 |
+| nand3_2_qcrit_lookup | zs_nand3_2 A&B&!C load 15.37 fF q 160.00 fC tau 119.3/16.4 ps (lookup, kept case) | converged estimate | case1 | 345.55 ps | 341.74 ps | 1.117 % | 0.124 | 76.29 fC | 76.01 fC | 0.075 | 1 |
+| nand3_2_curve_case3_1 | zs_nand3_2 A&B&!C load 2.25 fF q 82.89 fC tau 75.6/56.2 ps (estimate, kept case) | converged estimate | case3 | 170.91 ps | 162.03 ps | 1.097 of bound | 1.097 | 58.34 fC | 57.82 fC | 0.181 | 0 |
+| nand3_2_curve_case3_2 | zs_nand3_2 A&B&!C load 6.00 fF q 109.56 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.75 ps | 180.69 ps | 1.224 of bound, band | 1.224 | 86.78 fC | 86.19 fC | 0.138 | 0 |
+| nand3_2_curve_case3_3 | zs_nand3_2 A&B&!C load 20.00 fF q 54.00 fC tau 20.0/20.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 81.81 ps | 73.12 ps | 2.376 of bound, band | 2.376 | 42.88 fC | 42.79 fC | 0.039 | 0 |
+| nand3_4_qcrit_lookup | zs_nand3_4 A&B&!C load 32.93 fF q 278.00 fC tau 88.5/17.1 ps (lookup, kept case) | converged estimate | case3 | 302.47 ps | 297.94 ps | 0.304 of bound | 0.304 | 132.39 fC | 131.96 fC | 0.065 | 1 |
+| nand3_4_qcrit_estimate | zs_nand3_4 A&B&!C load 48.54 fF q 192.00 fC tau 12.2/22.3 ps (estimate, kept case) | converged estimate | case3 | 190.32 ps | 186.44 ps | 0.416 of bound | 0.416 | 90.40 fC | 90.31 fC | 0.020 | 1 |
+| nand3_4_curve_case3_1 | zs_nand3_4 A&B&!C load 12.00 fF q 219.13 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.75 ps | 180.69 ps | 1.224 of bound, band | 1.224 | 173.57 fC | 172.40 fC | 0.136 | 0 |
+| nand3_4_curve_case3_2 | zs_nand3_4 A&B&!C load 16.80 fF q 147.25 fC tau 21.7/91.5 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 129.32 ps | 117.28 ps | 2.054 of bound, band | 2.054 | 116.63 fC | 115.97 fC | 0.114 | 0 |
+| nand3_4_curve_case3_3 | zs_nand3_4 A&B&!C load 20.00 fF q 108.00 fC tau 50.0/15.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 94.67 ps | 83.41 ps | 2.698 of bound, band | 2.698 | 85.09 fC | 84.74 fC | 0.082 | 0 |
+| nand3_8_qcrit_estimate | zs_nand3_8 A&B&!C load 25.74 fF q 270.00 fC tau 53.6/20.0 ps (estimate, kept case) | converged estimate | case3 | 144.40 ps | 137.73 ps | 0.970 of bound | 0.970 | 165.29 fC | 164.30 fC | 0.120 | 0 |
+| nand3_8_qcrit_lookup | zs_nand3_8 A&B&!C load 17.67 fF q 600.00 fC tau 35.8/132.4 ps (lookup, kept case) | converged estimate | case1 | 307.21 ps | 305.96 ps | 0.409 % | 0.045 | 291.03 fC | 288.85 fC | 0.151 | 1 |
+| nand3_8_qcrit_grid | zs_nand3_8 A&B&!C load 24.00 fF q 600.00 fC tau 100.0/50.0 ps (lookup, kept case) | converged estimate | case1 | 308.35 ps | 307.95 ps | 0.128 % | 0.014 | 276.75 fC | 274.85 fC | 0.139 | 1 |
+| nand3_8_qcrit_lookup_alone | zs_nand3_8 A&B&!C load 17.75 fF q 600.00 fC tau 54.7/56.1 ps (lookup, kept case) | converged estimate | case1 | 270.18 ps | 271.01 ps | 0.306 % | 0.034 | 212.11 fC | 210.47 fC | 0.155 | 1 |
+| nand3_8_calib_qcrit | zs_nand3_8 A&!B&C load 14.21 fF q 150.00 fC tau 13.7/43.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 57.06 ps | 52.82 ps | 1.604 of bound, band | 1.604 | 127.04 fC | 126.12 fC | 0.146 | 0 |
+| nand3_8_curve_case3_1 | zs_nand3_8 A&!B&C load 25.13 fF q 125.06 fC tau 12.6/18.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 50.51 ps | 47.59 ps | 1.230 of bound, band | 1.230 | 99.06 fC | 98.65 fC | 0.082 | 0 |
+| nand3_8_curve_case3_2 | zs_nand3_8 A&B&!C load 16.16 fF q 316.68 fC tau 87.5/50.9 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 145.50 ps | 133.43 ps | 1.809 of bound, band | 1.809 | 250.84 fC | 248.85 fC | 0.159 | 0 |
+| nand3_8_curve_case3_3 | zs_nand3_8 A&B&!C load 24.00 fF q 438.26 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.75 ps | 180.69 ps | 1.224 of bound, band | 1.224 | 347.13 fC | 344.78 fC | 0.137 | 0 |
+| nand3_8_curve_case3_4 | zs_nand3_8 A&B&!C load 25.13 fF q 126.90 fC tau 12.6/18.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 54.92 ps | 45.53 ps | 4.124 of bound, band | 4.124 | 99.05 fC | 98.60 fC | 0.090 | 0 |
+
+## Kept cases of cells outside this run
+
+None.
+
+## Refused points (2)
 
 - zs_inv_1 A load 24.49 fF q 197.61 fC tau 60.6/163.4 ps (lookup, kept case): the grid cell reaches into the threshold band at 30 fF, 180 fC, tau 50/200 ps (Qcrit 128.82 fC), so use `zoset estimate` for this point
 - zs_inv_1 A load 4.54 fF q 126.36 fC tau 25.6/236.5 ps (lookup, kept case): the grid cell reaches into the threshold band at 3 fF, 120 fC, tau 20/250 ps (Qcrit 90.9258 fC), so use `zoset estimate` for this point
-- zs_nor2_1 A&!B load 2.56 fF q 150.00 fC tau 18.7/11.2 ps (estimate, kept case): the state is left out of the table
-- zs_nor2_1 A&!B load 1.04 fF q 44.28 fC tau 22.2/64.4 ps (estimate, kept case): the state is left out of the table
-- zs_nor2_4 A&!B load 5.99 fF q 160.00 fC tau 14.3/30.1 ps (estimate, kept case): the state is left out of the table
-- zs_nor2_4 A&!B load 61.49 fF q 1359.36 fC tau 46.8/14.1 ps (estimate, kept case): the state is left out of the table
-- zs_nor2_4 A&!B load 4.60 fF q 216.94 fC tau 45.2/59.8 ps (estimate, kept case): the state is left out of the table
-- zs_nor2_4 A&!B load 8.01 fF q 244.14 fC tau 67.7/53.6 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_1 A&B&!C load 1.17 fF q 68.00 fC tau 75.5/71.9 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_1 A&B&!C load 13.58 fF q 49.00 fC tau 18.1/12.4 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_1 A&B&!C load 1.30 fF q 32.00 fC tau 15.4/35.9 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_1 A&B&!C load 3.00 fF q 54.79 fC tau 150.0/50.0 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_1 A&B&!C load 3.20 fF q 26.88 fC tau 39.0/13.0 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_1 A&B&!C load 4.08 fF q 45.23 fC tau 132.5/11.8 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_2 A&B&!C load 3.75 fF q 193.06 fC tau 78.4/192.8 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_2 A&B&!C load 15.37 fF q 160.00 fC tau 119.3/16.4 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_2 A&B&!C load 2.25 fF q 82.89 fC tau 75.6/56.2 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_2 A&B&!C load 6.00 fF q 109.56 fC tau 150.0/50.0 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_2 A&B&!C load 20.00 fF q 54.00 fC tau 20.0/20.0 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_4 A&B&!C load 32.93 fF q 278.00 fC tau 88.5/17.1 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_4 A&B&!C load 48.54 fF q 192.00 fC tau 12.2/22.3 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_4 A&B&!C load 12.00 fF q 219.13 fC tau 150.0/50.0 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_4 A&B&!C load 16.80 fF q 147.25 fC tau 21.7/91.5 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_4 A&B&!C load 20.00 fF q 108.00 fC tau 50.0/15.0 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 25.74 fF q 270.00 fC tau 53.6/20.0 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 17.67 fF q 600.00 fC tau 35.8/132.4 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 24.00 fF q 600.00 fC tau 100.0/50.0 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 17.75 fF q 600.00 fC tau 54.7/56.1 ps (lookup, kept case): the state is left out of the table
-- zs_nand3_8 A&!B&C load 14.21 fF q 150.00 fC tau 13.7/43.6 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_8 A&!B&C load 25.13 fF q 125.06 fC tau 12.6/18.6 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 16.16 fF q 316.68 fC tau 87.5/50.9 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 24.00 fF q 438.26 fC tau 150.0/50.0 ps (estimate, kept case): the state is left out of the table
-- zs_nand3_8 A&B&!C load 25.13 fF q 126.90 fC tau 12.6/18.6 ps (estimate, kept case): the state is left out of the table
 
-## Dropped points (213)
+## Dropped points (201)
 
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
@@ -340,66 +352,54 @@ None.
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 !A&B load 12.52 fF q not placed tau 139.1/60.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 !A&B load 12.52 fF q not placed tau 139.1/60.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 !A&B load 12.52 fF q not placed tau 139.1/60.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 22.32 fF q not placed tau 16.0/107.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 22.32 fF q not placed tau 16.0/107.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 22.32 fF q not placed tau 16.0/107.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 7.13 fF q not placed tau 55.5/23.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 7.13 fF q not placed tau 55.5/23.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 7.13 fF q not placed tau 55.5/23.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 12.52 fF q not placed tau 139.1/60.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 12.52 fF q not placed tau 139.1/60.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_4 A&B load 12.52 fF q not placed tau 139.1/60.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 !A&B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 !A&B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 !A&B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&!B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&!B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&!B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 49.31 fF q not placed tau 87.0/279.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 60.72 fF q not placed tau 23.8/140.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 60.72 fF q not placed tau 23.8/140.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 60.72 fF q not placed tau 23.8/140.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 98.07 fF q not placed tau 204.5/73.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 98.07 fF q not placed tau 204.5/73.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nor2_8 A&B load 98.07 fF q not placed tau 204.5/73.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_1 A&B&C load 1.55 fF q not placed tau 22.2/23.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_1 A&B&C load 1.55 fF q not placed tau 22.2/23.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_1 A&B&C load 1.55 fF q not placed tau 22.2/23.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 16.00 fF q not placed tau 300.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 16.00 fF q not placed tau 300.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 16.00 fF q not placed tau 300.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 10.38 fF q not placed tau 53.8/233.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 10.38 fF q not placed tau 53.8/233.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 10.38 fF q not placed tau 53.8/233.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 11.12 fF q not placed tau 192.4/69.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 11.12 fF q not placed tau 192.4/69.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 11.12 fF q not placed tau 192.4/69.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 
 ## Runs that could not be judged
 
