@@ -36,7 +36,10 @@ constexpr int bracket_steps = 8;           // widenings of the bracket on each s
 constexpr int case2_steps = 40;
 constexpr int case3_steps = 30;            // bisection of the end of Case 3
 constexpr int case3_widenings = 6;         // doublings of the charge to pass the end of Case 3
-constexpr int case3_points = 3;            // placed inside the window per state and shape
+// Points placed inside the Case 3 window per state and shape. Small loads can
+// end Case 3 inside the band, so a state may have its window past the band on
+// one shape alone, and that shape must then give it every point it needs.
+constexpr int case3_points = min_case_points;
 constexpr double step_ps = 1.0;
 
 // The paper's pulse shape

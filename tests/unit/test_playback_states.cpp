@@ -562,3 +562,31 @@ TEST(PlaybackStates, SummaryMarksTheGateWithAStateLeftOutAsNotJudged)
         << text.str();
     EXPECT_NE(text.str().find("| zs_nand2_1 A&B | 0 | left out |"), std::string::npos) << text.str();
 }
+
+// A state whose Case 3 window reaches past the band on one shape alone gets its
+// whole count there, and one point fewer falls short
+TEST(PlaybackStates, OneShapesCase3WindowGivesTheStateItsCount)
+{
+    for (int placed : {case3_points, case3_points - 1}) {
+        CellRun run = nand2_run(nand2_states());
+        add_combo(run, "A&!B", 40, 40);
+        Point failed = ran_point(run, "A&!B", Source::Case3, "case3", 0, 0);
+        failed.ran = false;
+        failed.search = failed.id;
+        failed.refusal = "the direct peak at the band's top charge is already past Case 3";
+        run.points.push_back(failed);
+        int first = static_cast<int>(run.points.size());
+        for (int k = 0; k < placed; ++k) {
+            Point point = ran_point(run, "A&!B", Source::Case3, "case3", 41, 40);
+            point.search = first;
+            run.points.push_back(point);
+        }
+
+        std::vector<CellRun> runs = {run};
+        Judged judged = judge(runs, two_percent(), Stated{});
+        EXPECT_EQ(judged.counts["zs_nand2_1 A&!B"].cases["case3"], placed);
+        EXPECT_EQ(has_problem(judged, "zs_nand2_1 A&!B has " + std::to_string(placed) + " judged points in case3"),
+                  placed < min_case_points)
+            << placed;
+    }
+}
