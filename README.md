@@ -57,7 +57,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
-| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.878 of bound (`zs_nor2_8` `A&!B`) | 4,361 | 1 | `make playback-full JOBS=4`, seed 201, commit a9cd1dd; the run fails its counts, because `zs_nor2_1` `!A&B` and `A&B` get 3 judged Case 3 points of the 5 needed (as in the run of commit af110a9), which `signoff/pending` lists |
+| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.957 of bound (`zs_nor2_8` `A&!B`) | 5,123 | 1 | `make playback-full JOBS=4`, seed 201, commit aaf11f7 |
 | Case 2 and Case 1 width error, the same run | 3.24% and 6.82% | 357 and 3,218 | 10% | the same |
 | Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.749 of the stated accuracy (worst 3.00%, `zs_nand3_8` `!A&!B&!C`) | 540 | 1 | the same |
 | kept cases of the eight left-out states, simulated and judged by nothing | widths up to 4.12 of bound (`zs_nand3_8` `A&B&!C`, inside the band), Qcrit at most 0.18 of bound | 32 | reported | the same |
@@ -68,10 +68,10 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | stated Case 1 and Case 2 bounds | 9.0% and 6.5% (worst 5.75% and 3.78%, spreads 2.85% and 2.68%) | 6,944 and 845 | 10% | the same |
 | Cases 3 and 4 in the calibration | 0.564 of bound at worst | 12,151 | 1 | the same |
 | CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.489 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 2,954 | the rows of `signoff/zoset.toml` | `.ci/run` on clean clones of commits af110a9, f1bdc7c and a9cd1dd, the same figures in each |
-| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit a9cd1dd |
+| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit aaf11f7 |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
-| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 61.0% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 405 and 134 | comparison | the same |
-| paper mode, mean width error over every served state of the 16 cells | 34.5% | 6,463 | comparison | the same |
+| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 64.1% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 439 and 134 | comparison | the same |
+| paper mode, mean width error over every served state of the 16 cells | 35.6% | 7,225 | comparison | the same |
 | Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit a9cd1dd |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | the same |
 | CI on two cores | 33 min 0 s, the bench 857 s | | 60 min | `.ci/run` on a clean clone of commit f1bdc7c (`doc/budget.md`) |

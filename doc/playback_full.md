@@ -1,19 +1,19 @@
 # SEU playback at tt, 25 C
 
-This report was made by make playback-full JOBS=4 at commit a9cd1dd. The playback ran `zoset --build build playback --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8 --seed 201` with seed 201 on 16 cells, and its direct runs included signoff's header and signoff's netlists.
+This report was made by make playback-full JOBS=4 at commit aaf11f7. The playback ran `zoset --build build playback --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8 --seed 201` with seed 201 on 16 cells, and its direct runs included signoff's header and signoff's netlists.
 
 | figure | worst | points | limit |
 |---|---|---|---|
-| pw_case34_ratio | 0.878 | 4361 | 1 |
+| pw_case34_ratio | 0.957 | 5123 | 1 |
 | pw_case2_pct | 3.24 | 357 | 10 |
 | pw_case1_pct | 6.82 | 3218 | 10 |
 | qcrit_ratio | 0.639 | 540 | 1 |
 | qcrit_delta_ratio | 0.749 | 511 | 1 |
 | pw_case2_random_pct | 3.24 | 357 | 6.5 |
 | pw_case1_random_pct | 6.82 | 3208 | 9.0 |
-| paper mode, mean width error (%) | 34.51 | 6463 | reported |
+| paper mode, mean width error (%) | 35.56 | 7225 | reported |
 
-The direct peak of 4961 judged drawn points and 11 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
+The direct peak of 5517 judged drawn points and 11 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
 
 ## Per cell and input state
 
@@ -21,78 +21,78 @@ The equivalent size is the restoring stack's current with the node at the other 
 
 | cell and state | output | mode | equivalent size | width rule | judged points | past rating | Cases 3 and 4 (ratio of bound) | Cases 1 and 2 (%) | Qcrit (%) | paper mode mean (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zs_inv_1 !A | 1 | converged | 1.000 | 1.000 | 129 | 88 | 0.439 | 2.53 | 2.20 | 25.63 |
-| zs_inv_1 A | 0 | converged | 1.000 | 1.000 | 117 | 81 | 0.119 | 0.56 | 0.69 | 33.88 |
-| zs_inv_2 !A | 1 | converged | 2.000 | 2.000 | 129 | 84 | 0.070 | 0.49 | 2.22 | 33.88 |
-| zs_inv_2 A | 0 | converged | 2.000 | 2.000 | 117 | 71 | 0.152 | 0.98 | 0.70 | 45.41 |
-| zs_inv_4 !A | 1 | converged | 4.000 | 4.000 | 129 | 82 | 0.134 | 0.49 | 2.44 | 25.27 |
-| zs_inv_4 A | 0 | converged | 4.000 | 4.000 | 118 | 79 | 0.113 | 1.68 | 0.85 | 37.16 |
-| zs_inv_8 !A | 1 | converged | 8.000 | 8.000 | 129 | 91 | 0.101 | 1.53 | 2.29 | 22.44 |
-| zs_inv_8 A | 0 | converged | 8.000 | 8.000 | 115 | 88 | 0.109 | 1.42 | 0.82 | 26.95 |
-| zs_nand2_1 !A&!B | 1 | converged | 2.000 | 2.000 | 122 | 81 | 0.126 | 0.67 | 2.69 | 13.96 |
-| zs_nand2_1 !A&B | 1 | converged | 1.000 | 1.000 | 129 | 90 | 0.130 | 0.72 | 2.15 | 24.32 |
-| zs_nand2_1 A&!B | 1 | converged | 1.000 | 1.000 | 129 | 78 | 0.371 | 3.68 | 0.76 | 24.74 |
-| zs_nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 114 | 87 | 0.066 | 2.49 | 1.31 | 48.04 |
-| zs_nand2_2 !A&!B | 1 | converged | 4.000 | 4.000 | 123 | 71 | 0.101 | 3.64 | 2.55 | 15.53 |
-| zs_nand2_2 !A&B | 1 | converged | 2.000 | 2.000 | 129 | 77 | 0.668 | 0.41 | 2.13 | 39.95 |
-| zs_nand2_2 A&!B | 1 | converged | 2.000 | 2.000 | 128 | 71 | 0.372 | 2.36 | 0.69 | 41.39 |
-| zs_nand2_2 A&B | 0 | converged | 1.189 | 1.000 | 120 | 81 | 0.070 | 1.38 | 1.25 | 61.80 |
-| zs_nand2_4 !A&!B | 1 | converged | 8.000 | 8.000 | 122 | 73 | 0.101 | 0.87 | 2.78 | 32.85 |
-| zs_nand2_4 !A&B | 1 | converged | 4.000 | 4.000 | 129 | 79 | 0.095 | 0.82 | 2.31 | 39.42 |
-| zs_nand2_4 A&!B | 1 | converged | 4.000 | 4.000 | 128 | 72 | 0.254 | 2.58 | 0.74 | 38.24 |
-| zs_nand2_4 A&B | 0 | converged | 2.378 | 2.000 | 117 | 80 | 0.082 | 1.83 | 1.32 | 65.29 |
-| zs_nand2_8 !A&!B | 1 | converged | 16.000 | 16.000 | 122 | 66 | 0.376 | 0.84 | 2.56 | 26.17 |
-| zs_nand2_8 !A&B | 1 | converged | 8.000 | 8.000 | 127 | 72 | 0.095 | 0.60 | 2.13 | 42.32 |
-| zs_nand2_8 A&!B | 1 | converged | 8.000 | 8.000 | 129 | 64 | 0.456 | 2.08 | 0.66 | 44.32 |
-| zs_nand2_8 A&B | 0 | converged | 4.755 | 4.000 | 119 | 75 | 0.072 | 1.38 | 1.25 | 68.83 |
-| zs_nor2_1 !A&!B | 1 | converged | 0.460 | 0.500 | 125 | 101 | 0.168 | 1.63 | 2.32 | 35.96 |
-| zs_nor2_1 !A&B | 0 | converged | 1.000 | 1.000 | 112 | 77 | 0.075 | 0.62 | 0.91 | 15.14 |
+| zs_inv_1 !A | 1 | converged | 1.000 | 1.000 | 143 | 97 | 0.439 | 2.53 | 2.20 | 27.61 |
+| zs_inv_1 A | 0 | converged | 1.000 | 1.000 | 123 | 85 | 0.129 | 0.56 | 0.69 | 37.73 |
+| zs_inv_2 !A | 1 | converged | 2.000 | 2.000 | 143 | 94 | 0.074 | 0.49 | 2.22 | 35.24 |
+| zs_inv_2 A | 0 | converged | 2.000 | 2.000 | 123 | 74 | 0.152 | 0.98 | 0.70 | 48.75 |
+| zs_inv_4 !A | 1 | converged | 4.000 | 4.000 | 143 | 92 | 0.138 | 0.49 | 2.44 | 26.89 |
+| zs_inv_4 A | 0 | converged | 4.000 | 4.000 | 124 | 84 | 0.122 | 1.68 | 0.85 | 41.13 |
+| zs_inv_8 !A | 1 | converged | 8.000 | 8.000 | 143 | 101 | 0.101 | 1.53 | 2.29 | 23.50 |
+| zs_inv_8 A | 0 | converged | 8.000 | 8.000 | 121 | 93 | 0.119 | 1.42 | 0.82 | 29.67 |
+| zs_nand2_1 !A&!B | 1 | converged | 2.000 | 2.000 | 136 | 92 | 0.126 | 0.67 | 2.69 | 13.17 |
+| zs_nand2_1 !A&B | 1 | converged | 1.000 | 1.000 | 143 | 101 | 0.130 | 0.72 | 2.15 | 24.91 |
+| zs_nand2_1 A&!B | 1 | converged | 1.000 | 1.000 | 143 | 85 | 0.378 | 3.68 | 0.76 | 25.92 |
+| zs_nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 120 | 92 | 0.066 | 2.49 | 1.31 | 51.01 |
+| zs_nand2_2 !A&!B | 1 | converged | 4.000 | 4.000 | 137 | 80 | 0.105 | 3.64 | 2.55 | 17.02 |
+| zs_nand2_2 !A&B | 1 | converged | 2.000 | 2.000 | 143 | 85 | 0.668 | 0.41 | 2.13 | 41.59 |
+| zs_nand2_2 A&!B | 1 | converged | 2.000 | 2.000 | 142 | 78 | 0.372 | 2.36 | 0.69 | 43.76 |
+| zs_nand2_2 A&B | 0 | converged | 1.189 | 1.000 | 130 | 87 | 0.074 | 1.38 | 1.25 | 65.12 |
+| zs_nand2_4 !A&!B | 1 | converged | 8.000 | 8.000 | 136 | 84 | 0.105 | 0.87 | 2.78 | 32.25 |
+| zs_nand2_4 !A&B | 1 | converged | 4.000 | 4.000 | 143 | 88 | 0.097 | 0.82 | 2.31 | 39.06 |
+| zs_nand2_4 A&!B | 1 | converged | 4.000 | 4.000 | 142 | 79 | 0.255 | 2.58 | 0.74 | 37.91 |
+| zs_nand2_4 A&B | 0 | converged | 2.378 | 2.000 | 125 | 86 | 0.082 | 1.83 | 1.32 | 67.84 |
+| zs_nand2_8 !A&!B | 1 | converged | 16.000 | 16.000 | 136 | 77 | 0.376 | 0.84 | 2.56 | 27.13 |
+| zs_nand2_8 !A&B | 1 | converged | 8.000 | 8.000 | 141 | 80 | 0.097 | 0.60 | 2.13 | 44.06 |
+| zs_nand2_8 A&!B | 1 | converged | 8.000 | 8.000 | 143 | 71 | 0.456 | 2.08 | 0.66 | 46.17 |
+| zs_nand2_8 A&B | 0 | converged | 4.755 | 4.000 | 129 | 81 | 0.073 | 1.38 | 1.25 | 71.66 |
+| zs_nor2_1 !A&!B | 1 | converged | 0.460 | 0.500 | 137 | 111 | 0.173 | 1.63 | 2.32 | 37.84 |
+| zs_nor2_1 !A&B | 0 | converged | 1.000 | 1.000 | 114 | 79 | 0.081 | 0.62 | 0.91 | 16.07 |
 | zs_nor2_1 A&!B | 0 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none |
-| zs_nor2_1 A&B | 0 | converged | 2.000 | 2.000 | 112 | 68 | 0.093 | 1.67 | 1.07 | 12.83 |
+| zs_nor2_1 A&B | 0 | converged | 2.000 | 2.000 | 114 | 70 | 0.093 | 1.67 | 1.07 | 13.17 |
 | zs_nor2_2 !A&!B | 1 | left out | 0.919 | 1.000 | 0 | 0 | none | none | none | none |
-| zs_nor2_2 !A&B | 0 | converged | 2.000 | 2.000 | 117 | 77 | 0.141 | 2.51 | 0.76 | 42.11 |
-| zs_nor2_2 A&!B | 0 | converged | 2.000 | 2.000 | 120 | 81 | 0.620 | 2.59 | 0.19 | 39.98 |
-| zs_nor2_2 A&B | 0 | converged | 4.000 | 4.000 | 118 | 75 | 0.129 | 0.98 | 0.73 | 41.61 |
-| zs_nor2_4 !A&!B | 1 | converged | 1.839 | 2.000 | 129 | 90 | 0.123 | 1.30 | 1.94 | 53.03 |
-| zs_nor2_4 !A&B | 0 | converged | 4.000 | 4.000 | 117 | 76 | 0.122 | 1.35 | 0.85 | 36.39 |
+| zs_nor2_2 !A&B | 0 | converged | 2.000 | 2.000 | 123 | 80 | 0.141 | 2.51 | 0.76 | 45.62 |
+| zs_nor2_2 A&!B | 0 | converged | 2.000 | 2.000 | 130 | 88 | 0.622 | 2.59 | 0.19 | 42.24 |
+| zs_nor2_2 A&B | 0 | converged | 4.000 | 4.000 | 124 | 80 | 0.129 | 0.98 | 0.73 | 45.55 |
+| zs_nor2_4 !A&!B | 1 | converged | 1.839 | 2.000 | 143 | 101 | 0.128 | 1.30 | 1.94 | 55.60 |
+| zs_nor2_4 !A&B | 0 | converged | 4.000 | 4.000 | 123 | 81 | 0.122 | 1.35 | 0.85 | 40.28 |
 | zs_nor2_4 A&!B | 0 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none |
-| zs_nor2_4 A&B | 0 | converged | 8.000 | 8.000 | 115 | 72 | 0.103 | 1.17 | 1.03 | 25.98 |
-| zs_nor2_8 !A&!B | 1 | converged | 3.677 | 4.000 | 129 | 78 | 0.123 | 2.47 | 1.82 | 69.97 |
-| zs_nor2_8 !A&B | 0 | converged | 8.000 | 8.000 | 120 | 81 | 0.130 | 1.96 | 0.75 | 55.90 |
-| zs_nor2_8 A&!B | 0 | converged | 8.000 | 8.000 | 126 | 84 | 0.878 | 6.82 | 0.19 | 55.50 |
-| zs_nor2_8 A&B | 0 | converged | 16.000 | 16.000 | 119 | 79 | 0.154 | 1.48 | 0.74 | 38.05 |
-| zs_nand3_1 !A&!B&!C | 1 | converged | 3.000 | 3.000 | 121 | 75 | 0.171 | 0.84 | 2.71 | 13.31 |
-| zs_nand3_1 !A&!B&C | 1 | converged | 2.000 | 2.000 | 122 | 72 | 0.139 | 0.36 | 2.54 | 13.90 |
-| zs_nand3_1 !A&B&!C | 1 | converged | 2.000 | 2.000 | 122 | 72 | 0.105 | 1.43 | 2.54 | 13.88 |
-| zs_nand3_1 !A&B&C | 1 | converged | 1.000 | 1.000 | 129 | 84 | 0.134 | 0.42 | 2.17 | 21.26 |
-| zs_nand3_1 A&!B&!C | 1 | converged | 2.000 | 2.000 | 122 | 66 | 0.259 | 1.42 | 1.63 | 15.04 |
-| zs_nand3_1 A&!B&C | 1 | converged | 1.000 | 1.000 | 129 | 73 | 0.306 | 1.10 | 0.75 | 23.41 |
+| zs_nor2_4 A&B | 0 | converged | 8.000 | 8.000 | 119 | 75 | 0.103 | 1.17 | 1.03 | 27.22 |
+| zs_nor2_8 !A&!B | 1 | converged | 3.677 | 4.000 | 143 | 87 | 0.128 | 2.47 | 1.82 | 71.78 |
+| zs_nor2_8 !A&B | 0 | converged | 8.000 | 8.000 | 128 | 86 | 0.139 | 1.96 | 0.75 | 59.29 |
+| zs_nor2_8 A&!B | 0 | converged | 8.000 | 8.000 | 140 | 95 | 0.957 | 6.82 | 0.19 | 56.04 |
+| zs_nor2_8 A&B | 0 | converged | 16.000 | 16.000 | 127 | 85 | 0.156 | 1.48 | 0.74 | 40.99 |
+| zs_nand3_1 !A&!B&!C | 1 | converged | 3.000 | 3.000 | 135 | 88 | 0.173 | 0.84 | 2.71 | 13.47 |
+| zs_nand3_1 !A&!B&C | 1 | converged | 2.000 | 2.000 | 136 | 86 | 0.142 | 0.36 | 2.54 | 13.99 |
+| zs_nand3_1 !A&B&!C | 1 | converged | 2.000 | 2.000 | 136 | 86 | 0.105 | 1.43 | 2.54 | 13.97 |
+| zs_nand3_1 !A&B&C | 1 | converged | 1.000 | 1.000 | 143 | 95 | 0.137 | 0.42 | 2.17 | 20.88 |
+| zs_nand3_1 A&!B&!C | 1 | converged | 2.000 | 2.000 | 136 | 76 | 0.259 | 1.42 | 1.63 | 14.72 |
+| zs_nand3_1 A&!B&C | 1 | converged | 1.000 | 1.000 | 143 | 81 | 0.306 | 1.10 | 0.75 | 23.01 |
 | zs_nand3_1 A&B&!C | 1 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_1 A&B&C | 0 | converged | 0.416 | 0.333 | 121 | 96 | 0.077 | 2.32 | 1.43 | 70.38 |
-| zs_nand3_2 !A&!B&!C | 1 | converged | 6.000 | 6.000 | 122 | 71 | 0.119 | 0.67 | 2.87 | 10.17 |
-| zs_nand3_2 !A&!B&C | 1 | converged | 4.000 | 4.000 | 122 | 74 | 0.137 | 0.35 | 2.58 | 13.03 |
-| zs_nand3_2 !A&B&!C | 1 | converged | 4.000 | 4.000 | 122 | 75 | 0.063 | 1.34 | 2.58 | 13.21 |
-| zs_nand3_2 !A&B&C | 1 | converged | 2.000 | 2.000 | 128 | 78 | 0.139 | 0.34 | 2.09 | 20.53 |
-| zs_nand3_2 A&!B&!C | 1 | converged | 4.000 | 4.000 | 122 | 66 | 0.241 | 0.77 | 1.77 | 12.23 |
-| zs_nand3_2 A&!B&C | 1 | converged | 2.000 | 2.000 | 129 | 70 | 0.291 | 1.05 | 0.83 | 18.29 |
+| zs_nand3_1 A&B&C | 0 | converged | 0.416 | 0.333 | 133 | 108 | 0.092 | 2.32 | 1.43 | 73.34 |
+| zs_nand3_2 !A&!B&!C | 1 | converged | 6.000 | 6.000 | 136 | 84 | 0.124 | 0.67 | 2.87 | 9.39 |
+| zs_nand3_2 !A&!B&C | 1 | converged | 4.000 | 4.000 | 136 | 86 | 0.137 | 0.35 | 2.58 | 12.14 |
+| zs_nand3_2 !A&B&!C | 1 | converged | 4.000 | 4.000 | 136 | 87 | 0.063 | 1.34 | 2.58 | 12.30 |
+| zs_nand3_2 !A&B&C | 1 | converged | 2.000 | 2.000 | 142 | 88 | 0.139 | 0.34 | 2.09 | 19.95 |
+| zs_nand3_2 A&!B&!C | 1 | converged | 4.000 | 4.000 | 136 | 76 | 0.241 | 0.77 | 1.77 | 11.23 |
+| zs_nand3_2 A&!B&C | 1 | converged | 2.000 | 2.000 | 143 | 77 | 0.291 | 1.05 | 0.83 | 17.85 |
 | zs_nand3_2 A&B&!C | 1 | left out | 2.000 | 2.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_2 A&B&C | 0 | converged | 0.833 | 0.667 | 125 | 94 | 0.063 | 2.32 | 1.37 | 73.82 |
-| zs_nand3_4 !A&!B&!C | 1 | converged | 12.000 | 12.000 | 122 | 71 | 0.210 | 0.53 | 2.70 | 20.45 |
-| zs_nand3_4 !A&!B&C | 1 | converged | 8.000 | 8.000 | 122 | 71 | 0.178 | 1.39 | 2.64 | 23.35 |
-| zs_nand3_4 !A&B&!C | 1 | converged | 8.000 | 8.000 | 122 | 71 | 0.081 | 0.82 | 2.64 | 23.27 |
-| zs_nand3_4 !A&B&C | 1 | converged | 4.000 | 4.000 | 129 | 79 | 0.568 | 0.50 | 2.39 | 29.87 |
-| zs_nand3_4 A&!B&!C | 1 | converged | 8.000 | 8.000 | 122 | 66 | 0.157 | 0.84 | 1.61 | 23.72 |
-| zs_nand3_4 A&!B&C | 1 | converged | 4.000 | 4.000 | 129 | 71 | 0.197 | 1.04 | 0.74 | 30.08 |
+| zs_nand3_2 A&B&C | 0 | converged | 0.833 | 0.667 | 139 | 107 | 0.063 | 2.32 | 1.37 | 76.82 |
+| zs_nand3_4 !A&!B&!C | 1 | converged | 12.000 | 12.000 | 136 | 84 | 0.213 | 0.53 | 2.70 | 20.32 |
+| zs_nand3_4 !A&!B&C | 1 | converged | 8.000 | 8.000 | 136 | 82 | 0.183 | 1.39 | 2.64 | 23.24 |
+| zs_nand3_4 !A&B&!C | 1 | converged | 8.000 | 8.000 | 136 | 82 | 0.086 | 0.82 | 2.64 | 23.17 |
+| zs_nand3_4 !A&B&C | 1 | converged | 4.000 | 4.000 | 143 | 88 | 0.568 | 0.50 | 2.39 | 30.46 |
+| zs_nand3_4 A&!B&!C | 1 | converged | 8.000 | 8.000 | 136 | 75 | 0.157 | 0.84 | 1.61 | 23.40 |
+| zs_nand3_4 A&!B&C | 1 | converged | 4.000 | 4.000 | 143 | 79 | 0.197 | 1.04 | 0.74 | 30.61 |
 | zs_nand3_4 A&B&!C | 1 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_4 A&B&C | 0 | converged | 1.666 | 1.333 | 121 | 87 | 0.072 | 2.48 | 1.64 | 67.51 |
-| zs_nand3_8 !A&!B&!C | 1 | converged | 24.000 | 24.000 | 122 | 71 | 0.120 | 0.72 | 3.00 | 24.52 |
-| zs_nand3_8 !A&!B&C | 1 | converged | 16.000 | 16.000 | 122 | 75 | 0.116 | 1.03 | 2.74 | 26.50 |
-| zs_nand3_8 !A&B&!C | 1 | converged | 16.000 | 16.000 | 122 | 74 | 0.085 | 1.50 | 2.74 | 26.61 |
-| zs_nand3_8 !A&B&C | 1 | converged | 8.000 | 8.000 | 129 | 82 | 0.113 | 0.60 | 2.19 | 35.18 |
-| zs_nand3_8 A&!B&!C | 1 | converged | 16.000 | 16.000 | 122 | 66 | 0.250 | 1.57 | 1.84 | 26.74 |
+| zs_nand3_4 A&B&C | 0 | converged | 1.666 | 1.333 | 133 | 97 | 0.072 | 2.48 | 1.64 | 70.68 |
+| zs_nand3_8 !A&!B&!C | 1 | converged | 24.000 | 24.000 | 136 | 83 | 0.124 | 0.72 | 3.00 | 24.29 |
+| zs_nand3_8 !A&!B&C | 1 | converged | 16.000 | 16.000 | 136 | 86 | 0.120 | 1.03 | 2.74 | 26.50 |
+| zs_nand3_8 !A&B&!C | 1 | converged | 16.000 | 16.000 | 136 | 85 | 0.094 | 1.50 | 2.74 | 26.60 |
+| zs_nand3_8 !A&B&C | 1 | converged | 8.000 | 8.000 | 143 | 90 | 0.115 | 0.60 | 2.19 | 35.66 |
+| zs_nand3_8 A&!B&!C | 1 | converged | 16.000 | 16.000 | 136 | 75 | 0.258 | 1.57 | 1.84 | 26.55 |
 | zs_nand3_8 A&!B&C | 1 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none |
 | zs_nand3_8 A&B&!C | 1 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none |
-| zs_nand3_8 A&B&C | 0 | converged | 3.332 | 2.667 | 127 | 91 | 0.094 | 2.53 | 1.36 | 70.05 |
+| zs_nand3_8 A&B&C | 0 | converged | 3.332 | 2.667 | 141 | 102 | 0.115 | 2.53 | 1.36 | 73.25 |
 
 ## The gate's Qcrit
 
@@ -123,23 +123,23 @@ Mean absolute width error of paper mode over the points that glitch in ngspice, 
 
 | kind and state | points | mean (%) | points at 150/50 ps | mean (%) |
 |---|---|---|---|---|
-| inv !A | 449 | 26.73 | 158 | 8.39 |
-| inv A | 377 | 35.65 | 123 | 9.59 |
-| nand2 !A&!B | 384 | 22.04 | 137 | 5.53 |
-| nand2 !A&B | 438 | 36.39 | 158 | 9.43 |
-| nand2 A&!B | 442 | 37.04 | 158 | 7.28 |
-| nand2 A&B | 405 | 61.04 | 134 | 22.96 |
-| nand3 !A&!B&!C | 365 | 17.28 | 129 | 6.10 |
-| nand3 !A&!B&C | 379 | 19.45 | 137 | 5.58 |
-| nand3 !A&B&!C | 379 | 19.46 | 137 | 5.49 |
-| nand3 !A&B&C | 440 | 26.89 | 158 | 10.25 |
-| nand3 A&!B&!C | 378 | 19.61 | 137 | 5.99 |
-| nand3 A&!B&C | 324 | 24.00 | 119 | 8.51 |
-| nand3 A&B&C | 444 | 70.41 | 163 | 59.66 |
-| nor2 !A&!B | 358 | 53.18 | 128 | 38.56 |
-| nor2 !A&B | 366 | 38.02 | 122 | 9.38 |
-| nor2 A&!B | 204 | 48.12 | 72 | 12.87 |
-| nor2 A&B | 331 | 30.09 | 109 | 7.89 |
+| inv !A | 505 | 28.24 | 174 | 8.13 |
+| inv A | 401 | 39.12 | 123 | 9.59 |
+| nand2 !A&!B | 440 | 22.30 | 153 | 5.30 |
+| nand2 !A&B | 494 | 37.30 | 174 | 9.23 |
+| nand2 A&!B | 498 | 38.32 | 174 | 7.13 |
+| nand2 A&B | 439 | 64.06 | 134 | 22.96 |
+| nand3 !A&!B&!C | 421 | 17.02 | 145 | 5.80 |
+| nand3 !A&!B&C | 435 | 19.20 | 153 | 5.41 |
+| nand3 !A&B&!C | 435 | 19.21 | 153 | 5.32 |
+| nand3 !A&B&C | 496 | 26.91 | 174 | 10.15 |
+| nand3 A&!B&!C | 434 | 19.14 | 153 | 5.49 |
+| nand3 A&!B&C | 366 | 23.89 | 131 | 8.44 |
+| nand3 A&B&C | 496 | 73.52 | 179 | 63.26 |
+| nor2 !A&!B | 398 | 55.33 | 140 | 40.05 |
+| nor2 !A&B | 388 | 41.31 | 122 | 9.38 |
+| nor2 A&!B | 228 | 49.57 | 80 | 12.63 |
+| nor2 A&B | 351 | 32.51 | 109 | 7.89 |
 
 ## Misses
 
@@ -197,211 +197,344 @@ None.
 - zs_inv_1 A load 24.49 fF q 197.61 fC tau 60.6/163.4 ps (lookup, kept case): the grid cell reaches into the threshold band at 30 fF, 180 fC, tau 50/200 ps (Qcrit 128.82 fC), so use `zoset estimate` for this point
 - zs_inv_1 A load 4.54 fF q 126.36 fC tau 25.6/236.5 ps (lookup, kept case): the grid cell reaches into the threshold band at 3 fF, 120 fC, tau 20/250 ps (Qcrit 90.9258 fC), so use `zoset estimate` for this point
 
-## Dropped points (201)
+## Dropped points (335)
 
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 3.17 fF q not placed tau 21.7/114.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 3.17 fF q not placed tau 21.7/114.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 3.17 fF q not placed tau 21.7/114.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 3.17 fF q not placed tau 21.7/114.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 3.17 fF q not placed tau 21.7/114.8 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 2.51 fF q not placed tau 192.1/104.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_1 A load 2.51 fF q not placed tau 192.1/104.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.51 fF q not placed tau 192.1/104.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.51 fF q not placed tau 192.1/104.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.51 fF q not placed tau 192.1/104.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 7.86 fF q not placed tau 42.5/283.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 7.86 fF q not placed tau 42.5/283.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 7.86 fF q not placed tau 42.5/283.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 7.86 fF q not placed tau 42.5/283.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 7.86 fF q not placed tau 42.5/283.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 3.78 fF q not placed tau 33.8/263.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_2 A load 3.78 fF q not placed tau 33.8/263.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 3.78 fF q not placed tau 33.8/263.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 3.78 fF q not placed tau 33.8/263.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_2 A load 3.78 fF q not placed tau 33.8/263.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 4.00 fF q not placed tau 250.0/150.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 4.00 fF q not placed tau 250.0/150.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 4.00 fF q not placed tau 250.0/150.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 4.00 fF q not placed tau 250.0/150.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 4.00 fF q not placed tau 250.0/150.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 6.07 fF q not placed tau 52.8/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_4 A load 6.07 fF q not placed tau 52.8/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 6.07 fF q not placed tau 52.8/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 6.07 fF q not placed tau 52.8/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_4 A load 6.07 fF q not placed tau 52.8/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 10.78 fF q not placed tau 181.7/24.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 10.78 fF q not placed tau 181.7/24.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 10.78 fF q not placed tau 181.7/24.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 10.78 fF q not placed tau 181.7/24.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 10.78 fF q not placed tau 181.7/24.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 13.31 fF q not placed tau 56.6/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_inv_8 A load 13.31 fF q not placed tau 56.6/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 13.31 fF q not placed tau 56.6/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 13.31 fF q not placed tau 56.6/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_8 A load 13.31 fF q not placed tau 56.6/19.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 2.23 fF q not placed tau 22.7/27.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 2.23 fF q not placed tau 22.7/27.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 2.23 fF q not placed tau 22.7/27.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 2.23 fF q not placed tau 22.7/27.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 2.23 fF q not placed tau 22.7/27.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 1.58 fF q not placed tau 54.0/91.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_1 A&B load 1.58 fF q not placed tau 54.0/91.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 1.58 fF q not placed tau 54.0/91.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 1.58 fF q not placed tau 54.0/91.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_1 A&B load 1.58 fF q not placed tau 54.0/91.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_4 A&B load 4.83 fF q not placed tau 266.8/13.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_4 A&B load 4.83 fF q not placed tau 266.8/13.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 4.83 fF q not placed tau 266.8/13.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 4.83 fF q not placed tau 266.8/13.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 4.83 fF q not placed tau 266.8/13.2 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&!B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&!B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&!B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&!B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&!B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 !A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 !A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.50 fF q not placed tau 150.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 3.86 fF q not placed tau 91.7/43.3 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 3.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 1.04 fF q not placed tau 22.2/64.4 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_1 A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_1 A&B load 1.36 fF q not placed tau 216.9/65.1 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 !A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 !A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&!B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&!B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&!B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&!B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&!B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&!B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&!B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&!B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&!B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&!B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 4.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/100.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 6.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 40.00 fF q not placed tau 50.0/125.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 12.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 A&B load 8.96 fF q not placed tau 245.2/59.7 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 !A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 16.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 35.82 fF q not placed tau 71.4/110.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_1 A&B&C load 3.66 fF q not placed tau 231.6/215.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nand3_4 A&B&C load 4.00 fF q not placed tau 150.0/80.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 
 ## Runs that could not be judged
 
-- zs_nor2_1 !A&B has 3 judged points in case3 (at least 5 are needed)
-- zs_nor2_1 A&B has 3 judged points in case3 (at least 5 are needed)
+None.
