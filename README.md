@@ -67,14 +67,14 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | stated Qcrit accuracy delta | 4.0% (worst 3.27%, spread 0.49%) | 1,320 | 5% | `make -j5 calibrate`, seeds 101 to 105, commit 7a2e3a4 |
 | stated Case 1 and Case 2 bounds | 9.0% and 6.5% (worst 5.75% and 3.78%, spreads 2.85% and 2.68%) | 6,944 and 845 | 10% | the same |
 | Cases 3 and 4 in the calibration | 0.564 of bound at worst | 12,151 | 1 | the same |
-| CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.489 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 2,954 | the rows of `signoff/zoset.toml` | `.ci/run` on clean clones of commits af110a9, f1bdc7c and a9cd1dd, the same figures in each |
+| CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.496 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 3,222 | the rows of `signoff/zoset.toml` | `.ci/run` on a clean clone of commit b6d818e, with five Case 3 points a shape (three before, at a9cd1dd, gave 0.489 of bound over 2,954 points and the rest alike) |
 | equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit aaf11f7 |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 64.1% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 439 and 134 | comparison | the same |
 | paper mode, mean width error over every served state of the 16 cells | 35.6% | 7,225 | comparison | the same |
-| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit a9cd1dd |
+| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit b6d818e |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | the same |
-| CI on two cores | 33 min 0 s, the bench 857 s | | 60 min | `.ci/run` on a clean clone of commit f1bdc7c (`doc/budget.md`) |
+| CI on two cores | 28 min 42 s, the bench 808 s | | 60 min | `.ci/run` on a clean clone of commit b6d818e (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 3,650,400 | | zero is the aim | `zoset table` on every state, commit 677e6c8 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
