@@ -2,10 +2,10 @@
 
 #include "common/text.hpp"
 #include "common/units.hpp"
+#include "model/strike.hpp"
 
 #include <array>
 #include <charconv>
-#include <cstdio>
 #include <cmath>
 #include <map>
 
@@ -42,27 +42,11 @@ std::string trimmed(const std::string& text)
     return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
 }
 
-std::string number_text(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 }  // namespace
 
 std::string point_fault(const Point& point)
 {
-    for (std::size_t k = 0; k < quantities.size(); ++k) {
-        double value = point.*quantities[k].field;
-        std::string name = k == 0 ? "load" : k == 1 ? "charge" : quantities[k].name;
-        if (!std::isfinite(value))
-            return name + " is not a number";
-        std::string what = name + " " + number_text(value) + " " + unit_name(quantities[k].dimension);
-        if (k == 0 ? value < 0 : value <= 0)
-            return what + (k == 0 ? " is negative" : " is not positive");
-    }
-    return "";
+    return model::point_fault(point.load_ff, {point.q_fc, point.tau_alpha_ps, point.tau_beta_ps});
 }
 
 std::vector<Point> read_points(const std::filesystem::path& path, bool need_cell)

@@ -5,7 +5,9 @@
 #include "model/solve.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
+#include <string>
 #include <utility>
 
 namespace zoset::model {
@@ -18,6 +20,23 @@ bool positive_finite(double value)
 }
 
 }  // namespace
+
+std::string point_fault(double load_ff, const Strike& strike)
+{
+    const double values[] = {load_ff, strike.q_fc, strike.tau_alpha_ps, strike.tau_beta_ps};
+    const char* const names[] = {"load", "charge", "tau_alpha", "tau_beta"};
+    const char* const units[] = {"fF", "fC", "ps", "ps"};
+    for (int k = 0; k < 4; ++k) {
+        if (!std::isfinite(values[k]))
+            return std::string(names[k]) + " is not a number";
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", values[k]);
+        std::string what = std::string(names[k]) + " " + text + " " + units[k];
+        if (k == 0 ? values[k] < 0 : values[k] <= 0)
+            return what + (k == 0 ? " is negative" : " is not positive");
+    }
+    return "";
+}
 
 Strike normalised(const Strike& strike)
 {

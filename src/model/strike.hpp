@@ -1,6 +1,8 @@
 // Double-exponential strike current of the paper's equation 1
 #pragma once
 
+#include <string>
+
 namespace zoset::model {
 
 // Units: fC, ps, mA. The pulse is symmetric in the two time constants, so the
@@ -10,6 +12,11 @@ struct Strike {
     double tau_alpha_ps = 0;
     double tau_beta_ps = 0;
 };
+
+// Why a point can't be answered: a value that is not a number, a load below
+// zero, or a charge or time constant at or below zero, e.g. "load -5 fF is
+// negative"; empty for a point that can be
+std::string point_fault(double load_ff, const Strike& strike);
 
 // Swaps the time constants where needed. A charge or time constant that is not
 // positive and finite throws std::invalid_argument.

@@ -6,6 +6,7 @@
 #include "common/progress.hpp"
 #include "common/project.hpp"
 #include "common/units.hpp"
+#include "model/strike.hpp"
 
 #include <algorithm>
 #include <array>
@@ -919,13 +920,9 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
         return refuse_point(table.header.cell + " has no input state '" + state + "' (its states are " +
                             names_text + ")");
     }
-    for (int axis = 0; axis < 4; ++axis) {
-        if (!std::isfinite(point[axis]))
-            return refuse_point(std::string(names[axis]) + " is not a number");
-        std::string what = std::string(names[axis]) + " " + format_number(point[axis]) + " " + units[axis];
-        if (axis == 0 ? point[axis] < 0 : point[axis] <= 0)
-            return refuse_point(what + (axis == 0 ? " is negative" : " is not positive"));
-    }
+    std::string fault = model::point_fault(load_ff, {q_fc, tau_alpha_ps, tau_beta_ps});
+    if (!fault.empty())
+        return refuse_point(fault);
     if (entry == data.served.end())
         return refuse_point(state + " is left out of the table of " + table.header.cell +
                             ", and `zoset estimate` answers it unproved");

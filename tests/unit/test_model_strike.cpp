@@ -107,3 +107,15 @@ TEST(ModelStrike, RejectsAStrikeWithoutChargeOrTime)
     EXPECT_THROW(strike_current(Strike{150, -1, 50}, 10), std::invalid_argument);
     EXPECT_THROW(strike_current(Strike{150, 150, NAN}, 10), std::invalid_argument);
 }
+
+TEST(ModelStrike, PointFaultAtEachLimitAndJustPastIt)
+{
+    EXPECT_EQ(point_fault(0, {150, 150, 50}), "");
+    EXPECT_EQ(point_fault(-1e-3, {150, 150, 50}), "load -0.001 fF is negative");
+    EXPECT_EQ(point_fault(5, {1e-6, 1e-6, 1e-6}), "");
+    EXPECT_EQ(point_fault(5, {0, 150, 50}), "charge 0 fC is not positive");
+    EXPECT_EQ(point_fault(5, {150, 0, 50}), "tau_alpha 0 ps is not positive");
+    EXPECT_EQ(point_fault(5, {150, 150, -1}), "tau_beta -1 ps is not positive");
+    EXPECT_EQ(point_fault(std::nan(""), {150, 150, 50}), "load is not a number");
+    EXPECT_EQ(point_fault(5, {150, INFINITY, 50}), "tau_alpha is not a number");
+}
