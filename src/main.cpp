@@ -9,6 +9,7 @@
 #include "model/estimator.hpp"
 #include "playback/calibrate.hpp"
 #include "playback/playback.hpp"
+#include "spice/header.hpp"
 #include "spice/runner.hpp"
 #include "table/batch.hpp"
 #include "table/probe.hpp"
@@ -409,7 +410,7 @@ int main(int argc, char** argv)
                 options.out_dir = out;
                 playback::check_inputs(options, own);
                 if (own.header)
-                    playback::write_header(header, "sky130", corner.process, temp, vdd);
+                    spice::write_header(header, "sky130", corner.process, temp, vdd);
                 return playback::run_focused(options, runner, std::cout);
             }
 
@@ -444,9 +445,9 @@ int main(int argc, char** argv)
             }
             playback::check_inputs(options, own);
             if (own.header)
-                playback::write_header(header, "sky130", corner.process, temp, vdd);
+                spice::write_header(header, "sky130", corner.process, temp, vdd);
             if (own.netlist)
-                playback::write_netlists(netlist, root, cells);
+                spice::write_netlists(netlist, root, cells);
             return playback::run_bench(options, runner, std::cout);
         }
 

@@ -10,21 +10,6 @@ namespace fs = std::filesystem;
 
 namespace zoset::playback {
 
-void write_header(const fs::path& path, const std::string& kit, const std::string& corner, double temp_c, double vdd)
-{
-    std::string text = "* zoset header: " + kit + " " + corner + " models\n" + spice::model_line(kit, corner) + "\n" +
-                       ".temp " + number(temp_c) + "\n" + ".param vdd=" + number(vdd) + "\n";
-    write_file_atomic(path, text);
-}
-
-void write_netlists(const fs::path& path, const fs::path& root, const std::vector<std::string>& cells)
-{
-    std::string text = "* zoset playback: the cell netlists\n";
-    for (const auto& name : cells)
-        text += ".include \"" + fs::absolute(root / "cells" / "spice" / (name + ".sp")).string() + "\"\n";
-    write_file_atomic(path, text);
-}
-
 void check_inputs(const FocusedOptions& options, const OwnFiles& own)
 {
     cells::describe_cell(options.root, options.cell);

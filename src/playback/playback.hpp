@@ -77,14 +77,4 @@ void check_inputs(const Options& options, const OwnFiles& own);
 // The same for run_focused()
 void check_inputs(const FocusedOptions& options, const OwnFiles& own);
 
-// Writes a header for runs outside signoff: the kit's models at a corner, the
-// temperature and the supply
-void write_header(const std::filesystem::path& path, const std::string& kit, const std::string& corner,
-                  double temp_c, double vdd);
-
-// Writes the list of netlist includes for runs outside signoff, one
-// cells/spice/CELL.sp below root per cell
-void write_netlists(const std::filesystem::path& path, const std::filesystem::path& root,
-                    const std::vector<std::string>& cells);
-
 }  // namespace zoset::playback

@@ -2,6 +2,7 @@
 #include "model/estimator.hpp"
 #include "playback/playback.hpp"
 #include "scratch.hpp"
+#include "spice/header.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -114,7 +115,7 @@ TEST_F(ModelSpice, NodeModeOnTheChargeCurvesAgainstNgspice)
     ASSERT_EQ(cells.size(), 2u);
 
     fs::path header = folder / "header.spice";
-    playback::write_header(header, "sky130", "tt", 25, 1.8);
+    spice::write_header(header, "sky130", "tt", 25, 1.8);
     std::vector<spice::Deck> decks;
     std::vector<model::Node> nodes;
     std::vector<double> model_qcrit, model_width, q_width;

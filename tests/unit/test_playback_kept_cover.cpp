@@ -3,6 +3,7 @@
 #include "playback/bench.hpp"
 #include "recorded.hpp"
 #include "scratch.hpp"
+#include "spice/header.hpp"
 
 #include <gtest/gtest.h>
 
@@ -354,8 +355,8 @@ TEST(PlaybackKeptLeftOut, KeptCaseRunsInNgspice)
     ASSERT_EQ(run.combos.size(), 1u);
 
     fs::path header = folder / "header.spice", netlist = folder / "netlists.spice";
-    write_header(header, "sky130", "tt", 25, 1.8);
-    write_netlists(netlist, source_dir, {"zs_inv_1"});
+    zoset::spice::write_header(header, "sky130", "tt", 25, 1.8);
+    zoset::spice::write_netlists(netlist, source_dir, {"zs_inv_1"});
     zoset::spice::Runner runner(folder / "build", 2, false);
     auto results = runner.run_all({build_deck(run, s, source_dir, header, netlist)});
     ASSERT_EQ(results.size(), 1u);

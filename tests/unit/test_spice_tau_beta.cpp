@@ -2,6 +2,7 @@
 #include "playback/figures.hpp"
 #include "playback/playback.hpp"
 #include "scratch.hpp"
+#include "spice/header.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -44,7 +45,7 @@ TEST_F(SpiceTauBeta, DroppedTermMovesPeakAndWidthFarPastTheBound)
     if (!std::getenv("PDK_ROOT"))
         FAIL() << "PDK_ROOT is not set";
     fs::path header = folder / "header.spice";
-    playback::write_header(header, "sky130", "tt", 25, 1.8);
+    spice::write_header(header, "sky130", "tt", 25, 1.8);
     fs::path root = ZOSET_SOURCE_DIR;
     fs::path netlist = root / "cells" / "spice" / "zs_inv_1.sp";
 
