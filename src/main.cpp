@@ -4,6 +4,7 @@
 #include "common/progress.hpp"
 #include "common/project.hpp"
 #include "common/units.hpp"
+#include "flow/path_check.hpp"
 #include "liberty/liberty.hpp"
 #include "liberty/verilog.hpp"
 #include "model/estimator.hpp"
@@ -250,6 +251,17 @@ int main(int argc, char** argv)
     probe_command->add_option("--count", probe_count, "points drawn");
     probe_command->add_option("--seed", probe_seed, "seed of the drawn points");
 
+    // paths
+    std::string paths_liberty, paths_run_dir, paths_top, paths_sdc;
+    auto* paths_command =
+        app.add_subcommand("paths", "OpenSTA's worst paths of a mapped design against ngspice runs of the whole netlist");
+    paths_command->add_option("--liberty", paths_liberty, "Liberty that the design was mapped onto and timed with")
+        ->required();
+    paths_command->add_option("--run-dir", paths_run_dir, "the flow's run folder of the design")->required();
+    paths_command->add_option("--top", paths_top, "top module")->required();
+    paths_command->add_option("--sdc", paths_sdc, "the design's constraints")->required();
+    paths_command->add_option("--corner", corner_name, "corner outside signoff");
+
     // Every failure to parse exits with 2, help and --version with 0
     try {
         app.parse(argc, argv);
@@ -449,6 +461,28 @@ int main(int argc, char** argv)
             if (own.netlist)
                 spice::write_netlists(netlist, root, cells);
             return playback::run_bench(options, runner, std::cout);
+        }
+
+        if (*paths_command) {
+            // signoff's corner, header and netlists where it sets them, else our own in the run folder
+            Corner corner = corner_of(env("SIGNOFF_CORNER").empty() ? corner_name : env("SIGNOFF_CORNER"));
+            std::string vdd_env = env("SIGNOFF_VDD");
+            std::string temp_env = env("SIGNOFF_TEMP");
+            flow::PathOptions options;
+            options.root = root;
+            options.liberty = paths_liberty;
+            options.run_dir = paths_run_dir;
+            options.top = paths_top;
+            options.sdc = paths_sdc;
+            options.process = corner.process;
+            if (!vdd_env.empty())
+                options.vdd = parse_quantity(vdd_env + "V", Dimension::Voltage);
+            if (!temp_env.empty())
+                options.temp_c = parse_quantity(temp_env + "C", Dimension::Temperature);
+            options.header = env("SIGNOFF_HEADER");
+            options.netlist = env("SIGNOFF_NETLIST");
+            options.command_line = command_line(argc, argv);
+            return flow::check_paths(options, runner, std::cout);
         }
 
         if (*probe_command) {

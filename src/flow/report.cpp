@@ -3,6 +3,7 @@
 #include "common/text.hpp"
 #include "flow/error.hpp"
 
+#include <algorithm>
 #include <array>
 #include <charconv>
 #include <cmath>
@@ -453,13 +454,13 @@ std::vector<std::string> complaints(const std::string& log_text)
         if (starts_with(text, "ABC:"))
             text = left_trimmed(text.substr(4));
         std::string head = upper(text.substr(0, 7));
-        if (starts_with(head, "WARNING") || starts_with(head, "ERROR"))
+        if (starts_with(head, "WARNING") || starts_with(head, "ERROR") || starts_with(text, "** cmd error"))
             found.push_back(line.text);
     }
     return found;
 }
 
-void check_tool_log(const fs::path& log, const std::string& tool)
+void check_tool_log(const fs::path& log, const std::string& tool, const std::vector<std::string>& expected)
 {
     if (!fs::is_regular_file(log))
         throw FlowError("the " + tool + " log " + log.string() + " is missing or not a file");
@@ -467,7 +468,10 @@ void check_tool_log(const fs::path& log, const std::string& tool)
     if (text.find_first_not_of(" \t\r\n") == std::string::npos)
         throw FlowError("the " + tool + " log " + log.string() + " is empty");
 
-    std::vector<std::string> lines = complaints(text);
+    std::vector<std::string> lines;
+    for (const std::string& line : complaints(text))
+        if (std::find(expected.begin(), expected.end(), left_trimmed(line)) == expected.end())
+            lines.push_back(line);
     if (lines.empty())
         return;
     std::string message = tool + " wrote " + std::to_string(lines.size()) + " warning or error line" +

@@ -47,10 +47,12 @@ std::vector<TimedPath> read_sta_report(const std::filesystem::path& file);
 std::optional<double> decimal_number(const std::string& text);
 
 // Lines of a tool's log that start with the word Warning or Error in any case (Yosys writes
-// "ERROR:"), also after leading spaces or a leading "ABC: "
+// "ERROR:"), also after leading spaces or a leading "ABC: ", and ABC's "** cmd error" lines
 std::vector<std::string> complaints(const std::string& log_text);
 
-// Throws FlowError naming the tool and quoting every complaint; a missing or empty log throws too
-void check_tool_log(const std::filesystem::path& log, const std::string& tool);
+// Throws FlowError naming the tool and quoting every complaint other than the expected lines,
+// which are compared whole after leading spaces; a missing or empty log throws too
+void check_tool_log(const std::filesystem::path& log, const std::string& tool,
+                    const std::vector<std::string>& expected = {});
 
 }  // namespace zoset::flow

@@ -256,7 +256,7 @@ bool names_pin(const std::string& related, const std::string& pin)
 
 }  // namespace
 
-std::vector<Arc> read_arcs(const std::string& liberty_text, const std::string& cell, const std::string& output,
+std::vector<Arc> read_timing_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
                            const std::string& related_pin)
 {
     const std::string where = "cell " + cell + ", pin " + output + ", related pin " + related_pin;

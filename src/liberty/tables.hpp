@@ -18,7 +18,7 @@ namespace zoset::liberty {
 // group has none. A missing cell, pin, related pin, table or template, a
 // garbled number, a values row of the wrong length and a table that fails
 // check_table throw LibertyError naming the cell, pin and table.
-std::vector<Arc> read_arcs(const std::string& liberty_text, const std::string& cell, const std::string& output,
+std::vector<Arc> read_timing_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
                            const std::string& related_pin);
 
 }  // namespace zoset::liberty

@@ -436,3 +436,22 @@ TEST(FlowLog, ToolLogIsCheckedWhole)
         EXPECT_NE(message.find("is empty"), std::string::npos) << message;
     }
 }
+
+TEST(FlowLog, ExpectedLinesPassAndOnlyWhole)
+{
+    ScratchFolder folder("zoset_flow_log");
+    const std::string known = "ABC: Warnings: genlib library reader cannot detect the buffer gate.";
+    {
+        std::ofstream(folder / "known.log") << "1. Executing\n" << known << "\n  " << known << "\n";
+        std::ofstream(folder / "longer.log") << known << " Extra words.\n";
+        std::ofstream(folder / "other.log") << known << "\nABC: Warning: The network is combinational.\n";
+        std::ofstream(folder / "cmd.log") << "ABC: ** cmd error: aborting 'source abc.script'\n";
+    }
+    EXPECT_NO_THROW(check_tool_log(folder / "known.log", "yosys", {known}));
+    EXPECT_THROW(check_tool_log(folder / "known.log", "yosys"), FlowError);
+    EXPECT_THROW(check_tool_log(folder / "longer.log", "yosys", {known}), FlowError);
+    std::string message = failure([&] { check_tool_log(folder / "other.log", "yosys", {known}); });
+    EXPECT_NE(message.find("wrote 1 warning or error line"), std::string::npos) << message;
+    EXPECT_NE(message.find("combinational"), std::string::npos) << message;
+    EXPECT_THROW(check_tool_log(folder / "cmd.log", "yosys", {known}), FlowError);
+}

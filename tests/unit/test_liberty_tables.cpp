@@ -139,7 +139,7 @@ void expect_error(const std::string& text, const std::string& cell, const std::s
                   const std::string& related_pin, const std::vector<std::string>& parts)
 {
     try {
-        read_arcs(text, cell, output, related_pin);
+        read_timing_groups(text, cell, output, related_pin);
         ADD_FAILURE() << "no LibertyError";
     } catch (const LibertyError& error) {
         std::string message = error.what();
@@ -157,7 +157,7 @@ void expect_table_error(const std::string& text, const std::string& related_pin,
 
 TEST(LibertyTables, ReadsTablesInPicosecondsAndFemtofarads)
 {
-    std::vector<Arc> arcs = read_arcs(handmade, "hm_nand2", "Y", "A");
+    std::vector<Arc> arcs = read_timing_groups(handmade, "hm_nand2", "Y", "A");
     ASSERT_EQ(arcs.size(), 1u);
     const Arc& arc = arcs.front();
     EXPECT_EQ(arc.related_pin, "A");
@@ -178,7 +178,7 @@ TEST(LibertyTables, InterpolatesOffTheGridAndInTheLastInterval)
     //   30  50 110
     //   40  64 130
     //   70 100 180
-    const Table table = read_arcs(handmade, "hm_nand2", "Y", "A").front().cell_rise;
+    const Table table = read_timing_groups(handmade, "hm_nand2", "Y", "A").front().cell_rise;
 
     // First interval of both axes at 40 ps (u = 20/80 = 0.25) and 6.5 fF (v = 4.5/6 = 0.75):
     // 0.75*0.25*30 + 0.25*0.25*40 + 0.75*0.75*50 + 0.25*0.75*64 = 5.625 + 2.5 + 28.125 + 12 = 48.25.
@@ -200,7 +200,7 @@ TEST(LibertyTables, InterpolatesOffTheGridAndInTheLastInterval)
 
 TEST(LibertyTables, TakesTheIndexFromTheTemplate)
 {
-    std::vector<Arc> arcs = read_arcs(handmade, "hm_nand2", "Y", "B");
+    std::vector<Arc> arcs = read_timing_groups(handmade, "hm_nand2", "Y", "B");
     ASSERT_EQ(arcs.size(), 1u);
     const Arc& arc = arcs.front();
     EXPECT_EQ(arc.when, "A");
@@ -216,13 +216,13 @@ TEST(LibertyTables, TakesTheIndexFromTheTemplate)
     std::string own_index_2 = replaced(handmade, "cell_rise (\"grid3\") {\n                    values (\"0.032",
                                        "cell_rise (\"grid3\") {\n                    index_2 (\"0.003, 0.006, 0.03\");"
                                        "\n                    values (\"0.032");
-    expect_table(read_arcs(own_index_2, "hm_nand2", "Y", "B").front().cell_rise, transitions, {3, 6, 30},
+    expect_table(read_timing_groups(own_index_2, "hm_nand2", "Y", "B").front().cell_rise, transitions, {3, 6, 30},
                  {{32, 55, 122}, {41, 66, 134}, {75, 104, 186}});
 }
 
 TEST(LibertyTables, ReadsEveryTimingGroupOfThePin)
 {
-    std::vector<Arc> both = read_arcs(replaced(handmade, "related_pin : \"B\"", "related_pin : \"A\""), "hm_nand2",
+    std::vector<Arc> both = read_timing_groups(replaced(handmade, "related_pin : \"B\"", "related_pin : \"A\""), "hm_nand2",
                                       "Y", "A");
     ASSERT_EQ(both.size(), 2u);
     EXPECT_EQ(both[0].when, "B");
@@ -232,22 +232,22 @@ TEST(LibertyTables, ReadsEveryTimingGroupOfThePin)
 
     // A related_pin that lists two pins belongs to each
     std::string listed = replaced(handmade, "related_pin : \"B\"", "related_pin : \"B A\"");
-    EXPECT_EQ(read_arcs(listed, "hm_nand2", "Y", "A").size(), 2u);
-    EXPECT_EQ(read_arcs(listed, "hm_nand2", "Y", "B").size(), 1u);
+    EXPECT_EQ(read_timing_groups(listed, "hm_nand2", "Y", "A").size(), 2u);
+    EXPECT_EQ(read_timing_groups(listed, "hm_nand2", "Y", "B").size(), 1u);
 }
 
 TEST(LibertyTables, ReadsOnePicosecondAndOneFemtofarad)
 {
     std::string picoseconds = replaced(handmade, "time_unit : \"1ns\";", "time_unit : \"1ps\";");
-    expect_table(read_arcs(picoseconds, "hm_nand2", "Y", "A").front().cell_rise, {0.02, 0.1, 0.4}, {2, 8, 32},
+    expect_table(read_timing_groups(picoseconds, "hm_nand2", "Y", "A").front().cell_rise, {0.02, 0.1, 0.4}, {2, 8, 32},
                  {{0.030, 0.050, 0.110}, {0.040, 0.064, 0.130}, {0.070, 0.100, 0.180}});
 
     std::string femtofarads = replaced(handmade, "capacitive_load_unit (1, \"pf\");", "capacitive_load_unit (1,ff);");
-    expect_table(read_arcs(femtofarads, "hm_nand2", "Y", "A").front().cell_rise, {20, 100, 400},
+    expect_table(read_timing_groups(femtofarads, "hm_nand2", "Y", "A").front().cell_rise, {20, 100, 400},
                  {0.002, 0.008, 0.032}, {{30, 50, 110}, {40, 64, 130}, {70, 100, 180}});
 
     std::string both = replaced(picoseconds, "capacitive_load_unit (1, \"pf\");", "capacitive_load_unit (1, \"ff\");");
-    expect_table(read_arcs(both, "hm_nand2", "Y", "B").front().cell_fall, {0.01, 0.05, 0.2}, {0.001, 0.004, 0.02},
+    expect_table(read_timing_groups(both, "hm_nand2", "Y", "B").front().cell_fall, {0.01, 0.05, 0.2}, {0.001, 0.004, 0.02},
                  {{0.027, 0.047, 0.105}, {0.038, 0.061, 0.126}, {0.066, 0.095, 0.165}});
 }
 
@@ -370,7 +370,7 @@ TEST(LibertyTables, CommentsAreNotRead)
     commented = replaced(commented, "            timing () {",
                          "            /* timing () { related_pin : \"A\"; when : \"!B\"; } */\n"
                          "            timing () {");
-    std::vector<Arc> arcs = read_arcs(commented, "hm_nand2", "Y", "A");
+    std::vector<Arc> arcs = read_timing_groups(commented, "hm_nand2", "Y", "A");
     ASSERT_EQ(arcs.size(), 1u);
     EXPECT_EQ(arcs.front().when, "B");
     EXPECT_NEAR(arcs.front().cell_rise.values_ps[1][1], 64, 1e-9);
@@ -382,7 +382,7 @@ TEST(LibertyTables, CommentsAreNotRead)
 TEST(LibertyTables, CommittedLibertyHasFourTablesOnOneGrid)
 {
     std::string text = read_text<std::runtime_error>(source_dir / "lib" / "zoset_tt_025C_1v80.lib");
-    std::vector<Arc> arcs = read_arcs(text, "zs_nand2_1", "Y", "A");
+    std::vector<Arc> arcs = read_timing_groups(text, "zs_nand2_1", "Y", "A");
     ASSERT_FALSE(arcs.empty());
     for (const Arc& arc : arcs) {
         EXPECT_EQ(arc.related_pin, "A");
