@@ -277,7 +277,8 @@ spice::Deck path_deck(const CheckedPath& path, const MappedDesign& design, const
 
     // a crossing per stage, the last one in the stage's edge, and the net's level at the end
     double mid = thresholds.input * vdd;
-    double stop_s = start_s + ramp_s + 3 * path.sta_ps * 1e-12 + 300e-12;
+    // whole 100 ps, so that a Liberty that times the path a little apart gives the same deck
+    double stop_s = std::ceil((start_s + ramp_s + 3 * path.sta_ps * 1e-12 + 300e-12) / 100e-12) * 100e-12;
     std::string measures;
     for (std::size_t k = 0; k < trace.stages.size(); ++k) {
         const Stage& stage = trace.stages[k];
