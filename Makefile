@@ -17,7 +17,7 @@ CELL       := zs_inv_1
 SEED       := 1
 COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run views playback-full fault-build focused probe calibrate check pending clean
+.PHONY: all build unit characterise tables sample run views playback-full fault-build focused probe calibrate flow check pending clean
 
 all: build
 
@@ -113,6 +113,29 @@ calibrate-seed-%: tables
 
 calibrate: $(foreach seed,$(CALIBRATION_SEEDS),calibrate-seed-$(seed))
 	$(ZOSET) calibrate --runs $(foreach seed,$(CALIBRATION_SEEDS),$(BUILD)/calibrate/seed_$(seed))
+
+# The flow: each design mapped onto each Liberty by Yosys, timed by OpenSTA, and its paths checked
+# against ngspice. A Liberty is given as LABEL:FILE, and the rebuilt one comes from make sample.
+# ABC under Yosys can hang when TMPDIR is not /tmp, so both tools run with TMPDIR=/tmp.
+FLOW_LIBS    := committed:lib/zoset_tt_025C_1v80.lib rebuilt:$(BUILD)/lib/zoset_tt_025C_1v80.lib
+FLOW_DESIGNS := adder_cmp decoder_drive
+FLOW_PATHS   := 20
+flow: build $(if $(filter %:$(BUILD)/lib/zoset_tt_025C_1v80.lib,$(FLOW_LIBS)),sample)
+	@set -e; for entry in $(FLOW_LIBS); do \
+	  label=$${entry%%:*}; lib=$${entry#*:}; \
+	  for design in $(FLOW_DESIGNS); do \
+	    dir=$(BUILD)/flow/$$label/$$design; sdc=tests/cases/flow/$$design.sdc; \
+	    echo "flow: $$design on $$label ($$lib) in $$dir"; \
+	    rm -rf $$dir; mkdir -p $$dir; \
+	    TMPDIR=/tmp ZS_DESIGN=tests/cases/flow/$$design.v ZS_TOP=$$design ZS_LIBERTY=$$lib ZS_OUT=$$dir \
+	      yosys -c flow/map.tcl > $$dir/yosys.log 2>&1 \
+	      || { tail -n 20 $$dir/yosys.log; echo "flow: yosys failed, see $$dir/yosys.log" >&2; exit 1; }; \
+	    TMPDIR=/tmp ZS_LIBERTY=$$lib ZS_NETLIST=$$dir/mapped.v ZS_TOP=$$design ZS_SDC=$$sdc ZS_OUT=$$dir \
+	      ZS_PATHS=$(FLOW_PATHS) sta -no_init -no_splash -exit flow/sta.tcl > $$dir/sta.log 2>&1 \
+	      || { tail -n 20 $$dir/sta.log; echo "flow: sta failed, see $$dir/sta.log" >&2; exit 1; }; \
+	    $(ZOSET) --build $(BUILD) paths --liberty $$lib --run-dir $$dir --top $$design --sdc $$sdc; \
+	  done; \
+	done
 
 # Tests: unit tests, the sample afresh and the fault build's cache, then signoff on the committed views
 check: unit sample fault-build

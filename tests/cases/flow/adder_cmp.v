@@ -1,0 +1,24 @@
+// 4-bit ripple-carry adder with carry in and out, beside a 4-bit equality comparator
+module adder_cmp (
+    input  [3:0] a,
+    input  [3:0] b,
+    input        cin,
+    output [3:0] sum,
+    output       cout,
+    output       eq
+);
+    wire [4:0] carry;
+
+    assign carry[0] = cin;
+
+    genvar i;
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : bit_slice
+            assign sum[i] = a[i] ^ b[i] ^ carry[i];
+            assign carry[i + 1] = (a[i] & b[i]) | (carry[i] & (a[i] ^ b[i]));
+        end
+    endgenerate
+
+    assign cout = carry[4];
+    assign eq = (a == b);
+endmodule
