@@ -120,7 +120,7 @@ calibrate: $(foreach seed,$(CALIBRATION_SEEDS),calibrate-seed-$(seed))
 FLOW_LIBS    := committed:lib/zoset_tt_025C_1v80.lib rebuilt:$(BUILD)/lib/zoset_tt_025C_1v80.lib
 FLOW_DESIGNS := adder_cmp decoder_drive
 FLOW_PATHS   := 20
-flow: build $(if $(filter %:$(BUILD)/lib/zoset_tt_025C_1v80.lib,$(FLOW_LIBS)),sample)
+flow: build
 	@set -e; for entry in $(FLOW_LIBS); do \
 	  label=$${entry%%:*}; lib=$${entry#*:}; \
 	  for design in $(FLOW_DESIGNS); do \

@@ -26,7 +26,7 @@ if {[llength $library_cells] == 0} {
 # Read and map
 yosys read_liberty -lib $liberty
 yosys read_verilog $design
-yosys synth -flatten -top $top
+yosys synth -flatten -noabc -top $top
 yosys abc -liberty $liberty -script $flow_dir/map.abc
 
 # Clean up and name

@@ -17,7 +17,7 @@ file mkdir $out
 
 proc report_paths {out suffix paths} {
     foreach delay {max min} {
-        report_checks -path_delay $delay -format full -fields {slew cap input_pins} -digits 4 \
+        report_checks -path_delay $delay -format full -fields {slew cap input_pins} -digits 6 \
             -group_path_count $paths -endpoint_path_count $paths > $out/$delay$suffix.rpt
     }
 }
@@ -55,8 +55,9 @@ check_limits
 report_paths $out "" $paths
 
 # SDF round trip
-write_sdf -digits 4 $out/$top.sdf
+write_sdf -digits 6 $out/$top.sdf
 read_sdf $out/$top.sdf
 check_annotated
 check_limits
 report_paths $out _sdf $paths
+puts "sta.tcl: $top timed, its reports and SDF written to $out"

@@ -287,7 +287,7 @@ spice::Deck path_deck(const CheckedPath& path, const MappedDesign& design, const
         std::string index = std::to_string(k + 1);
         measures += "meas tran t_" + index + " when v(" + node + ")=" + number(mid) + " " +
                     edge_name(stage.output_edge) + "=last\n";
-        measures += "meas tran v_" + index + " find v(" + node + ") at=" + number(stop_s) + "\n";
+        measures += "meas tran v_" + index + " find v(" + node + ") at=" + number(stop_s - 1e-12) + "\n";
         measures += "let d_" + index + " = (t_" + index + " - t_launch)*1e12\n";
         measures += "echo zs kind=stage index=" + index + " time_ps=$&d_" + index + " final_v=$&v_" + index + "\n";
     }

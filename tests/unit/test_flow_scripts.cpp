@@ -338,8 +338,8 @@ TEST(FlowScripts, TimesBothDesignsThroughAnSdfRoundTrip)
             EXPECT_EQ(count_of(annotated, "Startpoint:"), 5u) << design << " " << delay;
             EXPECT_NE(report.find("Path Type: " + delay), std::string::npos) << design << " " << delay;
             EXPECT_NE(report.find("/A (zs_"), std::string::npos) << design << " " << delay << ": no input pin";
-            // Four digits in the SDF move a path by at most a few rounding steps
-            EXPECT_NEAR(first_arrival(annotated), first_arrival(report), 0.0005) << design << " " << delay;
+            // Six digits in the SDF move a path by at most a few rounding steps
+            EXPECT_NEAR(first_arrival(annotated), first_arrival(report), 0.000005) << design << " " << delay;
         }
     }
 }

@@ -24,7 +24,7 @@ A run folder holds these files.
 | `cells.rpt` | Yosys | `stat -liberty` of the mapped netlist |
 | `yosys.log`, `sta.log` | make | each tool's whole output |
 | `max.rpt`, `min.rpt` | OpenSTA | the worst paths for setup and for hold |
-| `DESIGN.sdf` | OpenSTA | the delays of the run (`write_sdf -digits 4`) |
+| `DESIGN.sdf` | OpenSTA | the delays of the run (`write_sdf -digits 6`) |
 | `max_sdf.rpt`, `min_sdf.rpt` | OpenSTA | the same reports with the SDF read back |
 
 ## Designs
@@ -67,7 +67,7 @@ Each SDC uses only a fixed subset of commands, which `zoset paths` reads as well
 
 ## Timing
 
-`flow/sta.tcl` reads the Liberty, the mapped netlist and the SDC, links the design and writes `max.rpt` and `min.rpt` with `report_checks -format full -fields {slew cap input_pins} -digits 4`. It then writes the SDF, reads it back and writes the same two reports again as `max_sdf.rpt` and `min_sdf.rpt`. After the SDF is read, `report_annotated_delay` must show every arc annotated. Before each pair of reports the script checks the Liberty's limits with `report_check_types -max_slew -max_capacitance -violators`, and ends with an error if any `max_transition` or `max_capacitance` is violated. `FlowScripts.TimingFailsJustPastMaxCapacitance` and `FlowScripts.TimingFailsJustPastMaxTransition` put a load 1% either side of the limit of `zs_nor2_2` and input transitions of 1.49 and 1.51 ns, and the run must pass below each limit and fail past it.
+`flow/sta.tcl` reads the Liberty, the mapped netlist and the SDC, links the design and writes `max.rpt` and `min.rpt` with `report_checks -format full -fields {slew cap input_pins} -digits 6`, six digits after the point so that the path check can hold each stage to its table within the rounding. It then writes the SDF, reads it back and writes the same two reports again as `max_sdf.rpt` and `min_sdf.rpt`. After the SDF is read, `report_annotated_delay` must show every arc annotated. Before each pair of reports the script checks the Liberty's limits with `report_check_types -max_slew -max_capacitance -violators`, and ends with an error if any `max_transition` or `max_capacitance` is violated. `FlowScripts.TimingFailsJustPastMaxCapacitance` and `FlowScripts.TimingFailsJustPastMaxTransition` put a load 1% either side of the limit of `zs_nor2_2` and input transitions of 1.49 and 1.51 ns, and the run must pass below each limit and fail past it.
 
 On the committed Liberty, `max.rpt` and `min.rpt` of `sta -no_init -exit flow/sta.tcl`, run the way `make flow` runs it, give these worst paths. The reports with the SDF read back give the same worst arrivals.
 
