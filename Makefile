@@ -115,12 +115,13 @@ calibrate: $(foreach seed,$(CALIBRATION_SEEDS),calibrate-seed-$(seed))
 	$(ZOSET) calibrate --runs $(foreach seed,$(CALIBRATION_SEEDS),$(BUILD)/calibrate/seed_$(seed))
 
 # The flow: each design mapped onto each Liberty by Yosys, timed by OpenSTA, and its paths checked
-# against ngspice. A Liberty is given as LABEL:FILE, and the rebuilt one comes from make sample.
+# against ngspice. A Liberty is given as LABEL:FILE, and the rebuilt one comes from make sample. The
+# target builds nothing, so that under signoff's bench it prints only the flow's lines.
 # ABC under Yosys can hang when TMPDIR is not /tmp, so both tools run with TMPDIR=/tmp.
 FLOW_LIBS    := committed:lib/zoset_tt_025C_1v80.lib rebuilt:$(BUILD)/lib/zoset_tt_025C_1v80.lib
 FLOW_DESIGNS := adder_cmp decoder_drive
 FLOW_PATHS   := 20
-flow: build
+flow:
 	@set -e; for entry in $(FLOW_LIBS); do \
 	  label=$${entry%%:*}; lib=$${entry#*:}; \
 	  for design in $(FLOW_DESIGNS); do \

@@ -97,6 +97,25 @@ const std::vector<std::string> yosys_expected = {
 
 }  // namespace
 
+std::string path_name(const CheckedPath& path)
+{
+    return path.trace.launch + " " + edge_name(path.trace.launch_edge) + " to " + path.trace.end + " " +
+           edge_name(path.trace.end_edge);
+}
+
+std::optional<std::size_t> worst_path(const std::vector<CheckedPath>& paths)
+{
+    std::optional<std::size_t> worst;
+    for (std::size_t i = 0; i < paths.size(); ++i) {
+        const CheckedPath& path = paths[i];
+        if (path.vector.empty() || path.spice_stage_ps.empty())
+            continue;
+        if (!worst || std::abs(path.error_pct) > std::abs(paths[*worst].error_pct))
+            worst = i;
+    }
+    return worst;
+}
+
 Thresholds read_thresholds(const std::string& liberty_text)
 {
     Thresholds thresholds;
@@ -441,28 +460,24 @@ int check_paths(const PathOptions& options, spice::Runner& runner, std::ostream&
                            fixed(stages.worst_excess_ps, 4) + " ps more than the report's rounding allows");
 
     // figures and the short report
-    double worst = 0;
-    std::string worst_name;
+    auto worst_index = worst_path(paths);
+    double worst = worst_index ? std::abs(paths[*worst_index].error_pct) : 0.0;
     std::size_t checked = 0;
     std::ostringstream table;
     table << "| type | path | stages | vector | OpenSTA ps | ngspice ps | error |\n|---|---|---|---|---|---|---|\n";
-    for (std::size_t d = 0; d < deck_path.size(); ++d) {
-        const CheckedPath& path = paths[deck_path[d]];
-        if (path.spice_stage_ps.size() != path.trace.stages.size())
+    for (const auto& path : paths) {
+        if (path.spice_stage_ps.empty() || path.spice_stage_ps.size() != path.trace.stages.size())
             continue;
         ++checked;
-        if (std::abs(path.error_pct) >= worst) {
-            worst = std::abs(path.error_pct);
-            worst_name = decks[d].name;
-        }
         std::string vector;
         for (std::size_t i = 0; i < design.inputs.size(); ++i)
             vector += path.vector[i] ? '1' : '0';
-        table << "| " << path.timed.path_type << " | " << path.trace.launch << " " << edge_name(path.trace.launch_edge)
-              << " to " << path.trace.end << " " << edge_name(path.trace.end_edge) << " | " << path.trace.stages.size()
+        table << "| " << path.timed.path_type << " | " << path_name(path) << " | " << path.trace.stages.size()
               << " | " << vector << " | " << fixed(path.sta_ps, 1) << " | " << fixed(path.spice_ps, 1) << " | "
               << fixed(path.error_pct, 2) << "% |\n";
     }
+    if (!worst_index)
+        problems.push_back("no sensitised path was measured in ngspice");
 
     std::ostringstream report;
     report << "# Path check of " << options.top << "\n\n"
@@ -484,7 +499,11 @@ int check_paths(const PathOptions& options, spice::Runner& runner, std::ostream&
     write_file_atomic(dir / "paths.md", report.str());
 
     out << "paths: " << label << ": " << checked << " of " << paths.size() << " reported paths run in ngspice, "
-        << unsensitised.size() << " sensitised by no vector, the worst " << worst_name << "\n";
+        << unsensitised.size() << " sensitised by no vector";
+    if (worst_index)
+        out << ", the worst " << paths[*worst_index].timed.path_type << " " << path_name(paths[*worst_index]) << " at "
+            << fixed(paths[*worst_index].error_pct, 2) << "%";
+    out << "\n";
     for (const auto& name : unsensitised)
         out << "note: not sensitised: " << name << "\n";
     for (const auto& problem : problems)

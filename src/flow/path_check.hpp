@@ -54,6 +54,13 @@ struct CheckedPath {
     double error_pct = 0;               // (sta - spice) / spice
 };
 
+// "a rise to y fall"
+std::string path_name(const CheckedPath& path);
+
+// The measured path with the largest error either way, the first of equals;
+// paths with no vector or no ngspice result are passed over
+std::optional<std::size_t> worst_path(const std::vector<CheckedPath>& paths);
+
 // Each stage delay of the report against the Liberty's table interpolated at
 // the report's input slew and load, and the output slew where the cell has
 // one input (OpenSTA keeps the worst slew over every arc into a pin). The

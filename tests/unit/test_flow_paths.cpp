@@ -300,3 +300,22 @@ TEST(FlowPaths, DeckAgreesWithASecondSimulation)
     EXPECT_NEAR(measured[0], expected, 0.2);
     EXPECT_GT(std::abs(measured[1] - expected), 2.0);
 }
+
+TEST(FlowPaths, WorstPathIsTheLargestErrorEitherWay)
+{
+    auto measured = [](double error, bool sensitised = true) {
+        CheckedPath path;
+        path.error_pct = error;
+        if (sensitised) {
+            path.vector = {false};
+            path.spice_stage_ps = {100};
+        }
+        return path;
+    };
+    EXPECT_EQ(worst_path({measured(3), measured(-5)}), 1u);
+    EXPECT_EQ(worst_path({measured(-5), measured(3)}), 0u);
+    EXPECT_EQ(worst_path({measured(5), measured(-5)}), 0u);
+    EXPECT_EQ(worst_path({measured(2), measured(40, false)}), 0u);
+    EXPECT_FALSE(worst_path({measured(40, false)}));
+    EXPECT_FALSE(worst_path({}));
+}

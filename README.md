@@ -6,20 +6,22 @@ The strike is the double-exponential current of the paper's equation 1, injected
 
 `doc/method.md` gives the flow of files, the cells, the charge curves, the case limits, the estimator's modes, the threshold band and the lookup, `doc/verification.md` the playback bench, the calibration, the kept cases and the planted faults, and `doc/usage.md` the points files and every column of the answers and the SEU tables.
 
-The cells built so far are the inverters, NAND2, NOR2 and NAND3 at drives 1, 2, 4 and 8, 16 cells at the tt corner (1.80 V, 25 C). AOI21 and MUX2, the other corners and temperatures, and the flow through Yosys and OpenSTA are not built yet, and each stands in `signoff/pending`.
+The cells built so far are the inverters, NAND2, NOR2 and NAND3 at drives 1, 2, 4 and 8, 16 cells at the tt corner (1.80 V, 25 C). AOI21 and MUX2 and the other corners and temperatures are not built yet, and each stands in `signoff/pending`.
+
+The Liberty is also proved in use (`doc/flow.md`). Yosys maps two small designs of `tests/cases/flow` onto it and proves each mapped netlist equal to its RTL, OpenSTA times them and writes and reads back their SDF, and `zoset paths` runs every one of OpenSTA's worst paths that an input vector sensitises in ngspice, on the whole mapped netlist. Yosys's default `abc -liberty` crashes in ABC's `&nf` on a library without a buffer, and the set has none, because a buffer's SEU table would need strikes on its internal node. So the flow maps with `flow/map.abc`, Yosys's steps for combinational logic ending in ABC's `map`, and a design instantiates the larger drives that ABC can't size without a buffer.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, renews the committed Liberty `lib/zoset_tt_025C_1v80.lib`, the Verilog views in `cells/verilog/` and the sample table `lib/seu/tt_025C/zs_inv_1.seu.csv`, and then plays back every table (`make playback-full`) |
-| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, the fault build, then `signoff run signoff/zoset.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
+| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, the fault build, then `signoff run signoff/zoset.toml` (whose `flow` bench runs `make flow` on the committed and the rebuilt Liberty), and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
 Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`. That report names the commit it ran at, so `make playback-full` and `make run` refuse to start, naming the files, while `git status` shows a changed tracked file or an untracked file outside the ignored folders.
 
 The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the 16 cells at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
-Other tools used as installed on the machine are ngspice 45, the sky130A PDK under `$PDK_ROOT`, and OpenSTA and Yosys through signoff. Packages from Debian are CMake, g++, ccache, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys. ccache keeps the compiled objects in `build/ccache`, so the fault build and signoff's copies of it compile only what a patch changes.
+Other tools used as installed on the machine are ngspice 45, the sky130A PDK under `$PDK_ROOT`, Yosys 0.69 and OpenSTA 3.1.0. Packages from Debian are CMake, g++, ccache, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys. ccache keeps the compiled objects in `build/ccache`, so the fault build and signoff's copies of it compile only what a patch changes.
 
 ## Command line
 
@@ -33,16 +35,17 @@ Other tools used as installed on the machine are ngspice 45, the sky130A PDK und
     build/cmake/zoset lookup --table lib/seu/tt_025C/zs_inv_1.seu.csv --state A --load 5fF --q 150fC --tau-alpha 150ps --tau-beta 50ps
     build/cmake/zoset --workers 2 playback --cells zs_inv_1 --out-dir build/playback
     build/cmake/zoset --workers 2 probe --table build/seu/tt_025C/zs_inv_1.seu.csv --count 3000 --seed 1
+    build/cmake/zoset --workers 2 paths --liberty lib/zoset_tt_025C_1v80.lib --run-dir build/flow/committed/adder_cmp --top adder_cmp --sdc tests/cases/flow/adder_cmp.sdc
     build/cmake/zoset calibrate --runs build/calibrate/seed_101 build/calibrate/seed_102 build/calibrate/seed_103 build/calibrate/seed_104 build/calibrate/seed_105
 
-The last line is what `make calibrate` runs after its five playbacks, and it rewrites `doc/calibration.md` and the stated figures in `signoff/zoset.toml`. Device tables and SEU tables lie in one folder per corner and temperature, spelled alike (`build/char/tt_025C/` and `build/seu/tt_025C/`, `ss_n40C` for -40 C). Where a cell has no device table, the message names the `zoset characterise` command that writes it.
+`paths` reads the run folder that `make flow` fills with Yosys and OpenSTA. The last line is what `make calibrate` runs after its five playbacks, and it rewrites `doc/calibration.md` and the stated figures in `signoff/zoset.toml`. Device tables and SEU tables lie in one folder per corner and temperature, spelled alike (`build/char/tt_025C/` and `build/seu/tt_025C/`, `ss_n40C` for -40 C). Where a cell has no device table, the message names the `zoset characterise` command that writes it.
 
-Answers and reports go to stdout. The long stages (characterise, liberty, table, playback, calibrate and probe) print progress lines such as `playback: 1/2 ngspice runs (playback_zs_inv_1_0)` to stderr, after a fixed count of finished items and at most 20 times per job, and `--quiet` turns them off.
+Answers and reports go to stdout. The long stages (characterise, liberty, table, playback, paths, calibrate and probe) print progress lines such as `playback: 1/2 ngspice runs (playback_zs_inv_1_0)` to stderr, after a fixed count of finished items and at most 20 times per job, and `--quiet` turns them off.
 
 | exit code | meaning |
 |---|---|
 | 0 | done |
-| 1 | the playback or the focused check failed its figures or counts |
+| 1 | the playback or the focused check failed its figures or counts, or `paths` met a stage off its table, an ngspice run that did not settle or no sensitised path |
 | 2 | the input failed as a whole and nothing was written: an unknown cell, subcommand or option, a missing or garbled file, a column or field of a points file without its unit or not a number, or a failed run |
 | 3 | `estimate` or `lookup` refused a point and answered the others: an unknown state, a negative load, a charge or time constant of zero or below, or a point outside the table's grid |
 | 4 | `estimate` answered every point, but a point's state or cell is left out by `lib/seu/modes.csv`, so its answer is marked unproved |

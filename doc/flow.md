@@ -47,7 +47,7 @@ On the committed Liberty the two designs map onto these cells, as given by `cell
 
 ## Mapping
 
-`flow/map.tcl` reads the Liberty's cells as black boxes, so that a design can instantiate them, then runs `synth -flatten` and `abc -liberty` with the script `flow/map.abc`. It splits the vectors inside the design, so that an unused bit of one is removed rather than left undriven, removes unused nets and gives every private name a short one with `rename -enumerate`, so that `mapped.v` and `mapped.json` carry the same names. The run ends with a Yosys error if any cell other than the Liberty's remains, if `check -assert` finds a net used but undriven or driven twice, or if `mapped.v` holds an `assign`, which would be a constant or an output that no cell drives.
+`flow/map.tcl` reads the Liberty's cells as black boxes, so that a design can instantiate them, then runs `synth -flatten -noabc` and `abc -liberty` with the script `flow/map.abc`. Synthesis leaves out its own ABC pass, whose `scorr` warns that the network is combinational, since the Liberty's mapping follows anyway. It splits the vectors inside the design, so that an unused bit of one is removed rather than left undriven, removes unused nets and gives every private name a short one with `rename -enumerate`, so that `mapped.v` and `mapped.json` carry the same names. The run ends with a Yosys error if any cell other than the Liberty's remains, if `check -assert` finds a net used but undriven or driven twice, or if `mapped.v` holds an `assign`, which would be a constant or an output that no cell drives.
 
 ## ABC script
 
@@ -78,4 +78,14 @@ On the committed Liberty, `max.rpt` and `min.rpt` of `sta -no_init -exit flow/st
 
 ## Path check
 
-This section is written with the `zoset paths` command.
+`zoset paths` checks the timed paths of one run folder against ngspice. It reads `mapped.json` for the netlist, the Liberty for each cell's function and thresholds, the SDC for the input ramps and output loads, and the four reports. A Warning or Error line in either tool's log fails the run, with one expected line: ABC's `Warnings: genlib library reader cannot detect the buffer gate.`, which follows from the set having no buffer.
+
+Each reported path (the 20 worst max and the 20 worst min paths of the design) is traced onto the netlist, and the input vectors are enumerated to find the first one under which the launch edge carries every stage in the report's edges while every side input of a stage holds its level. A path that no vector sensitises is named in the run's `paths.md` and counted, and is not simulated. The enumeration takes at most 20 inputs besides the launch.
+
+Every sensitised path gets one ngspice run of the whole mapped netlist, in which each cell is its transistor netlist from `cells/spice`. The inputs sit at the vector's levels, the launch input ramps as the SDC's input transition, read between the Liberty's slew thresholds, and each output carries its SDC load. Every other input pin on the path's nets is a real gate, so the side loads are the design's own. The deck (`decks/path_check.sp`) measures the last crossing of the Liberty's delay threshold on each stage's output, and the path delay is the endpoint's crossing less the launch's. Each stage must also end within 10% of its rail. The path's error is OpenSTA's delay less the ngspice delay, over the ngspice delay.
+
+Two more checks guard the reports themselves. Each stage delay in a report is compared with the Liberty's table interpolated by our own code at the report's input slew and load (and the output slew too, for a one-input cell, since OpenSTA keeps the worst slew over every arc into a pin). The two may differ only by what the report's rounding to six digits makes of the table. The arrivals with the SDF read back must match the first reports to the SDF's rounding.
+
+Under signoff the `flow` bench of `signoff/zoset.toml` runs `make flow` with signoff's header and netlists, and its row `path_delay` holds the worst `path_error_pct` to 10%. Outside signoff, `zoset paths` writes its own header at the Liberty's nominal voltage and temperature.
+
+`FlowPaths.StageDelayMatchesTheHandInterpolation` works one stage out by hand on a table whose corners all differ, and `FlowPaths.SwappedEdgeOrDoubledDelayIsCaught` shows that a swapped edge or a doubled delay fails. `FlowPaths.DeckAgreesWithASecondSimulation` runs the path deck of one inverter against a deck written apart (`tests/cases/flow/inverter_delay.sp`).
