@@ -9,7 +9,8 @@ trying the inverters as a new user would, from the README alone, and rows 38 to 
 from building the NAND2, NOR2 and NAND3 cells. Rows 43 to 46 are the third round
 of the architecture's design review (its findings 18 to 21), on the output's
 charge curve, and rows 47 to 60 come from trying the tool as a new user would
-and reading its code for what the proof claims, filed as an issue. Each row names the test or
+and reading its code for what the proof claims, filed as an issue. Row 61 comes
+from the trial of Yosys and OpenSTA on the Liberty, filed with the flow. Each row names the test or
 run that covers it here, or the part of the work that will cover it where that
 part is not built yet.
 
@@ -458,9 +459,10 @@ part is not built yet.
      - moderate
      - The flow comes next in the order of work, and CI's bench holds a cell
        of every kind built so far and ``zs_nand3_8``.
-     - ``PlaybackListsOfCells.CiBenchHoldsACellOfEveryKindAndTheLargestNand3``;
-       the flow stands in ``signoff/pending`` (``plan:flow:`` rows) until it
-       is built.
+     - ``PlaybackListsOfCells.CiBenchHoldsACellOfEveryKindAndTheLargestNand3``,
+       and the ``flow`` bench of ``signoff/zoset.toml``, which maps, times and
+       checks two designs on the committed and the rebuilt Liberty in every
+       CI run (row 61).
    * - 47
      - ``zoset table --cells zs_nand3_8`` while the cell was left out wrote
        50,700 rows; only the Makefile's cell list kept it out.
@@ -601,3 +603,16 @@ part is not built yet.
        results table, and the detail is in ``doc/method.md``,
        ``doc/verification.md`` and ``doc/usage.md``.
      - The README's own length, some 12 KB.
+   * - 61
+     - Yosys's default ``abc -liberty`` crashed on our Liberty (``&nf`` with
+       no buffer), and OpenSTA's worst path of a mapped adder was sensitised
+       by no input vector, so it could not be run in ngspice as reported.
+     - moderate
+     - ``flow/map.abc`` maps with ABC's ``map``, and the set keeps no buffer
+       for the reason in ``doc/flow.md``. ``zoset paths`` finds a sensitising
+       vector for each reported path by enumeration, runs those that have
+       one and names the others.
+     - ``FlowScripts.DefaultAbcScriptCrashesOnTheCommittedLiberty``,
+       ``FlowScripts.DefaultAbcScriptMapsOnceTheLibertyHasABuffer``,
+       ``FlowDesign.AReconvergentPathHasNoVector`` and the ``path_delay`` row
+       of ``signoff/zoset.toml``.

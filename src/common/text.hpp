@@ -1,8 +1,9 @@
-// Whole-file reads and case folding shared by the readers
+// Whole-file reads, case folding and number formats shared by the readers and writers
 #pragma once
 
 #include <algorithm>
 #include <cctype>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -39,6 +40,22 @@ inline std::string upper(std::string text)
 {
     std::transform(text.begin(), text.end(), text.begin(),
                    [](unsigned char c) { return static_cast<char>(std::toupper(c)); });
+    return text;
+}
+
+// A number with the given significant digits (%g), as decks and reports write it
+inline std::string number(double value, int digits = 9)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
+    return text;
+}
+
+// A number with the given digits after the point
+inline std::string fixed(double value, int digits)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
     return text;
 }
 

@@ -20,20 +20,6 @@ namespace zoset::flow {
 
 namespace {
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-std::string fixed(double value, int digits)
-{
-    char text[48];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
-
 std::string edge_name(Edge edge) { return edge == Edge::Rise ? "rise" : "fall"; }
 
 double attribute(const std::string& text, const std::string& name)

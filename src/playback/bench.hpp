@@ -2,6 +2,7 @@
 #pragma once
 
 #include "common/draw.hpp"
+#include "common/text.hpp"
 #include "model/estimator.hpp"
 #include "model/figures.hpp"
 #include "playback/figures.hpp"
@@ -277,7 +278,5 @@ void write_points(const std::filesystem::path& path, const std::vector<CellRun>&
 // Naming
 std::string point_name(const CellRun& run, const Point& point);
 std::string combo_name(const CellRun& run, const Combo& combo);
-std::string number(double value);
-std::string fixed(double value, int digits);
 
 }  // namespace zoset::playback

@@ -14,21 +14,7 @@ namespace fs = std::filesystem;
 
 namespace zoset::playback {
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
 
-std::string fixed(double value, int digits)
-{
-    if (std::isnan(value))
-        return "n/a";
-    char text[32];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
 
 std::string point_name(const CellRun& run, const Point& point)
 {

@@ -1,6 +1,7 @@
 #include "spice/header.hpp"
 
 #include "common/files.hpp"
+#include "common/text.hpp"
 #include "spice/runner.hpp"
 
 #include <cstdio>
@@ -8,17 +9,6 @@
 namespace fs = std::filesystem;
 
 namespace zoset::spice {
-
-namespace {
-
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-}  // namespace
 
 void write_header(const fs::path& path, const std::string& kit, const std::string& corner, double temp_c, double vdd)
 {

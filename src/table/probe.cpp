@@ -32,12 +32,6 @@ std::string number(double value)
     return text;
 }
 
-std::string fixed(double value, int digits)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
 
 struct Axes {
     std::vector<double> load, charge, tau_alpha, tau_beta;

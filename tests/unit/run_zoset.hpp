@@ -1,4 +1,4 @@
-// The built zoset run outside signoff, with its build folder in a scratch folder
+// Commands run through the shell, and the built zoset run outside signoff with its build folder in a scratch folder
 #pragma once
 
 #include "scratch.hpp"
@@ -14,13 +14,9 @@ struct Outcome {
     std::string output;
 };
 
-inline Outcome run_zoset(const ScratchFolder& folder, const std::string& arguments)
+// The command's exit status and its output, stderr included where the command sends it
+inline Outcome run_command(const std::string& command)
 {
-    const std::filesystem::path source = ZOSET_SOURCE_DIR;
-    std::string command = "env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_CORNER -u SIGNOFF_TEMP "
-                          "-u SIGNOFF_VDD '" ZOSET_BINARY "' --root '" +
-                          source.string() + "' --build '" + (folder / "build").string() + "' --workers 2 " +
-                          arguments + " 2>&1";
     Outcome outcome;
     FILE* pipe = popen(command.c_str(), "r");
     if (!pipe)
@@ -32,4 +28,14 @@ inline Outcome run_zoset(const ScratchFolder& folder, const std::string& argumen
     int status = pclose(pipe);
     outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
     return outcome;
+}
+
+inline Outcome run_zoset(const ScratchFolder& folder, const std::string& arguments)
+{
+    const std::filesystem::path source = ZOSET_SOURCE_DIR;
+    std::string command = "env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR -u SIGNOFF_CORNER -u SIGNOFF_TEMP "
+                          "-u SIGNOFF_VDD '" ZOSET_BINARY "' --root '" +
+                          source.string() + "' --build '" + (folder / "build").string() + "' --workers 2 " +
+                          arguments + " 2>&1";
+    return run_command(command);
 }

@@ -37,17 +37,7 @@ Outcome run_in(const ScratchFolder& folder, const std::string& settings, const s
 {
     std::string line = "cd '" + folder.path().string() + "' && env TMPDIR='" + folder.path().string() + "' " +
                        settings + " " + command + " 2>&1";
-    Outcome outcome;
-    FILE* pipe = popen(line.c_str(), "r");
-    if (!pipe)
-        return outcome;
-    char buffer[4096];
-    std::size_t count;
-    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        outcome.output.append(buffer, count);
-    int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
+    return run_command(line);
 }
 
 std::string design_file(const std::string& design)

@@ -26,6 +26,8 @@
 
 namespace fs = std::filesystem;
 using namespace zoset::playback;
+using zoset::fixed;
+using zoset::number;
 namespace model = zoset::model;
 
 namespace {
