@@ -319,3 +319,22 @@ TEST(FlowPaths, WorstPathIsTheLargestErrorEitherWay)
     EXPECT_FALSE(worst_path({measured(40, false)}));
     EXPECT_FALSE(worst_path({}));
 }
+
+TEST(FlowPaths, WorstStageInBothOrders)
+{
+    Inverter inverter;
+    auto checked = [&](double delay_ns) {
+        CheckedPath path;
+        path.timed = inverter_path(delay_ns, 0.1183333);
+        path.trace = trace_path(path.timed, inverter.design, inverter.logic);
+        return path;
+    };
+    // 1 ps and 20 ps off cell_fall's 81.333 ps
+    auto small = checked(0.0823333);
+    auto large = checked(0.1013333);
+    for (const auto& paths : {std::vector<CheckedPath>{small, large}, std::vector<CheckedPath>{large, small}}) {
+        StageTableCheck check = check_stage_tables(paths, inverter.design, inverter.logic, hand_liberty);
+        EXPECT_NEAR(check.worst_ps, 20.0, 0.001);
+        EXPECT_NEAR(check.worst_excess_ps, 20.0 - 0.00317, 0.0005);
+    }
+}
