@@ -116,7 +116,9 @@ calibrate: $(foreach seed,$(CALIBRATION_SEEDS),calibrate-seed-$(seed))
 
 # The flow: each design mapped onto each Liberty by Yosys, timed by OpenSTA, and its paths checked
 # against ngspice. A Liberty is given as LABEL:FILE, and the rebuilt one comes from make sample. The
-# target builds nothing, so that under signoff's bench it prints only the flow's lines.
+# target builds nothing, so that under signoff's bench it prints only the flow's lines. Its ngspice runs
+# and their cache use build/flow, because signoff runs this bench beside seu_playback, which holds the
+# run folders of build.
 # ABC under Yosys can hang when TMPDIR is not /tmp, so both tools run with TMPDIR=/tmp.
 FLOW_LIBS    := committed:lib/zoset_tt_025C_1v80.lib rebuilt:$(BUILD)/lib/zoset_tt_025C_1v80.lib
 FLOW_DESIGNS := adder_cmp decoder_drive
@@ -134,7 +136,7 @@ flow:
 	    TMPDIR=/tmp ZS_LIBERTY=$$lib ZS_NETLIST=$$dir/mapped.v ZS_TOP=$$design ZS_SDC=$$sdc ZS_OUT=$$dir \
 	      ZS_PATHS=$(FLOW_PATHS) sta -no_init -no_splash -exit flow/sta.tcl > $$dir/sta.log 2>&1 \
 	      || { tail -n 20 $$dir/sta.log; echo "flow: sta failed, see $$dir/sta.log" >&2; exit 1; }; \
-	    $(ZOSET) --build $(BUILD) paths --liberty $$lib --run-dir $$dir --top $$design --sdc $$sdc; \
+	    $(BIN) --workers $(JOBS) --build $(BUILD)/flow paths --liberty $$lib --run-dir $$dir --top $$design --sdc $$sdc; \
 	  done; \
 	done
 
