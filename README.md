@@ -75,9 +75,10 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 64.1% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 439 and 134 | comparison | the same |
 | paper mode, mean width error over every served state of the 16 cells | 35.6% | 7,225 | comparison | the same |
-| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit b6d818e |
+| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit 8b2cf6c |
+| timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | the same, its `flow` bench (`doc/flow.md`) |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | the same |
-| CI on two cores | 28 min 42 s, the bench 808 s | | 60 min | `.ci/run` on a clean clone of commit b6d818e (`doc/budget.md`) |
+| CI on two cores | 40 min 27 s, the `seu_playback` and `flow` benches side by side 1,181 s, with the machine's other six cores busy | | 60 min | `.ci/run` on a clean clone of commit 8b2cf6c (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 3,650,400 | | zero is the aim | `zoset table` on every state, commit 677e6c8 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |

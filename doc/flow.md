@@ -38,7 +38,7 @@ The designs are in `tests/cases/flow/`, each with an SDC of the same name. The p
 
 The adder gives long paths through a carry chain of small cells, and the comparator a tree that gathers four bit comparisons into one output. On the committed Liberty ABC maps the logic of both designs onto drive 1 cells alone, and it can't size cells without a buffer (see below), so `decoder_drive` instantiates its output drivers, as a designer instantiates the drivers of a heavily loaded line. Its word lines are driven by `zs_inv_2`, `zs_inv_4`, `zs_inv_8` and `zs_nor2_2`, and `upper_n` (enable and `sel[2]`, active low) by `zs_nand2_4`. Once mapped it uses every kind of the set (INV, NAND2, NOR2 and NAND3) at drives 1, 2, 4 and 8.
 
-On the committed Liberty the two designs map onto these cells, as given by `cells.rpt` of `yosys -c flow/map.tcl` the way `make flow` runs it.
+On the committed Liberty the two designs map onto these cells, as given by `cells.rpt` of `make flow JOBS=6` at commit 8b2cf6c.
 
 | design | cells | of which |
 |---|---|---|
@@ -69,12 +69,12 @@ Each SDC uses only a fixed subset of commands, which `zoset paths` reads as well
 
 `flow/sta.tcl` reads the Liberty, the mapped netlist and the SDC, links the design and writes `max.rpt` and `min.rpt` with `report_checks -format full -fields {slew cap input_pins} -digits 6`, six digits after the point so that the path check can hold each stage to its table within the rounding. It then writes the SDF, reads it back and writes the same two reports again as `max_sdf.rpt` and `min_sdf.rpt`. After the SDF is read, `report_annotated_delay` must show every arc annotated. Before each pair of reports the script checks the Liberty's limits with `report_check_types -max_slew -max_capacitance -violators`, and ends with an error if any `max_transition` or `max_capacitance` is violated. `FlowScripts.TimingFailsJustPastMaxCapacitance` and `FlowScripts.TimingFailsJustPastMaxTransition` put a load 1% either side of the limit of `zs_nor2_2` and input transitions of 1.49 and 1.51 ns, and the run must pass below each limit and fail past it.
 
-On the committed Liberty, `max.rpt` and `min.rpt` of `sta -no_init -exit flow/sta.tcl`, run the way `make flow` runs it, give these worst paths. The reports with the SDF read back give the same worst arrivals.
+On the committed Liberty, `max.rpt` and `min.rpt` of the same run give these worst paths. The reports with the SDF read back give the same worst arrivals.
 
 | design | worst max path | arrival (ns) | least min path | arrival (ns) |
 |---|---|---|---|---|
-| `adder_cmp` | `b[0]` to `sum[3]` | 0.6048 | `cin` to `sum[0]` | 0.1179 |
-| `decoder_drive` | `en` to `word[4]` | 0.5020 | `en` to `upper_n` | 0.0861 |
+| `adder_cmp` | `b[0]` to `sum[3]` | 0.604752 | `cin` to `sum[0]` | 0.117920 |
+| `decoder_drive` | `en` to `word[4]` | 0.501993 | `en` to `upper_n` | 0.086130 |
 
 ## Path check
 
@@ -89,3 +89,14 @@ Two more checks guard the reports themselves. Each stage delay in a report is co
 Under signoff the `flow` bench of `signoff/zoset.toml` runs `make flow` with signoff's header and netlists, and its row `path_delay` holds the worst `path_error_pct` to 10%. Outside signoff, `zoset paths` writes its own header at the Liberty's nominal voltage and temperature.
 
 `FlowPaths.StageDelayMatchesTheHandInterpolation` works one stage out by hand on a table whose corners all differ, and `FlowPaths.SwappedEdgeOrDoubledDelayIsCaught` shows that a swapped edge or a doubled delay fails. `FlowPaths.DeckAgreesWithASecondSimulation` runs the path deck of one inverter against a deck written apart (`tests/cases/flow/inverter_delay.sp`).
+
+The table below is the `flow` bench of `.ci/run` on a clean clone of commit 8b2cf6c, under signoff's header and netlists. Both Liberties give the same mapping and the same sensitised paths. Every path of `decoder_drive` is sensitised. The 12 that are not are among the adder's 20 worst max paths, from `a[0]`, `b[0]` or `b[1]` to `sum[3]` or `cout` (604.8 ps down to 561.4 ps in OpenSTA), and each run's `paths.md` names them. The longest sensitised max path of the adder is 581.6 ps in OpenSTA.
+
+| design | Liberty | paths run in ngspice | not sensitised | worst error | worst path |
+|---|---|---|---|---|---|
+| `adder_cmp` | committed | 28 of 40 | 12 | 4.24% | min `b[2]` fall to `sum[3]` fall |
+| `adder_cmp` | rebuilt | 28 of 40 | 12 | 4.24% | the same |
+| `decoder_drive` | committed | 40 of 40 | 0 | 4.87% | max `sel[2]` rise to `word[4]` rise (322.8 ps against 307.8 ps) |
+| `decoder_drive` | rebuilt | 40 of 40 | 0 | 4.87% | the same |
+
+OpenSTA is long on every max path (up to 4.9%) and mostly short on the min paths (up to 4.2%). That fits OpenSTA's worst slew at each pin, taken over every arc into it, although no run here separates it from the tables' own error. Each stage lies within 0.006 ps of our interpolation of the Liberty's table, inside the reports' rounding, and the SDF read back moves no arrival by more than 0.001 ps.
