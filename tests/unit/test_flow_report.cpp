@@ -392,7 +392,7 @@ TEST(FlowLog, ComplaintsStartWithWarningOrError)
         "3. Executing ABC pass (technology mapping using ABC).",
         "This line has no Warning at its start",
         "no Error here",
-        "ABC: + read_lib -w /tmp/x.lib",
+        "ABC: + read_lib -w zoset_tt_025C_1v80.lib",
         "Number of warnings: 0",
         "",
     };

@@ -88,7 +88,7 @@ Two more checks guard the reports themselves. Each stage delay in a report is co
 
 Under signoff the `flow` bench of `signoff/zoset.toml` runs `make flow` with signoff's header and netlists, and its row `path_delay` holds the worst `path_error_pct` to 10%. Outside signoff, `zoset paths` writes its own header at the Liberty's nominal voltage and temperature.
 
-`FlowPaths.StageDelayMatchesTheHandInterpolation` works one stage out by hand on a table whose corners all differ, and `FlowPaths.SwappedEdgeOrDoubledDelayIsCaught` shows that a swapped edge or a doubled delay fails. `FlowPaths.DeckAgreesWithASecondSimulation` runs the path deck of one inverter against a deck written apart (`tests/cases/flow/inverter_delay.sp`).
+`FlowPaths.StageDelayMatchesTheHandInterpolation` compares one stage with a bilinear value worked out in the test's comments from a table whose corners all differ, and `FlowPaths.SwappedEdgeOrDoubledDelayIsCaught` shows that a swapped edge or a doubled delay fails. `FlowPaths.DeckAgreesWithASecondSimulation` runs the path deck of one inverter against a deck written apart (`tests/cases/flow/inverter_delay.sp`).
 
 The table below is the `flow` bench of `.ci/run` on a clean clone of commit 8b2cf6c, under signoff's header and netlists. Both Liberties give the same mapping and the same sensitised paths. Every path of `decoder_drive` is sensitised. The 12 that are not are among the adder's 20 worst max paths, from `a[0]`, `b[0]` or `b[1]` to `sum[3]` or `cout` (604.8 ps down to 561.4 ps in OpenSTA), and each run's `paths.md` names them. The longest sensitised max path of the adder is 581.6 ps in OpenSTA.
 
