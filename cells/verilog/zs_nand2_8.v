@@ -17,7 +17,7 @@ module zs_nand2_8 (
     // Delays of the Liberty's fastest table entry (least transition and load), in ns
     specify
         (A => Y) = (0.0171, 0.0182);
-        (B => Y) = (0.0242, 0.0227);
+        (B => Y) = (0.0241, 0.0227);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module zs_nand3_8 (
     // Delays of the Liberty's fastest table entry (least transition and load), in ns
     specify
         (A => Y) = (0.0202, 0.0273);
-        (B => Y) = (0.0277, 0.0357);
+        (B => Y) = (0.0276, 0.0357);
         (C => Y) = (0.0319, 0.0396);
     endspecify
 endmodule

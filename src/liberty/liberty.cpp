@@ -3,6 +3,7 @@
 #include "common/files.hpp"
 #include "liberty/arcs.hpp"
 #include "cells/description.hpp"
+#include "liberty/energy.hpp"
 #include "liberty/kit_ranges.hpp"
 #include "liberty/nldm_grid.hpp"
 #include "liberty/nldm_runs.hpp"
@@ -13,6 +14,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace fs = std::filesystem;
 
@@ -22,11 +24,18 @@ namespace {
 
 constexpr int initial_points = 7;
 constexpr int max_refinements = 4;
+const EnergyBound energy_bound;
+
+// The fresh energy runs settle twice as long, with twice the time steps, so
+// that they check the arc runs' window and step as well as the interpolation
+constexpr double check_window_scale = 2;
+constexpr int check_steps = 1000;
 
 struct ArcWork {
     ArcPlan plan;
     std::vector<std::map<Point, ArcSample>> samples;   // one map per side state
     std::size_t chosen = 0;                            // the slowest side state
+    Table rise_power, fall_power;                      // of the chosen side state
 };
 
 struct CellWork {
@@ -41,6 +50,8 @@ struct CellWork {
     std::vector<double> leakage_nw;   // one per state of the kind
     std::vector<std::string> misses;
     double worst_ratio = 0;
+    double energy_centre_ratio = 0;   // worst arc-run centre against the power tables
+    double energy_check_ratio = 0;    // worst fresh run against the power tables
     int passes = 0;
     bool done = false;
 };
@@ -104,6 +115,19 @@ const EdgeSample& output_edge(bool output_follows_input, const ArcSample& sample
     return input_rises ? sample.input_rise : sample.input_fall;
 }
 
+EdgeEnergies energies_at(const std::string& cell, const ArcWork& arc, const Point& point, const ArcSample& sample,
+                         double vdd)
+{
+    try {
+        return internal_energies(sample, arc.plan.output_follows_input, vdd);
+    } catch (const LibertyError& error) {
+        std::ostringstream text;
+        text << cell << " " << arc.plan.pin << " at " << point.transition_ps << " ps, " << point.load_ff
+             << " fF: " << error.what();
+        throw LibertyError(text.str());
+    }
+}
+
 Table table_of(const Axes& axes, const std::map<Point, ArcSample>& samples, bool follows, bool output_rises,
                bool slew)
 {
@@ -113,6 +137,21 @@ Table table_of(const Axes& axes, const std::map<Point, ArcSample>& samples, bool
         for (double load : axes.loads_ff) {
             const EdgeSample& edge = output_edge(follows, samples.at({transition, load}), output_rises);
             row.push_back(slew ? edge.slew_ps : edge.delay_ps);
+        }
+        table.values_ps.push_back(row);
+    }
+    return table;
+}
+
+Table power_table(const std::string& cell, const ArcWork& arc, const Axes& axes, bool output_rises, double vdd)
+{
+    Table table{axes.transitions_ps, axes.loads_ff, {}};
+    for (double transition : axes.transitions_ps) {
+        std::vector<double> row;
+        for (double load : axes.loads_ff) {
+            Point point{transition, load};
+            EdgeEnergies energies = energies_at(cell, arc, point, arc.samples[arc.chosen].at(point), vdd);
+            row.push_back(output_rises ? energies.rise_fj : energies.fall_fj);
         }
         table.values_ps.push_back(row);
     }
@@ -149,12 +188,14 @@ Arc arc_of(const Axes& axes, const ArcWork& arc, std::size_t side)
     return tables;
 }
 
-// The slowest side state of every arc, then the between-point check of its four tables
-std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits)
+// The slowest side state of every arc, then the between-point check of its
+// four timing tables and of its two power tables
+std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits, double vdd)
 {
     std::vector<BetweenMiss> all;
     work.misses.clear();
     work.worst_ratio = 0;
+    work.energy_centre_ratio = 0;
     const std::pair<const char*, std::pair<bool, bool>> tables[] = {{"cell_rise", {true, false}},
                                                                      {"cell_fall", {false, false}},
                                                                      {"rise_transition", {true, true}},
@@ -177,6 +218,26 @@ std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits)
                 text << work.name << " " << arc.plan.pin << " " << name << " at " << miss.centre.transition_ps
                      << " ps, " << miss.centre.load_ff << " fF: table " << miss.table_ps << " ps, ngspice "
                      << miss.simulated_ps << " ps, allowed " << miss.allowed_ps << " ps";
+                work.misses.push_back(text.str());
+            }
+            all.insert(all.end(), report.misses.begin(), report.misses.end());
+        }
+
+        for (bool rises : {true, false}) {
+            std::map<Point, double> centres;
+            for (const auto& centre : cell_centres(work.axes.transitions_ps, work.axes.loads_ff)) {
+                EdgeEnergies energies = energies_at(work.name, arc, centre, samples.at(centre), vdd);
+                centres[centre] = rises ? energies.rise_fj : energies.fall_fj;
+            }
+            BetweenReport report = check_between(power_table(work.name, arc, work.axes, rises, vdd), centres,
+                                                 {energy_bound.percent, energy_bound.fj});
+            work.energy_centre_ratio = std::max(work.energy_centre_ratio, report.worst_ratio);
+            for (const auto& miss : report.misses) {
+                std::ostringstream text;
+                text << work.name << " " << arc.plan.pin << " " << (rises ? "rise_power" : "fall_power") << " at "
+                     << miss.centre.transition_ps << " ps, " << miss.centre.load_ff << " fF: table "
+                     << miss.table_ps << " fJ, ngspice " << miss.simulated_ps << " fJ, allowed " << miss.allowed_ps
+                     << " fJ";
                 work.misses.push_back(text.str());
             }
             all.insert(all.end(), report.misses.begin(), report.misses.end());
@@ -215,12 +276,112 @@ CellView cell_view(const CellWork& work, double vdd)
         if (!(input.rise_capacitance_ff > 0) || !(input.fall_capacitance_ff > 0))
             throw LibertyError("pin " + input.name + " of " + work.name + " has a capacitance of zero or less");
         cell.inputs.push_back(input);
-        cell.output.arcs.push_back(arc_of(work.axes, arc, arc.chosen));
+        Arc tables = arc_of(work.axes, arc, arc.chosen);
+        tables.rise_power = arc.rise_power;
+        tables.fall_power = arc.fall_power;
+        cell.output.arcs.push_back(tables);
     }
 
     for (std::size_t k = 0; k < work.kind.states.size(); ++k)
         cell.leakage.push_back({work.kind.states[k].name, work.leakage_nw.at(k)});
     return cell;
+}
+
+ArcDeckInputs arc_inputs(const Options& options, const CellWork& work, const ArcWork& arc, std::size_t side,
+                         const std::string& models)
+{
+    ArcDeckInputs inputs;
+    inputs.cell = work.name;
+    inputs.netlist = fs::absolute(work.kind.netlist);
+    inputs.ports = work.netlist.ports;
+    inputs.input = arc.plan.pin;
+    for (std::size_t k = 0; k < work.kind.inputs.size(); ++k)
+        if (work.kind.inputs[k] != arc.plan.pin)
+            inputs.side_levels.push_back({work.kind.inputs[k], arc.plan.sides[side].levels[k]});
+    inputs.output = work.kind.output;
+    inputs.output_follows_input = arc.plan.output_follows_input;
+    inputs.models = models;
+    inputs.vdd = options.vdd;
+    inputs.temp_c = options.temp_c;
+    inputs.load_max_ff = work.ranges.load_max_ff;
+    return inputs;
+}
+
+std::string deck_name(const CellWork& work, const ArcWork& arc, std::size_t side)
+{
+    std::string when = arc.plan.sides[side].when;
+    return work.name + " arc " + arc.plan.pin + (when.empty() ? "" : " when " + when);
+}
+
+// The power tables of every arc from its chosen side state, then fresh runs
+// at each arc's far grid corner and its worst centre. A miss throws. Returns
+// the number of transients run.
+int check_energy(std::vector<CellWork>& cells, const Options& options, spice::Runner& runner,
+                  const std::string& arc_template, const std::string& models, const std::string& models_key)
+{
+    std::vector<spice::Deck> decks;
+    std::vector<std::pair<std::size_t, std::size_t>> jobs;
+    std::vector<std::vector<Point>> job_points;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        CellWork& work = cells[c];
+        for (std::size_t a = 0; a < work.arcs.size(); ++a) {
+            ArcWork& arc = work.arcs[a];
+            arc.rise_power = power_table(work.name, arc, work.axes, true, options.vdd);
+            arc.fall_power = power_table(work.name, arc, work.axes, false, options.vdd);
+
+            std::map<Point, EdgeEnergies> centres;
+            for (const auto& centre : cell_centres(work.axes.transitions_ps, work.axes.loads_ff))
+                centres[centre] = energies_at(work.name, arc, centre, arc.samples[arc.chosen].at(centre), options.vdd);
+            auto [corner, centre] = energy_check_points(arc.rise_power, arc.fall_power, centres, energy_bound);
+
+            ArcDeckInputs inputs = arc_inputs(options, work, arc, arc.chosen, models);
+            inputs.points = {corner, centre};
+            inputs.window_scale = check_window_scale;
+            inputs.steps = check_steps;
+            spice::Deck deck;
+            deck.name = deck_name(work, arc, arc.chosen) + ", energy check";
+            deck.text = arc_deck(arc_template, inputs);
+            deck.netlists = {inputs.netlist};
+            deck.models = models_key;
+            decks.push_back(deck);
+            jobs.push_back({c, a});
+            job_points.push_back(inputs.points);
+        }
+    }
+
+    std::vector<spice::Result> results = runner.run_all(decks);
+    std::string failed;
+    for (std::size_t d = 0; d < decks.size(); ++d) {
+        CellWork& work = cells[jobs[d].first];
+        const ArcWork& arc = work.arcs[jobs[d].second];
+        std::vector<ArcSample> samples = read_arcs(results[d], job_points[d].size());
+        std::map<Point, double> rise, fall;
+        for (std::size_t k = 0; k < samples.size(); ++k) {
+            EdgeEnergies energies = energies_at(work.name, arc, job_points[d][k], samples[k], options.vdd);
+            rise[job_points[d][k]] = energies.rise_fj;
+            fall[job_points[d][k]] = energies.fall_fj;
+        }
+        for (const auto& [name, table, fresh] : {std::tuple{"rise_power", &arc.rise_power, &rise},
+                                                 std::tuple{"fall_power", &arc.fall_power, &fall}}) {
+            for (const auto& comparison : compare_energy(*table, *fresh, energy_bound)) {
+                work.energy_check_ratio = std::max(work.energy_check_ratio, comparison.ratio());
+                if (comparison.ratio() <= 1)
+                    continue;
+                std::ostringstream text;
+                text << work.name << " " << arc.plan.pin << " " << name << " at " << comparison.point.transition_ps
+                     << " ps, " << comparison.point.load_ff << " fF: table " << comparison.table_fj
+                     << " fJ, ngspice " << comparison.simulated_fj << " fJ, allowed " << comparison.allowed_fj
+                     << " fJ";
+                failed += "\n  " + text.str();
+            }
+        }
+    }
+    if (!failed.empty())
+        throw LibertyError("the energy check against fresh ngspice runs misses:" + failed);
+    int transients = 0;
+    for (const auto& points : job_points)
+        transients += 2 * static_cast<int>(points.size());
+    return transients;
 }
 
 // "ngspice-45" out of the version banner
@@ -309,27 +470,12 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
             for (std::size_t a = 0; a < work.arcs.size(); ++a) {
                 const ArcWork& arc = work.arcs[a];
                 for (std::size_t side = 0; side < arc.plan.sides.size(); ++side) {
-                    ArcDeckInputs inputs;
-                    inputs.cell = work.name;
-                    inputs.netlist = netlist;
-                    inputs.ports = work.netlist.ports;
-                    inputs.input = arc.plan.pin;
-                    for (std::size_t k = 0; k < work.kind.inputs.size(); ++k)
-                        if (work.kind.inputs[k] != arc.plan.pin)
-                            inputs.side_levels.push_back({work.kind.inputs[k], arc.plan.sides[side].levels[k]});
-                    inputs.output = work.kind.output;
-                    inputs.output_follows_input = arc.plan.output_follows_input;
-                    inputs.models = models;
-                    inputs.vdd = options.vdd;
-                    inputs.temp_c = options.temp_c;
-                    inputs.load_max_ff = work.ranges.load_max_ff;
+                    ArcDeckInputs inputs = arc_inputs(options, work, arc, side, models);
                     inputs.points = needed_points(work.axes, arc.samples[side]);
                     if (inputs.points.empty())
                         continue;
 
-                    std::string when = arc.plan.sides[side].when;
-                    deck.name = work.name + " arc " + arc.plan.pin + (when.empty() ? "" : " when " + when) +
-                                ", pass " + std::to_string(pass + 1);
+                    deck.name = deck_name(work, arc, side) + ", pass " + std::to_string(pass + 1);
                     deck.text = arc_deck(arc_template, inputs);
                     decks.push_back(deck);
                     jobs.push_back({c, a, side, inputs.points});
@@ -358,7 +504,7 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
         for (std::size_t c : touched) {
             CellWork& work = cells[c];
             ++work.passes;
-            std::vector<BetweenMiss> misses = check_tables(work, limits);
+            std::vector<BetweenMiss> misses = check_tables(work, limits, options.vdd);
             if (misses.empty()) {
                 work.done = true;
             } else if (pass < max_refinements) {
@@ -378,6 +524,7 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
     if (!failed.empty())
         throw LibertyError("the between-point check still misses after " + std::to_string(max_refinements) +
                            " refinements:" + failed);
+    transients += check_energy(cells, options, runner, arc_template, models, models_key);
 
     std::string substitutes;
     for (const auto& work : cells)
@@ -393,16 +540,26 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
     library.vdd = options.vdd;
     library.temp_c = options.temp_c;
     library.header = {
-        library.name + ": NLDM timing and leakage of the zs cells",
+        library.name + ": NLDM timing, internal power and leakage of the zs cells",
         "Generator: " + options.command_line,
         "Simulator: " + simulator_name() + ", " + options.kit + " models, corner " + options.corner + ", " +
             format("%g", options.vdd) + " V, " + format("%g", options.temp_c) + " C",
         "Input: a straight ramp whose 20% to 80% time is the table's transition",
-        "Grid: refined until every cell centre is within 5% or 2 ps of ngspice",
+        "Grid: refined until every cell centre is within 5% or 2 ps of ngspice in delay and slew, and within " +
+            format("%g", energy_bound.percent) + "% or " + format("%g", energy_bound.fj) + " fJ in internal energy",
         "Arcs: side inputs held at the levels of the when, the slowest such state where several let the output follow the pin",
         "Ranges: the index ranges and largest load of the kit's cell of the same kind and drive" + substitutes,
         "Area: gate and diffusion area of the devices in the netlist, since the cells have no layout",
-        "Internal power is not characterised"};
+        "Internal power: energy in pJ (capacitive_load_unit times voltage_unit squared) that VPWR and VPB deliver over "
+        "the arc's run, less leakage and, where the output rises, less the load's capacitance times vdd times the "
+        "output's swing",
+        "Energy check: each power table within " + format("%g", energy_bound.percent) + "% or " +
+            format("%g", energy_bound.fj) +
+            " fJ of fresh ngspice runs with twice the settling time and time steps, at its largest transition and "
+            "load and at its worst cell centre",
+        "Defaults: max transition the least top of the cells' transition indices, input and inout pin capacitance "
+        "the median of the input pins, no output pin capacitance as the tables hold the output's own, one fanout "
+        "unit per input, cell leakage and leakage density the medians over the cells"};
     for (const auto& work : cells) {
         library.cells.push_back(cell_view(work, options.vdd));
         std::size_t side_states = 0;
@@ -410,9 +567,11 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
             side_states += arc.plan.sides.size();
         std::fprintf(stderr,
                      "%s: %zu by %zu grid after %d passes, %zu points in each of %zu side states, worst centre at "
-                     "%.2f of its bound\n",
+                     "%.2f of its bound, energy at %.2f of its bound in the fresh runs and at %.2f at the worst "
+                     "centre of the arc runs\n",
                      work.name.c_str(), work.axes.transitions_ps.size(), work.axes.loads_ff.size(), work.passes,
-                     work.arcs.front().samples.front().size(), side_states, work.worst_ratio);
+                     work.arcs.front().samples.front().size(), side_states, work.worst_ratio,
+                     work.energy_check_ratio, work.energy_centre_ratio);
     }
     std::fprintf(stderr, "%d transients\n", transients);
     try {

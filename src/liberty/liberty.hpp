@@ -20,9 +20,10 @@ struct Options {
     std::string command_line;              // written into the header
 };
 
-// Characterises every cell and writes the library. Any failed run or a table
-// whose between-point check still misses after the last refinement throws,
-// and then nothing is written.
+// Characterises every cell and writes the library. Any failed run, a table
+// whose between-point check still misses after the last refinement and a
+// power table that misses the fresh energy runs throw, and then nothing is
+// written.
 void characterise_and_write(const Options& options, spice::Runner& runner);
 
 // What characterise_and_write() checks before its first ngspice run: the

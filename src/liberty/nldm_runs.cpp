@@ -36,6 +36,8 @@ std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inpu
         throw LibertyError("an arc deck for " + inputs.cell + " needs at least one point");
     if (!(inputs.load_max_ff > 0) || !(inputs.vdd > 0))
         throw LibertyError("an arc deck for " + inputs.cell + " needs a positive vdd and largest load");
+    if (!(inputs.window_scale >= 1) || inputs.steps < 100)
+        throw LibertyError("an arc deck for " + inputs.cell + " needs a window of at least the usual length and 100 steps");
 
     std::vector<std::string> transitions, loads;
     for (const auto& point : inputs.points) {
@@ -67,11 +69,12 @@ std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inpu
          {"delay_start", "50e-12"},
          {"ramp_share", "0.6"},
          {"reltol", "1e-5"},
-         {"steps", "500"},
+         {"steps", std::to_string(inputs.steps)},
          {"slew_low", "0.2"},
          {"slew_high", "0.8"},
-         {"settle_base", format("%g", settle_base_s)},
-         {"settle_per_farad", format("%.9g", settle_at_max_load_s / (inputs.load_max_ff * 1e-15))},
+         {"settle_base", format("%g", settle_base_s * inputs.window_scale)},
+         {"settle_per_farad",
+          format("%.9g", settle_at_max_load_s * inputs.window_scale / (inputs.load_max_ff * 1e-15))},
          {"input", inputs.input},
          {"side_sources", side_sources},
          {"output", inputs.output},
@@ -99,9 +102,21 @@ std::vector<ArcSample> read_arcs(const spice::Result& result, std::size_t points
         if (seen[point * 2 + (rise ? 0 : 1)]++)
             throw LibertyError("arc record for point " + std::to_string(point) + " input " + input + " is repeated");
 
-        EdgeSample edge{record->number("delay_ps"), record->number("slew_ps"), record->number("charge_fc")};
+        EdgeSample edge;
+        edge.delay_ps = record->number("delay_ps");
+        edge.slew_ps = record->number("slew_ps");
+        edge.charge_fc = record->number("charge_fc");
+        edge.input_mid_ps = record->number("t_in_ps");
+        edge.window_ps = record->number("window_ps");
+        edge.supply_fj = record->number("supply_fj");
+        edge.load_fj = record->number("load_fj");
+        edge.start_power_nw = record->number("start_nw");
+        edge.output_end_v = record->number("out_end_v");
         if (!(edge.slew_ps > 0))
             throw LibertyError("arc record for point " + std::to_string(point) + " has a slew of zero or less");
+        if (!(edge.input_mid_ps > 0) || !(edge.input_mid_ps < edge.window_ps))
+            throw LibertyError("arc record for point " + std::to_string(point) +
+                               " has its input crossing outside the window");
         (rise ? samples[point].input_rise : samples[point].input_fall) = edge;
     }
     for (std::size_t k = 0; k < seen.size(); ++k)

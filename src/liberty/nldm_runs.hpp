@@ -11,12 +11,20 @@
 
 namespace zoset::liberty {
 
-// Units: ps, fC. The charge is what the input source delivers over the whole
-// run, so charge over swing is the input's capacitance.
+// Units: ps, fC, fJ, nW and V. The charge is what the input source delivers
+// over the whole run, so charge over swing is the input's capacitance. The
+// supply energy is what VPWR and VPB deliver over the run's window, and the
+// load energy is the load capacitance times vdd times the output's change.
 struct EdgeSample {
     double delay_ps = 0;
     double slew_ps = 0;
     double charge_fc = 0;
+    double input_mid_ps = 0;        // the input's 50% crossing
+    double window_ps = 0;
+    double supply_fj = 0;
+    double load_fj = 0;
+    double start_power_nw = 0;      // supply power before the input moves
+    double output_end_v = 0;
 };
 
 struct ArcSample {
@@ -37,13 +45,16 @@ struct ArcDeckInputs {
     double temp_c = 0;
     double load_max_ff = 0;                 // sets the settling window
     std::vector<Point> points;
+    double window_scale = 1;                // settling time, in parts of the usual one
+    int steps = 500;                        // least number of time steps in a run
 };
 
 // Fills decks/nldm_arcs.sp
 std::string arc_deck(const std::string& deck_template, const ArcDeckInputs& inputs);
 
 // Two arc records per point (input=rise and input=fall), each point exactly
-// once, and a positive slew. Anything else throws LibertyError.
+// once, a positive slew and the input's 50% crossing inside the window.
+// Anything else throws LibertyError.
 std::vector<ArcSample> read_arcs(const spice::Result& result, std::size_t points);
 
 struct LeakageDeckInputs {

@@ -16,6 +16,14 @@ namespace {
 struct Units {
     double time_ps = 0;
     double load_ff = 0;
+    double energy_fj = 0;       // load unit times voltage unit squared; 0 where the voltage unit is not read
+};
+
+// What a table's template must be and the factor of its values
+struct TableKind {
+    const char* template_group;
+    const char* first_variable;
+    double value_factor;
 };
 
 bool is_space(char c) { return c == ' ' || c == '\t' || c == '\n' || c == '\r'; }
@@ -103,6 +111,18 @@ Units read_units(const std::string& text, const std::string& where)
     else
         throw LibertyError(where + ": capacitive_load_unit (" + trimmed(load_text) +
                            ") is neither (1,pf) nor (1,ff)");
+
+    static const std::regex voltage_unit(R"re(\bvoltage_unit\s*:\s*("([^"]*)"|([^;\s]*))\s*;)re");
+    auto voltage = only_match(text, voltage_unit, "voltage_unit", where, false);
+    if (voltage) {
+        std::string voltage_text = trimmed((*voltage)[2].matched ? (*voltage)[2].str() : (*voltage)[3].str());
+        if (voltage_text == "1V")
+            units.energy_fj = units.load_ff;
+        else if (voltage_text == "1mV")
+            units.energy_fj = units.load_ff * 1e-6;
+        else
+            throw LibertyError(where + ": voltage_unit '" + voltage_text + "' is neither 1V nor 1mV");
+    }
     return units;
 }
 
@@ -177,7 +197,7 @@ std::string template_variable(const std::string& group, int number, const std::s
 }
 
 Table read_table(const std::string& library, const std::string& timing, const std::string& name, const Units& units,
-                 const std::string& where)
+                 const TableKind& kind, const std::string& where)
 {
     const std::regex head("\\b" + name + R"re(\s*\(\s*("([^"]*)"|([^)\s]*))\s*\))re");
     auto found = only_match(timing, head, name + " group", where, true);
@@ -186,18 +206,18 @@ Table read_table(const std::string& library, const std::string& timing, const st
 
     // Template variables
     std::size_t template_head =
-        template_name.empty() ? std::string::npos : find_group(library, "lu_table_template", template_name);
+        template_name.empty() ? std::string::npos : find_group(library, kind.template_group, template_name);
     if (template_head == std::string::npos)
-        throw LibertyError(where + ": no lu_table_template '" + template_name + "'");
-    std::string template_where = where + ", lu_table_template " + template_name;
+        throw LibertyError(where + ": no " + kind.template_group + " '" + template_name + "'");
+    std::string template_where = where + ", " + kind.template_group + " " + template_name;
     std::string lu_template = group_text(library, template_head, template_where);
     std::string first = template_variable(lu_template, 1, template_where);
     std::string second = template_variable(lu_template, 2, template_where);
     std::string third = template_variable(lu_template, 3, template_where);
-    if (first != "input_net_transition" || second != "total_output_net_capacitance" || !third.empty())
+    if (first != kind.first_variable || second != "total_output_net_capacitance" || !third.empty())
         throw LibertyError(template_where + ": variables '" + first + "', '" + second + "'" +
-                           (third.empty() ? "" : ", '" + third + "'") +
-                           " are not input_net_transition then total_output_net_capacitance");
+                           (third.empty() ? "" : ", '" + third + "'") + " are not " + kind.first_variable +
+                           " then total_output_net_capacitance");
 
     // Axes from the table, else from the template
     Table table;
@@ -225,7 +245,7 @@ Table read_table(const std::string& library, const std::string& timing, const st
         value *= units.load_ff;
     for (auto& row : table.values_ps)
         for (double& value : row)
-            value *= units.time_ps;
+            value *= kind.value_factor;
 
     try {
         check_table(table);
@@ -256,18 +276,16 @@ bool names_pin(const std::string& related, const std::string& pin)
 
 }  // namespace
 
-std::vector<Arc> read_timing_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
-                           const std::string& related_pin)
+// The library without comments and the text of the cell's pin
+std::pair<std::string, std::string> library_and_pin(const std::string& liberty_text, const std::string& cell,
+                                                    const std::string& output, const std::string& where)
 {
-    const std::string where = "cell " + cell + ", pin " + output + ", related pin " + related_pin;
     std::string library;
     try {
         library = without_comments(liberty_text);
     } catch (const LibertyError& error) {
         throw LibertyError(where + ": " + error.what());
     }
-    Units units = read_units(library, where);
-
     std::size_t cell_head = find_cell(library, cell);
     if (cell_head == std::string::npos)
         throw LibertyError(where + ": no such cell in the Liberty");
@@ -275,32 +293,77 @@ std::vector<Arc> read_timing_groups(const std::string& liberty_text, const std::
     std::size_t pin_head = find_group(body, "pin", output);
     if (pin_head == std::string::npos)
         throw LibertyError(where + ": the cell has no such pin");
-    std::string pin = group_text(body, pin_head, where);
+    return {library, group_text(body, pin_head, where)};
+}
+
+// The texts of the pin's groups named keyword whose related_pin names the given pin
+std::vector<std::string> related_groups(const std::string& pin, const std::string& keyword,
+                                        const std::string& related_pin, const std::string& where)
+{
+    std::vector<std::string> groups;
+    const std::regex head("\\b" + keyword + R"(\s*\([^)]*\)\s*\{)");
+    for (auto match = std::sregex_iterator(pin.begin(), pin.end(), head); match != std::sregex_iterator(); ++match) {
+        std::string group = group_text(pin, static_cast<std::size_t>(match->position()), where);
+        std::string related = attribute_text(group, "related_pin", where);
+        if (related.empty())
+            throw LibertyError(where + ": a " + keyword + " group of the pin has no related_pin");
+        if (names_pin(related, related_pin))
+            groups.push_back(group);
+    }
+    return groups;
+}
+
+std::vector<Arc> read_timing_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
+                           const std::string& related_pin)
+{
+    const std::string where = "cell " + cell + ", pin " + output + ", related pin " + related_pin;
+    auto [library, pin] = library_and_pin(liberty_text, cell, output, where);
+    Units units = read_units(library, where);
 
     std::vector<Arc> arcs;
-    static const std::regex timing_head(R"(\btiming\s*\([^)]*\)\s*\{)");
-    for (auto match = std::sregex_iterator(pin.begin(), pin.end(), timing_head); match != std::sregex_iterator();
-         ++match) {
-        std::string timing = group_text(pin, static_cast<std::size_t>(match->position()), where);
-        std::string related = attribute_text(timing, "related_pin", where);
-        if (related.empty())
-            throw LibertyError(where + ": a timing group of the pin has no related_pin");
-        if (!names_pin(related, related_pin))
-            continue;
+    for (const auto& timing : related_groups(pin, "timing", related_pin, where)) {
 
         Arc arc;
         arc.related_pin = related_pin;
         arc.when = attribute_text(timing, "when", where);
         arc.timing_sense = attribute_text(timing, "timing_sense", where);
         std::string arc_where = where + (arc.when.empty() ? "" : ", when " + arc.when) + ", ";
-        arc.cell_rise = read_table(library, timing, "cell_rise", units, arc_where + "cell_rise");
-        arc.cell_fall = read_table(library, timing, "cell_fall", units, arc_where + "cell_fall");
-        arc.rise_transition = read_table(library, timing, "rise_transition", units, arc_where + "rise_transition");
-        arc.fall_transition = read_table(library, timing, "fall_transition", units, arc_where + "fall_transition");
+        const TableKind kind{"lu_table_template", "input_net_transition", units.time_ps};
+        arc.cell_rise = read_table(library, timing, "cell_rise", units, kind, arc_where + "cell_rise");
+        arc.cell_fall = read_table(library, timing, "cell_fall", units, kind, arc_where + "cell_fall");
+        arc.rise_transition =
+            read_table(library, timing, "rise_transition", units, kind, arc_where + "rise_transition");
+        arc.fall_transition =
+            read_table(library, timing, "fall_transition", units, kind, arc_where + "fall_transition");
         arcs.push_back(arc);
     }
     if (arcs.empty())
         throw LibertyError(where + ": the pin has no timing group with that related_pin");
+    return arcs;
+}
+
+std::vector<Arc> read_power_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
+                                   const std::string& related_pin)
+{
+    const std::string where = "cell " + cell + ", pin " + output + ", related pin " + related_pin;
+    auto [library, pin] = library_and_pin(liberty_text, cell, output, where);
+    Units units = read_units(library, where);
+    if (units.energy_fj == 0)
+        throw LibertyError(where + ": no voltage_unit");
+
+    std::vector<Arc> arcs;
+    for (const auto& group : related_groups(pin, "internal_power", related_pin, where)) {
+        Arc arc;
+        arc.related_pin = related_pin;
+        arc.when = attribute_text(group, "when", where);
+        std::string arc_where = where + (arc.when.empty() ? "" : ", when " + arc.when) + ", ";
+        const TableKind kind{"power_lut_template", "input_transition_time", units.energy_fj};
+        arc.rise_power = read_table(library, group, "rise_power", units, kind, arc_where + "rise_power");
+        arc.fall_power = read_table(library, group, "fall_power", units, kind, arc_where + "fall_power");
+        arcs.push_back(arc);
+    }
+    if (arcs.empty())
+        throw LibertyError(where + ": the pin has no internal_power group with that related_pin");
     return arcs;
 }
 

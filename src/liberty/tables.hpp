@@ -1,4 +1,4 @@
-// Timing tables of a cell read back from a Liberty's text
+// Timing and power tables of a cell read back from a Liberty's text
 #pragma once
 
 #include "liberty/writer.hpp"
@@ -20,5 +20,16 @@ namespace zoset::liberty {
 // check_table throw LibertyError naming the cell, pin and table.
 std::vector<Arc> read_timing_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
                            const std::string& related_pin);
+
+// The internal_power groups of the output pin whose related_pin names the
+// given pin, each with its rise_power and fall_power in fJ (the library's
+// capacitive_load_unit times its voltage_unit squared, which is 1V or 1mV)
+// and its when, the timing tables left empty. A table takes its axes as a
+// timing table does, from a power_lut_template whose variables are
+// input_transition_time then total_output_net_capacitance. A missing voltage
+// unit or group and every fault that read_timing_groups refuses throw
+// LibertyError.
+std::vector<Arc> read_power_groups(const std::string& liberty_text, const std::string& cell, const std::string& output,
+                                   const std::string& related_pin);
 
 }  // namespace zoset::liberty

@@ -1,5 +1,6 @@
 #include "liberty/writer.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -27,6 +28,8 @@ std::string list(const std::vector<double>& values, double scale)
 
 std::string template_name(const CellView& cell) { return "nldm_" + cell.name; }
 
+std::string power_template_name(const CellView& cell) { return "power_" + cell.name; }
+
 bool same_grid(const Table& a, const Table& b)
 {
     return a.transitions_ps == b.transitions_ps && a.loads_ff == b.loads_ff;
@@ -38,13 +41,34 @@ const Table& cell_grid(const CellView& cell)
         throw LibertyError("cell " + cell.name + " has no arc");
     const Table& grid = cell.output.arcs.front().cell_rise;
     for (const auto& arc : cell.output.arcs) {
-        for (const Table* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
+        for (const Table* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition,
+                                   &arc.rise_power, &arc.fall_power}) {
             check_table(*table);
             if (!same_grid(*table, grid))
                 throw LibertyError("tables of cell " + cell.name + " do not share one grid");
         }
     }
     return grid;
+}
+
+double median(std::vector<double> values)
+{
+    std::sort(values.begin(), values.end());
+    std::size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+double pin_capacitance_ff(const InputPin& pin) { return (pin.rise_capacitance_ff + pin.fall_capacitance_ff) / 2; }
+
+// The mean over the cell's leakage states
+double cell_leakage_nw(const CellView& cell)
+{
+    if (cell.leakage.empty())
+        throw LibertyError("cell " + cell.name + " has no leakage state");
+    double sum = 0;
+    for (const auto& state : cell.leakage)
+        sum += state.power_nw;
+    return sum / cell.leakage.size();
 }
 
 void write_table(std::ostringstream& out, const char* group, const std::string& name, const Table& table)
@@ -61,10 +85,46 @@ void write_table(std::ostringstream& out, const char* group, const std::string& 
     out << "            }\n";
 }
 
+// A group's text moved in by one level
+void write_indented(std::ostringstream& out, const std::string& text)
+{
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        out << "    " << line << "\n";
+}
+
 }  // namespace
+
+LibraryDefaults library_defaults(const LibraryView& library)
+{
+    if (library.cells.empty())
+        throw LibertyError("the library has no cell");
+    LibraryDefaults defaults;
+    std::vector<double> pin_caps, leakages, densities;
+    for (const auto& cell : library.cells) {
+        double top = cell_grid(cell).transitions_ps.back();
+        if (defaults.max_transition_ps == 0 || top < defaults.max_transition_ps)
+            defaults.max_transition_ps = top;
+        for (const auto& pin : cell.inputs)
+            pin_caps.push_back(pin_capacitance_ff(pin));
+        if (!(cell.area_um2 > 0))
+            throw LibertyError("cell " + cell.name + " has an area of zero or less");
+        leakages.push_back(cell_leakage_nw(cell));
+        densities.push_back(leakages.back() / cell.area_um2);
+    }
+    if (pin_caps.empty())
+        throw LibertyError("the library has no input pin");
+    defaults.input_pin_cap_ff = median(pin_caps);
+    defaults.inout_pin_cap_ff = defaults.input_pin_cap_ff;
+    defaults.cell_leakage_power_nw = median(leakages);
+    defaults.leakage_power_density_nw_per_um2 = median(densities);
+    return defaults;
+}
 
 std::string liberty_text(const LibraryView& library)
 {
+    LibraryDefaults defaults = library_defaults(library);
     std::ostringstream out;
     out << "/*\n";
     for (const auto& line : library.header)
@@ -83,6 +143,13 @@ std::string liberty_text(const LibraryView& library)
     out << "    nom_process : 1;\n";
     out << "    nom_voltage : " << number(library.vdd) << ";\n";
     out << "    nom_temperature : " << number(library.temp_c) << ";\n";
+    out << "    default_max_transition : " << number(defaults.max_transition_ps * 1e-3) << ";\n";
+    out << "    default_input_pin_cap : " << number(defaults.input_pin_cap_ff * 1e-3) << ";\n";
+    out << "    default_inout_pin_cap : " << number(defaults.inout_pin_cap_ff * 1e-3) << ";\n";
+    out << "    default_output_pin_cap : " << number(defaults.output_pin_cap_ff * 1e-3) << ";\n";
+    out << "    default_fanout_load : " << number(defaults.fanout_load) << ";\n";
+    out << "    default_cell_leakage_power : " << number(defaults.cell_leakage_power_nw) << ";\n";
+    out << "    default_leakage_power_density : " << number(defaults.leakage_power_density_nw_per_um2) << ";\n";
     out << "    operating_conditions (\"" << library.operating_conditions << "\") {\n";
     out << "        process : 1;\n";
     out << "        voltage : " << number(library.vdd) << ";\n";
@@ -109,18 +176,18 @@ std::string liberty_text(const LibraryView& library)
         out << "        index_1 (\"" << list(grid.transitions_ps, 1e-3) << "\");\n";
         out << "        index_2 (\"" << list(grid.loads_ff, 1e-3) << "\");\n";
         out << "    }\n";
+        out << "    power_lut_template (\"" << power_template_name(cell) << "\") {\n";
+        out << "        variable_1 : \"input_transition_time\";\n";
+        out << "        variable_2 : \"total_output_net_capacitance\";\n";
+        out << "        index_1 (\"" << list(grid.transitions_ps, 1e-3) << "\");\n";
+        out << "        index_2 (\"" << list(grid.loads_ff, 1e-3) << "\");\n";
+        out << "    }\n";
     }
 
     for (const auto& cell : library.cells) {
-        if (cell.leakage.empty())
-            throw LibertyError("cell " + cell.name + " has no leakage state");
-        double leakage_sum = 0;
-        for (const auto& state : cell.leakage)
-            leakage_sum += state.power_nw;
-
         out << "    cell (\"" << cell.name << "\") {\n";
         out << "        area : " << number(cell.area_um2) << ";\n";
-        out << "        cell_leakage_power : " << number(leakage_sum / cell.leakage.size()) << ";\n";
+        out << "        cell_leakage_power : " << number(cell_leakage_nw(cell)) << ";\n";
         for (const auto& state : cell.leakage) {
             out << "        leakage_power () {\n";
             out << "            when : \"" << state.when << "\";\n";
@@ -140,8 +207,7 @@ std::string liberty_text(const LibraryView& library)
             out << "            direction : \"input\";\n";
             out << "            related_ground_pin : \"VGND\";\n";
             out << "            related_power_pin : \"VPWR\";\n";
-            out << "            capacitance : "
-                << number((pin.rise_capacitance_ff + pin.fall_capacitance_ff) / 2 * 1e-3) << ";\n";
+            out << "            capacitance : " << number(pin_capacitance_ff(pin) * 1e-3) << ";\n";
             out << "            rise_capacitance : " << number(pin.rise_capacitance_ff * 1e-3) << ";\n";
             out << "            fall_capacitance : " << number(pin.fall_capacitance_ff * 1e-3) << ";\n";
             out << "            max_transition : " << number(pin.max_transition_ps * 1e-3) << ";\n";
@@ -166,10 +232,18 @@ std::string liberty_text(const LibraryView& library)
             write_table(tables, "rise_transition", template_name(cell), arc.rise_transition);
             write_table(tables, "cell_fall", template_name(cell), arc.cell_fall);
             write_table(tables, "fall_transition", template_name(cell), arc.fall_transition);
-            std::istringstream lines(tables.str());
-            std::string line;
-            while (std::getline(lines, line))
-                out << "    " << line << "\n";
+            write_indented(out, tables.str());
+            out << "            }\n";
+        }
+        for (const auto& arc : pin.arcs) {
+            out << "            internal_power () {\n";
+            out << "                related_pin : \"" << arc.related_pin << "\";\n";
+            if (!arc.when.empty())
+                out << "                when : \"" << arc.when << "\";\n";
+            std::ostringstream tables;
+            write_table(tables, "rise_power", power_template_name(cell), arc.rise_power);
+            write_table(tables, "fall_power", power_template_name(cell), arc.fall_power);
+            write_indented(out, tables.str());
             out << "            }\n";
         }
         out << "        }\n";

@@ -23,7 +23,7 @@ Table table(double base)
 
 Arc candidate(const std::string& when, double rise, double fall)
 {
-    return {"B1", "negative_unate", table(rise), table(fall), table(1), table(1), when};
+    return {"B1", "negative_unate", table(rise), table(fall), table(1), table(1), when, table(2), table(3)};
 }
 
 }  // namespace

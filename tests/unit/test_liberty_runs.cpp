@@ -23,10 +23,14 @@ Result result_of(const std::string& log)
 }
 
 const char* two_points =
-    "zs kind=arc point=0 input=rise delay_ps=12.5 slew_ps=9.1 charge_fc=3.9\n"
-    "zs kind=arc point=0 input=fall delay_ps=16.0 slew_ps=14.2 charge_fc=3.8\n"
-    "zs kind=arc point=1 input=rise delay_ps=70.1 slew_ps=78.2 charge_fc=3.9\n"
-    "zs kind=arc point=1 input=fall delay_ps=114.3 slew_ps=151.4 charge_fc=3.9\n"
+    "zs kind=arc point=0 input=rise delay_ps=12.5 slew_ps=9.1 charge_fc=3.9 t_in_ps=58.3 window_ps=270.3 "
+    "supply_fj=-1.06 load_fj=-1.62 start_nw=0.0034 out_end_v=3.9e-07\n"
+    "zs kind=arc point=0 input=fall delay_ps=16.0 slew_ps=14.2 charge_fc=3.8 t_in_ps=58.3 window_ps=270.3 "
+    "supply_fj=7.47 load_fj=1.62 start_nw=0.50 out_end_v=1.8\n"
+    "zs kind=arc point=1 input=rise delay_ps=70.1 slew_ps=78.2 charge_fc=3.9 t_in_ps=1300 window_ps=7750 "
+    "supply_fj=-0.32 load_fj=-587.04 start_nw=0.0034 out_end_v=3.9e-07\n"
+    "zs kind=arc point=1 input=fall delay_ps=114.3 slew_ps=151.4 charge_fc=3.9 t_in_ps=1300 window_ps=7750 "
+    "supply_fj=595.2 load_fj=587.29 start_nw=0.50 out_end_v=1.79977\n"
     "zs kind=end\n";
 
 const char* four_states =
@@ -66,6 +70,46 @@ TEST(LibertyRuns, ReadsBothEdgesOfEveryPoint)
     ASSERT_EQ(samples.size(), 2u);
     EXPECT_DOUBLE_EQ(samples[1].input_fall.delay_ps, 114.3);
     EXPECT_DOUBLE_EQ(samples[0].input_rise.slew_ps, 9.1);
+    EXPECT_DOUBLE_EQ(samples[1].input_fall.supply_fj, 595.2);
+    EXPECT_DOUBLE_EQ(samples[1].input_fall.load_fj, 587.29);
+    EXPECT_DOUBLE_EQ(samples[1].input_fall.output_end_v, 1.79977);
+    EXPECT_DOUBLE_EQ(samples[0].input_rise.start_power_nw, 0.0034);
+    EXPECT_DOUBLE_EQ(samples[1].input_rise.input_mid_ps, 1300);
+    EXPECT_DOUBLE_EQ(samples[1].input_rise.window_ps, 7750);
+}
+
+// The input's crossing must lie inside the window, so that both leakage shares are real
+TEST(LibertyRuns, InputCrossingAtOrPastTheWindowsEndsFails)
+{
+    EXPECT_NO_THROW(read_arcs(result_of(replaced(two_points, "t_in_ps=1300 window_ps=7750 supply_fj=-0.32",
+                                                 "t_in_ps=7749.9 window_ps=7750 supply_fj=-0.32")),
+                              2));
+    EXPECT_THROW(read_arcs(result_of(replaced(two_points, "t_in_ps=1300 window_ps=7750 supply_fj=-0.32",
+                                              "t_in_ps=7750 window_ps=7750 supply_fj=-0.32")),
+                           2),
+                 LibertyError);
+    EXPECT_THROW(read_arcs(result_of(replaced(two_points, "t_in_ps=58.3 window_ps=270.3 supply_fj=7.47",
+                                              "t_in_ps=0 window_ps=270.3 supply_fj=7.47")),
+                           2),
+                 LibertyError);
+}
+
+TEST(LibertyRuns, MissingOrGarbledEnergyFieldFails)
+{
+    for (const char* field : {" t_in_ps=1300", " window_ps=7750", " supply_fj=595.2", " load_fj=587.29",
+                              " start_nw=0.50 out_end_v=1.79977", " out_end_v=1.79977"}) {
+        std::string text = two_points;
+        std::size_t at = text.rfind(field);
+        ASSERT_NE(at, std::string::npos) << field;
+        std::string without = text.substr(0, at) + text.substr(at + std::string(field).size());
+        if (std::string(field).find("start_nw") != std::string::npos)
+            without.insert(at, " out_end_v=1.79977");
+        EXPECT_THROW(read_arcs(result_of(without), 2), zoset::spice::RunError) << field;
+    }
+    EXPECT_THROW(read_arcs(result_of(replaced(two_points, "supply_fj=595.2", "supply_fj=595,2")), 2),
+                 zoset::spice::RunError);
+    EXPECT_THROW(read_arcs(result_of(replaced(two_points, "supply_fj=595.2", "supply_fj=nan")), 2),
+                 zoset::spice::RunError);
 }
 
 TEST(LibertyRuns, ReadsTheLeakageOfEveryState)
@@ -112,6 +156,33 @@ TEST(LibertyRuns, DeckHoldsEveryPointAndFollowsTheEdges)
 
     inputs.points.clear();
     EXPECT_THROW(arc_deck(zoset::spice::read_template(source_dir, "nldm_arcs.sp"), inputs), LibertyError);
+}
+
+TEST(LibertyRuns, DeckIntegratesBothSuppliesAndScalesItsWindow)
+{
+    std::string deck_template = zoset::spice::read_template(source_dir, "nldm_arcs.sp");
+    ArcDeckInputs inputs = inverter_inputs();
+    std::string deck = arc_deck(deck_template, inputs);
+    EXPECT_NE(deck.find("meas tran q_pwr integ i(Vvpwr) from=0 to=$&tstop"), std::string::npos);
+    EXPECT_NE(deck.find("meas tran q_pb integ i(Vvpb) from=0 to=$&tstop"), std::string::npos);
+    EXPECT_NE(deck.find("let supply = -1.8*(q_pwr + q_pb)*1e15"), std::string::npos);
+    EXPECT_NE(deck.find("+ 2e-10 + 33097.2397*cload"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("let tmax = tstop/500"), std::string::npos);
+
+    inputs.window_scale = 2;
+    inputs.steps = 1000;
+    deck = arc_deck(deck_template, inputs);
+    EXPECT_NE(deck.find("+ 4e-10 + 66194.4794*cload"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("let tmax = tstop/1000"), std::string::npos);
+
+    inputs.window_scale = 1;
+    inputs.steps = 100;
+    EXPECT_NO_THROW(arc_deck(deck_template, inputs));
+    inputs.steps = 99;
+    EXPECT_THROW(arc_deck(deck_template, inputs), LibertyError);
+    inputs.steps = 500;
+    inputs.window_scale = 0.99;
+    EXPECT_THROW(arc_deck(deck_template, inputs), LibertyError);
 }
 
 // The window is cut to 0.2 ns for a load that needs several ns, so the

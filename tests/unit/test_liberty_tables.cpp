@@ -400,3 +400,134 @@ TEST(LibertyTables, CommittedLibertyHasFourTablesOnOneGrid)
         }
     }
 }
+
+namespace {
+
+// The handmade cell with a power template and an internal_power group per arc, in pJ
+std::string with_power(const std::string& text)
+{
+    std::string result = replaced(text, "    cell (\"hm_nand2\") {",
+                                  "    power_lut_template (\"energy3\") {\n"
+                                  "        variable_1 : \"input_transition_time\";\n"
+                                  "        variable_2 : \"total_output_net_capacitance\";\n"
+                                  "        index_1 (\"0.01, 0.05, 0.2\");\n"
+                                  "        index_2 (\"0.001, 0.004, 0.02\");\n"
+                                  "    }\n"
+                                  "    cell (\"hm_nand2\") {");
+    return replaced(result, "            timing () {\n                related_pin : \"B\";",
+                    "            internal_power () {\n"
+                    "                related_pin : \"A\";\n"
+                    "                when : \"B\";\n"
+                    "                rise_power (\"energy3\") {\n"
+                    "                    index_1 (\"0.02, 0.1, 0.4\");\n"
+                    "                    index_2 (\"0.002, 0.008, 0.032\");\n"
+                    "                    values (\"0.0051, 0.0053, 0.0056\", \\\n"
+                    "                            \"0.0060, 0.0063, 0.0067\", \\\n"
+                    "                            \"0.0092, 0.0090, 0.0089\");\n"
+                    "                }\n"
+                    "                fall_power (\"energy3\") {\n"
+                    "                    index_1 (\"0.02, 0.1, 0.4\");\n"
+                    "                    index_2 (\"0.002, 0.008, 0.032\");\n"
+                    "                    values (\"-0.0004, -0.0003, -0.0001\", \\\n"
+                    "                            \"0.0002, 0.0001, 0.0000\", \\\n"
+                    "                            \"0.0031, 0.0024, 0.0011\");\n"
+                    "                }\n"
+                    "            }\n"
+                    "            internal_power () {\n"
+                    "                related_pin : \"B\";\n"
+                    "                when : \"A\";\n"
+                    "                rise_power (\"energy3\") {\n"
+                    "                    values (\"0.0052, 0.0054, 0.0057\", \"0.0061, 0.0064, 0.0068\", "
+                    "\"0.0093, 0.0091, 0.0090\");\n"
+                    "                }\n"
+                    "                fall_power (\"energy3\") {\n"
+                    "                    values (\"-0.0003, -0.0002, 0\", \"0.0003, 0.0002, 0.0001\", "
+                    "\"0.0032, 0.0025, 0.0012\");\n"
+                    "                }\n"
+                    "            }\n"
+                    "            timing () {\n                related_pin : \"B\";");
+}
+
+void expect_power_error(const std::string& text, const std::string& related_pin, const std::vector<std::string>& parts)
+{
+    try {
+        read_power_groups(text, "hm_nand2", "Y", related_pin);
+        ADD_FAILURE() << "no LibertyError";
+    } catch (const LibertyError& error) {
+        std::string message = error.what();
+        for (const auto& part : parts)
+            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' is not in: " << message;
+    }
+}
+
+}  // namespace
+
+TEST(LibertyTables, ReadsPowerInFemtojoules)
+{
+    const std::string text = with_power(handmade);
+    std::vector<Arc> groups = read_power_groups(text, "hm_nand2", "Y", "A");
+    ASSERT_EQ(groups.size(), 1u);
+    EXPECT_EQ(groups[0].when, "B");
+    expect_table(groups[0].rise_power, {20, 100, 400}, {2, 8, 32}, {{5.1, 5.3, 5.6}, {6.0, 6.3, 6.7}, {9.2, 9.0, 8.9}});
+    expect_table(groups[0].fall_power, {20, 100, 400}, {2, 8, 32},
+                 {{-0.4, -0.3, -0.1}, {0.2, 0.1, 0.0}, {3.1, 2.4, 1.1}});
+
+    // From the template's index
+    groups = read_power_groups(text, "hm_nand2", "Y", "B");
+    ASSERT_EQ(groups.size(), 1u);
+    EXPECT_EQ(groups[0].when, "A");
+    expect_table(groups[0].rise_power, {10, 50, 200}, {1, 4, 20}, {{5.2, 5.4, 5.7}, {6.1, 6.4, 6.8}, {9.3, 9.1, 9.0}});
+
+    // The timing groups read as before
+    EXPECT_EQ(read_timing_groups(text, "hm_nand2", "Y", "A").size(), 1u);
+}
+
+TEST(LibertyTables, PowerInFemtofaradsAndMillivolts)
+{
+    std::string text = replaced(with_power(handmade), "capacitive_load_unit (1, \"pf\");",
+                                "capacitive_load_unit (1, \"ff\");");
+    EXPECT_NEAR(read_power_groups(text, "hm_nand2", "Y", "A")[0].rise_power.values_ps[1][1], 0.0063, 1e-12);
+    text = replaced(with_power(handmade), "voltage_unit : \"1V\";", "voltage_unit : \"1mV\";");
+    EXPECT_NEAR(read_power_groups(text, "hm_nand2", "Y", "A")[0].rise_power.values_ps[1][1], 6.3e-6, 1e-15);
+}
+
+TEST(LibertyTables, PowerWithoutVoltageUnitOrWithAnotherFails)
+{
+    expect_power_error(replaced(with_power(handmade), "voltage_unit : \"1V\";", ""), "A",
+                       {"hm_nand2", "voltage_unit"});
+    expect_power_error(replaced(with_power(handmade), "voltage_unit : \"1V\";", "voltage_unit : \"10mV\";"), "A",
+                       {"hm_nand2", "voltage_unit"});
+}
+
+TEST(LibertyTables, MissingPowerGroupOrTableFails)
+{
+    expect_power_error(handmade, "A", {"hm_nand2", "pin Y", "related pin A", "internal_power"});
+    expect_power_error(with_power(handmade), "C", {"hm_nand2", "related pin C", "internal_power"});
+    for (const std::string table : {"rise_power", "fall_power"})
+        expect_power_error(without_group(with_power(handmade), table + " (\"energy3\")"), "A",
+                           {"hm_nand2", "when B", table});
+    expect_power_error(replaced(with_power(handmade), "related_pin : \"A\";\n                when : \"B\";\n"
+                                                      "                rise_power",
+                                "when : \"B\";\n                rise_power"),
+                       "A", {"hm_nand2", "related_pin"});
+}
+
+TEST(LibertyTables, PowerTemplateOtherThanTransitionTimeThenLoadFails)
+{
+    const std::string text = with_power(handmade);
+    expect_power_error(replaced(text, "variable_1 : \"input_transition_time\"", "variable_1 : \"input_net_transition\""),
+                       "A", {"power_lut_template energy3", "input_transition_time"});
+    expect_power_error(replaced(text, "power_lut_template (\"energy3\")", "lu_table_template (\"energy3\")"), "A",
+                       {"no power_lut_template 'energy3'"});
+    expect_power_error(replaced(text, "rise_power (\"energy3\") {\n                    index_1 (\"0.02",
+                                "rise_power (\"grid3\") {\n                    index_1 (\"0.02"),
+                       "A", {"rise_power", "no power_lut_template 'grid3'"});
+}
+
+TEST(LibertyTables, GarbledOrShortPowerTableFails)
+{
+    const std::string text = with_power(handmade);
+    expect_power_error(replaced(text, "0.0063", "0.OO63"), "A", {"rise_power", "garbled"});
+    expect_power_error(replaced(text, "\"0.0060, 0.0063, 0.0067\"", "\"0.0060, 0.0063\""), "A", {"rise_power"});
+    expect_power_error(replaced(text, "\"0.0002, 0.0001, 0.0000\", \\", ""), "A", {"fall_power"});
+}

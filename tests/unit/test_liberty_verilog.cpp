@@ -31,8 +31,8 @@ std::string nand2_liberty()
     cell.output.name = "Y";
     cell.output.function = "!(A&B)";
     cell.output.max_capacitance_ff = 20;
-    cell.output.arcs.push_back({"A", "negative_unate", table(16.5), table(12.2), table(30), table(40), "B"});
-    cell.output.arcs.push_back({"B", "negative_unate", table(18.04), table(13.96), table(31), table(41), "A"});
+    cell.output.arcs.push_back({"A", "negative_unate", table(16.5), table(12.2), table(30), table(40), "B", table(5), table(-1)});
+    cell.output.arcs.push_back({"B", "negative_unate", table(18.04), table(13.96), table(31), table(41), "A", table(6), table(-2)});
     cell.leakage = {{"!A&!B", 0.01}, {"!A&B", 0.02}, {"A&!B", 0.03}, {"A&B", 1.0}};
 
     LibraryView library;

@@ -75,6 +75,23 @@ Every table row also holds the least Qcrit over the states that the table serves
 
 The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. Just above the band the width grows as the square root of Q − Qcrit, so in a grid cell whose corners are all Case 3 the lookup interpolates the squared width instead, linearly in Q and in the other three axes, and takes its root. Under pw² = a·(Q − Qcrit) this is exact along the charge at every corner, and between corners it is exact where a and a·Qcrit are multilinear in load and the time constants. The crossings of such a cell keep their midpoint from the ln Q rule and lie half the width either side of it, so t2 − t1 is the width. A cell that mixes Case 3 with Case 1 or 2 keeps ln Q, since the law describes only a glitch that barely crosses VDD/2. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
 
+## Liberty energy and defaults
+
+Every arc run of `zoset liberty` also integrates the currents of VPWR and VPB over its window, so each table point gives the energy of both output edges at no extra cost. The internal energy of an edge is what the supplies deliver, less leakage, less the load's share where the output rises. The leakage is the supply power at the start of the run, before the input moves, taken up to the input's 50% crossing, and the settled power of the new input level over the rest of the window. The settled power is read from the start of the other edge's run at the same point, because that run starts from the new level's operating point, while the current at the window's own end can still carry the last of the load's charge. The load's share is the load capacitance times vdd times the output's actual swing in the window (C times vdd squared once the output has settled), since at the largest loads the output is still 0.6 mV short of the rail when the window ends and the supply has not yet delivered that last charge. A run whose output ends more than 2% of vdd from its rail fails. ngspice gives a source that delivers current a negative i(V), so the deck negates it.
+
+| quantity | `zs_inv_1`, 10 ps, 181.3 fF |
+|---|---|
+| supply energy, output rising | 593.7 fJ |
+| C_load times vdd squared | 587.4 fJ |
+| `rise_power` | 6.5 fJ |
+| `fall_power` | −0.6 fJ |
+
+`rise_power` is written for the output rising and `fall_power` for it falling, in pJ (the library's capacitive_load_unit times its voltage_unit squared), in one `internal_power` group per arc with the timing group's `related_pin` and `when`, on the timing tables' grid through a `power_lut_template` of the same axes. The fall energy can be negative, because the rising input pushes charge through the pfet's gate capacitance into VPWR, and the falling input draws it back on the rise. Every input pin of the set has an arc, so no input carries a power group of its own.
+
+The bound is 10% of the ngspice energy or 1 fJ, whichever is larger. The 1 fJ floor is about twice the largest change that a doubled window with doubled time steps made at a grid point (0.54 fJ for `zs_nand3_8` at its largest load, where 1.5 pJ of load energy is subtracted), and it covers the fall energies near zero, whose relative error means little. On the timing grid alone the fall tables of `zs_inv_8`, `zs_nand2_8` and `zs_nor2_8` missed it between the two slowest inputs, where short-circuit current dominates (by up to 2.2 fJ, or 22%, in `zs_inv_8`). So the between-point check of the power tables at every cell centre joins that of the timing tables and refines the same grid. Before the file is written, fresh runs with twice the settling time and twice the time steps check each power table at its largest transition and load and at the cell centre where the arc runs lie farthest from it, and a miss writes nothing. The test `LibertyEnergy.InverterAtItsLargestLoadAgainstAHandCalculation` holds the energies of `zs_inv_1` to the hand figures above.
+
+The library's defaults come from the cells' own figures. `default_max_transition` is the least top of the cells' transition indices, `default_input_pin_cap` the median of every input pin's capacitance, and `default_inout_pin_cap` the same, since an inout pin loads its net as an input does. `default_output_pin_cap` is 0, because the tables are indexed by the external load and already hold the output's own capacitance. `default_fanout_load` is 1, one unit per input, since no pin sets a `max_fanout`. `default_cell_leakage_power` is the median of the cells' `cell_leakage_power`, and `default_leakage_power_density` the median of each cell's leakage over its area. Each output's `max_capacitance` is the largest load of its own tables, and each input's `max_transition` the largest transition.
+
 ## Layout
 
     src/            common/ and model/, then spice/, cells/, liberty/, characterise/, table/, cli/, playback/ and main.cpp
