@@ -21,13 +21,6 @@ namespace zoset::liberty {
 
 namespace {
 
-const char* kit_library_name(const std::string& kit)
-{
-    if (kit == "sky130")
-        return "sky130_fd_sc_hd";
-    throw LibertyError("unknown kit '" + kit + "' (this build knows sky130)");
-}
-
 double parse_number(const std::string& text, const std::string& what)
 {
     char* end = nullptr;
@@ -53,12 +46,37 @@ std::vector<double> parse_list(const std::string& text, const std::string& what)
 
 }  // namespace
 
+std::string kit_library_name(const std::string& kit)
+{
+    if (kit == "sky130")
+        return "sky130_fd_sc_hd";
+    throw LibertyError("unknown kit '" + kit + "' (this build knows sky130)");
+}
+
+bool is_kit_cell(const std::string& kit, const std::string& cell)
+{
+    std::string prefix = kit_library_name(kit) + "__";
+    return cell.size() > prefix.size() && cell.compare(0, prefix.size(), prefix) == 0;
+}
+
 std::string kit_counterpart(const std::string& kit, const std::string& cell)
 {
+    if (is_kit_cell(kit, cell))
+        return cell;
     const std::string prefix = "zs_";
     if (cell.rfind(prefix, 0) != 0 || cell.size() == prefix.size())
         throw LibertyError("cell '" + cell + "' has no zs_ prefix, so it has no kit counterpart");
-    return std::string(kit_library_name(kit)) + "__" + cell.substr(prefix.size());
+    return kit_library_name(kit) + "__" + cell.substr(prefix.size());
+}
+
+std::string ranges_cell(const KitLiberty& kit_liberty, const std::string& kit, const std::string& cell)
+{
+    if (!is_kit_cell(kit, cell))
+        return nearest_kit_cell(kit_liberty, kit_counterpart(kit, cell));
+    if (find_cell(kit_liberty.text, cell) == std::string::npos)
+        throw LibertyError("the kit Liberty " + kit_liberty.path.filename().string() + " has no cell " + cell +
+                           ", whose own entry gives a kit cell its ranges");
+    return cell;
 }
 
 std::string corner_name(const std::string& corner, double vdd, double temp_c)

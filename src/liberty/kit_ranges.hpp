@@ -23,8 +23,20 @@ struct KitLiberty {
 // A missing or unreadable file throws LibertyError
 KitLiberty read_kit_liberty(const std::filesystem::path& path);
 
-// zs_inv_1 -> sky130_fd_sc_hd__inv_1
+// sky130 -> sky130_fd_sc_hd; an unknown kit throws LibertyError
+std::string kit_library_name(const std::string& kit);
+
+// Whether the cell is one of the kit's own, named with its library's prefix
+// (sky130_fd_sc_hd__inv_1)
+bool is_kit_cell(const std::string& kit, const std::string& cell);
+
+// zs_inv_1 -> sky130_fd_sc_hd__inv_1, and a kit cell is its own counterpart
 std::string kit_counterpart(const std::string& kit, const std::string& cell);
+
+// The kit cell whose ranges a cell takes. A kit cell takes its own entry,
+// which the kit's Liberty must hold; a zs cell takes its counterpart, or
+// where the kit lacks it the nearest drive (nearest_kit_cell).
+std::string ranges_cell(const KitLiberty& kit_liberty, const std::string& kit, const std::string& cell);
 
 // The counterpart where the kit has it, else the kit's cell of the same kind
 // whose drive is nearest by ratio (the larger of two as near). A name without

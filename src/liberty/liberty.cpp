@@ -1,6 +1,7 @@
 #include "liberty/liberty.hpp"
 
 #include "common/files.hpp"
+#include "liberty/area.hpp"
 #include "liberty/arcs.hpp"
 #include "cells/description.hpp"
 #include "liberty/kit_ranges.hpp"
@@ -34,6 +35,7 @@ struct CellWork {
     cells::CellKind kind;
     cells::Netlist netlist;
     double area_um2 = 0;
+    AreaSource area_source = AreaSource::devices;
     std::vector<ArcWork> arcs;
     std::string kit_cell;
     KitRanges ranges;
@@ -60,13 +62,15 @@ std::string format(const char* pattern, double value)
     return text;
 }
 
-CellWork prepare(const Options& options, const std::string& cell, const KitLiberty& kit)
+CellWork prepare(const Options& options, const std::string& cell, const KitLiberty& kit, const KitLef& lef)
 {
     CellWork work;
     work.name = cell;
-    work.kind = cells::describe_cell(options.root, cell);
+    work.kind = cells::describe_cell(options.root, cell, options.descriptions);
     work.netlist = cells::read_netlist(work.kind.netlist, cell);
-    work.area_um2 = cells::device_area_um2(work.netlist, cell);
+    CellArea area = cell_area(lef, work.netlist, cell);
+    work.area_um2 = area.um2;
+    work.area_source = area.source;
     for (const auto& plan : plan_arcs(work.kind.function, work.kind.inputs)) {
         ArcWork arc;
         arc.plan = plan;
@@ -74,12 +78,50 @@ CellWork prepare(const Options& options, const std::string& cell, const KitLiber
         work.arcs.push_back(arc);
     }
 
-    work.kit_cell = nearest_kit_cell(kit, kit_counterpart(options.kit, cell));
+    work.kit_cell = ranges_cell(kit, options.kit, cell);
     work.ranges = read_kit_ranges(kit, work.kit_cell);
     work.axes.transitions_ps =
         geometric_axis(work.ranges.transition_min_ps, work.ranges.transition_max_ps, initial_points);
     work.axes.loads_ff = geometric_axis(work.ranges.load_min_ff, work.ranges.load_max_ff, initial_points);
     return work;
+}
+
+// What the header says of the cells, their ranges and their area
+struct Provenance {
+    std::string cells, ranges, area;
+};
+
+Provenance provenance(const Options& options, const std::vector<CellWork>& cells)
+{
+    Provenance source;
+    if (is_kit_cell(options.kit, cells.front().name)) {
+        source.cells = "the kit's own cells, from the netlists that the kit ships";
+        source.ranges = "the index ranges and largest load of each cell's own entry in the kit's Liberty";
+    } else {
+        std::string substitutes;
+        for (const auto& work : cells)
+            if (work.kit_cell != kit_counterpart(options.kit, work.name))
+                substitutes += std::string(substitutes.empty() ? ", or of its nearest drive where the kit lacks it ("
+                                                               : ", ") +
+                               work.name + " from " + work.kit_cell;
+        if (!substitutes.empty())
+            substitutes += ")";
+        source.cells = "the zs cells";
+        source.ranges = "the index ranges and largest load of the kit's cell of the same kind and drive" + substitutes;
+    }
+
+    bool layout = false, devices = false;
+    for (const auto& work : cells)
+        (work.area_source == AreaSource::layout ? layout : devices) = true;
+    const std::string footprint = "the footprint of the cell's layout, SIZE in the kit's LEF";
+    const std::string device_area = "gate and diffusion area of the devices in the netlist";
+    if (layout && devices)
+        source.area = footprint + " where the kit has laid the cell out, else " + device_area;
+    else if (layout)
+        source.area = footprint;
+    else
+        source.area = device_area + ", since the cells have no layout";
+    return source;
 }
 
 // Grid points and cell centres not yet simulated for one side state
@@ -242,12 +284,19 @@ std::vector<CellWork> prepare_all(const Options& options)
         throw LibertyError(error.what());
     }
     KitLiberty kit = read_kit_liberty(kit_liberty(options.kit, options.corner, options.vdd, options.temp_c));
+    KitLef lef = read_kit_lef(kit_lef(options.kit));
+
+    // The header states one rule for ranges, so a library holds either kind of cell
+    std::size_t kit_cells = std::count_if(options.cells.begin(), options.cells.end(),
+                                          [&](const std::string& cell) { return is_kit_cell(options.kit, cell); });
+    if (kit_cells != 0 && kit_cells != options.cells.size())
+        throw LibertyError("a library holds either zs cells or the kit's own cells, and the list mixes them");
 
     std::vector<CellWork> cells;
     std::string failed;
     for (const auto& cell : options.cells) {
         try {
-            cells.push_back(prepare(options, cell, kit));
+            cells.push_back(prepare(options, cell, kit, lef));
         } catch (const std::exception& error) {
             failed += "\n  " + cell + ": " + error.what();
         }
@@ -379,29 +428,22 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
         throw LibertyError("the between-point check still misses after " + std::to_string(max_refinements) +
                            " refinements:" + failed);
 
-    std::string substitutes;
-    for (const auto& work : cells)
-        if (work.kit_cell != kit_counterpart(options.kit, work.name))
-            substitutes += std::string(substitutes.empty() ? ", or of its nearest drive where the kit lacks it (" : ", ") +
-                           work.name + " from " + work.kit_cell;
-    if (!substitutes.empty())
-        substitutes += ")";
-
+    Provenance source = provenance(options, cells);
     LibraryView library;
     library.name = options.out.stem().string();
     library.operating_conditions = corner_name(options.corner, options.vdd, options.temp_c);
     library.vdd = options.vdd;
     library.temp_c = options.temp_c;
     library.header = {
-        library.name + ": NLDM timing and leakage of the zs cells",
+        library.name + ": NLDM timing and leakage of " + source.cells,
         "Generator: " + options.command_line,
         "Simulator: " + simulator_name() + ", " + options.kit + " models, corner " + options.corner + ", " +
             format("%g", options.vdd) + " V, " + format("%g", options.temp_c) + " C",
         "Input: a straight ramp whose 20% to 80% time is the table's transition",
         "Grid: refined until every cell centre is within 5% or 2 ps of ngspice",
         "Arcs: side inputs held at the levels of the when, the slowest such state where several let the output follow the pin",
-        "Ranges: the index ranges and largest load of the kit's cell of the same kind and drive" + substitutes,
-        "Area: gate and diffusion area of the devices in the netlist, since the cells have no layout",
+        "Ranges: " + source.ranges,
+        "Area: " + source.area,
         "Internal power is not characterised"};
     for (const auto& work : cells) {
         library.cells.push_back(cell_view(work, options.vdd));

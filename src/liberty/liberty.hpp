@@ -1,4 +1,4 @@
-// zoset liberty: NLDM characterisation of the zs cells and the Liberty file
+// zoset liberty: NLDM characterisation of cells and their Liberty file
 #pragma once
 
 #include "spice/runner.hpp"
@@ -16,6 +16,7 @@ struct Options {
     double vdd = 1.8;
     double temp_c = 25;
     std::vector<std::string> cells;        // e.g. zs_inv_1 ...
+    std::filesystem::path descriptions;    // cell descriptions, root/cells/cells.json when empty
     std::filesystem::path out;             // the .lib to write
     std::string command_line;              // written into the header
 };
@@ -28,8 +29,8 @@ void characterise_and_write(const Options& options, spice::Runner& runner);
 // What characterise_and_write() checks before its first ngspice run: the
 // output file (not an existing folder, in a writable place), the kit's
 // Liberty and models, the deck templates, and each cell's description,
-// netlist, arcs and kit counterpart. Every cell that fails is named in one
-// LibertyError.
+// netlist, arcs, area and kit counterpart. Every cell that fails is named in
+// one LibertyError, and a list that mixes zs cells with the kit's own is refused.
 void check_inputs(const Options& options);
 
 }  // namespace zoset::liberty
