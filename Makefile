@@ -7,6 +7,13 @@ SEU_CELLS  := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2
 # of the calibration: a cell of every kind and the largest NAND3
 BENCH_CELLS := zs_inv_1,zs_nand2_1,zs_nor2_1,zs_nand3_1,zs_nand3_8
 TABLE_CELLS := $(BENCH_CELLS)
+# The kit reference: the kit's own counterparts, characterised from the kit's netlists through
+# their descriptions (signoff/kitref.toml)
+KIT_CELLS  := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_2,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__nand2_2,sky130_fd_sc_hd__nand2_4,sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__nor2_1,sky130_fd_sc_hd__nor2_2,sky130_fd_sc_hd__nor2_4,sky130_fd_sc_hd__nor2_8,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__nand3_2,sky130_fd_sc_hd__nand3_4
+# The kit cells that CI rebuilds: every kind, with single and multi-finger stacks
+KIT_SAMPLE := sky130_fd_sc_hd__inv_2,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__nor2_2,sky130_fd_sc_hd__nand3_1
+KIT_LIB    := zoset_kit_tt_025C_1v80.lib
+KIT_SAMPLE_LIB := zoset_kit_sample_tt_025C_1v80.lib
 CORNER     := tt
 TEMP       := 25C
 BUILD      := build
@@ -17,7 +24,7 @@ CELL       := zs_inv_1
 SEED       := 1
 COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run views playback-full fault-build focused probe calibrate flow check pending clean
+.PHONY: all build unit characterise tables sample run views kitref kitref-sample kitref-views playback-full fault-build focused probe calibrate flow check pending clean
 
 all: build
 
@@ -42,6 +49,21 @@ tables: characterise
 sample: tables
 	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out $(BUILD)/lib/zoset_tt_025C_1v80.lib
 	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir $(BUILD)/seu_sample
+
+# The kit reference library and its sample, each rebuilt beside the committed one, and both committed
+# ones renewed. The whole library takes 27 minutes on two workers, so CI rebuilds the sample.
+kitref: build
+	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(KIT_CELLS) --descriptions cells/kit/cells.json \
+	  --out $(BUILD)/lib/kitref/$(KIT_LIB)
+
+kitref-sample: build
+	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(KIT_SAMPLE) --descriptions cells/kit/cells.json \
+	  --out $(BUILD)/lib/kitref/$(KIT_SAMPLE_LIB)
+
+kitref-views: kitref kitref-sample
+	mkdir -p lib/kitref
+	cp $(BUILD)/lib/kitref/$(KIT_LIB) lib/kitref/$(KIT_LIB)
+	cp $(BUILD)/lib/kitref/$(KIT_SAMPLE_LIB) lib/kitref/$(KIT_SAMPLE_LIB)
 
 # Main job: device tables and every SEU table, the committed views renewed from the sample,
 # then every table played back
@@ -141,6 +163,7 @@ flow:
 # Tests: unit tests, the sample afresh and the fault build's cache, then signoff on the committed views
 check: unit sample fault-build
 	signoff run signoff/zoset.toml; status=$$?; \
+	  $(MAKE) --no-print-directory kitref-sample && signoff run signoff/kitref.toml || status=1; \
 	  $(MAKE) --no-print-directory pending; pending=$$?; \
 	  test $$status -eq 0 && test $$pending -eq 0
 
