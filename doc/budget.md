@@ -31,6 +31,10 @@ The run of commit 909bd08 on two cores, before the charge curves, took 39 min 45
 | device tables of `zs_inv_1` with its charge curves | `zoset --workers 1 --no-cache characterise` | 3.6 s | commit 677e6c8 |
 | the full playback of the 16 cells, seed 201, tables included | `make playback-full JOBS=4` | 23 min 52 s on four cores | commit af110a9 |
 | the calibration, five seeds on CI's five cells, two workers each | `make -j5 calibrate JOBS=8 CALIBRATION_JOBS=2` | 27 min 54 s on eight cores | commit 7a2e3a4 |
+| Liberty of the 15 kit cells of the kit reference, 15,550 transients | `make kitref JOBS=2`, held to two cores with `taskset` | 1,619 s | the code of commit 1e94088 |
+| the kit reference's sample, `inv_2`, `nand2_1`, `nor2_2` and `nand3_1`, 3,934 transients | `zoset --workers 2 --no-cache liberty` on those cells, held to two cores | 237 s | the code of commit 1e94088 |
+| `signoff run signoff/kitref.toml` whole, on the committed kit library | `signoff run signoff/kitref.toml -j 2`, held to two cores | 37 s | commit 6147bd2 |
+| device tables of the 15 kit cells at tt and 25 C | `zoset --workers 1 characterise --descriptions cells/kit/cells.json`, held to one core | 632 s on one worker | the code of commit 1e94088 |
 
 ## Steps on one core
 

@@ -1,6 +1,6 @@
 # Verification
 
-Every figure that Zoset writes is played back against direct ngspice runs of the transistor netlists, and `signoff` judges the Liberty files and holds our own figures to their limits. This page gives the playback bench, the calibration of the stated figures, the kept cases and the planted faults.
+Every figure that Zoset writes is played back against direct ngspice runs of the transistor netlists, and `signoff` judges the Liberty files and holds our own figures to their limits. This page gives the playback bench, the calibration of the stated figures, the kept cases, the kit reference and the planted faults.
 
 ## Playback bench
 
@@ -21,6 +21,46 @@ A state that its SEU table leaves out has no rows, so its kept cases, lookups am
 A kept case whose cell is not in the run is named in the report as covered by the full playback when the bench `seu_playback_full` of `signoff/playback_full.toml` holds its cell. A kept case of a cell that neither list holds fails the bench unless `signoff/pending` lists it as `kept:NAME`. The bench reads the full playback's cell list from its `cell` array, which must equal the `--cells` of its command, and a missing or garbled file fails the bench (option `--full-playback`).
 
 While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. CI's seed-1 runs of the model before the charge curves were looked at as well. The charge curves and their ramp rate were chosen on the eight points where the averaged CD missed, which are kept cases, and on how far each rate resolves C before the hold rule applies. The full playback with seed 201 first ran after the last change to the model, and its misses left seven states out; two other ramp rates were tried at its missed points and not taken up. The calibration seeds were first run after the last change to the model.
+
+## Kit reference
+
+The kit reference is an independent check on the characteriser. `zoset liberty` characterises the kit's own counterparts of our cells from the kit's netlists as they ship, and `signoff run signoff/kitref.toml` compares the result with the tables that the kit ships for tt. The cells are `sky130_fd_sc_hd__inv`, `nand2` and `nor2` at drives 1, 2, 4 and 8 and `nand3` at 1, 2 and 4, since the kit has no `nand3_8`.
+
+Each cell is read through its entry in `cells/kit/cells.json`, which gives its function, pins and the device instances of each stack, in the format of `cells/cells.json`. The netlist is `sky130_fd_sc_hd.spice` of the kit, included unchanged. Its pull-ups are `sky130_fd_pr__pfet_01v8_hvt`, and the description and the decks take each device's model from the netlist, so the flavour is never assumed. A drive above 1 has several parallel instances per input rather than `m`, so a stack is written as groups, for example `(X0 | X1) & (X2 | X4)` for the pull-down of `nand2_2`. The description is checked against the netlist's connections in every input state, so a finger left out or put in the wrong group is refused. The same descriptions serve `zoset characterise --descriptions cells/kit/cells.json`, which made the device tables of all 15 cells at tt and 25 C in 632 s on one worker.
+
+Two rules differ from the zs cells. The index ranges and largest load of each cell come from its own entry in the kit's Liberty, and a kit cell that the Liberty lacks is refused rather than given another drive's ranges. Only the ranges are read, never the table values. The area is the footprint of the cell's layout, its `SIZE` in the kit's LEF, because the kit's netlists give no diffusion areas and the rule of the zs cells (gate and diffusion of each device) can't be applied. For these 15 cells the footprint equals the area of the kit's own Liberty, and signoff's liberty check compares it with the LEF that `signoff/kitref.toml` names.
+
+| target | writes | time |
+|---|---|---|
+| `make kitref` | `build/lib/kitref/zoset_kit_tt_025C_1v80.lib`, all 15 cells | 1,619 s on two workers (15,550 transients) |
+| `make kitref-sample` | `build/lib/kitref/zoset_kit_sample_tt_025C_1v80.lib`: `inv_2`, `nand2_1`, `nor2_2`, `nand3_1` | 237 s on two workers (3,934 transients) |
+| `make kitref-views` | both, copied to `lib/kitref/` | |
+
+The whole library does not fit in CI beside the rest of `make check`, so CI rebuilds the sample, one cell of every kind with single and multi-finger stacks, and `[[rebuilt]]` compares it with the committed sample. A unit test holds every cell of the committed sample equal to the same cell of the whole committed library. signoff runs its logic, liberty, arcs and reference checks on the whole committed library, with the kit's SPICE as the netlists (the default of kind models). The configuration takes the kind, kit and tt corner of the locked limits and not the locked file itself, whose rows judge the SEU playback of the zs cells. It has no SEU bench.
+
+The reference check holds the median error of our delays and slews against the kit's tables, taken over every arc of every cell, to at most 25% on plain netlists. In `signoff run signoff/kitref.toml` on two cores (37 s) every check passed, and the median was 11.0% over 14,564 entries, which cover every arc of the 15 cells. The medians per cell below come from signoff's `models/reference.tt.csv` of that run.
+
+| cell | entries | median error | signed median |
+|---|---|---|---|
+| `inv_1` | 572 | 11.6% | −3.4% |
+| `inv_2` | 624 | 6.3% | −0.3% |
+| `inv_4` | 676 | 5.6% | −5.4% |
+| `inv_8` | 728 | 9.8% | −9.7% |
+| `nand2_1` | 864 | 7.0% | +1.5% |
+| `nand2_2` | 960 | 6.0% | −5.6% |
+| `nand2_4` | 960 | 11.3% | −11.3% |
+| `nand2_8` | 1,040 | 20.0% | −20.0% |
+| `nor2_1` | 936 | 9.4% | −1.6% |
+| `nor2_2` | 1,040 | 5.7% | −5.5% |
+| `nor2_4` | 1,040 | 12.0% | −12.0% |
+| `nor2_8` | 1,344 | 21.4% | −21.3% |
+| `nand3_1` | 1,188 | 7.8% | −4.4% |
+| `nand3_2` | 1,296 | 8.6% | −8.0% |
+| `nand3_4` | 1,296 | 15.9% | −15.9% |
+
+Our tables are faster than the kit's in every cell but `nand2_1`, and the signed median grows with the drive. This is what the plain netlists lead us to expect, because without diffusion areas the kit's models give the devices no junction capacitance, and that missing load grows with the number of fingers.
+
+A kit cell whose arcs or median miss is left out of the library (its name is taken out of `KIT_CELLS` in the Makefile) and stands in `signoff/pending` as `kitref:liberty:CELL/tt/present` with its measured error, as signoff asks for a missed delay, slew or median of kind models. No cell is left out today.
 
 ## Planted faults
 
