@@ -43,11 +43,7 @@ double size_value(const std::string& text, const std::string& what)
 
 fs::path kit_lef(const std::string& kit)
 {
-    std::string library = kit_library_name(kit);
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root)
-        throw LibertyError("PDK_ROOT is not set");
-    return fs::path(root) / "sky130A" / "libs.ref" / library / "lef" / (library + ".lef");
+    return kit_folder(kit) / "lef" / (kit_library_name(kit) + ".lef");
 }
 
 KitLef read_kit_lef(const fs::path& path)

@@ -95,14 +95,19 @@ std::string corner_name(const std::string& corner, double vdd, double temp_c)
     return name;
 }
 
-fs::path kit_liberty(const std::string& kit, const std::string& corner, double vdd, double temp_c)
+fs::path kit_folder(const std::string& kit)
 {
     std::string library = kit_library_name(kit);
     const char* root = std::getenv("PDK_ROOT");
     if (!root || !*root)
         throw LibertyError("PDK_ROOT is not set");
-    return fs::path(root) / "sky130A" / "libs.ref" / library / "lib" /
-           (library + "__" + corner_name(corner, vdd, temp_c) + ".lib");
+    return fs::path(root) / "sky130A" / "libs.ref" / library;
+}
+
+fs::path kit_liberty(const std::string& kit, const std::string& corner, double vdd, double temp_c)
+{
+    std::string library = kit_library_name(kit);
+    return kit_folder(kit) / "lib" / (library + "__" + corner_name(corner, vdd, temp_c) + ".lib");
 }
 
 KitLiberty read_kit_liberty(const fs::path& path)

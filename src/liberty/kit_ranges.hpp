@@ -43,6 +43,9 @@ std::string ranges_cell(const KitLiberty& kit_liberty, const std::string& kit, c
 // a drive after its last '_', or a kind that the kit lacks, throws.
 std::string nearest_kit_cell(const KitLiberty& kit, const std::string& counterpart);
 
+// $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd, which throws LibertyError where PDK_ROOT is not set
+std::filesystem::path kit_folder(const std::string& kit);
+
 // $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 std::filesystem::path kit_liberty(const std::string& kit, const std::string& corner, double vdd, double temp_c);
 
