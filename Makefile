@@ -17,7 +17,8 @@ CELL       := zs_inv_1
 SEED       := 1
 COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run views playback-full fault-build focused probe calibrate flow check pending clean
+.PHONY: all build unit characterise tables sample run views playback-full kit-seu fault-build focused probe calibrate flow \
+        check pending clean
 
 all: build
 
@@ -56,10 +57,10 @@ views: sample
 
 # Every table played back under signoff's header and netlists, as the seu_playback bench runs, with
 # its short report renewed in doc/playback_full.md even when the playback fails. The report names
-# the commit it ran at, so make run and make playback-full refuse to start on a tree with changes
-# to tracked files or with untracked files outside the ignored folders. The tree is checked while
-# the Makefile is read, so the refusal comes before any prerequisite runs.
-RESULTS_GOALS := $(filter run playback-full,$(MAKECMDGOALS))
+# the commit it ran at, so make run, make playback-full and make kit-seu refuse to start on a tree
+# with changes to tracked files or with untracked files outside the ignored folders. The tree is
+# checked while the Makefile is read, so the refusal comes before any prerequisite runs.
+RESULTS_GOALS := $(filter run playback-full kit-seu,$(MAKECMDGOALS))
 ifneq ($(RESULTS_GOALS),)
 TREE_CHANGES := $(shell git status --porcelain --untracked-files=all 2>&1)
 ifneq ($(.SHELLSTATUS),0)
@@ -78,6 +79,27 @@ playback-full: tables
 	  signoff sim signoff/playback_full.toml seu_playback_full -D workers=$(JOBS) \
 	    -D made_by="make playback-full JOBS=$(JOBS) at commit $$commit"; status=$$?; \
 	  cp $(FULL_RUN)/summary.md doc/playback_full.md && exit $$status
+
+# A score of the kit's NAND2 from the kit's own netlist, beside zs_nand2_1 in the same playback with
+# CI's bench and seed, outside signoff (doc/kit_seu.md). Its summary is renewed in
+# doc/kit_seu_playback.md. It is a score and not a gate, so a playback that misses its figures or
+# counts (exit 1) still passes, while one that can't run fails.
+KIT_CELL         := sky130_fd_sc_hd__nand2_1
+KIT_OWN_CELL     := zs_nand2_1
+KIT_DESCRIPTIONS := cells/cells.json,tests/cases/kit_cells.json
+KIT_RUN          := $(BUILD)/kit_seu
+kit-seu: build
+	$(ZOSET) characterise --corner $(CORNER) --temps $(TEMP) --cells zs_inv_1,$(KIT_OWN_CELL),$(KIT_CELL) \
+	  --descriptions $(KIT_DESCRIPTIONS)
+	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells $(KIT_OWN_CELL),$(KIT_CELL) \
+	  --descriptions $(KIT_DESCRIPTIONS) --out-dir $(BUILD)/seu
+	rm -f $(KIT_RUN)/summary.md
+	commit=$$(git rev-parse --short HEAD); \
+	  $(ZOSET) playback --corner $(CORNER) --temp $(TEMP) --cells $(KIT_OWN_CELL),$(KIT_CELL) \
+	    --descriptions $(KIT_DESCRIPTIONS) --seed 1 --out-dir $(KIT_RUN) \
+	    --made-by "make kit-seu JOBS=$(JOBS) at commit $$commit"; status=$$?; \
+	  echo "kit-seu: the playback ended with exit status $$status (1 is a score that misses, 2 a run that failed)"; \
+	  test $$status -le 1 && cp $(KIT_RUN)/summary.md doc/kit_seu_playback.md
 
 # Fault build: zoset compiled through the same cache, which signoff copies with the project. A
 # copied CMake folder still names the old paths, so the folder is configured afresh. ccache keys

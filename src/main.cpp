@@ -115,9 +115,10 @@ int main(int argc, char** argv)
     characterise_command->add_option("--corner", corner_name, corner_help);
     characterise_command->add_option("--cells", cells_text, cells_help)->required();
     characterise_command->add_option("--temps", temps_text, "temperatures with unit separated by commas, e.g. 25C,-40C");
-    std::string descriptions_text;
-    characterise_command->add_option("--descriptions", descriptions_text,
-                                     "cell descriptions (function, pins, stacks), default ROOT/cells/cells.json");
+    std::vector<std::string> descriptions;
+    const std::string descriptions_help = "cell description files (function, pins, stacks) separated by commas, each "
+                                          "cell described in exactly one, default ROOT/cells/cells.json";
+    characterise_command->add_option("--descriptions", descriptions, descriptions_help)->delimiter(',');
     bool state_summary = false;
     characterise_command->add_flag("--summary", state_summary,
                                    "print one line per state with the figures beside the stored ones");
@@ -153,6 +154,7 @@ int main(int argc, char** argv)
     table_command->add_option("--out-dir", table_dir, "folder that receives CORNER_TEMP/CELL.seu.csv, else BUILD/seu");
     table_command->add_option("--modes", modes_list, "committed list of states served by another mode or left out");
     table_command->add_option("--config", config, config_help);
+    table_command->add_option("--descriptions", descriptions, descriptions_help)->delimiter(',');
 
     // Points of estimate and lookup, one from the options or a points file
     cli::Request estimate_request, lookup_request;
@@ -212,6 +214,7 @@ int main(int argc, char** argv)
     playback_command->add_option("--out-dir", out_dir,
                                  "output folder, else signoff's SIGNOFF_DIR, else BUILD/playback");
     playback_command->add_option("--seed", seed, "seed of the drawn points");
+    playback_command->add_option("--descriptions", descriptions, descriptions_help)->delimiter(',');
     std::string kept_list = "tests/cases/kept_points.csv";
     std::string pending_list = "signoff/pending";
     int lookup_shapes = 2, estimate_shapes = 2;
@@ -285,6 +288,7 @@ int main(int argc, char** argv)
         if (table_dir.empty())
             table_dir = (fs::path(build) / "seu").string();
         auto cells = split(cells_text);
+        std::vector<fs::path> description_files(descriptions.begin(), descriptions.end());
 
         if (*characterise_command) {
             Corner corner = corner_of(corner_name);
@@ -297,7 +301,7 @@ int main(int argc, char** argv)
             for (const auto& text : split(temps_text))
                 options.temps_c.push_back(parse_quantity(text, Dimension::Temperature));
             options.cells = cells;
-            options.descriptions = descriptions_text;
+            options.descriptions = description_files;
             options.out_dir = char_dir;
             if (state_summary)
                 options.log = &std::cout;
@@ -345,6 +349,7 @@ int main(int argc, char** argv)
             request.corner = corner_of(corner_name).name;
             request.temp_c = parse_quantity(temp_text, Dimension::Temperature);
             request.cells = cells;
+            request.descriptions = description_files;
             request.grid = grid_name;
             request.generator = command_line(argc, argv);
             auto jobs = table::check_inputs(request);
@@ -416,6 +421,7 @@ int main(int argc, char** argv)
                 options.temp_c = temp;
                 options.header = header;
                 options.cell = cells[0];
+                options.descriptions = description_files;
                 options.char_dir = char_dir;
                 options.reference_table = reference;
                 options.points = focused_points;
@@ -438,6 +444,7 @@ int main(int argc, char** argv)
             options.header = header;
             options.netlist = netlist;
             options.cells = cells;
+            options.descriptions = description_files;
             options.char_dir = char_dir;
             options.table_dir = table_dir;
             options.out_dir = out;
@@ -459,7 +466,7 @@ int main(int argc, char** argv)
             if (own.header)
                 spice::write_header(header, "sky130", corner.process, temp, vdd);
             if (own.netlist)
-                spice::write_netlists(netlist, root, cells);
+                playback::write_netlist_list(options);
             return playback::run_bench(options, runner, std::cout);
         }
 

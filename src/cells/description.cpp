@@ -9,6 +9,7 @@
 #include <cctype>
 #include <cstdlib>
 #include <set>
+#include <system_error>
 
 namespace fs = std::filesystem;
 
@@ -196,26 +197,54 @@ double stack_turn_on(const Stack& stack, const std::map<std::string, double>& de
 
 CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::path& descriptions)
 {
-    fs::path file = descriptions.empty() ? descriptions_path(root) : descriptions;
-    nlohmann::json json;
-    try {
-        json = nlohmann::json::parse(zoset::read_text<CellError>(file));
-    } catch (const nlohmann::json::exception& error) {
-        throw CellError(file.string() + ": garbled cell descriptions: " + error.what());
+    std::vector<fs::path> files;
+    if (!descriptions.empty())
+        files.push_back(descriptions);
+    return describe_cell(root, cell, files);
+}
+
+CellKind describe_cell(const fs::path& root, const std::string& cell, const std::vector<fs::path>& descriptions)
+{
+    std::vector<fs::path> files = descriptions.empty() ? std::vector<fs::path>{descriptions_path(root)} : descriptions;
+    for (std::size_t i = 0; i < files.size(); ++i)
+        for (std::size_t j = 0; j < i; ++j)
+            if (files[i] == files[j])
+                throw CellError("the descriptions file " + files[i].string() + " is given twice");
+
+    // Every file is read, so that a garbled one fails even where another holds the cell
+    nlohmann::json found;
+    fs::path file;
+    for (const auto& candidate : files) {
+        nlohmann::json json;
+        try {
+            json = nlohmann::json::parse(zoset::read_text<CellError>(candidate));
+            for (const auto& entry : json.at("kinds")) {
+                if (!entry.at("cells").contains(cell))
+                    continue;
+                if (!found.is_null())
+                    throw CellError(file == candidate ? file.string() + " describes " + cell + " twice"
+                                                      : cell + " is described in both " + file.string() + " and " +
+                                                            candidate.string());
+                found = entry;
+                file = candidate;
+            }
+        } catch (const nlohmann::json::exception& error) {
+            throw CellError(candidate.string() + ": garbled cell descriptions: " + error.what());
+        }
+    }
+    if (found.is_null()) {
+        std::string names;
+        for (const auto& candidate : files)
+            names += (names.empty() ? "" : ", ") + candidate.string();
+        throw CellError(cell + " is not described in " + names);
     }
 
     CellKind kind;
+    kind.description = file;
+    std::error_code ignored;
+    kind.default_description = fs::equivalent(file, descriptions_path(root), ignored);
     try {
-        const nlohmann::json* found = nullptr;
-        for (const auto& entry : json.at("kinds"))
-            if (entry.at("cells").contains(cell)) {
-                if (found)
-                    throw CellError(file.string() + " describes " + cell + " twice");
-                found = &entry;
-            }
-        if (!found)
-            throw CellError(cell + " is not described in " + file.string());
-        const auto& entry = *found;
+        const auto& entry = found;
         kind.cell = cell;
         kind.kind = entry.at("kind").get<std::string>();
         kind.function = entry.at("function").get<std::string>();
@@ -337,6 +366,18 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const fs::
         kind.swings.push_back({kind.inputs[p], side->levels});
     }
     return kind;
+}
+
+std::vector<fs::path> netlist_files(const fs::path& root, const std::vector<std::string>& cells,
+                                    const std::vector<fs::path>& descriptions)
+{
+    std::vector<fs::path> files;
+    for (const auto& cell : cells) {
+        fs::path netlist = fs::absolute(describe_cell(root, cell, descriptions).netlist);
+        if (std::find(files.begin(), files.end(), netlist) == files.end())
+            files.push_back(netlist);
+    }
+    return files;
 }
 
 }  // namespace zoset::cells

@@ -37,6 +37,8 @@ struct CellKind {
     std::string function;          // Liberty syntax, e.g. !(A&B)
     int drive = 1;
     std::filesystem::path netlist;
+    std::filesystem::path description;   // the descriptions file that holds the cell
+    bool default_description = true;     // that file is root/cells/cells.json
     std::vector<std::string> inputs;
     std::string output;
     Stack pulldown, pullup;
@@ -48,13 +50,24 @@ struct CellKind {
 // root/cells/cells.json, the descriptions of the zs cells
 std::filesystem::path descriptions_path(const std::filesystem::path& root);
 
-// The cell's description, read from the descriptions file (the default one
-// when empty) with its netlist. Netlist paths are relative to root and may
-// hold $PDK_ROOT. A cell that is not described, a stack that names a device
-// twice, leaves one out or disagrees with the netlist's connections, and a
-// function that disagrees with the stacks throw CellError.
+// The cell's description, read from the descriptions files (the default one
+// when none is given) with its netlist. Every file is read, and the cell must
+// be described in exactly one of them. Netlist paths are relative to root and
+// may hold $PDK_ROOT. A missing or garbled file, a cell that is not described
+// or is described twice, a stack that names a device twice, leaves one out or
+// disagrees with the netlist's connections, and a function that disagrees with
+// the stacks throw CellError.
+CellKind describe_cell(const std::filesystem::path& root, const std::string& cell,
+                       const std::vector<std::filesystem::path>& descriptions);
+
+// The same with one descriptions file, the default one when empty
 CellKind describe_cell(const std::filesystem::path& root, const std::string& cell,
                        const std::filesystem::path& descriptions = {});
+
+// The netlist files of the cells, each once, in the order of the cells
+std::vector<std::filesystem::path> netlist_files(const std::filesystem::path& root,
+                                                 const std::vector<std::string>& cells,
+                                                 const std::vector<std::filesystem::path>& descriptions);
 
 // Whether the stack conducts with the given devices on
 bool conducts(const Stack& stack, const std::map<std::string, bool>& on);

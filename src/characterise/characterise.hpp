@@ -36,7 +36,7 @@ struct Options {
     double vdd = 1.8;
     std::vector<double> temps_c = {25};
     std::vector<std::string> cells;
-    std::filesystem::path descriptions;  // cell descriptions, root/cells/cells.json when empty
+    std::vector<std::filesystem::path> descriptions;  // cell descriptions, root/cells/cells.json when empty
     std::filesystem::path out_dir;       // writes out_dir/CORNER_TEMP/CELL.json (tt_025C, ss_n40C)
     std::ostream* log = nullptr;         // one summary line per state when set
     double curve_rate_v_per_ns = default_curve_rate_v_per_ns;
@@ -80,13 +80,19 @@ std::string netlist_sha256(const std::filesystem::path& netlist);
 void check_netlist(const std::filesystem::path& file, const std::string& stored_sha256,
                    const std::filesystem::path& netlist, const std::string& renew);
 
-// The command that renews a cell's device table
+// The command that renews a cell's device table, naming the descriptions
+// file where the cell is not described in root/cells/cells.json
 std::string characterise_command(const std::string& corner, const std::string& cell, double temp_c);
+std::string characterise_command(const std::string& corner, const cells::CellKind& kind, double temp_c);
 
 // read_cell_data of the cell's device table in char_dir, refused as above
-// when it was made from another netlist than root's
+// when it was made from another netlist than root/cells/spice/CELL.sp
 model::CellData read_current_cell_data(const std::filesystem::path& char_dir, const std::filesystem::path& root,
                                        const std::string& corner, double temp_c, const std::string& cell);
+
+// The same against the netlist of the cell's description
+model::CellData read_current_cell_data(const std::filesystem::path& char_dir, const cells::CellKind& kind,
+                                       const std::string& corner, double temp_c);
 
 // Outside -40 to 125 C, the temperature grid's span, every file and line that
 // uses a temperature says extrapolated
@@ -126,7 +132,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const cells::Ce
 // Every cell that the session's records announce, in order, each described below root
 std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process,
                                       const std::filesystem::path& root,
-                                      const std::filesystem::path& descriptions = {});
+                                      const std::vector<std::filesystem::path>& descriptions = {});
 
 void write_cell_data(const std::filesystem::path& path, const CellResult& result);
 std::string summary(const CellResult& result);

@@ -70,6 +70,26 @@ std::string characterise_command(const std::string& corner, const std::string& c
     return "zoset characterise --corner " + corner + " --cells " + cell + " --temps " + temp;
 }
 
+std::string characterise_command(const std::string& corner, const cells::CellKind& kind, double temp_c)
+{
+    std::string command = characterise_command(corner, kind.cell, temp_c);
+    return kind.default_description ? command : command + " --descriptions " + kind.description.string();
+}
+
+model::CellData read_current_cell_data(const fs::path& char_dir, const cells::CellKind& kind, const std::string& corner,
+                                       double temp_c)
+{
+    fs::path path = cell_data_path(char_dir, corner, temp_c, kind.cell);
+    if (!kind.default_description && !fs::exists(path))
+        throw CharacteriseError("no device table for " + kind.cell + " (" + path.string() + "); run " +
+                                characterise_command(corner, kind, temp_c));
+    model::CellData data = read_cell_data(path);
+    if (data.cell != kind.cell)
+        throw CharacteriseError(path.string() + " holds cell " + data.cell + ", not " + kind.cell);
+    check_netlist(path, data.netlist_sha256, kind.netlist, characterise_command(corner, kind, temp_c));
+    return data;
+}
+
 model::CellData read_current_cell_data(const fs::path& char_dir, const fs::path& root, const std::string& corner,
                                        double temp_c, const std::string& cell)
 {

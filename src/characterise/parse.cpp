@@ -463,7 +463,8 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const cells::Ce
 }
 
 std::vector<CellResult> parse_session(const std::vector<spice::Record>& records, const std::string& process,
-                                      const std::filesystem::path& root, const std::filesystem::path& descriptions)
+                                      const std::filesystem::path& root,
+                                      const std::vector<std::filesystem::path>& descriptions)
 {
     std::vector<CellResult> results;
     std::set<std::string> seen;

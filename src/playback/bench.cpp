@@ -6,6 +6,7 @@
 #include "common/project.hpp"
 #include "model/cases.hpp"
 #include "model/equivalent.hpp"
+#include "spice/header.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -372,6 +373,7 @@ Judged judge(std::vector<CellRun>& runs, const Options& options, const Stated& s
             }
             judged.qcrit_per_state[run.cell + " " + run.data.states[combo.state].state].add(
                 model::qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
+            judged.qcrit_ratio_per_state[run.cell + " " + run.data.states[combo.state].state].add(ratio, name);
             judged.qcrit_ratio.add(ratio, name);
             judged.qcrit_pct.add(model::qcrit_error_percent(combo.model_qcrit, combo.spice_qcrit), name);
             judged.qcrit_delta.add(model::qcrit_delta_ratio(combo.model_qcrit, combo.spice_qcrit, options.delta), name);
@@ -522,16 +524,15 @@ void check_inputs(const Options& options, const OwnFiles& own)
     }
     for (const auto& cell : options.cells) {
         try {
-            cells::describe_cell(options.root, cell);
-            read_ports(options.root, cell);
+            cells::CellKind kind = cells::describe_cell(options.root, cell, options.descriptions);
+            read_ports(kind.netlist, cell);
             auto table = table::read_current_csv(
-                table::table_path(options.table_dir, options.corner, options.temp_c, cell), options.root);
+                table::table_path(options.table_dir, options.corner, options.temp_c, cell), kind);
             if (std::abs(table.header.temp_c - options.temp_c) > 1e-6 || table.header.corner != options.corner)
                 throw std::runtime_error("the table is for " + table.header.corner + " at " +
                                          number(table.header.temp_c) + " C, and the direct runs for " +
                                          options.corner + " at " + number(options.temp_c) + " C");
-            auto data = characterise::read_current_cell_data(options.char_dir, options.root, options.corner,
-                                                             options.temp_c, cell);
+            auto data = characterise::read_current_cell_data(options.char_dir, kind, options.corner, options.temp_c);
             if (std::abs(data.vdd - options.vdd) > 1e-9)
                 throw std::runtime_error("the device tables are at " + number(data.vdd) + " V, the direct runs at " +
                                          number(options.vdd) + " V");
@@ -541,6 +542,11 @@ void check_inputs(const Options& options, const OwnFiles& own)
     }
     if (!failed.empty())
         throw std::runtime_error("nothing played back, because inputs are missing or wrong:" + failed);
+}
+
+void write_netlist_list(const Options& options)
+{
+    spice::write_netlist_list(options.netlist, cells::netlist_files(options.root, options.cells, options.descriptions));
 }
 
 int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
@@ -577,12 +583,13 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
     for (const auto& cell : options.cells) {
         CellRun run;
         run.cell = cell;
-        cells::CellKind kind = cells::describe_cell(options.root, cell);
+        cells::CellKind kind = cells::describe_cell(options.root, cell, options.descriptions);
         run.kind = kind.kind;
         run.drive = kind.drive;
-        run.ports = read_ports(options.root, cell);
+        run.netlist = kind.netlist;
+        run.ports = read_ports(kind.netlist, cell);
         fs::path table_file = table::table_path(options.table_dir, options.corner, options.temp_c, cell);
-        run.table = table::read_current_csv(table_file, options.root);
+        run.table = table::read_current_csv(table_file, kind);
         out << "temperature: direct runs at " << number(options.temp_c) << " C, table of " << cell << " at "
             << number(run.table.header.temp_c) << " C\n";
         if (std::abs(run.table.header.temp_c - options.temp_c) > 1e-6 || run.table.header.corner != options.corner) {
@@ -590,8 +597,7 @@ int run_bench(const Options& options, spice::Runner& runner, std::ostream& out)
                 << number(options.temp_c) << " C\n";
             return 1;
         }
-        run.data =
-            characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c, cell);
+        run.data = characterise::read_current_cell_data(options.char_dir, kind, options.corner, options.temp_c);
         if (std::abs(run.data.vdd - options.vdd) > 1e-9) {
             out << "seu_playback: device tables of " << cell << " are at " << number(run.data.vdd) << " V, the run at "
                 << number(options.vdd) << " V\n";

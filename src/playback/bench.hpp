@@ -118,6 +118,7 @@ struct CellRun {
     std::string cell;
     std::string kind;                        // the description's kind, e.g. nand2
     int drive = 1;                           // the description's drive
+    std::filesystem::path netlist;           // the description's netlist, which may hold other cells
     Ports ports;
     model::CellData data;
     std::vector<double> equivalent_size;     // per state of data, in zs_inv_1 units; empty where not measured
@@ -176,7 +177,9 @@ Point point_at(std::size_t state, int combo, Source source, double load_ff, doub
                double tau_beta_ps);
 
 // Direct runs
-// One session per input state, so that the states of a cell run side by side
+// One session per input state, so that the states of a cell run side by side.
+// The run's own netlist keys the cache beside the netlist list, and a run
+// without one is refused.
 spice::Deck build_deck(const CellRun& run, std::size_t state, const std::filesystem::path& root,
                        const std::filesystem::path& header, const std::filesystem::path& netlist);
 // The results of the session of one state. Its levels line must show every
@@ -237,6 +240,7 @@ struct Judged {
     std::map<std::string, std::pair<model::Stats, model::Stats>> converged;    // Cases 3 and 4, Cases 1 and 2
     std::map<std::string, std::pair<model::Stats, model::Stats>> per_source;   // the same split by the source of the figure
     std::map<std::string, model::Stats> qcrit_per_state;                // percent, the state's own bisections
+    std::map<std::string, model::Stats> qcrit_ratio_per_state;          // the same as a ratio of bound
     std::map<std::string, model::Mean> paper_per_state;                 // paper mode's width error, percent
     std::map<std::string, std::pair<model::Mean, model::Mean>> paper_per_kind; // per kind and state: every point, the paper's pulse shape
     std::map<std::string, std::string> table_mode;

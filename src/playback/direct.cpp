@@ -257,10 +257,12 @@ spice::Deck build_deck(const CellRun& run, std::size_t state, const fs::path& ro
         {"output", run.ports.output},
         {"body", build_body(run, state)},
     };
+    if (run.netlist.empty())
+        throw std::runtime_error(run.cell + ": the direct runs have no netlist of the cell");
     spice::Deck deck;
     deck.name = "playback_" + run.cell + "_" + std::to_string(state);
     deck.text = spice::fill_template(spice::read_template(root, "strike_playback.sp"), values);
-    deck.netlists = {header, netlist, root / "cells" / "spice" / (run.cell + ".sp")};
+    deck.netlists = {header, netlist, run.netlist};
     deck.models = "header models " + spice::included_sha256(header);
     return deck;
 }

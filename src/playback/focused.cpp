@@ -12,10 +12,10 @@ namespace zoset::playback {
 
 void check_inputs(const FocusedOptions& options, const OwnFiles& own)
 {
-    cells::describe_cell(options.root, options.cell);
-    read_ports(options.root, options.cell);
-    table::read_current_csv(options.reference_table, options.root);
-    characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c, options.cell);
+    cells::CellKind kind = cells::describe_cell(options.root, options.cell, options.descriptions);
+    read_ports(kind.netlist, options.cell);
+    table::read_current_csv(options.reference_table, kind);
+    characterise::read_current_cell_data(options.char_dir, kind, options.corner, options.temp_c);
     read_points(options.points);
     if (own.header)
         check_output_file(options.header, "header");
@@ -33,12 +33,15 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
 {
     std::vector<std::string> failures;
 
+    cells::CellKind kind = cells::describe_cell(options.root, options.cell, options.descriptions);
     CellRun run;
     run.cell = options.cell;
-    run.ports = read_ports(options.root, options.cell);
-    run.table = table::read_current_csv(options.reference_table, options.root);
-    run.data = characterise::read_current_cell_data(options.char_dir, options.root, options.corner, options.temp_c,
-                                                    options.cell);
+    run.kind = kind.kind;
+    run.drive = kind.drive;
+    run.netlist = kind.netlist;
+    run.ports = read_ports(kind.netlist, options.cell);
+    run.table = table::read_current_csv(options.reference_table, kind);
+    run.data = characterise::read_current_cell_data(options.char_dir, kind, options.corner, options.temp_c);
     for (const auto& state : run.data.states) {
         auto mode = run.table.header.mode_per_state.find(state.state);
         run.in_table.push_back(mode != run.table.header.mode_per_state.end());
@@ -131,8 +134,7 @@ int run_focused(const FocusedOptions& options, spice::Runner& runner, std::ostre
                     any = any || point.state == s;
                 if (!any)
                     continue;
-                result = runner.run(build_deck(run, s, options.root, options.header,
-                                               options.root / "cells" / "spice" / (options.cell + ".sp")));
+                result = runner.run(build_deck(run, s, options.root, options.header, run.netlist));
                 read_results(run, s, result, run.table.header.delta);
             }
             ran = true;

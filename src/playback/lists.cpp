@@ -1,5 +1,7 @@
 #include "playback/lists.hpp"
 
+#include "cells/netlist.hpp"
+
 #include "common/lists.hpp"
 #include "common/states.hpp"
 #include "common/text.hpp"
@@ -48,33 +50,18 @@ std::vector<std::string> name_list(const std::string& text, const std::regex& it
 
 }  // namespace
 
-Ports read_ports(const fs::path& root, const std::string& cell)
+Ports read_ports(const fs::path& netlist, const std::string& cell)
 {
-    fs::path path = root / "cells" / "spice" / (cell + ".sp");
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot read the netlist " + path.string());
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string keyword, name;
-        words >> keyword >> name;
-        if (keyword != ".subckt" || name != cell)
-            continue;
-        Ports ports;
-        std::string port;
-        while (words >> port)
-            ports.all.push_back(port);
-        if (ports.all.size() < 6)
-            throw std::runtime_error(path.string() + ": the subcircuit has too few ports");
-        static const std::set<std::string> supplies = {"VGND", "VNB", "VPB", "VPWR"};
-        for (std::size_t i = 0; i + 1 < ports.all.size(); ++i)
-            if (!supplies.count(ports.all[i]))
-                ports.inputs.push_back(ports.all[i]);
-        ports.output = ports.all.back();
-        return ports;
-    }
-    throw std::runtime_error(path.string() + " has no .subckt " + cell);
+    Ports ports;
+    ports.all = cells::read_netlist(netlist, cell).ports;
+    if (ports.all.size() < 6)
+        throw std::runtime_error(netlist.string() + ": the subcircuit " + cell + " has too few ports");
+    static const std::set<std::string> supplies = {"VGND", "VNB", "VPB", "VPWR"};
+    for (std::size_t i = 0; i + 1 < ports.all.size(); ++i)
+        if (!supplies.count(ports.all[i]))
+            ports.inputs.push_back(ports.all[i]);
+    ports.output = ports.all.back();
+    return ports;
 }
 
 std::vector<FocusedPoint> read_points(const fs::path& path)

@@ -8,15 +8,16 @@
 
 namespace zoset::playback {
 
-// Ports of the .subckt in cells/spice/CELL.sp: every port in order, the inputs
-// (all but the supplies and the last port) and the output (the last port)
+// Ports of the cell's .subckt in a netlist file that may hold other cells:
+// every port in order, the inputs (all but the supplies and the last port)
+// and the output (the last port)
 struct Ports {
     std::vector<std::string> all;
     std::vector<std::string> inputs;
     std::string output;
 };
 
-Ports read_ports(const std::filesystem::path& root, const std::string& cell);
+Ports read_ports(const std::filesystem::path& netlist, const std::string& cell);
 
 // Units: fF, fC, ps
 struct FocusedPoint {

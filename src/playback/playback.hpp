@@ -22,6 +22,7 @@ struct Options {
     std::filesystem::path header;          // models, temperature and vdd for every direct run
     std::filesystem::path netlist;         // the cell netlists every direct run includes
     std::vector<std::string> cells;
+    std::vector<std::filesystem::path> descriptions;   // cell descriptions, root/cells/cells.json when empty
     std::filesystem::path char_dir;        // device tables (build/char)
     std::filesystem::path table_dir;       // SEU tables (build/seu)
     std::filesystem::path out_dir;         // points.csv and report.md
@@ -53,6 +54,7 @@ struct FocusedOptions {
     double temp_c = 25;
     std::filesystem::path header;
     std::string cell;
+    std::vector<std::filesystem::path> descriptions;
     std::filesystem::path char_dir;
     std::filesystem::path reference_table;  // the committed sample table
     std::filesystem::path points;           // tests/cases point list
@@ -67,7 +69,7 @@ struct OwnFiles {
 };
 
 // What run_bench() reads, checked before anything is written or run: each
-// cell's kind, netlist, device table and SEU table (at the run's corner,
+// cell's description, netlist, device table and SEU table (at the run's corner,
 // temperature and supply), the stated accuracy, the kept points, the pending
 // list and stated bounds, the header and netlist list (inputs, or outputs where
 // own says so) and the output folder. Every cell that fails is named in one
@@ -76,5 +78,9 @@ void check_inputs(const Options& options, const OwnFiles& own);
 
 // The same for run_focused()
 void check_inputs(const FocusedOptions& options, const OwnFiles& own);
+
+// The netlist list that the direct runs include outside signoff: one
+// .include of each cell description's netlist file, each file once
+void write_netlist_list(const Options& options);
 
 }  // namespace zoset::playback

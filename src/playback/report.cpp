@@ -150,8 +150,8 @@ std::string state_table(const std::vector<CellRun>& runs, const Judged& judged)
             "widths of conducting devices in parallel, and for devices in series it takes the reciprocal of the sum "
             "of their reciprocal widths.\n\n"
          << "| cell and state | output | mode | equivalent size | width rule | judged points | past rating | Cases 3 "
-            "and 4 (ratio of bound) | Cases 1 and 2 (%) | Qcrit (%) | paper mode mean (%) |\n"
-            "|---|---|---|---|---|---|---|---|---|---|---|\n";
+            "and 4 (ratio of bound) | Cases 1 and 2 (%) | Qcrit (%) | Qcrit (ratio of bound) | paper mode mean (%) |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& run : runs)
         for (std::size_t s = 0; s < run.data.states.size(); ++s) {
             const auto& state = run.data.states[s];
@@ -164,6 +164,7 @@ std::string state_table(const std::vector<CellRun>& runs, const Judged& judged)
                 past_rating = counts->second.past_rating;
             }
             auto qcrit = judged.qcrit_per_state.find(key);
+            auto qcrit_ratio = judged.qcrit_ratio_per_state.find(key);
             auto paper = judged.paper_per_state.find(key);
             text << "| " << key << " | " << state.output_level << " | "
                  << (run.in_table[s] ? model::to_string(run.modes[s]) : std::string("left out")) << " | "
@@ -172,6 +173,9 @@ std::string state_table(const std::vector<CellRun>& runs, const Judged& judged)
                  << worst_of(judged.per_state, key, 3)
                  << " | " << worst_of(judged.per_state_high, key, 2) << " | "
                  << (qcrit == judged.qcrit_per_state.end() ? std::string("none") : fixed(qcrit->second.worst, 2))
+                 << " | "
+                 << (qcrit_ratio == judged.qcrit_ratio_per_state.end() ? std::string("none")
+                                                                       : fixed(qcrit_ratio->second.worst, 3))
                  << " | "
                  << (paper == judged.paper_per_state.end() ? std::string("none") : fixed(paper->second.value(), 2))
                  << " |\n";

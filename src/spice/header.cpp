@@ -4,6 +4,7 @@
 #include "common/text.hpp"
 #include "spice/runner.hpp"
 
+#include <algorithm>
 #include <cstdio>
 
 namespace fs = std::filesystem;
@@ -19,9 +20,23 @@ void write_header(const fs::path& path, const std::string& kit, const std::strin
 
 void write_netlists(const fs::path& path, const fs::path& root, const std::vector<std::string>& cells)
 {
-    std::string text = "* zoset: the cell netlists\n";
+    std::vector<fs::path> netlists;
     for (const auto& name : cells)
-        text += ".include \"" + fs::absolute(root / "cells" / "spice" / (name + ".sp")).string() + "\"\n";
+        netlists.push_back(root / "cells" / "spice" / (name + ".sp"));
+    write_netlist_list(path, netlists);
+}
+
+void write_netlist_list(const fs::path& path, const std::vector<fs::path>& netlists)
+{
+    std::string text = "* zoset: the cell netlists\n";
+    std::vector<fs::path> written;
+    for (const auto& netlist : netlists) {
+        fs::path absolute = fs::absolute(netlist);
+        if (std::find(written.begin(), written.end(), absolute) != written.end())
+            continue;
+        written.push_back(absolute);
+        text += ".include \"" + absolute.string() + "\"\n";
+    }
     write_file_atomic(path, text);
 }
 

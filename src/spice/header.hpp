@@ -15,4 +15,8 @@ void write_header(const std::filesystem::path& path, const std::string& kit, con
 void write_netlists(const std::filesystem::path& path, const std::filesystem::path& root,
                     const std::vector<std::string>& cells);
 
+// One .include per netlist file, each file once, as absolute paths. No file is
+// refused, since a file that is missing when ngspice reads the list fails its run.
+void write_netlist_list(const std::filesystem::path& path, const std::vector<std::filesystem::path>& netlists);
+
 }  // namespace zoset::spice

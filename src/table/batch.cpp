@@ -27,10 +27,10 @@ std::vector<Job> check_inputs(const Request& request)
         try {
             Job job;
             job.cell = cell;
-            int drive = cells::describe_cell(request.root, cell).drive;
-            check_input_file(request.root / "cells" / "spice" / (cell + ".sp"), "netlist");
-            job.data = characterise::read_current_cell_data(request.char_dir, request.root, request.corner,
-                                                            request.temp_c, cell);
+            cells::CellKind kind = cells::describe_cell(request.root, cell, request.descriptions);
+            int drive = kind.drive;
+            check_input_file(kind.netlist, "netlist");
+            job.data = characterise::read_current_cell_data(request.char_dir, kind, request.corner, request.temp_c);
             job.grid = request.grid == "sample" ? model::sample_grid(drive) : model::default_grid(drive);
             job.options.delta = delta;
             job.options.generator = request.generator;

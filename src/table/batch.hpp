@@ -10,7 +10,8 @@
 namespace zoset::table {
 
 struct Request {
-    std::filesystem::path root;       // project root, for cells/spice/CELL.sp
+    std::filesystem::path root;       // project root
+    std::vector<std::filesystem::path> descriptions;   // cell descriptions, root/cells/cells.json when empty
     std::filesystem::path char_dir;   // device tables
     std::filesystem::path out_dir;    // receives CORNER_TEMP/CELL.seu.csv
     std::filesystem::path modes;      // committed list of served states
@@ -31,8 +32,8 @@ struct Job {
     std::filesystem::path path;       // the table to write
 };
 
-// Reads and checks every input before any table is built: each cell's name,
-// netlist and device table, the list of served states, the configuration and
+// Reads and checks every input before any table is built: each cell's
+// description, its netlist and device table, the list of served states, the configuration and
 // the output folder. Every cell that fails is named in one TableError.
 std::vector<Job> check_inputs(const Request& request);
 

@@ -1058,4 +1058,13 @@ Table read_current_csv(const std::filesystem::path& path, const std::filesystem:
     return table;
 }
 
+Table read_current_csv(const std::filesystem::path& path, const cells::CellKind& kind)
+{
+    Table table = read_csv(path);
+    if (table.header.cell != kind.cell)
+        throw TableError(path.string() + " is the table of " + table.header.cell + ", not of " + kind.cell);
+    characterise::check_netlist(path, table.header.netlist_sha256, kind.netlist, table_command(table.header));
+    return table;
+}
+
 }  // namespace zoset::table

@@ -1,6 +1,7 @@
 // SEU tables of pulse width and critical charge, and lookup in them
 #pragma once
 
+#include "cells/description.hpp"
 #include "model/estimator.hpp"
 #include "model/grid.hpp"
 #include "model/state_data.hpp"
@@ -95,6 +96,10 @@ std::string table_command(const Header& header);
 // read_csv, refused with characterise::StaleError when the table was made
 // from a netlist other than root/cells/spice/CELL.sp
 Table read_current_csv(const std::filesystem::path& path, const std::filesystem::path& root);
+
+// The same against the netlist of the cell's description. A table of another
+// cell is refused.
+Table read_current_csv(const std::filesystem::path& path, const cells::CellKind& kind);
 
 // ok tells whether the width, crossings and glitch flag hold. When it is false
 // they are NaN and the reason names the cause. Without a glitch the crossings

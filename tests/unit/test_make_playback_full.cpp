@@ -1,4 +1,4 @@
-// make playback-full and make run refuse a tree with changes before anything runs
+// make playback-full, make run and make kit-seu refuse a tree with changes before anything runs
 #include "recorded.hpp"
 #include "scratch.hpp"
 
@@ -107,6 +107,27 @@ TEST_F(MakePlaybackFull, MakeRunIsRefusedAsWell)
 {
     fs::remove(clone() / "tests" / "cases" / "kept_points.csv");
     expect_refusal("run", "tests/cases/kept_points.csv", clone());
+}
+
+TEST_F(MakePlaybackFull, MakeKitSeuIsRefusedAsWell)
+{
+    std::ofstream(clone() / "tests" / "cases" / "kit_cells.json", std::ios::app) << "\n";
+    expect_refusal("kit-seu", "tests/cases/kit_cells.json", clone());
+}
+
+// On a clean tree, shown with make -n, the kit's score names its run and commit and copies only
+// the summary of a playback that ran
+TEST_F(MakePlaybackFull, KitSeuOnACleanTreeNamesItsCommit)
+{
+    EXPECT_EQ(make("-n kit-seu", clone()), 0) << output();
+    std::string said = output();
+    EXPECT_NE(said.find("--descriptions cells/cells.json,tests/cases/kit_cells.json --seed 1"), std::string::npos)
+        << said;
+    EXPECT_NE(said.find("--made-by \"make kit-seu JOBS=1 at commit $commit\""), std::string::npos) << said;
+    EXPECT_NE(said.find("test $status -le 1 && cp build/kit_seu/summary.md doc/kit_seu_playback.md"),
+              std::string::npos)
+        << said;
+    EXPECT_FALSE(fs::exists(mark()));
 }
 
 TEST_F(MakePlaybackFull, TreeOutsideGitIsRefused)

@@ -543,6 +543,7 @@ TEST(PlaybackDirect, BisectionStartsWithinTenPercentOfTheModel)
 {
     CellRun run;
     run.cell = "zs_inv_1";
+    run.netlist = fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_inv_1.sp";
     run.ports.all = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
     run.ports.inputs = {"A"};
     run.ports.output = "Y";

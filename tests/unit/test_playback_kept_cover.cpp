@@ -72,7 +72,8 @@ CellRun inverter_left_out()
     run.cell = "zs_inv_1";
     run.kind = "inv";
     run.drive = 1;
-    run.ports = read_ports(source_dir, "zs_inv_1");
+    run.netlist = source_dir / "cells" / "spice" / "zs_inv_1.sp";
+    run.ports = read_ports(run.netlist, "zs_inv_1");
     run.data = recorded_inverter();
     run.table.header.cell = "zs_inv_1";
     run.table.header.corner = "tt";

@@ -100,7 +100,7 @@ TEST_F(PlaybackLists, CommittedPointListIsRead)
 
 TEST_F(PlaybackLists, PortsOfTheInverterNetlist)
 {
-    auto ports = read_ports(ZOSET_SOURCE_DIR, "zs_inv_1");
+    auto ports = read_ports(fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_inv_1.sp", "zs_inv_1");
     EXPECT_EQ(ports.all, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
     EXPECT_EQ(ports.inputs, (std::vector<std::string>{"A"}));
     EXPECT_EQ(ports.output, "Y");
@@ -108,7 +108,10 @@ TEST_F(PlaybackLists, PortsOfTheInverterNetlist)
 
 TEST_F(PlaybackLists, PortsOfAnUnknownCellThrow)
 {
-    EXPECT_THROW(read_ports(ZOSET_SOURCE_DIR, "zs_nocell_1"), std::runtime_error);
+    EXPECT_THROW(read_ports(fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_inv_1.sp", "zs_nocell_1"),
+                 std::runtime_error);
+    EXPECT_THROW(read_ports(fs::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_nocell_1.sp", "zs_nocell_1"),
+                 std::runtime_error);
 }
 
 }  // namespace

@@ -38,6 +38,7 @@ CellRun nand2_run(const std::vector<model::StateData>& states)
     CellRun run;
     run.cell = "zs_nand2_1";
     run.kind = "nand2";
+    run.netlist = std::filesystem::path(ZOSET_SOURCE_DIR) / "cells" / "spice" / "zs_nand2_1.sp";
     run.ports.all = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
     run.ports.inputs = {"A", "B"};
     run.ports.output = "Y";

@@ -10,6 +10,8 @@ A point's case is the direct run's. Counts are kept per cell and input state. Ea
 
 Besides `report.md`, the bench writes the short `summary.md`. It gives the figures, then for each cell and state the equivalent inverter's size beside the size by the paper's width rule, the counts and the worst errors, then paper mode's mean width error per kind and state beside the paper's own NAND2 figure, and the misses by name with their errors. The equivalent size is the restoring stack's current with the node at the other rail over that of `zs_inv_1` in its state of the same output level, both from the device tables. CI's bench plays `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8`, a cell of every kind built and the largest NAND3, and the calibration plays the same list. `make playback-full` plays back every table the same way, with seed 201, through `signoff sim signoff/playback_full.toml seu_playback_full` and copies its summary to `doc/playback_full.md`.
 
+`make kit-seu` scores the kit's own `sky130_fd_sc_hd__nand2_1` from the kit's netlist beside `zs_nand2_1`, in one playback outside signoff with CI's seed 1, and copies its summary to `doc/kit_seu_playback.md` (`doc/kit_seu.md`). It is a score and not a gate.
+
 Where the restoring stack is one device or parallel devices the equivalent size equals the width rule, since `m` scales the current exactly. In `make playback-full` at commit af110a9, series nfets carried more than the rule gives (0.594 of an inverter for two, 0.416 for three), and the series pfets of NOR2 less (0.460 for two). Paper mode lies far from the paper's own figure, as on the inverters, with its single step of equation 7 from the strike's peak and its cap of the peak at VDD + 0.6 V.
 
 The four locked rows hold the specification's bounds. Our own rows hold the stated figures, which `make -j5 calibrate` measures on seeds that CI never uses (101 to 105) with four lookup and five estimate shapes per cell, each seed in a build folder of its own so that the five run side by side. Each stated figure is the worst over those seeds plus the spread of the per-seed worst values, rounded up to the next 0.5%, because CI's worst over N points beats a calibration worst over M points with chance N/(N + M) even when nothing changed. For the Qcrit accuracy, a seed's value is the least delta for which every Qcrit comparison in its `qcrit.csv` lies within max(delta Qcrit, 1 fC). These are the comparisons of the row `qcrit_delta_ratio`, one for each input state and one for each complete gate on every shape, and a comparison within 1 fC needs no delta at all. The report gives each seed's plain worst percentage beside its least delta. The calibration writes `doc/calibration.md` and the three figures into `signoff/zoset.toml`, and a figure is restated only that way. CI's seed 1 then judges them, and `zoset calibrate` refuses a run played back on that seed. Two shapes of each cell are the same in every seed, the paper's pulse shape at the third grid load of the table and the paper's stimulus at 3k fF, so every point on those two repeats. The points of the other five shapes are drawn apart from the calibration's.
