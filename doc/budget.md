@@ -30,6 +30,7 @@ The run of commit 909bd08 on two cores, before the charge curves, took 39 min 45
 | device tables of `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_1`, one session per cell | `zoset --workers 1 characterise` | 21.8 s on one worker | commit d60b9c6 |
 | device tables of `zs_inv_1` with its charge curves | `zoset --workers 1 --no-cache characterise` | 3.6 s | commit 677e6c8 |
 | the full playback of the 16 cells, seed 201, tables included | `make playback-full JOBS=4` | 23 min 52 s on four cores | commit af110a9 |
+| the kit's NAND2 beside `zs_nand2_1`: device tables of three cells, two SEU tables and their playback with seed 1, 2,526 transients | `make kit-seu JOBS=2` | 5 min 26 s on cores 4 and 5 of a shared machine, the direct runs 284.5 s | commit c46bf20 |
 | the calibration, five seeds on CI's five cells, two workers each | `make -j5 calibrate JOBS=8 CALIBRATION_JOBS=2` | 27 min 54 s on eight cores | commit 7a2e3a4 |
 
 ## Steps on one core
