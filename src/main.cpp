@@ -130,8 +130,7 @@ int main(int argc, char** argv)
     liberty_command->add_option("--cells", cells_text, cells_help)->required();
     liberty_command->add_option("--temp", temp_text, temp_help);
     liberty_command->add_option("--out", lib_out, "Liberty file to write")->required();
-    liberty_command->add_option("--descriptions", descriptions_text,
-                                "cell descriptions (function, pins, stacks), default ROOT/cells/cells.json");
+    liberty_command->add_option("--descriptions", descriptions, descriptions_help)->delimiter(',');
 
     // verilog
     std::string verilog_liberty = "lib/zoset_tt_025C_1v80.lib";
@@ -321,7 +320,7 @@ int main(int argc, char** argv)
             options.vdd = corner.vdd;
             options.temp_c = parse_quantity(temp_text, Dimension::Temperature);
             options.cells = cells;
-            options.descriptions = descriptions_text;
+            options.descriptions = description_files;
             options.out = lib_out;
             options.command_line = command_line(argc, argv);
             liberty::check_inputs(options);

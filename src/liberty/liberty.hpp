@@ -16,7 +16,7 @@ struct Options {
     double vdd = 1.8;
     double temp_c = 25;
     std::vector<std::string> cells;        // e.g. zs_inv_1 ...
-    std::filesystem::path descriptions;    // cell descriptions, root/cells/cells.json when empty
+    std::vector<std::filesystem::path> descriptions;   // cell description files, root/cells/cells.json when empty
     std::filesystem::path out;             // the .lib to write
     std::string command_line;              // written into the header
 };

@@ -166,7 +166,7 @@ TEST(KitCells, CharacterisationDeckProbesTheHvtPfets)
     characterise::Options options;
     options.root = source;
     options.cells = {"sky130_fd_sc_hd__nor2_2"};
-    options.descriptions = kit_descriptions;
+    options.descriptions = {kit_descriptions};
     std::string deck = characterise::session_deck(options, 25).text;
     for (const char* device : {"x1", "x2", "x4", "x5"})
         EXPECT_NE(deck.find(std::string("@m.xc0.") + device + ".msky130_fd_pr__pfet_01v8_hvt[vth]"), std::string::npos)

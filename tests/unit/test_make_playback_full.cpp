@@ -121,7 +121,7 @@ TEST_F(MakePlaybackFull, KitSeuOnACleanTreeNamesItsCommit)
 {
     EXPECT_EQ(make("-n kit-seu", clone()), 0) << output();
     std::string said = output();
-    EXPECT_NE(said.find("--descriptions cells/cells.json,tests/cases/kit_cells.json --seed 1"), std::string::npos)
+    EXPECT_NE(said.find("--descriptions cells/cells.json,cells/kit/cells.json --seed 1"), std::string::npos)
         << said;
     EXPECT_NE(said.find("--made-by \"make kit-seu JOBS=1 at commit $commit\""), std::string::npos) << said;
     EXPECT_NE(said.find("test $status -le 1 && cp build/kit_seu/summary.md doc/kit_seu_playback.md"),
