@@ -193,7 +193,7 @@ check: unit sample fault-build
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
-	@if grep -E '^zoset:(spec|arcs|reference)' signoff/pending; then \
+	@if grep -E '^(zoset|kitref):(spec|arcs|reference)' signoff/pending; then \
 	  echo "an accuracy row stands in signoff/pending"; exit 1; fi
 
 clean:

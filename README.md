@@ -1,6 +1,6 @@
 # Zoset
 
-Zoset estimates, for each output of a small sky130 cell set, how wide the glitch of a particle strike is and how much charge it takes to flip the output. Each cell is characterised once in ngspice (stack currents, the output's charge curves, gate capacitances and turn-on voltages for every input state), and a C++17 core then applies the analytical pulse-width method of "A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs" (Garg, Nagpal and Khatri, DAC 2008, sections 3.2 to 3.4) to any load, charge and pulse shape. The same cells get a plain NLDM Liberty file from our own ngspice runs. Every figure that Zoset writes is played back against fresh ngspice runs of the transistor netlists.
+Zoset estimates, for each output of a small sky130 cell set, how wide the glitch of a particle strike is and how much charge it takes to flip the output. Each cell is characterised once in ngspice (stack currents, the output's charge curves, gate capacitances and turn-on voltages for every input state), and a C++17 core then applies the analytical pulse-width method of "A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs" (Garg, Nagpal and Khatri, DAC 2008, sections 3.2 to 3.4) to any load, charge and pulse shape. The same cells get an NLDM Liberty file with internal power from our own ngspice runs, and the same characteriser, run on the kit's own cells from the kit's netlists, is held against the kit's tables (`signoff/kitref.toml`). Every figure that Zoset writes is played back against fresh ngspice runs of the transistor netlists.
 
 The strike is the double-exponential current of the paper's equation 1, injected at the output. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
 
@@ -15,9 +15,9 @@ The Liberty is also proved in use (`doc/flow.md`). Yosys maps two small designs 
 | command | what it does |
 |---|---|
 | `make run` | The main job on the default (sky130, tt, 25 C). It builds, characterises the cells, writes every SEU table to `build/seu/`, renews the committed Liberty `lib/zoset_tt_025C_1v80.lib`, the Verilog views in `cells/verilog/` and the sample table `lib/seu/tt_025C/zs_inv_1.seu.csv`, and then plays back every table (`make playback-full`) |
-| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, the fault build, then `signoff run signoff/zoset.toml` (whose `flow` bench runs `make flow` on the committed and the rebuilt Liberty), and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
+| `make check` | The tests. Unit tests under ctest, the sample characterised afresh, the fault build, then `signoff run signoff/zoset.toml` (whose `flow` bench runs `make flow` on the committed and the rebuilt Liberty), the sample of the kit reference rebuilt (`make kitref-sample`) and `signoff run signoff/kitref.toml`, and the pending list printed. It fails when signoff fails or when an accuracy row stands in the pending list. `.ci/run` installs the packages and calls it |
 
-Three more targets serve the figures below. `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`. That report names the commit it ran at, so `make playback-full` and `make run` refuse to start, naming the files, while `git status` shows a changed tracked file or an untracked file outside the ignored folders.
+More targets serve the figures below. `make kitref-views` renews the kit reference's libraries in `lib/kitref/`, `make kit-seu` scores the kit's `sky130_fd_sc_hd__nand2_1` beside `zs_nand2_1` (`doc/kit_seu.md`), `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`. That report names the commit it ran at, so `make playback-full`, `make kit-seu` and `make run` refuse to start, naming the files, while `git status` shows a changed tracked file or an untracked file outside the ignored folders.
 
 The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the 16 cells at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
