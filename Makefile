@@ -7,6 +7,13 @@ SEU_CELLS  := zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2
 # of the calibration: a cell of every kind and the largest NAND3
 BENCH_CELLS := zs_inv_1,zs_nand2_1,zs_nor2_1,zs_nand3_1,zs_nand3_8
 TABLE_CELLS := $(BENCH_CELLS)
+# The kit reference: the kit's own counterparts, characterised from the kit's netlists through
+# their descriptions (signoff/kitref.toml)
+KIT_CELLS  := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_2,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__nand2_2,sky130_fd_sc_hd__nand2_4,sky130_fd_sc_hd__nand2_8,sky130_fd_sc_hd__nor2_1,sky130_fd_sc_hd__nor2_2,sky130_fd_sc_hd__nor2_4,sky130_fd_sc_hd__nor2_8,sky130_fd_sc_hd__nand3_1,sky130_fd_sc_hd__nand3_2,sky130_fd_sc_hd__nand3_4
+# The kit cells that CI rebuilds: every kind, with single and multi-finger stacks
+KIT_SAMPLE := sky130_fd_sc_hd__inv_2,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__nor2_2,sky130_fd_sc_hd__nand3_1
+KIT_LIB    := zoset_kit_tt_025C_1v80.lib
+KIT_SAMPLE_LIB := zoset_kit_sample_tt_025C_1v80.lib
 CORNER     := tt
 TEMP       := 25C
 BUILD      := build
@@ -17,7 +24,8 @@ CELL       := zs_inv_1
 SEED       := 1
 COUNT      := 3000
 
-.PHONY: all build unit characterise tables sample run views playback-full fault-build focused probe calibrate flow check pending clean
+.PHONY: all build unit characterise tables sample run views kitref kitref-sample kitref-views playback-full kit-seu \
+        fault-build focused probe calibrate flow check pending clean
 
 all: build
 
@@ -43,6 +51,21 @@ sample: tables
 	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(CELLS) --out $(BUILD)/lib/zoset_tt_025C_1v80.lib
 	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells zs_inv_1 --grid sample --out-dir $(BUILD)/seu_sample
 
+# The kit reference library and its sample, each rebuilt beside the committed one, and both committed
+# ones renewed. The whole library takes 27 minutes on two workers, so CI rebuilds the sample.
+kitref: build
+	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(KIT_CELLS) --descriptions cells/kit/cells.json \
+	  --out $(BUILD)/lib/kitref/$(KIT_LIB)
+
+kitref-sample: build
+	$(ZOSET) liberty --corner $(CORNER) --temp $(TEMP) --cells $(KIT_SAMPLE) --descriptions cells/kit/cells.json \
+	  --out $(BUILD)/lib/kitref/$(KIT_SAMPLE_LIB)
+
+kitref-views: kitref kitref-sample
+	mkdir -p lib/kitref
+	cp $(BUILD)/lib/kitref/$(KIT_LIB) lib/kitref/$(KIT_LIB)
+	cp $(BUILD)/lib/kitref/$(KIT_SAMPLE_LIB) lib/kitref/$(KIT_SAMPLE_LIB)
+
 # Main job: device tables and every SEU table, the committed views renewed from the sample,
 # then every table played back
 run: TABLE_CELLS = $(SEU_CELLS)
@@ -56,10 +79,10 @@ views: sample
 
 # Every table played back under signoff's header and netlists, as the seu_playback bench runs, with
 # its short report renewed in doc/playback_full.md even when the playback fails. The report names
-# the commit it ran at, so make run and make playback-full refuse to start on a tree with changes
-# to tracked files or with untracked files outside the ignored folders. The tree is checked while
-# the Makefile is read, so the refusal comes before any prerequisite runs.
-RESULTS_GOALS := $(filter run playback-full,$(MAKECMDGOALS))
+# the commit it ran at, so make run, make playback-full and make kit-seu refuse to start on a tree
+# with changes to tracked files or with untracked files outside the ignored folders. The tree is
+# checked while the Makefile is read, so the refusal comes before any prerequisite runs.
+RESULTS_GOALS := $(filter run playback-full kit-seu,$(MAKECMDGOALS))
 ifneq ($(RESULTS_GOALS),)
 TREE_CHANGES := $(shell git status --porcelain --untracked-files=all 2>&1)
 ifneq ($(.SHELLSTATUS),0)
@@ -78,6 +101,27 @@ playback-full: tables
 	  signoff sim signoff/playback_full.toml seu_playback_full -D workers=$(JOBS) \
 	    -D made_by="make playback-full JOBS=$(JOBS) at commit $$commit"; status=$$?; \
 	  cp $(FULL_RUN)/summary.md doc/playback_full.md && exit $$status
+
+# A score of the kit's NAND2 from the kit's own netlist, beside zs_nand2_1 in the same playback with
+# CI's bench and seed, outside signoff (doc/kit_seu.md). Its summary is renewed in
+# doc/kit_seu_playback.md. It is a score and not a gate, so a playback that misses its figures or
+# counts (exit 1) still passes, while one that can't run fails.
+KIT_CELL         := sky130_fd_sc_hd__nand2_1
+KIT_OWN_CELL     := zs_nand2_1
+KIT_DESCRIPTIONS := cells/cells.json,cells/kit/cells.json
+KIT_RUN          := $(BUILD)/kit_seu
+kit-seu: build
+	$(ZOSET) characterise --corner $(CORNER) --temps $(TEMP) --cells zs_inv_1,$(KIT_OWN_CELL),$(KIT_CELL) \
+	  --descriptions $(KIT_DESCRIPTIONS)
+	$(ZOSET) table --corner $(CORNER) --temp $(TEMP) --cells $(KIT_OWN_CELL),$(KIT_CELL) \
+	  --descriptions $(KIT_DESCRIPTIONS) --out-dir $(BUILD)/seu
+	rm -f $(KIT_RUN)/summary.md
+	commit=$$(git rev-parse --short HEAD); \
+	  $(ZOSET) playback --corner $(CORNER) --temp $(TEMP) --cells $(KIT_OWN_CELL),$(KIT_CELL) \
+	    --descriptions $(KIT_DESCRIPTIONS) --seed 1 --out-dir $(KIT_RUN) \
+	    --made-by "make kit-seu JOBS=$(JOBS) at commit $$commit"; status=$$?; \
+	  echo "kit-seu: the playback ended with exit status $$status (1 is a score that misses, 2 a run that failed)"; \
+	  test $$status -le 1 && cp $(KIT_RUN)/summary.md doc/kit_seu_playback.md
 
 # Fault build: zoset compiled through the same cache, which signoff copies with the project. A
 # copied CMake folder still names the old paths, so the folder is configured afresh. ccache keys
@@ -143,12 +187,13 @@ flow:
 # Tests: unit tests, the sample afresh and the fault build's cache, then signoff on the committed views
 check: unit sample fault-build
 	signoff run signoff/zoset.toml; status=$$?; \
+	  $(MAKE) --no-print-directory kitref-sample && signoff run signoff/kitref.toml || status=1; \
 	  $(MAKE) --no-print-directory pending; pending=$$?; \
 	  test $$status -eq 0 && test $$pending -eq 0
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
-	@if grep -E '^zoset:(spec|arcs|reference)' signoff/pending; then \
+	@if grep -E '^(zoset|kitref):(spec|arcs|reference)' signoff/pending; then \
 	  echo "an accuracy row stands in signoff/pending"; exit 1; fi
 
 clean:
