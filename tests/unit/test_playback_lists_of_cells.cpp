@@ -68,8 +68,9 @@ TEST(PlaybackListsOfCells, CiBenchHoldsACellOfEveryKindAndTheLargestNand3)
         all_kinds.insert(kind);
     for (const auto& cell : listed) {
         ASSERT_TRUE(kind_of.count(cell)) << cell << " is not described";
-        if (cell != "zs_nand3_8")
+        if (cell != "zs_nand3_8") {
             EXPECT_TRUE(covered.insert(kind_of[cell]).second) << "a second " << kind_of[cell] << " in CI's list: " << cell;
+        }
     }
     EXPECT_EQ(covered, all_kinds);
     EXPECT_NE(std::find(listed.begin(), listed.end(), "zs_nand3_8"), listed.end());
