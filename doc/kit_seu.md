@@ -1,8 +1,8 @@
 # SEU score of the kit's NAND2
 
-`make kit-seu` scores the kit's own `sky130_fd_sc_hd__nand2_1` against ngspice on the netlist as the kit ships it. The cell is read through its description in `tests/cases/kit_cells.json`, whose netlist is the kit's `sky130_fd_sc_hd.spice` under `$PDK_ROOT`. The target characterises it at tt and 25 C together with `zs_inv_1` (the reference of the equivalent sizes) and our `zs_nand2_1`, writes the SEU tables of both NAND2 cells into `build/seu/`, and plays both back in every input state in one `zoset playback`. The playback has the settings of CI's bench and its seed 1. It runs outside signoff, because the kit's cell is in no signoff configuration, so its direct runs include zoset's own header of the kit's models and its own netlist list, which names `cells/spice/zs_nand2_1.sp` and the kit's file once each. The descriptions are passed with `--descriptions cells/cells.json,tests/cases/kit_cells.json`, so another description file can take the place of the second one.
+`make kit-seu` scores the kit's own `sky130_fd_sc_hd__nand2_1` against ngspice on the netlist as the kit ships it. The cell is read through its description in `cells/kit/cells.json`, the kit reference's descriptions, whose netlist is the kit's `sky130_fd_sc_hd.spice` under `$PDK_ROOT`. The target characterises it at tt and 25 C together with `zs_inv_1` (the reference of the equivalent sizes) and our `zs_nand2_1`, writes the SEU tables of both NAND2 cells into `build/seu/`, and plays both back in every input state in one `zoset playback`. The playback has the settings of CI's bench and its seed 1. It runs outside signoff, because the kit's cell is in no signoff configuration, so its direct runs include zoset's own header of the kit's models and its own netlist list, which names `cells/spice/zs_nand2_1.sp` and the kit's file once each. The descriptions are passed with `--descriptions cells/cells.json,cells/kit/cells.json`.
 
-This is a score and not a gate. No limit holds the kit's cell, and a playback that misses its figures or counts still passes the target, which fails only where the playback can't run. The limits of CI's bench are given beside the figures only to read them. The target refuses a tree with changes, like `make playback-full`, and copies the run's summary, which names the run and its commit, to `doc/kit_seu_playback.md`. The draws run through the cells in order, so `zs_nand2_1` gets other points here than in CI's bench, where it follows `zs_inv_1`. The figures below are from `make kit-seu JOBS=2` at commit c46bf20.
+This is a score and not a gate. No limit holds the kit's cell, and a playback that misses its figures or counts still passes the target, which fails only where the playback can't run. The limits of CI's bench are given beside the figures only to read them. The target refuses a tree with changes, like `make playback-full`, and copies the run's summary, which names the run and its commit, to `doc/kit_seu_playback.md`. The draws run through the cells in order, so `zs_nand2_1` gets other points here than in CI's bench, where it follows `zs_inv_1`. The figures below are from `make kit-seu JOBS=2` at commit c46bf20, which read the kit's cell through `tests/cases/kit_cells.json`, and `make kit-seu JOBS=6` at commit 3c0596c, through `cells/kit/cells.json`, gave every figure of `doc/kit_seu_playback.md` the same.
 
 ## Figures per cell
 

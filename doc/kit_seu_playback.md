@@ -1,6 +1,6 @@
 # SEU playback at tt, 25 C
 
-This report was made by make kit-seu JOBS=2 at commit c46bf20. The playback ran `zoset playback --corner tt --temp 25C --cells zs_nand2_1,sky130_fd_sc_hd__nand2_1 --descriptions cells/cells.json,tests/cases/kit_cells.json --seed 1 --out-dir build/kit_seu` with seed 1 on 2 cells, and its direct runs included zoset's own header of the kit's models and zoset's own list of the cell netlists.
+This report was made by make kit-seu JOBS=6 at commit 3c0596c. The playback ran `zoset playback --corner tt --temp 25C --cells zs_nand2_1,sky130_fd_sc_hd__nand2_1 --descriptions cells/cells.json,cells/kit/cells.json --seed 1 --out-dir build/kit_seu` with seed 1 on 2 cells, and its direct runs included zoset's own header of the kit's models and zoset's own list of the cell netlists.
 
 | figure | worst | points | limit |
 |---|---|---|---|

@@ -34,7 +34,7 @@ Quantities at every interface carry their unit (`150fC`, `5fF`, `150ps`, `25C`),
 
 Every cell exists at k = 1, 2, 4 and 8. Each device is a `sky130_fd_pr__nfet_01v8` 0.65/0.15 um or `sky130_fd_pr__pfet_01v8` 1.0/0.15 um, the kit's unit widths, with `m = k` and its drain and source geometry. A contacted diffusion is 0.29 um long, and the diffusion between two series devices is 0.29 um shared half and half, so a node between two nfets carries the area of one contacted side. Ports are the inputs, then `VGND VNB VPB VPWR`, then `Y`. The Verilog models are written by `zoset verilog` from the cell's description and the committed Liberty, and carry the delay of the Liberty's fastest table entry of each arc in a `specify` block. No layout exists, so the Liberty area is the devices' gate and diffusion area from the netlist (1.2 um2 for `zs_inv_1`).
 
-The characteriser, the table and the playback read a cell through its description in `cells/cells.json`, never through its name. A description gives the function in Liberty's syntax, the pins, and the device instances of each stack as series (`&`) and parallel (`|`) groups. The devices' types, gates, nodes and sizes come from the netlist, which may be one subcircuit of a larger file, so the kit's `sky130_fd_sc_hd__nand2_1` characterises from the kit's netlist as it ships (`tests/cases/kit_cells.json`, test `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist`). The option `--descriptions` of `characterise`, `table` and `playback` takes other description files, separated by commas, and every cell must be described in exactly one of them. The device tables and SEU tables are then checked against the netlist that the description names, the playback reads the cell's ports from that file, and outside signoff its list of netlists includes each description's file once, so the kit's cells run from the kit's `sky130_fd_sc_hd.spice`. The reference inverter of the equivalent sizes is always `zs_inv_1` from `cells/cells.json`. A description is checked against its netlist in every input state: the stacks as described must conduct exactly where the on devices connect the output to its supply, exactly one stack must conduct, and the function must give the level of the one that does.
+The characteriser, the table and the playback read a cell through its description in `cells/cells.json`, never through its name. A description gives the function in Liberty's syntax, the pins, and the device instances of each stack as series (`&`) and parallel (`|`) groups. The devices' types, gates, nodes and sizes come from the netlist, which may be one subcircuit of a larger file, so the kit's `sky130_fd_sc_hd__nand2_1` characterises from the kit's netlist as it ships (`tests/cases/kit_cells.json`, test `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist`). The option `--descriptions` of `characterise`, `liberty`, `table` and `playback` takes other description files, separated by commas, and every cell must be described in exactly one of them. The device tables and SEU tables are then checked against the netlist that the description names, the playback reads the cell's ports from that file, and outside signoff its list of netlists includes each description's file once, so the kit's cells run from the kit's `sky130_fd_sc_hd.spice`. The reference inverter of the equivalent sizes is always `zs_inv_1` from `cells/cells.json`. A description is checked against its netlist in every input state: the stacks as described must conduct exactly where the on devices connect the output to its supply, exactly one stack must conduct, and the function must give the level of the one that does.
 
 Every input state is characterised, and a state is spelled as Liberty's `when`, with the pins in order and `!` on each low one (`A&!B`). States are counted with the first pin as the high bit, so `!A&!B` comes first. State names hold no comma, and every committed list is split on each comma.
 
