@@ -19,7 +19,7 @@ The Liberty is also proved in use (`doc/flow.md`). Yosys maps two small designs 
 
 More targets serve the figures below. `make kitref-views` renews the kit reference's libraries in `lib/kitref/`, `make kit-seu` scores the kit's `sky130_fd_sc_hd__nand2_1` beside `zs_nand2_1` (`doc/kit_seu.md`), `make calibrate` states the Qcrit accuracy and the Case 1 and Case 2 bounds, `make probe SEED=N CELL=zs_inv_1` scores lookup against the model, and `make focused` is the quick check that the planted faults are judged by. `make playback-full` plays back the tables of every cell under signoff's header and netlists and renews `doc/playback_full.md`. That report names the commit it ran at, so `make playback-full`, `make kit-seu` and `make run` refuse to start, naming the files, while `git status` shows a changed tracked file or an untracked file outside the ignored folders.
 
-The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the 16 cells at tt. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
+The project needs `signoff`, the sign-off tool of this workplace, and only a run that ends in SIGNOFF PASS is signed off. signoff judges what `signoff/zoset.toml` names, which is the 16 cells at tt, and what `signoff/kitref.toml` names, our library of the kit's own 15 counterparts. The rows of `signoff/pending` are the project's own list of what is not built or not met yet, and no release is cut while it holds a row.
 
 Other tools used as installed on the machine are ngspice 45, the sky130A PDK under `$PDK_ROOT`, Yosys 0.69 and OpenSTA 3.1.0. Packages from Debian are CMake, g++, ccache, Eigen 3, nlohmann-json, CLI11, GoogleTest, and OpenSSL's libcrypto, which the design does not name and which we use for the SHA-256 of the cache keys. ccache keeps the compiled objects in `build/ccache`, so the fault build and signoff's copies of it compile only what a patch changes.
 
@@ -75,10 +75,13 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 64.1% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 439 and 134 | comparison | the same |
 | paper mode, mean width error over every served state of the 16 cells | 35.6% | 7,225 | comparison | the same |
-| Liberty arcs of the 16 cells against ngspice | 346 of 346 items pass, and `liberty` 68 of 68, `logic` 32 of 32 | 346 | signoff's | `.ci/run` on a clean clone of commit 8b2cf6c |
-| timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | the same, its `flow` bench (`doc/flow.md`) |
-| planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | the same |
-| CI on two cores | 40 min 27 s, the `seu_playback` and `flow` benches side by side 1,181 s, with the machine's other six cores busy | | 60 min | `.ci/run` on a clean clone of commit 8b2cf6c (`doc/budget.md`) |
+| Liberty arcs of the 16 cells against ngspice | 362 of 362 items pass, the 16 energy items within 0.8% of signoff's runs, and `liberty` 68 of 68, `logic` 32 of 32 | 362 | signoff's | `.ci/run` on a clean clone of commit 3c0596c |
+| internal power against fresh ngspice runs at each table's far corner and worst cell centre | 0.88 of our bound max(10%, 1 fJ) at worst (`zs_inv_4` A `fall_power` at 1,287.68 ps and 84.23 fF) | 2 a table | 1 | `make views JOBS=3`, whose Liberty commit 6148199 holds (`doc/method.md`) |
+| timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | `.ci/run` at commit 3c0596c, its `flow` bench (`doc/flow.md`) |
+| the kit's 15 cells through our characteriser against the kit's tt tables | median 11.0% over every arc, per cell from 5.4% (`inv_4`) to 21.3% (`nor2_8`) | 14,564 | 25% | `signoff run signoff/kitref.toml` in `.ci/run` at commit 3c0596c (`doc/verification.md`) |
+| SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.403 against 0.292 of bound, Case 2 0.64% against 1.09%, Case 1 1.80% against 2.00%, Qcrit 0.571 against 0.517 of bound | 1,169 | reported | `make kit-seu JOBS=6` at commit 3c0596c (`doc/kit_seu.md`) |
+| planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 3c0596c |
+| CI on two cores | 45 min 9 s with both signoff runs, the `seu_playback` and `flow` benches side by side 1,162 s and the kit reference 247 s | | 60 min | `.ci/run` on a clean clone of commit 3c0596c (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 3,650,400 | | zero is the aim | `zoset table` on every state, commit 677e6c8 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |

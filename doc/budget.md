@@ -6,16 +6,17 @@ CI must finish within 60 minutes on a two-core machine. This page gives the meas
 
 CI's bench plays `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8`, 22 served input states, and every kept case of those cells, the 17 of their four left-out states among them. The runs below are `.ci/run` on a clean clone with `HOME` empty and a copy of the shared folder beside it.
 
-| step | two cores, commit 8b2cf6c | two cores, commit b6d818e | two cores, commit a9cd1dd | eight cores, commit a9cd1dd |
-|---|---|---|---|---|
-| `.ci/run` in all | 40 min 27 s | 28 min 42 s | 29 min 53 s | 13 min 50 s |
-| `make check` | 2,427 s | 1,722 s | 1,792 s | 830 s |
-| everything before signoff's checks: build through ccache, unit tests, device tables and SEU tables of the five bench cells, the Liberty of the 16 cells, the sample table, the fault build and signoff's own start | about 1,170 s | about 800 s | about 900 s | about 420 s |
-| signoff `spec`: the `seu_playback` bench, and from 8b2cf6c the `flow` bench beside it (733 s of its own, two designs on two Liberties, 68 ngspice runs) | 1,182 s | 808 s | 769 s | 354 s |
-| signoff `faults` (a clean copy, three code faults each compiling only its patched files, and the NAND3 netlist fault judged by `arcs`) | 68 s | 60 s | 52 s | 40 s |
-| signoff `logic`, `liberty`, `arcs` and `rebuilt` | beside `spec` | 55 s | 75 s | 17 s |
+| step | two cores, commit 3c0596c | two cores, commit 8b2cf6c | two cores, commit b6d818e | two cores, commit a9cd1dd | eight cores, commit a9cd1dd |
+|---|---|---|---|---|---|
+| `.ci/run` in all | 45 min 9 s | 40 min 27 s | 28 min 42 s | 29 min 53 s | 13 min 50 s |
+| `make check` | 2,709 s | 2,427 s | 1,722 s | 1,792 s | 830 s |
+| everything before signoff's checks: build through ccache, unit tests, device tables and SEU tables of the five bench cells, the Liberty of the 16 cells, the sample table, the fault build and signoff's own start | about 1,215 s | about 1,170 s | about 800 s | about 900 s | about 420 s |
+| signoff `spec`: the `seu_playback` bench, and from 8b2cf6c the `flow` bench beside it (765 s and 733 s of its own, two designs on two Liberties, 68 ngspice runs) | 1,162 s | 1,182 s | 808 s | 769 s | 354 s |
+| signoff `faults` (a clean copy, three code faults each compiling only its patched files, and the NAND3 netlist fault judged by `arcs`) | 83 s | 68 s | 60 s | 52 s | 40 s |
+| signoff `logic`, `liberty`, `arcs` and `rebuilt` | beside `spec` | beside `spec` | 55 s | 75 s | 17 s |
+| the kit reference: `make kitref-sample` (four cells with internal power) and `signoff run signoff/kitref.toml` | 219 s and 28 s | not run | not run | not run | not run |
 
-The two-core runs were held to cores 0 and 1 with `taskset`, that of 8b2cf6c while other jobs (Liberty and playback runs) kept the other six cores busy, that of b6d818e on an otherwise idle machine and that of a9cd1dd while `make playback-full JOBS=4` ran on cores 2 to 7. The eight-core run shared the machine with that playback unpinned. Every run ended in SIGNOFF PASS. The steps before signoff's checks are `make check` less signoff's own times. Commit b6d818e places five Case 3 points a shape where a9cd1dd placed three, and both run the kept cases of the left-out states of the bench's cells, four more ngspice sessions. The two-core run of b6d818e leaves 31 minutes of the 60, and that of 8b2cf6c, with the flow, 19 minutes. From 8b2cf6c signoff runs its checks side by side, so `logic` and `arcs` overlap the two benches and have no time of their own. The two-core run of commit f1bdc7c, before those sessions, took 33 min 0 s with the bench at 857 s on an otherwise idle machine.
+The two-core runs were held to cores 0 and 1 with `taskset`, that of 3c0596c on a machine that was idle but for a `make kit-seu` of 2 min 35 s on cores 2 to 7 during its build, that of 8b2cf6c while other jobs (Liberty and playback runs) kept the other six cores busy, that of b6d818e on an otherwise idle machine and that of a9cd1dd while `make playback-full JOBS=4` ran on cores 2 to 7. The eight-core run shared the machine with that playback unpinned. Every run ended in SIGNOFF PASS. The steps before signoff's checks are `make check` less signoff's own times. Commit b6d818e places five Case 3 points a shape where a9cd1dd placed three, and both run the kept cases of the left-out states of the bench's cells, four more ngspice sessions. The two-core run of b6d818e leaves 31 minutes of the 60, that of 8b2cf6c, with the flow, 19 minutes, and that of 3c0596c, with internal power in the Liberty and the kit reference, 14 minutes. From 8b2cf6c signoff runs its checks side by side, so `logic` and `arcs` overlap the two benches and have no time of their own. The two-core run of commit f1bdc7c, before those sessions, took 33 min 0 s with the bench at 857 s on an otherwise idle machine.
 
 The run of commit 909bd08 on two cores, before the charge curves, took 39 min 45 s with a bench of 18 states (1,062 s) on a loaded machine. Its steps before signoff's checks, the Liberty of the 16 cells among them, took 1,155 s.
 
@@ -34,6 +35,8 @@ The run of commit 909bd08 on two cores, before the charge curves, took 39 min 45
 | the calibration, five seeds on CI's five cells, two workers each | `make -j5 calibrate JOBS=8 CALIBRATION_JOBS=2` | 27 min 54 s on eight cores | commit 7a2e3a4 |
 | Liberty of the 15 kit cells of the kit reference, 15,550 transients | `make kitref JOBS=2`, held to two cores with `taskset` | 1,619 s | the code of commit 1e94088 |
 | the kit reference's sample, `inv_2`, `nand2_1`, `nor2_2` and `nand3_1`, 3,934 transients | `zoset --workers 2 --no-cache liberty` on those cells, held to two cores | 237 s | the code of commit 1e94088 |
+| both kit libraries with internal power and its energy check, every run afresh | `make kitref-views JOBS=4`, held to four cores | 14 min 0 s | commit c5f6d94, whose libraries 9654d59 commits |
+| the kit's NAND2 beside `zs_nand2_1`, as above | `make kit-seu JOBS=6`, on cores 2 to 7 while CI's build ran on cores 0 and 1 | 2 min 35 s | commit 3c0596c |
 | `signoff run signoff/kitref.toml` whole, on the committed kit library | `signoff run signoff/kitref.toml -j 2`, held to two cores | 37 s | commit 6147bd2 |
 | device tables of the 15 kit cells at tt and 25 C | `zoset --workers 1 characterise --descriptions cells/kit/cells.json`, held to one core | 632 s on one worker | the code of commit 1e94088 |
 
