@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -51,9 +52,11 @@ inline std::string number(double value, int digits = 9)
     return text;
 }
 
-// A number with the given digits after the point
+// A number with the given digits after the point, and n/a for a figure that is missing (NaN)
 inline std::string fixed(double value, int digits)
 {
+    if (std::isnan(value))
+        return "n/a";
     char text[64];
     std::snprintf(text, sizeof text, "%.*f", digits, value);
     return text;

@@ -14,8 +14,6 @@ namespace fs = std::filesystem;
 
 namespace zoset::playback {
 
-
-
 std::string point_name(const CellRun& run, const Point& point)
 {
     std::ostringstream name;
