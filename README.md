@@ -2,7 +2,7 @@
 
 Zoset estimates, for each output of a small sky130 cell set, how wide the glitch of a particle strike is and how much charge it takes to flip the output. Each cell is characterised once in ngspice (stack currents, the output's charge curves, gate capacitances and turn-on voltages for every input state), and a C++17 core then applies the analytical pulse-width method of "A Fast, Analytical Estimator for the SEU-induced Pulse Width in Combinational Designs" (Garg, Nagpal and Khatri, DAC 2008, sections 3.2 to 3.4) to any load, charge and pulse shape. The same cells get an NLDM Liberty file with internal power from our own ngspice runs, and the same characteriser, run on the kit's own cells from the kit's netlists, is held against the kit's tables (`signoff/kitref.toml`). Every figure that Zoset writes is played back against fresh ngspice runs of the transistor netlists.
 
-The strike is the double-exponential current of the paper's equation 1, injected at the output. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
+The strike is the double-exponential current of the paper's equation 1, injected at the output, with every input of the struck cell held at its level by an ideal source and the load a capacitor to ground. A weakly driven input, on which the strike couples back through the gate-drain capacitance, is not covered. The paper's stimulus (150 fC, tau_alpha 150 ps, tau_beta 50 ps) is among the points of every playback.
 
 `doc/method.md` gives the flow of files, the cells, the charge curves, the case limits, the estimator's modes, the threshold band and the lookup, `doc/verification.md` the playback bench, the calibration, the kept cases and the planted faults, and `doc/usage.md` the points files and every column of the answers and the SEU tables.
 
