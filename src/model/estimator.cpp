@@ -496,10 +496,17 @@ Estimate converged_estimate(const Context& x, bool peak_only)
     e.t1_ps = to_half.t1_ps;
     e.steps_t1 = to_half.steps_t1;
 
-    // Falling node, band by band down to vdd/2, from the peak with C from the returning curve
-    double c_back = swing_capacitance(x.node, Direction::Returning, half, e.vgm);
+    // Falling node, band by band down to vdd/2, from the peak with C from the returning curve.
+    // Above the case 3 limit each band takes C over its own swing. One C from the peak down
+    // to vdd/2 would spread the charge of a node between series devices, which joins the
+    // output only near the rail, over the whole clamp, and the return would come out short.
+    double top = x.limits.case3_top;
+    double c_below = swing_capacitance(x.node, Direction::Returning, half, std::min(e.vgm, top));
+    auto c_back = [&](double from_u, const Band& band) {
+        return from_u > top ? swing_capacitance(x.node, Direction::Returning, std::max(top, band.lo), from_u) : c_below;
+    };
     std::size_t k = peak.band;
-    Piece piece = {c_back, bands[k].i0, bands[k].g, e.t_vgm_ps, e.vgm};
+    Piece piece = {c_back(e.vgm, bands[k]), bands[k].i0, bands[k].g, e.t_vgm_ps, e.vgm};
     double t2_guess = strike_fall_time_paper(s, x.i_half);
     double t_from = e.t_vgm_ps;
     for (int pass = 0;; ++pass) {
@@ -516,7 +523,7 @@ Estimate converged_estimate(const Context& x, bool peak_only)
         }
         t_from = solve_crossing(piece, s, walk, target, walk.hi, kInnerTolerance, kInnerSteps, "converged band edge").x;
         --k;
-        piece = {c_back, bands[k].i0, bands[k].g, t_from, band.lo};
+        piece = {c_back(band.lo, bands[k]), bands[k].i0, bands[k].g, t_from, band.lo};
     }
     set_width(e, "converged");
     return e;

@@ -101,3 +101,26 @@ TEST(ModelCurves, LoadAddsToBothCurves)
     EXPECT_NEAR(curve_charge(node, Direction::Falling, 1.35), 0.9 * 2 + 0.45 * 3, 1e-9);
     EXPECT_THROW(curve_charge(node, Direction::Returning, node.charge_u.back() + 0.01), PeakOutsideTable);
 }
+
+// Above the case 3 limit the falling node takes C band by band from the returning
+// curve. Here the curve holds one C up to 2.6 V and another past it, as where a
+// node between series devices stops following the output, and converged mode
+// meets node mode's integration on the local C, in both orders.
+TEST(ModelCurves, ConvergedReturnsThroughTheClampOnTheLocalCurve)
+{
+    for (auto [near_rail, far] : {std::pair{4.0, 1.0}, std::pair{1.0, 4.0}})
+        for (double q : {50.0, 70.0}) {
+            SCOPED_TRACE("returning " + std::to_string(near_rail) + " fF to 2.6 V and " + std::to_string(far) +
+                         " fF past it, q " + std::to_string(q));
+            Node node = curved(2, 2, near_rail);
+            for (std::size_t k = 1; k < node.charge_u.size(); ++k) {
+                double c = node.charge_u[k] <= 2.6 + 1e-9 ? near_rail : far;
+                node.charge_returning[k] = node.charge_returning[k - 1] + 0.1 * c;
+            }
+            Strike strike{q, 10, 10};
+            Estimate n = estimate(node, strike, Mode::Node);
+            ASSERT_EQ(n.kase, Case::Case1);
+            ASSERT_GT(n.vgm, 3.0);
+            zoset::test::expect_converged_matches_node(node, strike);
+        }
+}
