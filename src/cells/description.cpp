@@ -251,6 +251,8 @@ CellKind describe_cell(const fs::path& root, const std::string& cell, const std:
         kind.inputs = entry.at("inputs").get<std::vector<std::string>>();
         kind.output = entry.at("output").get<std::string>();
         kind.drive = entry.at("cells").at(cell).get<int>();
+        for (const auto& [name, drive] : entry.at("cells").items())
+            kind.drives.push_back(name);
         std::string netlist = entry.value("netlist", std::string("cells/spice/{cell}.sp"));
         auto at = netlist.find("{cell}");
         if (at != std::string::npos)

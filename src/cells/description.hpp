@@ -36,6 +36,7 @@ struct CellKind {
     std::string cell, kind;
     std::string function;          // Liberty syntax, e.g. !(A&B)
     int drive = 1;
+    std::vector<std::string> drives;     // every cell of the kind in its descriptions file, this one included
     std::filesystem::path netlist;
     std::filesystem::path description;   // the descriptions file that holds the cell
     bool default_description = true;     // that file is root/cells/cells.json

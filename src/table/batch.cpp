@@ -37,6 +37,7 @@ std::vector<Job> check_inputs(const Request& request)
             job.options.mode_per_state =
                 read_served_modes(request.modes, request.corner, cell, job.options.left_out);
             check_build(job.data, job.grid, job.options);
+            check_drives_alike(request.modes, request.corner, kind.drives);
             job.path = table_path(request.out_dir, request.corner, request.temp_c, cell);
             check_output_file(job.path, "table");
             jobs.push_back(std::move(job));

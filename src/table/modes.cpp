@@ -47,6 +47,39 @@ std::map<std::string, model::Mode> read_served_modes(const std::filesystem::path
     return modes.modes;
 }
 
+void check_drives_alike(const std::filesystem::path& list, const std::string& corner,
+                        const std::vector<std::string>& drives)
+{
+    auto listed = [&](const CellModes& modes) {
+        std::map<std::string, std::string> states;
+        if (modes.cell_left_out)
+            states[whole_cell] = "none";
+        for (const auto& entry : modes.left_out)
+            states[entry.first] = "none";
+        for (const auto& entry : modes.modes)
+            states[entry.first] = model::to_string(entry.second);
+        return states;
+    };
+    if (drives.empty())
+        return;
+    auto first = listed(read_cell_modes(list, corner, drives.front()));
+    for (std::size_t i = 1; i < drives.size(); ++i) {
+        auto other = listed(read_cell_modes(list, corner, drives[i]));
+        if (other == first)
+            continue;
+        auto text = [](const std::map<std::string, std::string>& states) {
+            std::string joined;
+            for (const auto& [state, mode] : states)
+                joined += (joined.empty() ? "" : ", ") + state + " " + mode;
+            return joined.empty() ? std::string("every state in converged mode") : joined;
+        };
+        throw std::runtime_error(list.string() + " lists the drives of one kind unlike at " + corner + ": " +
+                                 drives.front() + " has " + text(first) + " and " + drives[i] + " has " +
+                                 text(other) + ", while a drive-k cell is the drive-1 netlist with m = k, so a "
+                                 "state is left out or served alike on every drive");
+    }
+}
+
 std::string left_out_note(const CellModes& modes, const std::filesystem::path& list, const std::string& cell,
                           const std::string& state)
 {

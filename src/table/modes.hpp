@@ -7,6 +7,7 @@
 #include <map>
 #include <set>
 #include <string>
+#include <vector>
 
 namespace zoset::table {
 
@@ -34,6 +35,13 @@ CellModes read_cell_modes(const std::filesystem::path& list, const std::string& 
 // out whole throws, because no table serves any of its states.
 std::map<std::string, model::Mode> read_served_modes(const std::filesystem::path& list, const std::string& corner,
                                                      const std::string& cell, std::set<std::string>& left_out);
+
+// Throws unless every cell of drives is listed alike: the same states left out,
+// each with the same mode, or left out whole alike. A drive-k cell is the drive-1
+// netlist with m = k and its table is the drive-1 table scaled, so a state that
+// misses on one drive misses on every drive. The reasons may differ.
+void check_drives_alike(const std::filesystem::path& list, const std::string& corner,
+                        const std::vector<std::string>& drives);
 
 // "zs_nor2_1 A&!B is left out by lib/seu/modes.csv: REASON", or the same of
 // the whole cell; empty where the list leaves the state in

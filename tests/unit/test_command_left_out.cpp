@@ -40,10 +40,17 @@ void write_device_table(const ScratchFolder& folder)
     characterise::write_cell_data(characterise::cell_data_path(folder / "build" / "char", "tt", 25, "zs_inv_1"), data);
 }
 
+// A row of zs_inv_1 is written for every drive of the inverter, as the table's
+// check of the list asks
 fs::path write_list(const ScratchFolder& folder, const std::string& rows)
 {
+    std::string all = rows;
+    const std::string first = "tt,zs_inv_1,";
+    if (rows.rfind(first, 0) == 0)
+        for (const char* drive : {"2", "4", "8"})
+            all += "tt,zs_inv_" + std::string(drive) + "," + rows.substr(first.size());
     fs::path path = folder / "modes.csv";
-    std::ofstream(path) << "# left out for the test\n" << columns << rows;
+    std::ofstream(path) << "# left out for the test\n" << columns << all;
     return path;
 }
 

@@ -137,6 +137,45 @@ TEST_F(TableModes, NoteNamesTheListAndTheReason)
     EXPECT_EQ(table::left_out_note(modes, path, "zs_inv_2", "!A"), "");
 }
 
+const std::vector<std::string> nor2_drives = {"zs_nor2_1", "zs_nor2_2", "zs_nor2_4", "zs_nor2_8"};
+
+TEST_F(TableModes, DrivesListedAlikePass)
+{
+    std::string rows;
+    for (const auto& cell : nor2_drives)
+        rows += "tt," + cell + ",A&!B,none,width of " + cell + "\n" + "tt," + cell + ",!A&B,node,width\n";
+    rows += "ss,zs_nor2_2,A&B,none,another corner\n";
+    EXPECT_NO_THROW(table::check_drives_alike(write(columns + rows), "tt", nor2_drives));
+}
+
+// A state left out on one drive alone fails, whichever drive it is
+TEST_F(TableModes, StateLeftOutOnOneDriveFails)
+{
+    for (const auto& cell : {std::string("zs_nor2_1"), std::string("zs_nor2_8")}) {
+        SCOPED_TRACE(cell);
+        auto path = write(columns + "tt," + cell + ",A&!B,none,width 10% high\n");
+        try {
+            table::check_drives_alike(path, "tt", nor2_drives);
+            ADD_FAILURE() << "no throw";
+        } catch (const std::runtime_error& error) {
+            EXPECT_NE(std::string(error.what()).find("A&!B none"), std::string::npos) << error.what();
+        }
+    }
+}
+
+TEST_F(TableModes, DrivesWithUnlikeModesOrAWholeCellFail)
+{
+    std::string alike = "tt,zs_nor2_1,A&!B,node,w\ntt,zs_nor2_2,A&!B,node,w\n";
+    EXPECT_NO_THROW(table::check_drives_alike(write(columns + alike), "tt", {"zs_nor2_1", "zs_nor2_2"}));
+    EXPECT_THROW(table::check_drives_alike(write(columns + "tt,zs_nor2_1,A&!B,node,w\ntt,zs_nor2_2,A&!B,none,w\n"),
+                                           "tt", {"zs_nor2_1", "zs_nor2_2"}),
+                 std::runtime_error);
+    EXPECT_THROW(table::check_drives_alike(write(columns + "tt,zs_nor2_2,*,none,w\n"), "tt",
+                                           {"zs_nor2_1", "zs_nor2_2"}),
+                 std::runtime_error);
+    EXPECT_THROW(table::check_drives_alike(dir / "absent.csv", "tt", {"zs_nor2_1", "zs_nor2_2"}), std::runtime_error);
+}
+
 }  // namespace
 
 namespace {
@@ -217,6 +256,16 @@ TEST(TableModesCommitted, EveryRowNamesAStateOfItsCellAndStandsInThePendingList)
     std::set<std::string> left_out;
     EXPECT_FALSE(table::read_served_modes(committed_list, "tt", "zs_nand3_1", left_out).empty() &&
                  left_out.empty());
+}
+
+// Every kind of the default descriptions is listed alike on all its drives
+TEST(TableModesCommitted, EveryKindIsListedAlikeOnAllItsDrives)
+{
+    for (const char* cell : {"zs_inv_1", "zs_nand2_1", "zs_nor2_1", "zs_nand3_1"}) {
+        auto kind = cells::describe_cell(root, cell);
+        EXPECT_EQ(kind.drives.size(), 4u) << cell;
+        EXPECT_NO_THROW(table::check_drives_alike(committed_list, "tt", kind.drives)) << cell;
+    }
 }
 
 TEST(TableModesCommitted, ACopyWithAStateThatIsNotTheCellsFails)
