@@ -815,6 +815,71 @@ double grid_qcrit(const StateGrid& grid, const std::array<Span, 4>& spans)
     return qcrit;
 }
 
+// Width and crossings along one (load, tau_alpha, tau_beta) column of the grid at
+// charge q_fc, or why there are none. base indexes the column's first charge.
+// Between two Case 3 rows the squared width is linear in Q, above a threshold
+// row the width follows the square-root law from the column's own Qcrit, and
+// elsewhere the figures are linear in ln Q.
+struct ColumnAnswer {
+    std::string why;
+    double pw_ps = 0, midpoint_ps = 0;
+    bool past_rating = false;
+};
+
+ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc, double column_qcrit_fc)
+{
+    ColumnAnswer answer;
+    const auto& charges = grid.axes[1];
+    Span span;
+    if (!locate(charges, q_fc, true, span)) {
+        answer.why = "its charge there, " + format_number(q_fc) + " fC, is outside the grid (" +
+                     range_text(charges, "fC") + ")";
+        return answer;
+    }
+    const Row& low = *grid.rows[base + grid.stride[1] * span.lower];
+    const Row& high = *grid.rows[base + grid.stride[1] * span.upper];
+    auto has_width = [](const Row& row) { return row.glitch && (row.kase == "case1" || row.kase == "case2" ||
+                                                                row.kase == "case3"); };
+    auto midpoint = [](const Row& row) { return (row.t1_ps + row.t2_ps) / 2; };
+    std::string at = " at " + format_number(low.load_ff) + " fF, tau " + format_number(low.tau_alpha_ps) + "/" +
+                     format_number(low.tau_beta_ps) + " ps";
+    if (span.t == 0 || span.t == 1) {
+        const Row& row = span.t == 0 ? low : high;
+        if (!has_width(row)) {
+            answer.why = "its charge there, " + format_number(q_fc) + " fC, holds no width" + at;
+            return answer;
+        }
+        answer.pw_ps = row.pw_ps;
+        answer.midpoint_ps = midpoint(row);
+        answer.past_rating = row.past_rating;
+        return answer;
+    }
+    answer.past_rating = low.past_rating || high.past_rating;
+    if (!has_width(high) || !(has_width(low) || (low.kase == "threshold" && high.kase == "case3"))) {
+        answer.why = "its charge there, " + format_number(q_fc) + " fC, lies beside a row without a width" + at;
+        return answer;
+    }
+    double q_low = charges[span.lower], q_high = charges[span.upper];
+    if (low.kase == "threshold") {
+        if (!(q_fc > column_qcrit_fc && q_high > column_qcrit_fc)) {
+            answer.why = "its charge there, " + format_number(q_fc) + " fC, is not above Qcrit" + at;
+            return answer;
+        }
+        answer.pw_ps = high.pw_ps * std::sqrt((q_fc - column_qcrit_fc) / (q_high - column_qcrit_fc));
+        answer.midpoint_ps = midpoint(high);
+        return answer;
+    }
+    double t = span.t;
+    if (low.kase == "case3" && high.kase == "case3") {
+        double linear = (q_fc - q_low) / (q_high - q_low);
+        answer.pw_ps = std::sqrt((1 - linear) * low.pw_ps * low.pw_ps + linear * high.pw_ps * high.pw_ps);
+    } else {
+        answer.pw_ps = (1 - t) * low.pw_ps + t * high.pw_ps;
+    }
+    answer.midpoint_ps = (1 - t) * midpoint(low) + t * midpoint(high);
+    return answer;
+}
+
 // The least interpolated Qcrit over the served states. Left NaN where a state's
 // rows can't give one at the point.
 void gate_qcrit(const std::map<std::string, StateEntry>& served, const std::set<std::string>& missing,
@@ -1021,6 +1086,55 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
         result.pw_ps += corner.weight * corner.row->pw_ps;
         result.t1_ps += corner.weight * corner.row->t1_ps;
         result.t2_ps += corner.weight * corner.row->t2_ps;
+    }
+
+    // A cell that mixes Case 3 with Case 1 or 2 holds the glitch's change from grazing vdd/2
+    // to the clamp, and Qcrit moves across it with the load and taus. So each (load, tau_alpha,
+    // tau_beta) corner is read along its own charge column at the point's ratio of charge to
+    // Qcrit, and those widths are interpolated in load and the taus.
+    bool case3 = std::any_of(corners.begin(), corners.end(),
+                             [](const Corner& corner) { return corner.row->kase == "case3"; });
+    bool clamped = std::any_of(corners.begin(), corners.end(), [](const Corner& corner) {
+        return corner.row->kase == "case1" || corner.row->kase == "case2";
+    });
+    if (case3 && clamped) {
+        auto refuse_mixed = [&](const std::string& why) {
+            Lookup refusal = refuse_width("the grid cell mixes Case 3 with Case 1 or 2, and " + why);
+            refusal.ok = refusal.glitch = refusal.past_rating = false;
+            refusal.pw_ps = refusal.t1_ps = refusal.t2_ps = nan;
+            return refusal;
+        };
+        if (!(result.qcrit_fc > 0))
+            return refuse_mixed("there is no Qcrit at the point");
+        double width = 0, middle = 0;
+        bool past = false;
+        for (int mask = 0; mask < 8; ++mask) {
+            double weight = 1;
+            std::size_t base = 0;
+            const std::array<int, 3> column_axes = {0, 2, 3};
+            for (int bit = 0; bit < 3; ++bit) {
+                int axis = column_axes[bit];
+                bool upper = mask & (1 << bit);
+                weight *= upper ? spans[axis].t : 1 - spans[axis].t;
+                base += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
+            }
+            if (weight == 0)
+                continue;
+            double column_qcrit = nan;
+            for (std::size_t charge = 0; charge < axes[1].size() && std::isnan(column_qcrit); ++charge)
+                column_qcrit = grid.rows[base + stride[1] * charge]->qcrit_fc;
+            ColumnAnswer column = column_answer(grid, base, q_fc * column_qcrit / result.qcrit_fc, column_qcrit);
+            if (!column.why.empty())
+                return refuse_mixed("at the point's ratio of charge to Qcrit " + column.why);
+            width += weight * column.pw_ps;
+            middle += weight * column.midpoint_ps;
+            past = past || column.past_rating;
+        }
+        result.pw_ps = width;
+        result.t1_ps = middle - width / 2;
+        result.t2_ps = middle + width / 2;
+        result.past_rating = past;
+        return result;
     }
 
     // Square-root law of Case 3

@@ -195,9 +195,11 @@ TEST(TableLookupCase3, GridNodeReturnsItsRowExactly)
     }
 }
 
-// A cell that mixes Case 3 with Case 1 or 2 keeps the ln Q rule, and the all
-// Case 3 cell beside it keeps the law
-TEST(TableLookupCase3, CellMixingCasesKeepsLogCharge)
+// On the grid's load and taus, a cell that mixes Case 3 with Case 1 or 2 reads
+// its one charge column in ln Q, since the Case 1 row ends the square-root law,
+// and the all Case 3 cells beside it keep the law. Off the grid such a cell reads
+// each column at the point's ratio of charge to Qcrit (TableLookupMixed).
+TEST(TableLookupCase3, CellMixingCasesKeepsLogChargeAlongItsColumn)
 {
     for (const char* other : {"case2", "case1"}) {
         SCOPED_TRACE(other);
@@ -206,22 +208,12 @@ TEST(TableLookupCase3, CellMixingCasesKeepsLogCharge)
             if (row.load_ff == 20 && row.q_fc == 100)
                 row.kase = other;
 
-        // Off the grid in charge alone, and in charge and load
         auto alone = lookup(table, "!A", 20, 90, 150, 150);
         ASSERT_TRUE(alone.ok) << alone.reason;
         for (auto [field, figure] : {std::pair{&Row::pw_ps, alone.pw_ps}, std::pair{&Row::t1_ps, alone.t1_ps},
                                      std::pair{&Row::t2_ps, alone.t2_ps}})
             EXPECT_NEAR(figure, log_charge_blend(table, field, 20, 90, 82, 100, 150, 150), tolerance_ps);
         EXPECT_GT(std::abs(alone.pw_ps - law_width(20, 90, 150, 150)), 1e-3);
-
-        auto both = lookup(table, "!A", 15, 90, 150, 150);
-        ASSERT_TRUE(both.ok) << both.reason;
-        for (auto [field, figure] : {std::pair{&Row::pw_ps, both.pw_ps}, std::pair{&Row::t1_ps, both.t1_ps},
-                                     std::pair{&Row::t2_ps, both.t2_ps}}) {
-            double blend = (log_charge_blend(table, field, 10, 90, 82, 100, 150, 150) +
-                            log_charge_blend(table, field, 20, 90, 82, 100, 150, 150)) / 2;
-            EXPECT_NEAR(figure, blend, tolerance_ps);
-        }
 
         expect_law(table, 7.5, 90, 150, 150);
         expect_law(table, 15, 75, 150, 150);
