@@ -616,3 +616,17 @@ part is not built yet.
        ``FlowScripts.DefaultAbcScriptMapsOnceTheLibertyHasABuffer``,
        ``FlowDesign.AReconvergentPathHasNoVector`` and the ``path_delay`` row
        of ``signoff/zoset.toml``.
+   * - 62
+     - Case 1 widths of stack states were 9% to 13% short at the grid's
+       corner.
+     - serious
+     - Above Case 3, C comes from the returning curve band by band.
+     - ``ModelCurves.ConvergedReturnsThroughTheClampOnTheLocalCurve``, the
+       grid-corner kept cases.
+   * - 63
+     - A miss left out one drive only, and mixed-case lookups missed.
+     - serious
+     - Drives are listed alike, and mixed cells are read at the point's
+       charge over Qcrit.
+     - ``TableModes.StateLeftOutOnOneDriveFails``, ``TableLookupMixed``, the
+       scaled kept cases.

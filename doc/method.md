@@ -63,7 +63,7 @@ The single node still misses where the nodes between lag the output by much of t
 
 The strike is the double-exponential current of the paper's equation 1, injected at the output. The SEU tables, `zoset estimate`, `zoset lookup` and the playback all hold every input of the struck cell at its level with an ideal source, and the load is a capacitor to ground. A weakly driven input is not covered, because the strike couples back into it through the gate-drain capacitance (a large drive fed by a small gate, for example).
 
-The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with three refinements, C taken from the charge curves as described above and the two below. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents and the charge curves, and serves as the second simulation in the unit tests.
+The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with three refinements, C taken from the charge curves as described above and the two below. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. Each of those pieces also takes C from the returning curve over its own 0.1 V, because a node between series devices joins the output only within about 0.9 V of the rail. In `zs_nand2_1` with `A&!B`, for example, the returning curve of `zoset characterise` at tt holds about 3.5 fF there and 1.0 fF further out, where the node between is held by its own junction. One C from the peak down to VDD/2 would spread that charge over the whole clamp and make the return short, which the grid-corner kept cases of `tests/cases/kept_points.csv` show. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents and the charge curves, and serves as the second simulation in the unit tests.
 
 Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
@@ -75,7 +75,7 @@ Every table row also holds the least Qcrit over the states that the table serves
 
 ## SEU grid and lookup
 
-The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. Just above the band the width grows as the square root of Q − Qcrit, so in a grid cell whose corners are all Case 3 the lookup interpolates the squared width instead, linearly in Q and in the other three axes, and takes its root. Under pw² = a·(Q − Qcrit) this is exact along the charge at every corner, and between corners it is exact where a and a·Qcrit are multilinear in load and the time constants. The crossings of such a cell keep their midpoint from the ln Q rule and lie half the width either side of it, so t2 − t1 is the width. A cell that mixes Case 3 with Case 1 or 2 keeps ln Q, since the law describes only a glitch that barely crosses VDD/2. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
+The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. Just above the band the width grows as the square root of Q − Qcrit, so in a grid cell whose corners are all Case 3 the lookup interpolates the squared width instead, linearly in Q and in the other three axes, and takes its root. Under pw² = a·(Q − Qcrit) this is exact along the charge at every corner, and between corners it is exact where a and a·Qcrit are multilinear in load and the time constants. The crossings of such a cell keep their midpoint from the ln Q rule and lie half the width either side of it, so t2 − t1 is the width. A cell that mixes Case 3 with Case 1 or 2 holds the change from a glitch that grazes VDD/2 to one held by the clamp, and Qcrit moves across it with the load and the time constants. So each (load, tau_alpha, tau_beta) corner of such a cell is read along its own charge column at the charge that gives it the point's ratio of charge to Qcrit (the interpolated Qcrit), and those widths and midpoints are interpolated linearly in load and the time constants. Along a column the squared width is linear in Q between two Case 3 rows, the width follows the square-root law from the column's own Qcrit above a threshold row, and the figures are linear in ln Q elsewhere. A column whose charge leaves the grid or meets a row without a width refuses the point. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
 
 ## Liberty energy and defaults
 

@@ -54,7 +54,7 @@ A load of 0 fF is a point (the cell's own capacitance alone). A refused state is
 
 ## States and cells left out
 
-`lib/seu/modes.csv` lists, per corner and cell, the input states whose figures missed against ngspice, with the mode that serves each and the reason. The mode `none` leaves the state out of its SEU table, and every such state also has a row `state:CORNER:CELL:STATE` in `signoff/pending`. A whole cell is left out by the state `*` with mode `none` (a row such as `tt,CELL,*,none,REASON`), and its row in `signoff/pending` is `cell:CORNER:CELL`. No cell is left out whole now. The unit test `TableModesCommitted.EveryRowNamesAStateOfItsCellAndStandsInThePendingList` reads every row through the cell's description and holds the list and `signoff/pending` to each other.
+`lib/seu/modes.csv` lists, per corner and cell, the input states whose figures missed against ngspice, with the mode that serves each and the reason. The mode `none` leaves the state out of its SEU table, and every such state also has a row `state:CORNER:CELL:STATE` in `signoff/pending`. A whole cell is left out by the state `*` with mode `none` (a row such as `tt,CELL,*,none,REASON`), and its row in `signoff/pending` is `cell:CORNER:CELL`. No cell is left out whole now. Every drive of a kind is listed alike, with the same states and modes, because drive k is the drive-1 netlist with m = k and its table is the drive-1 table scaled. `zoset table` refuses a list that treats the drives of one kind unlike, naming both drives (`TableModes.StateLeftOutOnOneDriveFails`). The unit test `TableModesCommitted.EveryRowNamesAStateOfItsCellAndStandsInThePendingList` reads every row through the cell's description and holds the list and `signoff/pending` to each other.
 
 `zoset table` writes no rows for a left-out state and no table at all for a left-out cell, which it refuses with exit code 2 and a message that names the list and the reason. `zoset lookup` refuses a left-out state and says that `zoset estimate` answers it unproved. `zoset estimate` answers a left-out state or cell with its figures, puts the list's note in the column `unproved` and on a text line starting with `unproved:`, and exits with 4 when no point is refused. It reads the list given by `--modes` (by default `ROOT/lib/seu/modes.csv`, as `zoset table` does).
 
