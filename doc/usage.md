@@ -60,6 +60,6 @@ A load of 0 fF is a point (the cell's own capacitance alone). A refused state is
 
     build/cmake/zoset estimate --cell zs_nand3_4 --state 'A&B&!C' --load 16.203fF --q 1887.25fC --tau-alpha 76.5ps --tau-beta 53.8ps
 
-answers with exit code 4 and ends with `unproved: zs_nand3_4 A&B&!C is left out by ./lib/seu/modes.csv: converged Case 3 width 13.5% above ngspice ...`.
+answers with exit code 4 and ends with `unproved: zs_nand3_4 A&B&!C is left out by ./lib/seu/modes.csv: left out with every drive of NAND3 A&B&!C because ...`.
 
 Where a state is left out, the gate's Qcrit (the least over every state) is not known from the table, so `gate_qcrit_fC` and `gate_state` are empty, `gate_missing` names the left-out states, and the least Qcrit over the served states goes in `served_min_qcrit_fC` with its state in `served_min_state`. That figure lies at or above the gate's, never below. Text answers print `gate qcrit none (missing: A&!B)` followed by `served min qcrit 27.551 fC (!A&!B)` (`zoset lookup` on `zs_nor2_1` `!A&!B` at 5 fF with the paper's stimulus, on the table that `make views JOBS=2` wrote to `build/seu`). `zoset estimate` evaluates every state, so it gives the gate's Qcrit over all of them, but where a left-out state is among them the column `gate_unproved` names it and the text adds `unproved (left out: A&B&!C)`.
