@@ -25,6 +25,8 @@ namespace {
 
 constexpr int initial_points = 7;
 constexpr int max_refinements = 4;
+// Each refinement can be followed by a pass that only adds geometric centres
+constexpr int max_passes = 2 * (max_refinements + 1);
 const EnergyBound energy_bound;
 
 // The fresh energy runs settle twice as long, with twice the time steps, so
@@ -50,12 +52,16 @@ struct CellWork {
     KitRanges ranges;
     Axes axes;
     std::vector<double> leakage_nw;   // one per state of the kind
+    std::set<Point> off_centre;       // geometric centres that the between-point check asked for
+    bool wants_more = false;          // the last check asked for a geometric centre not yet run
     std::vector<std::string> misses;
     double worst_ratio = 0;
     double energy_centre_ratio = 0;   // worst arc-run centre against the power tables
     double energy_check_ratio = 0;    // worst fresh run against the power tables
     int passes = 0;
+    int refinements = 0;
     bool done = false;
+    bool stuck = false;               // still misses after the last refinement
 };
 
 // One deck of a pass: an arc's side state, or the cell's leakage when arc is npos
@@ -135,10 +141,11 @@ Provenance provenance(const Options& options, const std::vector<CellWork>& cells
     return source;
 }
 
-// Grid points and cell centres not yet simulated for one side state
-std::vector<Point> needed_points(const Axes& axes, const std::map<Point, ArcSample>& samples)
+// Grid points, cell centres and the asked-for geometric centres not yet simulated for one side state
+std::vector<Point> needed_points(const Axes& axes, const std::map<Point, ArcSample>& samples,
+                                 const std::set<Point>& off_centre)
 {
-    std::set<Point> points;
+    std::set<Point> points(off_centre);
     for (double transition : axes.transitions_ps)
         for (double load : axes.loads_ff)
             points.insert({transition, load});
@@ -200,17 +207,15 @@ Table power_table(const std::string& cell, const ArcWork& arc, const Axes& axes,
     return table;
 }
 
-// A centre not yet simulated is left out, so that check_between refuses the table
-std::map<Point, double> centres_of(const Axes& axes, const std::map<Point, ArcSample>& samples, bool follows,
-                                   bool output_rises, bool slew)
+// Every simulated point, so that check_between finds each centre that has been run
+// and refuses the table where one has not
+std::map<Point, double> simulated_of(const std::map<Point, ArcSample>& samples, bool follows, bool output_rises,
+                                     bool slew)
 {
     std::map<Point, double> values;
-    for (const auto& centre : cell_centres(axes.transitions_ps, axes.loads_ff)) {
-        auto found = samples.find(centre);
-        if (found == samples.end())
-            continue;
-        const EdgeSample& edge = output_edge(follows, found->second, output_rises);
-        values[centre] = slew ? edge.slew_ps : edge.delay_ps;
+    for (const auto& [point, sample] : samples) {
+        const EdgeSample& edge = output_edge(follows, sample, output_rises);
+        values[point] = slew ? edge.slew_ps : edge.delay_ps;
     }
     return values;
 }
@@ -235,6 +240,7 @@ Arc arc_of(const Axes& axes, const ArcWork& arc, std::size_t side)
 std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits, double vdd)
 {
     std::vector<BetweenMiss> all;
+    std::vector<Point> wanted;
     work.misses.clear();
     work.worst_ratio = 0;
     work.energy_centre_ratio = 0;
@@ -253,8 +259,9 @@ std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits, doub
         for (const auto& [name, kind] : tables) {
             auto [rises, slew] = kind;
             BetweenReport report = check_between(table_of(work.axes, samples, follows, rises, slew),
-                                                 centres_of(work.axes, samples, follows, rises, slew), limits);
+                                                 simulated_of(samples, follows, rises, slew), limits);
             work.worst_ratio = std::max(work.worst_ratio, report.worst_ratio);
+            wanted.insert(wanted.end(), report.wanted.begin(), report.wanted.end());
             for (const auto& miss : report.misses) {
                 std::ostringstream text;
                 text << work.name << " " << arc.plan.pin << " " << name << " at " << miss.centre.transition_ps
@@ -266,14 +273,15 @@ std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits, doub
         }
 
         for (bool rises : {true, false}) {
-            std::map<Point, double> centres;
-            for (const auto& centre : cell_centres(work.axes.transitions_ps, work.axes.loads_ff)) {
-                EdgeEnergies energies = energies_at(work.name, arc, centre, samples.at(centre), vdd);
-                centres[centre] = rises ? energies.rise_fj : energies.fall_fj;
+            std::map<Point, double> simulated;
+            for (const auto& [point, sample] : samples) {
+                EdgeEnergies energies = energies_at(work.name, arc, point, sample, vdd);
+                simulated[point] = rises ? energies.rise_fj : energies.fall_fj;
             }
-            BetweenReport report = check_between(power_table(work.name, arc, work.axes, rises, vdd), centres,
+            BetweenReport report = check_between(power_table(work.name, arc, work.axes, rises, vdd), simulated,
                                                  {energy_bound.percent, energy_bound.fj});
             work.energy_centre_ratio = std::max(work.energy_centre_ratio, report.worst_ratio);
+            wanted.insert(wanted.end(), report.wanted.begin(), report.wanted.end());
             for (const auto& miss : report.misses) {
                 std::ostringstream text;
                 text << work.name << " " << arc.plan.pin << " " << (rises ? "rise_power" : "fall_power") << " at "
@@ -285,6 +293,12 @@ std::vector<BetweenMiss> check_tables(CellWork& work, const Limits& limits, doub
             all.insert(all.end(), report.misses.begin(), report.misses.end());
         }
     }
+
+    // Geometric centres are asked for only once the centres hold, since a miss refines the grid
+    work.wants_more = false;
+    if (all.empty())
+        for (const auto& point : wanted)
+            work.wants_more = work.off_centre.insert(point).second || work.wants_more;
     return all;
 }
 
@@ -487,12 +501,12 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
     std::string models_key = spice::model_key(options.kit, options.corner);
 
     int transients = 0;
-    for (int pass = 0; pass <= max_refinements; ++pass) {
+    for (int pass = 0; pass < max_passes; ++pass) {
         std::vector<spice::Deck> decks;
         std::vector<Job> jobs;
         for (std::size_t c = 0; c < cells.size(); ++c) {
             CellWork& work = cells[c];
-            if (work.done)
+            if (work.done || work.stuck)
                 continue;
             fs::path netlist = fs::absolute(work.kind.netlist);
             spice::Deck deck;
@@ -520,7 +534,7 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
                 const ArcWork& arc = work.arcs[a];
                 for (std::size_t side = 0; side < arc.plan.sides.size(); ++side) {
                     ArcDeckInputs inputs = arc_inputs(options, work, arc, side, models);
-                    inputs.points = needed_points(work.axes, arc.samples[side]);
+                    inputs.points = needed_points(work.axes, arc.samples[side], work.off_centre);
                     if (inputs.points.empty())
                         continue;
 
@@ -555,21 +569,29 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
             ++work.passes;
             std::vector<BetweenMiss> misses = check_tables(work, limits, options.vdd);
             if (misses.empty()) {
-                work.done = true;
-            } else if (pass < max_refinements) {
+                work.done = !work.wants_more;
+            } else if (work.refinements < max_refinements) {
                 Axes refined = refine(work.axes, misses);
                 if (refined.transitions_ps == work.axes.transitions_ps && refined.loads_ff == work.axes.loads_ff)
                     throw LibertyError(work.name + ": the grid cannot be refined further");
                 work.axes = refined;
+                ++work.refinements;
+            } else {
+                work.stuck = true;
             }
         }
     }
 
     std::string failed;
-    for (const auto& work : cells)
-        if (!work.done)
-            for (const auto& miss : work.misses)
-                failed += "\n  " + miss;
+    for (const auto& work : cells) {
+        if (work.done)
+            continue;
+        for (const auto& miss : work.misses)
+            failed += "\n  " + miss;
+        if (work.misses.empty())
+            failed += "\n  " + work.name + ": the check still asks for geometric centres after " +
+                      std::to_string(max_passes) + " passes";
+    }
     if (!failed.empty())
         throw LibertyError("the between-point check still misses after " + std::to_string(max_refinements) +
                            " refinements:" + failed);
@@ -587,7 +609,8 @@ void characterise_and_write(const Options& options, spice::Runner& runner)
         "Simulator: " + simulator_name() + ", " + options.kit + " models, corner " + options.corner + ", " +
             format("%g", options.vdd) + " V, " + format("%g", options.temp_c) + " C",
         "Input: a straight ramp whose 20% to 80% time is the table's transition",
-        "Grid: refined until every cell centre is within 5% or 2 ps of ngspice in delay and slew, and within " +
+        "Grid: refined until every cell centre, and the geometric centre of each cell whose centre lies past half "
+        "its bound, is within 5% or 2 ps of ngspice in delay and slew and within " +
             format("%g", energy_bound.percent) + "% or " + format("%g", energy_bound.fj) + " fJ in internal energy",
         "Arcs: side inputs held at the levels of the when, the slowest such state where several let the output follow the pin",
         "Ranges: " + source.ranges,

@@ -121,10 +121,30 @@ std::vector<Point> cell_centres(const std::vector<double>& transitions_ps, const
     return centres;
 }
 
+Point geometric_centre(const std::vector<double>& transitions_ps, const std::vector<double>& loads_ff, std::size_t i,
+                       std::size_t j)
+{
+    return {std::sqrt(transitions_ps.at(i) * transitions_ps.at(i + 1)), std::sqrt(loads_ff.at(j) * loads_ff.at(j + 1))};
+}
+
 BetweenReport check_between(const Table& table, const std::map<Point, double>& simulated, const Limits& limits)
 {
     check_table(table);
     BetweenReport report;
+
+    // Error over its bound at one point, a miss recorded
+    auto judge = [&](std::size_t i, std::size_t j, const Point& point, double simulated_ps) {
+        if (!std::isfinite(simulated_ps))
+            throw LibertyError("the simulated value at a centre is not finite");
+        double table_ps = interpolate(table, point.transition_ps, point.load_ff);
+        double allowed = allowed_error(simulated_ps, limits);
+        double error = std::fabs(table_ps - simulated_ps);
+        report.worst_ratio = std::max(report.worst_ratio, error / allowed);
+        if (error > allowed)
+            report.misses.push_back({i, j, point, table_ps, simulated_ps, allowed});
+        return error / allowed;
+    };
+
     for (std::size_t i = 0; i + 1 < table.transitions_ps.size(); ++i) {
         for (std::size_t j = 0; j + 1 < table.loads_ff.size(); ++j) {
             Point centre{(table.transitions_ps[i] + table.transitions_ps[i + 1]) / 2,
@@ -136,15 +156,16 @@ BetweenReport check_between(const Table& table, const std::map<Point, double>& s
                      << " fF";
                 throw LibertyError(text.str());
             }
-            if (!std::isfinite(found->second))
-                throw LibertyError("the simulated value at a centre is not finite");
+            double ratio = judge(i, j, centre, found->second);
+            if (ratio <= off_centre_share || ratio > 1)
+                continue;
 
-            double table_ps = interpolate(table, centre.transition_ps, centre.load_ff);
-            double allowed = allowed_error(found->second, limits);
-            double error = std::fabs(table_ps - found->second);
-            report.worst_ratio = std::max(report.worst_ratio, error / allowed);
-            if (error > allowed)
-                report.misses.push_back({i, j, centre, table_ps, found->second, allowed});
+            Point off = geometric_centre(table.transitions_ps, table.loads_ff, i, j);
+            auto second = simulated.find(off);
+            if (second == simulated.end())
+                report.wanted.push_back(off);
+            else
+                judge(i, j, off, second->second);
         }
     }
     return report;

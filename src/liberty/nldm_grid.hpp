@@ -50,6 +50,16 @@ struct Point {
 // Centre of every grid cell, the arithmetic middle of both intervals
 std::vector<Point> cell_centres(const std::vector<double>& transitions_ps, const std::vector<double>& loads_ff);
 
+// The geometric mean of both intervals of cell (i, j). The index axes are
+// geometric, and the error of bilinear interpolation on them peaks near this
+// point rather than at the centre.
+Point geometric_centre(const std::vector<double>& transitions_ps, const std::vector<double>& loads_ff, std::size_t i,
+                       std::size_t j);
+
+// A cell whose centre error is past this part of its bound is also checked at
+// its geometric centre
+constexpr double off_centre_share = 0.5;
+
 struct BetweenMiss {
     std::size_t i = 0;      // transition interval
     std::size_t j = 0;      // load interval
@@ -62,10 +72,14 @@ struct BetweenMiss {
 struct BetweenReport {
     std::vector<BetweenMiss> misses;
     double worst_ratio = 0;     // largest error over its allowed error
+    std::vector<Point> wanted;  // geometric centres that the check needs and simulated lacks
 };
 
-// Compares the table at every cell centre with the simulated value there.
-// A centre with no simulated value, or a value that is not finite, throws.
+// Compares the table at every cell centre with the simulated value there, and
+// in each cell whose centre is within its bound but past off_centre_share of
+// it also at the cell's geometric centre. A geometric centre that simulated lacks is put
+// in wanted, and the report is complete only when wanted is empty. A centre
+// with no simulated value, or a value that is not finite, throws.
 BetweenReport check_between(const Table& table, const std::map<Point, double>& simulated, const Limits& limits);
 
 struct Axes {

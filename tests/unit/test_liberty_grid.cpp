@@ -114,6 +114,69 @@ TEST(LibertyGrid, JustPastTwoPicosecondsIsAMiss)
     EXPECT_EQ(check_between(table, {{centre, 7.99}}, Limits{}).misses.size(), 1u);
 }
 
+// The table reads 100 ps, so a simulated value of 100 / (1 + 0.05 r) ps puts the
+// error at r times the 5% bound
+double at_ratio(double ratio)
+{
+    return 100 / (1 + 0.05 * ratio);
+}
+
+TEST(LibertyGrid, GeometricCentreIsTheGeometricMeanOfBothIntervals)
+{
+    Table table = sloped_table();
+    Point off = geometric_centre(table.transitions_ps, table.loads_ff, 1, 1);
+    EXPECT_NEAR(off.transition_ps, std::sqrt(3000.0), 1e-12);
+    EXPECT_NEAR(off.load_ff, std::sqrt(80.0), 1e-12);
+    EXPECT_THROW(geometric_centre(table.transitions_ps, table.loads_ff, 2, 0), std::out_of_range);
+}
+
+// A centre within its bound but past half of it asks for the geometric centre,
+// just either side of half, and a centre past its bound is a miss that asks for none
+TEST(LibertyGrid, CentrePastHalfItsBoundAsksForTheGeometricCentre)
+{
+    Table table = flat_table(100);
+    Point centre{15, 1.5};
+    Point off = geometric_centre(table.transitions_ps, table.loads_ff, 0, 0);
+
+    BetweenReport below = check_between(table, {{centre, at_ratio(0.49)}}, Limits{});
+    EXPECT_TRUE(below.wanted.empty());
+    EXPECT_TRUE(below.misses.empty());
+
+    BetweenReport above = check_between(table, {{centre, at_ratio(0.51)}}, Limits{});
+    ASSERT_EQ(above.wanted.size(), 1u);
+    EXPECT_EQ(above.wanted[0], off);
+    EXPECT_TRUE(above.misses.empty());
+
+    BetweenReport missed = check_between(table, {{centre, at_ratio(1.01)}}, Limits{});
+    EXPECT_TRUE(missed.wanted.empty());
+    EXPECT_EQ(missed.misses.size(), 1u);
+}
+
+// Once run, the geometric centre is judged as the centre is, and the worst of
+// the two is reported whichever is larger
+TEST(LibertyGrid, GeometricCentreIsJudgedOnceRun)
+{
+    Table table = flat_table(100);
+    Point centre{15, 1.5};
+    Point off = geometric_centre(table.transitions_ps, table.loads_ff, 0, 0);
+
+    BetweenReport held = check_between(table, {{centre, at_ratio(0.9)}, {off, at_ratio(0.7)}}, Limits{});
+    EXPECT_TRUE(held.wanted.empty());
+    EXPECT_TRUE(held.misses.empty());
+    EXPECT_NEAR(held.worst_ratio, 0.9, 1e-9);
+
+    BetweenReport worse = check_between(table, {{centre, at_ratio(0.7)}, {off, at_ratio(0.95)}}, Limits{});
+    EXPECT_TRUE(worse.misses.empty());
+    EXPECT_NEAR(worse.worst_ratio, 0.95, 1e-9);
+
+    BetweenReport missed = check_between(table, {{centre, at_ratio(0.98)}, {off, at_ratio(1.02)}}, Limits{});
+    ASSERT_EQ(missed.misses.size(), 1u);
+    EXPECT_EQ(missed.misses[0].centre, off);
+    EXPECT_NEAR(missed.worst_ratio, 1.02, 1e-9);
+
+    EXPECT_THROW(check_between(table, {{centre, at_ratio(0.7)}, {off, std::nan("")}}, Limits{}), LibertyError);
+}
+
 TEST(LibertyGrid, MissingOrGarbledCentreFails)
 {
     Table table = sloped_table();

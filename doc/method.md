@@ -77,6 +77,10 @@ Every table row also holds the least Qcrit over the states that the table serves
 
 The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. Just above the band the width grows as the square root of Q − Qcrit, so in a grid cell whose corners are all Case 3 the lookup interpolates the squared width instead, linearly in Q and in the other three axes, and takes its root. Under pw² = a·(Q − Qcrit) this is exact along the charge at every corner, and between corners it is exact where a and a·Qcrit are multilinear in load and the time constants. The crossings of such a cell keep their midpoint from the ln Q rule and lie half the width either side of it, so t2 − t1 is the width. A cell that mixes Case 3 with Case 1 or 2 holds the change from a glitch that grazes VDD/2 to one held by the clamp, and Qcrit moves across it with the load and the time constants. So each (load, tau_alpha, tau_beta) corner of such a cell is read along its own charge column at the charge that gives it the point's ratio of charge to Qcrit (the interpolated Qcrit), and those widths and midpoints are interpolated linearly in load and the time constants. Along a column the squared width is linear in Q between two Case 3 rows, the width follows the square-root law from the column's own Qcrit above a threshold row, and the figures are linear in ln Q elsewhere. A column whose charge leaves the grid or meets a row without a width refuses the point. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
 
+## Liberty grid
+
+Each arc's tables start on 7 by 7 points, geometric over the index ranges of the kit's cell of the same kind and drive, and every table is checked between its points against ngspice runs. The check runs each grid cell at its centre and holds the bilinear interpolation there within max(5%, 2 ps) in delay and slew (and within the energy bound below in internal power). A miss splits both intervals of its cell, at most four times. Because the index axes are geometric, the interpolation error peaks nearer the cell's geometric centre (the geometric mean of each interval's ends) than its arithmetic one. So a cell whose centre lies within its bound but past half of it is also run and held at its geometric centre, and a miss there splits it the same way. `LibertyBetweenPoints.Nand3RiseInTheLastTransitionIntervalOffItsCentre` runs `zs_nand3_1` `A` with `B` and `C` high at four points off the centre of its last transition interval, where the error of such a cell peaks, and holds the committed Liberty to max(5%, 2 ps) there.
+
 ## Liberty energy and defaults
 
 Every arc run of `zoset liberty` also integrates the currents of VPWR and VPB over its window, so each table point gives the energy of both output edges at no extra cost. The internal energy of an edge is what the supplies deliver, less leakage, less the load's share where the output rises. The leakage is the supply power at the start of the run, before the input moves, taken up to the input's 50% crossing, and the settled power of the new input level over the rest of the window. The settled power is read from the start of the other edge's run at the same point, because that run starts from the new level's operating point, while the current at the window's own end can still carry the last of the load's charge. The load's share is the load capacitance times vdd times the output's actual swing in the window (C times vdd squared once the output has settled), since at the largest loads the output is still 0.6 mV short of the rail when the window ends and the supply has not yet delivered that last charge. A run whose output ends more than 2% of vdd from its rail fails. ngspice gives a source that delivers current a negative i(V), so the deck negates it.
