@@ -630,3 +630,10 @@ part is not built yet.
        charge over Qcrit.
      - ``TableModes.StateLeftOutOnOneDriveFails``, ``TableLookupMixed``, the
        scaled kept cases.
+   * - 64
+     - A Liberty cell passing at its centre missed 5.09% nearer its
+       geometric centre.
+     - moderate
+     - A cell whose centre lies past half its bound is also checked at its
+       geometric centre.
+     - ``LibertyBetweenPoints``, ``LibertyGrid.CentrePastHalfItsBoundAsksForTheGeometricCentre``.
