@@ -497,10 +497,10 @@ Estimate converged_estimate(const Context& x, bool peak_only)
     e.steps_t1 = to_half.steps_t1;
 
     // Falling node, band by band down to vdd/2, from the peak with C from the returning curve.
-    // Above the case 3 limit each band takes C over its own swing. One C from the peak down
-    // to vdd/2 would spread the charge of a node between series devices, which joins the
+    // In case 1, above vdd + 0.6 V, each band takes C over its own swing. One C from the peak
+    // down to vdd/2 would spread the charge of a node between series devices, which joins the
     // output only near the rail, over the whole clamp, and the return would come out short.
-    double top = x.limits.case3_top;
+    double top = x.node.vdd + kDiodeTurnOn;
     double c_below = swing_capacitance(x.node, Direction::Returning, half, std::min(e.vgm, top));
     auto c_back = [&](double from_u, const Band& band) {
         return from_u > top ? swing_capacitance(x.node, Direction::Returning, std::max(top, band.lo), from_u) : c_below;

@@ -54,27 +54,27 @@ A value gets the same answer as an option and as a field of a points file. `esti
 
 ## Results
 
-A state is left out of its SEU table when any of its points, drawn or kept, lies past a locked bound (a Case 3 or 4 width past max(5%, 2 ps), a Case 1 or 2 width past 10%, or a Qcrit past max(5%, 1 fC) of the ngspice bisection) in a full playback (`make playback-full`) or a calibration (`make -j5 calibrate`) run since the model last changed. The rule holds alike for every cell and drive, and CI's seed never decides it. A left-out state is listed with its measured error in `lib/seu/modes.csv` and `signoff/pending`, and its misses stay as kept cases, which every playback of its cell still runs and reports apart. Its table has no rows for it and no gate Qcrit, only the least Qcrit of the served states in a column of its own, and `zoset estimate` answers it marked unproved with the listed error and exit code 4. A whole cell can be left out the same way, and then `zoset table` writes no table for it. Eight states are out under this rule. Seven are out for Case 3 widths just above the band (`A&!B` of `zs_nor2_1` and `zs_nor2_4`, `A&B&!C` of the four NAND3 cells and `A&!B&C` of `zs_nand3_8`), and `!A&!B` of `zs_nor2_2` for a lookup in a grid cell whose corners mix Case 1 and Case 3.
+A state is left out of the SEU tables of every drive of its kind when any of its points, drawn or kept, on any drive lies past a locked bound (a Case 3 or 4 width past max(5%, 2 ps), a Case 1 or 2 width past 10% or its stated figure, or a Qcrit past max(5%, 1 fC) of the ngspice bisection) in a full playback (`make playback-full`) or a calibration (`make -j5 calibrate`) run since the model last changed. Drive k is the drive-1 netlist with m = k, so its table is the drive-1 table scaled and a miss on one drive stands on every drive, and `zoset table` refuses a list that treats the drives of a kind unlike. The rule holds alike for every cell and drive, and CI's seed never decides it. A left-out state is listed with its measured error in `lib/seu/modes.csv` and `signoff/pending`, and its misses stay as kept cases, which every playback of its cell still runs and reports apart. Its table has no rows for it and no gate Qcrit, only the least Qcrit of the served states in a column of its own, and `zoset estimate` answers it marked unproved with the listed error and exit code 4. A whole cell can be left out the same way, and then `zoset table` writes no table for it. Twelve states are out under this rule, `A&!B` of NOR2 and `A&B&!C` and `A&!B&C` of NAND3 on all four drives, each for widths just above the band, where the nodes between the series devices lag the output.
 
 Each row names the run that made it. `doc/playback_full.md` is the short report of the full playback, with the figures per cell and state, and `doc/calibration.md` holds the calibration's seeds, counts and histograms. CI's own seed-1 figures are printed by every run of `make check` and written to `build/signoff/zoset/spec/seu_playback/tt/summary.md`.
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
-| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.957 of bound (`zs_nor2_8` `A&!B`) | 5,123 | 1 | `make playback-full JOBS=4`, seed 201, commit aaf11f7 |
-| Case 2 and Case 1 width error, the same run | 3.24% and 6.82% | 357 and 3,218 | 10% | the same |
-| Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.749 of the stated accuracy (worst 3.00%, `zs_nand3_8` `!A&!B&!C`) | 540 | 1 | the same |
-| kept cases of the eight left-out states, simulated and judged by nothing | widths up to 4.12 of bound (`zs_nand3_8` `A&B&!C`, inside the band), Qcrit at most 0.18 of bound | 32 | reported | the same |
+| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.482 of bound (`zs_nand2_4` `A&!B`, a kept case) | 4,696 | 1 | `make playback-full JOBS=3`, seed 201, commit ec68e0e |
+| Case 2 and Case 1 width error, the same run | 4.36% and 2.52% | 329 and 3,129 | 10% | the same |
+| Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.780 of the stated accuracy (worst 3.12%, `zs_nand3_2` `!A&!B&!C`) | 528 | 1 | the same |
+| kept cases of the twelve left-out states, simulated and judged by nothing | widths up to 2.02 of bound outside the band (NOR2 `A&!B` on drives 2, 4 and 8) and 4.12 inside it (`zs_nand3_8` `A&B&!C`), Qcrit at most 0.18 of bound | 49 | reported | the same |
 | the review's eight points where the averaged CD missed, converged mode with the charge curves against ngspice | Qcrit 0.06% to 0.8% above, widths 0.7% below to 1.2% above; the direct runs give the review's netlist figures within 0.1% | 8 | | the kept cases in `zoset playback --seed 201` on the 16 cells with every state served, commit 677e6c8, on the kit's models outside signoff |
 | node mode on the charge curves against ngspice | `zs_nand2_1` `A&!B` Qcrit 0.85% low and width 1.7% high, `zs_nor2_1` `!A&!B` 0.54% low and 0.34% high | 2 | 1.5% and 3% | `ModelSpice.NodeModeOnTheChargeCurvesAgainstNgspice` |
-| states left out of the SEU tables | 8 of 72, every one for a width in Case 3 | | none is the aim | the rule above, `lib/seu/modes.csv` |
+| states left out of the SEU tables | 12 of 72, three states of two kinds on all four drives, every one for a width just above the band | | none is the aim | the rule above, `lib/seu/modes.csv` |
 | stated Qcrit accuracy delta | 4.0% (worst 3.27%, spread 0.49%) | 1,320 | 5% | `make -j5 calibrate`, seeds 101 to 105, commit 7a2e3a4 |
 | stated Case 1 and Case 2 bounds | 9.0% and 6.5% (worst 5.75% and 3.78%, spreads 2.85% and 2.68%) | 6,944 and 845 | 10% | the same |
 | Cases 3 and 4 in the calibration | 0.564 of bound at worst | 12,151 | 1 | the same |
 | CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.496 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 3,222 | the rows of `signoff/zoset.toml` | `.ci/run` on a clean clone of commit b6d818e, with five Case 3 points a shape (three before, at a9cd1dd, gave 0.489 of bound over 2,954 points and the rest alike) |
-| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit aaf11f7 |
+| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit ec68e0e |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
-| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 64.1% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 439 and 134 | comparison | the same |
-| paper mode, mean width error over every served state of the 16 cells | 35.6% | 7,225 | comparison | the same |
+| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 63.9% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 440 and 134 | comparison | the same |
+| paper mode, mean width error over every served state of the 16 cells | 35.9% | 6,801 | comparison | the same |
 | Liberty arcs of the 16 cells against ngspice | 362 of 362 items pass, the 16 energy items within 0.8% of signoff's runs, and `liberty` 68 of 68, `logic` 32 of 32 | 362 | signoff's | `.ci/run` on a clean clone of commit 3c0596c |
 | internal power against fresh ngspice runs at each table's far corner and worst cell centre | 0.88 of our bound max(10%, 1 fJ) at worst (`zs_inv_4` A `fall_power` at 1,287.68 ps and 84.23 fF) | 2 a table | 1 | `make views JOBS=3`, whose Liberty commit 6148199 holds (`doc/method.md`) |
 | timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | `.ci/run` at commit 3c0596c, its `flow` bench (`doc/flow.md`) |
@@ -82,7 +82,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.403 against 0.292 of bound, Case 2 0.64% against 1.09%, Case 1 1.80% against 2.00%, Qcrit 0.571 against 0.517 of bound | 1,169 | reported | `make kit-seu JOBS=6` at commit 3c0596c (`doc/kit_seu.md`) |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 3c0596c |
 | CI on two cores | 45 min 9 s with both signoff runs, the `seu_playback` and `flow` benches side by side 1,162 s and the kit reference 247 s | | 60 min | `.ci/run` on a clean clone of commit 3c0596c (`doc/budget.md`) |
-| refused rows of the default tables of the 16 cells | 0 of 3,650,400 | | zero is the aim | `zoset table` on every state, commit 677e6c8 |
+| refused rows of the default tables of the 16 cells | 0 of 3,042,000 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit ec68e0e |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |

@@ -67,7 +67,7 @@ The estimator has three modes. `paper` follows the paper with one expansion step
 
 Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
-The default table is written by the converged mode. A state whose figures miss is left out of its table by the rule under Results in the README, listed with its measured error in `lib/seu/modes.csv` and named in `signoff/pending`. A state could also be served by node mode where node mode meets the bounds, named on every row and in the table's header, but no state is served that way now, because node mode misses at the same points. Seven states are left out (the `state:` rows of `signoff/pending`), each for a Case 3 width of the kind described under the charge curves.
+The default table is written by the converged mode. A state whose figures miss is left out of its table by the rule under Results in the README, listed with its measured error in `lib/seu/modes.csv` and named in `signoff/pending`. A state could also be served by node mode where node mode meets the bounds, named on every row and in the table's header, but no state is served that way now, because node mode misses at the same points. Twelve states are left out (the `state:` rows of `signoff/pending`), three states on every drive of NOR2 and NAND3, each for a width just above the band of the kind described under the charge curves.
 
 The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
