@@ -620,7 +620,8 @@ part is not built yet.
      - Case 1 widths of stack states were 9% to 13% short at the grid's
        corner.
      - serious
-     - Above Case 3, C comes from the returning curve band by band.
+     - In Case 1 the falling node takes C from the returning curve band by
+       band.
      - ``ModelCurves.ConvergedReturnsThroughTheClampOnTheLocalCurve``, the
        grid-corner kept cases.
    * - 63

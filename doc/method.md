@@ -63,7 +63,7 @@ The single node still misses where the nodes between lag the output by much of t
 
 The strike is the double-exponential current of the paper's equation 1, injected at the output. The SEU tables, `zoset estimate`, `zoset lookup` and the playback all hold every input of the struck cell at its level with an ideal source, and the load is a capacitor to ground. A weakly driven input is not covered, because the strike couples back into it through the gate-drain capacitance (a large drive fed by a small gate, for example).
 
-The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with three refinements, C taken from the charge curves as described above and the two below. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. Each of those pieces also takes C from the returning curve over its own 0.1 V, because a node between series devices joins the output only within about 0.9 V of the rail. In `zs_nand2_1` with `A&!B`, for example, the returning curve of `zoset characterise` at tt holds about 3.5 fF there and 1.0 fF further out, where the node between is held by its own junction. One C from the peak down to VDD/2 would spread that charge over the whole clamp and make the return short, which the grid-corner kept cases of `tests/cases/kept_points.csv` show. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents and the charge curves, and serves as the second simulation in the unit tests.
+The estimator has three modes. `paper` follows the paper with one expansion step at each crossing. `converged` repeats each expansion until the step is below 0.01 ps and stays inside the paper's structure with three refinements, C taken from the charge curves as described above and the two below. The saturation region gets two line segments with both knees placed by least squares, because the pfet's soft knee (its vdsat is about 0.73 V) leaves a single line 5% to 6% wide in Case 3. Above Case 3 the opposing stack's table current is added piece by piece in place of the paper's cap at VDD + 0.6 V, because the clamp in sky130 is soft. In Case 1, above VDD + 0.6 V, each of those pieces also takes C from the returning curve over its own 0.1 V on the falling edge, because a node between series devices joins the output only within about 0.9 V of the rail. In `zs_nand2_1` with `A&!B`, for example, the returning curve of `zoset characterise` at tt holds about 3.5 fF there and 1.0 fF further out, where the node between is held by its own junction. One C from the peak down to VDD/2 would spread that charge over the whole clamp and make the return short, which the grid-corner kept cases of `tests/cases/kept_points.csv` show. `node` integrates the same single-node equation with RK4 (20,000 steps) on the tabulated currents and the charge curves, and serves as the second simulation in the unit tests.
 
 Paper mode's single step of equation 7 starts from the strike's peak and, on the saturation branch, lands C/K4 later (154 ps for `zs_inv_1` with 5 fF), where the node has often fallen again, even below zero. `zoset estimate --mode paper` prints `peak unconverged 1` with both voltages where that step's peak lies below the node's own voltage at the strike's peak, since a maximum can't lie below another point of its curve. For `zs_inv_1` in state A with 5 fF and the paper's pulse shape the flag is set from 65 fC to 90 fC, which covers paper mode's "no glitch" from 77 to 90 fC. The flag is a lower bound only. At 95 fC it is clear while the peak is still 0.59 V below node mode's.
 
