@@ -789,29 +789,47 @@ struct StateEntry {
     std::string fault;
 };
 
-// Qcrit over load and taus, from any row of each corner that has one. It does
-// not depend on the charge, so the charge span is not used.
+// A charge column of the grid: the index of its first charge and its weight
+struct Column {
+    std::size_t base = 0;
+    double weight = 0;
+};
+
+// The (load, tau_alpha, tau_beta) corners of the point's grid cell with a weight
+// above zero, each a column along the charge
+std::vector<Column> columns_of(const StateGrid& grid, const std::array<Span, 4>& spans)
+{
+    std::vector<Column> columns;
+    for (int mask = 0; mask < 8; ++mask) {
+        Column column{0, 1};
+        const std::array<int, 3> column_axes = {0, 2, 3};
+        for (int bit = 0; bit < 3; ++bit) {
+            int axis = column_axes[bit];
+            bool upper = mask & (1 << bit);
+            column.weight *= upper ? spans[axis].t : 1 - spans[axis].t;
+            column.base += grid.stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
+        }
+        if (column.weight != 0)
+            columns.push_back(column);
+    }
+    return columns;
+}
+
+// The Qcrit of a column, from its first row that has one
+double column_qcrit(const StateGrid& grid, std::size_t base)
+{
+    double qcrit = nan;
+    for (std::size_t charge = 0; charge < grid.axes[1].size() && std::isnan(qcrit); ++charge)
+        qcrit = grid.rows[base + grid.stride[1] * charge]->qcrit_fc;
+    return qcrit;
+}
+
+// Qcrit over load and taus. It does not depend on the charge, so the charge span is not used.
 double grid_qcrit(const StateGrid& grid, const std::array<Span, 4>& spans)
 {
     double qcrit = 0;
-    for (int mask = 0; mask < 8; ++mask) {
-        double weight = 1;
-        std::size_t index = 0;
-        const std::array<int, 3> qcrit_axes = {0, 2, 3};
-        for (int bit = 0; bit < 3; ++bit) {
-            int axis = qcrit_axes[bit];
-            bool upper = mask & (1 << bit);
-            weight *= upper ? spans[axis].t : 1 - spans[axis].t;
-            index += grid.stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
-        }
-        if (weight == 0)
-            continue;
-        double corner_qcrit = nan;
-        for (std::size_t charge = 0; charge < grid.axes[1].size() && std::isnan(corner_qcrit);
-             ++charge)
-            corner_qcrit = grid.rows[index + grid.stride[1] * charge]->qcrit_fc;
-        qcrit += weight * corner_qcrit;
-    }
+    for (const Column& column : columns_of(grid, spans))
+        qcrit += column.weight * column_qcrit(grid, column.base);
     return qcrit;
 }
 
@@ -1108,27 +1126,14 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
             return refuse_mixed("there is no Qcrit at the point");
         double width = 0, middle = 0;
         bool past = false;
-        for (int mask = 0; mask < 8; ++mask) {
-            double weight = 1;
-            std::size_t base = 0;
-            const std::array<int, 3> column_axes = {0, 2, 3};
-            for (int bit = 0; bit < 3; ++bit) {
-                int axis = column_axes[bit];
-                bool upper = mask & (1 << bit);
-                weight *= upper ? spans[axis].t : 1 - spans[axis].t;
-                base += stride[axis] * (upper ? spans[axis].upper : spans[axis].lower);
-            }
-            if (weight == 0)
-                continue;
-            double column_qcrit = nan;
-            for (std::size_t charge = 0; charge < axes[1].size() && std::isnan(column_qcrit); ++charge)
-                column_qcrit = grid.rows[base + stride[1] * charge]->qcrit_fc;
-            ColumnAnswer column = column_answer(grid, base, q_fc * column_qcrit / result.qcrit_fc, column_qcrit);
-            if (!column.why.empty())
-                return refuse_mixed("at the point's ratio of charge to Qcrit " + column.why);
-            width += weight * column.pw_ps;
-            middle += weight * column.midpoint_ps;
-            past = past || column.past_rating;
+        for (const Column& column : columns_of(grid, spans)) {
+            double qcrit = column_qcrit(grid, column.base);
+            ColumnAnswer answer = column_answer(grid, column.base, q_fc * qcrit / result.qcrit_fc, qcrit);
+            if (!answer.why.empty())
+                return refuse_mixed("at the point's ratio of charge to Qcrit " + answer.why);
+            width += column.weight * answer.pw_ps;
+            middle += column.weight * answer.midpoint_ps;
+            past = past || answer.past_rating;
         }
         result.pw_ps = width;
         result.t1_ps = middle - width / 2;

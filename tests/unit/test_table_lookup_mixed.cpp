@@ -46,42 +46,55 @@ double ratio_midpoint(double ratio)
     return 20 + 5 * std::log(ratio);
 }
 
-// Rows below ratio 1.5 in the threshold band, Case 3 up to 3.2 and Case 1 above
-Table ratio_table(double case3_top = 3.2, const Qcrit& qcrit = critical_charge)
+// A table of zs_inv_1 !A with no rows yet
+Table empty_table()
 {
     Table table;
     table.header.cell = "zs_inv_1";
     table.header.corner = "tt";
     table.header.delta = 0.005;
     table.header.mode_per_state["!A"] = "converged";
+    return table;
+}
+
+// A row of that state, in the threshold band below 1.5 times Qcrit, in Case 3
+// below case3_top times Qcrit and in Case 1 above, with the width and midpoint
+// given at its ratio of charge to Qcrit
+Row ratio_row(double load, double q, double a, double b, double qcrit, double case3_top,
+              const std::function<double(double)>& width, const std::function<double(double)>& midpoint)
+{
+    Row row;
+    row.cell = "zs_inv_1";
+    row.state = "!A";
+    row.output_level = 1;
+    row.load_ff = load;
+    row.q_fc = q;
+    row.tau_alpha_ps = a;
+    row.tau_beta_ps = b;
+    row.qcrit_fc = qcrit;
+    row.mode = "converged";
+    row.glitch = true;
+    double ratio = q / qcrit;
+    row.kase = ratio < 1.5 ? "threshold" : ratio < case3_top ? "case3" : "case1";
+    if (row.kase == "threshold") {
+        row.t1_ps = row.t2_ps = row.pw_ps = std::nan("");
+        return row;
+    }
+    row.pw_ps = width(ratio);
+    row.t1_ps = midpoint(ratio) - row.pw_ps / 2;
+    row.t2_ps = midpoint(ratio) + row.pw_ps / 2;
+    return row;
+}
+
+Table ratio_table(double case3_top = 3.2, const Qcrit& qcrit = critical_charge)
+{
+    Table table = empty_table();
     for (double load : loads)
         for (double q : charges)
             for (double a : taus)
-                for (double b : taus) {
-                    Row row;
-                    row.cell = "zs_inv_1";
-                    row.state = "!A";
-                    row.output_level = 1;
-                    row.load_ff = load;
-                    row.q_fc = q;
-                    row.tau_alpha_ps = a;
-                    row.tau_beta_ps = b;
-                    row.qcrit_fc = qcrit(load, a, b);
-                    row.mode = "converged";
-                    row.glitch = true;
-                    double ratio = q / row.qcrit_fc;
-                    if (ratio < 1.5) {
-                        row.kase = "threshold";
-                        row.t1_ps = row.t2_ps = row.pw_ps = std::nan("");
-                        table.rows.push_back(row);
-                        continue;
-                    }
-                    row.kase = ratio < case3_top ? "case3" : "case1";
-                    row.pw_ps = ratio_width(ratio);
-                    row.t1_ps = ratio_midpoint(ratio) - row.pw_ps / 2;
-                    row.t2_ps = ratio_midpoint(ratio) + row.pw_ps / 2;
-                    table.rows.push_back(row);
-                }
+                for (double b : taus)
+                    table.rows.push_back(ratio_row(load, q, a, b, qcrit(load, a, b), case3_top, ratio_width,
+                                                   ratio_midpoint));
     return table;
 }
 
@@ -164,35 +177,20 @@ TEST(TableLookupMixed, LogChargeAtFixedCornersMissesTheRatioLaw)
 // the squared width linear in Q. By hand from the rows.
 TEST(TableLookupMixed, ColumnsAboveTheBandAndInCase3TakeTheSquareRootLaw)
 {
-    Table table;
-    table.header.cell = "zs_inv_1";
-    table.header.corner = "tt";
-    table.header.delta = 0.005;
-    table.header.mode_per_state["!A"] = "converged";
-    auto width = [](double load, double q) { return 30 + 2 * load + 0.7 * q; };
+    Table table = empty_table();
+    auto width_at = [](double load, double q) { return 30 + 2 * load + 0.7 * q; };
     for (double load : {10.0, 20.0})
         for (double q : {12.0, 20.0, 30.0, 45.0, 68.0, 100.0}) {
-            Row row;
-            row.cell = "zs_inv_1";
-            row.state = "!A";
-            row.output_level = 1;
-            row.load_ff = load;
-            row.q_fc = q;
-            row.tau_alpha_ps = row.tau_beta_ps = 100;
-            row.qcrit_fc = load == 10 ? 10 : 30;
-            row.mode = "converged";
-            row.glitch = true;
-            double ratio = q / row.qcrit_fc;
-            row.kase = ratio < 1.5 ? "threshold" : ratio < 3 ? "case3" : "case1";
-            row.pw_ps = row.kase == "threshold" ? std::nan("") : width(load, q);
-            row.t1_ps = 5;
-            row.t2_ps = 5 + row.pw_ps;
-            table.rows.push_back(row);
+            double qcrit = load == 10 ? 10 : 30;
+            auto width = [&](double) { return width_at(load, q); };
+            auto midpoint = [&](double) { return 5 + width_at(load, q) / 2; };
+            table.rows.push_back(ratio_row(load, q, 100, 100, qcrit, 3, width, midpoint));
         }
     double q = 46;
-    double low_column = width(10, 20) * std::sqrt((q * 10 / 26 - 10) / (20 - 10.0));
+    double low_column = width_at(10, 20) * std::sqrt((q * 10 / 26 - 10) / (20 - 10.0));
     double s = (q * 30 / 26 - 45) / (68 - 45.0);
-    double high_column = std::sqrt((1 - s) * width(20, 45) * width(20, 45) + s * width(20, 68) * width(20, 68));
+    double high_column =
+        std::sqrt((1 - s) * width_at(20, 45) * width_at(20, 45) + s * width_at(20, 68) * width_at(20, 68));
     double expected = 0.2 * low_column + 0.8 * high_column;
     EXPECT_NEAR(expected, 97.1696, 1e-4);
 
