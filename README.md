@@ -79,7 +79,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | internal power against fresh ngspice runs at each table's far corner and worst cell centre | 0.88 of our bound max(10%, 1 fJ) at worst (`zs_inv_4` A `fall_power` at 1,287.68 ps and 84.23 fF) | 2 a table | 1 | `make views JOBS=3`, whose Liberty commit 6148199 holds (`doc/method.md`) |
 | timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | `.ci/run` at commit 3c0596c, its `flow` bench (`doc/flow.md`) |
 | the kit's 15 cells through our characteriser against the kit's tt tables | median 11.0% over every arc, per cell from 5.4% (`inv_4`) to 21.3% (`nor2_8`) | 14,564 | 25% | `signoff run signoff/kitref.toml` in `.ci/run` at commit 3c0596c (`doc/verification.md`) |
-| SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.403 against 0.292 of bound, Case 2 0.64% against 1.09%, Case 1 1.80% against 2.00%, Qcrit 0.571 against 0.517 of bound | 1,169 | reported | `make kit-seu JOBS=6` at commit 3c0596c (`doc/kit_seu.md`) |
+| SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.263 against 0.292 of bound, Case 2 0.65% against 1.05%, Case 1 0.56% against 0.87%, Qcrit 0.571 against 0.517 of bound | 1,085 | reported | `make kit-seu JOBS=3` at commit 1e30c3c (`doc/kit_seu.md`) |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 3c0596c |
 | CI on two cores | 45 min 9 s with both signoff runs, the `seu_playback` and `flow` benches side by side 1,162 s and the kit reference 247 s | | 60 min | `.ci/run` on a clean clone of commit 3c0596c (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 3,042,000 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit ec68e0e |
