@@ -60,8 +60,8 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
-| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.482 of bound (`zs_nand2_4` `A&!B`, a kept case) | 4,696 | 1 | `make playback-full JOBS=3`, seed 201, commit ec68e0e |
-| Case 2 and Case 1 width error, the same run | 4.36% and 2.52% | 329 and 3,129 | 10% | the same |
+| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.482 of bound (`zs_nand2_4` `A&!B`, a kept case) | 4,696 | 1 | `make playback-full JOBS=3`, seed 201, commit d1d30d4 |
+| Case 2 and Case 1 width error, the same run | 1.56% and 2.52% | 329 and 3,129 | 10% | the same |
 | Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.780 of the stated accuracy (worst 3.12%, `zs_nand3_2` `!A&!B&!C`) | 528 | 1 | the same |
 | kept cases of the twelve left-out states, simulated and judged by nothing | widths up to 2.02 of bound outside the band (NOR2 `A&!B` on drives 2, 4 and 8) and 4.12 inside it (`zs_nand3_8` `A&B&!C`), Qcrit at most 0.18 of bound | 49 | reported | the same |
 | the review's eight points where the averaged CD missed, converged mode with the charge curves against ngspice | Qcrit 0.06% to 0.8% above, widths 0.7% below to 1.2% above; the direct runs give the review's netlist figures within 0.1% | 8 | | the kept cases in `zoset playback --seed 201` on the 16 cells with every state served, commit 677e6c8, on the kit's models outside signoff |
@@ -71,7 +71,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | stated Case 1 and Case 2 bounds | 9.0% and 6.5% (worst 5.75% and 3.78%, spreads 2.85% and 2.68%) | 6,944 and 845 | 10% | the same |
 | Cases 3 and 4 in the calibration | 0.564 of bound at worst | 12,151 | 1 | the same |
 | CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.496 of bound, Case 2 2.00%, Case 1 6.70%, Qcrit 0.639 of bound and 0.763 of the stated accuracy | 3,222 | the rows of `signoff/zoset.toml` | `.ci/run` on a clean clone of commit b6d818e, with five Case 3 points a shape (three before, at a9cd1dd, gave 0.489 of bound over 2,954 points and the rest alike) |
-| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit ec68e0e |
+| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit d1d30d4 |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 63.9% over every point, 23.0% at 150/50 ps, against the paper's 3.87% | 440 and 134 | comparison | the same |
 | paper mode, mean width error over every served state of the 16 cells | 35.9% | 6,801 | comparison | the same |
@@ -82,7 +82,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.263 against 0.292 of bound, Case 2 0.65% against 1.05%, Case 1 0.56% against 0.87%, Qcrit 0.571 against 0.517 of bound | 1,085 | reported | `make kit-seu JOBS=3` at commit 1e30c3c (`doc/kit_seu.md`) |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 3c0596c |
 | CI on two cores | 45 min 9 s with both signoff runs, the `seu_playback` and `flow` benches side by side 1,162 s and the kit reference 247 s | | 60 min | `.ci/run` on a clean clone of commit 3c0596c (`doc/budget.md`) |
-| refused rows of the default tables of the 16 cells | 0 of 3,042,000 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit ec68e0e |
+| refused rows of the default tables of the 16 cells | 0 of 3,042,000 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit d1d30d4 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
