@@ -6,64 +6,64 @@ The Qcrit accuracy takes the form that the threshold band and CI's row `qcrit_de
 
 | seed | Qcrit comparisons | worst Qcrit error (%) | least delta (%) | Case 1 points | worst Case 1 (%) | Case 2 points | worst Case 2 (%) | Cases 3 and 4 points | worst Cases 3 and 4 (ratio of bound) |
 |---|---|---|---|---|---|---|---|---|---|
-| 101 | 264 | 3.03 | 3.03 | 1339 | 4.41 | 164 | 1.10 | 2482 | 0.434 |
-| 102 | 264 | 3.09 | 2.77 | 1404 | 5.75 | 171 | 2.40 | 2414 | 0.523 |
-| 103 | 264 | 3.10 | 3.10 | 1378 | 2.90 | 171 | 3.35 | 2444 | 0.564 |
-| 104 | 264 | 3.27 | 3.27 | 1433 | 3.49 | 170 | 2.33 | 2383 | 0.428 |
-| 105 | 264 | 2.93 | 2.93 | 1390 | 4.13 | 169 | 3.78 | 2428 | 0.490 |
+| 101 | 253 | 3.12 | 3.12 | 1458 | 1.59 | 156 | 1.10 | 2498 | 0.323 |
+| 102 | 253 | 3.09 | 2.97 | 1553 | 1.43 | 158 | 1.95 | 2397 | 0.467 |
+| 103 | 253 | 3.10 | 3.10 | 1501 | 2.02 | 153 | 1.33 | 2464 | 0.326 |
+| 104 | 253 | 3.27 | 3.27 | 1414 | 1.79 | 162 | 1.75 | 2567 | 0.423 |
+| 105 | 253 | 2.79 | 2.79 | 1550 | 1.59 | 159 | 1.72 | 2425 | 0.427 |
 
 | seed | comparison that sets the least delta | model (fC) | ngspice (fC) | least delta (%) |
 |---|---|---|---|---|
-| 101 | zs_nand3_1 !A&!B&!C (lookup, 1.13116711 fF, 169.608187/11.1163642 ps) | 95.390 | 92.588 | 3.03 |
-| 102 | zs_nand3_8 !A&!B&!C (estimate, 10.1163451 fF, 30.5734932/244.03835 ps) | 1177.054 | 1145.285 | 2.77 |
+| 101 | zs_nand3_8 !A&!B&!C (lookup, 9.36760912 fF, 13.7005529/88.0851726 ps) | 469.701 | 455.506 | 3.12 |
+| 102 | zs_nand3_8 !A&!B&!C (estimate, 9.43212843 fF, 40.411424/78.2669403 ps) | 576.989 | 560.325 | 2.97 |
 | 103 | zs_nand3_1 !A&!B&!C (estimate, 1.25116482 fF, 11.5957627/88.1228301 ps) | 57.355 | 55.630 | 3.10 |
 | 104 | zs_nand3_1 !A&!B&!C (estimate, 1.05142248 fF, 10.4386322/51.2385714 ps) | 38.148 | 36.941 | 3.27 |
-| 105 | zs_nand3_8 !A&!B&!C (estimate, 10.9479924 fF, 119.735877/26.7935366 ps) | 673.206 | 654.025 | 2.93 |
+| 105 | zs_nand2_1 !A&!B (estimate, 1.07614445 fF, 27.2673672/150.678457 ps) | 66.833 | 65.018 | 2.79 |
 
 | stated figure | worst | least of the per-seed worst | spread | stated |
 |---|---|---|---|---|
-| Qcrit accuracy delta | 3.27% | 2.77% | 0.49% | 4.0% |
-| Case 1 width bound | 5.75% | 2.90% | 2.85% | 9.0% |
-| Case 2 width bound | 3.78% | 1.10% | 2.68% | 6.5% |
+| Qcrit accuracy delta | 3.27% | 2.79% | 0.48% | 4.0% |
+| Case 1 width bound | 2.02% | 1.43% | 0.59% | 3.0% |
+| Case 2 width bound | 1.95% | 1.10% | 0.85% | 3.0% |
 
 ## Error histograms over every seed
 
 Drawn points only, by the direct run's case; points of the threshold band and kept cases are left out.
 
-### case1 (percent), 6944 points
+### case1 (percent), 7476 points
 
 | range | points |
 |---|---|
-| 0 to 1.00 | 6119 |
-| 1.00 to 2.00 | 653 |
-| 2.00 to 5.00 | 170 |
-| 5.00 to 10.00 | 2 |
-| 10.00 to above | 0 |
-
-### case2 (percent), 845 points
-
-| range | points |
-|---|---|
-| 0 to 1.00 | 803 |
-| 1.00 to 2.00 | 36 |
-| 2.00 to 5.00 | 6 |
+| 0 to 1.00 | 7402 |
+| 1.00 to 2.00 | 73 |
+| 2.00 to 5.00 | 1 |
 | 5.00 to 10.00 | 0 |
 | 10.00 to above | 0 |
 
-### case3 (ratio of bound), 7729 points
+### case2 (percent), 788 points
 
 | range | points |
 |---|---|
-| 0 to 0.25 | 7428 |
-| 0.25 to 0.50 | 298 |
-| 0.50 to 1.00 | 3 |
+| 0 to 1.00 | 760 |
+| 1.00 to 2.00 | 28 |
+| 2.00 to 5.00 | 0 |
+| 5.00 to 10.00 | 0 |
+| 10.00 to above | 0 |
+
+### case3 (ratio of bound), 8110 points
+
+| range | points |
+|---|---|
+| 0 to 0.25 | 7911 |
+| 0.25 to 0.50 | 199 |
+| 0.50 to 1.00 | 0 |
 | 1.00 to above | 0 |
 
-### case4 (ratio of bound), 4422 points
+### case4 (ratio of bound), 4241 points
 
 | range | points |
 |---|---|
-| 0 to 0.25 | 4422 |
+| 0 to 0.25 | 4241 |
 | 0.25 to 0.50 | 0 |
 | 0.50 to 1.00 | 0 |
 | 1.00 to above | 0 |
