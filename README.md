@@ -63,7 +63,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.482 of bound (`zs_nand2_4` `A&!B`, a kept case) | 4,696 | 1 | `make playback-full JOBS=3`, seed 201, commit d1d30d4 |
 | Case 2 and Case 1 width error, the same run | 1.56% and 2.52% | 329 and 3,129 | 10% | the same |
 | Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.780 of the stated accuracy (worst 3.12%, `zs_nand3_2` `!A&!B&!C`) | 528 | 1 | the same |
-| Case 1 width at the corner of each grid (k fF, k times 1000 fC, 10/10 ps), the table rows of every served state of `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_1` | 0.52% at worst (`zs_nand2_1` `A&!B` at 390 fC), and 1.31% in the estimate of the left-out `zs_nor2_1` `A&!B` | 23 | the stated Case 1 bound | the grid-corner kept cases in the same run |
+| Case 1 width at the corner of each grid (k fF, k times 1000 fC, 10/10 ps), the table rows of every served state of `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_1` | 0.52% at worst (`zs_nand2_1` `A&!B` at 390 fC), and 1.31% in the estimate of the left-out `zs_nor2_1` `A&!B` | 18 and 5 | the stated Case 1 bound | the grid-corner kept cases in the same run |
 | kept cases of the twelve left-out states, simulated and judged by nothing | widths up to 2.02 of bound outside the band (NOR2 `A&!B` on drives 2, 4 and 8) and 4.12 inside it (`zs_nand3_8` `A&B&!C`), Qcrit at most 0.18 of bound | 49 | reported | the same |
 | the review's eight points where the averaged CD missed, converged mode with the charge curves against ngspice | Qcrit 0.06% to 0.8% above, widths 0.7% below to 1.2% above; the direct runs give the review's netlist figures within 0.1% | 8 | | the kept cases in `zoset playback --seed 201` on the 16 cells with every state served, commit 677e6c8, on the kit's models outside signoff |
 | node mode on the charge curves against ngspice | `zs_nand2_1` `A&!B` Qcrit 0.85% low and width 1.7% high, `zs_nor2_1` `!A&!B` 0.54% low and 0.34% high | 2 | 1.5% and 3% | `ModelSpice.NodeModeOnTheChargeCurvesAgainstNgspice` |
