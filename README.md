@@ -82,7 +82,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | the kit's 15 cells through our characteriser against the kit's tt tables | median 11.0% over every arc, `nor2_8` furthest at 21.4% | 14,564 | 25% | `signoff run signoff/kitref.toml` in `.ci/run` at commit 294834b (`doc/verification.md`) |
 | SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.263 against 0.292 of bound, Case 2 0.65% against 1.05%, Case 1 0.56% against 0.87%, Qcrit 0.571 against 0.517 of bound | 1,085 | reported | `make kit-seu JOBS=3` at commit 1e30c3c (`doc/kit_seu.md`) |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 294834b |
-| CI on two cores | 45 min 9 s with both signoff runs, the `seu_playback` and `flow` benches side by side 1,162 s and the kit reference 247 s | | 60 min | `.ci/run` on a clean clone of commit 3c0596c (`doc/budget.md`) |
+| CI on two cores | 43 min 39 s with both signoff runs, the `seu_playback` and `flow` benches side by side 985 s and the kit reference 232 s | | 60 min | `.ci/run` on a clean clone of commit 294834b (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 3,042,000 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit d1d30d4 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
