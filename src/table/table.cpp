@@ -879,7 +879,7 @@ ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc,
     }
     double q_low = charges[span.lower], q_high = charges[span.upper];
     if (low.kase == "threshold") {
-        if (!(q_fc > column_qcrit_fc && q_high > column_qcrit_fc)) {
+        if (!(q_fc > column_qcrit_fc)) {
             answer.why = "its charge there, " + format_number(q_fc) + " fC, is not above Qcrit" + at;
             return answer;
         }
@@ -1092,6 +1092,38 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
             return refuse_width("the grid cell spans Qcrit (glitch at some corners, none at others)");
     }
 
+    // A cell that mixes Case 3 with Case 1 or 2 holds the glitch's change from grazing vdd/2
+    // to the clamp, and Qcrit moves across it with the load and taus. So each (load, tau_alpha,
+    // tau_beta) corner is read along its own charge column at the point's ratio of charge to
+    // Qcrit, and those widths are interpolated in load and the taus.
+    bool case3 = std::any_of(corners.begin(), corners.end(),
+                             [](const Corner& corner) { return corner.row->kase == "case3"; });
+    bool clamped = std::any_of(corners.begin(), corners.end(), [](const Corner& corner) {
+        return corner.row->kase == "case1" || corner.row->kase == "case2";
+    });
+    if (case3 && clamped) {
+        const std::string mixed = "the grid cell mixes Case 3 with Case 1 or 2, and ";
+        if (!(result.qcrit_fc > 0))
+            return refuse_width(mixed + "there is no Qcrit at the point");
+        double width = 0, middle = 0;
+        bool past = false;
+        for (const Column& column : columns_of(grid, spans)) {
+            double qcrit = column_qcrit(grid, column.base);
+            ColumnAnswer answer = column_answer(grid, column.base, q_fc * qcrit / result.qcrit_fc, qcrit);
+            if (!answer.why.empty())
+                return refuse_width(mixed + "at the point's ratio of charge to Qcrit " + answer.why);
+            width += column.weight * answer.pw_ps;
+            middle += column.weight * answer.midpoint_ps;
+            past = past || answer.past_rating;
+        }
+        result.ok = result.glitch = true;
+        result.past_rating = past;
+        result.pw_ps = width;
+        result.t1_ps = middle - width / 2;
+        result.t2_ps = middle + width / 2;
+        return result;
+    }
+
     // Without a glitch there are no crossings and the width is zero
     result.ok = true;
     result.glitch = corners.front().row->glitch;
@@ -1104,42 +1136,6 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
         result.pw_ps += corner.weight * corner.row->pw_ps;
         result.t1_ps += corner.weight * corner.row->t1_ps;
         result.t2_ps += corner.weight * corner.row->t2_ps;
-    }
-
-    // A cell that mixes Case 3 with Case 1 or 2 holds the glitch's change from grazing vdd/2
-    // to the clamp, and Qcrit moves across it with the load and taus. So each (load, tau_alpha,
-    // tau_beta) corner is read along its own charge column at the point's ratio of charge to
-    // Qcrit, and those widths are interpolated in load and the taus.
-    bool case3 = std::any_of(corners.begin(), corners.end(),
-                             [](const Corner& corner) { return corner.row->kase == "case3"; });
-    bool clamped = std::any_of(corners.begin(), corners.end(), [](const Corner& corner) {
-        return corner.row->kase == "case1" || corner.row->kase == "case2";
-    });
-    if (case3 && clamped) {
-        auto refuse_mixed = [&](const std::string& why) {
-            Lookup refusal = refuse_width("the grid cell mixes Case 3 with Case 1 or 2, and " + why);
-            refusal.ok = refusal.glitch = refusal.past_rating = false;
-            refusal.pw_ps = refusal.t1_ps = refusal.t2_ps = nan;
-            return refusal;
-        };
-        if (!(result.qcrit_fc > 0))
-            return refuse_mixed("there is no Qcrit at the point");
-        double width = 0, middle = 0;
-        bool past = false;
-        for (const Column& column : columns_of(grid, spans)) {
-            double qcrit = column_qcrit(grid, column.base);
-            ColumnAnswer answer = column_answer(grid, column.base, q_fc * qcrit / result.qcrit_fc, qcrit);
-            if (!answer.why.empty())
-                return refuse_mixed("at the point's ratio of charge to Qcrit " + answer.why);
-            width += column.weight * answer.pw_ps;
-            middle += column.weight * answer.midpoint_ps;
-            past = past || answer.past_rating;
-        }
-        result.pw_ps = width;
-        result.t1_ps = middle - width / 2;
-        result.t2_ps = middle + width / 2;
-        result.past_rating = past;
-        return result;
     }
 
     // Square-root law of Case 3
