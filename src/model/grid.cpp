@@ -12,8 +12,12 @@ namespace zoset::model {
 namespace {
 
 const std::vector<double> load_series = {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50};
-const std::vector<double> charge_series = {10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100, 120,
-                                           150, 180, 220, 270, 330, 390, 470, 560, 680, 820, 1000};
+// The E24 series from 10 to 1000 fC: steps of about 10% in charge, so that the knee where
+// the clamp takes over spans several of them
+const std::vector<double> charge_series = {10,  11,  12,  13,  15,  16,  18,  20,  22,  24,  27,  30,  33,
+                                           36,  39,  43,  47,  51,  56,  62,  68,  75,  82,  91,  100, 110,
+                                           120, 130, 150, 160, 180, 200, 220, 240, 270, 300, 330, 360, 390,
+                                           430, 470, 510, 560, 620, 680, 750, 820, 910, 1000};
 const std::vector<double> tau_series = {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300};
 
 void check_drive(int drive)

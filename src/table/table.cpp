@@ -7,6 +7,7 @@
 #include "common/project.hpp"
 #include "common/units.hpp"
 #include "model/strike.hpp"
+#include "table/cubic.hpp"
 
 #include <algorithm>
 #include <array>
@@ -837,12 +838,43 @@ double grid_qcrit(const StateGrid& grid, const std::array<Span, 4>& spans)
 // charge q_fc, or why there are none. base indexes the column's first charge.
 // Between two Case 3 rows the squared width is linear in Q, above a threshold
 // row the width follows the square-root law from the column's own Qcrit, and
-// elsewhere the figures are linear in ln Q.
+// elsewhere the width is the monotone cubic in ln Q through the interval's rows
+// and the row with a width on either side of it, and the midpoint is linear in
+// ln Q. past_rating is set where a row that the answer reads is past the rating.
 struct ColumnAnswer {
     std::string why;
-    double pw_ps = 0, midpoint_ps = 0;
+    double pw_ps = 0, t1_ps = 0, t2_ps = 0;
     bool past_rating = false;
 };
+
+bool has_width(const Row& row)
+{
+    return row.glitch && (row.kase == "case1" || row.kase == "case2" || row.kase == "case3");
+}
+
+// The width on a column's charge interval whose rows both have one, by the
+// monotone cubic in ln Q through them and the next row with a width below and
+// above, which are all that the slopes at the interval's ends depend on
+ColumnAnswer cubic_width(const StateGrid& grid, std::size_t base, const Span& span, double q_fc)
+{
+    const auto& charges = grid.axes[1];
+    auto row = [&](std::size_t k) -> const Row& { return *grid.rows[base + grid.stride[1] * k]; };
+    std::size_t first = span.lower, last = span.upper;
+    if (first > 0 && has_width(row(first - 1)))
+        --first;
+    if (last + 1 < charges.size() && has_width(row(last + 1)))
+        ++last;
+    ColumnAnswer answer;
+    std::vector<double> x, y;
+    for (std::size_t k = first; k <= last; ++k) {
+        x.push_back(std::log(charges[k]));
+        y.push_back(row(k).pw_ps);
+        answer.past_rating = answer.past_rating || row(k).past_rating;
+    }
+    double at = std::clamp(std::log(q_fc), x[span.lower - first], x[span.upper - first]);
+    answer.pw_ps = monotone_cubic(x, y, span.lower - first, at);
+    return answer;
+}
 
 ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc, double column_qcrit_fc)
 {
@@ -856,8 +888,6 @@ ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc,
     }
     const Row& low = *grid.rows[base + grid.stride[1] * span.lower];
     const Row& high = *grid.rows[base + grid.stride[1] * span.upper];
-    auto has_width = [](const Row& row) { return row.glitch && (row.kase == "case1" || row.kase == "case2" ||
-                                                                row.kase == "case3"); };
     auto midpoint = [](const Row& row) { return (row.t1_ps + row.t2_ps) / 2; };
     std::string at = " at " + format_number(low.load_ff) + " fF, tau " + format_number(low.tau_alpha_ps) + "/" +
                      format_number(low.tau_beta_ps) + " ps";
@@ -868,7 +898,8 @@ ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc,
             return answer;
         }
         answer.pw_ps = row.pw_ps;
-        answer.midpoint_ps = midpoint(row);
+        answer.t1_ps = row.t1_ps;
+        answer.t2_ps = row.t2_ps;
         answer.past_rating = row.past_rating;
         return answer;
     }
@@ -884,7 +915,8 @@ ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc,
             return answer;
         }
         answer.pw_ps = high.pw_ps * std::sqrt((q_fc - column_qcrit_fc) / (q_high - column_qcrit_fc));
-        answer.midpoint_ps = midpoint(high);
+        answer.t1_ps = midpoint(high) - answer.pw_ps / 2;
+        answer.t2_ps = midpoint(high) + answer.pw_ps / 2;
         return answer;
     }
     double t = span.t;
@@ -892,9 +924,13 @@ ColumnAnswer column_answer(const StateGrid& grid, std::size_t base, double q_fc,
         double linear = (q_fc - q_low) / (q_high - q_low);
         answer.pw_ps = std::sqrt((1 - linear) * low.pw_ps * low.pw_ps + linear * high.pw_ps * high.pw_ps);
     } else {
-        answer.pw_ps = (1 - t) * low.pw_ps + t * high.pw_ps;
+        ColumnAnswer cubic = cubic_width(grid, base, span, q_fc);
+        answer.pw_ps = cubic.pw_ps;
+        answer.past_rating = cubic.past_rating;
     }
-    answer.midpoint_ps = (1 - t) * midpoint(low) + t * midpoint(high);
+    double middle = (1 - t) * midpoint(low) + t * midpoint(high);
+    answer.t1_ps = middle - answer.pw_ps / 2;
+    answer.t2_ps = middle + answer.pw_ps / 2;
     return answer;
 }
 
@@ -1092,36 +1128,53 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
             return refuse_width("the grid cell spans Qcrit (glitch at some corners, none at others)");
     }
 
-    // A cell that mixes Case 3 with Case 1 or 2 holds the glitch's change from grazing vdd/2
-    // to the clamp, and Qcrit moves across it with the load and taus. So each (load, tau_alpha,
-    // tau_beta) corner is read along its own charge column at the point's ratio of charge to
-    // Qcrit, and those widths are interpolated in load and the taus.
-    bool case3 = std::any_of(corners.begin(), corners.end(),
-                             [](const Corner& corner) { return corner.row->kase == "case3"; });
+    // A cell with a corner in Case 1 or 2 may hold the knee where the clamp takes over, which
+    // moves with Qcrit across the load and taus, and a cell that also holds Case 3 the change
+    // from grazing vdd/2 to the clamp. So each (load, tau_alpha, tau_beta) corner is read along
+    // its own charge column at the point's ratio of charge to Qcrit, and those widths are
+    // interpolated in load and the taus. A cell whose corners are all in one case, where that
+    // ratio takes a column off its rows with a width, reads every column at the point's charge.
     bool clamped = std::any_of(corners.begin(), corners.end(), [](const Corner& corner) {
         return corner.row->kase == "case1" || corner.row->kase == "case2";
     });
-    if (case3 && clamped) {
-        const std::string mixed = "the grid cell mixes Case 3 with Case 1 or 2, and ";
-        if (!(result.qcrit_fc > 0))
-            return refuse_width(mixed + "there is no Qcrit at the point");
-        double width = 0, middle = 0;
-        bool past = false;
-        for (const Column& column : columns_of(grid, spans)) {
-            double qcrit = column_qcrit(grid, column.base);
-            ColumnAnswer answer = column_answer(grid, column.base, q_fc * qcrit / result.qcrit_fc, qcrit);
-            if (!answer.why.empty())
-                return refuse_width(mixed + "at the point's ratio of charge to Qcrit " + answer.why);
-            width += column.weight * answer.pw_ps;
-            middle += column.weight * answer.midpoint_ps;
-            past = past || answer.past_rating;
-        }
-        result.ok = result.glitch = true;
-        result.past_rating = past;
-        result.pw_ps = width;
-        result.t1_ps = middle - width / 2;
-        result.t2_ps = middle + width / 2;
-        return result;
+    if (clamped) {
+        bool one_case = std::all_of(corners.begin(), corners.end(), [&](const Corner& corner) {
+            return corner.row->kase == corners.front().row->kase;
+        });
+        auto read_columns = [&](bool aligned, std::string& why) {
+            double width = 0, first = 0, second = 0;
+            bool past = false;
+            for (const Column& column : columns_of(grid, spans)) {
+                double qcrit = column_qcrit(grid, column.base);
+                double charge = aligned && qcrit != result.qcrit_fc ? q_fc * (qcrit / result.qcrit_fc) : q_fc;
+                ColumnAnswer answer = column_answer(grid, column.base, charge, qcrit);
+                if (!answer.why.empty()) {
+                    why = answer.why;
+                    return false;
+                }
+                width += column.weight * answer.pw_ps;
+                first += column.weight * answer.t1_ps;
+                second += column.weight * answer.t2_ps;
+                past = past || answer.past_rating;
+            }
+            result.ok = result.glitch = true;
+            result.past_rating = past;
+            result.pw_ps = width;
+            result.t1_ps = first;
+            result.t2_ps = second;
+            return true;
+        };
+        std::string why;
+        bool qcrit = result.qcrit_fc > 0;
+        if (qcrit && read_columns(true, why))
+            return result;
+        if (!one_case)
+            return refuse_width("the grid cell's corners lie in more than one case, and " +
+                                (qcrit ? "at the point's ratio of charge to Qcrit " + why
+                                       : std::string("there is no Qcrit at the point")));
+        if (read_columns(false, why))
+            return result;
+        return refuse_width("the grid cell's columns at the point's charge give no width: " + why);
     }
 
     // Without a glitch there are no crossings and the width is zero

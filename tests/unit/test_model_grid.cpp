@@ -26,10 +26,12 @@ TEST(ModelGrid, DefaultGridScalesWithDrive)
     EXPECT_EQ(eight.charges_fc.back(), 8000);
     EXPECT_NE(std::find(unit.charges_fc.begin(), unit.charges_fc.end(), 150),
               unit.charges_fc.end());
+    // The E24 series: 24 steps a decade, each 6% to 16%
+    EXPECT_EQ(unit.charges_fc.size(), 49u);
     for (std::size_t i = 1; i < unit.charges_fc.size(); ++i) {
         double step = unit.charges_fc[i] / unit.charges_fc[i - 1];
-        EXPECT_GT(step, 1.15);
-        EXPECT_LT(step, 1.3);
+        EXPECT_GT(step, 1.06);
+        EXPECT_LT(step, 1.16);
     }
 
     EXPECT_EQ(eight.tau_alpha_ps, unit.tau_alpha_ps);

@@ -160,7 +160,7 @@ TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
     EXPECT_EQ(table.header.delta, 0.03);
     EXPECT_EQ(table.header.mode_per_state,
               (std::map<std::string, std::string>{{"!A", "converged"}, {"A", "node"}}));
-    ASSERT_EQ(table.rows.size(), 2 * 3 * 25 * 3 * 3u);
+    ASSERT_EQ(table.rows.size(), 2 * 3 * 49 * 3 * 3u);
 
     std::map<std::tuple<std::string, double, double, double>, double> qcrit;
     std::map<std::string, int> cases;

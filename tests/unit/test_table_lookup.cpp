@@ -22,25 +22,37 @@ const std::vector<double> charges = {10, 100, 1000};
 const std::vector<double> taus = {50, 150, 300};
 constexpr double none = std::numeric_limits<double>::quiet_NaN();
 
-// Multilinear in load, ln Q, tau_alpha and tau_beta with cross terms, so every
-// corner differs and the interpolation is exact outside Case 3, whose cells
-// follow the square-root law (TableLookupCase3). u is log10 of the charge.
-double width(double load, double u, double a, double b)
-{
-    return 20 + 0.73 * load + 31.3 * u + 0.137 * a + 0.291 * b + 0.0113 * load * a +
-           0.00071 * a * b + 0.017 * load * u;
-}
-
-double first_crossing(double load, double u, double a, double b)
-{
-    return 10 + 0.21 * load + 3.7 * u + 0.011 * a + 0.031 * b + 0.0013 * load * b +
-           0.0019 * u * a;
-}
-
 double critical_charge(double load, double a, double b)
 {
     return 1 + 0.0531 * load + 0.00217 * a + 0.00433 * b + 0.000113 * load * a +
            0.0000071 * a * b;
+}
+
+// The log10 of the ratio of charge to Qcrit; u is log10 of the charge
+double log_ratio(double load, double u, double a, double b)
+{
+    return u - std::log10(critical_charge(load, a, b));
+}
+
+// Width and midpoint of the crossings: a part multilinear in load and the taus
+// with cross terms, so every corner differs, and a part linear in the log of the
+// ratio of charge to Qcrit. A Case 1 or 2 cell reads each (load, tau) column at
+// the point's ratio along the charge, which gives both exactly off the grid; a
+// Case 3 cell follows the square-root law instead (TableLookupCase3).
+double width(double load, double u, double a, double b)
+{
+    return 20 + 0.73 * load + 31.3 * log_ratio(load, u, a, b) + 0.137 * a + 0.291 * b + 0.0113 * load * a +
+           0.00071 * a * b;
+}
+
+double midpoint(double load, double u, double a, double b)
+{
+    return 10 + 0.21 * load + 3.7 * log_ratio(load, u, a, b) + 0.011 * a + 0.031 * b + 0.0013 * load * b;
+}
+
+double first_crossing(double load, double u, double a, double b)
+{
+    return midpoint(load, u, a, b) - width(load, u, a, b) / 2;
 }
 
 // A second state's Qcrit, the first's plus a plane that changes sign inside
@@ -124,6 +136,16 @@ void expect_figures(const Lookup& result, double pw, double t1, double qcrit)
     EXPECT_NEAR(result.qcrit_fc, qcrit, 1e-9);
 }
 
+// The lookup against the law of the table's rows at the point
+void expect_law(const Table& table, double load, double q, double a, double b)
+{
+    SCOPED_TRACE(std::to_string(load) + " fF, " + std::to_string(q) + " fC, " + std::to_string(a) + "/" +
+                 std::to_string(b) + " ps");
+    double u = std::log10(q);
+    expect_figures(lookup(table, "!A", load, q, a, b), width(load, u, a, b), first_crossing(load, u, a, b),
+                   critical_charge(load, a, b));
+}
+
 // A refused width keeps the Qcrit of its load and taus where the grid holds them
 void expect_refused(const Lookup& result, const std::string& cause, double qcrit = none, bool hint = true)
 {
@@ -141,14 +163,14 @@ void expect_refused(const Lookup& result, const std::string& cause, double qcrit
 
 }  // namespace
 
-// Case 1 and Case 2 cells in ln Q
+// Case 1 and Case 2 cells, each (load, tau) column read at the point's ratio of charge to Qcrit
 TEST(TableLookup, OffTheGridInEveryAxisInTheFirstCell)
 {
     for (const char* kase : {"case1", "case2"}) {
         SCOPED_TRACE(kase);
         auto table = smooth_table(kase);
-        expect_figures(lookup(table, "!A", 7.5, std::sqrt(1000.0), 100, 100), 130.99125, 22.585,
-                       2.204);
+        expect_law(table, 7.5, std::sqrt(1000.0), 100, 100);
+        EXPECT_NEAR(critical_charge(7.5, 100, 100), 2.204, 1e-9);
     }
 }
 
@@ -157,8 +179,8 @@ TEST(TableLookup, OffTheGridInEveryAxisInTheLastInterval)
     for (const char* kase : {"case1", "case2"}) {
         SCOPED_TRACE(kase);
         auto table = smooth_table(kase);
-        expect_figures(lookup(table, "!A", 15, std::sqrt(1e5), 225, 225), 280.21875, 37.30625,
-                       3.9998125);
+        expect_law(table, 15, std::sqrt(1e5), 225, 225);
+        EXPECT_NEAR(critical_charge(15, 225, 225), 3.9998125, 1e-9);
     }
 }
 
@@ -167,11 +189,10 @@ TEST(TableLookup, OffTheGridInEachAxisAloneInTheLastInterval)
     for (const char* kase : {"case1", "case2"}) {
         SCOPED_TRACE(kase);
         auto table = smooth_table(kase);
-        expect_figures(lookup(table, "!A", 15, 100, 150, 150), 199.66, 30.345, 3.1855);
-        expect_figures(lookup(table, "!A", 10, std::sqrt(1e5), 150, 150), 203.1, 30.3125,
-                       2.83525);
-        expect_figures(lookup(table, "!A", 10, 100, 225, 150), 214.1025, 29.43, 3.162625);
-        expect_figures(lookup(table, "!A", 10, 100, 150, 225), 217.1775, 31.62, 3.239875);
+        expect_law(table, 15, 100, 150, 150);
+        expect_law(table, 10, std::sqrt(1e5), 150, 150);
+        expect_law(table, 10, 100, 225, 150);
+        expect_law(table, 10, 100, 150, 225);
     }
 }
 

@@ -1,4 +1,5 @@
 // Lookup in Case 3 cells under the square-root law of the width
+#include "table/cubic.hpp"
 #include "table/table.hpp"
 
 #include "same_lookup.hpp"
@@ -196,10 +197,12 @@ TEST(TableLookupCase3, GridNodeReturnsItsRowExactly)
 }
 
 // On the grid's load and taus, a cell that mixes Case 3 with Case 1 or 2 reads
-// its one charge column in ln Q, since the Case 1 row ends the square-root law,
-// and the all Case 3 cells beside it keep the law. Off the grid such a cell reads
-// each column at the point's ratio of charge to Qcrit (TableLookupMixed).
-TEST(TableLookupCase3, CellMixingCasesKeepsLogChargeAlongItsColumn)
+// its one charge column by the monotone cubic in ln Q through the rows at 68, 82
+// and 100 fC, since the Case 1 or 2 row ends the square-root law, and its
+// crossings keep their ln Q midpoint; the all Case 3 cells beside it keep the
+// law. Off the grid such a cell reads each column at the point's ratio of charge
+// to Qcrit (TableLookupMixed).
+TEST(TableLookupCase3, CellMixingCasesTakesTheCubicAlongItsColumn)
 {
     for (const char* other : {"case2", "case1"}) {
         SCOPED_TRACE(other);
@@ -210,10 +213,20 @@ TEST(TableLookupCase3, CellMixingCasesKeepsLogChargeAlongItsColumn)
 
         auto alone = lookup(table, "!A", 20, 90, 150, 150);
         ASSERT_TRUE(alone.ok) << alone.reason;
-        for (auto [field, figure] : {std::pair{&Row::pw_ps, alone.pw_ps}, std::pair{&Row::t1_ps, alone.t1_ps},
-                                     std::pair{&Row::t2_ps, alone.t2_ps}})
-            EXPECT_NEAR(figure, log_charge_blend(table, field, 20, 90, 82, 100, 150, 150), tolerance_ps);
+        std::vector<double> x, y;
+        for (double q : {68.0, 82.0, 100.0}) {
+            x.push_back(std::log(q));
+            y.push_back(row_at(table, 20, q, 150, 150).pw_ps);
+        }
+        double cubic = zoset::table::monotone_cubic(x, y, 1, std::log(90.0));
+        EXPECT_NEAR(alone.pw_ps, cubic, tolerance_ps);
+        double middle = (log_charge_blend(table, &Row::t1_ps, 20, 90, 82, 100, 150, 150) +
+                         log_charge_blend(table, &Row::t2_ps, 20, 90, 82, 100, 150, 150)) /
+                        2;
+        EXPECT_NEAR(alone.t1_ps, middle - cubic / 2, tolerance_ps);
+        EXPECT_NEAR(alone.t2_ps, middle + cubic / 2, tolerance_ps);
         EXPECT_GT(std::abs(alone.pw_ps - law_width(20, 90, 150, 150)), 1e-3);
+        EXPECT_GT(std::abs(alone.pw_ps - log_charge_blend(table, &Row::pw_ps, 20, 90, 82, 100, 150, 150)), 1e-3);
 
         expect_law(table, 7.5, 90, 150, 150);
         expect_law(table, 15, 75, 150, 150);
