@@ -638,3 +638,10 @@ part is not built yet.
      - A cell whose centre lies past half its bound is also checked at its
        geometric centre.
      - ``LibertyBetweenPoints``, ``LibertyGrid.CentrePastHalfItsBoundAsksForTheGeometricCentre``.
+   * - 65
+     - Lookups across the knee where the clamp takes over were up to 3.5%
+       short.
+     - serious
+     - Charges on the E24 series, Case 1 and 2 cells read at the point's
+       charge over Qcrit, a monotone cubic along each column.
+     - ``TableCubic``, ``TableLookupMixed``, the knee kept cases.

@@ -163,10 +163,16 @@ private:
                          double tau_alpha_ps, double tau_beta_ps);
 };
 
-// Figures are multilinear in load, ln Q and the taus. In a grid cell whose
-// corners are all Case 3 the squared width is multilinear in load, Q and the
-// taus, and t1 and t2 lie half the width either side of their ln Q midpoint.
-// A cell that mixes Case 3 with Case 1 or 2 keeps ln Q.
+// In a grid cell whose corners are all Case 3 the squared width is multilinear
+// in load, Q and the taus, and t1 and t2 lie half the width either side of their
+// ln Q midpoint. A cell with a corner in Case 1 or 2 reads each (load, tau)
+// column at the point's ratio of charge to Qcrit (at the point's charge in a
+// cell of one case where that ratio leaves a column's rows with a width), along
+// the column by the monotone cubic in ln Q beside a Case 1 or 2 row, the squared
+// width linear in Q between Case 3 rows and the square-root law above a
+// threshold row, and interpolates those columns multilinearly in load and the
+// taus, with t1 and t2 half the width either side of the ln Q midpoint. A cell
+// without a glitch answers a zero width.
 Lookup lookup(const TableIndex& index, const std::string& state, double load_ff, double q_fc,
               double tau_alpha_ps, double tau_beta_ps);
 

@@ -75,7 +75,7 @@ Every table row also holds the least Qcrit over the states that the table serves
 
 ## SEU grid and lookup
 
-The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E12 series from 10 to 1000 fC, and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup interpolates linearly in load and in both time constants and in ln Q, only inside grid cells wholly on one side of the band. Just above the band the width grows as the square root of Q − Qcrit, so in a grid cell whose corners are all Case 3 the lookup interpolates the squared width instead, linearly in Q and in the other three axes, and takes its root. Under pw² = a·(Q − Qcrit) this is exact along the charge at every corner, and between corners it is exact where a and a·Qcrit are multilinear in load and the time constants. The crossings of such a cell keep their midpoint from the ln Q rule and lie half the width either side of it, so t2 − t1 is the width. A cell that mixes Case 3 with Case 1 or 2 holds the change from a glitch that grazes VDD/2 to one held by the clamp, and Qcrit moves across it with the load and the time constants. So each (load, tau_alpha, tau_beta) corner of such a cell is read along its own charge column at the charge that gives it the point's ratio of charge to Qcrit (the interpolated Qcrit), and those widths and midpoints are interpolated linearly in load and the time constants. Along a column the squared width is linear in Q between two Case 3 rows, the width follows the square-root law from the column's own Qcrit above a threshold row, and the figures are linear in ln Q elsewhere. A column whose charge leaves the grid or meets a row without a width refuses the point. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
+The SEU grid has loads k times {1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 40, 50} fF, charges k times the E24 series from 10 to 1000 fC (49 charges, steps of 7% to 15%), and tau_alpha and tau_beta each on {10, 15, 20, 30, 50, 65, 80, 100, 125, 150, 200, 250, 300} ps, the full rectangle. Lookup answers only inside grid cells wholly on one side of the band, and interpolates linearly in load and in both time constants. Just above the band the width grows as the square root of Q − Qcrit, so in a grid cell whose corners are all Case 3 the lookup interpolates the squared width, linearly in Q and in the other three axes, and takes its root. Under pw² = a·(Q − Qcrit) this is exact along the charge at every corner, and between corners it is exact where a and a·Qcrit are multilinear in load and the time constants. The crossings of such a cell keep their midpoint, linear in ln Q, and lie half the width either side of it, so t2 − t1 is the width. Where the clamp takes over, from Case 3 or 2 into Case 1, the width's slope in ln Q falls steeply within a few steps of the charge, and that knee, like Qcrit, moves with the load and the time constants. So in a grid cell with a corner in Case 1 or 2, each (load, tau_alpha, tau_beta) corner is read along its own charge column at the charge that gives it the point's ratio of charge to Qcrit (the interpolated Qcrit), and those widths and crossings are interpolated linearly in load and the time constants. Along a column the squared width is linear in Q between two Case 3 rows, the width follows the square-root law from the column's own Qcrit above a threshold row, and an interval with a Case 1 or 2 end takes the monotone cubic in ln Q (Fritsch and Carlson's, with Fritsch and Butland's slopes) through its two rows and the next row with a width on either side, which follows the knee without overshoot and is exact on a straight line in ln Q. The midpoint of the crossings is linear in ln Q. Where the ratio takes a column off its rows with a width, a cell whose corners lie in more than one case refuses the point, and a cell whose corners are all in one case reads every column at the point's own charge. `zoset probe` measures that interpolation against the model itself. It draws points uniformly inside the grid with a fixed seed, evaluates the model in each state's table mode, bins each point by the model's case and prints the worst error per case with its point. It is a score, not a gate.
 
 ## Liberty grid
 

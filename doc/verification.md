@@ -22,7 +22,7 @@ A state that its SEU table leaves out has no rows, so its kept cases, lookups am
 
 A kept case whose cell is not in the run is named in the report as covered by the full playback when the bench `seu_playback_full` of `signoff/playback_full.toml` holds its cell. A kept case of a cell that neither list holds fails the bench unless `signoff/pending` lists it as `kept:NAME`. The bench reads the full playback's cell list from its `cell` array, which must equal the `--cells` of its command, and a missing or garbled file fails the bench (option `--full-playback`).
 
-While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. CI's seed-1 runs of the model before the charge curves were looked at as well. The charge curves and their ramp rate were chosen on the eight points where the averaged CD missed, which are kept cases, and on how far each rate resolves C before the hold rule applies. The full playback with seed 201 first ran after the last change to the model, and its misses left seven states out; two other ramp rates were tried at its missed points and not taken up. The calibration seeds were first run after the last change to the model.
+While the model was developed, these points were looked at: the focused list `tests/cases/focused_zs_inv_1.csv`, the design notes' point (`zs_inv_1`, 5 fF, the paper's pulse shape), the kept cases, and the seed-1 playbacks of earlier point layouts, on which the two-piece saturation fit was developed. CI's seed-1 runs of the model before the charge curves were looked at as well. The charge curves and their ramp rate were chosen on the eight points where the averaged CD missed, which are kept cases, and on how far each rate resolves C before the hold rule applies. The full playback with seed 201 first ran after the last change to the model, and its misses left seven states out; two other ramp rates were tried at its missed points and not taken up. The calibration seeds were first run after the last change to the model. The lookup's reading across the knee where the clamp takes over (the E24 charges, each column read at the point's ratio of charge to Qcrit in every cell with a Case 1 or 2 corner, and the monotone cubic along a column) was chosen on the four knee kept cases and on lookups against `zoset estimate` at random points of the tables of `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_1`; the calibration and the full playback that state and report the figures ran after it.
 
 ## Kit reference
 
