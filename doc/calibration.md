@@ -6,11 +6,11 @@ The Qcrit accuracy takes the form that the threshold band and CI's row `qcrit_de
 
 | seed | Qcrit comparisons | worst Qcrit error (%) | least delta (%) | Case 1 points | worst Case 1 (%) | Case 2 points | worst Case 2 (%) | Cases 3 and 4 points | worst Cases 3 and 4 (ratio of bound) |
 |---|---|---|---|---|---|---|---|---|---|
-| 101 | 253 | 3.12 | 3.12 | 1458 | 1.59 | 156 | 1.10 | 2498 | 0.323 |
-| 102 | 253 | 3.09 | 2.97 | 1553 | 1.43 | 158 | 1.95 | 2397 | 0.467 |
-| 103 | 253 | 3.10 | 3.10 | 1501 | 2.02 | 153 | 1.33 | 2464 | 0.326 |
-| 104 | 253 | 3.27 | 3.27 | 1414 | 1.79 | 162 | 1.75 | 2567 | 0.423 |
-| 105 | 253 | 2.79 | 2.79 | 1550 | 1.59 | 159 | 1.72 | 2425 | 0.427 |
+| 101 | 253 | 3.12 | 3.12 | 1916 | 1.50 | 158 | 1.10 | 2965 | 0.323 |
+| 102 | 253 | 3.09 | 2.97 | 2001 | 1.63 | 160 | 1.95 | 2873 | 0.467 |
+| 103 | 253 | 3.10 | 3.10 | 2013 | 1.47 | 152 | 1.33 | 2879 | 0.326 |
+| 104 | 253 | 3.27 | 3.27 | 1862 | 1.79 | 164 | 1.75 | 3045 | 0.423 |
+| 105 | 253 | 2.79 | 2.79 | 2070 | 1.23 | 160 | 1.72 | 2824 | 0.427 |
 
 | seed | comparison that sets the least delta | model (fC) | ngspice (fC) | least delta (%) |
 |---|---|---|---|---|
@@ -23,47 +23,47 @@ The Qcrit accuracy takes the form that the threshold band and CI's row `qcrit_de
 | stated figure | worst | least of the per-seed worst | spread | stated |
 |---|---|---|---|---|
 | Qcrit accuracy delta | 3.27% | 2.79% | 0.48% | 4.0% |
-| Case 1 width bound | 2.02% | 1.43% | 0.59% | 3.0% |
+| Case 1 width bound | 1.79% | 1.23% | 0.56% | 2.5% |
 | Case 2 width bound | 1.95% | 1.10% | 0.85% | 3.0% |
 
 ## Error histograms over every seed
 
 Drawn points only, by the direct run's case; points of the threshold band and kept cases are left out.
 
-### case1 (percent), 7476 points
+### case1 (percent), 9862 points
 
 | range | points |
 |---|---|
-| 0 to 1.00 | 7402 |
-| 1.00 to 2.00 | 73 |
-| 2.00 to 5.00 | 1 |
+| 0 to 1.00 | 9817 |
+| 1.00 to 2.00 | 45 |
+| 2.00 to 5.00 | 0 |
 | 5.00 to 10.00 | 0 |
 | 10.00 to above | 0 |
 
-### case2 (percent), 788 points
+### case2 (percent), 794 points
 
 | range | points |
 |---|---|
-| 0 to 1.00 | 760 |
+| 0 to 1.00 | 766 |
 | 1.00 to 2.00 | 28 |
 | 2.00 to 5.00 | 0 |
 | 5.00 to 10.00 | 0 |
 | 10.00 to above | 0 |
 
-### case3 (ratio of bound), 8110 points
+### case3 (ratio of bound), 8294 points
 
 | range | points |
 |---|---|
-| 0 to 0.25 | 7911 |
-| 0.25 to 0.50 | 199 |
+| 0 to 0.25 | 8094 |
+| 0.25 to 0.50 | 200 |
 | 0.50 to 1.00 | 0 |
 | 1.00 to above | 0 |
 
-### case4 (ratio of bound), 4241 points
+### case4 (ratio of bound), 6292 points
 
 | range | points |
 |---|---|
-| 0 to 0.25 | 4241 |
+| 0 to 0.25 | 6292 |
 | 0.25 to 0.50 | 0 |
 | 0.50 to 1.00 | 0 |
 | 1.00 to above | 0 |
