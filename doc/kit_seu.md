@@ -2,7 +2,7 @@
 
 `make kit-seu` scores the kit's own `sky130_fd_sc_hd__nand2_1` against ngspice on the netlist as the kit ships it. The cell is read through its description in `cells/kit/cells.json`, the kit reference's descriptions, whose netlist is the kit's `sky130_fd_sc_hd.spice` under `$PDK_ROOT`. The target characterises it at tt and 25 C together with `zs_inv_1` (the reference of the equivalent sizes) and our `zs_nand2_1`, writes the SEU tables of both NAND2 cells into `build/seu/`, and plays both back in every input state in one `zoset playback`. The playback has the settings of CI's bench and its seed 1. It runs outside signoff, because the kit's cell is in no signoff configuration, so its direct runs include zoset's own header of the kit's models and its own netlist list, which names `cells/spice/zs_nand2_1.sp` and the kit's file once each. The descriptions are passed with `--descriptions cells/cells.json,cells/kit/cells.json`.
 
-This is a score and not a gate. No limit holds the kit's cell, and a playback that misses its figures or counts still passes the target, which fails only where the playback can't run. The limits of CI's bench are given beside the figures only to read them. The target refuses a tree with changes, like `make playback-full`, and copies the run's summary, which names the run and its commit, to `doc/kit_seu_playback.md`. The draws run through the cells in order, so `zs_nand2_1` gets other points here than in CI's bench, where it follows `zs_inv_1`. The tables below are from `make kit-seu JOBS=2` at commit c46bf20, which read the kit's cell through `tests/cases/kit_cells.json`, and `make kit-seu JOBS=6` at commit 3c0596c, through `cells/kit/cells.json`, gave every figure the same. `make kit-seu JOBS=3` at commit 1e30c3c, with the converged mode's Case 1 return and the lookup in mixed grid cells of that commit, renewed `doc/kit_seu_playback.md`. Its worst figures per cell, split by the run's `points.csv`, are Cases 3 and 4 at 0.292 (336 points) and 0.263 of bound (290), Case 2 at 1.05% (25) and 0.65% (14) and Case 1 at 0.87% (202) and 0.56% (229), for `zs_nand2_1` and the kit's cell in that order, and the states' Qcrit at 0.517 and 0.571 of bound as before.
+This is a score and not a gate. No limit holds the kit's cell, and a playback that misses its figures or counts still passes the target, which fails only where the playback can't run. The limits of CI's bench are given beside the figures only to read them. The target refuses a tree with changes, like `make playback-full`, and copies the run's summary, which names the run and its commit, to `doc/kit_seu_playback.md`. The draws run through the cells in order, so `zs_nand2_1` gets other points here than in CI's bench, where it follows `zs_inv_1`. The tables below are from `make kit-seu JOBS=2` at commit c46bf20, which read the kit's cell through `tests/cases/kit_cells.json`, and `make kit-seu JOBS=6` at commit 3c0596c, through `cells/kit/cells.json`, gave every figure the same. `make kit-seu JOBS=6` at commit 8e0d6c0, with the lookup across the knee of commit 65c9ae1 (charges on the E24 series), renewed `doc/kit_seu_playback.md`. Its worst figures per cell, split by the run's `points.csv` with the points of the model's threshold band left out, are Cases 3 and 4 at 0.292 (425 points) and 0.263 of bound (348), Case 2 at 1.05% (25) and 0.65% (14) and Case 1 at 0.52% (287) and 0.69% (348), for `zs_nand2_1` and the kit's cell in that order, and the states' Qcrit at 0.517 and 0.571 of bound as before.
 
 ## Figures per cell
 

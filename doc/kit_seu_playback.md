@@ -1,19 +1,19 @@
 # SEU playback at tt, 25 C
 
-This report was made by make kit-seu JOBS=3 at commit 1e30c3c. The playback ran `zoset playback --corner tt --temp 25C --cells zs_nand2_1,sky130_fd_sc_hd__nand2_1 --descriptions cells/cells.json,cells/kit/cells.json --seed 1 --out-dir build/kit_seu` with seed 1 on 2 cells, and its direct runs included zoset's own header of the kit's models and zoset's own list of the cell netlists.
+This report was made by make kit-seu JOBS=6 at commit 8e0d6c0. The playback ran `zoset playback --corner tt --temp 25C --cells zs_nand2_1,sky130_fd_sc_hd__nand2_1 --descriptions cells/cells.json,cells/kit/cells.json --seed 1 --out-dir build/kit_seu` with seed 1 on 2 cells, and its direct runs included zoset's own header of the kit's models and zoset's own list of the cell netlists.
 
 | figure | worst | points | limit |
 |---|---|---|---|
-| pw_case34_ratio | 0.292 | 626 | 1 |
+| pw_case34_ratio | 0.292 | 773 | 1 |
 | pw_case2_pct | 1.05 | 39 | 10 |
-| pw_case1_pct | 0.87 | 431 | 10 |
+| pw_case1_pct | 0.69 | 635 | 10 |
 | qcrit_ratio | 0.571 | 77 | 1 |
 | qcrit_delta_ratio | 0.713 | 70 | 1 |
-| pw_case2_random_pct | 1.05 | 39 | 6.5 |
-| pw_case1_random_pct | 0.87 | 424 | 9.0 |
-| paper mode, mean width error (%) | 35.25 | 950 | reported |
+| pw_case2_random_pct | 1.05 | 39 | 3.0 |
+| pw_case1_random_pct | 0.69 | 628 | 2.5 |
+| paper mode, mean width error (%) | 30.54 | 1196 | reported |
 
-The direct peak of 701 judged drawn points and 7 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
+The direct peak of 918 judged drawn points and 7 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
 
 ## Per cell and input state
 
@@ -21,14 +21,14 @@ The equivalent size is the restoring stack's current with the node at the other 
 
 | cell and state | output | mode | equivalent size | width rule | judged points | past rating | Cases 3 and 4 (ratio of bound) | Cases 1 and 2 (%) | Qcrit (%) | Qcrit (ratio of bound) | paper mode mean (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| zs_nand2_1 !A&!B | 1 | converged | 2.000 | 2.000 | 136 | 84 | 0.108 | 0.50 | 2.58 | 0.517 | 16.33 |
-| zs_nand2_1 !A&B | 1 | converged | 1.000 | 1.000 | 142 | 88 | 0.100 | 0.87 | 2.11 | 0.423 | 24.53 |
-| zs_nand2_1 A&!B | 1 | converged | 1.000 | 1.000 | 143 | 79 | 0.292 | 1.05 | 0.67 | 0.134 | 23.49 |
-| zs_nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 131 | 96 | 0.077 | 0.44 | 1.23 | 0.245 | 60.50 |
-| sky130_fd_sc_hd__nand2_1 !A&!B | 1 | converged | 1.462 | 2.000 | 131 | 86 | 0.180 | 0.51 | 2.85 | 0.571 | 29.60 |
-| sky130_fd_sc_hd__nand2_1 !A&B | 1 | converged | 0.731 | 1.000 | 143 | 103 | 0.174 | 0.56 | 2.32 | 0.464 | 39.16 |
-| sky130_fd_sc_hd__nand2_1 A&!B | 1 | converged | 0.731 | 1.000 | 143 | 87 | 0.263 | 0.65 | 0.59 | 0.118 | 39.40 |
-| sky130_fd_sc_hd__nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 116 | 78 | 0.073 | 0.37 | 1.42 | 0.284 | 51.19 |
+| zs_nand2_1 !A&!B | 1 | converged | 2.000 | 2.000 | 180 | 104 | 0.108 | 0.28 | 2.58 | 0.517 | 15.44 |
+| zs_nand2_1 !A&B | 1 | converged | 1.000 | 1.000 | 185 | 113 | 0.100 | 0.22 | 2.11 | 0.423 | 22.09 |
+| zs_nand2_1 A&!B | 1 | converged | 1.000 | 1.000 | 186 | 103 | 0.292 | 1.05 | 0.67 | 0.134 | 21.40 |
+| zs_nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 175 | 121 | 0.077 | 0.44 | 1.23 | 0.245 | 54.07 |
+| sky130_fd_sc_hd__nand2_1 !A&!B | 1 | converged | 1.462 | 2.000 | 175 | 113 | 0.180 | 0.69 | 2.85 | 0.571 | 24.87 |
+| sky130_fd_sc_hd__nand2_1 !A&B | 1 | converged | 0.731 | 1.000 | 187 | 136 | 0.168 | 0.44 | 2.32 | 0.464 | 32.57 |
+| sky130_fd_sc_hd__nand2_1 A&!B | 1 | converged | 0.731 | 1.000 | 187 | 119 | 0.263 | 0.65 | 0.59 | 0.118 | 32.48 |
+| sky130_fd_sc_hd__nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 161 | 109 | 0.073 | 0.41 | 1.42 | 0.284 | 42.00 |
 
 ## The gate's Qcrit
 
@@ -45,10 +45,10 @@ Mean absolute width error of paper mode over the points that glitch in ngspice, 
 
 | kind and state | points | mean (%) | points at 150/50 ps | mean (%) |
 |---|---|---|---|---|
-| nand2 !A&!B | 221 | 23.05 | 79 | 6.03 |
-| nand2 !A&B | 258 | 32.13 | 90 | 11.41 |
-| nand2 A&!B | 258 | 31.63 | 90 | 10.64 |
-| nand2 A&B | 213 | 56.09 | 66 | 20.96 |
+| nand2 !A&!B | 274 | 20.33 | 107 | 6.00 |
+| nand2 !A&B | 324 | 27.62 | 125 | 9.93 |
+| nand2 A&!B | 324 | 27.18 | 125 | 9.47 |
+| nand2 A&B | 274 | 48.17 | 98 | 17.91 |
 
 ## Misses
 
@@ -162,6 +162,22 @@ None in this run.
 - nor2_8_scaled_row_case2_a_nb of zs_nor2_8: covered by the full playback
 - nor2_8_scaled_lookup_case3_na_nb of zs_nor2_8: covered by the full playback
 - nor2_8_mixed_lookup_case3_na_nb of zs_nor2_8: covered by the full playback
+- inv1_knee_lookup_a_low of zs_inv_1: covered by the full playback
+- inv1_knee_lookup_a_high of zs_inv_1: covered by the full playback
+- nor2_1_knee_lookup_na_nb of zs_nor2_1: covered by the full playback
+- nand3_1_knee_lookup_na_b_c of zs_nand3_1: covered by the full playback
+- inv2_knee_lookup_a_low of zs_inv_2: covered by the full playback
+- inv2_knee_lookup_a_high of zs_inv_2: covered by the full playback
+- nor2_2_knee_lookup_na_nb of zs_nor2_2: covered by the full playback
+- nand3_2_knee_lookup_na_b_c of zs_nand3_2: covered by the full playback
+- inv4_knee_lookup_a_low of zs_inv_4: covered by the full playback
+- inv4_knee_lookup_a_high of zs_inv_4: covered by the full playback
+- nor2_4_knee_lookup_na_nb of zs_nor2_4: covered by the full playback
+- nand3_4_knee_lookup_na_b_c of zs_nand3_4: covered by the full playback
+- inv8_knee_lookup_a_low of zs_inv_8: covered by the full playback
+- inv8_knee_lookup_a_high of zs_inv_8: covered by the full playback
+- nor2_8_knee_lookup_na_nb of zs_nor2_8: covered by the full playback
+- nand3_8_knee_lookup_na_b_c of zs_nand3_8: covered by the full playback
 
 ## Refused points (0)
 
