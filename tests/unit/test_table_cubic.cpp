@@ -40,6 +40,18 @@ TEST(TableCubic, NodesInEitherOrderGiveTheMirroredValue)
     EXPECT_NEAR(monotone_cubic(steps, convex, 1, 1.25), monotone_cubic(steps, convex_reversed, 1, 1.75), 1e-12);
 }
 
+// On unequal steps the weights tell the two sides apart. Steps 1 and 2 with
+// secants 2 and 0.5: the inner slope is (5 + 4) / (5/2 + 4/0.5) = 6/7 with the
+// longer step's weight 2 * 2 + 1 = 5 on the left secant, where the weights the
+// other way round give 0.75. The end slope is ((2 + 2) 2 - 0.5) / 3 = 2.5, so the
+// middle of the first interval is 2.5/8 + 1 - 6/56 = 1.2053571, and 1.21875 with
+// the weights swapped. By hand from the nodes.
+TEST(TableCubic, UnequalStepsWeighTheSecantsByTheFarStep)
+{
+    EXPECT_NEAR(monotone_cubic({0, 1, 3}, {0, 2, 3}, 0, 0.5), 2.5 / 8 + 1 - 6.0 / 56, 1e-12);
+    EXPECT_NEAR(2.5 / 8 + 1 - 6.0 / 56, 1.2053571, 1e-7);
+}
+
 // A straight line comes back exactly on unequal steps, in the first, an inner and the last interval
 TEST(TableCubic, StraightLineIsExact)
 {
