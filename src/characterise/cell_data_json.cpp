@@ -49,6 +49,7 @@ json to_json(const model::CellData& data)
             {"temp_c", data.temp_c},
             {"extrapolated", data.extrapolated},
             {"netlist_sha256", data.netlist_sha256},
+            {"drive", data.drive},
             {"cg_ff", data.cg_ff},
             {"states", states}};
 }
@@ -141,6 +142,10 @@ model::CellData from_json(const json& document)
         throw CharacteriseError("'extrapolated' is not true or false");
     data.extrapolated = extrapolated.get<bool>();
     data.netlist_sha256 = text(document, "netlist_sha256");
+    const json& drive = field(document, "drive");
+    if (!drive.is_number_integer() || drive.get<long long>() < 1 || drive.get<long long>() > 1000)
+        throw CharacteriseError("'drive' is not a whole number from 1 to 1000");
+    data.drive = drive.get<int>();
     if (!(data.vdd > 0))
         throw CharacteriseError("vdd is not positive");
 

@@ -3,6 +3,7 @@
 #include "spice/runner.hpp"
 
 #include <cstdio>
+#include <string>
 #include <system_error>
 
 namespace fs = std::filesystem;
@@ -86,6 +87,10 @@ model::CellData read_current_cell_data(const fs::path& char_dir, const cells::Ce
     model::CellData data = read_cell_data(path);
     if (data.cell != kind.cell)
         throw CharacteriseError(path.string() + " holds cell " + data.cell + ", not " + kind.cell);
+    if (data.drive != kind.drive)
+        throw CharacteriseError(path.string() + " holds drive " + std::to_string(data.drive) + " where the description of " +
+                                kind.cell + " gives " + std::to_string(kind.drive) + "; run " +
+                                characterise_command(corner, kind, temp_c));
     check_netlist(path, data.netlist_sha256, kind.netlist, characterise_command(corner, kind, temp_c));
     return data;
 }

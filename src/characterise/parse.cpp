@@ -192,6 +192,7 @@ CellResult parse_cell(const std::vector<spice::Record>& records, const cells::Ce
         data.temp_c = session.number("temp");
         data.extrapolated = temperature_extrapolated(data.temp_c);
         data.netlist_sha256 = announced->text("netlist_sha256");
+        data.drive = kind.drive;
 
         // Lines of this cell, grouped by kind and state
         std::map<int, std::vector<const spice::Record*>> tables, rails, ramps, curves, charges;

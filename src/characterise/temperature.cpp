@@ -12,8 +12,8 @@ void check_alike(const model::CellData& a, const model::CellData& b)
 {
     std::string name = a.cell + " at " + detail::number(a.temp_c) + " and " + detail::number(b.temp_c) + " C: ";
     if (a.cell != b.cell || a.corner != b.corner || a.process != b.process || a.vdd != b.vdd ||
-        a.netlist_sha256 != b.netlist_sha256)
-        throw CharacteriseError(name + "the tables are not of the same cell, corner, vdd and netlist");
+        a.netlist_sha256 != b.netlist_sha256 || a.drive != b.drive)
+        throw CharacteriseError(name + "the tables are not of the same cell, corner, vdd, netlist and drive");
     if (a.states.size() != b.states.size())
         throw CharacteriseError(name + "the tables hold different states");
     for (std::size_t s = 0; s < a.states.size(); ++s) {

@@ -203,7 +203,7 @@ Answer estimate_point(const model::CellData& data, const Point& point, model::Mo
         answer.t1_ps = result.t1_ps;
         answer.t2_ps = result.t2_ps;
     }
-    answer.band = model::in_threshold_band(point.q_fc, answer.qcrit_fc, delta, result.kase) ? 1 : 0;
+    answer.band = model::in_threshold_band(point.q_fc, answer.qcrit_fc, delta, data.drive, result.kase) ? 1 : 0;
     answer.past_rating = model::past_rating(result.vgm, data.vdd, found->output_level) ? 1 : 0;
     if (mode == model::Mode::Paper) {
         answer.peak_unconverged = result.peak_unconverged ? 1 : 0;

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace zoset::model {
 
@@ -97,24 +98,26 @@ bool past_rating(double peak_u, double vdd, int output_level)
     return peak_u > rating_limit_u(vdd, output_level);
 }
 
-double band_margin_fc(double qcrit_fc, double delta)
+double band_margin_fc(double qcrit_fc, double delta, int drive)
 {
     if (!std::isfinite(qcrit_fc) || qcrit_fc <= 0 || !std::isfinite(delta) || delta < 0 || delta >= 1)
         throw std::invalid_argument("Qcrit error needs a positive qcrit and 0 <= delta < 1");
-    return std::max(delta * qcrit_fc, kQcritErrorFloor);
+    if (drive < 1)
+        throw std::invalid_argument("the threshold band needs a drive of 1 or more, not " + std::to_string(drive));
+    return std::max(delta * qcrit_fc, drive * kQcritErrorFloor);
 }
 
-bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case)
+bool in_threshold_band(double q_fc, double qcrit_fc, double delta, int drive, Case model_case)
 {
-    bool inside = in_band_charges(q_fc, qcrit_fc, delta);
+    bool inside = in_band_charges(q_fc, qcrit_fc, delta, drive);
     return inside && (model_case == Case::Case3 || model_case == Case::Case4);
 }
 
-bool in_band_charges(double q_fc, double qcrit_fc, double delta)
+bool in_band_charges(double q_fc, double qcrit_fc, double delta, int drive)
 {
     if (!std::isfinite(q_fc))
         throw std::invalid_argument("threshold band needs a finite charge");
-    double margin = band_margin_fc(qcrit_fc, delta);
+    double margin = band_margin_fc(qcrit_fc, delta, drive);
     return q_fc >= qcrit_fc - margin && q_fc <= qcrit_fc + 10 * margin;
 }
 

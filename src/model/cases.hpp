@@ -59,16 +59,20 @@ double rating_limit_u(double vdd, int output_level);
 // Strictly beyond the limit; a peak that is not finite throws
 bool past_rating(double peak_u, double vdd, int output_level);
 
-// Stated Qcrit error e = max(delta*qcrit, 1 fC). Throws std::invalid_argument
-// unless qcrit is positive and finite and 0 <= delta < 1.
+// The stated Qcrit error is max(delta*qcrit, 1 fC). The threshold band's
+// margin is e = max(delta*qcrit, drive * 1 fC): a drive-k cell is the drive-1
+// netlist with m = k, so its charges, and its Qcrit error, are k times the
+// drive-1 ones, and with the floor scaled its band is the drive-1 band scaled.
+// Throws std::invalid_argument unless qcrit is positive and finite,
+// 0 <= delta < 1 and the drive is a positive integer.
 constexpr double kQcritErrorFloor = 1.0;   // fC
-double band_margin_fc(double qcrit_fc, double delta);
+double band_margin_fc(double qcrit_fc, double delta, int drive);
 
 // No width is written for q in [qcrit - e, qcrit + 10*e] when the model's peak
 // is in case 3 or 4. Case 1 and case 2 points always get a width.
-bool in_threshold_band(double q_fc, double qcrit_fc, double delta, Case model_case);
+bool in_threshold_band(double q_fc, double qcrit_fc, double delta, int drive, Case model_case);
 
 // The charge test alone, for a point whose case is not known (a lookup between grid rows)
-bool in_band_charges(double q_fc, double qcrit_fc, double delta);
+bool in_band_charges(double q_fc, double qcrit_fc, double delta, int drive);
 
 }  // namespace zoset::model

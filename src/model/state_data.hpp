@@ -39,6 +39,7 @@ struct CellData {
     double temp_c = 0;
     bool extrapolated = false;
     std::string netlist_sha256;
+    int drive = 0;                  // the description's drive, which scales the threshold band's floor; 0 unset
     std::map<std::string, double> cg_ff;   // gate capacitance per input pin
     std::vector<StateData> states;
 };

@@ -144,11 +144,11 @@ struct DrawSettings {
 
 // Charges of an estimate shape around a model Qcrit: two below the band, two
 // inside it, nine just past it and three well above it
-std::vector<double> estimate_charges(double qcrit_fc, double delta);
+std::vector<double> estimate_charges(double qcrit_fc, double delta, int drive);
 
 // Charges just past the band, (Qcrit + 10e) times 1.01 to 1.45, dense near
-// the band because Case 3 can end within 10% past it
-std::vector<double> charges_past_band(double qcrit_fc, double delta);
+// the band because Case 3 can end within 10% past it; e takes the drive's floor
+std::vector<double> charges_past_band(double qcrit_fc, double delta, int drive);
 
 // Charge intervals [charges[i], charges[i + 1]] whose grid cell lies wholly on
 // one side of the band at a lookup shape, by the lookup's own answer

@@ -386,8 +386,9 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
            << ci_seed
            << " then judges them. The two shapes with the paper's pulse shape are the same in every seed, so their "
               "points repeat, and the points of the other shapes are drawn apart.\n\n"
-              "The Qcrit accuracy takes the form that the threshold band and CI's row `qcrit_delta_ratio` use, an "
-              "error of at most max(delta * Qcrit, 1 fC) against the ngspice bisection. A seed's least delta is the "
+              "The Qcrit accuracy takes the form that CI's row `qcrit_delta_ratio` uses, an error of at most "
+              "max(delta * Qcrit, 1 fC) against the ngspice bisection; the threshold band of a drive-k cell takes "
+              "max(delta * Qcrit, k fC). A seed's least delta is the "
               "largest delta that any of its Qcrit comparisons needs, and a comparison within 1 fC needs none. The "
               "comparisons are the rows of the run's `qcrit.csv`, one for each input state on each shape and one for "
               "each complete gate on each shape, which are the comparisons of that row. The plain worst percentage "

@@ -191,7 +191,7 @@ std::string build_body(const CellRun& run, std::size_t only)
             auto limits = model::case_limits(vdd, state.vt_opposing);
             const Combo& combo = run.combos[point.combo];
             const std::string top = number(limits.case3_top);
-            double margin = model::band_margin_fc(combo.bracket_qcrit, run.table.header.delta);
+            double margin = model::band_margin_fc(combo.bracket_qcrit, run.table.header.delta, run.drive);
             double base = (combo.bracket_qcrit + 10 * margin) * 1e-15;
             auto run_at = [&](const char* vector) {
                 return emit_run(std::string("$&") + vector, point.load_ff, point.tau_alpha_ps, point.tau_beta_ps,

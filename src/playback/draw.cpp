@@ -39,24 +39,24 @@ Point point_at(std::size_t state, int combo, Source source, double load_ff, doub
     return point;
 }
 
-std::vector<double> charges_past_band(double qcrit_fc, double delta)
+std::vector<double> charges_past_band(double qcrit_fc, double delta, int drive)
 {
-    double top = qcrit_fc + 10 * model::band_margin_fc(qcrit_fc, delta);
+    double top = qcrit_fc + 10 * model::band_margin_fc(qcrit_fc, delta, drive);
     std::vector<double> charges;
     for (double factor : {1.01, 1.025, 1.04, 1.06, 1.09, 1.12, 1.2, 1.3, 1.45})
         charges.push_back(top * factor);
     return charges;
 }
 
-std::vector<double> estimate_charges(double qcrit_fc, double delta)
+std::vector<double> estimate_charges(double qcrit_fc, double delta, int drive)
 {
-    double margin = model::band_margin_fc(qcrit_fc, delta);
+    double margin = model::band_margin_fc(qcrit_fc, delta, drive);
     std::vector<double> charges;
     for (double factor : {0.5, 0.85})
         charges.push_back((qcrit_fc - margin) * factor);
     charges.push_back(qcrit_fc);
     charges.push_back(qcrit_fc + 3 * margin);
-    for (double q : charges_past_band(qcrit_fc, delta))
+    for (double q : charges_past_band(qcrit_fc, delta, drive))
         charges.push_back(q);
     double top = qcrit_fc + 10 * margin;
     for (double factor : {1.7, 2.5, 4.0})
@@ -98,7 +98,7 @@ std::vector<double> lookup_charges(const std::vector<double>& charges, const std
 
 namespace {
 
-void other_modes(Point& point, const model::Node& node, double delta)
+void other_modes(Point& point, const model::Node& node, double delta, int drive)
 {
     model::Strike strike{point.q_fc, point.tau_alpha_ps, point.tau_beta_ps};
     try {
@@ -113,7 +113,7 @@ void other_modes(Point& point, const model::Node& node, double delta)
         auto converged = model::estimate(node, strike, model::Mode::Converged);
         double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, model::Mode::Converged);
         point.converged_pw = converged.pw_ps;
-        point.converged_band = model::in_threshold_band(point.q_fc, qc, delta, converged.kase);
+        point.converged_band = model::in_threshold_band(point.q_fc, qc, delta, drive, converged.kase);
     } catch (const model::ModelError&) {
         point.converged_pw = nan;
     }
@@ -146,11 +146,11 @@ bool model_at(Point& point, const CellRun& run, double delta)
         auto estimate = model::estimate(node, strike, run.modes[point.state]);
         double qc = model::qcrit(node, point.tau_alpha_ps, point.tau_beta_ps, run.modes[point.state]);
         point.model_pw_unwritten = estimate.pw_ps;
-        other_modes(point, node, delta);
+        other_modes(point, node, delta, run.drive);
         if (point.source == Source::Estimate || point.source == Source::Case2 || point.source == Source::Case3 ||
             !run.in_table[point.state]) {
             point.model_case = model::to_string(estimate.kase);
-            point.model_band = model::in_threshold_band(point.q_fc, qc, delta, estimate.kase);
+            point.model_band = model::in_threshold_band(point.q_fc, qc, delta, run.drive, estimate.kase);
             point.model_pw = point.model_band ? nan : estimate.pw_ps;
         }
     } catch (const model::PeakOutsideTable& error) {
@@ -278,7 +278,7 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
             } else {
                 double qc = run.combos[id].bracket_qcrit;
                 run.combos[id].model_qcrit = qc;
-                std::vector<double> charges = estimate_charges(qc, delta);
+                std::vector<double> charges = estimate_charges(qc, delta, drive);
                 if (shape.paper_stimulus)
                     charges.push_back(150.0);
                 for (double q : charges)

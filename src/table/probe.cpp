@@ -93,6 +93,9 @@ void check_current(const Header& header, const model::CellData& data)
         stale("the device tables are at " + number(data.vdd) + " V");
     if (data.extrapolated != header.extrapolated)
         stale("the device tables and the table differ in their extrapolated flag");
+    if (data.drive != header.drive)
+        stale("the device tables are of drive " + std::to_string(data.drive) + " and the table of drive " +
+              std::to_string(header.drive));
 }
 
 std::string point_name(const std::string& state, double load, double q, double tau_alpha, double tau_beta)
@@ -239,7 +242,7 @@ ProbeResult probe(const ProbeOptions& options)
             estimate = fit ? model::estimate(node, *fit, strike, state.mode) : model::estimate(node, strike, state.mode);
             double qcrit = fit ? model::qcrit(node, *fit, point.tau_alpha, point.tau_beta, state.mode)
                                : model::qcrit(node, point.tau_alpha, point.tau_beta, state.mode);
-            point.kase = model::in_threshold_band(point.q, qcrit, header.delta, estimate.kase)
+            point.kase = model::in_threshold_band(point.q, qcrit, header.delta, header.drive, estimate.kase)
                              ? "threshold"
                              : model::to_string(estimate.kase);
         } catch (const model::PeakOutsideTable&) {

@@ -12,6 +12,7 @@
 #include <algorithm>
 #include <array>
 #include <charconv>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -32,9 +33,9 @@ const char* const column_line =
 constexpr std::size_t column_count = 21;
 const std::string extrapolated_mark = " (extrapolated)";
 const std::size_t mark_length = extrapolated_mark.size();
-const std::array<const char*, 10> header_keys = {
-    "generator", "cell",        "netlist sha256", "corner", "process",
-    "vdd",       "temperature", "extrapolated",   "units",  "delta"};
+const std::array<const char*, 11> header_keys = {
+    "generator", "cell",        "netlist sha256", "corner", "process", "vdd",
+    "temperature", "extrapolated", "units",       "delta",  "drive"};
 const char* const estimate_hint = ", so use `zoset estimate` for this point";
 
 bool ends_with(const std::string& text, const std::string& end)
@@ -244,6 +245,8 @@ void check_build(const model::CellData& cell, const Grid& grid, const Build& opt
     if (!(options.delta > 0 && options.delta <= 0.05))
         throw TableError("Qcrit accuracy delta " + format_number(options.delta) +
                          " is outside (0, 0.05]");
+    if (cell.drive < 1)
+        throw TableError(cell.cell + " has no drive, which the threshold band's floor needs");
     check_axis(grid.loads_ff, "load", false);
     check_axis(grid.charges_fc, "charge", true);
     check_axis(grid.tau_alpha_ps, "tau_alpha", true);
@@ -282,6 +285,7 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
     header.temp_c = cell.temp_c;
     header.extrapolated = cell.extrapolated;
     header.delta = options.delta;
+    header.drive = cell.drive;
 
     // Served states with their mode, node and fit at each load
     struct Served {
@@ -402,7 +406,7 @@ Table build(const model::CellData& cell, const Grid& grid, const Build& options)
                     row.glitch = estimate.glitch;
                     row.past_rating = model::past_rating(estimate.vgm, cell.vdd, row.output_level);
                     row.qcrit_fc = qcrit;
-                    if (model::in_threshold_band(q, qcrit, options.delta, estimate.kase)) {
+                    if (model::in_threshold_band(q, qcrit, options.delta, cell.drive, estimate.kase)) {
                         row.kase = "threshold";
                         row.t1_ps = row.t2_ps = row.pw_ps = nan;
                     } else {
@@ -443,6 +447,8 @@ std::string csv_text(const std::filesystem::path& path, const Table& table)
     if (header.generator.empty() || header.cell.empty() || header.netlist_sha256.empty() ||
         header.corner.empty())
         throw TableError(path.string() + ": table without a generator, cell, netlist hash or corner");
+    if (header.drive < 1)
+        throw TableError(path.string() + ": table without a drive");
     for (const auto& text : {header.generator, header.cell, header.netlist_sha256, header.corner,
                              header.process})
         if (!single_line(text))
@@ -482,6 +488,7 @@ std::string csv_text(const std::filesystem::path& path, const Table& table)
     out << "# extrapolated: " << (header.extrapolated ? "yes" : "no") << mark << "\n";
     out << "# units: " << units_text << mark << "\n";
     out << "# delta: " << format_number(header.delta) << mark << "\n";
+    out << "# drive: " << header.drive << mark << "\n";
     for (const auto& [state, mode] : header.mode_per_state)
         out << "# mode: " << state << " " << mode << mark << "\n";
     out << column_line << "\n";
@@ -621,6 +628,14 @@ Table read_csv(const std::filesystem::path& path)
     }
     if (!parse_number(values["delta"], header.delta) || !(header.delta > 0 && header.delta <= 0.05))
         fail("garbled delta '" + values["delta"] + "'");
+    {
+        const std::string& text = values["drive"];
+        bool digits = !text.empty() && text.size() <= 4 && text[0] != '0' &&
+                      std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isdigit(c); });
+        if (!digits)
+            fail("garbled drive '" + text + "'");
+        header.drive = std::stoi(text);
+    }
     if (header.mode_per_state.empty())
         fail("header gives no state a mode");
 
@@ -1070,7 +1085,7 @@ Lookup lookup(const TableIndex& index, const std::string& state, double load_ff,
     result.qcrit_fc = grid_qcrit(grid, spans);
     gate_qcrit(data.served, data.missing, load_ff, tau_alpha_ps, tau_beta_ps, result);
     if (result.qcrit_fc > 0)
-        result.band = model::in_band_charges(q_fc, result.qcrit_fc, table.header.delta);
+        result.band = model::in_band_charges(q_fc, result.qcrit_fc, table.header.delta, table.header.drive);
     auto refuse_width = [&](const std::string& why) {
         Lookup refusal = result;
         refusal.reason = why + estimate_hint;
@@ -1231,6 +1246,10 @@ Table read_current_csv(const std::filesystem::path& path, const cells::CellKind&
     Table table = read_csv(path);
     if (table.header.cell != kind.cell)
         throw TableError(path.string() + " is the table of " + table.header.cell + ", not of " + kind.cell);
+    if (table.header.drive != kind.drive)
+        throw TableError(path.string() + " is a table of drive " + std::to_string(table.header.drive) +
+                         " where the description of " + kind.cell + " gives " + std::to_string(kind.drive) + "; run " +
+                         table_command(table.header));
     characterise::check_netlist(path, table.header.netlist_sha256, kind.netlist, table_command(table.header));
     return table;
 }

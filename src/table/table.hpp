@@ -58,6 +58,7 @@ struct Header {
     double vdd = 0, temp_c = 0;
     bool extrapolated = false;
     double delta = 0;
+    int drive = 0;                  // the cell's drive, which scales the threshold band's floor
     std::map<std::string, std::string> mode_per_state;
 };
 
@@ -107,7 +108,7 @@ Table read_current_csv(const std::filesystem::path& path, const cells::CellKind&
 // hold the point, because it does not depend on the charge.
 //
 // band is set where the charge lies in the threshold band around the
-// interpolated Qcrit (Qcrit - e to Qcrit + 10e, e from the table's delta),
+// interpolated Qcrit (Qcrit - e to Qcrit + 10e, e from the table's delta and drive),
 // unless every corner of the point's grid cell is in Case 1 or 2, which the
 // band never covers.
 //

@@ -23,6 +23,7 @@ model::CellData sample()
     data.vdd = 1.8;
     data.temp_c = 25;
     data.netlist_sha256 = "2be345edcb0fcbb427f4482c55aba292abe7e56af052c12d0f75f72088ae8e30";
+    data.drive = 2;
     data.cg_ff["A"] = 2.14249;
     for (int level = 1; level >= 0; --level) {
         model::StateData state;
@@ -80,6 +81,7 @@ TEST_F(CharacteriseIo, RoundTripKeepsEveryValue)
     EXPECT_EQ(back.temp_c, data.temp_c);
     EXPECT_EQ(back.extrapolated, data.extrapolated);
     EXPECT_EQ(back.netlist_sha256, data.netlist_sha256);
+    EXPECT_EQ(back.drive, data.drive);
     EXPECT_EQ(back.cg_ff, data.cg_ff);
     ASSERT_EQ(back.states.size(), data.states.size());
     for (std::size_t s = 0; s < data.states.size(); ++s) {
@@ -169,6 +171,16 @@ TEST_F(CharacteriseIo, MissingKeyFails)
     EXPECT_THROW(characterise::read_cell_data(edited("\"vt_opposing\"", "\"vt\"")), characterise::CharacteriseError);
     EXPECT_THROW(characterise::read_cell_data(edited("\"netlist_sha256\"", "\"netlist\"")),
                  characterise::CharacteriseError);
+    EXPECT_THROW(characterise::read_cell_data(edited("\"drive\"", "\"drives\"")), characterise::CharacteriseError);
+}
+
+TEST_F(CharacteriseIo, GarbledDriveFails)
+{
+    for (const char* drive : {"\"drive\": 0", "\"drive\": -2", "\"drive\": 2.5", "\"drive\": \"2\"",
+                              "\"drive\": 1001", "\"drive\": null"})
+        EXPECT_THROW(characterise::read_cell_data(edited("\"drive\": 2", drive)), characterise::CharacteriseError)
+            << drive;
+    EXPECT_EQ(characterise::read_cell_data(edited("\"drive\": 2", "\"drive\": 1000")).drive, 1000);
 }
 
 TEST_F(CharacteriseIo, WrongUnitFails)

@@ -18,6 +18,7 @@ model::CellData table_at(double temp)
     data.vdd = 1.8;
     data.temp_c = temp;
     data.netlist_sha256 = "sha";
+    data.drive = 1;
     data.cg_ff["A"] = 2.0 + 0.001 * temp;
     model::StateData state;
     state.state = "A";

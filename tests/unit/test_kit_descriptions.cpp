@@ -313,6 +313,25 @@ TEST_F(KitTable, TableIsMadeFromTheKitsNetlist)
     // The kit's table read as another cell's is refused
     auto own = cells::describe_cell(source, "zs_nand2_1");
     EXPECT_THROW(table::read_current_csv(table_file(), own), table::TableError);
+
+    // The table and the device table carry the description's drive, which sets the band's
+    // floor, and a description of another drive refuses both
+    EXPECT_EQ(table.header.drive, kind.drive);
+    EXPECT_EQ(characterise::read_current_cell_data(char_dir(), kind, "tt", 25).drive, kind.drive);
+    auto other_drive = kind;
+    other_drive.drive = kind.drive + 1;
+    try {
+        table::read_current_csv(table_file(), other_drive);
+        ADD_FAILURE() << "a table of another drive was read";
+    } catch (const table::TableError& error) {
+        EXPECT_NE(std::string(error.what()).find("is a table of drive " + std::to_string(kind.drive) +
+                                                 " where the description of " + kit_cell + " gives " +
+                                                 std::to_string(other_drive.drive)),
+                  std::string::npos)
+            << error.what();
+    }
+    EXPECT_THROW(characterise::read_current_cell_data(char_dir(), other_drive, "tt", 25),
+                 characterise::CharacteriseError);
 }
 
 TEST_F(KitTable, TableAgainstAnEditedCopyOfTheNetlistIsStale)

@@ -76,55 +76,94 @@ TEST(ModelCases, UnknownModeNameThrows)
     EXPECT_THROW(case_from_string("case5"), std::invalid_argument);
 }
 
-// e = max(delta*qcrit, 1 fC), with either term the greater
+// e = max(delta*qcrit, drive * 1 fC), with either term the greater
 TEST(ModelCases, BandMargin)
 {
-    EXPECT_DOUBLE_EQ(band_margin_fc(80, 0.02), 1.6);
-    EXPECT_DOUBLE_EQ(band_margin_fc(10, 0.02), 1.0);
-    EXPECT_DOUBLE_EQ(band_margin_fc(51, 0.02), 1.02);
-    EXPECT_DOUBLE_EQ(band_margin_fc(49, 0.02), 1.0);
-    EXPECT_DOUBLE_EQ(band_margin_fc(500, 0), 1.0);
-    EXPECT_THROW(band_margin_fc(0, 0.02), std::invalid_argument);
-    EXPECT_THROW(band_margin_fc(-10, 0.02), std::invalid_argument);
-    EXPECT_THROW(band_margin_fc(std::nan(""), 0.02), std::invalid_argument);
-    EXPECT_THROW(band_margin_fc(80, -0.01), std::invalid_argument);
-    EXPECT_THROW(band_margin_fc(80, 1), std::invalid_argument);
-    EXPECT_THROW(band_margin_fc(80, std::nan("")), std::invalid_argument);
+    EXPECT_DOUBLE_EQ(band_margin_fc(80, 0.02, 1), 1.6);
+    EXPECT_DOUBLE_EQ(band_margin_fc(10, 0.02, 1), 1.0);
+    EXPECT_DOUBLE_EQ(band_margin_fc(51, 0.02, 1), 1.02);
+    EXPECT_DOUBLE_EQ(band_margin_fc(49, 0.02, 1), 1.0);
+    EXPECT_DOUBLE_EQ(band_margin_fc(500, 0, 1), 1.0);
+    EXPECT_THROW(band_margin_fc(0, 0.02, 1), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(-10, 0.02, 1), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(std::nan(""), 0.02, 1), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(80, -0.01, 1), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(80, 1, 1), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(80, std::nan(""), 1), std::invalid_argument);
 }
 
 // Qcrit 80 fC at 2%: e = 1.6 fC, band 78.4 to 96 fC
 TEST(ModelCases, ThresholdBandWithTheRelativeMargin)
 {
     const double qcrit = 80, delta = 0.02;
-    EXPECT_FALSE(in_threshold_band(78.39, qcrit, delta, Case::Case4));
-    EXPECT_TRUE(in_threshold_band(78.41, qcrit, delta, Case::Case4));
-    EXPECT_TRUE(in_threshold_band(85, qcrit, delta, Case::Case3));
-    EXPECT_TRUE(in_threshold_band(95.99, qcrit, delta, Case::Case3));
-    EXPECT_FALSE(in_threshold_band(96.01, qcrit, delta, Case::Case3));
-    EXPECT_FALSE(in_threshold_band(85, qcrit, delta, Case::Case2));
-    EXPECT_FALSE(in_threshold_band(85, qcrit, delta, Case::Case1));
+    EXPECT_FALSE(in_threshold_band(78.39, qcrit, delta, 1, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(78.41, qcrit, delta, 1, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(85, qcrit, delta, 1, Case::Case3));
+    EXPECT_TRUE(in_threshold_band(95.99, qcrit, delta, 1, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(96.01, qcrit, delta, 1, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(85, qcrit, delta, 1, Case::Case2));
+    EXPECT_FALSE(in_threshold_band(85, qcrit, delta, 1, Case::Case1));
 }
 
 // Qcrit 10 fC at 2%: the 1 fC floor rules, band 9 to 20 fC where 2% alone gives 9.8 to 12 fC
 TEST(ModelCases, ThresholdBandWithTheFloor)
 {
     const double qcrit = 10, delta = 0.02;
-    EXPECT_FALSE(in_threshold_band(8.99, qcrit, delta, Case::Case4));
-    EXPECT_TRUE(in_threshold_band(9.01, qcrit, delta, Case::Case4));
-    EXPECT_TRUE(in_threshold_band(9.5, qcrit, delta, Case::Case4));
-    EXPECT_TRUE(in_threshold_band(15, qcrit, delta, Case::Case3));
-    EXPECT_TRUE(in_threshold_band(19.99, qcrit, delta, Case::Case3));
-    EXPECT_FALSE(in_threshold_band(20.01, qcrit, delta, Case::Case3));
-    EXPECT_FALSE(in_threshold_band(15, qcrit, delta, Case::Case2));
-    EXPECT_FALSE(in_threshold_band(15, qcrit, delta, Case::Case1));
+    EXPECT_FALSE(in_threshold_band(8.99, qcrit, delta, 1, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(9.01, qcrit, delta, 1, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(9.5, qcrit, delta, 1, Case::Case4));
+    EXPECT_TRUE(in_threshold_band(15, qcrit, delta, 1, Case::Case3));
+    EXPECT_TRUE(in_threshold_band(19.99, qcrit, delta, 1, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(20.01, qcrit, delta, 1, Case::Case3));
+    EXPECT_FALSE(in_threshold_band(15, qcrit, delta, 1, Case::Case2));
+    EXPECT_FALSE(in_threshold_band(15, qcrit, delta, 1, Case::Case1));
 }
 
 TEST(ModelCases, ThresholdBandRejectsBadInput)
 {
-    EXPECT_THROW(in_threshold_band(85, 0, 0.02, Case::Case3), std::invalid_argument);
-    EXPECT_THROW(in_threshold_band(85, 80, -0.01, Case::Case3), std::invalid_argument);
-    EXPECT_THROW(in_threshold_band(std::nan(""), 80, 0.02, Case::Case3), std::invalid_argument);
-    EXPECT_THROW(in_threshold_band(85, std::nan(""), 0.02, Case::Case1), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(85, 0, 0.02, 1, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(85, 80, -0.01, 1, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(std::nan(""), 80, 0.02, 1, Case::Case3), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(85, std::nan(""), 0.02, 1, Case::Case1), std::invalid_argument);
+}
+
+// The floor scales with the drive: on drive 4, 4 fC against 4% of 30.92 fC
+// (1.2368 fC), and the relative term rules once it passes k fC
+TEST(ModelCases, BandMarginFloorScalesWithTheDrive)
+{
+    EXPECT_DOUBLE_EQ(band_margin_fc(30.92, 0.04, 4), 4.0);
+    EXPECT_DOUBLE_EQ(band_margin_fc(30.92, 0.04, 1), 0.04 * 30.92);
+    EXPECT_DOUBLE_EQ(band_margin_fc(7.73, 0.04, 1), 1.0);
+    // just past the floor on drive 8: 4% of 201 fC is 8.04 fC, of 199 fC 7.96 fC
+    EXPECT_DOUBLE_EQ(band_margin_fc(201, 0.04, 8), 0.04 * 201);
+    EXPECT_DOUBLE_EQ(band_margin_fc(199, 0.04, 8), 8.0);
+    EXPECT_THROW(band_margin_fc(30.92, 0.04, 0), std::invalid_argument);
+    EXPECT_THROW(band_margin_fc(30.92, 0.04, -4), std::invalid_argument);
+}
+
+// The band of drive k at k times the charge and Qcrit is the drive-1 band:
+// zs_nand2_1 A&!B at 1.5 fF, 10/10 ps has Qcrit 7.73 fC, and 11 fC lies in its
+// band; on drive 4 the same point is 44 fC against 30.92 fC
+TEST(ModelCases, ThresholdBandOfDriveKIsTheDriveOneBandScaled)
+{
+    const double delta = 0.04;
+    for (int drive : {1, 2, 4, 8}) {
+        const double qcrit = 7.73 * drive;
+        EXPECT_TRUE(in_threshold_band(11.0 * drive, qcrit, delta, drive, Case::Case3)) << drive;
+        // band top 7.73 + 10 = 17.73 fC per unit drive
+        EXPECT_TRUE(in_threshold_band(17.72 * drive, qcrit, delta, drive, Case::Case3)) << drive;
+        EXPECT_FALSE(in_threshold_band(17.74 * drive, qcrit, delta, drive, Case::Case3)) << drive;
+        // band bottom 6.73 fC per unit drive
+        EXPECT_FALSE(in_threshold_band(6.72 * drive, qcrit, delta, drive, Case::Case4)) << drive;
+        EXPECT_TRUE(in_threshold_band(6.74 * drive, qcrit, delta, drive, Case::Case4)) << drive;
+        EXPECT_TRUE(in_band_charges(11.0 * drive, qcrit, delta, drive)) << drive;
+        EXPECT_FALSE(in_band_charges(17.74 * drive, qcrit, delta, drive)) << drive;
+    }
+    // with a floor of 1 fC on drive 4 the band would end at 43.29 fC, below 44 fC
+    EXPECT_FALSE(in_band_charges(44, 30.92, delta, 1));
+    EXPECT_TRUE(in_band_charges(44, 30.92, delta, 4));
+    EXPECT_THROW(in_band_charges(44, 30.92, delta, 0), std::invalid_argument);
+    EXPECT_THROW(in_threshold_band(44, 30.92, delta, 0, Case::Case3), std::invalid_argument);
 }
 
 TEST(ModelCases, GateMinimumIndependentOfOrder)

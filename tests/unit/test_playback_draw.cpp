@@ -28,14 +28,14 @@ constexpr std::size_t outside = static_cast<std::size_t>(-1);
 // Past-band charges against the band top Qcrit + 10e
 void expect_past_band(double qcrit, double delta, double top)
 {
-    auto charges = charges_past_band(qcrit, delta);
+    auto charges = charges_past_band(qcrit, delta, 1);
     ASSERT_FALSE(charges.empty());
     EXPECT_LE(charges.front(), 1.02 * top);
     EXPECT_NEAR(charges.front(), 1.01 * top, 1e-9);
     EXPECT_NEAR(charges.back(), 1.45 * top, 1e-9);
     for (std::size_t i = 0; i < charges.size(); ++i) {
         EXPECT_GT(charges[i], top) << i;
-        EXPECT_FALSE(in_threshold_band(charges[i], qcrit, delta, Case::Case3)) << charges[i];
+        EXPECT_FALSE(in_threshold_band(charges[i], qcrit, delta, 1, Case::Case3)) << charges[i];
     }
     for (std::size_t i = 1; i < charges.size(); ++i)
         EXPECT_GT(charges[i], charges[i - 1]) << i;
@@ -44,21 +44,21 @@ void expect_past_band(double qcrit, double delta, double top)
 // Two below the band, two inside it, the past-band charges, three above them
 void expect_paper_order(double qcrit, double delta, double bottom)
 {
-    auto charges = estimate_charges(qcrit, delta);
-    auto past = charges_past_band(qcrit, delta);
+    auto charges = estimate_charges(qcrit, delta, 1);
+    auto past = charges_past_band(qcrit, delta, 1);
     ASSERT_EQ(charges.size(), 4 + past.size() + 3);
 
     for (std::size_t i : {0, 1}) {
         EXPECT_LT(charges[i], bottom) << charges[i];
-        EXPECT_FALSE(in_threshold_band(charges[i], qcrit, delta, Case::Case3)) << charges[i];
+        EXPECT_FALSE(in_threshold_band(charges[i], qcrit, delta, 1, Case::Case3)) << charges[i];
     }
     for (std::size_t i : {2, 3})
-        EXPECT_TRUE(in_threshold_band(charges[i], qcrit, delta, Case::Case3)) << charges[i];
+        EXPECT_TRUE(in_threshold_band(charges[i], qcrit, delta, 1, Case::Case3)) << charges[i];
     for (std::size_t k = 0; k < past.size(); ++k)
         EXPECT_EQ(charges[4 + k], past[k]) << k;
     for (std::size_t i = 4 + past.size(); i < charges.size(); ++i) {
         EXPECT_GT(charges[i], past.back()) << charges[i];
-        EXPECT_FALSE(in_threshold_band(charges[i], qcrit, delta, Case::Case3)) << charges[i];
+        EXPECT_FALSE(in_threshold_band(charges[i], qcrit, delta, 1, Case::Case3)) << charges[i];
     }
     for (std::size_t i = 1; i < charges.size(); ++i)
         EXPECT_GT(charges[i], charges[i - 1]) << i;
@@ -75,6 +75,7 @@ Table small_table()
     table.header.cell = "zs_inv_1";
     table.header.corner = "tt";
     table.header.delta = 0.02;
+    table.header.drive = 1;
     table.header.mode_per_state["!A"] = "converged";
     for (double load : loads)
         for (double q : charges)
@@ -132,9 +133,29 @@ TEST(PlaybackDraw, PastBandChargesAtTheFloor)
     expect_past_band(10, 0.02, 20);
 }
 
+TEST(PlaybackDraw, PastBandChargesOfDriveKAreTheDriveOneChargesScaled)
+{
+    // drive 4 at Qcrit 40 fC: 2% is 0.8 fC, so e = 4 fC and the band top 80 fC,
+    // four times the drive-1 top at 10 fC
+    auto one = charges_past_band(10, 0.02, 1);
+    auto four = charges_past_band(40, 0.02, 4);
+    ASSERT_EQ(one.size(), four.size());
+    for (std::size_t i = 0; i < one.size(); ++i)
+        EXPECT_NEAR(four[i], 4 * one[i], 1e-9) << i;
+    expect_past_band(10, 0.02, 20);
+    EXPECT_NEAR(four.front(), 1.01 * 80, 1e-9);
+    auto estimates = estimate_charges(40, 0.02, 4);
+    // below the band at (40 - 4) times 0.5 and 0.85, then Qcrit and Qcrit + 3e
+    ASSERT_GE(estimates.size(), 4u);
+    EXPECT_NEAR(estimates[0], 18, 1e-9);
+    EXPECT_NEAR(estimates[1], 30.6, 1e-9);
+    EXPECT_NEAR(estimates[2], 40, 1e-9);
+    EXPECT_NEAR(estimates[3], 52, 1e-9);
+}
+
 TEST(PlaybackDraw, EstimateChargesAtTwoPercent)
 {
-    auto charges = estimate_charges(77, 0.02);
+    auto charges = estimate_charges(77, 0.02, 1);
     std::vector<double> expected = {37.73, 64.141, 77, 81.62};
     for (double factor : {1.01, 1.025, 1.04, 1.06, 1.09, 1.12, 1.2, 1.3, 1.45})
         expected.push_back(92.4 * factor);

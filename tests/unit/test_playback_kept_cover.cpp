@@ -78,6 +78,7 @@ CellRun inverter_left_out()
     run.table.header.cell = "zs_inv_1";
     run.table.header.corner = "tt";
     run.table.header.delta = 0.02;
+    run.table.header.drive = 1;
     run.modes.assign(run.data.states.size(), model::Mode::Converged);
     run.in_table.assign(run.data.states.size(), false);
     return run;

@@ -29,11 +29,12 @@ std::string netlist_text(const std::string& cell)
     return text;
 }
 
-// The recorded session of zs_inv_1, renamed to the given cell
-model::CellData recorded_cell(const std::string& cell)
+// The recorded session of zs_inv_1, renamed to the given cell of the given drive
+model::CellData recorded_cell(const std::string& cell, int drive)
 {
     auto data = recorded_inverter();
     data.cell = cell;
+    data.drive = drive;
     data.netlist_sha256 = spice::sha256_hex(netlist_text(cell));
     return data;
 }
@@ -57,10 +58,10 @@ protected:
     {
         fs::create_directories(folder / "cells" / "spice");
         fs::copy_file(fs::path(ZOSET_SOURCE_DIR) / "cells" / "cells.json", folder / "cells" / "cells.json");
-        for (const char* cell : {"zs_inv_1", "zs_inv_2"}) {
-            std::ofstream(folder / "cells" / "spice" / (std::string(cell) + ".sp")) << netlist_text(cell);
+        for (auto [cell, drive] : {std::pair<std::string, int>{"zs_inv_1", 1}, {"zs_inv_2", 2}}) {
+            std::ofstream(folder / "cells" / "spice" / (cell + ".sp")) << netlist_text(cell);
             characterise::write_cell_data(characterise::cell_data_path(folder / "char", "tt", 25, cell),
-                                          recorded_cell(cell));
+                                          recorded_cell(cell, drive));
         }
         std::ofstream(folder / "modes.csv") << "# served states\ncorner,cell,state,mode,reason\n";
         std::ofstream(folder / "zoset.toml") << "[vars]\nqcrit_delta_pct = \"3.0\"\n";
@@ -110,6 +111,23 @@ TEST_F(TableBatch, MissingDeviceTableWritesNothing)
     std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
     EXPECT_NE(message.find("zs_inv_2: no device table for zs_inv_2"), std::string::npos) << message;
     EXPECT_FALSE(fs::exists(out_dir()));
+}
+
+// The device table's drive sets the band's floor, so one unlike the description's is refused
+TEST_F(TableBatch, DeviceTableOfAnotherDriveIsRefused)
+{
+    for (int drive : {1, 4}) {
+        characterise::write_cell_data(characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_2"),
+                                      recorded_cell("zs_inv_2", drive));
+        std::string message = refusal(request({"zs_inv_1", "zs_inv_2"}));
+        EXPECT_NE(message.find("zs_inv_2: " +
+                               characterise::cell_data_path(folder / "char", "tt", 25, "zs_inv_2").string() +
+                               " holds drive " + std::to_string(drive) + " where the description of zs_inv_2 gives 2"),
+                  std::string::npos)
+            << message;
+        EXPECT_EQ(message.find("zs_inv_1:"), std::string::npos) << message;
+        EXPECT_FALSE(fs::exists(out_dir()));
+    }
 }
 
 TEST_F(TableBatch, MissingNetlistIsRefused)
@@ -240,6 +258,9 @@ TEST_F(TableBatch, GridFollowsTheDescribedDriveAndNotTheName)
         text.replace(at, from.size(), to);
     }
     std::ofstream(folder / "cells" / "cells.json") << text;
+    for (auto [cell, drive] : {std::pair<std::string, int>{"zs_inv_1", 4}, {"zs_inv_2", 1}})
+        characterise::write_cell_data(characterise::cell_data_path(folder / "char", "tt", 25, cell),
+                                      recorded_cell(cell, drive));
 
     for (const char* grid : {"default", "sample"}) {
         Request made = request({"zs_inv_1", "zs_inv_2"});

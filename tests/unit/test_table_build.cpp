@@ -46,6 +46,7 @@ model::CellData two_state_cell(double strength_a0 = 1, double strength_a1 = 1)
     cell.vdd = vdd;
     cell.temp_c = 25;
     cell.netlist_sha256 = std::string(64, '0');
+    cell.drive = 1;
     for (int level : {1, 0}) {
         model::StateData state;
         state.state = level ? "!A" : "A";
@@ -201,6 +202,47 @@ TEST(TableBuild, EveryRowFitsItsSideOfTheBand)
     EXPECT_GT(cases["case3"], 0);
     EXPECT_GT(cases["case1"], 0);
     EXPECT_GT(cases["refused"], 0);
+}
+
+// The band's floor is the drive times 1 fC: the same device tables built as
+// drive 4 leave out the rows between the two bands' tops, which drive 1 serves
+TEST(TableBuild, BandFloorFollowsTheCellsDrive)
+{
+    Grid grid = small_grid();
+    grid.charges_fc = {10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100, 1000};
+    std::map<int, Table> built;
+    for (int drive : {1, 4}) {
+        auto cell = two_state_cell();
+        cell.drive = drive;
+        built[drive] = build(cell, grid, options(0.03));
+        EXPECT_EQ(built[drive].header.drive, drive);
+    }
+    ASSERT_EQ(built[1].rows.size(), built[4].rows.size());
+    int served_on_one_only = 0;
+    for (std::size_t i = 0; i < built[4].rows.size(); ++i) {
+        const Row& one = built[1].rows[i];
+        const Row& four = built[4].rows[i];
+        if (four.kase == "refused")
+            continue;
+        double margin = std::max(0.03 * four.qcrit_fc, 4.0);
+        bool inside = four.q_fc >= four.qcrit_fc - margin && four.q_fc <= four.qcrit_fc + 10 * margin;
+        if (four.kase == "threshold")
+            EXPECT_TRUE(inside) << four.q_fc << " fC against " << four.qcrit_fc;
+        else if (four.kase == "case3" || four.kase == "case4")
+            EXPECT_FALSE(inside) << four.q_fc << " fC against " << four.qcrit_fc;
+        if (four.kase == "threshold" && one.kase == "case3") {
+            ++served_on_one_only;
+            EXPECT_GT(one.pw_ps, 0);
+        }
+        // nothing that drive 4 serves lies in the drive-1 band
+        if (one.kase == "threshold")
+            EXPECT_EQ(four.kase, "threshold") << four.q_fc << " fC";
+    }
+    EXPECT_GT(served_on_one_only, 0);
+
+    auto cell = two_state_cell();
+    cell.drive = 0;
+    EXPECT_THROW(check_build(cell, grid, options(0.03)), TableError);
 }
 
 TEST(TableBuild, LeftOutStateHasNoRows)

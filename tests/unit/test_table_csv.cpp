@@ -51,6 +51,7 @@ Table sample(bool extrapolated)
     header.temp_c = extrapolated ? 140 : 25;
     header.extrapolated = extrapolated;
     header.delta = 0.025;
+    header.drive = 2;
     header.mode_per_state = {{"!A&B", "converged"}, {"A&B", "node"}};
     table.rows = {
         make_row("!A&B", 47, "case4", false, none, none, 0, 76.7123),
@@ -97,6 +98,7 @@ void expect_same(const Table& a, const Table& b)
     EXPECT_EQ(a.header.temp_c, b.header.temp_c);
     EXPECT_EQ(a.header.extrapolated, b.header.extrapolated);
     EXPECT_EQ(a.header.delta, b.header.delta);
+    EXPECT_EQ(a.header.drive, b.header.drive);
     EXPECT_EQ(a.header.mode_per_state, b.header.mode_per_state);
     ASSERT_EQ(a.rows.size(), b.rows.size());
     for (std::size_t i = 0; i < a.rows.size(); ++i) {
@@ -192,7 +194,7 @@ TEST_F(TableCsv, ExtrapolatedTableSaysSoOnEveryLine)
         EXPECT_NE(line.find("extrapolated"), std::string::npos) << line;
         ++lines;
     }
-    EXPECT_EQ(lines, 12 + 1 + 6);
+    EXPECT_EQ(lines, 13 + 1 + 6);
 }
 
 TEST_F(TableCsv, MissingFileThrows)
@@ -258,10 +260,24 @@ TEST_F(TableCsv, GarbledHeaderThrows)
     EXPECT_THROW(read_csv(edited("h4.seu.csv", "# extrapolated: no", "# extrapolated: maybe")),
                  TableError);
     EXPECT_THROW(read_csv(edited("h5.seu.csv", "# delta: 0.025", "# delta: 0")), TableError);
+    // the drive: garbled, zero, signed, fractional, past four digits, or missing
+    for (const char* drive : {"# drive: two", "# drive: 0", "# drive: -2", "# drive: 2.0", "# drive: 02",
+                              "# drive: 12345", "# drive: "})
+        EXPECT_THROW(read_csv(edited("h6.seu.csv", "# drive: 2", drive)), TableError) << drive;
+    EXPECT_THROW(read_csv(edited("h7.seu.csv", "# drive: 2\n", "")), TableError);
+    EXPECT_EQ(read_csv(edited("h8.seu.csv", "# drive: 2", "# drive: 16")).header.drive, 16);
 
     auto path = scratch("empty.seu.csv");
     spit(path, "");
     EXPECT_THROW(read_csv(path), TableError);
+}
+
+TEST_F(TableCsv, WriterRefusesATableWithoutADrive)
+{
+    Table table = sample(false);
+    table.header.drive = 0;
+    EXPECT_THROW(write_csv(scratch("no_drive.seu.csv"), table), TableError);
+    EXPECT_FALSE(std::filesystem::exists(scratch("no_drive.seu.csv")));
 }
 
 TEST_F(TableCsv, WriterRefusesARowThatDoesNotFitItsCase)

@@ -69,6 +69,7 @@ Table smooth_table(const std::string& kase = "case1")
     table.header.cell = "zs_inv_1";
     table.header.corner = "tt";
     table.header.delta = 0.02;
+    table.header.drive = 1;
     table.header.mode_per_state["!A"] = "converged";
     for (double load : loads)
         for (std::size_t i = 0; i < charges.size(); ++i)
@@ -447,6 +448,7 @@ TEST(TableLookup, BandIsFlaggedAroundTheInterpolatedQcrit)
     for (auto& row : table.rows)
         row.qcrit_fc = 50;
     table.header.delta = 0.04;
+    table.header.drive = 1;
 
     for (double q : {48.0, 60.0, 70.0})
         EXPECT_TRUE(lookup(table, "!A", 7.5, q, 100, 100).band) << q;
@@ -487,6 +489,7 @@ TEST(TableLookup, IndexAnswersEqualTheTables)
     for (auto& row : band.rows)
         row.qcrit_fc = 50;
     band.header.delta = 0.04;
+    band.header.drive = 1;
     tables.emplace_back("band", band);
     for (auto& row : band.rows)
         if (row.q_fc == 100) {

@@ -54,6 +54,7 @@ Table empty_table()
     table.header.cell = "zs_inv_1";
     table.header.corner = "tt";
     table.header.delta = 0.005;
+    table.header.drive = 1;
     table.header.mode_per_state["!A"] = "converged";
     return table;
 }
