@@ -645,3 +645,11 @@ part is not built yet.
      - Charges on the E24 series, Case 1 and 2 cells read at the point's
        charge over Qcrit, a monotone cubic along each column.
      - ``TableCubic``, ``TableLookupMixed``, the knee kept cases.
+   * - 66
+     - Drives 4 and 8 served NAND2 ``A&!B`` widths up to 1.14 of bound just
+       above a band that drive 1 covers.
+     - serious
+     - The band's floor is k fC on drive k, so each drive's band is the
+       drive-1 band scaled.
+     - ``ModelCases.ThresholdBandOfDriveKIsTheDriveOneBandScaled``, the edge
+       kept cases.

@@ -69,7 +69,7 @@ Paper mode's single step of equation 7 starts from the strike's peak and, on the
 
 The default table is written by the converged mode. A state whose figures miss is left out of its table by the rule under Results in the README, listed with its measured error in `lib/seu/modes.csv` and named in `signoff/pending`. A state could also be served by node mode where node mode meets the bounds, named on every row and in the table's header, but no state is served that way now, because node mode misses at the same points. Twelve states are left out (the `state:` rows of `signoff/pending`), three states on every drive of NOR2 and NAND3, each for a width just above the band of the kind described under the charge curves.
 
-The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, 1 fC) and delta the stated Qcrit accuracy. Below a Qcrit of 1/delta fC the 1 fC floor rules, so a 10 fC Qcrit has the band 9 to 20 fC. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
+The threshold band covers charges from Qcrit - e to Qcrit + 10e around the model's Qcrit where the model's peak is in Case 3 or 4, with e = max(delta Qcrit, k fC), delta the stated Qcrit accuracy and k the cell's drive. Below a Qcrit of k/delta fC the floor rules, so on drive 1 a 10 fC Qcrit has the band 9 to 20 fC, and on drive 4 a 40 fC Qcrit has the band 36 to 80 fC. A drive-k cell is the drive-1 netlist with m = k, so its charges and its Qcrit error are k times the drive-1 ones, and with the floor scaled alike each drive's band, and its table, is the drive-1 one at k times the load and charge. The stated Qcrit accuracy keeps the specification's floor of 1 fC on every drive. The drive is the one the cell's description gives; the device table and the SEU table carry it, and a reader refuses one that is missing or unlike the description's. Just above Qcrit the width grows as the square root of Q - Qcrit, so no width is written in the band. Its rows carry the case `threshold`, the Qcrit and the glitch flag, and `zoset estimate` prints `band 1` for a point inside it. Case 1 and Case 2 points always get a width.
 
 Every table row also holds the least Qcrit over the states that the table serves at its load and pulse shape (`served_min_qcrit_fC`) and the state that sets it (`served_min_state`). Where every state is served this is the gate's Qcrit, which `gate_qcrit_fC` and `gate_state` repeat. Where a state is left out, `gate_missing` names it and the gate's columns stay empty, because the least of the served states lies at or above the gate's minimum, never below. Lookup interpolates each state's Qcrit on its own and takes the least at the point, and `zoset estimate` finds the Qcrit of every state of the cell in the chosen mode and marks the gate's figure unproved where it covers a left-out state. Both print a line such as `gate qcrit 44.174 fC (!A)`, or `gate qcrit none (missing: A)` followed by the served minimum.
 

@@ -1,19 +1,19 @@
 # SEU playback at tt, 25 C
 
-This report was made by make playback-full JOBS=3 at commit 65c9ae1. The playback ran `zoset --build build playback --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8 --seed 201` with seed 201 on 16 cells, and its direct runs included signoff's header and signoff's netlists.
+This report was made by make playback-full JOBS=3 at commit b5e0c23. The playback ran `zoset --build build playback --cells zs_inv_1,zs_inv_2,zs_inv_4,zs_inv_8,zs_nand2_1,zs_nand2_2,zs_nand2_4,zs_nand2_8,zs_nor2_1,zs_nor2_2,zs_nor2_4,zs_nor2_8,zs_nand3_1,zs_nand3_2,zs_nand3_4,zs_nand3_8 --seed 201` with seed 201 on 16 cells, and its direct runs included signoff's header and signoff's netlists.
 
 | figure | worst | points | limit |
 |---|---|---|---|
-| pw_case34_ratio | 0.482 | 5993 | 1 |
-| pw_case2_pct | 1.56 | 333 | 10 |
-| pw_case1_pct | 1.56 | 4495 | 10 |
-| qcrit_ratio | 0.639 | 544 | 1 |
-| qcrit_delta_ratio | 0.780 | 476 | 1 |
-| pw_case2_random_pct | 1.56 | 333 | 3.0 |
-| pw_case1_random_pct | 1.56 | 4454 | 3.0 |
-| paper mode, mean width error (%) | 34.16 | 8499 | reported |
+| pw_case34_ratio | 0.574 | 6458 | 1 |
+| pw_case2_pct | 1.56 | 359 | 10 |
+| pw_case1_pct | 1.24 | 4761 | 10 |
+| qcrit_ratio | 0.639 | 579 | 1 |
+| qcrit_delta_ratio | 0.694 | 504 | 1 |
+| pw_case2_random_pct | 1.56 | 359 | 3.0 |
+| pw_case1_random_pct | 1.24 | 4719 | 2.5 |
+| paper mode, mean width error (%) | 35.27 | 9194 | reported |
 
-The direct peak of 6736 judged drawn points and 50 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
+The direct peak of 7087 judged drawn points and 55 kept cases lies past the devices' rating, which ends 0.10 V past VDD for an output held low and 0.15 V past ground for one held high at 1.80 V. These points are judged as every other point, and the column past rating counts the drawn ones per cell and state.
 
 ## Per cell and input state
 
@@ -25,40 +25,40 @@ The equivalent size is the restoring stack's current with the node at the other 
 | zs_inv_1 A | 0 | converged | 1.000 | 1.000 | 166 | 110 | 0.129 | 0.24 | 0.69 | 0.138 | 38.32 |
 | zs_inv_2 !A | 1 | converged | 2.000 | 2.000 | 187 | 120 | 0.074 | 0.21 | 2.22 | 0.443 | 32.90 |
 | zs_inv_2 A | 0 | converged | 2.000 | 2.000 | 167 | 97 | 0.152 | 0.46 | 0.70 | 0.140 | 46.80 |
-| zs_inv_4 !A | 1 | converged | 4.000 | 4.000 | 187 | 119 | 0.138 | 0.42 | 2.44 | 0.487 | 22.95 |
+| zs_inv_4 !A | 1 | converged | 4.000 | 4.000 | 186 | 125 | 0.138 | 0.42 | 2.44 | 0.487 | 22.61 |
 | zs_inv_4 A | 0 | converged | 4.000 | 4.000 | 169 | 106 | 0.122 | 0.39 | 0.85 | 0.169 | 35.61 |
-| zs_inv_8 !A | 1 | converged | 8.000 | 8.000 | 188 | 136 | 0.101 | 0.29 | 2.29 | 0.458 | 22.03 |
-| zs_inv_8 A | 0 | converged | 8.000 | 8.000 | 165 | 124 | 0.119 | 0.41 | 0.82 | 0.163 | 29.62 |
+| zs_inv_8 !A | 1 | converged | 8.000 | 8.000 | 185 | 150 | 0.074 | 0.29 | 2.29 | 0.458 | 20.57 |
+| zs_inv_8 A | 0 | converged | 8.000 | 8.000 | 164 | 126 | 0.119 | 0.41 | 0.82 | 0.163 | 29.62 |
 | zs_nand2_1 !A&!B | 1 | converged | 2.000 | 2.000 | 180 | 112 | 0.126 | 0.49 | 2.69 | 0.538 | 13.22 |
 | zs_nand2_1 !A&B | 1 | converged | 1.000 | 1.000 | 187 | 125 | 0.130 | 0.63 | 2.15 | 0.431 | 24.15 |
-| zs_nand2_1 A&!B | 1 | converged | 1.000 | 1.000 | 187 | 108 | 0.378 | 1.56 | 0.76 | 0.142 | 25.18 |
+| zs_nand2_1 A&!B | 1 | converged | 1.000 | 1.000 | 187 | 108 | 0.378 | 1.56 | 0.76 | 0.142 | 25.65 |
 | zs_nand2_1 A&B | 0 | converged | 0.594 | 0.500 | 164 | 116 | 0.066 | 0.64 | 1.31 | 0.261 | 49.08 |
 | zs_nand2_2 !A&!B | 1 | converged | 4.000 | 4.000 | 181 | 101 | 0.105 | 0.28 | 2.55 | 0.511 | 16.63 |
 | zs_nand2_2 !A&B | 1 | converged | 2.000 | 2.000 | 187 | 111 | 0.097 | 0.32 | 2.13 | 0.427 | 36.20 |
-| zs_nand2_2 A&!B | 1 | converged | 2.000 | 2.000 | 186 | 101 | 0.220 | 0.84 | 0.69 | 0.138 | 38.13 |
+| zs_nand2_2 A&!B | 1 | converged | 2.000 | 2.000 | 186 | 102 | 0.220 | 0.84 | 0.69 | 0.138 | 38.52 |
 | zs_nand2_2 A&B | 0 | converged | 1.189 | 1.000 | 173 | 113 | 0.074 | 0.44 | 1.25 | 0.249 | 58.34 |
 | zs_nand2_4 !A&!B | 1 | converged | 8.000 | 8.000 | 180 | 109 | 0.105 | 0.31 | 2.78 | 0.555 | 34.09 |
 | zs_nand2_4 !A&B | 1 | converged | 4.000 | 4.000 | 187 | 116 | 0.097 | 0.20 | 2.31 | 0.461 | 39.74 |
-| zs_nand2_4 A&!B | 1 | converged | 4.000 | 4.000 | 186 | 105 | 0.255 | 1.11 | 0.74 | 0.147 | 39.62 |
+| zs_nand2_4 A&!B | 1 | converged | 4.000 | 4.000 | 186 | 105 | 0.255 | 1.11 | 0.74 | 0.147 | 40.00 |
 | zs_nand2_4 A&B | 0 | converged | 2.378 | 2.000 | 169 | 113 | 0.082 | 1.11 | 1.32 | 0.264 | 65.49 |
 | zs_nand2_8 !A&!B | 1 | converged | 16.000 | 16.000 | 180 | 94 | 0.105 | 0.60 | 2.56 | 0.511 | 24.93 |
-| zs_nand2_8 !A&B | 1 | converged | 8.000 | 8.000 | 185 | 103 | 0.097 | 0.19 | 2.13 | 0.426 | 39.46 |
-| zs_nand2_8 A&!B | 1 | converged | 8.000 | 8.000 | 187 | 93 | 0.456 | 1.36 | 0.66 | 0.133 | 41.59 |
-| zs_nand2_8 A&B | 0 | converged | 4.755 | 4.000 | 173 | 104 | 0.073 | 0.58 | 1.25 | 0.250 | 66.15 |
+| zs_nand2_8 !A&B | 1 | converged | 8.000 | 8.000 | 185 | 111 | 0.097 | 0.19 | 2.13 | 0.426 | 37.45 |
+| zs_nand2_8 A&!B | 1 | converged | 8.000 | 8.000 | 187 | 96 | 0.364 | 1.36 | 0.66 | 0.133 | 40.22 |
+| zs_nand2_8 A&B | 0 | converged | 4.755 | 4.000 | 173 | 108 | 0.089 | 0.67 | 1.25 | 0.250 | 65.59 |
 | zs_nor2_1 !A&!B | 1 | converged | 0.460 | 0.500 | 181 | 146 | 0.180 | 0.86 | 2.32 | 0.464 | 34.13 |
 | zs_nor2_1 !A&B | 0 | converged | 1.000 | 1.000 | 158 | 103 | 0.081 | 0.24 | 0.91 | 0.181 | 15.86 |
 | zs_nor2_1 A&!B | 0 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none | none |
 | zs_nor2_1 A&B | 0 | converged | 2.000 | 2.000 | 159 | 87 | 0.093 | 1.24 | 1.07 | 0.213 | 13.87 |
-| zs_nor2_2 !A&!B | 1 | converged | 0.919 | 1.000 | 187 | 138 | 0.128 | 1.24 | 2.46 | 0.492 | 42.67 |
+| zs_nor2_2 !A&!B | 1 | converged | 0.919 | 1.000 | 187 | 138 | 0.123 | 1.24 | 2.46 | 0.492 | 42.65 |
 | zs_nor2_2 !A&B | 0 | converged | 2.000 | 2.000 | 168 | 104 | 0.141 | 0.59 | 0.76 | 0.151 | 37.68 |
 | zs_nor2_2 A&!B | 0 | left out | 2.000 | 2.000 | 0 | 0 | none | none | none | none | none |
 | zs_nor2_2 A&B | 0 | converged | 4.000 | 4.000 | 170 | 97 | 0.129 | 0.73 | 0.73 | 0.147 | 39.03 |
-| zs_nor2_4 !A&!B | 1 | converged | 1.839 | 2.000 | 186 | 134 | 0.128 | 0.95 | 1.94 | 0.388 | 50.66 |
+| zs_nor2_4 !A&!B | 1 | converged | 1.839 | 2.000 | 181 | 130 | 0.123 | 0.95 | 1.94 | 0.388 | 49.18 |
 | zs_nor2_4 !A&B | 0 | converged | 4.000 | 4.000 | 167 | 106 | 0.122 | 0.26 | 0.85 | 0.170 | 35.46 |
 | zs_nor2_4 A&!B | 0 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none | none |
 | zs_nor2_4 A&B | 0 | converged | 8.000 | 8.000 | 165 | 93 | 0.103 | 1.17 | 1.03 | 0.205 | 23.78 |
-| zs_nor2_8 !A&!B | 1 | converged | 3.677 | 4.000 | 188 | 116 | 0.128 | 0.78 | 1.82 | 0.364 | 68.37 |
-| zs_nor2_8 !A&B | 0 | converged | 8.000 | 8.000 | 172 | 108 | 0.139 | 0.27 | 0.75 | 0.150 | 58.11 |
+| zs_nor2_8 !A&!B | 1 | converged | 3.677 | 4.000 | 188 | 119 | 0.123 | 0.78 | 1.82 | 0.364 | 68.35 |
+| zs_nor2_8 !A&B | 0 | converged | 8.000 | 8.000 | 172 | 109 | 0.139 | 0.27 | 0.75 | 0.150 | 57.47 |
 | zs_nor2_8 A&!B | 0 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none | none |
 | zs_nor2_8 A&B | 0 | converged | 16.000 | 16.000 | 172 | 103 | 0.156 | 0.69 | 0.74 | 0.147 | 41.61 |
 | zs_nand3_1 !A&!B&!C | 1 | converged | 3.000 | 3.000 | 179 | 95 | 0.124 | 0.40 | 2.71 | 0.542 | 29.96 |
@@ -66,33 +66,33 @@ The equivalent size is the restoring stack's current with the node at the other 
 | zs_nand3_1 !A&B&!C | 1 | converged | 2.000 | 2.000 | 180 | 100 | 0.104 | 0.73 | 2.54 | 0.509 | 33.62 |
 | zs_nand3_1 !A&B&C | 1 | converged | 1.000 | 1.000 | 187 | 109 | 0.115 | 0.32 | 2.11 | 0.423 | 44.30 |
 | zs_nand3_1 A&!B&!C | 1 | converged | 2.000 | 2.000 | 180 | 93 | 0.167 | 0.65 | 1.61 | 0.322 | 33.22 |
-| zs_nand3_1 A&!B&C | 1 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none | none |
+| zs_nand3_1 A&!B&C | 1 | converged | 1.000 | 1.000 | 187 | 100 | 0.197 | 0.75 | 0.75 | 0.150 | 43.73 |
 | zs_nand3_1 A&B&!C | 1 | left out | 1.000 | 1.000 | 0 | 0 | none | none | none | none | none |
-| zs_nand3_1 A&B&C | 0 | converged | 0.416 | 0.333 | 183 | 120 | 0.100 | 0.86 | 1.39 | 0.277 | 78.46 |
-| zs_nand3_2 !A&!B&!C | 1 | converged | 6.000 | 6.000 | 179 | 118 | 0.124 | 0.69 | 3.12 | 0.624 | 18.78 |
-| zs_nand3_2 !A&!B&C | 1 | converged | 4.000 | 4.000 | 180 | 122 | 0.120 | 0.57 | 2.71 | 0.542 | 23.32 |
-| zs_nand3_2 !A&B&!C | 1 | converged | 4.000 | 4.000 | 180 | 123 | 0.127 | 1.50 | 2.71 | 0.542 | 23.19 |
-| zs_nand3_2 !A&B&C | 1 | converged | 2.000 | 2.000 | 188 | 126 | 0.130 | 0.32 | 2.09 | 0.419 | 32.23 |
-| zs_nand3_2 A&!B&!C | 1 | converged | 4.000 | 4.000 | 180 | 111 | 0.343 | 1.56 | 1.89 | 0.378 | 24.20 |
-| zs_nand3_2 A&!B&C | 1 | left out | 2.000 | 2.000 | 0 | 0 | none | none | none | none | none |
+| zs_nand3_1 A&B&C | 0 | converged | 0.416 | 0.333 | 183 | 120 | 0.100 | 0.86 | 1.39 | 0.277 | 78.25 |
+| zs_nand3_2 !A&!B&!C | 1 | converged | 6.000 | 6.000 | 180 | 97 | 0.124 | 0.40 | 2.70 | 0.540 | 15.07 |
+| zs_nand3_2 !A&!B&C | 1 | converged | 4.000 | 4.000 | 180 | 98 | 0.120 | 0.36 | 2.53 | 0.507 | 22.85 |
+| zs_nand3_2 !A&B&!C | 1 | converged | 4.000 | 4.000 | 180 | 98 | 0.110 | 1.08 | 2.53 | 0.507 | 22.98 |
+| zs_nand3_2 !A&B&C | 1 | converged | 2.000 | 2.000 | 187 | 112 | 0.115 | 0.32 | 2.09 | 0.419 | 35.73 |
+| zs_nand3_2 A&!B&!C | 1 | converged | 4.000 | 4.000 | 180 | 88 | 0.331 | 1.12 | 1.62 | 0.324 | 24.26 |
+| zs_nand3_2 A&!B&C | 1 | converged | 2.000 | 2.000 | 187 | 100 | 0.279 | 1.15 | 0.73 | 0.146 | 37.44 |
 | zs_nand3_2 A&B&!C | 1 | left out | 2.000 | 2.000 | 0 | 0 | none | none | none | none | none |
-| zs_nand3_2 A&B&C | 0 | converged | 0.833 | 0.667 | 182 | 145 | 0.107 | 1.32 | 1.37 | 0.273 | 75.73 |
-| zs_nand3_4 !A&!B&!C | 1 | converged | 12.000 | 12.000 | 180 | 107 | 0.205 | 0.80 | 2.80 | 0.560 | 6.30 |
-| zs_nand3_4 !A&!B&C | 1 | converged | 8.000 | 8.000 | 180 | 112 | 0.170 | 0.62 | 2.66 | 0.532 | 7.21 |
-| zs_nand3_4 !A&B&!C | 1 | converged | 8.000 | 8.000 | 180 | 112 | 0.078 | 0.53 | 2.66 | 0.532 | 7.19 |
-| zs_nand3_4 !A&B&C | 1 | converged | 4.000 | 4.000 | 186 | 127 | 0.154 | 0.41 | 2.35 | 0.470 | 13.50 |
-| zs_nand3_4 A&!B&!C | 1 | converged | 8.000 | 8.000 | 180 | 107 | 0.175 | 0.93 | 1.67 | 0.335 | 6.02 |
-| zs_nand3_4 A&!B&C | 1 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none | none |
+| zs_nand3_2 A&B&C | 0 | converged | 0.833 | 0.667 | 183 | 128 | 0.105 | 0.79 | 1.37 | 0.273 | 75.75 |
+| zs_nand3_4 !A&!B&!C | 1 | converged | 12.000 | 12.000 | 179 | 110 | 0.145 | 0.42 | 2.71 | 0.541 | 15.83 |
+| zs_nand3_4 !A&!B&C | 1 | converged | 8.000 | 8.000 | 180 | 113 | 0.150 | 0.36 | 2.59 | 0.517 | 21.32 |
+| zs_nand3_4 !A&B&!C | 1 | converged | 8.000 | 8.000 | 180 | 113 | 0.068 | 0.99 | 2.59 | 0.517 | 21.24 |
+| zs_nand3_4 !A&B&C | 1 | converged | 4.000 | 4.000 | 186 | 125 | 0.157 | 0.41 | 2.24 | 0.447 | 29.45 |
+| zs_nand3_4 A&!B&!C | 1 | converged | 8.000 | 8.000 | 180 | 106 | 0.223 | 1.09 | 1.63 | 0.326 | 21.56 |
+| zs_nand3_4 A&!B&C | 1 | converged | 4.000 | 4.000 | 187 | 113 | 0.246 | 0.90 | 0.79 | 0.158 | 29.07 |
 | zs_nand3_4 A&B&!C | 1 | left out | 4.000 | 4.000 | 0 | 0 | none | none | none | none | none |
-| zs_nand3_4 A&B&C | 0 | converged | 1.666 | 1.333 | 169 | 126 | 0.129 | 1.22 | 1.60 | 0.319 | 58.46 |
-| zs_nand3_8 !A&!B&!C | 1 | converged | 24.000 | 24.000 | 180 | 106 | 0.256 | 1.07 | 2.70 | 0.540 | 11.97 |
-| zs_nand3_8 !A&!B&C | 1 | converged | 16.000 | 16.000 | 180 | 113 | 0.194 | 0.80 | 2.53 | 0.506 | 11.97 |
-| zs_nand3_8 !A&B&!C | 1 | converged | 16.000 | 16.000 | 180 | 113 | 0.125 | 0.89 | 2.53 | 0.506 | 12.12 |
-| zs_nand3_8 !A&B&C | 1 | converged | 8.000 | 8.000 | 187 | 120 | 0.149 | 0.47 | 2.32 | 0.464 | 17.46 |
-| zs_nand3_8 A&!B&!C | 1 | converged | 16.000 | 16.000 | 180 | 101 | 0.201 | 0.77 | 1.61 | 0.322 | 11.73 |
-| zs_nand3_8 A&!B&C | 1 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none | none |
+| zs_nand3_4 A&B&C | 0 | converged | 1.666 | 1.333 | 180 | 138 | 0.071 | 0.83 | 1.47 | 0.293 | 67.16 |
+| zs_nand3_8 !A&!B&!C | 1 | converged | 24.000 | 24.000 | 181 | 104 | 0.124 | 0.40 | 2.70 | 0.540 | 9.62 |
+| zs_nand3_8 !A&!B&C | 1 | converged | 16.000 | 16.000 | 180 | 111 | 0.120 | 0.56 | 2.53 | 0.506 | 12.04 |
+| zs_nand3_8 !A&B&!C | 1 | converged | 16.000 | 16.000 | 180 | 110 | 0.085 | 0.47 | 2.53 | 0.506 | 12.02 |
+| zs_nand3_8 !A&B&C | 1 | converged | 8.000 | 8.000 | 187 | 122 | 0.115 | 0.33 | 2.10 | 0.420 | 21.65 |
+| zs_nand3_8 A&!B&!C | 1 | converged | 16.000 | 16.000 | 180 | 105 | 0.135 | 0.53 | 1.61 | 0.322 | 10.81 |
+| zs_nand3_8 A&!B&C | 1 | converged | 8.000 | 8.000 | 187 | 109 | 0.173 | 0.72 | 0.73 | 0.147 | 21.59 |
 | zs_nand3_8 A&B&!C | 1 | left out | 8.000 | 8.000 | 0 | 0 | none | none | none | none | none |
-| zs_nand3_8 A&B&C | 0 | converged | 3.332 | 2.667 | 177 | 134 | 0.096 | 0.96 | 1.56 | 0.312 | 58.81 |
+| zs_nand3_8 A&B&C | 0 | converged | 3.332 | 2.667 | 181 | 136 | 0.080 | 0.79 | 1.36 | 0.272 | 69.18 |
 
 ## The gate's Qcrit
 
@@ -112,10 +112,10 @@ The worst of each cell's shapes, the model's least state against the least of th
 | zs_nor2_2 | 7 | not judged (0.492) | 91.73 fC | !A&!B | 89.53 fC | !A&!B | A&!B |
 | zs_nor2_4 | 7 | not judged (0.388) | 133.22 fC | !A&!B | 130.68 fC | !A&!B | A&!B |
 | zs_nor2_8 | 7 | not judged (0.364) | 189.88 fC | !A&!B | 186.49 fC | !A&!B | A&!B |
-| zs_nand3_1 | 7 | not judged (0.277) | 35.65 fC | A&B&C | 35.16 fC | A&B&C | A&!B&C, A&B&!C |
-| zs_nand3_2 | 7 | not judged (0.273) | 71.30 fC | A&B&C | 70.34 fC | A&B&C | A&!B&C, A&B&!C |
-| zs_nand3_4 | 7 | not judged (0.319) | 174.90 fC | A&B&C | 172.15 fC | A&B&C | A&!B&C, A&B&!C |
-| zs_nand3_8 | 7 | not judged (0.312) | 494.44 fC | A&B&C | 486.84 fC | A&B&C | A&!B&C, A&B&!C |
+| zs_nand3_1 | 7 | not judged (0.277) | 35.65 fC | A&B&C | 35.16 fC | A&B&C | A&B&!C |
+| zs_nand3_2 | 7 | not judged (0.273) | 71.30 fC | A&B&C | 70.34 fC | A&B&C | A&B&!C |
+| zs_nand3_4 | 7 | not judged (0.293) | 113.43 fC | A&B&C | 111.79 fC | A&B&C | A&B&!C |
+| zs_nand3_8 | 7 | not judged (0.272) | 285.18 fC | A&B&C | 281.35 fC | A&B&C | A&B&!C |
 
 ## Paper mode per kind and input state
 
@@ -123,20 +123,21 @@ Mean absolute width error of paper mode over the points that glitch in ngspice, 
 
 | kind and state | points | mean (%) | points at 150/50 ps | mean (%) |
 |---|---|---|---|---|
-| inv !A | 638 | 26.01 | 242 | 7.23 |
+| inv !A | 638 | 25.54 | 242 | 7.23 |
 | inv A | 522 | 37.39 | 179 | 9.79 |
 | nand2 !A&!B | 539 | 22.24 | 205 | 5.30 |
-| nand2 !A&B | 616 | 34.83 | 242 | 8.19 |
-| nand2 A&!B | 620 | 36.01 | 242 | 7.59 |
-| nand2 A&B | 556 | 59.83 | 198 | 19.09 |
-| nand3 !A&!B&!C | 516 | 17.19 | 189 | 5.78 |
-| nand3 !A&!B&C | 542 | 19.38 | 205 | 5.46 |
-| nand3 !A&B&!C | 543 | 19.36 | 205 | 5.36 |
-| nand3 !A&B&C | 623 | 27.10 | 242 | 10.57 |
-| nand3 A&!B&!C | 541 | 19.19 | 205 | 5.00 |
-| nand3 A&B&C | 623 | 68.28 | 251 | 53.10 |
-| nor2 !A&!B | 695 | 48.93 | 267 | 33.35 |
-| nor2 !A&B | 494 | 37.46 | 178 | 9.79 |
+| nand2 !A&B | 616 | 34.35 | 242 | 8.19 |
+| nand2 A&!B | 624 | 36.00 | 242 | 7.59 |
+| nand2 A&B | 556 | 59.69 | 198 | 19.09 |
+| nand3 !A&!B&!C | 521 | 17.81 | 189 | 5.78 |
+| nand3 !A&!B&C | 551 | 22.46 | 205 | 5.46 |
+| nand3 !A&B&!C | 550 | 22.46 | 205 | 5.36 |
+| nand3 !A&B&C | 633 | 32.68 | 242 | 10.57 |
+| nand3 A&!B&!C | 550 | 22.50 | 205 | 5.00 |
+| nand3 A&!B&C | 631 | 32.81 | 242 | 8.73 |
+| nand3 A&B&C | 648 | 72.45 | 251 | 53.10 |
+| nor2 !A&!B | 690 | 48.54 | 267 | 33.32 |
+| nor2 !A&B | 494 | 37.29 | 178 | 9.79 |
 | nor2 A&B | 431 | 30.21 | 149 | 6.74 |
 
 ## Misses
@@ -153,38 +154,37 @@ A state that the tables leave out has no rows, so its kept cases, lookups too, t
 
 | case | point | model | direct case | model width | ngspice width | error | ratio to bound | Qcrit model | Qcrit ngspice | Qcrit ratio to bound | past rating |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nor2_1_calib_qcrit | zs_nor2_1 A&!B load 2.56 fF q 150.00 fC tau 18.7/11.2 ps (estimate, kept case) | converged estimate | case1 | 129.15 ps | 128.12 ps | 0.801 % | 0.267 | 16.22 fC | 16.21 fC | 0.013 | 1 |
+| nor2_1_calib_qcrit | zs_nor2_1 A&!B load 2.56 fF q 150.00 fC tau 18.7/11.2 ps (estimate, kept case) | converged estimate | case1 | 129.15 ps | 128.12 ps | 0.801 % | 0.321 | 16.22 fC | 16.21 fC | 0.013 | 1 |
 | nor2_1_curve_case3_1 | zs_nor2_1 A&!B load 1.04 fF q 44.28 fC tau 22.2/64.4 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 98.16 ps | 91.65 ps | 1.422 of bound, band | 1.422 | 33.84 fC | 33.77 fC | 0.039 | 0 |
-| nor2_1_grid_corner_a_nb | zs_nor2_1 A&!B load 1.00 fF q 1000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 117.63 ps | 116.11 ps | 1.306 % | 0.435 | 10.72 fC | 10.70 fC | 0.017 | 1 |
+| nor2_1_grid_corner_a_nb | zs_nor2_1 A&!B load 1.00 fF q 1000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 117.63 ps | 116.11 ps | 1.306 % | 0.523 | 10.72 fC | 10.70 fC | 0.017 | 1 |
 | nor2_1_scaled_row_case3_a_nb | zs_nor2_1 A&!B load 1.00 fF q 18.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 47.80 ps | 43.43 ps | 2.016 of bound, band | 2.016 | 10.72 fC | 10.70 fC | 0.017 | 0 |
 | nor2_1_scaled_row_case3_shape_a_nb | zs_nor2_1 A&!B load 1.00 fF q 22.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 56.92 ps | 52.15 ps | 1.829 of bound, band | 1.829 | 14.29 fC | 14.27 fC | 0.022 | 0 |
 | nor2_1_scaled_row_case2_a_nb | zs_nor2_1 A&!B load 1.00 fF q 22.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case2 | 61.98 ps | 56.99 ps | 8.764 % | 2.921 | 10.72 fC | 10.70 fC | 0.017 | 1 |
-| nor2_2_grid_corner_a_nb | zs_nor2_2 A&!B load 2.00 fF q 2000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 117.63 ps | 116.11 ps | 1.306 % | 0.435 | 21.44 fC | 21.42 fC | 0.016 | 1 |
-| nor2_2_grid_corner_6ff_a_nb | zs_nor2_2 A&!B load 6.00 fF q 2000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 129.55 ps | 128.69 ps | 0.669 % | 0.223 | 26.11 fC | 26.09 fC | 0.016 | 1 |
-| nor2_2_scaled_row_case3_a_nb | zs_nor2_2 A&!B load 2.00 fF q 36.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 | 47.80 ps | 43.43 ps | 2.016 of bound | 2.016 | 21.44 fC | 21.42 fC | 0.016 | 0 |
-| nor2_2_scaled_row_case3_shape_a_nb | zs_nor2_2 A&!B load 2.00 fF q 44.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 | 56.92 ps | 52.15 ps | 1.829 of bound | 1.829 | 28.58 fC | 28.56 fC | 0.016 | 0 |
+| nor2_2_grid_corner_a_nb | zs_nor2_2 A&!B load 2.00 fF q 2000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 117.63 ps | 116.11 ps | 1.306 % | 0.523 | 21.44 fC | 21.42 fC | 0.016 | 1 |
+| nor2_2_grid_corner_6ff_a_nb | zs_nor2_2 A&!B load 6.00 fF q 2000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 129.55 ps | 128.69 ps | 0.669 % | 0.268 | 26.11 fC | 26.09 fC | 0.016 | 1 |
+| nor2_2_scaled_row_case3_a_nb | zs_nor2_2 A&!B load 2.00 fF q 36.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 47.80 ps | 43.43 ps | 2.016 of bound, band | 2.016 | 21.44 fC | 21.42 fC | 0.016 | 0 |
+| nor2_2_scaled_row_case3_shape_a_nb | zs_nor2_2 A&!B load 2.00 fF q 44.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 56.92 ps | 52.15 ps | 1.829 of bound, band | 1.829 | 28.58 fC | 28.56 fC | 0.016 | 0 |
 | nor2_2_scaled_row_case2_a_nb | zs_nor2_2 A&!B load 2.00 fF q 44.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case2 | 61.98 ps | 56.99 ps | 8.764 % | 2.921 | 21.44 fC | 21.42 fC | 0.016 | 1 |
-| nor2_4_review_qcrit | zs_nor2_4 A&!B load 5.99 fF q 160.00 fC tau 14.3/30.1 ps (estimate, kept case) | converged estimate | case1 | 105.99 ps | 104.06 ps | 1.853 % | 0.618 | 80.13 fC | 79.99 fC | 0.035 | 1 |
-| nor2_4_heldback_qcrit | zs_nor2_4 A&!B load 61.49 fF q 1359.36 fC tau 46.8/14.1 ps (estimate, kept case) | converged estimate | case1 | 313.88 ps | 314.03 ps | 0.047 % | 0.016 | 172.80 fC | 172.68 fC | 0.014 | 1 |
+| nor2_4_review_qcrit | zs_nor2_4 A&!B load 5.99 fF q 160.00 fC tau 14.3/30.1 ps (estimate, kept case) | converged estimate | case1 | 105.99 ps | 104.06 ps | 1.853 % | 0.741 | 80.13 fC | 79.99 fC | 0.035 | 1 |
+| nor2_4_heldback_qcrit | zs_nor2_4 A&!B load 61.49 fF q 1359.36 fC tau 46.8/14.1 ps (estimate, kept case) | converged estimate | case1 | 313.88 ps | 314.03 ps | 0.047 % | 0.019 | 172.80 fC | 172.68 fC | 0.014 | 1 |
 | nor2_4_curve_case3_1 | zs_nor2_4 A&!B load 4.60 fF q 216.94 fC tau 45.2/59.8 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 123.92 ps | 117.35 ps | 1.119 of bound, band | 1.119 | 165.52 fC | 165.18 fC | 0.041 | 0 |
 | nor2_4_curve_case3_2 | zs_nor2_4 A&!B load 8.01 fF q 244.14 fC tau 67.7/53.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 132.67 ps | 126.32 ps | 1.006 of bound, band | 1.006 | 193.38 fC | 192.95 fC | 0.045 | 0 |
-| nor2_4_scaled_row_case3_a_nb | zs_nor2_4 A&!B load 4.00 fF q 72.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 | 47.80 ps | 43.43 ps | 2.016 of bound | 2.016 | 42.86 fC | 42.85 fC | 0.008 | 0 |
-| nor2_4_scaled_row_case3_shape_a_nb | zs_nor2_4 A&!B load 4.00 fF q 88.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 | 56.92 ps | 52.15 ps | 1.829 of bound | 1.829 | 57.16 fC | 57.09 fC | 0.023 | 0 |
+| nor2_4_scaled_row_case3_a_nb | zs_nor2_4 A&!B load 4.00 fF q 72.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 47.80 ps | 43.43 ps | 2.016 of bound, band | 2.016 | 42.86 fC | 42.85 fC | 0.008 | 0 |
+| nor2_4_scaled_row_case3_shape_a_nb | zs_nor2_4 A&!B load 4.00 fF q 88.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 56.92 ps | 52.15 ps | 1.829 of bound, band | 1.829 | 57.16 fC | 57.09 fC | 0.023 | 0 |
 | nor2_4_scaled_row_case2_a_nb | zs_nor2_4 A&!B load 4.00 fF q 88.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case2 | 61.98 ps | 56.99 ps | 8.764 % | 2.921 | 42.86 fC | 42.85 fC | 0.008 | 1 |
-| nor2_8_qcrit | zs_nor2_8 A&!B load 27.17 fF q 503.00 fC tau 10.6/55.6 ps (estimate, kept case) | converged estimate | case1 | 155.77 ps | 154.76 ps | 0.652 % | 0.217 | 238.88 fC | 238.58 fC | 0.025 | 1 |
-| nor2_8_scaled_row_case3_a_nb | zs_nor2_8 A&!B load 8.00 fF q 144.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 | 47.80 ps | 43.43 ps | 2.016 of bound | 2.016 | 85.73 fC | 85.71 fC | 0.004 | 0 |
-| nor2_8_scaled_row_case3_shape_a_nb | zs_nor2_8 A&!B load 8.00 fF q 176.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 | 56.92 ps | 52.15 ps | 1.829 of bound | 1.829 | 114.32 fC | 114.20 fC | 0.020 | 0 |
+| nor2_8_qcrit | zs_nor2_8 A&!B load 27.17 fF q 503.00 fC tau 10.6/55.6 ps (estimate, kept case) | converged estimate | case1 | 155.77 ps | 154.76 ps | 0.652 % | 0.261 | 238.88 fC | 238.58 fC | 0.025 | 1 |
+| nor2_8_scaled_row_case3_a_nb | zs_nor2_8 A&!B load 8.00 fF q 144.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 47.80 ps | 43.43 ps | 2.016 of bound, band | 2.016 | 85.73 fC | 85.71 fC | 0.004 | 0 |
+| nor2_8_scaled_row_case3_shape_a_nb | zs_nor2_8 A&!B load 8.00 fF q 176.00 fC tau 20.0/10.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 56.92 ps | 52.15 ps | 1.829 of bound, band | 1.829 | 114.32 fC | 114.20 fC | 0.020 | 0 |
 | nor2_8_scaled_row_case2_a_nb | zs_nor2_8 A&!B load 8.00 fF q 176.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case2 | 61.98 ps | 56.99 ps | 8.764 % | 2.921 | 85.73 fC | 85.71 fC | 0.004 | 1 |
-| nand3_1_qcrit_lookup_1 | zs_nand3_1 A&B&!C load 1.17 fF q 68.00 fC tau 75.5/71.9 ps (lookup, kept case) | converged estimate | case1 | 281.98 ps | 279.91 ps | 0.738 % | 0.246 | 32.28 fC | 31.99 fC | 0.181 | 1 |
+| nand3_1_qcrit_lookup_1 | zs_nand3_1 A&B&!C load 1.17 fF q 68.00 fC tau 75.5/71.9 ps (lookup, kept case) | converged estimate | case1 | 281.98 ps | 279.91 ps | 0.738 % | 0.295 | 32.28 fC | 31.99 fC | 0.181 | 1 |
 | nand3_1_qcrit_lookup_2 | zs_nand3_1 A&B&!C load 13.58 fF q 49.00 fC tau 18.1/12.4 ps (lookup, kept case) | converged estimate | case3 | 190.07 ps | 186.35 ps | 0.399 of bound | 0.399 | 23.07 fC | 23.05 fC | 0.016 | 1 |
 | nand3_1_qcrit_estimate | zs_nand3_1 A&B&!C load 1.30 fF q 32.00 fC tau 15.4/35.9 ps (estimate, kept case) | converged estimate | case3 | 145.22 ps | 138.64 ps | 0.949 of bound | 0.949 | 14.17 fC | 14.06 fC | 0.111 | 1 |
 | nand3_1_curve_case3_1 | zs_nand3_1 A&B&!C load 3.00 fF q 54.79 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.79 ps | 180.74 ps | 1.223 of bound, band | 1.223 | 43.40 fC | 43.11 fC | 0.134 | 0 |
 | nand3_1_curve_case3_2 | zs_nand3_1 A&B&!C load 3.20 fF q 26.88 fC tau 39.0/13.0 ps (estimate, kept case) | converged estimate | case3 | 113.15 ps | 106.12 ps | 1.324 of bound | 1.324 | 16.62 fC | 16.53 fC | 0.091 | 0 |
 | nand3_1_curve_case3_3 | zs_nand3_1 A&B&!C load 4.08 fF q 45.23 fC tau 132.5/11.8 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 159.85 ps | 148.30 ps | 1.556 of bound, band | 1.556 | 34.79 fC | 34.61 fC | 0.102 | 0 |
-| nand3_1_grid_corner_a_b_nc | zs_nand3_1 A&B&!C load 1.00 fF q 1000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 149.49 ps | 148.04 ps | 0.978 % | 0.326 | 7.81 fC | 7.74 fC | 0.073 | 1 |
-| nand3_1_grid_corner_a_nb_c | zs_nand3_1 A&!B&C load 1.00 fF q 1000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 135.89 ps | 135.41 ps | 0.355 % | 0.118 | 7.81 fC | 7.79 fC | 0.024 | 1 |
+| nand3_1_grid_corner_a_b_nc | zs_nand3_1 A&B&!C load 1.00 fF q 1000.00 fC tau 10.0/10.0 ps (lookup, kept case) | converged estimate | case1 | 149.49 ps | 148.04 ps | 0.978 % | 0.391 | 7.81 fC | 7.74 fC | 0.073 | 1 |
 | nand3_2_case3 | zs_nand3_2 A&B&!C load 3.75 fF q 193.06 fC tau 78.4/192.8 ps (estimate, kept case) | converged estimate | case3 | 391.59 ps | 386.77 ps | 0.250 of bound | 0.250 | 111.17 fC | 110.41 fC | 0.138 | 1 |
-| nand3_2_qcrit_lookup | zs_nand3_2 A&B&!C load 15.37 fF q 160.00 fC tau 119.3/16.4 ps (lookup, kept case) | converged estimate | case1 | 345.57 ps | 341.74 ps | 1.123 % | 0.374 | 76.29 fC | 76.01 fC | 0.075 | 1 |
+| nand3_2_qcrit_lookup | zs_nand3_2 A&B&!C load 15.37 fF q 160.00 fC tau 119.3/16.4 ps (lookup, kept case) | converged estimate | case1 | 345.57 ps | 341.74 ps | 1.123 % | 0.449 | 76.29 fC | 76.01 fC | 0.075 | 1 |
 | nand3_2_curve_case3_1 | zs_nand3_2 A&B&!C load 2.25 fF q 82.89 fC tau 75.6/56.2 ps (estimate, kept case) | converged estimate | case3 | 170.91 ps | 162.03 ps | 1.097 of bound | 1.097 | 58.34 fC | 57.82 fC | 0.181 | 0 |
 | nand3_2_curve_case3_2 | zs_nand3_2 A&B&!C load 6.00 fF q 109.56 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.75 ps | 180.69 ps | 1.224 of bound, band | 1.224 | 86.78 fC | 86.19 fC | 0.138 | 0 |
 | nand3_2_curve_case3_3 | zs_nand3_2 A&B&!C load 20.00 fF q 54.00 fC tau 20.0/20.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 81.81 ps | 73.12 ps | 2.376 of bound, band | 2.376 | 42.88 fC | 42.79 fC | 0.039 | 0 |
@@ -194,11 +194,9 @@ A state that the tables leave out has no rows, so its kept cases, lookups too, t
 | nand3_4_curve_case3_2 | zs_nand3_4 A&B&!C load 16.80 fF q 147.25 fC tau 21.7/91.5 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 129.32 ps | 117.28 ps | 2.054 of bound, band | 2.054 | 116.63 fC | 115.97 fC | 0.114 | 0 |
 | nand3_4_curve_case3_3 | zs_nand3_4 A&B&!C load 20.00 fF q 108.00 fC tau 50.0/15.0 ps (lookup, kept case) | converged estimate | case3 (threshold band) | 94.67 ps | 83.41 ps | 2.698 of bound, band | 2.698 | 85.09 fC | 84.74 fC | 0.082 | 0 |
 | nand3_8_qcrit_estimate | zs_nand3_8 A&B&!C load 25.74 fF q 270.00 fC tau 53.6/20.0 ps (estimate, kept case) | converged estimate | case3 | 144.40 ps | 137.73 ps | 0.970 of bound | 0.970 | 165.29 fC | 164.30 fC | 0.120 | 0 |
-| nand3_8_qcrit_lookup | zs_nand3_8 A&B&!C load 17.67 fF q 600.00 fC tau 35.8/132.4 ps (lookup, kept case) | converged estimate | case1 | 307.95 ps | 305.96 ps | 0.651 % | 0.217 | 291.03 fC | 288.85 fC | 0.151 | 1 |
-| nand3_8_qcrit_grid | zs_nand3_8 A&B&!C load 24.00 fF q 600.00 fC tau 100.0/50.0 ps (lookup, kept case) | converged estimate | case1 | 309.39 ps | 307.95 ps | 0.468 % | 0.156 | 276.75 fC | 274.85 fC | 0.139 | 1 |
-| nand3_8_qcrit_lookup_alone | zs_nand3_8 A&B&!C load 17.75 fF q 600.00 fC tau 54.7/56.1 ps (lookup, kept case) | converged estimate | case1 | 272.58 ps | 271.01 ps | 0.577 % | 0.192 | 212.11 fC | 210.47 fC | 0.155 | 1 |
-| nand3_8_calib_qcrit | zs_nand3_8 A&!B&C load 14.21 fF q 150.00 fC tau 13.7/43.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 57.06 ps | 52.82 ps | 1.604 of bound, band | 1.604 | 127.04 fC | 126.12 fC | 0.146 | 0 |
-| nand3_8_curve_case3_1 | zs_nand3_8 A&!B&C load 25.13 fF q 125.06 fC tau 12.6/18.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 50.51 ps | 47.59 ps | 1.230 of bound, band | 1.230 | 99.06 fC | 98.65 fC | 0.082 | 0 |
+| nand3_8_qcrit_lookup | zs_nand3_8 A&B&!C load 17.67 fF q 600.00 fC tau 35.8/132.4 ps (lookup, kept case) | converged estimate | case1 | 307.95 ps | 305.96 ps | 0.651 % | 0.260 | 291.03 fC | 288.85 fC | 0.151 | 1 |
+| nand3_8_qcrit_grid | zs_nand3_8 A&B&!C load 24.00 fF q 600.00 fC tau 100.0/50.0 ps (lookup, kept case) | converged estimate | case1 | 309.39 ps | 307.95 ps | 0.468 % | 0.187 | 276.75 fC | 274.85 fC | 0.139 | 1 |
+| nand3_8_qcrit_lookup_alone | zs_nand3_8 A&B&!C load 17.75 fF q 600.00 fC tau 54.7/56.1 ps (lookup, kept case) | converged estimate | case1 | 272.58 ps | 271.01 ps | 0.577 % | 0.231 | 212.11 fC | 210.47 fC | 0.155 | 1 |
 | nand3_8_curve_case3_2 | zs_nand3_8 A&B&!C load 16.16 fF q 316.68 fC tau 87.5/50.9 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 145.50 ps | 133.43 ps | 1.809 of bound, band | 1.809 | 250.84 fC | 248.85 fC | 0.159 | 0 |
 | nand3_8_curve_case3_3 | zs_nand3_8 A&B&!C load 24.00 fF q 438.26 fC tau 150.0/50.0 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 191.75 ps | 180.69 ps | 1.224 of bound, band | 1.224 | 347.13 fC | 344.78 fC | 0.137 | 0 |
 | nand3_8_curve_case3_4 | zs_nand3_8 A&B&!C load 25.13 fF q 126.90 fC tau 12.6/18.6 ps (estimate, kept case) | converged estimate | case3 (threshold band) | 54.92 ps | 45.53 ps | 4.124 of bound, band | 4.124 | 99.05 fC | 98.60 fC | 0.090 | 0 |
@@ -207,12 +205,28 @@ A state that the tables leave out has no rows, so its kept cases, lookups too, t
 
 None.
 
-## Refused points (2)
+## Refused points (18)
 
 - zs_inv_1 A load 24.49 fF q 197.61 fC tau 60.6/163.4 ps (lookup, kept case): the grid cell reaches into the threshold band at 30 fF, 180 fC, tau 50/200 ps (Qcrit 128.82 fC), so use `zoset estimate` for this point
 - zs_inv_1 A load 4.54 fF q 126.36 fC tau 25.6/236.5 ps (lookup, kept case): the grid cell reaches into the threshold band at 3 fF, 120 fC, tau 20/250 ps (Qcrit 90.9258 fC), so use `zoset estimate` for this point
+- zs_nand2_1 A&!B load 1.50 fF q 11.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 1.5 fF, 11 fC, tau 10/10 ps (Qcrit 7.72954 fC), so use `zoset estimate` for this point
+- zs_nand2_1 A&!B load 1.38 fF q 11.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 1 fF, 11 fC, tau 10/10 ps (Qcrit 7.18033 fC), so use `zoset estimate` for this point
+- zs_nand2_1 A&!B load 1.25 fF q 11.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 1 fF, 11 fC, tau 10/10 ps (Qcrit 7.18033 fC), so use `zoset estimate` for this point
+- zs_nand2_1 A&!B load 1.00 fF q 11.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 1 fF, 11 fC, tau 10/10 ps (Qcrit 7.18033 fC), so use `zoset estimate` for this point
+- zs_nand2_2 A&!B load 3.00 fF q 22.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 3 fF, 22 fC, tau 10/10 ps (Qcrit 15.4591 fC), so use `zoset estimate` for this point
+- zs_nand2_2 A&!B load 2.75 fF q 22.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 2 fF, 22 fC, tau 10/10 ps (Qcrit 14.3607 fC), so use `zoset estimate` for this point
+- zs_nand2_2 A&!B load 2.50 fF q 22.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 2 fF, 22 fC, tau 10/10 ps (Qcrit 14.3607 fC), so use `zoset estimate` for this point
+- zs_nand2_2 A&!B load 2.00 fF q 22.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 2 fF, 22 fC, tau 10/10 ps (Qcrit 14.3607 fC), so use `zoset estimate` for this point
+- zs_nand2_4 A&!B load 6.00 fF q 44.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 6 fF, 44 fC, tau 10/10 ps (Qcrit 30.9181 fC), so use `zoset estimate` for this point
+- zs_nand2_4 A&!B load 5.50 fF q 44.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 4 fF, 44 fC, tau 10/10 ps (Qcrit 28.7213 fC), so use `zoset estimate` for this point
+- zs_nand2_4 A&!B load 5.00 fF q 44.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 4 fF, 44 fC, tau 10/10 ps (Qcrit 28.7213 fC), so use `zoset estimate` for this point
+- zs_nand2_4 A&!B load 4.00 fF q 44.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 4 fF, 44 fC, tau 10/10 ps (Qcrit 28.7213 fC), so use `zoset estimate` for this point
+- zs_nand2_8 A&!B load 12.00 fF q 88.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 12 fF, 88 fC, tau 10/10 ps (Qcrit 61.8363 fC), so use `zoset estimate` for this point
+- zs_nand2_8 A&!B load 11.00 fF q 88.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 8 fF, 88 fC, tau 10/10 ps (Qcrit 57.4367 fC), so use `zoset estimate` for this point
+- zs_nand2_8 A&!B load 10.00 fF q 88.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 8 fF, 88 fC, tau 10/10 ps (Qcrit 57.4367 fC), so use `zoset estimate` for this point
+- zs_nand2_8 A&!B load 8.00 fF q 88.00 fC tau 10.0/10.0 ps (lookup, kept case): the grid cell reaches into the threshold band at 8 fF, 88 fC, tau 10/10 ps (Qcrit 57.4367 fC), so use `zoset estimate` for this point
 
-## Dropped points (330)
+## Dropped points (320)
 
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_inv_1 A load 2.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
@@ -454,6 +468,11 @@ None.
 - zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_2 A&B load 2.47 fF q not placed tau 202.3/234.9 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&!B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&!B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&!B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&!B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
+- zs_nor2_4 !A&!B load 4.90 fF q not placed tau 11.9/74.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_4 !A&B load 8.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
@@ -529,21 +548,6 @@ None.
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 - zs_nor2_8 A&B load 24.00 fF q not placed tau 150.0/50.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 13.82 fF q not placed tau 236.7/160.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 13.82 fF q not placed tau 236.7/160.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 13.82 fF q not placed tau 236.7/160.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 13.82 fF q not placed tau 236.7/160.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 13.82 fF q not placed tau 236.7/160.6 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 4.76 fF q not placed tau 194.4/67.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 4.76 fF q not placed tau 194.4/67.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 4.76 fF q not placed tau 194.4/67.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 4.76 fF q not placed tau 194.4/67.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_4 A&B&C load 4.76 fF q not placed tau 194.4/67.5 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 12.00 fF q not placed tau 125.0/250.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 12.00 fF q not placed tau 125.0/250.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 12.00 fF q not placed tau 125.0/250.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 12.00 fF q not placed tau 125.0/250.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
-- zs_nand3_8 A&B&C load 12.00 fF q not placed tau 125.0/250.0 ps (case3_search): the direct peak at the band's top charge is already past Case 3
 
 ## Runs that could not be judged
 

@@ -48,7 +48,7 @@ One rule holds for a point given by the options and for a row of a points file. 
 | what is wrong | examples | answer | exit code |
 |---|---|---|---|
 | the point | a state that the cell does not have, a negative load, a charge or time constant of zero or below, a point outside the table's grid, a peak past the stack table, a lookup in a grid cell that reaches into the threshold band, a lookup point of another cell than the table's | a row (or text line) with the reason in `refused` | 3 |
-| the input | an unknown cell, subcommand or option, a garbled or missing file, a missing, unknown or repeated column, a quantity without its unit, a field that is not a number, a device table or SEU table made from another netlist | a message on stderr, nothing written | 2 |
+| the input | an unknown cell, subcommand or option, a garbled or missing file, a missing, unknown or repeated column, a quantity without its unit, a field that is not a number, a device table or SEU table made from another netlist or for another drive than the description gives | a message on stderr, nothing written | 2 |
 
 A load of 0 fF is a point (the cell's own capacitance alone). A refused state is named with the cell's states in Liberty's spelling, e.g. `zs_nand2_1 has no input state 'AB' (its states are !A&!B, !A&B, A&!B, A&B)`. `lookup` ends its reason with ", so use `zoset estimate` for this point" only where estimate answers the point, which is the case for a point outside the grid or in a grid cell that lookup can't interpolate.
 
