@@ -384,8 +384,9 @@ void calibrate(const CalibrationOptions& options, std::ostream& out)
               "accuracy delta and the Case 1 and Case 2 width bounds. Each stated figure is the worst over the seeds "
               "plus the spread of the per-seed worst values, rounded up to the next 0.5%. CI's seed "
            << ci_seed
-           << " then judges them. The two shapes with the paper's pulse shape are the same in every seed, so their "
-              "points repeat, and the points of the other shapes are drawn apart.\n\n"
+           << " then judges them. The two shapes with the paper's pulse shape and the grid's corner at the least load "
+              "and 10/10 ps are the same in every seed, so their points repeat, and the points of the other shapes are "
+              "drawn apart.\n\n"
               "The Qcrit accuracy takes the form that CI's row `qcrit_delta_ratio` uses, an error of at most "
               "max(delta * Qcrit, 1 fC) against the ngspice bisection; the threshold band of a drive-k cell takes "
               "max(delta * Qcrit, k fC). A seed's least delta is the "

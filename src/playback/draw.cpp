@@ -167,7 +167,7 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
     const double delta = options.delta;
     const table::TableIndex index(run.table);
 
-    // shapes shared by every state: two of the grid, lookups between grid
+    // shapes shared by every state: three of the grid, lookups between grid
     // nodes in every axis, and the paper's stimulus with drawn shapes off the grid
     auto add_shape = [&](Source source, double load, double ta, double tb) -> Shape& {
         Shape shape;
@@ -188,6 +188,12 @@ void choose_points(CellRun& run, const Options& options, const DrawSettings& set
     add_shape(Source::Table, grid.loads_ff[draw.index(grid.loads_ff.size())],
               grid.tau_alpha_ps[draw.index(grid.tau_alpha_ps.size())],
               grid.tau_beta_ps[draw.index(grid.tau_beta_ps.size())]);
+    // the grid's corner at the least load and the shortest time constants, where the clamp sets in at
+    // the smallest charges, on every seed unless the drawn grid shape is that corner
+    const Shape& drawn = run.shapes.back();
+    if (!(drawn.load_ff == grid.loads_ff.front() && drawn.tau_alpha_ps == grid.tau_alpha_ps.front() &&
+          drawn.tau_beta_ps == grid.tau_beta_ps.front()))
+        add_shape(Source::Table, grid.loads_ff.front(), grid.tau_alpha_ps.front(), grid.tau_beta_ps.front());
     for (int k = 0; k < settings.lookup_shapes; ++k) {
         double load = between(grid.loads_ff, true);
         double ta = between(grid.tau_alpha_ps, false);

@@ -255,7 +255,7 @@ TEST(PlaybackDraw, LookupChargesRepeatForTheSameSeed)
 }
 
 // The shapes come from the grid of the run's drive, not from the cell's name
-std::vector<Shape> shapes_at_drive(int drive)
+std::vector<Shape> shapes_at_drive(int drive, unsigned seed = 7)
 {
     CellRun run;
     run.cell = "zs_inv_1";
@@ -266,7 +266,7 @@ std::vector<Shape> shapes_at_drive(int drive)
     run.modes.assign(run.data.states.size(), zoset::model::Mode::Converged);
     Options options;
     options.delta = 0.03;
-    Draw draw(7);
+    Draw draw(seed);
     int next_id = 0;
     choose_points(run, options, DrawSettings{}, draw, next_id);
     EXPECT_TRUE(run.points.empty());
@@ -284,6 +284,13 @@ TEST(PlaybackDraw, ShapesLieOnTheGridOfTheRunsDrive)
     EXPECT_EQ(described[0].source, Source::Table);
     EXPECT_EQ(described[0].load_ff, grid.loads_ff[2]);
     EXPECT_NE(described[0].load_ff, zoset::model::default_grid(1).loads_ff[2]);
+    // the grid's corner, 4 fF and 10/10 ps on drive 4, after the drawn grid shape
+    EXPECT_EQ(described[1].source, Source::Table);
+    EXPECT_EQ(described[2].source, Source::Table);
+    EXPECT_EQ(described[2].load_ff, 4.0);
+    EXPECT_EQ(described[2].tau_alpha_ps, 10.0);
+    EXPECT_EQ(described[2].tau_beta_ps, 10.0);
+    EXPECT_NE(described[3].source, Source::Table);
     for (const auto& shape : described) {
         EXPECT_GE(shape.load_ff, grid.loads_ff.front()) << shape.id;
         EXPECT_LE(shape.load_ff, grid.loads_ff.back()) << shape.id;
@@ -303,6 +310,28 @@ TEST(PlaybackDraw, ShapesLieOnTheGridOfTheRunsDrive)
         EXPECT_EQ(described[i].tau_alpha_ps, named[i].tau_alpha_ps) << i;
         EXPECT_EQ(described[i].tau_beta_ps, named[i].tau_beta_ps) << i;
     }
+}
+
+// Where the drawn grid shape is itself the corner (seed 3031, the first of seeds 1 to 3031 that
+// draws it), the corner is not added twice; seed 7 draws another grid shape and gets the corner
+TEST(PlaybackDraw, GridCornerIsNotPlayedTwice)
+{
+    auto is_corner = [](const Shape& shape) {
+        return shape.source == Source::Table && shape.load_ff == 1.0 && shape.tau_alpha_ps == 10.0 &&
+               shape.tau_beta_ps == 10.0;
+    };
+    auto drawn = shapes_at_drive(1, 3031);
+    ASSERT_GE(drawn.size(), 3u);
+    EXPECT_TRUE(is_corner(drawn[1]));
+    EXPECT_NE(drawn[2].source, Source::Table);
+    EXPECT_EQ(std::count_if(drawn.begin(), drawn.end(), is_corner), 1);
+
+    auto added = shapes_at_drive(1, 7);
+    ASSERT_GE(added.size(), 3u);
+    EXPECT_FALSE(is_corner(added[1]));
+    EXPECT_TRUE(is_corner(added[2]));
+    EXPECT_EQ(std::count_if(added.begin(), added.end(), is_corner), 1);
+    EXPECT_EQ(drawn.size() + 1, added.size());
 }
 
 }  // namespace

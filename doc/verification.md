@@ -4,7 +4,7 @@ Every figure that Zoset writes is played back against direct ngspice runs of the
 
 ## Playback bench
 
-The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets seven pulse shapes that all its input states share. Two are grid shapes whose table rows are played back as written, two lie between grid nodes in every axis for `zoset lookup`, and three are shapes off the grid for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets five points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. At small loads Case 3 can end inside the band, and in the full playback of commit a9cd1dd, with three points a shape, the states `!A&B` and `A&B` of `zs_nor2_1` had a window past the band on one shape alone and fell short of their count. That shape must give them all five points. Each input state runs in its own ngspice session. The session first prints its inputs and output at the operating point, and the bench fails where an input stands more than 1 mV from the state's level or the output more than 10% of VDD from its own, so a side input can't sit at the wrong level unseen.
+The playback bench (`zoset playback`, bench `seu_playback` in `signoff/zoset.toml`) runs under signoff's header and netlists. Each cell gets eight pulse shapes that all its input states share. Three are grid shapes whose table rows are played back as written: one at the third load with the paper's pulse shape, one drawn, and the grid's corner at the least load and 10/10 ps, where the clamp sets in at the smallest charges, on every seed (the drawn one stands for it where the draw lands there); two lie between grid nodes in every axis for `zoset lookup`, and three are shapes off the grid for `zoset estimate`, among them the paper's stimulus. Lookup charges are drawn only inside grid cells that lie wholly on one side of the band, so each lookup is judged. Estimate charges lie below, inside and just past the band and well above it. Each point runs one direct transient, and each state on each shape gets one ngspice bisection of Qcrit to 0.05 fC, whose first bracket lies within 10% of the model's Qcrit. Case 2 points are placed by bisecting the charge in ngspice until the direct peak lies in the Case 2 window. Case 3 can end within a few percent of charge past the band, so each state on each shape also gets five points placed between the band's top charge and the charge where the direct peak leaves Case 3, which a bisection in ngspice finds. At small loads Case 3 can end inside the band, and in the full playback of commit a9cd1dd, with three points a shape, the states `!A&B` and `A&B` of `zs_nor2_1` had a window past the band on one shape alone and fell short of their count. That shape must give them all five points. Each input state runs in its own ngspice session. The session first prints its inputs and output at the operating point, and the bench fails where an input stands more than 1 mV from the state's level or the output more than 10% of VDD from its own, so a side input can't sit at the wrong level unseen.
 
 A point's case is the direct run's. Counts are kept per cell and input state. Each case that exists for the state needs 5 judged points, a Case 3 point counts only with a nonzero direct width, Case 2 counts only the points its search placed, the lookups need 5 of their own and the band one, and the bench fails on a short count. Case 3 counts as absent only where every Case 3 search found the direct peak past Case 3 already at the band's top charge and no point landed in it. Refused and dropped points are counted per cell and state and named in the report. The gate's Qcrit on each shape, the model's least state against the least of the ngspice bisections, counts in the Qcrit figures beside every state's own. Where the table leaves a state out, that gate figure is listed as incomplete with the state named and is not judged.
 
