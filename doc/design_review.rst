@@ -653,3 +653,10 @@ part is not built yet.
        drive-1 band scaled.
      - ``ModelCases.ThresholdBandOfDriveKIsTheDriveOneBandScaled``, the edge
        kept cases.
+   * - 67
+     - Case 1 widths where the clamp sets in at the least load were 2.6%
+       wide, past a stated bound drawn from no such point.
+     - moderate
+     - Every playback plays the grid's corner at the least load and 10/10
+       ps, so the calibration states Case 1 and 2 from it.
+     - ``PlaybackDraw.GridCornerIsNotPlayedTwice``, the onset kept cases.

@@ -60,24 +60,25 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 
 | figure | value | points | limit | run |
 |---|---|---|---|---|
-| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.574 of bound (`zs_nand2_1` `A&!B` at 1.5 fF, 18 fC and 10/10 ps, the first row above the band, and its copies on drives 2, 4 and 8, kept cases) | 6,458 | 1 | `make playback-full JOBS=3`, seed 201, commit b5e0c23 |
-| Case 2 and Case 1 width error, the same run | 1.56% and 1.24% | 359 and 4,761 | 10% | the same |
-| Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.694 of the stated accuracy (worst 2.78%, `zs_nand2_4` `!A&!B`) | 579 | 1 | the same |
+| Cases 3 and 4 width error outside the band, every served state of the 16 cells | 0.712 of bound (`zs_nand3_4` `A&!B&!C` at the grid's corner, 4 fF and 10/10 ps, 98.47 fC) | 6,614 | 1 | `make playback-full JOBS=3`, seed 201, commit 01d6a41 |
+| Case 2 and Case 1 width error, the same run | 3.01% (`zs_nand2_k` `A&!B` at the grid's corner on every drive) and 2.61% (the onset kept cases) | 411 and 7,517 | 10% | the same |
+| Qcrit error against ngspice bisection, the same run | 0.639 of bound, and 0.713 of the stated accuracy (worst 2.85%, `zs_nand3_2` `!A&!B&!C` at the grid's corner) | 671 | 1 | the same |
 | Case 1 width at the corner of each grid (k fF, k times 1000 fC, 10/10 ps), the table rows of every served state of `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1` and `zs_nand3_1` | 0.52% at worst (`zs_nand2_1` `A&!B` at 390 fC), and 1.31% in the estimate of the left-out `zs_nor2_1` `A&!B` | 19 and 4 | the stated Case 1 bound | the grid-corner kept cases in the same run |
 | Case 1 lookups in grid cells across the knee where the clamp takes over, `zs_inv_1` `A`, `zs_nor2_1` `!A&!B` and `zs_nand3_1` `!A&B&C` on every drive | 0.51% at worst (`zs_inv_1` `A` at 168.22 fC and its copies on drives 2, 4 and 8) | 16 | the stated Case 1 bound | the knee kept cases in the same run |
+| Case 1 where the clamp sets in at the least load, `zs_nand3_k` `!A&B&!C` and `A&!B&!C` at 10/10 ps and `zs_nor2_k` `A&B` at 300/10 and 10/300 ps on every drive | 2.61% at worst (the `!A&B&!C` lookup at k fF and 25k fC) | 20 | the stated Case 1 bound | the onset kept cases in the same run |
 | Case 3 widths of NAND2 `A&!B` at 10/10 ps just above the band on every drive, at k times 1 to 1.5 fF and 11 fC | all 16 in the band and refused by the lookup, as on drive 1; the first rows above the band (k times 1.5 fF and 18 fC) 0.574 of bound | 16 and 4 | 1 | the edge kept cases in the same run |
 | kept cases of the eight left-out states, simulated and judged by nothing | Case 2 widths 8.76% wide (NOR2 `A&!B` on every drive), Case 3 widths up to 1.32 of bound outside the band (`zs_nand3_1` `A&B&!C`) and 4.12 inside it (`zs_nand3_8` `A&B&!C`), Qcrit at most 0.18 of bound | 46 | reported | the same |
 | the review's eight points where the averaged CD missed, converged mode with the charge curves against ngspice | Qcrit 0.06% to 0.8% above, widths 0.7% below to 1.2% above; the direct runs give the review's netlist figures within 0.1% | 8 | | the kept cases in `zoset playback --seed 201` on the 16 cells with every state served, commit 677e6c8, on the kit's models outside signoff |
 | node mode on the charge curves against ngspice | `zs_nand2_1` `A&!B` Qcrit 0.85% low and width 1.7% high, `zs_nor2_1` `!A&!B` 0.54% low and 0.34% high | 2 | 1.5% and 3% | `ModelSpice.NodeModeOnTheChargeCurvesAgainstNgspice` |
 | states left out of the SEU tables | 8 of 72, two states of two kinds on all four drives | | none is the aim | the rule above, `lib/seu/modes.csv` |
-| stated Qcrit accuracy delta | 4.0% (worst 3.27%, spread 0.49%) | 1,375 | 5% | `make -j5 calibrate JOBS=3 CALIBRATION_JOBS=1`, seeds 101 to 105, commit b5e0c23 |
-| stated Case 1 and Case 2 bounds | 3.0% and 3.0% (worst 1.79% and 1.95%, spreads 0.78% and 0.85%) | 10,829 and 922 | 10% | the same |
-| Cases 3 and 4 in the calibration | 0.467 of bound at worst | 15,994 | 1 | the same |
+| stated Qcrit accuracy delta | 4.0% (worst 3.27%, spread 0.45%) | 1,500 | 5% | `make -j5 calibrate JOBS=3 CALIBRATION_JOBS=1`, seeds 101 to 105, commit 01d6a41 |
+| stated Case 1 and Case 2 bounds | 3.0% and 3.5% (worst 2.56% and 3.01% on the grid's corner shape, the same on every seed) | 15,709 and 1,002 | 10% | the same |
+| Cases 3 and 4 in the calibration | 0.712 of bound at worst | 16,319 | 1 | the same |
 | CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.496 of bound, Case 2 1.98%, Case 1 1.79%, Qcrit 0.639 of bound and 0.763 of the stated accuracy; the drawn points 1.98% in Case 2 and 1.79% in Case 1 against the stated 3.0% and 2.5% | 3,801 widths and 203 Qcrit | the rows of `signoff/zoset.toml` | `.ci/run` on a clean clone of commit 257e35c |
-| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit b5e0c23 |
+| equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit 01d6a41 |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
-| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 59.7% over every point, 19.1% at 150/50 ps, against the paper's 3.87% | 556 and 198 | comparison | the same |
-| paper mode, mean width error over every served state of the 16 cells | 35.3% | 9,194 | comparison | the same |
+| paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 54.4% over every point, 19.1% at 150/50 ps, against the paper's 3.87% | 756 and 198 | comparison | the same |
+| paper mode, mean width error over every served state of the 16 cells | 32.8% | 12,394 | comparison | the same |
 | Liberty arcs of the 16 cells against ngspice | 362 of 362 items pass, the 16 energy items within 0.8% of signoff's runs, and `liberty` 68 of 68, `logic` 32 of 32 | 362 | signoff's | `.ci/run` on a clean clone of commit 257e35c |
 | internal power against fresh ngspice runs at each table's far corner and worst cell centre | 0.88 of our bound max(10%, 1 fJ) at worst (`zs_inv_4`) | 2 a table | 1 | `make views JOBS=2`, whose Liberty commit 9cbf0a0 holds (`doc/method.md`) |
 | timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | `.ci/run` at commit 257e35c, its `flow` bench (`doc/flow.md`) |
@@ -85,7 +86,7 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.263 against 0.292 of bound, Case 2 0.65% against 1.05%, Case 1 0.69% against 0.52%, Qcrit 0.571 against 0.517 of bound | 1,447 | reported | `make kit-seu JOBS=6` at commit 8e0d6c0 (`doc/kit_seu.md`) |
 | planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 257e35c |
 | CI on two cores | 22 min 33 s with both signoff runs, the `seu_playback` and `flow` benches side by side 562 s and the kit reference 112 s | | 60 min | `.ci/run` on a clean clone of commit 257e35c (`doc/budget.md`) |
-| refused rows of the default tables of the 16 cells | 0 of 6,359,808 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit b5e0c23 |
+| refused rows of the default tables of the 16 cells | 0 of 6,359,808 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit 01d6a41 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |
 | tau_beta pair, peak and width without and with the term | 2.88 V and 287.8 ps against 1.99 V and 203.4 ps | 2 | | `build/cmake/zoset_tests --gtest_filter=SpiceTauBeta.*`, commit 8a789b2 |
