@@ -630,10 +630,11 @@ Table read_csv(const std::filesystem::path& path)
         fail("garbled delta '" + values["delta"] + "'");
     {
         const std::string& text = values["drive"];
+        // a whole number from 1 to 1000, as the device table's drive
         bool digits = !text.empty() && text.size() <= 4 && text[0] != '0' &&
                       std::all_of(text.begin(), text.end(), [](unsigned char c) { return std::isdigit(c); });
-        if (!digits)
-            fail("garbled drive '" + text + "'");
+        if (!digits || std::stoi(text) > 1000)
+            fail("garbled drive '" + text + "', not a whole number from 1 to 1000");
         header.drive = std::stoi(text);
     }
     if (header.mode_per_state.empty())

@@ -262,10 +262,11 @@ TEST_F(TableCsv, GarbledHeaderThrows)
     EXPECT_THROW(read_csv(edited("h5.seu.csv", "# delta: 0.025", "# delta: 0")), TableError);
     // the drive: garbled, zero, signed, fractional, past four digits, or missing
     for (const char* drive : {"# drive: two", "# drive: 0", "# drive: -2", "# drive: 2.0", "# drive: 02",
-                              "# drive: 12345", "# drive: "})
+                              "# drive: 1001", "# drive: 12345", "# drive: "})
         EXPECT_THROW(read_csv(edited("h6.seu.csv", "# drive: 2", drive)), TableError) << drive;
     EXPECT_THROW(read_csv(edited("h7.seu.csv", "# drive: 2\n", "")), TableError);
     EXPECT_EQ(read_csv(edited("h8.seu.csv", "# drive: 2", "# drive: 16")).header.drive, 16);
+    EXPECT_EQ(read_csv(edited("h9.seu.csv", "# drive: 2", "# drive: 1000")).header.drive, 1000);
 
     auto path = scratch("empty.seu.csv");
     spit(path, "");
