@@ -74,18 +74,18 @@ Each row names the run that made it. `doc/playback_full.md` is the short report 
 | stated Qcrit accuracy delta | 4.0% (worst 3.27%, spread 0.45%) | 1,500 | 5% | `make -j5 calibrate JOBS=3 CALIBRATION_JOBS=1`, seeds 101 to 105, commit 01d6a41 |
 | stated Case 1 and Case 2 bounds | 3.0% and 3.5% (worst 2.56% and 3.01% on the grid's corner shape, the same on every seed) | 15,709 and 1,002 | 10% | the same |
 | Cases 3 and 4 in the calibration | 0.712 of bound at worst | 16,319 | 1 | the same |
-| CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.496 of bound, Case 2 1.98%, Case 1 1.79%, Qcrit 0.639 of bound and 0.763 of the stated accuracy; the drawn points 1.98% in Case 2 and 1.79% in Case 1 against the stated 3.0% and 2.5% | 3,801 widths and 203 Qcrit | the rows of `signoff/zoset.toml` | `.ci/run` on a clean clone of commit 257e35c |
+| CI's seed-1 bench on `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8` | Cases 3 and 4 0.712 of bound, Case 2 3.01%, Case 1 2.61%, Qcrit 0.639 of bound and 0.763 of the stated accuracy; the drawn points 3.01% in Case 2 and 2.56% in Case 1 against the stated 3.5% and 3.0% | 5,240 widths and 255 Qcrit | the rows of `signoff/zoset.toml` | `.ci/run` on a clean clone of commit 4c6ac77 |
 | equivalent inverter against the width rule, output low | `zs_nand2_1` `A&B` 0.594 against 0.500, `zs_nand3_1` `A&B&C` 0.416 against 0.333; every output-high state of NAND2 and NAND3 equal to the rule | 12 states | reported | `make playback-full`, commit 01d6a41 |
 | equivalent inverter against the width rule, NOR2 output high | `zs_nor2_1` `!A&!B` 0.460 against 0.500 | | reported | the same |
 | paper mode, mean width error on NAND2 `A&B` (the paper's inputs 11) | 54.4% over every point, 19.1% at 150/50 ps, against the paper's 3.87% | 756 and 198 | comparison | the same |
 | paper mode, mean width error over every served state of the 16 cells | 32.8% | 12,394 | comparison | the same |
 | Liberty arcs of the 16 cells against ngspice | 362 of 362 items pass, the 16 energy items within 0.8% of signoff's runs, and `liberty` 68 of 68, `logic` 32 of 32 | 362 | signoff's | `.ci/run` on a clean clone of commit 257e35c |
 | internal power against fresh ngspice runs at each table's far corner and worst cell centre | 0.88 of our bound max(10%, 1 fJ) at worst (`zs_inv_4`) | 2 a table | 1 | `make views JOBS=2`, whose Liberty commit 9cbf0a0 holds (`doc/method.md`) |
-| timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | `.ci/run` at commit 257e35c, its `flow` bench (`doc/flow.md`) |
-| the kit's 15 cells through our characteriser against the kit's tt tables | median 11.0% over every arc, `nor2_8` furthest at 21.4% | 14,564 | 25% | `signoff run signoff/kitref.toml` in `.ci/run` at commit 257e35c (`doc/verification.md`) |
+| timed paths of two mapped designs, OpenSTA on the committed and the rebuilt Liberty against ngspice on the whole netlist | 4.87% at worst (`decoder_drive`, max `sel[2]` rise to `word[4]` rise), with 12 of the adder's 20 worst max paths sensitised by no input vector and named in each run's `paths.md` | 136 | 10% | `.ci/run` at commit 4c6ac77, its `flow` bench (`doc/flow.md`) |
+| the kit's 15 cells through our characteriser against the kit's tt tables | median 11.0% over every arc, `nor2_8` furthest at 21.4% | 14,564 | 25% | `signoff run signoff/kitref.toml` in `.ci/run` at commit 4c6ac77 (`doc/verification.md`) |
 | SEU score of the kit's `nand2_1` beside `zs_nand2_1`, a score and no gate | Cases 3 and 4 0.263 against 0.292 of bound, Case 2 0.65% against 1.05%, Case 1 0.69% against 0.52%, Qcrit 0.571 against 0.517 of bound | 1,447 | reported | `make kit-seu JOBS=6` at commit 8e0d6c0 (`doc/kit_seu.md`) |
-| planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 257e35c |
-| CI on two cores | 22 min 33 s with both signoff runs, the `seu_playback` and `flow` benches side by side 562 s and the kit reference 112 s | | 60 min | `.ci/run` on a clean clone of commit 257e35c (`doc/budget.md`) |
+| planted faults caught | 4 of 4, the NAND3 netlist fault by `arcs` | 4 | all | `.ci/run` at commit 4c6ac77 |
+| CI on two cores | 38 min 52 s with both signoff runs, the `seu_playback` and `flow` benches side by side 956 s and the kit reference 226 s | | 60 min | `.ci/run` on a clean clone of commit 4c6ac77 (`doc/budget.md`) |
 | refused rows of the default tables of the 16 cells | 0 of 6,359,808 | | zero is the aim | `zoset table` on every served state in `make playback-full`, commit 01d6a41 |
 | the kit's `sky130_fd_sc_hd__nand2_1` from its own netlist | 4 states characterised, `A&!B` turning on 0.5896 V past ground, and 0.5893 V in a DC sweep of our own deck on the kit's netlist | | 10 mV apart at most | `CharacteriseKit.Nand2OfTheKitCharacterisesFromItsOwnNetlist` |
 | one estimate, after a stack fit of 27 to 33 us per state | 5.7 to 6.8 us paper, 84 to 93 us converged, 1.70 ms node | | 10 us | `zoset estimate --repeat 2000` (200 in node mode) on one core, commit af110a9 |

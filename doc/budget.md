@@ -4,19 +4,19 @@ CI must finish within 60 minutes on a two-core machine. This page gives the meas
 
 ## CI
 
-CI's bench plays `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8`, 21 served input states, and every kept case of those cells, 67 in all and 23 of them in their five left-out states. The runs below are `.ci/run` on a clean clone with `HOME` empty and a copy of the shared folder beside it.
+CI's bench plays `zs_inv_1`, `zs_nand2_1`, `zs_nor2_1`, `zs_nand3_1` and `zs_nand3_8`, 23 served input states on eight pulse shapes each, and every kept case of those cells, 81 in all and 20 of them in their three left-out states. The runs below are `.ci/run` on a clean clone with `HOME` empty and a copy of the shared folder beside it.
 
-| step | two cores, commit 257e35c | six cores, commit 257e35c | two cores, commit 294834b | six cores, commit 294834b | two cores, commit 3c0596c | two cores, commit 8b2cf6c |
-|---|---|---|---|---|---|---|
-| `.ci/run` in all | 22 min 33 s | 9 min 11 s | 43 min 39 s | 18 min 20 s | 45 min 9 s | 40 min 27 s |
-| `make check` | 1,353 s | 551 s | 2,619 s | 1,100 s | 2,709 s | 2,427 s |
-| everything before signoff's checks: build through ccache, unit tests, device tables and SEU tables of the five bench cells, the Liberty of the 16 cells, the sample table, the fault build and signoff's own start | about 640 s | about 260 s | about 1,330 s | about 540 s | about 1,215 s | about 1,170 s |
-| signoff `spec`: the `seu_playback` bench and the `flow` bench beside it (two designs on two Liberties, 68 ngspice runs) | 562 s | 210 s | 985 s | 388 s | 1,162 s | 1,182 s |
-| signoff `faults` (a clean copy, three code faults each compiling only its patched files, and the NAND3 netlist fault judged by `arcs`) | 36 s | 24 s | 66 s | 44 s | 83 s | 68 s |
-| signoff `logic`, `liberty`, `arcs` and `rebuilt` | beside `spec` | beside `spec` | beside `spec` | beside `spec` | beside `spec` | beside `spec` |
-| the kit reference: `make kitref-sample` (four cells with internal power) and `signoff run signoff/kitref.toml` | 99 s and 13 s | 47 s and 7 s | 210 s and 22 s | 87 s and 12 s | 219 s and 28 s | not run |
+| step | two cores, commit 4c6ac77 | six cores, commit 4c6ac77 | two cores, commit 257e35c | six cores, commit 257e35c | two cores, commit 294834b | six cores, commit 294834b | two cores, commit 3c0596c | two cores, commit 8b2cf6c |
+|---|---|---|---|---|---|---|---|---|
+| `.ci/run` in all | 38 min 52 s | 16 min 24 s | 22 min 33 s | 9 min 11 s | 43 min 39 s | 18 min 20 s | 45 min 9 s | 40 min 27 s |
+| `make check` | 2,332 s | 983 s | 1,353 s | 551 s | 2,619 s | 1,100 s | 2,709 s | 2,427 s |
+| everything before signoff's checks: build through ccache, unit tests, device tables and SEU tables of the five bench cells, the Liberty of the 16 cells, the sample table, the fault build and signoff's own start | about 1,090 s | about 470 s | about 640 s | about 260 s | about 1,330 s | about 540 s | about 1,215 s | about 1,170 s |
+| signoff `spec`: the `seu_playback` bench and the `flow` bench beside it (two designs on two Liberties, 68 ngspice runs) | 956 s | 400 s | 562 s | 210 s | 985 s | 388 s | 1,162 s | 1,182 s |
+| signoff `faults` (a clean copy, three code faults each compiling only its patched files, and the NAND3 netlist fault judged by `arcs`) | 65 s | 37 s | 36 s | 24 s | 66 s | 44 s | 83 s | 68 s |
+| signoff `logic`, `liberty`, `arcs` and `rebuilt` | beside `spec` | beside `spec` | beside `spec` | beside `spec` | beside `spec` | beside `spec` | beside `spec` | beside `spec` |
+| the kit reference: `make kitref-sample` (four cells with internal power) and `signoff run signoff/kitref.toml` | 202 s and 24 s | 70 s and 10 s | 99 s and 13 s | 47 s and 7 s | 210 s and 22 s | 87 s and 12 s | 219 s and 28 s | not run |
 
-The two-core runs were held to cores 0 and 1 with `taskset`. Those of 257e35c, with the SEU tables on 49 charges, ran side by side with its six-core run on cores 2 to 7 from the same start, on a machine that was idle but for three `zoset probe` runs on one worker each during their first minutes; both ended in SIGNOFF PASS. signoff's `logic` and `arcs` took 323 s and 341 s beside `spec` in the two-core run and 4 s and 6 s in the six-core run, as signoff printed them, and the Liberty of the 16 cells (14,530 transients) took about 5 minutes on two cores. The two-core run of 257e35c leaves 37 minutes of the 60. Those of 294834b and its six-core run on cores 2 to 7 ran side by side from the same start, so the two-core run had the machine to itself for its last 28 minutes. That of 3c0596c ran on a machine that was idle but for a `make kit-seu` of 2 min 35 s on cores 2 to 7 during its build, and that of 8b2cf6c while other jobs (Liberty and playback runs) kept the other six cores busy. Every run ended in SIGNOFF PASS. The steps before signoff's checks are `make check` less signoff's own times, read from the times of the files each step writes. signoff runs its checks side by side, so `logic` and `arcs` overlap the two benches and have no time of their own. The two-core run of 294834b leaves 16 minutes of the 60. Its Liberty of the 16 cells took 14,530 transients with the geometric-centre check, and its bench holds the kept cases of the grid's corner. The two-core runs of b6d818e and a9cd1dd, before the flow, took 28 min 42 s and 29 min 53 s, and that of commit f1bdc7c, before those sessions, 33 min 0 s with the bench at 857 s on an otherwise idle machine.
+The two-core runs were held to cores 0 and 1 with `taskset`. Those of 4c6ac77, whose bench adds the grid's corner shape (1 fF, 10/10 ps) to every cell and holds 81 kept cases, ran side by side with its six-core run on cores 2 to 7 from the same start on an otherwise idle machine, so the two-core run had the machine to itself for its last 22 minutes; both ended in SIGNOFF PASS, and signoff's `logic` and `arcs` took 467 s and 490 s beside `spec` in the two-core run. The two-core run of 4c6ac77 leaves 21 minutes of the 60. Those of 257e35c, with the SEU tables on 49 charges, ran side by side with its six-core run on cores 2 to 7 from the same start, on a machine that was idle but for three `zoset probe` runs on one worker each during their first minutes; both ended in SIGNOFF PASS. signoff's `logic` and `arcs` took 323 s and 341 s beside `spec` in the two-core run and 4 s and 6 s in the six-core run, as signoff printed them, and the Liberty of the 16 cells (14,530 transients) took about 5 minutes on two cores. The two-core run of 257e35c leaves 37 minutes of the 60. Those of 294834b and its six-core run on cores 2 to 7 ran side by side from the same start, so the two-core run had the machine to itself for its last 28 minutes. That of 3c0596c ran on a machine that was idle but for a `make kit-seu` of 2 min 35 s on cores 2 to 7 during its build, and that of 8b2cf6c while other jobs (Liberty and playback runs) kept the other six cores busy. Every run ended in SIGNOFF PASS. The steps before signoff's checks are `make check` less signoff's own times, read from the times of the files each step writes. signoff runs its checks side by side, so `logic` and `arcs` overlap the two benches and have no time of their own. The two-core run of 294834b leaves 16 minutes of the 60. Its Liberty of the 16 cells took 14,530 transients with the geometric-centre check, and its bench holds the kept cases of the grid's corner. The two-core runs of b6d818e and a9cd1dd, before the flow, took 28 min 42 s and 29 min 53 s, and that of commit f1bdc7c, before those sessions, 33 min 0 s with the bench at 857 s on an otherwise idle machine.
 
 The run of commit 909bd08 on two cores, before the charge curves, took 39 min 45 s with a bench of 18 states (1,062 s) on a loaded machine. Its steps before signoff's checks, the Liberty of the 16 cells among them, took 1,155 s.
 
